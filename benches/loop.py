@@ -1,0 +1,186 @@
+"""Closed-loop transistor bench: band search, lock-point search, then a phase-step run."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from aurtx import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+REFERENCE_HZ = 50e6
+MODULUS = {0: 12, 1: 14, 2: 16}
+
+
+def netlist_with(environment, behavioural, folder):
+    """Return the cells file, with the named blocks taken from benches/behavioural."""
+    if not behavioural:
+        return environment.netlist
+    text = Path(environment.netlist).read_text()
+    for name in behavioural:
+        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
+        text += (ROOT / "benches/behavioural" / f"{name}.spice").read_text() + "\n"
+    path = folder / "cells_mixed.spice"
+    path.write_text(text)
+    return path
+
+
+def driver(name, level, vdd):
+    """A static code pin driven through two kit inverters from a bench level."""
+    return (f"v{name} {name}_src 0 {level * vdd}\n"
+            f"x{name}_a {name}_src 0 0 vbench vbench {name}_n sky130_fd_sc_hd__inv_1\n"
+            f"x{name}_b {name}_n 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n")
+
+
+def pwl_driver(name, points, vdd):
+    """A code pin that follows a piecewise-linear bench level through two kit inverters."""
+    pwl = " ".join(f"{t:.4e} {v * vdd}" for t, v in points)
+    return (f"v{name} {name}_src 0 pwl({pwl})\n"
+            f"x{name}_a {name}_src 0 0 vbench vbench {name}_n sky130_fd_sc_hd__inv_1\n"
+            f"x{name}_b {name}_n 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n")
+
+
+def deck(environment, netlist, band, nsel, vctrl, stop, ref_first=None, hold_release=None,
+         rst_release=2e-9, wrdata=None, step_max=25e-12):
+    vdd = environment.vdd
+    lines = ["* aurtx loop", f".include {environment.header}", f".include {CELLS}",
+             f".include {netlist}", f".include {ROOT / 'blocks/aurtx.spice'}",
+             f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
+
+    for bit in range(4):
+        lines.append(driver(f"band{bit}", (band >> bit) & 1, vdd))
+    lines.append(driver("nsel0", nsel & 1, vdd))
+    lines.append(driver("nsel1", (nsel >> 1) & 1, vdd))
+    for name in ("preset", "pd", "fast"):
+        lines.append(driver(name, 0, vdd))
+    lines.append(driver("clk_en", 1, vdd))
+    lines.append(pwl_driver("rst", [(0, 1), (rst_release, 1), (rst_release + 200e-12, 0)], vdd))
+    if hold_release is None:
+        lines.append(driver("hold", 1, vdd))
+    else:
+        lines.append(pwl_driver("hold", [(0, 1), (hold_release, 1), (hold_release + 200e-12, 0)], vdd))
+
+    # reference through a 200 ohm source
+    if ref_first is None:
+        lines.append("vref ref_src 0 0")
+    else:
+        period = 1 / REFERENCE_HZ
+        lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first - 100e-12:.6e} 200p 200p "
+                     f"{period / 2 - 200e-12:.6e} {period:.6e})")
+    lines.append("rref ref_src ref 200")
+
+    lines.append("xpll ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast "
+                 "clk_en rst vdd 0 aurtx")
+    lines.append("cload clk_out 0 250f")
+    lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.c1top)={vctrl:.5f}")
+    lines.append(".options method=trap")
+    saves = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
+    control = [".control", "set num_threads=1", f"save {saves}",
+               f"tran 1p {stop:.6e} 0 {step_max:.3e}", "rusage all"]
+    if wrdata:
+        control += ["set wr_vecnames", "set wr_singlescale",
+                    f"wrdata {wrdata} v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def ring_frequency(environment, netlist, folder, name, band, nsel, vctrl, settle=15e-9, span=30e-9):
+    text = deck(environment, netlist, band, nsel, vctrl, settle + span, wrdata=f"{name}.txt")
+    spice.run(text, folder, name)
+    table = measure.read_table(folder / f"{name}.txt")
+    ring = table["v(xpll.ring)"]
+    t = table["time"]
+    keep = t >= settle
+    edges = measure.edges(t[keep], ring[keep], environment.vdd / 2)
+    return measure.frequency(edges)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default="", help="blocks taken from benches/behavioural")
+    parser.add_argument("--nsel", type=int, default=2)
+    parser.add_argument("--duration", type=float, default=6e-6)
+    parser.add_argument("--start-error", type=float, default=1.0e-9)
+    args = parser.parse_args()
+
+    environment = spice.environment()
+    folder = Path(environment.folder)
+    netlist = netlist_with(environment, [n for n in args.behavioural.split(",") if n], folder)
+    target = MODULUS[args.nsel] * REFERENCE_HZ
+    vmid = 0.486 * environment.vdd
+
+    # band search at the preset voltage
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        frequency = ring_frequency(environment, netlist, folder, f"search{bit}", trial, args.nsel, vmid)
+        print(f"search band {trial}: {frequency / 1e6:.1f} MHz", file=sys.stderr)
+        if frequency >= target:
+            band = trial
+
+    # lock point in that band
+    probes = [vmid - 0.1, vmid, vmid + 0.1]
+    frequencies = [ring_frequency(environment, netlist, folder, f"point{i}", band, args.nsel, v)
+                   for i, v in enumerate(probes)]
+    fit = np.polyfit(frequencies, probes, 2)
+    vlock = float(np.polyval(fit, target))
+    if not 0.3 < vlock < environment.vdd - 0.3:
+        raise SystemExit(f"no lock point in band {band}: {frequencies}")
+
+    # first divider edge with the loop held
+    name = "preview"
+    text = deck(environment, netlist, band, args.nsel, vlock, 80e-9, wrdata=f"{name}.txt")
+    spice.run(text, folder, name)
+    table = measure.read_table(folder / f"{name}.txt")
+    fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
+    if len(fb_edges) < 2:
+        raise SystemExit("the divider gave fewer than two edges in the preview run")
+    ref_first = fb_edges[0] - args.start_error
+
+    # closed loop
+    name = "closed"
+    text = deck(environment, netlist, band, args.nsel, vlock, args.duration, ref_first=ref_first,
+                hold_release=ref_first - 2e-9, wrdata=f"{name}.txt")
+    log = spice.run(text, folder, name)
+    table = measure.read_table(folder / f"{name}.txt")
+    t = table["time"]
+    level = environment.vdd / 2
+    ref_edges = measure.edges(t, table["v(ref)"], level)
+    fb_edges = measure.edges(t, table["v(fb)"], level)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    period = 1 / REFERENCE_HZ
+    window = (t >= ref_edges[-1] - 10 * period) & (t <= ref_edges[-1])
+    power = measure.average_power(t, -table["i(vdd)"], environment.vdd,
+                                  ref_edges[-11], ref_edges[-1])
+    final_vctrl = float(np.mean(table["v(xpll.vctrl)"][window]))
+
+    steps = len(t)
+    np.savetxt(folder / "lock.csv", np.column_stack([ref_edges[:len(errors)], errors]),
+               delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+    decimate = max(1, steps // 4000)
+    np.savetxt(folder / "vctrl.csv", np.column_stack([t[::decimate], table["v(xpll.vctrl)"][::decimate]]),
+               delimiter=",", header="time_s,vctrl_v", comments="")
+
+    analysis = re.search(r"Total analysis time.*?=\s*([0-9.eE+-]+)", Path(log).read_text())
+    print(f"band = {band}")
+    print(f"lock_vctrl_v = {final_vctrl:.4f}")
+    print(f"start_vctrl_offset_mv = {(vlock - final_vctrl) * 1e3:.2f}")
+    print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
+    print(f"static_phase_ps = {measure.static_phase(errors) * 1e12:.2f}")
+    print(f"phase_wander_ps = {measure.wander(errors) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"closed_steps = {steps}")
+    if analysis:
+        print(f"closed_cpu_s = {float(analysis.group(1)):.1f}")
+        print(f"cpu_us_per_step = {float(analysis.group(1)) / steps * 1e6:.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

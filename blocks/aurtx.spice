@@ -1,0 +1,34 @@
+.subckt aurtx ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast clk_en rst vdd vss
+
+* references
+xbias pd nbias pbias vdd vss bias
+xiref pd nbias iunit ifix vdd vss iref
+
+* detector, pump and filter
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd vss cp
+xlpf vctrl preset vdd vss lpf
+
+* oscillator and dividers
+xvco vctrl band0 band1 band2 band3 ifix fast ring vdd vss vco
+xdiv2 ring rst half vdd vss div2
+xdivm half nsel0 nsel1 rst fb vdd vss divm
+
+* output gate and buffer
+xclkout ring clk_en rst clk_out vdd vss clkout
+
+* wire loads
+* estimated from a floorplan of about 150 um by 250 um at 0.2 fF/um on metal 2 and 3
+cw_nbias nbias vss 20f
+cw_iunit iunit vss 10f
+cw_ifix ifix vss 20f
+cw_up up vss 5f
+cw_upb upb vss 5f
+cw_dn dn vss 5f
+cw_dnb dnb vss 5f
+cw_vctrl vctrl vss 30f
+cw_ring ring vss 15f
+cw_half half vss 10f
+cw_fb fb vss 20f
+cw_ref ref vss 20f
+.ends aurtx

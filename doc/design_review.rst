@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, and a second set of cases came from a later reading. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not run yet" means that no test of the project covers the finding today, and the finding is then on the pending list.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The loss-of-reference monitor sampled ref on fb_clk. In lock both clocks have coincident rising edges, so the sample was constant and loss of reference was flagged a few fb cycles after every lock.
+     - serious
+     - A toggle flop in the ref domain marks each reference edge. Every crossing is launched on the falling edge of its source clock and synchronised, and the flow constrains these as half-cycle paths.
+     - Not run yet. The logic bench case with fb at -0.5, 0 and +0.5 ns from ref and the flow's half-cycle slack are listed as pending under ``logic`` and ``flow``.
+   * - R2
+     - ``pfd`` buffered ref but not fb. The loop aligns the flip-flop clocks, so fb lagged at the detector ports by one buffer delay (about 110 ps at tt, 200 ps at ss) against the 150 ps limit.
+     - serious
+     - Identical input buffers with identical loads on ref and fb inside ``pfd``.
+     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff. The ``loop_static_phase`` row reads the error at the detector inputs.
+   * - R3
+     - The static phase budget assumed a 400 ps reset while the plan allowed 600 ps, and the goal counted the pump's systematic offset twice.
+     - serious
+     - Reset pulse 150 to 400 ps at every corner including ss at -40 C, systematic up/down mismatch at most 8 %, and the goal taken as the nominal loop error plus three sigma of the pump bench.
+     - ``pfd`` bench prints ``reset_pulse_ps`` at tt, ss and ff, and its crossing run at ss, 1.71 V, -40 C is recorded in the design notes. The ``pump`` bench and the goal are not built yet (pending ``pump_bench``).
+   * - R4
+     - With the converter's slope allowed to vary by 25 %, Kvco/f fell to 0.26 /V at ff, N = 12 and vctrl near 1.3 V, and the phase margin to 52 degrees.
+     - serious
+     - Kvco/f budgeted at 0.32 to 0.53 /V in every band over 0.45 to 1.3 V at every corner.
+     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff. The phase margin and bandwidth rows need the model (pending ``model``).
+   * - R5
+     - Only the first entry to search went through preset, so a later search ran with the loop closed or from a stale vctrl and could end in cal_fail.
+     - serious
+     - Every entry to search passes through preset with clk_en low, hold and preset high.
+     - Not run yet (pending ``logic``).
+   * - R6
+     - Band and override reached the ring at once while clk_en still needed two ring-clock flops, giving 260 ps phases for a few cycles.
+     - serious
+     - nsel, band and override are shadow fields applied in preset, one reference cycle after clk_en has fallen. Clearing enable leaves run through clk_en low.
+     - Not run yet (pending ``gate_bench`` and ``logic``).
+   * - R7
+     - Without a loop the ring sits off 800 MHz, so the gate bench's logic never reached run and clk_en never rose.
+     - serious
+     - The co-simulation wrapper starts the sequencer in run with lock set, and the bench runs only its events.
+     - Not run yet (pending ``gate_bench``).
+   * - R8
+     - The jitter sub-budgets integrated the ring's noise as 1/fc instead of 2.1/fc and left I_fix and the reference unfiltered (15.6 ps in all).
+     - serious with an unfiltered reference, minor otherwise
+     - Ring L(1 MHz) at most -97 dBc/Hz at 600 MHz and the I_fix mirror gate filtered below 50 kHz.
+     - Not run yet (pending ``model``, which owns the jitter row).
+   * - R9
+     - When the reference stops, DN stays on and the ring slows until the monitor gates the clock. The phases grow longer, not shorter.
+     - minor
+     - Loss of reference after 4 fb cycles, and the droop stated in the datasheet.
+     - Not run yet (pending ``gate_bench``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The 50 kHz filter on the I_fix mirror gate is still settling when the band search decides, so every trial reads slow and the search picks a band that is too fast.
+     - serious
+     - ``vco`` has a ``fast`` input that bypasses the filter resistor. The controller holds it high through bias and preset.
+     - ``vco`` bench prints ``ifix_error_pct``, the ring's frequency error 4.5 us after power-up with the bypass driven as the controller drives it, held by the project's row ``ifix_settling``.
+   * - C2
+     - With the reference stopped, the status register runs on ref_clk and never sees the loss flag, so status keeps lock high while the reference is absent.
+     - serious
+     - The loss flag leaves the controller as its own pin from the fb_clk domain and forces the lock output low. The logic bench must check both pins while the reference is still stopped.
+     - Not run yet (pending ``logic``).
+   * - C3
+     - A steady frequency error of up to 3 % never drops lock, because each 32-cycle window is off by at most one count.
+     - serious
+     - In run, a cumulative count of fb minus ref edges is kept, and lock drops when it moves by two from its value at lock.
+     - Not run yet (pending ``logic``).
+   * - C4
+     - A write to nsel during search or acquire is lost, and lock is reported at the old frequency.
+     - serious
+     - The shadow fields are compared with the applied values as a level, and any difference returns the sequencer to preset and keeps the gate closed.
+     - Not run yet (pending ``logic``).
+   * - C5
+     - Static phase error is read at one vctrl, while pump mismatch is worst at the ends of the lock range, so a pump that fails at 1.15 V can pass at mid-range.
+     - serious
+     - The ``cp`` bench sweeps up/down mismatch over 0.6 to 1.15 V at N = 12 and 16, and prints the worst point. Presetting the static-phase loop run at that point is still open.
+     - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff. The preset at the worst point is on the pending list as ``loop_worst_point``.
