@@ -22,11 +22,13 @@ bench: setup
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m benches.plots lock build/signoff/aurtx.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) -m benches.plots lock build/signoff/aurtx.sim.loop/spec/loop/tt doc/lock_tt.png \
+		--run "signoff sim $(CONFIG) loop --corner tt"
 
 plots: setup
 	signoff sim $(CONFIG) vco --corner tt
-	$(PYTHON) -m benches.plots tuning build/signoff/aurtx.sim.vco/spec/vco/tt doc/tuning_tt.png
+	$(PYTHON) -m benches.plots tuning build/signoff/aurtx.sim.vco/spec/vco/tt doc/tuning_tt.png \
+		--run "signoff sim $(CONFIG) vco --corner tt"
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -78,7 +78,7 @@ def deck(environment, netlist, band, nsel, vctrl, stop, ref_first=None, hold_rel
                  "clk_en rst vdd 0 aurtx")
     lines.append("cload clk_out 0 250f")
     lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.c1top)={vctrl:.5f}")
-    lines.append(".options method=trap")
+    lines.append(".options method=trap klu")
     saves = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
     control = [".control", "set num_threads=1", f"save {saves}",
                f"tran 1p {stop:.6e} 0 {step_max:.3e}", "rusage all"]

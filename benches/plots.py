@@ -1,0 +1,66 @@
+"""Datasheet plots from a bench's run folder: the lock transient and the tuning curves."""
+
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def read_csv(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path} has no rows")
+    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
+
+
+def lock(folder, output, caption):
+    errors = read_csv(folder / "lock.csv")
+    vctrl = read_csv(folder / "vctrl.csv")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot(errors["ref_edge_s"] * 1e6, errors["phase_error_s"] * 1e12, ".-", markersize=3)
+    top.set_ylabel("phase error (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(vctrl["time_s"] * 1e6, vctrl["vctrl_v"])
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True, alpha=0.3)
+    top.set_title(caption, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def tuning(folder, output, caption):
+    table = read_csv(folder / "tuning.csv")
+    figure, axes = plt.subplots(figsize=(6, 4.5))
+    for band in np.unique(table["band"]):
+        pick = table["band"] == band
+        axes.plot(table["vctrl"][pick], table["f_hz"][pick] / 1e6, label=f"{int(band)}")
+    axes.axvspan(0.45, 1.3, color="0.9", zorder=0)
+    axes.axhspan(600, 800, color="0.8", alpha=0.5, zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.legend(title="band", fontsize=6, ncol=2)
+    axes.grid(True, alpha=0.3)
+    axes.set_title(caption, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--run", required=True, help="the run that made the data, for the caption")
+    args = parser.parse_args()
+    {"lock": lock, "tuning": tuning}[args.kind](args.folder, args.output, f"schematic: {args.run}")
+
+
+if __name__ == "__main__":
+    main()
