@@ -218,3 +218,212 @@ def gain_ratio(curves, vlow=0.45, vhigh=1.3):
         ratios.append(np.diff(freq) / np.diff(vctrl) / middle)
     ratios = np.concatenate(ratios)
     return float(ratios.min()), float(ratios.max())
+
+
+def read_sweep(path, column, start, stop, step):
+    """Sweep values and one column of a dc sweep table, checked against the sweep's limits."""
+    if not step > 0 or not stop >= start:
+        raise ValueError(f'sweep {start} to {stop} by {step} is not a sweep')
+    table = read_table(path)
+    for name in ('v-sweep', column):
+        if name not in table:
+            raise ValueError(f'{path} has no column {name}')
+    sweep = table['v-sweep']
+    expected = np.linspace(start, stop, round((stop - start) / step) + 1)
+    if len(sweep) != len(expected) or np.max(np.abs(sweep - expected)) > 1e-6:
+        raise ValueError(f'{path} does not hold the sweep from {start} to {stop} V')
+    return sweep, table[column]
+
+
+def _inside(x, window):
+    """Samples of x within window, with a little slack for sweep points that land on its ends."""
+    low, high = window
+    if not low <= high:
+        raise ValueError(f'window {low} to {high} is empty')
+    inside = (x >= low - 1e-9) & (x <= high + 1e-9)
+    if not np.any(inside):
+        raise ValueError(f'no sample between {low} and {high}')
+    return inside
+
+
+def largest_mismatch(x, first, second, window):
+    """Largest difference of two currents over their mean, at the samples of x within window."""
+    x, first = _pairs(x, first)
+    _, second = _pairs(x, second)
+    inside = _inside(x, window)
+    mean = (first[inside] + second[inside]) / 2
+    if np.any(mean <= 0):
+        raise ValueError('mean current is not positive inside the window')
+    return float(np.max(np.abs(first[inside] - second[inside]) / mean))
+
+
+def largest_magnitude(x, values, window):
+    """Largest absolute value at the samples of x within window."""
+    x, values = _pairs(x, values)
+    return float(np.max(np.abs(values[_inside(x, window)])))
+
+
+def value_at(x, values, point, tolerance=1e-6):
+    """The value at the sample of x that lies on point."""
+    x, values = _pairs(x, values)
+    index = int(np.argmin(np.abs(x - point)))
+    if not abs(x[index] - point) <= tolerance:
+        raise ValueError(f'{point} is not a sample point')
+    return float(values[index])
+
+
+def settling_time(t, v, final, band):
+    """Time at which v last enters final plus or minus band, interpolated at the band's edge."""
+    t, v = _samples(t, v)
+    if not band > 0 or not math.isfinite(final):
+        raise ValueError(f'final value {final} or band {band} is not usable')
+    outside = np.flatnonzero(np.abs(v - final) > band)
+    if len(outside) == 0:
+        raise ValueError('waveform never leaves its settling band')
+    last = outside[-1]
+    if last == len(v) - 1:
+        raise ValueError('waveform ends outside its settling band')
+    level = final + band * np.sign(v[last] - final)
+    fraction = (level - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+def final_value(t, v, span, tolerance):
+    """Mean of the last span of v, which must stay within tolerance times that mean."""
+    t, v = _samples(t, v)
+    if not span > 0 or t[-1] - t[0] < span:
+        raise ValueError(f'record is shorter than {span}')
+    tail = v[t >= t[-1] - span]
+    final = float(np.mean(tail))
+    if final == 0 or np.ptp(tail) > tolerance * abs(final):
+        raise ValueError('waveform still moves at the end of the record')
+    return final
+
+
+def _edge_times(edge_times):
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.ndim != 1 or not np.all(np.isfinite(edge_times)):
+        raise ValueError('edge times are not a finite list')
+    if np.any(np.diff(edge_times) < 0):
+        raise ValueError('edge times run backwards')
+    return edge_times
+
+
+def cycle_counts(clock_edges, divided_edges):
+    """Clock edges within each divided period, from just after one divided edge to the next."""
+    clock_edges = _edge_times(clock_edges)
+    divided_edges = _edge_times(divided_edges)
+    return np.array([np.count_nonzero((clock_edges > start) & (clock_edges <= end))
+                     for start, end in zip(divided_edges[:-1], divided_edges[1:])], dtype=int)
+
+
+def division_ratio(clock_edges, divided_edges, least=3):
+    """Mean clock cycles per divided period, over at least least periods."""
+    counts = cycle_counts(clock_edges, divided_edges)
+    if len(counts) < least:
+        raise ValueError(f'only {len(counts)} divided periods, {least} needed')
+    return float(np.mean(counts))
+
+
+def divides_by(clock_edges, divided_edges, modulus, least=3):
+    """Whether there are at least least divided periods and each holds exactly modulus clock cycles.
+
+    A divided clock that stops gives False rather than an error, since that is a result of the check.
+    """
+    counts = cycle_counts(clock_edges, divided_edges)
+    return bool(len(counts) >= least and np.all(counts == modulus))
+
+
+def full_swing(v, vdd, low=0.1, high=0.9):
+    """Whether v reaches above high times vdd and below low times vdd."""
+    v = np.asarray(v, dtype=float)
+    if v.ndim != 1 or len(v) == 0 or not np.all(np.isfinite(v)):
+        raise ValueError('samples are empty or not finite')
+    return bool(v.max() > high * vdd and v.min() < low * vdd)
+
+
+def first_output(clock_edges, output_edges, release):
+    """Clock edges from release to the first output edge, and the delay from the last of them."""
+    clock_edges = _edge_times(clock_edges)
+    output_edges = _edge_times(output_edges)
+    if len(output_edges) == 0:
+        raise ValueError('output never rises')
+    first = output_edges[0]
+    driving = clock_edges[(clock_edges > release) & (clock_edges < first)]
+    if len(driving) == 0:
+        raise ValueError('no clock edge between release and the first output edge')
+    return len(driving), float(first - driving[-1])
+
+
+def _both_edges(t, v, level):
+    return np.sort(np.concatenate((edges(t, v, level), edges(t, v, level, rising=False))))
+
+
+def phase_lengths(t, v, level):
+    """Every high and low time that lies between two edges."""
+    times = _both_edges(t, v, level)
+    if len(times) < 3:
+        raise ValueError('fewer than two whole phases')
+    return np.diff(times)
+
+
+def swing(t, v, level):
+    """Lowest mid-phase level of any high phase less the highest of any low phase."""
+    times = _both_edges(t, v, level)
+    levels = np.interp((times[:-1] + times[1:]) / 2, t, v)
+    highs, lows = levels[levels > level], levels[levels <= level]
+    if not len(highs) or not len(lows):
+        raise ValueError('no whole high and low phase')
+    return float(highs.min() - lows.max())
+
+
+def pulses(t, v, level, start, count):
+    """Rise times and widths of the count pulses that rise after start."""
+    rises = edges(t, v, level, rising=True)
+    falls = edges(t, v, level, rising=False)
+    rises = rises[rises > start]
+    if len(rises) != count:
+        raise ValueError(f'{len(rises)} rising edges after {start:g} s, expected {count}')
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise ValueError(f'pulse rising at {rise:g} s never falls')
+        widths.append(later[0] - rise)
+    return rises, np.array(widths)
+
+
+def complement_skew(t, true, complement, level, start):
+    """Largest time between an edge of true after start and the nearest opposite edge of complement."""
+    lags = []
+    for rising in (True, False):
+        true_edges = edges(t, true, level, rising=rising)
+        true_edges = true_edges[true_edges > start]
+        opposite = edges(t, complement, level, rising=not rising)
+        if len(true_edges) == 0 or len(opposite) == 0:
+            raise ValueError('true or complement has no edge to pair')
+        for edge in true_edges:
+            nearest = opposite[np.argmin(np.abs(opposite - edge))]
+            lags.append(nearest - edge)
+    return float(max(abs(lag) for lag in lags))
+
+
+def window_peaks(t, v, starts, length):
+    """Highest sample of v in each window from a start time for length."""
+    t, v = _samples(t, v)
+    peaks = []
+    for start in starts:
+        inside = (t >= start) & (t < start + length)
+        if not np.any(inside):
+            raise ValueError(f'no sample in the window from {start:g} s')
+        peaks.append(np.max(v[inside]))
+    return np.array(peaks)
+
+
+def print_figures(figures, digits=6):
+    """Print each figure as a line name = value, once every one is known to be finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f'{name} is not finite')
+    for name, value in figures.items():
+        print(f'{name} = {value:.{digits}g}')
