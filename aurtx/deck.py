@@ -70,6 +70,11 @@ def logic_input(name, wave, supply='vdrv', stages=2):
     return f'v{name} {name}_src 0 {wave}\n' + driver(name, supply=supply, cells=(INVERTER,) * stages)
 
 
+def inverted_input(name, points, vdd, supply='vbench'):
+    """A logic input driven through one kit inverter, its source giving the complement of the (time, level) points."""
+    return logic_input(name, wave([(time, vdd * (1 - level)) for time, level in points]), supply=supply, stages=1)
+
+
 def wave(points):
     """Source value for (time, volts) points, a dc level when there is one point."""
     if len(points) == 0:
@@ -102,6 +107,30 @@ def steps(start, edge_times, edge=EDGE):
         points += [(time - edge / 2, level), (time + edge / 2, 1 - level)]
         level = 1 - level
     return points
+
+
+def staircase(levels, start, hold, edge=EDGE):
+    """Points of a source that holds each level in turn for hold from start on, the first level also before start.
+
+    Each edge is centred on its time.
+    """
+    if len(levels) == 0:
+        raise ValueError('no levels')
+    if not start >= 0 or not hold > edge > 0:
+        raise ValueError(f'start {start}, hold {hold} and edge {edge} do not make a staircase')
+    points = [(0.0, levels[0])]
+    for step, level in enumerate(levels[1:], 1):
+        time = start + step * hold
+        points += [(time - edge / 2, levels[step - 1]), (time + edge / 2, level)]
+    return points
+
+
+def staircase_windows(count, start, hold, settle):
+    """(start, stop) of each of count staircase levels, from settle after the level begins to its end."""
+    if count < 1 or not 0 < settle < hold:
+        raise ValueError(f'{count} levels held {hold} s cannot settle for {settle} s')
+    ends = [start + hold * (step + 1) for step in range(count)]
+    return [(end - (hold - settle), end) for end in ends]
 
 
 def header_at(header, temperature, path):

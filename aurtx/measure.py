@@ -96,6 +96,16 @@ def duty(t, v, level):
     return float(high.sum() / (rises[-1] - rises[0]))
 
 
+def window_frequency(t, v, level, start, stop):
+    """Frequency from the rising edges and duty of v between start and stop."""
+    t, v = _samples(t, v)
+    inside = (t >= start) & (t <= stop)
+    rises = edges(t[inside], v[inside], level)
+    if len(rises) < 2:
+        raise ValueError(f'only {len(rises)} rising edges between {start:.3g} and {stop:.3g} s')
+    return frequency(rises), duty(t[inside], v[inside], level)
+
+
 def phase_errors(ref_edges, fb_edges):
     """Feedback edge minus its reference edge, positive when feedback lags.
 
@@ -218,6 +228,30 @@ def gain_ratio(curves, vlow=0.45, vhigh=1.3):
         ratios.append(np.diff(freq) / np.diff(vctrl) / middle)
     ratios = np.concatenate(ratios)
     return float(ratios.min()), float(ratios.max())
+
+
+def _frequencies(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise ValueError('frequencies are not a list')
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError('frequencies are not all finite and positive')
+    return values
+
+
+def band_steps(frequencies):
+    """Fractional step from each band to the next, for frequencies listed fastest band first."""
+    frequencies = _frequencies(frequencies)
+    if len(frequencies) < 2:
+        raise ValueError('fewer than 2 bands')
+    return frequencies[:-1] / frequencies[1:] - 1
+
+
+def nearest_index(frequencies, target):
+    """Index of the frequency closest to target, the first of equals."""
+    if not math.isfinite(target):
+        raise ValueError(f'target {target} is not finite')
+    return int(np.argmin(np.abs(_frequencies(frequencies) - target)))
 
 
 def read_sweep(path, column, start, stop, step):

@@ -1,9 +1,8 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from aurtx import deck, measure, spice
+from aurtx import bench, deck, measure, spice
 
 # vctrl sweeps as start, stop and step, kept coarse because every point of the buffer's
 # follower loop needs gmin stepping under the kit's hsa compatibility mode
@@ -167,8 +166,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (RuntimeError, ValueError, KeyError) as error:
-        print(f'cp bench failed: {error}', file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, 'cp')

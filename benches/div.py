@@ -1,16 +1,9 @@
-import sys
 from pathlib import Path
 
-from aurtx import deck, measure, spice
+from aurtx import bench, deck, measure, spice
 
 RING_PERIOD = 1.25e-9
 VECTORS = ('ring', 'rst', 'd2', 'fb', 'clk_out', 'clk_en')
-
-
-def control(name, points, vdd):
-    """A control input driven through one kit inverter, so its source gives the complement."""
-    wave = deck.wave([(time, vdd * (1 - level)) for time, level in points])
-    return deck.logic_input(name, wave, supply='vbench', stages=1)
 
 
 def release_time(period):
@@ -34,10 +27,10 @@ def bench_deck(env, title, period, stop, nsel, clk_en_edges=()):
         'cring ring 0 5f',
         '',
         '* controls',
-        control('rst', deck.steps(1, [release_time(period)]), env.vdd),
-        control('nsel0', [(0.0, nsel & 1)], env.vdd),
-        control('nsel1', [(0.0, nsel >> 1 & 1)], env.vdd),
-        control('clk_en', deck.steps(0, clk_en_edges), env.vdd),
+        deck.inverted_input('rst', deck.steps(1, [release_time(period)]), env.vdd),
+        deck.inverted_input('nsel0', [(0.0, nsel & 1)], env.vdd),
+        deck.inverted_input('nsel1', [(0.0, nsel >> 1 & 1)], env.vdd),
+        deck.inverted_input('clk_en', deck.steps(0, clk_en_edges), env.vdd),
         '',
         '* blocks and their loads',
         'xdiv2 ring rst d2 vdut 0 div2',
@@ -123,8 +116,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        print(f'div bench failed: {error}', file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, 'div')

@@ -1,7 +1,6 @@
-import sys
 from pathlib import Path
 
-from aurtx import deck, measure, spice
+from aurtx import bench, deck, measure, spice
 
 BUFFER_INPUTS = (('low', 0.45), ('mid', 0.875), ('high', 1.3))
 BUFFER_SWEEP = (BUFFER_INPUTS[0][1], BUFFER_INPUTS[-1][1], BUFFER_INPUTS[1][1] - BUFFER_INPUTS[0][1])
@@ -128,8 +127,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (RuntimeError, ValueError, KeyError) as error:
-        print(f'iref bench failed: {error}', file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, 'iref')

@@ -1,10 +1,9 @@
 import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from aurtx import deck, measure, spice
+from aurtx import bench, deck, measure, spice
 
 PERIOD = 20e-9
 FIRST_EDGE = 5e-9
@@ -135,8 +134,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f'pfd bench failed: {error}', file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, 'pfd')

@@ -340,3 +340,63 @@ def test_print_figures_rejects_unknown(capsys, value):
     with pytest.raises(ValueError):
         measure.print_figures({'power_mw': 1.0, 'settle_us': value})
     assert capsys.readouterr().out == ''
+
+
+def two_rates():
+    """1 GHz at 30 % duty until 10 ns, then 500 MHz at 70 % duty until 20 ns."""
+    rises = np.concatenate((0.1e-9 + 1e-9 * np.arange(10), 10.1e-9 + 2e-9 * np.arange(5)))
+    highs = np.concatenate((np.full(10, 0.3e-9), np.full(5, 1.4e-9)))
+    return toggles(np.ravel(np.column_stack((rises, rises + highs))), 20.1e-9)
+
+
+def test_window_frequency():
+    t, v = two_rates()
+    freq, high = measure.window_frequency(t, v, 0.9, 0, 10e-9)
+    assert freq == pytest.approx(1e9, rel=1e-4)
+    assert high == pytest.approx(0.3, abs=1e-3)
+    freq, high = measure.window_frequency(t, v, 0.9, 10.05e-9, 20.1e-9)
+    assert freq == pytest.approx(0.5e9, rel=1e-4)
+    assert high == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize('start, stop', [(0, 1e-9), (10e-9, 5e-9), (30e-9, 40e-9)])
+def test_window_frequency_rejects_short_window(start, stop):
+    t, v = two_rates()
+    with pytest.raises(ValueError):
+        measure.window_frequency(t, v, 0.9, start, stop)
+
+
+def test_window_frequency_rejects_garbled():
+    t, v = two_rates()
+    with pytest.raises(ValueError):
+        measure.window_frequency(t, v[:-1], 0.9, 0, 10e-9)
+    v = v.copy()
+    v[5000] = math.nan
+    with pytest.raises(ValueError):
+        measure.window_frequency(t, v, 0.9, 0, 10e-9)
+
+
+def test_band_steps():
+    assert measure.band_steps([800e6, 760e6, 700e6]) == pytest.approx([800 / 760 - 1, 760 / 700 - 1])
+    assert measure.band_steps([700e6, 760e6, 800e6]) == pytest.approx([700 / 760 - 1, 760 / 800 - 1])
+
+
+@pytest.mark.parametrize('frequencies', [[800e6], [], [800e6, math.nan], [800e6, 0], [[800e6, 700e6]]])
+def test_band_steps_rejects_garbled(frequencies):
+    with pytest.raises(ValueError):
+        measure.band_steps(frequencies)
+
+
+def test_nearest_index():
+    frequencies = [700e6, 790e6, 815e6, 805e6]
+    assert measure.nearest_index(frequencies, 800e6) == 3
+    assert measure.nearest_index(frequencies[::-1], 800e6) == 0
+    assert measure.nearest_index(frequencies, 600e6) == 0
+    assert measure.nearest_index([810e6, 790e6], 800e6) == 0
+    assert measure.nearest_index([790e6, 810e6], 800e6) == 0
+
+
+@pytest.mark.parametrize('frequencies, target', [([], 800e6), ([790e6, math.nan], 800e6), ([790e6], math.nan)])
+def test_nearest_index_rejects_garbled(frequencies, target):
+    with pytest.raises(ValueError):
+        measure.nearest_index(frequencies, target)

@@ -133,3 +133,51 @@ def test_header_at_rejects_temperature_lines(tmp_path, text):
 def test_header_at_rejects_missing(tmp_path):
     with pytest.raises(OSError):
         deck.header_at(tmp_path / 'absent.spice', -40, tmp_path / 'cold.spice')
+
+
+def test_inverted_input():
+    assert deck.inverted_input('band0', [(0.0, 1)], 1.8) == (
+        'vband0 band0_src 0 dc 0\n'
+        'rband0 band0_src band0_a 1k\n'
+        'xband0 band0_a 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1\n'
+    )
+    text = deck.inverted_input('rst', deck.steps(1, [2e-9]), 1.71, supply='vdrv')
+    assert text.splitlines()[0] == 'vrst rst_src 0 pwl(0 0 1.9e-09 0 2.1e-09 1.71)'
+    assert text.splitlines()[2] == 'xrst rst_a 0 0 vdrv vdrv rst sky130_fd_sc_hd__inv_1'
+
+
+@pytest.mark.parametrize('points', [[], [(1e-9, 1)], [(0, 1), (2e-9, 1), (1e-9, 0)], [(0, math.nan)]])
+def test_inverted_input_rejects_garbled(points):
+    with pytest.raises(ValueError):
+        deck.inverted_input('pd', points, 1.8)
+
+
+def test_staircase():
+    points = deck.staircase([0.4, 0.5, 0.7], 8e-9, 14e-9)
+    assert [level for _, level in points] == [0.4, 0.4, 0.5, 0.5, 0.7]
+    assert [time for time, _ in points] == pytest.approx([0, 21.9e-9, 22.1e-9, 35.9e-9, 36.1e-9], abs=1e-18)
+    assert [level for _, level in deck.staircase([1.3, 0.45], 0, 10e-9)] == [1.3, 1.3, 0.45]
+    assert deck.staircase([0.875], 8e-9, 14e-9) == [(0.0, 0.875)]
+
+
+@pytest.mark.parametrize('levels, start, hold', [
+    ([], 8e-9, 14e-9),
+    ([0.4, 0.5], -1e-9, 14e-9),
+    ([0.4, 0.5], 8e-9, 100e-12),
+    ([0.4, 0.5], 8e-9, math.nan),
+])
+def test_staircase_rejects_timing(levels, start, hold):
+    with pytest.raises(ValueError):
+        deck.staircase(levels, start, hold)
+
+
+def test_staircase_windows():
+    windows = deck.staircase_windows(3, 8e-9, 14e-9, 5e-9)
+    assert [start for start, _ in windows] == pytest.approx([13e-9, 27e-9, 41e-9], abs=1e-18)
+    assert [stop for _, stop in windows] == pytest.approx([22e-9, 36e-9, 50e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize('count, settle', [(0, 5e-9), (3, 0), (3, 14e-9), (3, math.nan)])
+def test_staircase_windows_rejects_settling(count, settle):
+    with pytest.raises(ValueError):
+        deck.staircase_windows(count, 8e-9, 14e-9, settle)
