@@ -1,7 +1,6 @@
 """Closed-loop transistor bench: band search, lock-point search, then a phase-step run."""
 
 import argparse
-import os
 import re
 import resource
 import sys
@@ -9,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from aurtx import measure, spice
+from aurtx import bench, deck, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REFERENCE_HZ = 50e6
 MODULUS = {0: 12, 1: 14, 2: 16}
 
@@ -30,67 +28,45 @@ def netlist_with(environment, behavioural, folder):
     return path
 
 
-def driver(name, level, vdd):
-    """A static code pin driven through two kit inverters from a bench level."""
-    return (f"v{name} {name}_src 0 {level * vdd}\n"
-            f"x{name}_a {name}_src 0 0 vbench vbench {name}_n sky130_fd_sc_hd__inv_1\n"
-            f"x{name}_b {name}_n 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n")
-
-
-def pwl_driver(name, points, vdd):
-    """A code pin that follows a piecewise-linear bench level through two kit inverters."""
-    pwl = " ".join(f"{t:.4e} {v * vdd}" for t, v in points)
-    return (f"v{name} {name}_src 0 pwl({pwl})\n"
-            f"x{name}_a {name}_src 0 0 vbench vbench {name}_n sky130_fd_sc_hd__inv_1\n"
-            f"x{name}_b {name}_n 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1\n")
-
-
-def deck(environment, netlist, band, nsel, vctrl, stop, ref_first=None, hold_release=None,
-         rst_release=2e-9, wrdata=None, step_max=25e-12):
+def deck_text(environment, netlist, band, nsel, vctrl, stop, ref_first=None, hold_release=None,
+              rst_release=2e-9, wrdata=None, step_max=25e-12):
     vdd = environment.vdd
-    lines = ["* aurtx loop", f".include {environment.header}", f".include {CELLS}",
-             f".include {netlist}", f".include {ROOT / 'blocks/aurtx.spice'}",
-             f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"]
+    lines = [*deck.head("aurtx loop", environment.header, deck.STANDARD_CELLS, netlist,
+                        ROOT / "blocks/aurtx.spice", options="method=trap klu"),
+             f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}"]
 
-    for bit in range(4):
-        lines.append(driver(f"band{bit}", (band >> bit) & 1, vdd))
-    lines.append(driver("nsel0", nsel & 1, vdd))
-    lines.append(driver("nsel1", (nsel >> 1) & 1, vdd))
-    for name in ("preset", "pd", "fast"):
-        lines.append(driver(name, 0, vdd))
-    lines.append(driver("clk_en", 1, vdd))
-    lines.append(pwl_driver("rst", [(0, 1), (rst_release, 1), (rst_release + 200e-12, 0)], vdd))
-    if hold_release is None:
-        lines.append(driver("hold", 1, vdd))
-    else:
-        lines.append(pwl_driver("hold", [(0, 1), (hold_release, 1), (hold_release + 200e-12, 0)], vdd))
+    # code pins through kit inverters
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels.update(nsel0=nsel & 1, nsel1=(nsel >> 1) & 1, preset=0, pd=0, fast=0, clk_en=1)
+    for name, level in levels.items():
+        lines.append(deck.logic_input(name, deck.wave([(0, level * vdd)])))
+    lines.append(deck.logic_input("rst", deck.wave(deck.step(rst_release, vdd, 0))))
+    hold = [(0, vdd)] if hold_release is None else deck.step(hold_release, vdd, 0)
+    lines.append(deck.logic_input("hold", deck.wave(hold)))
 
     # reference through a 200 ohm source
     if ref_first is None:
         lines.append("vref ref_src 0 0")
     else:
         period = 1 / REFERENCE_HZ
-        lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first - 100e-12:.6e} 200p 200p "
-                     f"{period / 2 - 200e-12:.6e} {period:.6e})")
+        lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first - deck.EDGE / 2:.6e} {deck.EDGE:.3e} "
+                     f"{deck.EDGE:.3e} {period / 2 - deck.EDGE:.6e} {period:.6e})")
     lines.append("rref ref_src ref 200")
 
     lines.append("xpll ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast "
                  "clk_en rst vdd 0 aurtx")
     lines.append("cload clk_out 0 250f")
     lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.c1top)={vctrl:.5f}")
-    lines.append(".options method=trap klu")
-    saves = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
-    control = [".control", "set num_threads=1", f"save {saves}",
-               f"tran 1p {stop:.6e} 0 {step_max:.3e}", "rusage all"]
+
+    vectors = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
+    commands = [f"save {vectors}", f"tran 1p {stop:.6e} 0 {step_max:.3e}", "rusage all"]
     if wrdata:
-        control += ["set wr_vecnames", "set wr_singlescale",
-                    f"wrdata {wrdata} v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"]
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+        commands.append(f"wrdata {wrdata} {vectors}")
+    return "\n".join(lines + deck.control(*commands)) + "\n"
 
 
-def ring_frequency(environment, netlist, folder, name, band, nsel, vctrl, settle=15e-9, span=30e-9):
-    text = deck(environment, netlist, band, nsel, vctrl, settle + span, wrdata=f"{name}.txt")
+def ring_frequency(environment, netlist, folder, name, band, nsel, vctrl, settle=60e-9, span=40e-9):
+    text = deck_text(environment, netlist, band, nsel, vctrl, settle + span, wrdata=f"{name}.txt")
     spice.run(text, folder, name)
     table = measure.read_table(folder / f"{name}.txt")
     ring = table["v(xpll.ring)"]
@@ -104,7 +80,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks taken from benches/behavioural")
     parser.add_argument("--nsel", type=int, default=2)
-    parser.add_argument("--duration", type=float, default=6e-6)
+    parser.add_argument("--duration", type=float, default=3e-6)
     parser.add_argument("--start-error", type=float, default=1.0e-9)
     args = parser.parse_args()
 
@@ -134,7 +110,7 @@ def main():
 
     # first divider edge with the loop held
     name = "preview"
-    text = deck(environment, netlist, band, args.nsel, vlock, 80e-9, wrdata=f"{name}.txt")
+    text = deck_text(environment, netlist, band, args.nsel, vlock, 80e-9, wrdata=f"{name}.txt")
     spice.run(text, folder, name)
     table = measure.read_table(folder / f"{name}.txt")
     fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
@@ -144,8 +120,9 @@ def main():
 
     # closed loop
     name = "closed"
-    text = deck(environment, netlist, band, args.nsel, vlock, args.duration, ref_first=ref_first,
-                hold_release=ref_first - 2e-9, wrdata=f"{name}.txt")
+    # a 10 ps step limit: at 25 ps the divider's delay moved by 5 ps from cycle to cycle at ff
+    text = deck_text(environment, netlist, band, args.nsel, vlock, args.duration, ref_first=ref_first,
+                     hold_release=ref_first - 2e-9, wrdata=f"{name}.txt", step_max=10e-12)
     log = spice.run(text, folder, name)
     table = measure.read_table(folder / f"{name}.txt")
     t = table["time"]
@@ -183,4 +160,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    bench.run(main, "loop")

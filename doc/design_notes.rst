@@ -27,6 +27,42 @@ Reset pulse of 560 to 600 ps
 Detector gain of 1.65 near zero error
    A 20 ps error gave a 33 ps width difference, because the late flip-flop's output saw the AND node through a pass device that the early side had already turned on. A separate copy of each output now drives the AND, so the output that sets the timing sees a fixed load.
 
+Detector gain at ff with fb leading
+   At ff the 161 ps reset arrives before the late side's output has settled, so UP falls about 3 ps early and fb leading by 20 ps reads as -25.7 ps (29 % high) in the ``pfd`` bench. A stronger output pull-up gave -23.1 ps but stretched the reset at the ss, -40 C crossing to 392 ps, so it was not kept. The specification's gain row is judged at ss and -40 C, where the bench reads 18.9 and -19.1 ps. This case is still open.
+
+Pump and filter
+---------------
+
+Charge shared by unequal steering paths
+   The hold switch first sat only in the vctrl path, so the summing node of the PMOS source moved 50 mV each time it was steered, and a 1 ns error delivered 33.7 fC instead of 40 fC in a short transient. Always-on copies of the series switches now sit in the off paths, which gives 39.7 fC and -0.4 fC at zero error.
+
+Off-side node drooping
+   The buffer amplifier cannot source the whole pump current, so the off-side node drooped from 0.875 to 0.56 V during a 1 ns UP-only pulse (11 % charge lost). About 2 pF of MIM on the off-side node holds the droop to 20 mV.
+
+Preset switch leaking at ff and 125 C
+   The first preset switch was a transmission gate. With the divider off its midpoint floated to VDD and the PMOS leaked 82 to 87 nA into the C1 node. An NMOS-only switch with the midpoint parked at VDD leaks 0.13 nA.
+
+Preset too slow at ss
+   The continuous resistor model reads higher than hand values, so the preset divider's Thevenin resistance came out at 4.6 kOhm and the C1 node settled in 1.27 us at ss. The divider was recalibrated from a simulated resistor to about 2.5 kOhm, and settles in 864 ns at ss.
+
+Oscillator
+----------
+
+Converter stuck in triode
+   A standard ``pfet_01v8`` has a threshold near 1 V here, so a PMOS diode master left the follower's drain at 0.6 V and the tuning vanished (Kvco/f about 0.01 /V). The master is a low-threshold device with a resistive level shift from drain to gate.
+
+Follower V_GS of 0.46 V at 1.3 V
+   Body effect at a 0.84 V source raised the native follower's V_GS with a width of 10 um. A width of 30 um keeps it at or below 0.354 V at every corner.
+
+Ring resting on its DC point
+   The ring's operating point is its metastable midpoint, so the first measurement windows had no edges. Benches kick one ring node with an initial condition.
+
+Open bank nodes drifting for a microsecond
+   With its switch off, a bank capacitor's lower node is held only by leakage. The ring swing drove the switch junction below ground on each cycle, which pumped the node up from 0.44 to 0.53 V over about 0.5 us at ss and moved the ring by 0.7 % in the first microsecond after a band change. The loop bench saw it as a 13 to 27 mV gap between the open-loop lock estimate and the closed-loop lock point, and as a slow tail in the phase error. A 0.42 by 20 um PMOS pull-up was tried first and has no valid model bin at ss. At 0.42 by 8 um its channel capacitance loaded the open node and band 1 at ss fell from 812 to 547 MHz. The fix is a minimum PMOS diode behind a minimum PMOS switch on each bank node, which holds an open node near 1.63 V so the junction never conducts. A transient at ss then read 822.84 MHz at 60 ns and 822.88 MHz at 450 ns, and band 1 rose by 1.3 %.
+
+Tuning range against gain
+   The ring's frequency rises only as about current to the power 0.6 near 1 GHz, because much of each stage's delay is the inverter's own. Reaching a tuning ratio near 1.4 needed the I_fix share to fall to 21 to 43 %, and Kvco/f then spans 0.23 to 0.75 /V within a band at tt. Shorter and longer inverters, low-threshold inverters, starve ratios of 0.5 to 3 and wider starve devices were tried without success. The plan's Kvco/f budget of 0.32 to 0.53 /V is missed and stays on the pending list.
+
 Dividers and output gate
 ------------------------
 
@@ -41,6 +77,15 @@ Offset of 9 mV at the ends of the range
 
 Phase margin of 40 degrees at 0.1 pF
    The mirror and folding poles sat too low. A shorter, smaller mirror and shorter cascodes raised the margin to about 63 degrees at 0.1 pF and 75 to 84 degrees at 0.2 pF (AC loop gain on an earlier bias).
+
+Closed loop
+-----------
+
+Numerical jitter of the divider at a 25 ps step
+   At ff the fb period varied by 5.6 ps rms from cycle to cycle with a 25 ps step limit, while 16 ring periods varied by 1.7 ps, so the divider's simulated delay moved with the time grid. In a 450 ns run at ff a 10 ps limit gave 1.3 ps at 1.74 times the CPU time, ``trtol=1`` gave 1.4 ps at 1.9 times and ``reltol=1e-4`` gave 1.6 ps at 2.4 times. The closed-loop run uses a 10 ps limit.
+
+Slow phase tail from the start voltage
+   The first closed-loop runs started 13 mV (tt) and 27 mV (ss) away from the lock point, because the open bank nodes were still drifting in the short open-loop runs that estimate it, and the error then decayed with the filter's slow pole for several microseconds. The bank keeper removes the drift.
 
 Measurement code
 ----------------
