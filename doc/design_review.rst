@@ -24,17 +24,17 @@ Plan review
      - ``pfd`` buffered ref but not fb. The loop aligns the flip-flop clocks, so fb lagged at the detector ports by one buffer delay (about 110 ps at tt, 200 ps at ss) against the 150 ps limit.
      - serious
      - Identical input buffers with identical loads on ref and fb inside ``pfd``.
-     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff. The ``loop_static_phase`` row reads the error at the detector inputs.
+     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff, held to ±20 ps by the project's row ``pfd_delay_match``. The ``loop_static_phase`` row reads the error at the detector inputs.
    * - R3
      - The static phase budget assumed a 400 ps reset while the plan allowed 600 ps, and the goal counted the pump's systematic offset twice.
      - serious
      - Reset pulse 150 to 400 ps at every corner including ss at -40 C, systematic up/down mismatch at most 8 %, and the goal taken as the nominal loop error plus three sigma of the pump bench.
-     - ``pfd`` bench prints ``reset_pulse_ps`` at tt, ss and ff, and its crossing run at ss, 1.71 V, -40 C is recorded in the design notes. The ``pump`` bench and the goal are not built yet (pending ``pump_bench``).
+     - ``pfd`` bench prints ``reset_pulse_ps`` at tt, ss and ff, held to 150 to 400 ps by the project's row ``pfd_reset_pulse``. Its crossing run at ss, 1.71 V, -40 C (360 ps) is outside CI and recorded in the README. The ``pump`` bench and the goal are not built yet (pending ``pump_bench``).
    * - R4
      - With the converter's slope allowed to vary by 25 %, Kvco/f fell to 0.26 /V at ff, N = 12 and vctrl near 1.3 V, and the phase margin to 52 degrees.
      - serious
      - Kvco/f budgeted at 0.32 to 0.53 /V in every band over 0.45 to 1.3 V at every corner.
-     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff. The phase margin and bandwidth rows need the model (pending ``model``).
+     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff, held by the project's rows ``vco_gain_low`` and ``vco_gain_high``. Both are missed (0.14 to 0.80 /V over the three corners) and stand on the pending list. The phase margin and bandwidth rows need the model (pending ``model``).
    * - R5
      - Only the first entry to search went through preset, so a later search ran with the loop closed or from a stale vctrl and could end in cal_fail.
      - serious
@@ -97,4 +97,4 @@ Second reading
      - Static phase error is read at one vctrl, while pump mismatch is worst at the ends of the lock range, so a pump that fails at 1.15 V can pass at mid-range.
      - serious
      - The ``cp`` bench sweeps up/down mismatch over 0.6 to 1.15 V at N = 12 and 16, and prints the worst point. Presetting the static-phase loop run at that point is still open.
-     - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff. The preset at the worst point is on the pending list as ``loop_worst_point``.
+     - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff, held to 8 % by the project's row ``cp_mismatch_lock_range``. The preset at the worst point is on the pending list as ``loop_worst_point``.
