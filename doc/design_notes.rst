@@ -81,6 +81,42 @@ Phase margin of 40 degrees at 0.1 pF
 Closed loop
 -----------
 
+The loop was first closed on the behavioural stand-ins in ``benches/behavioural`` (``python3 -m benches.loop --behavioural ...``), then with one group of blocks at a time on transistors and the rest behavioural, at tt for 2 us, and then on transistors throughout. Every step locked. The peak-to-peak wander of the mixed runs is dominated by the behavioural detector's and dividers' event timing, which moves by up to a time step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistor blocks
+     - start error (ps)
+     - static phase (ps)
+     - wander (ps)
+     - CPU (s)
+   * - none
+     - 991
+     - 0.2
+     - 27 (3 us)
+     - 66
+   * - pfd
+     - 948
+     - 29.0
+     - 5.6
+     - 244
+   * - bias, iref, ota, cp, lpf
+     - 949
+     - 7.7
+     - 7.7
+     - 282
+   * - div2, divm
+     - 955
+     - -3.0
+     - 0.9
+     - 292
+   * - clkout
+     - 939
+     - -3.0
+     - 10.1
+     - 180
+
 Numerical jitter of the divider at a 25 ps step
    At ff the fb period varied by 5.6 ps rms from cycle to cycle with a 25 ps step limit, while 16 ring periods varied by 1.7 ps, so the divider's simulated delay moved with the time grid. In a 450 ns run at ff a 10 ps limit gave 1.3 ps at 1.74 times the CPU time, ``trtol=1`` gave 1.4 ps at 1.9 times and ``reltol=1e-4`` gave 1.6 ps at 2.4 times. The closed-loop run uses a 10 ps limit.
 

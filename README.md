@@ -87,6 +87,16 @@ ngspice, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The P
 
 Logic inputs are active high. `nsel` is 0, 1 or 2 for N of 12, 14 or 16, and sets both the counter's modulus and the pump current (30, 35 or 40 uA from 5 uA units). Band 0 is the fastest band. `fast` bypasses the resistor of the I_fix filter while the controller is in its bias and preset states, so that the ring current has settled when the band search starts.
 
+## Controller
+
+The controller (`rtl/aurtx_ctrl.sv`, with a sequencer, band search, lock detection, loss-of-reference monitor and registers) is not written yet. Besides the plan's state table, it must keep three rules that came from a second reading of the plan:
+
+- The loss-of-reference flag leaves the controller on its own pin, driven from the fb_clk domain, and forces the lock output low while the reference is stopped. The logic bench checks both pins while the reference is still absent.
+- In run, a cumulative count of fb edges less reference edges is kept across windows, and lock drops when it moves by two from its value at lock, so a steady frequency error of a few percent is caught.
+- The shadow fields of nsel, band and override are compared with the applied values as a level. Any difference returns the sequencer to preset from search, acquire, run or fail, and the gate never opens while they differ.
+
+It also drives `fast` high through its bias and preset states.
+
 ## Repository
 
 | folder | contents |
