@@ -20,20 +20,20 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 Every figure below is from the schematic (kit transistors and passives, junction areas, estimated wire loads) and names the bench that made it. No figure comes from a model or an extracted layout yet. The runs are `signoff sim signoff/aurtx.toml BENCH --corner CORNER`, except where a note says otherwise.
 
-The oscillator, loop and detector figures at ss and ff come from the same bench modules run outside `signoff`, on the corner's own model header and the same block netlist (`SIGNOFF_*` set by hand), while the block benches ran in parallel. `signoff run` in CI repeats every one of them.
+All figures in this table come from one whole run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit ac09cb0, which ran every bench at every corner in parallel on eight cores and ended in SIGNOFF OPEN.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.41 | 0.19 | 0.01 | loop |
-| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1140 | 1094 | 1043 | loop |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 7.1 | −0.2 | 11.0 | loop |
-| power of the locked loop at 800 MHz, 250 fF load (`power`) | ≤ 10 mW | 2.61 | 2.22 | 3.18 | loop |
-| lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 385 | 279 | 569 | vco |
-| highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1283 | 926 | 1839 | vco |
-| Kvco/f over every band, vctrl 0.45 to 1.3 V (plan budget, not met) | 0.32 to 0.53 /V | 0.23 to 0.74 | 0.14 to 0.63 | 0.27 to 0.80 | vco |
-| step between adjacent bands (plan budget, not met) | 3.5 to 9.5 % | 3.7 to 9.8 | 4.3 to 10.9 | 3.2 to 9.8 | vco |
-| duty cycle of the ring output | 45 to 55 % | 49.8 to 50.6 | 50.5 to 51.0 | 48.5 to 50.1 | vco |
-| ring error 4.5 us after power-up, filter bypass as in bias and preset | ±0.5 % | −0.03 | −0.02 | −0.06 | vco |
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.41 | 0.16 | 0.35 | loop |
+| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1140 | 1099 | 1159 | loop |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 7.1 | 0.7 | 12.4 | loop |
+| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.61 | 2.22 | 3.13 | loop |
+| lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 385 | 279 | 567 | vco |
+| highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1283 | 927 | 1837 | vco |
+| Kvco/f over every band, vctrl 0.45 to 1.3 V (plan budget, not met) | 0.32 to 0.53 /V | 0.23 to 0.74 | 0.15 to 0.63 | 0.27 to 0.80 | vco |
+| step between adjacent bands (plan budget, not met) | 3.5 to 9.5 % | 3.7 to 9.8 | 4.3 to 10.9 | 3.1 to 9.8 | vco |
+| duty cycle of the ring output | 45 to 55 % | 49.8 to 50.6 | 50.4 to 51.0 | 48.8 to 50.1 | vco |
+| ring error 4.5 us after power-up, filter bypass as in bias and preset (`ifix_settling`) | ±0.5 % | −0.03 | 0.02 | −0.01 | vco |
 | coincident UP and DN pulse at zero error | 150 to 400 ps | 222 | 301 | 161 | pfd |
 | UP rise minus DN rise at zero error, input buffers included | ±20 ps | −0.03 | −0.04 | −0.02 | pfd |
 | up/down current mismatch, vctrl 0.6 to 1.15 V | ≤ 8 % | 0.75 | 0.52 | 0.96 | cp |
@@ -42,7 +42,7 @@ The oscillator, loop and detector figures at ss and ff come from the same bench 
 | buffer offset at 0.45 and 1.3 V | ±10 mV | 1.1, −1.6 | 1.2, −3.3 | 1.2, −1.2 | iref |
 | divider moduli at nsel 0, 1, 2 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 | div |
 
-The loop locks at 800 MHz (N = 16) in band 5 at tt, band 1 at ss and band 13 at ff, with vctrl at 0.829, 0.746 and 0.911 V. The bench estimates the lock voltage from short open-loop runs and starts within 7 mV of it. Its closed-loop run of 3 us took 1495, 1262 and 1381 s of CPU (4.95, 4.18 and 4.58 ms a step at a 10 ps step limit) and the whole bench 29, 25 and 28 minutes on one thread each, over the 15-minute aim and under 30 minutes, with six simulations sharing eight cores. At the ss, 1.71 V, −40 C crossing the detector's reset pulse is 360 ps (pfd bench, `--crossing`).
+The loop locks at 800 MHz (N = 16) in band 5 at tt, band 1 at ss and band 12 at ff, with vctrl at 0.829, 0.743 and 0.849 V. The bench estimates the lock voltage from short open-loop runs and starts within 7 mV of it. In that run the 3 us closed-loop simulation took 1738, 1505 and 1764 s of CPU (5.8, 5.0 and 5.8 ms a step at a 10 ps step limit), and the whole bench 32, 27 and 33 minutes a corner on one thread, with up to eighteen simulations sharing eight cores. This misses the 15-minute aim, and tt and ff are over 30 minutes, so the two-run form is on the pending list. Run by hand with six simulations on eight cores, the same bench took 29, 25 and 28 minutes. At the ss, 1.71 V, −40 C crossing the detector's reset pulse is 360 ps (pfd bench with `--crossing`, run by hand).
 
 Not measured yet, and on the pending list: jitter, reference spur, phase margin, bandwidth and lock time (the model), the gate's shortest phase through enable, disable and reference loss (gate bench with co-simulated logic), the pump's mismatch sigma and the static-phase goal (pump bench), the detector and pump transfer (pfdcp bench and its drawn cell), the model's agreement with the transistor loop, and the controller's logic bench and flow.
 
