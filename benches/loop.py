@@ -1,5 +1,3 @@
-"""Closed-loop transistor bench: band search, lock-point search, then a phase-step run."""
-
 import argparse
 import re
 import resource
@@ -69,11 +67,9 @@ def ring_frequency(environment, netlist, folder, name, band, nsel, vctrl, settle
     text = deck_text(environment, netlist, band, nsel, vctrl, settle + span, wrdata=f"{name}.txt")
     spice.run(text, folder, name)
     table = measure.read_table(folder / f"{name}.txt")
-    ring = table["v(xpll.ring)"]
-    t = table["time"]
-    keep = t >= settle
-    edges = measure.edges(t[keep], ring[keep], environment.vdd / 2)
-    return measure.frequency(edges)
+    frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
+                                            settle, settle + span)
+    return frequency
 
 
 def main():

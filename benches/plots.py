@@ -1,5 +1,3 @@
-"""Datasheet plots from a bench's run folder: the lock transient and the tuning curves."""
-
 import argparse
 import csv
 from pathlib import Path
