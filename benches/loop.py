@@ -126,6 +126,9 @@ def main():
     ref_edges = measure.edges(t, table["v(ref)"], level)
     fb_edges = measure.edges(t, table["v(fb)"], level)
     errors = measure.phase_errors(ref_edges, fb_edges)
+    # lock.csv and the start error index errors by reference edge, so every edge must have its pair
+    if len(errors) != len(ref_edges):
+        raise ValueError(f"{len(ref_edges) - len(errors)} reference edges have no divider edge within half a period")
     period = 1 / REFERENCE_HZ
     window = (t >= ref_edges[-1] - 10 * period) & (t <= ref_edges[-1])
     power = measure.average_power(t, -table["i(vdd)"], environment.vdd,
@@ -133,13 +136,15 @@ def main():
     final_vctrl = float(np.mean(table["v(xpll.vctrl)"][window]))
 
     steps = len(t)
-    np.savetxt(folder / "lock.csv", np.column_stack([ref_edges[:len(errors)], errors]),
+    np.savetxt(folder / "lock.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
     decimate = max(1, steps // 4000)
     np.savetxt(folder / "vctrl.csv", np.column_stack([t[::decimate], table["v(xpll.vctrl)"][::decimate]]),
                delimiter=",", header="time_s,vctrl_v", comments="")
 
     analysis = re.search(r"Total analysis time.*?=\s*([0-9.eE+-]+)", Path(log).read_text())
+    if not analysis:
+        raise ValueError(f"{log} reports no analysis time")
     print(f"band = {band}")
     print(f"lock_vctrl_v = {final_vctrl:.4f}")
     print(f"start_vctrl_offset_mv = {(vlock - final_vctrl) * 1e3:.2f}")
@@ -148,9 +153,8 @@ def main():
     print(f"phase_wander_ps = {measure.wander(errors) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"closed_steps = {steps}")
-    if analysis:
-        print(f"closed_cpu_s = {float(analysis.group(1)):.1f}")
-        print(f"cpu_us_per_step = {float(analysis.group(1)) / steps * 1e6:.1f}")
+    print(f"closed_cpu_s = {float(analysis.group(1)):.1f}")
+    print(f"cpu_us_per_step = {float(analysis.group(1)) / steps * 1e6:.1f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
