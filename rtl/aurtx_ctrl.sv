@@ -1,0 +1,166 @@
+`timescale 1ns / 1ps
+
+module aurtx_ctrl (
+  input  logic       ref_clk,
+  input  logic       fb_clk,
+  input  logic       rst_n,
+  input  logic       reg_write,
+  input  logic [1:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic       pd,
+  output logic       fast,
+  output logic       preset,
+  output logic       hold,
+  output logic [3:0] band,
+  output logic [1:0] nsel,
+  output logic       div_rst,
+  output logic       clk_en,
+  output logic       lock,
+  output logic       lor,
+  output logic       cal_fail
+);
+
+  logic       ref_rst_n;
+  logic       fb_rst_n;
+  logic [7:0] fb_count;
+  logic       lor_ref;
+  logic       enable;
+  logic       restart;
+  logic       differ;
+  logic [3:0] applied_band;
+  logic       applied_override;
+  logic [2:0] state;
+  logic       apply;
+  logic       searching;
+  logic       tracking;
+  logic       sequencer_hold;
+  logic       sequencer_clk_en;
+  logic       search_done;
+  logic       search_fail;
+  logic [3:0] trial_band;
+  logic [3:0] found_band;
+  logic [3:0] band_next;
+  logic       lock_ref;
+
+  // reset release in each domain
+  reset_sync ref_reset (
+    .clk        (ref_clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (ref_rst_n)
+  );
+
+  reset_sync fb_reset (
+    .clk        (fb_clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (fb_rst_n)
+  );
+
+  // domain crossings
+  fb_counter fb_edges (
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .count     (fb_count)
+  );
+
+  ref_monitor monitor (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .lor       (lor),
+    .lor_ref   (lor_ref)
+  );
+
+  // control
+  regs registers (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .reg_write  (reg_write),
+    .reg_addr   (reg_addr),
+    .reg_wdata  (reg_wdata),
+    .reg_rdata  (reg_rdata),
+    .apply      (apply),
+    .lock       (lock_ref && !lor_ref),
+    .lor        (lor_ref),
+    .cal_fail   (cal_fail),
+    .clk_on     (sequencer_clk_en && !lor_ref),
+    .found_band (found_band),
+    .enable     (enable),
+    .restart    (restart),
+    .nsel       (nsel),
+    .band       (applied_band),
+    .override   (applied_override),
+    .differ     (differ)
+  );
+
+  sequencer control (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .enable      (enable),
+    .restart     (restart),
+    .differ      (differ),
+    .override    (applied_override),
+    .lock        (lock_ref),
+    .lor         (lor_ref),
+    .search_done (search_done),
+    .search_fail (search_fail),
+    .state       (state),
+    .apply       (apply),
+    .searching   (searching),
+    .tracking    (tracking),
+    .pd          (pd),
+    .fast        (fast),
+    .preset      (preset),
+    .hold        (sequencer_hold),
+    .clk_en      (sequencer_clk_en),
+    .div_rst     (div_rst),
+    .cal_fail    (cal_fail)
+  );
+
+  band_search search (
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .enable   (searching),
+    .fb_count (fb_count),
+    .trial    (trial_band),
+    .found    (found_band),
+    .done     (search_done),
+    .fail     (search_fail)
+  );
+
+  lock_detect detect (
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .enable   (tracking),
+    .fb_count (fb_count),
+    .lock     (lock_ref)
+  );
+
+  // band pins
+  always_comb begin
+    if (state == 3'd3) begin
+      band_next = trial_band;
+    end else if (applied_override) begin
+      band_next = applied_band;
+    end else begin
+      band_next = found_band;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      band <= '0;
+    end else begin
+      band <= band_next;
+    end
+  end
+
+  // loss of reference acts on the pins directly, since ref_clk has stopped
+  assign clk_en = sequencer_clk_en && !lor;
+  assign hold   = sequencer_hold || lor;
+  assign lock   = lock_ref && !lor;
+
+endmodule
