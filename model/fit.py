@@ -1,0 +1,192 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+BANDS = 16
+NSEL = (0, 1, 2)
+MODULUS = {0: 12, 1: 14, 2: 16}
+
+# the edge model interpolates linearly on this vctrl grid, fine enough that
+# its slope matches the smooth curve's Kvco to well under 1 %
+GRID_STEP = 1e-3
+
+
+def _number(value, name, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f'{name} is not a number: {value!r}') from None
+    if not math.isfinite(number) or (positive and not number > 0):
+        raise ValueError(f'{name} must be a {"positive" if positive else "finite"} number, not {value!r}')
+    return number
+
+
+def _curve(values, name, length=None, positive=False):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f'{name} is not a list of numbers') from None
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f'{name} needs at least two values')
+    if length is not None and array.size != length:
+        raise ValueError(f'{name} has {array.size} values against {length} vctrl points')
+    if not np.all(np.isfinite(array)) or (positive and not np.all(array > 0)):
+        raise ValueError(f'{name} holds a value that is not {"positive" if positive else "finite"}')
+    return array
+
+
+def _ascending(values, name):
+    array = _curve(values, name)
+    if not np.all(np.diff(array) > 0):
+        raise ValueError(f'{name} must rise strictly')
+    return array
+
+
+def _by_nsel(table, name, length):
+    if not isinstance(table, dict) or sorted(table) != [str(nsel) for nsel in NSEL]:
+        raise ValueError(f'{name} must have the keys "0", "1" and "2"')
+    return {nsel: _curve(table[str(nsel)], f'{name}[{nsel}]', length, positive=True) for nsel in NSEL}
+
+
+class Fit:
+    """Block parameters of one corner, read from a characterisation fit file."""
+
+    def __init__(self, data):
+        try:
+            self.corner = str(data['corner'])
+            self.vdd = _number(data['vdd'], 'vdd', positive=True)
+            self.temp = _number(data['temp'], 'temp')
+            self.reference_hz = _number(data['reference_hz'], 'reference_hz', positive=True)
+
+            lpf = data['filter']
+            self.r1 = _number(lpf['r1_ohm'], 'filter.r1_ohm', positive=True)
+            self.c1 = _number(lpf['c1_f'], 'filter.c1_f', positive=True)
+            self.c2 = _number(lpf['c2_f'], 'filter.c2_f', positive=True)
+            self.preset_v = _number(lpf['preset_v'], 'filter.preset_v', positive=True)
+
+            pump = data['pump']
+            self.pump_vctrl = _ascending(pump['vctrl_v'], 'pump.vctrl_v')
+            self.up_a = _by_nsel(pump['up_a'], 'pump.up_a', self.pump_vctrl.size)
+            self.dn_a = _by_nsel(pump['dn_a'], 'pump.dn_a', self.pump_vctrl.size)
+
+            detector = data['detector']
+            self.up_width = _number(detector['up_width_s'], 'detector.up_width_s', positive=True)
+            self.dn_width = _number(detector['dn_width_s'], 'detector.dn_width_s', positive=True)
+            self.zero_charge = _number(detector['zero_charge_c'], 'detector.zero_charge_c')
+            self.detector_delay = _number(detector['delay_s'], 'detector.delay_s')
+
+            ring = data['ring']
+            self.ring_vctrl = _ascending(ring['vctrl_v'], 'ring.vctrl_v')
+            if len(ring['f_hz']) != BANDS:
+                raise ValueError(f'ring.f_hz has {len(ring["f_hz"])} bands, not {BANDS}')
+            self.ring_f = np.array([_curve(curve, f'ring.f_hz[{band}]', self.ring_vctrl.size, positive=True)
+                                    for band, curve in enumerate(ring['f_hz'])])
+
+            delays = data['divider']['delay_s']
+            if sorted(delays) != [str(nsel) for nsel in NSEL]:
+                raise ValueError('divider.delay_s must have the keys "0", "1" and "2"')
+            self.divider_delay = {nsel: _number(delays[str(nsel)], f'divider.delay_s[{nsel}]') for nsel in NSEL}
+
+            self.sources = dict(data.get('sources', {}))
+        except KeyError as missing:
+            raise ValueError(f'fit has no {missing}') from None
+        except (TypeError, AttributeError):
+            raise ValueError('fit is not laid out as a fit file') from None
+
+        if self.detector_delay < 0 or min(self.divider_delay.values()) < 0:
+            raise ValueError('a delay is negative')
+
+        self._tuning = [PchipInterpolator(self.ring_vctrl, curve, extrapolate=False) for curve in self.ring_f]
+        self._slope = [curve.derivative() for curve in self._tuning]
+        self.grid = np.arange(0.0, self.vdd + GRID_STEP / 2, GRID_STEP)
+        self.frequency_grid = np.array([self.frequency(band, self.grid) for band in range(BANDS)])
+        self.up_grid = {nsel: self._pump(self.up_a[nsel], self.grid) for nsel in NSEL}
+        self.dn_grid = {nsel: self._pump(self.dn_a[nsel], self.grid) for nsel in NSEL}
+
+    @classmethod
+    def load(cls, path):
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise ValueError(f'cannot read fit {path}: {error}') from None
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ValueError(f'fit {path} is not JSON: {error}') from None
+        if not isinstance(data, dict):
+            raise ValueError(f'fit {path} is not a JSON object')
+        return cls(data)
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(data)
+
+    def modulus(self, nsel):
+        return MODULUS[self._nsel(nsel)]
+
+    def _band(self, band):
+        if band not in range(BANDS):
+            raise ValueError(f'band {band} is not 0 to {BANDS - 1}')
+        return int(band)
+
+    def _nsel(self, nsel):
+        if nsel not in NSEL:
+            raise ValueError(f'nsel {nsel} is not 0, 1 or 2')
+        return int(nsel)
+
+    def frequency(self, band, vctrl):
+        """Ring frequency in Hz, extended beyond the characterised vctrl range along its end slopes."""
+        band = self._band(band)
+        vctrl = np.asarray(vctrl, dtype=float)
+        low, high = self.ring_vctrl[0], self.ring_vctrl[-1]
+        inside = np.clip(vctrl, low, high)
+        f = self._tuning[band](inside)
+        f = f + np.where(vctrl < low, (vctrl - low) * self._slope[band](low), 0.0)
+        f = f + np.where(vctrl > high, (vctrl - high) * self._slope[band](high), 0.0)
+
+        # the ring keeps running on I_fix alone, so it never stops below the range
+        f = np.maximum(f, 0.1 * self.ring_f[band, 0])
+        return f if f.ndim else float(f)
+
+    def kvco(self, band, vctrl):
+        """Ring gain df/dvctrl in Hz/V, from the smooth tuning curve."""
+        band = self._band(band)
+        vctrl = np.clip(np.asarray(vctrl, dtype=float), self.ring_vctrl[0], self.ring_vctrl[-1])
+        gain = self._slope[band](vctrl)
+        return gain if gain.ndim else float(gain)
+
+    def _pump(self, table, vctrl):
+        return np.interp(vctrl, self.pump_vctrl, table)
+
+    def icp(self, nsel, vctrl):
+        """Up and down pump current magnitudes in A, held at the end values beyond the table."""
+        nsel = self._nsel(nsel)
+        up = self._pump(self.up_a[nsel], vctrl)
+        dn = self._pump(self.dn_a[nsel], vctrl)
+        if np.ndim(up) == 0:
+            return float(up), float(dn)
+        return up, dn
+
+    def lock_vctrl(self, nsel, band, low, high):
+        """vctrl at which the band gives N times the reference inside low..high, or None."""
+        target = self.modulus(nsel) * self.reference_hz
+        band = self._band(band)
+        span = np.linspace(low, high, 401)
+        error = self.frequency(band, span) - target
+        crossings = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
+        if error[0] == 0:
+            return float(low)
+        if crossings.size == 0:
+            return None
+        index = crossings[0]
+        left, right = span[index], span[index + 1]
+        for _ in range(60):
+            middle = (left + right) / 2
+            if (self.frequency(band, middle) - target) * (self.frequency(band, left) - target) <= 0:
+                right = middle
+            else:
+                left = middle
+        return (left + right) / 2
