@@ -1,0 +1,93 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.fit import BANDS, NSEL
+from model.loop import margins
+from model.pll import Pll
+
+WINDOW = (0.45, 1.3)
+
+SETTLE_CYCLES = 3000
+SPUR_CYCLES = 64
+SPUR_SAMPLES = 256
+
+
+@dataclass(frozen=True)
+class LockPoint:
+    nsel: int
+    band: int
+    vctrl: float
+    bandwidth_hz: float
+    margin_deg: float
+
+
+def lock_points(fit, window=WINDOW):
+    """Loop bandwidth and phase margin at every N and band that reaches N times the reference inside window."""
+    points = []
+    for nsel in NSEL:
+        for band in range(BANDS):
+            vctrl = fit.lock_vctrl(nsel, band, *window)
+            if vctrl is None:
+                continue
+            bandwidth, margin = margins(fit, nsel, band, vctrl)
+            points.append(LockPoint(nsel, band, vctrl, bandwidth, margin))
+    return points
+
+
+def worst(points, figure, lowest=True):
+    """The point with the lowest (or highest) value of figure, the first of equals."""
+    if not points:
+        raise ValueError('no lock point to pick from')
+    values = [getattr(point, figure) for point in points]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f'a lock point has no finite {figure}')
+    index = int(np.argmin(values) if lowest else np.argmax(values))
+    return points[index]
+
+
+def tone_amplitude(samples, cycles):
+    """Peak amplitude of the component of uniformly sampled data at cycles per record."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 4 * cycles or cycles < 1:
+        raise ValueError(f'{samples.size} samples cannot resolve {cycles} cycles')
+    if not np.all(np.isfinite(samples)):
+        raise ValueError('samples hold a value that is not finite')
+    phases = np.exp(-2j * np.pi * cycles * np.arange(samples.size) / samples.size)
+    return 2 * abs(np.dot(samples, phases)) / samples.size
+
+
+def settle(fit, nsel, band, vctrl, cycles=SETTLE_CYCLES):
+    """A model started at vctrl and run locked for cycles reference periods."""
+    pll = Pll(fit, nsel=nsel, band=band, vctrl=vctrl)
+    period = 1 / fit.reference_hz
+    edges = period * np.arange(1, cycles + 1)
+    pll.advance(edges[-1], edges)
+    return pll
+
+
+def ripple(pll, cycles=SPUR_CYCLES, samples=SPUR_SAMPLES):
+    """vctrl sampled samples times a reference period over cycles periods, from the model's time on."""
+    period = 1 / pll.fit.reference_hz
+    start = pll.time
+    values = []
+    for cycle in range(cycles):
+        edge = start + (cycle + 1) * period
+        for sample in range(1, samples + 1):
+            moment = start + cycle * period + sample * period / samples
+            pll.advance(moment, [edge] if sample == samples else [])
+            values.append(pll.vctrl)
+    return np.array(values)
+
+
+def reference_spur(fit, nsel, band, vctrl):
+    """Reference sideband in dBc from the locked model's vctrl ripple at the reference frequency."""
+    pll = settle(fit, nsel, band, vctrl)
+    if not abs(pll.phase_error_s) < 0.25 / fit.reference_hz:
+        raise RuntimeError(f'the model did not lock at nsel {nsel}, band {band}')
+    amplitude = tone_amplitude(ripple(pll), SPUR_CYCLES)
+    kvco = fit.kvco(band, pll.vctrl)
+    if amplitude == 0:
+        return -math.inf
+    return 20 * math.log10(kvco * amplitude / (2 * fit.reference_hz))

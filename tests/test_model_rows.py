@@ -1,0 +1,85 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.fit import Fit
+from model.loop import filter_impedance
+from model.rows import LockPoint, lock_points, reference_spur, tone_amplitude, worst
+from test_model import fit_data
+
+
+def test_lock_points_cover_reachable_bands():
+    fit = Fit.from_dict(fit_data())
+    points = lock_points(fit)
+    for point in points:
+        assert 0.45 <= point.vctrl <= 1.3
+        target = fit.modulus(point.nsel) * 50e6
+        assert fit.frequency(point.band, point.vctrl) == pytest.approx(target, rel=1e-9)
+
+    # with 6 % steps and Kvco/f of 0.4 /V about six bands reach each N
+    for nsel in (0, 1, 2):
+        bands = [point.band for point in points if point.nsel == nsel]
+        assert 5 <= len(bands) <= 7
+        assert bands == sorted(bands)
+    assert {point.band for point in points if point.nsel == 2} >= {3, 4, 5, 6, 7}
+
+
+def test_lock_points_margin_falls_where_gain_is_low():
+    # at N = 16 the slow bands lock at high vctrl, where Kvco is the same, so the
+    # ratio Kvco/f and with it the bandwidth falls as the band gets faster
+    fit = Fit.from_dict(fit_data())
+    points = [point for point in lock_points(fit) if point.nsel == 2]
+    bandwidths = [point.bandwidth_hz for point in points]
+    assert all(later < earlier for earlier, later in zip(bandwidths, bandwidths[1:]))
+
+
+def points(values):
+    return [LockPoint(2, band, 0.8, bandwidth, margin) for band, (bandwidth, margin) in enumerate(values)]
+
+
+@pytest.mark.parametrize('values', [
+    [(1.0e6, 60.0), (2.0e6, 56.0), (1.5e6, 58.0)],
+    [(1.5e6, 58.0), (2.0e6, 56.0), (1.0e6, 60.0)],
+])
+def test_worst_picks_in_either_order(values):
+    chosen = points(values)
+    assert worst(chosen, 'margin_deg').margin_deg == 56.0
+    assert worst(chosen, 'bandwidth_hz').bandwidth_hz == 1.0e6
+    assert worst(chosen, 'bandwidth_hz', lowest=False).bandwidth_hz == 2.0e6
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(ValueError):
+        worst([], 'margin_deg')
+    with pytest.raises(ValueError):
+        worst(points([(1e6, 60.0), (1e6, math.nan)]), 'margin_deg')
+
+
+def test_tone_amplitude_known_answer():
+    index = np.arange(64 * 256)
+    samples = 0.3 + 2e-3 * np.sin(2 * np.pi * 64 * index / index.size + 0.4) + 1e-3 * np.cos(2 * np.pi * 128 * index / index.size)
+    assert tone_amplitude(samples, 64) == pytest.approx(2e-3, rel=1e-9)
+    assert tone_amplitude(samples, 128) == pytest.approx(1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize('samples', [np.zeros(10), np.array([0.0, 1.0, math.nan] * 100), np.zeros((4, 64))])
+def test_tone_amplitude_rejects_garbled(samples):
+    with pytest.raises(ValueError):
+        tone_amplitude(samples, 64)
+
+
+@pytest.mark.parametrize('charge', [2e-15, 4e-15])
+def test_reference_spur_from_known_pump_current(charge):
+    # locked with a zero-error charge Q and equal currents, each cycle holds a DN
+    # current Icp for Q/Icp before the reference edge, at the detector, and the
+    # charge Q as the pulse pair ends, 250 ps later
+    fit = Fit.from_dict(fit_data(zero_charge=charge))
+    icp = 40e-6
+    lead = charge / icp
+    omega = 2 * math.pi * 50e6
+    fundamental = 2 * 50e6 * abs(charge * np.exp(-1j * omega * 250e-12)
+                                 - icp * (np.exp(1j * omega * lead) - 1) / (1j * omega))
+    amplitude = fundamental * abs(filter_impedance(fit, 50e6))
+    expected = 20 * math.log10(320e6 * amplitude / (2 * 50e6))
+    assert reference_spur(fit, 2, 5, 0.875) == pytest.approx(expected, abs=0.2)
