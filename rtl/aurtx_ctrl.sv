@@ -86,7 +86,7 @@ module aurtx_ctrl (
     .lock       (lock_ref && !lor_ref),
     .lor        (lor_ref),
     .cal_fail   (cal_fail),
-    .clk_on     (sequencer_clk_en && !lor_ref),
+    .clk_on     (sequencer_clk_en && lock_ref && !lor_ref),
     .found_band (found_band),
     .enable     (enable),
     .restart    (restart),
@@ -158,8 +158,10 @@ module aurtx_ctrl (
     end
   end
 
-  // loss of reference acts on the pins directly, since ref_clk has stopped
-  assign clk_en = sequencer_clk_en && !lor;
+  // The gate closes on the edge that drops lock, one cycle ahead of the
+  // sequencer. Loss of reference acts on the pins directly, since ref_clk has
+  // stopped.
+  assign clk_en = sequencer_clk_en && lock_ref && !lor;
   assign hold   = sequencer_hold || lor;
   assign lock   = lock_ref && !lor;
 

@@ -50,10 +50,7 @@ module sequencer (
       RESET:   if (enable) state_next = BIAS;
       BIAS:    if (timer == BIAS_END) state_next = PRESET;
       PRESET:  if (timer == PRESET_END) state_next = override ? ACQUIRE : SEARCH;
-      SEARCH: begin
-        if (lor) state_next = PRESET;
-        else if (search_done) state_next = search_fail ? FAIL : ACQUIRE;
-      end
+      SEARCH:  if (search_done) state_next = search_fail ? FAIL : ACQUIRE;
       ACQUIRE: begin
         if (lock) state_next = RUN;
         else if (timed_out) state_next = retried ? FAIL : PRESET;
