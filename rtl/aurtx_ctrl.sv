@@ -30,7 +30,6 @@ module aurtx_ctrl (
   logic       differ;
   logic [3:0] applied_band;
   logic       applied_override;
-  logic [2:0] state;
   logic       apply;
   logic       searching;
   logic       tracking;
@@ -107,7 +106,6 @@ module aurtx_ctrl (
     .lor         (lor_ref),
     .search_done (search_done),
     .search_fail (search_fail),
-    .state       (state),
     .apply       (apply),
     .searching   (searching),
     .tracking    (tracking),
@@ -141,7 +139,7 @@ module aurtx_ctrl (
 
   // band pins
   always_comb begin
-    if (state == 3'd3) begin
+    if (searching) begin
       band_next = trial_band;
     end else if (applied_override) begin
       band_next = applied_band;

@@ -11,7 +11,6 @@ module sequencer (
   input  logic       lor,
   input  logic       search_done,
   input  logic       search_fail,
-  output logic [2:0] state,
   output logic       apply,
   output logic       searching,
   output logic       tracking,
@@ -37,6 +36,7 @@ module sequencer (
   localparam logic [8:0] ACQUIRE_END = 9'd499;
   localparam logic [8:0] DIV_RST_END = 9'd3;
 
+  logic [2:0] state;
   logic [2:0] state_next;
   logic [8:0] timer;
   logic       retried;
