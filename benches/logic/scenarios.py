@@ -1,0 +1,258 @@
+import cocotb
+
+from harness import (ACQUIRE, BAND, CTRL, FAIL, PRESET, REFERENCE_PERIOD, RESET, RUN, SEARCH, STATUS, ctrl_word,
+                     fit_path, load_fit_data, lock, now, scaled_fit, start)
+from model.fit import Fit
+
+LOCK_LIMIT = 25e-6
+MODULUS = (12, 14, 16)
+
+
+def target(fit, nsel):
+    return MODULUS[nsel] * fit.reference_hz
+
+
+def search_result(fit, nsel):
+    """Band that the search should find with vctrl at the preset voltage."""
+    kept = [band for band in range(16) if fit.frequency(band, fit.preset_v) >= target(fit, nsel)]
+    return max(kept) if kept else None
+
+
+def assert_locked_at(loop, nsel):
+    pins = loop.pins
+    assert pins['nsel'] == nsel, f'nsel pin {pins["nsel"]}, written {nsel}'
+    fb = loop.fb_frequency()
+    assert abs(fb / loop.fit.reference_hz - 1) < 1e-3, f'fb at {fb / 1e6:.3f} MHz in lock'
+
+
+async def hold_lock(loop, span):
+    """Run span seconds, failing if lock, clk_en or the reference flag moves."""
+    start_time = now()
+    while now() < start_time + span:
+        await loop.next_step()
+        pins = loop.pins
+        assert pins['lock'] and pins['clk_en'] and not pins['lor'], \
+            f'lock {pins["lock"]}, clk_en {pins["clk_en"]}, lor {pins["lor"]} {(now() - start_time) * 1e6:.2f} us after lock'
+
+
+async def cold_start(dut, nsel, fb_skew=0.0):
+    fit = Fit.load(fit_path())
+    loop = await start(dut, fit, nsel=nsel, fb_skew=fb_skew)
+    await lock(loop, 40e-6)
+    assert loop.lock_time <= LOCK_LIMIT, f'lock after {loop.lock_time * 1e6:.2f} us'
+    assert loop.pins['band'] == search_result(fit, nsel), f'band {loop.pins["band"]} found'
+    await hold_lock(loop, 4e-6)
+    assert_locked_at(loop, nsel)
+    loop.assert_clean()
+    dut._log.info(f'nsel {nsel}: lock {loop.lock_time * 1e6:.2f} us after reset release in band {loop.pins["band"]}')
+    return loop
+
+
+# cold start at each N
+
+@cocotb.test()
+async def cold_start_n12(dut):
+    await cold_start(dut, 0)
+
+
+@cocotb.test()
+async def cold_start_n14(dut):
+    await cold_start(dut, 1)
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    await cold_start(dut, 2)
+
+
+# fb against ref across the crossing edges
+
+@cocotb.test()
+@cocotb.parametrize(skew_ps=(-500, 0, 500))
+async def locked_fb_skew(dut, skew_ps):
+    loop = await cold_start(dut, 2, fb_skew=skew_ps * 1e-12)
+    await hold_lock(loop, 10e-6)
+    assert not any(pins['lor'] for _, pins in loop.history), 'loss of reference flagged with the reference running'
+    loop.assert_clean()
+
+
+# reference stops while locked
+
+@cocotb.test()
+async def reference_stop(dut):
+    loop = await cold_start(dut, 2)
+    band = loop.pins['band']
+
+    stopped = now()
+    loop.stop_reference()
+    gated = await loop.wait_for(lambda pins: pins['lor'] and not pins['clk_en'], 400e-9, 'loss of reference')
+    await loop.cycles(100)
+    pins = loop.pins
+    assert pins['lor'] and not pins['lock'] and not pins['clk_en'] and pins['hold'], \
+        f'with the reference stopped: lor {pins["lor"]}, lock {pins["lock"]}, clk_en {pins["clk_en"]}, hold {pins["hold"]}'
+    dut._log.info(f'clock gated {(gated - stopped) * 1e9:.0f} ns after the reference stopped')
+
+    returned = now()
+    loop.start_reference()
+    await lock(loop, 20e-6)
+    states = loop.states_since(returned)
+    assert SEARCH not in states and PRESET not in states, 'acquisition after the stop went through a search'
+    assert ACQUIRE in states, 'no acquisition after the stop'
+    assert loop.pins['band'] == band
+    await hold_lock(loop, 4e-6)
+    assert_locked_at(loop, 2)
+    loop.assert_clean()
+
+
+# band search that cannot succeed
+
+@cocotb.test()
+async def search_cannot_succeed(dut):
+    data = load_fit_data()
+    base = Fit.from_dict(data)
+    fit = scaled_fit(data, ring=0.96 * target(base, 2) / base.frequency(0, base.preset_v))
+    assert search_result(fit, 2) is None
+
+    loop = await start(dut, fit, nsel=2)
+    await loop.wait_for(lambda pins: pins['cal_fail'], 20e-6, 'cal_fail')
+    await loop.cycles(200)
+    assert loop.pins['state'] == FAIL and loop.pins['cal_fail']
+    assert not loop.clk_en_ever, 'clk_en rose on a failed search'
+    assert not any(pins['lock'] for _, pins in loop.history), 'lock reported on a failed search'
+    status = await loop.read(STATUS)
+    assert status & 0b1111 == 0b0100, f'status {status:08b}'
+    loop.assert_clean()
+
+
+# acquisition that times out
+
+@cocotb.test()
+async def acquire_timeout(dut):
+    data = load_fit_data()
+    base = Fit.from_dict(data)
+    band = search_result(base, 2)
+    step = base.frequency(band, base.preset_v) / base.frequency(band + 1, base.preset_v) - 1
+    ring = target(base, 2) * (1 + step / 2) / base.frequency(band, base.preset_v)
+
+    # a pump a million times weaker leaves the ring at its preset frequency, off the target by half a band step
+    fit = scaled_fit(data, ring=ring, pump=1e-6)
+    assert search_result(fit, 2) == band
+
+    loop = await start(dut, fit, nsel=2)
+    await loop.wait_for(lambda pins: pins['cal_fail'], 40e-6, 'cal_fail after two acquisitions')
+    states = [state for _, pins in loop.history for state in [pins['state']]]
+    visits = [state for index, state in enumerate(states) if index == 0 or state != states[index - 1]]
+    assert visits[-5:] == [ACQUIRE, PRESET, SEARCH, ACQUIRE, FAIL], f'states {visits}'
+    assert not loop.clk_en_ever
+    loop.assert_clean()
+
+
+# nsel changed while locked
+
+@cocotb.test()
+async def nsel_change_locked(dut):
+    loop = await cold_start(dut, 2)
+    written = now()
+    await loop.write(CTRL, ctrl_word(nsel=0))
+    await loop.wait_for(lambda pins: not pins['clk_en'], 3 * REFERENCE_PERIOD, 'clk_en low after the write')
+    await lock(loop, 30e-6)
+    states = loop.states_since(written)
+    assert states.index(PRESET) < states.index(SEARCH), 'search after the nsel write not preceded by preset'
+    assert loop.pins['band'] == search_result(loop.fit, 0)
+    await hold_lock(loop, 4e-6)
+    assert_locked_at(loop, 0)
+    loop.assert_clean()
+
+
+# register writes in search, acquire and run
+
+async def write_in_state(dut, state, writes, nsel, override, search_again):
+    fit = Fit.load(fit_path())
+    loop = await start(dut, fit, nsel=2)
+    await loop.wait_for(lambda pins: pins['state'] == state, 30e-6, f'state {state}')
+    if state == RUN:
+        await loop.cycles(50)
+    written = now()
+    for address, data in writes(loop):
+        await loop.write(address, data)
+    await loop.wait_for(lambda pins: pins['state'] == PRESET, 3 * REFERENCE_PERIOD, 'preset after the write')
+    await lock(loop, 30e-6)
+    states = loop.states_since(written)
+    assert (SEARCH in states) == search_again, f'search after the write: {SEARCH in states}'
+    status = await loop.read(CTRL)
+    assert status >> 1 & 0b111 == nsel | override << 2
+    if override:
+        assert loop.pins['band'] == await loop.read(BAND) & 0xF
+    else:
+        assert loop.pins['band'] == search_result(fit, nsel)
+    await hold_lock(loop, 4e-6)
+    assert_locked_at(loop, nsel)
+    loop.assert_clean()
+
+
+@cocotb.test()
+async def write_nsel_in_search(dut):
+    await write_in_state(dut, SEARCH, lambda loop: [(CTRL, ctrl_word(nsel=1))], 1, 0, True)
+
+
+@cocotb.test()
+async def write_band_in_acquire(dut):
+    def writes(loop):
+        return [(BAND, 15 - loop.pins['band'])]
+    await write_in_state(dut, ACQUIRE, writes, 2, 0, True)
+
+
+@cocotb.test()
+async def write_override_in_run(dut):
+    def writes(loop):
+        return [(BAND, loop.pins['band']), (CTRL, ctrl_word(nsel=2, override=1))]
+    await write_in_state(dut, RUN, writes, 2, 1, False)
+
+
+# steady frequency error after lock
+
+@cocotb.test()
+async def frequency_error_drops_lock(dut):
+    loop = await cold_start(dut, 2)
+
+    # the pump is cut off in the model alone, as if the filter had failed, and the ring runs 2 % fast
+    loop.model_hold = 1
+    loop.pll.fit = scaled_fit(load_fit_data(), ring=1.02)
+    loop.fit = loop.pll.fit
+    error_start = now()
+    dropped = await loop.wait_for(lambda pins: not pins['lock'], 6e-6, 'loss of lock')
+    assert not loop.pins['clk_en']
+    slip = (dropped - error_start) * 0.02 * loop.fit.reference_hz
+    dut._log.info(f'lock dropped {(dropped - error_start) * 1e6:.2f} us after the error, at a slip of {slip:.2f} cycles')
+    assert slip < 3.5, f'lock held for a slip of {slip:.2f} cycles'
+    loop.assert_clean()
+
+
+# refused nsel write
+
+@cocotb.test()
+async def nsel_three_refused(dut):
+    loop = await cold_start(dut, 2)
+    written = now()
+    await loop.write(CTRL, ctrl_word(nsel=3))
+    await loop.cycles(5)
+    assert await loop.read(STATUS) & 0b10000, 'write_error not set'
+    assert (await loop.read(CTRL)) >> 1 & 0b11 == 2, 'nsel field changed'
+    await hold_lock(loop, 2e-6)
+    assert PRESET not in loop.states_since(written)
+    await loop.write(CTRL, ctrl_word(nsel=2))
+    await loop.cycles(2)
+    assert not await loop.read(STATUS) & 0b10000, 'write_error not cleared by a valid write'
+    await hold_lock(loop, 1e-6)
+    loop.assert_clean()
+
+
+# enable cleared while running
+
+@cocotb.test()
+async def enable_cleared_in_run(dut):
+    loop = await cold_start(dut, 2)
+    await loop.write(CTRL, ctrl_word(enable=0))
+    await loop.wait_for(lambda pins: pins['pd'], 4 * REFERENCE_PERIOD, 'pd after enable cleared')
+    assert loop.pins['state'] == RESET and not loop.pins['clk_en']
+    loop.assert_clean()
