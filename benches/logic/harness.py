@@ -147,11 +147,12 @@ class Loop:
         hold = pins['hold'] if self.model_hold is None else self.model_hold
         self.pll.set_pins(band=pins['band'], nsel=pins['nsel'], hold=hold, preset=pins['preset'], pd=pins['pd'])
 
-        # The divider is held in reset by div_rst, and restarts its count from
-        # zero when it is released.
-        modulus = self.fit.modulus(pins['nsel'])
-        if pins['div_rst']:
-            self.pll.state[edge_model.THETA_NEXT] = self.pll.state[edge_model.THETA] + modulus
+        # The model has no divider reset, so its next divider edge is moved to
+        # a whole count of N ring cycles after the release of div_rst, and the
+        # edges it makes while div_rst is high are dropped.
+        if self.divider_held and not pins['div_rst']:
+            restart = self.pll.state[edge_model.THETA] + self.fit.modulus(pins['nsel'])
+            self.pll.state[edge_model.THETA_NEXT] = restart
         self.divider_held = bool(pins['div_rst'])
 
         stop = time + REFERENCE_PERIOD
@@ -190,8 +191,8 @@ class Loop:
         elif previous.get('clk_en', 0):
             self.clk_en_low_since = time
 
-        if pins['state'] in (BIAS, PRESET) and not pins['fast']:
-            self.fail(time, f'fast low in {STATE_NAMES[pins["state"]]}')
+        if pins['fast'] != (pins['state'] in (BIAS, PRESET)):
+            self.fail(time, f'fast {pins["fast"]} in {STATE_NAMES[pins["state"]]}')
         if pins['state'] == SEARCH:
             if (pins['clk_en'], pins['hold'], pins['preset']) != (0, 1, 1):
                 self.fail(time, 'search without clk_en low, hold and preset high')

@@ -106,11 +106,10 @@ async def reference_stop(dut):
 
 # band search that cannot succeed
 
-@cocotb.test()
-async def search_cannot_succeed(dut):
+async def failed_search(dut, ring):
     data = load_fit_data()
     base = Fit.from_dict(data)
-    fit = scaled_fit(data, ring=0.96 * target(base, 2) / base.frequency(0, base.preset_v))
+    fit = scaled_fit(data, ring=ring * target(base, 2) / base.frequency(0, base.preset_v))
     assert search_result(fit, 2) is None
 
     loop = await start(dut, fit, nsel=2)
@@ -120,8 +119,23 @@ async def search_cannot_succeed(dut):
     assert not loop.clk_en_ever, 'clk_en rose on a failed search'
     assert not any(pins['lock'] for _, pins in loop.history), 'lock reported on a failed search'
     status = await loop.read(STATUS)
-    assert status & 0b1111 == 0b0100, f'status {status:08b}'
+    assert status & 0b1101 == 0b0100, f'status {status:08b}'
     loop.assert_clean()
+    return loop
+
+
+@cocotb.test()
+async def search_cannot_succeed(dut):
+    await failed_search(dut, 0.96)
+
+
+@cocotb.test()
+async def search_far_too_slow(dut):
+    # trial bands near half the target alias the sampled reference toggle, so
+    # the monitor may flag a loss of reference, which must not restart the search
+    loop = await failed_search(dut, 0.6)
+    flagged = sum(pins['lor'] for _, pins in loop.history)
+    dut._log.info(f'loss of reference flagged at {flagged} reference edges of the failed search')
 
 
 # acquisition that times out
