@@ -1,59 +1,187 @@
 import argparse
+import re
 from pathlib import Path
 
 import numpy as np
 
-from aurtx import bench, deck, measure, spice
+from aurtx import bench, deck, measure, pump_measure, spice
 
 PERIOD = 20e-9
-FIRST_EDGE = 5e-9
-SKIPPED = 2
-MEASURED = 5
-STOP = FIRST_EDGE + (SKIPPED + MEASURED) * PERIOD
-MAX_STEP = 5e-12
+FIRST_EDGE = 2e-9
+SETTLING = 1
+MEASURED = 2
 CASES = (('zero', 0.0), ('lag', 20e-12), ('lead', -20e-12))
-OUTPUTS = ('up', 'upb', 'dn', 'dnb')
+MID_VCTRL = 0.875
+SELECTION = 2
+MAX_STEP = 5e-12
+ALIGN_STOP = FIRST_EDGE + 1.5e-9
+COMPLEMENTS = (('up', 'upb'), ('dn', 'dnb'))
+
+# the divider's output stage, q3 to fb, copied device for device from the divm cell
+STAGE_DEVICES = ('xob1n', 'xob1p', 'xob2n', 'xob2p')
+STAGE_NETS = {'q3': 'fb_q3', 'fbb': 'fb_stage', 'fb': 'fb', 'vdd': 'vdd', 'vss': '0'}
+
+# wire loads of the analog top
+WIRES = {'ref': '20f', 'fb': '20f', 'up': '5f', 'upb': '5f', 'dn': '5f', 'dnb': '5f',
+         'vctrl': '30f', 'nbias': '20f', 'iunit': '10f', 'ifix': '20f'}
 
 
-def load(node):
-    return (
-        deck.transistor(f'xn{node}', 0, node, 0, 0, 'nfet_01v8', 2, 0.15) + '\n'
-        + deck.transistor(f'xp{node}', 'vdrv', node, 'vdrv', 'vdrv', 'pfet_01v8', 4, 0.15) + '\n'
-        + f'c{node} {node} 0 5f\n'
-    )
+def edge_times(count):
+    """Reference rising edges, one a cycle."""
+    return FIRST_EDGE + PERIOD * np.arange(count)
 
 
-def pulse(vdd, delay):
-    return f'pulse(0 {vdd} {delay:.15g} 200p 200p 9.8n 20n)'
+def clock(name, rises, vdd, source_net):
+    """A 50 % clock with 200 ps edges centred on each rising time."""
+    toggles = []
+    for rise in rises:
+        toggles += [rise, rise + PERIOD / 2]
+    return f'v{name} {source_net} 0 {deck.wave([(t, level * vdd) for t, level in deck.steps(0, toggles)])}'
 
 
-def transient_deck(env, header):
-    parts = [
-        *deck.head('pfd transient at zero and +-20 ps error', header, env.netlist, deck.STANDARD_CELLS,
-                   options='method=trap reltol=1e-4'),
+def divider_stage(netlist):
+    """Copies of the divm output stage devices, renamed into the bench."""
+    text = Path(netlist).read_text()
+    found = re.search(r'(?ims)^\.subckt\s+divm\s.*?^\.ends\b', text)
+    if not found:
+        raise ValueError(f'{netlist} holds no divm subcircuit')
+    lines = []
+    for name in STAGE_DEVICES:
+        match = re.search(rf'(?im)^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)(\s*\$.*)?$', found.group(0))
+        if not match:
+            raise ValueError(f'divm in {netlist} has no device {name}')
+        nets = [STAGE_NETS.get(net.lower()) for net in match.groups()[:4]]
+        if None in nets:
+            raise ValueError(f'divm device {name} has a net outside its output stage')
+        lines.append(f'x{name}_copy {" ".join(nets)} {match.group(5).strip()}')
+    return lines
+
+
+def drivers(env, ref_rises, fb_rises):
+    """ref from a 200 ohm source and fb from a copy of the divider's output stage, each with its wire."""
+    return [
+        '* reference through its 200 ohm source',
+        clock('ref', ref_rises, env.vdd, 'ref_src'),
+        'rref ref_src ref 200',
+        f'cwire_ref ref 0 {WIRES["ref"]}',
         '',
-        f'vdrv vdrv 0 {env.vdd}',
-        f'vref ref_src 0 {pulse(env.vdd, FIRST_EDGE)}',
+        '* fb from the divider output stage, its q3 driven by kit inverters',
+        clock('fb', fb_rises, env.vdd, 'fb_src'),
+        deck.driver('fb', output='fb_q3').rstrip(),
+        *divider_stage(env.netlist),
+        f'cwire_fb fb 0 {WIRES["fb"]}',
     ]
-    vectors = []
-    for name, error in CASES:
-        parts += [
-            '',
-            f'* {name}',
-            f'vfb_{name} fb_{name}_src 0 {pulse(env.vdd, FIRST_EDGE + error)}',
-            f'vsupply_{name} vdd_{name} 0 {env.vdd}',
-            deck.driver(f'ref_{name}', 'ref_src') + deck.driver(f'fb_{name}'),
-            f'xdut_{name} ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd_{name} 0 pfd',
-        ]
-        parts += [load(f'{output}_{name}') for output in OUTPUTS]
-        vectors += [f'v({output}_{name})' for output in OUTPUTS]
-    vectors += ['v(xdut_zero.both)', 'i(vsupply_zero)']
 
-    parts += deck.control(
-        f'tran 1p {STOP:.15g} 0 {MAX_STEP:.15g}',
-        f'wrdata transient.txt {" ".join(vectors)}',
-    )
-    return '\n'.join(parts) + '\n'
+
+def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, stop, max_step, vectors):
+    """pfd driving the pump with its buffer, references and filter, the filter's current through vcharge."""
+    lines = [
+        *deck.head(title, header, env.netlist, deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
+        '',
+        f'vsupply vdd 0 {env.vdd}',
+        f'vdetector vdd_pfd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        '',
+        *drivers(env, ref_rises, fb_rises),
+        '',
+    ]
+    pins = {'nsel0': selection & 1, 'nsel1': selection >> 1, 'hold': 0, 'preset': 0, 'pd': 0}
+    for name, level in pins.items():
+        lines.append(deck.logic_input(name, deck.wave([(0, level * env.vdd)])).rstrip())
+    lines += [
+        '',
+        '* blocks as placed on the chip',
+        'xbias pd nbias pbias vdd 0 bias',
+        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xpfd ref fb up upb dn dnb vdd_pfd 0 pfd',
+        'xcp up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 cp',
+        'vcharge pump vctrl 0',
+        'xlpf vctrl preset vdd 0 lpf',
+        '',
+        '* ring i_fix input as the iref load, and the wires',
+        deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1),
+        *(f'cwire_{net} {net} 0 {load}' for net, load in WIRES.items() if net not in ('ref', 'fb')),
+        f'.ic v(vctrl)={vctrl:.6g} v(xlpf.c1top)={vctrl:.6g}',
+        '',
+        *deck.control(
+            f'tran 1p {stop:.6g} 0 {max_step:.6g}',
+            f'wrdata transient.txt {" ".join(vectors)}',
+        ),
+    ]
+    return '\n'.join(lines) + '\n'
+
+
+def align_deck(env, header):
+    """Both drivers into a bare pfd, one edge each from coincident sources."""
+    return '\n'.join([
+        *deck.head('pfd driver delays', header, env.netlist, deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
+        '',
+        f'vsupply vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        '',
+        *drivers(env, [FIRST_EDGE], [FIRST_EDGE]),
+        'xpfd ref fb up upb dn dnb vdd 0 pfd',
+        *(f'cwire_{net} {net} 0 5f' for net in ('up', 'upb', 'dn', 'dnb')),
+        '',
+        *deck.control(
+            f'tran 1p {ALIGN_STOP:.6g} 0 {MAX_STEP:.6g}',
+            'wrdata align.txt v(ref) v(fb)',
+        ),
+    ]) + '\n'
+
+
+def fb_advance(env, header, folder):
+    """How much earlier the fb source must switch for its pin to cross with ref's."""
+    spice.run(align_deck(env, header), folder, 'align')
+    table = measure.read_table(Path(folder) / 'align.txt')
+    level = env.vdd / 2
+    crossings = [pump_measure.first_rise(table['time'], table[f'v({pin})'], level, 0, ALIGN_STOP)
+                 for pin in ('ref', 'fb')]
+    return crossings[1] - crossings[0]
+
+
+def cycle_edges(table, vdd, rises):
+    """Pin crossings of ref and fb in each cycle."""
+    t = table['time']
+    level = vdd / 2
+    windows = [(rise - PERIOD / 4, rise + PERIOD / 4) for rise in rises]
+    ref = np.array([pump_measure.first_rise(t, table['v(ref)'], level, *window) for window in windows])
+    fb = np.array([pump_measure.first_rise(t, table['v(fb)'], level, *window) for window in windows])
+    return ref, fb
+
+
+def transient_figures(table, vdd, rises):
+    """Detector figures from the measured cycles, which follow the settling ones in the order of CASES."""
+    t = table['time']
+    level = vdd / 2
+    measured = rises[SETTLING:]
+    ref_pins, fb_pins = cycle_edges(table, vdd, measured)
+    start = measured[0] - PERIOD / 4
+    up_rises, up_widths = measure.pulses(t, table['v(up)'], level, start, len(measured))
+    dn_rises, dn_widths = measure.pulses(t, table['v(dn)'], level, start, len(measured))
+    case = np.array([name for name, _ in CASES for _ in range(MEASURED)])
+    zero = case == 'zero'
+
+    figures = {}
+    up_width, dn_width, smaller, larger = pump_measure.width_bounds(up_widths[zero], dn_widths[zero])
+    figures['up_width_ps'] = up_width * 1e12
+    figures['dn_width_ps'] = dn_width * 1e12
+    figures['reset_min_ps'] = smaller * 1e12
+    figures['reset_max_ps'] = larger * 1e12
+
+    # each output's delay from its own pin, so a residual pin error does not enter
+    figures['delay_match_ps'] = np.mean((up_rises - ref_pins)[zero] - (dn_rises - fb_pins)[zero]) * 1e12
+    figures['pin_error_ps'] = np.mean((fb_pins - ref_pins)[zero]) * 1e12
+    figures['skew_ps'] = max(measure.complement_skew(t, table[f'v({true})'], table[f'v({complement})'], level, start)
+                             for true, complement in COMPLEMENTS) * 1e12
+    for name, key in (('lag', 'width_diff_20ps_ps'), ('lead', 'width_diff_m20ps_ps')):
+        figures[key] = np.mean((up_widths - dn_widths)[case == name]) * 1e12
+
+    peaks = measure.window_peaks(t, table['v(xpfd.both)'], measured[zero] - PERIOD / 4, PERIOD / 2)
+    figures['and_peak_v'] = float(np.min(peaks))
+    stop = measured[zero][-1] + 3 * PERIOD / 4
+    figures['power_uw'] = -measure.average_power(t, table['i(vdetector)'], vdd, start, stop) * 1e6
+    return figures
 
 
 def threshold_deck(env, header):
@@ -73,42 +201,11 @@ def threshold_deck(env, header):
         'vsweep xinput.both 0 0',
         '',
         *deck.control(
-            f'dc vsweep 0 {env.vdd} 1m',
+            f'dc vsweep 0 {env.vdd} 5m',
             'meas dc and_high find v(xlevel.both) at=0',
             f'meas dc reset_threshold when v(xinput.rst1)={env.vdd / 2}',
         ),
     ]) + '\n'
-
-
-def transient_figures(table, vdd):
-    time = table['time']
-    level = vdd / 2
-    start = FIRST_EDGE + SKIPPED * PERIOD - PERIOD / 4
-    figures = {}
-    widths = {}
-    for name, _ in CASES:
-        up_rises, up_widths = measure.pulses(time, table[f'v(up_{name})'], level, start, MEASURED)
-        dn_rises, dn_widths = measure.pulses(time, table[f'v(dn_{name})'], level, start, MEASURED)
-        widths[name] = up_widths - dn_widths
-        if name == 'zero':
-            figures['up_width_ps'] = np.mean(up_widths) * 1e12
-            figures['dn_width_ps'] = np.mean(dn_widths) * 1e12
-            figures['reset_pulse_ps'] = max(figures['up_width_ps'], figures['dn_width_ps'])
-            figures['delay_match_ps'] = np.mean(up_rises - dn_rises) * 1e12
-            figures['skew_ps'] = max(
-                measure.complement_skew(time, table[f'v(up_{name})'], table[f'v(upb_{name})'], level, start),
-                measure.complement_skew(time, table[f'v(dn_{name})'], table[f'v(dnb_{name})'], level, start),
-            ) * 1e12
-    figures['width_diff_20ps_ps'] = np.mean(widths['lag']) * 1e12
-    figures['width_diff_m20ps_ps'] = np.mean(widths['lead']) * 1e12
-
-    cycles = FIRST_EDGE + np.arange(SKIPPED, SKIPPED + MEASURED) * PERIOD
-    peaks = measure.window_peaks(time, table['v(xdut_zero.both)'], cycles, PERIOD / 2)
-    figures['and_peak_v'] = float(np.min(peaks))
-
-    stop = start + MEASURED * PERIOD
-    figures['power_uw'] = -measure.average_power(time, table['i(vsupply_zero)'], vdd, start, stop) * 1e6
-    return figures
 
 
 def main():
@@ -118,13 +215,21 @@ def main():
     crossing = parser.parse_args().crossing
 
     env = spice.environment()
-    Path(env.folder).mkdir(parents=True, exist_ok=True)
-    header = deck.header_at(env.header, -40, Path(env.folder) / 'header_cold.spice') if crossing else env.header
+    folder = Path(env.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = deck.header_at(env.header, -40, folder / 'header_cold.spice') if crossing else env.header
 
-    spice.run(transient_deck(env, header), env.folder, 'transient')
-    figures = transient_figures(measure.read_table(Path(env.folder) / 'transient.txt'), env.vdd)
+    advance = fb_advance(env, header, folder)
+    errors = [0.0] * SETTLING + [error for _, error in CASES for _ in range(MEASURED)]
+    rises = edge_times(len(errors))
+    fb_rises = [rise + error - advance for rise, error in zip(rises, errors)]
+    stop = rises[-1] + PERIOD / 2
+    vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(upb)', 'v(dn)', 'v(dnb)', 'v(xpfd.both)', 'i(vdetector)']
+    spice.run(detector_deck(env, header, 'pfd driving the pump at zero and +-20 ps error', rises, fb_rises,
+                            MID_VCTRL, SELECTION, stop, MAX_STEP, vectors), folder, 'transient')
+    figures = transient_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises)
 
-    log = spice.run(threshold_deck(env, header), env.folder, 'threshold')
+    log = spice.run(threshold_deck(env, header), folder, 'threshold')
     levels = spice.measures(log, required=('and_high', 'reset_threshold'))
     figures['and_high_v'] = levels['and_high']
     figures['reset_threshold_v'] = levels['reset_threshold']
