@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
 
-// fb edges are counted in Gray code on the falling edge of fb_clk, so one bit
-// moves at a time and, in lock, half a cycle away from the rising edge of
-// ref_clk that captures it. The ref domain decodes the count after two flops
-// and works only with differences of it, so the count may wrap.
 module fb_counter (
   input  logic       fb_clk,
   input  logic       fb_rst_n,
@@ -28,6 +24,10 @@ module fb_counter (
   endfunction
 
   // count in the fb domain
+  // fb edges are counted in Gray code on the falling edge of fb_clk, so one
+  // bit moves at a time and, in lock, half a cycle away from the ref_clk edge
+  // that captures it. The ref domain uses only differences of the decoded
+  // count, so the count may wrap.
   assign binary    = gray_to_binary(gray) + 8'd1;
   assign gray_next = binary ^ (binary >> 1);
 

@@ -18,6 +18,18 @@ def search_result(fit, nsel):
     return max(kept) if kept else None
 
 
+def search_results(fit, nsel):
+    """Bands that a count of 64 cycles, true to one count, may keep."""
+    low, high = target(fit, nsel) * 63 / 64, target(fit, nsel) * 65 / 64
+    frequency = [fit.frequency(band, fit.preset_v) for band in range(16)] + [0.0]
+    return {band for band in range(16) if frequency[band] > low and frequency[band + 1] < high}
+
+
+def assert_band(loop, nsel):
+    expected = search_results(loop.fit, nsel)
+    assert loop.pins['band'] in expected, f'band {loop.pins["band"]} found, {sorted(expected)} expected'
+
+
 def assert_locked_at(loop, nsel):
     pins = loop.pins
     assert pins['nsel'] == nsel, f'nsel pin {pins["nsel"]}, written {nsel}'
@@ -40,7 +52,7 @@ async def cold_start(dut, nsel, fb_skew=0.0):
     loop = await start(dut, fit, nsel=nsel, fb_skew=fb_skew)
     await lock(loop, 40e-6)
     assert loop.lock_time <= LOCK_LIMIT, f'lock after {loop.lock_time * 1e6:.2f} us'
-    assert loop.pins['band'] == search_result(fit, nsel), f'band {loop.pins["band"]} found'
+    assert_band(loop, nsel)
     await hold_lock(loop, 4e-6)
     assert_locked_at(loop, nsel)
     loop.assert_clean()
@@ -172,7 +184,7 @@ async def nsel_change_locked(dut):
     await lock(loop, 30e-6)
     states = loop.states_since(written)
     assert states.index(PRESET) < states.index(SEARCH), 'search after the nsel write not preceded by preset'
-    assert loop.pins['band'] == search_result(loop.fit, 0)
+    assert_band(loop, 0)
     await hold_lock(loop, 4e-6)
     assert_locked_at(loop, 0)
     loop.assert_clean()
@@ -198,7 +210,7 @@ async def write_in_state(dut, state, writes, nsel, override, search_again):
     if override:
         assert loop.pins['band'] == await loop.read(BAND) & 0xF
     else:
-        assert loop.pins['band'] == search_result(fit, nsel)
+        assert_band(loop, nsel)
     await hold_lock(loop, 4e-6)
     assert_locked_at(loop, nsel)
     loop.assert_clean()
