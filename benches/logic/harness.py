@@ -5,6 +5,7 @@ import random
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Event, FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -14,6 +15,7 @@ from model.pll import Pll
 
 REFERENCE_PERIOD = 20e-9
 PICOSECOND = 1e-12
+LOOKAHEAD = 1e-9
 SEED = 1222
 
 RESET, BIAS, PRESET, SEARCH, ACQUIRE, RUN, FAIL = range(7)
@@ -65,12 +67,14 @@ class Loop:
     def __init__(self, dut, fit, nsel=2, fb_skew=0.0, phase=None):
         self.dut = dut
         self.fit = fit
+        if abs(fb_skew) >= LOOKAHEAD:
+            raise ValueError(f'fb skew {fb_skew} s is beyond the model look-ahead')
         self.fb_skew = fb_skew
-        self.random = random.Random(SEED)
-        phase = self.random.random() if phase is None else phase
+        phase = random.Random(SEED).random() if phase is None else phase
         self.pll = Pll(fit, nsel=nsel, band=0, vctrl=0.0, phase=phase)
         self.pll.set_pins(hold=1, preset=0, pd=1)
 
+        self.origin = now()
         self.events = []
         self.sequence = 0
         self.reference_on = True
@@ -81,6 +85,8 @@ class Loop:
         self.errors = []
         self.history = []
         self.fb_times = []
+        self.fb_delivered = []
+        self.ref_delivered = []
         self.released = None
         self.lock_time = None
         self.clk_en_low_since = 0.0
@@ -102,18 +108,22 @@ class Loop:
         self.sequence += 1
 
     async def run(self):
-        self.push(REFERENCE_PERIOD, REF_RISE)
+        self.push(self.origin + REFERENCE_PERIOD, REF_RISE)
         while True:
             stamp, _, kind = heapq.heappop(self.events)
             wait = stamp - get_sim_time('ps')
+            if wait < 0:
+                raise RuntimeError(f'event at {stamp} ps scheduled in the past')
             if wait > 0:
                 await Timer(wait, 'ps')
             if kind == REF_RISE:
                 self.dut.ref_clk.value = 1
+                self.ref_delivered.append(stamp * PICOSECOND)
             elif kind == REF_FALL:
                 self.dut.ref_clk.value = 0
             elif kind == FB_RISE:
                 self.dut.fb_clk.value = 1
+                self.fb_delivered.append(stamp * PICOSECOND)
             elif kind == FB_FALL:
                 self.dut.fb_clk.value = 0
             if kind in (REF_RISE, STEP):
@@ -155,11 +165,13 @@ class Loop:
             self.pll.state[edge_model.THETA_NEXT] = restart
         self.divider_held = bool(pins['div_rst'])
 
+        # The model runs a nanosecond ahead of the RTL, so that an fb edge
+        # moved early by the skew is still scheduled in the future.
         stop = time + REFERENCE_PERIOD
         if reference_edge:
             self.push(time + REFERENCE_PERIOD / 2, REF_FALL)
-        references = [stop] if self.reference_on else []
-        edges = self.pll.advance(stop, references)
+        references = [stop - self.origin] if self.reference_on else []
+        edges = self.pll.advance(stop + LOOKAHEAD - self.origin, references) + self.origin
         if not self.divider_held:
             for edge in edges:
                 self.schedule_fb(edge)
@@ -266,6 +278,16 @@ class Loop:
 
     def states_since(self, time):
         return [pins['state'] for stamp, pins in self.history if stamp >= time]
+
+    def fb_offsets(self, start_time):
+        """fb rising edges at the RTL pin less the nearest reference rising edge, from start_time on."""
+        references = np.array(self.ref_delivered)
+        edges = np.array([edge for edge in self.fb_delivered if edge >= start_time])
+        if references.size < 2 or edges.size == 0:
+            raise AssertionError('no fb or reference edges to compare')
+        index = np.clip(np.searchsorted(references, edges), 1, references.size - 1)
+        before, after = references[index - 1], references[index]
+        return np.where(edges - before < after - edges, edges - before, edges - after)
 
     def fb_frequency(self, span=2e-6):
         """Mean fb frequency over the last span of fb edges."""

@@ -83,7 +83,11 @@ async def cold_start_n16(dut):
 @cocotb.parametrize(skew_ps=(-500, 0, 500))
 async def locked_fb_skew(dut, skew_ps):
     loop = await cold_start(dut, 2, fb_skew=skew_ps * 1e-12)
+    locked = now()
     await hold_lock(loop, 10e-6)
+    offsets = loop.fb_offsets(locked)
+    assert len(offsets) > 400 and all(abs(offset - skew_ps * 1e-12) < 50e-12 for offset in offsets), \
+        f'fb from {min(offsets) * 1e12:.0f} to {max(offsets) * 1e12:.0f} ps off ref'
     assert not any(pins['lor'] for _, pins in loop.history), 'loss of reference flagged with the reference running'
     loop.assert_clean()
 
