@@ -142,7 +142,18 @@ async def failed_search(dut, ring):
 
 @cocotb.test()
 async def search_cannot_succeed(dut):
-    await failed_search(dut, 0.96)
+    loop = await failed_search(dut, 0.96)
+
+    # a restart searches again through preset and fails again
+    restarted = now()
+    await loop.write(CTRL, ctrl_word(nsel=2, restart=1))
+    await loop.wait_for(lambda pins: pins['state'] == SEARCH, 60 * REFERENCE_PERIOD, 'search after restart')
+    assert not loop.pins['cal_fail']
+    await loop.wait_for(lambda pins: pins['cal_fail'], 20e-6, 'cal_fail after restart')
+    states = loop.states_since(restarted)
+    assert states.index(PRESET) < states.index(SEARCH)
+    assert not loop.clk_en_ever
+    loop.assert_clean()
 
 
 @cocotb.test()
@@ -191,6 +202,23 @@ async def nsel_change_locked(dut):
     assert_band(loop, 0)
     await hold_lock(loop, 4e-6)
     assert_locked_at(loop, 0)
+    loop.assert_clean()
+
+
+# restart while locked
+
+@cocotb.test()
+async def restart_locked(dut):
+    loop = await cold_start(dut, 2)
+    restarted = now()
+    await loop.write(CTRL, ctrl_word(nsel=2, restart=1))
+    await loop.wait_for(lambda pins: not pins['clk_en'], 3 * REFERENCE_PERIOD, 'clk_en low after restart')
+    await lock(loop, 30e-6)
+    states = loop.states_since(restarted)
+    assert PRESET in states and states.index(PRESET) < states.index(SEARCH), 'restart did not search through preset'
+    assert (await loop.read(CTRL)) & 0b10000 == 0, 'restart bit reads back'
+    await hold_lock(loop, 2e-6)
+    assert_locked_at(loop, 2)
     loop.assert_clean()
 
 
