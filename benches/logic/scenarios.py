@@ -5,11 +5,10 @@ from harness import (ACQUIRE, BAND, CTRL, FAIL, PRESET, REFERENCE_PERIOD, RESET,
 from model.fit import Fit
 
 LOCK_LIMIT = 25e-6
-MODULUS = (12, 14, 16)
 
 
 def target(fit, nsel):
-    return MODULUS[nsel] * fit.reference_hz
+    return fit.modulus(nsel) * fit.reference_hz
 
 
 def search_result(fit, nsel):
