@@ -2,7 +2,7 @@
 
 * fixed current input and its filter
 xdiode ifix ifix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the size the iref bench loads, long for matching
-xrfilter ifix fixgate vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500k, with the cap below the pole is 32 khz, 43 khz at the low r and c corner
+xrfilter ifix fixgate vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500k, which with the 10 pf below puts the pole near 32 khz, or 43 khz at low r and c
 xcfilter fixgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pf
 xbypass ifix fast fixgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2k, the filter settles in about 0.1 us while fast is high
 
@@ -23,120 +23,112 @@ xcshift drain gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, keeps the 
 xcopy nbias gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the master
 xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for flicker and matching
 
+* band complements for the pass gates
+xbandn0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives five pmos gates
+xbandp0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos, drives five pmos gates
+xbandn1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives five pmos gates
+xbandp1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos, drives five pmos gates
+xbandn2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives five pmos gates
+xbandp2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos, drives five pmos gates
+xbandn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives five pmos gates
+xbandp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos, drives five pmos gates
+
 * ring stage 1
 xstarvep1 top1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the master
 xinvp1 ring1 ring5 top1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short and wide so the starve devices set the delay
 xinvn1 ring1 ring5 bottom1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, low vt, balances the pmos
 xstarven1 bottom1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nmos diode
-xload1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ fixed load, sets the step of band bit 0
-xcap10 ring1 bank10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, one unit
-xcap11 ring1 bank11 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ bit 1, two units
-xcap12 ring1 bank12 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ bit 2, four units
-xcap13 ring1 bank13 sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ bit 3, eight units
-xswitch10 bank10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, scales with the bit
-xkeep10 keep10 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, opens the keeper while the bit is off
-xclamp10 bank10 bank10 keep10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum diode, holds an open bank node near vdd minus a threshold so the switch junction never rectifies the ring swing
-xswitch11 bank11 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice bit 0
-xkeep11 keep11 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp11 bank11 bank11 keep11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch12 bank12 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times bit 0
-xkeep12 keep12 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp12 bank12 bank12 keep12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch13 bank13 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ eight times bit 0
-xkeep13 keep13 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp13 bank13 bank13 keep13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xload1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ fixed load, sets the step of band bit 0
+* each bank capacitor hangs from its ring node through a pass gate with its other plate on ground, so an open
+* bit leaves a node that only leakage moves and that stays inside the rails
+xcap10 bank10 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, one unit
+xcap11 bank11 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ bit 1, two units
+xcap12 bank12 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ bit 2, four units
+xcap13 bank13 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ bit 3, eight units
+xpassn10 ring1 band0 bank10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges the unit capacitor well within a stage delay
+xpassp10 ring1 bandb0 bank10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the nmos, passes the top of the swing
+xpassn11 ring1 band1 bank11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice bit 0, as its capacitor
+xpassp11 ring1 bandb1 bank11 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the nmos, passes the top of the swing
+xpassn12 ring1 band2 bank12 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times bit 0, as its capacitor
+xpassp12 ring1 bandb2 bank12 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the nmos, passes the top of the swing
+xpassn13 ring1 band3 bank13 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ eight times bit 0, as its capacitor
+xpassp13 ring1 bandb3 bank13 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as the nmos, passes the top of the swing
 
 * ring stage 2
 xstarvep2 top2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as stage 1
 xinvp2 ring2 ring1 top2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
 xinvn2 ring2 ring1 bottom2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 xstarven2 bottom2 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as stage 1
-xload2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ as stage 1
-xcap20 ring2 bank20 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
-xcap21 ring2 bank21 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
-xcap22 ring2 bank22 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
-xcap23 ring2 bank23 sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
-xswitch20 bank20 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xkeep20 keep20 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp20 bank20 bank20 keep20 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch21 bank21 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
-xkeep21 keep21 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp21 bank21 bank21 keep21 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch22 bank22 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
-xkeep22 keep22 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp22 bank22 bank22 keep22 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch23 bank23 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
-xkeep23 keep23 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp23 bank23 bank23 keep23 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xload2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap20 bank20 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap21 bank21 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
+xcap22 bank22 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
+xcap23 bank23 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
+xpassn20 ring2 band0 bank20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassp20 ring2 bandb0 bank20 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassn21 ring2 band1 bank21 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassp21 ring2 bandb1 bank21 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassn22 ring2 band2 bank22 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassp22 ring2 bandb2 bank22 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassn23 ring2 band3 bank23 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
+xpassp23 ring2 bandb3 bank23 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
 
 * ring stage 3
 xstarvep3 top3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as stage 1
 xinvp3 ring3 ring2 top3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
 xinvn3 ring3 ring2 bottom3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 xstarven3 bottom3 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as stage 1
-xload3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ as stage 1
-xcap30 ring3 bank30 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
-xcap31 ring3 bank31 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
-xcap32 ring3 bank32 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
-xcap33 ring3 bank33 sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
-xswitch30 bank30 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xkeep30 keep30 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp30 bank30 bank30 keep30 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch31 bank31 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
-xkeep31 keep31 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp31 bank31 bank31 keep31 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch32 bank32 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
-xkeep32 keep32 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp32 bank32 bank32 keep32 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch33 bank33 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
-xkeep33 keep33 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp33 bank33 bank33 keep33 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xload3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap30 bank30 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap31 bank31 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
+xcap32 bank32 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
+xcap33 bank33 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
+xpassn30 ring3 band0 bank30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassp30 ring3 bandb0 bank30 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassn31 ring3 band1 bank31 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassp31 ring3 bandb1 bank31 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassn32 ring3 band2 bank32 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassp32 ring3 bandb2 bank32 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassn33 ring3 band3 bank33 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
+xpassp33 ring3 bandb3 bank33 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
 
 * ring stage 4
 xstarvep4 top4 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as stage 1
 xinvp4 ring4 ring3 top4 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
 xinvn4 ring4 ring3 bottom4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 xstarven4 bottom4 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as stage 1
-xload4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ as stage 1
-xcap40 ring4 bank40 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
-xcap41 ring4 bank41 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
-xcap42 ring4 bank42 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
-xcap43 ring4 bank43 sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
-xswitch40 bank40 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xkeep40 keep40 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp40 bank40 bank40 keep40 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch41 bank41 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
-xkeep41 keep41 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp41 bank41 bank41 keep41 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch42 bank42 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
-xkeep42 keep42 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp42 bank42 bank42 keep42 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch43 bank43 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
-xkeep43 keep43 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp43 bank43 bank43 keep43 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xload4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap40 bank40 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap41 bank41 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
+xcap42 bank42 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
+xcap43 bank43 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
+xpassn40 ring4 band0 bank40 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassp40 ring4 bandb0 bank40 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassn41 ring4 band1 bank41 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassp41 ring4 bandb1 bank41 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassn42 ring4 band2 bank42 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassp42 ring4 bandb2 bank42 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassn43 ring4 band3 bank43 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
+xpassp43 ring4 bandb3 bank43 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
 
 * ring stage 5
 xstarvep5 top5 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as stage 1
 xinvp5 ring5 ring4 top5 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
 xinvn5 ring5 ring4 bottom5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 xstarven5 bottom5 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as stage 1
-xload5 ring5 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ as stage 1
-xcap50 ring5 bank50 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
-xcap51 ring5 bank51 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
-xcap52 ring5 bank52 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
-xcap53 ring5 bank53 sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
-xswitch50 bank50 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xkeep50 keep50 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp50 bank50 bank50 keep50 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch51 bank51 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
-xkeep51 keep51 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp51 bank51 bank51 keep51 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch52 bank52 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
-xkeep52 keep52 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp52 bank52 bank52 keep52 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xswitch53 bank53 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
-xkeep53 keep53 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
-xclamp53 bank53 bank53 keep53 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xload5 ring5 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap50 bank50 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as stage 1
+xcap51 bank51 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as stage 1
+xcap52 bank52 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as stage 1
+xcap53 bank53 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.05 $ as stage 1
+xpassn50 ring5 band0 bank50 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassp50 ring5 bandb0 bank50 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1
+xpassn51 ring5 band1 bank51 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassp51 ring5 bandb1 bank51 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as stage 1
+xpassn52 ring5 band2 bank52 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassp52 ring5 bandb2 bank52 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as stage 1
+xpassn53 ring5 band3 bank53 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
+xpassp53 ring5 bandb3 bank53 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as stage 1
 
 * level restorer
 xrestorep1 restore1 ring5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, loads ring5 lightly
