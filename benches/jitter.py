@@ -1,0 +1,492 @@
+import argparse
+import json
+import math
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from aurtx import bench, deck, measure, noise, spice
+from benches import vco
+from model.fit import Fit
+from model.loop import open_loop
+
+OFFSETS = np.geomspace(1e4, 25e6, 121)
+NOISE_SWEEP = 'dec 5 1e3 2e9'
+FLICKER_AT = 1e6
+LOW, HIGH = 1e4, 25e6
+WINDOW = (0.45, 1.3)
+STAGES = 5
+SELECTIONS = (0, 2)
+
+# kicks into ring2: count, half-charge repeats for the linearity check, spacing and guard in cycles
+KICKS = 24
+CHECKS = 6
+SPACING = 3
+GUARD = 1.5
+WARMUP = 16
+FITTED = 8
+KNOT = 4
+CHARGE = 1e-15
+WIDTH = 10e-12
+ISF_STEPS = 200
+POINTS = 16
+FINE = 512
+SHARED_POINTS = (0, 4, 8, 12)
+
+# short runs for the ring's sensitivity to its shared bias lines
+TUNING_STEPS = 50
+TUNING_WARMUP = 12
+TUNING_SPAN = 12
+INJECTION = 1e-6
+
+# ring2 stands for all five stages: they are identical, and ring2 carries neither the level
+# restorer (ring5) nor the start-up initial condition (ring1)
+RING_DEVICES = r'\.xvco\.x(starvep|invp|invn|starven)2\.|\.xvco\.x(switch|keep|clamp)2\d\.'
+GATE_GROUPS = {
+    'converter': r'\.xvco\.x(follower|rconvert|master|rshift)\.',
+    'ifix': r'\.xvco\.x(diode|rfilter|fixed|shift|bypass)\.',
+    'iref': r'\.xiref\.',
+    'bias': r'\.xbias\.',
+}
+NBIAS_GROUPS = {'converter': r'\.xvco\.x(copy|ndiode)\.'}
+PUMP_GROUPS = {'pump': r'\.xcp\.|\.xiref\.|\.xbias\.'}
+
+SOURCES = ('ring_white', 'ring_flicker', 'converter', 'ifix', 'iref', 'bias', 'pump', 'r1')
+LABELS = {
+    'ring_white': 'ring devices, white',
+    'ring_flicker': 'ring devices, flicker',
+    'converter': 'converter and ring bias',
+    'ifix': 'I_fix mirror and filter',
+    'iref': 'iref',
+    'bias': 'bias',
+    'pump': 'pump with its references, on-time share',
+    'r1': 'R1 thermal',
+}
+CAVEAT = ('model estimate from simulated sensitivities and device noise: the ISF from charge kicks in a '
+          'transistor transient and each device from .noise at the cycle\'s bias points, shaped by the '
+          'model\'s loop (ngspice devices are silent in transient)')
+
+
+def ring_circuit(env, band, vctrl):
+    return vco.circuit(env, band, f'dc {vctrl:.6f}', [(0.0, 0)], [(0.0, 0)])
+
+
+def tuning_deck(env, band, vctrl, period):
+    stop = (TUNING_WARMUP + TUNING_SPAN) * period
+    step = period / TUNING_STEPS
+    vectors = 'v(xvco.ring2) v(xvco.gate) v(xvco.nbias)'
+    commands = [f'save {vectors}']
+    for name, gate, nbias in (('base', 0, 0), ('gate', INJECTION, 0), ('nbias', 0, INJECTION)):
+        commands += [
+            f'alter igate dc={gate:g}',
+            f'alter inbias dc={nbias:g}',
+            f'tran {step / 10:.6g} {stop:.6g} 0 {step:.6g}',
+            f'wrdata tuning_{name}.txt {vectors}',
+            'destroy all',
+        ]
+    return '\n'.join([
+        *deck.head(f'ring bias-line sensitivity at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        ring_circuit(env, band, vctrl),
+        '',
+        '* test currents into the shared starve gate lines',
+        'igate 0 xvco.gate dc 0',
+        'inbias 0 xvco.nbias dc 0',
+        '',
+        *deck.control(*commands),
+    ]) + '\n'
+
+
+def isf_deck(env, band, vctrl, period, kick_times, charges, stop):
+    points = noise.kick_points(kick_times, charges, WIDTH)
+    vectors = ' '.join(f'v(xvco.ring{stage})' for stage in range(1, STAGES + 1))
+    return '\n'.join([
+        *deck.head(f'ring charge kicks at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        ring_circuit(env, band, vctrl),
+        '',
+        '* seeded charge kicks into ring2',
+        'ikick 0 xvco.ring2 ' + deck.wave(points),
+        '',
+        *deck.control(
+            f'save {vectors}',
+            f'tran {period / ISF_STEPS / 10:.6g} {stop:.6g} 0 {period / ISF_STEPS:.6g}',
+            f'wrdata isf.txt {vectors}',
+        ),
+    ]) + '\n'
+
+
+def noise_run(output, source, name):
+    return [f'noise {output} {source} {NOISE_SWEEP} 1', 'setplot noise1', f'write {name}', 'destroy all']
+
+
+def ring_noise_deck(env, band, vctrl, voltages):
+    lines = [
+        *deck.head(f'ring device noise at the cycle bias points at {env.corner}',
+                   env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        ring_circuit(env, band, vctrl),
+        '',
+        '* ring nodes held at a bias point through noiseless 1 ohm senses',
+    ]
+    for stage in range(1, STAGES + 1):
+        lines += [f'vfix{stage} fix{stage} 0 dc {voltages[0][stage - 1]:.6f} ac 1',
+                  f'rfix{stage} xvco.ring{stage} fix{stage} 1 noisy=0']
+    commands = ['set filetype=ascii']
+    for point, row in enumerate(voltages):
+        commands += [f'alter vfix{stage} dc={volts:.6f}' for stage, volts in enumerate(row, 1)]
+        commands += noise_run('v(xvco.ring2,fix2)', 'vfix2', f'ring{point}.raw')
+        if point in SHARED_POINTS:
+            commands += noise_run('v(xvco.gate)', 'vfix2', f'gate{point}.raw')
+            commands += noise_run('v(xvco.nbias)', 'vfix2', f'nbias{point}.raw')
+    return '\n'.join(lines + [''] + deck.control(*commands)) + '\n'
+
+
+def pump_noise_deck(env, nsel, vctrl):
+    levels = {'up': 1, 'upb': 0, 'dn': 1, 'dnb': 0, 'nsel0': nsel & 1, 'nsel1': nsel >> 1, 'hold': 0, 'pd': 0}
+    lines = [
+        *deck.head(f'pump noise with up and dn both on at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        f'vsupply vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        '',
+        '* vctrl held at the lock point through a noiseless 1 ohm sense',
+        f'vsense sense 0 dc {vctrl:.6f} ac 1',
+        'rsense vctrl sense 1 noisy=0',
+        '',
+    ]
+    lines += [deck.logic_input(name, f'dc {level * env.vdd:g}') for name, level in levels.items()]
+    lines += [
+        '* blocks as placed on the chip',
+        'xbias pd nbias pbias vdd 0 bias',
+        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
+        deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1),
+        '',
+    ]
+    return '\n'.join(lines + deck.control('set filetype=ascii', *noise_run('v(vctrl,sense)', 'vsense', 'pump.raw'))) + '\n'
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(text, folder, name, seconds):
+    """Run a deck and add the simulator's CPU seconds to seconds[name]."""
+    before = child_seconds()
+    spice.run(text, folder, name)
+    seconds[name] = child_seconds() - before
+
+
+def read_spectra(path):
+    plots = noise.read_raw(path)
+    return noise.generators(plots[0]['vectors'])
+
+
+def window_mean(table, column, start):
+    inside = table['time'] >= start
+    return float(np.mean(table[column][inside]))
+
+
+def tuning_sensitivity(folder, vdd, period):
+    """Ring frequency and the gain from each shared gate line, as (f, {line: (Hz/A, V/A)})."""
+    start = TUNING_WARMUP * period
+    results = {}
+    for name in ('base', 'gate', 'nbias'):
+        table = measure.read_table(Path(folder) / f'tuning_{name}.txt')
+        rises = measure.edges(table['time'], table['v(xvco.ring2)'], vdd / 2)
+        rises = rises[rises >= start]
+        results[name] = (measure.frequency(rises), window_mean(table, 'v(xvco.gate)', start),
+                         window_mean(table, 'v(xvco.nbias)', start))
+    f0, gate0, nbias0 = results['base']
+    gains = {
+        'gate': ((results['gate'][0] - f0) / INJECTION, (results['gate'][1] - gate0) / INJECTION),
+        'nbias': ((results['nbias'][0] - f0) / INJECTION, (results['nbias'][2] - nbias0) / INJECTION),
+    }
+    for line, (gain, resistance) in gains.items():
+        if not (math.isfinite(gain) and abs(resistance) > 0):
+            raise RuntimeError(f'no response to the test current on the {line} line')
+    return f0, gains
+
+
+def kick_schedule(base_rises, period, seed):
+    """Kick times and charges at stratified phases, the first CHECKS kicks each repeated at half charge
+    one slot later, where the phase has not yet drifted."""
+    if len(base_rises) == 0:
+        raise RuntimeError('the sensitivity run shows no ring edge')
+    fractions = noise.kick_fractions(KICKS, seed)
+    slots, charges = [], []
+    for number, fraction in enumerate(fractions):
+        slots.append(fraction)
+        charges.append(CHARGE)
+        if number < CHECKS:
+            slots.append(fraction)
+            charges.append(CHARGE / 2)
+    cycles = WARMUP + SPACING * np.arange(len(slots))
+    return base_rises[0] + (cycles + np.array(slots)) * period, np.array(charges)
+
+
+def ring_isf(folder, vdd, kick_times, charges, period_guess):
+    table = measure.read_table(Path(folder) / 'isf.txt')
+    t = table['time']
+    nodes = [table[f'v(xvco.ring{stage})'] for stage in range(1, STAGES + 1)]
+    start = kick_times[0] - FITTED * period_guess
+    series = []
+    for v in nodes:
+        for rising in (True, False):
+            edges = measure.edges(t, v, vdd / 2, rising)
+            series.append(edges[edges > start])
+    centres = kick_times + WIDTH / 2
+    period, delays = noise.excess_phases(series, centres, GUARD * period_guess, KNOT)
+    theta = noise.phases_at(centres, series[2], period)
+
+    # the node before the first kick gives the swing and the bias points
+    rises = series[2]
+    before = rises[rises < kick_times[0] - 0.2 * period]
+    if len(before) < 2:
+        raise RuntimeError('no whole cycle of ring2 before the first kick')
+    cycle_start, cycle_stop = before[-2], before[-1]
+    inside = (t >= cycle_start) & (t <= cycle_stop)
+    swing = float(np.ptp(nodes[1][inside]))
+    samples = cycle_start + (cycle_stop - cycle_start) * np.arange(POINTS) / POINTS
+    voltages = np.array([[np.interp(time, t, v) for v in nodes] for time in samples])
+
+    # node capacitance from the step that each full kick leaves against the cycle before
+    ends = kick_times + WIDTH
+    jumps = np.interp(ends, t, nodes[1]) - np.interp(ends - period, t, nodes[1])
+    if np.any(jumps <= 0):
+        raise RuntimeError('a positive charge kick did not raise ring2')
+    capacitance = float(np.median(charges / jumps))
+    q_max = capacitance * swing
+
+    gamma = noise.isf(delays, period, charges, q_max)
+    half = charges < CHARGE
+    full = ~half
+
+    # the half kick lands a slot after its full twin, about 0.05 rad later, so it is compared with the
+    # full kicks interpolated to its own phase
+    expected = noise.periodic(theta[full], gamma[full], theta[half])
+    linearity = float(np.max(np.abs(gamma[half] - expected)) / np.max(np.abs(gamma[full])))
+    return {
+        'period': period, 'theta': theta[full], 'gamma': gamma[full], 'q_max': q_max,
+        'capacitance': capacitance, 'swing': swing, 'linearity': linearity, 'voltages': voltages,
+    }
+
+
+def ring_noise(folder, isf_result, offsets, white_at):
+    """White and flicker L(df) of the five stages' own devices, from ring2's sense at each bias point.
+
+    Gamma and each device's density are interpolated around the cycle onto a
+    fine grid, so a narrow peak between bias points keeps its weight.
+    """
+    points = 2 * np.pi * np.arange(POINTS) / POINTS
+    grid = 2 * np.pi * np.arange(FINE) / FINE
+    gamma = noise.periodic(isf_result['theta'], isf_result['gamma'], grid)
+    q_max = isf_result['q_max']
+
+    white, flicker = {}, {}
+    frequency = None
+    for point in range(POINTS):
+        frequency, densities = read_spectra(Path(folder) / f'ring{point}.raw')
+        for name, density in densities.items():
+            if not re.search(RING_DEVICES, name):
+                continue
+            device = noise.device_of(name)
+            if noise.is_flicker(name):
+                flicker.setdefault(device, np.zeros((POINTS, len(frequency))))[point] += density
+            else:
+                white.setdefault(device, np.zeros(POINTS))[point] += noise.log_interpolate(
+                    frequency, density, [white_at])[0]
+    if not white:
+        raise RuntimeError('the ring sense shows no device of stage 2')
+
+    white_l = np.zeros(len(offsets))
+    for densities in white.values():
+        alpha, largest = noise.modulating(noise.periodic(points, densities, grid))
+        rms = math.sqrt(np.mean((gamma * alpha) ** 2))
+        white_l += STAGES * noise.white_phase_noise(rms, largest, q_max, offsets)
+
+    at_flicker = int(np.argmin(np.abs(np.log(frequency / FLICKER_AT))))
+    flicker_l = np.zeros(len(offsets))
+    for densities in flicker.values():
+        alpha, _ = noise.modulating(noise.periodic(points, densities[:, at_flicker], grid))
+        if not np.any(alpha > 0):
+            continue
+        c0 = 2 * float(np.mean(gamma * alpha))
+        worst = int(np.argmax(densities[:, at_flicker]))
+        spectrum = noise.log_interpolate(frequency, densities[worst], offsets)
+        flicker_l += STAGES * noise.flicker_phase_noise(c0, spectrum, q_max, offsets)
+    return white_l, flicker_l
+
+
+def shared_noise(folder, gains, offsets):
+    """Free-running S_phi of each shared source group, through its line's K_I over its transresistance."""
+    spectra = {label: np.zeros(len(offsets)) for label in GATE_GROUPS}
+    for line, groups in (('gate', GATE_GROUPS), ('nbias', NBIAS_GROUPS)):
+        gain, resistance = gains[line]
+        for point in SHARED_POINTS:
+            frequency, densities = read_spectra(Path(folder) / f'{line}{point}.raw')
+            for label, (white, flicker) in noise.group_sums(densities, groups).items():
+                voltage = noise.log_interpolate(frequency, white + flicker, offsets)
+                current = voltage / resistance ** 2
+                spectra[label] += noise.tuning_phase_noise(gain, current, offsets) / len(SHARED_POINTS)
+    return spectra
+
+
+def pump_density(folder, share, offsets):
+    """Density of the pump's noise current into vctrl, averaged over the reference cycle."""
+    frequency, densities = read_spectra(Path(folder) / 'pump.raw')
+    white, flicker = noise.group_sums(densities, PUMP_GROUPS)['pump']
+    return noise.log_interpolate(frequency, noise.gated(white, flicker, share), offsets)
+
+
+def as_fit(fit):
+    return fit if isinstance(fit, Fit) else Fit.from_dict(fit)
+
+
+def jitter(env, folder, fit, nsel, band, vctrl):
+    """Integrated jitter of the locked loop at nsel, band and vctrl, with its phase noise by source."""
+    fit = as_fit(fit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    measured = simulate_point(env, folder, fit, nsel, band, vctrl)
+    return estimate(env, folder, fit, nsel, band, vctrl, *measured)
+
+
+def simulate_point(env, folder, fit, nsel, band, vctrl):
+    """Ring frequency, bias-line gains, ISF and CPU seconds, with the noise runs left in folder."""
+    period_guess = 1 / fit.frequency(band, vctrl)
+    seed = env.seed if env.seed is not None else 1
+    seconds = {}
+
+    simulate(tuning_deck(env, band, vctrl, period_guess), folder, 'tuning', seconds)
+    f_ring, gains = tuning_sensitivity(folder, env.vdd, period_guess)
+    period = 1 / f_ring
+    base = measure.read_table(folder / 'tuning_base.txt')
+    base_rises = measure.edges(base['time'], base['v(xvco.ring2)'], env.vdd / 2)
+
+    kick_times, charges = kick_schedule(base_rises, period, seed)
+    stop = kick_times[-1] + (SPACING + 1) * period
+    simulate(isf_deck(env, band, vctrl, period, kick_times, charges, stop), folder, 'isf', seconds)
+    isf_result = ring_isf(folder, env.vdd, kick_times, charges, period)
+
+    simulate(ring_noise_deck(env, band, vctrl, isf_result['voltages']), folder, 'ring_noise', seconds)
+    simulate(pump_noise_deck(env, nsel, vctrl), folder, 'pump_noise', seconds)
+    return f_ring, gains, isf_result, seconds
+
+
+def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, seconds):
+    modulus = fit.modulus(nsel)
+    f0 = modulus * fit.reference_hz
+    offsets = OFFSETS
+    white_l, flicker_l = ring_noise(folder, isf_result, offsets, f_ring)
+    free = {'ring_white': 2 * white_l, 'ring_flicker': 2 * flicker_l}
+    free.update(shared_noise(folder, gains, offsets))
+    kvco = fit.kvco(band, vctrl)
+    free['r1'] = noise.tuning_phase_noise(
+        kvco, noise.resistor_vctrl(fit.r1, fit.c1, fit.c2, env.temp, offsets), offsets)
+
+    up, dn = fit.icp(nsel, vctrl)
+    icp = (up + dn) / 2
+    share = (fit.up_width + fit.dn_width) / 2 * fit.reference_hz
+    pump_input = noise.pump_input_phase(pump_density(folder, share, offsets), icp)
+
+    ring_side, reference_side = noise.shaped(open_loop(fit, nsel, band, vctrl, offsets), modulus)
+    output = {source: spectrum * ring_side for source, spectrum in free.items()}
+    output['pump'] = pump_input * reference_side
+
+    by_source = {source: noise.integrated_jitter(offsets, output[source], f0, LOW, HIGH) for source in SOURCES}
+    total = math.sqrt(sum(value ** 2 for value in by_source.values()))
+    ring_free = free['ring_white'] + free['ring_flicker']
+    result = {'jitter_rms_ps': total * 1e12}
+    result.update({source: value * 1e12 for source, value in by_source.items()})
+    result.update({
+        'jitter_ps': {source: value * 1e12 for source, value in by_source.items()},
+        'point': {'corner': env.corner, 'nsel': nsel, 'modulus': modulus, 'band': band, 'vctrl': vctrl},
+        'offsets_hz': offsets.tolist(),
+        'details': {
+            'f0_hz': f0, 'f_ring_hz': f_ring, 'kvco_hz_v': kvco, 'icp_a': icp, 'on_share': share,
+            'ring_l_1mhz_dbc': 10 * math.log10(float(np.interp(1e6, offsets, ring_free)) / 2),
+            'q_max_c': isf_result['q_max'], 'node_capacitance_f': isf_result['capacitance'],
+            'swing_v': isf_result['swing'], 'isf_linearity': isf_result['linearity'],
+            'gamma_rms': float(np.sqrt(np.mean(isf_result['gamma'] ** 2))),
+            'gamma_mean': float(np.mean(isf_result['gamma'])),
+            'isf_theta': isf_result['theta'].tolist(), 'isf_gamma': isf_result['gamma'].tolist(),
+            'gains': {line: {'hz_per_a': gain, 'v_per_a': resistance} for line, (gain, resistance) in gains.items()},
+            'output_dbc': {source: (10 * np.log10(np.maximum(spectrum, 1e-300) / 2)).tolist()
+                           for source, spectrum in output.items()},
+            'free_dbc': {source: (10 * np.log10(np.maximum(spectrum, 1e-300) / 2)).tolist()
+                         for source, spectrum in free.items()},
+            'cpu_seconds': seconds,
+        },
+    })
+    return result
+
+
+def search_band(fit, nsel):
+    """Band that the controller's search keeps at the preset voltage: the slowest whose count reaches the target."""
+    target = fit.modulus(nsel) * fit.reference_hz
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        if fit.frequency(trial, fit.preset_v) >= target:
+            band = trial
+    return band
+
+
+def operating_point(fit, nsel):
+    band = search_band(fit, nsel)
+    vctrl = fit.lock_vctrl(nsel, band, *WINDOW)
+    if vctrl is None:
+        raise RuntimeError(f'band {band} does not reach N = {fit.modulus(nsel)} inside the vctrl window')
+    return band, vctrl
+
+
+def main():
+    parser = argparse.ArgumentParser(prog='benches.jitter')
+    parser.add_argument('--fit', help='fit file of this corner; without it the blocks are characterised first')
+    arguments = parser.parse_args()
+
+    env = spice.environment()
+    folder = Path(env.folder)
+    if arguments.fit:
+        fit = Fit.load(arguments.fit)
+    else:
+        from benches.characterise import characterise
+        data = characterise(env, folder / 'characterise')
+        (folder / 'fit.json').write_text(json.dumps(data, indent=1) + '\n')
+        fit = Fit.from_dict(data)
+
+    results = []
+    for nsel in SELECTIONS:
+        band, vctrl = operating_point(fit, nsel)
+        result = jitter(env, folder / f'n{fit.modulus(nsel)}', fit, nsel, band, vctrl)
+        (folder / f'jitter_n{fit.modulus(nsel)}.json').write_text(json.dumps(result, indent=1))
+        results.append(result)
+
+    worst = max(results, key=lambda result: result['jitter_rms_ps'])
+    figures = {'jitter_rms_ps': round(worst['jitter_rms_ps'], 3)}
+    for result in results:
+        n = result['point']['modulus']
+        figures[f'jitter_n{n}_ps'] = round(result['jitter_rms_ps'], 3)
+        for source, value in result['jitter_ps'].items():
+            figures[f'jitter_{source}_n{n}_ps'] = round(value, 3)
+        figures[f'ring_l_1mhz_n{n}_dbc'] = round(result['details']['ring_l_1mhz_dbc'], 2)
+        figures[f'isf_linearity_n{n}_pct'] = round(100 * result['details']['isf_linearity'], 2)
+    measure.print_figures(figures)
+    print(f'jitter is a {CAVEAT}')
+    for result in results:
+        point, details = result['point'], result['details']
+        print(f'N = {point["modulus"]}: band {point["band"]}, vctrl {point["vctrl"]:.3f} V, ring '
+              f'{details["f_ring_hz"] / 1e6:.1f} MHz, q_max {details["q_max_c"] * 1e15:.1f} fC, '
+              f'Gamma rms {details["gamma_rms"]:.3f} and mean {details["gamma_mean"]:.3f}, '
+              f'simulator CPU {", ".join(f"{name} {value:.0f} s" for name, value in details["cpu_seconds"].items())}')
+    print(f'worst N = {worst["point"]["modulus"]}. The reference source is taken as noiseless, and the detector '
+          f'enters only through the pump noise of its reset pulse, its own edge timing noise is not estimated')
+
+
+if __name__ == '__main__':
+    bench.run(main, 'jitter')
