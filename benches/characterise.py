@@ -1,0 +1,537 @@
+import argparse
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+
+from aurtx import bench, deck, measure, spice
+from aurtx import characterise as extract
+
+REFERENCE_HZ = 50e6
+PERIOD = 1 / REFERENCE_HZ
+SELECTIONS = (0, 1, 2)
+MODULUS = {0: 12, 1: 14, 2: 16}
+BANDS = range(16)
+MIDDLE = 0.875
+
+RING_LEVELS = [round(0.375 + 0.125 * step, 3) for step in range(9)]
+RING_STEPS = 50
+RING_CYCLES = 5.5
+RING_AGAIN = 2.5
+RING_MARGIN = 1.02
+
+# band 0 at the top level is run first with wide bounds, and every other run is bounded
+# by the band before it, since band steps stay under 15 % and band 0 tunes over less than 2.2 to 1
+RING_PROBE = (400e6, 2.5e9)
+BAND0_SPAN = 0.45
+BAND_STEP_BOUND = 1.15
+
+# dc sweep of vctrl as start, stop and step
+PUMP_SWEEP = (0.3, 1.5, 0.05)
+
+DETECTOR_FIRST = 5e-9
+DETECTOR_SKIPPED = 2
+DETECTOR_MEASURED = 3
+DETECTOR_TMAX = 20e-12
+DETECTOR_LARGEST_ERROR = 1e-12
+SKEW_CYCLES = 3
+
+DIVIDER_TMAX_SHARE = 1 / 100
+DIVIDER_FB_EDGES = 2
+
+FILTER_SWEEP = ('dec', 10, 1e3, 1e9)
+FILTER_WORST = 0.05
+
+CELL_FB = ('sky130_fd_sc_hd__inv_1', 'sky130_fd_sc_hd__inv_2')
+CELL_FB_LOAD = 'sky130_fd_sc_hd__inv_2'
+CELL_CLOCK_INPUT = 'sky130_fd_sc_hd__inv_1'
+
+
+def wires(*pairs):
+    return '\n'.join(f'cw_{node} {node} 0 {value}' for node, value in pairs)
+
+
+def references(suffix=''):
+    """Bias and iref as on the chip, with the ring's I_fix input as the load of ifix."""
+    return '\n'.join([
+        f'xbias{suffix} pd nbias{suffix} pbias{suffix} vdd 0 bias',
+        f'xiref{suffix} pd nbias{suffix} iunit{suffix} ifix{suffix} vdd 0 iref',
+        deck.transistor(f'xfixload{suffix}', f'ifix{suffix}', f'ifix{suffix}', 0, 0, 'nfet_01v8', 4, 1),
+        wires((f'nbias{suffix}', '20f'), (f'iunit{suffix}', '10f'), (f'ifix{suffix}', '20f')),
+    ])
+
+
+def ring_deck(env, name, band, points):
+    """One run from the operating point for each (level, stop, step limit), the band set by its pins."""
+    commands = ['save v(ring)']
+    for bit in range(4):
+        commands.append(f'alter vband{bit} dc={0 if band >> bit & 1 else env.vdd}')
+    for index, (level, stop, tmax) in enumerate(points):
+        commands += [
+            f'alter vctrl dc={level}',
+            f'tran 2p {stop:.15g} 0 {tmax:.15g}',
+            f'wrdata {name}_{index}.txt v(ring)',
+            'destroy all',
+        ]
+    return '\n'.join([
+        *deck.head(f'ring band {band} at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        f'vbench vbench 0 {env.vdd}',
+        f'vdd vdd 0 {env.vdd}',
+        f'vctrl vctrl_src 0 dc {MIDDLE}',
+        'rctrl vctrl_src vctrl 1k',
+        'cctrl vctrl 0 1p',
+        '',
+        '* controls',
+        deck.inverted_input('pd', [(0.0, 0)], env.vdd),
+        deck.inverted_input('fast', [(0.0, 0)], env.vdd),
+        ''.join(deck.inverted_input(f'band{bit}', [(0.0, 0)], env.vdd) for bit in range(4)),
+        deck.inverted_input('rst', [(0.0, 0)], env.vdd),
+        deck.inverted_input('clk_en', [(0.0, 1)], env.vdd),
+        '',
+        '* references, with the pump input as the load of iunit',
+        references(),
+        deck.transistor('xunitlow', 'unitmid', 'iunit', 0, 0, 'nfet_01v8', 2, 1),
+        deck.transistor('xunithigh', 'iunit', 'iunit', 'unitmid', 0, 'nfet_01v8', 16, 1),
+        '',
+        '* ring and its loads as placed, the counter stood in for by its clock input',
+        'xvco vctrl band0 band1 band2 band3 ifix fast ring vdd 0 vco',
+        'xdiv2 ring rst half vdd 0 div2',
+        f'xhalfload half 0 0 vdd vdd halfload {CELL_CLOCK_INPUT}',
+        'xclkout ring clk_en rst clk_out vdd 0 clkout',
+        'cload clk_out 0 250f',
+        wires(('ring', '15f'), ('half', '10f')),
+        '',
+        # a ring at rest sits on its metastable point, so one node is held low through the operating point
+        '.ic v(xvco.ring1)=0',
+        '',
+        *deck.control(*commands),
+    ]) + '\n'
+
+
+def ring_band(env, folder, name, band, levels, bounds, seconds):
+    """Frequencies of one band at each level, given a (slowest, fastest) bound for each.
+
+    A point whose run holds too few periods, or too few steps a period, is run
+    once more with a longer stop and a finer step.
+    """
+    plans = [extract.run_plan(slowest, fastest, RING_CYCLES, RING_STEPS) for slowest, fastest in bounds]
+    frequencies = [None] * len(bounds)
+    for attempt in range(2):
+        todo = [index for index, value in enumerate(frequencies) if value is None]
+        if not todo:
+            break
+        run = name if attempt == 0 else f'{name}_again'
+        points = [(levels[index], *plans[index]) for index in todo]
+        timed(seconds, run, ring_deck(env, run, band, points), folder)
+        for position, index in enumerate(todo):
+            stop, tmax = plans[index]
+            table = measure.read_table(Path(folder) / f'{run}_{position}.txt')
+            try:
+                frequency = extract.settled_frequency(table['time'], table['v(ring)'], env.vdd / 2)
+            except ValueError:
+                frequency = None
+            if frequency is not None and frequency * tmax * RING_STEPS <= 1:
+                frequencies[index] = frequency
+            else:
+                plans[index] = (stop * RING_AGAIN, tmax / RING_AGAIN)
+    missing = [levels[index] for index, value in enumerate(frequencies) if value is None]
+    if missing:
+        raise ValueError(f'band {band} gave no frequency at vctrl {missing} V')
+    return frequencies
+
+
+def ring_curves(env, folder, seconds):
+    """Tuning curve of every band, each band's runs planned from the band before it."""
+    top, = ring_band(env, folder, 'ring_probe', 0, RING_LEVELS[-1:], [RING_PROBE], seconds)
+    bounds = [(top * BAND0_SPAN, top * RING_MARGIN)] * (len(RING_LEVELS) - 1)
+    curve = ring_band(env, folder, 'ring0', 0, RING_LEVELS[:-1], bounds, seconds) + [top]
+    curves = [curve]
+    for band in BANDS[1:]:
+        bounds = [(value / BAND_STEP_BOUND, value * RING_MARGIN) for value in curve]
+        curve = ring_band(env, folder, f'ring{band}', band, RING_LEVELS, bounds, seconds)
+        curves.append(curve)
+    return curves
+
+
+PUMP_STATES = {'up': (1, 0), 'dn': (0, 1)}
+
+
+def pump_deck(env):
+    lines = [
+        *deck.head(f'pump currents against vctrl at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        f'vdd vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        f'vctrl vctrl 0 {MIDDLE}',
+        '',
+        '* controls',
+        *(deck.logic_input(name, 'dc 0') for name in ('up', 'upb', 'dn', 'dnb', 'nsel0', 'nsel1', 'hold', 'pd')),
+        '* blocks as placed',
+        references(),
+        'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
+        wires(('up', '5f'), ('upb', '5f'), ('dn', '5f'), ('dnb', '5f')),
+        '',
+    ]
+    commands = []
+    for selection in SELECTIONS:
+        for state, (up, dn) in PUMP_STATES.items():
+            bits = {'up': up, 'upb': 1 - up, 'dn': dn, 'dnb': 1 - dn,
+                    'nsel0': selection & 1, 'nsel1': selection >> 1, 'hold': 0, 'pd': 0}
+            commands += [f'alter v{name} dc={env.vdd * bit:g}' for name, bit in bits.items()]
+            commands += ['dc vctrl {:g} {:g} {:g}'.format(*PUMP_SWEEP),
+                         f'wrdata pump_{state}_{selection}.txt i(vctrl)']
+    return '\n'.join(lines + deck.control(*commands)) + '\n'
+
+
+def between(x, values, point):
+    """Value at point, interpolated linearly between the samples of a rising x."""
+    x = np.asarray(x, dtype=float)
+    if len(x) < 2 or np.any(np.diff(x) <= 0) or not x[0] <= point <= x[-1]:
+        raise ValueError(f'{point} lies outside the samples or they do not rise')
+    return float(np.interp(point, x, values))
+
+
+def pump_currents(folder):
+    """Up and down current magnitudes for each selection, positive in their normal direction."""
+    vctrl = None
+    currents = {'up': {}, 'dn': {}}
+    for selection in SELECTIONS:
+        for state in PUMP_STATES:
+            sweep, current = measure.read_sweep(Path(folder) / f'pump_{state}_{selection}.txt', 'i(vctrl)',
+                                                *PUMP_SWEEP)
+            vctrl = sweep
+            # current that the pump drives into vctrl enters the source at its positive end
+            currents[state][selection] = current if state == 'up' else -current
+    return vctrl, currents
+
+
+def detector_pulse(vdd, start):
+    edge = deck.EDGE
+    return f'pulse(0 {vdd} {start - edge / 2:.15g} {edge:.15g} {edge:.15g} {PERIOD / 2 - edge:.15g} {PERIOD:.15g})'
+
+
+def detector_inputs(env, lead):
+    """ref through its 200 ohm source and fb through a kit inverter chain, lead after ref at the sources."""
+    return '\n'.join([
+        f'vref ref_src 0 {detector_pulse(env.vdd, DETECTOR_FIRST)}',
+        'rref ref_src ref 200',
+        f'vfb fb_src 0 {detector_pulse(env.vdd, DETECTOR_FIRST + lead)}',
+        deck.driver('fb', cells=CELL_FB).rstrip('\n'),
+        wires(('ref', '20f'), ('fb', '20f')),
+    ])
+
+
+def skew_deck(env):
+    stop = DETECTOR_FIRST + SKEW_CYCLES * PERIOD
+    return '\n'.join([
+        *deck.head(f'detector input skew at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options='method=trap reltol=1e-4'),
+        '',
+        f'vdd vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        detector_inputs(env, 0.0),
+        'xpfd ref fb up upb dn dnb vdd 0 pfd',
+        wires(('up', '5f'), ('upb', '5f'), ('dn', '5f'), ('dnb', '5f')),
+        '',
+        *deck.control(
+            'save v(ref) v(fb)',
+            f'tran 1p {stop:.15g} 0 {DETECTOR_TMAX:.15g}',
+            'wrdata skew.txt v(ref) v(fb)',
+        ),
+    ]) + '\n'
+
+
+def input_skew(table, vdd):
+    """fb pin edge minus ref pin edge with both sources switching together, over the later cycles."""
+    t = table['time']
+    start = DETECTOR_FIRST + PERIOD / 2
+    ref = measure.edges(t, table['v(ref)'], vdd / 2)
+    fb = measure.edges(t, table['v(fb)'], vdd / 2)
+    return float(np.mean(measure.phase_errors(ref[ref > start], fb[fb > start])))
+
+
+def detector_deck(env, lead):
+    stop = DETECTOR_FIRST + (DETECTOR_SKIPPED + DETECTOR_MEASURED) * PERIOD
+    vectors = 'v(ref) v(fb) v(up) v(dn) i(vprobe)'
+    return '\n'.join([
+        *deck.head(f'detector, pump and filter at zero error at {env.corner}', env.header, env.netlist,
+                   deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
+        '',
+        f'vdd vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        detector_inputs(env, lead),
+        '',
+        '* controls, nsel 2',
+        *(deck.logic_input(name, f'dc {env.vdd * level:g}')
+          for name, level in (('nsel0', 0), ('nsel1', 1), ('hold', 0), ('preset', 0), ('pd', 0))),
+        '* blocks as placed, with a probe between the pump output and vctrl',
+        references(),
+        'xpfd ref fb up upb dn dnb vdd 0 pfd',
+        'xcp up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 cp',
+        'vprobe pump vctrl 0',
+        'xlpf vctrl preset vdd 0 lpf',
+        wires(('up', '5f'), ('upb', '5f'), ('dn', '5f'), ('dnb', '5f'), ('vctrl', '30f')),
+        f'.ic v(vctrl)={MIDDLE} v(xlpf.c1top)={MIDDLE}',
+        '',
+        *deck.control(
+            f'save {vectors}',
+            f'tran 1p {stop:.15g} 0 {DETECTOR_TMAX:.15g}',
+            f'wrdata detector.txt {vectors}',
+        ),
+    ]) + '\n'
+
+
+def detector_figures(table, vdd, up, down):
+    """Widths, delay and charge per cycle, the charge taken back to zero error by the pump currents."""
+    t = table['time']
+    level = vdd / 2
+    start = DETECTOR_FIRST + DETECTOR_SKIPPED * PERIOD - PERIOD / 4
+    ref = measure.edges(t, table['v(ref)'], level)
+    fb = measure.edges(t, table['v(fb)'], level)
+    ref = ref[ref > start]
+    fb = fb[fb > start]
+    if len(ref) != DETECTOR_MEASURED or len(fb) != DETECTOR_MEASURED:
+        raise ValueError(f'the detector run has {len(ref)} ref and {len(fb)} fb edges to measure, '
+                         f'not {DETECTOR_MEASURED}')
+    error = float(np.mean(measure.phase_errors(ref, fb)))
+    if abs(error) > DETECTOR_LARGEST_ERROR:
+        raise ValueError(f'the detector inputs are {1e12 * error:.2f} ps apart, not aligned')
+    up_rises, up_widths = measure.pulses(t, table['v(up)'], level, start, DETECTOR_MEASURED)
+    dn_rises, dn_widths = measure.pulses(t, table['v(dn)'], level, start, DETECTOR_MEASURED)
+    charges = extract.cycle_charges(t, table['i(vprobe)'], ref - PERIOD / 4, PERIOD)
+    return {
+        'up_width_s': float(np.mean(up_widths)),
+        'dn_width_s': float(np.mean(dn_widths)),
+        'zero_charge_c': extract.charge_at_zero(float(np.mean(charges)), error, up, down),
+        'delay_s': float(np.mean(np.concatenate((up_rises - ref, dn_rises - fb)))),
+    }, error
+
+
+def divider_period(selection):
+    return 1 / (MODULUS[selection] * REFERENCE_HZ)
+
+
+def divider_release(selection):
+    """Reset falls a quarter period after a clock rising edge."""
+    period = divider_period(selection)
+    return 4 * period + period / 4
+
+
+def divider_deck(env):
+    stops = [divider_release(selection) + (8 + (DIVIDER_FB_EDGES - 1) * MODULUS[selection] + 2)
+             * divider_period(selection) for selection in SELECTIONS]
+    tmax = min(divider_period(selection) for selection in SELECTIONS) * DIVIDER_TMAX_SHARE
+    parts = [
+        *deck.head(f'divider delays at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        f'vbench vbench 0 {env.vdd}',
+        f'vdd vdd 0 {env.vdd}',
+    ]
+    vectors = []
+    for selection in SELECTIONS:
+        name = f'_{selection}'
+        period = divider_period(selection)
+        parts += [
+            '',
+            f'* nsel {selection}, ring-like clock at {1e-6 / period:.0f} MHz through kit inverters',
+            f'vclk{name} clk{name}_src 0 pulse(0 {env.vdd} 0 80p 80p {period / 2 - 80e-12:.15g} {period:.15g})',
+            deck.driver(f'clk{name}', supply='vbench', cells=('sky130_fd_sc_hd__inv_1', 'sky130_fd_sc_hd__inv_2'),
+                        resistance='100', output=f'ring{name}').rstrip('\n'),
+            deck.inverted_input(f'rst{name}', deck.steps(1, [divider_release(selection)]), env.vdd).rstrip('\n'),
+            deck.inverted_input(f'nsel0{name}', [(0.0, selection & 1)], env.vdd).rstrip('\n'),
+            deck.inverted_input(f'nsel1{name}', [(0.0, selection >> 1)], env.vdd).rstrip('\n'),
+            f'xdiv2{name} ring{name} rst{name} half{name} vdd 0 div2',
+            f'xdivm{name} half{name} nsel0{name} nsel1{name} rst{name} fb{name} vdd 0 divm',
+            f'xgateload{name} ring{name} 0 0 vdd vdd gateload{name} {CELL_CLOCK_INPUT}',
+            f'xfbload{name} fb{name} 0 0 vbench vbench fbload{name} {CELL_FB_LOAD}',
+            wires((f'ring{name}', '15f'), (f'half{name}', '10f'), (f'fb{name}', '20f')),
+        ]
+        vectors += [f'v({node}{name})' for node in ('ring', 'half', 'fb')]
+    parts += [
+        '',
+        *deck.control(
+            'save ' + ' '.join(vectors),
+            f'tran 1p {max(stops):.15g} 0 {tmax:.15g}',
+            'wrdata divider.txt ' + ' '.join(vectors),
+        ),
+    ]
+    return '\n'.join(parts) + '\n'
+
+
+def divider_delays(table, vdd):
+    t = table['time']
+    delays = {}
+    for selection in SELECTIONS:
+        name = f'_{selection}'
+        chain = [measure.edges(t, table[f'v({node}{name})'], vdd / 2) for node in ('ring', 'half', 'fb')]
+        fb = chain[-1]
+        chain[-1] = fb[fb > divider_release(selection)]
+        if len(chain[-1]) < DIVIDER_FB_EDGES:
+            raise ValueError(f'nsel {selection} gave {len(chain[-1])} fb edges, {DIVIDER_FB_EDGES} needed')
+        delays[selection] = float(np.mean(extract.chain_delays(chain)))
+    return delays
+
+
+def filter_deck(env):
+    return '\n'.join([
+        *deck.head(f'loop filter values and preset level at {env.corner}', env.header, env.netlist,
+                   deck.STANDARD_CELLS),
+        '',
+        f'vdd vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        deck.logic_input('preset_low', 'dc 0').rstrip('\n'),
+        deck.logic_input('preset_high', f'dc {env.vdd}').rstrip('\n'),
+        '',
+        '* filter driven at vctrl',
+        f'vtest vctrl_test 0 dc {MIDDLE} ac 1',
+        'xlpftest vctrl_test preset_low vdd 0 lpf',
+        '',
+        '* filter held in preset',
+        'xlpfpreset vctrl_preset preset_high vdd 0 lpf',
+        'cw_vctrl vctrl_preset 0 30f',
+        '',
+        *deck.control(
+            'op',
+            'let preset_v = v(xlpfpreset.c1top)',
+            'print preset_v',
+            'ac {} {} {:g} {:g}'.format(*FILTER_SWEEP),
+            'let admittance_re = real(-i(vtest))',
+            'let admittance_im = imag(-i(vtest))',
+            'wrdata filter.txt admittance_re admittance_im',
+        ),
+    ]) + '\n'
+
+
+def filter_values(folder, log):
+    table = measure.read_table(Path(folder) / 'filter.txt')
+    admittance = table['admittance_re'] + 1j * table['admittance_im']
+    r1, c1, c2, worst = extract.fit_filter(table['frequency'], admittance)
+    if worst > FILTER_WORST:
+        raise ValueError(f'the filter fit is off by {100 * worst:.1f} % at its worst point')
+    preset = spice.measures(log, required=('preset_v',))['preset_v']
+    return {'r1_ohm': r1, 'c1_f': c1, 'c2_f': c2, 'preset_v': preset}
+
+
+def timed(seconds, name, text, folder):
+    clock = time.time()
+    log = spice.run(text, folder, name)
+    seconds[name] = time.time() - clock
+    return log
+
+
+def characterise(env, folder, seconds=None):
+    """Fit dictionary of the corner, from ngspice runs of the blocks written to folder.
+
+    seconds, when given, receives the wall time of each run by name.
+    """
+    folder = Path(folder)
+    seconds = {} if seconds is None else seconds
+
+    log = timed(seconds, 'filter', filter_deck(env), folder)
+    lpf = filter_values(folder, log)
+
+    timed(seconds, 'pump', pump_deck(env), folder)
+    vctrl, currents = pump_currents(folder)
+    up = between(vctrl, currents['up'][2], MIDDLE)
+    down = between(vctrl, currents['dn'][2], MIDDLE)
+
+    timed(seconds, 'skew', skew_deck(env), folder)
+    skew = input_skew(measure.read_table(folder / 'skew.txt'), env.vdd)
+    timed(seconds, 'detector', detector_deck(env, -skew), folder)
+    detector, error = detector_figures(measure.read_table(folder / 'detector.txt'), env.vdd, up, down)
+
+    timed(seconds, 'divider', divider_deck(env), folder)
+    divider = divider_delays(measure.read_table(folder / 'divider.txt'), env.vdd)
+
+    curves = ring_curves(env, folder, seconds)
+
+    return {
+        'corner': env.corner,
+        'vdd': env.vdd,
+        'temp': env.temp,
+        'reference_hz': REFERENCE_HZ,
+        'filter': lpf,
+        'pump': {
+            'vctrl_v': [round(float(value), 6) for value in vctrl],
+            'up_a': {str(key): [float(value) for value in values] for key, values in currents['up'].items()},
+            'dn_a': {str(key): [float(value) for value in values] for key, values in currents['dn'].items()},
+        },
+        'detector': detector,
+        'ring': {'vctrl_v': list(RING_LEVELS), 'f_hz': [[float(value) for value in curve] for curve in curves]},
+        'divider': {'delay_s': {str(key): value for key, value in divider.items()}},
+        'sources': {'netlist': project_path(env.netlist), 'header': project_path(env.header)},
+    }
+
+
+def project_path(path):
+    """A path relative to the working folder when it lies inside it."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
+
+
+def write_fit(fit, path, generated=None):
+    """Write the fit as JSON, with generated as the first key on the first line when given."""
+    body = json.dumps(fit, indent=1, allow_nan=False)
+    if generated is not None:
+        if 'generated' in fit:
+            raise ValueError('the fit already holds a generated key')
+        body = '{"generated": ' + json.dumps(generated) + ',\n' + body[2:]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(body + '\n')
+
+
+def figures(fit):
+    """Figures printed for signoff, at vctrl 0.875 V and nsel 2 where they depend on them."""
+    ring = fit['ring']
+    index = ring['vctrl_v'].index(MIDDLE)
+    pump = fit['pump']
+    detector = fit['detector']
+    lpf = fit['filter']
+    result = {
+        'f_band0_vmid_mhz': ring['f_hz'][0][index] / 1e6,
+        'f_band15_vmid_mhz': ring['f_hz'][-1][index] / 1e6,
+    }
+    for selection in SELECTIONS:
+        key = str(selection)
+        result[f'iup_ua_nsel{selection}'] = 1e6 * between(pump['vctrl_v'], pump['up_a'][key], MIDDLE)
+        result[f'idn_ua_nsel{selection}'] = 1e6 * between(pump['vctrl_v'], pump['dn_a'][key], MIDDLE)
+        result[f'divider_delay_ps_nsel{selection}'] = 1e12 * fit['divider']['delay_s'][key]
+    result.update({
+        'up_width_ps': 1e12 * detector['up_width_s'],
+        'dn_width_ps': 1e12 * detector['dn_width_s'],
+        'zero_charge_ac': 1e18 * detector['zero_charge_c'],
+        'detector_delay_ps': 1e12 * detector['delay_s'],
+        'r1_kohm': lpf['r1_ohm'] / 1e3,
+        'c1_pf': lpf['c1_f'] * 1e12,
+        'c2_pf': lpf['c2_f'] * 1e12,
+        'preset_v': lpf['preset_v'],
+    })
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument('--out', required=True, help='fit file to write, where {corner} stands for the corner')
+    pattern = parser.parse_args().out
+
+    env = spice.environment()
+    out = pattern.format(corner=env.corner)
+    seconds = {}
+    began = time.time()
+    fit = characterise(env, env.folder, seconds)
+    elapsed = time.time() - began
+    write_fit(fit, out, generated=f'by python3 -m benches.characterise --out {pattern} at corner {env.corner}')
+
+    measure.print_figures({**figures(fit), 'characterise_s': elapsed}, digits=5)
+    ring = sum(value for name, value in seconds.items() if name.startswith('ring'))
+    others = ', '.join(f'{name} {value:.0f} s' for name, value in seconds.items() if not name.startswith('ring'))
+    print(f'runs took {others}, ring {ring:.0f} s in {sum(name.startswith("ring") for name in seconds)} runs')
+
+
+if __name__ == '__main__':
+    bench.run(main, 'characterise')

@@ -1,0 +1,367 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aurtx import characterise as extract
+from benches import characterise as bench
+
+VDD = 1.8
+
+
+def toggles(crossings, stop, start=0.0, vdd=VDD, edge=20e-12, step=1e-12):
+    """A logic waveform sampled every step that starts at level start and crosses vdd/2 at each time given."""
+    corners = [(0.0, start * vdd)]
+    level = start
+    for crossing in crossings:
+        corners += [(crossing - edge / 2, level * vdd), (crossing + edge / 2, (1 - level) * vdd)]
+        level = 1 - level
+    corners.append((stop, level * vdd))
+    times, volts = zip(*corners)
+    t = np.arange(0.0, stop + step / 2, step)
+    return t, np.interp(t, times, volts)
+
+
+def pulses(rises, width, stop, **kwargs):
+    return toggles(np.ravel(np.column_stack((rises, np.asarray(rises) + width))), stop, **kwargs)
+
+
+# charge per cycle
+
+def test_cycle_charges_of_a_steady_current():
+    t = np.linspace(0, 100e-9, 1001)
+    charges = extract.cycle_charges(t, np.full_like(t, 2e-6), [10e-9, 40e-9], 20e-9)
+    assert charges == pytest.approx([40e-15, 40e-15], rel=1e-9)
+
+
+def test_cycle_charges_of_opposite_pulses():
+    t = np.arange(0, 60e-9, 1e-12)
+    current = np.where((t % 20e-9 > 5e-9) & (t % 20e-9 < 5.3e-9), 40e-6, 0.0)
+    current -= np.where((t % 20e-9 > 5e-9) & (t % 20e-9 < 5.2e-9), 30e-6, 0.0)
+    charges = extract.cycle_charges(t, current, [1e-9, 21e-9], 20e-9)
+    assert charges == pytest.approx([40e-6 * 0.3e-9 - 30e-6 * 0.2e-9] * 2, rel=1e-2)
+
+
+def test_cycle_charges_ignore_step_to_step_ringing():
+    t = np.arange(0, 1001) * 0.1e-9
+    current = 2e-6 + 1e-6 * (-1.0) ** np.arange(len(t))
+    charges = extract.cycle_charges(t, current, [10.04e-9, 50.02e-9], 20e-9)
+    assert charges == pytest.approx([40e-15, 40e-15], abs=1e-21)
+
+
+@pytest.mark.parametrize('starts, period', [([90e-9], 20e-9), ([-1e-9], 20e-9), ([10e-9], 0.0), ([math.nan], 20e-9)])
+def test_cycle_charges_rejects_bad_windows(starts, period):
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        extract.cycle_charges(t, np.ones_like(t), starts, period)
+
+
+def test_cycle_charges_rejects_nan_samples():
+    t = np.linspace(0, 100e-9, 101)
+    current = np.ones_like(t)
+    current[50] = math.nan
+    with pytest.raises(ValueError):
+        extract.cycle_charges(t, current, [10e-9], 20e-9)
+
+
+# edge chains
+
+def test_trigger_edges():
+    assert extract.trigger_edges([0.0, 1.0, 2.0, 3.0], [1.4, 2.9]) == pytest.approx([1.0, 2.0])
+
+
+def test_trigger_edges_rejects_an_early_output():
+    with pytest.raises(ValueError):
+        extract.trigger_edges([1.0, 2.0], [0.5, 1.5])
+
+
+def test_chain_delays_longer_than_a_clock_period():
+    period = 1.25e-9
+    ring = period * np.arange(64)
+    half = ring[::2] + 0.8e-9
+    fb = half[3::8] + 0.9e-9
+    assert extract.chain_delays([ring, half, fb]) == pytest.approx(np.full(len(fb), 1.7e-9))
+
+
+def test_chain_delays_needs_two_stages():
+    with pytest.raises(ValueError):
+        extract.chain_delays([[1.0, 2.0]])
+
+
+def test_chain_delays_rejects_garbled_edges():
+    with pytest.raises(ValueError):
+        extract.chain_delays([[0.0, 1.0, 2.0], [2.5, 1.5]])
+
+
+# ring frequency
+
+def test_settled_frequency_skips_the_start():
+    t = np.arange(0, 12e-9, 1e-12)
+    phase = np.where(t < 2e-9, t / 2e-9, 1 + (t - 2e-9) * 1e9)
+    v = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    assert extract.settled_frequency(t, v, VDD / 2) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_settled_frequency_needs_edges():
+    t = np.arange(0, 4e-9, 1e-12)
+    v = VDD / 2 * (1 + np.sin(2 * np.pi * 1e9 * t))
+    with pytest.raises(ValueError):
+        extract.settled_frequency(t, v, VDD / 2)
+
+
+# charge at zero error
+
+@pytest.mark.parametrize('error, expected', [(1e-12, 10e-18 - 40e-18), (-1e-12, 10e-18 + 30e-18), (0.0, 10e-18)])
+def test_charge_at_zero_takes_the_side_that_is_wider(error, expected):
+    assert extract.charge_at_zero(10e-18, error, 40e-6, 30e-6) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize('arguments', [(math.nan, 0.0, 4e-5, 4e-5), (0.0, 1e-12, -4e-5, 4e-5), (0.0, 1e-12, 4e-5, 0.0)])
+def test_charge_at_zero_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        extract.charge_at_zero(*arguments)
+
+
+# filter values
+
+FREQUENCY = np.logspace(3, 9, 61)
+
+
+def test_fit_filter_recovers_values():
+    r1, c1, c2, worst = extract.fit_filter(FREQUENCY, extract.filter_admittance(FREQUENCY, 12.4e3, 40e-12, 1.67e-12))
+    assert (r1, c1, c2) == pytest.approx((12.4e3, 40e-12, 1.67e-12), rel=1e-4)
+    assert worst < 1e-6
+
+
+def test_fit_filter_tells_the_capacitors_apart():
+    r1, c1, c2, _ = extract.fit_filter(FREQUENCY, extract.filter_admittance(FREQUENCY, 6.2e3, 10e-12, 4e-12))
+    assert (r1, c1, c2) == pytest.approx((6.2e3, 10e-12, 4e-12), rel=1e-4)
+
+
+def test_fit_filter_reports_a_poor_match():
+    admittance = extract.filter_admittance(FREQUENCY, 12.4e3, 40e-12, 1.67e-12)
+    admittance[30] *= 1.2
+    assert extract.fit_filter(FREQUENCY, admittance)[3] > 0.05
+
+
+@pytest.mark.parametrize('frequency, admittance', [
+    (FREQUENCY[:5], extract.filter_admittance(FREQUENCY[:5], 12.4e3, 40e-12, 1.67e-12)),
+    (FREQUENCY, -extract.filter_admittance(FREQUENCY, 12.4e3, 40e-12, 1.67e-12)),
+    (FREQUENCY[::-1], extract.filter_admittance(FREQUENCY[::-1], 12.4e3, 40e-12, 1.67e-12)),
+    (FREQUENCY, np.full(len(FREQUENCY), complex(math.nan, 1.0))),
+])
+def test_fit_filter_rejects_bad_input(frequency, admittance):
+    with pytest.raises(ValueError):
+        extract.fit_filter(frequency, admittance)
+
+
+# run plan
+
+def test_run_plan():
+    assert extract.run_plan(500e6, 1e9, 5, 50) == pytest.approx((10e-9, 20e-12))
+
+
+@pytest.mark.parametrize('arguments', [(1e9, 500e6, 5, 50), (0.0, 1e9, 5, 50), (5e8, 1e9, 0, 50)])
+def test_run_plan_rejects_bad_bounds(arguments):
+    with pytest.raises(ValueError):
+        extract.run_plan(*arguments)
+
+
+# bench readers on written tables
+
+def table_file(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(' ' + ' '.join(names) + '\n' + '\n'.join(' '.join(f'{value:.12e}' for value in row)
+                                                            for row in rows) + '\n')
+
+
+def detector_table(error=0.0, up_width=230e-12, dn_width=228e-12, delay=380e-12, up=40e-6, dn=39e-6):
+    cycles = bench.DETECTOR_SKIPPED + bench.DETECTOR_MEASURED
+    stop = bench.DETECTOR_FIRST + cycles * bench.PERIOD
+    ref_rises = bench.DETECTOR_FIRST + bench.PERIOD * np.arange(cycles)
+    fb_rises = ref_rises + error
+    t, ref = pulses(ref_rises, bench.PERIOD / 2, stop)
+    _, fb = pulses(fb_rises, bench.PERIOD / 2, stop)
+    _, up_wave = pulses(ref_rises + delay, up_width, stop)
+    _, dn_wave = pulses(fb_rises + delay, dn_width, stop)
+    current = (up * up_wave - dn * dn_wave) / VDD
+    return {'time': t, 'v(ref)': ref, 'v(fb)': fb, 'v(up)': up_wave, 'v(dn)': dn_wave, 'i(vprobe)': current}
+
+
+def test_detector_figures():
+    figures, error = bench.detector_figures(detector_table(), VDD, 40e-6, 39e-6)
+    assert error == pytest.approx(0.0, abs=1e-15)
+    assert figures['up_width_s'] == pytest.approx(230e-12, abs=0.1e-12)
+    assert figures['dn_width_s'] == pytest.approx(228e-12, abs=0.1e-12)
+    assert figures['delay_s'] == pytest.approx(380e-12, abs=0.1e-12)
+    assert figures['zero_charge_c'] == pytest.approx(40e-6 * 230e-12 - 39e-6 * 228e-12, abs=0.2e-18)
+
+
+def test_detector_figures_take_the_error_off():
+    lag = 0.5e-12
+    table = detector_table(error=lag, up_width=230e-12 + lag)
+    figures, error = bench.detector_figures(table, VDD, 40e-6, 39e-6)
+    assert error == pytest.approx(lag, abs=1e-15)
+    assert figures['zero_charge_c'] == pytest.approx(40e-6 * 230e-12 - 39e-6 * 228e-12, abs=0.2e-18)
+
+
+def test_detector_figures_reject_unaligned_inputs():
+    with pytest.raises(ValueError):
+        bench.detector_figures(detector_table(error=5e-12), VDD, 40e-6, 39e-6)
+
+
+def test_detector_figures_reject_a_missing_pulse():
+    table = detector_table()
+    table['v(dn)'] = np.zeros_like(table['time'])
+    with pytest.raises(ValueError):
+        bench.detector_figures(table, VDD, 40e-6, 39e-6)
+
+
+@pytest.mark.parametrize('lag', [150e-12, -150e-12])
+def test_input_skew_keeps_its_sign(lag):
+    rises = bench.DETECTOR_FIRST + bench.PERIOD * np.arange(bench.SKEW_CYCLES)
+    stop = bench.DETECTOR_FIRST + bench.SKEW_CYCLES * bench.PERIOD
+    t, ref = pulses(rises, bench.PERIOD / 2, stop)
+    _, fb = pulses(rises + lag, bench.PERIOD / 2, stop)
+    assert bench.input_skew({'time': t, 'v(ref)': ref, 'v(fb)': fb}, VDD) == pytest.approx(lag, abs=1e-14)
+
+
+def divider_table(delays):
+    columns = {}
+    stop = max(bench.divider_release(selection) + 60 * bench.divider_period(selection)
+               for selection in bench.SELECTIONS)
+    for selection, (first, second) in zip(bench.SELECTIONS, delays):
+        period = bench.divider_period(selection)
+        ring = period * np.arange(1, int(stop / period) - 1)
+        half = ring[::2] + first
+        fb = half[4::bench.MODULUS[selection] // 2] + second
+        t, columns[f'v(ring_{selection})'] = pulses(ring, period / 2, stop, step=2e-12)
+        _, columns[f'v(half_{selection})'] = pulses(half, period, stop, step=2e-12)
+        _, columns[f'v(fb_{selection})'] = pulses(fb[fb < stop - 5e-9], 5e-9, stop, step=2e-12)
+        columns['time'] = t
+    return columns
+
+
+def test_divider_delays_per_selection():
+    delays = bench.divider_delays(divider_table([(0.2e-9, 0.5e-9), (0.3e-9, 0.5e-9), (0.6e-9, 0.9e-9)]), VDD)
+    assert delays == pytest.approx({0: 0.7e-9, 1: 0.8e-9, 2: 1.5e-9}, abs=1e-12)
+
+
+def test_divider_delays_reject_a_stopped_divider():
+    table = divider_table([(0.2e-9, 0.5e-9)] * 3)
+    table['v(fb_1)'] = np.zeros_like(table['time'])
+    with pytest.raises(ValueError):
+        bench.divider_delays(table, VDD)
+
+
+def write_pump(folder, up, down):
+    sweep = np.linspace(*bench.PUMP_SWEEP[:2], round((bench.PUMP_SWEEP[1] - bench.PUMP_SWEEP[0])
+                                                    / bench.PUMP_SWEEP[2]) + 1)
+    for selection in bench.SELECTIONS:
+        table_file(folder / f'pump_up_{selection}.txt', {'v-sweep': sweep, 'i(vctrl)': np.full_like(sweep, up)})
+        table_file(folder / f'pump_dn_{selection}.txt', {'v-sweep': sweep, 'i(vctrl)': np.full_like(sweep, -down)})
+
+
+def test_pump_currents_are_positive_magnitudes(tmp_path):
+    write_pump(tmp_path, 40e-6, 39e-6)
+    vctrl, currents = bench.pump_currents(tmp_path)
+    assert vctrl[0] == pytest.approx(0.3) and vctrl[-1] == pytest.approx(1.5)
+    assert currents['up'][2] == pytest.approx(np.full(len(vctrl), 40e-6))
+    assert currents['dn'][0] == pytest.approx(np.full(len(vctrl), 39e-6))
+
+
+def test_pump_currents_reject_a_missing_sweep(tmp_path):
+    write_pump(tmp_path, 40e-6, 39e-6)
+    (tmp_path / 'pump_dn_1.txt').unlink()
+    with pytest.raises(ValueError):
+        bench.pump_currents(tmp_path)
+
+
+def write_filter(folder, preset_line='preset_v = 8.747476e-01'):
+    admittance = extract.filter_admittance(FREQUENCY, 12.4e3, 40e-12, 1.67e-12)
+    table_file(folder / 'filter.txt', {'frequency': FREQUENCY, 'admittance_re': admittance.real,
+                                       'admittance_im': admittance.imag})
+    log = folder / 'filter.log'
+    log.write_text(f'Circuit: loop filter\n{preset_line}\n')
+    return log
+
+
+def test_filter_values(tmp_path):
+    values = bench.filter_values(tmp_path, write_filter(tmp_path))
+    assert values['r1_ohm'] == pytest.approx(12.4e3, rel=1e-4)
+    assert values['c1_f'] == pytest.approx(40e-12, rel=1e-4)
+    assert values['c2_f'] == pytest.approx(1.67e-12, rel=1e-4)
+    assert values['preset_v'] == pytest.approx(0.8747476)
+
+
+def test_filter_values_need_the_preset_level(tmp_path):
+    with pytest.raises(RuntimeError):
+        bench.filter_values(tmp_path, write_filter(tmp_path, preset_line='Error: measure preset_v failed'))
+
+
+# fit file
+
+def small_fit():
+    levels = list(bench.RING_LEVELS)
+    pump = [0.3, 0.875, 1.5]
+    return {
+        'corner': 'tt', 'vdd': 1.8, 'temp': 27.0, 'reference_hz': 50e6,
+        'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875},
+        'pump': {'vctrl_v': pump,
+                 'up_a': {str(key): [value * 1e-6 for value in (30, 35, 40)] for key in range(3)},
+                 'dn_a': {str(key): [value * 1e-6 for value in (29, 34, 39)] for key in range(3)}},
+        'detector': {'up_width_s': 230e-12, 'dn_width_s': 228e-12, 'zero_charge_c': 5e-18, 'delay_s': 380e-12},
+        'ring': {'vctrl_v': levels, 'f_hz': [[(1000 - 20 * band) * 1e6 + index * 1e7 for index in range(len(levels))]
+                                             for band in range(16)]},
+        'divider': {'delay_s': {'0': 690e-12, '1': 691e-12, '2': 692e-12}},
+        'sources': {'netlist': 'cells.spice', 'header': 'header.spice'},
+    }
+
+
+def test_write_fit_says_generated_on_its_first_line(tmp_path):
+    path = tmp_path / 'fit.json'
+    bench.write_fit(small_fit(), path, generated='by a test')
+    first = path.read_text().splitlines()[0]
+    assert first == '{"generated": "by a test",'
+    assert json.loads(path.read_text()) == {'generated': 'by a test', **small_fit()}
+
+
+def test_write_fit_rejects_nan(tmp_path):
+    fit = small_fit()
+    fit['detector']['delay_s'] = math.nan
+    with pytest.raises(ValueError):
+        bench.write_fit(fit, tmp_path / 'fit.json')
+
+
+def test_figures_read_the_middle_level():
+    figures = bench.figures(small_fit())
+    assert figures['f_band0_vmid_mhz'] == pytest.approx(1040)
+    assert figures['f_band15_vmid_mhz'] == pytest.approx(740)
+    assert figures['iup_ua_nsel2'] == pytest.approx(35)
+    assert figures['idn_ua_nsel0'] == pytest.approx(34)
+    assert figures['zero_charge_ac'] == pytest.approx(5)
+
+
+def test_between_interpolates():
+    assert bench.between([0.8, 0.85, 0.9], [1.0, 2.0, 4.0], 0.875) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize('x, point', [([0.8, 0.85, 0.9], 0.95), ([0.9, 0.85, 0.8], 0.875), ([0.8], 0.8)])
+def test_between_rejects_bad_samples(x, point):
+    with pytest.raises(ValueError):
+        bench.between(x, np.ones(len(x)), point)
+
+
+def test_committed_fit_holds_every_part():
+    path = Path(__file__).parent / 'cases/fit_tt.json'
+    text = path.read_text()
+    assert text.startswith('{"generated": ')
+    fit = json.loads(text)
+    assert fit['corner'] == 'tt'
+    assert len(fit['ring']['f_hz']) == 16
+    assert all(len(curve) == len(fit['ring']['vctrl_v']) for curve in fit['ring']['f_hz'])
+    assert set(fit['pump']['up_a']) == set(fit['pump']['dn_a']) == {'0', '1', '2'}
+    assert set(fit['divider']['delay_s']) == {'0', '1', '2'}
