@@ -52,14 +52,16 @@ def wires(*pairs):
     return '\n'.join(f'cw_{node} {node} 0 {value}' for node, value in pairs)
 
 
-def references(suffix=''):
-    """Bias and iref as on the chip, with the ring's I_fix input as the load of ifix."""
-    return '\n'.join([
-        f'xbias{suffix} pd nbias{suffix} pbias{suffix} vdd 0 bias',
-        f'xiref{suffix} pd nbias{suffix} iunit{suffix} ifix{suffix} vdd 0 iref',
-        deck.transistor(f'xfixload{suffix}', f'ifix{suffix}', f'ifix{suffix}', 0, 0, 'nfet_01v8', 4, 1),
-        wires((f'nbias{suffix}', '20f'), (f'iunit{suffix}', '10f'), (f'ifix{suffix}', '20f')),
-    ])
+def references(ring_input=True):
+    """Bias and iref as on the chip, with a stand-in for the ring's I_fix input unless the ring is there."""
+    lines = [
+        'xbias pd nbias pbias vdd 0 bias',
+        'xiref pd nbias iunit ifix vdd 0 iref',
+        wires(('nbias', '20f'), ('iunit', '10f'), ('ifix', '20f')),
+    ]
+    if ring_input:
+        lines.append(deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1))
+    return '\n'.join(lines)
 
 
 def ring_deck(env, name, band, points):
@@ -75,7 +77,9 @@ def ring_deck(env, name, band, points):
             'destroy all',
         ]
     return '\n'.join([
-        *deck.head(f'ring band {band} at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        # the ring's operating point always needs gmin stepping, so the direct attempt is skipped
+        *deck.head(f'ring band {band} at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options='method=trap noopiter'),
         '',
         f'vbench vbench 0 {env.vdd}',
         f'vdd vdd 0 {env.vdd}',
@@ -91,7 +95,7 @@ def ring_deck(env, name, band, points):
         deck.inverted_input('clk_en', [(0.0, 1)], env.vdd),
         '',
         '* references, with the pump input as the load of iunit',
-        references(),
+        references(ring_input=False),
         deck.transistor('xunitlow', 'unitmid', 'iunit', 0, 0, 'nfet_01v8', 2, 1),
         deck.transistor('xunithigh', 'iunit', 'iunit', 'unitmid', 0, 'nfet_01v8', 16, 1),
         '',

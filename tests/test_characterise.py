@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from aurtx import characterise as extract
+from aurtx import spice
 from benches import characterise as bench
 
 VDD = 1.8
@@ -365,3 +366,29 @@ def test_committed_fit_holds_every_part():
     assert all(len(curve) == len(fit['ring']['vctrl_v']) for curve in fit['ring']['f_hz'])
     assert set(fit['pump']['up_a']) == set(fit['pump']['dn_a']) == {'0', '1', '2'}
     assert set(fit['divider']['delay_s']) == {'0', '1', '2'}
+
+
+# deck wiring
+
+ENVIRONMENT = spice.Environment(header='header.spice', netlist='cells.spice', folder='run', corner='tt',
+                                vdd=1.8, temp=27.0)
+
+
+def instances_on(text, node):
+    return sorted(line.split()[0] for line in text.splitlines()
+                  if line[:1] in 'xmcr' and node in line.split()[1:-1])
+
+
+def test_ring_deck_feeds_ifix_to_the_ring_alone():
+    text = bench.ring_deck(ENVIRONMENT, 'ring3', 3, [(0.5, 10e-9, 10e-12)])
+    assert instances_on(text, 'ifix') == ['cw_ifix', 'xiref', 'xvco']
+
+
+def test_pump_deck_loads_ifix_with_a_ring_input():
+    assert instances_on(bench.pump_deck(ENVIRONMENT), 'ifix') == ['cw_ifix', 'xfixload', 'xiref']
+
+
+def test_ring_deck_sets_the_band_pins():
+    text = bench.ring_deck(ENVIRONMENT, 'ring5', 5, [(0.5, 10e-9, 10e-12)])
+    assert [line for line in text.splitlines() if line.startswith('alter vband')] == [
+        'alter vband0 dc=0', 'alter vband1 dc=1.8', 'alter vband2 dc=0', 'alter vband3 dc=1.8']
