@@ -1,0 +1,115 @@
+import math
+
+import numpy as np
+
+
+def _values(values, name, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < least:
+        raise ValueError(f'{name} holds fewer than {least} values')
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f'{name} holds a value that is not finite')
+    return values
+
+
+def stepped_edges(first, count, period, step_index, step):
+    """Rising edges first + k period for k below count, each one from step_index on moved later by step."""
+    if count < 1 or not period > 0 or not 0 <= step_index <= count:
+        raise ValueError(f'{count} edges with a step at {step_index} and period {period} make no sequence')
+    edges = first + period * np.arange(count)
+    edges[step_index:] += step
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError('the step reverses the edge order')
+    return edges
+
+
+def settled_index(errors, bound, final_count=10):
+    """Index of the first value after which every value stays within bound of the mean of the last final_count."""
+    errors = _values(errors, 'errors', final_count + 1)
+    if not bound > 0:
+        raise ValueError(f'bound {bound} is not positive')
+    final = np.mean(errors[-final_count:])
+    outside = np.flatnonzero(np.abs(errors - final) > bound)
+    if len(outside) == 0:
+        return 0
+    if outside[-1] >= len(errors) - final_count:
+        raise ValueError('the values are still moving within the last values')
+    return int(outside[-1] + 1)
+
+
+def step_response(errors, step_index, step):
+    """Correction and first undershoot of a phase error after a phase step.
+
+    The reference edges move later by step from step_index on, so the error
+    (fb edge minus reference edge) jumps by minus step there and the loop
+    must bring it back through zero. Returns the jump seen at the step, the
+    index and value of the largest error of the opposite sign before the
+    error turns back, and whether the record goes on past that point.
+    """
+    errors = _values(errors, 'errors', 3)
+    if not 1 <= step_index < len(errors) - 1:
+        raise ValueError(f'step index {step_index} leaves no error before or after the step')
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f'step {step} is not a step')
+
+    jump = errors[step_index] - errors[step_index - 1]
+    direction = -math.copysign(1.0, step)
+    after = errors[step_index:] - errors[step_index - 1]
+    if not direction * after[0] > 0:
+        raise ValueError('the error does not move with the step')
+
+    crossing = np.flatnonzero(direction * after <= 0)
+    if len(crossing) == 0:
+        return {'jump': float(jump), 'undershoot_index': None, 'undershoot': None, 'past': False}
+    start = crossing[0]
+    back = np.flatnonzero(direction * after[start:] > 0)
+    stop = start + back[0] if len(back) else len(after)
+    peak = start + int(np.argmin(direction * after[start:stop]))
+    past = bool(peak + 1 < len(after) and abs(after[peak + 1]) < abs(after[peak]))
+    return {
+        'jump': float(jump),
+        'undershoot_index': int(step_index + peak),
+        'undershoot': float(after[peak]),
+        'past': past,
+    }
+
+
+def trajectory_error(measured, predicted, step):
+    """Largest difference of two phase-error trajectories, as a share of the step."""
+    measured = _values(measured, 'measured errors')
+    predicted = _values(predicted, 'predicted errors')
+    if len(measured) != len(predicted):
+        raise ValueError(f'{len(measured)} measured and {len(predicted)} predicted errors')
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f'step {step} is not a step')
+    return float(np.max(np.abs(measured - predicted)) / abs(step))
+
+
+def worst_mismatch_point(vctrl, up, down, window):
+    """vctrl at which the up and down currents differ most as a share of their mean, inside window."""
+    vctrl = _values(vctrl, 'vctrl', 2)
+    up = _values(up, 'up currents', 2)
+    down = _values(down, 'down currents', 2)
+    if not len(vctrl) == len(up) == len(down):
+        raise ValueError('vctrl and the currents differ in length')
+    low, high = window
+    inside = np.flatnonzero((vctrl >= low - 1e-9) & (vctrl <= high + 1e-9))
+    if len(inside) == 0:
+        raise ValueError(f'no vctrl between {low} and {high} V')
+    mean = (up[inside] + down[inside]) / 2
+    if np.any(mean <= 0):
+        raise ValueError('mean current is not positive inside the window')
+    mismatch = np.abs(up[inside] - down[inside]) / mean
+    worst = int(np.argmax(mismatch))
+    return float(vctrl[inside[worst]]), float(mismatch[worst])
+
+
+def nearest_lock(points, target):
+    """The (nsel, band, vctrl) lock point whose vctrl is nearest target, the first of equals."""
+    points = [point for point in points if point[2] is not None]
+    if not points:
+        raise ValueError('no lock point')
+    if not math.isfinite(target):
+        raise ValueError(f'target {target} is not finite')
+    distances = [abs(point[2] - target) for point in points]
+    return points[int(np.argmin(distances))]

@@ -1,0 +1,140 @@
+import math
+
+import numpy as np
+import pytest
+
+from aurtx import loop_measure
+
+PERIOD = 20e-9
+
+
+def second_order(step, cycles=80, zeta=0.7, omega=0.25):
+    """Phase error of a type-II loop after the reference moves later by step at cycle 10, sampled once a cycle."""
+    k = np.arange(cycles) - 10
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    error = -step * np.exp(-zeta * omega * k) * (np.cos(damped * k) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * k))
+    return np.where(k >= 0, error, 0.0) + 3e-12
+
+
+def test_stepped_edges():
+    edges = loop_measure.stepped_edges(1e-9, 5, PERIOD, 3, 600e-12)
+    assert np.diff(edges) == pytest.approx([PERIOD, PERIOD, PERIOD + 600e-12, PERIOD])
+    assert edges[0] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize('count, step_index, step', [(0, 0, 1e-12), (5, 6, 1e-12), (5, 2, -1.5 * PERIOD)])
+def test_stepped_edges_rejects(count, step_index, step):
+    with pytest.raises(ValueError):
+        loop_measure.stepped_edges(1e-9, count, PERIOD, step_index, step)
+
+
+def test_settled_index():
+    errors = np.concatenate([[900e-12, 400e-12, 150e-12, 40e-12, 12e-12], np.full(12, 2e-12)])
+    assert loop_measure.settled_index(errors, 10e-12) == 5
+    assert loop_measure.settled_index(errors, 50e-12) == 3
+    assert loop_measure.settled_index(-errors, 50e-12) == 3
+
+
+def test_settled_index_still_moving():
+    errors = np.concatenate([np.full(12, 2e-12), [50e-12]])
+    with pytest.raises(ValueError):
+        loop_measure.settled_index(errors, 10e-12)
+
+
+@pytest.mark.parametrize('errors', [[1e-12] * 5, [1e-12] * 10 + [math.nan] * 2, 'abc'])
+def test_settled_index_rejects_garbled(errors):
+    with pytest.raises(ValueError):
+        loop_measure.settled_index(errors, 10e-12)
+
+
+@pytest.mark.parametrize('step', [600e-12, -600e-12])
+def test_step_response_known_loop(step):
+    errors = second_order(step)
+    response = loop_measure.step_response(errors, 10, step)
+    assert response['jump'] == pytest.approx(-step)
+
+    # zeta 0.7, omega 0.25: the error's derivative vanishes 8.9 cycles after the step
+    decay, damped = 0.7 * 0.25, 0.25 * math.sqrt(0.51)
+    peak = (math.pi - math.atan(2 * decay * damped / (damped ** 2 - decay ** 2))) / damped
+    assert peak == pytest.approx(8.9, abs=0.05)
+    assert response['undershoot_index'] == 10 + round(peak)
+    assert math.copysign(1, response['undershoot']) == math.copysign(1, step)
+    assert abs(response['undershoot']) == pytest.approx(0.21 * abs(step), rel=0.02)
+    assert response['past']
+
+
+def test_step_response_wrong_sign():
+    errors = second_order(600e-12)
+    with pytest.raises(ValueError):
+        loop_measure.step_response(errors, 10, -600e-12)
+
+
+def test_step_response_not_past_undershoot():
+    errors = second_order(600e-12)
+    response = loop_measure.step_response(errors[:20], 10, 600e-12)
+    assert response['undershoot_index'] == 19
+    assert not response['past']
+
+
+def test_step_response_no_crossing():
+    errors = np.concatenate([np.zeros(10), -600e-12 * np.exp(-0.1 * np.arange(20))])
+    response = loop_measure.step_response(errors, 10, 600e-12)
+    assert response['undershoot_index'] is None
+    assert not response['past']
+
+
+@pytest.mark.parametrize('step_index, step', [(0, 600e-12), (79, 600e-12), (10, 0.0), (10, math.nan)])
+def test_step_response_rejects(step_index, step):
+    with pytest.raises(ValueError):
+        loop_measure.step_response(second_order(600e-12), step_index, step)
+
+
+def test_trajectory_error():
+    measured = np.array([0.0, -600e-12, -300e-12, 50e-12])
+    predicted = np.array([0.0, -600e-12, -240e-12, 20e-12])
+    assert loop_measure.trajectory_error(measured, predicted, 600e-12) == pytest.approx(0.1)
+    assert loop_measure.trajectory_error(predicted, measured, -600e-12) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize('measured, predicted, step', [
+    ([0.0, 1e-12], [0.0], 600e-12),
+    ([0.0, math.nan], [0.0, 0.0], 600e-12),
+    ([0.0, 1e-12], [0.0, 0.0], 0.0),
+    ([], [], 600e-12),
+])
+def test_trajectory_error_rejects(measured, predicted, step):
+    with pytest.raises(ValueError):
+        loop_measure.trajectory_error(measured, predicted, step)
+
+
+def test_worst_mismatch_point():
+    vctrl = np.linspace(0.4, 1.3, 10)
+    up = np.full(10, 40e-6)
+    down = up.copy()
+    down[2] = 42e-6
+    down[7] = 38e-6
+    down[9] = 30e-6
+    assert loop_measure.worst_mismatch_point(vctrl, up, down, (0.6, 1.15)) == pytest.approx((1.1, 2 / 39))
+    assert loop_measure.worst_mismatch_point(vctrl, down, up, (0.6, 1.15)) == pytest.approx((1.1, 2 / 39))
+    assert loop_measure.worst_mismatch_point(vctrl, up, down, (0.4, 1.3))[0] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize('window', [(1.4, 1.5), (0.6, 1.15)])
+def test_worst_mismatch_point_rejects(window):
+    vctrl = [1.4, 1.5] if window == (0.6, 1.15) else [0.6, 0.7]
+    with pytest.raises(ValueError):
+        loop_measure.worst_mismatch_point(vctrl, [1e-6, 1e-6], [1e-6, 1e-6], window)
+
+
+def test_nearest_lock():
+    points = [(0, 3, 0.70), (2, 5, 0.83), (1, 4, None), (2, 6, 0.95)]
+    assert loop_measure.nearest_lock(points, 0.9) == (2, 6, 0.95)
+    assert loop_measure.nearest_lock(points, 0.76) == (0, 3, 0.70)
+    assert loop_measure.nearest_lock(list(reversed(points)), 0.76) == (0, 3, 0.70)
+    assert loop_measure.nearest_lock([(0, 3, 0.8), (1, 2, 0.9)], 0.85) == (0, 3, 0.8)
+
+
+@pytest.mark.parametrize('points, target', [([], 0.8), ([(0, 1, None)], 0.8), ([(0, 1, 0.8)], math.nan)])
+def test_nearest_lock_rejects(points, target):
+    with pytest.raises(ValueError):
+        loop_measure.nearest_lock(points, target)
