@@ -69,6 +69,7 @@ module aurtx_ctrl (
     .ref_rst_n (ref_rst_n),
     .fb_clk    (fb_clk),
     .fb_rst_n  (fb_rst_n),
+    .arm       (!sequencer_hold),
     .lor       (lor),
     .lor_ref   (lor_ref)
   );

@@ -157,11 +157,10 @@ async def search_cannot_succeed(dut):
 
 @cocotb.test()
 async def search_far_too_slow(dut):
-    # trial bands near half the target alias the sampled reference toggle, so
-    # the monitor may flag a loss of reference, which must not restart the search
+    # trial bands near half the target alias the sampled reference toggle,
+    # which must neither flag a loss of reference nor restart the search
     loop = await failed_search(dut, 0.6)
-    flagged = sum(pins['lor'] for _, pins in loop.history)
-    dut._log.info(f'loss of reference flagged at {flagged} reference edges of the failed search')
+    assert not any(pins['lor'] for _, pins in loop.history), 'loss of reference flagged with the reference running'
 
 
 # acquisition that times out
