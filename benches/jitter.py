@@ -43,7 +43,7 @@ INJECTION = 1e-6
 
 # ring2 stands for all five stages: they are identical, and ring2 carries neither the level
 # restorer (ring5) nor the start-up initial condition (ring1)
-RING_DEVICES = r'\.xvco\.x(starvep|invp|invn|starven)2\.|\.xvco\.x(switch|keep|clamp)2\d\.'
+RING_DEVICES = r'\.xvco\.x(starvep|invp|invn|starven)2\.|\.xvco\.x(passn|passp)2\d\.'
 GATE_GROUPS = {
     'converter': r'\.xvco\.x(follower|rconvert|master|rshift)\.',
     'ifix': r'\.xvco\.x(diode|rfilter|fixed|shift|bypass)\.',
@@ -485,7 +485,7 @@ def main():
               f'Gamma rms {details["gamma_rms"]:.3f} and mean {details["gamma_mean"]:.3f}, '
               f'simulator CPU {", ".join(f"{name} {value:.0f} s" for name, value in details["cpu_seconds"].items())}')
     print(f'worst N = {worst["point"]["modulus"]}. The reference source is taken as noiseless, and the detector '
-          f'enters only through the pump noise of its reset pulse, its own edge timing noise is not estimated')
+          f'enters only through the pump noise of its reset pulse. Its own edge timing noise is not estimated.')
 
 
 if __name__ == '__main__':

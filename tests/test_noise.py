@@ -264,3 +264,35 @@ def test_log_interpolate_power_law_and_range():
     assert noise.log_interpolate(frequency, density, [1e4, 1e6]) == pytest.approx([1e-16, 1e-18], rel=1e-9)
     with pytest.raises(ValueError):
         noise.log_interpolate(frequency, density, [1e8])
+
+
+class Ladder:
+    """A fit stand-in whose bands step down in frequency from band 0, each rising with vctrl."""
+
+    def __init__(self, top, step):
+        self.top, self.step, self.preset_v, self.reference_hz = top, step, 0.875, 50e6
+
+    def modulus(self, nsel):
+        return {0: 12, 1: 14, 2: 16}[nsel]
+
+    def frequency(self, band, vctrl):
+        return self.top / (1 + self.step) ** band * (0.6 + 0.4 * vctrl / self.preset_v)
+
+
+@pytest.mark.parametrize('top, nsel, band', [(1000e6, 2, 3), (1000e6, 0, 7), (700e6, 2, 0), (2000e6, 0, 15)])
+def test_search_keeps_the_slowest_band_that_reaches_the_target(top, nsel, band):
+    from benches.jitter import search_band
+    ladder = Ladder(top, 0.07)
+    assert search_band(ladder, nsel) == band
+
+
+def test_kick_schedule_pairs_half_kicks_with_their_twins():
+    from benches import jitter
+    times, charges = jitter.kick_schedule(np.array([1e-9]), 1.25e-9, 5)
+    assert len(times) == jitter.KICKS + jitter.CHECKS
+    half = np.flatnonzero(charges < jitter.CHARGE)
+    assert len(half) == jitter.CHECKS
+    assert charges[half] == pytest.approx(jitter.CHARGE / 2)
+    spacing = times[half] - times[half - 1]
+    assert spacing == pytest.approx(jitter.SPACING * 1.25e-9)
+    assert np.all(np.diff(times) > 1.25e-9)
