@@ -18,8 +18,12 @@ def search_result(fit, nsel):
 
 
 def search_results(fit, nsel):
-    """Bands that a count of 64 cycles, true to one count, may keep."""
-    low, high = target(fit, nsel) * 63 / 64, target(fit, nsel) * 65 / 64
+    """Bands that the search may end on when each count may read one edge high.
+
+    The search ends on a band that it kept and the next slower band, which it
+    always tries, counted below the target.
+    """
+    low, high = target(fit, nsel) * 63 / 64, target(fit, nsel)
     frequency = [fit.frequency(band, fit.preset_v) for band in range(16)] + [0.0]
     return {band for band in range(16) if frequency[band] > low and frequency[band + 1] < high}
 
