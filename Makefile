@@ -4,8 +4,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aurtx.toml
 BENCH ?= loop
 CORNER ?= tt
+RTL := $(wildcard rtl/*.sv)
 
-.PHONY: setup test bench loop plots signoff release
+.PHONY: setup test rtl bench loop plots signoff release
 
 setup: $(VENV)/.installed
 
@@ -16,6 +17,10 @@ $(VENV)/.installed: requirements.txt
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+rtl:
+	verilator --lint-only -Wall --top-module aurtx_ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -e '.*' -p "read_slang -Weverything -Werror --top aurtx_ctrl $(RTL); hierarchy -check -top aurtx_ctrl; proc; check -assert"
 
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

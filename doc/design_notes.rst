@@ -123,8 +123,26 @@ Numerical jitter of the divider at a 25 ps step
 Slow phase tail from the start voltage
    The first closed-loop runs started 13 mV (tt) and 27 mV (ss) away from the lock point, because the open bank nodes were still drifting in the short open-loop runs that estimate it, and the error then decayed with the filter's slow pole for several microseconds. The bank keeper removes the drift.
 
+Controller
+----------
+
+Gate open for a cycle after lock dropped
+   The sequencer leaves run on the cycle after lock falls, so clk_en stayed high for one reference cycle with lock low, and the logic bench's frequency-error case flagged it. clk_en is now also gated by the lock flag. Both inputs change on ref_clk and clk_en rises only while lock is steady, so the gate cannot open on a glitch.
+
+Search repeated forever after a false loss of reference
+   The monitor samples the reference toggle on fb_clk. Below about 0.57 of the reference the sampled toggle aliases and can stand still for 4 fb cycles. The first sequencer returned to preset on the flag in search, and with band 0 at 0.6 of the target the logic bench's ``search_far_too_slow`` case never reached cal_fail (state preset after 20 us). Search no longer acts on the flag.
+
+False loss of reference during bias
+   With the characterised tt fit and vctrl at 0 V in bias, the model ring ran slow enough that the monitor flagged loss of reference from 0.52 to 2.96 us after reset release, and the three ``locked_fb_skew`` cases failed. The monitor is now armed only in acquire and run, where fb is near the reference. The arm level is launched on the falling edge of ref_clk and synchronised by two fb flops.
+
+Status register bits overlapping
+   The plan placed write_error at status bit 4 and the found band at bits 7:4. write_error keeps bit 4, and the found band is read in bits 7:4 of the band register.
+
 Measurement code
 ----------------
 
 Duty cycle summed the wrong spans
    The first ``duty`` subtracted edge spans where it had to add the high time of each period. It now sums the time from each rising edge to the next falling edge over whole periods, and its test uses a 0.3 duty pulse and its complement.
+
+cocotb runner exiting under pytest
+   Under pytest the cocotb runner exits on any failed test instead of returning its results file, so a failing scenario looked like a crashed simulator. The bench reads the results file whenever it exists and counts an exit as a crash only when the file holds no failure.
