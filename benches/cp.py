@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aurtx import bench, deck, measure, spice
+from aurtx import bench, deck, measure, pump_measure, spice
 
 # vctrl sweeps as start, stop and step, kept coarse because every point of the buffer's
 # follower loop needs gmin stepping under the kit's hsa compatibility mode
@@ -75,7 +75,7 @@ def current_deck(env):
                 commands.append(f'wrdata {state}_{selection}_mid.txt i(vctrl)')
             else:
                 commands.append('dc vctrl {:g} {:g} {:g}'.format(*LEAK_SWEEP))
-                commands.append(f'wrdata {state}_{selection}.txt i(vctrl)')
+                commands.append(f'wrdata {state}_{selection}.txt i(vctrl) v(xcp.off)')
     return '\n'.join(lines + deck.control(*commands)) + '\n'
 
 
@@ -147,6 +147,14 @@ def main():
 
     figures['hold_leak_na'] = 1e9 * leakage(folder, ('holdup', 'holddn', 'holdboth'))
     figures['idle_leak_na'] = 1e9 * leakage(folder, ('idle',))
+
+    # with both currents steered to the off side the buffer carries the pump's own iup - idn
+    for name, point in (('low', OUTER[0]), ('high', OUTER[1])):
+        offsets = []
+        for selection in SELECTIONS:
+            vctrl, off = measure.read_sweep(folder / f'idle_{selection}.txt', 'v(xcp.off)', *LEAK_SWEEP)
+            offsets.append(1e3 * (measure.value_at(vctrl, off, point) - point))
+        figures[f'offside_offset_mv_{name}'] = pump_measure.larger_magnitude(*offsets)
 
     spice.run(preset_deck(env), folder, 'preset')
     table = measure.read_table(folder / 'preset.txt')

@@ -4,6 +4,9 @@ from aurtx import bench, deck, measure, spice
 
 BUFFER_INPUTS = (('low', 0.45), ('mid', 0.875), ('high', 1.3))
 BUFFER_SWEEP = (BUFFER_INPUTS[0][1], BUFFER_INPUTS[-1][1], BUFFER_INPUTS[1][1] - BUFFER_INPUTS[0][1])
+# in the pump the buffer carries iup - idn while both currents are steered to the off side,
+# and 4 ua is the largest difference that the pump's 10 % mismatch row allows at 40 ua
+LOAD_CURRENT = 4e-6
 STEP_LOW = 0.8
 STEP_HIGH = 0.95
 STEP_TIME = 20e-9
@@ -45,6 +48,7 @@ def bench_deck(env, title, power_down, buffer_input, commands):
         'xbuffer in out out nbias vdd 0 ota',
         'xoffside out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10',
         'cwireout out 0 10f',
+        'iload out 0 dc 0',
         '',
         *deck.control(*commands),
     ]) + '\n'
@@ -61,6 +65,11 @@ def static_deck(env):
         'echo "isupply = $&isupply"',
         'dc vin {:g} {:g} {:g}'.format(*BUFFER_SWEEP),
         'wrdata buffer.txt v(out)',
+        *[command for name, current in (('source', LOAD_CURRENT), ('sink', -LOAD_CURRENT)) for command in (
+            f'alter iload dc = {current:g}',
+            'dc vin {:g} {:g} {:g}'.format(*BUFFER_SWEEP),
+            f'wrdata buffer_{name}.txt v(out)',
+        )],
     ])
 
 
@@ -91,9 +100,14 @@ def main():
     figures['ifix_ua'] = 1e6 * values['ifix']
     figures['power_uw'] = 1e6 * env.vdd * values['isupply']
 
-    sweep, out = measure.read_sweep(folder / 'buffer.txt', 'v(out)', *BUFFER_SWEEP)
-    for (name, _), vin, vout in zip(BUFFER_INPUTS, sweep, out, strict=True):
-        figures[f'ota_offset_mv_{name}'] = 1e3 * (vout - vin)
+    outputs = {}
+    for load in ('', '_source', '_sink'):
+        sweep, outputs[load] = measure.read_sweep(folder / f'buffer{load}.txt', 'v(out)', *BUFFER_SWEEP)
+    for index, (name, _) in enumerate(BUFFER_INPUTS):
+        figures[f'ota_offset_mv_{name}'] = 1e3 * (outputs[''][index] - sweep[index])
+        for load in ('_source', '_sink'):
+            figures[f'ota_offset_mv_{name}{load}'] = 1e3 * (outputs[load][index] - sweep[index])
+        figures[f'ota_output_kohm_{name}'] = (outputs['_sink'][index] - outputs['_source'][index]) / (2 * LOAD_CURRENT) * 1e-3
 
     spice.run(step_deck(env), folder, 'step')
     table = measure.read_table(folder / 'step.txt')

@@ -53,7 +53,7 @@ def divider_stage(netlist):
         nets = [STAGE_NETS.get(net.lower()) for net in match.groups()[:4]]
         if None in nets:
             raise ValueError(f'divm device {name} has a net outside its output stage')
-        lines.append(f'x{name}_copy {" ".join(nets)} {match.group(5).strip()}')
+        lines.append(f'{name}_copy {" ".join(nets)} {match.group(5).strip()}')
     return lines
 
 

@@ -138,7 +138,7 @@ xm118 dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=
 xm119 rst1 both vss vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide low-threshold pull-down sets a low switching point
 xm120 rst1 both vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak long pull-up keeps the switching point well below the and high level
 xm121 rst rst1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ only ends the reset, so modest
-xm122 rst rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise into the four clears and their series devices
+xm122 rst rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ paces the reset, 156 ps at ff to 381 ps at ss and -40 c
 xm123 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch resets are off the critical path
 xm124 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch resets are off the critical path
 .ends
