@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aurtx import bench, deck, measure, spice
+from aurtx import bench, deck, measure, spice, vco_measure
 
 BANDS = range(16)
 LEVELS = [round(0.375 + 0.1 * step, 3) for step in range(11)]
@@ -17,6 +17,9 @@ SETTLE = 5e-9
 TMAX = 10e-12
 TARGET = 800e6
 CENTRE = 700e6
+STAGES = range(1, 6)
+BITS = range(4)
+NODES = [f'xvco.ring{stage}' for stage in STAGES] + [f'xvco.bank{stage}{bit}' for stage in STAGES for bit in BITS]
 
 # the controller holds fast high for 3 us after pd falls and decides the band from about 4.5 us
 IFIX_BAND = 15
@@ -73,14 +76,15 @@ def step_limit(band):
 def sweep_deck(env):
     stop = START + HOLD * len(LEVELS) + 1e-9
     vctrl_wave = deck.wave(deck.staircase(LEVELS, START, HOLD))
-    commands = ['save v(out) i(vvco) v(vctrl)']
+    nodes = ' '.join(f'v({node})' for node in NODES)
+    commands = [f'save v(out) i(vvco) v(vctrl) {nodes}']
     for band in BANDS:
-        for bit in range(4):
+        for bit in BITS:
             level = 0 if band >> bit & 1 else env.vdd
             commands.append(f'alter vband{bit} dc={level}')
         commands += [
             f'tran 2p {stop:.15g} 0 {step_limit(band):.15g}',
-            f'wrdata band{band}.txt v(out) i(vvco) v(vctrl)',
+            f'wrdata band{band}.txt v(out) i(vvco) v(vctrl) {nodes}',
             'destroy all',
         ]
     return '\n'.join([
@@ -89,6 +93,22 @@ def sweep_deck(env):
         circuit(env, 0, vctrl_wave, [(0.0, 0)], [(0.0, 0)]),
         '',
         *deck.control(*commands),
+    ]) + '\n'
+
+
+def fastest_deck(env):
+    """Band 0 with vctrl at the supply, beyond anything the pump can drive, for the dividers' speed."""
+    stop = START + IFIX_WINDOW
+    return '\n'.join([
+        *deck.head(f'vco fastest band at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        '',
+        circuit(env, 0, f'dc {env.vdd}', [(0.0, 0)], [(0.0, 0)]),
+        '',
+        *deck.control(
+            'save v(out)',
+            f'tran 2p {stop:.15g} 0 {step_limit(0):.15g}',
+            'wrdata fastest.txt v(out)',
+        ),
     ]) + '\n'
 
 
@@ -133,8 +153,10 @@ def main():
     rows = []
     duties = []
     points = []
+    excursions = []
     for band in BANDS:
         table = measure.read_table(folder / f'band{band}.txt')
+        excursions.append((*vco_measure.largest_excursion(table, NODES, env.vdd), band))
         t, v, current = table['time'], table['v(out)'], -table['i(vvco)']
         freqs = []
         for vctrl, (start, stop) in zip(LEVELS, deck.staircase_windows(len(LEVELS), START, HOLD, SETTLE)):
@@ -162,6 +184,11 @@ def main():
     at_middle = [freqs[middle] for _, freqs in curves]
     band_steps = 100 * measure.band_steps(at_middle)
 
+    excursion, worst_node, worst_band = vco_measure.worst_case(excursions)
+
+    spice.run(fastest_deck(env), folder, 'fastest')
+    fastest = last_frequency(folder, 'fastest', START + IFIX_WINDOW, level)
+
     nearest = measure.nearest_index([freq for _, _, freq, _ in points], TARGET)
     band, vctrl, near_freq, near_power = points[nearest]
 
@@ -186,7 +213,10 @@ def main():
         'step_max_pct': round(float(max(band_steps)), 2),
         'power_mw': round(near_power * 1e3, 3),
         'ifix_error_pct': round(100 * (early / settled - 1), 3),
+        'excursion_mv': round(excursion * 1e3, 1),
+        'f_fastest_mhz': round(fastest / 1e6, 1),
     })
+    print(f'largest excursion beyond a rail on {worst_node.removeprefix("xvco.")} in band {worst_band}')
     print(f'power taken in band {band} at vctrl {vctrl:.3f} V, {near_freq / 1e6:.1f} MHz')
     print(f'band sweep took {sweep_seconds:.0f} s and the fixed current transient {settling_seconds:.0f} s, '
           f'{time.process_time() - began:.0f} s of python')
