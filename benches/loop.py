@@ -1,33 +1,82 @@
 import argparse
+import json
 import re
 import resource
-import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from aurtx import bench, deck, measure, spice
+from aurtx import bench, deck, loop_measure, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 50e6
+PERIOD = 1 / REFERENCE_HZ
 MODULUS = {0: 12, 1: 14, 2: 16}
+LOCK_WINDOW = (0.6, 1.15)
+VECTORS = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
+FITTED = ("vco", "div2", "divm")
+SETTLING_BLOCKS = "transistor pfd, cp, ota, lpf, bias, iref and clkout; ring and dividers behavioural, fitted"
+TRANSISTOR_BLOCKS = "every block on transistors"
+
+# reference edges before the phase step, the last ten of them give the static phase
+STEP_INDEX = 12
+STEP = 600e-12
 
 
-def netlist_with(environment, behavioural, folder):
-    """Return the cells file, with the named blocks taken from benches/behavioural."""
-    if not behavioural:
-        return environment.netlist
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report(name, value, unit_format, run):
+    print(f"{name} = {unit_format.format(value)}")
+    print(f"  from the {run} run")
+
+
+def fitted_blocks(fit, band, nsel):
+    """Behavioural ring and dividers holding the fit's tuning curve of one band and its divider delay."""
+    ghz = [value / 1e9 for value in fit["ring"]["f_hz"][band]]
+    vctrl = fit["ring"]["vctrl_v"]
+    texts = {}
+    for block in FITTED:
+        text = (ROOT / "benches/behavioural" / f"{block}_fitted.spice").read_text()
+        texts[block] = text.format(vctrl=" ".join(f"{value:.6g}" for value in vctrl),
+                                   ghz=" ".join(f"{value:.9g}" for value in ghz),
+                                   delay=f"{fit['divider']['delay_s'][str(nsel)]:.6e}")
+    return texts
+
+
+def netlist_with(environment, folder, texts):
+    """The cells file with the named subcircuits replaced by the given texts."""
     text = Path(environment.netlist).read_text()
-    for name in behavioural:
-        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
-        text += (ROOT / "benches/behavioural" / f"{name}.spice").read_text() + "\n"
-    path = folder / "cells_mixed.spice"
+    for block, replacement in texts.items():
+        text, count = re.subn(rf"(?ims)^\.subckt\s+{block}\s.*?^\.ends\b[^\n]*\n", "", text)
+        if count != 1:
+            raise ValueError(f"{environment.netlist} holds {count} subcircuits named {block}")
+        text += replacement + "\n"
+    path = Path(folder) / "cells_fitted.spice"
     path.write_text(text)
     return path
 
 
-def deck_text(environment, netlist, band, nsel, vctrl, stop, ref_first=None, hold_release=None,
-              rst_release=2e-9, wrdata=None, step_max=25e-12):
+def reference_source(vdd, rising_edges):
+    """A 50 % reference with the given rising edges, from a PWL source through 200 ohm."""
+    toggles = []
+    for edge in rising_edges:
+        toggles += [edge, edge + PERIOD / 2]
+    points = [(t, level * vdd) for t, level in deck.steps(0, toggles)]
+    return [f"vref ref_src 0 {deck.wave(points)}", "rref ref_src ref 200"]
+
+
+def deck_text(environment, netlist, band, nsel, stop, held=("preset", "hold"), release=None, ref_edges=(),
+              ic=None, wrdata=None, step_max=10e-12, clk_en=1):
+    """The analog top with its code pins, the held pins high until release, and the reference."""
     vdd = environment.vdd
     lines = [*deck.head("aurtx loop", environment.header, deck.STANDARD_CELLS, netlist,
                         ROOT / "blocks/aurtx.spice", options="method=trap klu"),
@@ -35,128 +84,390 @@ def deck_text(environment, netlist, band, nsel, vctrl, stop, ref_first=None, hol
 
     # code pins through kit inverters
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    levels.update(nsel0=nsel & 1, nsel1=(nsel >> 1) & 1, preset=0, pd=0, fast=0, clk_en=1)
+    levels.update(nsel0=nsel & 1, nsel1=(nsel >> 1) & 1, preset=0, hold=0, pd=0, fast=0, clk_en=clk_en)
     for name, level in levels.items():
-        lines.append(deck.logic_input(name, deck.wave([(0, level * vdd)])))
-    lines.append(deck.logic_input("rst", deck.wave(deck.step(rst_release, vdd, 0))))
-    hold = [(0, vdd)] if hold_release is None else deck.step(hold_release, vdd, 0)
-    lines.append(deck.logic_input("hold", deck.wave(hold)))
+        if name in held:
+            points = [(0, vdd)] if release is None else deck.step(release, vdd, 0)
+        else:
+            points = [(0, level * vdd)]
+        lines.append(deck.logic_input(name, deck.wave(points)))
+    lines.append(deck.logic_input("rst", deck.wave(deck.step(2e-9, vdd, 0))))
 
-    # reference through a 200 ohm source
-    if ref_first is None:
-        lines.append("vref ref_src 0 0")
+    if len(ref_edges):
+        lines += reference_source(vdd, ref_edges)
     else:
-        period = 1 / REFERENCE_HZ
-        lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_first - deck.EDGE / 2:.6e} {deck.EDGE:.3e} "
-                     f"{deck.EDGE:.3e} {period / 2 - deck.EDGE:.6e} {period:.6e})")
-    lines.append("rref ref_src ref 200")
+        lines += ["vref ref_src 0 0", "rref ref_src ref 200"]
 
     lines.append("xpll ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast "
                  "clk_en rst vdd 0 aurtx")
     lines.append("cload clk_out 0 250f")
-    lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.c1top)={vctrl:.5f}")
+    if ic:
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in ic.items()))
 
-    vectors = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
-    commands = [f"save {vectors}", f"tran 1p {stop:.6e} 0 {step_max:.3e}", "rusage all"]
+    commands = [f"save {VECTORS}", f"tran 1p {stop:.6e} 0 {step_max:.3e}", "rusage all"]
     if wrdata:
-        commands.append(f"wrdata {wrdata} {vectors}")
+        commands.append(f"wrdata {wrdata} {VECTORS}")
     return "\n".join(lines + deck.control(*commands)) + "\n"
 
 
-def ring_frequency(environment, netlist, folder, name, band, nsel, vctrl, settle=60e-9, span=40e-9):
-    text = deck_text(environment, netlist, band, nsel, vctrl, settle + span, wrdata=f"{name}.txt")
-    spice.run(text, folder, name)
-    table = measure.read_table(folder / f"{name}.txt")
-    frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
-                                            settle, settle + span)
-    return frequency
+def cpu_seconds(log):
+    found = re.search(r"Total analysis time.*?=\s*([0-9.eE+-]+)", Path(log).read_text())
+    if not found:
+        raise ValueError(f"{log} reports no analysis time")
+    return float(found.group(1))
+
+
+def simulate(text, folder, name):
+    """Run a deck and return its table and analysis CPU seconds."""
+    log = spice.run(text, folder, name)
+    return measure.read_table(Path(folder) / f"{name}.txt"), cpu_seconds(log)
+
+
+def aligned_edges(fb_edges, after, lead, before=2e-9):
+    """Reference edges one period apart from soon after time zero, the first one after after leading that fb edge by lead."""
+    fb_edges = np.asarray(fb_edges)
+    later = fb_edges[fb_edges > after]
+    if len(later) == 0:
+        raise ValueError(f"no fb edge after {after * 1e9:.0f} ns")
+    first = later[0] - lead
+    earlier = int((first - before) // PERIOD)
+    return first + PERIOD * np.arange(-earlier, 1), earlier
+
+
+def loop_figures(table, vdd, run):
+    """Edges and phase errors of a closed-loop run, every reference edge paired with an fb edge."""
+    t = table["time"]
+    ref_edges = measure.edges(t, table["v(ref)"], vdd / 2)
+    fb_edges = measure.edges(t, table["v(fb)"], vdd / 2)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    if len(errors) != len(ref_edges):
+        raise ValueError(f"{len(ref_edges) - len(errors)} reference edges of the {run} run "
+                         "have no fb edge within half a period")
+    return ref_edges, fb_edges, errors
+
+
+def window_mean(table, name, start, stop):
+    t = table["time"]
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample of {name} between {start} and {stop}")
+    return float(np.mean(table[name][inside]))
+
+
+def save_traces(folder, table, ref_edges, errors, prefix):
+    t = table["time"]
+    np.savetxt(folder / f"{prefix}_lock.csv", np.column_stack([ref_edges, errors]),
+               delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+    decimate = max(1, len(t) // 4000)
+    np.savetxt(folder / f"{prefix}_vctrl.csv", np.column_stack([t[::decimate], table["v(xpll.vctrl)"][::decimate]]),
+               delimiter=",", header="time_s,vctrl_v", comments="")
+
+
+def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=None, preset=False):
+    """Model fb edges for the given reference edges, its fb edges in step with the measured edge fb_first."""
+    from model.pll import Pll
+
+    # the model starts on the same fb edge train, which runs at a steady rate until the first reference edge
+    fb_period = fit.modulus(nsel) / fit.frequency(band, vctrl)
+    delay = fit.divider_delay[nsel]
+    origin = min(ref_edges[0], fb_first - delay) - 2e-9
+    phase = 1.0 - ((fb_first - delay - origin) / fb_period) % 1.0
+    pll = Pll(fit, nsel=nsel, band=band, vctrl=vctrl, phase=phase % 1.0)
+    relative = np.asarray(ref_edges) - origin
+    edges = []
+    if held_until is not None:
+        pll.set_pins(hold=1, preset=int(preset))
+        early = relative[relative <= held_until - origin]
+        edges.append(pll.advance(held_until - origin, early))
+        relative = relative[len(early):]
+        pll.set_pins(hold=0, preset=0)
+    edges.append(pll.advance(relative[-1] + PERIOD / 2, relative))
+    return np.concatenate(edges) + origin
+
+
+def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, step_max):
+    """Transistor pfd, pump and filter with the fitted ring and dividers, from the filter's own preset."""
+    texts = fitted_blocks(fit_data, band, nsel)
+    netlist = netlist_with(environment, folder, texts)
+
+    # fb edges of the held ring, whose phase starts at zero
+    frequency = fit.frequency(band, fit.preset_v)
+    modulus = fit.modulus(nsel)
+    delay = fit.divider_delay[nsel]
+    fb_held = (np.arange(1, 8) * modulus) / frequency + delay
+    lead_edges, index = aligned_edges(fb_held, 45e-9, start_error)
+    release = lead_edges[index] - 5e-9
+
+    # length from the model's own settling from the same start, to 2 ps and ten cycles more
+    horizon = lead_edges[-1] + PERIOD * np.arange(1, 500)
+    ref_model = np.concatenate([lead_edges, horizon])
+    fb_model = model_trajectory(fit, nsel, band, fit.preset_v, ref_model, fb_held[0],
+                                held_until=release, preset=True)
+    errors_model = measure.phase_errors(ref_model, fb_model)
+    settled = loop_measure.settled_index(errors_model, 2e-12)
+    settle_time = ref_model[len(ref_model) - len(errors_model) + settled] - release
+    duration = min(6e-6, max(1e-6, settle_time + 14 * PERIOD))
+    count = int((release + duration - lead_edges[0]) / PERIOD)
+    ref_edges = lead_edges[0] + PERIOD * np.arange(count)
+
+    # the gate stays closed through acquire, as the controller drives it
+    name = "settling"
+    text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, release=release,
+                     ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max, clk_en=0)
+    table, cpu = simulate(text, folder, name)
+    ref_all, _, errors_all = loop_figures(table, environment.vdd, name)
+    after = ref_all > release
+    ref_edges, errors = ref_all[after], errors_all[after]
+    save_traces(Path(folder), table, ref_edges, errors, name)
+    return {
+        "ref_edges": ref_edges,
+        "errors": errors,
+        "vctrl": window_mean(table, "v(xpll.vctrl)", ref_edges[-11], ref_edges[-1]),
+        "preset_vctrl": float(table["v(xpll.vctrl)"][0]),
+        "model_settle_s": settle_time,
+        "duration": duration,
+        "cpu": cpu,
+        "steps": len(table["time"]),
+    }
+
+
+def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, step, name, step_max):
+    """Every block on transistors from lock, ten cycles of static phase, then the reference moved by step."""
+    netlist = environment.netlist
+    ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
+    preview = f"{name}_preview"
+    text = deck_text(environment, netlist, band, nsel, 48e-9, held=("hold",), ic=ic,
+                     wrdata=f"{preview}.txt", step_max=step_max)
+    table, preview_cpu = simulate(text, folder, preview)
+    fb_held = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
+    lead_edges, index = aligned_edges(fb_held, 25e-9, static_phase)
+    release = lead_edges[index] - 5e-9
+    first = lead_edges[index]
+
+    # the model sizes the run to just past its first undershoot
+    step_index = index + STEP_INDEX
+    count = step_index + 60
+    ref_model = loop_measure.stepped_edges(lead_edges[0], count, PERIOD, step_index, step)
+    fb_model = model_trajectory(fit, nsel, band, vctrl, ref_model[index:], fb_held[fb_held > 25e-9][0])
+    errors_model = measure.phase_errors(ref_model[index:], fb_model)
+    if len(errors_model) != count - index:
+        raise ValueError("a model reference edge has no fb edge within half a period")
+    response = loop_measure.step_response(errors_model, STEP_INDEX, step)
+    if response["undershoot_index"] is None:
+        raise ValueError("the model's step response shows no undershoot within 60 cycles")
+    count = index + response["undershoot_index"] + 5
+    ref_edges = loop_measure.stepped_edges(lead_edges[0], count, PERIOD, step_index, step)
+
+    text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, held=("hold",),
+                     release=release, ref_edges=ref_edges, ic=ic, wrdata=f"{name}.txt", step_max=step_max)
+    table, cpu = simulate(text, folder, name)
+    ref_all, fb_all, errors_all = loop_figures(table, environment.vdd, name)
+    after = ref_all >= first - PERIOD / 4
+    ref_edges, errors = ref_all[after], errors_all[after]
+    ring_edges = measure.edges(table["time"], table["v(xpll.ring)"], environment.vdd / 2)
+    fb_edges = fb_all[fb_all > first - PERIOD / 2]
+    return {
+        "ref_edges": ref_edges,
+        "errors": errors,
+        "fb_first": float(fb_edges[0]),
+        "ring_per_fb": measure.cycle_counts(ring_edges, fb_edges),
+        "fb_per_ref": measure.cycle_counts(fb_edges, ref_edges),
+        "vctrl": np.interp(ref_edges, table["time"], table["v(xpll.vctrl)"]),
+        "power": measure.average_power(table["time"], -table["i(vdd)"], environment.vdd,
+                                       ref_edges[STEP_INDEX - 10], ref_edges[STEP_INDEX]),
+        "cpu": cpu + preview_cpu,
+        "steps": len(table["time"]),
+    }
+
+
+def print_transistor(result, fit, band, nsel, vctrl, step, run):
+    errors = result["errors"]
+    response = loop_measure.step_response(errors, STEP_INDEX, step)
+    print(f"{run} run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, started in lock at "
+          f"{vctrl:.4f} V, reference moved {step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
+    report("static_phase_ps", measure.static_phase(errors[:STEP_INDEX]) * 1e12, "{:.2f}", run)
+    report("ring_per_fb_min", int(result["ring_per_fb"].min()), "{}", run)
+    report("ring_per_fb_max", int(result["ring_per_fb"].max()), "{}", run)
+    report("fb_per_ref_min", int(result["fb_per_ref"].min()), "{}", run)
+    report("fb_per_ref_max", int(result["fb_per_ref"].max()), "{}", run)
+    report("step_jump_ps", response["jump"] * 1e12, "{:.1f}", run)
+
+    # vctrl must fall when the reference moves later, as fb then leads
+    correction = result["vctrl"][STEP_INDEX + 3] - result["vctrl"][STEP_INDEX]
+    right_sign = int(np.sign(correction) == -np.sign(step) and response["past"])
+    report("step_correction_mv", correction * 1e3, "{:.2f}", run)
+    if response["undershoot"] is not None:
+        report("step_undershoot_ps", response["undershoot"] * 1e12, "{:.1f}", run)
+        report("step_undershoot_cycle", response["undershoot_index"] - STEP_INDEX, "{}", run)
+    report("step_correct", right_sign, "{}", run)
+    return response
+
+
+def compare_model(folder, fit, band, nsel, vctrl, result, step, run):
+    """The model repeats the transistor run from the same vctrl and first fb edge."""
+    ref_edges = result["ref_edges"]
+    clock = own_cpu()
+    fb_model = model_trajectory(fit, nsel, band, vctrl, ref_edges, result["fb_first"])
+    errors_model = measure.phase_errors(ref_edges, fb_model)
+    if len(errors_model) != len(ref_edges):
+        raise ValueError("a model reference edge has no fb edge within half a period")
+    share = loop_measure.trajectory_error(result["errors"], errors_model, step)
+    np.savetxt(Path(folder) / "step.csv", np.column_stack([ref_edges, result["errors"], errors_model]),
+               delimiter=",", header="ref_edge_s,transistor_error_s,model_error_s", comments="")
+    print(f"model run: model.pll.Pll on the corner's fit, N of {MODULUS[nsel]}, band {band}, from {vctrl:.4f} V")
+    report("model_error_pct", share * 100, "{:.1f}", f"{run} and model")
+    return own_cpu() - clock
+
+
+def characterised(environment, folder):
+    from benches.characterise import characterise
+    from model.fit import Fit
+
+    folder = Path(folder)
+    data = characterise(environment, folder / "characterise")
+    path = folder / "fit.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return data, Fit.from_dict(data), path
+
+
+def searched_band(fit_path, nsel):
+    from benches.logic import cold_start
+
+    result = cold_start(fit_path, nsel)
+    if result["cal_fail"] or result["lock_time_us"] is None:
+        raise ValueError(f"the model's cold start with the controller did not lock: {result}")
+    return int(result["band"])
+
+
+def two_runs(environment, folder, nsel, start_error, step_max):
+    begin = children_cpu() + own_cpu()
+    data, fit, fit_path = characterised(environment, folder)
+    fit_cpu = children_cpu() + own_cpu() - begin
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+
+    clock = children_cpu() + own_cpu()
+    band = searched_band(fit_path, nsel)
+    print(f"cold start run: controller RTL with the model on the corner's fit, N of {MODULUS[nsel]}")
+    report("band", band, "{}", "cold start")
+    print(f"cold_start_cpu_s = {children_cpu() + own_cpu() - clock:.1f}")
+
+    settling = settling_run(environment, folder, fit, data, band, nsel, start_error, step_max)
+    errors = settling["errors"]
+    print(f"settling run: {SETTLING_BLOCKS}, N of {MODULUS[nsel]}, band {band}, from the filter's preset at "
+          f"{settling['preset_vctrl']:.4f} V, {settling['duration'] * 1e6:.2f} us")
+    report("start_error_ps", abs(errors[0]) * 1e12, "{:.1f}", "settling")
+    report("start_error_signed_ps", errors[0] * 1e12, "{:.1f}", "settling")
+    report("phase_wander_ps", measure.wander(errors) * 1e12, "{:.2f}", "settling")
+    report("settling_static_phase_ps", measure.static_phase(errors) * 1e12, "{:.2f}", "settling")
+    report("lock_vctrl_v", settling["vctrl"], "{:.4f}", "settling")
+    report("model_settle_us", settling["model_settle_s"] * 1e6, "{:.2f}", "model")
+    print(f"settling_steps = {settling['steps']}")
+    print(f"settling_cpu_s = {settling['cpu']:.1f}")
+
+    vctrl = settling["vctrl"]
+    result = transistor_run(environment, folder, fit, band, nsel, vctrl, measure.static_phase(errors), STEP,
+                            "closed", step_max)
+    print_transistor(result, fit, band, nsel, vctrl, STEP, "closed")
+    report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
+    print(f"closed_steps = {result['steps']}")
+    print(f"closed_cpu_s = {result['cpu']:.1f}")
+    print(f"cpu_us_per_step = {result['cpu'] / result['steps'] * 1e6:.1f}")
+    model_cpu = compare_model(folder, fit, band, nsel, vctrl, result, STEP, "closed")
+    print(f"model_cpu_s = {model_cpu:.1f}")
+
+
+def worst_point(environment, folder, step_max):
+    """Transistor run in lock at the N and band whose lock vctrl is nearest the worst pump mismatch."""
+    from model.rows import lock_points
+
+    data, fit, _ = characterised(environment, folder)
+    worst = []
+    for nsel in (0, 1, 2):
+        up, down = fit.up_a[nsel], fit.dn_a[nsel]
+        worst.append((*loop_measure.worst_mismatch_point(fit.pump_vctrl, up, down, LOCK_WINDOW), nsel))
+    vworst, mismatch, worst_nsel = max(worst, key=lambda item: item[1])
+    points = [(point.nsel, point.band, point.vctrl) for point in lock_points(fit, LOCK_WINDOW)]
+    nsel, band, vctrl = loop_measure.nearest_lock(points, vworst)
+    print(f"worst pump point: {vworst:.3f} V at N of {MODULUS[worst_nsel]}, mismatch {mismatch * 100:.2f} % (fit)")
+    report("worst_point_vctrl_v", vworst, "{:.3f}", "fit")
+    report("worst_lock_vctrl_v", vctrl, "{:.4f}", "model")
+    result = transistor_run(environment, folder, fit, band, nsel, vctrl, 0.0, STEP, "worst", step_max)
+    print_transistor(result, fit, band, nsel, vctrl, STEP, "worst")
+    print(f"worst_cpu_s = {result['cpu']:.1f}")
+
+
+def full_run(environment, folder, nsel, duration, start_error, step_max):
+    """Every block on transistors from the filter's preset in the searched band, until settled."""
+    netlist = environment.netlist
+    target = MODULUS[nsel] * REFERENCE_HZ
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        name = f"search{trial}"
+        text = deck_text(environment, netlist, trial, nsel, 70e-9, wrdata=f"{name}.txt", step_max=25e-12)
+        table, _ = simulate(text, folder, name)
+        frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
+                                                40e-9, 70e-9)
+        if frequency >= target:
+            band = trial
+    print(f"band = {band}")
+    print("  from a successive approximation on the transistor ring held at the filter's preset")
+
+    name = "full_preview"
+    text = deck_text(environment, netlist, band, nsel, 68e-9, wrdata=f"{name}.txt", step_max=step_max)
+    table, preview_cpu = simulate(text, folder, name)
+    fb_held = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
+    lead_edges, index = aligned_edges(fb_held, 45e-9, start_error)
+    release = lead_edges[index] - 5e-9
+    count = int((duration - lead_edges[0]) / PERIOD)
+    ref_edges = lead_edges[0] + PERIOD * np.arange(count)
+
+    name = "full"
+    text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, release=release,
+                     ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max)
+    table, cpu = simulate(text, folder, name)
+    ref_all, _, errors_all = loop_figures(table, environment.vdd, name)
+    after = ref_all > release
+    ref_edges, errors = ref_all[after], errors_all[after]
+    save_traces(Path(folder), table, ref_edges, errors, name)
+    print(f"full run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, from the filter's preset at "
+          f"{table['v(xpll.vctrl)'][0]:.4f} V, {duration * 1e6:.2f} us at a {step_max * 1e12:.0f} ps step limit")
+    report("start_error_ps", abs(errors[0]) * 1e12, "{:.1f}", name)
+    report("start_error_signed_ps", errors[0] * 1e12, "{:.1f}", name)
+    report("phase_wander_ps", measure.wander(errors) * 1e12, "{:.2f}", name)
+    report("static_phase_ps", measure.static_phase(errors) * 1e12, "{:.2f}", name)
+    report("lock_vctrl_v", window_mean(table, "v(xpll.vctrl)", ref_edges[-11], ref_edges[-1]), "{:.4f}", name)
+    try:
+        settled = loop_measure.settled_index(errors, 10e-12)
+        report("settle_10ps_us", (ref_edges[settled] - release) * 1e6, "{:.2f}", name)
+    except ValueError as error:
+        print(f"  no settling time: {error}")
+    report("power_mw", measure.average_power(table["time"], -table["i(vdd)"], environment.vdd,
+                                             ref_edges[-11], ref_edges[-1]) * 1e3, "{:.3f}", name)
+    print(f"full_steps = {len(table['time'])}")
+    print(f"full_cpu_s = {cpu + preview_cpu:.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="blocks taken from benches/behavioural")
+    parser.add_argument("--run", choices=["two", "worst", "full"], default="two")
     parser.add_argument("--nsel", type=int, default=2)
-    parser.add_argument("--duration", type=float, default=3e-6)
+    parser.add_argument("--duration", type=float, default=6e-6, help="length of the full run")
     parser.add_argument("--start-error", type=float, default=1.0e-9)
+    parser.add_argument("--step", type=float, default=25e-12, help="largest time step of the closed runs")
     args = parser.parse_args()
 
     environment = spice.environment()
     folder = Path(environment.folder)
-    netlist = netlist_with(environment, [n for n in args.behavioural.split(",") if n], folder)
-    target = MODULUS[args.nsel] * REFERENCE_HZ
-    vmid = 0.486 * environment.vdd
-
-    # band search at the preset voltage
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        frequency = ring_frequency(environment, netlist, folder, f"search{bit}", trial, args.nsel, vmid)
-        print(f"search band {trial}: {frequency / 1e6:.1f} MHz", file=sys.stderr)
-        if frequency >= target:
-            band = trial
-
-    # lock point in that band
-    probes = [vmid - 0.1, vmid, vmid + 0.1]
-    frequencies = [ring_frequency(environment, netlist, folder, f"point{i}", band, args.nsel, v)
-                   for i, v in enumerate(probes)]
-    fit = np.polyfit(frequencies, probes, 2)
-    vlock = float(np.polyval(fit, target))
-    if not 0.3 < vlock < environment.vdd - 0.3:
-        raise SystemExit(f"no lock point in band {band}: {frequencies}")
-
-    # first divider edge with the loop held
-    name = "preview"
-    text = deck_text(environment, netlist, band, args.nsel, vlock, 80e-9, wrdata=f"{name}.txt")
-    spice.run(text, folder, name)
-    table = measure.read_table(folder / f"{name}.txt")
-    fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
-    if len(fb_edges) < 2:
-        raise SystemExit("the divider gave fewer than two edges in the preview run")
-    ref_first = fb_edges[0] - args.start_error
-
-    # closed loop
-    name = "closed"
-    # a 10 ps step limit: at 25 ps the divider's delay moved by 5 ps from cycle to cycle at ff
-    text = deck_text(environment, netlist, band, args.nsel, vlock, args.duration, ref_first=ref_first,
-                     hold_release=ref_first - 2e-9, wrdata=f"{name}.txt", step_max=10e-12)
-    log = spice.run(text, folder, name)
-    table = measure.read_table(folder / f"{name}.txt")
-    t = table["time"]
-    level = environment.vdd / 2
-    ref_edges = measure.edges(t, table["v(ref)"], level)
-    fb_edges = measure.edges(t, table["v(fb)"], level)
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    # lock.csv and the start error index errors by reference edge, so every edge must have its pair
-    if len(errors) != len(ref_edges):
-        raise ValueError(f"{len(ref_edges) - len(errors)} reference edges have no divider edge within half a period")
-    period = 1 / REFERENCE_HZ
-    window = (t >= ref_edges[-1] - 10 * period) & (t <= ref_edges[-1])
-    power = measure.average_power(t, -table["i(vdd)"], environment.vdd,
-                                  ref_edges[-11], ref_edges[-1])
-    final_vctrl = float(np.mean(table["v(xpll.vctrl)"][window]))
-
-    steps = len(t)
-    np.savetxt(folder / "lock.csv", np.column_stack([ref_edges, errors]),
-               delimiter=",", header="ref_edge_s,phase_error_s", comments="")
-    decimate = max(1, steps // 4000)
-    np.savetxt(folder / "vctrl.csv", np.column_stack([t[::decimate], table["v(xpll.vctrl)"][::decimate]]),
-               delimiter=",", header="time_s,vctrl_v", comments="")
-
-    analysis = re.search(r"Total analysis time.*?=\s*([0-9.eE+-]+)", Path(log).read_text())
-    if not analysis:
-        raise ValueError(f"{log} reports no analysis time")
-    print(f"band = {band}")
-    print(f"lock_vctrl_v = {final_vctrl:.4f}")
-    print(f"start_vctrl_offset_mv = {(vlock - final_vctrl) * 1e3:.2f}")
-    print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
-    print(f"static_phase_ps = {measure.static_phase(errors) * 1e12:.2f}")
-    print(f"phase_wander_ps = {measure.wander(errors) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"closed_steps = {steps}")
-    print(f"closed_cpu_s = {float(analysis.group(1)):.1f}")
-    print(f"cpu_us_per_step = {float(analysis.group(1)) / steps * 1e6:.1f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    clock = time.time()
+    if args.run == "full":
+        full_run(environment, folder, args.nsel, args.duration, args.start_error, args.step)
+    elif args.run == "worst":
+        worst_point(environment, folder, args.step)
+    else:
+        two_runs(environment, folder, args.nsel, args.start_error, args.step)
+    print(f"bench_cpu_s = {children_cpu() + own_cpu():.1f}")
+    print(f"bench_wall_s = {time.time() - clock:.1f}")
 
 
 if __name__ == "__main__":

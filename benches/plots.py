@@ -17,9 +17,9 @@ def read_csv(path):
     return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
 
 
-def lock(folder, output, caption):
-    errors = read_csv(folder / "lock.csv")
-    vctrl = read_csv(folder / "vctrl.csv")
+def lock(folder, output, caption, prefix):
+    errors = read_csv(folder / f"{prefix}_lock.csv")
+    vctrl = read_csv(folder / f"{prefix}_vctrl.csv")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     top.plot(errors["ref_edge_s"] * 1e6, errors["phase_error_s"] * 1e12, ".-", markersize=3)
     top.set_ylabel("phase error (ps)")
@@ -33,7 +33,23 @@ def lock(folder, output, caption):
     figure.savefig(output, dpi=100)
 
 
-def tuning(folder, output, caption):
+def step(folder, output, caption, prefix):
+    table = read_csv(folder / "step.csv")
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    start = table["ref_edge_s"][0]
+    cycles = (table["ref_edge_s"] - start) * 50e6
+    axes.plot(cycles, table["transistor_error_s"] * 1e12, "o-", markersize=3, label="transistors (schematic)")
+    axes.plot(cycles, table["model_error_s"] * 1e12, "s--", markersize=3, label="model")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error (ps)")
+    axes.legend(fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.set_title(caption, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+def tuning(folder, output, caption, prefix):
     table = read_csv(folder / "tuning.csv")
     figure, axes = plt.subplots(figsize=(6, 4.5))
     for band in np.unique(table["band"]):
@@ -52,12 +68,16 @@ def tuning(folder, output, caption):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("kind", choices=["lock", "step", "tuning"])
     parser.add_argument("folder", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--run", required=True, help="the run that made the data, for the caption")
+    parser.add_argument("--prefix", default="settling", help="run whose lock traces are plotted")
     args = parser.parse_args()
-    {"lock": lock, "tuning": tuning}[args.kind](args.folder, args.output, f"schematic: {args.run}")
+    plot = {"lock": lock, "step": step, "tuning": tuning}[args.kind]
+    captions = {"lock": f"{args.prefix} run of {args.run}", "step": f"closed run and model, {args.run}",
+                "tuning": f"schematic: {args.run}"}
+    plot(args.folder, args.output, captions[args.kind], args.prefix)
 
 
 if __name__ == "__main__":
