@@ -79,24 +79,33 @@ def read_raw(path):
 
 
 def generators(vectors, prefix='onoise'):
-    """Noise density of each generator, as (frequency, {name: density in V^2/Hz}).
+    """Noise density of each generator, as (frequency, {name: density in V^2/Hz}, [names left out]).
 
     ngspice also writes a total for each device and for the circuit, and these
-    are dropped, so the generators can be summed without counting twice.
+    are dropped, so the generators can be summed without counting twice. A
+    generator that the kit's model leaves without a finite value is left out
+    and named in the third item, for the caller to report.
     """
     if 'frequency' not in vectors:
         raise ValueError('noise plot has no frequency vector')
     frequency = np.asarray(vectors['frequency'], dtype=float)
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise ValueError('noise plot has a frequency that is not positive')
     names = [name for name in vectors
              if name.startswith(prefix) and name not in (f'{prefix}_spectrum', f'{prefix}_total')]
-    if not names:
-        raise ValueError('noise plot holds no generator')
     totals = {name for name in names if any(other.startswith((name + '.', name + '_')) for other in names)}
-    densities = {name: np.asarray(vectors[name], dtype=float) ** 2 for name in names if name not in totals}
-    for name, density in densities.items():
-        if not np.all(np.isfinite(density)):
-            raise ValueError(f'generator {name} is not finite')
-    return frequency, densities
+    densities, left_out = {}, []
+    for name in names:
+        if name in totals:
+            continue
+        density = np.asarray(vectors[name], dtype=float) ** 2
+        if np.all(np.isfinite(density)):
+            densities[name] = density
+        else:
+            left_out.append(name)
+    if not densities:
+        raise ValueError('noise plot holds no generator with a finite density')
+    return frequency, densities, left_out
 
 
 def is_flicker(name):

@@ -181,9 +181,12 @@ def simulate(text, folder, name, seconds):
     seconds[name] = child_seconds() - before
 
 
-def read_spectra(path):
+def read_spectra(path, left_out):
+    """Frequency and generator densities of a noise run, adding what the model left without a value to left_out."""
     plots = noise.read_raw(path)
-    return noise.generators(plots[0]['vectors'])
+    frequency, densities, missing = noise.generators(plots[0]['vectors'])
+    left_out.update(missing)
+    return frequency, densities
 
 
 def window_mean(table, column, start):
@@ -276,7 +279,7 @@ def ring_isf(folder, vdd, kick_times, charges, period_guess):
     }
 
 
-def ring_noise(folder, isf_result, offsets, white_at):
+def ring_noise(folder, isf_result, offsets, white_at, left_out):
     """White and flicker L(df) of the five stages' own devices, from ring2's sense at each bias point.
 
     Gamma and each device's density are interpolated around the cycle onto a
@@ -290,7 +293,7 @@ def ring_noise(folder, isf_result, offsets, white_at):
     white, flicker = {}, {}
     frequency = None
     for point in range(POINTS):
-        frequency, densities = read_spectra(Path(folder) / f'ring{point}.raw')
+        frequency, densities = read_spectra(Path(folder) / f'ring{point}.raw', left_out)
         for name, density in densities.items():
             if not re.search(RING_DEVICES, name):
                 continue
@@ -322,13 +325,13 @@ def ring_noise(folder, isf_result, offsets, white_at):
     return white_l, flicker_l
 
 
-def shared_noise(folder, gains, offsets):
+def shared_noise(folder, gains, offsets, left_out):
     """Free-running S_phi of each shared source group, through its line's K_I over its transresistance."""
     spectra = {label: np.zeros(len(offsets)) for label in GATE_GROUPS}
     for line, groups in (('gate', GATE_GROUPS), ('nbias', NBIAS_GROUPS)):
         gain, resistance = gains[line]
         for point in SHARED_POINTS:
-            frequency, densities = read_spectra(Path(folder) / f'{line}{point}.raw')
+            frequency, densities = read_spectra(Path(folder) / f'{line}{point}.raw', left_out)
             for label, (white, flicker) in noise.group_sums(densities, groups).items():
                 voltage = noise.log_interpolate(frequency, white + flicker, offsets)
                 current = voltage / resistance ** 2
@@ -336,11 +339,17 @@ def shared_noise(folder, gains, offsets):
     return spectra
 
 
-def pump_density(folder, share, offsets):
+def pump_density(folder, share, offsets, left_out):
     """Density of the pump's noise current into vctrl, averaged over the reference cycle."""
-    frequency, densities = read_spectra(Path(folder) / 'pump.raw')
+    frequency, densities = read_spectra(Path(folder) / 'pump.raw', left_out)
     white, flicker = noise.group_sums(densities, PUMP_GROUPS)['pump']
     return noise.log_interpolate(frequency, noise.gated(white, flicker, share), offsets)
+
+
+def counted(name):
+    """Whether a generator belongs to a source that the estimate sums."""
+    patterns = [RING_DEVICES, *GATE_GROUPS.values(), *NBIAS_GROUPS.values(), *PUMP_GROUPS.values()]
+    return any(re.search(pattern, name) for pattern in patterns)
 
 
 def as_fit(fit):
@@ -382,9 +391,10 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
     modulus = fit.modulus(nsel)
     f0 = modulus * fit.reference_hz
     offsets = OFFSETS
-    white_l, flicker_l = ring_noise(folder, isf_result, offsets, f_ring)
+    left_out = set()
+    white_l, flicker_l = ring_noise(folder, isf_result, offsets, f_ring, left_out)
     free = {'ring_white': 2 * white_l, 'ring_flicker': 2 * flicker_l}
-    free.update(shared_noise(folder, gains, offsets))
+    free.update(shared_noise(folder, gains, offsets, left_out))
     kvco = fit.kvco(band, vctrl)
     free['r1'] = noise.tuning_phase_noise(
         kvco, noise.resistor_vctrl(fit.r1, fit.c1, fit.c2, env.temp, offsets), offsets)
@@ -392,7 +402,7 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
     up, dn = fit.icp(nsel, vctrl)
     icp = (up + dn) / 2
     share = (fit.up_width + fit.dn_width) / 2 * fit.reference_hz
-    pump_input = noise.pump_input_phase(pump_density(folder, share, offsets), icp)
+    pump_input = noise.pump_input_phase(pump_density(folder, share, offsets, left_out), icp)
 
     ring_side, reference_side = noise.shaped(open_loop(fit, nsel, band, vctrl, offsets), modulus)
     output = {source: spectrum * ring_side for source, spectrum in free.items()}
@@ -421,6 +431,7 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
             'free_dbc': {source: (10 * np.log10(np.maximum(spectrum, 1e-300) / 2)).tolist()
                          for source, spectrum in free.items()},
             'cpu_seconds': seconds,
+            'left_out': sorted(name for name in left_out if counted(name)),
         },
     })
     return result
@@ -484,6 +495,8 @@ def main():
               f'{details["f_ring_hz"] / 1e6:.1f} MHz, q_max {details["q_max_c"] * 1e15:.1f} fC, '
               f'Gamma rms {details["gamma_rms"]:.3f} and mean {details["gamma_mean"]:.3f}, '
               f'simulator CPU {", ".join(f"{name} {value:.0f} s" for name, value in details["cpu_seconds"].items())}')
+    for name in sorted({name for result in results for name in result['details']['left_out']}):
+        print(f'left out of the sum: {name}, which the kit\'s model gives no finite density at this corner')
     print(f'worst N = {worst["point"]["modulus"]}. The reference source is taken as noiseless, and the detector '
           f'enters only through the pump noise of its reset pulse. Its own edge timing noise is not estimated.')
 

@@ -36,7 +36,8 @@ def divider(tmp_path_factory):
 def test_read_raw_divider(divider):
     plots = noise.read_raw(divider)
     assert len(plots) == 1
-    frequency, densities = noise.generators(plots[0]['vectors'])
+    frequency, densities, left_out = noise.generators(plots[0]['vectors'])
+    assert left_out == []
     assert frequency == pytest.approx([1e3, 1e4, 1e5, 1e6])
     assert sorted(densities) == ['onoise_ra_1overf', 'onoise_ra_thermal', 'onoise_rb_1overf', 'onoise_rb_thermal']
 
@@ -85,9 +86,20 @@ def test_read_raw_rejects_missing(tmp_path):
         noise.read_raw(tmp_path / 'absent.raw')
 
 
+def test_generators_names_what_has_no_value():
+    vectors = {'frequency': np.array([1.0, 10.0]), 'onoise_ra_thermal': np.array([1.0, math.nan]),
+               'onoise_rb_thermal': np.array([2.0, 2.0])}
+    _, densities, left_out = noise.generators(vectors)
+    assert left_out == ['onoise_ra_thermal']
+    assert sorted(densities) == ['onoise_rb_thermal']
+    assert densities['onoise_rb_thermal'] == pytest.approx([4.0, 4.0])
+
+
 def test_generators_rejects_nan_and_empty():
     with pytest.raises(ValueError):
         noise.generators({'frequency': np.array([1.0]), 'onoise_ra_thermal': np.array([math.nan])})
+    with pytest.raises(ValueError):
+        noise.generators({'frequency': np.array([math.nan]), 'onoise_ra_thermal': np.array([1.0])})
     with pytest.raises(ValueError):
         noise.generators({'frequency': np.array([1.0]), 'inoise_spectrum': np.array([1.0])})
     with pytest.raises(ValueError):
