@@ -78,6 +78,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     nominal = nominal_header(env, folder)
 
+    # Icp is the nominal mean of the two currents at the point, since a sample's own up and
+    # down currents cannot be told apart in its zero-error run
     selection, vctrl, mismatch, icp = worst_point(env, nominal, folder)
     advance = pfd.fb_advance(env, nominal, folder)
 
