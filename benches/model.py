@@ -5,8 +5,9 @@ import time
 from pathlib import Path
 
 from aurtx import bench, measure, spice
+from benches.logic import cold_start
 from model.fit import NSEL, Fit
-from model.rows import lock_points, reference_spur, worst
+from model.rows import lock_points, reference_spur, search_points, worst
 
 
 def fit_corner(env, folder):
@@ -14,7 +15,8 @@ def fit_corner(env, folder):
     from benches.characterise import characterise
 
     folder = Path(folder)
-    data, seconds, _ = characterise(env, folder / 'characterise')
+    seconds = {}
+    data = characterise(env, folder / 'characterise', seconds)
     path = folder / 'fit.json'
     path.write_text(json.dumps(data, indent=1) + '\n')
     return Fit.from_dict(data), path, seconds
@@ -24,19 +26,21 @@ def available(module):
     return importlib.util.find_spec(module) is not None
 
 
+def place(point):
+    return f'N = {12 + 2 * point.nsel}, band {point.band}, vctrl {point.vctrl:.3f} V'
+
+
 def describe(point):
-    return (f'N = {12 + 2 * point.nsel}, band {point.band}, vctrl {point.vctrl:.3f} V '
-            f'({point.bandwidth_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)')
+    return f'{place(point)} ({point.bandwidth_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)'
 
 
 def main():
     env = spice.environment()
     folder = Path(env.folder)
-    clock = time.time()
-    began = time.process_time()
+    started = time.time()
 
     fit, path, seconds = fit_corner(env, folder)
-    characterised = time.time() - clock
+    characterised = time.time() - started
     print(f'every figure of this bench is a model figure, from the edge-by-edge model and loop analysis '
           f'fitted at {env.corner} ({fit.vdd:g} V, {fit.temp:g} C) in {path}')
 
@@ -61,6 +65,16 @@ def main():
     print(f'narrowest bandwidth at {describe(narrow)}')
     print(f'widest bandwidth at {describe(wide)}')
 
+    # the same at the bands that the search can choose from the preset voltage
+    chosen = search_points(fit)
+    for point in chosen:
+        print(f'search from the {fit.preset_v:.3f} V preset can lock at {describe(point)}')
+    figures.update({
+        'phase_margin_search_deg': round(worst(chosen, 'margin_deg').margin_deg, 2),
+        'bandwidth_search_min_mhz': round(worst(chosen, 'bandwidth_hz').bandwidth_hz / 1e6, 4),
+        'bandwidth_search_max_mhz': round(worst(chosen, 'bandwidth_hz', lowest=False).bandwidth_hz / 1e6, 4),
+    })
+
     # reference spur at every lock point
     clock = time.time()
     spurs = [(reference_spur(fit, point.nsel, point.band, point.vctrl), point) for point in points]
@@ -69,7 +83,7 @@ def main():
         figures['ref_spur_dbc'] = round(spur, 2)
     else:
         print('the locked vctrl holds no component at the reference, so ref_spur_dbc is not printed')
-    print(f'largest reference spur at {describe(spur_point)}, from {len(points)} locked model runs '
+    print(f'largest reference spur at {place(spur_point)}, from {len(points)} locked model runs '
           f'in {time.time() - clock:.0f} s')
 
     measure.print_figures(figures)
@@ -77,22 +91,17 @@ def main():
 
     # cold start of the controller RTL around the model
     clock = time.time()
-    if available('benches.logic') and hasattr(importlib.import_module('benches.logic'), 'cold_start'):
-        from benches.logic import cold_start
-        starts = {nsel: cold_start(str(path), nsel) for nsel in NSEL}
-        for nsel, start in starts.items():
-            print(f'cold start at N = {fit.modulus(nsel)}: band {start.get("band")}, '
-                  f'lock after {start.get("lock_time_us")} us, cal_fail {start.get("cal_fail")}')
-        failed = [nsel for nsel, start in starts.items()
-                  if start.get('cal_fail') or start.get('lock_time_us') is None]
-        if failed:
-            unmet.append(f'the cold start did not lock at N = {", ".join(str(fit.modulus(nsel)) for nsel in failed)}')
-        else:
-            slowest = max(NSEL, key=lambda nsel: starts[nsel]['lock_time_us'])
-            measure.print_figures({'lock_time_us': round(float(starts[slowest]['lock_time_us']), 3)})
-            print(f'longest lock time at N = {fit.modulus(slowest)}, RTL cold starts took {time.time() - clock:.0f} s')
+    starts = {nsel: cold_start(str(path), nsel) for nsel in NSEL}
+    for nsel, start in starts.items():
+        print(f'cold start at N = {fit.modulus(nsel)}: band {start.get("band")}, '
+              f'lock after {start.get("lock_time_us")} us, cal_fail {start.get("cal_fail")}')
+    failed = [nsel for nsel, start in starts.items() if start.get('cal_fail') or start.get('lock_time_us') is None]
+    if failed:
+        unmet.append(f'the cold start did not lock at N = {", ".join(str(fit.modulus(nsel)) for nsel in failed)}')
     else:
-        print('lock_time_us is not printed: the logic bench offers no cold start yet')
+        slowest = max(NSEL, key=lambda nsel: starts[nsel]['lock_time_us'])
+        measure.print_figures({'lock_time_us': round(float(starts[slowest]['lock_time_us']), 3)})
+        print(f'longest lock time at N = {fit.modulus(slowest)}, RTL cold starts took {time.time() - clock:.0f} s')
 
     # jitter at the narrowest loop
     clock = time.time()
@@ -102,13 +111,13 @@ def main():
         measure.print_figures({'jitter_rms_ps': round(float(noise['jitter_rms_ps']), 3)})
         for source, value in noise.items():
             if source != 'jitter_rms_ps' and isinstance(value, (int, float)):
-                print(f'jitter from {source}: {value:.4g}')
+                print(f'jitter from {source}: {value:.4g} ps')
         print(f'jitter taken at {describe(narrow)}, in {time.time() - clock:.0f} s')
     else:
         print('jitter_rms_ps is not printed: the jitter estimate is not built yet')
 
     print(f'characterisation took {characterised:.0f} s ({", ".join(f"{name} {value:.0f} s" for name, value in seconds.items())}), '
-          f'the whole bench {time.process_time() - began:.0f} s of python')
+          f'the whole bench {time.time() - started:.0f} s')
     if unmet:
         raise RuntimeError('; '.join(unmet))
 

@@ -36,6 +36,40 @@ def lock_points(fit, window=WINDOW):
     return points
 
 
+def search_bands(fit, nsel, preset_v, count=64):
+    """Bands that the band search can end on with the ring held at preset_v.
+
+    The search keeps the slowest band whose fb count over count reference
+    cycles reaches count. A band a little below the target reads count or
+    count - 1 by the phase of its window, so it can end one band slower.
+    """
+    target = fit.modulus(nsel) * fit.reference_hz
+    ratios = [fit.frequency(band, preset_v) / target for band in range(BANDS)]
+    kept = [band for band in range(BANDS) if ratios[band] >= 1.0]
+    if not kept:
+        return [0] if ratios[0] > (count - 1) / count else []
+    slowest = max(kept)
+    bands = [slowest]
+    if slowest + 1 < BANDS and ratios[slowest + 1] > (count - 1) / count:
+        bands.append(slowest + 1)
+    return bands
+
+
+def search_points(fit, preset_v=None, window=(0.0, None)):
+    """Lock points of the bands that the search can choose at every N, with vctrl preset to preset_v."""
+    preset_v = fit.preset_v if preset_v is None else preset_v
+    low, high = window[0], fit.vdd if window[1] is None else window[1]
+    points = []
+    for nsel in NSEL:
+        for band in search_bands(fit, nsel, preset_v):
+            vctrl = fit.lock_vctrl(nsel, band, low, high)
+            if vctrl is None:
+                raise ValueError(f'band {band} chosen at nsel {nsel} never reaches its target')
+            bandwidth, margin = margins(fit, nsel, band, vctrl)
+            points.append(LockPoint(nsel, band, vctrl, bandwidth, margin))
+    return points
+
+
 def worst(points, figure, lowest=True):
     """The point with the lowest (or highest) value of figure, the first of equals."""
     if not points:

@@ -5,7 +5,7 @@ import pytest
 
 from model.fit import Fit
 from model.loop import filter_impedance
-from model.rows import LockPoint, lock_points, reference_spur, tone_amplitude, worst
+from model.rows import LockPoint, lock_points, reference_spur, search_bands, search_points, tone_amplitude, worst
 from test_model import fit_data
 
 
@@ -32,6 +32,31 @@ def test_lock_points_margin_falls_where_gain_is_low():
     points = [point for point in lock_points(fit) if point.nsel == 2]
     bandwidths = [point.bandwidth_hz for point in points]
     assert all(later < earlier for earlier, later in zip(bandwidths, bandwidths[1:]))
+
+
+def test_search_ends_on_slowest_band_at_target():
+    # band 5 gives exactly 800 MHz at the 0.875 V preset, band 6 is 5.7 % slow
+    fit = Fit.from_dict(fit_data())
+    assert search_bands(fit, 2, 0.875) == [5]
+    assert search_bands(fit, 2, 0.874) == [4, 5]
+    assert search_bands(fit, 2, 0.8) == [4]
+
+
+def test_search_can_end_one_band_slow_within_a_count():
+    # at N = 12 band 10 runs 0.37 % below 600 MHz, inside one count in 64
+    fit = Fit.from_dict(fit_data())
+    assert search_bands(fit, 0, 0.875) == [9, 10]
+    points = search_points(fit)
+    assert [(point.nsel, point.band) for point in points if point.nsel == 0] == [(0, 9), (0, 10)]
+    slow = [point for point in points if (point.nsel, point.band) == (0, 10)][0]
+    assert slow.vctrl > 0.875
+    assert fit.frequency(10, slow.vctrl) == pytest.approx(600e6, rel=1e-9)
+
+
+def test_search_fails_when_no_band_reaches():
+    data = fit_data()
+    data['ring']['f_hz'] = [[f / 2 for f in curve] for curve in data['ring']['f_hz']]
+    assert search_bands(Fit.from_dict(data), 2, 0.875) == []
 
 
 def points(values):
