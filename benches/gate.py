@@ -33,7 +33,7 @@ VLOW, VHIGH = 0.45, 1.3
 
 # reference stop on the analog top
 LOOP_REF_FIRST = 1e-9
-PREVIEW_STOP = 23e-9
+PREVIEW_STOP = 30e-9
 REFERENCE_CYCLES = 1
 LOSS_WAIT = 300e-9
 CLOSE_WAIT = 10e-9
@@ -144,7 +144,7 @@ def controller(env, event, band, new_band, pins):
     return '\n'.join(lines)
 
 
-def event_deck(env, event, band, new_band, vctrl, ref_points, stop, vectors, after_loss=None):
+def event_deck(env, event, band, new_band, vctrl, ref_points, vectors, commands):
     pins = tuple(PINS) if event.loop else STAND_IN_PINS
     circuit = loop_top(vctrl) if event.loop else stand_in(vctrl)
     return '\n'.join([
@@ -165,26 +165,23 @@ def event_deck(env, event, band, new_band, vctrl, ref_points, stop, vectors, aft
         '',
         *deck.control(
             'save ' + ' '.join(f'v({name})' for name in vectors),
-            *transient(env, stop, after_loss),
+            *commands,
             'rusage all',
             'wrdata waves.txt ' + ' '.join(f'v({name})' for name in vectors),
         ),
     ]) + '\n'
 
 
-def transient(env, stop, after_loss):
-    """Commands of the transient, which with after_loss ends that long after lor rises, or at stop."""
-    commands = [f'tran 1p {stop:.6e} 0 {TMAX:.3e}']
-    if after_loss is None:
-        return commands
-    return [
-        f'stop when v(lor) > {env.vdd / 2:.4f}',
-        *commands,
-        'delete all',
-        f'let finish = time[length(time) - 1] + {after_loss:.6e}',
-        'stop when time > $&finish',
-        'resume',
-    ]
+def transient(stop, conditions=(), tail=None):
+    """Commands of a transient that pauses on each condition in turn, and then runs on for tail, or to stop."""
+    commands = [f'stop when {conditions[0]}'] if conditions else []
+    commands.append(f'tran 1p {stop:.6e} 0 {TMAX:.3e}')
+    for condition in conditions[1:]:
+        commands += ['delete all', f'stop when {condition}', 'resume']
+    if tail is not None:
+        commands += ['delete all', f'let finish = time[length(time) - 1] + {tail:.6e}', 'stop when time > $&finish',
+                     'resume']
+    return commands
 
 
 def fixed_pins(env, band):
@@ -444,20 +441,21 @@ def main():
     for event in EVENTS:
         cycles = int((event.stop - REF_FIRST) * REFERENCE_HZ) + 1
         points = levels(reference_points(REF_FIRST, cycles), env.vdd)
-        table, _ = simulate(env, folder, event.name, event, band, new_band, vctrl, points, event.stop,
-                            vectors(False))
+        table, _ = simulate(env, folder, event.name, event, band, new_band, vctrl, points, vectors(False),
+                            transient(event.stop))
         analyse(event, table, level, figures)
 
     # reference stop on the analog top, its first reference edge on the first fb edge of a run without one
     stop_event = Event('refstop', True, LOSS_WAIT)
-    table, _ = simulate(env, folder, 'preview', stop_event, band, new_band, vctrl, [(0.0, 0.0)], PREVIEW_STOP,
-                        vectors(True))
+    rising_fb = (f'time > {LOOP_REF_FIRST:.3e}', f'v(fb) < {level:.4f}', f'v(fb) > {level:.4f}')
+    table, _ = simulate(env, folder, 'preview', stop_event, band, new_band, vctrl, [(0.0, 0.0)], vectors(True),
+                        transient(PREVIEW_STOP, rising_fb))
     first = gate_measure.first_edge(table['time'], table['v(fb)'], level, LOOP_REF_FIRST)
     points = levels(reference_points(first, REFERENCE_CYCLES), env.vdd)
     last_reference = first + (REFERENCE_CYCLES - 1) / REFERENCE_HZ
     stop = last_reference + stop_event.stop
-    table, _ = simulate(env, folder, 'refstop', stop_event, band, new_band, vctrl, points, stop, vectors(True),
-                        CLOSE_WAIT)
+    table, _ = simulate(env, folder, 'refstop', stop_event, band, new_band, vctrl, points, vectors(True),
+                        transient(stop, (f'v(lor) > {level:.4f}',), CLOSE_WAIT))
     t, clk_out = table['time'], table['v(clk_out)']
 
     share, begin, high = gate_measure.shortest_phase(t, clk_out, level, PERIOD, SETTLE, t[-1])
