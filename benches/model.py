@@ -1,10 +1,11 @@
-import importlib.util
 import json
 import math
 import time
 from pathlib import Path
 
 from aurtx import bench, measure, spice
+from benches.characterise import characterise
+from benches.jitter import jitter
 from benches.logic import cold_start
 from model.fit import NSEL, Fit
 from model.rows import lock_points, reference_spur, search_points, worst
@@ -12,18 +13,12 @@ from model.rows import lock_points, reference_spur, search_points, worst
 
 def fit_corner(env, folder):
     """Characterise the blocks at the corner in folder/characterise and return the fit and its file."""
-    from benches.characterise import characterise
-
     folder = Path(folder)
     seconds = {}
     data = characterise(env, folder / 'characterise', seconds)
     path = folder / 'fit.json'
     path.write_text(json.dumps(data, indent=1) + '\n')
     return Fit.from_dict(data), path, seconds
-
-
-def available(module):
-    return importlib.util.find_spec(module) is not None
 
 
 def place(point):
@@ -105,16 +100,12 @@ def main():
 
     # jitter at the narrowest loop
     clock = time.time()
-    if available('benches.jitter'):
-        from benches.jitter import jitter
-        noise = jitter(env, folder / 'jitter', fit, narrow.nsel, narrow.band, narrow.vctrl)
-        measure.print_figures({'jitter_rms_ps': round(float(noise['jitter_rms_ps']), 3)})
-        for source, value in noise.items():
-            if source != 'jitter_rms_ps' and isinstance(value, (int, float)):
-                print(f'jitter from {source}: {value:.4g} ps')
-        print(f'jitter taken at {describe(narrow)}, in {time.time() - clock:.0f} s')
-    else:
-        print('jitter_rms_ps is not printed: the jitter estimate is not built yet')
+    noise = jitter(env, folder / 'jitter', fit, narrow.nsel, narrow.band, narrow.vctrl)
+    measure.print_figures({'jitter_rms_ps': round(float(noise['jitter_rms_ps']), 3)})
+    for source, value in noise.items():
+        if source != 'jitter_rms_ps' and isinstance(value, (int, float)):
+            print(f'jitter from {source}: {value:.4g} ps')
+    print(f'jitter taken at {describe(narrow)}, in {time.time() - clock:.0f} s')
 
     print(f'characterisation took {characterised:.0f} s ({", ".join(f"{name} {value:.0f} s" for name, value in seconds.items())}), '
           f'the whole bench {time.time() - started:.0f} s')
