@@ -27,7 +27,7 @@ REF_FIRST = 10e-9
 
 # band search at the plan's mid voltage, then vctrl probes over the window in the chosen band
 SEARCH_STOP = 12e-9
-PROBE_STOP = 10e-9
+PROBE_STOP = 14e-9
 PROBE_COUNT = 3
 VLOW, VHIGH = 0.45, 1.3
 
@@ -239,7 +239,7 @@ def probe_deck(env, band, levels):
             f'alter vvctrl dc={vctrl:.6f}',
             f'tran 1p {PROBE_STOP:.6e} 0 {TMAX:.3e}',
             f'meas tran probe{index}_first when v(ring)={level:.4f} rise=2',
-            f'meas tran probe{index}_last when v(ring)={level:.4f} rise=6',
+            f'meas tran probe{index}_last when v(ring)={level:.4f} rise=5',
             'destroy all',
         ]
     return open_deck(env, f'vctrl probes in band {band}', band, levels[0], commands)
@@ -250,7 +250,7 @@ def probe(env, folder, band, levels):
     log = spice.run(probe_deck(env, band, levels), folder, f'probe{band}')
     names = [f'probe{index}_{end}' for index in range(len(levels)) for end in ('first', 'last')]
     values = spice.measures(log, required=names)
-    return np.array([4 / (values[f'probe{index}_last'] - values[f'probe{index}_first'])
+    return np.array([3 / (values[f'probe{index}_last'] - values[f'probe{index}_first'])
                      for index in range(len(levels))])
 
 

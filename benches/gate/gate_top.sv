@@ -30,8 +30,8 @@ module gate_top (
   logic       reference_seen;
 
   logic [8 * 8 - 1:0] event_name;
-  int    start_band;
-  int    new_band;
+  int                 start_band;
+  int                 new_band;
 
   aurtx_ctrl controller (
     .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n),
