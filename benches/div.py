@@ -1,9 +1,21 @@
 from pathlib import Path
 
-from aurtx import bench, deck, measure, spice
+from aurtx import bench, deck, measure, spice, vco_measure
 
 RING_PERIOD = 1.25e-9
 VECTORS = ('ring', 'rst', 'd2', 'fb', 'clk_out', 'clk_en')
+MODULI = {0: 12, 1: 14, 2: 16}
+
+# above the fastest ring of any corner, band 0 with vctrl at the supply
+TOP_RATE = 2.6e9
+
+# runs that only count edges take 100 steps a period
+COUNT_STEPS = 100
+
+# counter state q0 q1 q2 q3 = 0 1 0 1 lies outside the counting cycle of every modulus, and at nsel 2 it is the
+# state furthest from it
+UPSET = (0, 1, 0, 1)
+RECOVERY_LIMIT = 32
 
 
 def release_time(period):
@@ -11,9 +23,23 @@ def release_time(period):
     return 4 * period + period / 4
 
 
-def bench_deck(env, title, period, stop, nsel, clk_en_edges=()):
+def upset_conditions(state, vdd):
+    """Initial conditions that load a counter state into both latches of every divm flop, with div2 low."""
+    lines = ['.ic v(xdiv2.q)=0']
+    for index, bit in enumerate(state):
+        high, low = bit * vdd, (1 - bit) * vdd
+        lines.append(f'.ic v(xdivm.q{index})={high:g} v(xdivm.c{index})={low:g} v(xdivm.qn{index})={low:g}')
+        lines.append(f'.ic v(xdivm.a{index})={high:g} v(xdivm.e{index})={high:g} v(xdivm.b{index})={low:g}')
+    return '\n'.join(lines)
+
+
+def bench_deck(env, title, period, stop, nsel, clk_en_edges=(), upset=None, steps_per_period=200):
     half = period / 2
-    tmax = period / 200
+    if upset is None:
+        reset = deck.inverted_input('rst', deck.steps(1, [release_time(period)]), env.vdd)
+    else:
+        reset = deck.inverted_input('rst', [(0.0, 0)], env.vdd) + upset_conditions(upset, env.vdd) + '\n'
+    tmax = period / steps_per_period
     clock_cells = ('sky130_fd_sc_hd__inv_1', 'sky130_fd_sc_hd__inv_2')
     parts = [
         *deck.head(title, env.header, env.netlist, deck.STANDARD_CELLS),
@@ -27,7 +53,7 @@ def bench_deck(env, title, period, stop, nsel, clk_en_edges=()):
         'cring ring 0 5f',
         '',
         '* controls',
-        deck.inverted_input('rst', deck.steps(1, [release_time(period)]), env.vdd),
+        reset,
         deck.inverted_input('nsel0', [(0.0, nsel & 1)], env.vdd),
         deck.inverted_input('nsel1', [(0.0, nsel >> 1 & 1)], env.vdd),
         deck.inverted_input('clk_en', deck.steps(0, clk_en_edges), env.vdd),
@@ -99,17 +125,39 @@ def main():
     start = enable_rise + 6 * T
     figures['power_mw'] = 1e3 * measure.average_power(t, -main_run['i(vdut)'], vdd, start, start + 32 * T)
 
+    counted = {2: [(1 / T, divides(main_run, vdd, 16))]}
     for nsel, modulus in ((0, 6), (1, 7)):
         table = simulate(env, f'nsel{nsel}', f'div bench nsel {nsel} at 800 MHz',
-                         T, release_time(T) + (5 * 2 * modulus + 8) * T, nsel)
+                         T, release_time(T) + (4 * 2 * modulus + 8) * T, nsel, steps_per_period=COUNT_STEPS)
         figures[f'ratio_nsel{nsel}'] = measure.division_ratio(rises(table, 'ring', vdd), rises(table, 'fb', vdd))
+        counted[nsel] = [(1 / T, divides(table, vdd, 2 * modulus))]
 
-    fast = 1 / 1.4e9
-    table = simulate(env, 'fast', 'div bench nsel 0 at 1.4 GHz', fast, release_time(fast) + 70 * fast, 0)
-    figures['ok_1400mhz'] = divides(table, vdd, 12)
+    # every modulus at a rate no band reaches, nsel 0 also at 1.4 GHz
+    speeds = {0: (1.4e9, TOP_RATE), 1: (TOP_RATE,), 2: (TOP_RATE,)}
+    for nsel, modulus in MODULI.items():
+        for speed in speeds[nsel]:
+            period = 1 / speed
+            stop = release_time(period) + (3 * modulus + 12) * period
+            table = simulate(env, f'speed{nsel}_{speed / 1e6:.0f}', f'div bench nsel {nsel} at {speed / 1e6:.0f} MHz',
+                             period, stop, nsel, steps_per_period=COUNT_STEPS)
+            counted[nsel].append((speed, divides(table, vdd, modulus)))
+        figures[f'fastest_mhz_nsel{nsel}'] = round(vco_measure.fastest_counted(counted[nsel]) / 1e6)
+    figures['ok_1400mhz'] = dict(counted[0])[1.4e9]
+
+    # a counter upset with rst held low, from a state outside every counting cycle
+    recovered = []
+    for nsel, modulus in MODULI.items():
+        table = simulate(env, f'upset{nsel}', f'div bench nsel {nsel} at 800 MHz from an upset counter',
+                         T, (RECOVERY_LIMIT + 4 * modulus) * T, nsel, upset=UPSET, steps_per_period=COUNT_STEPS)
+        cycles = vco_measure.recovery_cycles(rises(table, 'ring', vdd), rises(table, 'fb', vdd), modulus)
+        recovered.append(cycles is not None and cycles <= RECOVERY_LIMIT)
+        if cycles is not None:
+            figures[f'recovery_cycles_nsel{nsel}'] = cycles
+    figures['recovers'] = int(all(recovered))
 
     slow = 1 / 200e6
-    table = simulate(env, 'slow', 'div bench nsel 2 at 200 MHz', slow, release_time(slow) + 72 * slow, 2)
+    table = simulate(env, 'slow', 'div bench nsel 2 at 200 MHz', slow, release_time(slow) + 72 * slow, 2,
+                     steps_per_period=COUNT_STEPS)
     figures['ok_200mhz'] = divides(table, vdd, 16)
 
     measure.print_figures(figures)
