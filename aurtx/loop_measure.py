@@ -23,6 +23,17 @@ def stepped_edges(first, count, period, step_index, step):
     return edges
 
 
+def edges_around(edges, centres, half_width):
+    """Number of edges within half_width before or at each centre, or less than half_width after it."""
+    edges = _values(edges, 'edges', 0)
+    centres = _values(centres, 'centres')
+    if not half_width > 0:
+        raise ValueError(f'half width {half_width} is not positive')
+    if np.any(np.diff(edges) < 0) or np.any(np.diff(centres) < 0):
+        raise ValueError('edge times run backwards')
+    return np.searchsorted(edges, centres + half_width) - np.searchsorted(edges, centres - half_width, side='right')
+
+
 def settled_index(errors, bound, final_count=10):
     """Index of the first value after which every value stays within bound of the mean of the last final_count."""
     errors = _values(errors, 'errors', final_count + 1)

@@ -271,7 +271,7 @@ def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, st
         "errors": errors,
         "fb_first": float(fb_edges[0]),
         "ring_per_fb": measure.cycle_counts(ring_edges, fb_edges),
-        "fb_per_ref": measure.cycle_counts(fb_edges, ref_edges),
+        "fb_per_ref": loop_measure.edges_around(fb_all, ref_edges, PERIOD / 2),
         "vctrl": np.interp(ref_edges, table["time"], table["v(xpll.vctrl)"]),
         "power": measure.average_power(table["time"], -table["i(vdd)"], environment.vdd,
                                        ref_edges[STEP_INDEX - 10], ref_edges[STEP_INDEX]),
@@ -312,10 +312,12 @@ def compare_model(folder, fit, band, nsel, vctrl, result, step, run):
     if len(errors_model) != len(ref_edges):
         raise ValueError("a model reference edge has no fb edge within half a period")
     share = loop_measure.trajectory_error(result["errors"], errors_model, step)
+    offset = measure.static_phase(errors_model[:STEP_INDEX]) - measure.static_phase(result["errors"][:STEP_INDEX])
     np.savetxt(Path(folder) / "step.csv", np.column_stack([ref_edges, result["errors"], errors_model]),
                delimiter=",", header="ref_edge_s,transistor_error_s,model_error_s", comments="")
     print(f"model run: model.pll.Pll on the corner's fit, N of {MODULUS[nsel]}, band {band}, from {vctrl:.4f} V")
     report("model_error_pct", share * 100, "{:.1f}", f"{run} and model")
+    report("model_static_offset_ps", offset * 1e12, "{:.1f}", f"{run} and model")
     return own_cpu() - clock
 
 
@@ -380,7 +382,7 @@ def worst_point(environment, folder, step_max):
     """Transistor run in lock at the N and band whose lock vctrl is nearest the worst pump mismatch."""
     from model.rows import lock_points
 
-    data, fit, _ = characterised(environment, folder)
+    _, fit, _ = characterised(environment, folder)
     worst = []
     for nsel in (0, 1, 2):
         up, down = fit.up_a[nsel], fit.dn_a[nsel]

@@ -28,6 +28,26 @@ def test_stepped_edges_rejects(count, step_index, step):
         loop_measure.stepped_edges(1e-9, count, PERIOD, step_index, step)
 
 
+def test_edges_around_a_phase_step():
+    reference = loop_measure.stepped_edges(20e-9, 6, PERIOD, 3, 600e-12)
+    fb = 20e-9 + 50e-12 + PERIOD * np.arange(6)
+    assert loop_measure.edges_around(fb, reference, PERIOD / 2).tolist() == [1] * 6
+    assert loop_measure.edges_around(np.delete(fb, 2), reference, PERIOD / 2).tolist() == [1, 1, 0, 1, 1, 1]
+    doubled = np.sort(np.append(fb, fb[4] + 1e-9))
+    assert loop_measure.edges_around(doubled, reference, PERIOD / 2).tolist() == [1, 1, 1, 1, 2, 1]
+
+
+@pytest.mark.parametrize('edges, centres, half_width', [
+    ([1e-9, 0.5e-9], [1e-9], 1e-9),
+    ([1e-9], [], 1e-9),
+    ([1e-9], [1e-9], 0.0),
+    ([math.nan], [1e-9], 1e-9),
+])
+def test_edges_around_rejects(edges, centres, half_width):
+    with pytest.raises(ValueError):
+        loop_measure.edges_around(edges, centres, half_width)
+
+
 def test_settled_index():
     errors = np.concatenate([[900e-12, 400e-12, 150e-12, 40e-12, 12e-12], np.full(12, 2e-12)])
     assert loop_measure.settled_index(errors, 10e-12) == 5
