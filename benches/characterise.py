@@ -1,5 +1,6 @@
 import argparse
 import json
+import resource
 import time
 from pathlib import Path
 
@@ -535,6 +536,7 @@ def main():
     ring = sum(value for name, value in seconds.items() if name.startswith('ring'))
     others = ', '.join(f'{name} {value:.0f} s' for name, value in seconds.items() if not name.startswith('ring'))
     print(f'runs took {others}, ring {ring:.0f} s in {sum(name.startswith("ring") for name in seconds)} runs')
+    print(f'ngspice used {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s of processor time')
 
 
 if __name__ == '__main__':
