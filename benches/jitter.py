@@ -491,13 +491,13 @@ def main():
     print(f'jitter is a {CAVEAT}')
     for result in results:
         point, details = result['point'], result['details']
-        print(f'N = {point["modulus"]}: band {point["band"]}, vctrl {point["vctrl"]:.3f} V, ring '
+        print(f'at N of {point["modulus"]}: band {point["band"]}, vctrl {point["vctrl"]:.3f} V, ring '
               f'{details["f_ring_hz"] / 1e6:.1f} MHz, q_max {details["q_max_c"] * 1e15:.1f} fC, '
               f'Gamma rms {details["gamma_rms"]:.3f} and mean {details["gamma_mean"]:.3f}, '
               f'simulator CPU {", ".join(f"{name} {value:.0f} s" for name, value in details["cpu_seconds"].items())}')
     for name in sorted({name for result in results for name in result['details']['left_out']}):
         print(f'left out of the sum: {name}, which the kit\'s model gives no finite density at this corner')
-    print(f'worst N = {worst["point"]["modulus"]}. The reference source is taken as noiseless, and the detector '
+    print(f'the worst case is N of {worst["point"]["modulus"]}. The reference source is taken as noiseless, and the detector '
           f'enters only through the pump noise of its reset pulse. Its own edge timing noise is not estimated.')
 
 
