@@ -1,8 +1,8 @@
 .subckt lpf vctrl preset vdd vss
 
 * zero resistor and integrating capacitor
-xr1 vctrl c1top vss sky130_fd_pr__res_high_po w=1.41 l=52.64 $ r1, 12.4 kohm, 278 ohm plus 230 ohm per um of length at typical
-* c1 is 22 units of 30 x 30 um at 1.82 pf each, 40.0 pf in all
+xr1 vctrl c1top vss sky130_fd_pr__res_high_po w=1.41 l=49.99 $ r1, 11.8 kohm, 278 ohm plus 230 ohm per um of length at typical
+* c1 is 18 units of 30 x 30 um at 1.82 pf each, 32.8 pf in all
 xc1u1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
 xc1u2 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
 xc1u3 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
@@ -21,13 +21,9 @@ xc1u15 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on
 xc1u16 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
 xc1u17 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
 xc1u18 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
-xc1u19 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
-xc1u20 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
-xc1u21 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
-xc1u22 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
 
 * ripple capacitor
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ c2 = c1/24, 1.67 pf
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=25.96 l=25.96 $ c2 = c1/24, 1.37 pf
 
 * preset
 * the divider is switched at both ends, so it draws current only during preset.
