@@ -98,3 +98,56 @@ Second reading
      - serious
      - The ``cp`` bench sweeps up/down mismatch over 0.6 to 1.15 V at N = 12 and 16, and prints the worst point. Presetting the static-phase loop run at that point is still open.
      - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff, held to 8 % by the project's row ``cp_mismatch_lock_range``. The preset at the worst point is on the pending list as ``loop_worst_point``.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - With a bank bit off, the MIM coupled about 90 % of the ring swing onto its open node, which swung 0.83 to 2.37 V at ss and 1.08 to 2.79 V at ff.
+     - serious
+     - Each bank capacitor hangs from its ring node through a transmission gate, so an open node follows no ring swing.
+     - ``vco`` bench prints ``excursion_mv`` (54 mV at ff, run by hand). Its project row is not added yet (pending ``vco_excursion_row``).
+   * - D2
+     - With the plan's filter and the measured Kvco/f of 0.15 to 0.80 /V, fc fell to 0.64 MHz at ss and the margin to 54.8 degrees at ff.
+     - serious
+     - R1 and C1 were re-derived from the measured gain spread (11.8 kOhm, 18 C1 units).
+     - ``model`` bench prints the margin and bandwidth at every N and searchable band. It is not yet in the sign-off run (pending ``model``).
+   * - D3
+     - The loop bench started within 7 mV of its own lock estimate, in a band of its own search.
+     - moderate
+     - The settling run starts from the filter's own preset, in the band from the controller's cold start around the model.
+     - ``loop`` bench, settling run (start error 1128 ps at tt and 1043 ps at ss, run by hand).
+   * - D4
+     - The detector's delay match was zero by construction.
+     - moderate
+     - ref through 200 Ohm, fb from the divider's output stage, the pump's switches as load.
+     - ``pfd`` bench, ``pfd_delay_match`` (3.3, -3.0 and 4.6 ps at tt, ss, ff, run by hand).
+   * - D5
+     - The reset lower bound was held by the larger width, and the AND margin had no row.
+     - minor
+     - Both widths printed, the narrower held to 150 ps, the wider to 400 ps, and the AND margin to 150 mV. The reset driver's pull-up was narrowed so the ff pulse holds 155 ps.
+     - ``pfd`` bench, rows ``pfd_reset_pulse_min``, ``pfd_reset_pulse_max`` and ``pfd_and_margin``.
+   * - D6
+     - The divider counters did not correct themselves, and band 0 at ff reaches 1.2 to 2.0 GHz.
+     - moderate
+     - The divm counter corrects itself through its second flop, and the controller pulses the dividers' reset in preset.
+     - ``div`` bench counts every modulus at 2.6 GHz and recovers from an upset (run by hand). The logic bench checks the reset pulse.
+   * - D7
+     - The buffer offset was measured with no load current.
+     - minor
+     - The offset is taken inside the pump with its own Iup - Idn, and the buffer is among the mismatched devices of the ``pump`` bench.
+     - ``cp`` bench, rows ``buffer_offset_low`` and ``buffer_offset_high``.
+   * - D8
+     - Untrue comments in ``pfd`` and ``vco``.
+     - minor
+     - Corrected.
+     - Reading of the two files.
