@@ -69,6 +69,12 @@ Dividers and output gate
 First divider edge one cycle late
    The first divider bench released reset right at a ring rising edge, which was missed, and read 8 cycles to the first fb edge. fb rises on the seventh ring rising edge that comes more than about 50 ps after reset falls (35 ps at ss). The bench now releases reset a quarter period after an edge.
 
+Gate reset stored a one in the synchroniser
+   Both flip-flops of the ``clkout`` synchroniser cleared their masters with the same NOR as their slaves, so the master held a one while its slave was held at zero, and a reset released while the ring clock was high opened the gate for one to two cycles with clk_en low (8 of 16 release phases at tt). Each master is now a NAND on the reset's complement, and the same sweep keeps the gate closed at every phase.
+
+Reset reaching the gate latch as it closed
+   The reset also cleared the second slave directly, so its change reached the gate latch at any phase of the ring clock. With the reset raised at 25 phases of an 800 MHz clock at tt one high phase was cut to 5.1 % of the period. The second slave no longer has a clear, and the same sweep reads 47.6 % at its worst. A synchroniser that powers up set while the ring is stopped through reset now passes the ring's first high phase, and that case has not been simulated.
+
 Buffer amplifier
 ----------------
 
@@ -137,6 +143,21 @@ False loss of reference during bias
 
 Status register bits overlapping
    The plan placed write_error at status bit 4 and the found band at bits 7:4. write_error keeps bit 4, and the found band is read in bits 7:4 of the band register.
+
+Loop dynamics
+-------------
+
+Bandwidth spread over the vctrl window
+   With the plan's 12.4 kOhm and 40 pF and the keeper bank, the model's bandwidth over every band and N ran from 0.645 MHz (ss, N = 14, band 4 at 1.27 V) to 2.99 MHz (ff, N = 16 at 0.52 V), a spread of 4.6 against the 4.3 that the rows allow, and no R1 and C1 met every row. After the bank moved to transmission gates the spread fell to 4.1, and R1 of 11.8 kOhm with C1 of 32.8 pF gives margins of 57.0, 59.0 and 56.4 degrees and 0.72 to 2.91 MHz at tt, ss and ff. These are model figures on fitted stand-ins run by hand, not from a sign-off run. The C1 node settles from preset in 707 ns at ss (cp bench).
+
+Closed transistor loop over the CI time
+   The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``python3 -m benches.loop --run full``. The two-run bench still took 61 minutes of CPU at ss, most of it in the settling run, whose transistor detector, pump and clkout need about 45 time points a nanosecond.
+
+Model static phase offset
+   The model's static phase differs from the transistors' by about 110 ps at tt, while the step responses agree in shape. model_error_pct is 19.1 % at tt and 33.5 % at ss (loop bench, run by hand).
+
+Bias-line noise sets the jitter
+   The estimate from the ISF and .noise gives 15.8 to 17.8 ps rms at N = 12 against the 15 ps row (model, jitter bench). About 11 ps comes from the converter and 10 to 12.6 ps from the I_fix mirror, against 2 to 4 ps from the ring's own devices. The flicker of the mirror outputs xshift and xfixed and of the nbias diode reaches the ring unfiltered, since the filter sits before them. Larger or degenerated mirror devices are needed, and this is not done yet.
 
 Measurement code
 ----------------
