@@ -34,6 +34,26 @@ def edges_around(edges, centres, half_width):
     return np.searchsorted(edges, centres + half_width) - np.searchsorted(edges, centres - half_width, side='right')
 
 
+def edge_errors(ref_edges, fb_edges):
+    """fb edge minus each reference edge, positive when fb lags, nan where no fb edge lies within half a period.
+
+    A nan marks a reference edge that a cycle slip left without its fb edge, and keeps every error at the
+    index of its own reference edge.
+    """
+    ref_edges = _values(ref_edges, 'reference edges', 2)
+    fb_edges = _values(fb_edges, 'fb edges')
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError('edge times do not advance')
+    half_period = (ref_edges[-1] - ref_edges[0]) / (len(ref_edges) - 1) / 2
+
+    index = np.searchsorted(fb_edges, ref_edges)
+    last = len(fb_edges) - 1
+    earlier = fb_edges[np.clip(index - 1, 0, last)] - ref_edges
+    later = fb_edges[np.clip(index, 0, last)] - ref_edges
+    errors = np.where(np.abs(later) < np.abs(earlier), later, earlier)
+    return np.where(np.abs(errors) <= half_period, errors, np.nan)
+
+
 def settled_index(errors, bound, final_count=10):
     """Index of the first value after which every value stays within bound of the mean of the last final_count."""
     errors = _values(errors, 'errors', final_count + 1)

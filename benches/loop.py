@@ -215,9 +215,17 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
     text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, release=release,
                      ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max, clk_en=0)
     table, cpu = simulate(text, folder, name)
-    ref_all, _, errors_all = loop_figures(table, environment.vdd, name)
+    t = table["time"]
+    ref_all = measure.edges(t, table["v(ref)"], environment.vdd / 2)
+    fb_all = measure.edges(t, table["v(fb)"], environment.vdd / 2)
     after = ref_all > release
-    ref_edges, errors = ref_all[after], errors_all[after]
+    ref_edges = ref_all[after]
+
+    # acquisition from preset may slip cycles, which leave reference edges without their fb edge, so
+    # only the first edge and the last eleven must be paired
+    errors = loop_measure.edge_errors(ref_all, fb_all)[after]
+    if not np.all(np.isfinite(errors[-11:])) or not np.isfinite(errors[0]):
+        raise ValueError(f"the {name} run's first or last eleven reference edges have no fb edge within half a period")
     save_traces(Path(folder), table, ref_edges, errors, name)
     return {
         "ref_edges": ref_edges,
@@ -226,6 +234,7 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
         "preset_vctrl": float(table["v(xpll.vctrl)"][0]),
         "model_settle_s": settle_time,
         "duration": duration,
+        "slips": int(np.count_nonzero(np.isnan(errors))),
         "cpu": cpu,
         "steps": len(table["time"]),
     }
@@ -361,6 +370,7 @@ def two_runs(environment, folder, nsel, start_error, step_max):
     report("start_error_signed_ps", errors[0] * 1e12, "{:.1f}", "settling")
     report("phase_wander_ps", measure.wander(errors) * 1e12, "{:.2f}", "settling")
     report("settling_static_phase_ps", measure.static_phase(errors) * 1e12, "{:.2f}", "settling")
+    report("cycle_slips", settling["slips"], "{}", "settling")
     report("lock_vctrl_v", settling["vctrl"], "{:.4f}", "settling")
     report("model_settle_us", settling["model_settle_s"] * 1e6, "{:.2f}", "model")
     print(f"settling_steps = {settling['steps']}")
@@ -428,9 +438,17 @@ def full_run(environment, folder, nsel, duration, start_error, step_max):
     text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, release=release,
                      ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max)
     table, cpu = simulate(text, folder, name)
-    ref_all, _, errors_all = loop_figures(table, environment.vdd, name)
+    t = table["time"]
+    ref_all = measure.edges(t, table["v(ref)"], environment.vdd / 2)
+    fb_all = measure.edges(t, table["v(fb)"], environment.vdd / 2)
     after = ref_all > release
-    ref_edges, errors = ref_all[after], errors_all[after]
+    ref_edges = ref_all[after]
+
+    # acquisition from preset may slip cycles, which leave reference edges without their fb edge, so
+    # only the first edge and the last eleven must be paired
+    errors = loop_measure.edge_errors(ref_all, fb_all)[after]
+    if not np.all(np.isfinite(errors[-11:])) or not np.isfinite(errors[0]):
+        raise ValueError(f"the {name} run's first or last eleven reference edges have no fb edge within half a period")
     save_traces(Path(folder), table, ref_edges, errors, name)
     print(f"full run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, from the filter's preset at "
           f"{table['v(xpll.vctrl)'][0]:.4f} V, {duration * 1e6:.2f} us at a {step_max * 1e12:.0f} ps step limit")

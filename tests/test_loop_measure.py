@@ -158,3 +158,22 @@ def test_nearest_lock():
 def test_nearest_lock_rejects(points, target):
     with pytest.raises(ValueError):
         loop_measure.nearest_lock(points, target)
+
+
+def test_edge_errors_keep_each_error_at_its_reference_edge():
+    ref = [0.0, 20e-9, 40e-9, 60e-9]
+    fb = [1e-9, 21.5e-9, 52e-9, 59e-9]
+    errors = loop_measure.edge_errors(ref, fb)
+    assert errors[0] == pytest.approx(1e-9)
+    assert errors[1] == pytest.approx(1.5e-9)
+    assert np.isnan(errors[2])
+    assert errors[3] == pytest.approx(-1e-9)
+
+
+def test_edge_errors_reject_missing_or_garbled_edges():
+    with pytest.raises(ValueError):
+        loop_measure.edge_errors([0.0, 20e-9], [])
+    with pytest.raises(ValueError):
+        loop_measure.edge_errors([0.0, 20e-9, float('nan')], [1e-9])
+    with pytest.raises(ValueError):
+        loop_measure.edge_errors([20e-9, 0.0], [1e-9])
