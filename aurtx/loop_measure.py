@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from aurtx import measure
+
 
 def _values(values, name, least=1):
     values = np.asarray(values, dtype=float)
@@ -44,14 +46,7 @@ def edge_errors(ref_edges, fb_edges):
     fb_edges = _values(fb_edges, 'fb edges')
     if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
         raise ValueError('edge times do not advance')
-    half_period = (ref_edges[-1] - ref_edges[0]) / (len(ref_edges) - 1) / 2
-
-    index = np.searchsorted(fb_edges, ref_edges)
-    last = len(fb_edges) - 1
-    earlier = fb_edges[np.clip(index - 1, 0, last)] - ref_edges
-    later = fb_edges[np.clip(index, 0, last)] - ref_edges
-    errors = np.where(np.abs(later) < np.abs(earlier), later, earlier)
-    return np.where(np.abs(errors) <= half_period, errors, np.nan)
+    return measure.nearest_errors(ref_edges, fb_edges)
 
 
 def settled_index(errors, bound, final_count=10):

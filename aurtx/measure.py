@@ -106,12 +106,8 @@ def window_frequency(t, v, level, start, stop):
     return frequency(rises), duty(t[inside], v[inside], level)
 
 
-def phase_errors(ref_edges, fb_edges):
-    """Feedback edge minus its reference edge, positive when feedback lags.
-
-    Each reference edge is paired with the nearest feedback edge, and the pair
-    is dropped when they are more than half the mean reference period apart.
-    """
+def nearest_errors(ref_edges, fb_edges):
+    """Nearest feedback edge minus each reference edge, nan where it is more than half the mean reference period away."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     if len(fb_edges) == 0:
@@ -123,8 +119,17 @@ def phase_errors(ref_edges, fb_edges):
     earlier = fb_edges[np.clip(index - 1, 0, last)] - ref_edges
     later = fb_edges[np.clip(index, 0, last)] - ref_edges
     errors = np.where(np.abs(later) < np.abs(earlier), later, earlier)
+    return np.where(np.abs(errors) <= half_period, errors, np.nan)
 
-    errors = errors[np.abs(errors) <= half_period]
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback edge minus its reference edge, positive when feedback lags.
+
+    Each reference edge is paired with the nearest feedback edge, and the pair
+    is dropped when they are more than half the mean reference period apart.
+    """
+    errors = nearest_errors(ref_edges, fb_edges)
+    errors = errors[np.isfinite(errors)]
     if len(errors) == 0:
         raise ValueError('no feedback edge pairs with a reference edge')
     return errors
