@@ -19,7 +19,7 @@ Plan review
      - The loss-of-reference monitor sampled ref on fb_clk. In lock both clocks have coincident rising edges, so the sample was constant and loss of reference was flagged a few fb cycles after every lock.
      - serious
      - A toggle flop in the ref domain marks each reference edge. Every crossing is launched on the falling edge of its source clock and synchronised, and the flow constrains these as half-cycle paths.
-     - Not run yet. The logic bench case with fb at -0.5, 0 and +0.5 ns from ref and the flow's half-cycle slack are listed as pending under ``logic`` and ``flow``.
+     - ``logic`` bench, case ``locked_fb_skew`` with fb at -0.5, 0 and +0.5 ns from ref and no false loss (passes, sign-off run). The flow's half-cycle slack is not built yet (pending ``flow``).
    * - R2
      - ``pfd`` buffered ref but not fb. The loop aligns the flip-flop clocks, so fb lagged at the detector ports by one buffer delay (about 110 ps at tt, 200 ps at ss) against the 150 ps limit.
      - serious
@@ -29,7 +29,7 @@ Plan review
      - The static phase budget assumed a 400 ps reset while the plan allowed 600 ps, and the goal counted the pump's systematic offset twice.
      - serious
      - Reset pulse 150 to 400 ps at every corner including ss at -40 C, systematic up/down mismatch at most 8 %, and the goal taken as the nominal loop error plus three sigma of the pump bench.
-     - ``pfd`` bench prints ``reset_pulse_ps`` at tt, ss and ff, held to 150 to 400 ps by the project's row ``pfd_reset_pulse``. Its crossing run at ss, 1.71 V, -40 C (360 ps) is outside CI and recorded in the README. The ``pump`` bench and the goal are not built yet (pending ``pump_bench``).
+     - ``pfd`` bench prints the narrower and the wider pulse at tt, ss and ff, held by the project's rows ``pfd_reset_pulse_min`` and ``pfd_reset_pulse_max``. The goal is taken from the ``pump`` bench's sigma and the loop's static phase (see D7 and the pending list).
    * - R4
      - With the converter's slope allowed to vary by 25 %, Kvco/f fell to 0.26 /V at ff, N = 12 and vctrl near 1.3 V, and the phase margin to 52 degrees.
      - serious
@@ -39,27 +39,27 @@ Plan review
      - Only the first entry to search went through preset, so a later search ran with the loop closed or from a stale vctrl and could end in cal_fail.
      - serious
      - Every entry to search passes through preset with clk_en low, hold and preset high.
-     - Not run yet (pending ``logic``).
+     - ``logic`` bench, cases ``acquire_timeout``, ``nsel_change_locked`` and ``restart_locked``, each checking that search is entered through preset (passes, sign-off run).
    * - R6
      - Band and override reached the ring at once while clk_en still needed two ring-clock flops, giving 260 ps phases for a few cycles.
      - serious
      - nsel, band and override are shadow fields applied in preset, one reference cycle after clk_en has fallen. Clearing enable leaves run through clk_en low.
-     - Not run yet (pending ``gate_bench`` and ``logic``).
+     - ``gate`` bench, band write event, ``gate_min_phase`` at tt, ss and ff, and ``logic`` bench cases ``write_band_in_acquire`` and ``write_override_in_run`` (pass, sign-off run).
    * - R7
      - Without a loop the ring sits off 800 MHz, so the gate bench's logic never reached run and clk_en never rose.
      - serious
      - The co-simulation wrapper starts the sequencer in run with lock set, and the bench runs only its events.
-     - Not run yet (pending ``gate_bench``).
+     - ``gate`` bench, which starts the controller in run with lock set and runs enable, disable, band write and reference stop as separate short runs (sign-off run).
    * - R8
      - The jitter sub-budgets integrated the ring's noise as 1/fc instead of 2.1/fc and left I_fix and the reference unfiltered (15.6 ps in all).
      - serious with an unfiltered reference, minor otherwise
      - Ring L(1 MHz) at most -97 dBc/Hz at 600 MHz and the I_fix mirror gate filtered below 50 kHz.
-     - Not run yet (pending ``model``, which owns the jitter row).
+     - The jitter estimate of the ``model`` bench (ISF and .noise) counts the mirror and converter noise. It misses the row (pending ``jitter``, see the design notes).
    * - R9
      - When the reference stops, DN stays on and the ring slows until the monitor gates the clock. The phases grow longer, not shorter.
      - minor
      - Loss of reference after 4 fb cycles, and the droop stated in the datasheet.
-     - Not run yet (pending ``gate_bench``).
+     - ``gate`` bench, reference stop event, which prints the lowest output frequency before the gate closes beside ``min_phase_pct`` (sign-off run).
 
 Second reading
 --------------
@@ -82,17 +82,17 @@ Second reading
      - With the reference stopped, the status register runs on ref_clk and never sees the loss flag, so status keeps lock high while the reference is absent.
      - serious
      - The loss flag leaves the controller as its own pin from the fb_clk domain and forces the lock output low. The logic bench must check both pins while the reference is still stopped.
-     - Not run yet (pending ``logic``).
+     - ``logic`` bench, case ``reference_stop``, with the loss pin high and the lock pin low while the reference is still stopped (passes, sign-off run).
    * - C3
      - A steady frequency error of up to 3 % never drops lock, because each 32-cycle window is off by at most one count.
      - serious
      - In run, a cumulative count of fb minus ref edges is kept, and lock drops when it moves by two from its value at lock.
-     - Not run yet (pending ``logic``).
+     - ``logic`` bench, case ``frequency_error_drops_lock`` with a steady 2 % error after lock (passes, sign-off run).
    * - C4
      - A write to nsel during search or acquire is lost, and lock is reported at the old frequency.
      - serious
      - The shadow fields are compared with the applied values as a level, and any difference returns the sequencer to preset and keeps the gate closed.
-     - Not run yet (pending ``logic``).
+     - ``logic`` bench, cases ``write_nsel_in_search``, ``write_band_in_acquire`` and ``write_override_in_run`` (pass, sign-off run).
    * - C5
      - Static phase error is read at one vctrl, while pump mismatch is worst at the ends of the lock range, so a pump that fails at 1.15 V can pass at mid-range.
      - serious
@@ -115,7 +115,7 @@ Review of the first transistor loop
      - With a bank bit off, the MIM coupled about 90 % of the ring swing onto its open node, which swung 0.83 to 2.37 V at ss and 1.08 to 2.79 V at ff.
      - serious
      - Each bank capacitor hangs from its ring node through a transmission gate, so an open node follows no ring swing.
-     - ``vco`` bench prints ``excursion_mv`` (54 mV at ff, run by hand). Its project row is not added yet (pending ``vco_excursion_row``).
+     - ``vco`` bench prints ``excursion_mv``, held to 200 mV at every corner by the project's row ``vco_excursion``.
    * - D2
      - With the plan's filter and the measured Kvco/f of 0.15 to 0.80 /V, fc fell to 0.64 MHz at ss and the margin to 54.8 degrees at ff.
      - serious
