@@ -30,6 +30,12 @@ Detector gain of 1.65 near zero error
 Detector gain at ff with fb leading
    At ff the 161 ps reset arrives before the late side's output has settled, so UP falls about 3 ps early and fb leading by 20 ps reads as -25.7 ps (29 % high) in the ``pfd`` bench. A stronger output pull-up gave -23.1 ps but stretched the reset at the ss, -40 C crossing to 392 ps, so it was not kept. The specification's gain row is judged at ss and -40 C, where the bench reads 18.9 and -19.1 ps. This case is still open.
 
+Delay match read zero on identical drivers
+   The first ``pfd`` bench drove ref and fb from identical ideal edges and loaded up, upb, dn and dnb with identical inverters, so the delay match was zero by construction. The bench now drives ref through a 200 Ohm source and fb from the divider's own output stage, and loads the outputs with the pump's switches. The match then reads 3.3, -3.0 and 4.6 ps at tt, ss and ff (``pfd`` bench, run by hand).
+
+Narrower pulse below 150 ps at ff
+   Once both widths were printed, the narrower coincident pulse at ff read under the 150 ps lower bound while the wider one was the figure that had been held. The reset driver's pull-up (xm122) was narrowed from 4.0 to 3.5 um, which slows the reset's rise at every corner. The ``pfd`` bench then reads 155 ps for the narrower pulse at ff and 312 ps for the wider at ss.
+
 Pump and filter
 ---------------
 
@@ -38,6 +44,9 @@ Charge shared by unequal steering paths
 
 Off-side node drooping
    The buffer amplifier cannot source the whole pump current, so the off-side node drooped from 0.875 to 0.56 V during a 1 ns UP-only pulse (11 % charge lost). About 2 pF of MIM on the off-side node holds the droop to 20 mV.
+
+Buffer offset taken without its load
+   The buffer's offset was first measured in the ``iref`` bench with no load current, while in the pump it carries Iup - Idn and shares charge with the summing nodes, at about 4 ps of static phase per mV. It is now taken inside the pump by the ``cp`` bench at 0.45 and 1.3 V with the pump's own currents, which gives 2.29 and -6.44 mV at the worst corner (sign-off run). The buffer's devices are among the mismatched devices of the ``pump`` bench.
 
 Preset switch leaking at ff and 125 C
    The first preset switch was a transmission gate. With the divider off its midpoint floated to VDD and the PMOS leaked 82 to 87 nA into the C1 node. An NMOS-only switch with the midpoint parked at VDD leaks 0.13 nA.
