@@ -46,7 +46,7 @@ Off-side node drooping
    The buffer amplifier cannot source the whole pump current, so the off-side node drooped from 0.875 to 0.56 V during a 1 ns UP-only pulse (11 % charge lost). About 2 pF of MIM on the off-side node holds the droop to 20 mV.
 
 Buffer offset taken without its load
-   The buffer's offset was first measured in the ``iref`` bench with no load current, while in the pump it carries Iup - Idn and shares charge with the summing nodes, at about 4 ps of static phase per mV. It is now taken inside the pump by the ``cp`` bench at 0.45 and 1.3 V with the pump's own currents, which gives 2.29 and -6.44 mV at the worst corner (sign-off run). The buffer's devices are among the mismatched devices of the ``pump`` bench.
+   The buffer's offset was first measured in the ``iref`` bench with no load current, while in the pump it carries Iup - Idn and shares charge with the summing nodes, at about 4 ps of static phase per mV. It is now taken inside the pump by the ``cp`` bench at 0.45 and 1.3 V with the pump's own currents, which gives 2.29 and -6.44 mV at the worst corner (CI sign-off run of commit fdf2280). The buffer's devices are among the mismatched devices of the ``pump`` bench.
 
 Preset switch leaking at ff and 125 C
    The first preset switch was a transmission gate. With the divider off its midpoint floated to VDD and the PMOS leaked 82 to 87 nA into the C1 node. An NMOS-only switch with the midpoint parked at VDD leaks 0.13 nA.
