@@ -72,6 +72,31 @@ def worst_point(env, header, folder):
     return pump_measure.worst_point(sweeps, WINDOW)
 
 
+def cycle_figures(table, vdd, measured, icp):
+    """Offset, charge, pin error and pulse widths over the measured cycles of a zero-error run."""
+    t = table['time']
+    ref_pins, fb_pins = pfd.cycle_edges(table, vdd, measured)
+    errors = fb_pins - ref_pins
+    charges = np.array([pump_measure.charge(t, table['i(vcharge)'], rise - pfd.PERIOD / 4, rise + 0.75 * pfd.PERIOD)
+                        for rise in measured])
+    offsets = [pump_measure.offset(charge, icp, error) for charge, error in zip(charges, errors)]
+
+    start = measured[0] - pfd.PERIOD / 4
+    _, up_widths = measure.pulses(t, table['v(up)'], vdd / 2, start, len(measured))
+    _, dn_widths = measure.pulses(t, table['v(dn)'], vdd / 2, start, len(measured))
+    up_width, dn_width, smaller, larger = pump_measure.width_bounds(up_widths, dn_widths)
+    return {
+        'offset_ps': float(np.mean(offsets)) * 1e12,
+        'charge_fc': float(np.mean(charges)) * 1e15,
+        'pin_error_ps': float(np.mean(errors)) * 1e12,
+        'icp_ua': icp * 1e6,
+        'up_width_ps': up_width * 1e12,
+        'dn_width_ps': dn_width * 1e12,
+        'reset_min_ps': smaller * 1e12,
+        'reset_max_ps': larger * 1e12,
+    }
+
+
 def main():
     env = spice.environment()
     folder = Path(env.folder)
@@ -88,33 +113,13 @@ def main():
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)']
     spice.run(pfd.detector_deck(env, env.header, 'pfd and pump at zero phase error', rises, rises - advance,
                                 vctrl, selection, stop, MAX_STEP, vectors), folder, 'transient')
-    table = measure.read_table(folder / 'transient.txt')
-    t = table['time']
-    measured = rises[SETTLING:]
-    ref_pins, fb_pins = pfd.cycle_edges(table, env.vdd, measured)
-    errors = fb_pins - ref_pins
-    charges = np.array([pump_measure.charge(t, table['i(vcharge)'], rise - pfd.PERIOD / 4, rise + 0.75 * pfd.PERIOD)
-                        for rise in measured])
-    offsets = [pump_measure.offset(charge, icp, error) for charge, error in zip(charges, errors)]
-
-    start = measured[0] - pfd.PERIOD / 4
-    _, up_widths = measure.pulses(t, table['v(up)'], env.vdd / 2, start, len(measured))
-    _, dn_widths = measure.pulses(t, table['v(dn)'], env.vdd / 2, start, len(measured))
-    up_width, dn_width, smaller, larger = pump_measure.width_bounds(up_widths, dn_widths)
-
-    measure.print_figures({
-        'offset_ps': float(np.mean(offsets)) * 1e12,
-        'charge_fc': float(np.mean(charges)) * 1e15,
-        'pin_error_ps': float(np.mean(errors)) * 1e12,
-        'icp_ua': icp * 1e6,
-        'up_width_ps': up_width * 1e12,
-        'dn_width_ps': dn_width * 1e12,
-        'reset_min_ps': smaller * 1e12,
-        'reset_max_ps': larger * 1e12,
+    figures = cycle_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises[SETTLING:], icp)
+    figures.update({
         'point_nsel': selection,
         'point_vctrl_v': vctrl,
         'point_mismatch_pct': mismatch * 100,
-    }, digits=5)
+    })
+    measure.print_figures(figures, digits=5)
 
 
 if __name__ == '__main__':
