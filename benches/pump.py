@@ -72,9 +72,27 @@ def worst_point(env, header, folder):
     return pump_measure.worst_point(sweeps, WINDOW)
 
 
+def reset_start(text, vdd):
+    """The deck with the detector's outputs guided to their reset levels at the operating point.
+
+    A flip-flop of the detector can settle either way at the operating point. A sample that
+    started with dn asserted held the off-side node near 1.6 V, and the buffer was still
+    slewing it back in the measured cycle, so the start is set by a nodeset.
+    """
+    lines = text.splitlines()
+    if lines.count('.control') != 1:
+        raise ValueError('the deck has no single .control line')
+    index = lines.index('.control')
+    lines.insert(index, f'.nodeset v(up)=0 v(upb)={vdd:g} v(dn)=0 v(dnb)={vdd:g}')
+    return '\n'.join(lines) + '\n'
+
+
 def cycle_figures(table, vdd, measured, icp):
     """Offset, charge, pin error and pulse widths over the measured cycles of a zero-error run."""
     t = table['time']
+    for name in ('v(up)', 'v(dn)'):
+        if table[name][0] > vdd / 2:
+            raise ValueError(f'{name} is asserted at the start of the run')
     ref_pins, fb_pins = pfd.cycle_edges(table, vdd, measured)
     errors = fb_pins - ref_pins
     charges = np.array([pump_measure.charge(t, table['i(vcharge)'], rise - pfd.PERIOD / 4, rise + 0.75 * pfd.PERIOD)
@@ -111,8 +129,9 @@ def main():
     rises = pfd.edge_times(SETTLING + MEASURED)
     stop = rises[-1] + 0.76 * pfd.PERIOD
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)']
-    spice.run(pfd.detector_deck(env, env.header, 'pfd and pump at zero phase error', rises, rises - advance,
-                                vctrl, selection, stop, MAX_STEP, vectors), folder, 'transient')
+    text = pfd.detector_deck(env, env.header, 'pfd and pump at zero phase error', rises, rises - advance,
+                             vctrl, selection, stop, MAX_STEP, vectors)
+    spice.run(reset_start(text, env.vdd), folder, 'transient')
     figures = cycle_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises[SETTLING:], icp)
     figures.update({
         'point_nsel': selection,

@@ -123,3 +123,22 @@ def test_nominal_header_rejects_a_missing_or_repeated_switch(tmp_path):
     open(env.header, 'w').write(text + '.param MC_MM_SWITCH=1\n')
     with pytest.raises(ValueError):
         pump.nominal_header(env, tmp_path)
+
+
+def test_cycle_figures_reject_a_detector_that_starts_asserted():
+    table, measured = zero_error_run(260e-12, 230e-12, 5e-12)
+    table['v(dn)'][:1000] = VDD
+    with pytest.raises(ValueError):
+        pump.cycle_figures(table, VDD, measured, 40e-6)
+
+
+def test_reset_start_sets_the_outputs_before_the_control_block():
+    lines = pump.reset_start('title\nx1 a b c\n.control\nrun\n.endc\n.end\n', 1.71).splitlines()
+    assert lines[2] == '.nodeset v(up)=0 v(upb)=1.71 v(dn)=0 v(dnb)=1.71'
+    assert lines[3] == '.control'
+
+
+@pytest.mark.parametrize('text', ['title\nx1 a b c\n.end\n', 'title\n.control\n.endc\n.control\n.endc\n.end\n'])
+def test_reset_start_rejects_a_deck_without_one_control_block(text):
+    with pytest.raises(ValueError):
+        pump.reset_start(text, 1.8)
