@@ -45,6 +45,38 @@ Preset switch leaking at ff and 125 C
 Preset too slow at ss
    The continuous resistor model reads higher than hand values, so the preset divider's Thevenin resistance came out at 4.6 kOhm and the C1 node settled in 1.27 us at ss. The divider was recalibrated from a simulated resistor to about 2.5 kOhm, and settles in 864 ns at ss.
 
+Pump offset over mismatch samples
+   The ``pump`` bench runs the detector, the pump with its buffer and the filter at zero phase error, driven as in the ``pfd`` bench, at the worst point of a nominal up/down current sweep over vctrl and N. That point is N = 16 at 1.15 V at every corner. Over the row's 20 samples the sigma of the offset is 29.5 ps at tt, 39.4 ps at ss and 21.4 ps at ff (``signoff sim signoff/aurtx.toml pump --corner X``, schematic), within the 50 ps limit. A sample takes 14 to 19 s of CPU, about 8 s of it in the nominal current sweep, 1 s in the driver alignment and 5 s in the transient.
+
+   With the loop's static phase on nominal devices from its hand runs (58.5 ps at tt, 89.7 ps at ss), the static phase goal comes to 147 ps at tt and 208 ps at ss, so the goal is not met at ss. To find where the spread comes from, 16 draws at ss were run with the kit's mismatch switched on in one group of devices alone (a local mismatch switch in a wrapper around each device of the group, run by hand on the schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - devices with mismatch
+        - sigma at ss (ps)
+      * - steering switches of the pump
+        - 14.5
+      * - detector
+        - 13.9
+      * - PMOS reference mirror and its NMOS feed (two units each)
+        - 12.6
+      * - buffer amplifier of the off side
+        - 7.3
+      * - hold series switches and their off-side copies
+        - 5.3
+      * - source and sink output units
+        - 5.3
+      * - bias, iref and the bench's drivers
+        - 0.7
+      * - detector, pump and buffer together
+        - 27.8
+
+   The groups in the table add as powers to 25.9 ps, against 27.8 ps for the detector, pump and buffer together, while the row's 20 samples at ss give 39.4 ps. The row is met, so the pump was not changed. Four times the gate area of the steering switches and of the reference mirror would halve their terms and bring the sum of the groups to about 20 ps, which is what the goal leaves beside the loop's 89.7 ps at ss, so the detector's share or the loop's own static phase has to fall as well.
+
+Detector starting with DN asserted
+   The detector's flip-flops can settle either way at the operating point. In one of the group draws above DN started asserted, the off-side node sat near 1.6 V, and the buffer was still slewing it back 20 ns later, so that draw read 609 ps. The transient now guides up, upb, dn and dnb to their reset levels by a nodeset, and the bench fails when UP or DN starts asserted. The same draw then read 2.5 ps, and the 60 samples at tt, ss and ff were unchanged.
+
 Oscillator
 ----------
 
