@@ -46,7 +46,7 @@ Preset too slow at ss
    The continuous resistor model reads higher than hand values, so the preset divider's Thevenin resistance came out at 4.6 kOhm and the C1 node settled in 1.27 us at ss. The divider was recalibrated from a simulated resistor to about 2.5 kOhm, and settles in 864 ns at ss.
 
 Pump offset over mismatch samples
-   The ``pump`` bench runs the detector, the pump with its buffer and the filter at zero phase error, driven as in the ``pfd`` bench, at the worst point of a nominal up/down current sweep over vctrl and N. That point is N = 16 at 1.15 V at every corner. Over the row's 20 samples the sigma of the offset is 29.5 ps at tt, 39.4 ps at ss and 21.4 ps at ff (``signoff sim signoff/aurtx.toml pump --corner X``, schematic), within the 50 ps limit. A sample takes 14 to 19 s of CPU, about 8 s of it in the nominal current sweep, 1 s in the driver alignment and 5 s in the transient.
+   The ``pump`` bench runs the detector, the pump with its buffer and the filter at zero phase error, driven as in the ``pfd`` bench, at the worst point of a nominal up/down current sweep over vctrl and N. That point is N = 16 at 1.15 V at every corner. Over the row's 20 samples the sigma of the offset is 29.5 ps at tt, 39.4 ps at ss and 21.4 ps at ff (``signoff sim signoff/aurtx.toml pump --corner X``, schematic), within the 50 ps limit. A sample takes 14 to 19 s of CPU, about 8 s of it in the nominal current sweep, 1 s in the driver alignment and 5 s in the transient. With the point moved by hand, the same 20 samples at ss give 39.0 ps at 0.6 V (N = 16) and 41.0 ps at N = 12 (1.15 V), so the choice of point moves the figure by less than 2 ps.
 
    With the loop's static phase on nominal devices from its hand runs (58.5 ps at tt, 89.7 ps at ss), the static phase goal comes to 147 ps at tt and 208 ps at ss, so the goal is not met at ss. To find where the spread comes from, 16 draws at ss were run with the kit's mismatch switched on in one group of devices alone (a local mismatch switch in a wrapper around each device of the group, run by hand on the schematic):
 
