@@ -75,9 +75,9 @@ def worst_point(env, header, folder):
 def reset_start(text, vdd):
     """The deck with the detector's outputs guided to their reset levels at the operating point.
 
-    A flip-flop of the detector can settle either way at the operating point. A sample that
-    started with dn asserted held the off-side node near 1.6 V, and the buffer was still
-    slewing it back in the measured cycle, so the start is set by a nodeset.
+    A flip-flop of the detector can settle either way at the operating point, and a run that
+    starts with dn asserted holds the off-side node near 1.6 V, from which the buffer is still
+    slewing in the measured cycle.
     """
     lines = text.splitlines()
     if lines.count('.control') != 1:
