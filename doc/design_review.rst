@@ -29,7 +29,7 @@ Plan review
      - The static phase budget assumed a 400 ps reset while the plan allowed 600 ps, and the goal counted the pump's systematic offset twice.
      - serious
      - Reset pulse 150 to 400 ps at every corner including ss at -40 C, systematic up/down mismatch at most 8 %, and the goal taken as the nominal loop error plus three sigma of the pump bench.
-     - ``pfd`` bench prints ``reset_pulse_ps`` at tt, ss and ff, held to 150 to 400 ps by the project's row ``pfd_reset_pulse``. Its crossing run at ss, 1.71 V, -40 C (360 ps) is outside CI and recorded in the README. The ``pump`` bench and the goal are not built yet (pending ``pump_bench``).
+     - ``pfd`` bench prints ``reset_pulse_ps`` at tt, ss and ff, held to 150 to 400 ps by the project's row ``pfd_reset_pulse``. Its crossing run at ss, 1.71 V, -40 C (360 ps) is outside CI and recorded in the README. The ``pump`` bench gives a sigma of 29.5, 39.4 and 21.4 ps over its 20 samples at tt, ss and ff (schematic). With the loop's static phase from its hand runs the goal reads 147 ps at tt and 208 ps at ss, and is on the pending list.
    * - R4
      - With the converter's slope allowed to vary by 25 %, Kvco/f fell to 0.26 /V at ff, N = 12 and vctrl near 1.3 V, and the phase margin to 52 degrees.
      - serious
@@ -145,7 +145,7 @@ Review of the first transistor loop
      - The buffer offset was measured with no load current.
      - minor
      - The offset is taken inside the pump with its own Iup - Idn, and the buffer is among the mismatched devices of the ``pump`` bench.
-     - ``cp`` bench, rows ``buffer_offset_low`` and ``buffer_offset_high``.
+     - ``cp`` bench, rows ``buffer_offset_low`` and ``buffer_offset_high``. In the ``pump`` bench the buffer's mismatch alone gives a sigma of 7.3 ps at ss (16 draws, run by hand).
    * - D8
      - Untrue comments in ``pfd`` and ``vco``.
      - minor
