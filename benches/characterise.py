@@ -18,9 +18,13 @@ MIDDLE = 0.875
 
 RING_LEVELS = [round(0.375 + 0.125 * step, 3) for step in range(9)]
 RING_STEPS = 50
-RING_CYCLES = 5.5
 RING_AGAIN = 2.5
 RING_MARGIN = 1.02
+
+# each level is run from its own operating point, where the converter has already settled, so the
+# first period after the kick is dropped and two or more are measured
+RING_CYCLES = 4.5
+RING_SKIPPED = 1
 
 # band 0 at the top level is run first with wide bounds, and every other run is bounded
 # by the band before it, since band steps stay under 15 % and band 0 tunes over less than 2.2 to 1
@@ -134,7 +138,7 @@ def ring_band(env, folder, name, band, levels, bounds, seconds):
             stop, tmax = plans[index]
             table = measure.read_table(Path(folder) / f'{run}_{position}.txt')
             try:
-                frequency = extract.settled_frequency(table['time'], table['v(ring)'], env.vdd / 2)
+                frequency = extract.settled_frequency(table['time'], table['v(ring)'], env.vdd / 2, RING_SKIPPED)
             except ValueError:
                 frequency = None
             if frequency is not None and frequency * tmax * RING_STEPS <= 1:
@@ -419,17 +423,23 @@ def filter_values(folder, log):
     return {'r1_ohm': r1, 'c1_f': c1, 'c2_f': c2, 'preset_v': preset}
 
 
+def processor_seconds():
+    """Processor time, user and system, of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def timed(seconds, name, text, folder):
-    clock = time.time()
+    clock = processor_seconds()
     log = spice.run(text, folder, name)
-    seconds[name] = time.time() - clock
+    seconds[name] = processor_seconds() - clock
     return log
 
 
 def characterise(env, folder, seconds=None):
     """Fit dictionary of the corner, from ngspice runs of the blocks written to folder.
 
-    seconds, when given, receives the wall time of each run by name.
+    seconds, when given, receives the processor time of each ngspice run by name.
     """
     folder = Path(folder)
     seconds = {} if seconds is None else seconds
@@ -519,6 +529,14 @@ def figures(fit):
     return result
 
 
+def time_summary(seconds):
+    """One line of the processor time of the runs, the ring runs summed."""
+    ring = [value for name, value in seconds.items() if name.startswith('ring')]
+    others = ', '.join(f'{name} {value:.1f} s' for name, value in seconds.items() if not name.startswith('ring'))
+    return (f'ngspice took {sum(seconds.values()):.0f} s of processor time: {others}, '
+            f'ring {sum(ring):.0f} s in {len(ring)} runs')
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--out', required=True, help='fit file to write, where {corner} stands for the corner')
@@ -533,11 +551,7 @@ def main():
     write_fit(fit, out, generated=f'by python3 -m benches.characterise --out {pattern} at corner {env.corner}')
 
     measure.print_figures({**figures(fit), 'characterise_s': elapsed}, digits=5)
-    ring = sum(value for name, value in seconds.items() if name.startswith('ring'))
-    others = ', '.join(f'{name} {value:.0f} s' for name, value in seconds.items() if not name.startswith('ring'))
-    print(f'runs took {others}, ring {ring:.0f} s in {sum(name.startswith("ring") for name in seconds)} runs')
-    print(f'ngspice used {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s of processor time')
-
+    print(time_summary(seconds))
 
 if __name__ == '__main__':
     bench.run(main, 'characterise')

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from aurtx import bench, measure, spice
-from benches.characterise import characterise
+from benches.characterise import characterise, time_summary
 from benches.jitter import jitter
 from benches.logic import cold_start
 from model.fit import NSEL, Fit
@@ -107,8 +107,8 @@ def main():
             print(f'jitter from {source}: {value:.4g} ps')
     print(f'jitter taken at {describe(narrow)}, in {time.time() - clock:.0f} s')
 
-    print(f'characterisation took {characterised:.0f} s ({", ".join(f"{name} {value:.0f} s" for name, value in seconds.items())}), '
-          f'the whole bench {time.time() - started:.0f} s')
+    print(f'characterisation took {characterised:.0f} s, the whole bench {time.time() - started:.0f} s')
+    print(f'characterisation {time_summary(seconds)}')
     if unmet:
         raise RuntimeError('; '.join(unmet))
 

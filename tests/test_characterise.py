@@ -1,5 +1,7 @@
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -103,6 +105,13 @@ def test_settled_frequency_skips_the_start():
     phase = np.where(t < 2e-9, t / 2e-9, 1 + (t - 2e-9) * 1e9)
     v = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
     assert extract.settled_frequency(t, v, VDD / 2) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_settled_frequency_drops_only_the_first_period():
+    rises = [0.5e-9, 2.5e-9, 3.5e-9, 4.5e-9, 5.5e-9]
+    t, v = pulses(rises, 0.4e-9, 6.2e-9)
+    assert extract.settled_frequency(t, v, VDD / 2, skipped=1) == pytest.approx(1e9, rel=1e-6)
+    assert extract.settled_frequency(t, v, VDD / 2, skipped=0) == pytest.approx(4 / 5e-9, rel=1e-6)
 
 
 def test_settled_frequency_needs_edges():
@@ -344,6 +353,18 @@ def test_figures_read_the_middle_level():
     assert figures['iup_ua_nsel2'] == pytest.approx(35)
     assert figures['idn_ua_nsel0'] == pytest.approx(34)
     assert figures['zero_charge_ac'] == pytest.approx(5)
+
+
+def test_time_summary_sums_the_ring_runs():
+    seconds = {'filter': 0.3, 'pump': 4.04, 'ring_probe': 4.0, 'ring0': 10.2, 'ring0_again': 3.1}
+    assert bench.time_summary(seconds) == ('ngspice took 22 s of processor time: filter 0.3 s, pump 4.0 s, '
+                                           'ring 17 s in 3 runs')
+
+
+def test_processor_seconds_grow_with_a_child():
+    before = bench.processor_seconds()
+    subprocess.run([sys.executable, '-c', 'sum(range(3000000))'], check=True)
+    assert bench.processor_seconds() > before
 
 
 def test_between_interpolates():
