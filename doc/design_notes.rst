@@ -148,7 +148,7 @@ Loop dynamics
 -------------
 
 Bandwidth spread over the vctrl window
-   With the plan's 12.4 kOhm and 40 pF and the keeper bank, the model's bandwidth over every band and N ran from 0.645 MHz (ss, N = 14, band 4 at 1.27 V) to 2.99 MHz (ff, N = 16 at 0.52 V), a spread of 4.6 against the 4.3 that the rows allow, and no R1 and C1 met every row. After the bank moved to transmission gates the spread fell to 4.1, and R1 of 11.8 kOhm with C1 of 32.8 pF gives margins of 57.0, 59.0 and 56.4 degrees and 0.72 to 2.91 MHz at tt, ss and ff. These are model figures on fitted stand-ins run by hand, not from a sign-off run. The C1 node settles from preset in 707 ns at ss (cp bench).
+   With the plan's 12.4 kOhm and 40 pF and the keeper bank, the model's bandwidth over every band and N ran from 0.645 MHz (ss, N = 14, band 4 at 1.27 V) to 2.99 MHz (ff, N = 16 at 0.52 V), a spread of 4.6 against the 4.3 that the rows allow, and no R1 and C1 met every row. After the bank moved to transmission gates the spread fell to 4.1, and R1 of 11.8 kOhm with C1 of 32.8 pF gives margins of 57.2, 59.1 and 56.4 degrees and 0.73 to 2.96 MHz at tt, ss and ff (model figures of the model bench, ``signoff sim signoff/aurtx.toml model``). The C1 node settles from preset in 707 ns at ss (cp bench).
 
 Closed transistor loop over the CI time
    The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``python3 -m benches.loop --run full``. The two-run bench still took 61 minutes of CPU at ss, most of it in the settling run, whose transistor detector, pump and clkout need about 45 time points a nanosecond.
@@ -161,6 +161,23 @@ Model static phase offset
 
 Bias-line noise sets the jitter
    The estimate from the ISF and .noise gives 15.8 to 17.8 ps rms at N = 12 against the 15 ps row (model, jitter bench). About 11 ps comes from the converter and 10 to 12.6 ps from the I_fix mirror, against 2 to 4 ps from the ring's own devices. The flicker of the mirror outputs xshift and xfixed and of the nbias diode reaches the ring unfiltered, since the filter sits before them. Larger or degenerated mirror devices are needed, and this is not done yet.
+
+Characterisation
+----------------
+
+The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each band's runs are bounded by the band before it, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step.
+
+Ring runs dominate the time
+   In the model bench at tt the ngspice runs of the characterisation took 244 s of wall time, 178 s of it in the 17 ring runs (``signoff sim signoff/aurtx.toml model --corner tt`` on 8 loaded cores, schematic). A separate run of ``python3 -m benches.characterise`` at ss took 250 s of processor time, 207 s of it in the ring runs. An operating point of the ring deck costs about 0.16 s of the roughly 10 s that each band takes, and starting ngspice about 2 s.
+
+A vctrl staircase a band was slower and read low
+   One transient a band with vctrl stepped through the nine levels was tried first. A step of 0.125 V moves the ring by 2 to 6 % in its first period and leaves a tail of about 0.2 % that the converter's level shift takes tens of nanoseconds to remove. With 5 ns of settling a level the staircase read up to 0.66 % below the per-level runs at tt (0.36 % on average) and its ring runs took 194 s against 178 s, since one step limit has to serve the band's fastest level. It was not kept.
+
+Shorter per-level runs
+   Since each level starts from an operating point where the converter has already settled, the runs now stop after 4.5 periods of the slowest bound instead of 5.5 and drop only the first rising edge. In the model bench the characterisation took 210 s of ngspice processor time at tt, 209 s at ss and 281 s at ff, the ring runs 152, 157 and 199 s (``signoff sim signoff/aurtx.toml model --corner X``, schematic). The same characterisation at tt took 241 s in a later run while more benches shared the cores, so these times move by about a sixth with the load. The whole bench took 6.0, 5.8 and 7.0 minutes of processor time. Against the earlier runs the tuning curves differ by 0.08 % rms at tt and 0.15 % at ss, and by at most 0.31 and 0.34 %. At 50 steps a cycle the trapezoidal rule alone lengthens the period of a linear oscillator by about 0.13 %, and that error moves with each run's step limit.
+
+Pump sweeps under the sign-off's ngspice settings
+   With the HSPICE compatibility mode that the sign-off sets for ngspice, every point of the pump's DC sweeps needed gmin stepping (150 against 18 without it), and the pump runs took 20 to 25 s instead of 4 s. This was not changed.
 
 Measurement code
 ----------------
