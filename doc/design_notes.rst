@@ -174,7 +174,7 @@ A vctrl staircase a band was slower and read low
    One transient a band with vctrl stepped through the nine levels was tried first. A step of 0.125 V moves the ring by 2 to 6 % in its first period and leaves a tail of about 0.2 % that the converter's level shift takes tens of nanoseconds to remove. With 5 ns of settling a level the staircase read up to 0.66 % below the per-level runs at tt (0.36 % on average) and its ring runs took 194 s against 178 s, since one step limit has to serve the band's fastest level. It was not kept.
 
 Shorter per-level runs
-   Since each level starts from an operating point where the converter has already settled, the runs now stop after 4.5 periods of the slowest bound instead of 5.5 and drop only the first rising edge. In the model bench the characterisation took 210 s of ngspice processor time at tt, 209 s at ss and 281 s at ff, the ring runs 152, 157 and 199 s (``signoff sim signoff/aurtx.toml model --corner X``, schematic). The same characterisation at tt took 241 s in a later run while more benches shared the cores, so these times move by about a sixth with the load. The whole bench took 6.0, 5.8 and 7.0 minutes of processor time. Against the earlier runs the tuning curves differ by 0.08 % rms at tt and 0.15 % at ss, and by at most 0.31 and 0.34 %. At 50 steps a cycle the trapezoidal rule alone lengthens the period of a linear oscillator by about 0.13 %, and that error moves with each run's step limit.
+   Since each level starts from an operating point where the converter has already settled, the runs now stop after 4.5 periods of the slowest bound instead of 5.5 and drop only the first rising edge. In the model bench the characterisation took 210 s of ngspice processor time at tt, 209 s at ss and 281 s at ff, the ring runs 152, 157 and 199 s (``signoff sim signoff/aurtx.toml model --corner X``, schematic). The same characterisation at tt took 241 s in a later run while more benches shared the cores, so these times move by about a sixth with the load. The whole bench took 6.0, 5.8 and 7.0 minutes of processor time. Against the earlier runs the tuning curves differ by 0.08 % rms at tt and 0.15 % at ss, and by at most 0.31 and 0.34 %, with 1 and 3 of the 144 points beyond 0.3 %. No level needed a second run at any corner. At 50 steps a cycle the trapezoidal rule alone lengthens the period of a linear oscillator by about 0.13 %, and that error moves with each run's step limit.
 
 Pump sweeps under the sign-off's ngspice settings
    With the HSPICE compatibility mode that the sign-off sets for ngspice, every point of the pump's DC sweeps needed gmin stepping (150 against 18 without it), and the pump runs took 20 to 25 s instead of 4 s. This was not changed.
