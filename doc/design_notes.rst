@@ -12,6 +12,9 @@ Kit and tools
 Currents 2 to 4 % low on the sign-off models
    The reference resistors were first trimmed on the kit's plain ``sky130.lib.spice``, while the benches run on the combined continuous models. The lengths were trimmed again on the benches' own headers.
 
+Plain ngspice runs read the kit differently
+   The sign-off runs ngspice in HSPICE compatibility mode (``ngbehavior=hsa``), which the kit's models expect. The same decks run without it moved the ring at ss by 0.04 to 0.2 % and the detector's zero-error charge at ss from 0.38 fC to -18.1 fC. A hand run outside ``signoff sim`` takes the sign-off's settings through ``SPICE_USERINIT_DIR``.
+
 Trap ringing in ammeter currents
    Plain trapezoidal integration left a slow 1.2 % ringing in branch currents while every node voltage was constant, and the ``iref`` bench read the currents as not settled. The bench sets ``xmu=0.495``, which damps the trapezoidal ringing.
 
@@ -168,13 +171,13 @@ Characterisation
 The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each band's runs are bounded by the band before it, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step.
 
 Ring runs dominate the time
-   In the model bench at tt the ngspice runs of the characterisation took 244 s of wall time, 178 s of it in the 17 ring runs (``signoff sim signoff/aurtx.toml model --corner tt`` on 8 loaded cores, schematic). A separate run of ``python3 -m benches.characterise`` at ss took 250 s of processor time, 207 s of it in the ring runs. An operating point of the ring deck costs about 0.16 s of the roughly 10 s that each band takes, and starting ngspice about 2 s.
+   In the model bench at tt the ngspice runs of the characterisation took 244 s of wall time, 178 s of it in the 17 ring runs (``signoff sim signoff/aurtx.toml model --corner tt`` on 8 loaded cores, schematic). A run of ``python3 -m benches.characterise`` at ss with the same ngspice settings took 254 s of processor time, 189 s of it in the ring runs. An operating point of the ring deck costs about 0.16 s of the roughly 10 s that each band takes, and starting ngspice about 2 s.
 
 A vctrl staircase a band was slower and read low
    One transient a band with vctrl stepped through the nine levels was tried first. A step of 0.125 V moves the ring by 2 to 6 % in its first period and leaves a tail of about 0.2 % that the converter's level shift takes tens of nanoseconds to remove. With 5 ns of settling a level the staircase read up to 0.66 % below the per-level runs at tt (0.36 % on average) and its ring runs took 194 s against 178 s, since one step limit has to serve the band's fastest level. It was not kept.
 
 Shorter per-level runs
-   Since each level starts from an operating point where the converter has already settled, the runs now stop after 4.5 periods of the slowest bound instead of 5.5 and drop only the first rising edge. In the model bench the characterisation took 210 s of ngspice processor time at tt, 209 s at ss and 281 s at ff, the ring runs 152, 157 and 199 s (``signoff sim signoff/aurtx.toml model --corner X``, schematic). The same characterisation at tt took 241 s in a later run while more benches shared the cores, so these times move by about a sixth with the load. The whole bench took 6.0, 5.8 and 7.0 minutes of processor time. Against the earlier runs the tuning curves differ by 0.08 % rms at tt and 0.15 % at ss, and by at most 0.31 and 0.34 %, with 1 and 3 of the 144 points beyond 0.3 %. No level needed a second run at any corner. At 50 steps a cycle the trapezoidal rule alone lengthens the period of a linear oscillator by about 0.13 %, and that error moves with each run's step limit.
+   Since each level starts from an operating point where the converter has already settled, the runs now stop after 4.5 periods of the slowest bound instead of 5.5 and drop only the first rising edge. In the model bench the characterisation took 210 s of ngspice processor time at tt, 209 s at ss and 281 s at ff, the ring runs 152, 157 and 199 s (``signoff sim signoff/aurtx.toml model --corner X``, schematic). The same characterisation at tt took 241 s in a later run while more benches shared the cores, so these times move by about a sixth with the load. The whole bench took 6.0, 5.8 and 7.0 minutes of processor time. Against the earlier runs the tuning curves differ by 0.08 % rms at tt and 0.07 % at ss, and by at most 0.31 and 0.30 %, with one of the 144 points at each corner beyond 0.3 %. No level needed a second run at any corner. At 50 steps a cycle the trapezoidal rule alone lengthens the period of a linear oscillator by about 0.13 %, and that error moves with each run's step limit.
 
 Pump sweeps under the sign-off's ngspice settings
    With the HSPICE compatibility mode that the sign-off sets for ngspice, every point of the pump's DC sweeps needed gmin stepping (150 against 18 without it), and the pump runs took 20 to 25 s instead of 4 s. This was not changed.
