@@ -13,7 +13,7 @@ Currents 2 to 4 % low on the sign-off models
    The reference resistors were first trimmed on the kit's plain ``sky130.lib.spice``, while the benches run on the combined continuous models. The lengths were trimmed again on the benches' own headers.
 
 Plain ngspice runs read the kit differently
-   The sign-off runs ngspice in HSPICE compatibility mode (``ngbehavior=hsa``), which the kit's models expect. The same decks run without it moved the ring at ss by 0.04 to 0.2 % and the detector's zero-error charge at ss from 0.38 fC to -18.1 fC. A hand run outside ``signoff sim`` takes the sign-off's settings through ``SPICE_USERINIT_DIR``.
+   The sign-off runs ngspice in HSPICE compatibility mode (``ngbehavior=hsa``), which the kit's models expect. The same decks run without it moved band 8 of the ring at ss by 0.04 to 0.2 % and the detector's zero-error charge at ss from 0.38 fC to -18.1 fC. A hand run outside ``signoff sim`` takes the sign-off's settings through ``SPICE_USERINIT_DIR``.
 
 Trap ringing in ammeter currents
    Plain trapezoidal integration left a slow 1.2 % ringing in branch currents while every node voltage was constant, and the ``iref`` bench read the currents as not settled. The bench sets ``xmu=0.495``, which damps the trapezoidal ringing.
