@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import numpy as np
+
 from aurtx import bench, deck, measure, spice, vco_measure
 
 RING_PERIOD = 1.25e-9
@@ -17,6 +19,19 @@ COUNT_STEPS = 100
 UPSET = (0, 1, 0, 1)
 RECOVERY_LIMIT = 32
 
+# q3 rises on the fourth counter clock, which is the seventh ring edge after release
+FIRST_EDGE_CYCLES = 7
+
+# power-up: the supply ramps from 0 with rst asserted and clk_en low, and the ring starts once it is up
+RAMP = 1e-6
+RING_START = RAMP + 20e-9
+QUIET_FRACTION = 0.1
+
+# A ring stopped high in reset leaves div2's dynamic node floating low, so div2's output and the counter clock are
+# high when rst falls. The ring starts only after the release.
+HELD_RELEASE = 5e-9
+HELD_START = 10e-9
+
 
 def release_time(period):
     """Reset falls a quarter period after a ring rising edge, well clear of the next one."""
@@ -33,22 +48,32 @@ def upset_conditions(state, vdd):
     return '\n'.join(lines)
 
 
-def bench_deck(env, title, period, stop, nsel, clk_en_edges=(), upset=None, steps_per_period=200):
+def supply(name, vdd, ramp):
+    if ramp is None:
+        return f'{name} {name} 0 {vdd}'
+    return f'{name} {name} 0 pwl(0 0 {ramp:.15g} {vdd})'
+
+
+def bench_deck(env, title, period, stop, nsel, clk_en_edges=(), upset=None, steps_per_period=200,
+               ramp=None, clock_start=0.0, release_at=None, ring_idle=0, conditions='', extra_vectors=()):
     half = period / 2
+    if release_at is None:
+        release_at = clock_start + release_time(period)
     if upset is None:
-        reset = deck.inverted_input('rst', deck.steps(1, [release_time(period)]), env.vdd)
+        reset = deck.inverted_input('rst', deck.steps(1, [release_at]), env.vdd) + conditions
     else:
         reset = deck.inverted_input('rst', [(0.0, 0)], env.vdd) + upset_conditions(upset, env.vdd) + '\n'
+    levels = (0, env.vdd) if ring_idle == 0 else (env.vdd, 0)
     tmax = period / steps_per_period
     clock_cells = ('sky130_fd_sc_hd__inv_1', 'sky130_fd_sc_hd__inv_2')
     parts = [
         *deck.head(title, env.header, env.netlist, deck.STANDARD_CELLS),
         '',
-        f'vbench vbench 0 {env.vdd}',
-        f'vdut vdut 0 {env.vdd}',
+        supply('vbench', env.vdd, ramp),
+        supply('vdut', env.vdd, ramp),
         '',
         '* ring clock instrument, 80 ps source edges into a kit inverter chain',
-        f'vclk clk_src 0 pulse(0 {env.vdd} 0 80p 80p {half - 80e-12:.15g} {period:.15g})',
+        f'vclk clk_src 0 pulse({levels[0]} {levels[1]} {clock_start:.15g} 80p 80p {half - 80e-12:.15g} {period:.15g})',
         deck.driver('clk', supply='vbench', cells=clock_cells, resistance='100', output='ring').rstrip('\n'),
         'cring ring 0 5f',
         '',
@@ -69,10 +94,33 @@ def bench_deck(env, title, period, stop, nsel, clk_en_edges=(), upset=None, step
         '',
         *deck.control(
             f'tran 1p {stop:.15g} 0 {tmax:.15g}',
-            'wrdata waves.txt ' + ' '.join(f'v({name})' for name in VECTORS) + ' i(vdut)',
+            'wrdata waves.txt ' + ' '.join(f'v({name})' for name in (*VECTORS, *extra_vectors)) + ' i(vdut)',
         ),
     ]
     return '\n'.join(parts) + '\n'
+
+
+def peak(v):
+    """Highest sample of a record."""
+    v = np.asarray(v, dtype=float)
+    if v.ndim != 1 or len(v) == 0 or not np.all(np.isfinite(v)):
+        raise ValueError('samples are empty or not finite')
+    return float(v.max())
+
+
+def starts_cleanly(clock_edges, divided_edges, released, modulus, first):
+    """Whether the divided clock stays low until released, first rises after a count of clock edges within first
+    (least, most), and then holds modulus clock edges a period.
+
+    A divided clock that never rises gives False, since that is a result of the check.
+    """
+    counts = measure.cycle_counts(clock_edges, divided_edges)
+    clock_edges, divided_edges = np.asarray(clock_edges, dtype=float), np.asarray(divided_edges, dtype=float)
+    if len(divided_edges) == 0 or divided_edges[0] <= released:
+        return False
+    cycles = np.count_nonzero((clock_edges > released) & (clock_edges < divided_edges[0]))
+    least, most = first
+    return bool(least <= cycles <= most and len(counts) >= 3 and np.all(counts == modulus))
 
 
 def simulate(env, name, *args, **kwargs):
@@ -154,6 +202,24 @@ def main():
         if cycles is not None:
             figures[f'recovery_cycles_nsel{nsel}'] = cycles
     figures['recovers'] = int(all(recovered))
+
+    # power-up at nsel 0, clk_out held low by clk_en and every fb edge counted from release
+    table = simulate(env, 'powerup', 'div bench nsel 0 at 800 MHz from a supply ramp',
+                     T, RING_START + release_time(T) + 48 * T, 0, ramp=RAMP, clock_start=RING_START,
+                     steps_per_period=COUNT_STEPS)
+    highest = peak(table['v(clk_out)'])
+    figures['powerup_clk_out_peak_pct'] = 100 * highest / vdd
+    figures['powerup_counts'] = int(starts_cleanly(rises(table, 'ring', vdd), rises(table, 'fb', vdd),
+                                                   release(table, vdd), 12, (FIRST_EDGE_CYCLES, FIRST_EDGE_CYCLES)))
+    figures['powerup_ok'] = int(highest < QUIET_FRACTION * vdd and figures['powerup_counts'])
+
+    # release while div2 holds the counter clock high, its first edge after the ring starts may take one more cycle
+    table = simulate(env, 'held', 'div bench nsel 2 at 800 MHz released while the ring is stopped high',
+                     T, HELD_START + 60 * T, 2, clock_start=HELD_START, release_at=HELD_RELEASE, ring_idle=1,
+                     conditions='.ic v(xdiv2.b)=0\n', steps_per_period=COUNT_STEPS)
+    figures['held_release_ok'] = int(starts_cleanly(rises(table, 'ring', vdd), rises(table, 'fb', vdd),
+                                                    release(table, vdd), 16,
+                                                    (FIRST_EDGE_CYCLES, FIRST_EDGE_CYCLES + 1)))
 
     slow = 1 / 200e6
     table = simulate(env, 'slow', 'div bench nsel 2 at 200 MHz', slow, release_time(slow) + 72 * slow, 2,
