@@ -10,7 +10,7 @@ xib3p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3
 
 * reset complement for the master nands
 xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two master loads
+xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two master nands and the timer
 
 * synchroniser
 * Reset clears both masters and the first slave at once. The second slave is left to
@@ -54,6 +54,22 @@ xs1fbn qn1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xs1fbp qn1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper inverter, min size
 xs1holdn qn1 ckb c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper pass gate, min size
 xs1holdp qn1 ck c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper pass gate, min size
+
+* stopped-clock clear
+* The second slave is cleared when rst is high and the ring clock has stayed low for several nanoseconds. A
+* synchroniser that powers up set while the ring is stopped would otherwise pass the ring's first high phase. A
+* running ring empties the timer in every high phase, so the clear never acts near a clock edge.
+xtsp1 tsm ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two p in series, the resistor sets the charging time
+xtsp2 ts rstb tsm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two p in series, the resistor sets the charging time
+xtsn1 ts ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
+xtsn2 ts rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
+xtr ts idle vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm
+xtc idle vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf, with the resistor the timer fires 7 to 16 ns after rst rises on a stopped ring
+xtdck idle ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the timer within a high phase, min size
+xtdrst idle rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the timer once rst falls, min size
+xtin idleb idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
+xtip idleb idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min size
+xtclr c1 idleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outdrives the keeper through its pass gate
 
 * delay q1 so that it moves only after the latch has closed
 xhd1n h1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for hold delay
