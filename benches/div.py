@@ -27,8 +27,8 @@ RAMP = 1e-6
 RING_START = RAMP + 20e-9
 QUIET_FRACTION = 0.1
 
-# A ring stopped high in reset leaves div2's dynamic node floating low, so div2's output and the counter clock are
-# high when rst falls. The ring starts only after the release.
+# A ring stopped high in reset can leave div2's dynamic node floating low, so that div2's output and the counter
+# clock are high when rst falls. The ring starts only after the release.
 HELD_RELEASE = 5e-9
 HELD_START = 10e-9
 
@@ -213,7 +213,8 @@ def main():
                                                    release(table, vdd), 12, (FIRST_EDGE_CYCLES, FIRST_EDGE_CYCLES)))
     figures['powerup_ok'] = int(highest < QUIET_FRACTION * vdd and figures['powerup_counts'])
 
-    # release while div2 holds the counter clock high, its first edge after the ring starts may take one more cycle
+    # release with the counter clock held high by div2
+    # div2 can miss the ring's first rising edge after a stop, so fb may come one ring edge later
     table = simulate(env, 'held', 'div bench nsel 2 at 800 MHz released while the ring is stopped high',
                      T, HELD_START + 60 * T, 2, clock_start=HELD_START, release_at=HELD_RELEASE, ring_idle=1,
                      conditions='.ic v(xdiv2.b)=0\n', steps_per_period=COUNT_STEPS)
