@@ -78,7 +78,7 @@ Reset reaching the gate latch as it closed
 Synchroniser powering up set
    Without a clear of its own, the second slave of the ``clkout`` synchroniser kept its power-up state for as long as the ring was stopped low in reset. In the ``powerup`` run of the ``div`` bench (supply ramped from 0 in 1 us with rst asserted and clk_en low, ring started 20 ns later) it came up set at tt and ss, the gate latch passed it, and clk_out rose to 101.6 % of VDD on the ring's first high phase. At ff it came up clear.
 
-   A timer now clears that slave when rst is high and the ring clock has stayed low for several nanoseconds. It is a 50 kOhm poly resistor and a 0.2 pF MIM capacitor, and with rst raised on a stopped ring it fired after 10.5, 16.0 and 7.2 ns at tt, ss and ff (short transient, run by hand). A running ring empties the timer in every high phase, so the clear never acts near a clock edge. With a 200 MHz ring and rst held high the timer node peaked at 0.26, 0.19 and 0.36 V, well below its inverter's threshold. The ``powerup`` run now keeps clk_out below 2.7 % of VDD at every corner, and fb counts its modulus from the release. The phase sweep of the ``gate`` bench, run alone, reads 47.4, 47.3 and 47.3 % at tt, ss and ff (47.5, 47.3 and 47.2 % before) with no edge through a closed gate, and gate_min_phase_pct of the ``div`` bench moved from 49.39 to 49.32 % at tt. The controller holds pd and rst for at least two reference cycles (40 ns) after its own reset input is released, which is longer than the timer needs. A ring stopped high in reset is not covered by the timer, because the gate latch is then closed and could hold a power-up one. A power-up run with the ring stopped high (tt, run by hand) found the latch clear and clk_out below 2 % of VDD, but nothing in the design sets that state.
+   A timer now clears that slave when rst is high and the ring clock has stayed low for several nanoseconds. It is a 50 kOhm poly resistor and a 0.2 pF MIM capacitor, and with rst raised on a stopped ring it fired after 10.5, 16.0 and 7.2 ns at tt, ss and ff (short transient, run by hand). A running ring empties the timer in every high phase, so the clear never acts near a clock edge. With a 200 MHz ring and rst held high the timer node peaked at 0.26, 0.19 and 0.36 V, well below its inverter's threshold. The ``powerup`` run now keeps clk_out below 2.7 % of VDD at every corner, and fb counts its modulus from the release. The ``gate`` bench reads min_phase_pct of 47.38, 47.34 and 47.32 % at tt, ss and ff with no edge through a closed gate (its phase sweep, run alone before the change, read 47.5, 47.3 and 47.2 %), and gate_min_phase_pct of the ``div`` bench moved from 49.39 to 49.32 % at tt. The controller holds pd and rst for at least two reference cycles (40 ns) after its own reset input is released, which is longer than the timer needs. A ring stopped high in reset is not covered by the timer, because the gate latch is then closed and could hold a power-up one. A power-up run with the ring stopped high (tt, run by hand) found the latch clear and clk_out below 2 % of VDD, but nothing in the design sets that state.
 
 Counter reset stored a one in every flop
    The ``divm`` flip-flops cleared their masters with the same NOR as their slaves, as the ``clkout`` synchroniser once did. div2's second stage is dynamic, so a ring stopped high in reset can leave div2's output high, which holds the counter's slaves open. In the ``held`` run of the ``div`` bench (ring stopped high, div2's dynamic node starting low, rst released before the ring starts) div2's output sat at 1.23 V, rst falling loaded a one into all four flops, and fb rose 0.26 ns after the release, before any ring edge (tt). Each master is now a NAND on the reset's complement. In the same run fb first rises on the eighth ring edge after the ring starts. fb_delay_ps fell by 2 ps at tt and the other figures of the bench held within 0.1 %.
