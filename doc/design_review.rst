@@ -140,7 +140,7 @@ Review of the first transistor loop
      - The divider counters did not correct themselves, and band 0 at ff reaches 1.2 to 2.0 GHz.
      - moderate
      - The divm counter corrects itself through its second flop, and the controller pulses the dividers' reset in preset.
-     - ``div`` bench counts every modulus at 2.6 GHz and recovers from an upset (run by hand). The logic bench checks the reset pulse.
+     - ``div`` bench counts every modulus at 2.6 GHz and recovers from an upset (run by hand). The logic bench checks the reset pulse. The ``div`` bench's power-up and held-release cases, held by the project's rows ``divider_powerup`` and ``divider_held_release``, found that a release with the counter clock high loaded ones into every flop. The masters now clear through a NAND on the reset's complement, and both rows read 1 at tt, ss and ff (``signoff sim``, schematic).
    * - D7
      - The buffer offset was measured with no load current.
      - minor
