@@ -57,7 +57,7 @@ Preset too slow at ss
 Pump offset over mismatch samples
    The ``pump`` bench runs the detector, the pump with its buffer and the filter at zero phase error, driven as in the ``pfd`` bench, at the worst point of a nominal up/down current sweep over vctrl and N. That point is N = 16 at 1.15 V at every corner. Over the row's 20 samples the sigma of the offset is 29.5 ps at tt, 39.4 ps at ss and 21.4 ps at ff (``signoff sim signoff/aurtx.toml pump --corner X``, schematic), within the 50 ps limit. A sample takes 14 to 19 s of CPU, about 8 s of it in the nominal current sweep, 1 s in the driver alignment and 5 s in the transient. With the point moved by hand, the same 20 samples at ss give 39.0 ps at 0.6 V (N = 16) and 41.0 ps at N = 12 (1.15 V), so the choice of point moves the figure by less than 2 ps.
 
-   With the loop's static phase on nominal devices from its hand runs (58.5 ps at tt, 89.7 ps at ss), the static phase goal comes to 147 ps at tt and 208 ps at ss, so the goal is not met at ss. To find where the spread comes from, 16 draws at ss were run with the kit's mismatch switched on in one group of devices alone (a local mismatch switch in a wrapper around each device of the group, run by hand on the schematic):
+   With the loop's static phase on nominal devices as the loop bench first read it (58.5 ps at tt, 89.7 ps at ss, run by hand), the static phase goal came to 147 ps at tt and 208 ps at ss. Those readings were taken while the loop was still pulling in, as the note on the loop's static phase below shows. To find where the spread comes from, 16 draws at ss were run with the kit's mismatch switched on in one group of devices alone (a local mismatch switch in a wrapper around each device of the group, run by hand on the schematic):
 
    .. list-table::
       :header-rows: 1
@@ -81,7 +81,7 @@ Pump offset over mismatch samples
       * - detector, pump and buffer together
         - 27.8
 
-   The groups in the table add as powers to 25.9 ps, against 27.8 ps for the detector, pump and buffer together, while the row's 20 samples at ss give 39.4 ps. The row is met, so the pump was not changed. Four times the gate area of the steering switches and of the reference mirror would halve their terms and bring the sum of the groups to about 20 ps, which is what the goal leaves beside the loop's 89.7 ps at ss, so the detector's share or the loop's own static phase has to fall as well.
+   The groups in the table add as powers to 25.9 ps, against 27.8 ps for the detector, pump and buffer together, while the row's 20 samples at ss give 39.4 ps. The row is met, so the pump was not changed. Four times the gate area of the steering switches and of the reference mirror would halve their terms and bring the sum of the groups to about 20 ps. With the loop's static phase read at its own lock the goal is met without them, so this was not done.
 
 Detector starting with DN asserted
    The detector's flip-flops can settle either way at the operating point. In one of the group draws above DN started asserted, the off-side node sat near 1.6 V, and the buffer was still slewing it back 20 ns later, so that draw read 609 ps. The transient now guides up, upb, dn and dnb to their reset levels by a nodeset, and the bench fails when UP or DN starts asserted. The same draw then read 2.5 ps, and the 60 samples at tt, ss and ff were unchanged.
@@ -169,6 +169,45 @@ Numerical jitter of the divider at a 25 ps step
 
 Slow phase tail from the start voltage
    The first closed-loop runs started 13 mV (tt) and 27 mV (ss) away from the lock point, because the open bank nodes were still drifting in the short open-loop runs that estimate it, and the error then decayed with the filter's slow pole for several microseconds. The bank keeper removes the drift.
+
+Static phase read during pull-in
+   The loop bench's transistor run read a static phase of 58.5 ps at tt, 89.7 ps at ss and 104.3 ps at ff (run by hand), far above the detector and pump's own nominal offset. The run starts from the lock voltage of the settling run, which holds the fitted ring, and the transistor ring needs 1.5 mV (tt), 3.1 mV (ss) and 3.2 mV (ff) more than that to run at 800 MHz. The ten cycles before the step therefore fall in the loop's pull-in, and at ss the error climbs from 7 ps at release to 110 ps at the step. The same decks were rerun by hand with zero-volt ammeters in the pump's, the filter's and the ring's vctrl pins. Over those ten cycles the pump delivered up to 2.1 (tt), 3.7 (ss) and 5.3 fC (ff) a cycle, and C1 was still rising by up to 0.06, 0.09 and 0.17 mV a cycle. The ring's vctrl input took under 0.03 fC a cycle, and the filter's leakage was too small to read, so the pump's charge alone sets the lock. The error at which the pump's charge per cycle crosses zero was fitted over the 25 to 35 cycles of each run within 200 ps of zero error, with the ring's charge taken off.
+
+   The loop was then started by hand at the transistor ring's own lock voltage, found from the fb period against the cycle's mean vctrl in the same runs, with the reference leading by the zero-charge phase. The error settled within 10 to 14 cycles and was read over the last ten of 22 cycles. At ss two starts 0.4 mV apart bracket the zero-charge phase and still drift slowly towards it, and the ff run carries the divider's numerical jitter at a 25 ps step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - bench reading (ps)
+        - start below lock (mV)
+        - zero-charge phase (ps)
+        - from lock (ps)
+        - pump deck at the lock voltage (ps)
+        - goal with three pump sigmas (ps)
+      * - tt
+        - 58.5
+        - 1.5
+        - 18.9
+        - 17.9 (0.7036 V)
+        - 13.6
+        - 107.4
+      * - ss
+        - 89.7
+        - 3.1
+        - 4.5
+        - -10.2 (0.8072 V), 11.1 (0.8068 V)
+        - 0.7
+        - 129.3
+      * - ff
+        - 104.3
+        - 3.2
+        - 19.5
+        - 12.9 (0.8822 V)
+        - 9.7
+        - 83.7
+
+   The pump deck column is the pump bench's zero-error run on nominal devices at the loop's lock voltage and N = 16, read as the loop's error. There DN is 6.1 ps wider than UP at tt and 4.4 ps at ff, and the offset is 8.3 ps at 1.15 V against 13.6 ps at 0.70 V at tt. The rest of the loop's figure, 4 to 10 ps, was not split further. The pump deck moves by 1 ps between a 20 and a 5 ps time step. The goal column takes the larger of the zero-charge phase and the run from lock, plus three times the pump sigma (29.5, 39.4 and 21.4 ps). No block was changed. The loop bench's own figure is right only once its run starts at the transistor ring's lock and at the zero-charge phase, or reads the error after the pull-in has ended.
 
 Controller
 ----------
