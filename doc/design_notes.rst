@@ -171,7 +171,7 @@ Slow phase tail from the start voltage
    The first closed-loop runs started 13 mV (tt) and 27 mV (ss) away from the lock point, because the open bank nodes were still drifting in the short open-loop runs that estimate it, and the error then decayed with the filter's slow pole for several microseconds. The bank keeper removes the drift.
 
 Static phase read during pull-in
-   The loop bench's transistor run read a static phase of 58.5 ps at tt, 89.7 ps at ss and 104.3 ps at ff (run by hand), far above the detector and pump's own nominal offset. The run starts from the lock voltage of the settling run, which holds the fitted ring, and the transistor ring needs 1.5 mV (tt), 3.1 mV (ss) and 3.2 mV (ff) more than that to run at 800 MHz. The ten cycles before the step therefore fall in the loop's pull-in, and at ss the error climbs from 7 ps at release to 110 ps at the step. The same decks were rerun by hand with zero-volt ammeters in the pump's, the filter's and the ring's vctrl pins. Over those ten cycles the pump delivered up to 2.1 (tt), 3.7 (ss) and 5.3 fC (ff) a cycle, and C1 was still rising by up to 0.06, 0.09 and 0.17 mV a cycle. The ring's vctrl input took under 0.03 fC a cycle, and the filter's leakage was too small to read, so the pump's charge alone sets the lock. The error at which the pump's charge per cycle crosses zero was fitted over the 25 to 35 cycles of each run within 200 ps of zero error, with the ring's charge taken off.
+   The loop bench's transistor run read a static phase of 58.5 ps at tt and 89.7 ps at ss in its first hand runs, and 58.4, 88.5 and 104.3 ps at tt, ss and ff in later hand runs whose decks are used below. That is far above the detector and pump's own nominal offset. The run starts from the lock voltage of the settling run, which holds the fitted ring, and the transistor ring needs 1.5 mV (tt), 3.1 mV (ss) and 3.2 mV (ff) more than that to run at 800 MHz. The ten cycles before the step therefore fall in the loop's pull-in, and at ss the error climbs from 7 ps at release to 110 ps at the step. The same decks were rerun by hand with zero-volt ammeters in the pump's, the filter's and the ring's vctrl pins. Over those ten cycles the pump delivered up to 2.1 (tt), 3.7 (ss) and 5.3 fC (ff) a cycle, and C1 was still rising by up to 0.06, 0.09 and 0.17 mV a cycle. The ring's vctrl input took under 0.03 fC a cycle, and the filter's leakage was too small to read, so the pump's charge alone sets the lock. The error at which the pump's charge per cycle crosses zero was fitted over the 25 to 35 cycles of each run within 200 ps of zero error, with the ring's charge taken off.
 
    The loop was then started by hand at the transistor ring's own lock voltage, found from the fb period against the cycle's mean vctrl in the same runs, with the reference leading by the zero-charge phase. The error settled within 10 to 14 cycles and was read over the last ten of 22 cycles. At ss two starts 0.4 mV apart bracket the zero-charge phase and still drift slowly towards it, and the ff run carries the divider's numerical jitter at a 25 ps step.
 
@@ -186,14 +186,14 @@ Static phase read during pull-in
         - pump deck at the lock voltage (ps)
         - goal with three pump sigmas (ps)
       * - tt
-        - 58.5
+        - 58.4
         - 1.5
         - 18.9
         - 17.9 (0.7036 V)
         - 13.6
         - 107.4
       * - ss
-        - 89.7
+        - 88.5
         - 3.1
         - 4.5
         - -10.2 (0.8072 V), 11.1 (0.8068 V)
@@ -207,7 +207,7 @@ Static phase read during pull-in
         - 9.7
         - 83.7
 
-   The pump deck column is the pump bench's zero-error run on nominal devices at the loop's lock voltage and N = 16, read as the loop's error. There DN is 6.1 ps wider than UP at tt and 4.4 ps at ff, and the offset is 8.3 ps at 1.15 V against 13.6 ps at 0.70 V at tt. The rest of the loop's figure, 4 to 10 ps, was not split further. The pump deck moves by 1 ps between a 20 and a 5 ps time step. The goal column takes the larger of the zero-charge phase and the run from lock, plus three times the pump sigma (29.5, 39.4 and 21.4 ps). No block was changed. The loop bench's own figure is right only once its run starts at the transistor ring's lock and at the zero-charge phase, or reads the error after the pull-in has ended.
+   The pump deck column is the pump bench's zero-error run on nominal devices at the loop's lock voltage and N = 16, read as the loop's error. There DN is 6.1 ps wider than UP at tt and 4.4 ps at ff, and the offset is 8.3 ps at 1.15 V against 13.6 ps at 0.70 V at tt. The rest of the loop's figure is 4 to 10 ps, and about 2 ps of it at tt and 5 ps at ff is the loop's 25 ps time step. At a 10 ps limit the zero-charge phase of the same decks is 16.9 ps at tt and 14.5 ps at ff, 3 to 5 ps above the pump deck, which itself moves by 1 ps between a 20 and a 5 ps step. The time step also moves the transistor ring's lock voltage, to 0.6990 V at tt and 0.8785 V at ff at a 10 ps limit, 4.7 and 3.7 mV below the 25 ps figures. A run from 0.7036 V at tt with a 10 ps limit pulled in to -155 ps, so the start voltage has to be found at the run's own step. The goal column takes the larger of the zero-charge phase and the run from lock, plus three times the pump sigma (29.5, 39.4 and 21.4 ps). No block was changed. The loop bench's own figure is right only once its run starts at the transistor ring's lock and at the zero-charge phase, or reads the error after the pull-in has ended.
 
 Controller
 ----------
