@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: setup test rtl bench loop plots signoff release
+.PHONY: setup test rtl bench loop loop-full loop-worst plots signoff release
 
 setup: $(VENV)/.installed
 
@@ -29,6 +29,13 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m benches.plots lock build/signoff/aurtx.sim.loop/spec/loop/tt doc/lock_tt.png \
 		--run "signoff sim $(CONFIG) loop --corner tt"
+
+# long transistor runs outside the sign-off, each into its own folder
+loop-full: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_run=full --out build/signoff/loop-full-$(CORNER)
+
+loop-worst: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_run=worst --out build/signoff/loop-worst-$(CORNER)
 
 plots: setup
 	signoff sim $(CONFIG) vco --corner tt

@@ -111,6 +111,25 @@ def trajectory_error(measured, predicted, step):
     return float(np.max(np.abs(measured - predicted)) / abs(step))
 
 
+def step_trajectory_error(measured, predicted, step_index, step, count=10):
+    """Largest difference of two phase-error trajectories, each less its own mean of the count errors before the step.
+
+    Each trajectory keeps the static phase of its own loop, which the step does not change, so only
+    the response to the step is compared. The share is of the step.
+    """
+    measured = _values(measured, 'measured errors')
+    predicted = _values(predicted, 'predicted errors')
+    if len(measured) != len(predicted):
+        raise ValueError(f'{len(measured)} measured and {len(predicted)} predicted errors')
+    if not count <= step_index < len(measured):
+        raise ValueError(f'step index {step_index} leaves fewer than {count} errors before the step or none after it')
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f'step {step} is not a step')
+    before = slice(step_index - count, step_index)
+    difference = (measured - np.mean(measured[before])) - (predicted - np.mean(predicted[before]))
+    return float(np.max(np.abs(difference)) / abs(step))
+
+
 def worst_mismatch_point(vctrl, up, down, window):
     """vctrl at which the up and down currents differ most as a share of their mean, inside window."""
     vctrl = _values(vctrl, 'vctrl', 2)

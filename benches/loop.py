@@ -23,6 +23,12 @@ TRANSISTOR_BLOCKS = "every block on transistors"
 STEP_INDEX = 12
 STEP = 600e-12
 
+# the fitted divider holds fb low for its first two counts
+FB_FIRST_COUNT = 2
+
+# the model settles to 1 ps within 160 cycles from 30 mV off its lock at tt and ss
+MODEL_LEAD_CYCLES = 400
+
 
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -163,6 +169,25 @@ def save_traces(folder, table, ref_edges, errors, prefix):
                delimiter=",", header="time_s,vctrl_v", comments="")
 
 
+def lead_in_edges(fb_edges, after, lead, count=2):
+    """Reference edges one period apart, the one at the returned index leading the first fb edge after after by lead.
+
+    The train starts count edges before the edge paired with the first fb edge. Two reference edges
+    ahead of any fb edge clear whatever state the detector took at the operating point, so it pairs
+    each reference edge with its own fb edge from then on.
+    """
+    fb_edges = np.asarray(fb_edges)
+    later = np.flatnonzero(fb_edges > after)
+    if len(later) == 0:
+        raise ValueError(f"no fb edge after {after * 1e9:.0f} ns")
+    index = int(later[0]) + count - 1
+    edges = fb_edges[later[0]] - lead + PERIOD * np.arange(-index, 1)
+    if edges[0] < deck.EDGE or edges[count - 1] >= fb_edges[0]:
+        raise ValueError(f"{count} reference edges do not fit between time zero and the first fb edge "
+                         f"at {fb_edges[0] * 1e9:.2f} ns")
+    return edges, index
+
+
 def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=None, preset=False):
     """Model fb edges for the given reference edges, its fb edges in step with the measured edge fb_first."""
     from model.pll import Pll
@@ -190,12 +215,12 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
     texts = fitted_blocks(fit_data, band, nsel)
     netlist = netlist_with(environment, folder, texts)
 
-    # fb edges of the held ring, whose phase starts at zero
+    # fb edges of the held ring, whose phase starts at zero, from the fitted divider's third count on
     frequency = fit.frequency(band, fit.preset_v)
     modulus = fit.modulus(nsel)
     delay = fit.divider_delay[nsel]
-    fb_held = (np.arange(1, 8) * modulus) / frequency + delay
-    lead_edges, index = aligned_edges(fb_held, 45e-9, start_error)
+    fb_held = (np.arange(FB_FIRST_COUNT, FB_FIRST_COUNT + 7) * modulus) / frequency + delay
+    lead_edges, index = lead_in_edges(fb_held, 45e-9, start_error)
     release = lead_edges[index] - 5e-9
 
     # length from the model's own settling from the same start, to 2 ps and ten cycles more
@@ -301,8 +326,9 @@ def print_transistor(result, fit, band, nsel, vctrl, step, run):
     report("fb_per_ref_max", int(result["fb_per_ref"].max()), "{}", run)
     report("step_jump_ps", response["jump"] * 1e12, "{:.1f}", run)
 
-    # vctrl must fall when the reference moves later, as fb then leads
-    correction = result["vctrl"][STEP_INDEX + 3] - result["vctrl"][STEP_INDEX]
+    # vctrl must fall when the reference moves later, as fb then leads. The pump starts on the fb edge
+    # before the moved reference edge, so the level before is taken one edge ahead of the step.
+    correction = result["vctrl"][STEP_INDEX + 3] - result["vctrl"][STEP_INDEX - 1]
     right_sign = int(np.sign(correction) == -np.sign(step) and response["past"])
     report("step_correction_mv", correction * 1e3, "{:.2f}", run)
     if response["undershoot"] is not None:
@@ -313,19 +339,30 @@ def print_transistor(result, fit, band, nsel, vctrl, step, run):
 
 
 def compare_model(folder, fit, band, nsel, vctrl, result, step, run):
-    """The model repeats the transistor run from the same vctrl and first fb edge."""
+    """The model repeats the transistor run after running into its own lock on earlier reference edges.
+
+    Each loop holds its own static phase, which the step does not change, so the share compares the two
+    responses to the step, each taken from its own mean over the ten cycles before it. The static
+    phases are compared in a figure of their own.
+    """
     ref_edges = result["ref_edges"]
     clock = own_cpu()
-    fb_model = model_trajectory(fit, nsel, band, vctrl, ref_edges, result["fb_first"])
-    errors_model = measure.phase_errors(ref_edges, fb_model)
-    if len(errors_model) != len(ref_edges):
+    early = ref_edges[0] - PERIOD * np.arange(MODEL_LEAD_CYCLES, 0, -1)
+    edges = np.concatenate([early, ref_edges])
+    fb_model = model_trajectory(fit, nsel, band, vctrl, edges, early[0] + result["errors"][0])
+    errors_model = measure.phase_errors(edges, fb_model)
+    if len(errors_model) != len(edges):
         raise ValueError("a model reference edge has no fb edge within half a period")
-    share = loop_measure.trajectory_error(result["errors"], errors_model, step)
+    errors_model = errors_model[MODEL_LEAD_CYCLES:]
+    share = loop_measure.step_trajectory_error(result["errors"], errors_model, STEP_INDEX, step)
+    whole = loop_measure.trajectory_error(result["errors"], errors_model, step)
     offset = measure.static_phase(errors_model[:STEP_INDEX]) - measure.static_phase(result["errors"][:STEP_INDEX])
-    np.savetxt(Path(folder) / "step.csv", np.column_stack([ref_edges, result["errors"], errors_model]),
+    np.savetxt(Path(folder) / ("step.csv" if run == "closed" else f"{run}_step.csv"), np.column_stack([ref_edges, result["errors"], errors_model]),
                delimiter=",", header="ref_edge_s,transistor_error_s,model_error_s", comments="")
-    print(f"model run: model.pll.Pll on the corner's fit, N of {MODULUS[nsel]}, band {band}, from {vctrl:.4f} V")
+    print(f"model run: model.pll.Pll on the corner's fit, N of {MODULUS[nsel]}, band {band}, "
+          f"{MODEL_LEAD_CYCLES} reference cycles from {vctrl:.4f} V before the compared edges")
     report("model_error_pct", share * 100, "{:.1f}", f"{run} and model")
+    report("model_error_with_static_pct", whole * 100, "{:.1f}", f"{run} and model")
     report("model_static_offset_ps", offset * 1e12, "{:.1f}", f"{run} and model")
     return own_cpu() - clock
 
@@ -406,6 +443,7 @@ def worst_point(environment, folder, step_max):
     result = transistor_run(environment, folder, fit, band, nsel, vctrl, 0.0, STEP, "worst", step_max)
     print_transistor(result, fit, band, nsel, vctrl, STEP, "worst")
     print(f"worst_cpu_s = {result['cpu']:.1f}")
+    compare_model(folder, fit, band, nsel, vctrl, result, STEP, "worst")
 
 
 def full_run(environment, folder, nsel, duration, start_error, step_max):

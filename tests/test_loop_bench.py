@@ -41,3 +41,23 @@ def test_aligned_edges():
 def test_aligned_edges_without_a_late_edge():
     with pytest.raises(ValueError):
         loop.aligned_edges([21.3e-9], 30e-9, 1e-9)
+
+
+def test_lead_in_edges_clear_the_detector_first():
+    fb_edges = [38.6e-9, 56.9e-9, 75.2e-9]
+    edges, index = loop.lead_in_edges(fb_edges, 45e-9, 1e-9)
+    assert index == 2
+    assert edges == pytest.approx([15.9e-9, 35.9e-9, 55.9e-9])
+    lagging, index = loop.lead_in_edges(fb_edges, 45e-9, -0.5e-9)
+    assert lagging[index] == pytest.approx(57.4e-9)
+    assert lagging[1] < fb_edges[0]
+
+
+@pytest.mark.parametrize('fb_edges, lead', [
+    ([10e-9, 28.3e-9, 46.6e-9, 64.9e-9], 1e-9),
+    ([38.6e-9, 58.6e-9], -3e-9),
+    ([21.3e-9, 41.1e-9], 1e-9),
+])
+def test_lead_in_edges_without_room(fb_edges, lead):
+    with pytest.raises(ValueError):
+        loop.lead_in_edges(fb_edges, 45e-9, lead)

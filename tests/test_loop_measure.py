@@ -127,6 +127,47 @@ def test_trajectory_error_rejects(measured, predicted, step):
         loop_measure.trajectory_error(measured, predicted, step)
 
 
+def test_step_trajectory_error_leaves_out_the_static_phase():
+    measured = second_order(600e-12) + 90e-12
+    predicted = second_order(600e-12) - 12e-12
+    assert loop_measure.trajectory_error(measured, predicted, 600e-12) == pytest.approx(0.17)
+    assert loop_measure.step_trajectory_error(measured, predicted, 10, 600e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_trajectory_error_known_difference():
+    measured = second_order(600e-12) + 40e-12
+    slower = second_order(600e-12, omega=0.2)
+    expected = np.max(np.abs(second_order(600e-12) - slower)) / 600e-12
+    assert 0.05 < expected < 0.5
+    assert loop_measure.step_trajectory_error(measured, slower, 10, 600e-12) == pytest.approx(expected)
+    assert loop_measure.step_trajectory_error(slower, measured, 10, -600e-12) == pytest.approx(expected)
+
+    # a response of the wrong sign differs by twice the response itself
+    wrong = 2 * second_order(0.0) - second_order(600e-12)
+    assert loop_measure.step_trajectory_error(measured, wrong, 10, 600e-12) == pytest.approx(2.0)
+
+
+def test_step_trajectory_error_takes_the_mean_before_the_step():
+    measured = np.zeros(30)
+    measured[15:20] = 30e-12
+    predicted = np.zeros(30)
+    assert loop_measure.step_trajectory_error(measured, predicted, 20, 600e-12) == pytest.approx(15e-12 / 600e-12)
+    assert loop_measure.step_trajectory_error(measured, predicted, 20, 600e-12, count=5) == pytest.approx(
+        30e-12 / 600e-12)
+
+
+@pytest.mark.parametrize('measured, predicted, step_index, step', [
+    (np.zeros(20), np.zeros(19), 12, 600e-12),
+    (np.r_[np.zeros(19), math.nan], np.zeros(20), 12, 600e-12),
+    (np.zeros(20), np.zeros(20), 8, 600e-12),
+    (np.zeros(20), np.zeros(20), 20, 600e-12),
+    (np.zeros(20), np.zeros(20), 12, 0.0),
+])
+def test_step_trajectory_error_rejects(measured, predicted, step_index, step):
+    with pytest.raises(ValueError):
+        loop_measure.step_trajectory_error(measured, predicted, step_index, step)
+
+
 def test_worst_mismatch_point():
     vctrl = np.linspace(0.4, 1.3, 10)
     up = np.full(10, 40e-6)

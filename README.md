@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 | `make loop` | the typical-corner transistor loop and its lock plot, `doc/lock_tt.png` |
 | `make test` | the tests of the measurement code |
 
-Other targets: `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the tuning-curve plot, `make signoff` runs the whole sign-off, and `make release` runs it with the release bars. `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+Other targets: `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the tuning-curve plot, `make signoff` runs the whole sign-off, and `make release` runs it with the release bars. `make loop-full CORNER=ff` runs the whole transistor loop from preset and `make loop-worst CORNER=ff` the transistor step run at the worst pump point, each into `build/signoff/loop-full-CORNER` or `loop-worst-CORNER`. These runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ngspice, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, matplotlib and pytest. numba and cocotb, which the model and the logic bench will use, are not needed yet.
 
