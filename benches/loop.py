@@ -23,6 +23,10 @@ TRANSISTOR_BLOCKS = "every block on transistors"
 STEP_INDEX = 12
 STEP = 600e-12
 
+# the held transistor loop's length, and the start of its ring frequency window
+PREVIEW_STOP = 68e-9
+RING_WINDOW = 30e-9
+
 # the fitted divider holds fb low for its first two counts
 FB_FIRST_COUNT = 2
 
@@ -265,15 +269,30 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
     }
 
 
+def held_ring(environment, folder, band, nsel, vctrl, name, step_max):
+    """fb edges and ring frequency of the transistor loop with the pump on hold and vctrl set to vctrl."""
+    ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
+    text = deck_text(environment, environment.netlist, band, nsel, PREVIEW_STOP, held=("hold",), ic=ic,
+                     wrdata=f"{name}.txt", step_max=step_max)
+    table, cpu = simulate(text, folder, name)
+    fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
+    frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
+                                            RING_WINDOW, PREVIEW_STOP)
+    return fb_edges, frequency, cpu
+
+
 def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, step, name, step_max):
     """Every block on transistors from lock, ten cycles of static phase, then the reference moved by step."""
     netlist = environment.netlist
+
+    # the transistor ring runs off the fitted tuning curve, so vctrl is moved once along the fit's
+    # ring gain to the transistor ring's own lock, and the ring is held there again for the alignment
+    target = fit.modulus(nsel) * REFERENCE_HZ
+    _, frequency, first_cpu = held_ring(environment, folder, band, nsel, vctrl, f"{name}_offset", step_max)
+    vctrl += (target - frequency) / fit.kvco(band, vctrl)
+    fb_held, frequency, preview_cpu = held_ring(environment, folder, band, nsel, vctrl, f"{name}_preview", step_max)
+    preview_cpu += first_cpu
     ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
-    preview = f"{name}_preview"
-    text = deck_text(environment, netlist, band, nsel, 48e-9, held=("hold",), ic=ic,
-                     wrdata=f"{preview}.txt", step_max=step_max)
-    table, preview_cpu = simulate(text, folder, preview)
-    fb_held = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
     lead_edges, index = aligned_edges(fb_held, 25e-9, static_phase)
     release = lead_edges[index] - 5e-9
     first = lead_edges[index]
@@ -311,14 +330,17 @@ def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, st
                                        ref_edges[STEP_INDEX - 10], ref_edges[STEP_INDEX]),
         "cpu": cpu + preview_cpu,
         "steps": len(table["time"]),
+        "start_vctrl": vctrl,
+        "ring_error_ppm": (frequency / target - 1) * 1e6,
     }
 
 
-def print_transistor(result, fit, band, nsel, vctrl, step, run):
+def print_transistor(result, fit, band, nsel, step, run):
     errors = result["errors"]
     response = loop_measure.step_response(errors, STEP_INDEX, step)
     print(f"{run} run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, started in lock at "
-          f"{vctrl:.4f} V, reference moved {step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
+          f"{result['start_vctrl']:.4f} V, reference moved {step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
+    report("start_ring_error_ppm", result["ring_error_ppm"], "{:.0f}", f"{run} hold")
     report("static_phase_ps", measure.static_phase(errors[:STEP_INDEX]) * 1e12, "{:.2f}", run)
     report("ring_per_fb_min", int(result["ring_per_fb"].min()), "{}", run)
     report("ring_per_fb_max", int(result["ring_per_fb"].max()), "{}", run)
@@ -416,12 +438,12 @@ def two_runs(environment, folder, nsel, start_error, step_max):
     vctrl = settling["vctrl"]
     result = transistor_run(environment, folder, fit, band, nsel, vctrl, measure.static_phase(errors), STEP,
                             "closed", step_max)
-    print_transistor(result, fit, band, nsel, vctrl, STEP, "closed")
+    print_transistor(result, fit, band, nsel, STEP, "closed")
     report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
     print(f"closed_steps = {result['steps']}")
     print(f"closed_cpu_s = {result['cpu']:.1f}")
     print(f"cpu_us_per_step = {result['cpu'] / result['steps'] * 1e6:.1f}")
-    model_cpu = compare_model(folder, fit, band, nsel, vctrl, result, STEP, "closed")
+    model_cpu = compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "closed")
     print(f"model_cpu_s = {model_cpu:.1f}")
 
 
@@ -441,9 +463,9 @@ def worst_point(environment, folder, step_max):
     report("worst_point_vctrl_v", vworst, "{:.3f}", "fit")
     report("worst_lock_vctrl_v", vctrl, "{:.4f}", "model")
     result = transistor_run(environment, folder, fit, band, nsel, vctrl, 0.0, STEP, "worst", step_max)
-    print_transistor(result, fit, band, nsel, vctrl, STEP, "worst")
+    print_transistor(result, fit, band, nsel, STEP, "worst")
     print(f"worst_cpu_s = {result['cpu']:.1f}")
-    compare_model(folder, fit, band, nsel, vctrl, result, STEP, "worst")
+    compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "worst")
 
 
 def full_run(environment, folder, nsel, duration, start_error, step_max):
