@@ -151,13 +151,47 @@ Bandwidth spread over the vctrl window
    With the plan's 12.4 kOhm and 40 pF and the keeper bank, the model's bandwidth over every band and N ran from 0.645 MHz (ss, N = 14, band 4 at 1.27 V) to 2.99 MHz (ff, N = 16 at 0.52 V), a spread of 4.6 against the 4.3 that the rows allow, and no R1 and C1 met every row. After the bank moved to transmission gates the spread fell to 4.1, and R1 of 11.8 kOhm with C1 of 32.8 pF gives margins of 57.0, 59.0 and 56.4 degrees and 0.72 to 2.91 MHz at tt, ss and ff. These are model figures on fitted stand-ins run by hand, not from a sign-off run. The C1 node settles from preset in 707 ns at ss (cp bench).
 
 Closed transistor loop over the CI time
-   The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``python3 -m benches.loop --run full``. The two-run bench still took 61 minutes of CPU at ss, most of it in the settling run, whose transistor detector, pump and clkout need about 45 time points a nanosecond.
+   The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``make loop-full CORNER=tt``. The two-run bench first took 61 minutes of CPU at ss, with 15 in the characterisation and 38 in the settling run. With the faster characterisation and the two held runs that set the transistor run's start, it took 17.6, 17.0 and 16.5 minutes at tt, ss and ff (``bench_cpu_s`` of ``signoff sim signoff/aurtx.toml loop --corner tt``, run by hand on 8 shared cores), of which the characterisation took 4.9, 4.0 and 5.4, the settling run 8.9, 8.2 and 6.6, and the transistor run with its held runs 3.9, 4.5 and 4.8. The same tt settling run took 495 and 536 s in two runs of nearly the same steps, so these times move by about 10 % with the load. The settling run's transistor detector, pump and clkout need about 47 time points a nanosecond at the 25 ps limit. A 50 ps limit cut a 1.1 us stretch of the tt settling run from 52078 to 41692 points and from 226 to 173 s, and moved no phase error by more than 2.2 ps, so the error control and not the limit sets most of the steps. The limit stays at 25 ps, since the wander at lock has not been run at 50 ps.
 
-Cycle slip in the settling run at ff
-   In the first CI run of the two-run bench the ff settling run stopped with a reference edge that had no fb edge within half a period. At release from preset vctrl fell from 0.916 to about 0.56 V within 25 ns, the fb period grew from 19.6 to 24 ns and the loop slipped one cycle before it locked (last ten errors within 1.9 ps). Acquisition from preset may slip cycles, so the settling run now keeps an error for every reference edge, marks a slipped edge as missing, prints ``cycle_slips``, and fails only when the first edge or one of the last eleven has no fb edge. The cause of the drop at release was not traced.
+Detector paired fb with the next reference edge in the settling run
+   At ff in the first CI run vctrl fell from 0.916 to about 0.56 V within 25 ns of the release from preset, and the loop slipped a cycle. A 110 ns rerun of the tt settling deck with the detector and pump nodes saved showed the cause. The fitted divider raised fb at its first count, 0.7 ns after time zero and before the first reference edge, so the detector paired each fb edge with the following reference edge and held DN for about 17 ns of every held cycle. At release the pump sank its full current until the next reference edge, and vctrl fell 110 mV in 5 ns at tt, although the bench had set the reference 1.15 ns ahead of fb. The chip's divider is held in reset at that time, so this was a fault of the bench. The fitted divider now holds fb low through its first two counts, and two reference edges reach the detector before the first fb edge, which clears any state that the detector took at the operating point. The same rerun then gave a 1 ns UP pulse at release and vctrl rose 20 mV. The ff settling run now rises 27 mV at release and slips no cycle.
 
 Model static phase offset
-   The model's static phase differs from the transistors' by about 110 ps at tt, while the step responses agree in shape. model_error_pct is 19.1 % at tt and 33.5 % at ss (loop bench, run by hand).
+   The model's static phase differed from the transistors' by 96.7 ps at tt, and model_error_pct read 18.8 % (loop bench at tt, run by hand). At ff the offset was 97.6 ps and the whole difference of the trajectories 18.7 %. Most of it came from the starts of the two trajectories. The transistor step run started at the settling run's lock voltage, found on the fitted tuning curve, where the transistor ring ran off frequency, so its ten cycles before the step drifted from 24 to 66 ps at tt and from 9 to 119 ps at ff. The model started from the same voltage, away from its own lock, and drifted the other way (to -47 ps at tt). The whole transistor run from preset settles to 14.1 ps at tt, against 0.7 ps of the model (1.2 ps at ss and 19.7 ps at ff, against -12.5 ps and 6.7 ps), and the detector bench's zero-error charge is 0.40 fC at 0.875 V and 0.39 fC at 1.13 V at ss over 20 cycles, so neither the charge nor its vctrl dependence accounts for a 100 ps offset. The remaining 13 ps at tt was not traced.
+   Three changes were made. The transistor run now measures its ring's frequency in a held run and moves vctrl once along the fit's ring gain before it starts. The model first runs 400 reference cycles into its own lock. model_error_pct compares the two responses to the step, each less its own mean over the ten cycles before it, and the whole difference is printed as ``model_error_with_static_pct``. Before the vctrl correction, the step-only comparison read 5.8 % at tt (recomputed from that run's saved trajectories), 11.3 % at ss and 15.9 % at ff, and at ff most of it was the transistor run's drift before the step. With it, the transistor run starts at 0.7034 V at tt and 0.8821 V at ff, within 0.3 mV and 0.1 mV of the whole runs' lock, and its ring is 98, 97 and 79 ppm off at tt, ss and ff. model_error_pct then reads 2.2 % at tt, 2.5 % at ss and 3.4 % at ff, the whole difference 5.5 %, 6.9 % and 5.0 %, and the model's static phase lies 19.9 ps, 26.5 ps and 9.2 ps below the transistors' (``signoff sim signoff/aurtx.toml loop --corner tt``, schematic, run by hand).
+
+Step correction read after the pump had started
+   The worst-point run at ff printed ``step_correct = 0`` with a correction of +2.59 mV. vctrl was read at the moved reference edge, after the DN pulse from the earlier fb edge had already pulled it down, and then recovered through R1. The correction is now taken from the edge before the step, which gives -6.1 mV on the same run.
+
+Long transistor runs
+   The whole transistor loop from preset (``make loop-full CORNER=...``, 6 us at a 25 ps limit, N = 16, 1 ns start error) and the step run at the worst pump point (``make loop-worst CORNER=...``) are make targets outside CI. Each was run once by hand on 8 shared cores. Both print only some of the loop rows, so ``signoff sim`` reports the others as not measured and make stops with an error after the figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - corner
+        - result
+      * - full
+        - tt
+        - band 3, locked at 0.7037 V, static phase 14.1 ps, wander 1.76 ps, within 10 ps after 2.09 us, 2.55 mW, 30.6 minutes of CPU
+      * - full
+        - ff
+        - band 8, locked at 0.8822 V, static phase 19.7 ps, wander 8.81 ps, within 10 ps only after 5.65 us, 3.19 mW, 38.3 minutes of CPU
+      * - full
+        - ss
+        - band 1, locked at 0.8085 V, static phase 1.2 ps, wander 0.01 ps, within 10 ps after 2.55 us, 2.25 mW, 24.5 minutes of CPU
+      * - worst
+        - tt
+        - N = 16, band 5, started at 1.1485 V (2 ppm ring error), mismatch 0.75 % (fit), static phase 13.3 ps, undershoot 108 ps at cycle 21, correction -7.45 mV, model_error_pct 4.4 % (6.5 % with the static phases), 8.9 minutes of CPU
+      * - worst
+        - ss
+        - N = 14, band 3, started at 1.1366 V (7 ppm ring error), mismatch 0.52 % (fit), static phase 9.2 ps, undershoot 123 ps at cycle 31, correction -7.20 mV, model_error_pct 3.0 % (6.9 % with the static phases), 8.3 minutes of CPU
+      * - worst
+        - ff
+        - N = 14, band 12, started at 1.1222 V (8 ppm ring error), mismatch 0.96 % (fit), static phase 7.5 ps, undershoot 124 ps at cycle 16, correction -6.00 mV, model_error_pct 4.1 % (4.1 % with the static phases), 9.6 minutes of CPU. The first run, before the two fixes above, read step_correct 0.
+
+   The ff full run was still settling at its end, and its wander of 8.81 ps is close to the 10 ps row. A longer run has not been made.
 
 Bias-line noise sets the jitter
    The estimate from the ISF and .noise gives 15.8 to 17.8 ps rms at N = 12 against the 15 ps row (model, jitter bench). About 11 ps comes from the converter and 10 to 12.6 ps from the I_fix mirror, against 2 to 4 ps from the ring's own devices. The flicker of the mirror outputs xshift and xfixed and of the nbias diode reaches the ring unfiltered, since the filter sits before them. Larger or degenerated mirror devices are needed, and this is not done yet.

@@ -44,7 +44,7 @@ All figures in this table come from one whole run, `signoff run signoff/aurtx.to
 
 The loop locks at 800 MHz (N = 16) in band 5 at tt, band 1 at ss and band 12 at ff, with vctrl at 0.829, 0.743 and 0.849 V. The bench estimates the lock voltage from short open-loop runs and starts within 7 mV of it. In that run the 3 us closed-loop simulation took 1738, 1505 and 1764 s of CPU (5.8, 5.0 and 5.8 ms a step at a 10 ps step limit), and the whole bench 32, 27 and 33 minutes a corner on one thread, with up to eighteen simulations sharing eight cores. A second CI run, on commit 794c0f3, gave the same figures in 32, 34 and 37 minutes, and a third, on e831ba8, in 38, 37 and 38 minutes. This misses the 15-minute aim and exceeds 30 minutes, so the two-run form is on the pending list. Run by hand with six simulations on eight cores, the same bench took 29, 25 and 28 minutes. At the ss, 1.71 V, −40 C crossing the detector's reset pulse is 360 ps (pfd bench with `--crossing`, run by hand).
 
-Not measured yet, and on the pending list: jitter, reference spur, phase margin, bandwidth and lock time (the model), the gate's shortest phase through enable, disable and reference loss (gate bench with co-simulated logic), the pump's mismatch sigma and the static-phase goal (pump bench), the detector and pump transfer (pfdcp bench and its drawn cell), the model's agreement with the transistor loop, and the controller's logic bench and flow.
+Not measured yet, and on the pending list: jitter, reference spur, phase margin, bandwidth and lock time (the model), the gate's shortest phase through enable, disable and reference loss (gate bench with co-simulated logic), the pump's mismatch sigma and the static-phase goal (pump bench), the detector and pump transfer (pfdcp bench and its drawn cell), and the controller's logic bench and flow.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
