@@ -154,7 +154,7 @@ Closed transistor loop over the CI time
    The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``make loop-full CORNER=tt``. The two-run bench first took 61 minutes of CPU at ss, with 15 in the characterisation and 38 in the settling run. With the faster characterisation and the two held runs that set the transistor run's start, it took 17.6, 17.0 and 16.5 minutes at tt, ss and ff (``bench_cpu_s`` of ``signoff sim signoff/aurtx.toml loop --corner tt``, run by hand on 8 shared cores), of which the characterisation took 4.9, 4.0 and 5.4, the settling run 8.9, 8.2 and 6.6, and the transistor run with its held runs 3.9, 4.5 and 4.8. The same tt settling run took 495 and 536 s in two runs of nearly the same steps, so these times move by about 10 % with the load. The settling run's transistor detector, pump and clkout need about 47 time points a nanosecond at the 25 ps limit. A 50 ps limit cut a 1.1 us stretch of the tt settling run from 52078 to 41692 points and from 226 to 173 s, and moved no phase error by more than 2.2 ps, so the error control and not the limit sets most of the steps. The limit stays at 25 ps, since the wander at lock has not been run at 50 ps.
 
 Detector paired fb with the next reference edge in the settling run
-   At ff in the first CI run vctrl fell from 0.916 to about 0.56 V within 25 ns of the release from preset, and the loop slipped a cycle. A 110 ns rerun of the tt settling deck with the detector and pump nodes saved showed the cause. The fitted divider raised fb at its first count, 0.7 ns after time zero and before the first reference edge, so the detector paired each fb edge with the following reference edge and held DN for about 17 ns of every held cycle. At release the pump sank its full current until the next reference edge, and vctrl fell 110 mV in 5 ns at tt, although the bench had set the reference 1.15 ns ahead of fb. The chip's divider is held in reset at that time, so this was a fault of the bench. The fitted divider now holds fb low through its first two counts, and two reference edges reach the detector before the first fb edge, which clears any state that the detector took at the operating point. The same rerun then gave a 1 ns UP pulse at release and vctrl rose 20 mV. The ff settling run now rises 27 mV at release and slips no cycle.
+   At ff in the first CI run vctrl fell from 0.916 to about 0.56 V within 25 ns of the release from preset, and the loop slipped a cycle. A 110 ns rerun of the tt settling deck with the detector and pump nodes saved showed the cause. The fitted divider raised fb at its first count, 0.7 ns after time zero and before the first reference edge, so the detector paired each fb edge with the following reference edge and held DN for about 17 ns of every held cycle. At release the pump sank its full current until the next reference edge, and vctrl fell 110 mV in 5 ns at tt, although the bench had set the reference 1.15 ns ahead of fb. The transistor divider is still held by rst at that time, so this was a fault of the fitted stand-in. The detector's state when the controller releases hold after a search has not been examined. The fitted divider now holds fb low through its first two counts, and two reference edges reach the detector before the first fb edge, which clears any state that the detector took at the operating point. The same rerun then gave a 1 ns UP pulse at release and vctrl rose 20 mV. The ff settling run now rises 27 mV at release and slips no cycle.
 
 Model static phase offset
    The model's static phase differed from the transistors' by 96.7 ps at tt, and model_error_pct read 18.8 % (loop bench at tt, run by hand). At ff the offset was 97.6 ps and the whole difference of the trajectories 18.7 %. Most of it came from the starts of the two trajectories. The transistor step run started at the settling run's lock voltage, found on the fitted tuning curve, where the transistor ring ran off frequency, so its ten cycles before the step drifted from 24 to 66 ps at tt and from 9 to 119 ps at ff. The model started from the same voltage, away from its own lock, and drifted the other way (to -47 ps at tt). The whole transistor run from preset settles to 14.1 ps at tt, against 0.7 ps of the model (1.2 ps at ss and 19.7 ps at ff, against -12.5 ps and 6.7 ps), and the detector bench's zero-error charge is 0.40 fC at 0.875 V and 0.39 fC at 1.13 V at ss over 20 cycles, so neither the charge nor its vctrl dependence accounts for a 100 ps offset. The remaining 13 ps at tt was not traced.
