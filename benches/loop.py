@@ -23,6 +23,16 @@ TRANSISTOR_BLOCKS = "every block on transistors"
 STEP_INDEX = 12
 STEP = 600e-12
 
+# the held transistor loop's length, and the start of its ring frequency window
+PREVIEW_STOP = 68e-9
+RING_WINDOW = 30e-9
+
+# the fitted divider holds fb low for its first two counts
+FB_FIRST_COUNT = 2
+
+# the model settles to 1 ps within 160 cycles from 30 mV off its lock at tt and ss
+MODEL_LEAD_CYCLES = 400
+
 
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -163,6 +173,25 @@ def save_traces(folder, table, ref_edges, errors, prefix):
                delimiter=",", header="time_s,vctrl_v", comments="")
 
 
+def lead_in_edges(fb_edges, after, lead, count=2):
+    """Reference edges one period apart, the one at the returned index leading the first fb edge after after by lead.
+
+    The train starts count edges before the edge paired with the first fb edge. Two reference edges
+    ahead of any fb edge clear whatever state the detector took at the operating point, so it pairs
+    each reference edge with its own fb edge from then on.
+    """
+    fb_edges = np.asarray(fb_edges)
+    later = np.flatnonzero(fb_edges > after)
+    if len(later) == 0:
+        raise ValueError(f"no fb edge after {after * 1e9:.0f} ns")
+    index = int(later[0]) + count - 1
+    edges = fb_edges[later[0]] - lead + PERIOD * np.arange(-index, 1)
+    if edges[0] < deck.EDGE or edges[count - 1] >= fb_edges[0]:
+        raise ValueError(f"{count} reference edges do not fit between time zero and the first fb edge "
+                         f"at {fb_edges[0] * 1e9:.2f} ns")
+    return edges, index
+
+
 def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=None, preset=False):
     """Model fb edges for the given reference edges, its fb edges in step with the measured edge fb_first."""
     from model.pll import Pll
@@ -190,12 +219,12 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
     texts = fitted_blocks(fit_data, band, nsel)
     netlist = netlist_with(environment, folder, texts)
 
-    # fb edges of the held ring, whose phase starts at zero
+    # fb edges of the held ring, whose phase starts at zero, from the fitted divider's third count on
     frequency = fit.frequency(band, fit.preset_v)
     modulus = fit.modulus(nsel)
     delay = fit.divider_delay[nsel]
-    fb_held = (np.arange(1, 8) * modulus) / frequency + delay
-    lead_edges, index = aligned_edges(fb_held, 45e-9, start_error)
+    fb_held = (np.arange(FB_FIRST_COUNT, FB_FIRST_COUNT + 7) * modulus) / frequency + delay
+    lead_edges, index = lead_in_edges(fb_held, 45e-9, start_error)
     release = lead_edges[index] - 5e-9
 
     # length from the model's own settling from the same start, to 2 ps and ten cycles more
@@ -240,15 +269,30 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
     }
 
 
+def held_ring(environment, folder, band, nsel, vctrl, name, step_max):
+    """fb edges and ring frequency of the transistor loop with the pump on hold and vctrl set to vctrl."""
+    ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
+    text = deck_text(environment, environment.netlist, band, nsel, PREVIEW_STOP, held=("hold",), ic=ic,
+                     wrdata=f"{name}.txt", step_max=step_max)
+    table, cpu = simulate(text, folder, name)
+    fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
+    frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
+                                            RING_WINDOW, PREVIEW_STOP)
+    return fb_edges, frequency, cpu
+
+
 def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, step, name, step_max):
     """Every block on transistors from lock, ten cycles of static phase, then the reference moved by step."""
     netlist = environment.netlist
+
+    # the transistor ring runs off the fitted tuning curve, so vctrl is moved once along the fit's
+    # ring gain to the transistor ring's own lock, and the ring is held there again for the alignment
+    target = fit.modulus(nsel) * REFERENCE_HZ
+    _, frequency, first_cpu = held_ring(environment, folder, band, nsel, vctrl, f"{name}_offset", step_max)
+    vctrl += (target - frequency) / fit.kvco(band, vctrl)
+    fb_held, frequency, preview_cpu = held_ring(environment, folder, band, nsel, vctrl, f"{name}_preview", step_max)
+    preview_cpu += first_cpu
     ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
-    preview = f"{name}_preview"
-    text = deck_text(environment, netlist, band, nsel, 48e-9, held=("hold",), ic=ic,
-                     wrdata=f"{preview}.txt", step_max=step_max)
-    table, preview_cpu = simulate(text, folder, preview)
-    fb_held = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
     lead_edges, index = aligned_edges(fb_held, 25e-9, static_phase)
     release = lead_edges[index] - 5e-9
     first = lead_edges[index]
@@ -286,14 +330,17 @@ def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, st
                                        ref_edges[STEP_INDEX - 10], ref_edges[STEP_INDEX]),
         "cpu": cpu + preview_cpu,
         "steps": len(table["time"]),
+        "start_vctrl": vctrl,
+        "ring_error_ppm": (frequency / target - 1) * 1e6,
     }
 
 
-def print_transistor(result, fit, band, nsel, vctrl, step, run):
+def print_transistor(result, fit, band, nsel, step, run):
     errors = result["errors"]
     response = loop_measure.step_response(errors, STEP_INDEX, step)
     print(f"{run} run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, started in lock at "
-          f"{vctrl:.4f} V, reference moved {step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
+          f"{result['start_vctrl']:.4f} V, reference moved {step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
+    report("start_ring_error_ppm", result["ring_error_ppm"], "{:.0f}", f"{run} hold")
     report("static_phase_ps", measure.static_phase(errors[:STEP_INDEX]) * 1e12, "{:.2f}", run)
     report("ring_per_fb_min", int(result["ring_per_fb"].min()), "{}", run)
     report("ring_per_fb_max", int(result["ring_per_fb"].max()), "{}", run)
@@ -301,8 +348,9 @@ def print_transistor(result, fit, band, nsel, vctrl, step, run):
     report("fb_per_ref_max", int(result["fb_per_ref"].max()), "{}", run)
     report("step_jump_ps", response["jump"] * 1e12, "{:.1f}", run)
 
-    # vctrl must fall when the reference moves later, as fb then leads
-    correction = result["vctrl"][STEP_INDEX + 3] - result["vctrl"][STEP_INDEX]
+    # vctrl must fall when the reference moves later, as fb then leads. The pump starts on the fb edge
+    # before the moved reference edge, so the level before is taken one edge ahead of the step.
+    correction = result["vctrl"][STEP_INDEX + 3] - result["vctrl"][STEP_INDEX - 1]
     right_sign = int(np.sign(correction) == -np.sign(step) and response["past"])
     report("step_correction_mv", correction * 1e3, "{:.2f}", run)
     if response["undershoot"] is not None:
@@ -313,19 +361,30 @@ def print_transistor(result, fit, band, nsel, vctrl, step, run):
 
 
 def compare_model(folder, fit, band, nsel, vctrl, result, step, run):
-    """The model repeats the transistor run from the same vctrl and first fb edge."""
+    """The model repeats the transistor run after running into its own lock on earlier reference edges.
+
+    Each loop holds its own static phase, which the step does not change, so the share compares the two
+    responses to the step, each taken from its own mean over the ten cycles before it. The static
+    phases are compared in a figure of their own.
+    """
     ref_edges = result["ref_edges"]
     clock = own_cpu()
-    fb_model = model_trajectory(fit, nsel, band, vctrl, ref_edges, result["fb_first"])
-    errors_model = measure.phase_errors(ref_edges, fb_model)
-    if len(errors_model) != len(ref_edges):
+    early = ref_edges[0] - PERIOD * np.arange(MODEL_LEAD_CYCLES, 0, -1)
+    edges = np.concatenate([early, ref_edges])
+    fb_model = model_trajectory(fit, nsel, band, vctrl, edges, early[0] + result["errors"][0])
+    errors_model = measure.phase_errors(edges, fb_model)
+    if len(errors_model) != len(edges):
         raise ValueError("a model reference edge has no fb edge within half a period")
-    share = loop_measure.trajectory_error(result["errors"], errors_model, step)
+    errors_model = errors_model[MODEL_LEAD_CYCLES:]
+    share = loop_measure.step_trajectory_error(result["errors"], errors_model, STEP_INDEX, step)
+    whole = loop_measure.trajectory_error(result["errors"], errors_model, step)
     offset = measure.static_phase(errors_model[:STEP_INDEX]) - measure.static_phase(result["errors"][:STEP_INDEX])
-    np.savetxt(Path(folder) / "step.csv", np.column_stack([ref_edges, result["errors"], errors_model]),
+    np.savetxt(Path(folder) / ("step.csv" if run == "closed" else f"{run}_step.csv"), np.column_stack([ref_edges, result["errors"], errors_model]),
                delimiter=",", header="ref_edge_s,transistor_error_s,model_error_s", comments="")
-    print(f"model run: model.pll.Pll on the corner's fit, N of {MODULUS[nsel]}, band {band}, from {vctrl:.4f} V")
+    print(f"model run: model.pll.Pll on the corner's fit, N of {MODULUS[nsel]}, band {band}, "
+          f"{MODEL_LEAD_CYCLES} reference cycles from {vctrl:.4f} V before the compared edges")
     report("model_error_pct", share * 100, "{:.1f}", f"{run} and model")
+    report("model_error_with_static_pct", whole * 100, "{:.1f}", f"{run} and model")
     report("model_static_offset_ps", offset * 1e12, "{:.1f}", f"{run} and model")
     return own_cpu() - clock
 
@@ -379,12 +438,12 @@ def two_runs(environment, folder, nsel, start_error, step_max):
     vctrl = settling["vctrl"]
     result = transistor_run(environment, folder, fit, band, nsel, vctrl, measure.static_phase(errors), STEP,
                             "closed", step_max)
-    print_transistor(result, fit, band, nsel, vctrl, STEP, "closed")
+    print_transistor(result, fit, band, nsel, STEP, "closed")
     report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
     print(f"closed_steps = {result['steps']}")
     print(f"closed_cpu_s = {result['cpu']:.1f}")
     print(f"cpu_us_per_step = {result['cpu'] / result['steps'] * 1e6:.1f}")
-    model_cpu = compare_model(folder, fit, band, nsel, vctrl, result, STEP, "closed")
+    model_cpu = compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "closed")
     print(f"model_cpu_s = {model_cpu:.1f}")
 
 
@@ -404,8 +463,9 @@ def worst_point(environment, folder, step_max):
     report("worst_point_vctrl_v", vworst, "{:.3f}", "fit")
     report("worst_lock_vctrl_v", vctrl, "{:.4f}", "model")
     result = transistor_run(environment, folder, fit, band, nsel, vctrl, 0.0, STEP, "worst", step_max)
-    print_transistor(result, fit, band, nsel, vctrl, STEP, "worst")
+    print_transistor(result, fit, band, nsel, STEP, "worst")
     print(f"worst_cpu_s = {result['cpu']:.1f}")
+    compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "worst")
 
 
 def full_run(environment, folder, nsel, duration, start_error, step_max):

@@ -44,7 +44,7 @@ All figures in this table come from one whole run, `signoff run signoff/aurtx.to
 
 The loop locks at 800 MHz (N = 16) in band 5 at tt, band 1 at ss and band 12 at ff, with vctrl at 0.829, 0.743 and 0.849 V. The bench estimates the lock voltage from short open-loop runs and starts within 7 mV of it. In that run the 3 us closed-loop simulation took 1738, 1505 and 1764 s of CPU (5.8, 5.0 and 5.8 ms a step at a 10 ps step limit), and the whole bench 32, 27 and 33 minutes a corner on one thread, with up to eighteen simulations sharing eight cores. A second CI run, on commit 794c0f3, gave the same figures in 32, 34 and 37 minutes, and a third, on e831ba8, in 38, 37 and 38 minutes. This misses the 15-minute aim and exceeds 30 minutes, so the two-run form is on the pending list. Run by hand with six simulations on eight cores, the same bench took 29, 25 and 28 minutes. At the ss, 1.71 V, −40 C crossing the detector's reset pulse is 360 ps (pfd bench with `--crossing`, run by hand).
 
-Not measured yet, and on the pending list: jitter, reference spur, phase margin, bandwidth and lock time (the model), the gate's shortest phase through enable, disable and reference loss (gate bench with co-simulated logic), the pump's mismatch sigma and the static-phase goal (pump bench), the detector and pump transfer (pfdcp bench and its drawn cell), the model's agreement with the transistor loop, and the controller's logic bench and flow.
+Not measured yet, and on the pending list: jitter, reference spur, phase margin, bandwidth and lock time (the model), the gate's shortest phase through enable, disable and reference loss (gate bench with co-simulated logic), the pump's mismatch sigma and the static-phase goal (pump bench), the detector and pump transfer (pfdcp bench and its drawn cell), and the controller's logic bench and flow.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 | `make loop` | the typical-corner transistor loop and its lock plot, `doc/lock_tt.png` |
 | `make test` | the tests of the measurement code |
 
-Other targets: `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the tuning-curve plot, `make signoff` runs the whole sign-off, and `make release` runs it with the release bars. `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+Other targets: `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the tuning-curve plot, `make signoff` runs the whole sign-off, and `make release` runs it with the release bars. `make loop-full CORNER=ff` runs the whole transistor loop from preset and `make loop-worst CORNER=ff` the transistor step run at the worst pump point, each into `build/signoff/loop-full-CORNER` or `loop-worst-CORNER`. These runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ngspice, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, matplotlib and pytest. numba and cocotb, which the model and the logic bench will use, are not needed yet.
 
