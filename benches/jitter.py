@@ -11,6 +11,7 @@ from aurtx import bench, deck, measure, noise, spice
 from benches import vco
 from model.fit import Fit
 from model.loop import open_loop
+from model.rows import lock_points, worst
 
 OFFSETS = np.geomspace(1e4, 25e6, 121)
 NOISE_SWEEP = 'dec 5 1e3 2e9'
@@ -46,11 +47,11 @@ INJECTION = 1e-6
 RING_DEVICES = r'\.xvco\.x(starvep|invp|invn|starven)2\.|\.xvco\.x(passn|passp)2\d\.'
 GATE_GROUPS = {
     'converter': r'\.xvco\.x(follower|rconvert|master|rshift)\.',
-    'ifix': r'\.xvco\.x(diode|rfilter|fixed|shift|bypass)\.',
+    'ifix': r'\.xvco\.x(diode|rdiode|rfilter|fixed|rfixed|shift|rshiftsource|bypass|bypassp)\.',
     'iref': r'\.xiref\.',
     'bias': r'\.xbias\.',
 }
-NBIAS_GROUPS = {'converter': r'\.xvco\.x(copy|ndiode)\.'}
+NBIAS_GROUPS = {'converter': r'\.xvco\.x(copy|ndiode\d)\.'}
 PUMP_GROUPS = {'pump': r'\.xcp\.|\.xiref\.|\.xbias\.'}
 
 SOURCES = ('ring_white', 'ring_flicker', 'converter', 'ifix', 'iref', 'bias', 'pump', 'r1')
@@ -163,7 +164,8 @@ def pump_noise_deck(env, nsel, vctrl):
         'xbias pd nbias pbias vdd 0 bias',
         'xiref pd nbias iunit ifix vdd 0 iref',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
-        deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1),
+        deck.transistor('xfixload', 'ifix', 'ifix', 'fixsource', 0, 'nfet_01v8', 8, 2),
+        'xrfixload fixsource 0 0 sky130_fd_pr__res_high_po w=1.38 l=56.3',
         '',
     ]
     return '\n'.join(lines + deck.control('set filetype=ascii', *noise_run('v(vctrl,sense)', 'vsense', 'pump.raw'))) + '\n'
@@ -456,6 +458,17 @@ def operating_point(fit, nsel):
     return band, vctrl
 
 
+def estimate_points(fit):
+    """Name, nsel, band and vctrl of each point to estimate: the search's band at each of SELECTIONS, and
+    the narrowest loop over every lock point, where the model bench takes its figure."""
+    points = []
+    for nsel in SELECTIONS:
+        points.append((f'n{fit.modulus(nsel)}', nsel, *operating_point(fit, nsel)))
+    narrow = worst(lock_points(fit), 'bandwidth_hz')
+    points.append(('narrow', narrow.nsel, narrow.band, narrow.vctrl))
+    return points
+
+
 def main():
     parser = argparse.ArgumentParser(prog='benches.jitter')
     parser.add_argument('--fit', help='fit file of this corner; without it the blocks are characterised first')
@@ -471,34 +484,33 @@ def main():
         (folder / 'fit.json').write_text(json.dumps(data, indent=1) + '\n')
         fit = Fit.from_dict(data)
 
-    results = []
-    for nsel in SELECTIONS:
-        band, vctrl = operating_point(fit, nsel)
-        result = jitter(env, folder / f'n{fit.modulus(nsel)}', fit, nsel, band, vctrl)
-        (folder / f'jitter_n{fit.modulus(nsel)}.json').write_text(json.dumps(result, indent=1))
-        results.append(result)
+    results = {}
+    for name, nsel, band, vctrl in estimate_points(fit):
+        result = jitter(env, folder / name, fit, nsel, band, vctrl)
+        (folder / f'jitter_{name}.json').write_text(json.dumps(result, indent=1))
+        results[name] = result
 
-    worst = max(results, key=lambda result: result['jitter_rms_ps'])
-    figures = {'jitter_rms_ps': round(worst['jitter_rms_ps'], 3)}
-    for result in results:
-        n = result['point']['modulus']
-        figures[f'jitter_n{n}_ps'] = round(result['jitter_rms_ps'], 3)
+    worst_name = max(results, key=lambda name: results[name]['jitter_rms_ps'])
+    figures = {'jitter_rms_ps': round(results[worst_name]['jitter_rms_ps'], 3)}
+    for name, result in results.items():
+        figures[f'jitter_{name}_ps'] = round(result['jitter_rms_ps'], 3)
         for source, value in result['jitter_ps'].items():
-            figures[f'jitter_{source}_n{n}_ps'] = round(value, 3)
-        figures[f'ring_l_1mhz_n{n}_dbc'] = round(result['details']['ring_l_1mhz_dbc'], 2)
-        figures[f'isf_linearity_n{n}_pct'] = round(100 * result['details']['isf_linearity'], 2)
+            figures[f'jitter_{source}_{name}_ps'] = round(value, 3)
+        figures[f'ring_l_1mhz_{name}_dbc'] = round(result['details']['ring_l_1mhz_dbc'], 2)
+        figures[f'isf_linearity_{name}_pct'] = round(100 * result['details']['isf_linearity'], 2)
     measure.print_figures(figures)
     print(f'jitter is a {CAVEAT}')
-    for result in results:
+    for name, result in results.items():
         point, details = result['point'], result['details']
-        print(f'at N of {point["modulus"]}: band {point["band"]}, vctrl {point["vctrl"]:.3f} V, ring '
+        print(f'at {name}, N of {point["modulus"]}: band {point["band"]}, vctrl {point["vctrl"]:.3f} V, ring '
               f'{details["f_ring_hz"] / 1e6:.1f} MHz, q_max {details["q_max_c"] * 1e15:.1f} fC, '
               f'Gamma rms {details["gamma_rms"]:.3f} and mean {details["gamma_mean"]:.3f}, '
               f'simulator CPU {", ".join(f"{name} {value:.0f} s" for name, value in details["cpu_seconds"].items())}')
-    for name in sorted({name for result in results for name in result['details']['left_out']}):
+    for name in sorted({name for result in results.values() for name in result['details']['left_out']}):
         print(f'left out of the sum: {name}, which the kit\'s model gives no finite density at this corner')
-    print(f'the worst case is N of {worst["point"]["modulus"]}. The reference source is taken as noiseless, and the detector '
-          f'enters only through the pump noise of its reset pulse. Its own edge timing noise is not estimated.')
+    print(f'the worst case is {worst_name}, N of {results[worst_name]["point"]["modulus"]}. The reference source is '
+          f'taken as noiseless, and the detector enters only through the pump noise of its reset pulse. Its own edge '
+          f'timing noise is not estimated.')
 
 
 if __name__ == '__main__':

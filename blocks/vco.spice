@@ -1,14 +1,21 @@
 .subckt vco vctrl band0 band1 band2 band3 ifix fast out vdd vss
 
 * fixed current input and its filter
-xdiode ifix ifix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the size the iref bench loads, long for matching
+xdiode ifix ifix diodesource vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching, 8 by 2 for a quarter of the flicker of 4 by 1
+xrdiode diodesource vss vss sky130_fd_pr__res_high_po w=1.38 l=56.3 $ half the iref unit, so its drop stays near 0.15 of vdd and the iref outputs 0.3 v above saturation at ss
 xrfilter ifix fixgate vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500k, which with the 10 pf below puts the pole near 32 khz, or 43 khz at low r and c
 xcfilter fixgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pf
-xbypass ifix fast fixgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2k, the filter settles in about 0.1 us while fast is high
+xbypass ifix fast fixgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2k, the filter settles in about 0.3 us through the degenerated input while fast is high
+xbypassp ifix fastb fixgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the degenerated input sits near 1 v, which the nmos alone barely passes at ss
+xfastn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one pmos gate
+xfastp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
 
 * fixed share of the ring current
-xfixed drain fixgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with the input
-xshift gate fixgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1, the level shift current, which the master also carries
+* their noise reaches the ring unfiltered, so source resistors matched to the input's cut it about threefold
+xfixed drain fixgate fixedsource vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with the input
+xrfixed fixedsource vss vss sky130_fd_pr__res_high_po w=1.38 l=56.3 $ as the input's
+xshift gate fixgate shiftsource vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1, the level shift current, which the master also carries
+xrshiftsource shiftsource vss vss sky130_fd_pr__res_high_po w=1.38 l=56.3 $ as the input's
 
 * voltage to current converter
 xfollower drain vctrl source vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.9 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ native, wide so v_gs stays under 0.36 v up to 1.3 v at every corner
@@ -21,7 +28,12 @@ xcshift drain gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, keeps the 
 
 * nmos bias
 xcopy nbias gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the master
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for flicker and matching
+* the diode's flicker reaches all five nmos starve gates at once, so it is two stacks of two units of the
+* starve length, four times the gate area at the same w/l
+xndiode1 nbias nbias ndiodestack1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper unit of stack 1
+xndiode2 ndiodestack1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower unit of stack 1
+xndiode3 nbias nbias ndiodestack2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper unit of stack 2
+xndiode4 ndiodestack2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower unit of stack 2
 
 * band complements for the pass gates
 xbandn0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives five pmos gates

@@ -63,6 +63,9 @@ Open bank nodes drifting for a microsecond
 Tuning range against gain
    The ring's frequency rises only as about current to the power 0.6 near 1 GHz, because much of each stage's delay is the inverter's own. Reaching a tuning ratio near 1.4 needed the I_fix share to fall to 21 to 43 %, and Kvco/f then spans 0.23 to 0.75 /V within a band at tt. Shorter and longer inverters, low-threshold inverters, starve ratios of 0.5 to 3 and wider starve devices were tried without success. The plan's Kvco/f budget of 0.32 to 0.53 /V is missed and stays on the pending list.
 
+Bypass switch starved at the degenerated I_fix input
+   With source resistors under the I_fix mirror its input sits near 1.0 V, so at ss the NMOS bypass had about 0.7 V of gate drive with its source high above its body and barely conducted. The filter had not settled when fast fell, and the ring was 1.7 % slow 4.5 us after power-up (``ifix_settling``, vco bench at ss). A PMOS in parallel, driven from an inverter on fast, makes the bypass a transmission gate, and the error is -0.036 % at ss.
+
 Dividers and output gate
 ------------------------
 
@@ -160,7 +163,12 @@ Model static phase offset
    The model's static phase differs from the transistors' by about 110 ps at tt, while the step responses agree in shape. model_error_pct is 19.1 % at tt and 33.5 % at ss (loop bench, run by hand).
 
 Bias-line noise sets the jitter
-   The estimate from the ISF and .noise gives 15.8 to 17.8 ps rms at N = 12 against the 15 ps row (model, jitter bench). About 11 ps comes from the converter and 10 to 12.6 ps from the I_fix mirror, against 2 to 4 ps from the ring's own devices. The flicker of the mirror outputs xshift and xfixed and of the nbias diode reaches the ring unfiltered, since the filter sits before them. Larger or degenerated mirror devices are needed, and this is not done yet.
+   The estimate from the ISF and .noise first gave 16.2 (tt), 17.7 (ss) and 15.8 ps (ff) at N = 12 against the 15 ps row (model). About 11 ps came from the converter and 10 to 12.5 ps from the I_fix mirror, against 2 to 4 ps from the ring's own devices. The noise of the mirror outputs xshift and xfixed and the flicker of the nbias diode reach the ring unfiltered, since the filter sits before them. The jitter bench (``python3 -m benches.jitter``, run by hand as a command bench under ``signoff sim``) measured each change below on the fit of the unchanged blocks at its corner.
+
+   1. xdiode, xfixed and xshift went from 4 by 1 um to 8 by 2 um, each with half an iref unit resistor in its source. The I_fix share fell from 12.5 to 3.2 ps at ss, and the estimate to 13.0 (ss) and 12.2 ps (ff). A whole unit was tried first and left the iref outputs at the edge of saturation at ss, with 6 % less current.
+   2. The nbias diode, 4 by 0.5 um, became two stacks of two such units, four times the gate area at the same W/L and at the starve devices' length. The converter share fell from 11.2 to 6.6 ps at ss, and the estimate to 8.9 (tt) and 9.2 ps (ss). A single 8 by 1 um diode lowered nbias by 55 mV at ss, where the stacks raise it by 17 mV.
+
+   With both changes and the blocks characterised again, the bench reads 8.74 (tt), 9.24 (ss) and 8.19 ps (ff) at N = 12, the worst of its points, and 8.33, 7.88 and 7.29 ps at the narrowest loop, where the model bench takes its figure. The converter's master and nbias stacks (5 to 7 ps) and the ring's own devices (4 to 5 ps) now lead. The vco bench rows that were met stay met at every corner. Kvco/f spans 0.217 to 0.783 /V at tt against 0.226 to 0.791 before, and the largest band step is 12.67 % against 12.69 %. In the fitted loop (model) the narrowest bandwidth moved from 0.891, 0.716 and 1.277 MHz to 0.895, 0.775 and 1.231 MHz at tt, ss and ff, the widest stays at 2.95 MHz (ff), and the smallest phase margin moved from 57.0, 58.9 and 56.6 to 57.1, 59.8 and 56.1 degrees.
 
 Measurement code
 ----------------

@@ -308,3 +308,77 @@ def test_kick_schedule_pairs_half_kicks_with_their_twins():
     spacing = times[half] - times[half - 1]
     assert spacing == pytest.approx(jitter.SPACING * 1.25e-9)
     assert np.all(np.diff(times) > 1.25e-9)
+
+
+# vco instances that are neither bias-line sources nor stand-ins for the ring, and the noiseless capacitors
+OUTSIDE_THE_SUM = (r'x(starvep|invp|invn|starven)[1345]$|x(passn|passp)[1345]\d$|xband[np]\d$|xrestore[np]\d$'
+                   r'|xfast[np]$|xload\d$|xcap\d\d$|xcfilter$|xcshift$')
+
+
+def vco_instances():
+    from pathlib import Path
+    text = Path(__file__).resolve().parents[1].joinpath('blocks', 'vco.spice').read_text()
+    return re.findall(r'^(x\w+)\s', text, flags=re.M)
+
+
+def groups_of(instance):
+    from benches import jitter
+    name = f'onoise.m.xvco.{instance}.msky130_fd_pr__nfet_01v8.id'
+    found = [label for label, pattern in jitter.GATE_GROUPS.items() if re.search(pattern, name)]
+    found += [f'nbias {label}' for label, pattern in jitter.NBIAS_GROUPS.items() if re.search(pattern, name)]
+    if re.search(jitter.RING_DEVICES, name):
+        found.append('ring')
+    return found
+
+
+def test_every_vco_device_lands_in_one_sum():
+    instances = vco_instances()
+    assert len(instances) > 60
+    unsummed = [name for name in instances if not re.match(OUTSIDE_THE_SUM, name) and len(groups_of(name)) != 1]
+    assert unsummed == []
+
+
+@pytest.mark.parametrize('instance, group', [
+    ('xshift', ['ifix']), ('xrshiftsource', ['ifix']), ('xrshift', ['converter']),
+    ('xndiode1', ['nbias converter']), ('xndiode4', ['nbias converter']), ('xstarven2', ['ring']), ('xstarven3', []), ('xnewbias', []),
+])
+def test_groups_of_known_instances(instance, group):
+    assert groups_of(instance) == group
+
+
+def test_pump_noise_deck_loads_ifix_with_the_ring_input():
+    from pathlib import Path
+
+    from aurtx import spice
+    from benches import jitter
+    environment = spice.Environment(header='header.spice', netlist='cells.spice', folder='run', corner='tt',
+                                    vdd=1.8, temp=27.0)
+    text = jitter.pump_noise_deck(environment, 0, 0.8)
+    vco = Path(__file__).resolve().parents[1].joinpath('blocks', 'vco.spice').read_text()
+    size = r' (\S+) (w=\S+ l=\S+)'
+    diode = re.search(r'^xdiode ifix ifix (\w+) vss' + size, vco, flags=re.M)
+    resistor = re.search(r'^xrdiode (\w+) vss vss' + size, vco, flags=re.M)
+    load = re.search(r'^xfixload ifix ifix (\w+) 0' + size, text, flags=re.M)
+    load_resistor = re.search(r'^xrfixload (\w+) 0 0' + size, text, flags=re.M)
+    assert diode and resistor and load and load_resistor
+    assert diode.group(1) == resistor.group(1)
+    assert load.group(1) == load_resistor.group(1)
+    assert load.group(2, 3) == diode.group(2, 3)
+    assert load_resistor.group(2, 3) == resistor.group(2, 3)
+
+
+def test_estimate_points_add_the_narrowest_loop_to_the_search_bands():
+    from pathlib import Path
+
+    from benches import jitter
+    from model.fit import Fit
+    from model.rows import lock_points
+    fit = Fit.load(Path(__file__).resolve().parent / 'cases' / 'fit_tt.json')
+    points = jitter.estimate_points(fit)
+    assert [point[0] for point in points] == ['n12', 'n16', 'narrow']
+    assert points[0][1:3] == (0, jitter.search_band(fit, 0))
+    assert points[1][1:3] == (2, jitter.search_band(fit, 2))
+    bandwidths = {(point.nsel, point.band): point.bandwidth_hz for point in lock_points(fit)}
+    narrow = points[2][1:3]
+    assert bandwidths[narrow] == min(bandwidths.values())
+    assert narrow not in (points[0][1:3], points[1][1:3])
