@@ -47,6 +47,14 @@ def transistor(name, drain, gate, source, bulk, model, width, length):
             f'w={width:g} l={length:g} {junction(width)}')
 
 
+def ring_fix_input(node, name='xfixload'):
+    """The ring's I_fix input as a load: its 8 by 2 diode over its half-unit source resistor."""
+    return '\n'.join([
+        transistor(name, node, node, f'{node}_source', 0, 'nfet_01v8', 8, 2),
+        f'xr{name[1:]} {node}_source 0 0 sky130_fd_pr__res_high_po w=1.38 l=56.3',
+    ])
+
+
 def driver(name, source=None, supply='vdrv', cells=(INVERTER, INVERTER), resistance='1k', output=None):
     """A net driven from a bench source through a resistor and a chain of kit cells.
 

@@ -65,7 +65,7 @@ def references(ring_input=True):
         wires(('nbias', '20f'), ('iunit', '10f'), ('ifix', '20f')),
     ]
     if ring_input:
-        lines.append(deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1))
+        lines.append(deck.ring_fix_input('ifix'))
     return '\n'.join(lines)
 
 

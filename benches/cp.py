@@ -60,7 +60,7 @@ def current_deck(env):
         'xlpf vctrl preset vdd 0 lpf',
         '',
         '* ring i_fix input as the iref load',
-        deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1),
+        deck.ring_fix_input('ifix'),
         '',
     ]
     commands = []

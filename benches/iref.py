@@ -40,7 +40,7 @@ def bench_deck(env, title, power_down, buffer_input, commands):
         deck.transistor('xunitload', 'unitload', 'unitload', 0, 0, 'nfet_01v8', 2, 1),
         'cwireunit iunit 0 20f',
         'vfix ifix fixload 0',
-        deck.transistor('xfixload', 'fixload', 'fixload', 0, 0, 'nfet_01v8', 4, 1),
+        deck.ring_fix_input('fixload'),
         'cwirefix ifix 0 20f',
         '',
         '* pump buffer in unity gain with its off-side load',

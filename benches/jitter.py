@@ -164,8 +164,7 @@ def pump_noise_deck(env, nsel, vctrl):
         'xbias pd nbias pbias vdd 0 bias',
         'xiref pd nbias iunit ifix vdd 0 iref',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
-        deck.transistor('xfixload', 'ifix', 'ifix', 'fixsource', 0, 'nfet_01v8', 8, 2),
-        'xrfixload fixsource 0 0 sky130_fd_pr__res_high_po w=1.38 l=56.3',
+        deck.ring_fix_input('ifix'),
         '',
     ]
     return '\n'.join(lines + deck.control('set filetype=ascii', *noise_run('v(vctrl,sense)', 'vsense', 'pump.raw'))) + '\n'

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from aurtx import bench, measure, spice
 from benches.characterise import characterise, time_summary
-from benches.jitter import jitter
+from benches.jitter import estimate_points, jitter
 from benches.logic import cold_start
 from model.fit import NSEL, Fit
 from model.rows import lock_points, reference_spur, search_points, worst
@@ -27,6 +27,16 @@ def place(point):
 
 def describe(point):
     return f'{place(point)} ({point.bandwidth_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)'
+
+
+def loudest(results):
+    """Name of the point with the largest jitter, the first of equals."""
+    if not results:
+        raise ValueError('no jitter estimate to pick from')
+    values = {name: float(result['jitter_rms_ps']) for name, result in results.items()}
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise ValueError(f'a jitter estimate is not a positive number: {values}')
+    return max(values, key=values.get)
 
 
 def main():
@@ -98,14 +108,20 @@ def main():
         measure.print_figures({'lock_time_us': round(float(starts[slowest]['lock_time_us']), 3)})
         print(f'longest lock time at N = {fit.modulus(slowest)}, RTL cold starts took {time.time() - clock:.0f} s')
 
-    # jitter at the narrowest loop
+    # jitter at the search's band for every N and at the narrowest loop
     clock = time.time()
-    noise = jitter(env, folder / 'jitter', fit, narrow.nsel, narrow.band, narrow.vctrl)
-    measure.print_figures({'jitter_rms_ps': round(float(noise['jitter_rms_ps']), 3)})
-    for source, value in noise.items():
-        if source != 'jitter_rms_ps' and isinstance(value, (int, float)):
-            print(f'jitter from {source}: {value:.4g} ps')
-    print(f'jitter taken at {describe(narrow)}, in {time.time() - clock:.0f} s')
+    results = {}
+    for name, nsel, band, vctrl in estimate_points(fit):
+        results[name] = jitter(env, folder / 'jitter' / name, fit, nsel, band, vctrl)
+        (folder / 'jitter' / f'jitter_{name}.json').write_text(json.dumps(results[name], indent=1))
+        point = results[name]['point']
+        print(f'jitter at {name} (N = {point["modulus"]}, band {point["band"]}, vctrl {point["vctrl"]:.3f} V): '
+              f'{results[name]["jitter_rms_ps"]:.3f} ps')
+    name = loudest(results)
+    measure.print_figures({'jitter_rms_ps': round(float(results[name]['jitter_rms_ps']), 3)})
+    for source, value in results[name]['jitter_ps'].items():
+        print(f'jitter from {source} at {name}: {value:.4g} ps')
+    print(f'largest jitter at {name}, {len(results)} points in {time.time() - clock:.0f} s')
 
     print(f'characterisation took {characterised:.0f} s, the whole bench {time.time() - started:.0f} s')
     print(f'characterisation {time_summary(seconds)}')

@@ -99,7 +99,7 @@ def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, sto
         'xlpf vctrl preset vdd 0 lpf',
         '',
         '* ring i_fix input as the iref load, and the wires',
-        deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1),
+        deck.ring_fix_input('ifix'),
         *(f'cwire_{net} {net} 0 {load}' for net, load in WIRES.items() if net not in ('ref', 'fb')),
         f'.ic v(vctrl)={vctrl:.6g} v(xlpf.c1top)={vctrl:.6g}',
         '',

@@ -47,7 +47,7 @@ def sweep_deck(env, header):
         'xbias pd nbias pbias vdd 0 bias',
         'xiref pd nbias iunit ifix vdd 0 iref',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
-        deck.transistor('xfixload', 'ifix', 'ifix', 0, 0, 'nfet_01v8', 4, 1),
+        deck.ring_fix_input('ifix'),
         '',
     ]
     commands = []

@@ -181,3 +181,14 @@ def test_staircase_windows():
 def test_staircase_windows_rejects_settling(count, settle):
     with pytest.raises(ValueError):
         deck.staircase_windows(count, 8e-9, 14e-9, settle)
+
+
+def test_ring_fix_input_copies_the_ring_input_sizes():
+    import re
+    from pathlib import Path
+    vco = Path(__file__).resolve().parents[1].joinpath('blocks', 'vco.spice').read_text()
+    diode = re.search(r'^xdiode ifix ifix \w+ vss \S+ (w=\S+ l=\S+)', vco, flags=re.M)
+    resistor = re.search(r'^xrdiode \w+ vss vss \S+ (w=\S+ l=\S+)', vco, flags=re.M)
+    load, load_resistor = deck.ring_fix_input('fix').splitlines()
+    assert load.startswith('xfixload fix fix fix_source 0 sky130_fd_pr__nfet_01v8 ' + diode.group(1))
+    assert load_resistor == 'xrfixload fix_source 0 0 sky130_fd_pr__res_high_po ' + resistor.group(1)
