@@ -104,6 +104,8 @@ Ring resting on its DC point
 Open bank nodes drifting for a microsecond
    With its switch off, a bank capacitor's lower node is held only by leakage. The ring swing drove the switch junction below ground on each cycle, which pumped the node up from 0.44 to 0.53 V over about 0.5 us at ss and moved the ring by 0.7 % in the first microsecond after a band change. The loop bench saw it as a 13 to 27 mV gap between the open-loop lock estimate and the closed-loop lock point, and as a slow tail in the phase error. A 0.42 by 20 um PMOS pull-up was tried first and has no valid model bin at ss. At 0.42 by 8 um its channel capacitance loaded the open node and band 1 at ss fell from 812 to 547 MHz. The fix is a minimum PMOS diode behind a minimum PMOS switch on each bank node, which holds an open node near 1.63 V so the junction never conducts. A transient at ss then read 822.84 MHz at 60 ns and 822.88 MHz at 450 ns, and band 1 rose by 1.3 %.
 
+   The keeper did not survive the design review. The MIM still coupled about 90 % of the ring swing onto the open node, which then rode above VDD at ss and ff. Each capacitor now hangs from its ring node through a transmission gate, so an open capacitor follows no swing, and the ``vco`` bench holds the largest excursion beyond a rail to 200 mV (row ``vco_excursion``).
+
 Tuning range against gain
    The ring's frequency rises only as about current to the power 0.6 near 1 GHz, because much of each stage's delay is the inverter's own. Reaching a tuning ratio near 1.4 needed the I_fix share to fall to 21 to 43 %, and Kvco/f then spans 0.23 to 0.75 /V within a band at tt. Shorter and longer inverters, low-threshold inverters, starve ratios of 0.5 to 3 and wider starve devices were tried without success. The plan's Kvco/f budget of 0.32 to 0.53 /V is missed and stays on the pending list.
 
