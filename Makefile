@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: setup test rtl bench loop loop-full loop-worst plots signoff release
+.PHONY: setup test rtl bench loop loop-full loop-worst plots phase-noise step signoff release
 
 setup: $(VENV)/.installed
 
@@ -41,6 +41,16 @@ plots: setup
 	signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) -m benches.plots tuning build/signoff/aurtx.sim.vco/spec/vco/tt doc/tuning_tt.png \
 		--run "signoff sim $(CONFIG) vco --corner tt"
+
+phase-noise: setup
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m benches.phase_noise_plot build/signoff/aurtx.sim.model/spec/model/tt/jitter doc/phase_noise.png \
+		--run "signoff sim $(CONFIG) model --corner tt"
+
+step: setup
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m benches.plots step build/signoff/aurtx.sim.loop/spec/loop/tt doc/step_response.png \
+		--run "signoff sim $(CONFIG) loop --corner tt"
 
 signoff: setup
 	signoff run $(CONFIG)
