@@ -295,7 +295,10 @@ Bias-line noise sets the jitter
    1. xdiode, xfixed and xshift went from 4 by 1 um to 8 by 2 um, each with half an iref unit resistor in its source. The I_fix share fell from 12.5 to 3.2 ps at ss, and the estimate to 13.0 (ss) and 12.2 ps (ff). A whole unit was tried first and left the iref outputs at the edge of saturation at ss, with 6 % less current.
    2. The nbias diode, 4 by 0.5 um, became two stacks of two such units, four times the gate area at the same W/L and at the starve devices' length. The converter share fell from 11.2 to 6.6 ps at ss, and the estimate to 8.9 (tt) and 9.2 ps (ss). A single 8 by 1 um diode lowered nbias by 55 mV at ss, where the stacks raise it by 17 mV.
 
-   With both changes and the blocks characterised again, the bench reads 8.74 (tt), 9.24 (ss) and 8.19 ps (ff) at N = 12, the worst of its points, and 8.33, 7.88 and 7.29 ps at the narrowest loop, where the model bench takes its figure. The converter (6.6 to 6.9 ps at N = 12, mostly the master and the nbias stacks) and the ring's own devices (4.3 to 5.2 ps) now lead. The vco bench rows that were met stay met at every corner. Kvco/f spans 0.217 to 0.783, 0.141 to 0.641 and 0.262 to 0.841 /V at tt, ss and ff against 0.226 to 0.791, 0.147 to 0.656 and 0.270 to 0.845 before, so its lowest value falls by 3 to 4 %, and the largest band step is 12.67, 13.56 and 12.12 % against 12.69, 13.58 and 12.12 %. In the fitted loop (model) the narrowest bandwidth moved from 0.891, 0.716 and 1.277 MHz to 0.895, 0.775 and 1.231 MHz at tt, ss and ff, the widest stays at 2.95 MHz (ff), and the smallest phase margin moved from 57.0, 58.9 and 56.6 to 57.1, 59.8 and 56.1 degrees.
+   With both changes and the blocks characterised again, the bench reads 8.74 (tt), 9.24 (ss) and 8.19 ps (ff) at N = 12, the worst of its points, and 8.33, 7.88 and 7.29 ps at the narrowest loop. The model bench first took its figure at the narrowest loop alone, which is not the worst point, so it now estimates at the search's band for every N and at the narrowest loop and prints the largest (8.60 ps at N = 12, band 7 at tt, ``signoff sim signoff/aurtx.toml model --corner tt``, model). The converter (6.6 to 6.9 ps at N = 12, mostly the master and the nbias stacks) and the ring's own devices (4.3 to 5.2 ps) now lead. The vco bench rows that were met stay met at every corner. Kvco/f spans 0.217 to 0.783, 0.141 to 0.641 and 0.262 to 0.841 /V at tt, ss and ff against 0.226 to 0.791, 0.147 to 0.656 and 0.270 to 0.845 before, so its lowest value falls by 3 to 4 %, and the largest band step is 12.67, 13.56 and 12.12 % against 12.69, 13.58 and 12.12 %. In the fitted loop (model) the narrowest bandwidth moved from 0.891, 0.716 and 1.277 MHz to 0.895, 0.775 and 1.231 MHz at tt, ss and ff, the widest stays at 2.95 MHz (ff), and the smallest phase margin moved from 57.0, 58.9 and 56.6 to 57.1, 59.8 and 56.1 degrees.
+
+Benches loaded ifix with the old ring input
+   After the I_fix mirror was degenerated, the ring's input sits near 1.0 V instead of 0.75 V, while the ``iref``, ``cp``, ``pfd``, ``pump`` and characterisation decks still loaded ifix with a bare 4 by 1 um diode. The ``iref`` bench therefore saw 0.25 V more headroom on its ifix output than the chip gives it. Every deck now loads ifix with a copy of the ring's input (``deck.ring_fix_input``), whose sizes a test compares with ``blocks/vco.spice``. The ``iref`` bench then reads 15.86 uA on ifix at ss, and the ``cp`` rows at ss did not move (``signoff sim``, schematic).
 
 Characterisation
 ----------------
