@@ -34,7 +34,7 @@ Plan review
      - With the converter's slope allowed to vary by 25 %, Kvco/f fell to 0.26 /V at ff, N = 12 and vctrl near 1.3 V, and the phase margin to 52 degrees.
      - serious
      - Kvco/f budgeted at 0.32 to 0.53 /V in every band over 0.45 to 1.3 V at every corner.
-     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff, held by the project's rows ``vco_gain_low`` and ``vco_gain_high``. Both are missed (0.14 to 0.80 /V over the three corners) and stand on the pending list. The phase margin and bandwidth rows need the model (pending ``model``).
+     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff, held by the project's rows ``vco_gain_low`` and ``vco_gain_high``. Both are missed (0.14 to 0.84 /V over the three corners, CI sign-off run of commit 4375c1f) and stand on the pending list. Over that spread the ``model`` bench reads a smallest phase margin of 56.8, 60.0 and 56.0 degrees at tt, ss and ff (same run, model).
    * - R5
      - Only the first entry to search went through preset, so a later search ran with the loop closed or from a stale vctrl and could end in cal_fail.
      - serious
@@ -97,7 +97,7 @@ Second reading
      - Static phase error is read at one vctrl, while pump mismatch is worst at the ends of the lock range, so a pump that fails at 1.15 V can pass at mid-range.
      - serious
      - The ``cp`` bench sweeps up/down mismatch over 0.6 to 1.15 V at N = 12 and 16, and prints the worst point. Presetting the static-phase loop run at that point is still open.
-     - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff, held to 8 % by the project's row ``cp_mismatch_lock_range``. The preset at the worst point is on the pending list as ``loop_worst_point``.
+     - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff, held to 8 % by the project's row ``cp_mismatch_lock_range``. The transistor step run at the worst pump point (``make loop-worst``) read 13.3, 9.2 and 7.5 ps of static phase at tt, ss and ff (schematic, run once by hand). It is outside CI and on the pending list as ``loop_worst_point``.
 
 Review of the first transistor loop
 -----------------------------------
@@ -115,17 +115,17 @@ Review of the first transistor loop
      - With a bank bit off, the MIM coupled about 90 % of the ring swing onto its open node, which swung 0.83 to 2.37 V at ss and 1.08 to 2.79 V at ff.
      - serious
      - Each bank capacitor hangs from its ring node through a transmission gate, so an open node follows no ring swing.
-     - ``vco`` bench prints ``excursion_mv``, held to 200 mV at every corner by the project's row ``vco_excursion``.
+     - ``vco`` bench prints ``excursion_mv``, held to 200 mV at every corner by the project's row ``vco_excursion``. It reads 56.9, 54.9 and 54.6 mV at tt, ss and ff (CI sign-off run of commit 4375c1f, schematic).
    * - D2
      - With the plan's filter and the measured Kvco/f of 0.15 to 0.80 /V, fc fell to 0.64 MHz at ss and the margin to 54.8 degrees at ff.
      - serious
      - R1 and C1 were re-derived from the measured gain spread (11.8 kOhm, 18 C1 units).
-     - ``model`` bench prints the margin and bandwidth at every N and searchable band. It is not yet in the sign-off run (pending ``model``).
+     - ``model`` bench, which prints the margin and bandwidth at every N and every band that can lock. In the CI sign-off run of commit 4375c1f the margin is at least 56.0 degrees and the bandwidth 0.79 to 2.95 MHz over the three corners (model).
    * - D3
      - The loop bench started within 7 mV of its own lock estimate, in a band of its own search.
      - moderate
      - The settling run starts from the filter's own preset, in the band from the controller's cold start around the model.
-     - ``loop`` bench, settling run (start error 1128 ps at tt and 1043 ps at ss, run by hand).
+     - ``loop`` bench, settling run, with a start error of 1004, 1039 and 1031 ps and a final wander of 1.75, 0.66 and 4.17 ps at tt, ss and ff (CI sign-off run of commit 4375c1f, schematic). The static phase comes from the transistor run, which starts at the transistor ring's own lock.
    * - D4
      - The detector's delay match was zero by construction.
      - moderate

@@ -1,6 +1,6 @@
 # AURTX
 
-AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 MHz transmit clock of a serial-link PHY from a 50 MHz reference, at 1.8 V ±5 % from −40 to 125 C. A low-glitch phase-frequency detector, whose reset comes from a pass-transistor AND on its flip-flops' true and complementary outputs, drives a current-steered charge pump into a passive R1, C1, C2 filter. The filter tunes a five-stage current-starved ring through a resistor-defined converter, with a 4-bit capacitor bank for its band. A TSPC divide-by-2 and a counter of 6, 7 or 8 give N of 12, 14 or 16, and a synchronised clock gate with an output buffer drives the PHY. Every analog block is hand-written SPICE on the kit's devices.
+AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 MHz transmit clock of a serial-link PHY from a 50 MHz reference, at 1.8 V ±5 % from −40 to 125 C. A low-glitch phase-frequency detector, whose reset comes from a pass-transistor AND on its flip-flops' true and complementary outputs, drives a current-steered charge pump into a passive R1, C1, C2 filter. The filter tunes a five-stage current-starved ring through a resistor-defined converter, with a 4-bit capacitor bank for its band. A TSPC divide-by-2 and a counter of 6, 7 or 8 give N of 12, 14 or 16, and a synchronised clock gate with an output buffer drives the PHY. A small controller in SystemVerilog sequences start-up, searches the band by counting fb edges against the reference, flags lock and loss of reference, and opens the gate only in lock. Every analog block is hand-written SPICE on the kit's devices.
 
 ```
            +-----+ up,upb  +------------+ vctrl  +-----+  ring  +------------+
@@ -10,51 +10,108 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
               |      nsel ---+   |   hold +-----+ |  band  |          ^ clk_en
               |                  |        | lpf | ifix     |          |
               |   +------+       |        +-----+ |  +------+   +------------+
-      fb -----+---| divm |<------+----------------|--| div2 |<--+  controller  (not built yet)
-                  | 6..8 |<-------- half ---------|--+------+
-                  +------+                        |
+      fb -----+---| divm |<------+----------------|--| div2 |<--+ aurtx_ctrl |<-- ref_clk, fb_clk,
+                  | 6..8 |<-------- half ---------|--+------+    | (rtl/)     |    registers
+                  +------+                        |              +------------+
      bias: beta multiplier -> nbias     iref: k*VDD/R_ref -> iunit (5 uA), ifix (20 uA)
 ```
 
 ## Results
 
-Every figure below is from the schematic (kit transistors and passives, junction areas, estimated wire loads) and names the bench that made it. No figure comes from a model or an extracted layout yet. The runs are `signoff sim signoff/aurtx.toml BENCH --corner CORNER`, except where a note says otherwise.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 4375c1f, which ran every bench at every corner on eight cores. A schematic figure is simulated on the kit's transistors and passives with junction areas and estimated wire loads. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner. No figure comes from an extracted layout yet.
 
-All figures in this table come from one whole run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit ac09cb0, which ran every bench at every corner in parallel on eight cores and ended in SIGNOFF OPEN.
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.75 | 0.66 | 4.17 | loop settling run: pump and detector on transistors, ring and dividers fitted |
+| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1039 | 1031 | loop settling run: pump and detector on transistors, ring and dividers fitted |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 16.8 | 10.0 | 12.7 | schematic, loop transistor run |
+| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 29.5 | | | schematic, pump |
+| static phase plus three pump sigmas (goal) | ≤ 150 ps | 105.3 | | | schematic |
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.3 | 3.5 | 2.7 | model and schematic, loop |
+| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 56.8 | 60.0 | 56.0 | model |
+| loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.88 to 2.43 | 0.79 to 1.77 | 1.21 to 2.95 | model |
+| reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 12.2 | 12.2 | 12.2 | model with the RTL |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.60 | 9.31 | 8.02 | model (ISF and .noise) |
+| reference spur (stretch) | ≤ −35 dBc | −112.5 | −89.7 | −88.7 | model |
+| shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | schematic, gate |
+| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.67 | | | schematic, loop |
+| lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
+| highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 918 | 1756 | schematic, vco |
+| logic bench failures, scenarios and unknown outputs after reset | 0, ≥ 3, 0 | 0, 18, 0 | | | RTL, logic |
+
+The project's block rows, held at every corner in `signoff/aurtx.toml`:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.41 | 0.16 | 0.35 | loop |
-| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1140 | 1099 | 1159 | loop |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 7.1 | 0.7 | 12.4 | loop |
-| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.61 | 2.22 | 3.13 | loop |
-| lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 385 | 279 | 567 | vco |
-| highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1283 | 927 | 1837 | vco |
-| Kvco/f over every band, vctrl 0.45 to 1.3 V (plan budget, not met) | 0.32 to 0.53 /V | 0.23 to 0.74 | 0.15 to 0.63 | 0.27 to 0.80 | vco |
-| step between adjacent bands (plan budget, not met) | 3.5 to 9.5 % | 3.7 to 9.8 | 4.3 to 10.9 | 3.1 to 9.8 | vco |
-| duty cycle of the ring output | 45 to 55 % | 49.8 to 50.6 | 50.4 to 51.0 | 48.8 to 50.1 | vco |
-| ring error 4.5 us after power-up, filter bypass as in bias and preset (`ifix_settling`) | ±0.5 % | −0.03 | 0.02 | −0.01 | vco |
-| coincident UP and DN pulse at zero error | 150 to 400 ps | 222 | 301 | 161 | pfd |
-| UP rise minus DN rise at zero error, input buffers included | ±20 ps | −0.03 | −0.04 | −0.02 | pfd |
-| up/down current mismatch, vctrl 0.6 to 1.15 V | ≤ 8 % | 0.75 | 0.52 | 0.96 | cp |
-| up/down current mismatch, vctrl 0.45 to 1.3 V | ≤ 10 % | 0.90 | 0.85 | 1.07 | cp |
-| preset settling of the C1 node to 5 mV | ≤ 1000 ns | 624 | 864 | 440 | cp |
-| buffer offset at 0.45 and 1.3 V | ±10 mV | 1.1, −1.6 | 1.2, −3.3 | 1.2, −1.2 | iref |
-| divider moduli at nsel 0, 1, 2 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 | div |
+| narrower and wider coincident UP and DN pulse at zero error | 150 to 400 ps | 226, 232 | 312, 312 | 155, 162 | pfd |
+| UP rise minus DN rise with real drivers and the pump as load | ±20 ps | 3.27 | −2.98 | 4.63 | pfd |
+| AND high level above the reset input's threshold | ≥ 150 mV | 659 | 620 | 755 | pfd |
+| up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.75, 0.90 | 0.52, 0.85 | 0.96, 1.07 | cp |
+| current into vctrl with hold set | ≤ 10 nA | 0.002 | 0.12 | 0.002 | cp |
+| preset settling of the C1 node to 5 mV | ≤ 1000 ns | 510 | 707 | 360 | cp |
+| buffer offset inside the pump at 0.45 and 1.3 V | ±10 mV | 1.2, −5.3 | 2.3, −6.4 | 0.9, −5.3 | cp |
+| divider moduli, 1.4 GHz and 200 MHz input, power-up and held release | 12, 14, 16 and 1 | met | met | met | div |
+| Kvco/f over every band, vctrl 0.45 to 1.3 V (missed) | 0.32 to 0.53 /V | 0.22 to 0.78 | 0.14 to 0.64 | 0.26 to 0.84 | vco |
+| step between adjacent bands at 0.875 V (upper bound missed) | 3.5 to 9.5 % | 5.2 to 12.7 | 5.4 to 13.6 | 4.9 to 12.1 | vco |
+| duty cycle of the ring output | 45 to 55 % | 49.9 to 50.8 | 50.5 to 51.3 | 48.8 to 50.3 | vco |
+| largest excursion of a ring or bank node beyond a rail | ≤ 200 mV | 56.9 | 54.9 | 54.6 | vco |
+| ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | 0.058 | −0.017 | −0.004 | vco |
 
-The loop locks at 800 MHz (N = 16) in band 5 at tt, band 1 at ss and band 12 at ff, with vctrl at 0.829, 0.743 and 0.849 V. The bench estimates the lock voltage from short open-loop runs and starts within 7 mV of it. In that run the 3 us closed-loop simulation took 1738, 1505 and 1764 s of CPU (5.8, 5.0 and 5.8 ms a step at a 10 ps step limit), and the whole bench 32, 27 and 33 minutes a corner on one thread, with up to eighteen simulations sharing eight cores. A second CI run, on commit 794c0f3, gave the same figures in 32, 34 and 37 minutes, and a third, on e831ba8, in 38, 37 and 38 minutes. This misses the 15-minute aim and exceeds 30 minutes, so the two-run form is on the pending list. Run by hand with six simulations on eight cores, the same bench took 29, 25 and 28 minutes. At the ss, 1.71 V, −40 C crossing the detector's reset pulse is 360 ps (pfd bench with `--crossing`, run by hand).
-
-Not measured yet, and on the pending list: jitter, reference spur, phase margin, bandwidth and lock time (the model), the gate's shortest phase through enable, disable and reference loss (gate bench with co-simulated logic), the pump's mismatch sigma and the static-phase goal (pump bench), the detector and pump transfer (pfdcp bench and its drawn cell), and the controller's logic bench and flow.
+The sign-off judges the pump's sigma at tt. The same bench gave 39.4 ps at ss and 21.4 ps at ff (`signoff sim signoff/aurtx.toml pump --corner X`, schematic, run by hand), so the goal reads about 128 ps at ss and 77 ps at ff with that run's static phase. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip. The loop bench took 13.0, 18.2 and 15.6 minutes of CPU at tt, ss and ff, and the model bench 10.6, 9.9 and 12.3 minutes. The whole transistor loop from preset (`make loop-full`) took 24 to 38 minutes of CPU a corner and settled to 14.1, 1.2 and 19.7 ps of static phase (schematic, run once by hand on the design before the I_fix mirror was degenerated; see the design notes). Kvco/f and the band step miss the plan's budgets and stand on the pending list. The loop meets its margin and bandwidth rows over that spread, with the least margin at ff (56.0°, N = 14, band 13).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
+![Phase-step response of the model and the transistors at tt](doc/step_response.png)
+
+![Phase noise by source at tt](doc/phase_noise.png)
+
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-Both plots are made by `benches/plots.py` from the run folders of the loop and vco benches (`make loop`, `make plots`).
+The lock, step and tuning plots are made by `benches/plots.py` from the loop bench's run folder of the CI run above and the vco bench's run folder of the same run, and the phase noise plot by `benches/phase_noise_plot.py` from a model bench run at tt on commit 9827332 (`make phase-noise`), whose jitter of 8.60 ps equals the CI run's.
+
+## Controller
+
+`aurtx_ctrl` (`rtl/`) runs on the 50 MHz reference, with the loss-of-reference monitor and the fb edge counter on the divided ring clock. Every crossing between the two clocks is launched on the falling edge of its source clock and passes a two-flop synchroniser. `make rtl` lints it with Verilator (`--lint-only -Wall`) and reads it with Yosys `read_slang`, and no warning is waived.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `ref_clk` | in | 1 | 50 MHz reference |
+| `fb_clk` | in | 1 | divider output, the ring over N |
+| `rst_n` | in | 1 | asynchronous reset, released through a synchroniser in each domain |
+| `reg_write`, `reg_addr`, `reg_wdata` | in | 1, 2, 8 | register write port, sampled on `ref_clk` |
+| `reg_rdata` | out | 8 | register read port |
+| `pd`, `fast`, `preset`, `hold` | out | 1 each | analog power-down, I_fix filter bypass, filter preset, pump hold |
+| `band` | out | 4 | ring band, band 0 fastest |
+| `nsel` | out | 2 | 0, 1 or 2 for N of 12, 14 or 16, and the pump current of 30, 35 or 40 uA |
+| `div_rst` | out | 1 | divider reset, pulsed for four reference cycles on entry to preset |
+| `clk_en` | out | 1 | output gate enable |
+| `lock`, `lor`, `cal_fail` | out | 1 each | lock flag, loss of reference (from the `fb_clk` domain), failed band search |
+
+| address | register | bits |
+|---|---|---|
+| 0 | control | 0 enable, 2:1 nsel, 3 band override, 4 restart (write one, self-clearing). A write of nsel = 3 is refused and sets write_error. |
+| 1 | band | 3:0 band for the override (write), 7:4 band found by the last search (read) |
+| 2 | status (read) | 0 lock, 1 lor, 2 cal_fail, 3 clock on, 4 write_error |
+
+nsel, band and override are shadow fields. They reach the pins in preset, one reference cycle after `clk_en` has fallen, and any difference between a shadow field and its applied value returns the sequencer to preset from search, acquire, run or fail and keeps the gate closed.
+
+| state | length | pins | leaves for |
+|---|---|---|---|
+| reset | until enable | `pd` high (after `clk_en` has been low for a cycle), `div_rst` high | bias |
+| bias | 100 cycles (2 us) | `fast` high | preset |
+| preset | 50 cycles (1 us) | `preset` and `fast` high, `hold` high, `div_rst` for the first 4 cycles | search, or acquire with the override set |
+| search | 4 or 5 trials of 74 cycles | `preset` and `hold` high | acquire, or fail if no band reaches 64 fb edges in 64 reference cycles |
+| acquire | up to 500 cycles (10 us) | loop closed | run at lock, preset once on a time-out, then fail |
+| run | while locked | `clk_en` high | acquire on loss of reference, preset when lock drops |
+| fail | until enable is cleared or a write | `cal_fail` high | preset on a write or restart |
+
+The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor flags a lost reference after four fb cycles without a reference edge and clears it after 32 returned edges. While it is set, `lock` is forced low and the gate closes.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low) and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
+The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low), with 20 fixed-seed mismatch samples for the pump's offset, and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. It also plants each fault of `tests/faults/` in a copy of the project and requires the row it names to fail. `signoff/pfdcp.toml` is the drawn detector-and-pump cell, which is not drawn yet. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
+
+The loop is judged in the specification's two-run form. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump and filter on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. The transistor run has every block on transistors, starts at the transistor ring's own lock, and applies a 600 ps reference step that the model repeats. The whole transistor run from preset is a make target outside CI.
 
 ## Use
 
@@ -62,12 +119,23 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 
 | command | what it does |
 |---|---|
-| `make loop` | the typical-corner transistor loop and its lock plot, `doc/lock_tt.png` |
-| `make test` | the tests of the measurement code |
+| `make test` | the tests of the measurement code and the model |
+| `make bench BENCH=vco CORNER=ss` | one bench at one corner |
 
-Other targets: `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make plots` remakes the tuning-curve plot, `make signoff` runs the whole sign-off, and `make release` runs it with the release bars. `make loop-full CORNER=ff` runs the whole transistor loop from preset and `make loop-worst CORNER=ff` the transistor step run at the worst pump point, each into `build/signoff/loop-full-CORNER` or `loop-worst-CORNER`. These runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+| target | what it does |
+|---|---|
+| `make rtl` | lints the controller with Verilator and reads it with Yosys |
+| `make loop` | the typical-corner loop bench and its lock plot, `doc/lock_tt.png` |
+| `make plots` | the tuning curves at tt, `doc/tuning_tt.png` |
+| `make phase-noise` | the model bench at tt and its phase noise by source, `doc/phase_noise.png` |
+| `make step` | the loop bench at tt and the model's and the transistors' step responses, `doc/step_response.png` |
+| `make loop-full CORNER=ff` | the whole transistor loop from preset, into `build/signoff/loop-full-CORNER` |
+| `make loop-worst CORNER=ff` | the transistor step run at the worst pump point, into `build/signoff/loop-worst-CORNER` |
+| `make signoff`, `make release` | the whole sign-off, and the same with the release bars |
 
-ngspice, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, matplotlib and pytest. numba and cocotb, which the model and the logic bench will use, are not needed yet.
+The two long loop runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test` and `make rtl`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+
+ngspice, Icarus Verilog, Verilator, Yosys, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, numba, matplotlib, cocotb and pytest.
 
 ## Blocks
 
@@ -85,25 +153,17 @@ ngspice, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The P
 | clkout | `blocks/clkout.spice` | `in clk_en rst clk_out vdd vss` |
 | aurtx | `blocks/aurtx.spice` | `ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast clk_en rst vdd vss` |
 
-Logic inputs are active high. `nsel` is 0, 1 or 2 for N of 12, 14 or 16, and sets both the counter's modulus and the pump current (30, 35 or 40 uA from 5 uA units). Band 0 is the fastest band. `fast` bypasses the resistor of the I_fix filter while the controller is in its bias and preset states, so that the ring current has settled when the band search starts.
-
-## Controller
-
-The controller (`rtl/aurtx_ctrl.sv`, with a sequencer, band search, lock detection, loss-of-reference monitor and registers) is not written yet. Besides the plan's state table, it must keep three rules that came from a second reading of the plan:
-
-- The loss-of-reference flag leaves the controller on its own pin, driven from the fb_clk domain, and forces the lock output low while the reference is stopped. The logic bench checks both pins while the reference is still absent.
-- In run, a cumulative count of fb edges less reference edges is kept across windows, and lock drops when it moves by two from its value at lock, so a steady frequency error of a few percent is caught.
-- The shadow fields of nsel, band and override are compared with the applied values as a level. Any difference returns the sequencer to preset from search, acquire, run or fail, and the gate never opens while they differ.
-
-It also drives `fast` high through its bias and preset states.
+Logic inputs are active high. `nsel` is 0, 1 or 2 for N of 12, 14 or 16, and sets both the counter's modulus and the pump current (30, 35 or 40 uA from 5 uA units). Band 0 is the fastest band. `fast` bypasses the resistor of the I_fix filter while the controller is in its bias and preset states, so that the ring current has settled when the band search starts. The controller's `div_rst` drives the dividers' `rst`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `blocks/` | one subcircuit a file, with the reason for each device size beside it |
-| `benches/` | the command benches that `signoff` runs, the datasheet plots, and behavioural stand-ins of every block for loop development |
+| `rtl/` | the controller, one module a file |
+| `model/` | the edge-by-edge model, its fit and the loop analysis |
+| `benches/` | the command benches that `signoff` runs, the logic and gate testbenches, the plots, and behavioural stand-ins of every block |
 | `aurtx/` | measurement code and the ngspice runner |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their input files |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code and the model; `tests/cases/` holds their input files and `tests/faults/` the planted faults |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design review table, design notes and plots |
