@@ -468,6 +468,26 @@ def estimate_points(fit):
     return points
 
 
+def estimate_all(env, folder, fit):
+    """Jitter at every estimate point, each run in folder/name and its result kept in folder/jitter_name.json."""
+    folder = Path(folder)
+    results = {}
+    for name, nsel, band, vctrl in estimate_points(fit):
+        results[name] = jitter(env, folder / name, fit, nsel, band, vctrl)
+        (folder / f'jitter_{name}.json').write_text(json.dumps(results[name], indent=1))
+    return results
+
+
+def loudest(results):
+    """Name of the point with the largest jitter, the first of equals."""
+    if not results:
+        raise ValueError('no jitter estimate to pick from')
+    values = {name: float(result['jitter_rms_ps']) for name, result in results.items()}
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise ValueError(f'a jitter estimate is not a positive number: {values}')
+    return max(values, key=values.get)
+
+
 def main():
     parser = argparse.ArgumentParser(prog='benches.jitter')
     parser.add_argument('--fit', help='fit file of this corner; without it the blocks are characterised first')
@@ -483,13 +503,8 @@ def main():
         (folder / 'fit.json').write_text(json.dumps(data, indent=1) + '\n')
         fit = Fit.from_dict(data)
 
-    results = {}
-    for name, nsel, band, vctrl in estimate_points(fit):
-        result = jitter(env, folder / name, fit, nsel, band, vctrl)
-        (folder / f'jitter_{name}.json').write_text(json.dumps(result, indent=1))
-        results[name] = result
-
-    worst_name = max(results, key=lambda name: results[name]['jitter_rms_ps'])
+    results = estimate_all(env, folder, fit)
+    worst_name = loudest(results)
     figures = {'jitter_rms_ps': round(results[worst_name]['jitter_rms_ps'], 3)}
     for name, result in results.items():
         figures[f'jitter_{name}_ps'] = round(result['jitter_rms_ps'], 3)

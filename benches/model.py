@@ -5,7 +5,7 @@ from pathlib import Path
 
 from aurtx import bench, measure, spice
 from benches.characterise import characterise, time_summary
-from benches.jitter import estimate_points, jitter
+from benches.jitter import estimate_all, loudest
 from benches.logic import cold_start
 from model.fit import NSEL, Fit
 from model.rows import lock_points, reference_spur, search_points, worst
@@ -27,16 +27,6 @@ def place(point):
 
 def describe(point):
     return f'{place(point)} ({point.bandwidth_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)'
-
-
-def loudest(results):
-    """Name of the point with the largest jitter, the first of equals."""
-    if not results:
-        raise ValueError('no jitter estimate to pick from')
-    values = {name: float(result['jitter_rms_ps']) for name, result in results.items()}
-    if not all(math.isfinite(value) and value > 0 for value in values.values()):
-        raise ValueError(f'a jitter estimate is not a positive number: {values}')
-    return max(values, key=values.get)
 
 
 def main():
@@ -110,13 +100,11 @@ def main():
 
     # jitter at the search's band for every N and at the narrowest loop
     clock = time.time()
-    results = {}
-    for name, nsel, band, vctrl in estimate_points(fit):
-        results[name] = jitter(env, folder / 'jitter' / name, fit, nsel, band, vctrl)
-        (folder / 'jitter' / f'jitter_{name}.json').write_text(json.dumps(results[name], indent=1))
-        point = results[name]['point']
+    results = estimate_all(env, folder / 'jitter', fit)
+    for name, result in results.items():
+        point = result['point']
         print(f'jitter at {name} (N = {point["modulus"]}, band {point["band"]}, vctrl {point["vctrl"]:.3f} V): '
-              f'{results[name]["jitter_rms_ps"]:.3f} ps')
+              f'{result["jitter_rms_ps"]:.3f} ps')
     name = loudest(results)
     measure.print_figures({'jitter_rms_ps': round(float(results[name]['jitter_rms_ps']), 3)})
     for source, value in results[name]['jitter_ps'].items():
