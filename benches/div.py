@@ -55,7 +55,7 @@ def supply(name, vdd, ramp):
 
 
 def bench_deck(env, title, period, stop, nsel, clk_en_edges=(), upset=None, steps_per_period=200,
-               ramp=None, clock_start=0.0, release_at=None, ring_idle=0, conditions='', extra_vectors=()):
+               ramp=None, clock_start=0.0, release_at=None, ring_idle=0, conditions=''):
     half = period / 2
     if release_at is None:
         release_at = clock_start + release_time(period)
@@ -94,7 +94,7 @@ def bench_deck(env, title, period, stop, nsel, clk_en_edges=(), upset=None, step
         '',
         *deck.control(
             f'tran 1p {stop:.15g} 0 {tmax:.15g}',
-            'wrdata waves.txt ' + ' '.join(f'v({name})' for name in (*VECTORS, *extra_vectors)) + ' i(vdut)',
+            'wrdata waves.txt ' + ' '.join(f'v({name})' for name in VECTORS) + ' i(vdut)',
         ),
     ]
     return '\n'.join(parts) + '\n'
