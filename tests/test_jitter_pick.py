@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benches.model import loudest
+from benches.jitter import loudest
 
 
 def estimates(*values):
