@@ -5,8 +5,7 @@ xbias pd nbias pbias vdd vss bias
 xiref pd nbias iunit ifix vdd vss iref
 
 * detector, pump and filter
-xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd vss cp
+xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd vss pfdcp
 xlpf vctrl preset vdd vss lpf
 
 * oscillator and dividers
@@ -19,13 +18,10 @@ xclkout ring clk_en rst clk_out vdd vss clkout
 
 * wire loads
 * estimated from a floorplan of about 150 um by 250 um at 0.2 fF/um on metal 2 and 3
+* the nets inside the drawn pfdcp cell carry their own, so they have none here
 cw_nbias nbias vss 20f
 cw_iunit iunit vss 10f
 cw_ifix ifix vss 20f
-cw_up up vss 5f
-cw_upb upb vss 5f
-cw_dn dn vss 5f
-cw_dnb dnb vss 5f
 cw_vctrl vctrl vss 30f
 cw_ring ring vss 15f
 cw_half half vss 10f
