@@ -122,10 +122,17 @@ def group_sums(densities, groups):
         raise ValueError('no generators')
     length = len(next(iter(densities.values())))
     sums = {label: (np.zeros(length), np.zeros(length)) for label in groups}
+    found = set()
     for name, density in densities.items():
         label = _first_group(name, groups)
         if label is not None:
             sums[label][1 if is_flicker(name) else 0][:] += density
+            found.add(label)
+
+    # a renamed or flattened instance would otherwise leave its group silently at zero
+    empty = [label for label in groups if label not in found]
+    if empty:
+        raise ValueError(f'no generator falls in the group {", ".join(empty)}')
     return sums
 
 

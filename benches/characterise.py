@@ -177,7 +177,7 @@ def pump_deck(env):
         '',
         '* controls',
         *(deck.logic_input(name, 'dc 0') for name in ('up', 'upb', 'dn', 'dnb', 'nsel0', 'nsel1', 'hold', 'pd')),
-        '* blocks as placed',
+        '* blocks as placed, the pump schematic alone since the sweep sets its switch inputs',
         references(),
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
         wires(('up', '5f'), ('upb', '5f'), ('dn', '5f'), ('dnb', '5f')),
@@ -232,17 +232,34 @@ def detector_inputs(env, lead):
     ])
 
 
+def detector_circuit(env, lead):
+    """The drawn detector and pump with its references and filter, nsel 2, and a probe between the pump and vctrl."""
+    return [
+        f'vdd vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        detector_inputs(env, lead),
+        '',
+        '* controls, nsel 2',
+        *(deck.logic_input(name, f'dc {env.vdd * level:g}')
+          for name, level in (('nsel0', 0), ('nsel1', 1), ('hold', 0), ('preset', 0), ('pd', 0))),
+        '* blocks as placed, with a probe between the pump output and vctrl',
+        references(),
+        'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp',
+        'vprobe pump vctrl 0',
+        'xlpf vctrl preset vdd 0 lpf',
+        wires(('vctrl', '30f')),
+        f'.ic v(vctrl)={MIDDLE} v(xlpf.c1top)={MIDDLE}',
+    ]
+
+
 def skew_deck(env):
+    # the detector run's own circuit, so that ref and fb carry the same pin loads in both
     stop = DETECTOR_FIRST + SKEW_CYCLES * PERIOD
     return '\n'.join([
         *deck.head(f'detector input skew at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
                    options='method=trap reltol=1e-4'),
         '',
-        f'vdd vdd 0 {env.vdd}',
-        f'vdrv vdrv 0 {env.vdd}',
-        detector_inputs(env, 0.0),
-        'xpfd ref fb up upb dn dnb vdd 0 pfd',
-        wires(('up', '5f'), ('upb', '5f'), ('dn', '5f'), ('dnb', '5f')),
+        *detector_circuit(env, 0.0),
         '',
         *deck.control(
             'save v(ref) v(fb)',
@@ -268,21 +285,7 @@ def detector_deck(env, lead):
         *deck.head(f'detector, pump and filter at zero error at {env.corner}', env.header, env.netlist,
                    deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
         '',
-        f'vdd vdd 0 {env.vdd}',
-        f'vdrv vdrv 0 {env.vdd}',
-        detector_inputs(env, lead),
-        '',
-        '* controls, nsel 2',
-        *(deck.logic_input(name, f'dc {env.vdd * level:g}')
-          for name, level in (('nsel0', 0), ('nsel1', 1), ('hold', 0), ('preset', 0), ('pd', 0))),
-        '* blocks as placed, with a probe between the pump output and vctrl',
-        references(),
-        'xpfd ref fb up upb dn dnb vdd 0 pfd',
-        'xcp up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 cp',
-        'vprobe pump vctrl 0',
-        'xlpf vctrl preset vdd 0 lpf',
-        wires(('up', '5f'), ('upb', '5f'), ('dn', '5f'), ('dnb', '5f'), ('vctrl', '30f')),
-        f'.ic v(vctrl)={MIDDLE} v(xlpf.c1top)={MIDDLE}',
+        *detector_circuit(env, lead),
         '',
         *deck.control(
             f'save {vectors}',

@@ -52,7 +52,9 @@ GATE_GROUPS = {
     'bias': r'\.xbias\.',
 }
 NBIAS_GROUPS = {'converter': r'\.xvco\.x(copy|ndiode\d)\.'}
-PUMP_GROUPS = {'pump': r'\.xcp\.|\.xiref\.|\.xbias\.'}
+
+# three groups, so that each instance of the pump noise run must show its own devices
+PUMP_GROUPS = {'pump': r'\.xcp\.', 'pump iref': r'\.xiref\.', 'pump bias': r'\.xbias\.'}
 
 SOURCES = ('ring_white', 'ring_flicker', 'converter', 'ifix', 'iref', 'bias', 'pump', 'r1')
 LABELS = {
@@ -163,6 +165,8 @@ def pump_noise_deck(env, nsel, vctrl):
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
         'xiref pd nbias iunit ifix vdd 0 iref',
+        '',
+        '* the pump schematic alone, since the detector cannot hold up and dn both asserted',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
         deck.ring_fix_input('ifix'),
         '',
@@ -343,7 +347,9 @@ def shared_noise(folder, gains, offsets, left_out):
 def pump_density(folder, share, offsets, left_out):
     """Density of the pump's noise current into vctrl, averaged over the reference cycle."""
     frequency, densities = read_spectra(Path(folder) / 'pump.raw', left_out)
-    white, flicker = noise.group_sums(densities, PUMP_GROUPS)['pump']
+    sums = noise.group_sums(densities, PUMP_GROUPS).values()
+    white = sum(white for white, _ in sums)
+    flicker = sum(flicker for _, flicker in sums)
     return noise.log_interpolate(frequency, noise.gated(white, flicker, share), offsets)
 
 

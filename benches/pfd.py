@@ -22,8 +22,17 @@ STAGE_DEVICES = ('xob1n', 'xob1p', 'xob2n', 'xob2p')
 STAGE_NETS = {'q3': 'fb_q3', 'fbb': 'fb_stage', 'fb': 'fb', 'vdd': 'vdd', 'vss': '0'}
 
 # wire loads of the analog top
-WIRES = {'ref': '20f', 'fb': '20f', 'up': '5f', 'upb': '5f', 'dn': '5f', 'dnb': '5f',
-         'vctrl': '30f', 'nbias': '20f', 'iunit': '10f', 'ifix': '20f'}
+WIRES = {'ref': '20f', 'fb': '20f', 'vctrl': '30f', 'nbias': '20f', 'iunit': '10f', 'ifix': '20f'}
+
+# the pfdcp cell carries the wiring of these nets, so only the separate schematics get them
+OUTPUT_WIRES = {'up': '5f', 'upb': '5f', 'dn': '5f', 'dnb': '5f'}
+
+# detector and pump as the drawn cell, or as their own schematics with the detector on its own supply
+CELLS = {
+    'pfdcp': ['xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp'],
+    'pfd': ['xpfd ref fb up upb dn dnb vdd_pfd 0 pfd',
+            'xcp up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 cp'],
+}
 
 
 def edge_times(count):
@@ -73,13 +82,17 @@ def drivers(env, ref_rises, fb_rises):
     ]
 
 
-def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, stop, max_step, vectors):
+def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, stop, max_step, vectors, *, cell,
+                  reset_start=False):
     """pfd driving the pump with its buffer, references and filter, the filter's current through vcharge."""
+    if cell not in CELLS:
+        raise ValueError(f'no detector and pump deck for cell {cell}')
+    separate = cell == 'pfd'
     lines = [
         *deck.head(title, header, env.netlist, deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
         '',
         f'vsupply vdd 0 {env.vdd}',
-        f'vdetector vdd_pfd 0 {env.vdd}',
+        *([f'vdetector vdd_pfd 0 {env.vdd}'] if separate else []),
         f'vdrv vdrv 0 {env.vdd}',
         '',
         *drivers(env, ref_rises, fb_rises),
@@ -88,20 +101,29 @@ def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, sto
     pins = {'nsel0': selection & 1, 'nsel1': selection >> 1, 'hold': 0, 'preset': 0, 'pd': 0}
     for name, level in pins.items():
         lines.append(deck.logic_input(name, deck.wave([(0, level * env.vdd)])).rstrip())
+    wires = {**(OUTPUT_WIRES if separate else {}), **WIRES}
     lines += [
         '',
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
         'xiref pd nbias iunit ifix vdd 0 iref',
-        'xpfd ref fb up upb dn dnb vdd_pfd 0 pfd',
-        'xcp up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 cp',
+        *CELLS[cell],
         'vcharge pump vctrl 0',
         'xlpf vctrl preset vdd 0 lpf',
         '',
         '* ring i_fix input as the iref load, and the wires',
         deck.ring_fix_input('ifix'),
-        *(f'cwire_{net} {net} 0 {load}' for net, load in WIRES.items() if net not in ('ref', 'fb')),
+        *(f'cwire_{net} {net} 0 {load}' for net, load in wires.items() if net not in ('ref', 'fb')),
         f'.ic v(vctrl)={vctrl:.6g} v(xlpf.c1top)={vctrl:.6g}',
+    ]
+
+    # a flip-flop of the detector can settle either way at the operating point, and a run that
+    # starts with dn asserted holds the off-side node near 1.6 V, from which the buffer is still
+    # slewing in the first measured cycle
+    if reset_start:
+        lines.append(f'.nodeset v(up)=0 v(upb)={env.vdd:g} v(dn)=0 v(dnb)={env.vdd:g}')
+
+    lines += [
         '',
         *deck.control(
             f'tran 1p {stop:.6g} 0 {max_step:.6g}',
@@ -121,7 +143,7 @@ def align_deck(env, header):
         '',
         *drivers(env, [FIRST_EDGE], [FIRST_EDGE]),
         'xpfd ref fb up upb dn dnb vdd 0 pfd',
-        *(f'cwire_{net} {net} 0 5f' for net in ('up', 'upb', 'dn', 'dnb')),
+        *(f'cwire_{net} {net} 0 {load}' for net, load in OUTPUT_WIRES.items()),
         '',
         *deck.control(
             f'tran 1p {ALIGN_STOP:.6g} 0 {MAX_STEP:.6g}',
@@ -226,7 +248,7 @@ def main():
     stop = rises[-1] + PERIOD / 2
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(upb)', 'v(dn)', 'v(dnb)', 'v(xpfd.both)', 'i(vdetector)']
     spice.run(detector_deck(env, header, 'pfd driving the pump at zero and +-20 ps error', rises, fb_rises,
-                            MID_VCTRL, SELECTION, stop, MAX_STEP, vectors), folder, 'transient')
+                            MID_VCTRL, SELECTION, stop, MAX_STEP, vectors, cell='pfd'), folder, 'transient')
     figures = transient_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises)
 
     log = spice.run(threshold_deck(env, header), folder, 'threshold')

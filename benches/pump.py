@@ -46,6 +46,8 @@ def sweep_deck(env, header):
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
         'xiref pd nbias iunit ifix vdd 0 iref',
+        '',
+        '* the pump schematic alone, its switch inputs set from the bench for the dc sweep',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
         deck.ring_fix_input('ifix'),
         '',
@@ -70,21 +72,6 @@ def worst_point(env, header, folder):
         # i(vctrl) is positive while the pump charges vctrl
         sweeps[selection] = (vctrl, up, -down)
     return pump_measure.worst_point(sweeps, WINDOW)
-
-
-def reset_start(text, vdd):
-    """The deck with the detector's outputs guided to their reset levels at the operating point.
-
-    A flip-flop of the detector can settle either way at the operating point, and a run that
-    starts with dn asserted holds the off-side node near 1.6 V, from which the buffer is still
-    slewing in the measured cycle.
-    """
-    lines = text.splitlines()
-    if lines.count('.control') != 1:
-        raise ValueError('the deck has no single .control line')
-    index = lines.index('.control')
-    lines.insert(index, f'.nodeset v(up)=0 v(upb)={vdd:g} v(dn)=0 v(dnb)={vdd:g}')
-    return '\n'.join(lines) + '\n'
 
 
 def cycle_figures(table, vdd, measured, icp):
@@ -130,8 +117,8 @@ def main():
     stop = rises[-1] + 0.76 * pfd.PERIOD
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)']
     text = pfd.detector_deck(env, env.header, 'pfd and pump at zero phase error', rises, rises - advance,
-                             vctrl, selection, stop, MAX_STEP, vectors)
-    spice.run(reset_start(text, env.vdd), folder, 'transient')
+                             vctrl, selection, stop, MAX_STEP, vectors, cell='pfdcp', reset_start=True)
+    spice.run(text, folder, 'transient')
     figures = cycle_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises[SETTLING:], icp)
     figures.update({
         'point_nsel': selection,

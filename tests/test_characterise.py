@@ -409,6 +409,26 @@ def test_pump_deck_loads_ifix_with_a_ring_input():
     assert instances_on(bench.pump_deck(ENVIRONMENT), 'ifix') == ['cw_ifix', 'xfixload', 'xiref']
 
 
+@pytest.mark.parametrize('text', [bench.skew_deck(ENVIRONMENT), bench.detector_deck(ENVIRONMENT, 3e-12)])
+def test_detector_runs_hold_the_drawn_cell(text):
+    lines = text.splitlines()
+    assert 'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp' in lines
+    assert not [line for line in lines if line.split()[-1:] in (['pfd'], ['cp'])]
+    assert instances_on(text, 'up') == instances_on(text, 'dnb') == ['xpfdcp']
+    assert instances_on(text, 'ref') == ['cw_ref', 'rref', 'xpfdcp']
+
+
+def fb_delay(text):
+    source, = [line for line in text.splitlines() if line.startswith('vfb ')]
+    return float(source.split('(')[1].split()[2])
+
+
+def test_detector_run_delays_fb_by_the_lead():
+    skew = bench.skew_deck(ENVIRONMENT)
+    assert fb_delay(bench.detector_deck(ENVIRONMENT, 3e-12)) - fb_delay(skew) == pytest.approx(3e-12, abs=1e-16)
+    assert fb_delay(bench.detector_deck(ENVIRONMENT, -7e-12)) - fb_delay(skew) == pytest.approx(-7e-12, abs=1e-16)
+
+
 def test_ring_deck_sets_the_band_pins():
     text = bench.ring_deck(ENVIRONMENT, 'ring5', 5, [(0.5, 10e-9, 10e-12)])
     assert [line for line in text.splitlines() if line.startswith('alter vband')] == [

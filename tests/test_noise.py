@@ -47,14 +47,26 @@ def test_read_raw_divider(divider):
     assert total == pytest.approx(plots[0]['vectors']['onoise_spectrum'] ** 2, rel=1e-6)
 
 
+GROUPED = {'onoise.m.xa.xb.m1.id': np.array([1.0]), 'onoise.m.xa.xb.m1.1overf': np.array([2.0]),
+           'onoise.m.xa.xc.m1.id': np.array([4.0]), 'onoise.m.xb.m2.id': np.array([8.0])}
+
+
 def test_group_sums_takes_first_match():
-    densities = {'onoise.m.xa.xb.m1.id': np.array([1.0]), 'onoise.m.xa.xb.m1.1overf': np.array([2.0]),
-                 'onoise.m.xa.xc.m1.id': np.array([4.0])}
-    sums = noise.group_sums(densities, {'b': r'\.xb\.', 'a': r'\.xa\.'})
-    assert sums['b'][0] == pytest.approx([1.0]) and sums['b'][1] == pytest.approx([2.0])
+    sums = noise.group_sums(GROUPED, {'b': r'\.xb\.', 'a': r'\.xa\.'})
+    assert sums['b'][0] == pytest.approx([9.0]) and sums['b'][1] == pytest.approx([2.0])
     assert sums['a'][0] == pytest.approx([4.0]) and sums['a'][1] == pytest.approx([0.0])
-    swapped = noise.group_sums(densities, {'a': r'\.xa\.', 'b': r'\.xb\.'})
-    assert swapped['a'][0] == pytest.approx([5.0]) and swapped['b'][0] == pytest.approx([0.0])
+    swapped = noise.group_sums(GROUPED, {'a': r'\.xa\.', 'b': r'\.xb\.'})
+    assert swapped['a'][0] == pytest.approx([5.0]) and swapped['a'][1] == pytest.approx([2.0])
+    assert swapped['b'][0] == pytest.approx([8.0])
+
+
+@pytest.mark.parametrize('groups', [
+    {'a': r'\.xa\.', 'cell': r'\.xpfdcp\.'},
+    {'a': r'\.xa\.', 'c': r'\.xa\.xc\.', 'b': r'\.xb\.'},
+])
+def test_group_sums_rejects_a_group_without_generators(groups):
+    with pytest.raises(ValueError, match='group'):
+        noise.group_sums(GROUPED, groups)
 
 
 def test_device_of():
@@ -382,3 +394,47 @@ def test_estimate_points_add_the_narrowest_loop_to_the_search_bands():
     narrow = points[2][1:3]
     assert bandwidths[narrow] == min(bandwidths.values())
     assert narrow not in (points[0][1:3], points[1][1:3])
+
+
+# a 3 kOhm load in each pump instance, beside a noiseless 1 kOhm source resistance
+PUMP_RUN = '''noise of three pump instances
+vin in 0 dc 0 ac 1
+rsource in out 1k noisy=0
+.subckt load a
+r1 a 0 3k
+.ends
+{instances}
+.control
+set filetype=ascii
+noise v(out) vin dec 1 1e3 1e6 1
+setplot noise1
+write pump.raw
+.endc
+.end
+'''
+
+
+def pump_run(folder, instances):
+    folder.mkdir()
+    (folder / 'pump.sp').write_text(PUMP_RUN.format(instances='\n'.join(f'{name} out load' for name in instances)))
+    subprocess.run(['ngspice', '-b', 'pump.sp'], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+def test_pump_density_sums_the_pump_and_its_references(tmp_path):
+    from benches import jitter
+    folder = pump_run(tmp_path / 'run', ['xcp', 'xiref', 'xbias'])
+    left_out = set()
+    density = jitter.pump_density(folder, 0.5, [1e4, 1e5], left_out)
+
+    # each 3 kOhm sees 500 ohm at out, and half the white power passes at share 0.5
+    assert density == pytest.approx(np.full(2, KT4_1K / 8), rel=1e-3)
+    assert left_out == set()
+
+
+@pytest.mark.parametrize('instances', [['xiref', 'xbias'], ['xpfdcp', 'xiref', 'xbias'], ['xcp', 'xiref']])
+def test_pump_density_fails_when_an_instance_shows_no_devices(tmp_path, instances):
+    from benches import jitter
+    folder = pump_run(tmp_path / 'run', instances)
+    with pytest.raises(ValueError, match='group'):
+        jitter.pump_density(folder, 0.5, [1e4, 1e5], set())

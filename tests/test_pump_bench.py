@@ -132,13 +132,48 @@ def test_cycle_figures_reject_a_detector_that_starts_asserted():
         pump.cycle_figures(table, VDD, measured, 40e-6)
 
 
-def test_reset_start_sets_the_outputs_before_the_control_block():
-    lines = pump.reset_start('title\nx1 a b c\n.control\nrun\n.endc\n.end\n', 1.71).splitlines()
-    assert lines[2] == '.nodeset v(up)=0 v(upb)=1.71 v(dn)=0 v(dnb)=1.71'
-    assert lines[3] == '.control'
+def detector_text(cell, reset_start=False):
+    env = spice.Environment(header='header.spice', netlist='blocks/divm.spice', folder='run', corner='tt',
+                            vdd=1.71, temp=27.0)
+    rises = pfd.edge_times(2)
+    return pfd.detector_deck(env, env.header, 'detector and pump', rises, rises, 0.875, 2, 50e-9, 5e-12,
+                             ['v(up)'], cell=cell, reset_start=reset_start)
 
 
-@pytest.mark.parametrize('text', ['title\nx1 a b c\n.end\n', 'title\n.control\n.endc\n.control\n.endc\n.end\n'])
-def test_reset_start_rejects_a_deck_without_one_control_block(text):
+def instances(text, name):
+    return [line.split()[0] for line in text.splitlines() if line.split()[-1:] == [name]]
+
+
+def test_detector_deck_holds_the_drawn_cell_without_output_wires():
+    text = detector_text('pfdcp')
+    assert instances(text, 'pfdcp') == ['xpfdcp']
+    assert instances(text, 'pfd') == instances(text, 'cp') == []
+    assert 'vdetector' not in text
+    assert not any(line.split()[0] in ('cwire_up', 'cwire_upb', 'cwire_dn', 'cwire_dnb')
+                   for line in text.splitlines() if line)
+    assert 'cwire_vctrl vctrl 0 30f' in text.splitlines()
+
+
+def test_detector_deck_keeps_the_schematics_apart_on_request():
+    lines = detector_text('pfd').splitlines()
+    assert instances('\n'.join(lines), 'pfd') == ['xpfd']
+    assert instances('\n'.join(lines), 'cp') == ['xcp']
+    assert instances('\n'.join(lines), 'pfdcp') == []
+    assert 'xpfd ref fb up upb dn dnb vdd_pfd 0 pfd' in lines
+    assert 'vdetector vdd_pfd 0 1.71' in lines
+    assert 'cwire_dnb dnb 0 5f' in lines
+
+
+@pytest.mark.parametrize('cell', ['pfdcp', 'pfd'])
+def test_detector_deck_sets_the_reset_start_before_the_control_block(cell):
+    lines = detector_text(cell, reset_start=True).splitlines()
+    nodesets = [line for line in lines if line.startswith('.nodeset')]
+    assert nodesets == ['.nodeset v(up)=0 v(upb)=1.71 v(dn)=0 v(dnb)=1.71']
+    assert lines.index(nodesets[0]) < lines.index('.control')
+    assert not any(line.startswith('.nodeset') for line in detector_text(cell).splitlines())
+
+
+@pytest.mark.parametrize('cell', ['nocell', 'cp', ''])
+def test_detector_deck_rejects_an_unknown_cell(cell):
     with pytest.raises(ValueError):
-        pump.reset_start(text, 1.8)
+        detector_text(cell)
