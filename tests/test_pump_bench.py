@@ -155,10 +155,11 @@ def test_detector_deck_holds_the_drawn_cell_without_output_wires():
 
 
 def test_detector_deck_keeps_the_schematics_apart_on_request():
-    lines = detector_text('pfd').splitlines()
-    assert instances('\n'.join(lines), 'pfd') == ['xpfd']
-    assert instances('\n'.join(lines), 'cp') == ['xcp']
-    assert instances('\n'.join(lines), 'pfdcp') == []
+    text = detector_text('pfd')
+    assert instances(text, 'pfd') == ['xpfd']
+    assert instances(text, 'cp') == ['xcp']
+    assert instances(text, 'pfdcp') == []
+    lines = text.splitlines()
     assert 'xpfd ref fb up upb dn dnb vdd_pfd 0 pfd' in lines
     assert 'vdetector vdd_pfd 0 1.71' in lines
     assert 'cwire_dnb dnb 0 5f' in lines
