@@ -90,7 +90,7 @@ Detector starting with DN asserted
    The detector's flip-flops can settle either way at the operating point. In one of the group draws above DN started asserted, the off-side node sat near 1.6 V, and the buffer was still slewing it back 20 ns later, so that draw read 609 ps. The transient now guides up, upb, dn and dnb to their reset levels by a nodeset, and the bench fails when UP or DN starts asserted. The same draw then read 2.5 ps, and the 60 samples at tt, ss and ff were unchanged.
 
 Offset moved by the detector's output wiring
-   The benches now simulate the pfdcp cell wherever the detector drives the pump, and its schematic carries no wiring on up, upb, dn and dnb, where 5 fF estimates stood before. The nominal offset at tt then moved from -8.3 to -15.9 ps and the pulse widths by under 1.3 ps, while the sigma over the 20 samples went from 29.5 to 29.3 ps (``pump`` bench, schematic, ``signoff sim`` at tt by hand). The same deck with the four 5 fF loads put back read -8.3 ps again, so the shift comes from those loads alone. The offset is therefore sensitive to the wiring of the detector's outputs, which the extracted cell will carry.
+   The benches now simulate the pfdcp cell wherever the detector drives the pump, and its schematic carries no wiring on up, upb, dn and dnb, where 5 fF estimates stood before. The nominal offset at tt then moved from -8.3 to -15.9 ps and the pulse widths by under 1.3 ps, while the sigma over the 20 samples went from 29.5 to 29.3 ps (``pump`` bench, schematic, ``signoff sim`` at tt by hand). The same deck with the four 5 fF loads put back read -8.3 ps again, so the shift comes from those loads alone. The offset is therefore sensitive to the wiring of the detector's outputs, which the extracted cell will carry. The ``loop`` bench at tt moved with it, static phase from 16.78 to 20.51 ps, lock wander from 1.75 to 0.91 ps and model agreement from 2.3 to 1.5 %, while the ``model`` bench read the same phase margin, bandwidths and jitter and the ``gate`` bench the same shortest phase as before (schematic, ``signoff sim`` at tt by hand, before and after the cell).
 
 Oscillator
 ----------
