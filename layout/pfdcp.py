@@ -1,0 +1,608 @@
+import argparse
+import math
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = [ROOT / 'blocks' / name for name in ('pfdcp.spice', 'pfd.spice', 'cp.spice', 'ota.spice')]
+RAILS = ('vdd', 'vss')
+PORTS = ('ref', 'fb', 'up', 'upb', 'dn', 'dnb', 'nsel0', 'nsel1', 'hold', 'vctrl', 'iunit', 'nbias', 'vdd', 'vss')
+
+# layers (gds layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+LABELS = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PINS = {MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+# every length below is in nm
+CONTACT = 170
+CONTACT_PITCH = 340
+GATE_SPACE = 55
+DIFF_ENCLOSURE = 60
+SD_WIDTH = CONTACT + 2 * GATE_SPACE
+ENDCAP = 130
+BAR = 330
+GATE_X = -300
+DRAIN_RISE = 200
+SOURCE_DROP = 200
+SOURCE_EXIT = 550
+DEVICE_GAP = 1200
+RAIL_TO_DIFF = 950
+TRACK = 280
+TRACK_PITCH = 440
+TRUNK_PITCH = 800
+CHANNEL_MARGIN = 400
+RING_GAP = 1200
+SPINE_WIDTH = 2000
+SPINES = {'vss': 500, 'vdd': 3000}
+ROW_START = 7000
+
+
+def nm(value):
+    """A length in um as nm on the 5 nm grid."""
+    return int(round(value * 1000 / 5)) * 5
+
+
+# schematic
+
+def parse_subcircuits(paths):
+    """Each subcircuit's ports and element lines, from the blocks' SPICE files."""
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = raw.split('$')[0].strip()
+            if not line or line.startswith('*'):
+                continue
+            if line.startswith('+'):
+                lines[-1] += ' ' + line[1:]
+            else:
+                lines.append(line)
+        name = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == '.subckt':
+                name = words[1]
+                subcircuits[name] = {'ports': words[2:], 'elements': []}
+            elif words[0].lower().startswith('.ends'):
+                name = None
+            elif name:
+                subcircuits[name]['elements'].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, nets, prefix=''):
+    """The devices of a subcircuit with their nets as seen from the top cell."""
+    ports = subcircuits[name]['ports']
+    mapping = dict(zip(ports, nets))
+    devices = {}
+    for words in subcircuits[name]['elements']:
+        params = {key: value for key, value in (word.split('=') for word in words if '=' in word)}
+        positional = [word for word in words if '=' not in word]
+        model = positional[-1]
+        local = positional[1:-1]
+        full = [mapping.get(net, f'{prefix}{net}') for net in local]
+        if model in subcircuits:
+            devices.update(flatten(subcircuits, model, full, f'{prefix}{positional[0]}.'))
+        elif model.startswith('sky130_fd_pr__cap_mim'):
+            devices[prefix + positional[0]] = {'model': model, 'nets': full,
+                                               'w': float(params['w']), 'l': float(params['l'])}
+        else:
+            drain, gate, source, bulk = full
+            devices[prefix + positional[0]] = {'model': model, 'drain': drain, 'gate': gate, 'source': source,
+                                               'bulk': bulk, 'w': float(params['w']), 'l': float(params['l'])}
+    return devices
+
+
+# floorplan
+# the ref and fb halves of the detector are one strip each, mirrored about the vss rail that they
+# share, so both flip-flops, both and-gate inputs and the two pump drivers see equal wires.  the
+# and-gate and its dummy sit at the same end of each strip, face to face across that rail.
+REF_N = ['xm1', 'xm3', 'xm7', 'xm8', 'xm12', 'xm13', 'xm14', 'xm18', 'xm19', 'xm20', 'xm23', 'xm24', 'xm28',
+         'xm29', 'xm30', 'xm34', 'xm35', 'xm36', 'xm40', 'xm41', 'xm42', 'xm43', 'xm45', 'xm47', 'xm49', 'xm51',
+         'xm53', 'xm55']
+REF_P = ['xm2', 'xm4', 'xm5', 'xm6', 'xm9', 'xm10', 'xm11', 'xm15', 'xm16', 'xm17', 'xm21', 'xm22', 'xm25',
+         'xm26', 'xm27', 'xm31', 'xm32', 'xm33', 'xm37', 'xm38', 'xm39', 'xm44', 'xm46', 'xm48', 'xm50', 'xm52',
+         'xm54', 'xm56']
+
+
+def fb_twin(name):
+    return f'xm{int(name[2:]) + 56}'
+
+
+def xpfd(names):
+    return [f'xpfd.{name}' for name in names]
+
+
+def xcp(names):
+    return [f'xcp.{name}' for name in names]
+
+
+def pairs(units):
+    return [f'{unit}{half}' for unit in units for half in ('a', 'b')]
+
+
+STRIPS = [
+    # pump current sources, each in its own guard ring, units interleaved so that a gradient
+    # across the row moves every group alike; the reference and feed units sit in the middle
+    {'name': 'sources', 'ring': True,
+     'n': xcp(pairs(['xnfix1', 'xntwo1', 'xnfix3', 'xnfeed1', 'xnfix5', 'xnref', 'xnone1', 'xnfix6', 'xnfeed2',
+                     'xnfix4', 'xntwo2', 'xnfix2'])),
+     'p': xcp(pairs(['xpfix1', 'xptwo1', 'xpfix3', 'xpref1', 'xpfix5', 'xpone1', 'xpfix6', 'xpref2', 'xpfix4',
+                     'xptwo2', 'xpfix2']))},
+    # off-side buffer, next to the steering switches and the off node; matched halves mirrored
+    # about the middle of each row
+    {'name': 'buffer', 'ring': False,
+     'n': xcp(['xbuffer.' + name for name in ('xmnb2', 'xmncb', 'xmnb1', 'xmnc1', 'xmnm1', 'xmn1', 'xmnt', 'xmn2',
+                                             'xmnm2', 'xmnc2')]),
+     'p': xcp(['xbuffer.' + name for name in ('xmpcb', 'xmpb3', 'xmpb1', 'xmps1c', 'xmps1a', 'xmps1b', 'xmpc1',
+                                             'xmp1', 'xmpta', 'xmptb', 'xmp2', 'xmpc2', 'xmps2b', 'xmps2a',
+                                             'xmps2c')])},
+    # steering: each on switch beside its off twin, flanked by the series hold switch and its
+    # always-on copy, which serve as their dummies; n and p in the same order
+    {'name': 'switches', 'ring': False,
+     'n': xcp(['xsel0n', 'xsel1n', 'xnpass0n', 'xnoff0', 'xppass0n', 'xnpass1n', 'xnoff1', 'xppass1n', 'xholdn',
+               'xdnser', 'xdnon', 'xdnoff', 'xdnidle', 'xdnpark']),
+     'p': xcp(['xsel0p', 'xsel1p', 'xnpass0p', 'xppass0p', 'xpoff0', 'xnpass1p', 'xppass1p', 'xpoff1', 'xholdp',
+               'xupser', 'xupon', 'xupoff', 'xupidle', 'xuppark'])},
+    {'name': 'fb', 'ring': False,
+     'n': xpfd([fb_twin(name) for name in REF_N] + ['xm115', 'xm116', 'xm117', 'xm123']),
+     'p': xpfd([fb_twin(name) for name in REF_P] + ['xm118', 'xm124'])},
+    {'name': 'ref', 'ring': False,
+     'n': xpfd(REF_N + ['xm113', 'xm114', 'xm119', 'xm121']),
+     'p': xpfd(REF_P + ['xm120', 'xm122'])},
+]
+CAPACITORS = ['xcp.xoffcap1', 'xcp.xoffcap2']
+CAPACITOR_NET = 'xcp.off'
+
+
+# drawing
+
+class Canvas:
+    """Shapes into one cell, with y taken from a strip's own frame (offset, and mirrored if sign is -1)."""
+
+    def __init__(self, layout, cell, offset=0, sign=1):
+        self.layout = layout
+        self.cell = cell
+        self.offset = offset
+        self.sign = sign
+
+    def y(self, value):
+        return self.offset + self.sign * value
+
+    def box(self, layer, x0, y0, x1, y1):
+        for value in (x0, y0, x1, y1):
+            if value % 5:
+                raise ValueError(f'{value} nm is off the 5 nm grid')
+        y0, y1 = self.y(y0), self.y(y1)
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(x, self.y(y))))
+
+
+def fingers(width, length):
+    """Finger count and finger width: fingers of at most 2 um for short devices and 6 um for long ones."""
+    limit = 2000 if length < 500 else 6000
+    for count in range(1, 64):
+        finger = width / count
+        if finger <= limit and finger % 5 == 0:
+            return count, int(finger)
+    raise ValueError(f'no finger split of {width} nm')
+
+
+def mcon(canvas, x, y):
+    canvas.centred(MCON, x, y, CONTACT, CONTACT)
+
+
+def via1(canvas, x, y):
+    canvas.centred(VIA1, x, y, 150, 150)
+
+
+def via2(canvas, x, y):
+    canvas.centred(VIA2, x, y, 200, 200)
+
+
+def via3(canvas, x, y):
+    canvas.centred(VIA3, x, y, 200, 200)
+
+
+def draw_device(canvas, device, x0, y0, flip, rail):
+    """One transistor with its diffusion's far edge at (x0, y0), gate and drain facing the channel.
+
+    flip mirrors the device in y, for the p row above the channel. Returns the exit points
+    (net, x, y) of its terminals on metal 1, and the height it takes towards the channel.
+    """
+    sign = -1 if flip else 1
+
+    def box(layer, ax, ay, bx, by):
+        canvas.box(layer, x0 + ax, y0 + sign * ay, x0 + bx, y0 + sign * by)
+
+    length = nm(device['l'])
+    count, width = fingers(nm(device['w']), length)
+    pitch = length + SD_WIDTH
+    columns = [DIFF_ENCLOSURE + CONTACT // 2 + index * pitch for index in range(count + 1)]
+    right = columns[-1] + CONTACT // 2 + DIFF_ENCLOSURE
+    is_p = 'pfet' in device['model']
+
+    # which diffusion side is the source: the rail side if either end sits on the rail
+    source, drain = device['source'], device['drain']
+    if drain == rail and source != rail:
+        source, drain = drain, source
+    sources = columns[0::2]
+    drains = columns[1::2]
+
+    box(DIFF, 0, 0, right, width)
+    box(PSDM if is_p else NSDM, -125, -125, right + 125, width + 125)
+    if 'lvt' in device['model']:
+        box(LVTN, -180, -180, right + 180, width + 180)
+
+    # gates joined by a poly bar beyond the diffusion, contacted left of it
+    bar_bottom = width + ENDCAP
+    bar_top = bar_bottom + BAR
+    bar_middle = (bar_bottom + bar_top) // 2
+    for index in range(count):
+        left = columns[index] + CONTACT // 2 + GATE_SPACE
+        box(POLY, left, -ENDCAP, left + length, bar_top)
+    box(POLY, GATE_X - CONTACT // 2 - 50, bar_bottom, columns[-1] - CONTACT // 2 - GATE_SPACE, bar_top)
+    box(LICON, GATE_X - CONTACT // 2, bar_middle - CONTACT // 2, GATE_X + CONTACT // 2, bar_middle + CONTACT // 2)
+    box(NPC, GATE_X - CONTACT // 2 - 100, bar_middle - CONTACT // 2 - 100,
+        GATE_X + CONTACT // 2 + 100, bar_middle + CONTACT // 2 + 100)
+    box(LI, GATE_X - CONTACT // 2 - 80, bar_middle - CONTACT // 2, GATE_X + CONTACT // 2 + 80,
+        bar_middle + CONTACT // 2)
+    box(MCON, GATE_X - CONTACT // 2, bar_middle - CONTACT // 2, GATE_X + CONTACT // 2, bar_middle + CONTACT // 2)
+    box(MET1, GATE_X - 130, bar_middle - 160, GATE_X + 130, bar_middle + 160)
+
+    # drains strapped on metal 1 beyond the gate bar
+    drain_y = bar_top + DRAIN_RISE + CONTACT // 2
+    for x in drains:
+        low, high = contact_column_at(canvas, box, x, width)
+        box(LI, x - CONTACT // 2, low - 80, x + CONTACT // 2, drain_y + CONTACT // 2)
+        box(MCON, x - CONTACT // 2, drain_y - CONTACT // 2, x + CONTACT // 2, drain_y + CONTACT // 2)
+    box(MET1, drains[0] - 145, drain_y - 115, drains[-1] + 145, drain_y + 115)
+
+    # sources strapped on metal 1 below the diffusion
+    source_y = -ENDCAP - SOURCE_DROP - CONTACT // 2
+    for x in sources:
+        low, high = contact_column_at(canvas, box, x, width)
+        box(LI, x - CONTACT // 2, source_y - CONTACT // 2, x + CONTACT // 2, high + 80)
+        box(MCON, x - CONTACT // 2, source_y - CONTACT // 2, x + CONTACT // 2, source_y + CONTACT // 2)
+    source_exit = right + SOURCE_EXIT
+    top = drain_y + 160
+    exits = [(device['gate'], GATE_X, bar_middle), (drain, drains[0], drain_y)]
+    if source == rail:
+        box(MET1, sources[0] - 145, source_y - 115, sources[-1] + 145, source_y + 115)
+        box(MET1, sources[0] - 145, -RAIL_TO_DIFF, sources[-1] + 145, source_y)
+    else:
+        box(MET1, sources[0] - 145, source_y - 115, source_exit + 130, source_y + 115)
+        box(MET1, source_exit - 130, source_y - 115, source_exit + 130, top)
+        exits.append((source, source_exit, top))
+    exits = [(net, x0 + x, y0 + sign * y) for net, x, y in exits]
+    return exits, top, source_exit + DEVICE_GAP
+
+
+def contact_column_at(canvas, box, x, width):
+    """Licons down one diffusion column, drawn through the device's own transform."""
+    count = max(1, (width - 2 * DIFF_ENCLOSURE + CONTACT_PITCH - CONTACT) // CONTACT_PITCH)
+    span = count * CONTACT_PITCH - (CONTACT_PITCH - CONTACT)
+    start = ((width - span) // 2) // 5 * 5
+    for index in range(count):
+        bottom = start + index * CONTACT_PITCH
+        box(LICON, x - CONTACT // 2, bottom, x + CONTACT // 2, bottom + CONTACT)
+    return start, start + span
+
+
+def tap_strip(canvas, x0, x1, y, kind):
+    """A horizontal tap of 290 nm with licons, li and, if wanted, mcons, centred on y."""
+    canvas.box(TAP, x0, y - 145, x1, y + 145)
+    canvas.box(PSDM if kind == 'p' else NSDM, x0 - 125, y - 270, x1 + 125, y + 270)
+    canvas.box(LI, x0 + 40, y - 85, x1 - 40, y + 85)
+    x = x0 + 120
+    while x + CONTACT + 120 <= x1:
+        canvas.box(LICON, x, y - 85, x + CONTACT, y + 85)
+        x += CONTACT_PITCH
+
+
+def tap_column(canvas, x, y0, y1, kind):
+    """A vertical tap of 290 nm with licons and li, centred on x."""
+    canvas.box(TAP, x - 145, y0, x + 145, y1)
+    canvas.box(PSDM if kind == 'p' else NSDM, x - 270, y0 - 125, x + 270, y1 + 125)
+    canvas.box(LI, x - 85, y0 + 40, x + 85, y1 - 40)
+    # clear of the licons of the strips that the column joins at its ends
+    y = y0 + 500
+    while y + CONTACT + 500 <= y1:
+        canvas.box(LICON, x - 85, y, x + 85, y + CONTACT)
+        y += CONTACT_PITCH
+
+
+def rail(canvas, x0, x1, y, kind):
+    """A supply rail: tap, li and metal 1 with mcons."""
+    tap_strip(canvas, x0, x1, y, kind)
+    canvas.box(MET1, x0, y - 240, x1, y + 240)
+    x = x0 + 120
+    while x + CONTACT + 120 <= x1:
+        canvas.box(MCON, x, y - 85, x + CONTACT, y + 85)
+        x += 360
+
+
+def device_size(device):
+    """Width taken along the row (to the next device's origin) and height towards the channel."""
+    length = nm(device['l'])
+    count, width = fingers(nm(device['w']), length)
+    right = DIFF_ENCLOSURE + CONTACT // 2 + count * (length + SD_WIDTH) + CONTACT // 2 + DIFF_ENCLOSURE
+    top = width + ENDCAP + BAR + DRAIN_RISE + CONTACT // 2 + 160
+    return right + SOURCE_EXIT + DEVICE_GAP, top
+
+
+def place_row(names, devices, start):
+    """Origins along a row, in the given order."""
+    origins = []
+    x = start
+    for name in names:
+        origins.append(x)
+        x += device_size(devices[name])[0]
+    return origins, x - DEVICE_GAP + 130
+
+
+def plan_strip(strip, devices):
+    """Row origins, heights and the nets of a strip's channel, before anything is drawn."""
+    ring = RING_GAP + 300 if strip['ring'] else 0
+    start = ROW_START + 485 + ring
+    rows = {}
+    for kind in ('n', 'p'):
+        names = strip[kind]
+        for name in names:
+            device = devices[name]
+            wanted = 'nfet' if kind == 'n' else 'pfet'
+            if wanted not in device['model']:
+                raise ValueError(f'{name} is a {device["model"]}, not in the {kind} row')
+            if device['bulk'] != ('vss' if kind == 'n' else 'vdd'):
+                raise ValueError(f'{name} has its bulk on {device["bulk"]}')
+        origins, end = place_row(names, devices, start)
+        rows[kind] = {'names': names, 'origins': origins, 'end': end,
+                      'height': max(device_size(devices[name])[1] for name in names)}
+    return rows, max(rows['n']['end'], rows['p']['end']) + ring
+
+
+def exit_nets(device, rail):
+    source, drain = device['source'], device['drain']
+    nets = [device['gate'], drain if source == rail or drain != rail else source]
+    if rail not in (source, drain):
+        nets.append(source)
+    return nets
+
+
+def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
+    """One strip: vss rail at 0, n row, channel, p row and vdd rail, in the canvas's frame.
+
+    Returns the strip's height, the global y of each trunk net's track, and each port's label place.
+    """
+    ring = 1000 if strip['ring'] else 0
+    n_base = RAIL_TO_DIFF
+    n_top = n_base + rows['n']['height']
+    nets = []
+    for kind, rail_net in (('n', 'vss'), ('p', 'vdd')):
+        for name in rows[kind]['names']:
+            for net in exit_nets(devices[name], rail_net):
+                if net not in nets:
+                    nets.append(net)
+    channel_bottom = n_top + ring + CHANNEL_MARGIN
+    tracks = {}
+    order = sorted(nets, key=lambda net: (net not in RAILS, net))
+    for index, net in enumerate(order):
+        tracks[net] = channel_bottom + 140 + index * TRACK_PITCH
+    channel_top = channel_bottom + len(order) * TRACK_PITCH + CHANNEL_MARGIN
+    exit_line = channel_top + 200
+    p_base = exit_line + ring + 300 + rows['p']['height']
+    height = p_base + RAIL_TO_DIFF
+
+    # devices
+    spans = {net: [] for net in nets}
+    for kind, base, flip, rail_net in (('n', n_base, False, 'vss'), ('p', p_base, True, 'vdd')):
+        for name, origin in zip(rows[kind]['names'], rows[kind]['origins']):
+            exits, _, _ = draw_device(canvas, devices[name], origin, base, flip, rail_net)
+            for net, x, y in exits:
+                track = tracks[net]
+                if kind == 'n':
+                    canvas.box(MET1, x - 130, y - 160, x + 130, track + 160)
+                    via1(canvas, x, track)
+                else:
+                    canvas.box(MET1, x - 130, exit_line - 160, x + 130, y + 160)
+                    via1(canvas, x, exit_line)
+                    canvas.box(MET2, x - 185, exit_line - 140, x + 185, exit_line + 140)
+                    via2(canvas, x, exit_line)
+                    canvas.box(MET3, x - 165, track - 165, x + 165, exit_line + 165)
+                    via2(canvas, x, track)
+                spans[net].append(x)
+
+    # guard rings, tied into the rails through their li
+    if strip['ring']:
+        left = ROW_START + 145
+        right = width - 145
+        for y0, y1, kind in ((0, n_top + 500, 'p'), (p_base - rows['p']['height'] - 500, height, 'n')):
+            middle = y1 if kind == 'p' else y0
+            tap_strip(canvas, left - 145, right + 145, middle, kind)
+            tap_column(canvas, left, y0, y1, kind)
+            tap_column(canvas, right, y0, y1, kind)
+
+    # nwell over the p row and its rail
+    canvas.box(NWELL, -1000, channel_top, spines['end'], height + 600)
+
+    # tracks, stretched to the spine of a supply or to the trunk of a net that leaves the strip
+    joints = {}
+    for net, xs in spans.items():
+        low, high = min(xs), max(xs)
+        track = tracks[net]
+        if net in RAILS:
+            low = spines[net] + SPINE_WIDTH // 2
+            via2(canvas, low, track)
+        if net in trunks:
+            high = trunks[net]
+            via2(canvas, high, track)
+            canvas.box(MET3, high - 250, track - 250, high + 250, track + 250)
+            via3(canvas, high, track)
+            joints[net] = canvas.y(track)
+        canvas.box(MET2, low - 185, track - 140, high + 185, track + 140)
+        if net in PORTS and net not in trunks and net not in RAILS:
+            canvas.label(MET2, (low + high) // 2 // 5 * 5, track, net)
+    return height, joints
+
+
+def draw_capacitors(canvas, devices, x0, y0):
+    """The off-side capacitors on one shared bottom plate, their top plates under one metal 4 plate."""
+    size = nm(devices[CAPACITORS[0]]['w'])
+    gap = 2000
+    plate = 500
+    for index, name in enumerate(CAPACITORS):
+        if nm(devices[name]['w']) != size or nm(devices[name]['l']) != size:
+            raise ValueError(f'{name} differs from {CAPACITORS[0]}')
+        if devices[name]['nets'] != [CAPACITOR_NET, 'vss']:
+            raise ValueError(f'{name} is not between {CAPACITOR_NET} and vss')
+        bottom = y0 + index * (size + gap)
+        canvas.box(CAPM, x0, bottom, x0 + size, bottom + size)
+        y = bottom + 1000
+        while y + 1000 <= bottom + size:
+            x = x0 + 1000
+            while x + 1000 <= x0 + size:
+                canvas.box(VIA3, x, y, x + 200, y + 200)
+                x += 2000
+            y += 2000
+    top = y0 + len(CAPACITORS) * size + (len(CAPACITORS) - 1) * gap
+    canvas.box(MET3, x0 - plate, y0 - plate, x0 + size + plate, top + plate)
+    canvas.box(MET4, x0 + 300, y0 + 300, x0 + size - 300, top - 300)
+    return top
+
+
+def build(output):
+    subcircuits = parse_subcircuits(SCHEMATICS)
+    top_ports = subcircuits['pfdcp']['ports']
+    devices = flatten(subcircuits, 'pfdcp', top_ports)
+    placed = [name for strip in STRIPS for kind in ('n', 'p') for name in strip[kind]] + CAPACITORS
+    missing = sorted(set(devices) - set(placed))
+    extra = sorted(set(placed) - set(devices))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if missing or extra or twice:
+        raise ValueError(f'floorplan differs from the schematic: missing {missing}, unknown {extra}, twice {twice}')
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell('pfdcp')
+
+    plans = [plan_strip(strip, devices) for strip in STRIPS]
+    strips_end = max(end for _, end in plans)
+
+    # nets that leave their strip get a metal 4 trunk right of the strips; off is the last, beside its capacitors
+    seen = {}
+    for strip, (rows, _) in zip(STRIPS, plans):
+        for kind, rail_net in (('n', 'vss'), ('p', 'vdd')):
+            for name in rows[kind]['names']:
+                for net in exit_nets(devices[name], rail_net):
+                    seen.setdefault(net, set()).add(strip['name'])
+    shared = sorted(net for net, names in seen.items() if len(names) > 1 and net not in RAILS)
+    if CAPACITOR_NET in shared:
+        shared.remove(CAPACITOR_NET)
+    shared.append(CAPACITOR_NET)
+    trunk_start = strips_end + 1500
+    trunks = {net: trunk_start + index * TRUNK_PITCH for index, net in enumerate(shared)}
+    trunk_end = trunk_start + len(shared) * TRUNK_PITCH
+    rail_end = trunk_end + 1000
+    spines = dict(SPINES)
+    spines['end'] = rail_end + 1000
+
+    # strips stacked, every other one mirrored so that neighbours share a rail
+    offset = 0
+    rails = [(0, 'p')]
+    joints = {}
+    for index, (strip, (rows, end)) in enumerate(zip(STRIPS, plans)):
+        rows_height = None
+        probe = Canvas(layout, layout.create_cell('probe'))
+        rows_height, _ = draw_strip(probe, strip, devices, rows, end, trunks, spines)
+        layout.delete_cell(probe.cell.cell_index())
+        sign = 1 if index % 2 == 0 else -1
+        canvas = Canvas(layout, cell, offset if sign == 1 else offset + rows_height, sign)
+        _, strip_joints = draw_strip(canvas, strip, devices, rows, end, trunks, spines)
+        for net, y in strip_joints.items():
+            joints.setdefault(net, []).append(y)
+        offset += rows_height
+        rails.append((offset, 'n' if sign == 1 else 'p'))
+
+    # rails and the supply spines
+    top_canvas = Canvas(layout, cell)
+    for y, kind in rails:
+        rail(top_canvas, 0, rail_end, y, kind)
+        net = 'vss' if kind == 'p' else 'vdd'
+        x = spines[net] + SPINE_WIDTH // 2
+        for dx in (-400, 0, 400):
+            via1(top_canvas, x + dx, y)
+            via2(top_canvas, x + dx, y)
+        top_canvas.box(MET2, x - 600, y - 200, x + 600, y + 200)
+    for net in RAILS:
+        x = spines[net]
+        top_canvas.box(MET3, x, -300, x + SPINE_WIDTH, offset + 300)
+        top_canvas.label(MET3, x + SPINE_WIDTH // 2, offset // 2 // 5 * 5, net)
+
+    # capacitors right of the trunks, bottom plate tapped from a vss rail
+    cap_x = rail_end + 3000
+    vss_rails = [y for y, kind in rails if kind == 'p']
+    cap_y = vss_rails[len(vss_rails) // 2] - 5000
+    cap_top = draw_capacitors(top_canvas, devices, cap_x, cap_y)
+    tap_y = min((y for y in vss_rails if cap_y + 1000 <= y <= cap_top - 1000), default=None)
+    if tap_y is None:
+        raise ValueError('no vss rail meets the capacitor plate')
+    for dx in (-400, 0):
+        via1(top_canvas, rail_end - 300 + dx, tap_y)
+        via2(top_canvas, rail_end - 300 + dx, tap_y)
+    top_canvas.box(MET2, rail_end - 900, tap_y - 200, rail_end, tap_y + 200)
+    top_canvas.box(MET3, rail_end - 900, tap_y - 300, cap_x, tap_y + 300)
+
+    # trunks, and the off trunk strapped to the capacitors' top plate
+    off_strap = (cap_y + cap_top) // 2 // 5 * 5
+    for net, x in trunks.items():
+        ys = joints.get(net, [])
+        if net == CAPACITOR_NET:
+            ys = ys + [off_strap]
+            top_canvas.box(MET4, x - 200, off_strap - 1000, cap_x + 1000, off_strap + 1000)
+        if len(ys) < 2:
+            raise ValueError(f'trunk {net} joins {len(ys)} strips')
+        top_canvas.box(MET4, x - 200, min(ys) - 250, x + 200, max(ys) + 250)
+        if net in PORTS:
+            top_canvas.label(MET4, x, (min(ys) + max(ys)) // 2 // 5 * 5, net)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = cell.bbox()
+    return box.width() * layout.dbu, box.height() * layout.dbu
+
+
+def main():
+    parser = argparse.ArgumentParser(description='draw the pfdcp cell')
+    parser.add_argument('output', nargs='?', default=str(ROOT / 'build' / 'gds' / 'pfdcp.gds'))
+    arguments = parser.parse_args()
+    width, height = build(Path(arguments.output))
+    print(f'pfdcp {width:.2f} um by {height:.2f} um, written to {arguments.output}')
+
+
+if __name__ == '__main__':
+    main()
