@@ -511,79 +511,101 @@ def build(output):
     cell = layout.create_cell('pfdcp')
 
     plans = [plan_strip(strip, devices) for strip in STRIPS]
-    strips_end = max(end for _, end in plans)
+    ends = [end for _, end in plans]
 
-    # nets that leave their strip get a metal 4 trunk right of the strips; off is the last, beside its capacitors
+    # strip heights, then their places: every other strip mirrored so that neighbours share a rail
+    heights = []
+    for strip, (rows, end) in zip(STRIPS, plans):
+        probe = Canvas(layout, layout.create_cell('probe'))
+        heights.append(draw_strip(probe, strip, devices, rows, end, {}, dict(SPINES, end=end))[0])
+        layout.delete_cell(probe.cell.cell_index())
+    bottoms = [sum(heights[:index]) for index in range(len(STRIPS))]
+    total = sum(heights)
+
+    # a net that leaves its strip rises on a metal 4 trunk just right of the strips that it joins,
+    # which keeps the detector's reset and output nets short
     seen = {}
     for strip, (rows, _) in zip(STRIPS, plans):
         for kind, rail_net in (('n', 'vss'), ('p', 'vdd')):
             for name in rows[kind]['names']:
                 for net in exit_nets(devices[name], rail_net):
-                    seen.setdefault(net, set()).add(strip['name'])
-    shared = sorted(net for net, names in seen.items() if len(names) > 1 and net not in RAILS)
-    if CAPACITOR_NET in shared:
-        shared.remove(CAPACITOR_NET)
-    shared.append(CAPACITOR_NET)
-    trunk_start = strips_end + 1500
-    trunks = {net: trunk_start + index * TRUNK_PITCH for index, net in enumerate(shared)}
-    trunk_end = trunk_start + len(shared) * TRUNK_PITCH
-    rail_end = trunk_end + 1000
-    spines = dict(SPINES)
-    spines['end'] = rail_end + 1000
+                    seen.setdefault(net, set()).add(STRIPS.index(strip))
+    shared = [net for net, members in seen.items() if len(members) > 1 and net not in RAILS]
+    wanted = {net: max(ends[index] for index in seen[net]) + 1500 for net in shared}
+    trunks = {}
+    x = 0
+    for net in sorted(shared, key=lambda net: (wanted[net], net)):
+        if net == CAPACITOR_NET:
+            continue
+        x = max(wanted[net], x + TRUNK_PITCH)
+        trunks[net] = x
 
-    # strips stacked, every other one mirrored so that neighbours share a rail
-    offset = 0
-    rails = [(0, 'p')]
+    # the off-side capacitors sit right of the detector strips, clear of every trunk that passes them,
+    # with the off trunk rising under their top plate
+    size = nm(devices[CAPACITORS[0]]['w'])
+    cap_height = len(CAPACITORS) * size + (len(CAPACITORS) - 1) * 2000
+    detector = [index for index, strip in enumerate(STRIPS) if strip['name'] in ('fb', 'ref')]
+    cap_y = bottoms[min(detector)] + 1500
+    cap_top_wanted = cap_y + cap_height + 500
+
+    def span(net):
+        return min(bottoms[index] for index in seen[net]), max(bottoms[index] + heights[index] for index in seen[net])
+
+    passing = [x for net, x in trunks.items() if span(net)[1] > cap_y - 1000 and span(net)[0] < cap_top_wanted]
+    cap_x = max(passing + [max(ends[index] for index in detector)]) + 3000
+    trunks[CAPACITOR_NET] = cap_x + 2000
+    if any(x >= cap_x - 1000 for net, x in trunks.items() if net != CAPACITOR_NET
+           and span(net)[1] > cap_y - 1000 and span(net)[0] < cap_top_wanted):
+        raise ValueError('a trunk runs under the capacitors')
+
+    spines = dict(SPINES)
     joints = {}
     for index, (strip, (rows, end)) in enumerate(zip(STRIPS, plans)):
-        rows_height = None
-        probe = Canvas(layout, layout.create_cell('probe'))
-        rows_height, _ = draw_strip(probe, strip, devices, rows, end, trunks, spines)
-        layout.delete_cell(probe.cell.cell_index())
         sign = 1 if index % 2 == 0 else -1
-        canvas = Canvas(layout, cell, offset if sign == 1 else offset + rows_height, sign)
+        canvas = Canvas(layout, cell, bottoms[index] if sign == 1 else bottoms[index] + heights[index], sign)
+        spines['end'] = end + 1800
         _, strip_joints = draw_strip(canvas, strip, devices, rows, end, trunks, spines)
         for net, y in strip_joints.items():
             joints.setdefault(net, []).append(y)
-        offset += rows_height
-        rails.append((offset, 'n' if sign == 1 else 'p'))
 
-    # rails and the supply spines
+    # rails, each as long as the longer of its two strips, and the supply spines
     top_canvas = Canvas(layout, cell)
-    for y, kind in rails:
-        rail(top_canvas, 0, rail_end, y, kind)
+    rails = []
+    for index in range(len(STRIPS) + 1):
+        neighbours = [ends[k] for k in (index - 1, index) if 0 <= k < len(STRIPS)]
+        kind = 'p' if index % 2 == 0 else 'n'
+        y = bottoms[index] if index < len(STRIPS) else total
+        rails.append((y, kind, max(neighbours) + 1500))
+    for y, kind, end in rails:
+        rail(top_canvas, 0, end, y, kind)
         net = 'vss' if kind == 'p' else 'vdd'
-        x = spines[net] + SPINE_WIDTH // 2
+        x = SPINES[net] + SPINE_WIDTH // 2
         for dx in (-400, 0, 400):
             via1(top_canvas, x + dx, y)
             via2(top_canvas, x + dx, y)
         top_canvas.box(MET2, x - 600, y - 200, x + 600, y + 200)
     for net in RAILS:
-        x = spines[net]
-        top_canvas.box(MET3, x, -300, x + SPINE_WIDTH, offset + 300)
-        top_canvas.label(MET3, x + SPINE_WIDTH // 2, offset // 2 // 5 * 5, net)
+        x = SPINES[net]
+        top_canvas.box(MET3, x, -300, x + SPINE_WIDTH, total + 300)
+        top_canvas.label(MET3, x + SPINE_WIDTH // 2, total // 2 // 5 * 5, net)
 
-    # capacitors right of the trunks, bottom plate tapped from a vss rail
-    cap_x = rail_end + 3000
-    vss_rails = [y for y, kind in rails if kind == 'p']
-    cap_y = vss_rails[len(vss_rails) // 2] - 5000
+    # capacitor bottom plate tapped from the vss rail between the detector halves
     cap_top = draw_capacitors(top_canvas, devices, cap_x, cap_y)
-    tap_y = min((y for y in vss_rails if cap_y + 1000 <= y <= cap_top - 1000), default=None)
-    if tap_y is None:
+    taps = [(y, end) for y, kind, end in rails if kind == 'p' and cap_y + 1000 <= y <= cap_top - 1000]
+    if not taps:
         raise ValueError('no vss rail meets the capacitor plate')
+    tap_y, tap_end = taps[0]
     for dx in (-400, 0):
-        via1(top_canvas, rail_end - 300 + dx, tap_y)
-        via2(top_canvas, rail_end - 300 + dx, tap_y)
-    top_canvas.box(MET2, rail_end - 900, tap_y - 200, rail_end, tap_y + 200)
-    top_canvas.box(MET3, rail_end - 900, tap_y - 300, cap_x, tap_y + 300)
+        via1(top_canvas, tap_end - 300 + dx, tap_y)
+        via2(top_canvas, tap_end - 300 + dx, tap_y)
+    top_canvas.box(MET2, tap_end - 900, tap_y - 200, tap_end, tap_y + 200)
+    top_canvas.box(MET3, tap_end - 900, tap_y - 300, cap_x, tap_y + 300)
 
-    # trunks, and the off trunk strapped to the capacitors' top plate
-    off_strap = (cap_y + cap_top) // 2 // 5 * 5
+    # trunks; the off trunk ends under the capacitors' top plate
     for net, x in trunks.items():
         ys = joints.get(net, [])
         if net == CAPACITOR_NET:
-            ys = ys + [off_strap]
-            top_canvas.box(MET4, x - 200, off_strap - 1000, cap_x + 1000, off_strap + 1000)
+            ys = ys + [cap_y + 1000]
         if len(ys) < 2:
             raise ValueError(f'trunk {net} joins {len(ys)} strips')
         top_canvas.box(MET4, x - 200, min(ys) - 250, x + 200, max(ys) + 250)
