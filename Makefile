@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: setup test rtl bench loop loop-full loop-worst plots phase-noise step signoff release
+.PHONY: setup test rtl layout layout-picture bench loop loop-full loop-worst plots phase-noise step signoff release
 
 setup: $(VENV)/.installed
 
@@ -22,19 +22,25 @@ rtl:
 	verilator --lint-only -Wall --top-module aurtx_ctrl $(RTL)
 	TMPDIR=/tmp yosys -q -e '.*' -p "read_slang -Weverything -Werror --top aurtx_ctrl $(RTL); hierarchy -check -top aurtx_ctrl; proc; check -assert"
 
-bench: setup
+layout: setup
+	$(PYTHON) layout/pfdcp.py build/gds/pfdcp.gds
+
+layout-picture: layout
+	$(PYTHON) layout/picture.py build/gds/pfdcp.gds doc/pfdcp_layout.png
+
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-loop: setup
+loop: layout
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m benches.plots lock build/signoff/aurtx.sim.loop/spec/loop/tt doc/lock_tt.png \
 		--run "signoff sim $(CONFIG) loop --corner tt"
 
 # long transistor runs outside the sign-off, each into its own folder
-loop-full: setup
+loop-full: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_run=full --out build/signoff/loop-full-$(CORNER)
 
-loop-worst: setup
+loop-worst: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) -D loop_run=worst --out build/signoff/loop-worst-$(CORNER)
 
 plots: setup
@@ -42,18 +48,18 @@ plots: setup
 	$(PYTHON) -m benches.plots tuning build/signoff/aurtx.sim.vco/spec/vco/tt doc/tuning_tt.png \
 		--run "signoff sim $(CONFIG) vco --corner tt"
 
-phase-noise: setup
+phase-noise: layout
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m benches.phase_noise_plot build/signoff/aurtx.sim.model/spec/model/tt/jitter doc/phase_noise.png \
 		--run "signoff sim $(CONFIG) model --corner tt"
 
-step: setup
+step: layout
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m benches.plots step build/signoff/aurtx.sim.loop/spec/loop/tt doc/step_response.png \
 		--run "signoff sim $(CONFIG) loop --corner tt"
 
-signoff: setup
+signoff: layout
 	signoff run $(CONFIG)
 
-release: setup
+release: layout
 	signoff run $(CONFIG) --release

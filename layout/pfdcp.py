@@ -31,7 +31,6 @@ PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
 LABELS = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PINS = {MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 # every length below is in nm
 CONTACT = 170

@@ -44,8 +44,9 @@ def main():
         properties.dither_pattern = 5 if layer in (64, 71, 89) else 0
         view.insert_layer(view.end_layers(), properties)
     view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = int(arguments.width * box.height() / box.width())
+    view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     view.save_image(arguments.png, arguments.width, height)
     print(f'wrote {arguments.png} from {arguments.gds}')
 
