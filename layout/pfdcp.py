@@ -142,8 +142,11 @@ def pairs(units):
 
 STRIPS = [
     # pump current sources, each in its own guard ring, units interleaved so that a gradient
-    # across the row moves every group alike; the reference and feed units sit in the middle
+    # across the row moves every group alike; the reference and feed units sit in the middle.
+    # in this channel and the next pump channel, the mirror gate lines and the switched nodes are
+    # kept apart by vss tracks, so a switching edge does not kick the sources' gates
     {'name': 'sources', 'ring': True,
+     'groups': [['iunit'] + xcp(['pgate', 'pgate0', 'pgate1', 'ngate0', 'ngate1']), None, xcp(['psum', 'nsum'])],
      'n': xcp(pairs(['xnfix1', 'xntwo1', 'xnfix3', 'xnfeed1', 'xnfix5', 'xnref', 'xnone1', 'xnfix6', 'xnfeed2',
                      'xnfix4', 'xntwo2', 'xnfix2'])),
      'p': xcp(pairs(['xpfix1', 'xptwo1', 'xpfix3', 'xpref1', 'xpfix5', 'xpone1', 'xpfix6', 'xpref2', 'xpfix4',
@@ -159,6 +162,8 @@ STRIPS = [
     # steering: each on switch beside its off twin, flanked by the series hold switch and its
     # always-on copy, which serve as their dummies; n and p in the same order
     {'name': 'switches', 'ring': False,
+     'groups': [['iunit'] + xcp(['pgate', 'pgate0', 'pgate1', 'ngate0', 'ngate1']), None,
+                xcp(['psum', 'nsum', 'off', 'uphold', 'dnhold', 'upidle', 'dnidle']) + ['vctrl']],
      'n': xcp(['xsel0n', 'xsel1n', 'xnpass0n', 'xnoff0', 'xppass0n', 'xnpass1n', 'xnoff1', 'xppass1n', 'xholdn',
                'xdnser', 'xdnon', 'xdnoff', 'xdnidle', 'xdnpark']),
      'p': xcp(['xsel0p', 'xsel1p', 'xnpass0p', 'xppass0p', 'xpoff0', 'xnpass1p', 'xppass1p', 'xpoff1', 'xholdp',
@@ -393,6 +398,24 @@ def exit_nets(device, rail):
     return nets
 
 
+def track_order(nets, groups):
+    """Supplies first, then each group of nets in turn with a vss shield track between groups.
+
+    A group of None stands for every net that no group names.
+    """
+    named = {net for group in groups if group for net in group}
+    unknown = sorted(named - set(nets))
+    if unknown:
+        raise ValueError(f'track groups name nets that the strip lacks: {unknown}')
+    order = sorted(net for net in nets if net in RAILS)
+    rest = sorted(net for net in nets if net not in RAILS and net not in named)
+    for index, group in enumerate(groups or [None]):
+        if index:
+            order.append('shield')
+        order += rest if group is None else sorted(group)
+    return order
+
+
 def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
     """One strip: vss rail at 0, n row, channel, p row and vdd rail, in the canvas's frame.
 
@@ -409,9 +432,14 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
                     nets.append(net)
     channel_bottom = n_top + ring + CHANNEL_MARGIN
     tracks = {}
-    order = sorted(nets, key=lambda net: (net not in RAILS, net))
+    order = track_order(nets, strip.get('groups', []))
+    shields = []
     for index, net in enumerate(order):
-        tracks[net] = channel_bottom + 140 + index * TRACK_PITCH
+        y = channel_bottom + 140 + index * TRACK_PITCH
+        if net == 'shield':
+            shields.append(y)
+        else:
+            tracks[net] = y
     channel_top = channel_bottom + len(order) * TRACK_PITCH + CHANNEL_MARGIN
     exit_line = channel_top + 200
     p_base = exit_line + ring + 300 + rows['p']['height']
@@ -451,6 +479,10 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
 
     # tracks, stretched to the spine of a supply or to the trunk of a net that leaves the strip
     joints = {}
+    for y in shields:
+        low = spines['vss'] + SPINE_WIDTH // 2
+        via2(canvas, low, y)
+        canvas.box(MET2, low - 185, y - 140, width, y + 140)
     for net, xs in spans.items():
         low, high = min(xs), max(xs)
         track = tracks[net]
