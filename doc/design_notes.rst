@@ -319,6 +319,20 @@ Shorter per-level runs
 Pump sweeps under the sign-off's ngspice settings
    With the HSPICE compatibility mode that the sign-off sets for ngspice, every point of the pump's DC sweeps needed gmin stepping (150 against 18 without it), and the pump runs took 20 to 25 s instead of 4 s. This was not changed.
 
+Layout
+------
+
+The ``pfdcp`` cell is drawn by ``layout/pfdcp.py`` with ``klayout.db`` alone, since the kit's KLayout device library cannot be loaded here. The script takes each device's size and nets from the schematic and places them by its own floorplan: five strips, each an n row and a p row facing one channel, with every other strip mirrored so that neighbours share a rail. In a channel each net has one straight metal 2 track, n-row terminals reach it on metal 1 and p-row terminals on metal 3, a net that leaves its strip rises on a metal 4 trunk beside the strips it joins, and the supplies run on two metal 3 spines at the left. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy at the same end of each. The pump's current sources are interleaved in two guard-ringed rows, and the off-side buffer and its capacitors sit beside the steering switches.
+
+Licons too close at the guard-ring corners
+   The first drawing failed DRC with 15 ``licon.2`` errors in the kit's KLayout deck and 10 in Magic, all where a vertical guard-ring column met the rail or the ring's far side, since the column placed its own licons up to its ends under those of the strip it joined. The columns now keep their licons 0.5 um clear of their ends. LVS matched from the first drawing.
+
+Detector trunks run across the pump's width
+   The first floorplan put every trunk right of the widest strip, the pump sources at 181 um, so the detector's reset and output nets (``rst``, ``rstb``, the AND inputs, up and dn) each carried about 100 um more metal 2 than their own strips need. Each trunk now sits just right of the strips it joins, the capacitors moved beside the detector, and the cell shrank from 27,044 to 22,639 um\ :sup:`2` (``signoff run signoff/pfdcp.toml --only drc,lvs``).
+
+Mirror gates beside the pump's switched nodes
+   With the tracks in name order, the extracted cell coupled ``pgate1`` to ``psum`` by 45 fF, ``ngate1`` to ``nsum`` by 31 fF and ``nsum`` to ``pgate`` by 29 fF, so a switching edge would kick the sources' gates. In the two pump channels the gate lines, the other nets and the switched nodes are now separate groups with a vss track between them, and those couplings fell to 8.3, 5.5 and 5.3 fF (the largest left between a gate line and a switched node is 14.7 fF, ``pgate`` to ``psum``, from the extracted netlist of ``signoff run signoff/pfdcp.toml --only pex``).
+
 Measurement code
 ----------------
 
