@@ -336,6 +336,9 @@ Detector trunks run across the pump's width
 Mirror gates beside the pump's switched nodes
    With the tracks in name order, the extracted cell coupled ``pgate1`` to ``psum`` by 45 fF, ``ngate1`` to ``nsum`` by 31 fF and ``nsum`` to ``pgate`` by 29 fF, so a switching edge would kick the sources' gates. In the two pump channels the gate lines, the other nets and the switched nodes are now separate groups with a vss track between them, and those couplings fell to 8.3, 5.5 and 5.3 fF (the largest left between a gate line and a switched node is 14.7 fF, ``pgate`` to ``psum``, from the extracted netlist of ``signoff run signoff/pfdcp.toml --only pex``).
 
+Pulses three times wider on the extracted cell
+   On the extracted ``pfdcp`` netlist the coincident UP and DN pulses at zero error read 780 and 785 ps at tt, against 226 and 233 ps on the schematic, and the detector's delay in the characterisation rose from 363 to 986 ps. The sigma of the pump's offset over the 20 samples rose to 65.9 ps, over the 50 ps limit, and the model's jitter at tt went from 8.60 to 8.72 ps and its reference spur from -115.1 to -84.9 dBc. The loop's static phase read 24.66 ps and its model agreement 7.1 %, so the static phase goal comes to 222 ps against its 150 ps (``pump``, ``model`` and ``loop`` benches, extracted ``pfdcp`` with the other blocks on their schematics, ``signoff sim`` at tt by hand). The extracted cell carries about 50 fF of wiring on each of ``rst`` and ``rstb`` and about 24 fF on each of up, upb, dn and dnb, which the schematic does not. The reset pulse row is judged in the ``pfd`` bench on the detector's own schematic, so it does not see this. No fix has been made yet, and the offset row stands on the pending list.
+
 Measurement code
 ----------------
 
