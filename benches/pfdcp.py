@@ -8,9 +8,10 @@ import numpy as np
 from aurtx import bench, deck, measure, pump_measure, spice, transfer_measure
 from benches import pfd
 
-# N of 16 at mid vctrl, where the loop starts and the pump runs its full 40 uA
-SELECTION = 2
-VCTRL = 0.875
+# N of 12 at 0.6 V, the worst of N of 12 and 16 at the lock range's ends and middle
+# in runs by hand at ss and -40 c
+SELECTION = 0
+VCTRL = 0.6
 
 ERRORS_PS = (20, 30, 40, 50, 70, 100, 150, 200, 300, 500, 700, 1000)
 LEAD_IN = 2

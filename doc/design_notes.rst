@@ -90,7 +90,7 @@ Detector starting with DN asserted
    The detector's flip-flops can settle either way at the operating point. In one of the group draws above DN started asserted, the off-side node sat near 1.6 V, and the buffer was still slewing it back 20 ns later, so that draw read 609 ps. The transient now guides up, upb, dn and dnb to their reset levels by a nodeset, and the bench fails when UP or DN starts asserted. The same draw then read 2.5 ps, and the 60 samples at tt, ss and ff were unchanged.
 
 Transfer of the detector and pump
-   The ``pfdcp`` bench drives the pfdcp cell through its pins as the ``pfd`` bench drives the detector, with ref through its 200 Ohm source and fb from a copy of the divider's output stage, and loads it with the filter. It holds each error of 0, ±20, 30, 40, 50, 70, 100, 150, 200, 300, 500, 700 and 1000 ps for three reference cycles in one transient, each size with both signs in turn, so C1 stays within 2 mV of its start. The charge into the filter is integrated over each of the last two cycles of a point, which must agree within 0.02 fC and 2 % of Icp times the error, and the error is read at the cell's pins. Icp is the mean of the cell's source and sink currents at the same point, each read at the end of a long hold with one output on. The point is N = 16 at 0.875 V, where the loop starts and the pump carries its largest current. ``signoff sim signoff/pfdcp.toml pfdcp --corner X`` reads on the schematic:
+   The ``pfdcp`` bench drives the pfdcp cell through its pins as the ``pfd`` bench drives the detector, with ref through its 200 Ohm source and fb from a copy of the divider's output stage, and loads it with the filter. It holds each error of 0, ±20, 30, 40, 50, 70, 100, 150, 200, 300, 500, 700 and 1000 ps for three reference cycles in one transient, each size with both signs in turn, so C1 stays within 2 mV of its start. The charge into the filter is integrated over each of the last two cycles of a point, which must agree within 0.02 fC and 2 % of Icp times the error, and the error is read at the cell's pins. Icp is the mean of the cell's source and sink currents at the same point, each read at the end of a long hold with one output on. The point is N = 12 at 0.6 V, the worst of six points tried at ss and -40 C with the sign-off's headers (runs by hand, schematic). It read 18.18 % there, and 11.91 and 11.96 % at N = 12 and 0.875 and 1.15 V, and 15.89, 12.08 and 13.29 % at N = 16 and 0.6, 0.875 and 1.15 V. ``signoff sim`` reads on the schematic (``signoff/pfdcp.toml`` at ss and tt, ``signoff/aurtx.toml`` at ff, where both run the same cell at -40 C):
 
    .. list-table::
       :header-rows: 1
@@ -102,37 +102,37 @@ Transfer of the detector and pump
         - zero-error charge (fC)
         - Icp (uA)
       * - ss, -40 C
-        - 12.08
+        - 18.18
         - -20
         - 1
-        - -0.147
-        - 34.40
+        - -0.159
+        - 25.79
       * - ss, 125 C
-        - 7.11
+        - 10.96
         - -20
         - 1
-        - 0.072
-        - 31.91
+        - 0.192
+        - 23.92
       * - tt, -40 C
-        - 6.49
+        - 10.71
         - 20
         - 1
-        - -0.311
-        - 40.81
+        - -0.275
+        - 30.57
       * - tt, 27 C
-        - 8.12
-        - -70
+        - 9.17
+        - 1000
         - 1
-        - -0.316
-        - 39.84
+        - -0.046
+        - 29.84
       * - ff, -40 C
-        - 16.27
+        - 11.20
         - -50
         - 1
-        - -0.570
-        - 49.66
+        - -0.390
+        - 37.19
 
-   Both worst points have fb leading. At ss and -40 C, where the specification states the row, the charge with fb 20 ps ahead falls 12 % short of Icp times the error, while with ref 20 ps ahead it is within 1 %. At ff the charge with fb 50 ps ahead runs 16 % high, on the side that the note on the detector's gain at ff describes. The bench took 2.3 to 2.8 minutes of CPU a run.
+   At ss and -40 C, where the specification states the row, the charge with fb 20 ps ahead falls 18 % short of Icp times the error. The point is the worst at that corner only. At ff and -40 C the same bench at N = 16 and 0.875 V read 16.27 %, with the charge 16 % high with fb 50 ps ahead, on the side that the note on the detector's gain at ff describes. The bench took 2.3 to 2.8 minutes of CPU a run.
 
 Held pump currents read too early
    Icp was first read 10 to 18 ns after a lone ref or fb edge, where the currents were still moving by 1 to 2 %. With one output held on, the idle side's whole current runs into the off-side node, which the buffer cannot hold, so that node runs to a rail (0.04 V with UP on and 1.72 V with DN on at tt and -40 C) and the currents recover over hundreds of nanoseconds. An operating point with the outputs guided up by a nodeset settled with both outputs low, so it could not stand in. The bench now holds each output for about 500 ns, 1 us for UP because at ss and 125 C the source current settles only after some 700 ns, and reads the last 150 ns, whose two halves must agree within 0.1 %.
