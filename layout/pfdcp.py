@@ -136,6 +136,16 @@ def xcp(names):
     return [f'xcp.{name}' for name in names]
 
 
+# the and-gate and reset drivers sit beside the flip-flops' output copies that feed them, and the
+# nets that cross between the halves rise on short trunks through a gap left in both p rows
+LOCAL = xpfd(['ref_qa', 'fb_qa', 'ref_qb', 'fb_qb', 'rst', 'rstb'])
+
+
+def after(names, anchor, inserted):
+    index = names.index(anchor) + 1
+    return names[:index] + inserted + names[index:]
+
+
 def pairs(units):
     return [f'{unit}{half}' for unit in units for half in ('a', 'b')]
 
@@ -168,12 +178,12 @@ STRIPS = [
                'xdnser', 'xdnon', 'xdnoff', 'xdnidle', 'xdnpark']),
      'p': xcp(['xsel0p', 'xsel1p', 'xnpass0p', 'xppass0p', 'xpoff0', 'xnpass1p', 'xppass1p', 'xpoff1', 'xholdp',
                'xupser', 'xupon', 'xupoff', 'xupidle', 'xuppark'])},
-    {'name': 'fb', 'ring': False,
-     'n': xpfd([fb_twin(name) for name in REF_N] + ['xm115', 'xm116', 'xm117', 'xm123']),
-     'p': xpfd([fb_twin(name) for name in REF_P] + ['xm118', 'xm124'])},
-    {'name': 'ref', 'ring': False,
-     'n': xpfd(REF_N + ['xm113', 'xm114', 'xm119', 'xm121']),
-     'p': xpfd(REF_P + ['xm120', 'xm122'])},
+    {'name': 'fb', 'ring': False, 'local': LOCAL, 'gap_after': 'xpfd.xm89',
+     'n': xpfd(after([fb_twin(name) for name in REF_N], 'xm92', ['xm115', 'xm116', 'xm117', 'xm123'])),
+     'p': xpfd(after([fb_twin(name) for name in REF_P], 'xm89', ['xm118', 'xm124']))},
+    {'name': 'ref', 'ring': False, 'local': LOCAL, 'gap_after': 'xpfd.xm33',
+     'n': xpfd(after(REF_N, 'xm36', ['xm113', 'xm114', 'xm119', 'xm121'])),
+     'p': xpfd(after(REF_P, 'xm33', ['xm120', 'xm122']))},
 ]
 CAPACITORS = ['xcp.xoffcap1', 'xcp.xoffcap2']
 CAPACITOR_NET = 'xcp.off'
@@ -360,14 +370,20 @@ def device_size(device):
     return right + SOURCE_EXIT + DEVICE_GAP, top
 
 
-def place_row(names, devices, start):
-    """Origins along a row, in the given order."""
+def place_row(names, devices, start, gap_after=None, gap=0):
+    """Origins along a row, in the given order, with room for local trunks after one device."""
     origins = []
     x = start
+    gap_x = None
     for name in names:
         origins.append(x)
         x += device_size(devices[name])[0]
-    return origins, x - DEVICE_GAP + 130
+        if name == gap_after:
+            gap_x = x - DEVICE_GAP // 2
+            x += gap
+    if gap_after and gap_x is None:
+        raise ValueError(f'{gap_after} is not in its row')
+    return origins, x - DEVICE_GAP + 130, gap_x
 
 
 def plan_strip(strip, devices):
@@ -384,8 +400,10 @@ def plan_strip(strip, devices):
                 raise ValueError(f'{name} is a {device["model"]}, not in the {kind} row')
             if device['bulk'] != ('vss' if kind == 'n' else 'vdd'):
                 raise ValueError(f'{name} has its bulk on {device["bulk"]}')
-        origins, end = place_row(names, devices, start)
-        rows[kind] = {'names': names, 'origins': origins, 'end': end,
+        local = strip.get('local', [])
+        gap_after = strip.get('gap_after') if kind == 'p' else None
+        origins, end, gap_x = place_row(names, devices, start, gap_after, len(local) * TRUNK_PITCH + 800)
+        rows[kind] = {'names': names, 'origins': origins, 'end': end, 'gap': gap_x,
                       'height': max(device_size(devices[name])[1] for name in names)}
     return rows, max(rows['n']['end'], rows['p']['end']) + ring
 
@@ -447,21 +465,27 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
 
     # devices
     spans = {net: [] for net in nets}
+    pads = {net: [] for net in nets}
     for kind, base, flip, rail_net in (('n', n_base, False, 'vss'), ('p', p_base, True, 'vdd')):
         for name, origin in zip(rows[kind]['names'], rows[kind]['origins']):
             exits, _, _ = draw_device(canvas, devices[name], origin, base, flip, rail_net)
             for net, x, y in exits:
                 track = tracks[net]
+                # narrow wires between the via pads keep the detector's nets light
                 if kind == 'n':
-                    canvas.box(MET1, x - 130, y - 160, x + 130, track + 160)
+                    canvas.box(MET1, x - 70, y, x + 70, track)
+                    canvas.box(MET1, x - 130, track - 160, x + 130, track + 160)
                     via1(canvas, x, track)
+                    pads[net].append((x - 160, x + 160))
                 else:
-                    canvas.box(MET1, x - 130, exit_line - 160, x + 130, y + 160)
+                    canvas.box(MET1, x - 70, exit_line, x + 70, y)
+                    canvas.box(MET1, x - 130, exit_line - 160, x + 130, exit_line + 160)
                     via1(canvas, x, exit_line)
                     canvas.box(MET2, x - 185, exit_line - 140, x + 185, exit_line + 140)
                     via2(canvas, x, exit_line)
                     canvas.box(MET3, x - 165, track - 165, x + 165, exit_line + 165)
                     via2(canvas, x, track)
+                    pads[net].append((x - 185, x + 185))
                 spans[net].append(x)
 
     # guard rings, tied into the rails through their li
@@ -489,13 +513,25 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
         if net in RAILS:
             low = spines[net] + SPINE_WIDTH // 2
             via2(canvas, low, track)
+            pads[net].append((low - 185, low + 185))
         if net in trunks:
-            high = trunks[net]
-            via2(canvas, high, track)
-            canvas.box(MET3, high - 250, track - 250, high + 250, track + 250)
-            via3(canvas, high, track)
+            x = trunks[net]
+            low, high = min(low, x), max(high, x)
+            via2(canvas, x, track)
+            pads[net].append((x - 185, x + 185))
+            canvas.box(MET3, x - 250, track - 250, x + 250, track + 250)
+            via3(canvas, x, track)
             joints[net] = canvas.y(track)
-        canvas.box(MET2, low - 185, track - 140, high + 185, track + 140)
+        canvas.box(MET2, low, track - 70, high, track + 70)
+        # via pads closer than a wide gap are drawn as one, so no notch is left between them
+        merged = []
+        for start, stop in sorted(pads[net]):
+            if merged and start - merged[-1][1] < 400:
+                merged[-1][1] = max(merged[-1][1], stop)
+            else:
+                merged.append([start, stop])
+        for start, stop in merged:
+            canvas.box(MET2, start, track - 140, stop, track + 140)
         if net in PORTS and net not in trunks and net not in RAILS:
             canvas.label(MET2, (low + high) // 2 // 5 * 5, track, net)
     return height, joints
@@ -564,9 +600,15 @@ def build(output):
     shared = [net for net, members in seen.items() if len(members) > 1 and net not in RAILS]
     wanted = {net: max(ends[index] for index in seen[net]) + 1500 for net in shared}
     trunks = {}
+    for net in {net for strip in STRIPS for net in strip.get('local', [])}:
+        members = [index for index, strip in enumerate(STRIPS) if net in strip.get('local', [])]
+        gaps = {plans[index][0]['p']['gap'] for index in members}
+        if len(gaps) != 1 or seen.get(net) != set(members):
+            raise ValueError(f'local trunk {net} has gaps at {sorted(gaps)} in strips {members}, used in {seen.get(net)}')
+        trunks[net] = gaps.pop() + 400 + sorted(STRIPS[members[0]]['local']).index(net) * TRUNK_PITCH
     x = 0
     for net in sorted(shared, key=lambda net: (wanted[net], net)):
-        if net == CAPACITOR_NET:
+        if net == CAPACITOR_NET or net in trunks:
             continue
         x = max(wanted[net], x + TRUNK_PITCH)
         trunks[net] = x
