@@ -35,6 +35,19 @@ CELLS = {
 }
 
 
+def and_node(netlist):
+    """The pass AND's output inside the pfdcp cell, as the extracted or the schematic netlist names it."""
+    text = Path(netlist).read_text()
+    cell = re.search(r'(?ims)^\.subckt\s+pfdcp\s.*?^\.ends\b', text)
+    if not cell:
+        raise ValueError(f'{netlist} holds no pfdcp cell')
+    if re.search(r'(?m)\sxpfd_both\s', cell.group(0)):
+        return 'xpfdcp.xpfd_both'
+    if re.search(r'(?im)^xpfd\s', cell.group(0)):
+        return 'xpfdcp.xpfd.both'
+    raise ValueError(f'the pfdcp cell in {netlist} has neither an extracted and node nor a pfd instance')
+
+
 def edge_times(count):
     """Reference rising edges, one a cycle."""
     return FIRST_EDGE + PERIOD * np.arange(count)
@@ -172,7 +185,7 @@ def cycle_edges(table, vdd, rises):
     return ref, fb
 
 
-def transient_figures(table, vdd, rises):
+def transient_figures(table, vdd, rises, both):
     """Detector figures from the measured cycles, which follow the settling ones in the order of CASES."""
     t = table['time']
     level = vdd / 2
@@ -199,10 +212,8 @@ def transient_figures(table, vdd, rises):
     for name, key in (('lag', 'width_diff_20ps_ps'), ('lead', 'width_diff_m20ps_ps')):
         figures[key] = np.mean((up_widths - dn_widths)[case == name]) * 1e12
 
-    peaks = measure.window_peaks(t, table['v(xpfd.both)'], measured[zero] - PERIOD / 4, PERIOD / 2)
+    peaks = measure.window_peaks(t, table[f'v({both})'], measured[zero] - PERIOD / 4, PERIOD / 2)
     figures['and_peak_v'] = float(np.min(peaks))
-    stop = measured[zero][-1] + 3 * PERIOD / 4
-    figures['power_uw'] = -measure.average_power(t, table['i(vdetector)'], vdd, start, stop) * 1e6
     return figures
 
 
@@ -246,10 +257,12 @@ def main():
     rises = edge_times(len(errors))
     fb_rises = [rise + error - advance for rise, error in zip(rises, errors)]
     stop = rises[-1] + PERIOD / 2
-    vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(upb)', 'v(dn)', 'v(dnb)', 'v(xpfd.both)', 'i(vdetector)']
+    # the detector as drawn, in its cell with the pump; its supply is the cell's, so no detector power
+    both = and_node(env.netlist)
+    vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(upb)', 'v(dn)', 'v(dnb)', f'v({both})']
     spice.run(detector_deck(env, header, 'pfd driving the pump at zero and +-20 ps error', rises, fb_rises,
-                            MID_VCTRL, SELECTION, stop, MAX_STEP, vectors, cell='pfd'), folder, 'transient')
-    figures = transient_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises)
+                            MID_VCTRL, SELECTION, stop, MAX_STEP, vectors, cell='pfdcp'), folder, 'transient')
+    figures = transient_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises, both)
 
     log = spice.run(threshold_deck(env, header), folder, 'threshold')
     levels = spice.measures(log, required=('and_high', 'reset_threshold'))

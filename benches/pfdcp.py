@@ -15,7 +15,7 @@ VCTRL = 0.6
 
 ERRORS_PS = (20, 30, 40, 50, 70, 100, 150, 200, 300, 500, 700, 1000)
 LEAD_IN = 2
-SETTLING = 1
+SETTLING = 2
 MEASURED = 2
 
 # trtol=1 lets the truncation error place the steps at each edge. with the default trtol
