@@ -33,8 +33,8 @@ xm27 ref_q ref_qb ref_g5 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 xm28 ref_q rst vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears q one stage after the reset
 xm29 ref_q ref_setb ref_g5n vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-stack pull-down
 xm30 ref_g5n ref_qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-stack pull-down
-xm31 ref_g5c rst vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ in series with the set device and as wide, so the set edge stays fast
-xm32 ref_qa ref_setb ref_g5c vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sets the copy as fast as q
+xm31 ref_g5c rst vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ in series with the set device and as wide, so the set edge stays fast
+xm32 ref_qa ref_setb ref_g5c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the copy as fast as q
 xm33 ref_qa ref_qb ref_g5c vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds the copy, so narrow
 xm34 ref_qa rst vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the copy, light load
 xm35 ref_qa ref_setb ref_g5cn vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ two-stack pull-down
@@ -95,8 +95,8 @@ xm83 fb_q fb_qb fb_g5 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 p
 xm84 fb_q rst vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears q one stage after the reset
 xm85 fb_q fb_setb fb_g5n vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-stack pull-down
 xm86 fb_g5n fb_qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-stack pull-down
-xm87 fb_g5c rst vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ in series with the set device and as wide, so the set edge stays fast
-xm88 fb_qa fb_setb fb_g5c vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sets the copy as fast as q
+xm87 fb_g5c rst vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ in series with the set device and as wide, so the set edge stays fast
+xm88 fb_qa fb_setb fb_g5c vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the copy as fast as q
 xm89 fb_qa fb_qb fb_g5c vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds the copy, so narrow
 xm90 fb_qa rst vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the copy, light load
 xm91 fb_qa fb_setb fb_g5cn vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ two-stack pull-down
@@ -137,8 +137,8 @@ xm118 dummy_out dummy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=
 * reset input and drivers
 xm119 rst1 both vss vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide low-threshold pull-down sets a low switching point
 xm120 rst1 both vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak long pull-up keeps the switching point well below the and high level
-xm121 rst rst1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ only ends the reset, so modest
-xm122 rst rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ paces the reset, 156 ps at ff to 381 ps at ss and -40 c
+xm121 rst rst1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ only ends the reset, so modest
+xm122 rst rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ paces the reset, 156 ps at ff to 381 ps at ss and -40 c
 xm123 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch resets are off the critical path
 xm124 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch resets are off the critical path
 .ends
