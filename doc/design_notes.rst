@@ -93,7 +93,7 @@ Offset moved by the detector's output wiring
    The benches now simulate the pfdcp cell wherever the detector drives the pump, and its schematic carries no wiring on up, upb, dn and dnb, where 5 fF estimates stood before. The nominal offset at tt then moved from -8.3 to -15.9 ps and the pulse widths by under 1.3 ps, while the sigma over the 20 samples went from 29.5 to 29.3 ps (``pump`` bench, schematic, ``signoff sim`` at tt by hand). The same deck with the four 5 fF loads put back read -8.3 ps again, so the shift comes from those loads alone. The offset is therefore sensitive to the wiring of the detector's outputs, which the extracted cell will carry. The ``loop`` bench at tt moved with it, static phase from 16.78 to 20.51 ps, lock wander from 1.75 to 0.91 ps and model agreement from 2.3 to 1.5 %, while the ``model`` bench read the same phase margin, bandwidths and jitter and the ``gate`` bench the same shortest phase as before (schematic, ``signoff sim`` at tt by hand, before and after the cell).
 
 Transfer of the detector and pump
-   The ``pfdcp`` bench drives the pfdcp cell through its pins as the ``pfd`` bench drives the detector, with ref through its 200 Ohm source and fb from a copy of the divider's output stage, and loads it with the filter. It holds each error of 0, ±20, 30, 40, 50, 70, 100, 150, 200, 300, 500, 700 and 1000 ps for three reference cycles in one transient, each size with both signs in turn, so C1 stays within 2 mV of its start. The charge into the filter is integrated over each of the last two cycles of a point, which must agree within 0.02 fC and 2 % of Icp times the error, and the error is read at the cell's pins. Icp is the mean of the cell's source and sink currents at the same point, each read at the end of a long hold with one output on. The point is N = 12 at 0.6 V, the worst of six points tried at ss and -40 C with the sign-off's headers (runs by hand, schematic). It read 18.18 % there, and 11.91 and 11.96 % at N = 12 and 0.875 and 1.15 V, and 15.89, 12.08 and 13.29 % at N = 16 and 0.6, 0.875 and 1.15 V. ``signoff sim`` reads on the schematic (``signoff/pfdcp.toml`` at ss and tt, ``signoff/aurtx.toml`` at ff, where both run the same cell at -40 C):
+   The ``pfdcp`` bench drives the pfdcp cell through its pins as the ``pfd`` bench drives the detector, with ref through its 200 Ohm source and fb from a copy of the divider's output stage, and loads it with the filter. It holds each error of 0, ±20, 30, 40, 50, 70, 100, 150, 200, 300, 500, 700 and 1000 ps for four reference cycles in one transient, each size with both signs in turn, so C1 moves by at most 12 mV from its start (8.2 mV at ss and -40 C on the extracted cell). The charge into the filter is integrated over each of the last two cycles of a point (the first drawing needed two settling cycles at ff, where one left 2 % between the measured cycles), which must agree within 0.02 fC and 2 % of Icp times the error, and the error is read at the cell's pins. Icp is the mean of the cell's source and sink currents at the same point, each read at the end of a long hold with one output on. The point is N = 12 at 0.6 V, the worst of six points tried at ss and -40 C with the sign-off's headers (runs by hand, schematic). It read 18.18 % there, and 11.91 and 11.96 % at N = 12 and 0.875 and 1.15 V, and 15.89, 12.08 and 13.29 % at N = 16 and 0.6, 0.875 and 1.15 V. ``signoff sim`` reads on the schematic, with one settling cycle before the two measured (``signoff/pfdcp.toml`` at ss and tt, ``signoff/aurtx.toml`` at ff, where both run the same cell at -40 C):
 
    .. list-table::
       :header-rows: 1
@@ -134,6 +134,8 @@ Transfer of the detector and pump
         - 1
         - -0.390
         - 37.19
+
+   On the extracted cell the same bench reads 31.92 % at ss and -40 C (worst at -100 ps), 27.52 % at tt and -40 C, 29.94 % at tt and 45.49 % at ff (worst at -300 ps), monotonic at each, with zero-error charges of -3.28, -3.05, -2.62 and -3.17 fC (``signoff sim signoff/pfdcp.toml pfdcp`` by hand on a6a0ccb, extracted). Between 20 and 1000 ps the extracted transfer's gain is about 0.89 of Icp at the largest errors and up to 1.3 near -100 to -150 ps, where the drawn detector's pulses of 600 to 800 ps and its unequal up and dn paths shape the charge. The row stands on the pending list with the note on the wider pulses below.
 
    At ss and -40 C, where the specification states the row, the charge with fb 20 ps ahead falls 18 % short of Icp times the error. The point is the worst at that corner only. At ff and -40 C the same bench at N = 16 and 0.875 V read 16.27 %, with the charge 16 % high with fb 50 ps ahead, on the side that the note on the detector's gain at ff describes. The bench took 2.3 to 2.8 minutes of CPU a run.
 
@@ -388,7 +390,31 @@ Mirror gates beside the pump's switched nodes
    With the tracks in name order, the extracted cell coupled ``pgate1`` to ``psum`` by 45 fF, ``ngate1`` to ``nsum`` by 31 fF and ``nsum`` to ``pgate`` by 29 fF, so a switching edge would kick the sources' gates. In the two pump channels the gate lines, the other nets and the switched nodes are now separate groups with a vss track between them, and those couplings fell to 8.3, 5.5 and 5.3 fF (the largest left between a gate line and a switched node is 14.7 fF, ``pgate`` to ``psum``, from the extracted netlist of ``signoff run signoff/pfdcp.toml --only pex``).
 
 Pulses three times wider on the extracted cell
-   On the extracted ``pfdcp`` netlist the coincident UP and DN pulses at zero error read 780 and 785 ps at tt, against 226 and 233 ps on the schematic, and the detector's delay in the characterisation rose from 363 to 986 ps. The sigma of the pump's offset over the 20 samples rose to 65.9 ps, over the 50 ps limit, and the model's jitter at tt went from 8.60 to 8.72 ps and its reference spur from -115.1 to -84.9 dBc. The loop's static phase read 24.66 ps and its model agreement 7.1 %, so the static phase goal comes to 222 ps against its 150 ps (``pump``, ``model`` and ``loop`` benches, extracted ``pfdcp`` with the other blocks on their schematics, ``signoff sim`` at tt by hand). The extracted cell carries about 50 fF of wiring on each of ``rst`` and ``rstb`` and about 24 fF on each of up, upb, dn and dnb, which the schematic does not. The reset pulse row is judged in the ``pfd`` bench on the detector's own schematic, so it does not see this. No fix has been made yet, and the offset row stands on the pending list.
+   On the extracted ``pfdcp`` netlist the coincident UP and DN pulses at zero error read 780 and 785 ps at tt, against 226 and 233 ps on the schematic, and the detector's delay in the characterisation rose from 363 to 986 ps. The sigma of the pump's offset over the 20 samples rose to 65.9 ps, over the 50 ps limit, and the model's jitter at tt went from 8.60 to 8.72 ps and its reference spur from -115.1 to -84.9 dBc. The loop's static phase read 24.66 ps and its model agreement 7.1 %, so the static phase goal comes to 222 ps against its 150 ps (``pump``, ``model`` and ``loop`` benches, extracted ``pfdcp`` with the other blocks on their schematics, ``signoff sim`` at tt by hand). The extracted cell carries about 50 fF of wiring on each of ``rst`` and ``rstb`` and about 24 fF on each of up, upb, dn and dnb, which the schematic does not. The ``pfd`` bench judged its rows on the detector's own schematic at that time, so it did not see this.
+
+   A simulation of the same extracted deck with every wiring capacitor removed gave 233 ps pulses again, and one with the coupling capacitors moved to ground gave 640 ps, so it is the total wiring load, not coupling between complementary nets, that slows the detector. Its devices were sized with no wiring on its inner nets, and most of them are 0.42 to 1 um wide. The attempts so far, each measured on the extracted cell at tt with ``signoff sim`` by hand:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - drawing (commit)
+        - pulses at zero error (ps)
+        - pump offset sigma (ps)
+        - transfer gain error at ss, -40 C (%)
+      * - trunks right of the widest strip (7bf1774)
+        - 780, 785
+        - 65.9
+        - not run
+      * - AND and reset drivers beside the flip-flop copies, short trunks through a gap in the p rows, narrow wires between via pads (244dc29)
+        - 533 to 679 over the samples
+        - 62.4
+        - 32.46
+      * - the same with the qa set devices (``xm31``, ``xm32`` and their fb twins) and the reset driver (``xm121``, ``xm122``) doubled (4fca50e, reverted)
+        - 424 to 530 over the samples
+        - 57.4
+        - 22.72
+
+   Doubling those devices met the transfer row at ss and -40 C, but the transfer's error rose to 102 % at tt and 197 % at ff, where the shorter reset pulse lets the pump's gain near 100 to 300 ps of error rise far above Icp, and the bare schematic's narrower pulse at ff fell to 131 ps, under its 150 ps. It was reverted. The ``pfd`` bench now measures its rows on the drawn cell, where the wider pulse is 594, 808 and 446 ps at tt, ss and ff, and UP rise minus DN rise is 41.0, 24.9 and 53.9 ps (``signoff sim`` by hand on a6a0ccb, extracted). The delay difference comes from the floorplan: up and upb leave the ref strip, the farther of the two detector strips from the steering switches, on longer trunks than dn and dnb. The fix still to be made is a detector drawn for its wiring: rows with shared diffusion to shorten the nets, drivers sized against the extracted loads, and the switches placed between the two detector strips so that up and dn travel alike. The pulse width, delay match, offset and transfer rows stand on the pending list with these figures.
 
 Measurement code
 ----------------

@@ -107,9 +107,19 @@ nsel, band and override are shadow fields. They reach the pins in preset, one re
 
 The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor flags a lost reference after four fb cycles without a reference edge and clears it after 32 returned edges. While it is set, `lock` is forced low and the gate closes.
 
+## Drawn cell
+
+The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 189.4 by 121.3 um, 22,972 um² (`signoff run signoff/pfdcp.toml`), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
+
+![Layout of the pfdcp cell](doc/pfdcp_layout.png)
+
+The picture is made from the built GDS by `layout/picture.py` (`make layout-picture`).
+
+The drawn wiring slows the detector, whose devices were sized without it. Its coincident pulses at zero error widen from 226 to 232 ps on the schematic to 587 to 594 ps on the extracted cell at tt, and the pulse width, delay match, pump offset and transfer rows miss on the extracted cell. They stand on the pending list with their figures, and the design notes give the attempts and the fix still to be made.
+
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low), with 20 fixed-seed mismatch samples for the pump's offset, and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. It also plants each fault of `tests/faults/` in a copy of the project and requires the row it names to fail. `signoff/pfdcp.toml` is the drawn detector-and-pump cell, which is not drawn yet. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
+The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low), with 20 fixed-seed mismatch samples for the pump's offset, and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. It also plants each fault of `tests/faults/` in a copy of the project and requires the row it names to fail. `signoff/pfdcp.toml` judges the drawn detector-and-pump cell alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and its transfer rows on the extracted netlist. It also plants the layout fault of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
 
 The loop is judged in the specification's two-run form. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump and filter on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. The transistor run has every block on transistors, starts at the transistor ring's own lock, and applies a 600 ps reference step that the model repeats. The whole transistor run from preset is a make target outside CI.
 
@@ -125,6 +135,8 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 | target | what it does |
 |---|---|
 | `make rtl` | lints the controller with Verilator and reads it with Yosys |
+| `make layout` | draws the pfdcp cell into `build/gds/pfdcp.gds` |
+| `make layout-picture` | the same and its picture, `doc/pfdcp_layout.png` |
 | `make loop` | the typical-corner loop bench and its lock plot, `doc/lock_tt.png` |
 | `make plots` | the tuning curves at tt, `doc/tuning_tt.png` |
 | `make phase-noise` | the model bench at tt and its phase noise by source, `doc/phase_noise.png` |
@@ -133,9 +145,9 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 | `make loop-worst CORNER=ff` | the transistor step run at the worst pump point, into `build/signoff/loop-worst-CORNER` |
 | `make signoff`, `make release` | the whole sign-off, and the same with the release bars |
 
-The two long loop runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test` and `make rtl`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+The two long loop runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test`, `make rtl` and `make layout`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
-ngspice, Icarus Verilog, Verilator, Yosys, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, numba, matplotlib, cocotb and pytest.
+ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, numba, matplotlib, cocotb, pytest and klayout.
 
 ## Blocks
 
@@ -146,6 +158,7 @@ ngspice, Icarus Verilog, Verilator, Yosys, `signoff` and the SKY130 kit under `$
 | ota | `blocks/ota.spice` | `inp inn out nbias vdd vss` |
 | pfd | `blocks/pfd.spice` | `ref fb up upb dn dnb vdd vss` |
 | cp | `blocks/cp.spice` | `up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd vss` |
+| pfdcp | `blocks/pfdcp.spice` | `ref fb up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd vss` (up, upb, dn and dnb are pins for test only) |
 | lpf | `blocks/lpf.spice` | `vctrl preset vdd vss` |
 | vco | `blocks/vco.spice` | `vctrl band0 band1 band2 band3 ifix fast out vdd vss` |
 | div2 | `blocks/div2.spice` | `in rst out vdd vss` |
@@ -165,5 +178,6 @@ Logic inputs are active high. `nsel` is 0, 1 or 2 for N of 12, 14 or 16, and set
 | `benches/` | the command benches that `signoff` runs, the logic and gate testbenches, the plots, and behavioural stand-ins of every block |
 | `aurtx/` | measurement code and the ngspice runner |
 | `tests/` | tests of the measurement code and the model; `tests/cases/` holds their input files and `tests/faults/` the planted faults |
+| `layout/` | the drawing script of the pfdcp cell and the picture script |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design review table, design notes and plots |
