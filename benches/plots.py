@@ -38,7 +38,7 @@ def step(folder, output, caption, prefix):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     start = table["ref_edge_s"][0]
     cycles = (table["ref_edge_s"] - start) * 50e6
-    axes.plot(cycles, table["transistor_error_s"] * 1e12, "o-", markersize=3, label="transistors (schematic)")
+    axes.plot(cycles, table["transistor_error_s"] * 1e12, "o-", markersize=3, label="transistors, extracted pfdcp")
     axes.plot(cycles, table["model_error_s"] * 1e12, "s--", markersize=3, label="model")
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("phase error (ps)")

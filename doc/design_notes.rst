@@ -417,7 +417,7 @@ Pulses three times wider on the extracted cell
    Doubling those devices met the transfer row at ss and -40 C, but the transfer's error rose to 102 % at tt and 197 % at ff, where the shorter reset pulse lets the pump's gain near 100 to 300 ps of error rise far above Icp, and the bare schematic's narrower pulse at ff fell to 131 ps, under its 150 ps. It was reverted. The ``pfd`` bench now measures its rows on the drawn cell, where the wider pulse is 594, 808 and 446 ps at tt, ss and ff, and UP rise minus DN rise is 41.0, 24.9 and 53.9 ps (``signoff sim`` by hand on a6a0ccb, extracted). The delay difference comes from the floorplan: up and upb leave the ref strip, the farther of the two detector strips from the steering switches, on longer trunks than dn and dnb. The fix still to be made is a detector drawn for its wiring: rows with shared diffusion to shorten the nets, drivers sized against the extracted loads, and the switches placed between the two detector strips so that up and dn travel alike. The pulse width, delay match, offset and transfer rows stand on the pending list with these figures.
 
 Loop on the extracted cell
-   With the first drawing of the cell (7bf1774) in the loop, the settling run locked at every corner with 0.76, 0.63 and 2.08 ps of wander at tt, ss and ff, against 1.75, 0.66 and 4.17 ps on the schematic (CI of 4375c1f), at 0.8865, 0.7678 and 0.8737 V against 0.887, 0.768 and 0.874 V. The transistor run's static phase read 24.66, 34.59 and 31.16 ps against 16.78, 9.96 and 12.65 ps, and the model agreement 7.1, 7.2 and 7.2 % against 2.3, 3.5 and 2.7 % (``signoff sim signoff/aurtx.toml loop`` by hand, extracted). The loop bench took 19.1, 27.7 and 21.7 minutes of CPU, against 13.0, 18.2 and 15.6, most of it in the settling run.
+   With the first drawing of the cell (7bf1774) in the loop, the settling run locked at every corner with 0.76, 0.63 and 2.08 ps of wander at tt, ss and ff, against 1.75, 0.66 and 4.17 ps on the schematic (CI of 4375c1f), at 0.8865, 0.7678 and 0.8737 V against 0.887, 0.768 and 0.874 V. The transistor run's static phase read 24.66, 34.59 and 31.16 ps against 16.78, 9.96 and 12.65 ps, and the model agreement 7.1, 7.2 and 7.2 % against 2.3, 3.5 and 2.7 % (``signoff sim signoff/aurtx.toml loop`` by hand, extracted). The loop bench took 19.1, 27.7 and 21.7 minutes of CPU, against 13.0, 18.2 and 15.6, most of it in the settling run. With the cell as it now stands (CI of 3637c42) the wander reads 1.27, 0.64 and 2.29 ps, the lock voltage 0.8866, 0.7678 and 0.8737 V, the static phase 39.69, 57.72 and 38.97 ps and the model agreement 12.1, 7.3 and 17.2 %, and the bench took 17.2, 23.6 and 18.7 minutes of CPU. Both the static phase and the model's error grew from the first drawing to this one, and the cause of that was not isolated.
 
 Measurement code
 ----------------

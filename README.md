@@ -18,23 +18,24 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 4375c1f, which ran every bench at every corner on eight cores. A schematic figure is simulated on the kit's transistors and passives with junction areas and estimated wire loads. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner. No figure comes from an extracted layout yet.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 3637c42, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner, with the pump and detector taken from the extracted cell.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.75 | 0.66 | 4.17 | loop settling run: pump and detector on transistors, ring and dividers fitted |
-| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1039 | 1031 | loop settling run: pump and detector on transistors, ring and dividers fitted |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 16.8 | 10.0 | 12.7 | schematic, loop transistor run |
-| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 29.5 | | | schematic, pump |
-| static phase plus three pump sigmas (goal) | ≤ 150 ps | 105.3 | | | schematic |
-| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.3 | 3.5 | 2.7 | model and schematic, loop |
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.27 | 0.64 | 2.29 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1040 | 1032 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 39.7 | 57.7 | 39.0 | extracted pfdcp, loop transistor run |
+| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`, missed) | ≤ 50 ps | 62.4 | | | extracted pfdcp, pump |
+| static phase plus three pump sigmas (goal, missed) | ≤ 150 ps | 244.8 | | | extracted pfdcp |
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 12.1 | 7.3 | 17.2 | model and extracted pfdcp, loop |
 | smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 56.8 | 60.0 | 56.0 | model |
 | loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.88 to 2.43 | 0.79 to 1.77 | 1.21 to 2.95 | model |
 | reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 12.2 | 12.2 | 12.2 | model with the RTL |
-| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.60 | 9.31 | 8.02 | model (ISF and .noise) |
-| reference spur (stretch) | ≤ −35 dBc | −112.5 | −89.7 | −88.7 | model |
-| shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | schematic, gate |
-| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.67 | | | schematic, loop |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.68 | 9.44 | 8.06 | model (ISF and .noise) |
+| reference spur (stretch) | ≤ −35 dBc | −72.0 | −99.2 | −68.4 | model |
+| shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
+| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.78 | | | extracted pfdcp, loop |
+| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, missed; `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 31.9, 1 | | extracted pfdcp, pfdcp |
 | lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
 | highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 918 | 1756 | schematic, vco |
 | logic bench failures, scenarios and unknown outputs after reset | 0, ≥ 3, 0 | 0, 18, 0 | | | RTL, logic |
@@ -43,9 +44,9 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| narrower and wider coincident UP and DN pulse at zero error | 150 to 400 ps | 226, 232 | 312, 312 | 155, 162 | pfd |
-| UP rise minus DN rise with real drivers and the pump as load | ±20 ps | 3.27 | −2.98 | 4.63 | pfd |
-| AND high level above the reset input's threshold | ≥ 150 mV | 659 | 620 | 755 | pfd |
+| narrower and wider coincident UP and DN pulse at zero error (upper bound missed) | 150 to 400 ps | 587, 594 | 785, 808 | 418, 446 | pfd, extracted pfdcp |
+| UP rise minus DN rise with real drivers and the pump as load (missed) | ±20 ps | 41.0 | 24.9 | 53.9 | pfd, extracted pfdcp |
+| AND high level above the reset input's threshold | ≥ 150 mV | 659 | 620 | 755 | pfd, schematic DC run |
 | up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.75, 0.90 | 0.52, 0.85 | 0.96, 1.07 | cp |
 | current into vctrl with hold set | ≤ 10 nA | 0.002 | 0.12 | 0.002 | cp |
 | preset settling of the C1 node to 5 mV | ≤ 1000 ns | 510 | 707 | 360 | cp |
@@ -57,7 +58,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | largest excursion of a ring or bank node beyond a rail | ≤ 200 mV | 56.9 | 54.9 | 54.6 | vco |
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | 0.058 | −0.017 | −0.004 | vco |
 
-The sign-off judges the pump's sigma at tt. The same bench gave 39.4 ps at ss and 21.4 ps at ff (`signoff sim signoff/aurtx.toml pump --corner X`, schematic, run by hand), so the goal reads about 128 ps at ss and 77 ps at ff with that run's static phase. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip. The loop bench took 13.0, 18.2 and 15.6 minutes of CPU at tt, ss and ff, and the model bench 10.6, 9.9 and 12.3 minutes. The whole transistor loop from preset (`make loop-full`) took 24 to 38 minutes of CPU a corner and settled to 14.1, 1.2 and 19.7 ps of static phase (schematic, run once by hand on the design before the I_fix mirror was degenerated; see the design notes). Kvco/f and the band step miss the plan's budgets and stand on the pending list. The loop meets its margin and bandwidth rows over that spread, with the least margin at ff (56.0°, N = 14, band 13).
+The sign-off judges the pump's sigma at tt, where the drawn detector's wider pulses raise it from 29.3 ps on the schematic to 62.4 ps. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip. The loop bench took 17.2, 23.6 and 18.7 minutes of CPU at tt, ss and ff. The whole transistor loop from preset (`make loop-full`) took 24 to 38 minutes of CPU a corner and settled to 14.1, 1.2 and 19.7 ps of static phase (schematic, run once by hand on the design before the I_fix mirror was degenerated; see the design notes). Kvco/f and the band step miss the plan's budgets, and the detector's pulse width and delay match, the pump's offset and the cell's transfer miss on the extracted cell; all stand on the pending list. The loop meets its margin and bandwidth rows over that spread, with the least margin at ff (56.0°, N = 14, band 13).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -67,7 +68,7 @@ The sign-off judges the pump's sigma at tt. The same bench gave 39.4 ps at ss an
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The lock, step and tuning plots are made by `benches/plots.py` from the loop bench's run folder of the CI run above and the vco bench's run folder of the same run, and the phase noise plot by `benches/phase_noise_plot.py` from a model bench run at tt on commit 9827332 (`make phase-noise`), whose jitter of 8.60 ps equals the CI run's.
+The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell. The tuning plot comes from the vco bench's run folder of the CI run of 4375c1f, whose vco figures the run above repeats, and the phase noise plot by `benches/phase_noise_plot.py` from a model bench run at tt on commit 9827332 (`make phase-noise`), before the cell was drawn, whose jitter of 8.60 ps the extracted cell moves to 8.68 ps.
 
 ## Controller
 
