@@ -36,6 +36,7 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx
 | shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
 | power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.78 | | | extracted pfdcp, loop |
 | charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, missed; `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 31.9, 1 | | extracted pfdcp, pfdcp |
+| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 29.9 | 26.7 | 45.5 | extracted pfdcp, pfdcp (`signoff run signoff/pfdcp.toml` in the same CI run) |
 | lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
 | highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 918 | 1756 | schematic, vco |
 | logic bench failures, scenarios and unknown outputs after reset | 0, ≥ 3, 0 | 0, 18, 0 | | | RTL, logic |
