@@ -296,6 +296,26 @@ False loss of reference during bias
 Status register bits overlapping
    The plan placed write_error at status bit 4 and the found band at bits 7:4. write_error keeps bit 4, and the found band is read in bits 7:4 of the band register.
 
+Controller through the stock flow
+---------------------------------
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd (``flow/run.sh``, ``flow/config.mk`` and ``flow/aurtx_ctrl.sdc``), and the ``flow`` bench times the routed netlist with its extracted parasitics at each corner alone, with a 5 % derate. ref_clk is timed at 20 ns and fb_clk at its fastest, with band 0 at ff and vctrl at the supply over the smallest N. In lock fb_clk runs at the reference frequency with its rising edge on that of ref_clk, so a second clock on the fb_clk port, fb_lock, times the crossings launched on a falling edge as half-cycle paths against ref_clk. The fast fb_clk is asynchronous to ref_clk, and the two fb clocks are physically exclusive.
+
+Yosys's reader rejecting the Gray decoder
+   The flow's default Verilog reader rejects the function in ``fb_counter.sv``. The flow reads the RTL through slang (``SYNTH_HDL_FRONTEND = slang``), as ``make rtl`` does.
+
+Two clocks on one port stop the tree builder
+   With fb_lock created beside fb_clk on the same port, clock tree synthesis stopped with CTS-0114. fb_lock is now created only once the tree is built, when the constraints are read again in ``flow/post_cts.tcl``.
+
+Exclusive group lost on reading the constraints again
+   Reading the constraints a second time over clocks that already existed left fb_clk and fb_lock timed against each other, and the flow reported paths of -3.1 ns between them. ``flow/post_cts.tcl`` deletes every clock before it reads the constraints again.
+
+Slow Liberty colder than expected
+   The slowest hd Liberty at a supply below the chip's 1.71 V was first taken to be ss at 1.60 V and 100 C. At that supply the cells are slower at -40 C, and the same routed netlist read 0.28 ns of setup slack with ss at 1.60 V and -40 C against 1.13 ns at 100 C. The flow's slow corner is ss at 1.60 V and -40 C, and the bench also prints the 100 C figures (``setup_slack_slow_hot_ns``), which no row holds.
+
+fb_clk faster than the review's figure
+   fb_clk was first timed at 6.0 ns, from a band 0 of up to 2.0 GHz at ff. The ``vco`` bench reads band 0 at ff with vctrl at the supply at 2132 MHz (``f_fastest_mhz``, ``signoff sim signoff/aurtx.toml vco --corner ff`` by hand, schematic), which gives 177.7 MHz at N = 12, so fb_clk is now timed at 5.6 ns. The slow corner's setup slack fell from 0.627 to 0.286 ns, on the Gray counter's increment (``signoff sim signoff/aurtx.toml flow`` by hand).
+
 Loop dynamics
 -------------
 
