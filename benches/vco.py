@@ -12,7 +12,9 @@ LEVELS = [round(0.375 + 0.1 * step, 3) for step in range(11)]
 MIDDLE = 0.875
 VLOW, VHIGH = 0.45, 1.3
 START = 8e-9
-HOLD = 14e-9
+
+# each level holds two rising edges of the slowest band at the slow, cold crossing (about 170 MHz at 0.375 V)
+HOLD = 20e-9
 SETTLE = 5e-9
 TMAX = 10e-12
 TARGET = 800e6
