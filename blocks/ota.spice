@@ -10,8 +10,8 @@ xmncb ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1
 
 * input pairs
 xmnt ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua, copy of the bias reference device
-xmn1 ftopl inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold keeps this pair on down to about 0.7 v
-xmn2 ftopr inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmn1
+xmn1 ftopl inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold keeps this pair on down to about 0.7 v. 6 wide for gm, since above 1 v this pair alone sets the offset from the pump's iup - idn
+xmn2 ftopr inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xmn1
 xmpta ptail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua in two units
 xmptb ptail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second unit
 xmp1 fbotl inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps this pair on up to about 1 v at 1.71 v
