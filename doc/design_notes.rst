@@ -197,6 +197,43 @@ Offset of 9 mV at the ends of the range
 Phase margin of 40 degrees at 0.1 pF
    The mirror and folding poles sat too low. A shorter, smaller mirror and shorter cascodes raised the margin to about 63 degrees at 0.1 pF and 75 to 84 degrees at 0.2 pF (AC loop gain on an earlier bias).
 
+Offset past 10 mV at the hot crossings at low supply
+   At the crossings of 1.71 V and 125 C with the kit's low resistors (ff and ss), the ``cp`` bench read the buffer's offset at 1.3 V as -10.06 and -10.78 mV, against -6.4 mV at the sign-off's ss corner, whose resistors are high (``make crossings``, schematic). The amplifier's bias rises with low resistance and heat (its n tail carried 15.3 uA against 10 uA nominal), and the output cascode xmpc2 then had 72 mV across it where it needs about 225 mV, while the top sources kept 0.34 V and need about 0.21 V. The offset at 1.3 V has two parts of about the same size: the amplifier's own, which rose to -5.4 mV as its loop gain fell to about 27 dB, and the pump's Iup - Idn of about 0.6 uA through the n pair's transconductance. An operating point with pcas from an ideal source at its best value still left -9.3 mV at ss with low resistors, even with cascodes twice as wide, and took headroom from the top sources at -40 C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - offset at 0.45 / 1.3 V (mV), tt
+        - ss
+        - ff
+        - ss, -40 C
+        - ff, 1.71 V, 125 C
+        - ss, 125 C, low R and C
+      * - none
+        - 1.2 / -5.3
+        - 2.3 / -6.4
+        - 0.9 / -5.3
+        - -3.07 / -8.80
+        - 2.48 / -10.06
+        - 3.67 / -10.78
+      * - cascodes xmpc1 and xmpc2 from 16 to 32 um, pcas diode xmpcb from 1 to 1.75 um
+        - 1.41 / -5.58
+        - 2.47 / -5.99
+        - 1.08 / -5.58
+        - -2.84 / -9.27
+        - 2.60 / -8.26
+        - 3.89 / -9.35
+      * - the same and the n input pair from 4 to 6 um (kept)
+        - 1.31 / -5.09
+        - 2.28 / -5.48
+        - 1.02 / -5.15
+        - -2.77 / -8.52
+        - 2.39 / -7.55
+        - 3.62 / -8.40
+
+   Each figure comes from ``signoff sim`` of the ``cp`` bench at that corner or crossing, run by hand on the schematic. The first change alone left under 1 mV of margin at two crossings, and the wider n pair, which sets the offset from the pump's current above 1 V, leaves at least 1.5 mV everywhere. Over tt and the three crossings the buffer's phase margin at unity gain into 0.1 pF fell from between 62.4 and 64.6 degrees to between 57.7 and 60.0 degrees (AC loop gain by hand, input at 0.875 V), and at 2 pF, near the off-side node's real load, it stays near 88 degrees. The drawn cell grew by 2 um in height, its DRC and LVS still pass (``signoff run signoff/pfdcp.toml --only drc,lvs``), and the other ``cp`` rows moved by under 0.02 %. The project's row ``buffer_offset_high_hot_low`` now holds the offset at ff, 1.71 V and 125 C, where it reads -7.55 mV. The ss crossing with low resistors cannot be set by the sign-off's corner parameters, so it stays in the crossings record.
+
 Closed loop
 -----------
 
