@@ -6,7 +6,7 @@ BENCH ?= loop
 CORNER ?= tt
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: setup test rtl layout layout-picture bench loop loop-full loop-worst plots phase-noise step signoff release
+.PHONY: setup test rtl flow layout layout-picture bench loop loop-full loop-worst plots phase-noise step crossings signoff release datasheet
 
 setup: $(VENV)/.installed
 
@@ -21,6 +21,10 @@ test: setup
 rtl:
 	verilator --lint-only -Wall --top-module aurtx_ctrl $(RTL)
 	TMPDIR=/tmp yosys -q -e '.*' -p "read_slang -Weverything -Werror --top aurtx_ctrl $(RTL); hierarchy -check -top aurtx_ctrl; proc; check -assert"
+
+# the stock flow into build/flow, with its slacks and route violations
+flow: setup
+	$(PYTHON) -m benches.flow
 
 layout: setup
 	$(PYTHON) layout/pfdcp.py build/gds/pfdcp.gds
@@ -58,8 +62,33 @@ step: layout
 	$(PYTHON) -m benches.plots step build/signoff/aurtx.sim.loop/spec/loop/tt doc/step_response.png \
 		--run "signoff sim $(CONFIG) loop --corner tt"
 
+# block benches at the crossings of supply, temperature and corners, outside the sign-off
+# A run that fails does not stop make, because the recorder must write it down as failed. Each run
+# is held at its crossing's temperature, since a row stated at one temperature would otherwise keep it.
+CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_TEMP_ss_cold := -40
+CROSSING_TEMP_ff_hot_low := 125
+CROSSING_TEMP_ss_rc_low := 125
+CROSSING_TEMP_ff_rc_high := -40
+CROSSING_BENCHES := vco pfd pfdcp div cp iref
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).time))
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m benches.crossings benches/crossings.toml build/crossings doc/crossings.rst \
+		--benches $(CROSSING_BENCHES) --corners $(CROSSINGS) --command "$(strip make $(filter -j%,$(MAKEFLAGS)) crossings)"
+
+$(CROSSING_RUNS): build/crossings/%.time: layout
+	@mkdir -p build/crossings
+	/usr/bin/time -o $@ -f 'exit %x\nwall %e\nuser %U\nsystem %S' \
+		signoff sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+		--at temp=$(CROSSING_TEMP_$(word 2,$(subst -, ,$*))) -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
+
 signoff: layout
 	signoff run $(CONFIG)
 
 release: layout
 	signoff run $(CONFIG) --release
+
+# datasheet figures from the last whole sign-off of both configurations
+datasheet: setup
+	$(PYTHON) -m benches.datasheet doc/datasheet_figures.rst

@@ -1,0 +1,1 @@
+* beta, extracted by Magic

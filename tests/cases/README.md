@@ -9,3 +9,5 @@
     SIGNOFF_HEADER=$run/spec/model/tt/header.spice SIGNOFF_NETLIST=$run/spec/model/tt/cells.spice \
     SPICE_USERINIT_DIR=$run/spice SIGNOFF_DIR=build/fit_tt SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
     python3 -m benches.characterise --out tests/cases/fit_{corner}.json
+
+Every other file here is a hand-written input of the test that names it, among them the `flow_*`, `crossings_*` and `datasheet_*` files.
