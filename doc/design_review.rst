@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, and a second set of cases came from a later reading. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not run yet" means that no test of the project covers the finding today, and the finding is then on the pending list.
+The plan was reviewed before design work by reading it against the specification, and later cases came from readings of the design. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. A figure comes from the CI sign-off run of commit 3637c42 (``signoff run signoff/aurtx.toml`` from ``.ci/run`` in a clean clone, with the extracted pfdcp cell) unless the cell names another run. A row that is missed there stands on the pending list.
 
 Plan review
 -----------
@@ -19,47 +19,47 @@ Plan review
      - The loss-of-reference monitor sampled ref on fb_clk. In lock both clocks have coincident rising edges, so the sample was constant and loss of reference was flagged a few fb cycles after every lock.
      - serious
      - A toggle flop in the ref domain marks each reference edge. Every crossing is launched on the falling edge of its source clock and synchronised, and the flow constrains these as half-cycle paths.
-     - ``logic`` bench, case ``locked_fb_skew`` with fb at -0.5, 0 and +0.5 ns from ref and no false loss (passes, sign-off run). The flow's half-cycle slack is not built yet (pending ``flow``).
+     - ``logic`` bench, case ``locked_fb_skew`` with fb at -0.5, 0 and +0.5 ns from ref and no false loss. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL). The half-cycle paths are timed by the flow bench, rows ``flow_setup_*`` and ``flow_hold_*``.
    * - R2
      - ``pfd`` buffered ref but not fb. The loop aligns the flip-flop clocks, so fb lagged at the detector ports by one buffer delay (about 110 ps at tt, 200 ps at ss) against the 150 ps limit.
      - serious
      - Identical input buffers with identical loads on ref and fb inside ``pfd``.
-     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff, held to ±20 ps by the project's row ``pfd_delay_match``. The ``loop_static_phase`` row reads the error at the detector inputs.
+     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff, held to ±20 ps by the project's row ``pfd_delay_match``. Missed on the drawn cell with 41.0, 24.9 and 53.9 ps (extracted), against 3.3, -3.0 and 4.6 ps on the schematic (run by hand), and pending. The ``loop_static_phase`` row reads the error at the detector inputs and is met with 39.7, 57.7 and 39.0 ps (transistor run, schematic with the extracted pfdcp).
    * - R3
      - The static phase budget assumed a 400 ps reset while the plan allowed 600 ps, and the goal counted the pump's systematic offset twice.
      - serious
      - Reset pulse 150 to 400 ps at every corner including ss at -40 C, systematic up/down mismatch at most 8 %, and the goal taken as the nominal loop error plus three sigma of the pump bench.
-     - ``pfd`` bench prints the narrower and the wider pulse at tt, ss and ff, held by the project's rows ``pfd_reset_pulse_min`` and ``pfd_reset_pulse_max``. The ``pump`` bench gives a sigma of 29.5, 39.4 and 21.4 ps over its 20 samples at tt, ss and ff (schematic). With the loop's static phase from its hand runs the goal reads 147 ps at tt and 208 ps at ss, and is on the pending list.
+     - ``pfd`` bench prints the narrower and the wider pulse at tt, ss and ff, held by the project's rows ``pfd_reset_pulse_min`` and ``pfd_reset_pulse_max``. The lower bound is met and the upper missed, with 587 and 594 ps at tt, 785 and 808 ps at ss and 418 and 446 ps at ff (extracted), and pending. ``cp_mismatch_lock_range`` is met with 0.75, 0.52 and 0.96 %. ``pump_offset_sigma`` is missed with 62.4 ps at tt over 20 samples (extracted, against 29.3 ps on the schematic by hand), and the static phase goal with 244.8 ps. Both are pending. The ss and -40 C crossing is run outside CI (``make crossings``), and its figures are in the record Corner crossings.
    * - R4
      - With the converter's slope allowed to vary by 25 %, Kvco/f fell to 0.26 /V at ff, N = 12 and vctrl near 1.3 V, and the phase margin to 52 degrees.
      - serious
      - Kvco/f budgeted at 0.32 to 0.53 /V in every band over 0.45 to 1.3 V at every corner.
-     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff, held by the project's rows ``vco_gain_low`` and ``vco_gain_high``. Both are missed (0.14 to 0.84 /V over the three corners, CI sign-off run of commit 4375c1f) and stand on the pending list. Over that spread the ``model`` bench reads a smallest phase margin of 56.8, 60.0 and 56.0 degrees at tt, ss and ff (same run, model).
+     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff, held by the project's rows ``vco_gain_low`` and ``vco_gain_high``. Both are missed with 0.22 to 0.78, 0.14 to 0.64 and 0.26 to 0.84 /V (schematic), and pending. Over that spread ``phase_margin`` is met with 56.8, 60.0 and 56.0 degrees and ``bandwidth_min`` and ``bandwidth_max`` with 0.88 to 2.43, 0.79 to 1.77 and 1.21 to 2.95 MHz at tt, ss and ff (model).
    * - R5
      - Only the first entry to search went through preset, so a later search ran with the loop closed or from a stale vctrl and could end in cal_fail.
      - serious
      - Every entry to search passes through preset with clk_en low, hold and preset high.
-     - ``logic`` bench, cases ``acquire_timeout``, ``nsel_change_locked`` and ``restart_locked``, each checking that search is entered through preset (passes, sign-off run).
+     - ``logic`` bench, cases ``acquire_timeout``, ``nsel_change_locked`` and ``restart_locked``, each checking that search is entered through preset. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL).
    * - R6
      - Band and override reached the ring at once while clk_en still needed two ring-clock flops, giving 260 ps phases for a few cycles.
      - serious
      - nsel, band and override are shadow fields applied in preset, one reference cycle after clk_en has fallen. Clearing enable leaves run through clk_en low.
-     - ``gate`` bench, band write event, ``gate_min_phase`` at tt, ss and ff, and ``logic`` bench cases ``write_band_in_acquire`` and ``write_override_in_run`` (pass, sign-off run).
+     - ``gate`` bench, band write event, held by ``gate_min_phase`` at tt, ss and ff, and ``logic`` bench cases ``write_band_in_acquire`` and ``write_override_in_run``. Met: the shortest phase over every gate event is 47.38, 47.34 and 47.32 % (schematic with the extracted pfdcp), and ``logic_failures`` reads 0 (RTL).
    * - R7
      - Without a loop the ring sits off 800 MHz, so the gate bench's logic never reached run and clk_en never rose.
      - serious
      - The co-simulation wrapper starts the sequencer in run with lock set, and the bench runs only its events.
-     - ``gate`` bench, which starts the controller in run with lock set and runs enable, disable, band write and reference stop as separate short runs (sign-off run).
+     - ``gate`` bench, which starts the controller in run with lock set and runs enable, disable, band write and reference stop as separate short runs. Met at tt, ss and ff (``gate_min_phase``, as for R6). The bench took 3.8, 3.3 and 4.3 minutes of CPU in the CI sign-off run of 4375c1f, and the datasheet gives its wall time in the run it reports.
    * - R8
      - The jitter sub-budgets integrated the ring's noise as 1/fc instead of 2.1/fc and left I_fix and the reference unfiltered (15.6 ps in all).
      - serious with an unfiltered reference, minor otherwise
      - Ring L(1 MHz) at most -97 dBc/Hz at 600 MHz and the I_fix mirror gate filtered below 50 kHz.
-     - The jitter estimate of the ``model`` bench (ISF and .noise) counts the mirror and converter noise. It misses the row (pending ``jitter``, see the design notes).
+     - The jitter estimate of the ``model`` bench (ISF and .noise) counts the mirror and converter noise at every N and the narrowest loop. ``jitter`` is met with 8.68, 9.44 and 8.06 ps at tt, ss and ff (model). The noise by source is plotted from a model bench run at tt on commit 9827332 (``make phase-noise``), which read 8.60 ps before the cell was drawn.
    * - R9
      - When the reference stops, DN stays on and the ring slows until the monitor gates the clock. The phases grow longer, not shorter.
      - minor
      - Loss of reference after 4 fb cycles, and the droop stated in the datasheet.
-     - ``gate`` bench, reference stop event, which prints the lowest output frequency before the gate closes beside ``min_phase_pct`` (sign-off run).
+     - ``gate`` bench, reference stop event, which prints the lowest output frequency before the gate closes (``lowest_mhz_before_gate``) and the fall of vctrl. Its shortest phase is held by ``gate_min_phase``, met at every corner as for R6. The datasheet states the droop with the figures of the run it reports.
 
 Second reading
 --------------
@@ -77,27 +77,27 @@ Second reading
      - The 50 kHz filter on the I_fix mirror gate is still settling when the band search decides, so every trial reads slow and the search picks a band that is too fast.
      - serious
      - ``vco`` has a ``fast`` input that bypasses the filter resistor. The controller holds it high through bias and preset.
-     - ``vco`` bench prints ``ifix_error_pct``, the ring's frequency error 4.5 us after power-up with the bypass driven as the controller drives it, held by the project's row ``ifix_settling``.
+     - ``vco`` bench prints ``ifix_error_pct``, the ring's frequency error 4.5 us after power-up with the bypass driven as the controller drives it, held to ±0.5 % by the project's row ``ifix_settling``. Met with 0.058, -0.017 and -0.004 % at tt, ss and ff (schematic).
    * - C2
      - With the reference stopped, the status register runs on ref_clk and never sees the loss flag, so status keeps lock high while the reference is absent.
      - serious
      - The loss flag leaves the controller as its own pin from the fb_clk domain and forces the lock output low. The logic bench must check both pins while the reference is still stopped.
-     - ``logic`` bench, case ``reference_stop``, with the loss pin high and the lock pin low while the reference is still stopped (passes, sign-off run).
+     - ``logic`` bench, case ``reference_stop``, with the loss pin high and the lock pin low while the reference is still stopped. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL).
    * - C3
      - A steady frequency error of up to 3 % never drops lock, because each 32-cycle window is off by at most one count.
      - serious
      - In run, a cumulative count of fb minus ref edges is kept, and lock drops when it moves by two from its value at lock.
-     - ``logic`` bench, case ``frequency_error_drops_lock`` with a steady 2 % error after lock (passes, sign-off run).
+     - ``logic`` bench, case ``frequency_error_drops_lock`` with a steady 2 % error after lock. Met: ``logic_failures`` reads 0 (RTL).
    * - C4
      - A write to nsel during search or acquire is lost, and lock is reported at the old frequency.
      - serious
      - The shadow fields are compared with the applied values as a level, and any difference returns the sequencer to preset and keeps the gate closed.
-     - ``logic`` bench, cases ``write_nsel_in_search``, ``write_band_in_acquire`` and ``write_override_in_run`` (pass, sign-off run).
+     - ``logic`` bench, cases ``write_nsel_in_search``, ``write_band_in_acquire`` and ``write_override_in_run``. Met: ``logic_failures`` reads 0 (RTL).
    * - C5
      - Static phase error is read at one vctrl, while pump mismatch is worst at the ends of the lock range, so a pump that fails at 1.15 V can pass at mid-range.
      - serious
      - The ``cp`` bench sweeps up/down mismatch over 0.6 to 1.15 V at N = 12 and 16, and prints the worst point. Presetting the static-phase loop run at that point is still open.
-     - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff, held to 8 % by the project's row ``cp_mismatch_lock_range``. The transistor step run at the worst pump point (``make loop-worst``) read 13.3, 9.2 and 7.5 ps of static phase at tt, ss and ff (schematic, run once by hand). It is outside CI and on the pending list as ``loop_worst_point``.
+     - ``cp`` bench prints ``mismatch_pct_inner`` at tt, ss and ff, held to 8 % by the project's row ``cp_mismatch_lock_range``. Met with 0.75, 0.52 and 0.96 % (schematic). The transistor step run at the worst pump point (``make loop-worst``) read 13.3, 9.2 and 7.5 ps of static phase at tt, ss and ff (schematic, run once by hand). It is not run in CI and stands on the pending list as ``loop_worst_point``.
 
 Review of the first transistor loop
 -----------------------------------
@@ -115,39 +115,39 @@ Review of the first transistor loop
      - With a bank bit off, the MIM coupled about 90 % of the ring swing onto its open node, which swung 0.83 to 2.37 V at ss and 1.08 to 2.79 V at ff.
      - serious
      - Each bank capacitor hangs from its ring node through a transmission gate, so an open node follows no ring swing.
-     - ``vco`` bench prints ``excursion_mv``, held to 200 mV at every corner by the project's row ``vco_excursion``. It reads 56.9, 54.9 and 54.6 mV at tt, ss and ff (CI sign-off run of commit 4375c1f, schematic).
+     - ``vco`` bench prints ``excursion_mv``, held to 200 mV at every corner by the project's row ``vco_excursion``. Met with 56.9, 54.9 and 54.6 mV at tt, ss and ff (schematic).
    * - D2
      - With the plan's filter and the measured Kvco/f of 0.15 to 0.80 /V, fc fell to 0.64 MHz at ss and the margin to 54.8 degrees at ff.
      - serious
      - R1 and C1 were re-derived from the measured gain spread (11.8 kOhm, 18 C1 units).
-     - ``model`` bench, which prints the margin and bandwidth at every N and every band that can lock. In the CI sign-off run of commit 4375c1f the margin is at least 56.0 degrees and the bandwidth 0.79 to 2.95 MHz over the three corners (model).
+     - ``model`` bench, which prints the margin and bandwidth at every N and every band that can lock. Met: the margin is at least 56.0 degrees and the bandwidth 0.79 to 2.95 MHz over the three corners (model).
    * - D3
      - The loop bench started within 7 mV of its own lock estimate, in a band of its own search.
      - moderate
      - The settling run starts from the filter's own preset, in the band from the controller's cold start around the model.
-     - ``loop`` bench, settling run, with a start error of 1004, 1039 and 1031 ps and a final wander of 1.75, 0.66 and 4.17 ps at tt, ss and ff (CI sign-off run of commit 4375c1f, schematic). The static phase comes from the transistor run, which starts at the transistor ring's own lock.
+     - ``loop`` bench, settling run, held by ``loop_start_error`` and ``lock_corners``. Met with a start error of 1004, 1040 and 1032 ps and a final wander of 1.27, 0.64 and 2.29 ps at tt, ss and ff (extracted pfdcp, filter and references on transistors, ring and dividers fitted). The static phase comes from the transistor run, which starts at the transistor ring's own lock.
    * - D4
      - The detector's delay match was zero by construction.
      - moderate
      - ref through 200 Ohm, fb from the divider's output stage, the pump's switches as load.
-     - ``pfd`` bench, ``pfd_delay_match`` (3.3, -3.0 and 4.6 ps at tt, ss, ff, run by hand).
+     - ``pfd`` bench, ``pfd_delay_match``. It read 3.3, -3.0 and 4.6 ps at tt, ss and ff on the schematic (run by hand). On the drawn cell it is missed with 41.0, 24.9 and 53.9 ps (extracted), and pending.
    * - D5
      - The reset lower bound was held by the larger width, and the AND margin had no row.
      - minor
      - Both widths printed, the narrower held to 150 ps, the wider to 400 ps, and the AND margin to 150 mV. The reset driver's pull-up was narrowed so the ff pulse holds 155 ps.
-     - ``pfd`` bench, rows ``pfd_reset_pulse_min``, ``pfd_reset_pulse_max`` and ``pfd_and_margin``.
+     - ``pfd`` bench, rows ``pfd_reset_pulse_min``, ``pfd_reset_pulse_max`` and ``pfd_and_margin``. The narrower pulse is met with 587, 785 and 418 ps (extracted) and the AND margin with 659, 620 and 755 mV (schematic DC run) at tt, ss and ff. The wider pulse is missed with 594, 808 and 446 ps (extracted), and pending.
    * - D6
      - The divider counters did not correct themselves, and band 0 at ff reaches 1.2 to 2.0 GHz.
      - moderate
      - The divm counter corrects itself through its second flop, and the controller pulses the dividers' reset in preset.
-     - ``div`` bench counts every modulus at 2.6 GHz and recovers from an upset (run by hand). The logic bench checks the reset pulse. The ``div`` bench's power-up and held-release cases, held by the project's rows ``divider_powerup`` and ``divider_held_release``, found that a release with the counter clock high loaded ones into every flop. The masters now clear through a NAND on the reset's complement, and both rows read 1 at tt, ss and ff (``signoff sim``, schematic).
+     - ``div`` bench counts every modulus at 2.6 GHz and recovers from an upset (run by hand). The logic bench checks the reset pulse. The ``div`` bench's power-up and held-release cases, held by the project's rows ``divider_powerup`` and ``divider_held_release``, found that a release with the counter clock high loaded ones into every flop. The masters now clear through a NAND on the reset's complement. Met: the modulus, 1.4 GHz, 200 MHz, power-up and held-release rows read as required at tt, ss and ff (schematic), and ``logic_failures`` reads 0 (RTL).
    * - D7
      - The buffer offset was measured with no load current.
      - minor
      - The offset is taken inside the pump with its own Iup - Idn, and the buffer is among the mismatched devices of the ``pump`` bench.
-     - ``cp`` bench, rows ``buffer_offset_low`` and ``buffer_offset_high``. In the ``pump`` bench the buffer's mismatch alone gives a sigma of 7.3 ps at ss (16 draws, run by hand).
+     - ``cp`` bench, rows ``buffer_offset_low`` and ``buffer_offset_high``. Met with 1.2 and -5.3 mV at tt, 2.3 and -6.4 mV at ss and 0.9 and -5.3 mV at ff (schematic). In the ``pump`` bench the buffer's mismatch alone gives a sigma of 7.3 ps at ss (16 draws, run by hand on the schematic).
    * - D8
      - Untrue comments in ``pfd`` and ``vco``.
      - minor
      - Corrected.
-     - Reading of the two files.
+     - Reading of the two files, with no run. In the current files ``xm25`` and ``xm31`` are as wide as the set devices they are in series with, the ``vco`` clamp went with the bank's transmission gates, and the comment on ``xrfilter`` gives its value and pole.

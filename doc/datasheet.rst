@@ -1,0 +1,464 @@
+AURTX transmit clock PLL
+========================
+
+AURTX is an integer-N charge-pump PLL on SKY130 that multiplies a 50 MHz reference by 12, 14 or 16 to give the 600, 700 or 800 MHz transmit clock of a serial-link PHY. It runs from a single 1.8 V supply and is delivered as two parts: the analog top ``aurtx``, a SPICE subcircuit of hand-written blocks on the kit's devices, and the controller ``aurtx_ctrl``, written in SystemVerilog, which sequences start-up, picks the oscillator band and gates the output clock.
+
+The loop is a type-II, third-order loop. Its phase-frequency detector is built from two resettable flip-flops whose reset comes from a pass-transistor AND on their true and complementary outputs. At zero phase error it gives coincident UP and DN pulses, so it has no dead zone. The detector drives a current-steered charge pump of 30, 35 or 40 uA (6, 7 or 8 units of 5 uA, set with N), whose off-side node is held at vctrl by a unity-gain buffer. The filter is R1 of 11.8 kOhm in series with C1 of 32.8 pF, with C2 of 1.37 pF (C1/24) from vctrl to ground, built from res_high_po and cap_mim_m3_1. A resistor-defined converter turns vctrl into the current of a five-stage current-starved ring, which also carries a fixed current (I_fix) from the reference block. A 4-bit capacitor bank on every stage sets one of 16 bands, band 0 being the fastest. The ring itself is the output, so there is no post-divider. A TSPC divide-by-2 and a self-correcting counter of 6, 7 or 8 close the loop, and a clock gate, synchronised to the ring, drives the PHY through an output buffer.
+
+The detector, the pump and the pump's buffer are one drawn cell, ``pfdcp``, drawn by a klayout.db script. It is the only block drawn so far, and every bench that contains it simulates its extracted netlist.
+
+::
+
+             +------------------- pfdcp --------------------+
+    ref ---->| pfd --up, dn--> cp with its off-side buffer  |--+-- vctrl --->+-----+  ring  +--------+
+             +----------------------------------------------+  |             | vco |---+--->| clkout |---> clk_out
+                ^                       ^ nsel, hold          lpf            +-----+   |    +--------+
+                |                                           (preset)       band, fast  |        ^ clk_en, rst
+                |      +-----------+     +------+                                      |
+    fb <--------+------| divm 6..8 |<----| div2 |<-------------------------------------+
+                       +-----------+     +------+
+       bias and iref: nbias, iunit (5 uA units), ifix (I_fix)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - condition
+   * - supply
+     - 1.8 V ±5 % (1.71 to 1.89 V)
+   * - temperature
+     - -40 to 125 C
+   * - reference
+     - 50 MHz square wave, 50 % duty, rail to rail
+   * - reference drive in every bench
+     - 200 ps edges through a 200 Ohm source
+   * - output frequency
+     - 600, 700 or 800 MHz (N of 12, 14 or 16)
+   * - output load
+     - 250 fF, the PHY's clock input and its route
+   * - fb load
+     - the controller's fb_clk input
+
+The sign-off runs its benches at three corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The detector-and-pump transfer row is judged at ss, 1.71 V and -40 C, where the pass-transistor reset is weakest. The jitter figure takes the reference as noiseless, so the reference's own jitter adds to it inside the loop bandwidth.
+
+Pins
+----
+
+Analog top
+~~~~~~~~~~
+
+A logic input is active high and is driven from vss to vdd by the controller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - ``ref``
+     - input
+     - vss to vdd, 50 % duty
+     - 50 MHz reference to the detector
+   * - ``clk_out``
+     - output
+     - rail to rail into 250 fF
+     - transmit clock into the PHY, held low while the gate is closed
+   * - ``fb``
+     - output
+     - rail to rail
+     - ring divided by N, for the controller's ``fb_clk``
+   * - ``band0`` to ``band3``
+     - input
+     - logic
+     - ring band, band 0 fastest
+   * - ``nsel0``, ``nsel1``
+     - input
+     - logic
+     - 0, 1 or 2 for N of 12, 14 or 16 and a pump current of 30, 35 or 40 uA (the code 3 is not used)
+   * - ``hold``
+     - input
+     - logic
+     - steers both pump currents to the off side, so vctrl holds its charge
+   * - ``preset``
+     - input
+     - logic
+     - ties the C1 node to 0.486 of vdd (0.875 V at 1.8 V) through a switched divider
+   * - ``pd``
+     - input
+     - logic
+     - powers down the bias and the reference currents
+   * - ``fast``
+     - input
+     - logic
+     - bypasses the resistor of the I_fix filter, so the ring current settles quickly after power-up
+   * - ``clk_en``
+     - input
+     - logic
+     - opens the output gate, through a two-flop synchroniser on the ring clock
+   * - ``rst``
+     - input
+     - logic
+     - resets the dividers and the gate's synchroniser
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.71 to 1.89 V
+     - one supply for every block
+
+Controller
+~~~~~~~~~~
+
+``aurtx_ctrl`` runs on the reference clock. Its loss-of-reference monitor and its fb edge counter run on ``fb_clk``. Every crossing between the two clocks is launched on the falling edge of its source clock and passes a two-flop synchroniser. The register port is sampled on the rising edge of ``ref_clk``. The controller is built from the kit's standard cells on the same 1.8 V supply, so every port swings from vss to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``ref_clk``
+     - input
+     - 1
+     - 50 MHz reference, the same net as the analog top's ``ref``
+   * - ``fb_clk``
+     - input
+     - 1
+     - the analog top's ``fb``
+   * - ``rst_n``
+     - input
+     - 1
+     - asynchronous reset, asserted low and released through a synchroniser in each clock domain
+   * - ``reg_write``, ``reg_addr``, ``reg_wdata``
+     - input
+     - 1, 2, 8
+     - register write port
+   * - ``reg_rdata``
+     - output
+     - 8
+     - register read port, combinational from ``reg_addr``
+   * - ``pd``, ``fast``, ``preset``, ``hold``
+     - output
+     - 1 each
+     - to the analog top's pins of the same names
+   * - ``band``
+     - output
+     - 4
+     - to ``band3`` down to ``band0``
+   * - ``nsel``
+     - output
+     - 2
+     - to ``nsel1`` and ``nsel0``
+   * - ``div_rst``
+     - output
+     - 1
+     - to the analog top's ``rst``, pulsed for four reference cycles on every entry to preset
+   * - ``clk_en``
+     - output
+     - 1
+     - to the analog top's ``clk_en``, high only in run while locked and with the reference present
+   * - ``lock``
+     - output
+     - 1
+     - lock flag, forced low while the reference is lost
+   * - ``lor``
+     - output
+     - 1
+     - loss of reference, from the ``fb_clk`` domain
+   * - ``cal_fail``
+     - output
+     - 1
+     - the band search or acquisition has failed
+
+Register map
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - bits
+     - reset
+   * - 0
+     - control
+     - 0 enable, 2:1 nsel, 3 band override, 4 restart (write one, reads zero)
+     - nsel 2, other bits 0
+   * - 1
+     - band
+     - 3:0 band for the override, 7:4 band found by the last search (read only)
+     - 0
+   * - 2
+     - status (read only)
+     - 0 lock, 1 lor, 2 cal_fail, 3 clock on, 4 write_error
+     - 0
+
+Write bits that hold no field are ignored, and so is a write to the status register. A write of nsel = 3 is refused. The nsel field then keeps its value and write_error stays set until the next accepted write of the control register. Note that the refused write still updates enable and override.
+
+The nsel, band and override fields are shadow fields. They reach the pins in preset, one reference cycle after ``clk_en`` has fallen. Any difference between a shadow field and its applied value sends the sequencer back to preset from search, acquire, run or fail and keeps the gate closed, so a change of N or band is always followed by a new search with the clock gated.
+
+Start-up and lock
+-----------------
+
+After ``rst_n`` is released the controller waits in reset until enable is written. It then goes through the states below. The state lengths alone add up to 11.5 us (bias, preset, four search trials and four lock windows), and the loop's pull-in adds to that. The whole time from reset release to the lock flag is the ``lock_time`` row of the results, taken at the worst N from the model with the controller's RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - length
+     - pins
+     - next state
+   * - reset
+     - until enable is set
+     - ``pd`` high once ``clk_en`` has been low for a cycle, ``hold`` and ``div_rst`` high
+     - bias
+   * - bias
+     - 100 reference cycles (2 us)
+     - ``fast`` high, ``hold`` high
+     - preset
+   * - preset
+     - 50 cycles (1 us)
+     - ``preset``, ``fast`` and ``hold`` high, ``div_rst`` high for the first 4 cycles, shadow fields applied
+     - search, or acquire with the override set
+   * - search
+     - 4 trials of 74 cycles, and a fifth on band 0 if no trial was kept (5.9 or 7.4 us)
+     - ``preset`` and ``hold`` high, ``band`` set to each trial
+     - acquire, or fail if no band reaches the target
+   * - acquire
+     - up to 500 cycles (10 us)
+     - ``preset`` and ``hold`` low, loop closed
+     - run at lock, preset once on a time-out, then fail
+   * - run
+     - while locked
+     - ``clk_en`` high
+     - preset when lock drops, acquire when the reference is lost
+   * - fail
+     - until a field changes or restart is written
+     - ``cal_fail`` and ``hold`` high
+     - preset
+
+The search is a successive approximation over the four band bits. Each trial waits 10 reference cycles and then counts fb edges over 64 reference cycles, and a trial band that counts at least 64 is kept. The search therefore ends on the slowest band at or above the target frequency, with vctrl held at the preset voltage, and the loop then pulls in from there.
+
+Lock is set after four consecutive windows of 32 reference cycles that each hold exactly 32 fb edges, so it takes at least 2.6 us of acquire. In run, lock drops on a window that is off by two or on a running count of fb edges less reference edges that moves by two from its value at lock, so a steady frequency error of a few percent is caught. ``clk_en`` falls on the same edge that drops lock. The gate opens and closes on the ring clock behind its synchroniser, and the delays are given in the gate events below.
+
+Clearing enable returns the sequencer to reset from any state. In run the gate closes first and ``pd`` rises one reference cycle later. A write of restart, or of a changed shadow field, goes back to preset from search, acquire, run or fail. With the band override set, preset leads straight to acquire in the written band.
+
+Loss of reference
+-----------------
+
+The monitor counts fb cycles without a reference edge and flags a lost reference after four of them. It clears the flag after 32 returned reference edges. While the flag is set, ``lock`` is forced low, ``clk_en`` falls and ``hold`` rises directly from the ``fb_clk`` domain, because the sequencer's clock has stopped. When the reference returns, the sequencer acquires again from the held vctrl.
+
+Until the flag rises, the detector's DN output stays on and vctrl falls, so the ring slows for about four fb cycles before the gate closes. The output phases grow longer, never shorter. The gate bench measures this droop at 800 MHz together with the gate's own delays:
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin gate events
+   :end-before: .. end gate events
+
+The monitor is armed only in acquire and run. A reference that stops during bias, preset or search raises no flag, and the search then counts against a stopped reference, so the reference must be running before enable is set.
+
+Results
+-------
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin run
+   :end-before: .. end run
+
+Each figure is marked with what its bench simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - meaning
+   * - schematic
+     - the blocks' schematics with junction areas and estimated wire loads
+   * - extracted
+     - the drawn pfdcp cell's extracted netlist (capacitance only), with the blocks around it on their schematics
+   * - schematic, extracted pfdcp
+     - the analog top with the extracted pfdcp cell in place of the detector, the pump and its buffer
+   * - model
+     - the edge-by-edge model and the loop analysis, fitted at that corner to block benches that the same bench runs, with the detector and pump taken from the extracted cell
+   * - RTL
+     - the controller's RTL in Icarus Verilog, with the model closing its loops
+   * - the flow
+     - the controller through the kit's stock OpenROAD flow
+
+The sign-off's own table calls every figure of the analog top schematic, because it judges the analog top as a configuration of kind models. The netlist column gives what each bench simulated.
+
+The lock rows come from two runs of the loop bench at each corner. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump, filter and references on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. The transistor run has every block on transistors, starts at the transistor ring's own lock, and applies a 600 ps reference step that the model repeats.
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+The limits are the specification's. A stretch row is printed and gates nothing.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin aurtx specification rows
+   :end-before: .. end aurtx specification rows
+
+Static phase error is held as a goal. It adds three times the pump's offset sigma over its mismatch samples to the loop's static phase on nominal devices.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin aurtx goals
+   :end-before: .. end aurtx goals
+
+The drawn cell is also judged alone on its extracted netlist, with its DRC and LVS:
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin pfdcp specification rows
+   :end-before: .. end pfdcp specification rows
+
+Block rows
+~~~~~~~~~~
+
+These are the project's own rows, budgets of the plan that each block bench holds at every corner.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin aurtx project rows
+   :end-before: .. end aurtx project rows
+
+Plots
+~~~~~
+
+.. figure:: lock_tt.png
+   :alt: phase error and vctrl against time from preset to lock
+
+   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of 3637c42, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
+
+.. figure:: step_response.png
+   :alt: phase error of the transistor loop and of the model around a reference step
+
+   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 3637c42, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
+
+.. figure:: tuning_tt.png
+   :alt: ring frequency against vctrl in each band
+
+   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of 4375c1f (schematic), whose vco figures the run of 3637c42 repeats.
+
+.. figure:: phase_noise.png
+   :alt: output phase noise by source
+
+   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench at tt on commit 9827332 (``make phase-noise``, model), before the pfdcp cell was drawn. In the CI sign-off run of 3637c42 the extracted cell moves the estimate from 8.60 to 8.68 ps.
+
+.. figure:: pfdcp_layout.png
+   :alt: layout of the pfdcp cell
+
+   The pfdcp cell as drawn by its layout script at commit 244dc29, the current drawing, pictured by ``make layout-picture``. Five strips of an n row and a p row face their routing channels, the supplies run on two spines at the left, and the two MIM capacitors of the off-side buffer sit at the upper right.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once outside the sign-off at the crossings of supply, temperature and the kit's process, resistor and capacitor corners, and the record Corner crossings gives every figure of those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - iref
+     -
+     -
+     -
+     -
+   * - cp
+     -
+     -
+     -
+     -
+   * - pfd
+     -
+     -
+     -
+     -
+   * - pfdcp
+     -
+     -
+     -
+     -
+   * - div
+     -
+     -
+     -
+     -
+   * - vco
+     -
+     -
+     -
+     -
+
+Power
+-----
+
+The loop figure is the specification's power row, the whole analog top locked at 800 MHz into 250 fF at tt. The other figures come from each block's own bench at tt and overlap the loop figure, so they do not add up to it. The controller's figure is the flow's estimate at 50 MHz.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin power
+   :end-before: .. end power
+
+Area
+----
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin area
+   :end-before: .. end area
+
+The cell holds the detector, the pump, the off-side buffer and its two MIM capacitors. The other analog blocks are not drawn yet, so no area is given for the whole analog top or for the controller.
+
+CI time
+-------
+
+The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. CI aims at 30 minutes for the whole run.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin aurtx bench times
+   :end-before: .. end aurtx bench times
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin pfdcp bench times
+   :end-before: .. end pfdcp bench times
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin check times
+   :end-before: .. end check times
+
+Open items
+----------
+
+Every row that is not met, and every part not built yet, stands on the pending list, and no release is cut while one does. The table gives each item with its reason and the figure of this run where the item is a row of it.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin open items
+   :end-before: .. end open items
+
+The drawn detector accounts for most of the missed rows. Its devices were sized with no wiring on its inner nets, and the extracted cell carries about 50 fF on each reset net and about 24 fF on each of up, upb, dn and dnb. Its coincident pulses at zero error therefore widen from about 230 ps on the schematic to about 590 ps at tt, which misses the pulse-width row and raises the pump's offset sigma and the transfer's gain error. Up and upb also leave the detector strip farther from the steering switches on longer trunks than dn and dnb, which misses the delay-match row. Three drawings are recorded, each measured on its extracted cell with ``signoff sim`` by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing (commit)
+     - pump offset sigma at tt (ps)
+     - gain error at ss and -40 C (%)
+   * - trunks beside the widest strip (7bf1774)
+     - 65.9
+     - not run
+   * - drivers beside the flip-flop copies and short trunks (244dc29, the current drawing)
+     - 62.4
+     - 32.46
+   * - the same with the detector's set devices and reset driver doubled (4fca50e, not kept)
+     - 57.4
+     - 22.72
+
+The third drawing met the transfer row at ss and -40 C but raised the transfer's error to 102 % at tt and 197 % at ff, so it was not kept. On the schematic the same rows read 29.3 ps and 18.18 %. The fix still to be made is a detector drawn for its wiring, with shared diffusion to shorten its nets, drivers sized for the extracted loads, and the steering switches placed between the two detector strips so that up and dn travel alike.
+
+The oscillator's Kvco/f and band-step rows are budgets of the plan, not the specification's rows. The ring's frequency rises only as about the 0.6 power of its current, so a tuning ratio near 1.4 in each band needs a small I_fix share, and Kvco/f then spans a wider range than the budget. In the CI sign-off run of 3637c42 the loop meets its margin and bandwidth rows over that spread, and every frequency from 600 to 800 MHz is still reached by two adjacent bands.
+
+The other items are parts of the verification. The whole transistor loop from preset takes more than 30 minutes of CPU a corner, so CI runs the specification's two-run form, and the whole run and the run at the pump's worst point are make targets whose results are recorded by hand. A power-up with the ring stopped high is not forced clean by the gate's timer, although one run at tt came up clean.
+
+No missed row is recorded as out of reach. The detector has three recorded drawings, but its analysis names a fix still to be made, so every missed row stays pending and blocks a release.
