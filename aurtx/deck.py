@@ -133,6 +133,19 @@ def staircase(levels, start, hold, edge=EDGE):
     return points
 
 
+def smooth_staircase(levels, start, hold, edge=EDGE):
+    """Expression of a behavioural source that steps through levels as staircase does, with tanh edges.
+
+    A behavioural source sets no breakpoints, where a pwl corner can leave ngspice a step of 1e-23 s.
+    """
+    staircase(levels, start, hold, edge)
+    terms = [f'{levels[0]:.6g}']
+    for step, level in enumerate(levels[1:], 1):
+        time = start + step * hold
+        terms.append(f'{level - levels[step - 1]:.6g}*0.5*(1+tanh((time-{time:.6g})/{edge / 4:.6g}))')
+    return 'v = ' + ' + '.join(terms)
+
+
 def staircase_windows(count, start, hold, settle):
     """(start, stop) of each of count staircase levels, from settle after the level begins to its end."""
     if count < 1 or not 0 < settle < hold:

@@ -39,7 +39,7 @@ def circuit(env, band, vctrl_wave, pd_points, fast_points):
         f'vvco vvco 0 {env.vdd}',
         '',
         '* vctrl instrument',
-        f'vctrl vctrl_src 0 {vctrl_wave}',
+        f'bctrl vctrl_src 0 {vctrl_wave}' if vctrl_wave.startswith('v =') else f'vctrl vctrl_src 0 {vctrl_wave}',
         'rctrl vctrl_src vctrl 1k',
         'cctrl vctrl 0 1p',
         '',
@@ -77,7 +77,7 @@ def step_limit(band):
 
 def sweep_deck(env):
     stop = START + HOLD * len(LEVELS) + 1e-9
-    vctrl_wave = deck.wave(deck.staircase(LEVELS, START, HOLD))
+    vctrl_wave = deck.smooth_staircase(LEVELS, START, HOLD)
     nodes = ' '.join(f'v({node})' for node in NODES)
     commands = [f'save v(out) i(vvco) v(vctrl) {nodes}']
     for band in BANDS:

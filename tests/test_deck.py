@@ -192,3 +192,25 @@ def test_ring_fix_input_copies_the_ring_input_sizes():
     load, load_resistor = deck.ring_fix_input('fix').splitlines()
     assert load.startswith('xfixload fix fix fix_source 0 sky130_fd_pr__nfet_01v8 ' + diode.group(1))
     assert load_resistor == 'xrfixload fix_source 0 0 sky130_fd_pr__res_high_po ' + resistor.group(1)
+
+
+def smooth_level(expression, time):
+    return eval(expression.removeprefix('v = ').replace('tanh', 'math.tanh'), {'math': math, 'time': time})
+
+
+def test_smooth_staircase_holds_each_level_and_steps_at_its_time():
+    expression = deck.smooth_staircase([0.4, 0.5, 0.7], 8e-9, 14e-9)
+    assert 'pwl' not in expression
+    assert smooth_level(expression, 0.0) == pytest.approx(0.4, abs=1e-9)
+    assert smooth_level(expression, 21.5e-9) == pytest.approx(0.4, abs=1e-9)
+    assert smooth_level(expression, 22e-9) == pytest.approx(0.45, abs=1e-9)
+    assert smooth_level(expression, 30e-9) == pytest.approx(0.5, abs=1e-9)
+    assert smooth_level(expression, 36e-9) == pytest.approx(0.6, abs=1e-9)
+    assert smooth_level(expression, 36.1e-9) > 0.69
+    assert smooth_level(expression, 50e-9) == pytest.approx(0.7, abs=1e-9)
+
+
+@pytest.mark.parametrize('levels, start, hold', [([], 8e-9, 14e-9), ([0.4, 0.5], 8e-9, 0.1e-9)])
+def test_smooth_staircase_rejects_timing(levels, start, hold):
+    with pytest.raises(ValueError):
+        deck.smooth_staircase(levels, start, hold)
