@@ -11,6 +11,7 @@ BENCH_FAILED = re.compile(r'the command of bench \S+ exited with|timed out', re.
 TIME_KEYS = ('exit', 'wall', 'user', 'system')
 TIME_EXITED = re.compile(r'^Command exited with non-zero status \d+$')
 TIME_SIGNAL = re.compile(r'^Command terminated by signal (\d+)$')
+PLACE_SETTING = re.compile(r'^(\w+?)[=_](-?[\d.]+(?:e-?\d+)?)$')
 SCHEMATIC_SUFFIX = '.schematic.spice'
 
 
@@ -26,6 +27,7 @@ class Run:
     lines: dict = field(default_factory=dict)
     values: list = field(default_factory=list)
     error: str | None = None
+    own: dict = field(default_factory=dict)
 
     @property
     def failed(self):
@@ -75,20 +77,31 @@ def read_netlists(folder):
     return '; '.join(parts)
 
 
-def where_label(corner, where):
-    """The part of a run's place beyond its corner, such as temp=-40, or an empty string."""
-    return where.removeprefix(corner).strip(' _')
+def where_label(run, where):
+    """The part of a run's place beyond its crossing's own conditions, such as temp=-40, or an empty string."""
+    settings = []
+    for setting in where.removeprefix(run.corner).replace(' ', '\n').splitlines():
+        setting = setting.strip(' _')
+        match = PLACE_SETTING.match(setting)
+        if match and match.group(1) in run.own and float(match.group(2)) == float(run.own[match.group(1)]):
+            continue
+        if setting:
+            settings.append(setting)
+    return ' '.join(settings)
 
 
-def read_run(runs, bench, corner):
-    """One run of a bench at a corner, from its folder, its signoff sim log and its time file."""
+def read_run(runs, bench, corner, own=None):
+    """One run of a bench at a corner, from its folder, its signoff sim log and its time file.
+
+    own holds the crossing's conditions (temp, vdd), so that a run held at them reads as the crossing itself.
+    """
     name = f'{bench}-{corner}'
     folder = Path(runs) / name
     if not folder.is_dir():
         raise FileNotFoundError(f'run folder {folder} is missing')
     exit_status, signal, wall, cpu = read_time(Path(runs) / f'{name}.time')
     log = [line.strip() for line in (Path(runs) / f'{name}.log').read_text(errors='replace').splitlines()]
-    run = Run(bench, corner, signal, wall, cpu, read_netlists(folder / 'netlists'))
+    run = Run(bench, corner, signal, wall, cpu, read_netlists(folder / 'netlists'), own=dict(own or {}))
 
     values = folder / 'spec' / 'values.csv'
     if values.exists():
@@ -121,7 +134,7 @@ def first_error(*groups):
 
 def row_values(run, row):
     """(place, value, verdict) of a row in a run, empty where the run has no value for it."""
-    return [(where_label(run.corner, where), value, row.judge(value))
+    return [(where_label(run, where), value, row.judge(value))
             for name, where, value in run.values if name == row.name]
 
 
@@ -161,7 +174,7 @@ def moved_runs(bench, runs):
     """A sentence for the crossings at which a bench ran only at conditions that its rows set, if any."""
     moved = {}
     for run in runs:
-        places = [where_label(run.corner, where) for where in run.figures]
+        places = [where_label(run, where) for where in run.figures]
         if places and all(places):
             moved.setdefault(', '.join(places), []).append(run.corner)
     text = []
@@ -185,14 +198,14 @@ def bench_section(bench, runs, rows, names):
             for row in bench_rows
         ])
 
-    places = list(dict.fromkeys(where_label(run.corner, where) for run in runs for where in run.figures))
+    places = list(dict.fromkeys(where_label(run, where) for run in runs for where in run.figures))
     figures = list(dict.fromkeys(name for run in runs for printed in run.figures.values() for name in printed))
     lines = []
     for place in places:
         for figure in figures:
             cells = []
             for run in runs:
-                printed = {where_label(run.corner, where): values for where, values in run.figures.items()}
+                printed = {where_label(run, where): values for where, values in run.figures.items()}
                 cells.append(printed.get(place, {}).get(figure, ''))
             if any(cells):
                 lines.append([f'``{figure}``' + (f' ({place})' if place else ''), *cells])
@@ -224,8 +237,9 @@ def render(config, commit, command, crossings, runs, rows):
         '',
         *heading('Corner crossings', '='),
         f'The shortest bench of each block was run once at each crossing below, outside the sign-off, '
-        f'on commit {commit}. ``{command}`` ran ``signoff sim {config} BENCH --corner CROSSING`` '
-        f'into one folder a run, and benches/crossings.py wrote this page from those folders. '
+        f'on commit {commit}. ``{command}`` ran ``signoff sim {config} BENCH --corner CROSSING --at temp=T`` '
+        f'into one folder a run, with T the crossing\'s own temperature so that a row stated at another '
+        f'temperature is held at the crossing\'s, and benches/crossings.py wrote this page from those folders. '
         f'Because ``signoff sim`` holds every row of the configuration at whatever corner it is given, '
         f'each row whose figure a bench prints is judged at every crossing. The command calls every figure '
         f'of this configuration schematic, so each bench names the netlists that its runs read.',
@@ -278,7 +292,8 @@ def main():
     unknown = [name for name in args.corners if name not in known]
     if unknown:
         raise SystemExit(f'corners not in {args.config}: {", ".join(unknown)}')
-    runs = [read_run(args.runs, bench, corner) for bench in args.benches for corner in args.corners]
+    runs = [read_run(args.runs, bench, corner, {name: known[corner][name] for name in ('temp', 'vdd')})
+            for bench in args.benches for corner in args.corners]
     crossings = [known[name] for name in args.corners]
     args.output.write_text(render(args.config, commit_text(), args.command, crossings, runs, configuration.rows))
 

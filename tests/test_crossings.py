@@ -173,3 +173,22 @@ def test_sentence_names_some_crossings():
             for corner, place in (('hot', 'hot temp=-40'), ('cold', 'cold'), ('warm', 'warm temp=-40'),
                                   ('mild', 'mild temp=-40'))]
     assert crossings.moved_runs('beta', runs)[0].startswith('At hot, warm and mild the beta bench')
+
+
+@pytest.mark.parametrize('where, label', [
+    ('hot temp=125.0', ''),
+    ('hot_temp_125.0', ''),
+    ('hot temp=125.0 vdd=1.71', ''),
+    ('hot temp=125.0 vdd=1.89', 'vdd=1.89'),
+    ('hot temp=-40.0', 'temp=-40.0'),
+    ('hot', ''),
+])
+def test_place_at_the_crossings_own_conditions_reads_as_the_crossing(where, label):
+    run = crossings.Run('beta', 'hot', None, 1.0, 1.0, 'schematic beta', own={'temp': 125, 'vdd': 1.71})
+    assert crossings.where_label(run, where) == label
+
+
+def test_run_held_at_its_crossings_temperature_is_not_moved():
+    runs = [crossings.Run('beta', 'hot', None, 1.0, 1.0, 'schematic beta', figures={'hot temp=125.0': {'ratio': '12'}},
+                          own={'temp': 125, 'vdd': 1.71})]
+    assert crossings.moved_runs('beta', runs) == []
