@@ -163,7 +163,74 @@ Open bank nodes drifting for a microsecond
    The keeper did not survive the design review. The MIM still coupled about 90 % of the ring swing onto the open node, which then rode above VDD at ss and ff. Each capacitor now hangs from its ring node through a transmission gate, so an open capacitor follows no swing, and the ``vco`` bench holds the largest excursion beyond a rail to 200 mV (row ``vco_excursion``).
 
 Tuning range against gain
-   The ring's frequency rises only as about current to the power 0.6 near 1 GHz, because much of each stage's delay is the inverter's own. Reaching a tuning ratio near 1.4 needed the I_fix share to fall to 21 to 43 %, and Kvco/f then spans 0.23 to 0.75 /V within a band at tt. Shorter and longer inverters, low-threshold inverters, starve ratios of 0.5 to 3 and wider starve devices were tried without success. The plan's Kvco/f budget of 0.32 to 0.53 /V is missed and stays on the pending list.
+   The ring's frequency rises only as about current to the power 0.6 near 1 GHz, because much of each stage's delay is the inverter's own. Reaching a tuning ratio near 1.4 needed the I_fix share to fall to 21 to 43 %, and Kvco/f then spans 0.23 to 0.75 /V within a band at tt. Shorter and longer inverters, low-threshold inverters, starve ratios of 0.5 to 3 and wider starve devices were tried first, with no figures kept. The attempts below were each run with the ``vco`` bench and recorded.
+
+Kvco/f and the band step against the plan's budgets
+   Kvco/f is the product of the ring's local exponent, alpha = d ln f / d ln I, and the converter's beta = d ln I / d vctrl, with I the master current that the starve devices copy. Over the window's ends (0.375 to 0.475 V and 1.275 to 1.375 V) alpha falls with current at every corner, from 0.546 to 0.367 in band 0 and from 0.648 to 0.456 in band 15 at tt, from 0.461 to 0.298 and 0.566 to 0.374 at ss, and from 0.580 to 0.421 and 0.674 to 0.524 at ff. Half or more of each stage's delay is not set by the starve current. The converter gives 84 to 200 uA over the window at tt, with beta falling from 1.24 to 0.59 /V, and at ss the top of the window is compressed where the follower runs out of drain headroom at 1.71 V. Inside one band this gives a ratio of largest to smallest Kvco/f of 1.49 times 2.10, or 3.13, as the bench reads (0.675 against 0.216 /V in band 0 at tt), against the budget's 0.53/0.32 = 1.66. No affine converter can meet the budget. With I = I0 + (vctrl - V_GS)/R, beta is 1/(vctrl + v0), and holding alpha·beta inside 0.32 to 0.53 /V from 0.45 to 1.3 V needs v0 of at least 0.85 V and a flat alpha of at least 0.68, while the ring gives 0.30 to 0.68. A shaped converter can cancel alpha's fall inside one band, but not alpha's spread at the same vctrl across bands and corners, because beta at a given vctrl is shared by every band and is set by resistors. That spread is 0.374 (ss, band 0) to 0.618 (ff, band 15) near 0.9 V, a ratio of 1.65, and 1.76 at the top of the window, which alone fills the budget.
+
+   For the band step, with the period in band k taken as T0·(1 + k·x) for a binary bank, the largest step is x, the smallest x/(1 + 14x) and the ratio of band 0 to band 15 is 1 + 15x. The plan's ratio of 2.4 needs x of at least 9.33 %, which leaves 0.17 points under 9.5 % while the largest step grows by 7 % from tt to ss. The rows themselves need less: the cover rows hold with the ratio of band 1 to band 14 at 1.70 or more, so x between about 7.2 % (5 % margin on each cover row) and 8.9 % at tt meets the step rows at every corner. Today x is 12.7 % at tt, so the bank's share of each stage's delay must fall to about 0.6 of today's, and the smallest MIM that the rules allow (1 by 1 um) with its switch sets the unit, which needs a heavier fixed stage or a unit smaller than a MIM.
+
+   Each attempt was a change to ``blocks/vco.spice`` alone, run with ``signoff sim signoff/aurtx.toml vco --corner X`` by hand (schematic) on a branch of a31a005 that was not merged:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - corner
+        - Kvco/f (/V)
+        - band step (%)
+        - cover (MHz)
+        - power (mW)
+      * - none
+        - tt, ss, ff
+        - 0.217 to 0.782, 0.141 to 0.641, 0.262 to 0.842
+        - 5.18 to 12.67, 5.36 to 13.56, 4.92 to 12.13
+        - 302 to 1255, 229 to 918, 420 to 1756
+        - 1.03, 0.88, 1.76
+      * - G1: a square-law branch beside the follower, a second I_fix copy and a 14 kOhm converter resistor
+        - tt
+        - 0.329 to 0.493
+        - 5.21 to 13.32
+        - 287 to 1163
+        - 0.92
+      * - G2: the affine converter with a 10 kOhm resistor, so I_fix is a larger share
+        - tt
+        - 0.256 to 0.629
+        - 5.18 to 13.61
+        - 257 to 1066
+        - 1.03
+      * - G3: G1 with inverters three times wider and starve devices 4.4 times the master
+        - tt
+        - 0.329 to 0.537
+        - 3.79 to 6.33
+        - 516 to 1450
+        - 2.09
+      * - S1: a 2 by 3 um fixed load on each stage, starve devices 3.5 times the master
+        - tt
+        - 0.122 to 0.582
+        - 4.37 to 8.63
+        - 411 to 1180
+        - 1.10
+      * - S2: inverters and fixed load 1.8 times larger, starve devices 2.75 times the master, bank unchanged
+        - tt
+        - 0.272 to 0.815
+        - 4.45 to 8.37
+        - 378 to 1301
+        - 1.19
+      * - S3: bit 0 as an nmos gate capacitor, bits 1 to 3 and their switches at 0.6 of their size, starve devices 1.75 times the master
+        - tt
+        - 0.240 to 0.804
+        - 4.09 to 8.58
+        - 400 to 1353
+        - 1.18
+      * - C: the G1 converter with the S2 ring, starve devices 3 times the master
+        - tt, ss, ff
+        - 0.342 to 0.521, 0.261 to 0.450, 0.362 to 0.568
+        - 4.44 to 8.68, 4.68 to 9.46, 4.21 to 8.29
+        - 391 to 1278, 299 to 963, 535 to 1737
+        - 1.24, 0.99, 1.88
+
+   Duty, excursion and the I_fix settling stayed within their rows in every attempt. Only C met the gain and step rows together at tt, and at ss and ff it misses Kvco/f (0.261 and 0.568 /V), a spread of 2.18 across the corners, as the analysis says. The model bench at tt (``signoff sim signoff/aurtx.toml model --corner tt`` by hand, model) read 14.31 ps of jitter with C, 11.97 ps of it from the converter, against 8.68 ps today, and that figure leaves out the noise of the two new branches, which the jitter bench's device groups do not name. The Kvco/f rows are therefore out of reach of a five-stage starved ring that must also reach 800 MHz at ss, where its unstarved top is 1061 MHz in band 0, and they stand on the pending list as such. The band step rows are within reach with the S2 ring, at about 15 % more ring power and 0.4 ps more jitter at tt (9.04 ps, model). S2 also raises the largest Kvco/f, and the model at tt read the widest bandwidth at 2.75 MHz against 2.43 MHz today, so at ff, where the widest bandwidth is 2.95 MHz against the 3 MHz limit, it would need the loop to be designed again. It was not merged, and the step row stays on the pending list until the loop is designed for the drawn detector's transfer.
 
 Bypass switch starved at the degenerated I_fix input
    With source resistors under the I_fix mirror its input sits near 1.0 V, so at ss the NMOS bypass had about 0.7 V of gate drive with its source high above its body and barely conducted. The filter had not settled when fast fell, and the ring was 1.7 % slow 4.5 us after power-up (``ifix_settling``, vco bench at ss). A PMOS in parallel, driven from an inverter on fast, makes the bypass a transmission gate, and the error is -0.036 % at ss.
