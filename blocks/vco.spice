@@ -5,8 +5,10 @@ xdiode ifix ifix diodesource vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32
 xrdiode diodesource vss vss sky130_fd_pr__res_high_po w=1.38 l=56.3 $ half the iref unit, so its drop stays near 0.15 of vdd and the iref outputs 0.3 v above saturation at ss
 xrfilter ifix fixgate vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500k, which with the 10 pf below puts the pole near 32 khz, or 43 khz at low r and c
 xcfilter fixgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pf
-xbypass ifix fast fixgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2k, the filter settles in about 0.3 us through the degenerated input while fast is high
-xbypassp ifix fastb fixgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the degenerated input sits near 1 v, which the nmos alone barely passes at ss
+* the bypass pmos sits in an n-well of its own on ifix, since with its body on vdd it was near threshold
+* at ss and -40 c and left fixgate 29 mv below its settled level when fast fell
+xbypass ifix fast fixgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, passes the start of the ramp and is off once the input nears 1 v
+xbypassp ifix fastb fixgate ifix sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5k at ss and -40 c, and with the input's own 22k a time constant of about 0.3 us
 xfastn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one pmos gate
 xfastp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
 
