@@ -235,6 +235,11 @@ Kvco/f and the band step against the plan's budgets
 Bypass switch starved at the degenerated I_fix input
    With source resistors under the I_fix mirror its input sits near 1.0 V, so at ss the NMOS bypass had about 0.7 V of gate drive with its source high above its body and barely conducted. The filter had not settled when fast fell, and the ring was 1.7 % slow 4.5 us after power-up (``ifix_settling``, vco bench at ss). A PMOS in parallel, driven from an inverter on fast, makes the bypass a transmission gate, and the error is -0.036 % at ss.
 
+Bypass still starved at the slow, cold crossing
+   At ss, 1.71 V and -40 C with R and C high (crossing ``ss_cold``) the ring was 1.497 % slow 4.5 us after power-up. The bench's settling run, repeated by hand with the internal nodes saved, has nbias, the iref mirror and its amplifier at their final values within 0.5 us of pd falling, so the filter was the slow part. fixgate stood 28.8 mV below its settled 1.087 V when fast fell at 3 us. From there the filter's own time constant of 5.8 us left 22.2 mV at 4.5 us, which is the 1.5 %. At that level the bypass NMOS is off, and the PMOS, with its body on VDD, is close to its threshold at -40 C. With 10 mV across it at the settled point it measured 27 kOhm, against 7 to 8 kOhm at tt, ss and ff, and further from that point it passed only about 1.3 uA into the 10.9 pF capacitor.
+
+   The PMOS now has an n-well of its own on ifix and twice the width, which gives 5.4 kOhm at the same point, and a transient of the filter with bias and iref (by hand) leaves fixgate 0.3 mV short at 3 us. The crossing reads 0.006 %, and tt, ss and ff read -0.006, -0.008 and 0.024 % against 0.041, -0.040 and -0.050 % before (vco bench, schematic). The same circuit with the PMOS's terminals in the other order read -0.025 % at ff, which shows the bench's own scatter. Of the bench's other figures only the band 15 frequency at tt and ff and the band 0 frequency at ss moved, by 0.1 MHz, the smallest band step at tt and ff, by 0.01 and 0.02 points, and the largest Kvco/f at ff, from 0.8476 to 0.847 /V. The filter's pole is unchanged at 26.9 kHz at the crossing and 42.2 kHz at ff (AC run by hand). With the well tied to the terminal written as the drain, the sweep at ss stopped on a vctrl step in band 6 with a time step too small, so the device is written with ifix as its source, which is the same circuit.
+
 Dividers and output gate
 ------------------------
 

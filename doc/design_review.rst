@@ -77,7 +77,7 @@ Second reading
      - The 50 kHz filter on the I_fix mirror gate is still settling when the band search decides, so every trial reads slow and the search picks a band that is too fast.
      - serious
      - ``vco`` has a ``fast`` input that bypasses the filter resistor. The controller holds it high through bias and preset.
-     - ``vco`` bench prints ``ifix_error_pct``, the ring's frequency error 4.5 us after power-up with the bypass driven as the controller drives it, held to ±0.5 % by the project's row ``ifix_settling``. Met with 0.058, -0.017 and -0.004 % at tt, ss and ff (schematic).
+     - ``vco`` bench prints ``ifix_error_pct``, the ring's frequency error 4.5 us after power-up with the bypass driven as the controller drives it, held to ±0.5 % by the project's row ``ifix_settling``. Met with -0.006, -0.008 and 0.024 % at tt, ss and ff and 0.006 % at the ``ss_cold`` crossing, which read -1.497 % until the bypass PMOS got an n-well of its own (schematic).
    * - C2
      - With the reference stopped, the status register runs on ref_clk and never sees the loss flag, so status keeps lock high while the reference is absent.
      - serious
