@@ -6,8 +6,7 @@ xrdiode diodesource vss vss sky130_fd_pr__res_high_po w=1.38 l=56.3 $ half the i
 xrfilter ifix fixgate vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500k, which with the 10 pf below puts the pole near 32 khz, or 43 khz at low r and c
 xcfilter fixgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pf
 * the bypass pmos has an n-well of its own on ifix, since with its body on vdd it was near threshold at
-* ss and -40 c, and ifix is written as its source because with the well on the drain terminal ngspice
-* stopped on a vctrl step of the vco sweep at ss
+* ss and -40 c
 xbypass ifix fast fixgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, passes the start of the ramp and is off once the input nears 1 v
 xbypassp fixgate fastb ifix ifix sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5k at ss and -40 c, and with the input's own 22k a time constant of about 0.3 us
 xfastn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one pmos gate

@@ -238,7 +238,13 @@ Bypass switch starved at the degenerated I_fix input
 Bypass still starved at the slow, cold crossing
    At ss, 1.71 V and -40 C with R and C high (crossing ``ss_cold``) the ring was 1.497 % slow 4.5 us after power-up. The bench's settling run, repeated by hand with the internal nodes saved, has nbias, the iref mirror and its amplifier at their final values within 0.5 us of pd falling, so the filter was the slow part. fixgate stood 28.8 mV below its settled 1.087 V when fast fell at 3 us. From there the filter's own time constant of 5.8 us left 22.2 mV at 4.5 us, which is the 1.5 %. At that level the bypass NMOS is off, and the PMOS, with its body on VDD, is close to its threshold at -40 C. With 10 mV across it at the settled point it measured 27 kOhm, against 7 to 8 kOhm at tt, ss and ff, and further from that point it passed only about 1.3 uA into the 10.9 pF capacitor.
 
-   The PMOS now has an n-well of its own on ifix and twice the width, which gives 5.4 kOhm at the same point, and a transient of the filter with bias and iref (by hand) leaves fixgate 0.3 mV short at 3 us. The crossing reads 0.006 %, and tt, ss and ff read -0.006, -0.008 and 0.024 % against 0.041, -0.040 and -0.050 % before (vco bench, schematic). The same circuit with the PMOS's terminals in the other order read -0.025 % at ff, which shows the bench's own scatter. Of the bench's other figures only the band 15 frequency at tt and ff and the band 0 frequency at ss moved, by 0.1 MHz, the smallest band step at tt and ff, by 0.01 and 0.02 points, and the largest Kvco/f at ff, from 0.8476 to 0.847 /V. The filter's pole is unchanged at 26.9 kHz at the crossing and 42.2 kHz at ff (AC run by hand). With the well tied to the terminal written as the drain, the sweep at ss stopped on a vctrl step in band 6 with a time step too small, so the device is written with ifix as its source, which is the same circuit.
+   The PMOS now has an n-well of its own on ifix and twice the width, which gives 5.4 kOhm at the same point, and a transient of the filter with bias and iref (by hand) leaves fixgate 0.3 mV short at 3 us. The crossing reads 0.006 %, and tt, ss and ff read -0.006, -0.008 and 0.024 % against 0.041, -0.040 and -0.050 % before (vco bench, schematic). The same circuit with the PMOS's terminals in the other order read -0.025 % at ff, which shows the bench's own scatter. Of the bench's other figures only the band 15 frequency at tt and ff and the band 0 frequency at ss moved, by 0.1 MHz, the smallest band step at tt and ff, by 0.01 and 0.02 points, and the largest Kvco/f at ff, from 0.8476 to 0.847 /V. The filter's pole is unchanged at 26.9 kHz at the crossing and 42.2 kHz at ff (AC run by hand). The device is written with ifix, the terminal its well is tied to, as its source. With the terminals in the other order the sweep at ss once stopped in band 6 with a time step too small, which the note on the sweep's staircase below traces to the vctrl source, not to this device.
+
+Sweep levels too short for the slowest band
+   At the slow, cold crossing the ``vco`` bench stopped, because band 15 runs near 174 MHz at 0.375 V and its 9 ns window after settling held only one rising edge. Each vctrl level is now held for 20 ns, which leaves 15 ns after settling, two periods down to 133 MHz.
+
+Sweep stopped at a staircase corner
+   With the 20 ns levels the sweep stopped in band 6 at 47.9 ns with a time step of 2e-23 s at two crossings at 125 C (ff at 1.71 V, and ss with the kit's low resistors), on the corner of the pwl vctrl source where the second level ends. Moving every corner by 37 ps moved the stop with it, and a larger print step cured one crossing but not the other. The source is now a behavioural sum of tanh edges, which sets no breakpoints. In band 6 at ff with the high resistors, where both run, it reads the pwl source's frequencies to within 0.002 % at every level (runs by hand).
 
 Dividers and output gate
 ------------------------
