@@ -137,6 +137,7 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 | target | what it does |
 |---|---|
 | `make rtl` | lints the controller with Verilator and reads it with Yosys |
+| `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints its slacks, route violations and power |
 | `make layout` | draws the pfdcp cell into `build/gds/pfdcp.gds` |
 | `make layout-picture` | the same and its picture, `doc/pfdcp_layout.png` |
 | `make loop` | the typical-corner loop bench and its lock plot, `doc/lock_tt.png` |
@@ -145,11 +146,13 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 | `make step` | the loop bench at tt and the model's and the transistors' step responses, `doc/step_response.png` |
 | `make loop-full CORNER=ff` | the whole transistor loop from preset, into `build/signoff/loop-full-CORNER` |
 | `make loop-worst CORNER=ff` | the transistor step run at the worst pump point, into `build/signoff/loop-worst-CORNER` |
+| `make crossings` | each block's shortest bench at the four crossings of supply, temperature and the kit's corners, into `build/crossings`, and the record `doc/crossings.rst` |
+| `make datasheet` | the datasheet's figures, `doc/datasheet_figures.rst`, from the last whole sign-off run in `build/signoff` |
 | `make signoff`, `make release` | the whole sign-off, and the same with the release bars |
 
 The two long loop runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test`, `make rtl` and `make layout`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
-ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, numba, matplotlib, cocotb, pytest and klayout.
+ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, numba, matplotlib, cocotb, pytest and klayout.
 
 ## Blocks
 
@@ -181,5 +184,6 @@ Logic inputs are active high. `nsel` is 0, 1 or 2 for N of 12, 14 or 16, and set
 | `aurtx/` | measurement code and the ngspice runner |
 | `tests/` | tests of the measurement code and the model; `tests/cases/` holds their input files and `tests/faults/` the planted faults |
 | `layout/` | the drawing script of the pfdcp cell and the picture script |
+| `flow/` | the controller's stock OpenROAD flow: its configuration, constraints and timing scripts |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | datasheet, crossings record, design review table, design notes and plots |
