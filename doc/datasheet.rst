@@ -352,7 +352,7 @@ Plots
 Corner crossings
 ----------------
 
-Each block's shortest bench was run once outside the sign-off at the crossings of supply, temperature and the kit's process, resistor and capacitor corners, and the record Corner crossings gives every figure of those runs.
+Each block's shortest bench was run once outside the sign-off at the crossings of supply, temperature and the kit's process, resistor and capacitor corners: ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot_low (ff, 1.71 V, 125 C, low), ss_rc_low (ss, 1.71 V, 125 C, low) and ff_rc_high (ff, 1.89 V, -40 C, high). The record Corner crossings gives every figure of those runs (``make -j8 crossings`` on commit 85be66a, schematic with the extracted pfdcp cell in the pfd and pfdcp benches). The table gives each bench's missed rows there, with the figure.
 
 .. list-table::
    :header-rows: 1
@@ -363,35 +363,37 @@ Each block's shortest bench was run once outside the sign-off at the crossings o
      - ss_rc_low
      - ff_rc_high
    * - iref
-     -
-     -
-     -
-     -
+     - no rows
+     - no rows
+     - no rows
+     - no rows
    * - cp
-     -
-     -
-     -
-     -
+     - met
+     - met
+     - met
+     - met
    * - pfd
-     -
-     -
-     -
-     -
+     - pulse 979 ps, match 22.5 ps
+     - pulse 528 ps, match 40.0 ps
+     - pulse 808 ps, match 25.2 ps
+     - pulse 446 ps, match 53.8 ps
    * - pfdcp
-     -
-     -
-     -
-     -
+     - gain error 32.5 %
+     - gain error 57.3 %
+     - gain error 29.1 %
+     - gain error 44.7 %
    * - div
-     -
-     -
-     -
-     -
+     - met
+     - met
+     - met
+     - met
    * - vco
-     -
-     -
-     -
-     -
+     - Kvco/f 0.211 to 1.002 /V, step 12.45 %
+     - Kvco/f from 0.093 /V, step 11.81 %
+     - Kvco/f 0.089 to 0.561 /V, step 11.11 %
+     - Kvco/f 0.318 to 0.888 /V, step 16.34 %
+
+The specification's rows that these benches print, the oscillator's range among them, are met at every crossing. Two blocks were mended at the crossings, and each case is now a project row of the sign-off. The pump buffer's offset at 1.3 V read -10.06 mV at ff_hot_low and -10.78 mV at ss_rc_low, and wider cascodes, a stronger cascode bias and a wider n input pair bring it to -7.55 and -8.40 mV (row ``buffer_offset_high_hot_low``). The ring was 1.5 % slow 4.5 us after power-up at ss_cold, because the I_fix filter's bypass PMOS was near its threshold there, and with a well of its own on ifix it reads 0.006 % (row ``ifix_settling_cold``). The detector's and the oscillator's misses are those of the sign-off corners, wider at the crossings, and stand on the pending list. The ss_rc_low crossing cannot be set by the sign-off's corner parameters, so it is held by the crossings record alone.
 
 Power
 -----
@@ -457,8 +459,8 @@ The drawn detector accounts for most of the missed rows. Its devices were sized 
 
 The third drawing met the transfer row at ss and -40 C but raised the transfer's error to 102 % at tt and 197 % at ff, so it was not kept. On the schematic the same rows read 29.3 ps and 18.18 %. The fix still to be made is a detector drawn for its wiring, with shared diffusion to shorten its nets, drivers sized for the extracted loads, and the steering switches placed between the two detector strips so that up and dn travel alike.
 
-The oscillator's Kvco/f and band-step rows are budgets of the plan, not the specification's rows. The ring's frequency rises only as about the 0.6 power of its current, so a tuning ratio near 1.4 in each band needs a small I_fix share, and Kvco/f then spans a wider range than the budget. In the CI sign-off run of 3637c42 the loop meets its margin and bandwidth rows over that spread, and every frequency from 600 to 800 MHz is still reached by two adjacent bands.
+The oscillator's Kvco/f and band-step rows are budgets of the plan, not the specification's rows. Kvco/f is the product of the ring's exponent, d ln f / d ln I, and the converter's d ln I / d vctrl. The exponent falls from about 0.65 to 0.3 with current and spreads by 1.65 across bands and corners at the same vctrl, while the converter's slope at a given vctrl is shared by every band and set by resistors, so no converter can hold Kvco/f inside the budget's ratio of 1.66 at every corner. Three converters were tried, and the best, a square-law branch beside the follower with a heavier ring, met the budget at tt but read 0.261 to 0.568 /V over the three corners and raised the jitter estimate to 14.3 ps at tt. The two Kvco/f rows are therefore recorded as out of reach of this ring, with their attempts. The band-step row is within reach with a heavier ring (4.45 to 8.37 % at tt), which also raises the widest loop bandwidth, so it waits for the loop to be designed again for the drawn detector's transfer. The design notes give the analysis and every attempt. The loop meets its margin and bandwidth rows over today's spread, and every frequency from 600 to 800 MHz is still reached by two adjacent bands.
 
 The other items are parts of the verification. The whole transistor loop from preset takes more than 30 minutes of CPU a corner, so CI runs the specification's two-run form, and the whole run and the run at the pump's worst point are make targets whose results are recorded by hand. A power-up with the ring stopped high is not forced clean by the gate's timer, although one run at tt came up clean.
 
-No missed row is recorded as out of reach. The detector has three recorded drawings, but its analysis names a fix still to be made, so every missed row stays pending and blocks a release.
+Only the two Kvco/f rows are recorded as out of reach. The detector has three recorded drawings, but its analysis names a fix still to be made, so its rows stay pending and block a release, as does the band-step row.

@@ -109,6 +109,8 @@ nsel, band and override are shadow fields. They reach the pins in preset, one re
 
 The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor flags a lost reference after four fb cycles without a reference edge and clears it after 32 returned edges. While it is set, `lock` is forced low and the gate closes.
 
+The controller goes through the kit's stock OpenROAD flow on sky130hd by one script, `flow/run.sh`, with its configuration in `flow/config.mk` and its constraints in `flow/aurtx_ctrl.sdc`. The RTL is read through slang. ref_clk is timed at 20 ns and fb_clk at 5.6 ns, the ring's fastest band 0 at ff (2132 MHz with vctrl at the supply, `vco` bench) over the smallest N. In lock fb_clk runs at 50 MHz with its rising edge on that of ref_clk, so a second clock on the fb_clk port times every crossing launched on a falling edge as a half-cycle path against ref_clk, while the fastest fb_clk is asynchronous to ref_clk. The `flow` bench runs the flow and times the routed netlist with its extracted parasitics at the slow corner (ss, 1.60 V, −40 C, the slowest hd Liberty at a supply below 1.71 V) and the fast corner (ff, 1.95 V, −40 C), each loaded alone, with a 5 % derate.
+
 ## Drawn cell
 
 The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 189.4 by 121.3 um, 22,972 um² (`signoff run signoff/pfdcp.toml`), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
@@ -122,6 +124,8 @@ The drawn wiring slows the detector, whose devices were sized without it. Its co
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low), with 20 fixed-seed mismatch samples for the pump's offset, and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. It also plants each fault of `tests/faults/` in a copy of the project and requires the row it names to fail. `signoff/pfdcp.toml` judges the drawn detector-and-pump cell alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and its transfer rows on the extracted netlist. It also plants the layout fault of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
+
+Each block's shortest bench was also run outside the sign-off at the crossings of the specification's ranges: ss at 1.71 V and −40 C, ff at 1.71 V and 125 C, and ss and ff with the kit's resistor and capacitor corners the other way round. `make crossings` runs them and writes every figure, failures included, into `doc/crossings.rst`. Two blocks were mended there, and each case is now a project row: the pump buffer's offset at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`), and the I_fix settling at ss and −40 C (`ifix_settling_cold`). The datasheet, `doc/datasheet.rst`, takes its figures from the last whole sign-off run through `make datasheet`.
 
 The loop is judged in the specification's two-run form. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump and filter on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. The transistor run has every block on transistors, starts at the transistor ring's own lock, and applies a 600 ps reference step that the model repeats. The whole transistor run from preset is a make target outside CI.
 
