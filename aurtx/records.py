@@ -27,15 +27,6 @@ class Row:
     def bench(self):
         return self.figure.split('.', 1)[0]
 
-    def judge(self, value):
-        if not math.isfinite(value):
-            return 'missed'
-        if self.low is not None and value < self.low:
-            return 'missed'
-        if self.high is not None and value > self.high:
-            return 'missed'
-        return 'met'
-
     def limit(self):
         return limit_text(self.low, self.high, self.unit)
 

@@ -14,6 +14,20 @@ TIME_SIGNAL = re.compile(r'^Command terminated by signal (\d+)$')
 PLACE_SETTING = re.compile(r'^(\w+?)[=_](-?[\d.]+(?:e-?\d+)?)$')
 SCHEMATIC_SUFFIX = '.schematic.spice'
 
+# signoff sim prints a row as: row NAME, VERDICT: WORST UNIT (LIMITS) at PLACE[; N values from A to B[, M outside]]
+VERDICT_LINE = re.compile(r'^row (\w[\w.+-]*), ([^:]+): (.*)$')
+VERDICT = re.compile(r'^(not measured|measured|met|missed)(?: on the schematic)?$')
+WORST = re.compile(r'^(\S+)(?: .+?)? \((?:at least \S+(?:, at most \S+)?|at most \S+|no limit)\) at (.+?)'
+                   r'(?:; (\d+) values from \S+ to \S+(?:, \d+ outside)?)?$')
+NOT_MEASURED = 'not measured'
+
+
+@dataclass(frozen=True)
+class Verdict:
+    printed: str
+    word: str
+    worst: float | None
+
 
 @dataclass
 class Run:
@@ -26,6 +40,7 @@ class Run:
     figures: dict = field(default_factory=dict)
     lines: dict = field(default_factory=dict)
     values: list = field(default_factory=list)
+    verdicts: dict = field(default_factory=dict)
     error: str | None = None
     own: dict = field(default_factory=dict)
 
@@ -77,6 +92,43 @@ def read_netlists(folder):
     return '; '.join(parts)
 
 
+def read_verdicts(path, log, values):
+    """signoff sim's verdict on each row that its log names, checked against the (row, place, value) of values.csv."""
+    verdicts = {}
+    for number, line in enumerate(log, start=1):
+        if not line.startswith('row '):
+            continue
+        match = VERDICT_LINE.match(line)
+        verdict = match and VERDICT.match(match.group(2))
+        if not verdict:
+            raise ValueError(f'{path}:{number}: unreadable verdict {line!r}')
+        name, printed, text = match.groups()
+        if name in verdicts:
+            raise ValueError(f'{path}:{number}: {name} is given a verdict twice')
+        found = {where: value for row, where, value in values if row == name}
+
+        if verdict.group(1) == NOT_MEASURED:
+            if found:
+                raise ValueError(f'{path}:{number}: {name} is not measured, yet values.csv gives it values')
+            verdicts[name] = Verdict(printed, NOT_MEASURED, None)
+            continue
+
+        # the worst value is printed with 7 digits, as f'{value:.7g}' of the figure that values.csv holds in full
+        worst = WORST.match(text)
+        if not worst:
+            raise ValueError(f'{path}:{number}: unreadable worst value {text!r}')
+        value, where, count = worst.groups()
+        if where not in found or f'{found[where]:.7g}' != value or int(count or 1) != len(found):
+            raise ValueError(f'{path}:{number}: {name} at {where} is {value} of {count or 1} values, '
+                             f'which values.csv does not give')
+        verdicts[name] = Verdict(printed, verdict.group(1), found[where])
+
+    unjudged = list(dict.fromkeys(name for name, _, _ in values if name not in verdicts))
+    if unjudged:
+        raise ValueError(f'{path} gives no verdict for {", ".join(unjudged)}, which values.csv gives values')
+    return verdicts
+
+
 def where_label(run, where):
     """The part of a run's place beyond its crossing's own conditions, such as temp=-40, or an empty string."""
     settings = []
@@ -100,7 +152,8 @@ def read_run(runs, bench, corner, own=None):
     if not folder.is_dir():
         raise FileNotFoundError(f'run folder {folder} is missing')
     exit_status, signal, wall, cpu = read_time(Path(runs) / f'{name}.time')
-    log = [line.strip() for line in (Path(runs) / f'{name}.log').read_text(errors='replace').splitlines()]
+    log_path = Path(runs) / f'{name}.log'
+    log = [line.strip() for line in log_path.read_text(errors='replace').splitlines()]
     run = Run(bench, corner, signal, wall, cpu, read_netlists(folder / 'netlists'), own=dict(own or {}))
 
     values = folder / 'spec' / 'values.csv'
@@ -109,6 +162,7 @@ def read_run(runs, bench, corner, own=None):
                       for (row, where), value in records.read_values(values, allow_nan=True).items()]
     elif signal is None:
         raise FileNotFoundError(f'{values} is missing from a run that was not killed')
+    run.verdicts = read_verdicts(log_path, log, run.values)
 
     # folders are named as values.csv names the place, with spaces and = as underscores
     places = {where.replace(' ', '_').replace('=', '_'): where for _, where, _ in run.values}
@@ -133,37 +187,36 @@ def first_error(*groups):
 
 
 def row_values(run, row):
-    """(place, value, verdict) of a row in a run, empty where the run has no value for it."""
-    return [(where_label(run, where), value, row.judge(value))
-            for name, where, value in run.values if name == row.name]
+    """(place, value) of a row in a run, empty where the run has no value for it."""
+    return [(where_label(run, where), value) for name, where, value in run.values if name == row.name]
 
 
 def outcome(run, rows):
-    """The run in a few words: failed, met, or the rows that missed with their values."""
+    """The run in a few words: failed, the verdict of rows all met, or the other rows by verdict with their worst."""
     if run.failed:
         return f'failed: {run.error}'
     bench_rows = [row for row in rows if row.bench == run.bench]
     if not bench_rows:
         return 'ran, no rows'
-    missed, absent = [], []
+
+    met, unmet = [], {}
     for row in bench_rows:
-        found = row_values(run, row)
-        if not found:
-            absent.append(row.name)
-        missed += [f'{row.name} {value:g}' + (' (stretch)' if row.stretch else '')
-                   for _, value, verdict in found if verdict == 'missed']
-    words = []
-    if missed:
-        words.append('missed ' + ', '.join(missed))
-    if absent:
-        words.append('no value for ' + ', '.join(absent))
-    return '; '.join(words) or 'met'
+        verdict = run.verdicts.get(row.name)
+        if verdict and verdict.word == 'met':
+            met.append(verdict.printed)
+            continue
+        text = row.name + (f' {verdict.worst:g}' if verdict and verdict.worst is not None else '')
+        unmet.setdefault(verdict.printed if verdict else 'no verdict', []).append(
+            text + (' (stretch)' if row.stretch else ''))
+    words = [f'{printed}: {", ".join(names)}' for printed, names in unmet.items()]
+    return '; '.join(words) or ', '.join(dict.fromkeys(met))
 
 
-def value_cell(found):
-    if not found:
-        return 'no value'
-    return '; '.join((f'{place}: ' if place else '') + f'{value:g}, {verdict}' for place, value, verdict in found)
+def value_cell(run, row):
+    verdict = run.verdicts.get(row.name)
+    printed = verdict.printed if verdict else 'no verdict'
+    values = '; '.join((f'{place}: ' if place else '') + f'{value:g}' for place, value in row_values(run, row))
+    return f'{printed}: {values}' if values else printed
 
 
 def heading(text, underline):
@@ -194,7 +247,7 @@ def bench_section(bench, runs, rows, names):
     if bench_rows:
         text += records.list_table(['row', 'from', 'limit', *names], [
             [row.name + (' (stretch)' if row.stretch else ''), row.origin, row.limit(),
-             *(value_cell(row_values(run, row)) for run in runs)]
+             *(value_cell(run, row) for run in runs)]
             for row in bench_rows
         ])
 
@@ -241,8 +294,10 @@ def render(config, commit, command, crossings, runs, rows):
         f'into one folder a run, with T the crossing\'s own temperature so that a row stated at another '
         f'temperature is held at the crossing\'s, and benches/crossings.py wrote this page from those folders. '
         f'Because ``signoff sim`` holds every row of the configuration at whatever corner it is given, '
-        f'each row whose figure a bench prints is judged at every crossing. The command calls every figure '
-        f'of this configuration schematic, so each bench names the netlists that its runs read.',
+        f'each row whose figure a bench prints is judged at every crossing. A row\'s verdict at a crossing is the one '
+        f'that ``signoff sim`` printed for it, over every place at which it ran, ahead of its values from the run\'s '
+        f'``spec/values.csv``. The command calls every figure of this configuration schematic, so each bench names '
+        f'the netlists that its runs read.',
         '',
     ]
     text += records.list_table(['crossing', 'process', 'vdd (V)', 'temperature (C)', 'resistors, capacitors'], [
@@ -285,6 +340,8 @@ def main():
     parser.add_argument('--benches', nargs='+', required=True)
     parser.add_argument('--corners', nargs='+', required=True)
     parser.add_argument('--command', default='make -j3 crossings', help='the command that made the runs')
+    parser.add_argument('--commit', help='the commit that the runs were made on, by default the current one '
+                                         'with its uncommitted files')
     args = parser.parse_args()
 
     configuration = records.read_configuration(args.config)
@@ -295,7 +352,8 @@ def main():
     runs = [read_run(args.runs, bench, corner, {name: known[corner][name] for name in ('temp', 'vdd')})
             for bench in args.benches for corner in args.corners]
     crossings = [known[name] for name in args.corners]
-    args.output.write_text(render(args.config, commit_text(), args.command, crossings, runs, configuration.rows))
+    commit = args.commit or commit_text()
+    args.output.write_text(render(args.config, commit, args.command, crossings, runs, configuration.rows))
 
 
 if __name__ == '__main__':

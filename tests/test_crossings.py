@@ -1,4 +1,5 @@
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / 'tests' / 'cases'
 RUNS = CASES / 'crossings_runs'
 CONFIG = 'tests/cases/crossings_config.toml'
+MISSED = 'missed on the schematic'
+MET = 'met on the schematic'
 
 
 @pytest.fixture
@@ -54,8 +57,14 @@ def test_run_with_figures_and_rows(config):
     assert run.lines == {'hot': ['largest excursion beyond a rail on ring2 in band 0']}
     assert run.netlists == 'extracted beta; schematic alpha'
     assert (run.wall_s, run.cpu_s) == (62.4, 64.0)
+    assert run.verdicts == {
+        'alpha_gain_low': crossings.Verdict('not measured', 'not measured', None),
+        'alpha_width_max': crossings.Verdict(MISSED, 'missed', 587.0),
+        'alpha_match': crossings.Verdict(MET, 'met', 12.5),
+        'alpha_width_stretch': crossings.Verdict(MISSED, 'missed', 587.0),
+    }
     assert crossings.outcome(run, config[1]) == (
-        'missed alpha_width_max 587, alpha_width_stretch 587 (stretch); no value for alpha_gain_low')
+        f'not measured: alpha_gain_low; {MISSED}: alpha_width_max 587, alpha_width_stretch 587 (stretch)')
 
 
 def test_failed_run_keeps_its_first_error(config):
@@ -63,26 +72,44 @@ def test_failed_run_keeps_its_first_error(config):
     assert run.failed
     assert run.error == 'alpha bench failed: only 1 rising edges between 1.3e-08 and 2.2e-08 s'
     assert crossings.outcome(run, config[1]).startswith('failed: alpha bench failed: only 1 rising edges')
+    assert {verdict.printed for verdict in run.verdicts.values()} == {'not measured'} and len(run.verdicts) == 4
 
 
 def test_row_with_a_place_beyond_its_corner(config):
     rows = rows_by_name(config[1])
     hot = crossings.read_run(RUNS, 'beta', 'hot')
     assert hot.figures == {'hot temp=-40': {'ratio': '12'}}
-    assert crossings.row_values(hot, rows['beta_ratio']) == [('temp=-40', 12.0, 'met')]
-    assert crossings.outcome(hot, config[1]) == 'met'
+    assert crossings.row_values(hot, rows['beta_ratio']) == [('temp=-40', 12.0)]
+    assert crossings.value_cell(hot, rows['beta_ratio']) == f'{MET}: temp=-40: 12'
+    assert crossings.outcome(hot, config[1]) == MET
 
     cold = crossings.read_run(RUNS, 'beta', 'cold')
-    assert crossings.row_values(cold, rows['beta_ratio']) == [('', 14.0, 'missed'), ('temp=-40', 12.0, 'met')]
-    assert crossings.outcome(cold, config[1]) == 'missed beta_ratio 14'
+    assert crossings.row_values(cold, rows['beta_ratio']) == [('', 14.0), ('temp=-40', 12.0)]
+    assert crossings.value_cell(cold, rows['beta_ratio']) == f'{MISSED}: 14; temp=-40: 12'
+    assert crossings.outcome(cold, config[1]) == f'{MISSED}: beta_ratio 14'
 
 
 @pytest.mark.parametrize('order', [1, -1])
-def test_outcome_names_the_missed_value_in_either_order(config, order):
-    values = [('beta_ratio', 'cold', 16.0), ('beta_ratio', 'cold temp=-40', 12.0)][::order]
+@pytest.mark.parametrize('worst, values', [
+    ('cold', [('beta_ratio', 'cold', 16.0), ('beta_ratio', 'cold temp=-40', 12.0)]),
+    ('cold temp=-40', [('beta_ratio', 'cold', 12.0), ('beta_ratio', 'cold temp=-40', 16.0)]),
+])
+def test_verdict_of_a_row_missed_at_one_place_and_met_at_another(config, order, worst, values):
+    values = values[::order]
+    log = [f'row beta_ratio, {MISSED}: 16 (at least 12, at most 12) at {worst}; 2 values from 12 to 16, 1 outside']
+    verdicts = crossings.read_verdicts('beta-cold.log', log, values)
+    assert verdicts == {'beta_ratio': crossings.Verdict(MISSED, 'missed', 16.0)}
     run = crossings.Run('beta', 'cold', None, 1.0, 1.0, 'schematic beta', figures={'cold': {'ratio': '16'}},
-                        values=values)
-    assert crossings.outcome(run, config[1]) == 'missed beta_ratio 16'
+                        values=values, verdicts=verdicts)
+    assert crossings.outcome(run, config[1]) == f'{MISSED}: beta_ratio 16'
+
+
+def test_rows_without_a_verdict(config):
+    rows = rows_by_name(config[1])
+    run = crossings.Run('alpha', 'hot', None, 1.0, 1.0, 'schematic alpha', figures={'hot': {'width_ps': '587'}})
+    assert crossings.outcome(run, config[1]) == (
+        'no verdict: alpha_gain_low, alpha_width_max, alpha_match, alpha_width_stretch (stretch)')
+    assert crossings.value_cell(run, rows['alpha_match']) == 'no verdict'
 
 
 def test_bench_without_rows(config):
@@ -115,11 +142,35 @@ def test_missing_part_of_a_run_fails(tmp_path, path):
     ('crossings_garbled_values.csv', 'alpha-hot/spec/values.csv'),
     ('crossings_garbled_figure.log', 'alpha-hot/spec/alpha/hot/command.log'),
     ('crossings_unmarked.spice', 'alpha-hot/netlists/beta.spice'),
+    ('crossings_garbled_verdict.log', 'alpha-hot.log'),
+    ('crossings_missing_verdict.log', 'alpha-hot.log'),
 ])
 def test_garbled_part_of_a_run_fails(tmp_path, case, path):
     runs = copy_runs(tmp_path)
     shutil.copy(CASES / case, runs / path)
     with pytest.raises(ValueError):
+        crossings.read_run(runs, 'alpha', 'hot')
+
+
+@pytest.mark.parametrize('line, message', [
+    ('row alpha_match met on the schematic: 12.5 ps (at least -20, at most 20) at hot', 'unreadable verdict'),
+    ('row alpha_match, passed: 12.5 ps (at least -20, at most 20) at hot', 'unreadable verdict'),
+    ('row alpha_match, met on the layout: 12.5 ps (at least -20, at most 20) at hot', 'unreadable verdict'),
+    (f'row alpha_match, {MET}: 12.5 ps at hot', 'unreadable worst value'),
+    (f'row alpha_match, {MET}: 12.5 ps (at least -20, at most 20)', 'unreadable worst value'),
+    (f'row alpha_match, {MET}: 12.6 ps (at least -20, at most 20) at hot', 'does not give'),
+    (f'row alpha_match, {MET}: 12.5 ps (at least -20, at most 20) at cold', 'does not give'),
+    (f'row alpha_match, {MET}: 12.5 ps (at least -20, at most 20) at hot; 2 values from 12.5 to 13', 'does not give'),
+    ('row alpha_match, not measured: 1 of 1 runs gave no value', 'yet values.csv gives it values'),
+    (f'row alpha_width_max, {MISSED}: 587 ps (at most 400) at hot', 'given a verdict twice'),
+    ('row alpha_matching, not measured: 1 of 1 runs gave no value', 'no verdict for alpha_match'),
+])
+def test_unreadable_or_missing_verdict_fails(tmp_path, line, message):
+    runs = copy_runs(tmp_path)
+    log = runs / 'alpha-hot.log'
+    log.write_text(log.read_text().replace(
+        f'row alpha_match, {MET}: 12.5 ps (at least -20, at most 20) at hot', line))
+    with pytest.raises(ValueError, match=message):
         crossings.read_run(runs, 'alpha', 'hot')
 
 
@@ -131,17 +182,22 @@ def render(config, benches=('alpha', 'beta')):
                             crossings_list, runs, rows)
 
 
-def test_page_holds_every_row_figure_and_failure(config):
-    page = render(config)
-    assert page.startswith('.. generated by benches/crossings.py')
-    assert 'on commit abc1234' in page and '``make -j3 crossings``' in page
-    for text in ('587, missed', '12.5, met', 'temp=-40: 12, met', '14, missed',
-                 '``alpha bench failed: only 1 rising edges between 1.3e-08 and 2.2e-08 s``',
-                 '``ratio`` (temp=-40)', '``gain``', 'no value',
-                 '1.0, 1.1', '0.5, 0.5', '2.0, 2.0', '4.0, 4.0',
-                 'largest excursion beyond a rail on ring2 in band 0'):
-        assert text in page, text
-    assert page.index('\nalpha\n-----') < page.index('\nbeta\n----')
+def test_known_page(config):
+    assert render(config) == (CASES / 'crossings_page.rst').read_text()
+
+
+@pytest.mark.parametrize('words, commit', [
+    (['--commit', 'abc1234 with uncommitted changes to README.md'], 'abc1234 with uncommitted changes to README.md'),
+    ([], 'def5678'),
+])
+def test_page_names_the_commit_given_or_the_current_one(tmp_path, monkeypatch, words, commit):
+    output = tmp_path / 'crossings.rst'
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(crossings, 'commit_text', lambda: 'def5678')
+    monkeypatch.setattr(sys, 'argv', ['crossings', CONFIG, str(RUNS), str(output),
+                                      '--benches', 'alpha', 'beta', '--corners', 'hot', 'cold', *words])
+    crossings.main()
+    assert f'on commit {commit}. ``make -j3 crossings`` ran' in output.read_text()
 
 
 def test_page_without_a_run_fails(config):

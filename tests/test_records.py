@@ -103,14 +103,9 @@ def test_missing_include_fails(tmp_path):
 
 # rows
 
-def test_judge_and_limit():
+def test_limit():
     rows = rows_by_name(records.read_configuration(CROSSINGS_CONFIG, ROOT).rows)
     match, width, gain, ratio = rows['alpha_match'], rows['alpha_width_max'], rows['alpha_gain_low'], rows['beta_ratio']
-    assert [match.judge(value) for value in (-20, 20, -20.5, 20.5, 0)] == ['met', 'met', 'missed', 'missed', 'met']
-    assert width.judge(400) == 'met' and width.judge(800) == 'missed' and width.judge(200) == 'met'
-    assert gain.judge(0.16) == 'missed' and gain.judge(0.64) == 'met'
-    assert ratio.judge(12) == 'met' and ratio.judge(14) == 'missed' and ratio.judge(6) == 'missed'
-    assert width.judge(math.nan) == 'missed'
     assert [row.limit() for row in (match, width, gain, ratio)] == ['-20 to 20 ps', '≤ 400 ps', '≥ 0.32 1/V', '= 12']
 
 

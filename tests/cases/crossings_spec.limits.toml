@@ -8,7 +8,7 @@ cap = "high"
 
 [[spec]]
 name = "alpha_gain_low"
-figure = "alpha.gain"
+figure = "alpha.gain_v"
 min = 0.32
 unit = "1/V"
 
