@@ -10,4 +10,6 @@
     SPICE_USERINIT_DIR=$run/spice SIGNOFF_DIR=build/fit_tt SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
     python3 -m benches.characterise --out tests/cases/fit_{corner}.json
 
+`crossings_page.rst` is generated: `benches/crossings.py` wrote it from the `crossings_*` inputs of `tests/test_crossings.py`, it was read against those inputs line by line, and the test compares the recorder's page with it.
+
 Every other file here is a hand-written input of the test that names it, among them the `flow_*`, `crossings_*` and `datasheet_*` files.
