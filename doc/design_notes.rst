@@ -230,7 +230,7 @@ Kvco/f and the band step against the plan's budgets
         - 391 to 1278, 299 to 963, 535 to 1737
         - 1.24, 0.99, 1.88
 
-   Duty, excursion and the I_fix settling stayed within their rows in every attempt. Only C met the gain and step rows together at tt, and at ss and ff it misses Kvco/f (0.261 and 0.568 /V), a spread of 2.18 across the corners, as the analysis says. The model bench at tt (``signoff sim signoff/aurtx.toml model --corner tt`` by hand, model) read 14.31 ps of jitter with C, 11.97 ps of it from the converter, against 8.68 ps today, and that figure leaves out the noise of the two new branches, which the jitter bench's device groups do not name. The Kvco/f rows are therefore out of reach of a five-stage starved ring that must also reach 800 MHz at ss, where its unstarved top is 1061 MHz in band 0, and they stand on the pending list as such. The band step rows are within reach with the S2 ring, at about 15 % more ring power and 0.4 ps more jitter at tt (9.04 ps, model). S2 also raises the largest Kvco/f, and the model at tt read the widest bandwidth at 2.75 MHz against 2.43 MHz today, so at ff, where the widest bandwidth is 2.95 MHz against the 3 MHz limit, it would need the loop to be designed again. It was not merged, and the step row stays on the pending list until the loop is designed for the drawn detector's transfer.
+   Duty, excursion and the I_fix settling stayed within their rows in every attempt. Only C met the gain and step rows together at tt, and at ss and ff it misses Kvco/f (0.261 and 0.568 /V), a spread of 2.18 across the corners, as the analysis says. The model bench at tt (``signoff sim signoff/aurtx.toml model --corner tt`` by hand, model) read 14.31 ps of jitter with C, 11.97 ps of it from the converter, against 8.68 ps today, and that figure leaves out the noise of the two new branches, which the jitter bench's device groups do not name. The Kvco/f rows are therefore out of reach of a five-stage starved ring that must also reach 800 MHz at ss, where its unstarved top is 1061 MHz in band 0, and they stand on the pending list as such. G1, G2 and C are the three attempts that the rows name as out of reach, and each has a record with its diff under ``doc/attempts``. The band step rows are within reach with the S2 ring, at about 15 % more ring power and 0.4 ps more jitter at tt (9.04 ps, model). S2 also raises the largest Kvco/f, and the model at tt read the widest bandwidth at 2.75 MHz against 2.43 MHz today, so at ff, where the widest bandwidth is 2.95 MHz against the 3 MHz limit, it would need the loop to be designed again. It was not merged, and the step row stays on the pending list until the loop is designed for the drawn detector's transfer.
 
 Bypass switch starved at the degenerated I_fix input
    With source resistors under the I_fix mirror its input sits near 1.0 V, so at ss the NMOS bypass had about 0.7 V of gate drive with its source high above its body and barely conducted. The filter had not settled when fast fell, and the ring was 1.7 % slow 4.5 us after power-up (``ifix_settling``, vco bench at ss). A PMOS in parallel, driven from an inverter on fast, makes the bypass a transmission gate, and the error is -0.036 % at ss.
@@ -310,7 +310,7 @@ Offset past 10 mV at the hot crossings at low supply
         - 2.39 / -7.55
         - 3.62 / -8.40
 
-   Each figure comes from ``signoff sim`` of the ``cp`` bench at that corner or crossing, run by hand on the schematic. The first change alone left under 1 mV of margin at two crossings, and the wider n pair, which sets the offset from the pump's current above 1 V, leaves at least 1.5 mV everywhere. Over tt and the three crossings the buffer's phase margin at unity gain into 0.1 pF fell from between 62.4 and 64.6 degrees to between 57.7 and 60.0 degrees (AC loop gain by hand, input at 0.875 V), and at 2 pF, near the off-side node's real load, it stays near 88 degrees. The drawn cell grew by 2 um in height, its DRC and LVS still pass (``signoff run signoff/pfdcp.toml --only drc,lvs``), and the other ``cp`` rows moved by under 0.02 %. The project's row ``buffer_offset_high_hot_low`` now holds the offset at ff, 1.71 V and 125 C, where it reads -7.55 mV. The ss crossing with low resistors cannot be set by the sign-off's corner parameters, so it stays in the crossings record.
+   Each figure comes from ``signoff sim`` of the ``cp`` bench at that corner or crossing, run by hand on the schematic. The first change alone left under 1 mV of margin at two crossings, and the wider n pair, which sets the offset from the pump's current above 1 V, leaves at least 1.5 mV everywhere. Over tt and the three crossings the buffer's phase margin at unity gain into 0.1 pF fell from between 62.4 and 64.6 degrees to between 57.7 and 60.0 degrees (AC loop gain by hand, input at 0.875 V), and at 2 pF, near the off-side node's real load, it stays near 88 degrees. The drawn cell grew by 2 um in height, its DRC and LVS still pass (``signoff run signoff/pfdcp.toml --only drc,lvs``), and the other ``cp`` rows moved by under 0.02 %. The pump's offset sigma over its 20 samples, which the drawn detector already puts above its limit, moved from 62.4, 81.5 and 44.8 ps at tt, ss and ff before the change (CI run of 3637c42 at tt, ``signoff sim`` by hand at ss and ff) to 67.3, 87.5 and 50.3 ps (CI run of ce51489, extracted pfdcp), and the cause of that rise was not isolated. The project's row ``buffer_offset_high_hot_low`` now holds the offset at ff, 1.71 V and 125 C, where it reads -7.55 mV. The ss crossing with low resistors cannot be set by the sign-off's corner parameters, so it stays in the crossings record.
 
 Closed loop
 -----------
