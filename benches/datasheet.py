@@ -10,6 +10,7 @@ from pathlib import Path
 from aurtx import records
 
 STRETCH_NOTE = re.compile(r'^stretch row (\w+), (\w+)')
+NOT_RUN_NOTE = re.compile(r'^not run, as no row uses them: (.+)$')
 REPORT_KEYS = ('name', 'verdict', 'figures', 'checks')
 
 # A configuration of kind models calls every figure schematic, so there the bench decides
@@ -29,12 +30,12 @@ BENCH_KINDS = {
     'flow': 'the flow',
 }
 
-# block, bench, printed figure, factor to mW
+# block, bench, printed figure, factor to mW. The iref bench holds no row of the sign-off, which
+# therefore does not run it, so the bias and reference currents have no figure of their own here.
 POWER = (
     ('whole locked loop at 800 MHz into 250 fF', 'loop', 'power_mw', 1.0),
     ('ring oscillator and its converter near 800 MHz', 'vco', 'power_mw', 1.0),
     ('dividers and output gate into 250 fF', 'div', 'power_mw', 1.0),
-    ('bias, reference currents and the pump buffer', 'iref', 'power_uw', 1e-3),
     ('controller, the flow\'s estimate', 'flow', 'power_mw', 1.0),
 )
 
@@ -96,11 +97,21 @@ def read_run(configuration_path, folder, root=Path('.')):
 
 
 def split_place(where, corners):
-    """A values.csv place as its corner and the rest (ss temp=-40 gives ss and temp=-40)."""
-    corner, _, rest = where.partition(' ')
+    """A values.csv place as its corner and the rest (ss temp=-40 gives ss and temp=-40).
+
+    A statistic over mismatch samples follows the corner after a comma (tt, sigma of 20
+    samples), and is returned as the third part, since it names how the figure was taken
+    and not where."""
+    match = re.match(r'([^\s,]+)(,?)\s*(.*)$', where)
+    corner = match.group(1) if match else ''
     if corner not in corners:
         raise DatasheetError(f'place {where!r} starts with no corner of the configuration')
-    return corner, rest.strip()
+    rest = match.group(3).strip()
+    if match.group(2):
+        if not rest:
+            raise DatasheetError(f'place {where!r} has a comma and no statistic after it')
+        return corner, '', rest
+    return corner, rest, ''
 
 
 def number(value):
@@ -152,6 +163,9 @@ def row_result(run, row):
         return 'met'
     if item.get('status') == 'fail':
         return 'missed, pending' if item.get('pending') else 'missed'
+    if item.get('status') == 'error' and item.get('pending'):
+        # the run measured the row but could not judge it, as with a configuration it could not read
+        return 'not judged, an error of the run, pending'
     raise DatasheetError(f'spec item {row.name} of report {run.name} has status {item.get("status")!r}')
 
 
@@ -170,17 +184,28 @@ def row_kind(run, row, netlists):
 
 
 def row_places(run, row):
-    found = {where: value for (name, where), value in run.values.items() if name == row.name}
-    for where in found:
-        split_place(where, run.configuration.corner_names)
-    return found
+    """A row's figures by place, with a statistic's place counted at its corner, and the statistic."""
+    found, statistics = {}, set()
+    for (name, where), value in run.values.items():
+        if name != row.name:
+            continue
+        corner, rest, statistic = split_place(where, run.configuration.corner_names)
+        place = corner if statistic else where
+        if place in found:
+            raise DatasheetError(f'row {row.name} has two figures at {place}')
+        found[place] = value
+        if statistic:
+            statistics.add(statistic)
+    if len(statistics) > 1:
+        raise DatasheetError(f'row {row.name} is read as {" and as ".join(sorted(statistics))}')
+    return found, statistics.pop() if statistics else ''
 
 
 def places_of(run, rows):
     """Corners first, then every other place that a row was read at, in the order met."""
     places = list(run.configuration.corner_names)
     for row in rows:
-        for where in row_places(run, row):
+        for where in row_places(run, row)[0]:
             if where not in places:
                 places.append(where)
     return places
@@ -190,12 +215,13 @@ def rows_table(run, rows):
     places = places_of(run, rows)
     lines = []
     for row in rows:
-        found = row_places(run, row)
+        found, statistic = row_places(run, row)
         if not found:
             raise DatasheetError(f'row {row.name} has no figure in {run.folder}/spec/values.csv')
         cells = [number(found[place].number) if place in found else '' for place in places]
         kind = row_kind(run, row, {value.netlist for value in found.values()})
-        lines.append([row_label(row), row.limit(), *cells, kind, row_result(run, row)])
+        label = f'{row_label(row)}, {statistic}' if statistic else row_label(row)
+        lines.append([label, row.limit(), *cells, kind, row_result(run, row)])
     return records.list_table(['row', 'limit', *places, 'netlist', 'result'], lines)
 
 
@@ -254,10 +280,26 @@ def wall_seconds(folders):
     return max(ends) - min(starts)
 
 
+def benches_not_run(run):
+    """Benches that the run says it left out because no row uses them."""
+    names = set()
+    for note in run.report['checks']['spec'].get('notes', []):
+        match = NOT_RUN_NOTE.match(note)
+        if match:
+            names.update(name.strip() for name in match.group(1).split(','))
+    return names
+
+
 def times_table(run):
     corners = run.configuration.corner_names
+    not_run = benches_not_run(run)
     lines = []
     for bench, entry in run.configuration.benches.items():
+        if bench in not_run:
+            if (run.folder / 'spec' / bench).exists():
+                raise DatasheetError(f'report {run.name} says bench {bench} was not run, but it has a folder')
+            lines.append([bench, 'not run, as no row uses it', *([''] * (len(corners) - 1))])
+            continue
         by_corner = bench_folders(run, bench)
         cells = []
         for corner in corners:

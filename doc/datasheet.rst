@@ -327,27 +327,27 @@ Plots
 .. figure:: lock_tt.png
    :alt: phase error and vctrl against time from preset to lock
 
-   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of 3637c42, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
+   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of ce51489, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
 
 .. figure:: step_response.png
    :alt: phase error of the transistor loop and of the model around a reference step
 
-   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 3637c42, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
+   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of ce51489, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
 
 .. figure:: tuning_tt.png
    :alt: ring frequency against vctrl in each band
 
-   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of 4375c1f (schematic), whose vco figures the run of 3637c42 repeats.
+   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of ce51489 (schematic).
 
 .. figure:: phase_noise.png
    :alt: output phase noise by source
 
-   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench at tt on commit 9827332 (``make phase-noise``, model), before the pfdcp cell was drawn. In the CI sign-off run of 3637c42 the extracted cell moves the estimate from 8.60 to 8.68 ps.
+   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench of the CI sign-off run of ce51489 (model, with the detector and pump fitted from the extracted pfdcp cell), whose jitter estimate there is 8.62 ps.
 
 .. figure:: pfdcp_layout.png
    :alt: layout of the pfdcp cell
 
-   The pfdcp cell as drawn by its layout script at commit 244dc29, the current drawing, pictured by ``make layout-picture``. Five strips of an n row and a p row face their routing channels, the supplies run on two spines at the left, and the two MIM capacitors of the off-side buffer sit at the upper right.
+   The pfdcp cell as drawn by its layout script at commit f217ea1, pictured by ``make layout-picture``. The script places the devices of the cell's netlists, so the drawing follows the buffer's wider devices of the crossings' mend, with the wiring of 244dc29. Five strips of an n row and a p row face their routing channels, the supplies run on two spines at the left, and the two MIM capacitors of the off-side buffer sit at the upper right.
 
 Corner crossings
 ----------------
@@ -398,7 +398,7 @@ The specification's rows that these benches print, the oscillator's range among 
 Power
 -----
 
-The loop figure is the specification's power row, the whole analog top locked at 800 MHz into 250 fF at tt. The other figures come from each block's own bench at tt and overlap the loop figure, so they do not add up to it. The controller's figure is the flow's estimate at 50 MHz.
+The loop figure is the specification's power row, the whole analog top locked at 800 MHz into 250 fF at tt. The other figures come from each block's own bench at tt and overlap the loop figure, so they do not add up to it. The controller's figure is the flow's estimate at 50 MHz. The bias, the reference currents and the pump's buffer have no figure of their own here: their bench, ``iref``, holds no row of the sign-off, which therefore does not run it. At the crossings it read 173 to 389 uW (record Corner crossings), and the loop figure includes them.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin power
@@ -411,12 +411,14 @@ Area
    :start-after: .. begin area
    :end-before: .. end area
 
-The cell holds the detector, the pump, the off-side buffer and its two MIM capacitors. The other analog blocks are not drawn yet, so no area is given for the whole analog top or for the controller.
+The cell is 189.4 by 123.3 um and holds the detector, the pump, the off-side buffer and its two MIM capacitors. The other analog blocks are not drawn yet, so no area is given for the whole analog top or for the controller.
 
 CI time
 -------
 
 The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. CI aims at 30 minutes for the whole run.
+
+In the CI run of ce51489 on eight cores the spec stage of ``aurtx`` took 38.6 minutes and its fault stage 21.8 minutes, and ``.ci/run`` as a whole took 60.1 minutes (3608 s), twice the aim. The spec stage is held by the CPU that its benches need at three corners, about 300 CPU-minutes on eight cores: the loop bench takes 21 to 27 minutes a corner, the vco bench 12 to 19 minutes a run over four runs, the model bench 11 to 13 minutes a corner, and the pump's 60 mismatch runs and the other benches the rest, so the vco run at ss and -40 C started 26 minutes into the stage and ended it. The fault stage is held by its planted filter fault, whose row ``phase_margin`` reruns the model bench with its characterisation at each corner (21 minutes), while the pump fault takes 3 minutes and the logic fault under one. The CI's own run of ``signoff/pfdcp.toml`` in that clone was cut short at its DRC by the end of a working session, so its figures here come from ``signoff run signoff/pfdcp.toml`` run again in the same clean clone of ce51489, where its spec stage took 6.3 minutes.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin aurtx bench times
@@ -463,4 +465,4 @@ The oscillator's Kvco/f and band-step rows are budgets of the plan, not the spec
 
 The other items are parts of the verification. The whole transistor loop from preset takes more than 30 minutes of CPU a corner, so CI runs the specification's two-run form, and the whole run and the run at the pump's worst point are make targets whose results are recorded by hand. A power-up with the ring stopped high is not forced clean by the gate's timer, although one run at tt came up clean.
 
-Only the two Kvco/f rows are recorded as out of reach. The detector has three recorded drawings, but its analysis names a fix still to be made, so its rows stay pending and block a release, as does the band-step row.
+Only the two Kvco/f rows are recorded as out of reach. In the run of ce51489 their ``out_of_reach`` entries held each attempt as a sentence, where the sign-off reads the names of three attempt records, so the run measured both rows but judged each as an error, which the tables above give as not judged. Since f217ea1 the entries name the three records, each with its change, its figures and its diff, under ``doc/attempts``. The detector has three recorded drawings, but its analysis names a fix still to be made, so its rows stay pending and block a release, as does the band-step row.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, and later cases came from readings of the design. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. A figure comes from the CI sign-off run of commit 3637c42 (``signoff run signoff/aurtx.toml`` from ``.ci/run`` in a clean clone, with the extracted pfdcp cell) unless the cell names another run. A row that is missed there stands on the pending list.
+The plan was reviewed before design work by reading it against the specification, and later cases came from readings of the design. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. A figure comes from the CI sign-off run of commit ce51489 (``signoff run signoff/aurtx.toml`` from ``.ci/run`` in a clean clone, with the extracted pfdcp cell) unless the cell names another run. A row that is missed there stands on the pending list.
 
 Plan review
 -----------
@@ -19,22 +19,22 @@ Plan review
      - The loss-of-reference monitor sampled ref on fb_clk. In lock both clocks have coincident rising edges, so the sample was constant and loss of reference was flagged a few fb cycles after every lock.
      - serious
      - A toggle flop in the ref domain marks each reference edge. Every crossing is launched on the falling edge of its source clock and synchronised, and the flow constrains these as half-cycle paths.
-     - ``logic`` bench, case ``locked_fb_skew`` with fb at -0.5, 0 and +0.5 ns from ref and no false loss. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL). The half-cycle paths are timed by the flow bench, rows ``flow_setup_*`` and ``flow_hold_*``.
+     - ``logic`` bench, case ``locked_fb_skew`` with fb at -0.5, 0 and +0.5 ns from ref and no false loss. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL). The flow's SDC times the crossings launched on a falling edge as half-cycle paths against ref_clk and declares every other crossing through its synchroniser. The ``flow`` bench reads 0 route violations and setup and hold slacks of 0.286 and 0.083 ns at the slow corner and 2.348 and 0.127 ns at the fast corner with a 5 % derate (the flow, OpenSTA on the routed netlist with extracted parasitics), rows ``flow_violations``, ``flow_setup_*`` and ``flow_hold_*``, all met.
    * - R2
      - ``pfd`` buffered ref but not fb. The loop aligns the flip-flop clocks, so fb lagged at the detector ports by one buffer delay (about 110 ps at tt, 200 ps at ss) against the 150 ps limit.
      - serious
      - Identical input buffers with identical loads on ref and fb inside ``pfd``.
-     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff, held to ±20 ps by the project's row ``pfd_delay_match``. Missed on the drawn cell with 41.0, 24.9 and 53.9 ps (extracted), against 3.3, -3.0 and 4.6 ps on the schematic (run by hand), and pending. The ``loop_static_phase`` row reads the error at the detector inputs and is met with 39.7, 57.7 and 39.0 ps (transistor run, schematic with the extracted pfdcp).
+     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff, held to ±20 ps by the project's row ``pfd_delay_match``. Missed on the drawn cell with 41.1, 25.0 and 54.0 ps (extracted), against 3.3, -3.0 and 4.6 ps on the schematic (run by hand), and pending. The ``loop_static_phase`` row reads the error at the detector inputs and is met with 37.0, 54.8 and 35.7 ps (transistor run, schematic with the extracted pfdcp).
    * - R3
      - The static phase budget assumed a 400 ps reset while the plan allowed 600 ps, and the goal counted the pump's systematic offset twice.
      - serious
      - Reset pulse 150 to 400 ps at every corner including ss at -40 C, systematic up/down mismatch at most 8 %, and the goal taken as the nominal loop error plus three sigma of the pump bench.
-     - ``pfd`` bench prints the narrower and the wider pulse at tt, ss and ff, held by the project's rows ``pfd_reset_pulse_min`` and ``pfd_reset_pulse_max``. The lower bound is met and the upper missed, with 587 and 594 ps at tt, 785 and 808 ps at ss and 418 and 446 ps at ff (extracted), and pending. ``cp_mismatch_lock_range`` is met with 0.75, 0.52 and 0.96 %. ``pump_offset_sigma`` is missed with 62.4 ps at tt over 20 samples (extracted, against 29.3 ps on the schematic by hand), and the static phase goal with 244.8 ps. Both are pending. The ss and -40 C crossing is run outside CI (``make crossings``), and its figures are in the record Corner crossings.
+     - ``pfd`` bench prints the narrower and the wider pulse at tt, ss and ff, held by the project's rows ``pfd_reset_pulse_min`` and ``pfd_reset_pulse_max``. The lower bound is met and the upper missed, with 587 and 594 ps at tt, 785 and 808 ps at ss and 418 and 446 ps at ff (extracted), and pending. ``cp_mismatch_lock_range`` is met with 0.75, 0.52 and 0.96 %. ``pump_offset_sigma`` is missed with 67.3, 87.5 and 50.3 ps at tt, ss and ff over 20 samples (extracted, against 29.5, 39.4 and 21.4 ps on the schematic by hand), and the static phase goal with 317.1 ps at ss. Both are pending. The ss and -40 C crossing is run outside CI (``make crossings``), and its figures are in the record Corner crossings.
    * - R4
      - With the converter's slope allowed to vary by 25 %, Kvco/f fell to 0.26 /V at ff, N = 12 and vctrl near 1.3 V, and the phase margin to 52 degrees.
      - serious
      - Kvco/f budgeted at 0.32 to 0.53 /V in every band over 0.45 to 1.3 V at every corner.
-     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff, held by the project's rows ``vco_gain_low`` and ``vco_gain_high``. Both are missed with 0.22 to 0.78, 0.14 to 0.64 and 0.26 to 0.84 /V (schematic), and pending. Over that spread ``phase_margin`` is met with 56.8, 60.0 and 56.0 degrees and ``bandwidth_min`` and ``bandwidth_max`` with 0.88 to 2.43, 0.79 to 1.77 and 1.21 to 2.95 MHz at tt, ss and ff (model).
+     - ``vco`` bench prints ``kvco_f_min`` and ``kvco_f_max`` at tt, ss and ff, held by the project's rows ``vco_gain_low`` and ``vco_gain_high``. Both are missed with 0.22 to 0.79, 0.14 to 0.65 and 0.26 to 0.85 /V (schematic), and recorded as out of reach of this ring with three attempts and an analysis in the design notes. Over that spread ``phase_margin`` is met with 56.8, 60.0 and 56.0 degrees and ``bandwidth_min`` and ``bandwidth_max`` with 0.88 to 2.43, 0.79 to 1.77 and 1.21 to 2.95 MHz at tt, ss and ff (model).
    * - R5
      - Only the first entry to search went through preset, so a later search ran with the loop closed or from a stale vctrl and could end in cal_fail.
      - serious
@@ -49,12 +49,12 @@ Plan review
      - Without a loop the ring sits off 800 MHz, so the gate bench's logic never reached run and clk_en never rose.
      - serious
      - The co-simulation wrapper starts the sequencer in run with lock set, and the bench runs only its events.
-     - ``gate`` bench, which starts the controller in run with lock set and runs enable, disable, band write and reference stop as separate short runs. Met at tt, ss and ff (``gate_min_phase``, as for R6). The bench took 3.8, 3.3 and 4.3 minutes of CPU in the CI sign-off run of 4375c1f, and the datasheet gives its wall time in the run it reports.
+     - ``gate`` bench, which starts the controller in run with lock set and runs enable, disable, band write and reference stop as separate short runs. Met at tt, ss and ff (``gate_min_phase``, as for R6). The bench took 4.0, 3.2 and 4.4 minutes of CPU at tt, ss and ff, and the datasheet gives its wall time.
    * - R8
      - The jitter sub-budgets integrated the ring's noise as 1/fc instead of 2.1/fc and left I_fix and the reference unfiltered (15.6 ps in all).
      - serious with an unfiltered reference, minor otherwise
      - Ring L(1 MHz) at most -97 dBc/Hz at 600 MHz and the I_fix mirror gate filtered below 50 kHz.
-     - The jitter estimate of the ``model`` bench (ISF and .noise) counts the mirror and converter noise at every N and the narrowest loop. ``jitter`` is met with 8.68, 9.44 and 8.06 ps at tt, ss and ff (model). The noise by source is plotted from a model bench run at tt on commit 9827332 (``make phase-noise``), which read 8.60 ps before the cell was drawn.
+     - The jitter estimate of the ``model`` bench (ISF and .noise) counts the mirror and converter noise at every N and the narrowest loop. ``jitter`` is met with 8.62, 9.49 and 8.49 ps at tt, ss and ff (model). The noise by source is plotted from the model bench's run folder at tt of the same run.
    * - R9
      - When the reference stops, DN stays on and the ring slows until the monitor gates the clock. The phases grow longer, not shorter.
      - minor
@@ -125,12 +125,12 @@ Review of the first transistor loop
      - The loop bench started within 7 mV of its own lock estimate, in a band of its own search.
      - moderate
      - The settling run starts from the filter's own preset, in the band from the controller's cold start around the model.
-     - ``loop`` bench, settling run, held by ``loop_start_error`` and ``lock_corners``. Met with a start error of 1004, 1040 and 1032 ps and a final wander of 1.27, 0.64 and 2.29 ps at tt, ss and ff (extracted pfdcp, filter and references on transistors, ring and dividers fitted). The static phase comes from the transistor run, which starts at the transistor ring's own lock.
+     - ``loop`` bench, settling run, held by ``loop_start_error`` and ``lock_corners``. Met with a start error of 1004, 1041 and 1033 ps and a final wander of 1.45, 0.76 and 2.00 ps at tt, ss and ff (extracted pfdcp, filter and references on transistors, ring and dividers fitted). The static phase comes from the transistor run, which starts at the transistor ring's own lock.
    * - D4
      - The detector's delay match was zero by construction.
      - moderate
      - ref through 200 Ohm, fb from the divider's output stage, the pump's switches as load.
-     - ``pfd`` bench, ``pfd_delay_match``. It read 3.3, -3.0 and 4.6 ps at tt, ss and ff on the schematic (run by hand). On the drawn cell it is missed with 41.0, 24.9 and 53.9 ps (extracted), and pending.
+     - ``pfd`` bench, ``pfd_delay_match``. It read 3.3, -3.0 and 4.6 ps at tt, ss and ff on the schematic (run by hand). On the drawn cell it is missed with 41.1, 25.0 and 54.0 ps (extracted), and pending.
    * - D5
      - The reset lower bound was held by the larger width, and the AND margin had no row.
      - minor
@@ -145,7 +145,7 @@ Review of the first transistor loop
      - The buffer offset was measured with no load current.
      - minor
      - The offset is taken inside the pump with its own Iup - Idn, and the buffer is among the mismatched devices of the ``pump`` bench.
-     - ``cp`` bench, rows ``buffer_offset_low`` and ``buffer_offset_high``. Met with 1.2 and -5.3 mV at tt, 2.3 and -6.4 mV at ss and 0.9 and -5.3 mV at ff (schematic). In the ``pump`` bench the buffer's mismatch alone gives a sigma of 7.3 ps at ss (16 draws, run by hand on the schematic).
+     - ``cp`` bench, rows ``buffer_offset_low`` and ``buffer_offset_high``. Met with 1.3 and -5.1 mV at tt, 2.3 and -5.5 mV at ss and 1.0 and -5.2 mV at ff (schematic), after the buffer's mend at the crossings, and the project's row ``buffer_offset_high_hot_low`` holds -7.6 mV at ff, 1.71 V and 125 C. In the ``pump`` bench the buffer's mismatch alone gives a sigma of 7.3 ps at ss (16 draws, run by hand on the schematic).
    * - D8
      - Untrue comments in ``pfd`` and ``vco``.
      - minor

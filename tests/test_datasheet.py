@@ -156,7 +156,7 @@ def test_power_by_block_at_tt():
     assert '     - ``loop.power_mw``\n     - schematic, extracted pfdcp\n     - 2.780\n' in power
     assert '     - ``vco.power_mw``\n     - schematic\n     - 0.912\n' in power
     assert '     - ``div.power_mw``\n     - schematic\n     - 1.047\n' in power
-    assert '     - ``iref.power_uw``\n     - schematic\n     - 0.312\n' in power
+    assert 'iref' not in power
     assert '     - ``flow.power_mw``\n     - the flow\n     - 0.687\n' in power
 
 
@@ -289,6 +289,47 @@ def test_place_of_no_corner_fails(tmp_path):
         render(runs(top=top))
 
 
+def with_statistic(tmp_path, edit):
+    """The top run with phase_margin read as a statistic, as a row with samples is."""
+    top = copy_run(tmp_path, 'datasheet_run_top')
+    values = top / 'spec' / 'values.csv'
+    text = values.read_text()
+    for corner in ('tt', 'ss', 'ff'):
+        text = text.replace(f'phase_margin,{corner},', f'phase_margin,"{corner}, sigma of 20 samples",')
+    values.write_text(edit(text))
+    return top
+
+
+def test_statistic_counts_at_its_corner(tmp_path):
+    rows = section(render(runs(top=with_statistic(tmp_path, lambda text: text))), 'top specification rows')
+    expected = TOP_SPECIFICATION_ROWS.replace('(``phase_margin``)', '(``phase_margin``), sigma of 20 samples')
+    assert rows == expected
+
+
+def test_two_statistics_of_a_row_fail(tmp_path):
+    top = with_statistic(tmp_path, lambda text: text.replace('"ss, sigma of 20 samples"', '"ss, 3sigma of 20 samples"'))
+    with pytest.raises(DatasheetError, match='is read as'):
+        render(runs(top=top))
+
+
+def test_statistic_and_plain_figure_at_one_corner_fail(tmp_path):
+    top = with_statistic(tmp_path, lambda text: text + 'phase_margin,tt,57.0,deg,schematic\n')
+    with pytest.raises(DatasheetError, match='two figures at tt'):
+        render(runs(top=top))
+
+
+def test_comma_without_statistic_fails(tmp_path):
+    top = with_statistic(tmp_path, lambda text: text.replace('"tt, sigma of 20 samples"', '"tt,"'))
+    with pytest.raises(DatasheetError, match='no statistic'):
+        render(runs(top=top))
+
+
+def test_statistic_after_no_corner_fails(tmp_path):
+    top = with_statistic(tmp_path, lambda text: text.replace('"tt, sigma of 20 samples"', '"typical, sigma of 20 samples"'))
+    with pytest.raises(DatasheetError, match='no corner'):
+        render(runs(top=top))
+
+
 def test_layout_figure_on_a_schematic_bench_fails(tmp_path):
     top = copy_run(tmp_path, 'datasheet_run_top')
     values = top / 'spec' / 'values.csv'
@@ -302,6 +343,8 @@ def test_layout_figure_on_a_schematic_bench_fails(tmp_path):
      'no single verdict for stretch row'),
     (lambda text: text.replace('{"name": "power", "status": "pass"', '{"name": "power", "status": "maybe"'),
      'status'),
+    (lambda text: text.replace('{"name": "power", "status": "pass"', '{"name": "power", "status": "error"'),
+     'status'),
     (lambda text: text.replace('"name": "static_phase_error_ps"', '"name": "other"'), 'no goals item'),
     (lambda text: text.replace('"verdict": "OPEN",', ''), 'lacks verdict'),
     (lambda text: text[:-20], 'not valid JSON'),
@@ -312,6 +355,18 @@ def test_garbled_report_fails(tmp_path, edit, message):
     report.write_text(edit(report.read_text()))
     with pytest.raises(DatasheetError, match=message):
         render(runs(top=top))
+
+
+def test_error_of_a_pending_row_is_written_as_not_judged(tmp_path):
+    top = copy_run(tmp_path, 'datasheet_run_top')
+    report = top / 'report.json'
+    report.write_text(report.read_text().replace(
+        '{"name": "pfdcp_gain_error", "status": "fail"', '{"name": "pfdcp_gain_error", "status": "error"'))
+    rows = section(render(runs(top=top)), 'top specification rows')
+    assert rows == TOP_SPECIFICATION_ROWS.replace(
+        '     - 31.9\n     - extracted\n     - missed, pending',
+        '     - 31.9\n     - extracted\n     - not judged, an error of the run, pending')
+    assert rows != TOP_SPECIFICATION_ROWS
 
 
 def without_stretch_note(tmp_path):
@@ -350,11 +405,43 @@ def test_missing_bench_run_fails(tmp_path):
         render(runs(top=top))
 
 
+def without_iref_run(tmp_path, note):
+    top = copy_run(tmp_path, 'datasheet_run_top')
+    shutil.rmtree(top / 'spec' / 'iref')
+    if note:
+        report = top / 'report.json'
+        text = report.read_text()
+        text = text.replace('"stretch row jitter_stretch, met: 9.44 ps (at most 10) at ss"',
+                            '"stretch row jitter_stretch, met: 9.44 ps (at most 10) at ss", "not run, as no row uses them: iref"')
+        report.write_text(text)
+    return top
+
+
+def test_bench_the_run_left_out_is_written_so(tmp_path):
+    times = section(render(runs(top=without_iref_run(tmp_path, True))), 'top bench times')
+    assert '   * - iref\n     - not run, as no row uses it\n     -\n     -\n' in times
+
+
+def test_bench_left_out_without_the_run_saying_so_fails(tmp_path):
+    with pytest.raises(DatasheetError, match='iref is missing'):
+        render(runs(top=without_iref_run(tmp_path, False)))
+
+
+def test_bench_said_left_out_but_run_fails(tmp_path):
+    top = copy_run(tmp_path, 'datasheet_run_top')
+    report = top / 'report.json'
+    report.write_text(report.read_text().replace(
+        '"stretch row jitter_stretch, met: 9.44 ps (at most 10) at ss"',
+        '"stretch row jitter_stretch, met: 9.44 ps (at most 10) at ss", "not run, as no row uses them: iref"'))
+    with pytest.raises(DatasheetError, match='not run, but it has a folder'):
+        render(runs(top=top))
+
+
 def test_missing_power_figure_fails(tmp_path):
     top = copy_run(tmp_path, 'datasheet_run_top')
-    log = top / 'spec' / 'iref' / 'tt' / 'command.log'
-    log.write_text(log.read_text().replace('power_uw', 'supply_uw'))
-    with pytest.raises(DatasheetError, match='power_uw'):
+    log = top / 'spec' / 'vco' / 'tt' / 'command.log'
+    log.write_text(log.read_text().replace('power_mw', 'supply_mw'))
+    with pytest.raises(DatasheetError, match='power_mw'):
         render(runs(top=top))
 
 

@@ -18,48 +18,53 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 3637c42, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner, with the pump and detector taken from the extracted cell.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit ce51489, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner, with the pump and detector taken from the extracted cell. The datasheet gives the same figures row by row, generated from that run.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.27 | 0.64 | 2.29 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
-| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1040 | 1032 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 39.7 | 57.7 | 39.0 | extracted pfdcp, loop transistor run |
-| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`, missed) | ≤ 50 ps | 62.4 | | | extracted pfdcp, pump |
-| static phase plus three pump sigmas (goal, missed) | ≤ 150 ps | 244.8 | | | extracted pfdcp |
-| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 12.1 | 7.3 | 17.2 | model and extracted pfdcp, loop |
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.45 | 0.76 | 2.00 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1041 | 1033 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 37.0 | 54.8 | 35.7 | extracted pfdcp, loop transistor run |
+| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`, missed) | ≤ 50 ps | 67.3 | 87.5 | 50.3 | extracted pfdcp, pump |
+| static phase plus three pump sigmas (goal, missed) | ≤ 150 ps | | 317.1 | | extracted pfdcp, the worst corner's figures |
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 12.3 | 7.0 | 17.4 | model and extracted pfdcp, loop |
 | smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 56.8 | 60.0 | 56.0 | model |
 | loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.88 to 2.43 | 0.79 to 1.77 | 1.21 to 2.95 | model |
 | reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 12.2 | 12.2 | 12.2 | model with the RTL |
-| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.68 | 9.44 | 8.06 | model (ISF and .noise) |
-| reference spur (stretch) | ≤ −35 dBc | −72.0 | −99.2 | −68.4 | model |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.62 | 9.49 | 8.49 | model (ISF and .noise) |
+| reference spur (stretch) | ≤ −35 dBc | −73.5 | −91.5 | −69.1 | model |
 | shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
 | power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.78 | | | extracted pfdcp, loop |
-| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, missed; `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 31.9, 1 | | extracted pfdcp, pfdcp |
-| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 29.9 | 26.7 | 45.5 | extracted pfdcp, pfdcp (`signoff run signoff/pfdcp.toml` in the same CI run) |
+| controller power at 50 MHz, the flow's estimate (not a row) | | 0.712 | | | the flow, OpenSTA on the routed netlist at the typical Liberty |
+| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, missed; `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 32.5, 1 | | extracted pfdcp, pfdcp |
+| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 30.6 | 26.9 | 46.9 | extracted pfdcp, pfdcp (`signoff run signoff/pfdcp.toml` in the same clone) |
 | lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
-| highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 918 | 1756 | schematic, vco |
+| highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 919 | 1757 | schematic, vco |
 | logic bench failures, scenarios and unknown outputs after reset | 0, ≥ 3, 0 | 0, 18, 0 | | | RTL, logic |
+| controller's detailed-route violations in the stock flow (`flow_violations`) | 0 | 0 | | | the flow |
+| controller's worst setup and hold slack at the slow and the fast corner, 5 % derate (`flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`) | ≥ 0 ns | slow 0.286, 0.083; fast 2.348, 0.127 | | | the flow: OpenSTA on the routed netlist with extracted parasitics |
 
 The project's block rows, held at every corner in `signoff/aurtx.toml`:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | narrower and wider coincident UP and DN pulse at zero error (upper bound missed) | 150 to 400 ps | 587, 594 | 785, 808 | 418, 446 | pfd, extracted pfdcp |
-| UP rise minus DN rise with real drivers and the pump as load (missed) | ±20 ps | 41.0 | 24.9 | 53.9 | pfd, extracted pfdcp |
+| UP rise minus DN rise with real drivers and the pump as load (missed) | ±20 ps | 41.1 | 25.0 | 54.0 | pfd, extracted pfdcp |
 | AND high level above the reset input's threshold | ≥ 150 mV | 659 | 620 | 755 | pfd, schematic DC run |
 | up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.75, 0.90 | 0.52, 0.85 | 0.96, 1.07 | cp |
 | current into vctrl with hold set | ≤ 10 nA | 0.002 | 0.12 | 0.002 | cp |
 | preset settling of the C1 node to 5 mV | ≤ 1000 ns | 510 | 707 | 360 | cp |
-| buffer offset inside the pump at 0.45 and 1.3 V | ±10 mV | 1.2, −5.3 | 2.3, −6.4 | 0.9, −5.3 | cp |
+| buffer offset inside the pump at 0.45 and 1.3 V | ±10 mV | 1.3, −5.1 | 2.3, −5.5 | 1.0, −5.2 | cp |
+| the same at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`) | ±10 mV | | | −7.6 | cp |
 | divider moduli, 1.4 GHz and 200 MHz input, power-up and held release | 12, 14, 16 and 1 | met | met | met | div |
-| Kvco/f over every band, vctrl 0.45 to 1.3 V (missed) | 0.32 to 0.53 /V | 0.22 to 0.78 | 0.14 to 0.64 | 0.26 to 0.84 | vco |
-| step between adjacent bands at 0.875 V (upper bound missed) | 3.5 to 9.5 % | 5.2 to 12.7 | 5.4 to 13.6 | 4.9 to 12.1 | vco |
+| Kvco/f over every band, vctrl 0.45 to 1.3 V (missed, out of reach of this ring) | 0.32 to 0.53 /V | 0.22 to 0.79 | 0.14 to 0.65 | 0.26 to 0.85 | vco |
+| step between adjacent bands at 0.875 V (upper bound missed) | 3.5 to 9.5 % | 5.2 to 12.7 | 5.3 to 13.6 | 4.9 to 12.1 | vco |
 | duty cycle of the ring output | 45 to 55 % | 49.9 to 50.8 | 50.5 to 51.3 | 48.8 to 50.3 | vco |
 | largest excursion of a ring or bank node beyond a rail | ≤ 200 mV | 56.9 | 54.9 | 54.6 | vco |
-| ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | 0.058 | −0.017 | −0.004 | vco |
+| ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.006 | −0.008 | 0.024 | vco |
+| the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | 0.006 | | vco |
 
-The sign-off judges the pump's sigma at tt, where the drawn detector's wider pulses raise it from 29.3 ps on the schematic to 62.4 ps. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip. The loop bench took 17.2, 23.6 and 18.7 minutes of CPU at tt, ss and ff. The whole transistor loop from preset (`make loop-full`) took 24 to 38 minutes of CPU a corner and settled to 14.1, 1.2 and 19.7 ps of static phase (schematic, run once by hand on the design before the I_fix mirror was degenerated; see the design notes). Kvco/f and the band step miss the plan's budgets, and the detector's pulse width and delay match, the pump's offset and the cell's transfer miss on the extracted cell; all stand on the pending list. The loop meets its margin and bandwidth rows over that spread, with the least margin at ff (56.0°, N = 14, band 13).
+The sign-off judges the pump's sigma at every corner, where the drawn detector's wider pulses raise it from 29.5, 39.4 and 21.4 ps on the schematic to 67.3, 87.5 and 50.3 ps. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip. The loop bench took 20.6, 26.8 and 21.3 minutes of CPU at tt, ss and ff. The whole transistor loop from preset (`make loop-full`) took 24 to 38 minutes of CPU a corner and settled to 14.1, 1.2 and 19.7 ps of static phase (schematic, run once by hand on the design before the I_fix mirror was degenerated; see the design notes). Kvco/f and the band step miss the plan's budgets, and the detector's pulse width and delay match, the pump's offset and the cell's transfer miss on the extracted cell; all stand on the pending list. The loop meets its margin and bandwidth rows over that spread, with the least margin at ff (56.0°, N = 14, band 13).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -69,7 +74,7 @@ The sign-off judges the pump's sigma at tt, where the drawn detector's wider pul
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell. The tuning plot comes from the vco bench's run folder of the CI run of 4375c1f, whose vco figures the run above repeats, and the phase noise plot by `benches/phase_noise_plot.py` from a model bench run at tt on commit 9827332 (`make phase-noise`), before the cell was drawn, whose jitter of 8.60 ps the extracted cell moves to 8.68 ps.
+The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 8.62 ps.
 
 ## Controller
 
@@ -113,7 +118,7 @@ The controller goes through the kit's stock OpenROAD flow on sky130hd by one scr
 
 ## Drawn cell
 
-The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 189.4 by 121.3 um, 22,972 um² (`signoff run signoff/pfdcp.toml`), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
+The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 189.4 by 123.3 um, 23,351 um² (`signoff run signoff/pfdcp.toml` in a clean clone of ce51489), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
 
 ![Layout of the pfdcp cell](doc/pfdcp_layout.png)
 
