@@ -8,6 +8,7 @@ import numpy as np
 
 from aurtx import bench, deck, measure, spice
 from aurtx import characterise as extract
+from model.fit import small_error_slope
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -40,7 +41,23 @@ DETECTOR_SKIPPED = 2
 DETECTOR_MEASURED = 3
 DETECTOR_TMAX = 20e-12
 DETECTOR_LARGEST_ERROR = 1e-12
+DETECTOR_SELECTION = 2
 SKEW_CYCLES = 3
+
+# charge per cycle against phase error, each error held for its settling and measured cycles
+TRANSFER_ERRORS_PS = (20, 50, 100, 200, 500, 1000)
+TRANSFER_LEAD_IN = 2
+TRANSFER_SETTLING = 2
+TRANSFER_MEASURED = 2
+TRANSFER_REPEAT_FLOOR = 0.02e-15
+TRANSFER_REPEAT_SHARE = 0.02
+TRANSFER_ERROR_SPREAD = 1e-12
+
+# trtol=1 lets the truncation error place the steps at each edge under a 100 ps limit. with the
+# default trtol under that limit the charge at 20 ps moved by 0.1 fC from one cycle to the next at ff,
+# and a 20 ps limit gave the same charges as this within 0.5 % for half as much again of run time.
+TRANSFER_OPTIONS = 'method=trap reltol=1e-4 trtol=1'
+TRANSFER_TMAX = 100e-12
 
 DIVIDER_TMAX_SHARE = 1 / 100
 DIVIDER_FB_EDGES = 2
@@ -221,27 +238,27 @@ def detector_pulse(vdd, start):
     return f'pulse(0 {vdd} {start - edge / 2:.15g} {edge:.15g} {edge:.15g} {PERIOD / 2 - edge:.15g} {PERIOD:.15g})'
 
 
-def detector_inputs(env, lead):
-    """ref through its 200 ohm source and fb through a kit inverter chain, lead after ref at the sources."""
+def detector_inputs(env, fb_wave):
+    """ref through its 200 ohm source and fb, from the source wave given, through a kit inverter chain."""
     return '\n'.join([
         f'vref ref_src 0 {detector_pulse(env.vdd, DETECTOR_FIRST)}',
         'rref ref_src ref 200',
-        f'vfb fb_src 0 {detector_pulse(env.vdd, DETECTOR_FIRST + lead)}',
+        f'vfb fb_src 0 {fb_wave}',
         deck.driver('fb', cells=CELL_FB).rstrip('\n'),
         wires(('ref', '20f'), ('fb', '20f')),
     ])
 
 
-def detector_circuit(env, lead):
-    """The drawn detector and pump with its references and filter, nsel 2, and a probe between the pump and vctrl."""
+def detector_circuit(env, fb_wave):
+    """The drawn detector and pump with its references and filter, and a probe between the pump and vctrl."""
+    levels = {'nsel0': DETECTOR_SELECTION & 1, 'nsel1': DETECTOR_SELECTION >> 1, 'hold': 0, 'preset': 0, 'pd': 0}
     return [
         f'vdd vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
-        detector_inputs(env, lead),
+        detector_inputs(env, fb_wave),
         '',
-        '* controls, nsel 2',
-        *(deck.logic_input(name, f'dc {env.vdd * level:g}')
-          for name, level in (('nsel0', 0), ('nsel1', 1), ('hold', 0), ('preset', 0), ('pd', 0))),
+        f'* controls, nsel {DETECTOR_SELECTION}',
+        *(deck.logic_input(name, f'dc {env.vdd * level:g}') for name, level in levels.items()),
         '* blocks as placed, with a probe between the pump output and vctrl',
         references(),
         'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp',
@@ -259,7 +276,7 @@ def skew_deck(env):
         *deck.head(f'detector input skew at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
                    options='method=trap reltol=1e-4'),
         '',
-        *detector_circuit(env, 0.0),
+        *detector_circuit(env, detector_pulse(env.vdd, DETECTOR_FIRST)),
         '',
         *deck.control(
             'save v(ref) v(fb)',
@@ -285,7 +302,7 @@ def detector_deck(env, lead):
         *deck.head(f'detector, pump and filter at zero error at {env.corner}', env.header, env.netlist,
                    deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
         '',
-        *detector_circuit(env, lead),
+        *detector_circuit(env, detector_pulse(env.vdd, DETECTOR_FIRST + lead)),
         '',
         *deck.control(
             f'save {vectors}',
@@ -319,6 +336,69 @@ def detector_figures(table, vdd, up, down):
         'zero_charge_c': extract.charge_at_zero(float(np.mean(charges)), error, up, down),
         'delay_s': float(np.mean(np.concatenate((up_rises - ref, dn_rises - fb)))),
     }, error
+
+
+def transfer_errors():
+    """Phase errors in the order they are run, zero first and then each size lagging and leading."""
+    errors = [0.0]
+    for size in TRANSFER_ERRORS_PS:
+        errors += [size * 1e-12, -size * 1e-12]
+    return errors
+
+
+def transfer_rises(errors, lead):
+    """ref and fb source rising edges of every cycle of the transfer run, fb moved by lead and each error."""
+    held = TRANSFER_SETTLING + TRANSFER_MEASURED
+    cycle_errors = [0.0] * TRANSFER_LEAD_IN + [error for error in errors for _ in range(held)]
+    ref = DETECTOR_FIRST + PERIOD * np.arange(len(cycle_errors))
+    return ref, ref + np.array(cycle_errors) + lead
+
+
+def stepped_clock(vdd, rises):
+    """Source wave of a 50 % clock with each rising edge at its own time."""
+    toggles = []
+    for rise in rises:
+        toggles += [rise, rise + PERIOD / 2]
+    return deck.wave([(time, level * vdd) for time, level in deck.steps(0, toggles)])
+
+
+def transfer_deck(env, lead):
+    ref, fb = transfer_rises(transfer_errors(), lead)
+    stop = ref[-1] + 0.8 * PERIOD
+    vectors = 'v(ref) v(fb) i(vprobe)'
+    return '\n'.join([
+        *deck.head(f'detector and pump charge against phase error at {env.corner}', env.header, env.netlist,
+                   deck.STANDARD_CELLS, options=TRANSFER_OPTIONS),
+        '',
+        *detector_circuit(env, stepped_clock(env.vdd, fb)),
+        '',
+        *deck.control(
+            f'save {vectors}',
+            f'tran 1p {stop:.15g} 0 {TRANSFER_TMAX:.15g}',
+            f'wrdata transfer.txt {vectors}',
+        ),
+    ]) + '\n'
+
+
+def transfer_table(table, vdd):
+    """Pin error and charge per cycle of every point of the transfer run, in rising order of error."""
+    t = table['time']
+    ref = measure.edges(t, table['v(ref)'], vdd / 2)
+    fb = measure.edges(t, table['v(fb)'], vdd / 2)
+    cycles = TRANSFER_LEAD_IN + len(transfer_errors()) * (TRANSFER_SETTLING + TRANSFER_MEASURED)
+    if len(ref) != cycles:
+        raise ValueError(f'the transfer run has {len(ref)} ref edges, not {cycles}')
+    errors = measure.nearest_errors(ref, fb)
+    charges = extract.cycle_charges(t, table['i(vprobe)'], ref - PERIOD / 4, PERIOD)
+    errors, charges = extract.held_points(errors, charges, TRANSFER_LEAD_IN, TRANSFER_SETTLING, TRANSFER_MEASURED,
+                                          TRANSFER_REPEAT_FLOOR, TRANSFER_REPEAT_SHARE, TRANSFER_ERROR_SPREAD)
+    order = np.argsort(errors)
+    return {
+        'nsel': DETECTOR_SELECTION,
+        'vctrl_v': MIDDLE,
+        'error_s': [float(value) for value in errors[order]],
+        'charge_c': [float(value) for value in charges[order]],
+    }
 
 
 def divider_period(selection):
@@ -459,6 +539,8 @@ def characterise(env, folder, seconds=None):
     skew = input_skew(measure.read_table(folder / 'skew.txt'), env.vdd)
     timed(seconds, 'detector', detector_deck(env, -skew), folder)
     detector, error = detector_figures(measure.read_table(folder / 'detector.txt'), env.vdd, up, down)
+    timed(seconds, 'transfer', transfer_deck(env, -skew), folder)
+    detector['transfer'] = transfer_table(measure.read_table(folder / 'transfer.txt'), env.vdd)
 
     timed(seconds, 'divider', divider_deck(env), folder)
     divider = divider_delays(measure.read_table(folder / 'divider.txt'), env.vdd)
@@ -519,7 +601,12 @@ def figures(fit):
         result[f'iup_ua_nsel{selection}'] = 1e6 * between(pump['vctrl_v'], pump['up_a'][key], MIDDLE)
         result[f'idn_ua_nsel{selection}'] = 1e6 * between(pump['vctrl_v'], pump['dn_a'][key], MIDDLE)
         result[f'divider_delay_ps_nsel{selection}'] = 1e12 * fit['divider']['delay_s'][key]
+    transfer = detector['transfer']
+    point = str(transfer['nsel'])
+    icp = (between(pump['vctrl_v'], pump['up_a'][point], transfer['vctrl_v'])
+           + between(pump['vctrl_v'], pump['dn_a'][point], transfer['vctrl_v'])) / 2
     result.update({
+        'detector_gain': small_error_slope(transfer['error_s'], transfer['charge_c']) / icp,
         'up_width_ps': 1e12 * detector['up_width_s'],
         'dn_width_ps': 1e12 * detector['dn_width_s'],
         'zero_charge_ac': 1e18 * detector['zero_charge_c'],

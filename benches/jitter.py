@@ -10,7 +10,7 @@ import numpy as np
 from aurtx import bench, deck, measure, noise, spice
 from benches import vco
 from model.fit import Fit
-from model.loop import open_loop
+from model.loop import detector_slope, open_loop
 from model.rows import lock_points, worst
 
 OFFSETS = np.geomspace(1e4, 25e6, 121)
@@ -409,7 +409,10 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
     up, dn = fit.icp(nsel, vctrl)
     icp = (up + dn) / 2
     share = (fit.up_width + fit.dn_width) / 2 * fit.reference_hz
-    pump_input = noise.pump_input_phase(pump_density(folder, share, offsets, left_out), icp)
+
+    # the drawn detector turns phase into charge at its fitted gain times Icp
+    pump_input = noise.pump_input_phase(pump_density(folder, share, offsets, left_out),
+                                        detector_slope(fit, nsel, vctrl))
 
     ring_side, reference_side = noise.shaped(open_loop(fit, nsel, band, vctrl, offsets), modulus)
     output = {source: spectrum * ring_side for source, spectrum in free.items()}
@@ -425,7 +428,8 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
         'point': {'corner': env.corner, 'nsel': nsel, 'modulus': modulus, 'band': band, 'vctrl': vctrl},
         'offsets_hz': offsets.tolist(),
         'details': {
-            'f0_hz': f0, 'f_ring_hz': f_ring, 'kvco_hz_v': kvco, 'icp_a': icp, 'on_share': share,
+            'f0_hz': f0, 'f_ring_hz': f_ring, 'kvco_hz_v': kvco, 'icp_a': icp,
+            'detector_gain': fit.detector_gain, 'on_share': share,
             'ring_l_1mhz_dbc': 10 * math.log10(float(np.interp(1e6, offsets, ring_free)) / 2),
             'q_max_c': isf_result['q_max'], 'node_capacitance_f': isf_result['capacitance'],
             'swing_v': isf_result['swing'], 'isf_linearity': isf_result['linearity'],

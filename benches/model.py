@@ -29,6 +29,14 @@ def describe(point):
     return f'{place(point)} ({point.bandwidth_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)'
 
 
+def describe_transfer(fit):
+    """One line of the transfer's charge per cycle at each error, and its point."""
+    nsel, vctrl = fit.transfer_point
+    points = ', '.join(f'{1e12 * error:.1f} ps {1e15 * charge:.3f} fC'
+                       for error, charge in zip(fit.transfer_error, fit.transfer_charge))
+    return f'detector transfer of the extracted pfdcp cell at N = {fit.modulus(nsel)} and {vctrl:.3f} V: {points}'
+
+
 def main():
     env = spice.environment()
     folder = Path(env.folder)
@@ -38,6 +46,12 @@ def main():
     characterised = time.time() - started
     print(f'every figure of this bench is a model figure, from the edge-by-edge model and loop analysis '
           f'fitted at {env.corner} ({fit.vdd:g} V, {fit.temp:g} C) in {path}')
+
+    # detector transfer of the drawn cell
+    if not fit.transfer_measured:
+        raise RuntimeError(f'the fit in {path} holds no detector transfer')
+    print(describe_transfer(fit))
+    measure.print_figures({'detector_gain': round(fit.detector_gain, 4)})
 
     # margin and bandwidth at every lock point
     points = lock_points(fit)

@@ -13,6 +13,16 @@ MODULUS = {0: 12, 1: 14, 2: 16}
 # its slope matches the smooth curve's Kvco to well under 1 %
 GRID_STEP = 1e-3
 
+# detector transfer: a point within ZERO_BAND of zero error is the zero point, and the
+# small-error slope runs between the nearest points beyond it, which must lie within SMALL_ERROR
+ZERO_BAND = 5e-12
+SMALL_ERROR = 50e-12
+LEAST_A_SIDE = 3
+
+# a fit written before the transfer was measured gives the detector an ideal gain, with its
+# zero-error charge scaled from the point where the characterisation measures the detector
+DETECTOR_POINT = (2, 0.875)
+
 
 def _number(value, name, positive=False):
     try:
@@ -43,6 +53,33 @@ def _ascending(values, name):
     if not np.all(np.diff(array) > 0):
         raise ValueError(f'{name} must rise strictly')
     return array
+
+
+def transfer_table(errors, charges):
+    """Phase errors, rising, and the charge per cycle at each, checked as a detector transfer.
+
+    Errors are positive where fb lags ref. Each side of zero needs LEAST_A_SIDE
+    points beyond ZERO_BAND, and the charge must rise strictly with the error.
+    """
+    errors = _ascending(errors, 'detector.transfer.error_s')
+    charges = _curve(charges, 'detector.transfer.charge_c', errors.size)
+    for name, side in (('lagging', errors > ZERO_BAND), ('leading', errors < -ZERO_BAND)):
+        if np.count_nonzero(side) < LEAST_A_SIDE:
+            raise ValueError(f'detector.transfer has {np.count_nonzero(side)} {name} errors, {LEAST_A_SIDE} needed')
+    if not np.all(np.diff(charges) > 0):
+        raise ValueError('detector.transfer.charge_c does not rise with the error')
+    return errors, charges
+
+
+def small_error_slope(errors, charges):
+    """Charge per second of error between the nearest points beyond ZERO_BAND on either side of zero."""
+    errors, charges = transfer_table(errors, charges)
+    lag = np.flatnonzero(errors > ZERO_BAND)[0]
+    lead = np.flatnonzero(errors < -ZERO_BAND)[-1]
+    if errors[lag] > SMALL_ERROR or errors[lead] < -SMALL_ERROR:
+        raise ValueError(f'the smallest errors of detector.transfer, {1e12 * errors[lead]:.1f} and {1e12 * errors[lag]:.1f} ps, '
+                         f'lie beyond {1e12 * SMALL_ERROR:g} ps')
+    return float((charges[lag] - charges[lead]) / (errors[lag] - errors[lead]))
 
 
 def _by_nsel(table, name, length):
@@ -77,6 +114,11 @@ class Fit:
             self.dn_width = _number(detector['dn_width_s'], 'detector.dn_width_s', positive=True)
             self.zero_charge = _number(detector['zero_charge_c'], 'detector.zero_charge_c')
             self.detector_delay = _number(detector['delay_s'], 'detector.delay_s')
+            transfer = detector.get('transfer')
+            self.transfer_measured = transfer is not None
+            if self.transfer_measured:
+                self.transfer_point = (transfer['nsel'], _number(transfer['vctrl_v'], 'detector.transfer.vctrl_v'))
+                self.transfer_error, self.transfer_charge = transfer_table(transfer['error_s'], transfer['charge_c'])
 
             ring = data['ring']
             self.ring_vctrl = _ascending(ring['vctrl_v'], 'ring.vctrl_v')
@@ -99,12 +141,32 @@ class Fit:
         if self.detector_delay < 0 or min(self.divider_delay.values()) < 0:
             raise ValueError('a delay is negative')
 
+        self._transfer()
+
         self._tuning = [PchipInterpolator(self.ring_vctrl, curve, extrapolate=False) for curve in self.ring_f]
         self._slope = [curve.derivative() for curve in self._tuning]
         self.grid = np.arange(0.0, self.vdd + GRID_STEP / 2, GRID_STEP)
         self.frequency_grid = np.array([self.frequency(band, self.grid) for band in range(BANDS)])
         self.up_grid = {nsel: self._pump(self.up_a[nsel], self.grid) for nsel in NSEL}
         self.dn_grid = {nsel: self._pump(self.dn_a[nsel], self.grid) for nsel in NSEL}
+
+    def _transfer(self):
+        """Detector gain, and the transfer as an equivalent error: its charge over the mean pump current at its point.
+
+        The edge model and the loop analysis scale the equivalent error by the
+        mean pump current at their own point.
+        """
+        nsel, vctrl = self.transfer_point if self.transfer_measured else DETECTOR_POINT
+        if nsel not in NSEL:
+            raise ValueError(f'detector.transfer.nsel {nsel!r} is not 0, 1 or 2')
+        icp = sum(self.icp(nsel, vctrl)) / 2
+        if self.transfer_measured:
+            self.detector_gain = small_error_slope(self.transfer_error, self.transfer_charge) / icp
+        else:
+            self.transfer_error = np.array([-1e-9, 1e-9])
+            self.transfer_charge = self.zero_charge + icp * self.transfer_error
+            self.detector_gain = 1.0
+        self.equivalent_error = self.transfer_charge / icp
 
     @classmethod
     def load(cls, path):

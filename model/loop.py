@@ -11,10 +11,14 @@ def filter_impedance(fit, f):
     return series / (1.0 + s * fit.c2 * series)
 
 
-def pump_gain(fit, nsel, vctrl):
-    """Mean of the up and down pump currents, the detector gain times 2 pi."""
+def detector_slope(fit, nsel, vctrl):
+    """Charge per second of phase error at the lock point, the detector gain times 2 pi.
+
+    The drawn detector's small-error slope is its fitted gain times the mean
+    of the up and down pump currents.
+    """
     up, dn = fit.icp(nsel, vctrl)
-    return (up + dn) / 2
+    return fit.detector_gain * (up + dn) / 2
 
 
 def open_loop(fit, nsel, band, vctrl, f):
@@ -23,16 +27,16 @@ def open_loop(fit, nsel, band, vctrl, f):
     if np.any(f <= 0):
         raise ValueError('open_loop needs positive frequencies')
     s = 2j * np.pi * f
-    icp = pump_gain(fit, nsel, vctrl)
+    slope = detector_slope(fit, nsel, vctrl)
     kvco = fit.kvco(band, vctrl)
     modulus = fit.modulus(nsel)
     delay = np.exp(-s / (2 * fit.reference_hz))
-    return (icp / (2 * np.pi)) * filter_impedance(fit, f) * (2 * np.pi * kvco / s) / modulus * delay
+    return (slope / (2 * np.pi)) * filter_impedance(fit, f) * (2 * np.pi * kvco / s) / modulus * delay
 
 
 def margins(fit, nsel, band, vctrl):
     """Unity-gain frequency in Hz and phase margin in degrees at the lock point."""
-    if not fit.kvco(band, vctrl) > 0 or not pump_gain(fit, nsel, vctrl) > 0:
+    if not fit.kvco(band, vctrl) > 0 or not detector_slope(fit, nsel, vctrl) > 0:
         raise ValueError(f'no loop gain at band {band}, nsel {nsel}, vctrl {vctrl}')
 
     def excess(log_f):

@@ -43,13 +43,12 @@ PRESET_V = 3
 PRESET_G = 4
 UP_WIDTH = 5
 DN_WIDTH = 6
-ZERO_CHARGE = 7
-DETECTOR_DELAY = 8
-DIVIDER_DELAY = 9
-MODULUS = 10
-GRID_STEP = 11
-VDD = 12
-PARAMETER_SIZE = 13
+DETECTOR_DELAY = 7
+DIVIDER_DELAY = 8
+MODULUS = 9
+GRID_STEP = 10
+VDD = 11
+PARAMETER_SIZE = 12
 
 # events
 STOP = 0
@@ -215,21 +214,42 @@ def _start_reset(state, parameters):
 
 
 @njit(cache=True)
-def _end_pair(state, parameters, up, dn):
-    """Charge of the pulse pair beyond what the two currents give over their widths.
+def equivalent_error(error, errors, equivalents):
+    """The detector transfer's equivalent error at a phase error, linear between its points.
 
-    It brings the charge of a pair at zero error to the detector's measured zero-error charge.
+    Beyond the table the pulse of the leading side is pump current alone, so it extends at unit slope.
+    """
+    last = errors.shape[0] - 1
+    if error <= errors[0]:
+        return equivalents[0] + error - errors[0]
+    if error >= errors[last]:
+        return equivalents[last] + error - errors[last]
+    return np.interp(error, errors, equivalents)
+
+
+@njit(cache=True)
+def _end_pair(state, parameters, up, dn, errors, equivalents):
+    """Bring the charge of the pulse pair to the detector transfer's charge at its phase error.
+
+    The pulses carried the two currents over their widths, the leading one
+    widened by the error. The pair's charge is the mean pump current times the
+    transfer's equivalent error, and the difference lands on vctrl.
     """
     if state[HOLD] != 0.0 or state[PD] != 0.0:
         return
     step = parameters[GRID_STEP]
     vctrl = state[V2]
-    pulses = lookup(up, vctrl, step) * parameters[UP_WIDTH] - lookup(dn, vctrl, step) * parameters[DN_WIDTH]
-    state[V2] += (parameters[ZERO_CHARGE] - pulses) / parameters[C2]
+    error = state[PHASE_ERROR]
+    up_current = lookup(up, vctrl, step)
+    dn_current = lookup(dn, vctrl, step)
+    pulses = (up_current * (parameters[UP_WIDTH] + max(error, 0.0))
+              - dn_current * (parameters[DN_WIDTH] + max(-error, 0.0)))
+    pair = (up_current + dn_current) / 2 * equivalent_error(error, errors, equivalents)
+    state[V2] += (pair - pulses) / parameters[C2]
 
 
 @njit(cache=True)
-def advance_state(state, parameters, frequency, up, dn, arrivals, t_stop, edges):
+def advance_state(state, parameters, frequency, up, dn, errors, equivalents, arrivals, t_stop, edges):
     """Run the loop to t_stop with reference arrivals at the detector; returns (arrivals used, fb edges written).
 
     A negative count of edges means that a divider edge was due while the last was still in flight.
@@ -293,12 +313,12 @@ def advance_state(state, parameters, frequency, up, dn, arrivals, t_stop, edges)
             state[UP_ON] = 0.0
             state[UP_OFF] = INFINITY
             if state[DN_OFF] == INFINITY:
-                _end_pair(state, parameters, up, dn)
+                _end_pair(state, parameters, up, dn, errors, equivalents)
         elif kind == DN_ENDS:
             state[DN_ON] = 0.0
             state[DN_OFF] = INFINITY
             if state[UP_OFF] == INFINITY:
-                _end_pair(state, parameters, up, dn)
+                _end_pair(state, parameters, up, dn, errors, equivalents)
 
 
 class Pll:
@@ -334,10 +354,11 @@ class Pll:
         self.parameters[PRESET_G] = 1.0 / PRESET_OHM
         self.parameters[UP_WIDTH] = fit.up_width
         self.parameters[DN_WIDTH] = fit.dn_width
-        self.parameters[ZERO_CHARGE] = fit.zero_charge
         self.parameters[DETECTOR_DELAY] = fit.detector_delay
         self.parameters[GRID_STEP] = fit.grid[1] - fit.grid[0]
         self.parameters[VDD] = fit.vdd
+        self._errors = np.ascontiguousarray(fit.transfer_error, dtype=float)
+        self._equivalents = np.ascontiguousarray(fit.equivalent_error, dtype=float)
         self._select()
 
         self._arrivals = np.zeros(0)
@@ -378,7 +399,7 @@ class Pll:
         fastest = float(self._frequency.max())
         edges = np.zeros(int((t_stop - self.time) * fastest / self.parameters[MODULUS]) + 4)
         used, count = advance_state(self.state, self.parameters, self._frequency, self._up, self._dn,
-                                    arrivals, t_stop, edges)
+                                    self._errors, self._equivalents, arrivals, t_stop, edges)
         if count < 0:
             raise RuntimeError('a divider edge was due while the previous one was still in flight')
         self._arrivals = arrivals[used:]

@@ -317,13 +317,16 @@ def test_filter_values_need_the_preset_level(tmp_path):
 def small_fit():
     levels = list(bench.RING_LEVELS)
     pump = [0.3, 0.875, 1.5]
+    errors = [value * 1e-12 for value in (-1000, -500, -200, -100, -50, -20, 0, 20, 50, 100, 200, 500, 1000)]
     return {
         'corner': 'tt', 'vdd': 1.8, 'temp': 27.0, 'reference_hz': 50e6,
         'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875},
         'pump': {'vctrl_v': pump,
                  'up_a': {str(key): [value * 1e-6 for value in (30, 35, 40)] for key in range(3)},
                  'dn_a': {str(key): [value * 1e-6 for value in (29, 34, 39)] for key in range(3)}},
-        'detector': {'up_width_s': 230e-12, 'dn_width_s': 228e-12, 'zero_charge_c': 5e-18, 'delay_s': 380e-12},
+        'detector': {'up_width_s': 230e-12, 'dn_width_s': 228e-12, 'zero_charge_c': 5e-18, 'delay_s': 380e-12,
+                     'transfer': {'nsel': 2, 'vctrl_v': 0.875, 'error_s': errors,
+                                  'charge_c': [5e-18 + 1.25 * 34.5e-6 * error for error in errors]}},
         'ring': {'vctrl_v': levels, 'f_hz': [[(1000 - 20 * band) * 1e6 + index * 1e7 for index in range(len(levels))]
                                              for band in range(16)]},
         'divider': {'delay_s': {'0': 690e-12, '1': 691e-12, '2': 692e-12}},
@@ -353,6 +356,7 @@ def test_figures_read_the_middle_level():
     assert figures['iup_ua_nsel2'] == pytest.approx(35)
     assert figures['idn_ua_nsel0'] == pytest.approx(34)
     assert figures['zero_charge_ac'] == pytest.approx(5)
+    assert figures['detector_gain'] == pytest.approx(1.25)
 
 
 def test_time_summary_sums_the_ring_runs():
@@ -433,3 +437,124 @@ def test_ring_deck_sets_the_band_pins():
     text = bench.ring_deck(ENVIRONMENT, 'ring5', 5, [(0.5, 10e-9, 10e-12)])
     assert [line for line in text.splitlines() if line.startswith('alter vband')] == [
         'alter vband0 dc=0', 'alter vband1 dc=1.8', 'alter vband2 dc=0', 'alter vband3 dc=1.8']
+
+
+# detector transfer
+
+def transfer_run(gain=1.25, up=40e-6, dn=39e-6, width=300e-12, lead=0.0):
+    """A transfer run whose leading pulse widens by gain times the error, from the bench's own edges."""
+    ref_rises, fb_rises = bench.transfer_rises(bench.transfer_errors(), lead)
+    errors = fb_rises - ref_rises
+    stop = ref_rises[-1] + bench.PERIOD
+    t, ref = pulses(ref_rises, bench.PERIOD / 2, stop)
+    _, fb = pulses(fb_rises, bench.PERIOD / 2, stop)
+    first = np.minimum(ref_rises, fb_rises)
+    _, up_wave = pulses(first, width + gain * np.maximum(errors, 0), stop)
+    _, dn_wave = pulses(first, width + gain * np.maximum(-errors, 0), stop)
+    current = (up * up_wave - dn * dn_wave) / VDD
+    return {'time': t, 'v(ref)': ref, 'v(fb)': fb, 'i(vprobe)': current}
+
+
+def expected_charge(error, gain=1.25, up=40e-6, dn=39e-6, width=300e-12):
+    return (up - dn) * width + gain * (up if error > 0 else dn) * error
+
+
+@pytest.fixture(scope='module')
+def transfer_table():
+    return transfer_run()
+
+
+def test_transfer_table_gives_each_error_its_charge(transfer_table):
+    table = bench.transfer_table(transfer_table, VDD)
+    errors = np.array(table['error_s'])
+    expected = sorted(bench.transfer_errors())
+    assert errors == pytest.approx(expected, abs=0.05e-12)
+    assert table['charge_c'] == pytest.approx([expected_charge(error) for error in expected], abs=0.01e-15)
+    assert (table['nsel'], table['vctrl_v']) == (2, bench.MIDDLE)
+
+
+def test_transfer_table_keeps_the_sign_of_the_error():
+    # fb leading by 20 ps widens dn and takes charge out of the filter
+    table = bench.transfer_table(transfer_run(gain=2.0), VDD)
+    errors = np.array(table['error_s'])
+    charges = np.array(table['charge_c'])
+    lead = charges[np.argmin(np.abs(errors + 20e-12))]
+    lag = charges[np.argmin(np.abs(errors - 20e-12))]
+    assert lead == pytest.approx(1e-18 * 300 - 2.0 * 39e-6 * 20e-12, abs=0.01e-15)
+    assert lag == pytest.approx(1e-18 * 300 + 2.0 * 40e-6 * 20e-12, abs=0.01e-15)
+
+
+def test_transfer_table_measures_the_pin_error_with_its_offset():
+    table = bench.transfer_table(transfer_run(lead=3e-12), VDD)
+    assert table['error_s'] == pytest.approx([error + 3e-12 for error in sorted(bench.transfer_errors())], abs=0.05e-12)
+
+
+@pytest.mark.parametrize('start, stop', [(20.6, 21.4), (20.6, 22.4), (19.9, 20.3)])
+def test_transfer_table_rejects_a_moved_or_missing_fb_edge(transfer_table, start, stop):
+    table = dict(transfer_table)
+    t = table['time']
+    table['v(fb)'] = np.where((t > bench.DETECTOR_FIRST + start * bench.PERIOD)
+                              & (t < bench.DETECTOR_FIRST + stop * bench.PERIOD), 0.0, table['v(fb)'])
+    with pytest.raises(ValueError):
+        bench.transfer_table(table, VDD)
+
+
+def test_transfer_table_rejects_a_short_run(transfer_table):
+    keep = transfer_table['time'] < bench.DETECTOR_FIRST + 40.5 * bench.PERIOD
+    with pytest.raises(ValueError):
+        bench.transfer_table({name: values[keep] for name, values in transfer_table.items()}, VDD)
+
+
+def test_transfer_table_rejects_a_point_that_has_not_settled(transfer_table):
+    table = dict(transfer_table)
+    t = table['time']
+    # the last measured cycle of the +20 ps point gets 0.2 fC more
+    cycle = bench.TRANSFER_LEAD_IN + 2 * (bench.TRANSFER_SETTLING + bench.TRANSFER_MEASURED) - 1
+    start = bench.DETECTOR_FIRST + cycle * bench.PERIOD + 5e-9
+    table['i(vprobe)'] = table['i(vprobe)'] + np.where((t > start) & (t < start + 1e-9), 0.2e-6, 0.0)
+    with pytest.raises(ValueError):
+        bench.transfer_table(table, VDD)
+
+
+def test_transfer_deck_steps_fb_by_each_error():
+    text = bench.transfer_deck(ENVIRONMENT, -4e-12)
+    source, = [line for line in text.splitlines() if line.startswith('vfb ')]
+    corners = [float(value) for value in source.split('(')[1].rstrip(')').split()]
+    times, levels = corners[0::2], corners[1::2]
+    rising = [(times[index] + times[index + 1]) / 2 for index in range(len(times) - 1)
+              if levels[index] < levels[index + 1]]
+    ref, _ = bench.transfer_rises(bench.transfer_errors(), 0.0)
+    held = bench.TRANSFER_SETTLING + bench.TRANSFER_MEASURED
+    expected = [0.0] * bench.TRANSFER_LEAD_IN + [error for error in bench.transfer_errors() for _ in range(held)]
+    assert np.array(rising) - ref == pytest.approx(np.array(expected) - 4e-12, abs=1e-16)
+    assert 'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp' in text.splitlines()
+
+
+def test_transfer_errors_hold_both_signs_from_20_ps_to_1_ns():
+    errors = bench.transfer_errors()
+    assert errors[0] == 0.0
+    assert sorted(value for value in errors if value > 0) == pytest.approx([value * 1e-12 for value in
+                                                                             (20, 50, 100, 200, 500, 1000)])
+    assert sorted(-value for value in errors if value < 0) == sorted(value for value in errors if value > 0)
+
+
+def test_held_points_take_the_measured_cycles():
+    errors = [9.0, 9.0, 50.0, 1.0, 2.0, 3.0, 50.0, -3.0, -3.0, -3.0]
+    charges = [7.0, 7.0, 99.0, 10.0, 11.0, 10.5, 99.0, 0.0, 0.5, -0.5]
+    points = extract.held_points(errors, charges, 2, 1, 3, 1.5, 0.0, 2.0)
+    assert points[0] == pytest.approx([2.0, -3.0])
+    assert points[1] == pytest.approx([10.5, 0.0])
+
+
+@pytest.mark.parametrize('arguments', [
+    ([1.0, 2.0, 3.0], [1.0, 2.0], 0, 1, 2, 0.1, 0.0, 5.0),
+    ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0], 0, 1, 2, 10.0, 0.0, 5.0),
+    ([1.0, math.nan, 3.0], [1.0, 1.0, 1.0], 0, 1, 2, 0.1, 0.0, 5.0),
+    ([1.0, 2.0], [1.0, 1.0], 0, 0, 1, 0.1, 0.0, 5.0),
+    ([1.0, 2.0], [1.0, 1.3], 0, 0, 2, 0.1, 0.1, 5.0),
+    ([1.0, 2.0], [1.0, 1.0], 0, 0, 2, -0.1, 0.0, 5.0),
+    ([1.0, 2.5], [1.0, 1.0], 0, 0, 2, 0.1, 0.0, 1.0),
+])
+def test_held_points_reject_bad_input(arguments):
+    with pytest.raises(ValueError):
+        extract.held_points(*arguments)

@@ -13,8 +13,21 @@ REFERENCE = 50e6
 PERIOD = 1 / REFERENCE
 
 
-def fit_data(kvco_f=0.40, icp=40e-6, mismatch=0.0, zero_charge=0.0, r1=12.4e3, c1=40e-12):
-    """A fit with straight tuning curves, 800 MHz in band 5 at 0.875 V and 6 % between bands."""
+TRANSFER_PS = (-1000, -500, -200, -100, -50, -20, 0, 20, 50, 100, 200, 500, 1000)
+
+
+def transfer(lag=1.0, lead=1.0, zero_charge=0.0, icp=40e-6, errors_ps=TRANSFER_PS):
+    """A detector transfer with gain lag on the lagging side and lead on the leading one, at nsel 2 and 0.875 V."""
+    errors = [value * 1e-12 for value in errors_ps]
+    return {'nsel': 2, 'vctrl_v': 0.875, 'error_s': errors,
+            'charge_c': [zero_charge + (lag if error > 0 else lead) * icp * error for error in errors]}
+
+
+def fit_data(kvco_f=0.40, icp=40e-6, mismatch=0.0, zero_charge=0.0, r1=12.4e3, c1=40e-12, detector=None):
+    """A fit with straight tuning curves, 800 MHz in band 5 at 0.875 V and 6 % between bands.
+
+    detector, when given, is the detector's transfer, and otherwise the fit has none.
+    """
     vctrl = np.linspace(0.3, 1.5, 25)
     curves = [list(800e6 * 1.06 ** (5 - band) * (1 + kvco_f * (vctrl - 0.875))) for band in range(16)]
     pump = list(np.linspace(0.0, 1.8, 10))
@@ -27,7 +40,8 @@ def fit_data(kvco_f=0.40, icp=40e-6, mismatch=0.0, zero_charge=0.0, r1=12.4e3, c
             'up_a': {key: [icp * count / 8 * (1 + mismatch / 2)] * 10 for key, count in units.items()},
             'dn_a': {key: [icp * count / 8 * (1 - mismatch / 2)] * 10 for key, count in units.items()},
         },
-        'detector': {'up_width_s': 250e-12, 'dn_width_s': 250e-12, 'zero_charge_c': zero_charge, 'delay_s': 100e-12},
+        'detector': {'up_width_s': 250e-12, 'dn_width_s': 250e-12, 'zero_charge_c': zero_charge, 'delay_s': 100e-12,
+                     **({} if detector is None else {'transfer': detector})},
         'ring': {'vctrl_v': list(vctrl), 'f_hz': curves},
         'divider': {'delay_s': {'0': 1e-9, '1': 1e-9, '2': 1e-9}},
         'sources': {'netlist': 'straight tuning curves', 'header': 'none'},
@@ -246,9 +260,9 @@ def linear_error(fit, nsel, band, vctrl, step, cycles, scale=1.0):
     return np.array(errors)
 
 
-def step_response(fit, step, cycles):
+def step_response(fit, step, cycles, vctrl=0.875):
     """Phase error of each pulse pair after the reference is delayed by step."""
-    pll = Pll(fit, nsel=2, band=5, vctrl=0.875)
+    pll = Pll(fit, nsel=2, band=5, vctrl=vctrl)
     run_locked(pll, 1500)
     errors = []
     for edge in reference(cycles, 1501) + step:
@@ -316,3 +330,135 @@ def test_bandwidth_moves_with_kvco():
     slow = Fit.from_dict(fit_data(kvco_f=0.2))
     fast = Fit.from_dict(fit_data(kvco_f=0.4))
     assert margins(slow, 2, 5, 0.875)[0] < 0.6 * margins(fast, 2, 5, 0.875)[0]
+
+
+# detector transfer
+
+def test_fit_without_a_transfer_has_an_ideal_detector():
+    fit = Fit.from_dict(fit_data(zero_charge=1e-15))
+    assert not fit.transfer_measured
+    assert fit.detector_gain == 1.0
+    assert np.interp(0.0, fit.transfer_error, fit.equivalent_error) == pytest.approx(1e-15 / 40e-6)
+
+
+@pytest.mark.parametrize('lag, lead, gain', [(1.2, 1.2, 1.2), (1.3, 1.1, 1.2), (1.1, 1.3, 1.2), (2.4, 2.4, 2.4)])
+def test_detector_gain_is_the_slope_through_the_smallest_errors(lag, lead, gain):
+    fit = Fit.from_dict(fit_data(detector=transfer(lag=lag, lead=lead, zero_charge=0.3e-15)))
+    assert fit.transfer_measured
+    assert fit.detector_gain == pytest.approx(gain, rel=1e-9)
+
+
+def test_detector_gain_is_taken_against_the_pump_at_its_point():
+    # the transfer at nsel 0 carries 30 uA, so 36 uA a second of error is a gain of 1.2
+    table = transfer(lag=1.2, lead=1.2, icp=30e-6)
+    table['nsel'] = 0
+    assert Fit.from_dict(fit_data(detector=table)).detector_gain == pytest.approx(1.2, rel=1e-9)
+
+
+def test_detector_gain_reads_the_measured_errors_beside_zero():
+    errors = (-1003.0, -498.0, -203.0, -97.0, -52.0, -21.5, 0.4, 19.0, 51.0, 102.0, 199.0, 503.0, 998.0)
+    table = transfer(errors_ps=errors)
+    table['charge_c'][5] = -0.9e-15
+    table['charge_c'][7] = 0.8e-15
+    expected = 1.7e-15 / 40.5e-12 / 40e-6
+    assert Fit.from_dict(fit_data(detector=table)).detector_gain == pytest.approx(expected, rel=1e-9)
+
+
+def garble(change):
+    table = transfer(lag=1.2, lead=1.2)
+    change(table)
+    return table
+
+
+@pytest.mark.parametrize('table', [
+    transfer(errors_ps=[value for value in TRANSFER_PS if value >= 0]),
+    transfer(errors_ps=[value for value in TRANSFER_PS if value <= 0]),
+    transfer(errors_ps=(-1000, -20, 0, 20, 50, 100)),
+    transfer(errors_ps=(-1000, -500, -200, 0, 200, 500, 1000)),
+    transfer(lag=-1.2, lead=-1.2),
+    garble(lambda table: table['charge_c'].__setitem__(9, table['charge_c'][8])),
+    garble(lambda table: table['charge_c'].__setitem__(2, table['charge_c'][1] - 1e-15)),
+    garble(lambda table: table['error_s'].reverse()),
+    garble(lambda table: table['error_s'].__setitem__(4, 'ps')),
+    garble(lambda table: table['charge_c'].__setitem__(4, math.nan)),
+    garble(lambda table: table['charge_c'].pop()),
+    garble(lambda table: table.pop('charge_c')),
+    garble(lambda table: table.__setitem__('nsel', 3)),
+    garble(lambda table: table.__setitem__('vctrl_v', 'middle')),
+    'table',
+])
+def test_a_bad_transfer_fails(table):
+    with pytest.raises(ValueError):
+        Fit.from_dict(fit_data(detector=table))
+
+
+def test_edge_model_settles_where_the_transfer_crosses_zero():
+    # 1 fC at zero error on a leading side of unit gain balances at 25 ps of lead
+    fit = Fit.from_dict(fit_data(detector=transfer(lag=1.5, lead=1.0, zero_charge=1e-15)))
+    errors = run_locked(Pll(fit, nsel=2, band=5, vctrl=0.875), 1500)
+    assert errors[-1] == pytest.approx(-25e-12, rel=0.01)
+
+
+def test_edge_model_settles_on_the_lagging_side_at_its_gain():
+    # -1 fC at zero error on a lagging side of gain 1.5 balances at 16.7 ps of lag
+    fit = Fit.from_dict(fit_data(detector=transfer(lag=1.5, lead=1.0, zero_charge=-1e-15)))
+    errors = run_locked(Pll(fit, nsel=2, band=5, vctrl=0.875), 1500)
+    assert errors[-1] == pytest.approx(1e-15 / (1.5 * 40e-6), rel=0.01)
+
+
+def test_edge_model_scales_the_transfer_with_the_pump_current():
+    # the same 1 fC at nsel 2 is 0.75 fC at nsel 0, which sits at the same 25 ps of lead
+    fit = Fit.from_dict(fit_data(detector=transfer(lead=1.0, zero_charge=1e-15)))
+    pll = Pll(fit, nsel=0, band=9, vctrl=fit.lock_vctrl(0, 9, 0.3, 1.5))
+    errors = run_locked(pll, 1500)
+    assert errors[-1] == pytest.approx(-25e-12, rel=0.01)
+
+
+def test_phase_step_follows_the_linear_model_at_the_transfer_gain():
+    fit = Fit.from_dict(fit_data(detector=transfer(lag=1.2, lead=1.2)))
+    errors = step_response(fit, 20e-12, 300)
+    expected = linear_error(fit, 2, 5, 0.875, 20e-12, 300, scale=1.2)
+    assert np.max(np.abs(errors - expected)) < 0.02 * 20e-12
+    ideal = linear_error(fit, 2, 5, 0.875, 20e-12, 300)
+    assert np.max(np.abs(errors - ideal)) > 0.05 * 20e-12
+
+
+def test_large_errors_extend_the_transfer_at_the_pump_current():
+    # past the table's last point a pulse is pump current alone, so 1.5 ns beyond 1 ns adds Icp times 0.5 ns
+    from model.pll import equivalent_error
+    table = transfer(lag=1.2, lead=1.1)
+    fit = Fit.from_dict(fit_data(detector=table))
+    errors, equivalents = fit.transfer_error, fit.equivalent_error
+    assert equivalent_error(1.5e-9, errors, equivalents) == pytest.approx(1.2e-9 + 0.5e-9, rel=1e-9)
+    assert equivalent_error(-1.5e-9, errors, equivalents) == pytest.approx(-1.1e-9 - 0.5e-9, rel=1e-9)
+    assert equivalent_error(35e-12, errors, equivalents) == pytest.approx(1.2 * 35e-12, rel=1e-9)
+    assert equivalent_error(-35e-12, errors, equivalents) == pytest.approx(-1.1 * 35e-12, rel=1e-9)
+
+
+def crossover_by_hand(fit, gain, nsel=2, band=5, vctrl=0.875):
+    """f where the loop equation's |G| is 1, with Icp times gain as the detector's slope."""
+    from scipy.optimize import brentq
+    icp = np.mean(fit.icp(nsel, vctrl)) * gain
+    kvco = fit.kvco(band, vctrl)
+
+    def magnitude(f):
+        s = 2j * math.pi * f
+        z = (fit.r1 + 1 / (s * fit.c1)) / (1 + s * fit.c2 * (fit.r1 + 1 / (s * fit.c1)))
+        return abs(icp / (2 * math.pi) * z * 2 * math.pi * kvco / s / fit.modulus(nsel)) - 1
+
+    return brentq(magnitude, 1e4, 25e6, xtol=1e-6)
+
+
+def test_transfer_gain_moves_the_crossover_as_the_loop_equation_says():
+    ideal = Fit.from_dict(fit_data(detector=transfer()))
+    steep = Fit.from_dict(fit_data(detector=transfer(lag=1.2, lead=1.2)))
+    low, low_margin = margins(ideal, 2, 5, 0.875)
+    high, high_margin = margins(steep, 2, 5, 0.875)
+    assert low == pytest.approx(crossover_by_hand(ideal, 1.0), rel=1e-6)
+    assert high == pytest.approx(crossover_by_hand(steep, 1.2), rel=1e-6)
+
+    # the C2 pole above the zero steepens |G| there, so 1.2 in gain moves the crossover by less than 1.2
+    assert high / low == pytest.approx(crossover_by_hand(ideal, 1.2) / crossover_by_hand(ideal, 1.0), rel=1e-6)
+    assert 1.1 < high / low < 1.19
+    assert high_margin < low_margin
+    assert margins(Fit.from_dict(fit_data(detector=transfer(lag=2.4, lead=2.4))), 2, 5, 0.875)[0] > 1.5 * high
