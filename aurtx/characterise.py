@@ -139,12 +139,13 @@ def run_plan(slowest, fastest, cycles, steps):
     return cycles / slowest, 1 / (steps * fastest)
 
 
-def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor, share, spread):
+def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor, share, spread, current):
     """Mean error and charge of the measured cycles of each point of a stepped run, in the order run.
 
     After lead_in cycles each point holds settling cycles and then measured
     ones. The charges of its measured cycles must agree within floor plus share
-    of their mean, or the point has not settled, and their errors within spread.
+    of current times the error, or the point has not settled, and their errors
+    within spread.
     """
     errors = _finite(cycle_errors, 'cycle errors')
     charges = _finite(cycle_charges, 'cycle charges')
@@ -152,8 +153,9 @@ def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor,
         raise ValueError(f'{len(errors)} cycle errors and {len(charges)} cycle charges')
     if lead_in < 0 or settling < 0 or measured < 2:
         raise ValueError('a point needs two or more measured cycles after its settling ones')
-    if not all(math.isfinite(value) and value >= 0 for value in (floor, share, spread)):
-        raise ValueError(f'floor {floor}, share {share} and spread {spread} must be finite and not negative')
+    if not all(math.isfinite(value) and value >= 0 for value in (floor, share, spread, current)):
+        raise ValueError(f'floor {floor}, share {share}, spread {spread} and current {current} '
+                         f'must be finite and not negative')
     held = settling + measured
     if len(errors) <= lead_in or (len(errors) - lead_in) % held:
         raise ValueError(f'{len(errors)} cycles do not make whole points of {held} after {lead_in}')
@@ -161,15 +163,15 @@ def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor,
     point_errors, point_charges = [], []
     for point in range((len(errors) - lead_in) // held):
         first = lead_in + point * held + settling
-        cycles = charges[first:first + measured]
-        mean = float(np.mean(cycles))
-        if np.ptp(cycles) > floor + share * abs(mean):
-            raise ValueError(f'point {point} took {", ".join(f"{value:.4g}" for value in cycles)} C '
-                             f'in its measured cycles, so it has not settled')
         held_errors = errors[first:first + measured]
         if np.ptp(held_errors) > spread:
             raise ValueError(f'point {point} has errors of {", ".join(f"{value:.4g}" for value in held_errors)} s '
                              f'in its measured cycles, more than {spread:g} s apart')
-        point_errors.append(float(np.mean(held_errors)))
-        point_charges.append(mean)
+        error = float(np.mean(held_errors))
+        cycles = charges[first:first + measured]
+        if np.ptp(cycles) > floor + share * current * abs(error):
+            raise ValueError(f'point {point} took {", ".join(f"{value:.4g}" for value in cycles)} C '
+                             f'in its measured cycles, so it has not settled')
+        point_errors.append(error)
+        point_charges.append(float(np.mean(cycles)))
     return np.array(point_errors), np.array(point_charges)

@@ -44,7 +44,8 @@ DETECTOR_LARGEST_ERROR = 1e-12
 DETECTOR_SELECTION = 2
 SKEW_CYCLES = 3
 
-# charge per cycle against phase error, each error held for its settling and measured cycles
+# charge per cycle against phase error, each error held for its settling and measured cycles. the
+# measured cycles of a point must agree within the floor and a share of Icp times the error.
 TRANSFER_ERRORS_PS = (20, 50, 100, 200, 500, 1000)
 TRANSFER_LEAD_IN = 2
 TRANSFER_SETTLING = 2
@@ -380,8 +381,11 @@ def transfer_deck(env, lead):
     ]) + '\n'
 
 
-def transfer_table(table, vdd):
-    """Pin error and charge per cycle of every point of the transfer run, in rising order of error."""
+def transfer_table(table, vdd, current):
+    """Pin error and charge per cycle of every point of the transfer run, in rising order of error.
+
+    current is the pump current that sets how closely the measured cycles of a point must agree.
+    """
     t = table['time']
     ref = measure.edges(t, table['v(ref)'], vdd / 2)
     fb = measure.edges(t, table['v(fb)'], vdd / 2)
@@ -391,7 +395,8 @@ def transfer_table(table, vdd):
     errors = measure.nearest_errors(ref, fb)
     charges = extract.cycle_charges(t, table['i(vprobe)'], ref - PERIOD / 4, PERIOD)
     errors, charges = extract.held_points(errors, charges, TRANSFER_LEAD_IN, TRANSFER_SETTLING, TRANSFER_MEASURED,
-                                          TRANSFER_REPEAT_FLOOR, TRANSFER_REPEAT_SHARE, TRANSFER_ERROR_SPREAD)
+                                          TRANSFER_REPEAT_FLOOR, TRANSFER_REPEAT_SHARE, TRANSFER_ERROR_SPREAD,
+                                          current)
     order = np.argsort(errors)
     return {
         'nsel': DETECTOR_SELECTION,
@@ -540,7 +545,7 @@ def characterise(env, folder, seconds=None):
     timed(seconds, 'detector', detector_deck(env, -skew), folder)
     detector, error = detector_figures(measure.read_table(folder / 'detector.txt'), env.vdd, up, down)
     timed(seconds, 'transfer', transfer_deck(env, -skew), folder)
-    detector['transfer'] = transfer_table(measure.read_table(folder / 'transfer.txt'), env.vdd)
+    detector['transfer'] = transfer_table(measure.read_table(folder / 'transfer.txt'), env.vdd, (up + down) / 2)
 
     timed(seconds, 'divider', divider_deck(env), folder)
     divider = divider_delays(measure.read_table(folder / 'divider.txt'), env.vdd)

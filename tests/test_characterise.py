@@ -465,7 +465,7 @@ def transfer_table():
 
 
 def test_transfer_table_gives_each_error_its_charge(transfer_table):
-    table = bench.transfer_table(transfer_table, VDD)
+    table = bench.transfer_table(transfer_table, VDD, 40e-6)
     errors = np.array(table['error_s'])
     expected = sorted(bench.transfer_errors())
     assert errors == pytest.approx(expected, abs=0.05e-12)
@@ -475,7 +475,7 @@ def test_transfer_table_gives_each_error_its_charge(transfer_table):
 
 def test_transfer_table_keeps_the_sign_of_the_error():
     # fb leading by 20 ps widens dn and takes charge out of the filter
-    table = bench.transfer_table(transfer_run(gain=2.0), VDD)
+    table = bench.transfer_table(transfer_run(gain=2.0), VDD, 40e-6)
     errors = np.array(table['error_s'])
     charges = np.array(table['charge_c'])
     lead = charges[np.argmin(np.abs(errors + 20e-12))]
@@ -485,7 +485,7 @@ def test_transfer_table_keeps_the_sign_of_the_error():
 
 
 def test_transfer_table_measures_the_pin_error_with_its_offset():
-    table = bench.transfer_table(transfer_run(lead=3e-12), VDD)
+    table = bench.transfer_table(transfer_run(lead=3e-12), VDD, 40e-6)
     assert table['error_s'] == pytest.approx([error + 3e-12 for error in sorted(bench.transfer_errors())], abs=0.05e-12)
 
 
@@ -496,13 +496,13 @@ def test_transfer_table_rejects_a_moved_or_missing_fb_edge(transfer_table, start
     table['v(fb)'] = np.where((t > bench.DETECTOR_FIRST + start * bench.PERIOD)
                               & (t < bench.DETECTOR_FIRST + stop * bench.PERIOD), 0.0, table['v(fb)'])
     with pytest.raises(ValueError):
-        bench.transfer_table(table, VDD)
+        bench.transfer_table(table, VDD, 40e-6)
 
 
 def test_transfer_table_rejects_a_short_run(transfer_table):
     keep = transfer_table['time'] < bench.DETECTOR_FIRST + 40.5 * bench.PERIOD
     with pytest.raises(ValueError):
-        bench.transfer_table({name: values[keep] for name, values in transfer_table.items()}, VDD)
+        bench.transfer_table({name: values[keep] for name, values in transfer_table.items()}, VDD, 40e-6)
 
 
 def test_transfer_table_rejects_a_point_that_has_not_settled(transfer_table):
@@ -513,7 +513,7 @@ def test_transfer_table_rejects_a_point_that_has_not_settled(transfer_table):
     start = bench.DETECTOR_FIRST + cycle * bench.PERIOD + 5e-9
     table['i(vprobe)'] = table['i(vprobe)'] + np.where((t > start) & (t < start + 1e-9), 0.2e-6, 0.0)
     with pytest.raises(ValueError):
-        bench.transfer_table(table, VDD)
+        bench.transfer_table(table, VDD, 40e-6)
 
 
 def test_transfer_deck_steps_fb_by_each_error():
@@ -541,19 +541,25 @@ def test_transfer_errors_hold_both_signs_from_20_ps_to_1_ns():
 def test_held_points_take_the_measured_cycles():
     errors = [9.0, 9.0, 50.0, 1.0, 2.0, 3.0, 50.0, -3.0, -3.0, -3.0]
     charges = [7.0, 7.0, 99.0, 10.0, 11.0, 10.5, 99.0, 0.0, 0.5, -0.5]
-    points = extract.held_points(errors, charges, 2, 1, 3, 1.5, 0.0, 2.0)
+    points = extract.held_points(errors, charges, 2, 1, 3, 0.5, 0.25, 2.0, 2.0)
     assert points[0] == pytest.approx([2.0, -3.0])
     assert points[1] == pytest.approx([10.5, 0.0])
 
+    # the same spread of 1 in charge fails at a quarter of the current
+    with pytest.raises(ValueError):
+        extract.held_points(errors, charges, 2, 1, 3, 0.5, 0.25, 2.0, 0.5)
+
 
 @pytest.mark.parametrize('arguments', [
-    ([1.0, 2.0, 3.0], [1.0, 2.0], 0, 1, 2, 0.1, 0.0, 5.0),
-    ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0], 0, 1, 2, 10.0, 0.0, 5.0),
-    ([1.0, math.nan, 3.0], [1.0, 1.0, 1.0], 0, 1, 2, 0.1, 0.0, 5.0),
-    ([1.0, 2.0], [1.0, 1.0], 0, 0, 1, 0.1, 0.0, 5.0),
-    ([1.0, 2.0], [1.0, 1.3], 0, 0, 2, 0.1, 0.1, 5.0),
-    ([1.0, 2.0], [1.0, 1.0], 0, 0, 2, -0.1, 0.0, 5.0),
-    ([1.0, 2.5], [1.0, 1.0], 0, 0, 2, 0.1, 0.0, 1.0),
+    ([1.0, 2.0, 3.0], [1.0, 2.0], 0, 1, 2, 0.1, 0.0, 5.0, 1.0),
+    ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0], 0, 1, 2, 10.0, 0.0, 5.0, 1.0),
+    ([1.0, math.nan, 3.0], [1.0, 1.0, 1.0], 0, 1, 2, 0.1, 0.0, 5.0, 1.0),
+    ([1.0, 2.0], [1.0, 1.0], 0, 0, 1, 0.1, 0.0, 5.0, 1.0),
+    ([1.0, 1.0], [1.0, 1.3], 0, 0, 2, 0.1, 0.1, 5.0, 1.0),
+    ([2.0, 2.0], [10.0, 11.0], 0, 0, 2, 0.5, 0.25, 5.0, 0.5),
+    ([1.0, 2.0], [1.0, 1.0], 0, 0, 2, -0.1, 0.0, 5.0, 1.0),
+    ([1.0, 2.5], [1.0, 1.0], 0, 0, 2, 0.1, 0.0, 1.0, 1.0),
+    ([1.0, 1.0], [1.0, 1.0], 0, 0, 2, 0.1, 0.0, 1.0, math.inf),
 ])
 def test_held_points_reject_bad_input(arguments):
     with pytest.raises(ValueError):
