@@ -77,8 +77,8 @@ def small_error_slope(errors, charges):
     lag = np.flatnonzero(errors > ZERO_BAND)[0]
     lead = np.flatnonzero(errors < -ZERO_BAND)[-1]
     if errors[lag] > SMALL_ERROR or errors[lead] < -SMALL_ERROR:
-        raise ValueError(f'the smallest errors of detector.transfer, {1e12 * errors[lead]:.1f} and {1e12 * errors[lag]:.1f} ps, '
-                         f'lie beyond {1e12 * SMALL_ERROR:g} ps')
+        raise ValueError(f'the smallest errors of detector.transfer, {1e12 * errors[lead]:.1f} and '
+                         f'{1e12 * errors[lag]:.1f} ps, lie beyond {1e12 * SMALL_ERROR:g} ps')
     return float((charges[lag] - charges[lead]) / (errors[lag] - errors[lead]))
 
 
