@@ -136,12 +136,14 @@ The loop is judged in the specification's two-run form. The settling run starts 
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (a Python virtual environment under `build/` with the packages pinned in `requirements.txt`):
+Two commands set up a fresh machine and run the main job. Each first makes a Python virtual environment under `build/` with the packages pinned in `requirements.txt`:
 
 | command | what it does |
 |---|---|
+| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (about 20 minutes of CPU) |
 | `make test` | the tests of the measurement code and the model |
-| `make bench BENCH=vco CORNER=ss` | one bench at one corner |
+
+`make bench BENCH=vco CORNER=ss` runs any other bench at one corner.
 
 | target | what it does |
 |---|---|
@@ -149,7 +151,6 @@ Two commands do all the set-up on a fresh machine (a Python virtual environment 
 | `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints its slacks, route violations and power |
 | `make layout` | draws the pfdcp cell into `build/gds/pfdcp.gds` |
 | `make layout-picture` | the same and its picture, `doc/pfdcp_layout.png` |
-| `make loop` | the typical-corner loop bench and its lock plot, `doc/lock_tt.png` |
 | `make plots` | the tuning curves at tt, `doc/tuning_tt.png` |
 | `make phase-noise` | the model bench at tt and its phase noise by source, `doc/phase_noise.png` |
 | `make step` | the loop bench at tt and the model's and the transistors' step responses, `doc/step_response.png` |
