@@ -27,6 +27,12 @@ WIRES = {'ref': '20f', 'fb': '20f', 'vctrl': '30f', 'nbias': '20f', 'iunit': '10
 # the pfdcp cell carries the wiring of these nets, so only the separate schematics get them
 OUTPUT_WIRES = {'up': '5f', 'upb': '5f', 'dn': '5f', 'dnb': '5f'}
 
+# the pfd instance's pins in the pfdcp cell; its inner nets come out of the extraction as xpfd_NAME
+DETECTOR_PINS = ('ref', 'fb', 'up', 'upb', 'dn', 'dnb')
+DETECTOR_PREFIX = 'xpfd_'
+SCALE = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12, 'f': 1e-15, 'a': 1e-18}
+VALUE = re.compile(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?', re.IGNORECASE)
+
 # detector and pump as the drawn cell, or as their own schematics with the detector on its own supply
 CELLS = {
     'pfdcp': ['xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp'],
@@ -46,6 +52,49 @@ def and_node(netlist):
     if re.search(r'(?im)^xpfd\s', cell.group(0)):
         return 'xpfdcp.xpfd.both'
     raise ValueError(f'the pfdcp cell in {netlist} has neither an extracted and node nor a pfd instance')
+
+
+def spice_value(text):
+    """A SPICE number with its optional scale letter, strictly, so that a unit or other text fails."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise ValueError(f'{text!r} is not a SPICE number')
+    return float(match.group(1)) * SCALE[match.group(2).lower()] if match.group(2) else float(match.group(1))
+
+
+def detector_wiring(netlist):
+    """The detector net of the extracted pfdcp cell with the most wiring capacitance, and that capacitance in F.
+
+    Every capacitor of the extracted cell is wiring, since devices carry their junctions and gates in
+    their models. A capacitor between two nets counts in full on each, as the load that each net's
+    driver sees with the other net held.
+    """
+    text = Path(netlist).read_text()
+    cell = re.search(r'(?ims)^\.subckt\s+pfdcp\s.*?^\.ends\b', text)
+    if not cell:
+        raise ValueError(f'{netlist} holds no pfdcp cell')
+    lines = re.sub(r'\n\+', ' ', cell.group(0)).splitlines()
+    if any(re.match(r'(?i)xpfd\s', line) for line in lines):
+        raise ValueError(f'the pfdcp cell in {netlist} is its schematic, which has no drawn wiring')
+
+    totals = {}
+    for line in lines:
+        if line[:1].lower() != 'c':
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise ValueError(f'capacitor line {line!r} in {netlist} is not NAME NET NET VALUE')
+        value = spice_value(fields[3])
+        if not value >= 0:
+            raise ValueError(f'capacitor line {line!r} in {netlist} has a negative value')
+        for net in {fields[1].lower(), fields[2].lower()}:
+            totals[net] = totals.get(net, 0.0) + value
+
+    detector = {net: value for net, value in totals.items() if net.startswith(DETECTOR_PREFIX) or net in DETECTOR_PINS}
+    if not detector:
+        raise ValueError(f'the pfdcp cell in {netlist} has no capacitor on a detector net')
+    net = max(detector, key=detector.get)
+    return net, detector[net]
 
 
 def edge_times(count):
@@ -251,6 +300,7 @@ def main():
     folder = Path(env.folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = deck.header_at(env.header, -40, folder / 'header_cold.spice') if crossing else env.header
+    net, wiring = detector_wiring(env.netlist)
 
     advance = fb_advance(env, header, folder)
     errors = [0.0] * SETTLING + [error for _, error in CASES for _ in range(MEASURED)]
@@ -270,6 +320,8 @@ def main():
     figures['reset_threshold_v'] = levels['reset_threshold']
     figures['and_margin_mv'] = (levels['and_high'] - levels['reset_threshold']) * 1e3
 
+    figures['wiring_max_ff'] = wiring * 1e15
+    print(f'largest detector wiring on {net}, {wiring * 1e15:.2f} fF')
     measure.print_figures(figures, digits=4)
 
 
