@@ -6,6 +6,7 @@ from aurtx import pump_measure
 
 ZERO_BAND = 5e-12
 LEAST_A_SIDE = 10
+SMALL_STEP = 30e-12
 
 
 def _finite_array(values, name):
@@ -49,10 +50,7 @@ def transfer(errors, charges, icp, zero_band=ZERO_BAND, least=LEAST_A_SIDE):
     if len(np.unique(errors)) != len(errors):
         raise ValueError('an error appears twice')
 
-    near_zero = np.flatnonzero(np.abs(errors) <= zero_band)
-    if len(near_zero) != 1:
-        raise ValueError(f'{len(near_zero)} points within {zero_band:g} s of zero error, expected 1')
-    zero = int(near_zero[0])
+    zero = _zero_point(errors, zero_band)
     steps = errors - errors[zero]
     for name, side in (('positive', steps > 0), ('negative', steps < 0)):
         if np.count_nonzero(side) < least:
@@ -70,6 +68,46 @@ def transfer(errors, charges, icp, zero_band=ZERO_BAND, least=LEAST_A_SIDE):
         'zero_charge_fc': float(charges[zero] * 1e15),
         'zero_error_ps': float(errors[zero] * 1e12),
     }
+
+
+def _zero_point(errors, zero_band):
+    near_zero = np.flatnonzero(np.abs(errors) <= zero_band)
+    if len(near_zero) != 1:
+        raise ValueError(f'{len(near_zero)} points within {zero_band:g} s of zero error, expected 1')
+    return int(near_zero[0])
+
+
+def offset(errors, charges, zero_band=ZERO_BAND, small=SMALL_STEP):
+    """Systematic offset of the detector and pump: the charge at zero error over the slope about zero.
+
+    The slope runs from the nearest point below the zero point to the nearest above it, each no
+    further than small, and the zero point's charge is moved along it from its residual pin error
+    to zero. The offset is positive when that charge is positive, which pushes vctrl up, so the
+    loop settles with fb leading ref by the offset.
+    """
+    errors = _finite_array(errors, 'errors')
+    charges = _finite_array(charges, 'charges')
+    if errors.shape != charges.shape:
+        raise ValueError(f'{len(errors)} errors and {len(charges)} charges')
+    zero = _zero_point(errors, zero_band)
+    steps = errors - errors[zero]
+
+    nearest = []
+    for name, side in (('negative', steps < 0), ('positive', steps > 0)):
+        candidates = np.flatnonzero(side)
+        if len(candidates) == 0:
+            raise ValueError(f'no {name} error beside the zero point')
+        point = int(candidates[np.argmin(np.abs(steps[candidates]))])
+        if abs(steps[point]) > small:
+            raise ValueError(f'the smallest {name} error is {steps[point]:.3g} s from zero, more than {small:g} s')
+        nearest.append(point)
+    below, above = nearest
+    slope = (charges[above] - charges[below]) / (errors[above] - errors[below])
+    if not slope > 0:
+        raise ValueError(f'charge does not rise from {errors[below]:.3g} to {errors[above]:.3g} s of error, '
+                         'so there is no slope')
+    at_zero = charges[zero] - slope * errors[zero]
+    return {'offset_ps': float(at_zero / slope * 1e12), 'offset_slope_ua': float(slope * 1e6)}
 
 
 def pump_currents(up, down):

@@ -190,6 +190,7 @@ def main():
                for cycles, error in zip(cycle_charges, errors)]
 
     figures = transfer_measure.transfer(errors, charges, icp)
+    figures.update(transfer_measure.offset(errors, charges))
     figures.update({
         'icp_ua': icp * 1e6,
         'icp_up_ua': up * 1e6,

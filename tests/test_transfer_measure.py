@@ -221,3 +221,68 @@ def test_settled_current_rejects_garbled(start, stop, share):
     t, current = held_wave(20e-9)
     with pytest.raises(ValueError):
         transfer_measure.settled_current(t, current, start, stop, share)
+
+
+@pytest.mark.parametrize('zero_charge, expected', [(-3.2e-15, -80.0), (2e-15, 50.0)])
+def test_offset_of_a_linear_pump(zero_charge, expected):
+    errors, charges = sweep(zero_charge=zero_charge)
+    figures = transfer_measure.offset(errors, charges)
+    assert figures['offset_ps'] == pytest.approx(expected)
+    assert figures['offset_slope_ua'] == pytest.approx(40)
+
+
+def test_offset_takes_the_zero_point_to_zero_error():
+    errors, charges = sweep(zero_charge=-3.2e-15, zero_error=-1.5e-12)
+    assert transfer_measure.offset(errors, charges)['offset_ps'] == pytest.approx(-78.5)
+    assert transfer_measure.offset(errors[::-1], charges[::-1])['offset_ps'] == pytest.approx(-78.5)
+
+
+def test_offset_slope_spans_both_signs():
+    # 20 % more gain above zero than below it, whose mean over +-20 ps is Icp
+    errors, charges = sweep(zero_charge=-2e-15)
+    charges = charges + 0.2 * ICP * np.abs(errors)
+    figures = transfer_measure.offset(errors, charges)
+    assert figures['offset_slope_ua'] == pytest.approx(40)
+    assert figures['offset_ps'] == pytest.approx(-50)
+
+
+def test_offset_uses_the_smallest_errors():
+    errors, charges = sweep(zero_charge=-2e-15)
+    large = np.abs(errors) >= 100e-12
+    charges[large] += 0.5 * ICP * errors[large]
+    assert transfer_measure.offset(errors, charges)['offset_slope_ua'] == pytest.approx(40)
+    assert transfer_measure.offset(errors[::-1], charges[::-1])['offset_slope_ua'] == pytest.approx(40)
+
+
+@pytest.mark.parametrize('drop', [
+    lambda e: (np.abs(e) < 35e-12) & (e != 0),
+    lambda e: np.isclose(e, -20e-12) | np.isclose(e, -30e-12),
+    lambda e: e < 0,
+    lambda e: e > 0,
+    lambda e: e == 0,
+])
+def test_offset_without_small_errors_fails(drop):
+    errors, charges = sweep()
+    keep = ~drop(errors)
+    with pytest.raises(ValueError):
+        transfer_measure.offset(errors[keep], charges[keep])
+
+
+def test_offset_of_a_falling_charge_fails():
+    errors, charges = sweep(zero_charge=-2e-15)
+    with pytest.raises(ValueError, match='slope'):
+        transfer_measure.offset(-errors, charges)
+
+
+@pytest.mark.parametrize('field', ['errors', 'charges'])
+def test_offset_of_garbled_points_fails(field):
+    errors, charges = sweep()
+    (errors if field == 'errors' else charges)[1] = math.nan
+    with pytest.raises(ValueError):
+        transfer_measure.offset(errors, charges)
+
+
+def test_offset_of_unpaired_points_fails():
+    errors, charges = sweep()
+    with pytest.raises(ValueError):
+        transfer_measure.offset(errors, charges[:-1])
