@@ -100,6 +100,22 @@ def step_response(errors, step_index, step):
     }
 
 
+def step_correction(vctrl, step_index, step, past):
+    """vctrl's move across a reference step, and 1 when it opposes the step and the error has passed its undershoot.
+
+    vctrl must fall when the reference moves later, as fb then leads. The pump starts on the fb edge
+    before the moved reference edge, so the level before is taken one edge ahead of the step, and the
+    level after three edges into it.
+    """
+    vctrl = _values(vctrl, 'vctrl')
+    if not 1 <= step_index < len(vctrl) - 3:
+        raise ValueError(f'step index {step_index} leaves no vctrl before the step or three after it')
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f'step {step} is not a step')
+    correction = float(vctrl[step_index + 3] - vctrl[step_index - 1])
+    return correction, int(np.sign(correction) == -np.sign(step) and bool(past))
+
+
 def trajectory_error(measured, predicted, step):
     """Largest difference of two phase-error trajectories, as a share of the step."""
     measured = _values(measured, 'measured errors')

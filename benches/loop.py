@@ -348,10 +348,7 @@ def print_transistor(result, fit, band, nsel, step, run):
     report("fb_per_ref_max", int(result["fb_per_ref"].max()), "{}", run)
     report("step_jump_ps", response["jump"] * 1e12, "{:.1f}", run)
 
-    # vctrl must fall when the reference moves later, as fb then leads. The pump starts on the fb edge
-    # before the moved reference edge, so the level before is taken one edge ahead of the step.
-    correction = result["vctrl"][STEP_INDEX + 3] - result["vctrl"][STEP_INDEX - 1]
-    right_sign = int(np.sign(correction) == -np.sign(step) and response["past"])
+    correction, right_sign = loop_measure.step_correction(result["vctrl"], STEP_INDEX, step, response["past"])
     report("step_correction_mv", correction * 1e3, "{:.2f}", run)
     if response["undershoot"] is not None:
         report("step_undershoot_ps", response["undershoot"] * 1e12, "{:.1f}", run)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from aurtx import loop_measure
+from aurtx import loop_measure, measure
 
 PERIOD = 20e-9
 
@@ -218,3 +218,83 @@ def test_edge_errors_reject_missing_or_garbled_edges():
         loop_measure.edge_errors([0.0, 20e-9, float('nan')], [1e-9])
     with pytest.raises(ValueError):
         loop_measure.edge_errors([20e-9, 0.0], [1e-9])
+
+
+def vctrl_across_step(move, step_index=12, count=20):
+    """vctrl at each reference edge, flat at 0.9 V and moved by move from the step's edge on."""
+    vctrl = np.full(count, 0.9)
+    vctrl[step_index:] += move
+    return vctrl
+
+
+@pytest.mark.parametrize('step, move, expected', [
+    (600e-12, -4e-3, 1), (600e-12, 4e-3, 0), (-600e-12, 4e-3, 1), (-600e-12, -4e-3, 0), (600e-12, 0.0, 0),
+])
+def test_step_correction_sign(step, move, expected):
+    correction, right_sign = loop_measure.step_correction(vctrl_across_step(move), 12, step, True)
+    assert correction == pytest.approx(move)
+    assert right_sign == expected
+
+
+def test_step_correction_spans_one_edge_before_to_three_after():
+    vctrl = vctrl_across_step(-4e-3)
+    vctrl[:11] = 0.95
+    vctrl[16:] += 10e-3
+    assert loop_measure.step_correction(vctrl, 12, 600e-12, True) == (pytest.approx(-4e-3), 1)
+    assert loop_measure.step_correction(vctrl, 11, 600e-12, True) == (pytest.approx(-54e-3), 1)
+
+
+def test_step_correction_needs_the_undershoot():
+    assert loop_measure.step_correction(vctrl_across_step(-4e-3), 12, 600e-12, False)[1] == 0
+
+
+@pytest.mark.parametrize('vctrl, step_index, step', [
+    (np.full(15, 0.9), 12, 600e-12),
+    (np.full(20, 0.9), 0, 600e-12),
+    (np.full(20, 0.9), 12, 0.0),
+    (np.full(20, 0.9), 12, math.nan),
+    (np.r_[np.full(15, 0.9), math.nan, np.full(4, 0.9)], 12, 600e-12),
+])
+def test_step_correction_rejects(vctrl, step_index, step):
+    with pytest.raises(ValueError):
+        loop_measure.step_correction(vctrl, step_index, step, True)
+
+
+RING = 0.3e-9 + 1.25e-9 * np.arange(200)
+FB = RING[5::16] + 0.4e-9
+
+
+@pytest.mark.parametrize('change, expected', [('missing', 15), ('extra', 17)])
+def test_ring_count_with_a_miscounted_fb_cycle(change, expected):
+    ring = np.delete(RING, 60) if change == 'missing' else np.sort(np.append(RING, RING[60] + 0.6e-9))
+    counts = measure.cycle_counts(ring, FB)
+    assert list(measure.cycle_counts(RING, FB)) == [16] * (len(FB) - 1)
+    assert sorted(counts)[0 if expected < 16 else -1] == expected
+    assert np.count_nonzero(counts != 16) == 1
+    assert (counts.min(), counts.max()) == ((15, 16) if expected < 16 else (16, 17))
+
+
+def locked_edges(count=40, period=PERIOD, lag=50e-12):
+    """Reference edges and fb edges of the given period over the same span, in step at the first."""
+    ref = 20e-9 + PERIOD * np.arange(count)
+    fb = ref[0] + lag + period * np.arange(2 * count)
+    return ref, fb[fb < ref[-1] + PERIOD]
+
+
+def test_slip_count_of_a_lost_cycle():
+    ref, fb = locked_edges()
+    assert np.count_nonzero(np.isnan(loop_measure.edge_errors(ref, fb))) == 0
+    assert np.count_nonzero(np.isnan(loop_measure.edge_errors(ref, np.delete(fb, 17)))) == 1
+
+    # a ring 3 % slow drifts back through a whole fb cycle and loses it
+    ref, slow = locked_edges(period=1.03 * PERIOD)
+    errors = loop_measure.edge_errors(ref, slow)
+    assert np.count_nonzero(np.isnan(errors)) == 1
+    assert np.all(np.abs(errors[np.isfinite(errors)]) <= PERIOD / 2)
+
+
+@pytest.mark.xfail(strict=True, reason='a gained cycle leaves every reference edge an fb edge within half a '
+                                       'period, so the settling run counts no slip')
+def test_slip_count_of_a_gained_cycle():
+    ref, fast = locked_edges(period=0.97 * PERIOD)
+    assert np.count_nonzero(np.isnan(loop_measure.edge_errors(ref, fast))) == 1
