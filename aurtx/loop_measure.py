@@ -36,6 +36,16 @@ def edges_around(edges, centres, half_width):
     return np.searchsorted(edges, centres + half_width) - np.searchsorted(edges, centres - half_width, side='right')
 
 
+def cycle_slips(ref_edges, fb_edges, period):
+    """Cycles gained or lost, counted as the fb edges in each reference period beyond or short of one.
+
+    A lost cycle leaves a reference edge with no fb edge within half a period, and a gained one leaves
+    another with two, so both count once.
+    """
+    counts = edges_around(fb_edges, ref_edges, period / 2)
+    return int(np.sum(np.abs(counts - 1)))
+
+
 def edge_errors(ref_edges, fb_edges):
     """fb edge minus each reference edge, positive when fb lags, nan where no fb edge lies within half a period.
 

@@ -263,7 +263,7 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
         "preset_vctrl": float(table["v(xpll.vctrl)"][0]),
         "model_settle_s": settle_time,
         "duration": duration,
-        "slips": int(np.count_nonzero(np.isnan(errors))),
+        "slips": loop_measure.cycle_slips(ref_edges, fb_all, PERIOD),
         "cpu": cpu,
         "steps": len(table["time"]),
     }

@@ -293,8 +293,28 @@ def test_slip_count_of_a_lost_cycle():
     assert np.all(np.abs(errors[np.isfinite(errors)]) <= PERIOD / 2)
 
 
-@pytest.mark.xfail(strict=True, reason='a gained cycle leaves every reference edge an fb edge within half a '
-                                       'period, so the settling run counts no slip')
 def test_slip_count_of_a_gained_cycle():
     ref, fast = locked_edges(period=0.97 * PERIOD)
-    assert np.count_nonzero(np.isnan(loop_measure.edge_errors(ref, fast))) == 1
+    assert np.count_nonzero(np.isnan(loop_measure.edge_errors(ref, fast))) == 0
+    assert loop_measure.cycle_slips(ref, fast, PERIOD) == 1
+
+
+def test_cycle_slips_count_lost_and_gained_cycles():
+    ref, fb = locked_edges()
+    assert loop_measure.cycle_slips(ref, fb, PERIOD) == 0
+    assert loop_measure.cycle_slips(ref, np.delete(fb, 17), PERIOD) == 1
+    assert loop_measure.cycle_slips(ref, np.sort(np.append(fb, fb[17] + 0.4 * PERIOD)), PERIOD) == 1
+    assert loop_measure.cycle_slips(ref, np.delete(fb, [11, 29]), PERIOD) == 2
+    ref, slow = locked_edges(period=1.03 * PERIOD)
+    assert loop_measure.cycle_slips(ref, slow, PERIOD) == 1
+
+
+@pytest.mark.parametrize('ref, fb, period', [
+    (np.array([]), np.array([1e-9]), PERIOD),
+    (np.array([1e-9, np.nan]), np.array([1e-9]), PERIOD),
+    (np.array([2e-9, 1e-9]), np.array([1e-9]), PERIOD),
+    (np.array([1e-9, 2e-9]), np.array([1e-9]), 0.0),
+])
+def test_cycle_slips_rejects(ref, fb, period):
+    with pytest.raises(ValueError):
+        loop_measure.cycle_slips(ref, fb, period)
