@@ -36,6 +36,16 @@ def edges_around(edges, centres, half_width):
     return np.searchsorted(edges, centres + half_width) - np.searchsorted(edges, centres - half_width, side='right')
 
 
+def cycle_slips(ref_edges, fb_edges, period):
+    """Cycles gained or lost, counted as the fb edges in each reference period beyond or short of one.
+
+    A lost cycle leaves a reference edge with no fb edge within half a period, and a gained one leaves
+    another with two, so both count once.
+    """
+    counts = edges_around(fb_edges, ref_edges, period / 2)
+    return int(np.sum(np.abs(counts - 1)))
+
+
 def edge_errors(ref_edges, fb_edges):
     """fb edge minus each reference edge, positive when fb lags, nan where no fb edge lies within half a period.
 
@@ -98,6 +108,22 @@ def step_response(errors, step_index, step):
         'undershoot': float(after[peak]),
         'past': past,
     }
+
+
+def step_correction(vctrl, step_index, step, past):
+    """vctrl's move across a reference step, and 1 when it opposes the step and the error has passed its undershoot.
+
+    vctrl must fall when the reference moves later, as fb then leads. The pump starts on the fb edge
+    before the moved reference edge, so the level before is taken one edge ahead of the step, and the
+    level after three edges into it.
+    """
+    vctrl = _values(vctrl, 'vctrl')
+    if not 1 <= step_index < len(vctrl) - 3:
+        raise ValueError(f'step index {step_index} leaves no vctrl before the step or three after it')
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f'step {step} is not a step')
+    correction = float(vctrl[step_index + 3] - vctrl[step_index - 1])
+    return correction, int(np.sign(correction) == -np.sign(step) and bool(past))
 
 
 def trajectory_error(measured, predicted, step):
