@@ -93,7 +93,11 @@ def generators(vectors, prefix='onoise'):
         raise ValueError('noise plot has a frequency that is not positive')
     names = [name for name in vectors
              if name.startswith(prefix) and name not in (f'{prefix}_spectrum', f'{prefix}_total')]
-    totals = {name for name in names if any(other.startswith((name + '.', name + '_')) for other in names)}
+
+    # a total is a name that another extends by '.' or '_'. prefixes are collected rather than every pair
+    # compared, because a ring noise run holds thousands of generators
+    prefixes = {name[:index] for name in names for index, character in enumerate(name) if character in '._'}
+    totals = prefixes.intersection(names)
     densities, left_out = {}, []
     for name in names:
         if name in totals:

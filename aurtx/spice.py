@@ -2,8 +2,13 @@ import math
 import os
 import re
 import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+# ngspice runs that a bench may have under way at once, each of them one thread
+WORKERS = 4
 
 
 @dataclass(frozen=True)
@@ -66,8 +71,12 @@ def log_errors(log_path):
     return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
 
 
-def run(deck_text, folder, name):
-    """Write folder/name.sp, run it in ngspice batch mode and return the log path."""
+def run(deck_text, folder, name, seconds=None):
+    """Write folder/name.sp, run it in ngspice batch mode and return the log path.
+
+    seconds, when given, receives under name the processor time of this run's own
+    ngspice process, which stays right while other runs overlap it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f'{name}.sp'
@@ -75,19 +84,51 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     log.unlink(missing_ok=True)
 
-    result = subprocess.run(
-        ['ngspice', '-b', deck.name, '-o', log.name],
-        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    if result.returncode != 0:
-        raise RuntimeError(f'ngspice exited with {result.returncode} on {deck}, see {log}')
+    returncode, used = _processor_run(['ngspice', '-b', deck.name, '-o', log.name], folder)
+    if returncode != 0:
+        raise RuntimeError(f'ngspice exited with {returncode} on {deck}, see {log}')
     if not log.exists():
         raise RuntimeError(f'ngspice wrote no log for {deck}')
 
     errors = log_errors(log)
     if errors:
         raise RuntimeError(f'ngspice error in {log}: {errors[0]}')
+    if seconds is not None:
+        seconds[name] = used
     return str(log)
+
+
+def _processor_run(command, folder):
+    """Exit code and processor seconds, user and system, of one child and whatever it waited for."""
+    process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+
+    # the child is reaped here, so Popen must not wait for it again
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def side_by_side(*calls):
+    """Results of the calls in the order given, at most WORKERS of them running at once.
+
+    Every call is let finish before a failure is raised, so no run is left
+    writing into a folder. The first failure in the order given is raised, and
+    any later one is printed to stderr first.
+    """
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(call) for call in calls]
+    failures = [future.exception() for future in futures if future.exception() is not None]
+    for failure in failures[1:]:
+        print(f'another run failed too: {failure}', file=sys.stderr)
+    if failures:
+        raise failures[0]
+    return [future.result() for future in futures]
 
 
 MEASURE_VALUE = re.compile(r'^\s*(\w+)\s*=\s*(\S+)(?:\s+\w+=\s*\S+)*\s*$')

@@ -1,7 +1,7 @@
 import argparse
 import json
-import resource
 import time
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -151,7 +151,7 @@ def ring_band(env, folder, name, band, levels, bounds, seconds):
             break
         run = name if attempt == 0 else f'{name}_again'
         points = [(levels[index], *plans[index]) for index in todo]
-        timed(seconds, run, ring_deck(env, run, band, points), folder)
+        spice.run(ring_deck(env, run, band, points), folder, run, seconds)
         for position, index in enumerate(todo):
             stop, tmax = plans[index]
             table = measure.read_table(Path(folder) / f'{run}_{position}.txt')
@@ -511,46 +511,56 @@ def filter_values(folder, log):
     return {'r1_ohm': r1, 'c1_f': c1, 'c2_f': c2, 'preset_v': preset}
 
 
-def processor_seconds():
-    """Processor time, user and system, of every finished child process so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+# runs other than the ring's, in the order in which their times are printed
+RUN_ORDER = ('filter', 'pump', 'skew', 'detector', 'transfer', 'divider')
 
 
-def timed(seconds, name, text, folder):
-    clock = processor_seconds()
-    log = spice.run(text, folder, name)
-    seconds[name] = processor_seconds() - clock
-    return log
+def block_runs(env, folder, seconds):
+    """Filter values, pump currents and divider delays, from their runs one after another."""
+    log = spice.run(filter_deck(env), folder, 'filter', seconds)
+    lpf = filter_values(folder, log)
+    spice.run(pump_deck(env), folder, 'pump', seconds)
+    vctrl, currents = pump_currents(folder)
+    spice.run(divider_deck(env), folder, 'divider', seconds)
+    divider = divider_delays(measure.read_table(folder / 'divider.txt'), env.vdd)
+    return lpf, vctrl, currents, divider
+
+
+def detector_runs(env, folder, seconds):
+    """Tables of the detector and transfer runs, each with fb moved to cancel the skew of the inputs."""
+    spice.run(skew_deck(env), folder, 'skew', seconds)
+    skew = input_skew(measure.read_table(folder / 'skew.txt'), env.vdd)
+    spice.run(detector_deck(env, -skew), folder, 'detector', seconds)
+    spice.run(transfer_deck(env, -skew), folder, 'transfer', seconds)
+    return measure.read_table(folder / 'detector.txt'), measure.read_table(folder / 'transfer.txt')
+
+
+def run_order(item):
+    name = item[0]
+    return RUN_ORDER.index(name) if name in RUN_ORDER else len(RUN_ORDER)
 
 
 def characterise(env, folder, seconds=None):
     """Fit dictionary of the corner, from ngspice runs of the blocks written to folder.
 
-    seconds, when given, receives the processor time of each ngspice run by name.
+    seconds, when given, receives the processor time of each ngspice run by name. The
+    ring curves, the detector runs and the other blocks' runs go side by side.
     """
     folder = Path(folder)
     seconds = {} if seconds is None else seconds
 
-    log = timed(seconds, 'filter', filter_deck(env), folder)
-    lpf = filter_values(folder, log)
+    timings = {}
+    (lpf, vctrl, currents, divider), (detector_table, transfer_run), curves = spice.side_by_side(
+        partial(block_runs, env, folder, timings),
+        partial(detector_runs, env, folder, timings),
+        partial(ring_curves, env, folder, timings),
+    )
+    seconds.update(sorted(timings.items(), key=run_order))
 
-    timed(seconds, 'pump', pump_deck(env), folder)
-    vctrl, currents = pump_currents(folder)
     up = between(vctrl, currents['up'][2], MIDDLE)
     down = between(vctrl, currents['dn'][2], MIDDLE)
-
-    timed(seconds, 'skew', skew_deck(env), folder)
-    skew = input_skew(measure.read_table(folder / 'skew.txt'), env.vdd)
-    timed(seconds, 'detector', detector_deck(env, -skew), folder)
-    detector, error = detector_figures(measure.read_table(folder / 'detector.txt'), env.vdd, up, down)
-    timed(seconds, 'transfer', transfer_deck(env, -skew), folder)
-    detector['transfer'] = transfer_table(measure.read_table(folder / 'transfer.txt'), env.vdd, (up + down) / 2)
-
-    timed(seconds, 'divider', divider_deck(env), folder)
-    divider = divider_delays(measure.read_table(folder / 'divider.txt'), env.vdd)
-
-    curves = ring_curves(env, folder, seconds)
+    detector, error = detector_figures(detector_table, env.vdd, up, down)
+    detector['transfer'] = transfer_table(transfer_run, env.vdd, (up + down) / 2)
 
     return {
         'corner': env.corner,

@@ -2,7 +2,7 @@ import argparse
 import json
 import math
 import re
-import resource
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -172,18 +172,6 @@ def pump_noise_deck(env, nsel, vctrl):
         '',
     ]
     return '\n'.join(lines + deck.control('set filetype=ascii', *noise_run('v(vctrl,sense)', 'vsense', 'pump.raw'))) + '\n'
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def simulate(text, folder, name, seconds):
-    """Run a deck and add the simulator's CPU seconds to seconds[name]."""
-    before = child_seconds()
-    spice.run(text, folder, name)
-    seconds[name] = child_seconds() - before
 
 
 def read_spectra(path, left_out):
@@ -378,7 +366,7 @@ def simulate_point(env, folder, fit, nsel, band, vctrl):
     seed = env.seed if env.seed is not None else 1
     seconds = {}
 
-    simulate(tuning_deck(env, band, vctrl, period_guess), folder, 'tuning', seconds)
+    spice.run(tuning_deck(env, band, vctrl, period_guess), folder, 'tuning', seconds)
     f_ring, gains = tuning_sensitivity(folder, env.vdd, period_guess)
     period = 1 / f_ring
     base = measure.read_table(folder / 'tuning_base.txt')
@@ -386,11 +374,11 @@ def simulate_point(env, folder, fit, nsel, band, vctrl):
 
     kick_times, charges = kick_schedule(base_rises, period, seed)
     stop = kick_times[-1] + (SPACING + 1) * period
-    simulate(isf_deck(env, band, vctrl, period, kick_times, charges, stop), folder, 'isf', seconds)
+    spice.run(isf_deck(env, band, vctrl, period, kick_times, charges, stop), folder, 'isf', seconds)
     isf_result = ring_isf(folder, env.vdd, kick_times, charges, period)
 
-    simulate(ring_noise_deck(env, band, vctrl, isf_result['voltages']), folder, 'ring_noise', seconds)
-    simulate(pump_noise_deck(env, nsel, vctrl), folder, 'pump_noise', seconds)
+    spice.run(ring_noise_deck(env, band, vctrl, isf_result['voltages']), folder, 'ring_noise', seconds)
+    spice.run(pump_noise_deck(env, nsel, vctrl), folder, 'pump_noise', seconds)
     return f_ring, gains, isf_result, seconds
 
 
@@ -479,12 +467,17 @@ def estimate_points(fit):
 
 
 def estimate_all(env, folder, fit):
-    """Jitter at every estimate point, each run in folder/name and its result kept in folder/jitter_name.json."""
+    """Jitter at every estimate point, each run in folder/name and its result kept in folder/jitter_name.json.
+
+    The points run side by side, and no result is written unless every point gave one.
+    """
     folder = Path(folder)
-    results = {}
-    for name, nsel, band, vctrl in estimate_points(fit):
-        results[name] = jitter(env, folder / name, fit, nsel, band, vctrl)
-        (folder / f'jitter_{name}.json').write_text(json.dumps(results[name], indent=1))
+    points = estimate_points(fit)
+    estimates = spice.side_by_side(*(partial(jitter, env, folder / name, fit, nsel, band, vctrl)
+                                     for name, nsel, band, vctrl in points))
+    results = {name: result for (name, *_), result in zip(points, estimates)}
+    for name, result in results.items():
+        (folder / f'jitter_{name}.json').write_text(json.dumps(result, indent=1))
     return results
 
 

@@ -1,7 +1,5 @@
 import json
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -365,10 +363,51 @@ def test_time_summary_sums_the_ring_runs():
                                            'ring 17 s in 3 runs')
 
 
-def test_processor_seconds_grow_with_a_child():
-    before = bench.processor_seconds()
-    subprocess.run([sys.executable, '-c', 'sum(range(3000000))'], check=True)
-    assert bench.processor_seconds() > before
+def test_characterise_keeps_no_times_when_a_lane_fails(monkeypatch):
+    def blocks(env, folder, seconds):
+        seconds.update({'divider': 3.0, 'pump': 2.0, 'filter': 1.0})
+        raise ValueError('the filter fit is off by 9.0 % at its worst point')
+
+    def detector(env, folder, seconds):
+        seconds.update({'transfer': 6.0, 'skew': 4.0, 'detector': 5.0})
+        return None, None
+
+    def rings(env, folder, seconds):
+        seconds.update({'ring_probe': 7.0, 'ring0': 8.0})
+        return []
+
+    monkeypatch.setattr(bench, 'block_runs', blocks)
+    monkeypatch.setattr(bench, 'detector_runs', detector)
+    monkeypatch.setattr(bench, 'ring_curves', rings)
+    seconds = {}
+    with pytest.raises(ValueError, match='filter fit'):
+        bench.characterise(None, 'unused', seconds)
+    assert seconds == {}
+
+
+@pytest.mark.parametrize('failing', ['block_runs', 'detector_runs', 'ring_curves'])
+def test_characterise_fails_with_any_lane(monkeypatch, failing):
+    ended = []
+
+    def lane(name):
+        def run(env, folder, seconds):
+            ended.append(name)
+            if name == failing:
+                raise ValueError(f'{name} gave no result')
+            return (None, None, None, None) if name == 'block_runs' else (None, None)
+        return run
+
+    for name in ('block_runs', 'detector_runs', 'ring_curves'):
+        monkeypatch.setattr(bench, name, lane(name))
+    with pytest.raises(ValueError, match=f'{failing} gave no result'):
+        bench.characterise(None, 'unused')
+    assert sorted(ended) == ['block_runs', 'detector_runs', 'ring_curves']
+
+
+def test_run_order_puts_the_ring_runs_last():
+    timings = {'ring0': 8.0, 'divider': 3.0, 'transfer': 6.0, 'ring_probe': 7.0, 'filter': 1.0}
+    assert [name for name, _ in sorted(timings.items(), key=bench.run_order)] == [
+        'filter', 'transfer', 'divider', 'ring0', 'ring_probe']
 
 
 def test_between_interpolates():

@@ -1,7 +1,10 @@
+import json
 import math
+import threading
 
 import pytest
 
+from benches import jitter
 from benches.jitter import loudest
 
 
@@ -27,3 +30,38 @@ def test_loudest_fails_on_missing_or_bad_estimates(values):
 def test_loudest_fails_on_a_missing_figure():
     with pytest.raises(KeyError):
         loudest({'n12': {'jitter_ps': {}}})
+
+
+POINTS = [('n12', 0, 7, 0.82), ('n16', 2, 3, 0.68), ('narrow', 0, 9, 1.2)]
+
+
+def test_estimate_all_keeps_the_order_of_the_points(monkeypatch, tmp_path):
+    released = threading.Event()
+
+    def estimate(env, folder, fit, nsel, band, vctrl):
+        # the first point ends only after the last has begun
+        if folder.name == 'n12' and not released.wait(timeout=30):
+            raise RuntimeError('the points did not run side by side')
+        if folder.name == 'narrow':
+            released.set()
+        return {'jitter_rms_ps': float(band), 'folder': folder.name}
+
+    monkeypatch.setattr(jitter, 'estimate_points', lambda fit: POINTS)
+    monkeypatch.setattr(jitter, 'jitter', estimate)
+    results = jitter.estimate_all(None, tmp_path, None)
+    assert list(results) == ['n12', 'n16', 'narrow']
+    assert [result['folder'] for result in results.values()] == ['n12', 'n16', 'narrow']
+    assert json.loads((tmp_path / 'jitter_n16.json').read_text())['jitter_rms_ps'] == 3.0
+
+
+def test_estimate_all_fails_and_writes_nothing_when_a_point_fails(monkeypatch, tmp_path):
+    def estimate(env, folder, fit, nsel, band, vctrl):
+        if folder.name == 'n16':
+            raise RuntimeError('ngspice exited with 1 on isf.sp')
+        return {'jitter_rms_ps': 1.0}
+
+    monkeypatch.setattr(jitter, 'estimate_points', lambda fit: POINTS)
+    monkeypatch.setattr(jitter, 'jitter', estimate)
+    with pytest.raises(RuntimeError, match='isf.sp'):
+        jitter.estimate_all(None, tmp_path, None)
+    assert list(tmp_path.glob('jitter_*.json')) == []

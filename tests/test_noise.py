@@ -438,3 +438,31 @@ def test_pump_density_fails_when_an_instance_shows_no_devices(tmp_path, instance
     folder = pump_run(tmp_path / 'run', instances)
     with pytest.raises(ValueError, match='group'):
         jitter.pump_density(folder, 0.5, [1e4, 1e5], set())
+
+
+def test_generators_drop_exactly_the_totals():
+    names = ['onoise_r1', 'onoise_r1_thermal', 'onoise_r10_thermal', 'onoise.m.xa.m1', 'onoise.m.xa.m1.id',
+             'onoise.m.xa.m1.1overf', 'onoise.m.xa.m10', 'onoise_spectrum']
+    kept = ['onoise_r1_thermal', 'onoise_r10_thermal', 'onoise.m.xa.m1.id', 'onoise.m.xa.m1.1overf',
+            'onoise.m.xa.m10']
+    for order in (names, names[::-1]):
+        vectors = {'frequency': np.array([1.0]), **{name: np.array([1.0]) for name in order}}
+        _, densities, _ = noise.generators(vectors)
+        assert sorted(densities) == sorted(kept)
+
+
+def test_generators_agree_with_a_comparison_of_every_pair():
+    rng = np.random.default_rng(7)
+    names = {'onoise_spectrum'}
+    while len(names) < 400:
+        parts = rng.choice(['m', 'x1', 'x12', 'id', 'rd', '1overf'], size=rng.integers(1, 5))
+        separators = rng.choice(['.', '_'], size=len(parts))
+        names.add('onoise' + ''.join(f'{separator}{part}' for separator, part in zip(separators, parts)))
+    names = sorted(names)
+    generators = [name for name in names if name != 'onoise_spectrum']
+    expected = [name for name in generators
+                if not any(other.startswith((name + '.', name + '_')) for other in generators)]
+    vectors = {'frequency': np.array([1.0]), **{name: np.array([1.0]) for name in names}}
+    _, densities, _ = noise.generators(vectors)
+    assert len(expected) < len(generators)
+    assert sorted(densities) == expected

@@ -1,4 +1,8 @@
 import math
+import os
+import sys
+import threading
+from functools import partial
 
 import pytest
 
@@ -87,3 +91,78 @@ def test_log_errors(tmp_path, line, error):
     log = tmp_path / 'run.log'
     log.write_text(f'Circuit: check\n{line}\n')
     assert bool(spice.log_errors(log)) == error
+
+
+# stands in for ngspice: a deck 'COUNT STATUS [FILE]' waits up to 30 s for FILE, counts to COUNT, writes its
+# log and exits with STATUS
+COUNTER = '''import sys
+import time
+from pathlib import Path
+
+deck = Path(sys.argv[2]).read_text().split()
+for _ in range(3000):
+    if len(deck) < 3 or Path(deck[2]).exists():
+        break
+    time.sleep(0.01)
+else:
+    sys.exit(5)
+total = 0
+for step in range(int(deck[0])):
+    total += step
+Path(sys.argv[sys.argv.index('-o') + 1]).write_text('counted\\n')
+sys.exit(int(deck[1]))
+'''
+SHORT, LONG = 2000000, 8000000
+
+
+@pytest.fixture
+def counter(tmp_path, monkeypatch):
+    folder = tmp_path / 'bin'
+    folder.mkdir()
+    program = folder / 'ngspice'
+    program.write_text(f'#!{sys.executable}\n{COUNTER}')
+    program.chmod(0o755)
+    monkeypatch.setenv('PATH', f'{folder}{os.pathsep}{os.environ["PATH"]}')
+    return tmp_path
+
+
+def test_run_times_each_run_by_its_own_process(counter):
+    # the short run starts beside the long one and counts only once the long one has ended, so a time
+    # taken from all children together would charge it with both and make it the longer
+    for order in (('short', 'long'), ('long', 'short')):
+        folder = counter / '_'.join(order)
+        decks = {'short': f'{SHORT} 0 {folder / "long.log"}', 'long': f'{LONG} 0'}
+        seconds = {}
+        spice.side_by_side(*(partial(spice.run, decks[name], folder, name, seconds) for name in order))
+        assert 0.1 < seconds['short'] / seconds['long'] < 0.5
+
+
+def test_side_by_side_keeps_the_order_given():
+    released = threading.Event()
+
+    def first():
+        if not released.wait(timeout=30):
+            raise RuntimeError('the second call never ran')
+        return 'first'
+
+    def second():
+        released.set()
+        return 'second'
+
+    assert spice.side_by_side(first, second) == ['first', 'second']
+
+
+def test_side_by_side_raises_a_failed_run_after_the_others_end(counter, capsys):
+    calls = [partial(spice.run, f'{LONG} 0', counter, 'whole'), partial(spice.run, f'{SHORT} 3', counter, 'broken'),
+             partial(spice.run, f'{SHORT} 4', counter, 'worse')]
+    with pytest.raises(RuntimeError, match='exited with 3'):
+        spice.side_by_side(*calls)
+    assert (counter / 'whole.log').read_text() == 'counted\n'
+    assert 'exited with 4' in capsys.readouterr().err
+
+
+def test_run_records_no_time_for_a_failed_run(counter):
+    seconds = {}
+    with pytest.raises(RuntimeError, match='exited with 2'):
+        spice.run(f'{SHORT} 2', counter, 'broken', seconds)
+    assert seconds == {}
