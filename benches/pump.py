@@ -1,3 +1,5 @@
+import argparse
+import dataclasses
 import re
 from pathlib import Path
 
@@ -16,6 +18,17 @@ SETTLING = 1
 MEASURED = 1
 MAX_STEP = 20e-12
 
+# nets of the extracted cell that belong to one of its blocks alone
+GROUPS = ('detector', 'pump')
+PREFIXES = {'detector': 'xpfd_', 'pump': 'xcp_'}
+PORTS = {'detector': {'ref', 'fb'}, 'pump': {'nsel0', 'nsel1', 'hold', 'vctrl', 'iunit', 'nbias'}}
+KIT = 'sky130_fd_pr__'
+
+# the kit's mult divides only its mismatch term, by its square root, so 1e12 holds a device a
+# millionth of a sigma from nominal while it still takes its draw, and every other device keeps
+# the draw that it has in the full sample
+NOMINAL = 'mult=1e12'
+
 
 def nominal_header(env, folder):
     """The corner's header with the kit's mismatch switched off, after checking that a seed switched it on."""
@@ -31,6 +44,65 @@ def nominal_header(env, folder):
     path = Path(folder) / 'header_nominal.spice'
     path.write_text(re.sub(r'(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\s*$', r'\g<1>0', text))
     return str(path)
+
+
+def device_group(nets):
+    """detector or pump, for a device of the extracted cell on these nets."""
+    found = [group for group in GROUPS
+             if any(net.lower().startswith(PREFIXES[group]) or net.lower() in PORTS[group] for net in nets)]
+    if len(found) != 1:
+        raise ValueError(f'a device on {" ".join(nets)} belongs to {" and ".join(found) or "neither block"}')
+    return found[0]
+
+
+def held_nominal(line):
+    """A kit device line with its mismatch scaled out, unchanged if it is held already."""
+    mults = re.findall(r'(?i)\bmult\s*=\s*\S+', line.split('$', 1)[0])
+    if mults == [NOMINAL]:
+        return line
+    if mults:
+        raise ValueError(f'device already sets mult: {line.strip()}')
+    body, comment = (line.split('$', 1) + [None])[:2]
+    body = f'{body.rstrip()} {NOMINAL}'
+    return body if comment is None else f'{body} ${comment}'
+
+
+def mismatch_alone(text, group=None):
+    """The text with every kit device held nominal but those of group inside the extracted pfdcp.
+
+    Without a group every device is held, for a bench deck that holds no cell. Returns the
+    text and the number of devices left with their mismatch.
+    """
+    if group is not None and group not in GROUPS:
+        raise ValueError(f'no mismatch group {group!r}, only {", ".join(GROUPS)}')
+    lines = []
+    cell = None
+    drawn = False
+    kept = 0
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ''
+        if keyword == '.subckt':
+            if len(words) < 2:
+                raise ValueError(f'unnamed subcircuit: {line.strip()}')
+            cell = words[1].lower()
+            drawn |= cell == 'pfdcp'
+        elif keyword == '.ends':
+            cell = None
+        elif keyword.startswith('x'):
+            models = [index for index, word in enumerate(words) if word.lower().startswith(KIT)]
+            if cell == 'pfdcp' and not models:
+                raise ValueError(f'pfdcp holds the subcircuit instance {words[0]}, so it is not the extracted cell')
+            if models and cell == 'pfdcp' and device_group(words[1:models[0]]) == group:
+                kept += 1
+            elif models:
+                line = held_nominal(line)
+        lines.append(line)
+    if group is not None and not drawn:
+        raise ValueError('the netlist holds no pfdcp cell')
+    if group is not None and kept == 0:
+        raise ValueError(f'the pfdcp cell holds no {group} device')
+    return '\n'.join(lines) + '\n', kept
 
 
 def sweep_deck(env, header):
@@ -102,11 +174,28 @@ def cycle_figures(table, vdd, measured, icp):
     }
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog='benches.pump')
+    parser.add_argument('--mismatch', choices=GROUPS,
+                        help='keep the sample\'s mismatch on the devices of one block of the extracted pfdcp alone')
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     env = spice.environment()
     folder = Path(env.folder)
     folder.mkdir(parents=True, exist_ok=True)
     nominal = nominal_header(env, folder)
+
+    cells = env
+    if options.mismatch:
+        if env.seed is None:
+            raise ValueError('--mismatch needs a mismatch sample')
+        text, kept = mismatch_alone(Path(env.netlist).read_text(), options.mismatch)
+        path = folder / f'cells_{options.mismatch}.spice'
+        path.write_text(text)
+        cells = dataclasses.replace(env, netlist=str(path))
 
     # Icp is the nominal mean of the two currents at the point, since a sample's own up and
     # down currents cannot be told apart in its zero-error run
@@ -116,8 +205,10 @@ def main():
     rises = pfd.edge_times(SETTLING + MEASURED)
     stop = rises[-1] + 0.76 * pfd.PERIOD
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)']
-    text = pfd.detector_deck(env, env.header, 'pfd and pump at zero phase error', rises, rises - advance,
+    text = pfd.detector_deck(cells, env.header, 'pfd and pump at zero phase error', rises, rises - advance,
                              vctrl, selection, stop, MAX_STEP, vectors, cell='pfdcp', reset_start=True)
+    if options.mismatch:
+        text = mismatch_alone(text)[0]
     spice.run(text, folder, 'transient')
     figures = cycle_figures(measure.read_table(folder / 'transient.txt'), env.vdd, rises[SETTLING:], icp)
     figures.update({
@@ -125,6 +216,8 @@ def main():
         'point_vctrl_v': vctrl,
         'point_mismatch_pct': mismatch * 100,
     })
+    if options.mismatch:
+        figures[f'mismatched_{options.mismatch}_devices'] = kept
     measure.print_figures(figures, digits=5)
 
 

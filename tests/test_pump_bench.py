@@ -1,7 +1,10 @@
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from aurtx import spice
+from aurtx import deck, spice
 from benches import pfd, pump
 
 VDD = 1.8
@@ -178,3 +181,142 @@ def test_detector_deck_sets_the_reset_start_before_the_control_block(cell):
 def test_detector_deck_rejects_an_unknown_cell(cell):
     with pytest.raises(ValueError):
         detector_text(cell)
+
+
+CASES = Path(__file__).parent / 'cases'
+DETECTOR_DEVICES = ('X0', 'X1', 'X6')
+PUMP_DEVICES = ('X2', 'X3', 'X4', 'X5')
+HELD_OUTSIDE = ('xmn1', 'xrs', 'xcn')
+
+
+def held(text):
+    """Names of the device lines that carry the nominal mult."""
+    lines = text.splitlines()
+    return {line.split()[0] for line in lines if pump.NOMINAL in line.split('$')[0]}
+
+
+@pytest.mark.parametrize('group, kept, other', [('detector', DETECTOR_DEVICES, PUMP_DEVICES),
+                                                ('pump', PUMP_DEVICES, DETECTOR_DEVICES)])
+def test_mismatch_alone_keeps_one_block(group, kept, other):
+    original = (CASES / 'pump_cells.spice').read_text()
+    text, count = pump.mismatch_alone(original, group)
+    assert count == len(kept)
+    assert held(text) == set(other) | set(HELD_OUTSIDE)
+    assert len(text.splitlines()) == len(original.splitlines())
+    for line in original.splitlines():
+        if line.split()[:1] and line.split()[0] in kept + ('C0', 'C1', 'xota', '+'):
+            assert line in text.splitlines()
+
+
+def test_mismatch_alone_puts_the_mult_ahead_of_a_comment():
+    text, _ = pump.mismatch_alone((CASES / 'pump_cells.spice').read_text(), 'pump')
+    line = next(line for line in text.splitlines() if line.startswith('xmn1 '))
+    assert line.endswith(f'ps=8.58 {pump.NOMINAL} $ mirror input')
+
+
+def test_mismatch_alone_holds_every_bench_device():
+    deck = '\n'.join([
+        'pfd and pump at zero phase error',
+        'xfixload ifix ifix ifix_source 0 sky130_fd_pr__nfet_01v8 w=8 l=2',
+        f'xob1n_copy fb_stage fb_q3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {pump.NOMINAL}',
+        'xfb1 fb_a 0 0 vdrv vdrv fb_b sky130_fd_sc_hd__inv_1',
+        'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 pfdcp',
+    ])
+    text, count = pump.mismatch_alone(deck)
+    assert count == 0
+    assert held(text) == {'xfixload', 'xob1n_copy'}
+    assert text.count(pump.NOMINAL) == 2
+    assert 'xfb1 fb_a 0 0 vdrv vdrv fb_b sky130_fd_sc_hd__inv_1' in text.splitlines()
+
+
+@pytest.mark.parametrize('line', [
+    'xfixload ifix ifix ifix_source 0 sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2',
+    'xfixload ifix ifix ifix_source 0 sky130_fd_pr__nfet_01v8 w=8 l=2 mult=1e12 mult=1e12',
+])
+def test_mismatch_alone_rejects_a_device_with_its_own_mult(line):
+    with pytest.raises(ValueError):
+        pump.mismatch_alone(line)
+
+
+@pytest.mark.parametrize('nets', [['vdd', 'vss', 'up', 'vss'], ['xpfd_ref_q', 'xcp_psum', 'vss', 'vss'],
+                                  ['xpfd_rst', 'iunit', 'vss', 'vss']])
+def test_device_group_rejects_a_device_of_neither_or_both_blocks(nets):
+    with pytest.raises(ValueError):
+        pump.device_group(nets)
+
+
+def test_device_group_by_net():
+    assert pump.device_group(['up', 'xpfd_ref_q', 'vss', 'vss']) == 'detector'
+    assert pump.device_group(['xcp_psum', 'upb', 'xcp_uphold', 'vdd']) == 'pump'
+    assert pump.device_group(['net_41_71_0_95', 'IUNIT', 'vss', 'vss']) == 'pump'
+    assert pump.device_group(['xpfd_fb_b', 'fb', 'vss', 'vss']) == 'detector'
+
+
+def test_mismatch_alone_rejects_the_schematic_cell():
+    with pytest.raises(ValueError, match='not the extracted cell'):
+        pump.mismatch_alone((CASES / 'pump_cells_schematic.spice').read_text(), 'pump')
+
+
+def test_mismatch_alone_rejects_a_netlist_without_the_cell_or_the_group():
+    text = (CASES / 'pump_cells.spice').read_text()
+    without_cell = text.replace('.subckt pfdcp ', '.subckt nocell ')
+    with pytest.raises(ValueError, match='no pfdcp'):
+        pump.mismatch_alone(without_cell, 'pump')
+    without_pump = '\n'.join(line for line in text.splitlines() if line.split()[:1] not in [[name] for name in PUMP_DEVICES])
+    with pytest.raises(ValueError, match='no pump device'):
+        pump.mismatch_alone(without_pump, 'pump')
+    with pytest.raises(ValueError):
+        pump.mismatch_alone(text, 'buffer')
+
+
+def test_the_signoff_run_keeps_every_device_mismatched():
+    assert pump.arguments([]).mismatch is None
+    assert pump.arguments(['--mismatch', 'detector']).mismatch == 'detector'
+    with pytest.raises(SystemExit):
+        pump.arguments(['--mismatch', 'buffer'])
+
+
+def test_main_rejects_the_option_on_a_nominal_run(tmp_path, monkeypatch):
+    env = environment(tmp_path, 0, None)
+    for name, value in [('SIGNOFF_HEADER', env.header), ('SIGNOFF_NETLIST', str(CASES / 'pump_cells.spice')),
+                        ('SIGNOFF_DIR', str(tmp_path / 'run')), ('SIGNOFF_CORNER', 'tt'), ('SIGNOFF_VDD', '1.8'),
+                        ('SIGNOFF_TEMP', '27')]:
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv('SIGNOFF_SEED', raising=False)
+    with pytest.raises(ValueError, match='mismatch sample'):
+        pump.main(['--mismatch', 'pump'])
+
+
+KIT = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'sky130A/libs.tech/combined'
+KIT_FILES = ['continuous/parameters_fet_tt.spice', 'continuous/parameters_res_nom.spice',
+             'continuous/parameters_cap_nom.spice', 'continuous/models_global.spice', 'continuous/models_fet.spice',
+             'continuous/models_resistors.spice', 'continuous/models_capacitors.spice', 'corners/tt.spice']
+CELL = '''.subckt pfdcp ref fb up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd vss
+X0 up ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 dn iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends pfdcp
+'''
+
+
+def thresholds(folder, switch, cell):
+    """Thresholds of the cell's two devices in an operating point of sample 7 at tt."""
+    folder.mkdir()
+    (folder / '.spiceinit').write_text('set num_threads=1\nset ngbehavior=hsa\n')
+    lines = ['threshold of each device', f'.param MC_MM_SWITCH={switch}', '.param MC_PR_SWITCH=0',
+             '.param corner_factor=1', '.param process_mc_factor=1', '.param mismatch_factor=1', *(f'.include {KIT / name}' for name in KIT_FILES), '.option seed=7',
+             cell, 'xcell gate 0 up 0 dn 0 0 0 0 0 gate 0 0 0 pfdcp', 'vgate gate 0 0.6', 'vup up 0 0.1',
+             'vdn dn 0 0.1', *deck.control('op', *(f'let {name} = @m.xcell.{name}.msky130_fd_pr__nfet_01v8[vth]'
+                                                   for name in ('x0', 'x1')), 'print x0 x1')]
+    log = spice.run('\n'.join(lines), folder, 'threshold')
+    results = spice.measures(log, required=['x0', 'x1'])
+    return results['x0'], results['x1']
+
+
+def test_a_held_device_is_nominal_and_the_kept_one_keeps_its_draw(tmp_path):
+    nominal = thresholds(tmp_path / 'nominal', 0, CELL)
+    full = thresholds(tmp_path / 'full', 1, CELL)
+    detector = thresholds(tmp_path / 'detector', 1, pump.mismatch_alone(CELL, 'detector')[0])
+    pump_alone = thresholds(tmp_path / 'pump', 1, pump.mismatch_alone(CELL, 'pump')[0])
+    assert abs(full[0] - nominal[0]) > 1e-3 and abs(full[1] - nominal[1]) > 1e-3
+    assert detector == pytest.approx((full[0], nominal[1]), abs=1e-6)
+    assert pump_alone == pytest.approx((nominal[0], full[1]), abs=1e-6)
