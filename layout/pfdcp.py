@@ -45,6 +45,7 @@ DRAIN_RISE = 200
 SOURCE_DROP = 200
 SOURCE_EXIT = 550
 DEVICE_GAP = 1200
+RAIL_DEVICE_GAP = 850
 RAIL_TO_DIFF = 950
 TRACK = 280
 TRACK_PITCH = 440
@@ -116,11 +117,12 @@ def flatten(subcircuits, name, nets, prefix=''):
 # the ref and fb halves of the detector are one strip each, mirrored about the vss rail that they
 # share, so both flip-flops, both and-gate inputs and the two pump drivers see equal wires.  the
 # and-gate and its dummy sit at the same end of each strip, face to face across that rail.
-REF_N = ['xm1', 'xm3', 'xm7', 'xm8', 'xm12', 'xm13', 'xm14', 'xm18', 'xm19', 'xm20', 'xm23', 'xm24', 'xm28',
-         'xm29', 'xm30', 'xm34', 'xm35', 'xm36', 'xm40', 'xm41', 'xm42', 'xm43', 'xm45', 'xm47', 'xm49', 'xm51',
+# the devices gated by rst are gathered near the and-gate and the reset drivers, so rst is short
+REF_N = ['xm1', 'xm3', 'xm7', 'xm8', 'xm12', 'xm13', 'xm14', 'xm18', 'xm19', 'xm20', 'xm23', 'xm24', 'xm29',
+         'xm30', 'xm28', 'xm34', 'xm35', 'xm36', 'xm40', 'xm41', 'xm42', 'xm43', 'xm45', 'xm47', 'xm49', 'xm51',
          'xm53', 'xm55']
-REF_P = ['xm2', 'xm4', 'xm5', 'xm6', 'xm9', 'xm10', 'xm11', 'xm15', 'xm16', 'xm17', 'xm21', 'xm22', 'xm25',
-         'xm26', 'xm27', 'xm31', 'xm32', 'xm33', 'xm37', 'xm38', 'xm39', 'xm44', 'xm46', 'xm48', 'xm50', 'xm52',
+REF_P = ['xm2', 'xm4', 'xm5', 'xm6', 'xm9', 'xm10', 'xm11', 'xm15', 'xm16', 'xm17', 'xm21', 'xm22', 'xm27',
+         'xm26', 'xm25', 'xm31', 'xm32', 'xm33', 'xm37', 'xm38', 'xm39', 'xm44', 'xm46', 'xm48', 'xm50', 'xm52',
          'xm54', 'xm56']
 
 
@@ -137,8 +139,13 @@ def xcp(names):
 
 
 # the and-gate and reset drivers sit beside the flip-flops' output copies that feed them, and the
-# nets that cross between the halves rise on short trunks through a gap left in both p rows
-LOCAL = xpfd(['ref_qa', 'fb_qa', 'ref_qb', 'fb_qb', 'rst', 'rstb'])
+# nets that cross between the halves rise on short trunks through a gap left in both p rows.  the
+# trunks stand in this order, so rst and rstb, which switch against each other, are kept apart
+LOCAL = xpfd(['rst', 'ref_qb', 'fb_qb', 'ref_qa', 'fb_qa', 'rstb'])
+
+
+# rstb on the far side of a vss track from the rest of the channel, so rst does not switch against it
+DETECTOR_GROUPS = [None, xpfd(['rstb'])]
 
 
 def after(names, anchor, inserted):
@@ -171,17 +178,19 @@ STRIPS = [
                                              'xmps2c')])},
     # steering: each on switch beside its off twin, flanked by the series hold switch and its
     # always-on copy, which serve as their dummies; n and p in the same order
-    {'name': 'switches', 'ring': False,
+    {'name': 'switches', 'ring': False, 'flush_with': ('fb', 'ref'),
      'groups': [['iunit'] + xcp(['pgate', 'pgate0', 'pgate1', 'ngate0', 'ngate1']), None,
                 xcp(['psum', 'nsum', 'off', 'uphold', 'dnhold', 'upidle', 'dnidle']) + ['vctrl']],
      'n': xcp(['xsel0n', 'xsel1n', 'xnpass0n', 'xnoff0', 'xppass0n', 'xnpass1n', 'xnoff1', 'xppass1n', 'xholdn',
                'xdnser', 'xdnon', 'xdnoff', 'xdnidle', 'xdnpark']),
      'p': xcp(['xsel0p', 'xsel1p', 'xnpass0p', 'xppass0p', 'xpoff0', 'xnpass1p', 'xppass1p', 'xpoff1', 'xholdp',
                'xupser', 'xupon', 'xupoff', 'xupidle', 'xuppark'])},
-    {'name': 'fb', 'ring': False, 'local': LOCAL, 'gap_after': 'xpfd.xm89',
+    {'name': 'fb', 'ring': False, 'local': LOCAL, 'gap_after': 'xpfd.xm89', 'compact': True, 'jumpers': True,
+     'groups': DETECTOR_GROUPS,
      'n': xpfd(after([fb_twin(name) for name in REF_N], 'xm92', ['xm115', 'xm116', 'xm117', 'xm123'])),
      'p': xpfd(after([fb_twin(name) for name in REF_P], 'xm89', ['xm118', 'xm124']))},
-    {'name': 'ref', 'ring': False, 'local': LOCAL, 'gap_after': 'xpfd.xm33',
+    {'name': 'ref', 'ring': False, 'local': LOCAL, 'gap_after': 'xpfd.xm33', 'compact': True, 'jumpers': True,
+     'groups': DETECTOR_GROUPS,
      'n': xpfd(after(REF_N, 'xm36', ['xm113', 'xm114', 'xm119', 'xm121'])),
      'p': xpfd(after(REF_P, 'xm33', ['xm120', 'xm122']))},
 ]
@@ -361,29 +370,37 @@ def rail(canvas, x0, x1, y, kind):
         x += 360
 
 
-def device_size(device):
-    """Width taken along the row (to the next device's origin) and height towards the channel."""
+def device_size(device, rail=None):
+    """Width taken along the row (to the next device's origin) and height towards the channel.
+
+    Given its row's rail, a device whose source sits on that rail takes only the room that its
+    drain's exit needs from the next device's gate exit.
+    """
     length = nm(device['l'])
     count, width = fingers(nm(device['w']), length)
     right = DIFF_ENCLOSURE + CONTACT // 2 + count * (length + SD_WIDTH) + CONTACT // 2 + DIFF_ENCLOSURE
     top = width + ENDCAP + BAR + DRAIN_RISE + CONTACT // 2 + 160
+    if rail and rail in (device['source'], device['drain']):
+        return right + RAIL_DEVICE_GAP, top
     return right + SOURCE_EXIT + DEVICE_GAP, top
 
 
-def place_row(names, devices, start, gap_after=None, gap=0):
+def place_row(names, devices, start, gap_after=None, gap=0, rail=None):
     """Origins along a row, in the given order, with room for local trunks after one device."""
     origins = []
     x = start
     gap_x = None
+    end = start
     for name in names:
         origins.append(x)
-        x += device_size(devices[name])[0]
+        end = x + device_size(devices[name])[0] - DEVICE_GAP + 130
+        x += device_size(devices[name], rail)[0]
         if name == gap_after:
             gap_x = x - DEVICE_GAP // 2
             x += gap
     if gap_after and gap_x is None:
         raise ValueError(f'{gap_after} is not in its row')
-    return origins, x - DEVICE_GAP + 130, gap_x
+    return origins, end, gap_x
 
 
 def plan_strip(strip, devices):
@@ -402,7 +419,8 @@ def plan_strip(strip, devices):
                 raise ValueError(f'{name} has its bulk on {device["bulk"]}')
         local = strip.get('local', [])
         gap_after = strip.get('gap_after') if kind == 'p' else None
-        origins, end, gap_x = place_row(names, devices, start, gap_after, len(local) * TRUNK_PITCH + 800)
+        rail_net = ('vss' if kind == 'n' else 'vdd') if strip.get('compact') else None
+        origins, end, gap_x = place_row(names, devices, start, gap_after, len(local) * TRUNK_PITCH + 800, rail_net)
         rows[kind] = {'names': names, 'origins': origins, 'end': end, 'gap': gap_x,
                       'height': max(device_size(devices[name])[1] for name in names)}
     return rows, max(rows['n']['end'], rows['p']['end']) + ring
@@ -414,6 +432,30 @@ def exit_nets(device, rail):
     if rail not in (source, drain):
         nets.append(source)
     return nets
+
+
+def row_jumpers(strip, rows, devices):
+    """Nets that join neighbouring devices of one row and nothing else, each with its row.
+
+    These are the inner nodes of series stacks. They are joined by a short metal 2 jumper beside
+    the row instead of a channel track, which keeps the channel, and every exit crossing it, short.
+    """
+    if not strip.get('jumpers'):
+        return {}
+    places = {}
+    for kind, rail_net in (('n', 'vss'), ('p', 'vdd')):
+        for index, name in enumerate(rows[kind]['names']):
+            for net in exit_nets(devices[name], rail_net):
+                places.setdefault(net, []).append((kind, index))
+    jumpers = {}
+    for net, found in places.items():
+        kinds = {kind for kind, _ in found}
+        indices = sorted(index for _, index in found)
+        if net in RAILS or net in PORTS or net in strip.get('local', []) or len(kinds) != 1 or len(indices) < 2:
+            continue
+        if indices[-1] - indices[0] + 1 == len(indices):
+            jumpers[net] = kinds.pop()
+    return jumpers
 
 
 def track_order(nets, groups):
@@ -448,9 +490,10 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
             for net in exit_nets(devices[name], rail_net):
                 if net not in nets:
                     nets.append(net)
+    jumpers = row_jumpers(strip, rows, devices)
     channel_bottom = n_top + ring + CHANNEL_MARGIN
     tracks = {}
-    order = track_order(nets, strip.get('groups', []))
+    order = track_order([net for net in nets if net not in jumpers], strip.get('groups', []))
     shields = []
     for index, net in enumerate(order):
         y = channel_bottom + 140 + index * TRACK_PITCH
@@ -466,10 +509,18 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
     # devices
     spans = {net: [] for net in nets}
     pads = {net: [] for net in nets}
+    jumper_y = {'n': n_top - 160, 'p': p_base - rows['p']['height'] + 160}
     for kind, base, flip, rail_net in (('n', n_base, False, 'vss'), ('p', p_base, True, 'vdd')):
         for name, origin in zip(rows[kind]['names'], rows[kind]['origins']):
             exits, _, _ = draw_device(canvas, devices[name], origin, base, flip, rail_net)
             for net, x, y in exits:
+                if net in jumpers:
+                    level = jumper_y[kind]
+                    canvas.box(MET1, x - 70, min(y, level), x + 70, max(y, level))
+                    canvas.box(MET1, x - 130, level - 160, x + 130, level + 160)
+                    via1(canvas, x, level)
+                    spans[net].append(x)
+                    continue
                 track = tracks[net]
                 # narrow wires between the via pads keep the detector's nets light
                 if kind == 'n':
@@ -501,6 +552,15 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
     # nwell over the p row and its rail
     canvas.box(NWELL, -1000, channel_top, spines['end'], height + 600)
 
+    # jumpers of the stacks' inner nodes, each clear of its neighbours in the row
+    drawn = {'n': [], 'p': []}
+    for net, kind in jumpers.items():
+        low, high = min(spans[net]) - 185, max(spans[net]) + 185
+        if any(low < other_high + 140 and other_low < high + 140 for other_low, other_high in drawn[kind]):
+            raise ValueError(f'jumper {net} meets another jumper of its row')
+        drawn[kind].append((low, high))
+        canvas.box(MET2, low, jumper_y[kind] - 140, high, jumper_y[kind] + 140)
+
     # tracks, stretched to the spine of a supply or to the trunk of a net that leaves the strip
     joints = {}
     for y in shields:
@@ -508,6 +568,8 @@ def draw_strip(canvas, strip, devices, rows, width, trunks, spines):
         via2(canvas, low, y)
         canvas.box(MET2, low - 185, y - 140, width, y + 140)
     for net, xs in spans.items():
+        if net in jumpers:
+            continue
         low, high = min(xs), max(xs)
         track = tracks[net]
         if net in RAILS:
@@ -578,6 +640,16 @@ def build(output):
     cell = layout.create_cell('pfdcp')
 
     plans = [plan_strip(strip, devices) for strip in STRIPS]
+
+    # a strip that is flush with others ends where they end, so its nets to them leave on short tracks
+    for index, strip in enumerate(STRIPS):
+        if 'flush_with' in strip:
+            rows, end = plans[index]
+            shift = max(plans[other][1] for other, named in enumerate(STRIPS) if named['name'] in strip['flush_with']) - end
+            for row in rows.values():
+                row['origins'] = [origin + shift for origin in row['origins']]
+                row['end'] += shift
+            plans[index] = rows, end + shift
     ends = [end for _, end in plans]
 
     # strip heights, then their places: every other strip mirrored so that neighbours share a rail
@@ -605,7 +677,7 @@ def build(output):
         gaps = {plans[index][0]['p']['gap'] for index in members}
         if len(gaps) != 1 or seen.get(net) != set(members):
             raise ValueError(f'local trunk {net} has gaps at {sorted(gaps)} in strips {members}, used in {seen.get(net)}')
-        trunks[net] = gaps.pop() + 400 + sorted(STRIPS[members[0]]['local']).index(net) * TRUNK_PITCH
+        trunks[net] = gaps.pop() + 400 + STRIPS[members[0]]['local'].index(net) * TRUNK_PITCH
     x = 0
     for net in sorted(shared, key=lambda net: (wanted[net], net)):
         if net == CAPACITOR_NET or net in trunks:
@@ -614,7 +686,7 @@ def build(output):
         trunks[net] = x
 
     # the off-side capacitors sit right of the detector strips, clear of every trunk that passes them,
-    # with the off trunk rising under their top plate
+    # with the off trunk rising beside them
     size = nm(devices[CAPACITORS[0]]['w'])
     cap_height = len(CAPACITORS) * size + (len(CAPACITORS) - 1) * 2000
     detector = [index for index, strip in enumerate(STRIPS) if strip['name'] in ('fb', 'ref')]
@@ -625,11 +697,17 @@ def build(output):
         return min(bottoms[index] for index in seen[net]), max(bottoms[index] + heights[index] for index in seen[net])
 
     passing = [x for net, x in trunks.items() if span(net)[1] > cap_y - 1000 and span(net)[0] < cap_top_wanted]
-    cap_x = max(passing + [max(ends[index] for index in detector)]) + 3000
-    trunks[CAPACITOR_NET] = cap_x + 2000
-    if any(x >= cap_x - 1000 for net, x in trunks.items() if net != CAPACITOR_NET
-           and span(net)[1] > cap_y - 1000 and span(net)[0] < cap_top_wanted):
+    cap_x = max([x for x in passing if x < max(ends)] + [max(ends[index] for index in detector)]) + 3500
+    if any(cap_x - 1000 <= x <= cap_x + size + 1000 for x in passing):
         raise ValueError('a trunk runs under the capacitors')
+
+    # the off trunk rises just left of the plates, so none of its joints sits under them, and
+    # reaches the top plate on a metal 4 stub
+    beside = [x for net, x in trunks.items() if net != CAPACITOR_NET
+              and span(net)[1] > span(CAPACITOR_NET)[0] - 1000 and span(net)[0] < cap_top_wanted]
+    while any(abs(cap_x - 2500 - x) < TRUNK_PITCH for x in beside):
+        cap_x += TRUNK_PITCH
+    trunks[CAPACITOR_NET] = cap_x - 2500
 
     spines = dict(SPINES)
     joints = {}
@@ -674,11 +752,12 @@ def build(output):
     top_canvas.box(MET2, tap_end - 900, tap_y - 200, tap_end, tap_y + 200)
     top_canvas.box(MET3, tap_end - 900, tap_y - 300, cap_x, tap_y + 300)
 
-    # trunks; the off trunk ends under the capacitors' top plate
+    # trunks; the off trunk ends on its stub into the capacitors' top plate
     for net, x in trunks.items():
         ys = joints.get(net, [])
         if net == CAPACITOR_NET:
             ys = ys + [cap_y + 1000]
+            top_canvas.box(MET4, x - 200, cap_y + 750, cap_x + 1000, cap_y + 1250)
         if len(ys) < 2:
             raise ValueError(f'trunk {net} joins {len(ys)} strips')
         top_canvas.box(MET4, x - 200, min(ys) - 250, x + 200, max(ys) + 250)
