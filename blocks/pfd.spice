@@ -33,7 +33,7 @@ xm27 ref_q ref_qb ref_g5 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 xm28 ref_q rst vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ clears q and its wiring one stage after the reset
 xm29 ref_q ref_setb ref_g5n vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-stack pull-down
 xm30 ref_g5n ref_qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-stack pull-down
-xm31 ref_g5c rst vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ in series with the set device and as wide, so the set edge stays fast
+xm31 ref_g5c rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so ref_qa on the and device's drain rises after fb_qa on its gate and the and is drain-limited at every error
 xm32 ref_qa ref_setb ref_g5c vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as wide as the set device of q
 xm33 ref_qa ref_qb ref_g5c vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds the copy, so narrow
 xm34 ref_qa rst vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the copy, light load

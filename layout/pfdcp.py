@@ -641,6 +641,19 @@ def build(output):
 
     plans = [plan_strip(strip, devices) for strip in STRIPS]
 
+    # p rows that share local trunks start where their gaps line up
+    sharing = [index for index, strip in enumerate(STRIPS) if strip.get('local')]
+    if sharing:
+        gap = max(plans[index][0]['p']['gap'] for index in sharing)
+        for index in sharing:
+            rows, end = plans[index]
+            ring = end - max(rows['n']['end'], rows['p']['end'])
+            shift = gap - rows['p']['gap']
+            rows['p']['origins'] = [origin + shift for origin in rows['p']['origins']]
+            rows['p']['gap'] += shift
+            rows['p']['end'] += shift
+            plans[index] = rows, max(rows['n']['end'], rows['p']['end']) + ring
+
     # a strip that is flush with others ends where they end, so its nets to them leave on short tracks
     for index, strip in enumerate(STRIPS):
         if 'flush_with' in strip:
@@ -650,6 +663,7 @@ def build(output):
                 row['origins'] = [origin + shift for origin in row['origins']]
                 row['end'] += shift
             plans[index] = rows, end + shift
+
     ends = [end for _, end in plans]
 
     # strip heights, then their places: every other strip mirrored so that neighbours share a rail
