@@ -144,8 +144,8 @@ def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor,
 
     After lead_in cycles each point holds settling cycles and then measured
     ones. The charges of its measured cycles must agree within floor plus share
-    of current times the error, or the point has not settled, and their errors
-    within spread.
+    of current times the error or of their own mean, whichever is larger, or the
+    point has not settled, and their errors within spread.
     """
     errors = _finite(cycle_errors, 'cycle errors')
     charges = _finite(cycle_charges, 'cycle charges')
@@ -169,7 +169,7 @@ def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor,
                              f'in its measured cycles, more than {spread:g} s apart')
         error = float(np.mean(held_errors))
         cycles = charges[first:first + measured]
-        if np.ptp(cycles) > floor + share * current * abs(error):
+        if np.ptp(cycles) > floor + share * max(current * abs(error), abs(float(np.mean(cycles)))):
             raise ValueError(f'point {point} took {", ".join(f"{value:.4g}" for value in cycles)} C '
                              f'in its measured cycles, so it has not settled')
         point_errors.append(error)

@@ -45,7 +45,7 @@ DETECTOR_SELECTION = 2
 SKEW_CYCLES = 3
 
 # charge per cycle against phase error, each error held for its settling and measured cycles. the
-# measured cycles of a point must agree within the floor and a share of Icp times the error.
+# measured cycles of a point must agree within the floor and a share of Icp times the error or of its own charge.
 TRANSFER_ERRORS_PS = (20, 50, 100, 200, 500, 1000)
 TRANSFER_LEAD_IN = 2
 TRANSFER_SETTLING = 2

@@ -1,7 +1,7 @@
 .subckt lpf vctrl preset vdd vss
 
 * zero resistor and integrating capacitor
-xr1 vctrl c1top vss sky130_fd_pr__res_high_po w=1.41 l=49.99 $ r1, 11.8 kohm, 278 ohm plus 230 ohm per um of length at typical
+xr1 vctrl c1top vss sky130_fd_pr__res_high_po w=1.41 l=55.11 $ r1, 12.95 kohm, 278 ohm plus 230 ohm per um of length at typical
 * c1 is 18 units of 30 x 30 um at 1.82 pf each, 32.8 pf in all
 xc1u1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
 xc1u2 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
@@ -23,7 +23,7 @@ xc1u17 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on
 xc1u18 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ c1 unit, bottom plate on vss
 
 * ripple capacitor
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=25.96 l=25.96 $ c2 = c1/24, 1.37 pf
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7 $ c2 near c1/34, 0.96 pf, for margin at the widest loop
 
 * preset
 * the divider is switched at both ends, so it draws current only during preset.

@@ -86,6 +86,53 @@ Pump offset over mismatch samples
 
    The groups in the table add as powers to 25.9 ps, against 27.8 ps for the detector, pump and buffer together, while the row's 20 samples at ss give 39.4 ps. The row is met, so the pump was not changed. Four times the gate area of the steering switches and of the reference mirror would halve their terms and bring the sum of the groups to about 20 ps. With the loop's static phase read at its own lock the goal is met without them, so this was not done.
 
+Static phase budget
+   The specification's goal adds the loop's static phase on nominal devices to three sigmas of the pump's offset and holds the sum to 150 ps. The systematic part is set by the cell's zero-error charge over its small-error slope, which the ``pfdcp`` bench prints as ``offset_ps``. On the first drawing it read -68.1 ps at tt and -97.8 ps at ss and -40 C (-3.152 fC over 32.24 uA), which with three sigmas of the pump's offset leaves nothing under 150 ps at the slow, cold crossing. The budget gives 50 ps to the systematic part and 100 ps to three sigmas, so the project rows ``pfdcp_offset`` and ``pfdcp_offset_cold`` hold the offset within 50 ps at every corner and at ss and -40 C, and the sigma that the goal can carry is 33 ps, tighter than the 50 ps of the row ``pump_offset_sigma``. A positive zero-error charge raises vctrl, so the loop settles with fb ahead of ref by the offset.
+
+Offset sigma split between the detector and the pump on the drawn cell
+   The ``pump`` bench takes ``--mismatch detector`` or ``--mismatch pump``, which keeps the sample's draw on the devices of one block of the extracted cell and holds every other kit device at nominal (``mult=1e12``, which in this kit divides only the mismatch term). Sample by sample the two parts add to the offset with every device drawn, with a correlation of 0.998 to 0.999, so the split is sound. The runs below are the pump bench with 20 samples on the extracted cell (``signoff sim`` by hand, the part runs through copies of the configuration that differ only in the bench's command; the first drawing of the detector as in CI of ce51489).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - pump
+        - devices with mismatch
+        - sigma at tt (ps)
+        - sigma at ss (ps)
+        - sigma at ff (ps)
+      * - units w=2 l=1 (n), w=6 l=1 (p), switches w=2
+        - all
+        - 67.3
+        - 87.5
+        - 50.3 (CI)
+      * - 
+        - detector alone
+        - 41.7
+        - 53.4
+        - not run
+      * - 
+        - pump alone
+        - 46.3
+        - 60.3
+        - not run
+      * - units w=4 l=2 (n), w=12 l=2 (p), switches w=4, hold switches doubled (a763701)
+        - all
+        - 49.1
+        - 66.3
+        - 34.6
+      * - 
+        - detector alone
+        - 36.8
+        - 46.6
+        - 27.3
+      * - 
+        - pump alone
+        - 30.3
+        - 41.8
+        - 21.3
+
+   On the first drawing the pump's part was the larger, mostly from the current units' bottom devices of 2 and 6 um\ :sup:`2`, which set each unit's current. Four times their area at the same W/L, with wider steering and hold switches, halved the pump's part in charge at tt (1.86 to 0.95 fC). The worst point moved from N = 16 to N = 12, where Icp is three quarters as large, so in picoseconds the pump's part fell by a third. The wider switches moved the pulse widths by under 1 ps, and the cell grew from 23,351 to 27,800 um\ :sup:`2`. After the resize the detector is the larger part at every corner, and the two are within the 12 % uncertainty of a 20-sample sigma of each other. The resized extraction has more devices in another order, so each device takes another draw for the same seed, and the detector's part moved from 41.7 to 36.8 ps at tt with no change to the detector. The cp rows still hold (``cp`` bench at tt, ss and ff).
+
 Detector starting with DN asserted
    The detector's flip-flops can settle either way at the operating point. In one of the group draws above DN started asserted, the off-side node sat near 1.6 V, and the buffer was still slewing it back 20 ns later, so that draw read 609 ps. The transient now guides up, upb, dn and dnb to their reset levels by a nodeset, and the bench fails when UP or DN starts asserted. The same draw then read 2.5 ps, and the 60 samples at tt, ss and ff were unchanged.
 
@@ -437,6 +484,37 @@ Loop dynamics
 Bandwidth spread over the vctrl window
    With the plan's 12.4 kOhm and 40 pF and the keeper bank, the model's bandwidth over every band and N ran from 0.645 MHz (ss, N = 14, band 4 at 1.27 V) to 2.99 MHz (ff, N = 16 at 0.52 V), a spread of 4.6 against the 4.3 that the rows allow, and no R1 and C1 met every row. After the bank moved to transmission gates the spread fell to 4.1, and R1 of 11.8 kOhm with C1 of 32.8 pF gives margins of 57.2, 59.1 and 56.4 degrees and 0.73 to 2.96 MHz at tt, ss and ff (model figures of the model bench, ``signoff sim signoff/aurtx.toml model``). The C1 node settles from preset in 707 ns at ss (cp bench).
 
+Loop designed again for the drawn cell's gain
+   The characterisation now measures the extracted cell's charge per cycle against error, 0 and both signs of 20 ps to 1 ns, in one stepped transient at N = 16 and 0.875 V. The edge model takes each pulse pair's charge from that table, and the loop analysis uses its small-error slope in place of the mean pump current. With the first drawing the model bench then read a detector gain of 1.33, 1.33 and 1.18 at tt, ss and ff, the least phase margin 54.15, 57.37 and 54.59 degrees and the widest bandwidth 3.15, 2.30 and 3.43 MHz, so ``phase_margin`` and ``bandwidth_max`` missed at tt and ff. With the redrawn detector the gain read 1.35 at tt and 1.30 at ff, with 53.79 and 52.88 degrees and 3.21 and 3.77 MHz (``signoff sim signoff/aurtx.toml model``, extracted cell, by hand).
+
+   Scaling the fitted pump tables, R1 and C2 of those fits in the loop analysis gave the choice. A lower Icp narrows every loop and moves the widest one away from the C2 pole and the reference delay, a longer R1 restores the narrow loops, and a smaller C2 adds margin at the widest. Icp times 0.65, R1 times 1.1 and C2 times 0.7 gave 59.5 and 58.3 degrees and 0.85 to 2.40 and 1.14 to 2.81 MHz at tt and ff. The pump's reference diode is now 1/0.65 of a unit, so each unit carries 3.25 uA from the 5 uA of iunit, R1 is 12.95 kohm (55.11 um) and C2 is 0.96 pF (21.7 um square). The model bench on the changed blocks reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - detector gain
+        - least phase margin (deg)
+        - bandwidth (MHz)
+        - jitter (ps)
+      * - tt
+        - 1.465
+        - 59.84
+        - 0.874 to 2.472
+        - 8.40
+      * - ss
+        - 1.417
+        - 62.84
+        - 0.772 to 1.753
+        - 9.32
+      * - ff
+        - 1.403
+        - 58.55
+        - 1.166 to 2.865
+        - 8.57
+
+   The gain rose with the lower current, since the part of the charge that the detector's edges set does not scale with Icp. The narrowest loop at ss, 0.772 MHz against 0.7, and the widest at ff, 2.865 MHz against 3, have the least room. The planted filter fault now halves the 55.11 um of R1.
+
 Closed transistor loop over the CI time
    The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``make loop-full CORNER=tt``. The two-run bench first took 61 minutes of CPU at ss, with 15 in the characterisation and 38 in the settling run. With the faster characterisation and the two held runs that set the transistor run's start, it took 17.6, 17.0 and 16.5 minutes at tt, ss and ff (``bench_cpu_s`` of ``signoff sim signoff/aurtx.toml loop --corner tt``, run by hand on 8 shared cores), of which the characterisation took 4.9, 4.0 and 5.4, the settling run 8.9, 8.2 and 6.6, and the transistor run with its held runs 3.9, 4.5 and 4.8. The same tt settling run took 495 and 536 s in two runs of nearly the same steps, so these times move by about 10 % with the load. The settling run's transistor detector, pump and clkout need about 47 time points a nanosecond at the 25 ps limit. A 50 ps limit cut a 1.1 us stretch of the tt settling run from 52078 to 41692 points and from 226 to 173 s, and moved no phase error by more than 2.2 ps, so the error control and not the limit sets most of the steps. The limit stays at 25 ps, since the wander at lock has not been run at 50 ps.
 
@@ -550,6 +628,55 @@ Pulses three times wider on the extracted cell
         - 22.72
 
    Doubling those devices met the transfer row at ss and -40 C, but the transfer's error rose to 102 % at tt and 197 % at ff, where the shorter reset pulse lets the pump's gain near 100 to 300 ps of error rise far above Icp, and the bare schematic's narrower pulse at ff fell to 131 ps, under its 150 ps. It was reverted. The ``pfd`` bench now measures its rows on the drawn cell, where the wider pulse is 594, 808 and 446 ps at tt, ss and ff, and UP rise minus DN rise is 41.0, 24.9 and 53.9 ps (``signoff sim`` by hand on a6a0ccb, extracted). The delay difference comes from the floorplan: up and upb leave the ref strip, the farther of the two detector strips from the steering switches, on longer trunks than dn and dnb. The fix still to be made is a detector drawn for its wiring: rows with shared diffusion to shorten the nets, drivers sized against the extracted loads, and the switches placed between the two detector strips so that up and dn travel alike. The pulse width, delay match, offset and transfer rows stand on the pending list with these figures.
+
+Detector drawn for its wiring
+   The second drawing keeps the floorplan of strips and shortens the detector's nets inside it. Devices whose source sits on a rail pack closer along the row, the inner nodes of series stacks join on short metal 2 jumpers beside the row instead of channel tracks, the devices gated by ``rst`` sit beside the AND and the reset drivers, ``rstb`` runs on its own track beyond a vss track, and the switch strip ends flush with the detector strips. The drivers were widened for the extracted loads: the q set devices and their series devices to 6 um, the q clear devices to 9 um, the qb stacks to 5 um, the output splitter three times, the output drivers to 3 and 6 um, the pass device to 6 um, the reset input to 9 um and the reset driver to 4 and 12 um. Every figure below is on the extracted cell with the other blocks on their schematics, from ``signoff sim`` by hand (``pfd`` bench, pulses narrower and wider, then UP rise minus DN rise).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - tt (ps)
+        - ss (ps)
+        - ff (ps)
+        - transfer gain error at ss, -40 C, tt and ff (%)
+      * - first drawing (CI of ce51489)
+        - 587, 594, 41.1
+        - 808 wider, 25.0
+        - 446 wider, 54.0
+        - 32.5, 30.6, 46.9
+      * - widened drivers on the packed rows and jumpers
+        - 276.7, 294.6, -3.82
+        - 359.7, 392.1, -13.96
+        - 206.4, 216.8, 2.11
+        - 14.5, 111.3, 233.2
+      * - rst devices by the reset drivers, rstb apart from rst (0fe2cd9)
+        - 264.1, 284.2, -4.68
+        - 341.8, 377.0, -15.13
+        - 198.9, 211.2, 1.47
+        - 10.95, 184.4, transfer run failed its repeat check
+      * - reset driver nmos 4 to 2 um (reverted)
+        - 257.6, 278.1, -4.90
+        - 332.7, 368.6, -15.43
+        - 193.6, 206.6, 1.30
+        - repeat check failed at ss, -40 C
+      * - switch strip between the two detector strips (built, not simulated)
+        - 
+        - 
+        - 
+        - rejected, local trunks grew from about 27 to 40 um and up and dn still differed (16.3 against 27.3 um)
+      * - ref copy's series device xm31 6 to 2 um (27085b5)
+        - 265.9, 288.5, -7.00
+        - 304.8, 347.9, -19.19
+        - 226.1, 237.9, 0.49
+        - 10.9, 34.5, 64.7
+
+   The pass AND is not symmetric. Its device takes ``ref_qa`` on the drain and ``fb_qa`` on the gate. With fb early the gate is already high when the drain rises, and the AND's output follows ``ref_qa`` 40 to 60 ps sooner than at zero error, where the gate limits it. With the widened drivers the reset loop from the late ref edge then became shorter than the output chain needs. At ff with fb 20 ps early ``ref_q`` stood high for 143 ps and UP was 98 ps wide, and from 30 ps of error UP was lost, which is the ff run that found four rising edges where six were expected. The zero-error pulse rows never see this, but the transfer does, as the gain errors of 111 to 233 % show. Slowing the ref copy's rst-gated series device (xm31) makes ``ref_qa`` rise after ``fb_qa`` at every error, so the AND is limited by its drain on both sides. The late UP pulse then stays 206 to 225 ps at ff and 251 to 277 ps at tt, and every point of the transfer has both pulses. The fb-late DN pulse now shrinks by about 24 ps for 20 ps of error, which sets the gain error of 34.5 % at tt and 64.7 % at ff (stretch rows only). The cell is clean in DRC and LVS (``signoff run signoff/pfdcp.toml --only drc,lvs``).
+
+   Shared diffusion between neighbours and switches placed midway between the detector halves are not drawn. The delay match at ss, -19.19 ps against 20, has the least room of the detector rows.
+
+Wiring limit from the pulse budget
+   The row ``pfd_wiring`` holds the largest drawn wiring capacitance on one detector net. Its limit comes from the ss pulse budget. The ``pfd`` transient at ss was rerun on copies of the extracted deck with every capacitor on a detector net scaled (the copy at x1 gave the bench's figures within 0.2 ps). On the final cell the wider pulse reads 347.9, 423.1 and 497.3 ps at x1, x1.5 and x2, and reaches 400 ps at x1.35, 51.4 fF on the largest net (``rstb``, 38.19 fF). The row's limit is 45 fF, which keeps the wider pulse near 375 ps at ss. The first limit of 4 fF had been set on the first drawing's sizing, whose pulses were already past 400 ps with no wiring added, and it does not describe the widened drivers. The other nets of the final cell read 27.66 fF on ``rst``, 22.76 and 21.15 fF on the qb nets, 14.75, 13.74, 12.94 and 12.34 fF on up, upb, dnb and dn, and 5.75 fF on the AND's output.
 
 Loop on the extracted cell
    With the first drawing of the cell (7bf1774) in the loop, the settling run locked at every corner with 0.76, 0.63 and 2.08 ps of wander at tt, ss and ff, against 1.75, 0.66 and 4.17 ps on the schematic (CI of 4375c1f), at 0.8865, 0.7678 and 0.8737 V against 0.887, 0.768 and 0.874 V. The transistor run's static phase read 24.66, 34.59 and 31.16 ps against 16.78, 9.96 and 12.65 ps, and the model agreement 7.1, 7.2 and 7.2 % against 2.3, 3.5 and 2.7 % (``signoff sim signoff/aurtx.toml loop`` by hand, extracted). The loop bench took 19.1, 27.7 and 21.7 minutes of CPU, against 13.0, 18.2 and 15.6, most of it in the settling run. With the cell as it now stands (CI of 3637c42) the wander reads 1.27, 0.64 and 2.29 ps, the lock voltage 0.8866, 0.7678 and 0.8737 V, the static phase 39.69, 57.72 and 38.97 ps and the model agreement 12.1, 7.3 and 17.2 %, and the bench took 17.2, 23.6 and 18.7 minutes of CPU. Both the static phase and the model's error grew from the first drawing to this one, and the cause of that was not isolated.

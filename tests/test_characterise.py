@@ -589,13 +589,22 @@ def test_held_points_take_the_measured_cycles():
         extract.held_points(errors, charges, 2, 1, 3, 0.5, 0.25, 2.0, 0.5)
 
 
+def test_held_points_allow_a_share_of_the_charge_at_zero_error():
+    # at ss the zero-error cycles read 2.672 and 2.698 fC, 0.026 fC apart
+    errors, charges = [0.0, 0.0], [2.672e-15, 2.698e-15]
+    points = extract.held_points(errors, charges, 0, 0, 2, 0.02e-15, 0.02, 1e-12, 30e-6)
+    assert points[1] == pytest.approx([2.685e-15])
+    with pytest.raises(ValueError, match='not settled'):
+        extract.held_points(errors, [2.672e-15, 2.800e-15], 0, 0, 2, 0.02e-15, 0.02, 1e-12, 30e-6)
+
+
 @pytest.mark.parametrize('arguments', [
     ([1.0, 2.0, 3.0], [1.0, 2.0], 0, 1, 2, 0.1, 0.0, 5.0, 1.0),
     ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0], 0, 1, 2, 10.0, 0.0, 5.0, 1.0),
     ([1.0, math.nan, 3.0], [1.0, 1.0, 1.0], 0, 1, 2, 0.1, 0.0, 5.0, 1.0),
     ([1.0, 2.0], [1.0, 1.0], 0, 0, 1, 0.1, 0.0, 5.0, 1.0),
     ([1.0, 1.0], [1.0, 1.3], 0, 0, 2, 0.1, 0.1, 5.0, 1.0),
-    ([2.0, 2.0], [10.0, 11.0], 0, 0, 2, 0.5, 0.25, 5.0, 0.5),
+    ([2.0, 2.0], [10.0, 13.5], 0, 0, 2, 0.5, 0.25, 5.0, 0.5),
     ([1.0, 2.0], [1.0, 1.0], 0, 0, 2, -0.1, 0.0, 5.0, 1.0),
     ([1.0, 2.5], [1.0, 1.0], 0, 0, 2, 0.1, 0.0, 1.0, 1.0),
     ([1.0, 1.0], [1.0, 1.0], 0, 0, 2, 0.1, 0.0, 1.0, math.inf),
