@@ -150,4 +150,28 @@ Review of the first transistor loop
      - Untrue comments in ``pfd`` and ``vco``.
      - minor
      - Corrected.
-     - Reading of the two files, with no run. In the current files ``xm25`` and ``xm31`` are as wide as the set devices they are in series with, the ``vco`` clamp went with the bank's transmission gates, and the comment on ``xrfilter`` gives its value and pole.
+     - Reading of the two files, with no run. In the current files ``xm25`` is as wide as the set device it is in series with, ``xm31`` is narrowed on purpose so the pass AND is drain-limited at every error (design notes, Detector drawn for its wiring), the ``vco`` clamp went with the bank's transmission gates, and the comment on ``xrfilter`` gives its value and pole.
+
+Review of the controller, the model and the drawn cell
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The model and the loop analysis took the drawn detector as an ideal gain, while the extracted cell delivers 1.2 to 1.5 times Icp times the error at small errors.
+     - serious
+     - The characterisation measures the cell's charge per cycle against error, both signs, from 20 ps to 1 ns, the edge model takes each pulse pair's charge from it and the loop analysis uses its small-error slope. With that gain ``phase_margin`` and ``bandwidth_max`` missed at tt and ff, so the loop was designed again (Icp 0.65 times, R1 1.1 times, C2 0.7 times, design notes, Loop designed again for the drawn cell's gain).
+     - ``model`` bench prints ``detector_gain`` and takes its margin and bandwidth rows from the fitted transfer; ``tests/test_model.py`` gives the analysis a transfer of gain 1.2 and checks the crossover against the loop equation. CI_E1
+   * - E2
+     - The transistor half of the two-run lock proof gated nothing.
+     - serious
+     - The locked rows ``loop_count_low``, ``loop_count_high``, ``loop_fb_per_ref_low``, ``loop_fb_per_ref_high``, ``loop_correction_sign`` and ``loop_cycle_slips`` hold the loop bench's counts at every corner. The slips are counted as fb edges beyond or short of one in each reference period.
+     - ``loop`` bench at tt, ss and ff; ``tests/test_loop_measure.py`` fails a correction of the wrong sign and a miscounted cycle. CI_E2
+
