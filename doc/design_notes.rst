@@ -133,6 +133,8 @@ Offset sigma split between the detector and the pump on the drawn cell
 
    On the first drawing the pump's part was the larger, mostly from the current units' bottom devices of 2 and 6 um\ :sup:`2`, which set each unit's current. Four times their area at the same W/L, with wider steering and hold switches, halved the pump's part in charge at tt (1.86 to 0.95 fC). The worst point moved from N = 16 to N = 12, where Icp is three quarters as large, so in picoseconds the pump's part fell by a third. The wider switches moved the pulse widths by under 1 ps, and the cell grew from 23,351 to 27,800 um\ :sup:`2`. After the resize the detector is the larger part at every corner, and the two are within the 12 % uncertainty of a 20-sample sigma of each other. The resized extraction has more devices in another order, so each device takes another draw for the same seed, and the detector's part moved from 41.7 to 36.8 ps at tt with no change to the detector. The cp rows still hold (``cp`` bench at tt, ss and ff).
 
+   With the redrawn detector (27085b5) and the resized pump the sigma at ss fell to 31.2 ps. The loop designed again for the drawn cell's gain (c9cebb4) then took the units from 5 to 3.25 uA, and the sigma rose to 60.4 ps at ss while ff read 27.3 ps (``signoff sim`` by hand). The part of the offset charge that the detector's edges and the switches set does not scale with Icp, so in picoseconds it grows as Icp falls. At tt 2 of the 20 samples stopped with UP asserted at the start of the run, so that corner has no figure. Why the nodeset no longer holds those two draws was not found. The row and the static phase goal stay on the pending list, with the three drawings of the cell, the pump resize and this redrawing as their attempts.
+
 Detector starting with DN asserted
    The detector's flip-flops can settle either way at the operating point. In one of the group draws above DN started asserted, the off-side node sat near 1.6 V, and the buffer was still slewing it back 20 ns later, so that draw read 609 ps. The transient now guides up, upb, dn and dnb to their reset levels by a nodeset, and the bench fails when UP or DN starts asserted. The same draw then read 2.5 ps, and the 60 samples at tt, ss and ff were unchanged.
 
