@@ -327,27 +327,27 @@ Plots
 .. figure:: lock_tt.png
    :alt: phase error and vctrl against time from preset to lock
 
-   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of ce51489, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
+   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of 2cc8a6c, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
 
 .. figure:: step_response.png
    :alt: phase error of the transistor loop and of the model around a reference step
 
-   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of ce51489, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
+   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 2cc8a6c, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
 
 .. figure:: tuning_tt.png
    :alt: ring frequency against vctrl in each band
 
-   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of ce51489 (schematic).
+   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of 2cc8a6c (schematic).
 
 .. figure:: phase_noise.png
    :alt: output phase noise by source
 
-   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench of the CI sign-off run of ce51489 (model, with the detector and pump fitted from the extracted pfdcp cell), whose jitter estimate there is 8.62 ps.
+   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench of the CI sign-off run of 2cc8a6c (model, with the detector and pump fitted from the extracted pfdcp cell), whose jitter estimate there is 8.40 ps.
 
 .. figure:: pfdcp_layout.png
    :alt: layout of the pfdcp cell
 
-   The pfdcp cell as drawn by its layout script at commit f217ea1, pictured by ``make layout-picture``. The script places the devices of the cell's netlists, so the drawing follows the buffer's wider devices of the crossings' mend, with the wiring of 244dc29. Five strips of an n row and a p row face their routing channels, the supplies run on two spines at the left, and the two MIM capacitors of the off-side buffer sit at the upper right.
+   The pfdcp cell as drawn by its layout script at commit 48709a9, pictured by ``make layout-picture``, with the detector drawn for its wiring (27085b5) and the pump's larger current units. Five strips of an n row and a p row face their routing channels, the supplies run on two spines at the left, and the two MIM capacitors of the off-side buffer sit at the upper right.
 
 Corner crossings
 ----------------

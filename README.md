@@ -18,26 +18,26 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit ce51489, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner, with the pump and detector taken from the extracted cell. The datasheet gives the same figures row by row, generated from that run.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 2cc8a6c, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner, with the pump and detector taken from the extracted cell. The datasheet gives the same figures row by row, generated from that run.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.45 | 0.76 | 2.00 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.15 | 0.63 | 1.19 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
 | phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1041 | 1033 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | 37.0 | 54.8 | 35.7 | extracted pfdcp, loop transistor run |
-| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`, missed) | ≤ 50 ps | 67.3 | 87.5 | 50.3 | extracted pfdcp, pump |
-| static phase plus three pump sigmas (goal, missed) | ≤ 150 ps | | 317.1 | | extracted pfdcp, the worst corner's figures |
-| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 12.3 | 7.0 | 17.4 | model and extracted pfdcp, loop |
-| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 56.8 | 60.0 | 56.0 | model |
-| loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.88 to 2.43 | 0.79 to 1.77 | 1.21 to 2.95 | model |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −15.7 | −15.3 | −14.2 | extracted pfdcp, loop transistor run |
+| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`, missed) | ≤ 50 ps | 39.8 (18 of 20 samples) | 60.4 | 27.3 | extracted pfdcp, pump |
+| static phase plus three pump sigmas (goal, missed) | ≤ 150 ps |  | 196.5 | 
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.6 | 5.2 | 2.5 | model and extracted pfdcp, loop |
+| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 59.8 | 62.8 | 58.6 | model |
+| loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.87 to 2.47 | 0.77 to 1.75 | 1.17 to 2.86 | model |
 | reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 12.2 | 12.2 | 12.2 | model with the RTL |
-| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.62 | 9.49 | 8.49 | model (ISF and .noise) |
-| reference spur (stretch) | ≤ −35 dBc | −73.5 | −91.5 | −69.1 | model |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.40 | 9.32 | 8.57 | model (ISF and .noise) |
+| reference spur (stretch) | ≤ −35 dBc | −75.4 | −74.6 | −78.3 | model |
 | shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
-| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.78 | | | extracted pfdcp, loop |
+| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.77 |  | 
 | controller power at 50 MHz, the flow's estimate (not a row) | | 0.712 | | | the flow, OpenSTA on the routed netlist at the typical Liberty |
-| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, missed; `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 32.5, 1 | | extracted pfdcp, pfdcp |
-| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 30.6 | 26.9 | 46.9 | extracted pfdcp, pfdcp (`signoff run signoff/pfdcp.toml` in the same clone) |
+| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, `pfdcp_monotonic`) | ≤ 25 %, monotonic |  | 20.2, 1 | 
+| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 28.2 | 25.7 | 60.7 | extracted pfdcp, pfdcp |
 | lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
 | highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 919 | 1757 | schematic, vco |
 | logic bench failures, scenarios and unknown outputs after reset | 0, ≥ 3, 0 | 0, 18, 0 | | | RTL, logic |
@@ -48,8 +48,8 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| narrower and wider coincident UP and DN pulse at zero error (upper bound missed) | 150 to 400 ps | 587, 594 | 785, 808 | 418, 446 | pfd, extracted pfdcp |
-| UP rise minus DN rise with real drivers and the pump as load (missed) | ±20 ps | 41.1 | 25.0 | 54.0 | pfd, extracted pfdcp |
+| narrower and wider coincident UP and DN pulse at zero error | 150 to 400 ps | 265, 288 | 305, 347 | 226, 237 | pfd, extracted pfdcp |
+| UP rise minus DN rise with real drivers and the pump as load (missed) | ±20 ps | −8.2 | −20.7 | −0.3 | pfd, extracted pfdcp |
 | AND high level above the reset input's threshold | ≥ 150 mV | 659 | 620 | 755 | pfd, schematic DC run |
 | up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.75, 0.90 | 0.52, 0.85 | 0.96, 1.07 | cp |
 | current into vctrl with hold set | ≤ 10 nA | 0.002 | 0.12 | 0.002 | cp |
@@ -64,7 +64,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.006 | −0.008 | 0.024 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | 0.006 | | vco |
 
-The sign-off judges the pump's sigma at every corner, where the drawn detector's wider pulses raise it from 29.5, 39.4 and 21.4 ps on the schematic to 67.3, 87.5 and 50.3 ps. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip. The loop bench took 20.6, 26.8 and 21.3 minutes of CPU at tt, ss and ff. The whole transistor loop from preset (`make loop-full`) took 24 to 38 minutes of CPU a corner and settled to 14.1, 1.2 and 19.7 ps of static phase (schematic, run once by hand on the design before the I_fix mirror was degenerated; see the design notes). Kvco/f and the band step miss the plan's budgets, and the detector's pulse width and delay match, the pump's offset and the cell's transfer miss on the extracted cell; all stand on the pending list. The loop meets its margin and bandwidth rows over that spread, with the least margin at ff (56.0°, N = 14, band 13).
+The sign-off judges the pump's sigma at every corner. On the redrawn detector with 5 uA pump units it read 31.2 ps at ss by hand, and with the 3.25 uA units of the loop designed again for the drawn cell's gain it reads 39.8, 60.4 and 27.3 ps at tt, ss and ff, where 2 of the 20 samples at tt stop with UP asserted at the start of the run. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip, 16 ring cycles in every fb cycle and one fb edge at each reference edge, and the step's correction has the right sign at every corner. The loop bench took 30.5, 39.0 and 35.5 minutes of CPU at tt, ss and ff. The model bench reads a detector gain of 1.46, 1.42 and 1.40 from the extracted cell's transfer, and the loop meets its margin and bandwidth rows with the least margin at ff (58.6°). Kvco/f and the band step miss the plan's budgets, and the pump's offset, the static phase goal and the delay match at ss miss on the extracted cell; all stand on the pending list.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -118,7 +118,7 @@ The controller goes through the kit's stock OpenROAD flow on sky130hd by one scr
 
 ## Drawn cell
 
-The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 189.4 by 123.3 um, 23,351 um² (`signoff run signoff/pfdcp.toml` in a clean clone of ce51489), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
+The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 225.4 by 123.2 um, 27,777 um² (`signoff run signoff/pfdcp.toml --only drc,lvs` by hand on the tree of c9cebb4, whose cell is that of 2cc8a6c), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
 
 ![Layout of the pfdcp cell](doc/pfdcp_layout.png)
 
