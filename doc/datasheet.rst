@@ -418,7 +418,7 @@ CI time
 
 The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. CI aims at 30 minutes for the whole run.
 
-In the CI run of ce51489 on eight cores the spec stage of ``aurtx`` took 38.6 minutes and its fault stage 21.8 minutes, and ``.ci/run`` as a whole took 60.1 minutes (3608 s), twice the aim. The spec stage is held by the CPU that its benches need at three corners, about 300 CPU-minutes on eight cores: the loop bench takes 21 to 27 minutes a corner, the vco bench 12 to 19 minutes a run over four runs, the model bench 11 to 13 minutes a corner, and the pump's 60 mismatch runs and the other benches the rest, so the vco run at ss and -40 C started 26 minutes into the stage and ended it. The fault stage is held by its planted filter fault, whose row ``phase_margin`` reruns the model bench with its characterisation at each corner (21 minutes), while the pump fault takes 3 minutes and the logic fault under one. The CI's own run of ``signoff/pfdcp.toml`` in that clone was cut short at its DRC by the end of a working session, so its figures here come from ``signoff run signoff/pfdcp.toml`` run again in the same clean clone of ce51489, where its spec stage took 6.3 minutes.
+In the CI run of 2cc8a6c on eight cores the spec stage of ``aurtx`` took 49.1 minutes (2944 s), ended by the vco run at ss and -40 C, and its fault stage 11.5 minutes (689 s), since the model bench now runs its independent ngspice runs side by side, so ``aurtx`` alone took about 61 minutes and the whole run, with ``signoff/pfdcp.toml``, about 70 minutes. The paragraph below and the generated tables are those of the earlier run. In the CI run of ce51489 on eight cores the spec stage of ``aurtx`` took 38.6 minutes and its fault stage 21.8 minutes, and ``.ci/run`` as a whole took 60.1 minutes (3608 s), twice the aim. The spec stage is held by the CPU that its benches need at three corners, about 300 CPU-minutes on eight cores: the loop bench takes 21 to 27 minutes a corner, the vco bench 12 to 19 minutes a run over four runs, the model bench 11 to 13 minutes a corner, and the pump's 60 mismatch runs and the other benches the rest, so the vco run at ss and -40 C started 26 minutes into the stage and ended it. The fault stage is held by its planted filter fault, whose row ``phase_margin`` reruns the model bench with its characterisation at each corner (21 minutes), while the pump fault takes 3 minutes and the logic fault under one. The CI's own run of ``signoff/pfdcp.toml`` in that clone was cut short at its DRC by the end of a working session, so its figures here come from ``signoff run signoff/pfdcp.toml`` run again in the same clean clone of ce51489, where its spec stage took 6.3 minutes.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin aurtx bench times
