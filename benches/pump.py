@@ -20,7 +20,7 @@ MAX_STEP = 20e-12
 
 # nets of the extracted cell that belong to one of its blocks alone
 GROUPS = ('detector', 'pump')
-PREFIXES = {'detector': 'xpfd_', 'pump': 'xcp_'}
+PREFIXES = {'detector': pfd.DETECTOR_PREFIX, 'pump': 'xcp_'}
 PORTS = {'detector': {'ref', 'fb'}, 'pump': {'nsel0', 'nsel1', 'hold', 'vctrl', 'iunit', 'nbias'}}
 KIT = 'sky130_fd_pr__'
 

@@ -624,6 +624,14 @@ def draw_capacitors(canvas, devices, x0, y0):
     return top
 
 
+def shift_row(row, shift):
+    """Moves a planned row along the strip, with its trunk gap if it has one."""
+    row['origins'] = [origin + shift for origin in row['origins']]
+    row['end'] += shift
+    if row['gap'] is not None:
+        row['gap'] += shift
+
+
 def build(output):
     subcircuits = parse_subcircuits(SCHEMATICS)
     top_ports = subcircuits['pfdcp']['ports']
@@ -648,10 +656,7 @@ def build(output):
         for index in sharing:
             rows, end = plans[index]
             ring = end - max(rows['n']['end'], rows['p']['end'])
-            shift = gap - rows['p']['gap']
-            rows['p']['origins'] = [origin + shift for origin in rows['p']['origins']]
-            rows['p']['gap'] += shift
-            rows['p']['end'] += shift
+            shift_row(rows['p'], gap - rows['p']['gap'])
             plans[index] = rows, max(rows['n']['end'], rows['p']['end']) + ring
 
     # a strip that is flush with others ends where they end, so its nets to them leave on short tracks
@@ -660,8 +665,7 @@ def build(output):
             rows, end = plans[index]
             shift = max(plans[other][1] for other, named in enumerate(STRIPS) if named['name'] in strip['flush_with']) - end
             for row in rows.values():
-                row['origins'] = [origin + shift for origin in row['origins']]
-                row['end'] += shift
+                shift_row(row, shift)
             plans[index] = rows, end + shift
 
     ends = [end for _, end in plans]
