@@ -587,6 +587,12 @@ A vctrl staircase a band was slower and read low
 Shorter per-level runs
    Since each level starts from an operating point where the converter has already settled, the runs now stop after 4.5 periods of the slowest bound instead of 5.5 and drop only the first rising edge. In the model bench the characterisation took 210 s of ngspice processor time at tt, 209 s at ss and 281 s at ff, the ring runs 152, 157 and 199 s (``signoff sim signoff/aurtx.toml model --corner X``, schematic). The same characterisation at tt took 241 s in a later run while more benches shared the cores, so these times move by about a sixth with the load. The whole bench took 6.0, 5.8 and 7.0 minutes of processor time. Against the earlier runs the tuning curves differ by 0.08 % rms at tt and 0.07 % at ss, and by at most 0.31 and 0.30 %, with one of the 144 points at each corner beyond 0.3 %. No level needed a second run at any corner. At 50 steps a cycle the trapezoidal rule alone lengthens the period of a linear oscillator by about 0.13 %, and that error moves with each run's step limit.
 
+Transfer's zero-error point failing its repeat check at ss
+   With the redrawn detector the model bench at ss stopped in its characterisation: the transfer's zero-error point read 2.672 and 2.698 fC in its two measured cycles, 0.026 fC apart against the 0.02 fC floor, since a share of Icp times a zero error allows nothing more. The six cycles of that point read 2.618, 2.665, 2.682, 2.694, 2.672 and 2.698 fC, so the spread is step noise of the 100 ps limit and not a drift. A point's measured cycles may now also differ by 2 % of their own mean charge, and the same bench then read a detector gain of 1.42 at ss (``signoff sim signoff/aurtx.toml model --corner ss`` by hand, and the CI run of 2cc8a6c).
+
+Held sink current still settling at ss and -40 C
+   With 3.25 uA pump units the ``pfdcp`` bench at ss and -40 C stopped because the held sink current moved from -17.68 to -17.70 uA (0.11 %) over the last 150 ns of its 500 ns hold, against 0.1 %. The lower current settles the units' mirrors more slowly. The sink current is now held for 700 ns and read over its last 150 ns, and the bench at ss and -40 C then read a gain error of 20.17 %, monotonic, with an offset of 28.25 ps (CI run of 2cc8a6c).
+
 Pump sweeps under the sign-off's ngspice settings
    With the HSPICE compatibility mode that the sign-off sets for ngspice, every point of the pump's DC sweeps needed gmin stepping (150 against 18 without it), and the pump runs took 20 to 25 s instead of 4 s. This was not changed.
 
