@@ -30,7 +30,7 @@ REPEAT_SHARE = 0.02
 # held currents: up from a lone ref edge, then down from a lone fb edge, each read over
 # the last 150 ns of its hold. the off-side buffer cannot carry the idle side's whole
 # current, so its node runs to a rail, and at ss and 125 c the source current then takes
-# some 700 ns to settle. the sink current with 3.25 ua units at ss and -40 c still moved by
+# some 700 ns to settle. the sink current at ss and -40 c, with the 3.25 ua units of an earlier loop, moved by
 # 0.11 % over 1370 to 1520 ns, so down is held for 700 ns.
 HELD_REF = (2e-9, 1722e-9)
 HELD_FB = (1002e-9, 1022e-9)

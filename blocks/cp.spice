@@ -6,8 +6,8 @@
 * compliance, and the wide top multiplies the output resistance by 8.
 * the bottom device sets nearly all of the unit's mismatch, so it is drawn long and wide.
 * the top stays short, since its drain loads psum or nsum.
-xnrefa xnrefx iunit vss vss sky130_fd_pr__nfet_01v8 w=6.15 l=2 ad=1.7835 as=1.7835 pd=12.88 ps=12.88 $ 5 ua into 1/0.65 of a unit, so each unit carries 3.25 ua for the loop bandwidth
-xnrefb iunit iunit xnrefx vss sky130_fd_pr__nfet_01v8 w=24.6 l=1 ad=7.134 as=7.134 pd=49.78 ps=49.78 $ self-cascode top, 8x the bottom's w/l
+xnrefa xnrefx iunit vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua unit at vgs near 0.7 v, 8 um2 for a small threshold spread
+xnrefb iunit iunit xnrefx vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode top, 8x the bottom's w/l
 
 * pmos reference
 xnfeed1a xnfeed1x iunit vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the sinks

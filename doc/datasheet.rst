@@ -3,7 +3,7 @@ AURTX transmit clock PLL
 
 AURTX is an integer-N charge-pump PLL on SKY130 that multiplies a 50 MHz reference by 12, 14 or 16 to give the 600, 700 or 800 MHz transmit clock of a serial-link PHY. It runs from a single 1.8 V supply and is delivered as two parts: the analog top ``aurtx``, a SPICE subcircuit of hand-written blocks on the kit's devices, and the controller ``aurtx_ctrl``, written in SystemVerilog, which sequences start-up, picks the oscillator band and gates the output clock.
 
-The loop is a type-II, third-order loop. Its phase-frequency detector is built from two resettable flip-flops whose reset comes from a pass-transistor AND on their true and complementary outputs. At zero phase error it gives coincident UP and DN pulses, so it has no dead zone. The detector drives a current-steered charge pump of 30, 35 or 40 uA (6, 7 or 8 units of 5 uA, set with N), whose off-side node is held at vctrl by a unity-gain buffer. The filter is R1 of 11.8 kOhm in series with C1 of 32.8 pF, with C2 of 1.37 pF (C1/24) from vctrl to ground, built from res_high_po and cap_mim_m3_1. A resistor-defined converter turns vctrl into the current of a five-stage current-starved ring, which also carries a fixed current (I_fix) from the reference block. A 4-bit capacitor bank on every stage sets one of 16 bands, band 0 being the fastest. The ring itself is the output, so there is no post-divider. A TSPC divide-by-2 and a self-correcting counter of 6, 7 or 8 close the loop, and a clock gate, synchronised to the ring, drives the PHY through an output buffer.
+The loop is a type-II, third-order loop. Its phase-frequency detector is built from two resettable flip-flops whose reset comes from a pass-transistor AND on their true and complementary outputs. At zero phase error it gives coincident UP and DN pulses, so it has no dead zone. The detector drives a current-steered charge pump of 30, 35 or 40 uA (6, 7 or 8 units of 5 uA, set with N), whose off-side node is held at vctrl by a unity-gain buffer. The filter is R1 of 8.43 kOhm in series with C1 of 51.0 pF, with C2 of 1.48 pF (about C1/34) from vctrl to ground, built from res_high_po and cap_mim_m3_1. A resistor-defined converter turns vctrl into the current of a five-stage current-starved ring, which also carries a fixed current (I_fix) from the reference block. A 4-bit capacitor bank on every stage sets one of 16 bands, band 0 being the fastest. The ring itself is the output, so there is no post-divider. A TSPC divide-by-2 and a self-correcting counter of 6, 7 or 8 close the loop, and a clock gate, synchronised to the ring, drives the PHY through an output buffer.
 
 The detector, the pump and the pump's buffer are one drawn cell, ``pfdcp``, drawn by a klayout.db script. It is the only block drawn so far, and every bench that contains it simulates its extracted netlist.
 

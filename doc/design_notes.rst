@@ -517,6 +517,8 @@ Loop designed again for the drawn cell's gain
 
    The gain rose with the lower current, since the part of the charge that the detector's edges set does not scale with Icp. The narrowest loop at ss, 0.772 MHz against 0.7, and the widest at ff, 2.865 MHz against 3, have the least room. The planted filter fault now halves the 55.11 um of R1.
 
+   The lower Icp doubled the pump's offset sigma in picoseconds (60.4 ps at ss, see the offset split above), since the charge that the detector's edges set stays the same while the slope falls. The loop gain depends on Icp times the filter's impedance, so the units went back to 5 uA and the filter's impedance was scaled by 0.65 instead. R1 is 8.43 kOhm (35.44 um), C1 28 units (51.0 pF) and C2 1.48 pF (26.9 um square). The preset divider's legs are 0.62 of their former length and its switches wider in proportion, so the C1 node still settles from preset in 670 ns at ss (``cp`` bench at ss, schematic, by hand), against 1081 ns with the former divider. At 5 uA the detector gain falls to 1.36, 1.31 and 1.31 at tt, ss and ff, because the edge-set charge is a smaller share of the slope. The model bench read 61.21 degrees and 0.904 to 2.587 MHz at tt with R1 at 9.1 kOhm, and 63.45 and 59.42 degrees and 0.768 to 1.750 and 1.172 to 2.897 MHz at ss and ff with R1 at 8.7 kOhm, with jitter of 8.16, 9.29 and 8.50 ps (``signoff sim signoff/aurtx.toml model``, extracted cell, by hand). R1 was then set to 8.43 kOhm to centre the narrowest loop at ss and the widest at ff between their limits. The same fits with R1 scaled in the loop analysis give 59.8, 62.7 and 58.6 degrees and 0.854 to 2.416, 0.749 to 1.700 and 1.146 to 2.816 MHz (model, from the fits of those runs). The pump bench at ss then read a sigma of 31.46 ps over its 20 samples (``signoff sim signoff/aurtx.toml pump --corner ss``, extracted cell, by hand), against 60.4 ps with the 3.25 uA units. C1 grows by 10 units of 900 um\ :sup:`2`. The planted filter fault now halves the 35.44 um of R1.
+
 Closed transistor loop over the CI time
    The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``make loop-full CORNER=tt``. The two-run bench first took 61 minutes of CPU at ss, with 15 in the characterisation and 38 in the settling run. With the faster characterisation and the two held runs that set the transistor run's start, it took 17.6, 17.0 and 16.5 minutes at tt, ss and ff (``bench_cpu_s`` of ``signoff sim signoff/aurtx.toml loop --corner tt``, run by hand on 8 shared cores), of which the characterisation took 4.9, 4.0 and 5.4, the settling run 8.9, 8.2 and 6.6, and the transistor run with its held runs 3.9, 4.5 and 4.8. The same tt settling run took 495 and 536 s in two runs of nearly the same steps, so these times move by about 10 % with the load. The settling run's transistor detector, pump and clkout need about 47 time points a nanosecond at the 25 ps limit. A 50 ps limit cut a 1.1 us stretch of the tt settling run from 52078 to 41692 points and from 226 to 173 s, and moved no phase error by more than 2.2 ps, so the error control and not the limit sets most of the steps. The limit stays at 25 ps, since the wander at lock has not been run at 50 ps.
 

@@ -119,7 +119,7 @@ Review of the first transistor loop
    * - D2
      - With the plan's filter and the measured Kvco/f of 0.15 to 0.80 /V, fc fell to 0.64 MHz at ss and the margin to 54.8 degrees at ff.
      - serious
-     - R1 and C1 were re-derived from the measured gain spread (11.8 kOhm, 18 C1 units).
+     - R1 and C1 were re-derived from the measured gain spread (11.8 kOhm, 18 C1 units), and later for the drawn cell's gain (8.43 kOhm, 28 C1 units).
      - ``model`` bench, which prints the margin and bandwidth at every N and every band that can lock. Met: the margin is at least 56.0 degrees and the bandwidth 0.79 to 2.95 MHz over the three corners (model).
    * - D3
      - The loop bench started within 7 mV of its own lock estimate, in a band of its own search.
