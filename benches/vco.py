@@ -1,6 +1,7 @@
 import csv
 import math
 import time
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,10 @@ START = 8e-9
 HOLD = 20e-9
 SETTLE = 5e-9
 TMAX = 10e-12
+
+# klu runs about a quarter faster than the default solver, and its rounding moves the step control's
+# choices in the fixed current runs, which shifts ifix_error_pct by about 0.02 points
+OPTIONS = 'method=trap klu'
 TARGET = 800e6
 CENTRE = 700e6
 STAGES = range(1, 6)
@@ -75,26 +80,21 @@ def step_limit(band):
     return TMAX * (1 + band / 10)
 
 
-def sweep_deck(env):
+def band_deck(env, band):
     stop = START + HOLD * len(LEVELS) + 1e-9
     vctrl_wave = deck.smooth_staircase(LEVELS, START, HOLD)
     nodes = ' '.join(f'v({node})' for node in NODES)
-    commands = [f'save v(out) i(vvco) v(vctrl) {nodes}']
-    for band in BANDS:
-        for bit in BITS:
-            level = 0 if band >> bit & 1 else env.vdd
-            commands.append(f'alter vband{bit} dc={level}')
-        commands += [
+    return '\n'.join([
+        *deck.head(f'vco band {band} sweep at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options=OPTIONS),
+        '',
+        circuit(env, band, vctrl_wave, [(0.0, 0)], [(0.0, 0)]),
+        '',
+        *deck.control(
+            f'save v(out) i(vvco) v(vctrl) {nodes}',
             f'tran 2p {stop:.15g} 0 {step_limit(band):.15g}',
             f'wrdata band{band}.txt v(out) i(vvco) v(vctrl) {nodes}',
-            'destroy all',
-        ]
-    return '\n'.join([
-        *deck.head(f'vco band sweep at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
-        '',
-        circuit(env, 0, vctrl_wave, [(0.0, 0)], [(0.0, 0)]),
-        '',
-        *deck.control(*commands),
+        ),
     ]) + '\n'
 
 
@@ -102,7 +102,8 @@ def fastest_deck(env):
     """Band 0 with vctrl at the supply, beyond anything the pump can drive, for the dividers' speed."""
     stop = START + IFIX_WINDOW
     return '\n'.join([
-        *deck.head(f'vco fastest band at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(f'vco fastest band at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options=OPTIONS),
         '',
         circuit(env, 0, f'dc {env.vdd}', [(0.0, 0)], [(0.0, 0)]),
         '',
@@ -123,7 +124,8 @@ def ifix_deck(env, settled):
         stop = PD_FALL + IFIX_TIME
         pd_points, fast_points, name = deck.steps(1, [PD_FALL]), deck.steps(1, [PD_FALL + FAST_TIME]), 'settling'
     return '\n'.join([
-        *deck.head(f'vco fixed current {name} at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(f'vco fixed current {name} at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options=OPTIONS),
         '',
         circuit(env, IFIX_BAND, f'dc {MIDDLE}', pd_points, fast_points),
         '',
@@ -133,6 +135,16 @@ def ifix_deck(env, settled):
             f'wrdata {name}.txt v(out)',
         ),
     ]) + '\n'
+
+
+def runs(env):
+    """(name, deck) of every ngspice run, the longest first so that the runs side by side end together."""
+    return [
+        ('settling', ifix_deck(env, False)),
+        *((f'band{band}', band_deck(env, band)) for band in BANDS),
+        ('fastest', fastest_deck(env)),
+        ('settled', ifix_deck(env, True)),
+    ]
 
 
 def last_frequency(folder, name, stop, level):
@@ -148,8 +160,9 @@ def main():
 
     began = time.process_time()
     clock = time.time()
-    spice.run(sweep_deck(env), folder, 'sweep')
-    sweep_seconds = time.time() - clock
+    seconds = {}
+    spice.side_by_side(*(partial(spice.run, text, folder, name, seconds) for name, text in runs(env)))
+    wall_seconds = time.time() - clock
 
     curves = []
     rows = []
@@ -188,18 +201,13 @@ def main():
 
     excursion, worst_node, worst_band = vco_measure.worst_case(excursions)
 
-    spice.run(fastest_deck(env), folder, 'fastest')
     fastest = last_frequency(folder, 'fastest', START + IFIX_WINDOW, level)
 
     nearest = measure.nearest_index([freq for _, _, freq, _ in points], TARGET)
     band, vctrl, near_freq, near_power = points[nearest]
 
     # both runs share one step limit, so the error holds no difference of time steps
-    spice.run(ifix_deck(env, True), folder, 'settled')
     settled = last_frequency(folder, 'settled', START + 2 * IFIX_WINDOW, level)
-    clock = time.time()
-    spice.run(ifix_deck(env, False), folder, 'settling')
-    settling_seconds = time.time() - clock
     early = last_frequency(folder, 'settling', PD_FALL + IFIX_TIME, level)
 
     measure.print_figures({
@@ -220,8 +228,10 @@ def main():
     })
     print(f'largest excursion beyond a rail on {worst_node.removeprefix("xvco.")} in band {worst_band}')
     print(f'power taken in band {band} at vctrl {vctrl:.3f} V, {near_freq / 1e6:.1f} MHz')
-    print(f'band sweep took {sweep_seconds:.0f} s and the fixed current transient {settling_seconds:.0f} s, '
-          f'{time.process_time() - began:.0f} s of python')
+    sweep_seconds = sum(seconds[f'band{band}'] for band in BANDS)
+    print(f'runs took {wall_seconds:.0f} s side by side and {sum(seconds.values()):.0f} s of processor time, '
+          f'the band sweep {sweep_seconds:.0f} s, the fixed current transient {seconds["settling"]:.0f} s '
+          f'and python {time.process_time() - began:.0f} s')
 
 
 if __name__ == '__main__':

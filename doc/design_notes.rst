@@ -295,6 +295,9 @@ Sweep levels too short for the slowest band
 Sweep stopped at a staircase corner
    With the 20 ns levels the sweep stopped in band 6 at 47.9 ns with a time step of 2e-23 s at two crossings at 125 C (ff at 1.71 V, and ss with the kit's low resistors), on the corner of the pwl vctrl source where the second level ends. Moving every corner by 37 ps moved the stop with it, and a larger print step cured one crossing but not the other. The source is now a behavioural sum of tanh edges, which sets no breakpoints. In band 6 at ff with the high resistors, where both run, it reads the pwl source's frequencies to within 0.002 % at every level (runs by hand).
 
+Bench time on the sign-off's critical path
+   The ``vco`` bench ran its 16 band sweeps in one ngspice run and the 4.5 us settling run after them, so at ss and -40 C it ended the sign-off's spec stage. Every step of the sweep sits at its step limit, and the settling run alone takes about a third of the processor time. The bench now starts its 19 runs side by side, at most four at once with one thread each and the settling run first, and every run uses the KLU solver. On a machine shared with other benches (load 8 to 11 on 8 cores), ``signoff sim signoff/aurtx.toml vco --corner tt`` on the schematic took 2640 s with the runs one after another on fd5f135, and 1060 s from start to end with 2470 s of processor time side by side. At ss and -40 C (``--corner ss --at temp=-40``) it took 634 s from start to end, with 1805 s of processor time and 587 s in the settling run, which now sets the bench's time. Every figure was the same to its printed digit at tt and against the crossings record at ss_cold, except ``ifix_error_pct``, which moved from -0.006 to -0.030 % at tt and from 0.006 to -0.011 % at ss and -40 C. In the fixed current runs the truncation error control sets the steps, not the step limit (the settled run at tt takes back 176 of its 1683 steps), and the solver's rounding alone changes its choice of steps. The settled run moved by 0.003 % at tt.
+
 Dividers and output gate
 ------------------------
 
