@@ -3,12 +3,16 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 # ngspice runs that a bench may have under way at once, each of them one thread
 WORKERS = 4
+
+# runs nested in side_by_side calls share this, so a bench never has more than WORKERS under way
+_RUNNING = threading.BoundedSemaphore(WORKERS)
 
 
 @dataclass(frozen=True)
@@ -84,7 +88,8 @@ def run(deck_text, folder, name, seconds=None):
     deck.write_text(deck_text)
     log.unlink(missing_ok=True)
 
-    returncode, used = _processor_run(['ngspice', '-b', deck.name, '-o', log.name], folder)
+    with _RUNNING:
+        returncode, used = _processor_run(['ngspice', '-b', deck.name, '-o', log.name], folder)
     if returncode != 0:
         raise RuntimeError(f'ngspice exited with {returncode} on {deck}, see {log}')
     if not log.exists():

@@ -33,6 +33,9 @@ RING_PROBE = (400e6, 2.5e9)
 BAND0_SPAN = 0.45
 BAND_STEP_BOUND = 1.15
 
+# level indices of the two ring lanes, which hold about the same number of runs
+RING_GROUPS = {'low': range(0, 5), 'high': range(5, 9)}
+
 # dc sweep of vctrl as start, stop and step
 PUMP_SWEEP = (0.3, 1.5, 0.05)
 
@@ -47,6 +50,10 @@ SKEW_CYCLES = 3
 # charge per cycle against phase error, each error held for its settling and measured cycles. the
 # measured cycles of a point must agree within the floor and a share of Icp times the error or of its own charge.
 TRANSFER_ERRORS_PS = (20, 50, 100, 200, 500, 1000)
+
+# the transfer runs in three parts side by side, zero error and the small errors first as in one run,
+# each part from its own lead-in at the middle level
+TRANSFER_PARTS = {'small': (0, 20, 50), 'middle': (100, 200), 'large': (500, 1000)}
 TRANSFER_LEAD_IN = 2
 TRANSFER_SETTLING = 2
 TRANSFER_MEASURED = 2
@@ -169,16 +176,37 @@ def ring_band(env, folder, name, band, levels, bounds, seconds):
     return frequencies
 
 
-def ring_curves(env, folder, seconds):
-    """Tuning curve of every band, each band's runs planned from the band before it."""
-    top, = ring_band(env, folder, 'ring_probe', 0, RING_LEVELS[-1:], [RING_PROBE], seconds)
-    bounds = [(top * BAND0_SPAN, top * RING_MARGIN)] * (len(RING_LEVELS) - 1)
-    curve = ring_band(env, folder, 'ring0', 0, RING_LEVELS[:-1], bounds, seconds) + [top]
-    curves = [curve]
+def ring_levels(env, folder, group, indices, top, seconds):
+    """Frequencies of every band at the levels of the given indices, each level planned from the band before it."""
+    last = len(RING_LEVELS) - 1
+    first = [index for index in indices if index != last]
+    curve = ring_band(env, folder, f'ring0_{group}', 0, [RING_LEVELS[index] for index in first],
+                      [(top * BAND0_SPAN, top * RING_MARGIN)] * len(first), seconds)
+    curve = dict(zip(first, curve))
+    if last in indices:
+        curve[last] = top
+    curves = [[curve[index] for index in indices]]
     for band in BANDS[1:]:
-        bounds = [(value / BAND_STEP_BOUND, value * RING_MARGIN) for value in curve]
-        curve = ring_band(env, folder, f'ring{band}', band, RING_LEVELS, bounds, seconds)
-        curves.append(curve)
+        bounds = [(value / BAND_STEP_BOUND, value * RING_MARGIN) for value in curves[-1]]
+        curves.append(ring_band(env, folder, f'ring{band}_{group}', band, [RING_LEVELS[index] for index in indices],
+                                bounds, seconds))
+    return curves
+
+
+def ring_curves(env, folder, seconds):
+    """Tuning curve of every band, each level of a band planned from the same level of the band before it.
+
+    A level's bounds come from that level alone, so the low and the high levels run side by side.
+    """
+    top, = ring_band(env, folder, 'ring_probe', 0, RING_LEVELS[-1:], [RING_PROBE], seconds)
+    groups = spice.side_by_side(*(partial(ring_levels, env, folder, group, indices, top, seconds)
+                                  for group, indices in RING_GROUPS.items()))
+    curves = []
+    for band in BANDS:
+        values = {}
+        for indices, group in zip(RING_GROUPS.values(), groups):
+            values.update(zip(indices, group[band]))
+        curves.append([values[index] for index in range(len(RING_LEVELS))])
     return curves
 
 
@@ -339,11 +367,11 @@ def detector_figures(table, vdd, up, down):
     }, error
 
 
-def transfer_errors():
-    """Phase errors in the order they are run, zero first and then each size lagging and leading."""
-    errors = [0.0]
-    for size in TRANSFER_ERRORS_PS:
-        errors += [size * 1e-12, -size * 1e-12]
+def transfer_errors(sizes=(0, *TRANSFER_ERRORS_PS)):
+    """Phase errors in the order they are run, zero once and each other size lagging and then leading."""
+    errors = []
+    for size in sizes:
+        errors += [0.0] if size == 0 else [size * 1e-12, -size * 1e-12]
     return errors
 
 
@@ -363,8 +391,8 @@ def stepped_clock(vdd, rises):
     return deck.wave([(time, level * vdd) for time, level in deck.steps(0, toggles)])
 
 
-def transfer_deck(env, lead):
-    ref, fb = transfer_rises(transfer_errors(), lead)
+def transfer_deck(env, lead, errors=None, name='transfer'):
+    ref, fb = transfer_rises(transfer_errors() if errors is None else errors, lead)
     stop = ref[-1] + 0.8 * PERIOD
     vectors = 'v(ref) v(fb) i(vprobe)'
     return '\n'.join([
@@ -376,20 +404,21 @@ def transfer_deck(env, lead):
         *deck.control(
             f'save {vectors}',
             f'tran 1p {stop:.15g} 0 {TRANSFER_TMAX:.15g}',
-            f'wrdata transfer.txt {vectors}',
+            f'wrdata {name}.txt {vectors}',
         ),
     ]) + '\n'
 
 
-def transfer_table(table, vdd, current):
-    """Pin error and charge per cycle of every point of the transfer run, in rising order of error.
+def transfer_table(table, vdd, current, errors=None):
+    """Pin error and charge per cycle of every point of a transfer run of the given errors, in rising order of error.
 
     current is the pump current that sets how closely the measured cycles of a point must agree.
     """
+    errors = transfer_errors() if errors is None else errors
     t = table['time']
     ref = measure.edges(t, table['v(ref)'], vdd / 2)
     fb = measure.edges(t, table['v(fb)'], vdd / 2)
-    cycles = TRANSFER_LEAD_IN + len(transfer_errors()) * (TRANSFER_SETTLING + TRANSFER_MEASURED)
+    cycles = TRANSFER_LEAD_IN + len(errors) * (TRANSFER_SETTLING + TRANSFER_MEASURED)
     if len(ref) != cycles:
         raise ValueError(f'the transfer run has {len(ref)} ref edges, not {cycles}')
     errors = measure.nearest_errors(ref, fb)
@@ -401,6 +430,25 @@ def transfer_table(table, vdd, current):
     return {
         'nsel': DETECTOR_SELECTION,
         'vctrl_v': MIDDLE,
+        'error_s': [float(value) for value in errors[order]],
+        'charge_c': [float(value) for value in charges[order]],
+    }
+
+
+def merged_transfer(tables):
+    """One transfer table from the tables of its parts, in rising order of error."""
+    if not tables:
+        raise ValueError('no transfer part to merge')
+    settings = {(table['nsel'], table['vctrl_v']) for table in tables}
+    if len(settings) != 1:
+        raise ValueError(f'the transfer parts were run at different settings {sorted(settings)}')
+    errors = np.concatenate([table['error_s'] for table in tables])
+    charges = np.concatenate([table['charge_c'] for table in tables])
+    order = np.argsort(errors)
+    nsel, vctrl = settings.pop()
+    return {
+        'nsel': nsel,
+        'vctrl_v': vctrl,
         'error_s': [float(value) for value in errors[order]],
         'charge_c': [float(value) for value in charges[order]],
     }
@@ -526,18 +574,29 @@ def block_runs(env, folder, seconds):
     return lpf, vctrl, currents, divider
 
 
+def run_table(text, folder, name, seconds):
+    spice.run(text, folder, name, seconds)
+    return measure.read_table(Path(folder) / f'{name}.txt')
+
+
 def detector_runs(env, folder, seconds):
-    """Tables of the detector and transfer runs, each with fb moved to cancel the skew of the inputs."""
+    """Table of the detector run and (table, errors) of each transfer part, fb moved to cancel the skew of the inputs.
+
+    The detector run and the transfer parts go side by side once the skew is known.
+    """
     spice.run(skew_deck(env), folder, 'skew', seconds)
     skew = input_skew(measure.read_table(folder / 'skew.txt'), env.vdd)
-    spice.run(detector_deck(env, -skew), folder, 'detector', seconds)
-    spice.run(transfer_deck(env, -skew), folder, 'transfer', seconds)
-    return measure.read_table(folder / 'detector.txt'), measure.read_table(folder / 'transfer.txt')
+    parts = {f'transfer_{part}': transfer_errors(sizes) for part, sizes in TRANSFER_PARTS.items()}
+    detector, *transfers = spice.side_by_side(
+        partial(run_table, detector_deck(env, -skew), folder, 'detector', seconds),
+        *(partial(run_table, transfer_deck(env, -skew, errors, name), folder, name, seconds)
+          for name, errors in parts.items()))
+    return detector, list(zip(transfers, parts.values()))
 
 
 def run_order(item):
-    name = item[0]
-    return RUN_ORDER.index(name) if name in RUN_ORDER else len(RUN_ORDER)
+    kind = item[0].split('_')[0]
+    return RUN_ORDER.index(kind) if kind in RUN_ORDER else len(RUN_ORDER)
 
 
 def characterise(env, folder, seconds=None):
@@ -550,7 +609,7 @@ def characterise(env, folder, seconds=None):
     seconds = {} if seconds is None else seconds
 
     timings = {}
-    (lpf, vctrl, currents, divider), (detector_table, transfer_run), curves = spice.side_by_side(
+    (lpf, vctrl, currents, divider), (detector_table, transfer_runs), curves = spice.side_by_side(
         partial(block_runs, env, folder, timings),
         partial(detector_runs, env, folder, timings),
         partial(ring_curves, env, folder, timings),
@@ -560,7 +619,8 @@ def characterise(env, folder, seconds=None):
     up = between(vctrl, currents['up'][2], MIDDLE)
     down = between(vctrl, currents['dn'][2], MIDDLE)
     detector, error = detector_figures(detector_table, env.vdd, up, down)
-    detector['transfer'] = transfer_table(transfer_run, env.vdd, (up + down) / 2)
+    detector['transfer'] = merged_transfer([transfer_table(table, env.vdd, (up + down) / 2, errors)
+                                            for table, errors in transfer_runs])
 
     return {
         'corner': env.corner,

@@ -612,3 +612,88 @@ def test_held_points_allow_a_share_of_the_charge_at_zero_error():
 def test_held_points_reject_bad_input(arguments):
     with pytest.raises(ValueError):
         extract.held_points(*arguments)
+
+
+# lanes of the ring and the transfer
+
+def test_ring_groups_hold_every_level_once():
+    levels = sorted(index for indices in bench.RING_GROUPS.values() for index in indices)
+    assert levels == list(range(len(bench.RING_LEVELS)))
+
+
+def ring_frequency(band, level):
+    return 1e9 * (1 + 0.12 * band) * (0.6 + level)
+
+
+def test_ring_curves_plan_each_level_from_the_band_before(monkeypatch):
+    plans = {}
+
+    def band_runs(env, folder, name, band, levels, bounds, seconds):
+        for level, bound in zip(levels, bounds):
+            plans[band, level] = bound
+        return [ring_frequency(band, level) for level in levels]
+
+    monkeypatch.setattr(bench, 'ring_band', band_runs)
+    curves = bench.ring_curves(None, 'unused', {})
+    assert curves == [[ring_frequency(band, level) for level in bench.RING_LEVELS] for band in bench.BANDS]
+
+    # the bounds are those of one band after another, level by level
+    top = ring_frequency(0, bench.RING_LEVELS[-1])
+    assert plans[0, bench.RING_LEVELS[-1]] == bench.RING_PROBE
+    assert plans[0, 0.5] == pytest.approx((top * bench.BAND0_SPAN, top * bench.RING_MARGIN))
+    for band in bench.BANDS[1:]:
+        for level in bench.RING_LEVELS:
+            before = ring_frequency(band - 1, level)
+            assert plans[band, level] == pytest.approx((before / bench.BAND_STEP_BOUND, before * bench.RING_MARGIN))
+    assert len(plans) == len(bench.BANDS) * len(bench.RING_LEVELS)
+
+
+def test_ring_curves_fail_with_a_lane(monkeypatch):
+    def band_runs(env, folder, name, band, levels, bounds, seconds):
+        if band == 7 and 1.25 in levels:
+            raise ValueError(f'band {band} gave no frequency at vctrl [1.25] V')
+        return [ring_frequency(band, level) for level in levels]
+
+    monkeypatch.setattr(bench, 'ring_band', band_runs)
+    with pytest.raises(ValueError, match='band 7'):
+        bench.ring_curves(None, 'unused', {})
+
+
+def test_transfer_parts_run_every_error_of_the_whole_once():
+    parts = [bench.transfer_errors(sizes) for sizes in bench.TRANSFER_PARTS.values()]
+    assert sorted(sum(parts, [])) == sorted(bench.transfer_errors())
+    assert parts[0] == bench.transfer_errors()[:len(parts[0])]
+
+
+def part(errors, charges, nsel=2, vctrl=bench.MIDDLE):
+    return {'nsel': nsel, 'vctrl_v': vctrl, 'error_s': errors, 'charge_c': charges}
+
+
+def test_merged_transfer_sorts_the_points_of_its_parts():
+    large = part([-500e-12, 500e-12], [-9e-15, 10e-15])
+    small = part([-20e-12, 0.0, 20e-12], [-0.3e-15, 0.4e-15, 1.1e-15])
+    for parts in ([small, large], [large, small]):
+        table = bench.merged_transfer(parts)
+        assert table['error_s'] == [-500e-12, -20e-12, 0.0, 20e-12, 500e-12]
+        assert table['charge_c'] == [-9e-15, -0.3e-15, 0.4e-15, 1.1e-15, 10e-15]
+        assert (table['nsel'], table['vctrl_v']) == (2, bench.MIDDLE)
+
+
+@pytest.mark.parametrize('parts', [[], [part([0.0], [1e-16]), part([2e-11], [1e-15], nsel=1)],
+                                   [part([0.0], [1e-16]), part([2e-11], [1e-15], vctrl=1.0)]])
+def test_merged_transfer_rejects_parts_that_do_not_match(parts):
+    with pytest.raises(ValueError):
+        bench.merged_transfer(parts)
+
+
+def test_transfer_table_of_a_part_takes_its_own_errors():
+    errors = bench.transfer_errors(bench.TRANSFER_PARTS['large'])
+    ref_rises, fb_rises = bench.transfer_rises(errors, 0.0)
+    stop = ref_rises[-1] + bench.PERIOD
+    t, ref = pulses(ref_rises, bench.PERIOD / 2, stop)
+    _, fb = pulses(fb_rises, bench.PERIOD / 2, stop)
+    run = {'time': t, 'v(ref)': ref, 'v(fb)': fb, 'i(vprobe)': np.zeros_like(t)}
+    table = bench.transfer_table(run, VDD, 40e-6, errors)
+    assert table['error_s'] == pytest.approx([-1000e-12, -500e-12, 500e-12, 1000e-12], abs=0.05e-12)
+    with pytest.raises(ValueError):
+        bench.transfer_table(run, VDD, 40e-6)

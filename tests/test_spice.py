@@ -2,7 +2,9 @@ import math
 import os
 import sys
 import threading
+import time
 from functools import partial
+from pathlib import Path
 
 import pytest
 
@@ -166,3 +168,24 @@ def test_run_records_no_time_for_a_failed_run(counter):
     with pytest.raises(RuntimeError, match='exited with 2'):
         spice.run(f'{SHORT} 2', counter, 'broken', seconds)
     assert seconds == {}
+
+
+def test_nested_runs_share_the_workers(tmp_path, monkeypatch):
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def fake_run(command, folder):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        (Path(folder) / command[-1]).write_text('done\n')
+        with lock:
+            running[0] -= 1
+        return 0, 0.0
+
+    monkeypatch.setattr(spice, '_processor_run', fake_run)
+    lanes = [partial(spice.side_by_side, *(partial(spice.run, '', tmp_path / f'lane{lane}', f'run{index}')
+                                           for index in range(3))) for lane in range(3)]
+    spice.side_by_side(*lanes)
+    assert most[0] == spice.WORKERS
