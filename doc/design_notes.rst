@@ -522,6 +522,11 @@ Closed transistor loop over the CI time
 
    In the CI sign-off run of commit 4375c1f, on eight cores with every bench at every corner in parallel, the loop bench took 13.0, 18.2 and 15.6 minutes of CPU at tt, ss and ff, the model bench 10.6, 9.9 and 12.3, the gate bench 3.8, 3.3 and 4.3, and the vco bench 11, 9 and 16. The spec stage of that run took 1329 s and the fault stage, which reruns the model, cp and logic benches with each planted fault, 1310 s, so the whole of ``.ci/run`` took about 46 minutes against the 30-minute aim.
 
+Characterisation in series in the loop bench
+   With the extracted cell the loop bench at tt took 76.5 minutes of CPU on 8 loaded cores, of which the characterisation took 1783 s, the settling run 1341 s and the two held runs with the transistor run about 1430 s (``signoff sim signoff/aurtx.toml loop --corner tt`` by hand, extracted cell). The characterisation took 18.1 minutes of wall time. Its transfer run alone took 13.5 minutes after the skew and detector runs, and its 17 ring runs 11.5 minutes as one chain of bands. Each ring level is bounded by the same level of the band before it, so the low and the high levels now run as two lanes. The transfer runs in three parts beside the detector run once the skew is known, each part from its own two lead-in cycles at the middle level, and spice.run holds one semaphore of four runs for the whole bench. The characterisation then took 12.4 minutes of wall time and 1713 s of CPU, the same CPU within the load's spread. The ring curves and every other part of the fit came out identical, as did the five transfer points of the first part, which set the detector gain. The other eight points moved by at most 0.016 fC, 0.11 % at -100 ps, since their parts start at the middle level and not after the charge of the points before them. The settling, held and transistor decks were then identical, and so was every loop figure that they give.
+
+   The settling run was not shortened. At tt its error still moved from -4.9 to -6.0 ps over its last ten cycles, so a shorter run would read the wander and the lock voltage earlier in that tail. The two held runs stay in series, since the second starts from the frequency that the first reads and the first from the settling run's lock voltage.
+
 Detector paired fb with the next reference edge in the settling run
    At ff in the first CI run vctrl fell from 0.916 to about 0.56 V within 25 ns of the release from preset, and the loop slipped a cycle. A 110 ns rerun of the tt settling deck with the detector and pump nodes saved showed the cause. The fitted divider raised fb at its first count, 0.7 ns after time zero and before the first reference edge, so the detector paired each fb edge with the following reference edge and held DN for about 17 ns of every held cycle. At release the pump sank its full current until the next reference edge, and vctrl fell 110 mV in 5 ns at tt, although the bench had set the reference 1.15 ns ahead of fb. The transistor divider is still held by rst at that time, so this was a fault of the fitted stand-in. The detector's state when the controller releases hold after a search has not been examined. The fitted divider now holds fb low through its first two counts, and two reference edges reach the detector before the first fb edge, which clears any state that the detector took at the operating point. The same rerun then gave a 1 ns UP pulse at release and vctrl rose 20 mV. The ff settling run now rises 27 mV at release and slips no cycle.
 
@@ -576,7 +581,7 @@ Benches loaded ifix with the old ring input
 Characterisation
 ----------------
 
-The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each band's runs are bounded by the band before it, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step.
+The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each level's run is bounded by the same level of the band before it, so the five low and the four high levels run as two lanes side by side, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step. The detector's charge against error runs in three parts beside the detector run, and no bench has more than four ngspice runs under way.
 
 Ring runs dominate the time
    In the model bench at tt the ngspice runs of the characterisation took 244 s of wall time, 178 s of it in the 17 ring runs (``signoff sim signoff/aurtx.toml model --corner tt`` on 8 loaded cores, schematic). A run of ``python3 -m benches.characterise`` at ss with the same ngspice settings took 254 s of processor time, 189 s of it in the ring runs. An operating point of the ring deck costs about 0.16 s of the roughly 10 s that each band takes, and starting ngspice about 2 s.
