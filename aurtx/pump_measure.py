@@ -48,6 +48,20 @@ def first_rise(t, v, level, start, stop):
     return float(times[0])
 
 
+def idle_at(t, v, level, times, name):
+    """Fail unless v lies below level at each of times, interpolated between samples."""
+    t, v = _waveform(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) == 0 or not np.all(np.isfinite(times)):
+        raise ValueError(f'no finite times to check {name} at')
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise ValueError(f'a time to check {name} at lies outside the record')
+    levels = np.interp(times, t, v)
+    asserted = times[levels >= level]
+    if len(asserted):
+        raise ValueError(f'{name} is asserted at {asserted[0]:g} s, where the detector should be idle')
+
+
 def offset(net_charge, icp, error):
     """Phase offset of the detector and pump at zero error, in seconds.
 

@@ -145,8 +145,12 @@ def drivers(env, ref_rises, fb_rises):
 
 
 def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, stop, max_step, vectors, *, cell,
-                  reset_start=False):
-    """pfd driving the pump with its buffer, references and filter, the filter's current through vcharge."""
+                  hold=False, start=None, data='transient.txt'):
+    """pfd driving the pump with its buffer, references and filter, the filter's current through vcharge.
+
+    hold keeps the pump on hold throughout, and start maps nodes to the volts that the
+    operating point holds them at.
+    """
     if cell not in CELLS:
         raise ValueError(f'no detector and pump deck for cell {cell}')
     separate = cell == 'pfd'
@@ -160,7 +164,7 @@ def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, sto
         *drivers(env, ref_rises, fb_rises),
         '',
     ]
-    pins = {'nsel0': selection & 1, 'nsel1': selection >> 1, 'hold': 0, 'preset': 0, 'pd': 0}
+    pins = {'nsel0': selection & 1, 'nsel1': selection >> 1, 'hold': int(hold), 'preset': 0, 'pd': 0}
     for name, level in pins.items():
         lines.append(deck.logic_input(name, deck.wave([(0, level * env.vdd)])).rstrip())
     wires = {**(OUTPUT_WIRES if separate else {}), **WIRES}
@@ -177,19 +181,11 @@ def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, sto
         deck.ring_fix_input('ifix'),
         *(f'cwire_{net} {net} 0 {load}' for net, load in wires.items() if net not in ('ref', 'fb')),
         f'.ic v(vctrl)={vctrl:.6g} v(xlpf.c1top)={vctrl:.6g}',
-    ]
-
-    # a flip-flop of the detector can settle either way at the operating point, and a run that
-    # starts with dn asserted holds the off-side node near 1.6 V, from which the buffer is still
-    # slewing in the first measured cycle
-    if reset_start:
-        lines.append(f'.nodeset v(up)=0 v(upb)={env.vdd:g} v(dn)=0 v(dnb)={env.vdd:g}')
-
-    lines += [
+        *(f'.ic v({node})={volts:.6g}' for node, volts in (start or {}).items()),
         '',
         *deck.control(
             f'tran 1p {stop:.6g} 0 {max_step:.6g}',
-            f'wrdata transient.txt {" ".join(vectors)}',
+            f'wrdata {data} {" ".join(vectors)}',
         ),
     ]
     return '\n'.join(lines) + '\n'

@@ -18,6 +18,10 @@ SETTLING = 1
 MEASURED = 1
 MAX_STEP = 20e-12
 
+# the lead-in ends once ref and fb have fallen again, as they are at the start of the run
+LEAD_IN_STOP = pfd.FIRST_EDGE + 0.6 * pfd.PERIOD
+OUTPUTS = ('up', 'upb', 'dn', 'dnb')
+
 # nets of the extracted cell that belong to one of its blocks alone
 GROUPS = ('detector', 'pump')
 PREFIXES = {'detector': pfd.DETECTOR_PREFIX, 'pump': 'xcp_'}
@@ -105,6 +109,52 @@ def mismatch_alone(text, group=None):
     return '\n'.join(lines) + '\n', kept
 
 
+def detector_nodes(text):
+    """The detector's nets in the pfdcp cell as the bench names them, outputs first, without inputs or supplies.
+
+    The extracted cell keeps the detector's nets flat under their prefix, and its schematic
+    holds them inside the pfd instance.
+    """
+    text = re.sub(r'\n\+', ' ', text)
+    cells = {match.group(1).lower(): match.group(0).splitlines()
+             for match in re.finditer(r'(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b', text)}
+    if 'pfdcp' not in cells:
+        raise ValueError('the netlist holds no pfdcp cell')
+    schematic = any(re.match(r'(?i)xpfd\s', line) for line in cells['pfdcp'])
+    if schematic and 'pfd' not in cells:
+        raise ValueError('the pfdcp cell holds a pfd instance, but the netlist no pfd cell')
+    cell = cells['pfd' if schematic else 'pfdcp']
+    ports = {word.lower() for word in cell[0].split()[2:]}
+
+    nets = set()
+    for line in cell[1:]:
+        words = line.split()
+        models = [index for index, word in enumerate(words) if word.lower().startswith(KIT)]
+        if not words or not words[0].lower().startswith('x') or not models:
+            continue
+        terminals = [word.lower() for word in words[1:models[0]]]
+        if schematic or device_group(terminals) == 'detector':
+            nets.update(net for net in terminals if net not in ports)
+    if not nets:
+        raise ValueError('the pfdcp cell holds no inner detector net')
+    prefix = 'xpfdcp.xpfd.' if schematic else 'xpfdcp.'
+    return [*OUTPUTS, *(prefix + net for net in sorted(nets))]
+
+
+def cleared_state(table, vdd, nodes):
+    """Each node's level at the end of the lead-in, once UP and DN are idle there."""
+    t = table['time']
+    for name in ('up', 'dn'):
+        pump_measure.idle_at(t, table[f'v({name})'], vdd / 2, [t[-1]], f'v({name}) after the lead-in')
+    levels = {}
+    for node in nodes:
+        level = float(table[f'v({node})'][-1])
+        if not -0.5 <= level <= vdd + 0.5:
+            raise ValueError(f'v({node}) ends the lead-in at {level} V, outside the supply')
+        levels[node] = level
+    return levels
+
+
 def sweep_deck(env, header):
     lines = [
         *deck.head('pump up and down currents over the lock range', header, env.netlist, deck.STANDARD_CELLS),
@@ -147,11 +197,13 @@ def worst_point(env, header, folder):
 
 
 def cycle_figures(table, vdd, measured, icp):
-    """Offset, charge, pin error and pulse widths over the measured cycles of a zero-error run."""
+    """Offset, charge, pin error and pulse widths over the measured cycles of a zero-error run.
+
+    UP and DN must be idle at the start of the run and where each measured cycle begins.
+    """
     t = table['time']
     for name in ('v(up)', 'v(dn)'):
-        if table[name][0] > vdd / 2:
-            raise ValueError(f'{name} is asserted at the start of the run')
+        pump_measure.idle_at(t, table[name], vdd / 2, [t[0], *(measured - pfd.PERIOD / 4)], name)
     ref_pins, fb_pins = pfd.cycle_edges(table, vdd, measured)
     errors = fb_pins - ref_pins
     charges = np.array([pump_measure.charge(t, table['i(vcharge)'], rise - pfd.PERIOD / 4, rise + 0.75 * pfd.PERIOD)
@@ -202,11 +254,25 @@ def main(argv=None):
     selection, vctrl, mismatch, icp = worst_point(env, nominal, folder)
     advance = pfd.fb_advance(env, nominal, folder)
 
+    # the detector's flip-flops may power up set, and an operating point with UP or DN on runs
+    # the off-side node to a rail. the detector therefore first takes one ref and fb edge with
+    # the pump on hold, as in the controller's preset, and the run starts from the levels that
+    # edge leaves on its nets.
+    nodes = detector_nodes(Path(cells.netlist).read_text())
+    first = np.array([pfd.FIRST_EDGE])
+    text = pfd.detector_deck(cells, env.header, 'pfd first edges with the pump on hold', first, first - advance,
+                             vctrl, selection, LEAD_IN_STOP, MAX_STEP, [f'v({node})' for node in nodes],
+                             cell='pfdcp', hold=True, data='lead_in.txt')
+    if options.mismatch:
+        text = mismatch_alone(text)[0]
+    spice.run(text, folder, 'lead_in')
+    start = cleared_state(measure.read_table(folder / 'lead_in.txt'), env.vdd, nodes)
+
     rises = pfd.edge_times(SETTLING + MEASURED)
     stop = rises[-1] + 0.76 * pfd.PERIOD
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)']
     text = pfd.detector_deck(cells, env.header, 'pfd and pump at zero phase error', rises, rises - advance,
-                             vctrl, selection, stop, MAX_STEP, vectors, cell='pfdcp', reset_start=True)
+                             vctrl, selection, stop, MAX_STEP, vectors, cell='pfdcp', start=start)
     if options.mismatch:
         text = mismatch_alone(text)[0]
     spice.run(text, folder, 'transient')

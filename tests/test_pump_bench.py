@@ -128,19 +128,87 @@ def test_nominal_header_rejects_a_missing_or_repeated_switch(tmp_path):
         pump.nominal_header(env, tmp_path)
 
 
-def test_cycle_figures_reject_a_detector_that_starts_asserted():
+@pytest.mark.parametrize('name', ['v(up)', 'v(dn)'])
+def test_cycle_figures_reject_a_detector_that_starts_asserted(name):
     table, measured = zero_error_run(260e-12, 230e-12, 5e-12)
-    table['v(dn)'][:1000] = VDD
-    with pytest.raises(ValueError):
+    table[name][:1000] = VDD
+    with pytest.raises(ValueError, match='asserted'):
         pump.cycle_figures(table, VDD, measured, 40e-6)
 
 
-def detector_text(cell, reset_start=False):
+def test_cycle_figures_reject_an_output_set_as_a_measured_cycle_begins():
+    table, measured = zero_error_run(260e-12, 230e-12, 5e-12, cycles=3)
+    begin = measured[1] - pfd.PERIOD / 4
+    table['v(up)'] = np.where(np.abs(table['time'] - begin) < 1e-9, VDD, table['v(up)'])
+    with pytest.raises(ValueError, match='asserted'):
+        pump.cycle_figures(table, VDD, measured, 40e-6)
+
+
+NODES = ['up', 'dn', 'xpfdcp.xpfd_ref_q', 'xpfdcp.xpfd_fb_qb']
+
+
+def lead_in(up_clears_at):
+    """A lead-in whose UP powered up set and clears at up_clears_at, with DN pulsing once."""
+    t = np.linspace(0, 14e-9, 1401)
+    up = np.where(t < up_clears_at, VDD, 0.0)
+    dn = logic(t, [2.4e-9], [300e-12])
+    return {'time': t, 'v(up)': up, 'v(dn)': dn, 'v(xpfdcp.xpfd_ref_q)': up * 0.1,
+            'v(xpfdcp.xpfd_fb_qb)': np.linspace(VDD, 1.79, len(t))}
+
+
+def test_cleared_state_is_the_end_of_the_lead_in():
+    state = pump.cleared_state(lead_in(2.7e-9), VDD, NODES)
+    assert list(state) == NODES
+    assert state == pytest.approx({'up': 0.0, 'dn': 0.0, 'xpfdcp.xpfd_ref_q': 0.0, 'xpfdcp.xpfd_fb_qb': 1.79})
+
+
+@pytest.mark.parametrize('name', ['v(up)', 'v(dn)'])
+def test_cleared_state_rejects_an_output_still_set(name):
+    table = lead_in(2.7e-9)
+    table[name][-5:] = VDD
+    with pytest.raises(ValueError, match='asserted'):
+        pump.cleared_state(table, VDD, NODES)
+
+
+def test_cleared_state_rejects_a_missing_or_garbled_node():
+    table = lead_in(2.7e-9)
+    with pytest.raises(KeyError):
+        pump.cleared_state(table, VDD, NODES + ['xpfdcp.xpfd_rst'])
+    for level in (np.nan, 5.0):
+        table['v(xpfdcp.xpfd_ref_q)'][-1] = level
+        with pytest.raises(ValueError):
+            pump.cleared_state(table, VDD, NODES)
+
+
+def test_detector_nodes_of_the_extracted_cell():
+    nodes = pump.detector_nodes((CASES / 'pump_cells.spice').read_text())
+    assert nodes == ['up', 'upb', 'dn', 'dnb', 'xpfdcp.xpfd_fb_b', 'xpfdcp.xpfd_ref_a', 'xpfdcp.xpfd_ref_q']
+
+
+def test_detector_nodes_of_the_schematic_cell():
+    nodes = pump.detector_nodes((CASES / 'pump_cells_schematic.spice').read_text())
+    assert nodes == ['up', 'upb', 'dn', 'dnb', 'xpfdcp.xpfd.a']
+
+
+def test_detector_nodes_reject_a_netlist_without_the_cells():
+    text = (CASES / 'pump_cells.spice').read_text()
+    with pytest.raises(ValueError, match='no pfdcp'):
+        pump.detector_nodes(text.replace('.subckt pfdcp ', '.subckt nocell '))
+    schematic = (CASES / 'pump_cells_schematic.spice').read_text()
+    with pytest.raises(ValueError, match='no pfd cell'):
+        pump.detector_nodes(schematic.replace('.subckt pfd ', '.subckt nocell '))
+    detector = ('X0 ', 'X1 ', 'X6 ', '+ ')
+    without = '\n'.join(line for line in text.splitlines() if not line.startswith(detector))
+    with pytest.raises(ValueError, match='no inner detector net'):
+        pump.detector_nodes(without)
+
+
+def detector_text(cell, **options):
     env = spice.Environment(header='header.spice', netlist='blocks/divm.spice', folder='run', corner='tt',
                             vdd=1.71, temp=27.0)
     rises = pfd.edge_times(2)
     return pfd.detector_deck(env, env.header, 'detector and pump', rises, rises, 0.875, 2, 50e-9, 5e-12,
-                             ['v(up)'], cell=cell, reset_start=reset_start)
+                             ['v(up)'], cell=cell, **options)
 
 
 def instances(text, name):
@@ -168,13 +236,26 @@ def test_detector_deck_keeps_the_schematics_apart_on_request():
     assert 'cwire_dnb dnb 0 5f' in lines
 
 
+def source(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f'v{name} '))
+
+
 @pytest.mark.parametrize('cell', ['pfdcp', 'pfd'])
-def test_detector_deck_sets_the_reset_start_before_the_control_block(cell):
-    lines = detector_text(cell, reset_start=True).splitlines()
-    nodesets = [line for line in lines if line.startswith('.nodeset')]
-    assert nodesets == ['.nodeset v(up)=0 v(upb)=1.71 v(dn)=0 v(dnb)=1.71']
-    assert lines.index(nodesets[0]) < lines.index('.control')
-    assert not any(line.startswith('.nodeset') for line in detector_text(cell).splitlines())
+def test_detector_deck_holds_the_pump_on_request(cell):
+    assert source(detector_text(cell, hold=True), 'hold') == 'vhold hold_src 0 dc 1.71'
+    assert source(detector_text(cell), 'hold') == 'vhold hold_src 0 dc 0'
+    assert source(detector_text(cell, hold=True), 'preset') == 'vpreset preset_src 0 dc 0'
+
+
+@pytest.mark.parametrize('cell', ['pfdcp', 'pfd'])
+def test_detector_deck_starts_from_the_given_levels(cell):
+    lines = detector_text(cell, start={'up': 0.0, 'xpfdcp.xpfd_ref_q': 1.7999}, data='lead_in.txt').splitlines()
+    levels = [line for line in lines if line.startswith('.ic')]
+    assert levels == ['.ic v(vctrl)=0.875 v(xlpf.c1top)=0.875', '.ic v(up)=0', '.ic v(xpfdcp.xpfd_ref_q)=1.7999']
+    assert lines.index(levels[-1]) < lines.index('.control')
+    assert 'wrdata lead_in.txt v(up)' in lines
+    assert not any(line.startswith('.nodeset') for line in lines)
+    assert [line for line in detector_text(cell).splitlines() if line.startswith('.ic')] == levels[:1]
 
 
 @pytest.mark.parametrize('cell', ['nocell', 'cp', ''])

@@ -165,3 +165,45 @@ def test_width_bounds_in_either_order():
 def test_width_bounds_rejects_garbled(up, down):
     with pytest.raises(ValueError):
         pump_measure.width_bounds(up, down)
+
+
+def set_then_pulsed():
+    """An output set from the start until 1 ns, then one pulse from 5 to 5.3 ns, 1.8 V high."""
+    t = np.array([0.0, 1.0, 1.01, 5.0, 5.01, 5.3, 5.31, 10.0]) * 1e-9
+    v = np.array([1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    return t, v
+
+
+def test_idle_at_passes_once_the_output_has_cleared():
+    t, v = set_then_pulsed()
+    pump_measure.idle_at(t, v, 0.9, [2e-9, 4.9e-9, 8e-9], 'v(up)')
+
+
+@pytest.mark.parametrize('times', [[0.5e-9], [2e-9, 5.1e-9], [5.1e-9, 2e-9], [1.004e-9]])
+def test_idle_at_fails_where_the_output_is_set(times):
+    t, v = set_then_pulsed()
+    with pytest.raises(ValueError, match=r'v\(dn\) is asserted'):
+        pump_measure.idle_at(t, v, 0.9, times, 'v(dn)')
+
+
+def test_idle_at_reads_between_samples():
+    t, v = set_then_pulsed()
+    pump_measure.idle_at(t, v, 0.9, [1.006e-9], 'v(up)')
+    with pytest.raises(ValueError):
+        pump_measure.idle_at(t, v, 0.9, [1.004e-9], 'v(up)')
+
+
+@pytest.mark.parametrize('times', [[], [math.nan], [-1e-9], [11e-9], [[2e-9]]])
+def test_idle_at_rejects_times_it_cannot_read(times):
+    t, v = set_then_pulsed()
+    with pytest.raises(ValueError):
+        pump_measure.idle_at(t, v, 0.9, times, 'v(up)')
+
+
+def test_idle_at_rejects_a_garbled_record():
+    t, v = set_then_pulsed()
+    v[3] = math.nan
+    with pytest.raises(ValueError):
+        pump_measure.idle_at(t, v, 0.9, [2e-9], 'v(up)')
+    with pytest.raises(ValueError):
+        pump_measure.idle_at(t[:-1], v, 0.9, [2e-9], 'v(up)')
