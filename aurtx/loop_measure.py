@@ -37,13 +37,37 @@ def edges_around(edges, centres, half_width):
 
 
 def cycle_slips(ref_edges, fb_edges, period):
-    """Cycles gained or lost, counted as the fb edges in each reference period beyond or short of one.
+    """Cycles slipped from the first reference edge to the last, each paired with an fb edge within half a period.
 
-    A lost cycle leaves a reference edge with no fb edge within half a period, and a gained one leaves
-    another with two, so both count once.
+    A three-state detector takes an error of up to a whole period in either direction, so a slip is an
+    edge that arrives while the detector already holds the output of that input, and the edge is lost.
+    The count is the larger of those lost edges and of the cycles gained or lost between the first and
+    the last pair, which also counts a cycle that a glitch or a dropped edge moved without a lost edge.
     """
-    counts = edges_around(fb_edges, ref_edges, period / 2)
-    return int(np.sum(np.abs(counts - 1)))
+    ref_edges = _values(ref_edges, 'reference edges')
+    fb_edges = _values(fb_edges, 'fb edges')
+    if not period > 0:
+        raise ValueError(f'period {period} is not positive')
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError('edge times do not advance')
+    partners = []
+    for edge in (ref_edges[0], ref_edges[-1]):
+        near = np.flatnonzero(np.abs(fb_edges - edge) < period / 2)
+        if len(near) != 1:
+            raise ValueError(f'the reference edge at {edge:g} s has {len(near)} fb edges within half a period, not one')
+        partners.append(int(near[0]))
+    net = (partners[1] - partners[0]) - (len(ref_edges) - 1)
+
+    # an ideal detector from the first pair on: +1 holds UP, -1 holds DN
+    fb_span = fb_edges[partners[0]:partners[1] + 1]
+    events = sorted([(edge, 1) for edge in ref_edges] + [(edge, -1) for edge in fb_span])
+    state = lost = 0
+    for _, step in events:
+        if state == step:
+            lost += 1
+        else:
+            state += step
+    return max(lost, abs(net))
 
 
 def edge_errors(ref_edges, fb_edges):

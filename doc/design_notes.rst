@@ -133,10 +133,12 @@ Offset sigma split between the detector and the pump on the drawn cell
 
    On the first drawing the pump's part was the larger, mostly from the current units' bottom devices of 2 and 6 um\ :sup:`2`, which set each unit's current. Four times their area at the same W/L, with wider steering and hold switches, halved the pump's part in charge at tt (1.86 to 0.95 fC). The worst point moved from N = 16 to N = 12, where Icp is three quarters as large, so in picoseconds the pump's part fell by a third. The wider switches moved the pulse widths by under 1 ps, and the cell grew from 23,351 to 27,800 um\ :sup:`2`. After the resize the detector is the larger part at every corner, and the two are within the 12 % uncertainty of a 20-sample sigma of each other. The resized extraction has more devices in another order, so each device takes another draw for the same seed, and the detector's part moved from 41.7 to 36.8 ps at tt with no change to the detector. The cp rows still hold (``cp`` bench at tt, ss and ff).
 
-   With the redrawn detector (27085b5) and the resized pump the sigma at ss fell to 31.2 ps. The loop designed again for the drawn cell's gain (c9cebb4) then took the units from 5 to 3.25 uA, and the sigma rose to 60.4 ps at ss while ff read 27.3 ps (``signoff sim`` by hand). The part of the offset charge that the detector's edges and the switches set does not scale with Icp, so in picoseconds it grows as Icp falls. At tt 2 of the 20 samples stopped with UP asserted at the start of the run, so that corner has no figure. Why the nodeset no longer holds those two draws was not found. The row and the static phase goal stay on the pending list, with the three drawings of the cell, the pump resize and this redrawing as their attempts.
+   With the redrawn detector (27085b5) and the resized pump the sigma at ss fell to 31.2 ps. The loop designed again for the drawn cell's gain (c9cebb4) then took the units from 5 to 3.25 uA, and the sigma rose to 60.4 ps at ss while ff read 27.3 ps (``signoff sim`` by hand). The part of the offset charge that the detector's edges and the switches set does not scale with Icp, so in picoseconds it grows as Icp falls. At tt 2 of the 20 samples stopped with UP asserted at the start of the run, so that corner has no figure. Why the nodeset no longer holds those two draws was not found. The row and the static phase goal stay on the pending list, with the three drawings of the cell, the pump resize and this redrawing as their attempts. The units then went back to 5 uA with the filter's impedance scaled by 0.65 (see Loop designed again for the drawn cell's gain), and with the bench's lead-in (see Detector starting with DN asserted) the sigma over the 20 samples read 20.08, 31.47 and 13.83 ps at tt, ss and ff (``signoff sim signoff/aurtx.toml pump --corner X`` by hand on d7f0978, extracted cell). With the loop's static phase of -17.47, -15.19 and -7.73 ps from the loop bench of the same commit, the static phase goal comes to 17.47 + 3 x 31.47 = 111.9 ps against 150, and both left the pending list.
 
 Detector starting with DN asserted
    The detector's flip-flops can settle either way at the operating point. In one of the group draws above DN started asserted, the off-side node sat near 1.6 V, and the buffer was still slewing it back 20 ns later, so that draw read 609 ps. The transient now guides up, upb, dn and dnb to their reset levels by a nodeset, and the bench fails when UP or DN starts asserted. The same draw then read 2.5 ps, and the 60 samples at tt, ss and ff were unchanged.
+
+   On the drawn cell with the loop designed for its gain, 2 of the 20 samples at tt still started with UP asserted, since a nodeset only guides the operating point and those draws settled with a flip-flop set. The bench now runs a short lead-in first: one ref and fb edge pair reaches the detector with the pump on hold, as in the controller's preset, and the zero-error run starts from the levels that this edge leaves on every inner net of the detector, set by ``.ic``. The bench fails when UP or DN is still set at the end of the lead-in, at the start of the run or where a measured cycle begins. All 20 samples at tt then ran, with a sigma of 20.08 ps (``signoff sim signoff/aurtx.toml pump --corner tt`` by hand, extracted cell, 5 uA units).
 
 Offset moved by the detector's output wiring
    The benches now simulate the pfdcp cell wherever the detector drives the pump, and its schematic carries no wiring on up, upb, dn and dnb, where 5 fF estimates stood before. The nominal offset at tt then moved from -8.3 to -15.9 ps and the pulse widths by under 1.3 ps, while the sigma over the 20 samples went from 29.5 to 29.3 ps (``pump`` bench, schematic, ``signoff sim`` at tt by hand). The same deck with the four 5 fF loads put back read -8.3 ps again, so the shift comes from those loads alone. The offset is therefore sensitive to the wiring of the detector's outputs, which the extracted cell will carry. The ``loop`` bench at tt moved with it, static phase from 16.78 to 20.51 ps, lock wander from 1.75 to 0.91 ps and model agreement from 2.3 to 1.5 %, while the ``model`` bench read the same phase margin, bandwidths and jitter and the ``gate`` bench the same shortest phase as before (schematic, ``signoff sim`` at tt by hand, before and after the cell).
@@ -538,6 +540,9 @@ Detector paired fb with the next reference edge in the settling run
 Model static phase offset
    The model's static phase differed from the transistors' by 96.7 ps at tt, and model_error_pct read 18.8 % (loop bench at tt, run by hand). At ff the offset was 97.6 ps and the whole difference of the trajectories 18.7 %. Most of it came from the starts of the two trajectories. The transistor step run started at the settling run's lock voltage, found on the fitted tuning curve, where the transistor ring ran off frequency, so its ten cycles before the step drifted from 24 to 66 ps at tt and from 9 to 119 ps at ff. The model started from the same voltage, away from its own lock, and drifted the other way (to -47 ps at tt). The whole transistor run from preset settles to 14.1 ps at tt, against 0.7 ps of the model (1.2 ps at ss and 19.7 ps at ff, against -12.5 ps and 6.7 ps), and the detector bench's zero-error charge is 0.40 fC at 0.875 V and 0.39 fC at 1.13 V at ss over 20 cycles, so neither the charge nor its vctrl dependence accounts for a 100 ps offset. The remaining 13 ps at tt was not traced.
    Three changes were made. The transistor run now measures its ring's frequency in a held run and moves vctrl once along the fit's ring gain before it starts. The model first runs 400 reference cycles into its own lock. model_error_pct compares the two responses to the step, each less its own mean over the ten cycles before it, and the whole difference is printed as ``model_error_with_static_pct``. Before the vctrl correction, the step-only comparison read 5.8 % at tt (recomputed from that run's saved trajectories), 11.3 % at ss and 15.9 % at ff, and at ff most of it was the transistor run's drift before the step. With it, the transistor run starts at 0.7034 V at tt and 0.8821 V at ff, within 0.3 mV and 0.1 mV of the whole runs' lock, and its ring is 98, 97 and 79 ppm off at tt, ss and ff. model_error_pct then reads 2.2 % at tt, 2.5 % at ss and 3.4 % at ff, the whole difference 5.5 %, 6.9 % and 5.0 %, and the model's static phase lies 19.9 ps, 26.5 ps and 9.2 ps below the transistors' (``signoff sim signoff/aurtx.toml loop --corner tt``, schematic, run by hand).
+
+Cycle slips counted at half a period
+   With the loop designed again at 5 uA units the loop bench at tt read two cycle slips in its settling run from preset (``signoff sim signoff/aurtx.toml loop --corner tt`` by hand on d7f0978). The search keeps the slowest band still at or above the target count at the preset level, so the loop starts up to one band step fast. At tt band 3 locks at 0.678 V against the preset's 0.875 V, and fb ran from 1.0 ns late to about 10.1 ns early before the loop pulled it back. The count took each reference period with other than one fb edge within half a period as a slip, so an error past half a period read as one period with none and one with two. A three-state detector takes an error of up to a whole period, and an ideal detector run over the same edges loses none of them. The count now runs that detector over the edges from the first pair to the last, and takes the larger of the edges it loses and the cycles gained or lost between those two pairs, so a dropped or extra fb edge still counts. Its tests hold an error that passes half a period and returns (no slip), a cycle lost and regained (two) and a cycle lost and held (one), each in both directions. The same tt run then reads no slip, as do the ss and ff runs, whose errors peaked at 3.3 and 1.9 ns. The peak of 0.51 of a reference period at tt leaves about half of the detector's range for acquisition from preset.
 
 Step correction read after the pump had started
    The worst-point run at ff printed ``step_correct = 0`` with a correction of +2.59 mV. vctrl was read at the moved reference edge, after the DN pulse from the earlier fb edge had already pulled it down, and then recovered through R1. The correction is now taken from the edge before the step, which gives -6.1 mV on the same run.

@@ -309,6 +309,43 @@ def test_cycle_slips_count_lost_and_gained_cycles():
     assert loop_measure.cycle_slips(ref, slow, PERIOD) == 1
 
 
+def pulled_in(errors):
+    """Reference edges, the fb edges that lie errors after them, and one fb edge a period after the last."""
+    ref = 20e-9 + PERIOD * np.arange(len(errors))
+    fb = ref + np.asarray(errors)
+    return ref, np.append(fb, fb[-1] + PERIOD)
+
+
+@pytest.mark.parametrize('sign', [1, -1])
+def test_cycle_slips_take_an_error_past_half_a_period_that_returns_as_no_slip(sign):
+    # fb runs fast from 1 ns late to 10.5 ns early and is pulled back, as from the preset at tt
+    errors = sign * np.concatenate([np.linspace(1e-9, -10.5e-9, 12), np.linspace(-10.5e-9, 0.0, 30)[1:]])
+    ref, fb = pulled_in(errors)
+    assert np.any(loop_measure.edges_around(fb, ref, PERIOD / 2) != 1)
+    assert loop_measure.cycle_slips(ref, fb, PERIOD) == 0
+
+
+@pytest.mark.parametrize('sign', [1, -1])
+def test_cycle_slips_count_a_cycle_lost_and_regained_as_two(sign):
+    # fb falls 25 ns behind, a lost cycle, then runs to 5 ns ahead of its first place, a regained one;
+    # the detector loses one edge of each input, and no cycle is net
+    lag = sign * np.concatenate([np.linspace(0.0, 25e-9, 20), np.linspace(25e-9, -5e-9, 25)[1:],
+                                 np.linspace(-5e-9, 0.0, 5)[1:]])
+    ref, fb = pulled_in(lag)
+    assert loop_measure.cycle_slips(ref, fb, PERIOD) == 2
+    # held at 25 ns the lost cycle stands
+    ref, fb = pulled_in(np.append(lag[:20], lag[19]))
+    assert loop_measure.cycle_slips(ref, fb, PERIOD) == 1
+
+
+def test_cycle_slips_reject_a_last_edge_without_its_fb_edge():
+    ref, fb = locked_edges()
+    with pytest.raises(ValueError, match='not one'):
+        loop_measure.cycle_slips(ref, fb[fb < ref[-1] - PERIOD / 2], PERIOD)
+    with pytest.raises(ValueError, match='not one'):
+        loop_measure.cycle_slips(ref, fb[fb > ref[0] + PERIOD / 2], PERIOD)
+
+
 @pytest.mark.parametrize('ref, fb, period', [
     (np.array([]), np.array([1e-9]), PERIOD),
     (np.array([1e-9, np.nan]), np.array([1e-9]), PERIOD),
