@@ -1,4 +1,6 @@
 import argparse
+import fcntl
+import hashlib
 import json
 import time
 from functools import partial
@@ -638,6 +640,62 @@ def characterise(env, folder, seconds=None):
         'divider': {'delay_s': {str(key): value for key, value in divider.items()}},
         'sources': {'netlist': project_path(env.netlist), 'header': project_path(env.header)},
     }
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# fits made by one bench and read by another bench of the same run at the same corner
+FIT_STORE = ROOT / 'build' / 'fits'
+
+
+def source_digest(env):
+    """Digest of what a characterisation reads: the header, the netlist, the corner's settings and this code.
+
+    Comment lines of the header and the netlist are left out, since each bench's netlist names its
+    bench in a comment.
+    """
+    digest = hashlib.sha256()
+    for path in (env.header, env.netlist):
+        lines = Path(path).read_text().splitlines()
+        digest.update('\n'.join(line for line in lines if not line.lstrip().startswith('*')).encode())
+        digest.update(b'\0')
+    digest.update(f'{env.corner} {env.vdd!r} {env.temp!r}'.encode())
+    code = sorted([*ROOT.glob('aurtx/*.py'), *ROOT.glob('model/*.py'), ROOT / 'benches' / 'characterise.py'])
+    for path in code:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def shared_characterise(env, folder, seconds=None, store=FIT_STORE):
+    """The corner's fit, made once for the benches that ask for it with the same inputs.
+
+    The first bench to ask characterises into its own folder while it holds a lock on the store, and
+    a bench that asks with the same digest waits for the lock and reads that fit. seconds receives
+    the processor time of the runs that made the fit, wherever they ran. A stored fit that cannot be
+    read fails the bench.
+    """
+    key = source_digest(env)
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    made = store / f'{key}.json'
+    with open(store / f'{key}.lock', 'w') as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if made.exists():
+            record = json.loads(made.read_text())
+            if not isinstance(record, dict) or not {'folder', 'seconds', 'fit'} <= record.keys():
+                raise ValueError(f'the stored fit {made} lacks its folder, times or fit')
+            print(f'fit read from {made}, made by the characterisation in {record["folder"]} from the same inputs')
+            if seconds is not None:
+                seconds.update(record['seconds'])
+            return record['fit']
+        own = {}
+        data = characterise(env, folder, own)
+        partial_file = made.with_suffix('.part')
+        partial_file.write_text(json.dumps({'folder': project_path(folder), 'seconds': own, 'fit': data}) + '\n')
+        partial_file.replace(made)
+        if seconds is not None:
+            seconds.update(own)
+        return data
 
 
 def project_path(path):

@@ -14,6 +14,8 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 MODULUS = {0: 12, 1: 14, 2: 16}
 LOCK_WINDOW = (0.6, 1.15)
+# the specification's vctrl window, inside which each band's lock is sought
+VCTRL_WINDOW = (0.45, 1.3)
 VECTORS = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
 FITTED = ("vco", "div2", "divm")
 SETTLING_BLOCKS = "transistor pfd, cp, ota, lpf, bias, iref and clkout; ring and dividers behavioural, fitted"
@@ -214,11 +216,11 @@ def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=Non
     return np.concatenate(edges) + origin
 
 
-def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, step_max):
-    """Transistor pfd, pump and filter with the fitted ring and dividers, from the filter's own preset."""
-    texts = fitted_blocks(fit_data, band, nsel)
-    netlist = netlist_with(environment, folder, texts)
+def settling_plan(fit, band, nsel, start_error):
+    """Reference edges, release and length of the settling run, from the model's own settling from preset.
 
+    The plan also gives the model's static phase at lock, from which the transistor run starts.
+    """
     # fb edges of the held ring, whose phase starts at zero, from the fitted divider's third count on
     frequency = fit.frequency(band, fit.preset_v)
     modulus = fit.modulus(nsel)
@@ -237,7 +239,20 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
     settle_time = ref_model[len(ref_model) - len(errors_model) + settled] - release
     duration = min(6e-6, max(1e-6, settle_time + 14 * PERIOD))
     count = int((release + duration - lead_edges[0]) / PERIOD)
-    ref_edges = lead_edges[0] + PERIOD * np.arange(count)
+    return {
+        "ref_edges": lead_edges[0] + PERIOD * np.arange(count),
+        "release": release,
+        "settle_time": settle_time,
+        "duration": duration,
+        "static_phase": measure.static_phase(errors_model),
+    }
+
+
+def settling_run(environment, folder, fit_data, band, nsel, plan, step_max):
+    """Transistor pfd, pump and filter with the fitted ring and dividers, from the filter's own preset."""
+    texts = fitted_blocks(fit_data, band, nsel)
+    netlist = netlist_with(environment, folder, texts)
+    ref_edges, release = plan["ref_edges"], plan["release"]
 
     # the gate stays closed through acquire, as the controller drives it
     name = "settling"
@@ -261,8 +276,8 @@ def settling_run(environment, folder, fit, fit_data, band, nsel, start_error, st
         "errors": errors,
         "vctrl": window_mean(table, "v(xpll.vctrl)", ref_edges[-11], ref_edges[-1]),
         "preset_vctrl": float(table["v(xpll.vctrl)"][0]),
-        "model_settle_s": settle_time,
-        "duration": duration,
+        "model_settle_s": plan["settle_time"],
+        "duration": plan["duration"],
         "slips": loop_measure.cycle_slips(ref_edges, fb_all, PERIOD),
         "cpu": cpu,
         "steps": len(table["time"]),
@@ -387,11 +402,11 @@ def compare_model(folder, fit, band, nsel, vctrl, result, step, run):
 
 
 def characterised(environment, folder):
-    from benches.characterise import characterise
+    from benches.characterise import shared_characterise
     from model.fit import Fit
 
     folder = Path(folder)
-    data = characterise(environment, folder / "characterise")
+    data = shared_characterise(environment, folder / "characterise")
     path = folder / "fit.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return data, Fit.from_dict(data), path
@@ -418,7 +433,17 @@ def two_runs(environment, folder, nsel, start_error, step_max):
     report("band", band, "{}", "cold start")
     print(f"cold_start_cpu_s = {children_cpu() + own_cpu() - clock:.1f}")
 
-    settling = settling_run(environment, folder, fit, data, band, nsel, start_error, step_max)
+    # the transistor run starts in lock at the fit's lock voltage and the model's static phase, so
+    # it runs beside the settling run instead of after it
+    plan = settling_plan(fit, band, nsel, start_error)
+    lock_vctrl = fit.lock_vctrl(nsel, band, *VCTRL_WINDOW)
+    if lock_vctrl is None:
+        raise ValueError(f"band {band} of the fit does not reach N times the reference inside {VCTRL_WINDOW} V")
+    print(f"fit lock: {lock_vctrl:.4f} V in band {band}, model static phase {plan['static_phase'] * 1e12:.2f} ps")
+    settling, result = spice.side_by_side(
+        lambda: settling_run(environment, folder, data, band, nsel, plan, step_max),
+        lambda: transistor_run(environment, folder, fit, band, nsel, lock_vctrl, plan["static_phase"], STEP,
+                               "closed", step_max))
     errors = settling["errors"]
     print(f"settling run: {SETTLING_BLOCKS}, N of {MODULUS[nsel]}, band {band}, from the filter's preset at "
           f"{settling['preset_vctrl']:.4f} V, {settling['duration'] * 1e6:.2f} us")
@@ -432,9 +457,6 @@ def two_runs(environment, folder, nsel, start_error, step_max):
     print(f"settling_steps = {settling['steps']}")
     print(f"settling_cpu_s = {settling['cpu']:.1f}")
 
-    vctrl = settling["vctrl"]
-    result = transistor_run(environment, folder, fit, band, nsel, vctrl, measure.static_phase(errors), STEP,
-                            "closed", step_max)
     print_transistor(result, fit, band, nsel, STEP, "closed")
     report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
     print(f"closed_steps = {result['steps']}")
