@@ -17,11 +17,29 @@ def read_csv(path):
     return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
 
 
+REFERENCE_PERIOD = 20e-9
+
+
+def unwrapped(errors, period=REFERENCE_PERIOD):
+    """Errors paired with the nearest fb edge, moved by whole periods so that no step between finite
+    neighbours exceeds half a period; a nan, a reference edge without an fb edge, stays nan."""
+    errors = np.asarray(errors, dtype=float)
+    if not period > 0 or errors.ndim != 1:
+        raise ValueError(f"cannot unwrap {errors.shape} errors over a period of {period}")
+    result = errors.copy()
+    finite = np.flatnonzero(np.isfinite(errors))
+    shift = 0.0
+    for before, after in zip(finite[:-1], finite[1:]):
+        shift -= period * np.round((errors[after] + shift - result[before]) / period)
+        result[after] = errors[after] + shift
+    return result
+
+
 def lock(folder, output, caption, prefix):
     errors = read_csv(folder / f"{prefix}_lock.csv")
     vctrl = read_csv(folder / f"{prefix}_vctrl.csv")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    top.plot(errors["ref_edge_s"] * 1e6, errors["phase_error_s"] * 1e12, ".-", markersize=3)
+    top.plot(errors["ref_edge_s"] * 1e6, unwrapped(errors["phase_error_s"]) * 1e12, ".-", markersize=3)
     top.set_ylabel("phase error (ps)")
     top.grid(True, alpha=0.3)
     bottom.plot(vctrl["time_s"] * 1e6, vctrl["vctrl_v"])

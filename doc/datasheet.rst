@@ -289,7 +289,7 @@ Each figure is marked with what its bench simulated:
 
 The sign-off's own table calls every figure of the analog top schematic, because it judges the analog top as a configuration of kind models. The netlist column gives what each bench simulated.
 
-The lock rows come from two runs of the loop bench at each corner. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump, filter and references on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. The transistor run has every block on transistors, starts at the transistor ring's own lock, and applies a 600 ps reference step that the model repeats.
+The lock rows come from two runs of the loop bench at each corner. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump, filter and references on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. The transistor run has every block on transistors, starts in lock at the transistor ring's own lock voltage, found from the fit's lock voltage by two held runs, and at the model's static phase, and applies a 600 ps reference step that the model repeats. It runs beside the settling run. The loop and model benches at one corner share one characterisation of the blocks.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -327,27 +327,27 @@ Plots
 .. figure:: lock_tt.png
    :alt: phase error and vctrl against time from preset to lock
 
-   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of 2cc8a6c, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
+   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of 123babf, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
 
 .. figure:: step_response.png
    :alt: phase error of the transistor loop and of the model around a reference step
 
-   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 2cc8a6c, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
+   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 123babf, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
 
 .. figure:: tuning_tt.png
    :alt: ring frequency against vctrl in each band
 
-   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of 2cc8a6c (schematic).
+   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of 123babf (schematic).
 
 .. figure:: phase_noise.png
    :alt: output phase noise by source
 
-   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench of the CI sign-off run of 2cc8a6c (model, with the detector and pump fitted from the extracted pfdcp cell), whose jitter estimate there is 8.40 ps.
+   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench of the CI sign-off run of 123babf (model, with the detector and pump fitted from the extracted pfdcp cell), whose jitter estimate there is 8.49 ps.
 
 .. figure:: pfdcp_layout.png
    :alt: layout of the pfdcp cell
 
-   The pfdcp cell as drawn by its layout script at commit 48709a9, pictured by ``make layout-picture``, with the detector drawn for its wiring (27085b5) and the pump's larger current units. Five strips of an n row and a p row face their routing channels, the supplies run on two spines at the left, and the two MIM capacitors of the off-side buffer sit at the upper right.
+   The pfdcp cell as drawn by its layout script at commit 123babf, pictured by ``make layout-picture``, with the detector drawn for its wiring (27085b5), the pump's larger current units and its reference diode of one 5 uA unit. Five strips of an n row and a p row face their routing channels, the supplies run on two spines at the left, and the two MIM capacitors of the off-side buffer sit at the upper right.
 
 Corner crossings
 ----------------
@@ -411,14 +411,14 @@ Area
    :start-after: .. begin area
    :end-before: .. end area
 
-The cell is 189.4 by 123.3 um and holds the detector, the pump, the off-side buffer and its two MIM capacitors. The other analog blocks are not drawn yet, so no area is given for the whole analog top or for the controller.
+The cell is 225.4 by 122.3 um and holds the detector, the pump, the off-side buffer and its two MIM capacitors. The other analog blocks are not drawn yet, so no area is given for the whole analog top or for the controller.
 
 CI time
 -------
 
-The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. CI aims at 30 minutes for the whole run.
+The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. CI aims at 30 minutes for the whole run, and must stay under 60.
 
-In the CI run of 2cc8a6c on eight cores the spec stage of ``aurtx`` took 49.1 minutes (2944 s), ended by the vco run at ss and -40 C, and its fault stage 11.5 minutes (689 s), since the model bench now runs its independent ngspice runs side by side, so ``aurtx`` alone took about 61 minutes and the whole run, with ``signoff/pfdcp.toml``, about 70 minutes. The paragraph below and the generated tables are those of the earlier run. In the CI run of ce51489 on eight cores the spec stage of ``aurtx`` took 38.6 minutes and its fault stage 21.8 minutes, and ``.ci/run`` as a whole took 60.1 minutes (3608 s), twice the aim. The spec stage is held by the CPU that its benches need at three corners, about 300 CPU-minutes on eight cores: the loop bench takes 21 to 27 minutes a corner, the vco bench 12 to 19 minutes a run over four runs, the model bench 11 to 13 minutes a corner, and the pump's 60 mismatch runs and the other benches the rest, so the vco run at ss and -40 C started 26 minutes into the stage and ended it. The fault stage is held by its planted filter fault, whose row ``phase_margin`` reruns the model bench with its characterisation at each corner (21 minutes), while the pump fault takes 3 minutes and the logic fault under one. The CI's own run of ``signoff/pfdcp.toml`` in that clone was cut short at its DRC by the end of a working session, so its figures here come from ``signoff run signoff/pfdcp.toml`` run again in the same clean clone of ce51489, where its spec stage took 6.3 minutes.
+In the CI run of 123babf on eight cores ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. The spec stage of ``aurtx`` took 45.4 minutes (2727 s) and its fault stage 8.2 minutes (490 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 24.3 minutes (1459 s). In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 35 to 39 minutes a corner, still ends the spec stage: its characterisation takes 11 to 13 minutes of CPU and its settling run 22 to 27 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin aurtx bench times
@@ -441,28 +441,41 @@ Every row that is not met, and every part not built yet, stands on the pending l
    :start-after: .. begin open items
    :end-before: .. end open items
 
-The drawn detector accounts for most of the missed rows. Its devices were sized with no wiring on its inner nets, and the extracted cell carries about 50 fF on each reset net and about 24 fF on each of up, upb, dn and dnb. Its coincident pulses at zero error therefore widen from about 230 ps on the schematic to about 590 ps at tt, which misses the pulse-width row and raises the pump's offset sigma and the transfer's gain error. Up and upb also leave the detector strip farther from the steering switches on longer trunks than dn and dnb, which misses the delay-match row. Three drawings are recorded, each measured on its extracted cell with ``signoff sim`` by hand:
+The detector drawn for its wiring (27085b5), with the pump's 5 uA units, meets every detector row on the extracted cell but one. At ss UP rises 20.36 ps before DN, 0.36 ps past the limit, because up and upb still leave the detector strip farther from the steering switches on longer trunks than dn and dnb. The pump's offset sigma reads 20.08, 31.47 and 13.83 ps at tt, ss and ff, the static phase goal 139.1 ps and the transfer's gain error 14.4 % at ss and -40 C. The design notes (Detector drawn for its wiring) record each drawing and sizing with its figures; the main steps are:
 
 .. list-table::
    :header-rows: 1
 
-   * - drawing (commit)
-     - pump offset sigma at tt (ps)
+   * - drawing (run)
+     - wider pulse at tt, ss, ff (ps)
+     - UP rise minus DN rise at tt, ss, ff (ps)
+     - pump offset sigma at tt, ss, ff (ps)
      - gain error at ss and -40 C (%)
-   * - trunks beside the widest strip (7bf1774)
-     - 65.9
-     - not run
-   * - drivers beside the flip-flop copies and short trunks (244dc29, the current drawing)
-     - 62.4
-     - 32.46
-   * - the same with the detector's set devices and reset driver doubled (4fca50e, not kept)
-     - 57.4
-     - 22.72
+   * - first drawing (CI of ce51489)
+     - 594, 808, 446
+     - 41.1, 25.0, 54.0
+     - 67.3, 87.5, 50.3
+     - 32.5
+   * - redrawn for its wiring, ref copy's series device narrowed (27085b5, by hand)
+     - 288.5, 347.9, 237.9
+     - -7.00, -19.19, 0.49
+     - ss 31.2
+     - 10.9
+   * - the same with the loop designed again at 3.25 uA units (c9cebb4, by hand)
+     - 
+     - -7.0, -20.65, 0.5
+     - tt not measured (2 samples started set), ss 60.4, ff 27.3
+     - 
+   * - 5 uA units with the filter's impedance scaled by 0.65 (CI of 123babf)
+     - 287.5, 346.8, 236.9
+     - -7.92, -20.36, -0.14
+     - 20.08, 31.47, 13.83
+     - 14.4
 
-The third drawing met the transfer row at ss and -40 C but raised the transfer's error to 102 % at tt and 197 % at ff, so it was not kept. On the schematic the same rows read 29.3 ps and 18.18 %. The fix still to be made is a detector drawn for its wiring, with shared diffusion to shorten its nets, drivers sized for the extracted loads, and the steering switches placed between the two detector strips so that up and dn travel alike.
+The static phase row is read in the loop bench's transistor run, which now starts at the fit's lock voltage and the model's static phase (-37.2, -69.1 and -19.4 ps at tt, ss and ff) so that it runs beside the settling run. Its error still moves over the ten cycles that the row reads, from -44.5 to -1.5 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff, so the row's -16.96, -44.73 and -16.18 ps and the goal's 139.1 ps are readings of that transient. In the CI run of e2d555c, which started the same run from the settling run's lock, the error stood flat after its first cycle at -17.3, -15.2 and -7.7 ps. A start that the fit gets right is an open item.
 
-The oscillator's Kvco/f and band-step rows are budgets of the plan, not the specification's rows. Kvco/f is the product of the ring's exponent, d ln f / d ln I, and the converter's d ln I / d vctrl. The exponent falls from about 0.65 to 0.3 with current and spreads by 1.65 across bands and corners at the same vctrl, while the converter's slope at a given vctrl is shared by every band and set by resistors, so no converter can hold Kvco/f inside the budget's ratio of 1.66 at every corner. Three converters were tried, and the best, a square-law branch beside the follower with a heavier ring, met the budget at tt but read 0.261 to 0.568 /V over the three corners and raised the jitter estimate to 14.3 ps at tt. The two Kvco/f rows are therefore recorded as out of reach of this ring, with their attempts. The band-step row is within reach with a heavier ring (4.45 to 8.37 % at tt), which also raises the widest loop bandwidth, so it waits for the loop to be designed again for the drawn detector's transfer. The design notes give the analysis and every attempt. The loop meets its margin and bandwidth rows over today's spread, and every frequency from 600 to 800 MHz is still reached by two adjacent bands.
+The oscillator's Kvco/f and band-step rows are budgets of the plan, not the specification's rows. Kvco/f is the product of the ring's exponent, d ln f / d ln I, and the converter's d ln I / d vctrl. The exponent falls from about 0.65 to 0.3 with current and spreads by 1.65 across bands and corners at the same vctrl, while the converter's slope at a given vctrl is shared by every band and set by resistors, so no converter can hold Kvco/f inside the budget's ratio of 1.66 at every corner. Three converters were tried, and the best, a square-law branch beside the follower with a heavier ring, met the budget at tt but read 0.261 to 0.568 /V over the three corners and raised the jitter estimate to 14.3 ps at tt. The two Kvco/f rows are therefore recorded as out of reach of this ring, with their attempts. The band-step row is within reach with a heavier ring (4.45 to 8.37 % at tt), which also raises Kvco/f and with it the widest loop bandwidth, which is 2.820 MHz at ff against 3 with the loop designed again for the drawn cell (CI run of 123babf), so the heavier ring was not taken. The design notes give the analysis and every attempt. The loop meets its margin and bandwidth rows over today's spread, and every frequency from 600 to 800 MHz is still reached by two adjacent bands.
 
 The other items are parts of the verification. The whole transistor loop from preset takes more than 30 minutes of CPU a corner, so CI runs the specification's two-run form, and the whole run and the run at the pump's worst point are make targets whose results are recorded by hand. A power-up with the ring stopped high is not forced clean by the gate's timer, although one run at tt came up clean.
 
-Only the two Kvco/f rows are recorded as out of reach. In the run of ce51489 their ``out_of_reach`` entries held each attempt as a sentence, where the sign-off reads the names of three attempt records, so the run measured both rows but judged each as an error, which the tables above give as not judged. Since f217ea1 the entries name the three records, each with its change, its figures and its diff, under ``doc/attempts``. The detector has three recorded drawings, but its analysis names a fix still to be made, so its rows stay pending and block a release, as does the band-step row.
+Only the two Kvco/f rows are recorded as out of reach, each with three attempt records under ``doc/attempts``. The delay-match row and the band-step row stay pending and block a release.

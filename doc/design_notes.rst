@@ -522,7 +522,7 @@ Loop designed again for the drawn cell's gain
 
    The gain rose with the lower current, since the part of the charge that the detector's edges set does not scale with Icp. The narrowest loop at ss, 0.772 MHz against 0.7, and the widest at ff, 2.865 MHz against 3, have the least room. The planted filter fault now halves the 55.11 um of R1.
 
-   The lower Icp doubled the pump's offset sigma in picoseconds (60.4 ps at ss, see the offset split above), since the charge that the detector's edges set stays the same while the slope falls. The loop gain depends on Icp times the filter's impedance, so the units went back to 5 uA and the filter's impedance was scaled by 0.65 instead. R1 is 8.43 kOhm (35.44 um), C1 28 units (51.0 pF) and C2 1.48 pF (26.9 um square). The preset divider's legs are 0.62 of their former length and its switches wider in proportion, so the C1 node still settles from preset in 670 ns at ss (``cp`` bench at ss, schematic, by hand), against 1081 ns with the former divider. At 5 uA the detector gain falls to 1.36, 1.31 and 1.31 at tt, ss and ff, because the edge-set charge is a smaller share of the slope. The model bench read 61.21 degrees and 0.904 to 2.587 MHz at tt with R1 at 9.1 kOhm, and 63.45 and 59.42 degrees and 0.768 to 1.750 and 1.172 to 2.897 MHz at ss and ff with R1 at 8.7 kOhm, with jitter of 8.16, 9.29 and 8.50 ps (``signoff sim signoff/aurtx.toml model``, extracted cell, by hand). R1 was then set to 8.43 kOhm to centre the narrowest loop at ss and the widest at ff between their limits. The same fits with R1 scaled in the loop analysis give 59.8, 62.7 and 58.6 degrees and 0.854 to 2.416, 0.749 to 1.700 and 1.146 to 2.816 MHz (model, from the fits of those runs). The pump bench at ss then read a sigma of 31.46 ps over its 20 samples (``signoff sim signoff/aurtx.toml pump --corner ss``, extracted cell, by hand), against 60.4 ps with the 3.25 uA units. C1 grows by 10 units of 900 um\ :sup:`2`. The planted filter fault now halves the 35.44 um of R1.
+   The lower Icp doubled the pump's offset sigma in picoseconds (60.4 ps at ss, see the offset split above), since the charge that the detector's edges set stays the same while the slope falls. The loop gain depends on Icp times the filter's impedance, so the units went back to 5 uA and the filter's impedance was scaled by 0.65 instead. R1 is 8.43 kOhm (35.44 um), C1 28 units (51.0 pF) and C2 1.48 pF (26.9 um square). The preset divider's legs are 0.62 of their former length and its switches wider in proportion, so the C1 node still settles from preset in 670 ns at ss (``cp`` bench at ss, schematic, by hand), against 1081 ns with the former divider. At 5 uA the detector gain falls to 1.36, 1.31 and 1.31 at tt, ss and ff, because the edge-set charge is a smaller share of the slope. The model bench read 61.21 degrees and 0.904 to 2.587 MHz at tt with R1 at 9.1 kOhm, and 63.45 and 59.42 degrees and 0.768 to 1.750 and 1.172 to 2.897 MHz at ss and ff with R1 at 8.7 kOhm, with jitter of 8.16, 9.29 and 8.50 ps (``signoff sim signoff/aurtx.toml model``, extracted cell, by hand). R1 was then set to 8.43 kOhm to centre the narrowest loop at ss and the widest at ff between their limits. The same fits with R1 scaled in the loop analysis give 59.8, 62.7 and 58.6 degrees and 0.854 to 2.416, 0.749 to 1.700 and 1.146 to 2.816 MHz (model, from the fits of those runs). The pump bench at ss then read a sigma of 31.46 ps over its 20 samples (``signoff sim signoff/aurtx.toml pump --corner ss``, extracted cell, by hand), against 60.4 ps with the 3.25 uA units. C1 grows by 10 units of 900 um\ :sup:`2`. The planted filter fault now halves the 35.44 um of R1. In the CI run of 123babf the model bench read 59.78, 62.78 and 58.61 degrees and 0.853 to 2.413, 0.752 to 1.707 and 1.147 to 2.820 MHz at tt, ss and ff (model, extracted cell), within 0.1 degree and 0.01 MHz of the scaled analysis.
 
 Closed transistor loop over the CI time
    The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``make loop-full CORNER=tt``. The two-run bench first took 61 minutes of CPU at ss, with 15 in the characterisation and 38 in the settling run. With the faster characterisation and the two held runs that set the transistor run's start, it took 17.6, 17.0 and 16.5 minutes at tt, ss and ff (``bench_cpu_s`` of ``signoff sim signoff/aurtx.toml loop --corner tt``, run by hand on 8 shared cores), of which the characterisation took 4.9, 4.0 and 5.4, the settling run 8.9, 8.2 and 6.6, and the transistor run with its held runs 3.9, 4.5 and 4.8. The same tt settling run took 495 and 536 s in two runs of nearly the same steps, so these times move by about 10 % with the load. The settling run's transistor detector, pump and clkout need about 47 time points a nanosecond at the 25 ps limit. A 50 ps limit cut a 1.1 us stretch of the tt settling run from 52078 to 41692 points and from 226 to 173 s, and moved no phase error by more than 2.2 ps, so the error control and not the limit sets most of the steps. The limit stays at 25 ps, since the wander at lock has not been run at 50 ps.
@@ -533,6 +533,11 @@ Characterisation in series in the loop bench
    With the extracted cell the loop bench at tt took 76.5 minutes of CPU on 8 loaded cores, of which the characterisation took 1783 s, the settling run 1341 s and the two held runs with the transistor run about 1430 s (``signoff sim signoff/aurtx.toml loop --corner tt`` by hand, extracted cell). The characterisation took 18.1 minutes of wall time. Its transfer run alone took 13.5 minutes after the skew and detector runs, and its 17 ring runs 11.5 minutes as one chain of bands. Each ring level is bounded by the same level of the band before it, so the low and the high levels now run as two lanes. The transfer runs in three parts beside the detector run once the skew is known, each part from its own two lead-in cycles at the middle level, and spice.run holds one semaphore of four runs for the whole bench. The characterisation then took 12.4 minutes of wall time and 1713 s of CPU, the same CPU within the load's spread. The ring curves and every other part of the fit came out identical, as did the five transfer points of the first part, which set the detector gain. The other eight points moved by at most 0.016 fC, 0.11 % at -100 ps, since their parts start at the middle level and not after the charge of the points before them. The settling, held and transistor decks were then identical, and so was every loop figure that they give.
 
    The settling run was not shortened. At tt its error still moved from -4.9 to -6.0 ps over its last ten cycles, so a shorter run would read the wander and the lock voltage earlier in that tail. The two held runs stay in series, since the second starts from the frequency that the first reads and the first from the settling run's lock voltage.
+
+Sign-off over 60 minutes
+   The CI run of e2d555c took 61.1 minutes on eight cores and 411 minutes of user CPU. Its ``aurtx`` spec stage took 3059 s and its fault stage 548 s, with ``signoff/pfdcp.toml`` beside it (spec stage 1291 s). The loop bench ended the spec stage after 49.1, 49.5 and 43.1 minutes of wall time at tt, ss and ff, since its characterisation (11 to 12 minutes), its settling run (19 to 27 minutes of CPU) and its held and transistor runs (11 to 14 minutes) ran one after another. The model bench characterised the same blocks at the same corner again, 5.6 to 6.1 minutes of wall time a corner. The transistor run now starts in lock at the fit's lock voltage and the model's static phase, so it runs beside the settling run, and the first of the two benches to ask for a corner's fit makes it while the other waits and reads it (see Characterisation). The tt loop bench then read the same settling figures, and in the transistor run a static phase of -16.96 ps against -17.47, a model error of 5.8 % against 3.5 and a correction of -4.05 mV against -4.07, with 16 ring cycles in every fb cycle (``signoff sim signoff/aurtx.toml loop --corner tt`` by hand on 123babf, extracted cell). The CI run of 123babf then took 54.5 minutes, its spec stage 2727 s and its fault stage 490 s, with the loop bench 35 to 39 minutes a corner and the model bench 2.4 to 2.7.
+
+   The transistor run's new start cost the static phase reading its settling. The model's static phase at lock is -37.2, -69.1 and -19.4 ps at tt, ss and ff, far from the transistor loop's own, and the error still moved over the ten cycles before the step, from -44.5 to -1.5 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff (CI run of 123babf). The row read -16.96, -44.73 and -16.18 ps and the goal 139.1 ps, against -17.47, -15.19 and -7.73 ps and 111.9 ps in the CI run of e2d555c, where the same run started from the settling run's lock and its error stood flat after the first cycle. The start is to come from a static phase that the fit gets right, or the run is to read the row only once its error has settled; a longer run before the step costs 19 to 26 s of CPU a cycle (CI run of 123babf). The item stands on the pending list.
 
 Detector paired fb with the next reference edge in the settling run
    At ff in the first CI run vctrl fell from 0.916 to about 0.56 V within 25 ns of the release from preset, and the loop slipped a cycle. A 110 ns rerun of the tt settling deck with the detector and pump nodes saved showed the cause. The fitted divider raised fb at its first count, 0.7 ns after time zero and before the first reference edge, so the detector paired each fb edge with the following reference edge and held DN for about 17 ns of every held cycle. At release the pump sank its full current until the next reference edge, and vctrl fell 110 mV in 5 ns at tt, although the bench had set the reference 1.15 ns ahead of fb. The transistor divider is still held by rst at that time, so this was a fault of the fitted stand-in. The detector's state when the controller releases hold after a search has not been examined. The fitted divider now holds fb low through its first two counts, and two reference edges reach the detector before the first fb edge, which clears any state that the detector took at the operating point. The same rerun then gave a 1 ns UP pulse at release and vctrl rose 20 mV. The ff settling run now rises 27 mV at release and slips no cycle.
@@ -591,7 +596,7 @@ Benches loaded ifix with the old ring input
 Characterisation
 ----------------
 
-The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each level's run is bounded by the same level of the band before it, so the five low and the four high levels run as two lanes side by side, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step. The detector's charge against error runs in three parts beside the detector run, and no bench has more than four ngspice runs under way.
+The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each level's run is bounded by the same level of the band before it, so the five low and the four high levels run as two lanes side by side, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step. The detector's charge against error runs in three parts beside the detector run, and no bench has more than four ngspice runs under way. The loop and model benches at one corner share one fit: the first to ask characterises while it holds a lock on ``build/fits``, and the other waits and reads the fit stored there under a digest of the header, the netlist without its comment lines, the corner's settings and the code. The two netlists differ only in the comment that names the bench.
 
 Ring runs dominate the time
    In the model bench at tt the ngspice runs of the characterisation took 244 s of wall time, 178 s of it in the 17 ring runs (``signoff sim signoff/aurtx.toml model --corner tt`` on 8 loaded cores, schematic). A run of ``python3 -m benches.characterise`` at ss with the same ngspice settings took 254 s of processor time, 189 s of it in the ring runs. An operating point of the ring deck costs about 0.16 s of the roughly 10 s that each band takes, and starting ngspice about 2 s.

@@ -167,11 +167,11 @@ Review of the controller, the model and the drawn cell
    * - E1
      - The model and the loop analysis took the drawn detector as an ideal gain, while the extracted cell delivers 1.2 to 1.5 times Icp times the error at small errors.
      - serious
-     - The characterisation measures the cell's charge per cycle against error, both signs, from 20 ps to 1 ns, the edge model takes each pulse pair's charge from it and the loop analysis uses its small-error slope. With that gain ``phase_margin`` and ``bandwidth_max`` missed at tt and ff, so the loop was designed again (Icp 0.65 times, R1 1.1 times, C2 0.7 times, design notes, Loop designed again for the drawn cell's gain).
-     - ``model`` bench prints ``detector_gain`` and takes its margin and bandwidth rows from the fitted transfer; ``tests/test_model.py`` gives the analysis a transfer of gain 1.2 and checks the crossover against the loop equation. In the CI run of 2cc8a6c (spec stage, extracted cell) the bench reads a detector gain of 1.46, 1.42 and 1.40, a least margin of 59.84, 62.84 and 58.55 degrees and bandwidths of 0.874 to 2.472, 0.772 to 1.753 and 1.166 to 2.865 MHz at tt, ss and ff, so both rows are met, and ``model_agreement`` reads 2.6, 5.2 and 2.5 %.
+     - The characterisation measures the cell's charge per cycle against error, both signs, from 20 ps to 1 ns, the edge model takes each pulse pair's charge from it and the loop analysis uses its small-error slope. With that gain ``phase_margin`` and ``bandwidth_max`` missed at tt and ff, so the loop was designed again, first with Icp 0.65 times, R1 1.1 times and C2 0.7 times, and then, since the lower Icp doubled the pump's offset sigma in time, with the 5 uA units and the filter's impedance scaled by 0.65 instead: R1 8.43 kOhm, C1 51.0 pF and C2 1.48 pF (design notes, Loop designed again for the drawn cell's gain).
+     - ``model`` bench prints ``detector_gain`` and takes its margin and bandwidth rows from the fitted transfer; ``tests/test_model.py`` gives the analysis a transfer of gain 1.2 and checks the crossover against the loop equation. In the CI run of 123babf (spec stage, extracted cell) the bench reads a detector gain of 1.357, 1.316 and 1.310, a least margin of 59.78, 62.78 and 58.61 degrees and bandwidths of 0.853 to 2.413, 0.752 to 1.707 and 1.147 to 2.820 MHz at tt, ss and ff, so both rows are met, and ``model_agreement`` reads 5.8, 6.4 and 3.1 %.
    * - E2
      - The transistor half of the two-run lock proof gated nothing.
      - serious
-     - The locked rows ``loop_count_low``, ``loop_count_high``, ``loop_fb_per_ref_low``, ``loop_fb_per_ref_high``, ``loop_correction_sign`` and ``loop_cycle_slips`` hold the loop bench's counts at every corner. The slips are counted as fb edges beyond or short of one in each reference period.
-     - ``loop`` bench at tt, ss and ff; ``tests/test_loop_measure.py`` fails a correction of the wrong sign and a miscounted cycle. In the CI run of 2cc8a6c (spec stage, loop bench with the extracted cell) every corner reads 16 ring cycles in every fb cycle, one fb edge at each reference edge, a correction of the right sign (-4.83, -5.39 and -4.08 mV at tt, ss and ff) and no cycle slip, so the six rows are met.
+     - The locked rows ``loop_count_low``, ``loop_count_high``, ``loop_fb_per_ref_low``, ``loop_fb_per_ref_high``, ``loop_correction_sign`` and ``loop_cycle_slips`` hold the loop bench's counts at every corner. The slips are counted as the edges that an ideal three-state detector loses over the settling run, or the cycles gained or lost net between its first and last pairs if that is more (design notes, Cycle slips counted at half a period).
+     - ``loop`` bench at tt, ss and ff; ``tests/test_loop_measure.py`` fails a correction of the wrong sign and a miscounted cycle. In the CI run of 123babf (spec stage, loop bench with the extracted cell) every corner reads 16 ring cycles in every fb cycle, one fb edge at each reference edge, a correction of the right sign (-4.05, -5.11 and -3.81 mV at tt, ss and ff) and no cycle slip, so the six rows are met. ``tests/test_loop_measure.py`` also holds an error that passes half a period and returns, which the settling run at tt shows, as no slip.
 

@@ -18,26 +18,30 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 2cc8a6c, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block benches that the same bench runs at that corner, with the pump and detector taken from the extracted cell. The datasheet gives the same figures row by row, generated from that run.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 123babf, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. The loop and model benches at one corner share one characterisation: the first to ask makes it, and the other reads it from `build/fits`, keyed by a digest of the netlist, the corner and the code. The datasheet gives the same figures row by row, generated from that run.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 1.15 | 0.63 | 1.19 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
-| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1041 | 1033 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −15.7 | −15.3 | −14.2 | extracted pfdcp, loop transistor run |
-| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`, missed) | ≤ 50 ps | 39.8 (18 of 20 samples) | 60.4 | 27.3 | extracted pfdcp, pump |
-| static phase plus three pump sigmas (goal, missed) | ≤ 150 ps |  | 196.5 | 
-| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.6 | 5.2 | 2.5 | model and extracted pfdcp, loop |
-| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 59.8 | 62.8 | 58.6 | model |
-| loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.87 to 2.47 | 0.77 to 1.75 | 1.17 to 2.86 | model |
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.83 | 0.93 | 0.69 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1039 | 1031 | loop settling run |
+| ring cycles in each fb cycle, fb edges at each reference edge (`loop_count_low`, `loop_count_high`, `loop_fb_per_ref_low`, `loop_fb_per_ref_high`) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | loop transistor run: every block on transistors, extracted pfdcp |
+| correction against a 600 ps reference step has the right sign (`loop_correction_sign`) | 1 | 1 | 1 | 1 | loop transistor run |
+| cycles slipped from preset (`loop_cycle_slips`) | 0 | 0 | 0 | 0 | loop settling run |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −16.96 | −44.73 | −16.18 | loop transistor run |
+| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 20.08 | 31.47 | 13.83 | extracted pfdcp, pump |
+| static phase plus three pump sigmas (goal) | ≤ 150 ps | | 139.1 | | the two rows above, worst of each |
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 5.8 | 6.4 | 3.1 | model and loop transistor run |
+| detector gain, small-error slope of the extracted cell's charge over Icp (not a row) | | 1.357 | 1.316 | 1.310 | model bench's characterisation |
+| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 59.78 | 62.78 | 58.61 | model, from the fitted transfer |
+| loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.853 to 2.413 | 0.752 to 1.707 | 1.147 to 2.820 | model, from the fitted transfer |
 | reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 12.2 | 12.2 | 12.2 | model with the RTL |
-| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.40 | 9.32 | 8.57 | model (ISF and .noise) |
-| reference spur (stretch) | ≤ −35 dBc | −75.4 | −74.6 | −78.3 | model |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.49 | 9.40 | 8.64 | model (ISF and .noise) |
+| reference spur (stretch) | ≤ −35 dBc | −75.5 | −74.1 | −79.7 | model |
 | shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
-| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.77 |  | 
+| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.66 | | | loop transistor run |
 | controller power at 50 MHz, the flow's estimate (not a row) | | 0.712 | | | the flow, OpenSTA on the routed netlist at the typical Liberty |
-| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, `pfdcp_monotonic`) | ≤ 25 %, monotonic |  | 20.2, 1 | 
-| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 28.2 | 25.7 | 60.7 | extracted pfdcp, pfdcp |
+| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 14.4, 1 | | extracted pfdcp, pfdcp |
+| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 31.9 | 28.2 | 66.8 | extracted pfdcp, pfdcp |
 | lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
 | highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 919 | 1757 | schematic, vco |
 | logic bench failures, scenarios and unknown outputs after reset | 0, ≥ 3, 0 | 0, 18, 0 | | | RTL, logic |
@@ -48,23 +52,25 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| narrower and wider coincident UP and DN pulse at zero error | 150 to 400 ps | 265, 288 | 305, 347 | 226, 237 | pfd, extracted pfdcp |
-| UP rise minus DN rise with real drivers and the pump as load (missed) | ±20 ps | −8.2 | −20.7 | −0.3 | pfd, extracted pfdcp |
-| AND high level above the reset input's threshold | ≥ 150 mV | 659 | 620 | 755 | pfd, schematic DC run |
-| up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.75, 0.90 | 0.52, 0.85 | 0.96, 1.07 | cp |
-| current into vctrl with hold set | ≤ 10 nA | 0.002 | 0.12 | 0.002 | cp |
-| preset settling of the C1 node to 5 mV | ≤ 1000 ns | 510 | 707 | 360 | cp |
-| buffer offset inside the pump at 0.45 and 1.3 V | ±10 mV | 1.3, −5.1 | 2.3, −5.5 | 1.0, −5.2 | cp |
-| the same at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`) | ±10 mV | | | −7.6 | cp |
+| narrower and wider coincident UP and DN pulse at zero error | 150 to 400 ps | 266, 288 | 305, 347 | 226, 237 | pfd, extracted pfdcp |
+| UP rise minus DN rise with real drivers and the pump as load (missed at ss) | ±20 ps | −7.9 | −20.4 | −0.1 | pfd, extracted pfdcp |
+| AND high level above the reset input's threshold, and the same at ss and −40 C | ≥ 150 mV | 756 | 731; 500 at −40 C | 863 | pfd, extracted pfdcp |
+| largest drawn wiring load on a detector net (`pfd_wiring`) | ≤ 45 fF | 38.2 | 38.2 | 38.2 | pfd, extracted netlist |
+| zero-error charge over the small-error slope, as a time (`pfdcp_offset`, and at ss and −40 C) | ±50 ps | 23.0 | 39.6; 7.0 at −40 C | 1.7 | pfdcp, extracted pfdcp |
+| up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.82, 0.91 | 0.52, 0.66 | 1.06, 1.15 | cp |
+| current into vctrl with hold set | ≤ 10 nA | 0.002 | 0.19 | 0.002 | cp |
+| preset settling of the C1 node to 5 mV | ≤ 1000 ns | 485 | 670 | 342 | cp |
+| buffer offset inside the pump at 0.45 and 1.3 V | ±10 mV | 2.5, −5.1 | 3.3, −4.8 | 2.2, −5.4 | cp |
+| the same at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`) | ±10 mV | | | −7.0 | cp |
 | divider moduli, 1.4 GHz and 200 MHz input, power-up and held release | 12, 14, 16 and 1 | met | met | met | div |
 | Kvco/f over every band, vctrl 0.45 to 1.3 V (missed, out of reach of this ring) | 0.32 to 0.53 /V | 0.22 to 0.79 | 0.14 to 0.65 | 0.26 to 0.85 | vco |
 | step between adjacent bands at 0.875 V (upper bound missed) | 3.5 to 9.5 % | 5.2 to 12.7 | 5.3 to 13.6 | 4.9 to 12.1 | vco |
 | duty cycle of the ring output | 45 to 55 % | 49.9 to 50.8 | 50.5 to 51.3 | 48.8 to 50.3 | vco |
 | largest excursion of a ring or bank node beyond a rail | ≤ 200 mV | 56.9 | 54.9 | 54.6 | vco |
-| ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.006 | −0.008 | 0.024 | vco |
-| the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | 0.006 | | vco |
+| ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.016 | −0.021 | vco |
+| the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.011 | | vco |
 
-The sign-off judges the pump's sigma at every corner. On the redrawn detector with 5 uA pump units it read 31.2 ps at ss by hand, and with the 3.25 uA units of the loop designed again for the drawn cell's gain it reads 39.8, 60.4 and 27.3 ps at tt, ss and ff, where 2 of the 20 samples at tt stop with UP asserted at the start of the run. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip, 16 ring cycles in every fb cycle and one fb edge at each reference edge, and the step's correction has the right sign at every corner. The loop bench took 30.5, 39.0 and 35.5 minutes of CPU at tt, ss and ff. The model bench reads a detector gain of 1.46, 1.42 and 1.40 from the extracted cell's transfer, and the loop meets its margin and bandwidth rows with the least margin at ff (58.6°). Kvco/f and the band step miss the plan's budgets, and the pump's offset, the static phase goal and the delay match at ss miss on the extracted cell; all stand on the pending list.
+The pump's offset sigma is met at every corner on the extracted cell with 5 uA pump units, and with the loop's static phase the goal comes to 139.1 ps against 150. In the settling run the loop locks at 800 MHz (N = 16) in band 3 at tt, band 1 at ss and band 8 at ff, at 0.678, 0.768 and 0.874 V, with no cycle slip. At tt the search's band is one step fast at the preset voltage, and fb runs up to 10.1 ns ahead of the reference before the loop pulls it back, about half of the detector's range. The transistor run shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner. The loop bench took 38.1, 36.7 and 35.1 minutes of CPU at tt, ss and ff. The model bench reads a detector gain of 1.357, 1.316 and 1.310 from the extracted cell's transfer, and the loop meets its margin and bandwidth rows with the least room at ff (58.61° and 2.820 MHz). The transistor run starts at the fit's lock voltage and the model's static phase, so that it runs beside the settling run, and its error still moves over the ten cycles that the static phase row reads (from −44.5 to −1.5 ps at tt and from −74.0 to −29.9 ps at ss), so the row's figures and the goal read that transient; started from the settling run's lock in the CI run of e2d555c, the same run read a flat −17.3, −15.2 and −7.7 ps. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.36 ps, and the unsettled static phase reading is open; all stand on the pending list.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -74,7 +80,7 @@ The sign-off judges the pump's sigma at every corner. On the redrawn detector wi
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 8.62 ps.
+The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 8.49 ps.
 
 ## Controller
 
@@ -118,7 +124,7 @@ The controller goes through the kit's stock OpenROAD flow on sky130hd by one scr
 
 ## Drawn cell
 
-The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 225.4 by 123.2 um, 27,777 um² (`signoff run signoff/pfdcp.toml --only drc,lvs` by hand on the tree of c9cebb4, whose cell is that of 2cc8a6c), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
+The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 225.4 by 122.3 um, 27,570 um² (DRC and LVS of `signoff run signoff/pfdcp.toml` in the CI run of 123babf), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
 
 ![Layout of the pfdcp cell](doc/pfdcp_layout.png)
 
@@ -140,7 +146,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 
 | command | what it does |
 |---|---|
-| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (about 20 minutes of CPU) |
+| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (about 35 minutes of CPU) |
 | `make test` | the tests of the measurement code and the model |
 
 `make bench BENCH=vco CORNER=ss` runs any other bench at one corner.
