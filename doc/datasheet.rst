@@ -352,7 +352,7 @@ Plots
 Corner crossings
 ----------------
 
-Each block's shortest bench was run once outside the sign-off at the crossings of supply, temperature and the kit's process, resistor and capacitor corners: ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot_low (ff, 1.71 V, 125 C, low), ss_rc_low (ss, 1.71 V, 125 C, low) and ff_rc_high (ff, 1.89 V, -40 C, high). The record Corner crossings gives every figure of those runs (``make -j8 crossings`` on commit 85be66a, schematic with the extracted pfdcp cell in the pfd and pfdcp benches). The table gives each bench's missed rows there, with the figure.
+Each block's shortest bench was run once outside the sign-off at the crossings of supply, temperature and the kit's process, resistor and capacitor corners: ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot_low (ff, 1.71 V, 125 C, low), ss_rc_low (ss, 1.71 V, 125 C, low) and ff_rc_high (ff, 1.89 V, -40 C, high). The record Corner crossings gives every figure of those runs (``make -j8 crossings`` on commit a58e038, whose blocks and benches are those of 123babf, schematic with the extracted pfdcp cell in the pfd and pfdcp benches). The table gives each bench's missed rows there, with the figure.
 
 .. list-table::
    :header-rows: 1
@@ -373,15 +373,15 @@ Each block's shortest bench was run once outside the sign-off at the crossings o
      - met
      - met
    * - pfd
-     - pulse 979 ps, match 22.5 ps
-     - pulse 528 ps, match 40.0 ps
-     - pulse 808 ps, match 25.2 ps
-     - pulse 446 ps, match 53.8 ps
+     - wider pulse 537.7 ps, match -31.26 ps
+     - met
+     - match -20.1 ps
+     - met
    * - pfdcp
-     - gain error 32.5 %
-     - gain error 57.3 %
-     - gain error 29.1 %
-     - gain error 44.7 %
+     - met
+     - gain error 173.66 %
+     - gain error 28.88 %
+     - gain error 65.09 %
    * - div
      - met
      - met
@@ -393,7 +393,7 @@ Each block's shortest bench was run once outside the sign-off at the crossings o
      - Kvco/f 0.089 to 0.561 /V, step 11.11 %
      - Kvco/f 0.318 to 0.888 /V, step 16.34 %
 
-The specification's rows that these benches print, the oscillator's range among them, are met at every crossing. Two blocks were mended at the crossings, and each case is now a project row of the sign-off. The pump buffer's offset at 1.3 V read -10.06 mV at ff_hot_low and -10.78 mV at ss_rc_low, and wider cascodes, a stronger cascode bias and a wider n input pair bring it to -7.55 and -8.40 mV (row ``buffer_offset_high_hot_low``). The ring was 1.5 % slow 4.5 us after power-up at ss_cold, because the I_fix filter's bypass PMOS was near its threshold there, and with a well of its own on ifix it reads 0.006 % (row ``ifix_settling_cold``). The detector's and the oscillator's misses are those of the sign-off corners, wider at the crossings, and stand on the pending list. The ss_rc_low crossing cannot be set by the sign-off's corner parameters, so it is held by the crossings record alone.
+The specification's rows that these benches print, the oscillator's range among them, are met at every crossing; the transfer's gain error, which the specification states at ss, 1.71 V and -40 C, is met at ss_cold and printed at the other crossings as the stretch figure. Two blocks were mended at the crossings, and each case is now a project row of the sign-off. The pump buffer's offset at 1.3 V read -10.06 mV at ff_hot_low and -10.78 mV at ss_rc_low, and wider cascodes, a stronger cascode bias and a wider n input pair bring it to -6.98 and -6.06 mV in this run (row ``buffer_offset_high_hot_low``). The ring was 1.5 % slow 4.5 us after power-up at ss_cold, because the I_fix filter's bypass PMOS was near its threshold there, and with a well of its own on ifix it reads -0.011 % in this run (row ``ifix_settling_cold``). The detector's wider pulse and delay match at ss_cold, where the specification states no detector row, and the oscillator's misses stand on the pending list. The ss_rc_low crossing cannot be set by the sign-off's corner parameters, so it is held by the crossings record alone.
 
 Power
 -----

@@ -698,10 +698,15 @@ Detector drawn for its wiring
         - 304.8, 347.9, -19.19
         - 226.1, 237.9, 0.49
         - 10.9, 34.5, 64.7
+      * - the same cell with 5 uA pump units and the filter scaled by 0.65 (CI of 123babf)
+        - 265.6, 287.5, -7.92
+        - 304.9, 346.8, -20.36
+        - 225.8, 236.9, -0.14
+        - 14.4, 31.9, 66.8
 
    The pass AND is not symmetric. Its device takes ``ref_qa`` on the drain and ``fb_qa`` on the gate. With fb early the gate is already high when the drain rises, and the AND's output follows ``ref_qa`` 40 to 60 ps sooner than at zero error, where the gate limits it. With the widened drivers the reset loop from the late ref edge then became shorter than the output chain needs. At ff with fb 20 ps early ``ref_q`` stood high for 143 ps and UP was 98 ps wide, and from 30 ps of error UP was lost, which is the ff run that found four rising edges where six were expected. The zero-error pulse rows never see this, but the transfer does, as the gain errors of 111 to 233 % show. Slowing the ref copy's rst-gated series device (xm31) makes ``ref_qa`` rise after ``fb_qa`` at every error, so the AND is limited by its drain on both sides. The late UP pulse then stays 206 to 225 ps at ff and 251 to 277 ps at tt, and every point of the transfer has both pulses. The fb-late DN pulse now shrinks by about 24 ps for 20 ps of error, which sets the gain error of 34.5 % at tt and 64.7 % at ff (stretch rows only). The cell is clean in DRC and LVS (``signoff run signoff/pfdcp.toml --only drc,lvs``).
 
-   Shared diffusion between neighbours and switches placed midway between the detector halves are not drawn. The delay match at ss, -19.19 ps against 20, has the least room of the detector rows.
+   Shared diffusion between neighbours and switches placed midway between the detector halves are not drawn. The delay match at ss, -19.19 ps against 20, has the least room of the detector rows. After the loop was designed again twice, the delay match at ss read -20.36 ps in the CI run of 123babf, 0.36 ps past its limit, and the cause of the 1.2 ps move from 27085b5 was not isolated. The row stands on the pending list with the drawings above as its attempts.
 
 Wiring limit from the pulse budget
    The row ``pfd_wiring`` holds the largest drawn wiring capacitance on one detector net. Its limit comes from the ss pulse budget. The ``pfd`` transient at ss was rerun on copies of the extracted deck with every capacitor on a detector net scaled (the copy at x1 gave the bench's figures within 0.2 ps). On the final cell the wider pulse reads 347.9, 423.1 and 497.3 ps at x1, x1.5 and x2, and reaches 400 ps at x1.35, 51.4 fF on the largest net (``rstb``, 38.19 fF). The row's limit is 45 fF, which keeps the wider pulse near 375 ps at ss. The first limit of 4 fF had been set on the first drawing's sizing, whose pulses were already past 400 ps with no wiring added, and it does not describe the widened drivers. The other nets of the final cell read 27.66 fF on ``rst``, 22.76 and 21.15 fF on the qb nets, 14.75, 13.74, 12.94 and 12.34 fF on up, upb, dnb and dn, and 5.75 fF on the AND's output.

@@ -146,7 +146,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 
 | command | what it does |
 |---|---|
-| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (about 35 minutes of CPU) |
+| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (about 38 minutes of CPU) |
 | `make test` | the tests of the measurement code and the model |
 
 `make bench BENCH=vco CORNER=ss` runs any other bench at one corner.
