@@ -14,8 +14,6 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 MODULUS = {0: 12, 1: 14, 2: 16}
 LOCK_WINDOW = (0.6, 1.15)
-# the specification's vctrl window, inside which each band's lock is sought
-VCTRL_WINDOW = (0.45, 1.3)
 VECTORS = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
 FITTED = ("vco", "div2", "divm")
 SETTLING_BLOCKS = "transistor pfd, cp, ota, lpf, bias, iref and clkout; ring and dividers behavioural, fitted"
@@ -435,10 +433,12 @@ def two_runs(environment, folder, nsel, start_error, step_max):
 
     # the transistor run starts in lock at the fit's lock voltage and the model's static phase, so
     # it runs beside the settling run instead of after it
+    from model.rows import WINDOW
+
     plan = settling_plan(fit, band, nsel, start_error)
-    lock_vctrl = fit.lock_vctrl(nsel, band, *VCTRL_WINDOW)
+    lock_vctrl = fit.lock_vctrl(nsel, band, *WINDOW)
     if lock_vctrl is None:
-        raise ValueError(f"band {band} of the fit does not reach N times the reference inside {VCTRL_WINDOW} V")
+        raise ValueError(f"band {band} of the fit does not reach N times the reference inside {WINDOW} V")
     print(f"fit lock: {lock_vctrl:.4f} V in band {band}, model static phase {plan['static_phase'] * 1e12:.2f} ps")
     settling, result = spice.side_by_side(
         lambda: settling_run(environment, folder, data, band, nsel, plan, step_max),

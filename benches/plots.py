@@ -8,6 +8,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from benches.characterise import PERIOD
+
 
 def read_csv(path):
     with open(path, newline="") as handle:
@@ -17,10 +19,7 @@ def read_csv(path):
     return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
 
 
-REFERENCE_PERIOD = 20e-9
-
-
-def unwrapped(errors, period=REFERENCE_PERIOD):
+def unwrapped(errors, period=PERIOD):
     """Errors paired with the nearest fb edge, moved by whole periods so that no step between finite
     neighbours exceeds half a period; a nan, a reference edge without an fb edge, stays nan."""
     errors = np.asarray(errors, dtype=float)
