@@ -539,6 +539,8 @@ Sign-off over 60 minutes
 
    The transistor run's new start cost the static phase reading its settling. The model's static phase at lock is -37.2, -69.1 and -19.4 ps at tt, ss and ff, far from the transistor loop's own, and the error still moved over the ten cycles before the step, from -44.5 to -1.5 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff (CI run of 123babf). The row read -16.96, -44.73 and -16.18 ps and the goal 139.1 ps, against -17.47, -15.19 and -7.73 ps and 111.9 ps in the CI run of e2d555c, where the same run started from the settling run's lock and its error stood flat after the first cycle. The start is to come from a static phase that the fit gets right, or the run is to read the row only once its error has settled; a longer run before the step costs 19 to 26 s of CPU a cycle (CI run of 123babf). The item stands on the pending list.
 
+   A first ``make -j8 crossings`` ran at the lowest priority beside the CI run of 123babf, and its vco and pfd runs reached the sign-off's time-outs of 45 and 30 minutes of wall time and printed no figures. The eight runs were made again at normal priority once that CI run had ended, and all 24 runs printed their figures (the crossings page, on a58e038). Crossing runs are not started beside a CI run.
+
 Detector paired fb with the next reference edge in the settling run
    At ff in the first CI run vctrl fell from 0.916 to about 0.56 V within 25 ns of the release from preset, and the loop slipped a cycle. A 110 ns rerun of the tt settling deck with the detector and pump nodes saved showed the cause. The fitted divider raised fb at its first count, 0.7 ns after time zero and before the first reference edge, so the detector paired each fb edge with the following reference edge and held DN for about 17 ns of every held cycle. At release the pump sank its full current until the next reference edge, and vctrl fell 110 mV in 5 ns at tt, although the bench had set the reference 1.15 ns ahead of fb. The transistor divider is still held by rst at that time, so this was a fault of the fitted stand-in. The detector's state when the controller releases hold after a search has not been examined. The fitted divider now holds fb low through its first two counts, and two reference edges reach the detector before the first fb edge, which clears any state that the detector took at the operating point. The same rerun then gave a 1 ns UP pulse at release and vctrl rose 20 mV. The ff settling run now rises 27 mV at release and slips no cycle.
 
@@ -547,7 +549,7 @@ Model static phase offset
    Three changes were made. The transistor run now measures its ring's frequency in a held run and moves vctrl once along the fit's ring gain before it starts. The model first runs 400 reference cycles into its own lock. model_error_pct compares the two responses to the step, each less its own mean over the ten cycles before it, and the whole difference is printed as ``model_error_with_static_pct``. Before the vctrl correction, the step-only comparison read 5.8 % at tt (recomputed from that run's saved trajectories), 11.3 % at ss and 15.9 % at ff, and at ff most of it was the transistor run's drift before the step. With it, the transistor run starts at 0.7034 V at tt and 0.8821 V at ff, within 0.3 mV and 0.1 mV of the whole runs' lock, and its ring is 98, 97 and 79 ppm off at tt, ss and ff. model_error_pct then reads 2.2 % at tt, 2.5 % at ss and 3.4 % at ff, the whole difference 5.5 %, 6.9 % and 5.0 %, and the model's static phase lies 19.9 ps, 26.5 ps and 9.2 ps below the transistors' (``signoff sim signoff/aurtx.toml loop --corner tt``, schematic, run by hand).
 
 Cycle slips counted at half a period
-   With the loop designed again at 5 uA units the loop bench at tt read two cycle slips in its settling run from preset (``signoff sim signoff/aurtx.toml loop --corner tt`` by hand on d7f0978). The search keeps the slowest band still at or above the target count at the preset level, so the loop starts up to one band step fast. At tt band 3 locks at 0.678 V against the preset's 0.875 V, and fb ran from 1.0 ns late to about 10.1 ns early before the loop pulled it back. The count took each reference period with other than one fb edge within half a period as a slip, so an error past half a period read as one period with none and one with two. A three-state detector takes an error of up to a whole period, and an ideal detector run over the same edges loses none of them. The count now runs that detector over the edges from the first pair to the last, and takes the larger of the edges it loses and the cycles gained or lost between those two pairs, so a dropped or extra fb edge still counts. Its tests hold an error that passes half a period and returns (no slip), a cycle lost and regained (two) and a cycle lost and held (one), each in both directions. The same tt run then reads no slip, as do the ss and ff runs, whose errors peaked at 3.3 and 1.9 ns. The peak of 0.51 of a reference period at tt leaves about half of the detector's range for acquisition from preset.
+   With the loop designed again at 5 uA units the loop bench at tt read two cycle slips in its settling run from preset (``signoff sim signoff/aurtx.toml loop --corner tt`` by hand on d7f0978). The search keeps the slowest band still at or above the target count at the preset level, so the loop starts up to one band step fast. At tt band 3 locks at 0.678 V against the preset's 0.875 V, and fb ran from 1.0 ns late to about 10.1 ns early before the loop pulled it back. The count took each reference period with other than one fb edge within half a period as a slip, so an error past half a period read as one period with none and one with two. A three-state detector takes an error of up to a whole period, and an ideal detector run over the same edges loses none of them. The count now runs that detector over the edges from the first pair to the last, and takes the larger of the edges it loses and the cycles gained or lost between those two pairs, so a dropped or extra fb edge still counts. Its tests hold an error that passes half a period and returns (no slip), a cycle lost and regained (two) and a cycle lost and held (one), each in both directions. The same tt run then reads no slip, as do the ss and ff runs, whose errors peaked at 3.3 and 1.9 ns. The peak of 0.51 of a reference period at tt leaves about half of the detector's range for acquisition from preset. The lock plot drew the same pairing and showed the pull-in as a jump from -10 to +10 ns; it now moves each error by whole reference periods so that no step between neighbours passes half a period (``benches/plots.py``, with tests of an error past half a period in both directions and of a missing edge).
 
 Step correction read after the pump had started
    The worst-point run at ff printed ``step_correct = 0`` with a correction of +2.59 mV. vctrl was read at the moved reference edge, after the DN pulse from the earlier fb edge had already pulled it down, and then recovered through R1. The correction is now taken from the edge before the step, which gives -6.1 mV on the same run.
