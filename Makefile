@@ -3,10 +3,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aurtx.toml
 BENCH ?= loop
+comma := ,
 CORNER ?= tt
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: setup test rtl flow layout layout-picture bench loop loop-full loop-worst plots phase-noise step crossings signoff release datasheet
+.PHONY: setup test rtl flow layout layout-picture bench fits loop loop-full loop-worst plots phase-noise step crossings signoff release datasheet
 
 setup: $(VENV)/.installed
 
@@ -34,6 +35,12 @@ layout-picture: layout
 
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the logic bench's fits at tt, ss and ff, from the current netlists with the extracted cell
+FIT_CORNERS := tt ss ff
+
+fits: layout
+	signoff sim benches/fits.toml characterise --corner $(subst $(eval) ,$(comma),$(FIT_CORNERS)) --out build/fits-run
 
 loop: layout
 	signoff sim $(CONFIG) loop --corner tt

@@ -698,6 +698,32 @@ def shared_characterise(env, folder, seconds=None, store=FIT_STORE):
         return data
 
 
+# what a committed fit is made from: the blocks, the drawing of the extracted cell and the code of its runs
+FIT_SOURCES = ('blocks/*.spice', 'layout/pfdcp.py', 'benches/characterise.py', 'aurtx/characterise.py',
+               'aurtx/deck.py')
+
+
+def fit_sources(root=ROOT, patterns=FIT_SOURCES):
+    """Digest of the files that a fit is made from, and their names, relative to root.
+
+    Each pattern must match a file, so a renamed source fails rather than dropping out of the digest.
+    """
+    root = Path(root)
+    files = []
+    for pattern in patterns:
+        matched = sorted(path for path in root.glob(pattern) if path.is_file())
+        if not matched:
+            raise ValueError(f'no file matches {pattern} under {root}')
+        files.extend(path for path in matched if path not in files)
+    digest = hashlib.sha256()
+    names = []
+    for path in files:
+        name = path.relative_to(root).as_posix()
+        names.append(name)
+        digest.update(name.encode() + b'\0' + path.read_bytes() + b'\0')
+    return digest.hexdigest()[:32], names
+
+
 def project_path(path):
     """A path relative to the working folder when it lies inside it."""
     path = Path(path).resolve()
@@ -763,18 +789,23 @@ def time_summary(seconds):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--out', required=True, help='fit file to write, where {corner} stands for the corner')
-    pattern = parser.parse_args().out
+    parser.add_argument('--by', default=None, help='the command that made the fit, for its generated key')
+    arguments = parser.parse_args()
 
     env = spice.environment()
-    out = pattern.format(corner=env.corner)
+    out = arguments.out.format(corner=env.corner)
+    digest, names = fit_sources()
     seconds = {}
     began = time.time()
     fit = characterise(env, env.folder, seconds)
     elapsed = time.time() - began
-    write_fit(fit, out, generated=f'by python3 -m benches.characterise --out {pattern} at corner {env.corner}')
+    fit['made_from'] = {'digest': digest, 'files': names}
+    by = arguments.by or f'python3 -m benches.characterise --out {arguments.out}'
+    write_fit(fit, out, generated=f'by {by} at corner {env.corner}')
 
     measure.print_figures({**figures(fit), 'characterise_s': elapsed}, digits=5)
     print(time_summary(seconds))
+
 
 if __name__ == '__main__':
     bench.run(main, 'characterise')

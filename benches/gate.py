@@ -35,7 +35,8 @@ VLOW, VHIGH = 0.45, 1.3
 LOOP_REF_FIRST = 1e-9
 PREVIEW_STOP = 30e-9
 REFERENCE_CYCLES = 1
-LOSS_WAIT = 300e-9
+# the monitor flags after five quiet fb cycles behind its two-stage synchroniser and gray_seen, about 170 ns in lock
+LOSS_WAIT = 500e-9
 CLOSE_WAIT = 10e-9
 
 # the gate alone, driven with the controller's pin sequence at phases across one ring period

@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from aurtx import bench
@@ -11,7 +12,8 @@ from aurtx import bench
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / 'benches' / 'logic'
 RTL = ROOT / 'rtl'
-FIT = ROOT / 'tests' / 'cases' / 'fit_tt.json'
+CORNERS = ('tt', 'ss', 'ff')
+FITS = {corner: ROOT / 'tests' / 'cases' / f'fit_{corner}.json' for corner in CORNERS}
 BUILD = ROOT / 'build' / 'logic'
 TOP = 'aurtx_ctrl'
 
@@ -130,13 +132,37 @@ def cold_start(fit_path, nsel, rtl=None):
         return json.loads(result.read_text())
 
 
+def every_fit(fits, work):
+    """Every scenario around each fit, the fits side by side, each in a build folder of its own.
+
+    Returns {corner: (scenarios run, scenarios failed)}; a fit whose run
+    cannot finish fails the whole call.
+    """
+    if not fits:
+        raise ValueError('no fit to run the scenarios around')
+    with ThreadPoolExecutor(max_workers=len(fits)) as pool:
+        runs = {corner: pool.submit(scenarios, fit, Path(work) / f'cocotb_{corner}') for corner, fit in fits.items()}
+        return {corner: run.result() for corner, run in runs.items()}
+
+
+def totals(results):
+    """Scenario runs and failures over every fit: each scenario runs once around each fit, and every run counts."""
+    if not results:
+        raise ValueError('no fit was run')
+    return sum(tests for tests, _ in results.values()), sum(failed for _, failed in results.values())
+
+
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     work = Path(os.environ.get('SIGNOFF_DIR', BUILD))
     unknowns = reset_test(work / 'reset')
-    tests, failed = scenarios(FIT, work / 'cocotb')
+    results = every_fit(FITS, work)
+    for corner, (tests, failed) in results.items():
+        print(f'{corner}: {tests} scenarios, {failed} failed, around {FITS[corner].relative_to(ROOT)}')
+    tests, failed = totals(results)
     print(f'failures = {failed}')
     print(f'scenarios = {tests}')
+    print(f'the scenarios count every scenario once around each of the {len(results)} fits')
     print(f'reset_unknowns = {unknowns}')
 
 

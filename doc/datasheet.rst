@@ -111,7 +111,7 @@ A logic input is active high and is driven from vss to vdd by the controller.
 Controller
 ~~~~~~~~~~
 
-``aurtx_ctrl`` runs on the reference clock. Its loss-of-reference monitor and its fb edge counter run on ``fb_clk``. Every crossing between the two clocks is launched on the falling edge of its source clock and passes a two-flop synchroniser. The register port is sampled on the rising edge of ``ref_clk``. The controller is built from the kit's standard cells on the same 1.8 V supply, so every port swings from vss to vdd.
+``aurtx_ctrl`` runs on the reference clock. Its loss-of-reference monitor and its fb edge counter run on ``fb_clk``. Every crossing between the two clocks is launched on the falling edge of its source clock and passes a two-flop synchroniser, except ``pd``, which clears the monitor at once and is released through the monitor's own two-stage reset synchroniser on ``fb_clk``. The register port is sampled on the rising edge of ``ref_clk``. The controller is built from the kit's standard cells on the same 1.8 V supply, so every port swings from vss to vdd.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ Controller
    * - ``band``
      - output
      - 4
-     - to ``band3`` down to ``band0``
+     - to ``band3`` down to ``band0``; band 15, the slowest, out of reset, and changed only while ``hold`` is high
    * - ``nsel``
      - output
      - 2
@@ -190,20 +190,20 @@ Register map
    * - 1
      - band
      - 3:0 band for the override, 7:4 band found by the last search (read only)
-     - 0
+     - 15 in both fields, the slowest band
    * - 2
      - status (read only)
      - 0 lock, 1 lor, 2 cal_fail, 3 clock on, 4 write_error
      - 0
 
-Write bits that hold no field are ignored, and so is a write to the status register. A write of nsel = 3 is refused. The nsel field then keeps its value and write_error stays set until the next accepted write of the control register. Note that the refused write still updates enable and override.
+Write bits that hold no field are ignored, and so is a write to the status register. A write of nsel = 3 to the control register is refused whole: enable, nsel and override keep their values, restart is not taken, and write_error stays set until the next accepted write of the control register.
 
 The nsel, band and override fields are shadow fields. They reach the pins in preset, one reference cycle after ``clk_en`` has fallen. Any difference between a shadow field and its applied value sends the sequencer back to preset from search, acquire, run or fail and keeps the gate closed, so a change of N or band is always followed by a new search with the clock gated.
 
 Start-up and lock
 -----------------
 
-After ``rst_n`` is released the controller waits in reset until enable is written. It then goes through the states below. The state lengths alone add up to 11.5 us (bias, preset, four search trials and four lock windows), and the loop's pull-in adds to that. The whole time from reset release to the lock flag is the ``lock_time`` row of the results, taken at the worst N from the model with the controller's RTL.
+After ``rst_n`` is released the controller waits in reset until enable is written. It then goes through the states below. The state lengths alone add up to 11.6 us (bias, preset, four search trials, the cycle that puts the found band on the pins and four lock windows), and the loop's pull-in adds to that. The whole time from reset release to the lock flag is the ``lock_time`` row of the results, taken at the worst N from the model with the controller's RTL.
 
 .. list-table::
    :header-rows: 1
@@ -218,15 +218,15 @@ After ``rst_n`` is released the controller waits in reset until enable is writte
      - bias
    * - bias
      - 100 reference cycles (2 us)
-     - ``fast`` high, ``hold`` high
+     - ``fast``, ``preset`` and ``hold`` high, ``band`` at the found band (15 out of reset)
      - preset
    * - preset
      - 50 cycles (1 us)
      - ``preset``, ``fast`` and ``hold`` high, ``div_rst`` high for the first 4 cycles, shadow fields applied
      - search, or acquire with the override set
    * - search
-     - 4 trials of 74 cycles, and a fifth on band 0 if no trial was kept (5.9 or 7.4 us)
-     - ``preset`` and ``hold`` high, ``band`` set to each trial
+     - 4 trials of 75 cycles, and a fifth on band 0 if no trial was kept, then one cycle with the found band on the pins (6.0 or 7.5 us); a trial starts again while the reference is lost
+     - ``preset`` and ``hold`` high, ``band`` set to each trial and then to the found band
      - acquire, or fail if no band reaches the target
    * - acquire
      - up to 500 cycles (10 us)
@@ -241,7 +241,7 @@ After ``rst_n`` is released the controller waits in reset until enable is writte
      - ``cal_fail`` and ``hold`` high
      - preset
 
-The search is a successive approximation over the four band bits. Each trial waits 10 reference cycles and then counts fb edges over 64 reference cycles, and a trial band that counts at least 64 is kept. The search therefore ends on the slowest band at or above the target frequency, with vctrl held at the preset voltage, and the loop then pulls in from there.
+The search is a successive approximation over the four band bits. Each trial waits 10 reference cycles, counts fb edges over 64 reference cycles and takes its count one cycle later, and a trial band that counts at least 64 is kept. The search therefore ends on the slowest band at or above the target frequency, with vctrl held at the preset voltage. The found band reaches the pins one cycle before ``hold`` falls, so the loop never runs on a trial band, and the loop then pulls in from there.
 
 Lock is set after four consecutive windows of 32 reference cycles that each hold exactly 32 fb edges, so it takes at least 2.6 us of acquire. In run, lock drops on a window that is off by two or on a running count of fb edges less reference edges that moves by two from its value at lock, so a steady frequency error of a few percent is caught. ``clk_en`` falls on the same edge that drops lock. The gate opens and closes on the ring clock behind its synchroniser, and the delays are given in the gate events below.
 
@@ -250,15 +250,15 @@ Clearing enable returns the sequencer to reset from any state. In run the gate c
 Loss of reference
 -----------------
 
-The monitor counts fb cycles without a reference edge and flags a lost reference after four of them. It clears the flag after 32 returned reference edges. While the flag is set, ``lock`` is forced low, ``clk_en`` falls and ``hold`` rises directly from the ``fb_clk`` domain, because the sequencer's clock has stopped. When the reference returns, the sequencer acquires again from the held vctrl.
+The monitor counts reference edges in a 6-bit Gray code and samples the count on ``fb_clk``. It flags a lost reference after five fb cycles in which the count stands still, and clears the flag after 32 fb cycles that each saw the count move, so after 32 returned reference edges or more. While the flag is set, ``lock`` is forced low, ``clk_en`` falls and ``hold`` rises directly from the ``fb_clk`` domain, because the sequencer's clock has stopped. When the reference returns in run, the sequencer acquires again from the held vctrl; in search the trial that the stop spoiled starts again once the flag clears, and in bias, preset and fail the controller goes on from where it stood.
 
-Until the flag rises, the detector's DN output stays on and vctrl falls, so the ring slows for about four fb cycles before the gate closes. The output phases grow longer, never shorter. The gate bench measures this droop at 800 MHz together with the gate's own delays:
+The monitor runs from bias on in every state, because the filter is preset from bias on and the ring, and with it ``fb_clk``, runs near its preset frequency. The count cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects, band 15 at the preset voltage at ss over N = 16, is 16.6 MHz. A running reference shows five quiet samples only with fb above four times the reference, and the fastest fb, band 0 at the preset voltage at ff over N = 12, is 2.9 times (fits made by ``make fits``, model). ``pd`` clears the monitor, since the ring stops with it. A reference that stops in the four cycles of ``div_rst`` at the start of preset stops fb too, so that stop raises no flag, and the controller waits in preset with ``preset`` and ``hold`` high until the reference returns.
+
+Until the flag rises, the detector's DN output stays on and vctrl falls, so the ring slows for about seven fb cycles before the gate closes. The output phases grow longer, never shorter. The gate bench measures this droop at 800 MHz together with the gate's own delays:
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin gate events
    :end-before: .. end gate events
-
-The monitor is armed only in acquire and run. A reference that stops during bias, preset or search raises no flag, and the search then counts against a stopped reference, so the reference must be running before enable is set.
 
 Results
 -------

@@ -465,6 +465,19 @@ False loss of reference during bias
 Status register bits overlapping
    The plan placed write_error at status bit 4 and the found band at bits 7:4. write_error keeps bit 4, and the found band is read in bits 7:4 of the band register.
 
+Reference lost outside acquire and run, and the loop closed on a trial band
+   Armed only in acquire and run, the monitor raised no flag for a reference that stopped in bias, preset, search or fail, and a stop in search left the trial counting fb edges against a stopped reference. At the edge into acquire ``hold`` fell on the same edge that still put the last trial on the band pins. The new logic scenarios show both on the old RTL: around the fit at tt (``make fits``, model with the extracted cell) 15 of the 32 scenarios failed: the stops in search and fail raised no flag within 1 us, the stops in bias and preset failed before the stop on band 0 where band 15 is asked for, ``restart_locked`` and ``write_band_in_acquire`` broke the rule that the band moves only with ``hold`` high (band 5 to 4 with hold low), the band pins came out of reset on band 0 and a refused nsel = 3 write set enable and override (RTL, logic scenarios run by hand on the RTL of f42c5c9 with the harness of this change).
+
+   The monitor now counts reference edges in a 6-bit Gray code on the falling edge of ref_clk and samples the count on fb_clk. The filter is preset from bias on, so the ring runs near its preset frequency in every state after reset, and the monitor runs from bias on; ``pd`` clears it through its own reset synchroniser. A first version flagged after four quiet fb samples, which allows fb up to three times the reference, while the fits made by ``make fits`` put band 0 at the preset voltage at ff over N = 12 at 2.88 times. A second waited for eight quiet samples and decoded the count, took the difference of two samples and summed the returned edges. Its path from the synchroniser through the decoder, the subtraction and the sum ran about 11 ns against fb_clk's 5.6 ns, a setup slack of -5.431 ns at the slow corner (``make flow``, routed netlist), and at tt the gate bench read the flag 275 ns after the last reference edge with vctrl 472 mV down and the output at 555 MHz before the gate closed, against 164 ns, 392 mV and 601 MHz in the CI run of 123babf (``signoff sim signoff/aurtx.toml gate --corner tt`` by hand, extracted pfdcp). The monitor now compares the synchronised Gray codes directly, flags after five quiet samples, which allows fb up to four times the reference and so covers band 0 with vctrl at the supply (3.6 times), and clears after 32 samples that saw the count move. The search restarts its trial while the flag is set and takes each trial's count a cycle after the count ends, since the flag reaches the reference domain two edges after the reference returns and the count read at the second of them already holds the fb edges of the stop. The found band reaches the pins a cycle before ``hold`` falls. The band pins, the found band and the override band reset to band 15, and a refused control write changes no field. With these the 32 scenarios pass around the fits at tt, ss and ff (RTL, logic bench by hand).
+
+   A reference that stops in the four cycles of ``div_rst`` at the start of preset stops fb as well, so the monitor has no clock and raises no flag; the controller waits in preset with ``preset`` and ``hold`` high. No scenario stops the reference in that window.
+
+Pump scaled without its detector charge
+   With the fits made by ``make fits`` the ``acquire_timeout`` scenario locked at tt instead of timing out twice: its pump, scaled a million times weaker, still moved vctrl by 35 mV/us. The fits now carry the extracted cell's measured transfer, the charge per cycle against error, and the harness's ``scaled_fit`` scaled the pump tables but not that charge, so the model took the transfer's full charge over a millionth of the current as a huge equivalent error. ``scaled_fit`` now scales the zero-error charge and the transfer with the pump, and a test holds it.
+
+Static phase taken as zero in the skew scenario
+   Around the fit at ss the three ``locked_fb_skew`` cases failed with every fb edge 69 ps before the reference, against a bound of 50 ps on the skew alone. That is the model's settled static phase at ss on the extracted cell's transfer, not a fault of the crossing. The scenario now holds the fb edges steady within 20 ps and within 100 ps of the skew.
+
 Controller through the stock flow
 ---------------------------------
 

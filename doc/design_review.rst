@@ -174,4 +174,19 @@ Review of the controller, the model and the drawn cell
      - serious
      - The locked rows ``loop_count_low``, ``loop_count_high``, ``loop_fb_per_ref_low``, ``loop_fb_per_ref_high``, ``loop_correction_sign`` and ``loop_cycle_slips`` hold the loop bench's counts at every corner. The slips are counted as the edges that an ideal three-state detector loses over the settling run, or the cycles gained or lost net between its first and last pairs if that is more (design notes, Cycle slips counted at half a period).
      - ``loop`` bench at tt, ss and ff; ``tests/test_loop_measure.py`` fails a correction of the wrong sign and a miscounted cycle. In the CI run of 123babf (spec stage, loop bench with the extracted cell) every corner reads 16 ring cycles in every fb cycle, one fb edge at each reference edge, a correction of the right sign (-4.05, -5.11 and -3.81 mV at tt, ss and ff) and no cycle slip, so the six rows are met. ``tests/test_loop_measure.py`` also holds an error that passes half a period and returns, which the settling run at tt shows, as no slip.
+   * - E3
+     - The logic bench ran every scenario around one committed typical fit made before the cell was drawn, with 236 ps pulses against the drawn cell's 587 to 594 ps, so ss and ff were never closed around the logic.
+     - serious
+     - ``make fits`` characterises the blocks with the pfdcp cell extracted at tt, ss and ff into ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, each carrying its command and a digest of the netlists, the layout script and the characterisation code. The logic bench runs every scenario around each fit, and ``logic_failures`` counts the failures over all of them. Two scenarios met the new fits: ``acquire_timeout`` locked at tt because the harness scaled the pump but not the transfer's charge, and ``locked_fb_skew`` failed at ss on the model's static phase of -69 ps (design notes, Pump scaled without its detector charge, and Static phase taken as zero in the skew scenario).
+     - ``logic`` bench around the three fits; ``tests/test_fit_cases.py`` fails when a committed fit's digest no longer matches its sources, and tests a changed, renamed and missing source. CIRESULT_E3
+   * - E4
+     - The monitor was armed only in acquire and run, so a reference lost in bias, preset, search or fail raised no flag, and a stop in search spoiled the trial's count.
+     - serious
+     - A 6-bit Gray count of reference edges sampled on ``fb_clk`` flags after five quiet samples; it cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects is 16.6 MHz (band 15 at the preset voltage at ss over N = 16, fit made by ``make fits``). The filter is preset from bias on, so the monitor runs in every state from bias on, and ``pd`` clears it. The search restarts its trial while the flag is set and takes each count a cycle after the count ends. A stop in the four ``div_rst`` cycles at the start of preset stops fb and raises no flag (datasheet, Loss of reference).
+     - ``logic`` scenarios ``reference_stop_in_bias``, ``reference_stop_in_preset``, ``reference_stop_in_search`` (eight stop points, among them each cycle around the end of the first trial's count) and ``reference_stop_in_fail``, each checking the flag within 1 us, the state and band standing still, and then the band found, no time-out and no ``cal_fail``; ``reset_during_search``; ``fb_duty_cycle`` at 40 and 60 %. On the RTL before the change the stops in search and fail raised no flag within 1 us, and the scenarios that stop in bias and preset failed before their stop, on band 0 where band 15 is asked for (logic scenarios run by hand at tt). CIRESULT_E4
+   * - E5
+     - At the edge into acquire ``hold`` fell while the band pins still held the last trial, so the loop closed on a rejected band for one reference cycle.
+     - moderate
+     - The found band reaches the pins when the search finishes, and the sequencer leaves search a cycle later, so ``hold`` falls with the found band already on the pins. The band pins, the found band and the override band reset to band 15, the slowest, and a refused nsel = 3 write changes no field.
+     - Harness rule in every scenario: a change of ``band`` or ``nsel`` with ``hold`` low before or after it fails. On the RTL before the change it failed ``restart_locked`` and ``write_band_in_acquire`` (band 5 to 4 with hold low, logic scenarios run by hand at tt). ``reset_during_search`` checks band 15 on the pins and in the band register after reset, and ``nsel_three_refused`` checks that two refused writes leave the control register as it was. CIRESULT_E5
 

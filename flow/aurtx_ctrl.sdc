@@ -23,6 +23,13 @@ if {$tree_built} {
 
   # fb_clk and fb_lock are two rates of one port
   set_clock_groups -name fb_rates -physically_exclusive -group fb_clk -group fb_lock
+
+  # The reference monitor's Gray count of reference edges is launched on the
+  # falling edge of ref_clk and timed as a half-cycle path into fb_lock. The
+  # only crossing from a rising ref_clk edge into the fb domain is pd, which
+  # clears the monitor asynchronously and is released through the monitor's
+  # own two-stage reset synchroniser on fb_clk, so it has no timing to meet.
+  set_false_path -rise_from [get_clocks ref_clk] -to [get_clocks fb_lock]
   set_propagated_clock [all_clocks]
 }
 

@@ -23,6 +23,7 @@ module aurtx_ctrl (
 
   logic       ref_rst_n;
   logic       fb_rst_n;
+  logic       monitor_rst_n;
   logic [7:0] fb_count;
   logic       lor_ref;
   logic       enable;
@@ -35,6 +36,7 @@ module aurtx_ctrl (
   logic       tracking;
   logic       sequencer_hold;
   logic       sequencer_clk_en;
+  logic       search_finished;
   logic       search_done;
   logic       search_fail;
   logic [3:0] trial_band;
@@ -64,12 +66,20 @@ module aurtx_ctrl (
     .count     (fb_count)
   );
 
+  // The monitor runs whenever the ring does. pd clears it at once, since the
+  // ring and fb_clk stop with it, and it restarts through its own reset
+  // synchroniser once fb_clk runs again.
+  reset_sync monitor_reset (
+    .clk        (fb_clk),
+    .rst_n      (rst_n && !pd),
+    .rst_sync_n (monitor_rst_n)
+  );
+
   ref_monitor monitor (
     .ref_clk   (ref_clk),
     .ref_rst_n (ref_rst_n),
     .fb_clk    (fb_clk),
-    .fb_rst_n  (fb_rst_n),
-    .arm       (!sequencer_hold),
+    .fb_rst_n  (monitor_rst_n),
     .lor       (lor),
     .lor_ref   (lor_ref)
   );
@@ -123,9 +133,11 @@ module aurtx_ctrl (
     .clk      (ref_clk),
     .rst_n    (ref_rst_n),
     .enable   (searching),
+    .lost     (lor_ref),
     .fb_count (fb_count),
     .trial    (trial_band),
     .found    (found_band),
+    .finished (search_finished),
     .done     (search_done),
     .fail     (search_fail)
   );
@@ -139,8 +151,11 @@ module aurtx_ctrl (
   );
 
   // band pins
+  // Once the search has finished the pins carry the found band, a cycle before
+  // done lets the sequencer release hold. Out of reset they carry the slowest
+  // band, so the dividers never see the ring above their proven 1.4 GHz.
   always_comb begin
-    if (searching) begin
+    if (searching && !search_finished) begin
       band_next = trial_band;
     end else if (applied_override) begin
       band_next = applied_band;
@@ -151,7 +166,7 @@ module aurtx_ctrl (
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      band <= '0;
+      band <= 4'd15;
     end else begin
       band <= band_next;
     end

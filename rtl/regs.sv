@@ -28,13 +28,19 @@ module regs (
   localparam logic [1:0] ADDR_BAND   = 2'd1;
   localparam logic [1:0] ADDR_STATUS = 2'd2;
 
+  // The band field resets to the slowest band, so that an override set before
+  // any band write never runs the ring above the dividers' proven 1.4 GHz.
+  localparam logic [3:0] SLOWEST = 4'd15;
+
   logic [1:0] shadow_nsel;
   logic [3:0] shadow_band;
   logic       shadow_override;
   logic       write_error;
   logic       ctrl_write;
+  logic       refused;
 
   assign ctrl_write = reg_write && reg_addr == ADDR_CTRL;
+  assign refused    = reg_wdata[2:1] == 2'd3;
 
   // shadow fields
   always_ff @(posedge clk or negedge rst_n) begin
@@ -43,18 +49,18 @@ module regs (
       restart         <= 1'b0;
       shadow_nsel     <= 2'd2;
       shadow_override <= 1'b0;
-      shadow_band     <= '0;
+      shadow_band     <= SLOWEST;
       write_error     <= 1'b0;
     end else begin
-      restart <= ctrl_write && reg_wdata[4];
+      // A control write with nsel = 3 is refused whole: it sets write_error
+      // and changes no field, nor restarts.
+      restart <= ctrl_write && !refused && reg_wdata[4];
       if (ctrl_write) begin
-        enable          <= reg_wdata[0];
-        shadow_override <= reg_wdata[3];
-        if (reg_wdata[2:1] == 2'd3) begin
-          write_error <= 1'b1;
-        end else begin
-          shadow_nsel <= reg_wdata[2:1];
-          write_error <= 1'b0;
+        write_error <= refused;
+        if (!refused) begin
+          enable          <= reg_wdata[0];
+          shadow_override <= reg_wdata[3];
+          shadow_nsel     <= reg_wdata[2:1];
         end
       end
       if (reg_write && reg_addr == ADDR_BAND) begin
@@ -67,7 +73,7 @@ module regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       nsel     <= 2'd2;
-      band     <= '0;
+      band     <= SLOWEST;
       override <= 1'b0;
     end else if (apply) begin
       nsel     <= shadow_nsel;

@@ -99,7 +99,9 @@ module sequencer (
 
   // registered pins
   // pd waits for clk_en to be low for one cycle, so clearing enable in run
-  // closes the gate before the loop powers down.
+  // closes the gate before the loop powers down. The filter is preset from
+  // bias on, so that the ring, and with it fb_clk, which clocks the reference
+  // monitor, runs near its preset frequency in every state after reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pd       <= 1'b1;
@@ -112,7 +114,7 @@ module sequencer (
     end else begin
       pd       <= state_next == RESET && !clk_en;
       fast     <= state_next == BIAS || state_next == PRESET;
-      preset   <= state_next == PRESET || state_next == SEARCH;
+      preset   <= state_next == BIAS || state_next == PRESET || state_next == SEARCH;
       hold     <= !(state_next == ACQUIRE || state_next == RUN);
       clk_en   <= state_next == RUN && !differ;
       div_rst  <= state_next == RESET || (state_next == PRESET && (state != PRESET || timer < DIV_RST_END));

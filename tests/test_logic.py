@@ -206,3 +206,36 @@ def test_missing_test_module_fails(tmp_path):
     runner = logic._runner(tmp_path / 'build', stub(tmp_path, DEFINED + "  assign {lock, lor, cal_fail} = '0;\n"))
     with pytest.raises(RuntimeError):
         logic._simulate(runner, tmp_path / 'build', 'no_such_scenarios', {})
+
+
+# every scenario around each fit
+
+def test_totals_count_every_run_at_every_fit():
+    assert logic.totals({'tt': (32, 0), 'ss': (32, 3), 'ff': (31, 1)}) == (95, 4)
+    assert logic.totals({'ff': (31, 1), 'tt': (32, 0)}) == (63, 1)
+
+
+def test_totals_need_a_fit():
+    with pytest.raises(ValueError):
+        logic.totals({})
+
+
+def test_every_fit_runs_each_fit_in_its_own_folder(tmp_path, monkeypatch):
+    calls = []
+
+    def run(fit, build_dir):
+        calls.append((fit, build_dir))
+        return {'a.json': (5, 0), 'b.json': (5, 2)}[fit]
+
+    monkeypatch.setattr(logic, 'scenarios', run)
+    results = logic.every_fit({'tt': 'a.json', 'ss': 'b.json'}, tmp_path)
+    assert results == {'tt': (5, 0), 'ss': (5, 2)}
+    assert sorted(calls) == [('a.json', tmp_path / 'cocotb_tt'), ('b.json', tmp_path / 'cocotb_ss')]
+
+
+def test_every_fit_fails_on_a_missing_fit(tmp_path):
+    with pytest.raises(RuntimeError):
+        logic.every_fit({'tt': tmp_path / 'none.json'}, tmp_path)
+    with pytest.raises(ValueError):
+        logic.every_fit({}, tmp_path)
+

@@ -104,3 +104,19 @@ def test_scaled_fit_scales_ring_and_pump_alone():
     assert fit.icp(1, 0.875) == pytest.approx((80e-6, 80e-6))
     assert fit.preset_v == 0.875 and fit.r1 == 12.4e3
     assert data['ring']['f_hz'][3][1] == pytest.approx(940e6)
+
+
+def test_scaled_fit_scales_the_detector_charges_with_the_pump():
+    data = fit_data(STEPS)
+    data['detector']['zero_charge_c'] = 1e-15
+    data['detector']['transfer'] = {'nsel': 2, 'vctrl_v': 0.875,
+                                    'error_s': [-1e-9, -2e-10, -2e-11, 0.0, 2e-11, 2e-10, 1e-9],
+                                    'charge_c': [-4e-14, -8e-15, -0.4e-15, 1e-15, 2.4e-15, 1e-14, 4.2e-14]}
+    base = Fit.from_dict(data)
+    fit = harness.scaled_fit(data, pump=1e-3)
+    assert fit.zero_charge == pytest.approx(1e-18)
+    assert fit.transfer_charge == pytest.approx(base.transfer_charge * 1e-3)
+    # the equivalent error, charge over pump current, and with it the gain stay as they were
+    assert fit.equivalent_error == pytest.approx(base.equivalent_error)
+    assert fit.detector_gain == pytest.approx(base.detector_gain)
+    assert data['detector']['transfer']['charge_c'][0] == -4e-14

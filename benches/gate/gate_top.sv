@@ -104,13 +104,16 @@ module gate_top (
     controller.detect.previous_count = 8'hff;
     controller.detect.lock = 1'b1;
 
-    // reference monitor armed, its marker synchroniser with a change due at the first fb edge
-    controller.monitor.arm_launch = 1'b1;
-    controller.monitor.arm_first = 1'b1;
-    controller.monitor.armed = 1'b1;
-    controller.monitor.toggle_first = 1'b0;
-    controller.monitor.toggle_second = 1'b1;
-    controller.monitor.toggle_seen = 1'b0;
+    // reference monitor out of reset with its synchroniser filled, the Gray
+    // count of reference edges one a reference cycle, and a change due at the
+    // first fb edge: the code of 1 synchronised against that of 0 seen
+    controller.monitor_reset.stage = 1'b1;
+    controller.monitor_reset.rst_sync_n = 1'b1;
+    controller.monitor.ref_gray = 6'b000010;
+    controller.monitor.gray_first = 6'b000011;
+    controller.monitor.gray_second = 6'b000001;
+    controller.monitor.gray_seen = 6'b000000;
+    controller.monitor.filled = 2'd3;
   end
 
   // each event's register write, on the port from the start and taken at the first reference edge

@@ -38,11 +38,19 @@ def load_fit_data():
 
 
 def scaled_fit(data, ring=1.0, pump=1.0):
-    """A copy of a fit with every ring frequency times ring and every pump current times pump."""
+    """A copy of a fit with every ring frequency times ring and every pump current times pump.
+
+    The detector's charges are pump current over time, so its charge at zero
+    error and its measured transfer scale with the pump too.
+    """
     data = json.loads(json.dumps(data))
     data['ring']['f_hz'] = [[f * ring for f in curve] for curve in data['ring']['f_hz']]
     for side in ('up_a', 'dn_a'):
         data['pump'][side] = {key: [i * pump for i in values] for key, values in data['pump'][side].items()}
+    detector = data['detector']
+    detector['zero_charge_c'] *= pump
+    if 'transfer' in detector:
+        detector['transfer']['charge_c'] = [charge * pump for charge in detector['transfer']['charge_c']]
     return Fit.from_dict(data)
 
 
@@ -64,12 +72,15 @@ class Loop:
     reference period with no reference edge.
     """
 
-    def __init__(self, dut, fit, nsel=2, fb_skew=0.0, phase=None):
+    def __init__(self, dut, fit, nsel=2, fb_skew=0.0, phase=None, fb_duty=0.5):
         self.dut = dut
         self.fit = fit
         if abs(fb_skew) >= LOOKAHEAD:
             raise ValueError(f'fb skew {fb_skew} s is beyond the model look-ahead')
+        if not 0.0 < fb_duty < 1.0:
+            raise ValueError(f'fb duty cycle {fb_duty} is not between 0 and 1')
         self.fb_skew = fb_skew
+        self.fb_duty = fb_duty
         phase = random.Random(SEED).random() if phase is None else phase
         self.pll = Pll(fit, nsel=nsel, band=0, vctrl=0.0, phase=phase)
         self.pll.set_pins(hold=1, preset=0, pd=1)
@@ -186,7 +197,7 @@ class Loop:
         self.fb_times.append(edge)
         rise = edge + self.fb_skew
         self.push(rise, FB_RISE)
-        self.push(rise + min(period, 2 * REFERENCE_PERIOD) / 2, FB_FALL)
+        self.push(rise + min(period, 2 * REFERENCE_PERIOD) * self.fb_duty, FB_FALL)
 
     # rules that hold in every scenario
 
@@ -219,6 +230,9 @@ class Loop:
             if pins[name] != previous[name]:
                 if pins['clk_en'] or time - self.clk_en_low_since < REFERENCE_PERIOD - PICOSECOND * 10:
                     self.fail(time, f'{name} moved from {previous[name]} to {pins[name]} with the gate open')
+                # the loop must never run on a band or N that it is changing to
+                if not (pins['hold'] and previous['hold']):
+                    self.fail(time, f'{name} moved from {previous[name]} to {pins[name]} with hold low')
         if pins['pd'] and not previous['pd'] and (pins['clk_en'] or previous['clk_en']):
             self.fail(time, 'pd rose before clk_en had been low for a cycle')
 
@@ -300,9 +314,9 @@ class Loop:
         assert not self.errors, 'rule broken: ' + '; '.join(self.errors[:5])
 
 
-async def start(dut, fit, nsel=2, fb_skew=0.0, override=0, band=None):
+async def start(dut, fit, nsel=2, fb_skew=0.0, override=0, band=None, fb_duty=0.5):
     """Loop running, reset released, enable written; returns the loop."""
-    loop = Loop(dut, fit, fb_skew=fb_skew)
+    loop = Loop(dut, fit, fb_skew=fb_skew, fb_duty=fb_duty)
     cocotb.start_soon(loop.run())
     await loop.release_reset()
     if band is not None:

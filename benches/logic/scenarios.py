@@ -1,10 +1,15 @@
 import cocotb
 
-from harness import (ACQUIRE, BAND, CTRL, FAIL, PRESET, REFERENCE_PERIOD, RESET, RUN, SEARCH, STATUS, ctrl_word,
-                     fit_path, load_fit_data, lock, now, scaled_fit, start)
+from harness import (ACQUIRE, BAND, BIAS, CTRL, FAIL, PRESET, REFERENCE_PERIOD, RESET, RUN, SEARCH, STATE_NAMES,
+                     STATUS, ctrl_word, fit_path, load_fit_data, lock, now, scaled_fit, start)
 from model.fit import Fit
 
 LOCK_LIMIT = 25e-6
+SLOWEST_BAND = 15
+STOP = 2e-6
+FLAG_LIMIT = 1e-6
+CLEAR_LIMIT = 4e-6
+STATIC_PHASE = 100e-12
 
 
 def target(fit, nsel):
@@ -50,9 +55,9 @@ async def hold_lock(loop, span):
             f'lock {pins["lock"]}, clk_en {pins["clk_en"]}, lor {pins["lor"]} {(now() - start_time) * 1e6:.2f} us after lock'
 
 
-async def cold_start(dut, nsel, fb_skew=0.0):
+async def cold_start(dut, nsel, fb_skew=0.0, fb_duty=0.5):
     fit = Fit.load(fit_path())
-    loop = await start(dut, fit, nsel=nsel, fb_skew=fb_skew)
+    loop = await start(dut, fit, nsel=nsel, fb_skew=fb_skew, fb_duty=fb_duty)
     await lock(loop, 40e-6)
     assert loop.lock_time <= LOCK_LIMIT, f'lock after {loop.lock_time * 1e6:.2f} us'
     assert_band(loop, nsel)
@@ -80,6 +85,18 @@ async def cold_start_n16(dut):
     await cold_start(dut, 2)
 
 
+# fb with an uneven duty cycle
+
+@cocotb.test()
+@cocotb.parametrize(duty=(0.4, 0.6))
+async def fb_duty_cycle(dut, duty):
+    loop = await cold_start(dut, 2, fb_duty=duty)
+    await hold_lock(loop, 6e-6)
+    assert_locked_at(loop, 2)
+    assert not any(pins['lor'] for _, pins in loop.history), 'loss of reference flagged with the reference running'
+    loop.assert_clean()
+
+
 # fb against ref across the crossing edges
 
 @cocotb.test()
@@ -88,8 +105,11 @@ async def locked_fb_skew(dut, skew_ps):
     loop = await cold_start(dut, 2, fb_skew=skew_ps * 1e-12)
     locked = now()
     await hold_lock(loop, 10e-6)
+    # fb stands at the skew from ref, moved by the loop's static phase at this
+    # fit (tens of ps, fb early), and holds there
     offsets = loop.fb_offsets(locked)
-    assert len(offsets) > 400 and all(abs(offset - skew_ps * 1e-12) < 50e-12 for offset in offsets), \
+    assert len(offsets) > 400 and max(offsets) - min(offsets) < 20e-12 and \
+        all(abs(offset - skew_ps * 1e-12) < STATIC_PHASE for offset in offsets), \
         f'fb from {min(offsets) * 1e12:.0f} to {max(offsets) * 1e12:.0f} ps off ref'
     assert not any(pins['lor'] for _, pins in loop.history), 'loss of reference flagged with the reference running'
     loop.assert_clean()
@@ -161,8 +181,8 @@ async def search_cannot_succeed(dut):
 
 @cocotb.test()
 async def search_far_too_slow(dut):
-    # trial bands near half the target alias the sampled reference toggle,
-    # which must neither flag a loss of reference nor restart the search
+    # trial bands near half the target, where a sampled reference toggle would
+    # alias, must neither flag a loss of reference nor restart the search
     loop = await failed_search(dut, 0.6)
     assert not any(pins['lor'] for _, pins in loop.history), 'loss of reference flagged with the reference running'
 
@@ -293,11 +313,14 @@ async def frequency_error_drops_lock(dut):
 @cocotb.test()
 async def nsel_three_refused(dut):
     loop = await cold_start(dut, 2)
+    before = await loop.read(CTRL)
     written = now()
-    await loop.write(CTRL, ctrl_word(nsel=3))
-    await loop.cycles(5)
-    assert await loop.read(STATUS) & 0b10000, 'write_error not set'
-    assert (await loop.read(CTRL)) >> 1 & 0b11 == 2, 'nsel field changed'
+    # refused writes that would otherwise set the override, restart, and clear enable
+    for word in (ctrl_word(nsel=3, override=1, restart=1), ctrl_word(enable=0, nsel=3)):
+        await loop.write(CTRL, word)
+        await loop.cycles(5)
+        assert await loop.read(STATUS) & 0b10000, 'write_error not set'
+        assert await loop.read(CTRL) == before, f'control register {await loop.read(CTRL):08b} after a refused write'
     await hold_lock(loop, 2e-6)
     assert PRESET not in loop.states_since(written)
     await loop.write(CTRL, ctrl_word(nsel=2))
@@ -315,4 +338,124 @@ async def enable_cleared_in_run(dut):
     await loop.write(CTRL, ctrl_word(enable=0))
     await loop.wait_for(lambda pins: pins['pd'], 4 * REFERENCE_PERIOD, 'pd after enable cleared')
     assert loop.pins['state'] == RESET and not loop.pins['clk_en']
+    loop.assert_clean()
+
+
+# reference stops outside run
+
+async def stop_for(loop, span=STOP):
+    """Stop the reference for span and start it again.
+
+    Checks that the flag rises within FLAG_LIMIT and that the state, the band
+    pins and the found band stand still while the reference is stopped;
+    returns the time at which the reference returned. The reference edge
+    already due when the stop is asked for still comes, so the stop counts
+    from the step after it.
+    """
+    loop.stop_reference()
+    await loop.next_step()
+    state, band = loop.pins['state'], loop.pins['band']
+    found = await loop.read(BAND) >> 4
+    stopped = now()
+    flagged = await loop.wait_for(lambda pins: pins['lor'], FLAG_LIMIT, 'loss of reference')
+    while now() < stopped + span:
+        await loop.next_step()
+    seen = {(pins['state'], pins['band'], pins['lor']) for stamp, pins in loop.history if stamp >= flagged}
+    assert seen == {(state, band, 1)}, \
+        f'with the reference stopped in {STATE_NAMES[state]} in band {band}: (state, band, lor) {sorted(seen)}'
+    assert await loop.read(BAND) >> 4 == found, 'found band moved with the reference stopped'
+    loop.dut._log.info(f'reference stopped in {STATE_NAMES[state]}: flag {(flagged - stopped) * 1e9:.0f} ns '
+                       'after the stop')
+    returned = now()
+    loop.start_reference()
+    # the flag clears after 32 fb cycles that saw the reference move: 1.9 us
+    # at the slowest fb, band 15 at the preset voltage at ss over N = 16
+    await loop.wait_for(lambda pins: not pins['lor'], CLEAR_LIMIT, 'flag cleared after the reference returned')
+    return returned
+
+
+async def lock_after_stop(loop, returned, nsel=2):
+    """Lock after a stop, on the band that the search should find, with no time-out or failure."""
+    await lock(loop, 40e-6)
+    states = loop.states_since(returned)
+    assert FAIL not in states and not any(pins['cal_fail'] for _, pins in loop.history), 'search failed'
+    assert states.count(ACQUIRE) and PRESET not in states[states.index(ACQUIRE):], 'acquisition timed out'
+    assert_band(loop, nsel)
+    await hold_lock(loop, 4e-6)
+    assert_locked_at(loop, nsel)
+    loop.assert_clean()
+
+
+@cocotb.test()
+async def reference_stop_in_bias(dut):
+    loop = await start(dut, Fit.load(fit_path()), nsel=2)
+    await loop.wait_for(lambda pins: pins['state'] == BIAS, 4 * REFERENCE_PERIOD, 'bias')
+    await loop.cycles(50)
+    assert loop.pins['band'] == SLOWEST_BAND, f'band {loop.pins["band"]} in bias'
+    returned = await stop_for(loop)
+    await lock_after_stop(loop, returned)
+
+
+@cocotb.test()
+async def reference_stop_in_preset(dut):
+    loop = await start(dut, Fit.load(fit_path()), nsel=2)
+    await loop.wait_for(lambda pins: pins['state'] == PRESET, 4e-6, 'preset')
+    await loop.cycles(10)
+    assert loop.pins['band'] == SLOWEST_BAND and not loop.pins['div_rst']
+    returned = await stop_for(loop)
+    await lock_after_stop(loop, returned)
+
+
+@cocotb.test()
+@cocotb.parametrize(cycles=(5, 72, 73, 74, 75, 76, 160, 290))
+async def reference_stop_in_search(dut, cycles):
+    # the stops fall early in a trial, at the ends of the first trial's count,
+    # in the third trial and at the end of the fourth
+    loop = await start(dut, Fit.load(fit_path()), nsel=2)
+    await loop.wait_for(lambda pins: pins['state'] == SEARCH, 6e-6, 'search')
+    await loop.cycles(cycles)
+    assert loop.pins['state'] == SEARCH
+    returned = await stop_for(loop)
+    await lock_after_stop(loop, returned)
+
+
+@cocotb.test()
+async def reference_stop_in_fail(dut):
+    loop = await failed_search(dut, 0.96)
+    assert loop.pins['band'] == 0 and await loop.read(BAND) >> 4 == 0, 'failed search not left on band 0'
+    await stop_for(loop)
+    await loop.cycles(50)
+    pins = loop.pins
+    assert pins['state'] == FAIL and pins['cal_fail'] and pins['band'] == 0 and not pins['lor'], \
+        f'after the stop in fail: state {STATE_NAMES[pins["state"]]}, cal_fail {pins["cal_fail"]}, band {pins["band"]}'
+    assert not loop.clk_en_ever
+    loop.assert_clean()
+
+
+# reset during the search
+
+@cocotb.test()
+async def reset_during_search(dut):
+    loop = await start(dut, Fit.load(fit_path()), nsel=2)
+    await loop.wait_for(lambda pins: pins['state'] == SEARCH, 6e-6, 'search')
+    await loop.cycles(100)
+    await loop.falling_reference()
+    dut.rst_n.value = 0
+    await loop.cycles(4)
+    pins = loop.pins
+    assert (pins['state'], pins['band'], pins['pd'], pins['hold'], pins['lor'], pins['cal_fail'], pins['clk_en']) == \
+        (RESET, SLOWEST_BAND, 1, 1, 0, 0, 0), f'pins in reset: {pins}'
+    assert await loop.read(BAND) == SLOWEST_BAND << 4 | SLOWEST_BAND, 'band register not at its reset value'
+
+    await loop.falling_reference()
+    dut.rst_n.value = 1
+    loop.released, loop.lock_time = now(), None
+    await loop.cycles(3)
+    assert loop.pins['state'] == RESET, 'left reset without enable'
+    await loop.write(CTRL, ctrl_word(nsel=2))
+    await lock(loop, 40e-6)
+    assert loop.lock_time <= LOCK_LIMIT, f'lock after {loop.lock_time * 1e6:.2f} us'
+    assert_band(loop, 2)
+    await hold_lock(loop, 4e-6)
+    assert_locked_at(loop, 2)
     loop.assert_clean()

@@ -84,7 +84,7 @@ The lock and step plots are made by `benches/plots.py` from the loop bench's run
 
 ## Controller
 
-`aurtx_ctrl` (`rtl/`) runs on the 50 MHz reference, with the loss-of-reference monitor and the fb edge counter on the divided ring clock. Every crossing between the two clocks is launched on the falling edge of its source clock and passes a two-flop synchroniser. `make rtl` lints it with Verilator (`--lint-only -Wall`) and reads it with Yosys `read_slang`, and no warning is waived.
+`aurtx_ctrl` (`rtl/`) runs on the 50 MHz reference, with the loss-of-reference monitor and the fb edge counter on the divided ring clock. Every crossing between the two clocks is launched on the falling edge of its source clock and passes a two-flop synchroniser, except `pd`, which clears the monitor at once and is released through the monitor's own two-stage reset synchroniser on `fb_clk`. `make rtl` lints it with Verilator (`--lint-only -Wall`) and reads it with Yosys `read_slang`, and no warning is waived.
 
 | port | direction | width | function |
 |---|---|---|---|
@@ -94,7 +94,7 @@ The lock and step plots are made by `benches/plots.py` from the loop bench's run
 | `reg_write`, `reg_addr`, `reg_wdata` | in | 1, 2, 8 | register write port, sampled on `ref_clk` |
 | `reg_rdata` | out | 8 | register read port |
 | `pd`, `fast`, `preset`, `hold` | out | 1 each | analog power-down, I_fix filter bypass, filter preset, pump hold |
-| `band` | out | 4 | ring band, band 0 fastest |
+| `band` | out | 4 | ring band, band 0 fastest; band 15, the slowest, out of reset; changes only while `hold` is high |
 | `nsel` | out | 2 | 0, 1 or 2 for N of 12, 14 or 16, and the pump current of 30, 35 or 40 uA |
 | `div_rst` | out | 1 | divider reset, pulsed for four reference cycles on entry to preset |
 | `clk_en` | out | 1 | output gate enable |
@@ -102,8 +102,8 @@ The lock and step plots are made by `benches/plots.py` from the loop bench's run
 
 | address | register | bits |
 |---|---|---|
-| 0 | control | 0 enable, 2:1 nsel, 3 band override, 4 restart (write one, self-clearing). A write of nsel = 3 is refused and sets write_error. |
-| 1 | band | 3:0 band for the override (write), 7:4 band found by the last search (read) |
+| 0 | control | 0 enable, 2:1 nsel, 3 band override, 4 restart (write one, self-clearing). A write of nsel = 3 is refused whole: it sets write_error and changes no field, nor restarts. |
+| 1 | band | 3:0 band for the override (write), 7:4 band found by the last search (read); both reset to band 15, the slowest |
 | 2 | status (read) | 0 lock, 1 lor, 2 cal_fail, 3 clock on, 4 write_error |
 
 nsel, band and override are shadow fields. They reach the pins in preset, one reference cycle after `clk_en` has fallen, and any difference between a shadow field and its applied value returns the sequencer to preset from search, acquire, run or fail and keeps the gate closed.
@@ -111,14 +111,16 @@ nsel, band and override are shadow fields. They reach the pins in preset, one re
 | state | length | pins | leaves for |
 |---|---|---|---|
 | reset | until enable | `pd` high (after `clk_en` has been low for a cycle), `div_rst` high | bias |
-| bias | 100 cycles (2 us) | `fast` high | preset |
+| bias | 100 cycles (2 us) | `fast` and `preset` high, the found band (15 out of reset) | preset |
 | preset | 50 cycles (1 us) | `preset` and `fast` high, `hold` high, `div_rst` for the first 4 cycles | search, or acquire with the override set |
-| search | 4 or 5 trials of 74 cycles | `preset` and `hold` high | acquire, or fail if no band reaches 64 fb edges in 64 reference cycles |
+| search | 4 or 5 trials of 75 cycles, a trial restarted while the reference is lost, then one cycle with the found band on the pins | `preset` and `hold` high | acquire, or fail if no band reaches 64 fb edges in 64 reference cycles |
 | acquire | up to 500 cycles (10 us) | loop closed | run at lock, preset once on a time-out, then fail |
 | run | while locked | `clk_en` high | acquire on loss of reference, preset when lock drops |
 | fail | until enable is cleared or a write | `cal_fail` high | preset on a write or restart |
 
-The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor flags a lost reference after four fb cycles without a reference edge and clears it after 32 returned edges. While it is set, `lock` is forced low and the gate closes.
+The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor counts reference edges in a 6-bit Gray code, samples the count on `fb_clk` and flags a lost reference after five fb cycles in which the count stands still; it clears the flag after 32 fb cycles that each saw the count move, so after 32 returned edges or more. It runs in every state from bias on, since the filter is preset from bias on and the ring runs near its preset frequency: the count cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects, band 15 at the preset voltage at ss over N = 16, is 16.6 MHz, while five quiet samples need fb above four times the reference, and the fastest, band 0 at ff over N = 12, is 2.9 times (fits made by `make fits`). `pd` clears it, since the ring stops. A reference that stops in the four cycles of `div_rst` at the start of preset stops fb with it, so that stop raises no flag: the controller waits in preset with `hold` and `preset` high. While the flag is set, `lock` is forced low, the gate closes and `hold` rises; in search the trial restarts and its count is taken only if the flag has not risen by the cycle after the count ends, since the flag reaches the reference domain two edges after the reference returns.
+
+The `logic` bench closes the controller's RTL in Icarus Verilog around the edge-by-edge model, cycle by cycle through cocotb, and runs its 32 scenarios around each of the three committed fits that `make fits` made at tt, ss and ff, so `logic_scenarios` counts 96 runs and `logic_failures` the failures over all of them. The scenarios are the cold start at each N; fb with a duty cycle of 40 and 60 % and with a skew of ±500 ps; the reference stopped in run, bias, preset, fail and at eight points of the search; a reset during the search; a search that cannot succeed, near 0.96 and 0.6 of the target; an acquisition that times out twice; nsel, band, override and restart written in search, acquire and run; a steady frequency error after lock; refused nsel = 3 writes; and enable cleared in run. Rules checked at every reference edge in every scenario fail, among others, `clk_en` high without lock, a band or nsel change with the gate open or with `hold` low, and a flag with lock or `clk_en` high. Each fit names the sources it was made from, and a test fails when one is stale. The bench also runs the Icarus reset test, which counts unknown output bits after reset.
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd by one script, `flow/run.sh`, with its configuration in `flow/config.mk` and its constraints in `flow/aurtx_ctrl.sdc`. The RTL is read through slang. ref_clk is timed at 20 ns and fb_clk at 5.6 ns, the ring's fastest band 0 at ff (2132 MHz with vctrl at the supply, `vco` bench) over the smallest N. In lock fb_clk runs at 50 MHz with its rising edge on that of ref_clk, so a second clock on the fb_clk port times every crossing launched on a falling edge as a half-cycle path against ref_clk, while the fastest fb_clk is asynchronous to ref_clk. The `flow` bench runs the flow and times the routed netlist with its extracted parasitics at the slow corner (ss, 1.60 V, −40 C, the slowest hd Liberty at a supply below 1.71 V) and the fast corner (ff, 1.95 V, −40 C), each loaded alone, with a 5 % derate.
 
@@ -156,6 +158,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 | `make rtl` | lints the controller with Verilator and reads it with Yosys |
 | `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints its slacks, route violations and power |
 | `make layout` | draws the pfdcp cell into `build/gds/pfdcp.gds` |
+| `make fits` | characterises the blocks, with the pfdcp cell extracted, at tt, ss and ff into the logic bench's fits `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, each with a digest of the sources that it was made from (about 5 minutes side by side on eight cores) |
 | `make layout-picture` | the same and its picture, `doc/pfdcp_layout.png` |
 | `make plots` | the tuning curves at tt, `doc/tuning_tt.png` |
 | `make phase-noise` | the model bench at tt and its phase noise by source, `doc/phase_noise.png` |
