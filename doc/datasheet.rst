@@ -327,12 +327,12 @@ Plots
 .. figure:: lock_tt.png
    :alt: phase error and vctrl against time from preset to lock
 
-   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt. Settling run of the loop bench in the CI sign-off run of 123babf, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
+   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt, in band 4. Settling run of the loop bench in the CI sign-off run of 21f689e, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
 
 .. figure:: step_response.png
    :alt: phase error of the transistor loop and of the model around a reference step
 
-   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 123babf, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
+   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 21f689e, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
 
 .. figure:: tuning_tt.png
    :alt: ring frequency against vctrl in each band
@@ -352,7 +352,7 @@ Plots
 Corner crossings
 ----------------
 
-Each block's shortest bench was run once outside the sign-off at the crossings of supply, temperature and the kit's process, resistor and capacitor corners: ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot_low (ff, 1.71 V, 125 C, low), ss_rc_low (ss, 1.71 V, 125 C, low) and ff_rc_high (ff, 1.89 V, -40 C, high). The record Corner crossings gives every figure of those runs (``make -j8 crossings`` on commit a58e038, whose blocks and benches are those of 123babf, schematic with the extracted pfdcp cell in the pfd and pfdcp benches). The table gives each bench's missed rows there, with the figure.
+Each block's shortest bench was run once outside the sign-off at the crossings of supply, temperature and the kit's process, resistor and capacitor corners: ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high), ff_hot_low (ff, 1.71 V, 125 C, low), ss_rc_low (ss, 1.71 V, 125 C, low) and ff_rc_high (ff, 1.89 V, -40 C, high). The record Corner crossings gives every figure of those runs (``make -j6 crossings`` on commit bb1f6cf, whose blocks and benches are those of 21f689e, schematic with the extracted pfdcp cell in the pfd and pfdcp benches; every figure is the one that ``make -j8 crossings`` read on a58e038). The table gives each bench's missed rows there, with the figure.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +418,7 @@ CI time
 
 The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. CI aims at 30 minutes for the whole run, and must stay under 60.
 
-In the CI run of 123babf on eight cores ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. The spec stage of ``aurtx`` took 45.4 minutes (2727 s) and its fault stage 8.2 minutes (490 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 24.3 minutes (1459 s). In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 35 to 39 minutes a corner, still ends the spec stage: its characterisation takes 11 to 13 minutes of CPU and its settling run 22 to 27 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
+In the CI run of 21f689e on eight cores, with nothing else running, ``.ci/run`` took 57.3 minutes (3439 s from its start to the last write of its log). The spec stage of ``aurtx`` took 46.8 minutes (2808 s) and its fault stage 9.3 minutes (560 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 27.1 minutes (1626 s). In the CI run of 123babf ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 33 to 42 minutes of CPU a corner in the CI run of 21f689e, still ends the spec stage: its characterisation takes 13 to 15 minutes of CPU and its settling run 17 to 26 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin aurtx bench times

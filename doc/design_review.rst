@@ -18,8 +18,8 @@ Plan review
    * - R1
      - The loss-of-reference monitor sampled ref on fb_clk. In lock both clocks have coincident rising edges, so the sample was constant and loss of reference was flagged a few fb cycles after every lock.
      - serious
-     - A toggle flop in the ref domain marks each reference edge. Every crossing is launched on the falling edge of its source clock and synchronised, and the flow constrains these as half-cycle paths.
-     - ``logic`` bench, case ``locked_fb_skew`` with fb at -0.5, 0 and +0.5 ns from ref and no false loss. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL). The flow's SDC times the crossings launched on a falling edge as half-cycle paths against ref_clk and declares every other crossing through its synchroniser. The ``flow`` bench reads 0 route violations and setup and hold slacks of 0.286 and 0.083 ns at the slow corner and 2.348 and 0.127 ns at the fast corner with a 5 % derate (the flow, OpenSTA on the routed netlist with extracted parasitics), rows ``flow_violations``, ``flow_setup_*`` and ``flow_hold_*``, all met.
+     - A toggle flop in the ref domain marked each reference edge (since replaced by a Gray count of reference edges, E4). Every crossing is launched on the falling edge of its source clock and synchronised, and the flow constrains these as half-cycle paths.
+     - ``logic`` bench, case ``locked_fb_skew`` with fb at -0.5, 0 and +0.5 ns from ref and no false loss. Met: ``logic_failures`` reads 0 over 96 scenario runs, every scenario around the fits at tt, ss and ff (RTL, CI run of 21f689e). The flow's SDC times the crossings launched on a falling edge as half-cycle paths against ref_clk and declares every other crossing through its synchroniser. The ``flow`` bench reads 0 route violations and setup and hold slacks of 0.426 and 0.174 ns at the slow corner and 2.458 and 0.131 ns at the fast corner with a 5 % derate (the flow, OpenSTA on the routed netlist with extracted parasitics, CI run of 21f689e), rows ``flow_violations``, ``flow_setup_*`` and ``flow_hold_*``, all met.
    * - R2
      - ``pfd`` buffered ref but not fb. The loop aligns the flip-flop clocks, so fb lagged at the detector ports by one buffer delay (about 110 ps at tt, 200 ps at ss) against the 150 ps limit.
      - serious
@@ -39,7 +39,7 @@ Plan review
      - Only the first entry to search went through preset, so a later search ran with the loop closed or from a stale vctrl and could end in cal_fail.
      - serious
      - Every entry to search passes through preset with clk_en low, hold and preset high.
-     - ``logic`` bench, cases ``acquire_timeout``, ``nsel_change_locked`` and ``restart_locked``, each checking that search is entered through preset. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL).
+     - ``logic`` bench, cases ``acquire_timeout``, ``nsel_change_locked`` and ``restart_locked``, each checking that search is entered through preset. Met: ``logic_failures`` reads 0 over 96 scenario runs, every scenario around the fits at tt, ss and ff (RTL, CI run of 21f689e).
    * - R6
      - Band and override reached the ring at once while clk_en still needed two ring-clock flops, giving 260 ps phases for a few cycles.
      - serious
@@ -82,7 +82,7 @@ Second reading
      - With the reference stopped, the status register runs on ref_clk and never sees the loss flag, so status keeps lock high while the reference is absent.
      - serious
      - The loss flag leaves the controller as its own pin from the fb_clk domain and forces the lock output low. The logic bench must check both pins while the reference is still stopped.
-     - ``logic`` bench, case ``reference_stop``, with the loss pin high and the lock pin low while the reference is still stopped. Met: ``logic_failures`` reads 0 over 18 scenarios (RTL).
+     - ``logic`` bench, case ``reference_stop``, with the loss pin high and the lock pin low while the reference is still stopped. Met: ``logic_failures`` reads 0 over 96 scenario runs, every scenario around the fits at tt, ss and ff (RTL, CI run of 21f689e).
    * - C3
      - A steady frequency error of up to 3 % never drops lock, because each 32-cycle window is off by at most one count.
      - serious
@@ -178,15 +178,15 @@ Review of the controller, the model and the drawn cell
      - The logic bench ran every scenario around one committed typical fit made before the cell was drawn, with 236 ps pulses against the drawn cell's 587 to 594 ps, so ss and ff were never closed around the logic.
      - serious
      - ``make fits`` characterises the blocks with the pfdcp cell extracted at tt, ss and ff into ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, each carrying its command and a digest of the netlists, the layout script and the characterisation code. The logic bench runs every scenario around each fit, and ``logic_failures`` counts the failures over all of them. Two scenarios met the new fits: ``acquire_timeout`` locked at tt because the harness scaled the pump but not the transfer's charge, and ``locked_fb_skew`` failed at ss on the model's static phase of -69 ps (design notes, Pump scaled without its detector charge, and Static phase taken as zero in the skew scenario).
-     - ``logic`` bench around the three fits; ``tests/test_fit_cases.py`` fails when a committed fit's digest no longer matches its sources, and tests a changed, renamed and missing source. CIRESULT_E3
+     - ``logic`` bench around the three fits; ``tests/test_fit_cases.py`` fails when a committed fit's digest no longer matches its sources, and tests a changed, renamed and missing source. In the CI run of 21f689e (spec stage, RTL) the bench ran its 32 scenarios around each of the three fits, 96 runs, with ``logic_failures`` 0 and ``logic_reset_unknowns`` 0, so the rows are met; the planted fault ``logic_ref_level`` failed ``logic_failures`` in the fault stage, and the model bench's cold starts locked in 12.33, 11.69 and 12.33 us at tt, ss and ff around each corner's own fit (model with the RTL).
    * - E4
      - The monitor was armed only in acquire and run, so a reference lost in bias, preset, search or fail raised no flag, and a stop in search spoiled the trial's count.
      - serious
      - A 6-bit Gray count of reference edges sampled on ``fb_clk`` flags after five quiet samples; it cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects is 16.6 MHz (band 15 at the preset voltage at ss over N = 16, fit made by ``make fits``). The filter is preset from bias on, so the monitor runs in every state from bias on, and ``pd`` clears it. The search restarts its trial while the flag is set and takes each count a cycle after the count ends. A stop in the four ``div_rst`` cycles at the start of preset stops fb and raises no flag (datasheet, Loss of reference).
-     - ``logic`` scenarios ``reference_stop_in_bias``, ``reference_stop_in_preset``, ``reference_stop_in_search`` (eight stop points, among them each cycle around the end of the first trial's count) and ``reference_stop_in_fail``, each checking the flag within 1 us, the state and band standing still, and then the band found, no time-out and no ``cal_fail``; ``reset_during_search``; ``fb_duty_cycle`` at 40 and 60 %. On the RTL before the change the stops in search and fail raised no flag within 1 us, and the scenarios that stop in bias and preset failed before their stop, on band 0 where band 15 is asked for (logic scenarios run by hand at tt). CIRESULT_E4
+     - ``logic`` scenarios ``reference_stop_in_bias``, ``reference_stop_in_preset``, ``reference_stop_in_search`` (eight stop points, among them each cycle around the end of the first trial's count) and ``reference_stop_in_fail``, each checking the flag within 1 us, the state and band standing still, and then the band found, no time-out and no ``cal_fail``; ``reset_during_search``; ``fb_duty_cycle`` at 40 and 60 %. On the RTL before the change the stops in search and fail raised no flag within 1 us, and the scenarios that stop in bias and preset failed before their stop, on band 0 where band 15 is asked for (logic scenarios run by hand at tt). In the CI run of 21f689e every one of these scenarios passed around the fits at tt, ss and ff. The gate bench, which stops the reference in run on the analog top, read the flag 191, 184 and 194 ns after the last reference edge and a shortest output phase of 47.38, 47.34 and 47.32 % at tt, ss and ff (extracted pfdcp), against 164, 161 and 166 ns with the four-cycle toggle monitor in the CI run of 123babf; the routed controller meets its setup and hold at both corners (slow 0.426 and 0.174 ns, fast 2.458 and 0.131 ns, the flow).
    * - E5
      - At the edge into acquire ``hold`` fell while the band pins still held the last trial, so the loop closed on a rejected band for one reference cycle.
      - moderate
      - The found band reaches the pins when the search finishes, and the sequencer leaves search a cycle later, so ``hold`` falls with the found band already on the pins. The band pins, the found band and the override band reset to band 15, the slowest, and a refused nsel = 3 write changes no field.
-     - Harness rule in every scenario: a change of ``band`` or ``nsel`` with ``hold`` low before or after it fails. On the RTL before the change it failed ``restart_locked`` and ``write_band_in_acquire`` (band 5 to 4 with hold low, logic scenarios run by hand at tt). ``reset_during_search`` checks band 15 on the pins and in the band register after reset, and ``nsel_three_refused`` checks that two refused writes leave the control register as it was. CIRESULT_E5
+     - Harness rule in every scenario: a change of ``band`` or ``nsel`` with ``hold`` low before or after it fails. On the RTL before the change it failed ``restart_locked`` and ``write_band_in_acquire`` (band 5 to 4 with hold low, logic scenarios run by hand at tt). ``reset_during_search`` checks band 15 on the pins and in the band register after reset, and ``nsel_three_refused`` checks that two refused writes leave the control register as it was. In the CI run of 21f689e no scenario broke the rule around any of the three fits.
 
