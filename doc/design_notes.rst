@@ -475,6 +475,12 @@ Reference lost outside acquire and run, and the loop closed on a trial band
 Pump scaled without its detector charge
    With the fits made by ``make fits`` the ``acquire_timeout`` scenario locked at tt instead of timing out twice: its pump, scaled a million times weaker, still moved vctrl by 35 mV/us. The fits now carry the extracted cell's measured transfer, the charge per cycle against error, and the harness's ``scaled_fit`` scaled the pump tables but not that charge, so the model took the transfer's full charge over a millionth of the current as a huge equivalent error. ``scaled_fit`` now scales the zero-error charge and the transfer with the pump, and a test holds it.
 
+Flag cleared later at the slowest fb
+   Once the monitor counted samples that saw the count move in place of returned edges, ``reference_stop_in_bias`` failed around the fit at ss: the flag had not cleared 2 us after the reference returned. In bias the ring runs band 15 at the preset voltage, 265 MHz at ss, so fb runs at 16.6 MHz and 32 such samples take 1.9 us, each holding about three returned edges. The behaviour is the intended one, since the flag clears after 32 returned edges or more, and the scenarios now allow 4 us for the flag to clear (RTL, logic bench by hand).
+
+Reference stop counted one edge early
+   The harness schedules each reference edge one period ahead, so a stop asked for just after an edge still delivers the next one. ``reference_stop_in_search`` stopped at 75 cycles into the search then failed on the band pins moving from 8 to 4 during the stop, at that last edge. The stop helper now waits for that edge before it takes the state and band that must stand still.
+
 Static phase taken as zero in the skew scenario
    Around the fit at ss the three ``locked_fb_skew`` cases failed with every fb edge 69 ps before the reference, against a bound of 50 ps on the skew alone. That is the model's settled static phase at ss on the extracted cell's transfer, not a fault of the crossing. The scenario now holds the fb edges steady within 20 ps and within 100 ps of the skew.
 
