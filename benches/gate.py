@@ -79,6 +79,20 @@ def wire_loads():
     return [f'cw_{net} {net} 0 {value}' for net, value in loads.items()]
 
 
+def filter_c2(netlist=ROOT / 'blocks/lpf.spice'):
+    """The filter's C2 device as the lpf cell draws it, moved from vctrl and vss to the stand-in's vctrl and ground."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == ['.subckt', 'lpf']:
+            inside = True
+        elif inside and words[:1] == ['.ends']:
+            break
+        elif inside and words[:3] == ['xc2', 'vctrl', 'vss']:
+            return ' '.join(['xc2', 'vctrl', '0', *words[3:]]).split('$')[0].strip()
+    raise ValueError(f'{netlist} holds no lpf cell with C2 from vctrl to vss')
+
+
 def stand_in(vctrl):
     """Bias, reference, ring, dividers and gate as the analog top wires them, vctrl from a source."""
     return '\n'.join([
@@ -91,7 +105,7 @@ def stand_in(vctrl):
         '* vctrl from a source through 1k, with the filter C2 on the node',
         f'vvctrl vctrl_src 0 dc {vctrl:.6f}',
         'rvctrl vctrl_src vctrl 1k',
-        'cvctrl vctrl 0 1.67p',
+        filter_c2(),
         '',
         '* ring, dividers and gate',
         'xvco vctrl band0 band1 band2 band3 ifix fast ring vdd 0 vco',

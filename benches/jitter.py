@@ -11,7 +11,7 @@ from aurtx import bench, deck, measure, noise, spice
 from benches import vco
 from model.fit import Fit
 from model.loop import detector_slope, open_loop
-from model.rows import lock_points, worst
+from model.rows import analyse, lock_points, worst
 
 OFFSETS = np.geomspace(1e4, 25e6, 121)
 NOISE_SWEEP = 'dec 5 1e3 2e9'
@@ -398,11 +398,14 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
     icp = (up + dn) / 2
     share = (fit.up_width + fit.dn_width) / 2 * fit.reference_hz
 
-    # the drawn detector turns phase into charge at its fitted gain times Icp
+    # the drawn detector turns phase into charge at its local gain times Icp, the lower slope
+    # beside the point's settled static phase, where the loop is narrowest
+    locked = analyse(fit, nsel, band, vctrl)
+    gain = locked.gain_low
     pump_input = noise.pump_input_phase(pump_density(folder, share, offsets, left_out),
-                                        detector_slope(fit, nsel, vctrl))
+                                        detector_slope(fit, nsel, vctrl, gain))
 
-    ring_side, reference_side = noise.shaped(open_loop(fit, nsel, band, vctrl, offsets), modulus)
+    ring_side, reference_side = noise.shaped(open_loop(fit, nsel, band, vctrl, offsets, gain), modulus)
     output = {source: spectrum * ring_side for source, spectrum in free.items()}
     output['pump'] = pump_input * reference_side
 
@@ -417,7 +420,7 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
         'offsets_hz': offsets.tolist(),
         'details': {
             'f0_hz': f0, 'f_ring_hz': f_ring, 'kvco_hz_v': kvco, 'icp_a': icp,
-            'detector_gain': fit.detector_gain, 'on_share': share,
+            'detector_gain': gain, 'static_phase_s': locked.static_phase_s, 'on_share': share,
             'ring_l_1mhz_dbc': 10 * math.log10(float(np.interp(1e6, offsets, ring_free)) / 2),
             'q_max_c': isf_result['q_max'], 'node_capacitance_f': isf_result['capacitance'],
             'swing_v': isf_result['swing'], 'isf_linearity': isf_result['linearity'],
@@ -461,7 +464,7 @@ def estimate_points(fit):
     points = []
     for nsel in SELECTIONS:
         points.append((f'n{fit.modulus(nsel)}', nsel, *operating_point(fit, nsel)))
-    narrow = worst(lock_points(fit), 'bandwidth_hz')
+    narrow = worst(lock_points(fit), 'bandwidth_low_hz')
     points.append(('narrow', narrow.nsel, narrow.band, narrow.vctrl))
     return points
 

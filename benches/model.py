@@ -26,7 +26,9 @@ def place(point):
 
 
 def describe(point):
-    return f'{place(point)} ({point.bandwidth_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)'
+    return (f'{place(point)}, static phase {1e12 * point.static_phase_s:.1f} ps, detector gain '
+            f'{point.gain_low:.3f} below and {point.gain_high:.3f} above it '
+            f'({point.bandwidth_low_hz / 1e6:.3f} to {point.bandwidth_high_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)')
 
 
 def describe_transfer(fit):
@@ -62,13 +64,15 @@ def main():
             raise RuntimeError(f'no band reaches {fit.modulus(nsel)} times the reference inside the vctrl window')
     for point in points:
         print(f'lock point {describe(point)}')
+    # each point's loop at the transfer's local slope on each side of its settled static phase:
+    # the narrowest bandwidth at the lower slope, the widest at the higher, the margin at both
     margin = worst(points, 'margin_deg')
-    narrow = worst(points, 'bandwidth_hz')
-    wide = worst(points, 'bandwidth_hz', lowest=False)
+    narrow = worst(points, 'bandwidth_low_hz')
+    wide = worst(points, 'bandwidth_high_hz', lowest=False)
     figures = {
         'phase_margin_deg': round(margin.margin_deg, 2),
-        'bandwidth_min_mhz': round(narrow.bandwidth_hz / 1e6, 4),
-        'bandwidth_max_mhz': round(wide.bandwidth_hz / 1e6, 4),
+        'bandwidth_min_mhz': round(narrow.bandwidth_low_hz / 1e6, 4),
+        'bandwidth_max_mhz': round(wide.bandwidth_high_hz / 1e6, 4),
     }
     print(f'smallest phase margin at {describe(margin)}')
     print(f'narrowest bandwidth at {describe(narrow)}')
@@ -80,8 +84,8 @@ def main():
         print(f'search from the {fit.preset_v:.3f} V preset can lock at {describe(point)}')
     figures.update({
         'phase_margin_search_deg': round(worst(chosen, 'margin_deg').margin_deg, 2),
-        'bandwidth_search_min_mhz': round(worst(chosen, 'bandwidth_hz').bandwidth_hz / 1e6, 4),
-        'bandwidth_search_max_mhz': round(worst(chosen, 'bandwidth_hz', lowest=False).bandwidth_hz / 1e6, 4),
+        'bandwidth_search_min_mhz': round(worst(chosen, 'bandwidth_low_hz').bandwidth_low_hz / 1e6, 4),
+        'bandwidth_search_max_mhz': round(worst(chosen, 'bandwidth_high_hz', lowest=False).bandwidth_high_hz / 1e6, 4),
     })
 
     # reference spur at every lock point

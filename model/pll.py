@@ -5,9 +5,9 @@ from numba import njit
 
 from model.fit import Fit
 
-# the preset switch drives the C1 node from the divider's 2.5 kohm Thevenin
-# resistance through the pass device's 300 ohm
-PRESET_OHM = 2.8e3
+# the preset switch drives the C1 node from the filter divider's 1.55 kohm Thevenin
+# resistance through the pass device's 190 ohm (the filter's netlist)
+PRESET_OHM = 1.74e3
 
 # sub-steps of the ring phase integral in each interval between events
 SUBSTEPS = 8

@@ -4,35 +4,70 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.fit import BANDS, NSEL
-from model.loop import margins
+from model.loop import local_gains, margins
 from model.pll import Pll
 
 WINDOW = (0.45, 1.3)
 
 SETTLE_CYCLES = 3000
+# the settled static phase is the mean error over the last cycles of the settling run
+PHASE_CYCLES = 32
 SPUR_CYCLES = 64
 SPUR_SAMPLES = 256
 
 
 @dataclass(frozen=True)
 class LockPoint:
+    """A lock point's loop at the detector's local slope on each side of its settled static phase.
+
+    bandwidth_low_hz is the crossover at the lower of the two slopes and
+    bandwidth_high_hz at the higher; margin_deg is the smaller margin of the two.
+    """
     nsel: int
     band: int
     vctrl: float
-    bandwidth_hz: float
+    static_phase_s: float
+    gain_low: float
+    gain_high: float
+    bandwidth_low_hz: float
+    bandwidth_high_hz: float
     margin_deg: float
 
 
+def static_phase(fit, nsel, band, vctrl, cycles=SETTLE_CYCLES, last=PHASE_CYCLES):
+    """The model's phase error at the lock point, fb lagging positive, averaged over its last cycles of settling."""
+    pll = Pll(fit, nsel=nsel, band=band, vctrl=vctrl)
+    period = 1 / fit.reference_hz
+    edges = period * np.arange(1, cycles - last + 1)
+    pll.advance(edges[-1], edges)
+    errors = []
+    for edge in period * np.arange(cycles - last + 1, cycles + 1):
+        pll.advance(edge, [edge])
+        errors.append(pll.phase_error_s)
+    errors = np.array(errors)
+    if not np.all(np.isfinite(errors)) or np.max(np.abs(errors)) > 0.25 * period:
+        raise RuntimeError(f'the model did not settle at nsel {nsel}, band {band}, vctrl {vctrl:.3f} V')
+    return float(np.mean(errors))
+
+
+def analyse(fit, nsel, band, vctrl):
+    """The lock point with its settled static phase, the local gains on each side of it and the loop at each."""
+    phase = static_phase(fit, nsel, band, vctrl)
+    low, high = sorted(local_gains(fit, phase))
+    bandwidth_low, margin_low = margins(fit, nsel, band, vctrl, low)
+    bandwidth_high, margin_high = margins(fit, nsel, band, vctrl, high)
+    return LockPoint(nsel, band, vctrl, phase, low, high, bandwidth_low, bandwidth_high, min(margin_low, margin_high))
+
+
 def lock_points(fit, window=WINDOW):
-    """Loop bandwidth and phase margin at every N and band that reaches N times the reference inside window."""
+    """The loop at every N and band that reaches N times the reference inside window."""
     points = []
     for nsel in NSEL:
         for band in range(BANDS):
             vctrl = fit.lock_vctrl(nsel, band, *window)
             if vctrl is None:
                 continue
-            bandwidth, margin = margins(fit, nsel, band, vctrl)
-            points.append(LockPoint(nsel, band, vctrl, bandwidth, margin))
+            points.append(analyse(fit, nsel, band, vctrl))
     return points
 
 
@@ -65,8 +100,7 @@ def search_points(fit, preset_v=None, window=(0.0, None)):
             vctrl = fit.lock_vctrl(nsel, band, low, high)
             if vctrl is None:
                 raise ValueError(f'band {band} chosen at nsel {nsel} never reaches its target')
-            bandwidth, margin = margins(fit, nsel, band, vctrl)
-            points.append(LockPoint(nsel, band, vctrl, bandwidth, margin))
+            points.append(analyse(fit, nsel, band, vctrl))
     return points
 
 

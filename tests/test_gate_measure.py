@@ -149,3 +149,23 @@ def test_worst_in_both_orders(shares):
 def test_worst_rejects_missing(shares):
     with pytest.raises(ValueError):
         gate_measure.worst(shares)
+
+
+def test_gate_stand_in_carries_the_filter_c2(tmp_path):
+    from benches import gate
+    netlist = tmp_path / 'lpf.spice'
+    netlist.write_text('.subckt other vctrl vss\nxc2 vctrl vss cap w=1 l=1\n.ends\n'
+                       '.subckt lpf vctrl preset vdd vss\nxc1 c1top vss cap w=30 l=30\n'
+                       'xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ c2\n.ends lpf\n')
+    assert gate.filter_c2(netlist) == 'xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31'
+    assert gate.filter_c2().startswith('xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 ')
+
+
+def test_gate_stand_in_fails_without_a_filter_c2(tmp_path):
+    from benches import gate
+    netlist = tmp_path / 'lpf.spice'
+    netlist.write_text('.subckt lpf vctrl preset vdd vss\nxc1 c1top vss cap w=30 l=30\n.ends lpf\n')
+    with pytest.raises(ValueError):
+        gate.filter_c2(netlist)
+    with pytest.raises(OSError):
+        gate.filter_c2(tmp_path / 'missing.spice')

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from model.fit import Fit
-from model.loop import filter_impedance
-from model.rows import LockPoint, lock_points, reference_spur, search_bands, search_points, tone_amplitude, worst
+from model.loop import filter_impedance, local_gains, margins
+from model.rows import LockPoint, analyse, lock_points, reference_spur, search_bands, search_points, tone_amplitude, worst
 from test_model import fit_data
 
 
@@ -30,7 +30,7 @@ def test_lock_points_margin_falls_where_gain_is_low():
     # ratio Kvco/f and with it the bandwidth falls as the band gets faster
     fit = Fit.from_dict(fit_data())
     points = [point for point in lock_points(fit) if point.nsel == 2]
-    bandwidths = [point.bandwidth_hz for point in points]
+    bandwidths = [point.bandwidth_low_hz for point in points]
     assert all(later < earlier for earlier, later in zip(bandwidths, bandwidths[1:]))
 
 
@@ -60,7 +60,9 @@ def test_search_fails_when_no_band_reaches():
 
 
 def points(values):
-    return [LockPoint(2, band, 0.8, bandwidth, margin) for band, (bandwidth, margin) in enumerate(values)]
+    """Lock points whose bandwidth is 1.2 times as wide at the higher slope as at the lower."""
+    return [LockPoint(2, band, 0.8, -30e-12, 1.0, 1.2, bandwidth, 1.2 * bandwidth, margin)
+            for band, (bandwidth, margin) in enumerate(values)]
 
 
 @pytest.mark.parametrize('values', [
@@ -70,8 +72,8 @@ def points(values):
 def test_worst_picks_in_either_order(values):
     chosen = points(values)
     assert worst(chosen, 'margin_deg').margin_deg == 56.0
-    assert worst(chosen, 'bandwidth_hz').bandwidth_hz == 1.0e6
-    assert worst(chosen, 'bandwidth_hz', lowest=False).bandwidth_hz == 2.0e6
+    assert worst(chosen, 'bandwidth_low_hz').bandwidth_low_hz == 1.0e6
+    assert worst(chosen, 'bandwidth_high_hz', lowest=False).bandwidth_high_hz == 2.4e6
 
 
 def test_worst_rejects_empty_and_nan():
@@ -108,3 +110,63 @@ def test_reference_spur_from_known_pump_current(charge):
     amplitude = fundamental * abs(filter_impedance(fit, 50e6))
     expected = 20 * math.log10(320e6 * amplitude / (2 * 50e6))
     assert reference_spur(fit, 2, 5, 0.875) == pytest.approx(expected, abs=0.2)
+
+
+# the loop at the detector's local slope
+
+def kinked(lead, lag, zero_charge=0.0):
+    from test_model import transfer
+    return Fit.from_dict(fit_data(detector=transfer(lag=lag, lead=lead, zero_charge=zero_charge)))
+
+
+def crossover_by_hand(fit, gain, nsel=2, band=5, vctrl=0.875):
+    """Where |G| = 1 for the charge-pump loop equation, with the detector's slope gain times Icp."""
+    from scipy.optimize import brentq
+    icp = sum(fit.icp(nsel, vctrl)) / 2
+    kvco = fit.kvco(band, vctrl)
+
+    def magnitude(f):
+        s = 2j * math.pi * f
+        z = (1 + s * fit.r1 * fit.c1) / (s * (fit.c1 + fit.c2) * (1 + s * fit.r1 * fit.c1 * fit.c2 / (fit.c1 + fit.c2)))
+        return abs(gain * icp / (2 * math.pi) * z * 2 * math.pi * kvco / s / fit.modulus(nsel)) - 1
+    return brentq(magnitude, 1e4, 2e7, xtol=1e-3)
+
+
+@pytest.mark.parametrize('lead, lag', [(1.0, 2.0), (2.0, 1.0)])
+def test_local_gains_read_each_side_of_a_kink(lead, lag):
+    fit = kinked(lead, lag)
+    below, above = local_gains(fit, 0.0)
+    assert below == pytest.approx(lead, rel=1e-9)
+    assert above == pytest.approx(lag, rel=1e-9)
+    # inside a segment both sides read its slope, and beyond the table the unit slope
+    assert local_gains(fit, -35e-12) == pytest.approx((lead, lead), rel=1e-9)
+    assert local_gains(fit, 1.5e-9) == pytest.approx((1.0, 1.0), rel=1e-9)
+
+
+def test_local_gains_fail_on_a_garbled_error():
+    fit = kinked(1.0, 2.0)
+    for error in (math.nan, math.inf):
+        with pytest.raises(ValueError):
+            local_gains(fit, error)
+
+
+@pytest.mark.parametrize('lead, lag', [(1.0, 2.0), (2.0, 1.0)])
+def test_kinked_transfer_gives_each_side_its_crossover(lead, lag):
+    # with no offset the loop settles at zero error, on the kink
+    fit = kinked(lead, lag)
+    point = analyse(fit, 2, 5, 0.875)
+    assert abs(point.static_phase_s) < 1e-12
+    assert (point.gain_low, point.gain_high) == pytest.approx((1.0, 2.0), rel=1e-3)
+    assert point.bandwidth_low_hz == pytest.approx(crossover_by_hand(fit, 1.0), rel=0.02)
+    assert point.bandwidth_high_hz == pytest.approx(crossover_by_hand(fit, 2.0), rel=0.02)
+    # the margin is the smaller of the two sides'
+    margin = min(margins(fit, 2, 5, 0.875, gain)[1] for gain in (point.gain_low, point.gain_high))
+    assert point.margin_deg == pytest.approx(margin, abs=0.05)
+
+
+def test_offset_moves_the_static_phase_off_the_kink():
+    # 5 fC of charge at zero error against 40 uA at unit gain on the leading side is -125 ps
+    fit = kinked(1.0, 2.0, zero_charge=5e-15)
+    point = analyse(fit, 2, 5, 0.875)
+    assert point.static_phase_s == pytest.approx(-125e-12, abs=5e-12)
+    assert (point.gain_low, point.gain_high) == pytest.approx((1.0, 1.0), rel=1e-3)

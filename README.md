@@ -132,7 +132,7 @@ The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp
 
 The picture is made from the built GDS by `layout/picture.py` (`make layout-picture`).
 
-The drawn wiring slows the detector, whose devices were sized without it. Its coincident pulses at zero error widen from 226 to 232 ps on the schematic to 587 to 594 ps on the extracted cell at tt, and the pulse width, delay match, pump offset and transfer rows miss on the extracted cell. They stand on the pending list with their figures, and the design notes give the attempts and the fix still to be made.
+The first drawing of the cell slowed the detector, whose devices were sized without its wiring: its coincident pulses at zero error widened from 226 to 232 ps on the schematic to 587 to 594 ps on the extracted cell at tt. The detector was redrawn, and its pulses now read 266 and 288 ps at tt, 305 and 347 ps at ss and 226 and 237 ps at ff (pfd bench, extracted pfdcp, CI run of 21f689e). Of the cell's rows only the delay match misses, by 0.36 ps at ss, and the rows at the crossings; both stand on the pending list with their figures, and the design notes give the drawings.
 
 ## Sign-off
 
