@@ -327,22 +327,22 @@ Plots
 .. figure:: lock_tt.png
    :alt: phase error and vctrl against time from preset to lock
 
-   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt, in band 4. Settling run of the loop bench in the CI sign-off run of 21f689e, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
+   Phase error at the detector and vctrl from the filter's preset to lock at 800 MHz and tt, in band 4. Settling run of the loop bench in the CI sign-off run of 8842dff, with the extracted pfdcp cell, filter and references on transistors and the ring and dividers fitted.
 
 .. figure:: step_response.png
    :alt: phase error of the transistor loop and of the model around a reference step
 
-   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 21f689e, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
+   Response of the transistor loop and of the model to a 600 ps reference step at tt. Transistor run of the loop bench in the CI sign-off run of 8842dff, every block on transistors with the extracted pfdcp cell, against the model fitted at the same corner.
 
 .. figure:: tuning_tt.png
    :alt: ring frequency against vctrl in each band
 
-   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of 123babf (schematic).
+   Ring frequency against vctrl in each of the 16 bands at tt, with the vctrl window of 0.45 to 1.3 V and the range of 600 to 800 MHz shaded. vco bench of the CI sign-off run of 8842dff (schematic).
 
 .. figure:: phase_noise.png
    :alt: output phase noise by source
 
-   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench of the CI sign-off run of 123babf (model, with the detector and pump fitted from the extracted pfdcp cell), whose jitter estimate there is 8.49 ps.
+   Output phase noise by source at tt, N = 12 and band 7, the worst point of the jitter estimate. Model bench of the CI sign-off run of 8842dff (model, with the detector and pump fitted from the extracted pfdcp cell, the loop at the detector's lower local slope), whose jitter estimate there is 9.32 ps.
 
 .. figure:: pfdcp_layout.png
    :alt: layout of the pfdcp cell
@@ -418,7 +418,7 @@ CI time
 
 The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. CI aims at 30 minutes for the whole run, and must stay under 60.
 
-In the CI run of 21f689e on eight cores, with nothing else running, ``.ci/run`` took 57.3 minutes (3439 s from its start to the last write of its log). The spec stage of ``aurtx`` took 46.8 minutes (2808 s) and its fault stage 9.3 minutes (560 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 27.1 minutes (1626 s). In the CI run of 123babf ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 33 to 42 minutes of CPU a corner in the CI run of 21f689e, still ends the spec stage: its characterisation takes 13 to 15 minutes of CPU and its settling run 17 to 26 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
+In the CI run of 8842dff on eight cores, with nothing else running, ``.ci/run`` took 54.7 minutes of wall time and 382 minutes of user CPU. The spec stage of ``aurtx`` took 43.9 minutes (2634 s) and its fault stage 9.7 minutes (581 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 24.2 minutes (1449 s). In the project CI run of 97d8bc4 every run of the ``pfdcp`` bench in ``signoff/pfdcp.toml`` passed the default 30 minutes and gave no value, so the bench now has 60 minutes a run (design notes, pfdcp bench past its 30-minute time-out). In the CI run of 21f689e ``.ci/run`` took 57.3 minutes. In the CI run of 123babf ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 29 to 38 minutes of CPU a corner in the CI run of 8842dff, still ends the spec stage: its characterisation takes 13 to 15 minutes of CPU and its settling run 17 to 26 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin aurtx bench times

@@ -39,6 +39,35 @@ Delay match read zero on identical drivers
 Narrower pulse below 150 ps at ff
    Once both widths were printed, the narrower coincident pulse at ff read under the 150 ps lower bound while the wider one was the figure that had been held. The reset driver's pull-up (xm122) was narrowed from 4.0 to 3.5 um, which slows the reset's rise at every corner. The ``pfd`` bench then reads 155 ps for the narrower pulse at ff and 312 ps for the wider at ss.
 
+Kink in the detector transfer at ff, 1.71 V and 125 C
+   What was run. Run A: a run of the pfdcp bench at the ff_hot_low crossing on commit 97d8bc4 with only the bench's 60-minute time budget added (``signoff sim benches/crossings.toml pfdcp --corner ff_hot_low``; the working copy of aurtx.toml, which the crossings file includes, also held the same time-limit line, and neither change touches the circuit). The pfdcp cell is extracted; the bias, reference, filter and divider stage around it are schematic. Run A gives Icp 31.04 uA, a slope of 63.51 uA over +-20 ps and a gain error of 173.66 % at 40 ps. Its second case at -40 C, which the crossings configuration added, was stopped to keep to two ngspice processes, and is not used. Run T: the existing tt run of the same bench (extracted). Runs B (ff_hot_low) and C (tt): short copies of the bench's transfer deck on the same extracted netlists, at 0, +-5, +-10, +-20 and +-50 ps, writing inner nodes, with zero-volt probes splitting the up and down paths at the hold switches. Run B repeats run A's slopes within 0.06 Icp. Not run: other crossings, mismatch, the schematic cell, any redraw.
+
+   Slopes of charge per cycle against error over Icp, from the bench's points (extracted):
+
+   =========  ==========  ========  =======  =======  ========
+   run        -50..-20    -20..0    0..20    20..50   50..100
+   =========  ==========  ========  =======  =======  ========
+   A (ff)     1.40        1.70      2.39     2.88     0.70
+   T (tt)     1.07        1.09      1.17     1.42     1.10
+   =========  ==========  ========  =======  =======  ========
+
+   The edge. The reset's rise comes before the later side's set edge has reached its output, so the later UP or DN pulse is cut while it is still rising, and its charge moves about twice as fast as the error. All figures are extracted.
+
+   * Not the set edges. From -150 to +150 ps, dn rises 665 to 666 ps after fb at every error. Up rises 658 to 668 ps after ref, a drift of at most 0.2 ps per ps of error, which is small against the excess slope of 0.7 to 1.9 Icp (run A).
+   * At zero error rst crosses mid-supply 650 ps after the later pin, 10 to 15 ps before up (660 ps) and dn (665 ps) cross it. The q nodes are cleared at a peak of 1.60 to 1.64 V, against a 1.71 V supply. The outputs are 202 to 220 ps wide at mid-supply, with 95 to 102 ps set edges (10 to 90 %) (run B). At tt rst comes 25 to 32 ps after the outputs, q peaks at 1.79 to 1.81 V against 1.80 V, and the pulses are 273 to 286 ps wide (run C).
+   * Ref leading by 20 and 50 ps: dn peaks at only 1.63 and 1.46 V. Its time above 70 % of the supply falls from 166 to 132 and 87 ps, while up gains only 11 and 36 ps (run A). From 0 to +20.9 ps the down path's charge changes by +1.29 fC and the up path's by +0.21 fC, against Icp times error of 0.62 fC. From 0 to -19.2 ps they change by -0.91 and -0.17 fC, against -0.62 fC (run B).
+   * The positive side is worse. The pass-transistor AND is drain-limited on ref_qa, which crosses mid-supply 611 ps after ref, while fb_qa crosses it 422 ps after fb. For ref leading by up to about 50 ps, the reset therefore follows ref, the earlier edge: rst advances 15.6 and 27.5 ps against fb at +20.9 and +51 ps (run B), and dn falls 33 and 67 ps earlier (run A). Beyond that the AND is gate-limited on fb_qa, dn's fall comes back from 801 ps at +50 ps to 825 ps at +150 ps, and the slope drops to 0.70 Icp (run A). The same timing is present at tt, where the pulses hold a flat top at the rail (dn at least 1.79 V up to 150 ps), so their charge follows their width (run T).
+   * Not charge sharing, the steering switches or the off-side buffer: psum stays within 0.880 to 0.901 V and nsum within 0.553 to 0.582 V at every error. The off node stays within 6 mV of vctrl (run B).
+
+   Proposed change, not made. Delay the reset's rise so that it comes after the later output has reached the rail, for example with inverters between rst1 and the rst driver. This was tried only on a copy of the run B netlist, with the added devices unextracted and unwired, at ff_hot_low (the slopes are taken over run A's Icp, since the pump is unchanged):
+
+   * Two inverters: pulses 276 to 287 ps wide at zero error, peaking at 1.73 to 1.74 V at every error, with segment slopes of 1.06, 1.10, 1.16 and 1.11 Icp.
+   * Four inverters: pulses 323 to 333 ps wide at zero error, with slopes of 0.97 to 0.99 Icp.
+
+   The longer overlap of up and down costs noise and spur, and needs tt and the slow, cold crossing before a redraw. Matching the AND's two inputs (not tried) would at most remove the difference between the two sides.
+
+   Not taken yet. At ss the wider coincident pulse is already 347 ps against the 400 ps limit (pfd bench, extracted pfdcp, CI run of 21f689e), so a delayed reset has the least room there; the loop's gain calibration of the same review takes the kink's gain into its target first.
+
 Pump and filter
 ---------------
 
@@ -543,6 +572,14 @@ Loop designed again for the drawn cell's gain
 
    The lower Icp doubled the pump's offset sigma in picoseconds (60.4 ps at ss, see the offset split above), since the charge that the detector's edges set stays the same while the slope falls. The loop gain depends on Icp times the filter's impedance, so the units went back to 5 uA and the filter's impedance was scaled by 0.65 instead. R1 is 8.43 kOhm (35.44 um), C1 28 units (51.0 pF) and C2 1.48 pF (26.9 um square). The preset divider's legs are 0.62 of their former length and its switches wider in proportion, so the C1 node still settles from preset in 670 ns at ss (``cp`` bench at ss, schematic, by hand), against 1081 ns with the former divider. At 5 uA the detector gain falls to 1.36, 1.31 and 1.31 at tt, ss and ff, because the edge-set charge is a smaller share of the slope. The model bench read 61.21 degrees and 0.904 to 2.587 MHz at tt with R1 at 9.1 kOhm, and 63.45 and 59.42 degrees and 0.768 to 1.750 and 1.172 to 2.897 MHz at ss and ff with R1 at 8.7 kOhm, with jitter of 8.16, 9.29 and 8.50 ps (``signoff sim signoff/aurtx.toml model``, extracted cell, by hand). R1 was then set to 8.43 kOhm to centre the narrowest loop at ss and the widest at ff between their limits. The same fits with R1 scaled in the loop analysis give 59.8, 62.7 and 58.6 degrees and 0.854 to 2.416, 0.749 to 1.700 and 1.146 to 2.816 MHz (model, from the fits of those runs). The pump bench at ss then read a sigma of 31.46 ps over its 20 samples (``signoff sim signoff/aurtx.toml pump --corner ss``, extracted cell, by hand), against 60.4 ps with the 3.25 uA units. C1 grows by 10 units of 900 um\ :sup:`2`. The planted filter fault now halves the 35.44 um of R1. In the CI run of 123babf the model bench read 59.78, 62.78 and 58.61 degrees and 0.853 to 2.413, 0.752 to 1.707 and 1.147 to 2.820 MHz at tt, ss and ff (model, extracted cell), within 0.1 degree and 0.01 MHz of the scaled analysis.
 
+Margin and bandwidth read at a gain that no loop runs at
+   The loop analysis took the detector's gain as the transfer's chord through its smallest errors, about -20 to +20 ps (1.357, 1.316 and 1.310 at tt, ss and ff), while the model's loops settle at -37.2, -69.1 and -19.4 ps, where the transfer's slope over Icp is 1.173, 1.142 and 1.195 below the static phase and 1.173, 1.142 and 1.210 above it (design review, Review of the redrawn detector and the loop designed again, F2). The analysis now runs the edge model at each lock point for 3000 reference cycles, takes the mean error of the last 32 as that point's static phase, and reads the transfer's chord over 5 ps on each side of it: ``bandwidth_min`` comes from the lower slope, ``bandwidth_max`` from the higher, and ``phase_margin`` is the smaller margin of the two. The jitter estimate takes each of its points at the lower slope. A test gives the analysis a transfer of gain 1 on one side of zero and 2 on the other, in both orders, and checks each side's crossover against the loop equation.
+
+   In the CI run of 8842dff (model, fits with the extracted pfdcp cell) the least margin moved from 59.78, 62.78 and 58.61 to 57.87, 61.19 and 57.52 degrees at tt, ss and ff, the bandwidth from 0.853 to 2.413, 0.752 to 1.707 and 1.147 to 2.820 MHz to 0.754 to 2.102, 0.664 to 1.493 and 1.061 to 2.616 MHz, and the jitter from 8.49, 9.40 and 8.64 to 9.32, 10.23 and 9.18 ps; the earlier figures are those of the CI run of 21f689e. The narrowest loop at ss, N = 16 in band 2 at 1.210 V, misses the 0.7 MHz of ``bandwidth_min`` and stands on the pending list. The fix asked for is the loop's gain calibrated, with C2 at C1/24 and the transfer characterised with the divm stage driving fb, and none of those is built yet. The model's preset resistance was also brought to the filter's divider, 1.74 kOhm in place of 2.8.
+
+Sizing the loop-gain calibration
+   Not built yet; these are the figures that size it (model, the loop analysis on the committed fits of ``make fits`` on bb1f6cf, at each point's lower local slope). The loop gain Icp times the detector's gain times Kvco over N spreads by 1.53, 1.09 and 1.31 over the bands that the search can end on at tt, ss and ff, by 2.46 over the three corners together, and by 2.42 to 3.09 within a corner over every band that reaches its N inside the vctrl window. Kvco/f at the search's bands is 0.43 to 0.56 /V at tt, 0.37 to 0.46 at ss and 0.51 to 0.53 at ff. A trim measured in the found band therefore needs a range of about 2.5, and the rows' 1.2 to 1.8 MHz, a ratio of 1.5, must hold the trim's step, the count's error and the difference between Kvco at the measured levels and at the lock point together. With C2 at C1/24 the filter's margin peaks at 67.4 degrees where the crossover stands at five times the zero; the detector's half-period delay takes 180 f/50 MHz degrees from it, which leaves 62.6, 62.0 and 60.5 degrees at 1.2, 1.5 and 1.8 MHz with the zero at 0.3 MHz. A 60 degree row on the search points leaves room only if the calibrated crossover stays within that band.
+
 Closed transistor loop over the CI time
    The whole transistor loop took 5.8 ms a step at a 10 ps limit, over 30 minutes a corner. The bench now settles from the filter's preset with the ring and dividers fitted to the corner, and runs about 32 reference cycles on transistors from lock with a 600 ps reference step. The whole run from preset is ``make loop-full CORNER=tt``. The two-run bench first took 61 minutes of CPU at ss, with 15 in the characterisation and 38 in the settling run. With the faster characterisation and the two held runs that set the transistor run's start, it took 17.6, 17.0 and 16.5 minutes at tt, ss and ff (``bench_cpu_s`` of ``signoff sim signoff/aurtx.toml loop --corner tt``, run by hand on 8 shared cores), of which the characterisation took 4.9, 4.0 and 5.4, the settling run 8.9, 8.2 and 6.6, and the transistor run with its held runs 3.9, 4.5 and 4.8. The same tt settling run took 495 and 536 s in two runs of nearly the same steps, so these times move by about 10 % with the load. The settling run's transistor detector, pump and clkout need about 47 time points a nanosecond at the 25 ps limit. A 50 ps limit cut a 1.1 us stretch of the tt settling run from 52078 to 41692 points and from 226 to 173 s, and moved no phase error by more than 2.2 ps, so the error control and not the limit sets most of the steps. The limit stays at 25 ps, since the wander at lock has not been run at 50 ps.
 
@@ -559,6 +596,9 @@ Sign-off over 60 minutes
    The transistor run's new start cost the static phase reading its settling. The model's static phase at lock is -37.2, -69.1 and -19.4 ps at tt, ss and ff, far from the transistor loop's own, and the error still moved over the ten cycles before the step, from -44.5 to -1.5 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff (CI run of 123babf). The row read -16.96, -44.73 and -16.18 ps and the goal 139.1 ps, against -17.47, -15.19 and -7.73 ps and 111.9 ps in the CI run of e2d555c, where the same run started from the settling run's lock and its error stood flat after the first cycle. The start is to come from a static phase that the fit gets right, or the run is to read the row only once its error has settled; a longer run before the step costs 19 to 26 s of CPU a cycle (CI run of 123babf). The item stands on the pending list.
 
    A first ``make -j8 crossings`` ran at the lowest priority beside the CI run of 123babf, and its vco and pfd runs reached the sign-off's time-outs of 45 and 30 minutes of wall time and printed no figures. The eight runs were made again at normal priority once that CI run had ended, and all 24 runs printed their figures (the crossings page, on a58e038). Crossing runs are not started beside a CI run.
+
+pfdcp bench past its 30-minute time-out
+   In the project CI run of 97d8bc4 every run of the ``pfdcp`` bench in ``signoff/pfdcp.toml`` passed the sign-off's default 30 minutes of wall time and gave no value, so that configuration ended in SIGNOFF FAIL, where its spec stage had taken 27.1 minutes in the CI run of 21f689e on this machine. Alone at tt the bench took 7.0 minutes of wall time and 13.7 of CPU for its two cases (tt and tt at -40 C), 6 minutes of it in the transfer run (``signoff sim signoff/pfdcp.toml pfdcp --corner tt`` by hand on 97d8bc4, extracted cell); in CI it shares the cores with the loop benches. Both configurations now give the bench 60 minutes a run. The transfer run was not cut, since its error steps and settling cycles set the cell's figures.
 
 Detector paired fb with the next reference edge in the settling run
    At ff in the first CI run vctrl fell from 0.916 to about 0.56 V within 25 ns of the release from preset, and the loop slipped a cycle. A 110 ns rerun of the tt settling deck with the detector and pump nodes saved showed the cause. The fitted divider raised fb at its first count, 0.7 ns after time zero and before the first reference edge, so the detector paired each fb edge with the following reference edge and held DN for about 17 ns of every held cycle. At release the pump sank its full current until the next reference edge, and vctrl fell 110 mV in 5 ns at tt, although the bench had set the reference 1.15 ns ahead of fb. The transistor divider is still held by rst at that time, so this was a fault of the fitted stand-in. The detector's state when the controller releases hold after a search has not been examined. The fitted divider now holds fb low through its first two counts, and two reference edges reach the detector before the first fb edge, which clears any state that the detector took at the operating point. The same rerun then gave a 1 ns UP pulse at release and vctrl rose 20 mV. The ff settling run now rises 27 mV at release and slips no cycle.

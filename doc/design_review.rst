@@ -190,3 +190,45 @@ Review of the controller, the model and the drawn cell
      - The found band reaches the pins when the search finishes, and the sequencer leaves search a cycle later, so ``hold`` falls with the found band already on the pins. The band pins, the found band and the override band reset to band 15, the slowest, and a refused nsel = 3 write changes no field.
      - Harness rule in every scenario: a change of ``band`` or ``nsel`` with ``hold`` low before or after it fails. On the RTL before the change it failed ``restart_locked`` and ``write_band_in_acquire`` (band 5 to 4 with hold low, logic scenarios run by hand at tt). ``reset_during_search`` checks band 15 on the pins and in the band register after reset, and ``nsel_three_refused`` checks that two refused writes leave the control register as it was. In the CI run of 21f689e no scenario broke the rule around any of the three fits.
 
+
+Review of the redrawn detector and the loop designed again
+----------------------------------------------------------
+
+The findings F1 to F5 of this review are being worked in order. Where a fix is not built yet, its item stands on the pending list, and this table says so. Figures come from the CI run of 8842dff unless the cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - C2 is C1/34, where the specification states C1/24.
+     - serious
+     - Not built yet: the filter is to be derived again at C1/24 with the loop's gain calibrated.
+     - None yet; the pending item ``lpf_c2_ratio`` gives the drawn ratio, 34.8 by area and 34.7 fitted at tt.
+   * - F2
+     - Margin and bandwidth used the transfer's chord from -20 to +20 ps, a gain that no loop runs at.
+     - serious
+     - In part. The loop analysis now reads each lock point at the transfer's local slope over 5 ps on each side of its settled static phase in the model: ``bandwidth_min`` at the lower slope, ``bandwidth_max`` at the higher and ``phase_margin`` at both; the jitter estimate takes the lower. The calibration of the loop's gain is not built yet (pending item ``loop_gain_calibration``).
+     - ``model`` bench at tt, ss and ff: least margin 57.87, 61.19 and 57.52 degrees, bandwidth 0.754 to 2.102, 0.664 to 1.493 and 1.061 to 2.616 MHz (model). ``bandwidth_min`` misses at ss by 0.036 MHz and is pending. ``tests/test_model_rows.py`` gives the analysis a transfer kinked at zero, with gains 1 and 2 in both orders, and checks each crossover against the loop equation.
+   * - F3
+     - The model's transfer is characterised with kit inverters driving fb at N = 16 and 0.875 V, not the loop's divm stage at each N's lock voltage.
+     - serious
+     - Not built yet (pending item ``model_transfer_driver``).
+     - None yet.
+   * - F4
+     - ``loop_static_phase`` and the static phase goal read a pull-in transient.
+     - serious
+     - Not built yet (pending item ``loop_static_phase_settled``).
+     - None yet.
+   * - F5
+     - The loop is released at an arbitrary phase.
+     - moderate
+     - Not built yet (pending item ``release_in_phase``).
+     - None yet.
+
+Of the minor points, the model's preset resistance is now the filter divider's 1.55 kOhm with the pass device's 190 Ohm, the gate bench takes its C2 from the filter's netlist, and the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths. The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff, 1.71 V and 125 C); the cell is not redrawn (pending item ``detector_kink_ff_hot``). The other minor points stand under the pending item ``review_minor_points``.

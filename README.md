@@ -18,7 +18,7 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 21f689e, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. The loop and model benches at one corner share one characterisation: the first to ask makes it, and the other reads it from `build/fits`, keyed by a digest of the netlist, the corner and the code. The datasheet gives the same figures row by row, generated from that run.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 8842dff, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. The loop and model benches at one corner share one characterisation: the first to ask makes it, and the other reads it from `build/fits`, keyed by a digest of the netlist, the corner and the code. The datasheet gives the same figures row by row, generated from that run.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -31,11 +31,11 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx
 | pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 20.08 | 31.47 | 13.83 | extracted pfdcp, pump |
 | static phase plus three pump sigmas (goal) | ≤ 150 ps | | 139.1 | | the two rows above, worst of each |
 | model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.6 | 6.4 | 3.1 | model and loop transistor run |
-| detector gain, small-error slope of the extracted cell's charge over Icp (not a row) | | 1.357 | 1.316 | 1.310 | model bench's characterisation |
-| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 59.78 | 62.78 | 58.61 | model, from the fitted transfer |
-| loop bandwidth over every N and band (`bandwidth_min`, `bandwidth_max`) | 0.7 to 3 MHz | 0.853 to 2.413 | 0.752 to 1.707 | 1.147 to 2.820 | model, from the fitted transfer |
+| detector gain, the extracted cell's charge over Icp between its smallest errors, about −20 to +20 ps (not a row; the loop rows read the local slope) | | 1.357 | 1.316 | 1.310 | model bench's characterisation |
+| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 57.87 | 61.19 | 57.52 | model, at the transfer's local slope on each side of each lock point's settled static phase |
+| loop bandwidth over every N and band (`bandwidth_min` at the lower local slope, `bandwidth_max` at the higher) | 0.7 to 3 MHz | 0.754 to 2.102 | 0.664 (missed, pending) to 1.493 | 1.061 to 2.616 | model, at the transfer's local slopes |
 | reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 12.3 | 11.7 | 12.3 | model with the RTL |
-| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 8.49 | 9.40 | 8.64 | model (ISF and .noise) |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 9.32 | 10.23 | 9.18 | model (ISF and .noise), at each point's lower local slope |
 | reference spur (stretch) | ≤ −35 dBc | −75.5 | −74.1 | −79.7 | model |
 | shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
 | power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.80 | | | loop transistor run |
@@ -70,7 +70,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.016 | −0.021 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.011 | | vco |
 
-The pump's offset sigma is met at every corner on the extracted cell with 5 uA pump units, and with the loop's static phase the goal comes to 139.1 ps against 150. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. At tt the search now ends on band 4, whose count at the preset voltage reads the target within one edge in 64, where the CI run of 123babf ended one step faster on band 3, at 0.678 V, with fb up to 10.1 ns ahead of the reference during the pull-in; the controller's changes moved the phase at which the trial counts begin. The transistor run shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner. The loop bench took 33.2, 42.2 and 38.6 minutes of CPU at tt, ss and ff. The model bench reads a detector gain of 1.357, 1.316 and 1.310 from the extracted cell's transfer, and the loop meets its margin and bandwidth rows with the least room at ff (58.61° and 2.820 MHz). The transistor run starts at the fit's lock voltage and the model's static phase, so that it runs beside the settling run, and its error still moves over the ten cycles that the static phase row reads (from −43.4 to −19.8 ps at tt and from −74.0 to −29.9 ps at ss), so the row's figures and the goal read that transient; started from the settling run's lock in the CI run of e2d555c, the same run read a flat −17.3, −15.2 and −7.7 ps. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.36 ps, and the unsettled static phase reading is open; all stand on the pending list.
+The pump's offset sigma is met at every corner on the extracted cell with 5 uA pump units, and with the loop's static phase the goal comes to 139.1 ps against 150. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. At tt the search now ends on band 4, whose count at the preset voltage reads the target within one edge in 64, where the CI run of 123babf ended one step faster on band 3, at 0.678 V, with fb up to 10.1 ns ahead of the reference during the pull-in; the controller's changes moved the phase at which the trial counts begin. The transistor run shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner. The loop bench took 29.1, 37.5 and 35.0 minutes of CPU at tt, ss and ff. The model bench reads the loop at the extracted cell's transfer slope on each side of each lock point's settled static phase, 1.173, 1.142 and 1.195 to 1.210 times Icp at tt, ss and ff, where the chord through the smallest errors reads 1.357, 1.316 and 1.310. Read so, the margin is met with the least room at ff (57.52°), and the narrowest loop at ss, 0.664 MHz at N = 16 in band 2, misses the 0.7 MHz of `bandwidth_min`; it stands on the pending list until the loop's gain is calibrated. The transistor run starts at the fit's lock voltage and the model's static phase, so that it runs beside the settling run, and its error still moves over the ten cycles that the static phase row reads (from −43.4 to −19.8 ps at tt and from −74.0 to −29.9 ps at ss), so the row's figures and the goal read that transient; started from the settling run's lock in the CI run of e2d555c, the same run read a flat −17.3, −15.2 and −7.7 ps. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.36 ps, and the unsettled static phase reading is open; all stand on the pending list.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -80,7 +80,7 @@ The pump's offset sigma is met at every corner on the extracted cell with 5 uA p
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 8.49 ps.
+The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 9.32 ps, with the loop at the detector's lower local slope.
 
 ## Controller
 
