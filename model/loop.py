@@ -3,6 +3,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from model.pll import equivalent_error
+
 
 def filter_impedance(fit, f):
     """Impedance of R1 in series with C1, in parallel with C2, in ohms."""
@@ -35,11 +37,9 @@ def local_gains(fit, error, span=LOCAL_SPAN):
     """
     if not math.isfinite(error) or not span > 0:
         raise ValueError(f'no local gain at an error of {error} s over {span} s')
-    errors = np.array([error - span, error, error + span])
-    values = np.interp(errors, fit.transfer_error, fit.equivalent_error)
-    first, last = fit.transfer_error[0], fit.transfer_error[-1]
-    values = np.where(errors < first, fit.equivalent_error[0] + errors - first, values)
-    values = np.where(errors > last, fit.equivalent_error[-1] + errors - last, values)
+    errors = np.ascontiguousarray(fit.transfer_error, dtype=float)
+    equivalents = np.ascontiguousarray(fit.equivalent_error, dtype=float)
+    values = [equivalent_error(point, errors, equivalents) for point in (error - span, error, error + span)]
     below, above = (values[1] - values[0]) / span, (values[2] - values[1]) / span
     if not below > 0 or not above > 0:
         raise ValueError(f'the detector transfer does not rise through {1e12 * error:.1f} ps')

@@ -36,10 +36,8 @@ class LockPoint:
 
 def static_phase(fit, nsel, band, vctrl, cycles=SETTLE_CYCLES, last=PHASE_CYCLES):
     """The model's phase error at the lock point, fb lagging positive, averaged over its last cycles of settling."""
-    pll = Pll(fit, nsel=nsel, band=band, vctrl=vctrl)
+    pll = settle(fit, nsel, band, vctrl, cycles - last)
     period = 1 / fit.reference_hz
-    edges = period * np.arange(1, cycles - last + 1)
-    pll.advance(edges[-1], edges)
     errors = []
     for edge in period * np.arange(cycles - last + 1, cycles + 1):
         pll.advance(edge, [edge])
