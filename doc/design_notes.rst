@@ -778,6 +778,12 @@ Loop on the extracted cell
 Measurement code
 ----------------
 
+Gate bench's C2 written by hand
+   The gate bench's stand-in for the filter held vctrl on a 1.67 pF capacitor, a figure copied by hand from an earlier C2, while the filter draws C2 as one MIM unit of 26.9 by 26.9 um, 1.48 pF. The stand-in now copies the filter's own C2 device from the lpf cell of the netlist, and fails when that cell holds none. At tt the gate bench's lock voltage moved from 0.913 to 0.914 V and its lowest frequency before the gate from 588.9 to 589.1 MHz, with ``gate_min_phase`` unchanged at 47.38 % (CI runs of 08bb173 and 8842dff, extracted pfdcp).
+
+Model's preset resistance left at an earlier divider
+   The edge model drove the C1 node in preset through 2.8 kOhm, the Thevenin resistance of an earlier divider with its pass device, after the filter's divider had been scaled to 1.55 kOhm with a 190 Ohm pass device. The model now uses 1.74 kOhm, the sum of the two, as the filter's netlist gives them. The logic bench's 96 scenario runs still pass on it, and the cold-start lock times are unchanged at 12.33, 11.69 and 12.33 us (model with the RTL, CI run of 8842dff).
+
 Duty cycle summed the wrong spans
    The first ``duty`` subtracted edge spans where it had to add the high time of each period. It now sums the time from each rising edge to the next falling edge over whole periods, and its test uses a 0.3 duty pulse and its complement.
 
