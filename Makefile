@@ -77,7 +77,7 @@ CROSSING_TEMP_ss_cold := -40
 CROSSING_TEMP_ff_hot_low := 125
 CROSSING_TEMP_ss_rc_low := 125
 CROSSING_TEMP_ff_rc_high := -40
-CROSSING_BENCHES := vco pfd pfdcp div cp iref
+CROSSING_BENCHES := vco pfd pfdcp div cp iref model
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).time))
 
 crossings: $(CROSSING_RUNS)

@@ -97,6 +97,23 @@ def settled_index(errors, bound, final_count=10):
     return int(outside[-1] + 1)
 
 
+def settled_phase(errors, span=2e-12, count=10):
+    """Mean of the last count errors, and the index from which every error to the end lies within span peak to peak.
+
+    A sequence whose last count errors spread wider than span has not settled, and raises.
+    """
+    errors = _values(errors, 'errors', count)
+    if not span > 0:
+        raise ValueError(f'span {span} is not positive')
+    later_high = np.maximum.accumulate(errors[::-1])[::-1]
+    later_low = np.minimum.accumulate(errors[::-1])[::-1]
+    first = int(np.flatnonzero(later_high - later_low <= span)[0])
+    if len(errors) - first < count:
+        raise ValueError(f'the last {count} errors spread {np.ptp(errors[-count:]) * 1e12:.2f} ps, '
+                         f'more than {span * 1e12:.2f} ps')
+    return float(np.mean(errors[-count:])), first
+
+
 def step_response(errors, step_index, step):
     """Correction and first undershoot of a phase error after a phase step.
 

@@ -36,6 +36,16 @@ def charge(t, current, start, stop):
     return float(np.trapezoid(np.interp(times, t, current), times))
 
 
+def repeat_spread(values):
+    """Largest minus smallest of a figure read on successive cycles."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise ValueError(f'{values.size} cycles cannot show a repeat')
+    if not np.all(np.isfinite(values)):
+        raise ValueError('a cycle holds a value that is not finite')
+    return float(np.max(values) - np.min(values))
+
+
 def first_rise(t, v, level, start, stop):
     """The first rising crossing of level between start and stop, interpolated between samples."""
     t, v = _waveform(t, v)

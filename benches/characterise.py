@@ -10,7 +10,9 @@ import numpy as np
 
 from aurtx import bench, deck, measure, spice
 from aurtx import characterise as extract
-from model.fit import small_error_slope
+from benches.pfd import divider_stage
+from model.fit import NSEL, Fit, small_error_slope
+from model.rows import search_bands
 
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
@@ -46,16 +48,18 @@ DETECTOR_SKIPPED = 2
 DETECTOR_MEASURED = 3
 DETECTOR_TMAX = 20e-12
 DETECTOR_LARGEST_ERROR = 1e-12
+DETECTOR_ALIGNMENTS = 3
 DETECTOR_SELECTION = 2
 SKEW_CYCLES = 3
 
 # charge per cycle against phase error, each error held for its settling and measured cycles. the
 # measured cycles of a point must agree within the floor and a share of Icp times the error or of its own charge.
-TRANSFER_ERRORS_PS = (20, 50, 100, 200, 500, 1000)
+TRANSFER_ERRORS_PS = (5, 10, 20, 50, 100, 200, 500, 1000)
 
-# the transfer runs in three parts side by side, zero error and the small errors first as in one run,
-# each part from its own lead-in at the middle level
-TRANSFER_PARTS = {'small': (0, 20, 50), 'middle': (100, 200), 'large': (500, 1000)}
+# each N's transfer runs at its lock voltage in the band that the search finds from the preset, in four
+# parts side by side, zero error and the small errors first as in one run, each part from its own lead-in.
+# twelve runs fill three rounds of the bench's four ngspice workers.
+TRANSFER_PARTS = {'small': (0, 5, 10), 'middle': (20, 50), 'wide': (100, 200), 'large': (500, 1000)}
 TRANSFER_LEAD_IN = 2
 TRANSFER_SETTLING = 2
 TRANSFER_MEASURED = 2
@@ -74,8 +78,12 @@ DIVIDER_FB_EDGES = 2
 
 FILTER_SWEEP = ('dec', 10, 1e3, 1e9)
 FILTER_WORST = 0.05
+# pump and ring inputs on the filter's vctrl in the fit: the pump idle at nsel 2, the ring in band 0
+FILTER_PUMP = {'up': 0, 'upb': 1, 'dn': 0, 'dnb': 1, 'nsel0': 0, 'nsel1': 1, 'hold': 0}
 
-CELL_FB = ('sky130_fd_sc_hd__inv_1', 'sky130_fd_sc_hd__inv_2')
+TRIM_CODES = 32
+TRIM_BITS = 5
+
 CELL_FB_LOAD = 'sky130_fd_sc_hd__inv_2'
 CELL_CLOCK_INPUT = 'sky130_fd_sc_hd__inv_1'
 
@@ -88,7 +96,7 @@ def references(ring_input=True):
     """Bias and iref as on the chip, with a stand-in for the ring's I_fix input unless the ring is there."""
     lines = [
         'xbias pd nbias pbias vdd 0 bias',
-        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xiref pd 0 0 0 vdd 0 nbias iunit ifix vdd 0 iref',
         wires(('nbias', '20f'), ('iunit', '10f'), ('ifix', '20f')),
     ]
     if ring_input:
@@ -270,33 +278,34 @@ def detector_pulse(vdd, start):
 
 
 def detector_inputs(env, fb_wave):
-    """ref through its 200 ohm source and fb, from the source wave given, through a kit inverter chain."""
+    """ref through its 200 ohm source, and fb from a copy of the divider's output stage as in the loop."""
     return '\n'.join([
         f'vref ref_src 0 {detector_pulse(env.vdd, DETECTOR_FIRST)}',
         'rref ref_src ref 200',
         f'vfb fb_src 0 {fb_wave}',
-        deck.driver('fb', cells=CELL_FB).rstrip('\n'),
+        deck.driver('fb', output='fb_q3').rstrip('\n'),
+        *divider_stage(env.netlist),
         wires(('ref', '20f'), ('fb', '20f')),
     ])
 
 
-def detector_circuit(env, fb_wave):
+def detector_circuit(env, fb_wave, nsel=DETECTOR_SELECTION, vctrl=MIDDLE):
     """The drawn detector and pump with its references and filter, and a probe between the pump and vctrl."""
-    levels = {'nsel0': DETECTOR_SELECTION & 1, 'nsel1': DETECTOR_SELECTION >> 1, 'hold': 0, 'preset': 0, 'pd': 0}
+    levels = {'nsel0': nsel & 1, 'nsel1': nsel >> 1, 'hold': 0, 'preset': 0, 'level': 0, 'pd': 0}
     return [
         f'vdd vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
         detector_inputs(env, fb_wave),
         '',
-        f'* controls, nsel {DETECTOR_SELECTION}',
+        f'* controls, nsel {nsel}',
         *(deck.logic_input(name, f'dc {env.vdd * level:g}') for name, level in levels.items()),
         '* blocks as placed, with a probe between the pump output and vctrl',
         references(),
         'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp',
         'vprobe pump vctrl 0',
-        'xlpf vctrl preset vdd 0 lpf',
+        'xlpf vctrl preset level vdd 0 lpf',
         wires(('vctrl', '30f')),
-        f'.ic v(vctrl)={MIDDLE} v(xlpf.c1top)={MIDDLE}',
+        f'.ic v(vctrl)={vctrl:.6g} v(xlpf.c1top)={vctrl:.6g}',
     ]
 
 
@@ -326,7 +335,7 @@ def input_skew(table, vdd):
     return float(np.mean(measure.phase_errors(ref[ref > start], fb[fb > start])))
 
 
-def detector_deck(env, lead):
+def detector_deck(env, lead, name='detector'):
     stop = DETECTOR_FIRST + (DETECTOR_SKIPPED + DETECTOR_MEASURED) * PERIOD
     vectors = 'v(ref) v(fb) v(up) v(dn) i(vprobe)'
     return '\n'.join([
@@ -338,9 +347,23 @@ def detector_deck(env, lead):
         *deck.control(
             f'save {vectors}',
             f'tran 1p {stop:.15g} 0 {DETECTOR_TMAX:.15g}',
-            f'wrdata detector.txt {vectors}',
+            f'wrdata {name}.txt {vectors}',
         ),
     ]) + '\n'
+
+
+def detector_edges(table, vdd):
+    """ref and fb pin edges of the measured cycles of the detector run, and their mean error."""
+    t = table['time']
+    start = DETECTOR_FIRST + DETECTOR_SKIPPED * PERIOD - PERIOD / 4
+    ref = measure.edges(t, table['v(ref)'], vdd / 2)
+    fb = measure.edges(t, table['v(fb)'], vdd / 2)
+    ref = ref[ref > start]
+    fb = fb[fb > start]
+    if len(ref) != DETECTOR_MEASURED or len(fb) != DETECTOR_MEASURED:
+        raise ValueError(f'the detector run has {len(ref)} ref and {len(fb)} fb edges to measure, '
+                         f'not {DETECTOR_MEASURED}')
+    return ref, fb, float(np.mean(measure.phase_errors(ref, fb)))
 
 
 def detector_figures(table, vdd, up, down):
@@ -348,14 +371,7 @@ def detector_figures(table, vdd, up, down):
     t = table['time']
     level = vdd / 2
     start = DETECTOR_FIRST + DETECTOR_SKIPPED * PERIOD - PERIOD / 4
-    ref = measure.edges(t, table['v(ref)'], level)
-    fb = measure.edges(t, table['v(fb)'], level)
-    ref = ref[ref > start]
-    fb = fb[fb > start]
-    if len(ref) != DETECTOR_MEASURED or len(fb) != DETECTOR_MEASURED:
-        raise ValueError(f'the detector run has {len(ref)} ref and {len(fb)} fb edges to measure, '
-                         f'not {DETECTOR_MEASURED}')
-    error = float(np.mean(measure.phase_errors(ref, fb)))
+    ref, fb, error = detector_edges(table, vdd)
     if abs(error) > DETECTOR_LARGEST_ERROR:
         raise ValueError(f'the detector inputs are {1e12 * error:.2f} ps apart, not aligned')
     up_rises, up_widths = measure.pulses(t, table['v(up)'], level, start, DETECTOR_MEASURED)
@@ -393,15 +409,15 @@ def stepped_clock(vdd, rises):
     return deck.wave([(time, level * vdd) for time, level in deck.steps(0, toggles)])
 
 
-def transfer_deck(env, lead, errors=None, name='transfer'):
+def transfer_deck(env, lead, errors=None, name='transfer', nsel=DETECTOR_SELECTION, vctrl=MIDDLE):
     ref, fb = transfer_rises(transfer_errors() if errors is None else errors, lead)
     stop = ref[-1] + 0.8 * PERIOD
     vectors = 'v(ref) v(fb) i(vprobe)'
     return '\n'.join([
-        *deck.head(f'detector and pump charge against phase error at {env.corner}', env.header, env.netlist,
-                   deck.STANDARD_CELLS, options=TRANSFER_OPTIONS),
+        *deck.head(f'detector and pump charge against phase error at N = {MODULUS[nsel]}, {vctrl:.3f} V, '
+                   f'at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS, options=TRANSFER_OPTIONS),
         '',
-        *detector_circuit(env, stepped_clock(env.vdd, fb)),
+        *detector_circuit(env, stepped_clock(env.vdd, fb), nsel, vctrl),
         '',
         *deck.control(
             f'save {vectors}',
@@ -411,10 +427,11 @@ def transfer_deck(env, lead, errors=None, name='transfer'):
     ]) + '\n'
 
 
-def transfer_table(table, vdd, current, errors=None):
+def transfer_table(table, vdd, current, errors=None, point=None):
     """Pin error and charge per cycle of every point of a transfer run of the given errors, in rising order of error.
 
-    current is the pump current that sets how closely the measured cycles of a point must agree.
+    current is the pump current that sets how closely the measured cycles of a point must agree, and
+    point the nsel, vctrl and band that the run was made at, nsel 2 at the middle level by default.
     """
     errors = transfer_errors() if errors is None else errors
     t = table['time']
@@ -430,8 +447,7 @@ def transfer_table(table, vdd, current, errors=None):
                                           current)
     order = np.argsort(errors)
     return {
-        'nsel': DETECTOR_SELECTION,
-        'vctrl_v': MIDDLE,
+        **(point or {'nsel': DETECTOR_SELECTION, 'vctrl_v': MIDDLE}),
         'error_s': [float(value) for value in errors[order]],
         'charge_c': [float(value) for value in charges[order]],
     }
@@ -441,19 +457,58 @@ def merged_transfer(tables):
     """One transfer table from the tables of its parts, in rising order of error."""
     if not tables:
         raise ValueError('no transfer part to merge')
-    settings = {(table['nsel'], table['vctrl_v']) for table in tables}
+    settings = {tuple(sorted((key, value) for key, value in table.items() if key not in ('error_s', 'charge_c')))
+                for table in tables}
     if len(settings) != 1:
         raise ValueError(f'the transfer parts were run at different settings {sorted(settings)}')
     errors = np.concatenate([table['error_s'] for table in tables])
     charges = np.concatenate([table['charge_c'] for table in tables])
     order = np.argsort(errors)
-    nsel, vctrl = settings.pop()
     return {
-        'nsel': nsel,
-        'vctrl_v': vctrl,
+        **dict(settings.pop()),
         'error_s': [float(value) for value in errors[order]],
         'charge_c': [float(value) for value in charges[order]],
     }
+
+
+def transfer_points(data):
+    """The band and lock voltage of each N that its transfer runs at, from the fit so far.
+
+    The band is the slowest that the search can end on from the preset level, and the voltage
+    where its ring curve reaches N times the reference.
+    """
+    fit = Fit.from_dict(data)
+    points = {}
+    for nsel in NSEL:
+        bands = search_bands(fit, nsel, fit.preset_v)
+        if not bands:
+            raise ValueError(f'no band reaches N = {MODULUS[nsel]} from the {fit.preset_v:.3f} V preset')
+        vctrl = fit.lock_vctrl(nsel, bands[0], 0.0, fit.vdd)
+        if vctrl is None:
+            raise ValueError(f'band {bands[0]} never reaches N = {MODULUS[nsel]} times the reference')
+        points[nsel] = {'nsel': nsel, 'band': int(bands[0]), 'vctrl_v': round(float(vctrl), 4)}
+    return points
+
+
+def transfer_runs(env, folder, skew, points, vctrl, currents, seconds):
+    """The merged transfer of each N, from parts run side by side at its own point, fb moved to cancel the skew."""
+    # the parts of the largest errors take longest, so they go first
+    runs = []
+    for part, sizes in reversed(TRANSFER_PARTS.items()):
+        for nsel, point in points.items():
+            name = f'transfer_n{MODULUS[nsel]}_{part}'
+            errors = transfer_errors(sizes)
+            deck_text = transfer_deck(env, -skew, errors, name, nsel, point['vctrl_v'])
+            runs.append((nsel, errors, partial(run_table, deck_text, folder, name, seconds)))
+    tables = spice.side_by_side(*(run for _, _, run in runs))
+    transfers = {}
+    for nsel, point in points.items():
+        current = (between(vctrl, currents['up'][nsel], point['vctrl_v'])
+                   + between(vctrl, currents['dn'][nsel], point['vctrl_v'])) / 2
+        parts = [transfer_table(table, env.vdd, current, errors, point)
+                 for (run_nsel, errors, _), table in zip(runs, tables) if run_nsel == nsel]
+        transfers[str(nsel)] = merged_transfer(parts)
+    return transfers
 
 
 def divider_period(selection):
@@ -522,27 +577,39 @@ def divider_delays(table, vdd):
 
 
 def filter_deck(env):
+    """The filter with the vctrl wire, the pump and the ring input on vctrl, and the filter held at each preset level."""
     return '\n'.join([
-        *deck.head(f'loop filter values and preset level at {env.corner}', env.header, env.netlist,
-                   deck.STANDARD_CELLS),
+        # the ring input's operating point needs gmin stepping, as in the ring runs
+        *deck.head(f'loop filter values and preset levels at {env.corner}', env.header, env.netlist,
+                   deck.STANDARD_CELLS, options='method=trap noopiter'),
         '',
         f'vdd vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
         deck.logic_input('preset_low', 'dc 0').rstrip('\n'),
         deck.logic_input('preset_high', f'dc {env.vdd}').rstrip('\n'),
+        *(deck.logic_input(name, f'dc {env.vdd * level:g}').rstrip('\n') for name, level in FILTER_PUMP.items()),
+        'vpd pd 0 0',
         '',
-        '* filter driven at vctrl',
+        '* filter driven at vctrl, with the wire, the idle pump and the ring input on it',
         f'vtest vctrl_test 0 dc {MIDDLE} ac 1',
-        'xlpftest vctrl_test preset_low vdd 0 lpf',
+        'xlpftest vctrl_test preset_low preset_low vdd 0 lpf',
+        wires(('vctrl_test', '30f')),
+        references(ring_input=False),
+        'xcp up upb dn dnb nsel0 nsel1 hold vctrl_test iunit nbias vdd 0 cp',
+        'xvco vctrl_test 0 0 0 0 ifix 0 ring vdd 0 vco',
+        wires(('ring', '15f')),
         '',
-        '* filter held in preset',
-        'xlpfpreset vctrl_preset preset_high vdd 0 lpf',
-        'cw_vctrl vctrl_preset 0 30f',
+        '* filter held in preset at each level',
+        'xlpfpreset vctrl_preset preset_high preset_low vdd 0 lpf',
+        'xlpflevel vctrl_level preset_high preset_high vdd 0 lpf',
+        wires(('vctrl_preset', '30f'), ('vctrl_level', '30f')),
         '',
         *deck.control(
             'op',
             'let preset_v = v(xlpfpreset.c1top)',
+            'let preset_low_v = v(xlpflevel.c1top)',
             'print preset_v',
+            'print preset_low_v',
             'ac {} {} {:g} {:g}'.format(*FILTER_SWEEP),
             'let admittance_re = real(-i(vtest))',
             'let admittance_im = imag(-i(vtest))',
@@ -557,18 +624,59 @@ def filter_values(folder, log):
     r1, c1, c2, worst = extract.fit_filter(table['frequency'], admittance)
     if worst > FILTER_WORST:
         raise ValueError(f'the filter fit is off by {100 * worst:.1f} % at its worst point')
-    preset = spice.measures(log, required=('preset_v',))['preset_v']
-    return {'r1_ohm': r1, 'c1_f': c1, 'c2_f': c2, 'preset_v': preset}
+    levels = spice.measures(log, required=('preset_v', 'preset_low_v'))
+    return {'r1_ohm': r1, 'c1_f': c1, 'c2_f': c2, 'preset_v': levels['preset_v'], 'preset_low_v': levels['preset_low_v']}
+
+
+def trim_deck(env):
+    """The pump unit current at every trim code, from the iref as on the chip into the pump's unit input."""
+    commands = []
+    for code in range(TRIM_CODES):
+        commands += [f'alter vtrim{bit} dc = {env.vdd * ((code >> bit) & 1):g}' for bit in range(TRIM_BITS)]
+        commands += ['op', f'let trim_{code} = i(vunit)', f'echo "trim_{code} = $&trim_{code}"']
+    return '\n'.join([
+        *deck.head(f'pump unit current at every trim code at {env.corner}', env.header, env.netlist,
+                   deck.STANDARD_CELLS),
+        '',
+        f'vdd vdd 0 {env.vdd}',
+        f'vdrv vdrv 0 {env.vdd}',
+        'vpd pd 0 0',
+        *(f'vtrim{bit} trim{bit} 0 0' for bit in range(TRIM_BITS)),
+        *(deck.logic_input(name, f'dc {env.vdd * level:g}').rstrip('\n') for name, level in FILTER_PUMP.items()),
+        '',
+        '* references as placed, the unit current measured into the pump',
+        'xbias pd nbias pbias vdd 0 bias',
+        'xiref pd trim0 trim1 trim2 trim3 trim4 nbias iunit_ref ifix vdd 0 iref',
+        'vunit iunit_ref iunit 0',
+        wires(('nbias', '20f'), ('iunit', '10f'), ('ifix', '20f')),
+        deck.ring_fix_input('ifix'),
+        'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
+        f'vctrl vctrl 0 {MIDDLE}',
+        '',
+        *deck.control(*commands),
+    ]) + '\n'
+
+
+def trim_values(log):
+    """The unit current at codes 0 to 31, each positive and above the one before."""
+    names = [f'trim_{code}' for code in range(TRIM_CODES)]
+    values = spice.measures(log, required=names)
+    currents = [float(values[name]) for name in names]
+    if min(currents) <= 0:
+        raise ValueError('the trim run gave a unit current that is not positive')
+    return currents
 
 
 # runs other than the ring's, in the order in which their times are printed
-RUN_ORDER = ('filter', 'pump', 'skew', 'detector', 'transfer', 'divider')
+RUN_ORDER = ('filter', 'trim', 'pump', 'skew', 'detector', 'transfer', 'divider')
 
 
 def block_runs(env, folder, seconds):
     """Filter values, pump currents and divider delays, from their runs one after another."""
     log = spice.run(filter_deck(env), folder, 'filter', seconds)
     lpf = filter_values(folder, log)
+    log = spice.run(trim_deck(env), folder, 'trim', seconds)
+    lpf['trim_current_a'] = trim_values(log)
     spice.run(pump_deck(env), folder, 'pump', seconds)
     vctrl, currents = pump_currents(folder)
     spice.run(divider_deck(env), folder, 'divider', seconds)
@@ -582,18 +690,21 @@ def run_table(text, folder, name, seconds):
 
 
 def detector_runs(env, folder, seconds):
-    """Table of the detector run and (table, errors) of each transfer part, fb moved to cancel the skew of the inputs.
+    """Table of the detector run, fb moved to cancel the skew of the inputs, and that skew.
 
-    The detector run and the transfer parts go side by side once the skew is known.
+    The inputs load their drivers otherwise once their edges meet, so a detector run whose
+    inputs still stand apart is run again with fb moved by what is left.
     """
     spice.run(skew_deck(env), folder, 'skew', seconds)
     skew = input_skew(measure.read_table(folder / 'skew.txt'), env.vdd)
-    parts = {f'transfer_{part}': transfer_errors(sizes) for part, sizes in TRANSFER_PARTS.items()}
-    detector, *transfers = spice.side_by_side(
-        partial(run_table, detector_deck(env, -skew), folder, 'detector', seconds),
-        *(partial(run_table, transfer_deck(env, -skew, errors, name), folder, name, seconds)
-          for name, errors in parts.items()))
-    return detector, list(zip(transfers, parts.values()))
+    for attempt in range(DETECTOR_ALIGNMENTS):
+        name = 'detector' if attempt == 0 else f'detector_again{attempt}'
+        table = run_table(detector_deck(env, -skew, name), folder, name, seconds)
+        left = detector_edges(table, env.vdd)[2]
+        if abs(left) <= DETECTOR_LARGEST_ERROR:
+            return table, skew
+        skew += left
+    raise ValueError(f'the detector inputs are still {1e12 * left:.2f} ps apart after {DETECTOR_ALIGNMENTS} runs')
 
 
 def run_order(item):
@@ -605,26 +716,24 @@ def characterise(env, folder, seconds=None):
     """Fit dictionary of the corner, from ngspice runs of the blocks written to folder.
 
     seconds, when given, receives the processor time of each ngspice run by name. The
-    ring curves, the detector runs and the other blocks' runs go side by side.
+    ring curves, the detector runs and the other blocks' runs go side by side, and the transfer
+    runs follow, since each N's runs at the lock voltage that the ring curves give.
     """
     folder = Path(folder)
     seconds = {} if seconds is None else seconds
 
     timings = {}
-    (lpf, vctrl, currents, divider), (detector_table, transfer_runs), curves = spice.side_by_side(
+    (lpf, vctrl, currents, divider), (detector_table, skew), curves = spice.side_by_side(
         partial(block_runs, env, folder, timings),
         partial(detector_runs, env, folder, timings),
         partial(ring_curves, env, folder, timings),
     )
-    seconds.update(sorted(timings.items(), key=run_order))
 
     up = between(vctrl, currents['up'][2], MIDDLE)
     down = between(vctrl, currents['dn'][2], MIDDLE)
     detector, error = detector_figures(detector_table, env.vdd, up, down)
-    detector['transfer'] = merged_transfer([transfer_table(table, env.vdd, (up + down) / 2, errors)
-                                            for table, errors in transfer_runs])
 
-    return {
+    data = {
         'corner': env.corner,
         'vdd': env.vdd,
         'temp': env.temp,
@@ -640,6 +749,11 @@ def characterise(env, folder, seconds=None):
         'divider': {'delay_s': {str(key): value for key, value in divider.items()}},
         'sources': {'netlist': project_path(env.netlist), 'header': project_path(env.header)},
     }
+    # the trim run goes with the filter's, and its table with the pump
+    data['pump']['trim_current_a'] = lpf.pop('trim_current_a')
+    detector['transfer'] = transfer_runs(env, folder, skew, transfer_points(data), vctrl, currents, timings)
+    seconds.update(sorted(timings.items(), key=run_order))
+    return data
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -660,7 +774,8 @@ def source_digest(env):
         digest.update('\n'.join(line for line in lines if not line.lstrip().startswith('*')).encode())
         digest.update(b'\0')
     digest.update(f'{env.corner} {env.vdd!r} {env.temp!r}'.encode())
-    code = sorted([*ROOT.glob('aurtx/*.py'), *ROOT.glob('model/*.py'), ROOT / 'benches' / 'characterise.py'])
+    code = sorted([*ROOT.glob('aurtx/*.py'), *ROOT.glob('model/*.py'), ROOT / 'benches' / 'characterise.py',
+                   ROOT / 'benches' / 'pfd.py'])
     for path in code:
         digest.update(path.read_bytes())
     return digest.hexdigest()[:32]
@@ -699,8 +814,8 @@ def shared_characterise(env, folder, seconds=None, store=FIT_STORE):
 
 
 # what a committed fit is made from: the blocks, the drawing of the extracted cell and the code of its runs
-FIT_SOURCES = ('blocks/*.spice', 'layout/pfdcp.py', 'benches/characterise.py', 'aurtx/characterise.py',
-               'aurtx/deck.py')
+FIT_SOURCES = ('blocks/*.spice', 'layout/pfdcp.py', 'benches/characterise.py', 'benches/pfd.py',
+               'aurtx/characterise.py', 'aurtx/deck.py')
 
 
 def fit_sources(root=ROOT, patterns=FIT_SOURCES):
@@ -745,7 +860,7 @@ def write_fit(fit, path, generated=None):
 
 
 def figures(fit):
-    """Figures printed for signoff, at vctrl 0.875 V and nsel 2 where they depend on them."""
+    """Figures printed for signoff, at vctrl 0.875 V and nsel 2 where they depend on them, and each N's transfer at its own point."""
     ring = fit['ring']
     index = ring['vctrl_v'].index(MIDDLE)
     pump = fit['pump']
@@ -760,12 +875,13 @@ def figures(fit):
         result[f'iup_ua_nsel{selection}'] = 1e6 * between(pump['vctrl_v'], pump['up_a'][key], MIDDLE)
         result[f'idn_ua_nsel{selection}'] = 1e6 * between(pump['vctrl_v'], pump['dn_a'][key], MIDDLE)
         result[f'divider_delay_ps_nsel{selection}'] = 1e12 * fit['divider']['delay_s'][key]
-    transfer = detector['transfer']
-    point = str(transfer['nsel'])
-    icp = (between(pump['vctrl_v'], pump['up_a'][point], transfer['vctrl_v'])
-           + between(pump['vctrl_v'], pump['dn_a'][point], transfer['vctrl_v'])) / 2
+    for selection in SELECTIONS:
+        transfer = detector['transfer'][str(selection)]
+        icp = (between(pump['vctrl_v'], pump['up_a'][str(selection)], transfer['vctrl_v'])
+               + between(pump['vctrl_v'], pump['dn_a'][str(selection)], transfer['vctrl_v'])) / 2
+        result[f'transfer_vctrl_v_nsel{selection}'] = transfer['vctrl_v']
+        result[f'detector_gain_nsel{selection}'] = small_error_slope(transfer['error_s'], transfer['charge_c']) / icp
     result.update({
-        'detector_gain': small_error_slope(transfer['error_s'], transfer['charge_c']) / icp,
         'up_width_ps': 1e12 * detector['up_width_s'],
         'dn_width_ps': 1e12 * detector['dn_width_s'],
         'zero_charge_ac': 1e18 * detector['zero_charge_c'],
@@ -774,6 +890,10 @@ def figures(fit):
         'c1_pf': lpf['c1_f'] * 1e12,
         'c2_pf': lpf['c2_f'] * 1e12,
         'preset_v': lpf['preset_v'],
+        'preset_low_v': lpf['preset_low_v'],
+        'filter_ratio': lpf['c1_f'] / lpf['c2_f'],
+        'trim_ua_low': 1e6 * pump['trim_current_a'][0],
+        'trim_ua_high': 1e6 * pump['trim_current_a'][-1],
     })
     return result
 

@@ -1,8 +1,10 @@
+import argparse
 from pathlib import Path
 
 import numpy as np
 
 from aurtx import bench, deck, measure, pump_measure, spice
+from benches.iref import TRIM_RESET, trim_levels
 
 # vctrl sweeps as start, stop and step, kept coarse because every point of the buffer's
 # follower loop needs gmin stepping under the kit's hsa compatibility mode
@@ -28,6 +30,8 @@ STATES = {
 PRESET_EDGE = 100e-9
 PRESET_STOP = 4.1e-6
 SETTLE_BAND = 5e-3
+# preset levels of the filter's divider, the second taken for the ring's gain
+PRESET_LEVELS = (('mid', 0), ('low', 1))
 
 
 def levels(state, selection, vdd):
@@ -40,13 +44,14 @@ def levels(state, selection, vdd):
     return {name: vdd * bit for name, bit in bits.items()}
 
 
-def current_deck(env):
+def current_deck(env, trim=TRIM_RESET):
     lines = [
         *deck.head('cp static currents against vctrl', env.header, env.netlist, deck.STANDARD_CELLS),
         '',
         f'vsupply vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
         f'vctrl vctrl 0 {MID_SWEEP[0]}',
+        *(f'vtrim{bit} trim{bit} 0 {level:g}' for bit, level in enumerate(trim_levels(trim, env.vdd))),
         '',
     ]
     for name in INPUTS:
@@ -55,9 +60,9 @@ def current_deck(env):
     lines += [
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
-        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xiref pd trim0 trim1 trim2 trim3 trim4 nbias iunit ifix vdd 0 iref',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
-        'xlpf vctrl preset vdd 0 lpf',
+        'xlpf vctrl preset 0 vdd 0 lpf',
         '',
         '* ring i_fix input as the iref load',
         deck.ring_fix_input('ifix'),
@@ -79,20 +84,22 @@ def current_deck(env):
     return '\n'.join(lines + deck.control(*commands)) + '\n'
 
 
-def preset_deck(env):
+def preset_deck(env, level, name):
     return '\n'.join([
-        *deck.head('lpf preset settling from an empty c1', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(f'lpf preset settling from an empty c1 at the {name} level', env.header, env.netlist,
+                   deck.STANDARD_CELLS),
         '',
         f'vsupply vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
         deck.logic_input('preset', deck.wave(deck.step(PRESET_EDGE, 0, env.vdd))),
-        'xlpf vctrl preset vdd 0 lpf',
+        deck.logic_input('level', env.vdd * level),
+        'xlpf vctrl preset level vdd 0 lpf',
         'cwire vctrl 0 30f',
         '.ic v(vctrl)=0 v(xlpf.c1top)=0',
         '',
         *deck.control(
             f'tran 1n {PRESET_STOP:.6g} 0 2n',
-            'wrdata preset.txt v(preset) v(xlpf.c1top)',
+            f'wrdata preset_{name}.txt v(preset) v(xlpf.c1top)',
         ),
     ]) + '\n'
 
@@ -120,11 +127,29 @@ def leakage(folder, states):
                for selection in SELECTIONS for state in states)
 
 
-def main():
+def preset_settling(folder, name, vdd):
+    """Settling time from the preset edge to within the band of the end value, and that value, of one preset run."""
+    table = measure.read_table(Path(folder) / f'preset_{name}.txt')
+    t = table['time']
+    rising = measure.edges(t, table['v(preset)'], vdd / 2)
+    if len(rising) != 1:
+        raise ValueError(f'preset rose {len(rising)} times, not once')
+    c1 = table['v(xlpf.c1top)']
+    final = float(c1[-1])
+    settle = measure.settling_time(t, c1, final, SETTLE_BAND) - rising[0]
+    if rising[0] + 2 * settle > t[-1]:
+        raise ValueError('preset run is too short to take its end as the final value')
+    return settle, final
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description='pump currents and filter preset')
+    parser.add_argument('--trim', type=int, default=TRIM_RESET, help='trim code of the pump unit current')
+    args = parser.parse_args(argv)
     env = spice.environment()
     folder = Path(env.folder)
 
-    spice.run(current_deck(env), folder, 'currents')
+    spice.run(current_deck(env, args.trim), folder, 'currents')
     figures = {}
     inner = []
     outer = []
@@ -156,19 +181,15 @@ def main():
             offsets.append(1e3 * (measure.value_at(vctrl, off, point) - point))
         figures[f'offside_offset_mv_{name}'] = pump_measure.larger_magnitude(*offsets)
 
-    spice.run(preset_deck(env), folder, 'preset')
-    table = measure.read_table(folder / 'preset.txt')
-    t = table['time']
-    rising = measure.edges(t, table['v(preset)'], env.vdd / 2)
-    if len(rising) != 1:
-        raise ValueError(f'preset rose {len(rising)} times, not once')
-    c1 = table['v(xlpf.c1top)']
-    final = float(c1[-1])
-    settle = measure.settling_time(t, c1, final, SETTLE_BAND) - rising[0]
-    if rising[0] + 2 * settle > t[-1]:
-        raise ValueError('preset run is too short to take its end as the final value')
-    figures['preset_settle_ns'] = 1e9 * settle
-    figures['preset_volts'] = final
+    settling = {}
+    for name, level in PRESET_LEVELS:
+        spice.run(preset_deck(env, level, name), folder, f'preset_{name}')
+        settling[name] = preset_settling(folder, name, env.vdd)
+    figures['preset_settle_ns'] = 1e9 * max(settle for settle, _ in settling.values())
+    figures['preset_settle_ns_mid'] = 1e9 * settling['mid'][0]
+    figures['preset_settle_ns_low'] = 1e9 * settling['low'][0]
+    figures['preset_volts'] = settling['mid'][1]
+    figures['preset_low_volts'] = settling['low'][1]
 
     measure.print_figures(figures)
 

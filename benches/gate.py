@@ -98,7 +98,7 @@ def stand_in(vctrl):
     return '\n'.join([
         '* references, with the pump input mirror as the load of iunit',
         'xbias pd nbias pbias vdd 0 bias',
-        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xiref pd 0 0 0 vdd 0 nbias iunit ifix vdd 0 iref',
         deck.transistor('xunitlow', 'unitmid', 'iunit', 0, 0, 'nfet_01v8', 2, 1),
         deck.transistor('xunithigh', 'iunit', 'iunit', 'unitmid', 0, 'nfet_01v8', 16, 1),
         '',
@@ -122,7 +122,8 @@ def stand_in(vctrl):
 def loop_top(vctrl):
     """The analog top with the pump, filter and detector that act when the reference stops."""
     return '\n'.join([
-        'xpll ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast clk_en rst vdd 0 aurtx',
+        '* trim held at its reset code and the preset at its upper level, since no event here moves them',
+        'xpll ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast clk_en rst 0 0 0 vdd 0 0 vdd 0 aurtx',
         'cload clk_out 0 250f',
         f'xfbload fb 0 0 vdrv vdrv fb_load {deck.INVERTER}',
         f'.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f} v(xpll.xvco.ring1)=0',

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import numpy as np
+
 from aurtx import bench, deck, measure, spice
 
 BUFFER_INPUTS = (('low', 0.45), ('mid', 0.875), ('high', 1.3))
@@ -20,8 +22,45 @@ STARTUP_BAND = 0.01
 FLAT_SPAN = 1e-6
 FLAT_LIMIT = 1e-3
 
+TRIM_BITS = 5
+TRIM_CODES = 2 ** TRIM_BITS
+TRIM_RESET = 8
+# iunit is 5 ua x (8 + t) / 16, so code 8 carries 16 steps and code 31 is 39/8 of code 0
+TRIM_FIXED = 8
+TRIM_STEPS = 16
 
-def bench_deck(env, title, power_down, buffer_input, commands):
+
+def trim_levels(code, vdd):
+    """Volts on trim0 to trim4 for a trim code, trim0 the least significant bit."""
+    if code not in range(TRIM_CODES):
+        raise ValueError(f'trim code {code} is not 0 to {TRIM_CODES - 1}')
+    return [vdd * ((code >> bit) & 1) for bit in range(TRIM_BITS)]
+
+
+def trim_figures(currents):
+    """Figures of the trim table, the unit current at codes 0 to 31 in order.
+
+    The ideal step is a sixteenth of the current at the reset code, and the
+    step error is the largest departure of a step from it, in those steps.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (TRIM_CODES,):
+        raise ValueError(f'trim table has {currents.size} codes, not {TRIM_CODES}')
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError('trim table holds a current that is not positive')
+    steps = np.diff(currents)
+    ideal = currents[TRIM_RESET] / TRIM_STEPS
+    return {
+        'trim_ua_low': 1e6 * currents[0],
+        'trim_ua_reset': 1e6 * currents[TRIM_RESET],
+        'trim_ua_high': 1e6 * currents[-1],
+        'trim_monotonic': float(np.all(steps > 0)),
+        'trim_ratio': currents[-1] / currents[0],
+        'trim_step_error_lsb': float(np.max(np.abs(steps / ideal - 1))),
+    }
+
+
+def bench_deck(env, title, power_down, buffer_input, commands, trim=TRIM_RESET):
     return '\n'.join([
         # slightly damped trap, since plain trap leaves a slow ringing in the ammeter currents
         *deck.head(title, env.header, env.netlist, deck.STANDARD_CELLS, options='method=trap xmu=0.495'),
@@ -29,10 +68,11 @@ def bench_deck(env, title, power_down, buffer_input, commands):
         f'vsupply vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
         deck.logic_input('pd', power_down),
+        *(f'vtrim{bit} trim{bit} 0 {level:g}' for bit, level in enumerate(trim_levels(trim, env.vdd))),
         '',
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
-        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xiref pd trim0 trim1 trim2 trim3 trim4 nbias iunit ifix vdd 0 iref',
         'cwirebias nbias 0 20f',
         '',
         '* pump unit input and ring i_fix input as loads',
@@ -73,6 +113,14 @@ def static_deck(env):
     ])
 
 
+def trim_deck(env):
+    commands = []
+    for code in range(TRIM_CODES):
+        commands += [f'alter vtrim{bit} dc = {level:g}' for bit, level in enumerate(trim_levels(code, env.vdd))]
+        commands += ['op', f'let trim_{code} = i(vunit)', f'echo "trim_{code} = $&trim_{code}"']
+    return bench_deck(env, 'iref unit current at every trim code', 0, BUFFER_INPUTS[1][1], commands)
+
+
 def startup_deck(env):
     source = deck.wave(deck.step(POWER_DOWN_TIME, env.vdd, 0))
     return bench_deck(env, 'iref start-up from power-down', source, BUFFER_INPUTS[1][1], [
@@ -99,6 +147,14 @@ def main():
     figures['iunit_ua'] = 1e6 * values['iunit']
     figures['ifix_ua'] = 1e6 * values['ifix']
     figures['power_uw'] = 1e6 * env.vdd * values['isupply']
+
+    names = [f'trim_{code}' for code in range(TRIM_CODES)]
+    log = spice.run(trim_deck(env), folder, 'trim')
+    values = spice.measures(log, required=names)
+    currents = [values[name] for name in names]
+    np.savetxt(folder / 'trim.txt', np.column_stack((np.arange(TRIM_CODES), currents)), fmt=['%d', '%.6e'],
+               header='code iunit_a')
+    figures.update(trim_figures(currents))
 
     outputs = {}
     for load in ('', '_source', '_sink'):

@@ -11,6 +11,7 @@ from aurtx import bench, deck, measure, noise, spice
 from benches import vco
 from model.fit import Fit
 from model.loop import detector_slope, open_loop
+from model.calibration import trim_code, trim_ratio
 from model.rows import analyse, lock_points, worst
 
 OFFSETS = np.geomspace(1e4, 25e6, 121)
@@ -164,7 +165,7 @@ def pump_noise_deck(env, nsel, vctrl):
     lines += [
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
-        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xiref pd 0 0 0 vdd 0 nbias iunit ifix vdd 0 iref',
         '',
         '* the pump schematic alone, since the detector cannot hold up and dn both asserted',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
@@ -352,12 +353,16 @@ def as_fit(fit):
 
 
 def jitter(env, folder, fit, nsel, band, vctrl):
-    """Integrated jitter of the locked loop at nsel, band and vctrl, with its phase noise by source."""
+    """Integrated jitter of the locked loop at nsel, band and vctrl, with its phase noise by source.
+
+    The pump runs at the trim code that the calibration chooses in the band.
+    """
     fit = as_fit(fit)
+    trim = trim_code(fit, nsel, band)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     measured = simulate_point(env, folder, fit, nsel, band, vctrl)
-    return estimate(env, folder, fit, nsel, band, vctrl, *measured)
+    return estimate(env, folder, fit, nsel, band, vctrl, *measured, trim=trim)
 
 
 def simulate_point(env, folder, fit, nsel, band, vctrl):
@@ -382,7 +387,7 @@ def simulate_point(env, folder, fit, nsel, band, vctrl):
     return f_ring, gains, isf_result, seconds
 
 
-def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, seconds):
+def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, seconds, trim=None):
     modulus = fit.modulus(nsel)
     f0 = modulus * fit.reference_hz
     offsets = OFFSETS
@@ -394,15 +399,19 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
     free['r1'] = noise.tuning_phase_noise(
         kvco, noise.resistor_vctrl(fit.r1, fit.c1, fit.c2, env.temp, offsets), offsets)
 
+    ratio = 1.0 if trim is None else trim_ratio(fit, trim)
     up, dn = fit.icp(nsel, vctrl)
-    icp = (up + dn) / 2
+    icp = ratio * (up + dn) / 2
     share = (fit.up_width + fit.dn_width) / 2 * fit.reference_hz
 
     # the drawn detector turns phase into charge at its local gain times Icp, the lower slope
     # beside the point's settled static phase, where the loop is narrowest
-    locked = analyse(fit, nsel, band, vctrl)
-    gain = locked.gain_low
-    pump_input = noise.pump_input_phase(pump_density(folder, share, offsets, left_out),
+    locked = analyse(fit, nsel, band, vctrl, trim)
+    gain = ratio * locked.gain_low
+
+    # The noise run holds the pump at the default code, so its density is
+    # scaled with the trimmed current, as for shot-like noise of the units.
+    pump_input = noise.pump_input_phase(ratio * pump_density(folder, share, offsets, left_out),
                                         detector_slope(fit, nsel, vctrl, gain))
 
     ring_side, reference_side = noise.shaped(open_loop(fit, nsel, band, vctrl, offsets, gain), modulus)
@@ -416,11 +425,11 @@ def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, sec
     result.update({source: value * 1e12 for source, value in by_source.items()})
     result.update({
         'jitter_ps': {source: value * 1e12 for source, value in by_source.items()},
-        'point': {'corner': env.corner, 'nsel': nsel, 'modulus': modulus, 'band': band, 'vctrl': vctrl},
+        'point': {'corner': env.corner, 'nsel': nsel, 'modulus': modulus, 'band': band, 'vctrl': vctrl, 'trim': trim},
         'offsets_hz': offsets.tolist(),
         'details': {
             'f0_hz': f0, 'f_ring_hz': f_ring, 'kvco_hz_v': kvco, 'icp_a': icp,
-            'detector_gain': gain, 'static_phase_s': locked.static_phase_s, 'on_share': share,
+            'detector_gain': locked.gain_low, 'static_phase_s': locked.static_phase_s, 'on_share': share,
             'ring_l_1mhz_dbc': 10 * math.log10(float(np.interp(1e6, offsets, ring_free)) / 2),
             'q_max_c': isf_result['q_max'], 'node_capacitance_f': isf_result['capacitance'],
             'swing_v': isf_result['swing'], 'isf_linearity': isf_result['linearity'],
@@ -460,11 +469,11 @@ def operating_point(fit, nsel):
 
 def estimate_points(fit):
     """Name, nsel, band and vctrl of each point to estimate: the search's band at each of SELECTIONS, and
-    the narrowest loop over every lock point, where the model bench takes its figure."""
+    the narrowest loop over every lock point at the calibrated trim, where the model bench takes its figure."""
     points = []
     for nsel in SELECTIONS:
         points.append((f'n{fit.modulus(nsel)}', nsel, *operating_point(fit, nsel)))
-    narrow = worst(lock_points(fit), 'bandwidth_low_hz')
+    narrow = worst(lock_points(fit, code=trim_code), 'bandwidth_low_hz')
     points.append(('narrow', narrow.nsel, narrow.band, narrow.vctrl))
     return points
 

@@ -14,14 +14,21 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 MODULUS = {0: 12, 1: 14, 2: 16}
 LOCK_WINDOW = (0.6, 1.15)
-VECTORS = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) i(vdd)"
+VECTORS = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) v(xpll.xlpf.c1top) i(vdd)"
 FITTED = ("vco", "div2", "divm")
 SETTLING_BLOCKS = "transistor pfd, cp, ota, lpf, bias, iref and clkout; ring and dividers behavioural, fitted"
 TRANSISTOR_BLOCKS = "every block on transistors"
 
-# reference edges before the phase step, the last ten of them give the static phase
-STEP_INDEX = 12
+# reference edges before the phase step, the last ten of them give the static phase once they
+# hold within STATIC_SPAN, so the run leaves six cycles for the start from the settling run's state
+STEP_INDEX = 16
 STEP = 600e-12
+STATIC_SPAN = 2e-12
+STATIC_CYCLES = 10
+
+# the pump trim's reset code, the pump's current as the fit characterised it
+DEFAULT_TRIM = 8
+TRIM_BITS = 5
 
 # the held transistor loop's length, and the start of its ring frequency window
 PREVIEW_STOP = 68e-9
@@ -84,10 +91,41 @@ def reference_source(vdd, rising_edges):
     return [f"vref ref_src 0 {deck.wave(points)}", "rref ref_src ref 200"]
 
 
+def top_ports(path=ROOT / "blocks/aurtx.spice"):
+    found = re.search(r"(?im)^\.subckt\s+aurtx\s+(.*(?:\n\+.*)*)", Path(path).read_text())
+    if not found:
+        raise ValueError(f"{path} holds no subcircuit aurtx")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def trim_setting(fit, nsel, band, code=None, ports=None):
+    """The pump trim code the loop runs at, None where the top has no trim pins.
+
+    Without a code given it is the code the calibration chooses in that band. A top without trim
+    pins runs the pump as the fit characterised it, which is the default code alone.
+    """
+    ports = top_ports() if ports is None else ports
+    if "trim0" not in ports:
+        if code not in (None, DEFAULT_TRIM):
+            raise ValueError(f"trim code {code} asked for, but the top has no trim pins")
+        return None
+    if code is None:
+        from model.calibration import trim_code
+        code = trim_code(fit, nsel, band)
+    if code not in range(1 << TRIM_BITS):
+        raise ValueError(f"trim code {code!r} is not 0 to {(1 << TRIM_BITS) - 1}")
+    return int(code)
+
+
+def model_pins(trim):
+    return {} if trim is None else {"trim": trim}
+
+
 def deck_text(environment, netlist, band, nsel, stop, held=("preset", "hold"), release=None, ref_edges=(),
-              ic=None, wrdata=None, step_max=10e-12, clk_en=1):
+              ic=None, wrdata=None, step_max=10e-12, clk_en=1, trim=None):
     """The analog top with its code pins, the held pins high until release, and the reference."""
     vdd = environment.vdd
+    ports = top_ports()
     lines = [*deck.head("aurtx loop", environment.header, deck.STANDARD_CELLS, netlist,
                         ROOT / "blocks/aurtx.spice", options="method=trap klu"),
              f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}"]
@@ -95,6 +133,15 @@ def deck_text(environment, netlist, band, nsel, stop, held=("preset", "hold"), r
     # code pins through kit inverters
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update(nsel0=nsel & 1, nsel1=(nsel >> 1) & 1, preset=0, hold=0, pd=0, fast=0, clk_en=clk_en)
+    if "trim0" in ports:
+        if trim is None:
+            raise ValueError("the top has trim pins and no trim code is given")
+        levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(TRIM_BITS)}, level=0)
+    elif trim is not None:
+        raise ValueError(f"trim code {trim} given, but the top has no trim pins")
+    undriven = set(ports) - set(levels) - {"ref", "clk_out", "fb", "rst", "vdd", "vss"}
+    if undriven:
+        raise ValueError(f"the deck drives no level on the top's pins {sorted(undriven)}")
     for name, level in levels.items():
         if name in held:
             points = [(0, vdd)] if release is None else deck.step(release, vdd, 0)
@@ -108,8 +155,7 @@ def deck_text(environment, netlist, band, nsel, stop, held=("preset", "hold"), r
     else:
         lines += ["vref ref_src 0 0", "rref ref_src ref 200"]
 
-    lines.append("xpll ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast "
-                 "clk_en rst vdd 0 aurtx")
+    lines.append("xpll " + " ".join("0" if port == "vss" else port for port in ports) + " aurtx")
     lines.append("cload clk_out 0 250f")
     if ic:
         lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in ic.items()))
@@ -192,7 +238,7 @@ def lead_in_edges(fb_edges, after, lead, count=2):
     return edges, index
 
 
-def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=None, preset=False):
+def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=None, preset=False, trim=None):
     """Model fb edges for the given reference edges, its fb edges in step with the measured edge fb_first."""
     from model.pll import Pll
 
@@ -201,7 +247,7 @@ def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=Non
     delay = fit.divider_delay[nsel]
     origin = min(ref_edges[0], fb_first - delay) - 2e-9
     phase = 1.0 - ((fb_first - delay - origin) / fb_period) % 1.0
-    pll = Pll(fit, nsel=nsel, band=band, vctrl=vctrl, phase=phase % 1.0)
+    pll = Pll(fit, nsel=nsel, band=band, vctrl=vctrl, phase=phase % 1.0, **model_pins(trim))
     relative = np.asarray(ref_edges) - origin
     edges = []
     if held_until is not None:
@@ -214,11 +260,8 @@ def model_trajectory(fit, nsel, band, vctrl, ref_edges, fb_first, held_until=Non
     return np.concatenate(edges) + origin
 
 
-def settling_plan(fit, band, nsel, start_error):
-    """Reference edges, release and length of the settling run, from the model's own settling from preset.
-
-    The plan also gives the model's static phase at lock, from which the transistor run starts.
-    """
+def settling_plan(fit, band, nsel, start_error, trim=None):
+    """Reference edges, release and length of the settling run, from the model's own settling from preset."""
     # fb edges of the held ring, whose phase starts at zero, from the fitted divider's third count on
     frequency = fit.frequency(band, fit.preset_v)
     modulus = fit.modulus(nsel)
@@ -231,7 +274,7 @@ def settling_plan(fit, band, nsel, start_error):
     horizon = lead_edges[-1] + PERIOD * np.arange(1, 500)
     ref_model = np.concatenate([lead_edges, horizon])
     fb_model = model_trajectory(fit, nsel, band, fit.preset_v, ref_model, fb_held[0],
-                                held_until=release, preset=True)
+                                held_until=release, preset=True, trim=trim)
     errors_model = measure.phase_errors(ref_model, fb_model)
     settled = loop_measure.settled_index(errors_model, 2e-12)
     settle_time = ref_model[len(ref_model) - len(errors_model) + settled] - release
@@ -242,11 +285,10 @@ def settling_plan(fit, band, nsel, start_error):
         "release": release,
         "settle_time": settle_time,
         "duration": duration,
-        "static_phase": measure.static_phase(errors_model),
     }
 
 
-def settling_run(environment, folder, fit_data, band, nsel, plan, step_max):
+def settling_run(environment, folder, fit_data, band, nsel, plan, step_max, trim=None):
     """Transistor pfd, pump and filter with the fitted ring and dividers, from the filter's own preset."""
     texts = fitted_blocks(fit_data, band, nsel)
     netlist = netlist_with(environment, folder, texts)
@@ -255,7 +297,7 @@ def settling_run(environment, folder, fit_data, band, nsel, plan, step_max):
     # the gate stays closed through acquire, as the controller drives it
     name = "settling"
     text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, release=release,
-                     ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max, clk_en=0)
+                     ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max, clk_en=0, trim=trim)
     table, cpu = simulate(text, folder, name)
     t = table["time"]
     ref_all = measure.edges(t, table["v(ref)"], environment.vdd / 2)
@@ -273,6 +315,8 @@ def settling_run(environment, folder, fit_data, band, nsel, plan, step_max):
         "ref_edges": ref_edges,
         "errors": errors,
         "vctrl": window_mean(table, "v(xpll.vctrl)", ref_edges[-11], ref_edges[-1]),
+        "c1": window_mean(table, "v(xpll.xlpf.c1top)", ref_edges[-11], ref_edges[-1]),
+        "static_phase": measure.static_phase(errors),
         "preset_vctrl": float(table["v(xpll.vctrl)"][0]),
         "model_settle_s": plan["settle_time"],
         "duration": plan["duration"],
@@ -282,31 +326,64 @@ def settling_run(environment, folder, fit_data, band, nsel, plan, step_max):
     }
 
 
-def held_ring(environment, folder, band, nsel, vctrl, name, step_max):
-    """fb edges and ring frequency of the transistor loop with the pump on hold and vctrl set to vctrl."""
+def held_ring(environment, folder, band, nsel, vctrl, name, step_max, trim=None):
+    """fb edges, ring frequency and first ring edge of the transistor loop with the pump on hold and vctrl set to vctrl."""
     ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
     text = deck_text(environment, environment.netlist, band, nsel, PREVIEW_STOP, held=("hold",), ic=ic,
-                     wrdata=f"{name}.txt", step_max=step_max)
+                     wrdata=f"{name}.txt", step_max=step_max, trim=trim)
     table, cpu = simulate(text, folder, name)
     fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
+    ring_edges = measure.edges(table["time"], table["v(xpll.ring)"], environment.vdd / 2)
+    if len(ring_edges) == 0:
+        raise ValueError(f"the ring of the {name} run does not start")
     frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
                                             RING_WINDOW, PREVIEW_STOP)
-    return fb_edges, frequency, cpu
+    return {"vctrl": vctrl, "fb_edges": fb_edges, "frequency": frequency, "ring_start": float(ring_edges[0]),
+            "cpu": cpu}
 
 
-def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, step, name, step_max):
-    """Every block on transistors from lock, ten cycles of static phase, then the reference moved by step."""
-    netlist = environment.netlist
-
-    # the transistor ring runs off the fitted tuning curve, so vctrl is moved once along the fit's
-    # ring gain to the transistor ring's own lock, and the ring is held there again for the alignment
+def ring_preview(environment, folder, fit, band, nsel, vctrl, name, step_max, trim=None):
+    """The held transistor ring near its own lock, after one move of vctrl along the fit's ring gain."""
     target = fit.modulus(nsel) * REFERENCE_HZ
-    _, frequency, first_cpu = held_ring(environment, folder, band, nsel, vctrl, f"{name}_offset", step_max)
-    vctrl += (target - frequency) / fit.kvco(band, vctrl)
-    fb_held, frequency, preview_cpu = held_ring(environment, folder, band, nsel, vctrl, f"{name}_preview", step_max)
-    preview_cpu += first_cpu
-    ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
-    lead_edges, index = aligned_edges(fb_held, 25e-9, static_phase)
+    first = held_ring(environment, folder, band, nsel, vctrl, f"{name}_offset", step_max, trim)
+    vctrl += (target - first["frequency"]) / fit.kvco(band, vctrl)
+    preview = held_ring(environment, folder, band, nsel, vctrl, f"{name}_preview", step_max, trim)
+    preview["cpu"] += first["cpu"]
+    return preview
+
+
+def mapped_start(fit, band, target, state, preview):
+    """A locked state of the fitted ring carried over to the transistor ring, with the held ring's fb edges moved to it.
+
+    The transistor ring runs at preview's frequency at preview's vctrl, and off it along the fit's ring
+    gain. Both filter nodes move by the vctrl at which the transistor ring runs at target, the locked
+    ring's mean frequency. The held ring's fb edges are stretched about its first ring edge to that
+    frequency.
+    """
+    vctrl = state["vctrl"]
+    gain = fit.kvco(band, vctrl)
+    if not gain > 0:
+        raise ValueError(f"the fit's ring gain in band {band} at {vctrl:.4f} V is not positive")
+    transistor = preview["frequency"] + gain * (vctrl - preview["vctrl"])
+    # the fitted curve at the settling run's mean vctrl reads 244 ppm fast at tt, so the shift is to
+    # target and not to the fitted ring's frequency there, which left the transistor ring that fast
+    shift = (target - transistor) / gain
+    frequency = target
+    origin = preview["ring_start"]
+    fb_edges = origin + (np.asarray(preview["fb_edges"]) - origin) * preview["frequency"] / frequency
+    return {"vctrl": vctrl + shift, "c1": state["c1"] + shift, "phase": state["static_phase"],
+            "fb_edges": fb_edges, "frequency": frequency, "shift": shift,
+            "preview_frequency": preview["frequency"]}
+
+
+def transistor_run(environment, folder, fit, band, nsel, start, step, name, step_max, trim=None):
+    """Every block on transistors from a locked state, its static phase once settled, then the reference moved by step."""
+    netlist = environment.netlist
+    target = fit.modulus(nsel) * REFERENCE_HZ
+    vctrl = start["vctrl"]
+    fb_held = start["fb_edges"]
+    ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": start["c1"], "xpll.xvco.ring1": 0.0}
+    lead_edges, index = aligned_edges(fb_held, 25e-9, start["phase"])
     release = lead_edges[index] - 5e-9
     first = lead_edges[index]
 
@@ -314,7 +391,7 @@ def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, st
     step_index = index + STEP_INDEX
     count = step_index + 60
     ref_model = loop_measure.stepped_edges(lead_edges[0], count, PERIOD, step_index, step)
-    fb_model = model_trajectory(fit, nsel, band, vctrl, ref_model[index:], fb_held[fb_held > 25e-9][0])
+    fb_model = model_trajectory(fit, nsel, band, vctrl, ref_model[index:], fb_held[fb_held > 25e-9][0], trim=trim)
     errors_model = measure.phase_errors(ref_model[index:], fb_model)
     if len(errors_model) != count - index:
         raise ValueError("a model reference edge has no fb edge within half a period")
@@ -325,13 +402,16 @@ def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, st
     ref_edges = loop_measure.stepped_edges(lead_edges[0], count, PERIOD, step_index, step)
 
     text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, held=("hold",),
-                     release=release, ref_edges=ref_edges, ic=ic, wrdata=f"{name}.txt", step_max=step_max)
+                     release=release, ref_edges=ref_edges, ic=ic, wrdata=f"{name}.txt", step_max=step_max,
+                     trim=trim)
     table, cpu = simulate(text, folder, name)
     ref_all, fb_all, errors_all = loop_figures(table, environment.vdd, name)
     after = ref_all >= first - PERIOD / 4
     ref_edges, errors = ref_all[after], errors_all[after]
     ring_edges = measure.edges(table["time"], table["v(xpll.ring)"], environment.vdd / 2)
     fb_edges = fb_all[fb_all > first - PERIOD / 2]
+    np.savetxt(Path(folder) / f"{name}_lock.csv", np.column_stack([ref_edges, errors]),
+               delimiter=",", header="ref_edge_s,phase_error_s", comments="")
     return {
         "ref_edges": ref_edges,
         "errors": errors,
@@ -341,10 +421,11 @@ def transistor_run(environment, folder, fit, band, nsel, vctrl, static_phase, st
         "vctrl": np.interp(ref_edges, table["time"], table["v(xpll.vctrl)"]),
         "power": measure.average_power(table["time"], -table["i(vdd)"], environment.vdd,
                                        ref_edges[STEP_INDEX - 10], ref_edges[STEP_INDEX]),
-        "cpu": cpu + preview_cpu,
+        "cpu": cpu,
         "steps": len(table["time"]),
         "start_vctrl": vctrl,
-        "ring_error_ppm": (frequency / target - 1) * 1e6,
+        "start_phase": start["phase"],
+        "ring_error_ppm": (start["preview_frequency"] / target - 1) * 1e6,
     }
 
 
@@ -352,9 +433,16 @@ def print_transistor(result, fit, band, nsel, step, run):
     errors = result["errors"]
     response = loop_measure.step_response(errors, STEP_INDEX, step)
     print(f"{run} run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, started in lock at "
-          f"{result['start_vctrl']:.4f} V, reference moved {step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
+          f"{result['start_vctrl']:.4f} V and {result['start_phase'] * 1e12:.2f} ps, reference moved "
+          f"{step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
+    print(f"{run} errors before the step (ps): " + " ".join(f"{value * 1e12:.2f}" for value in errors[:STEP_INDEX]))
     report("start_ring_error_ppm", result["ring_error_ppm"], "{:.0f}", f"{run} hold")
-    report("static_phase_ps", measure.static_phase(errors[:STEP_INDEX]) * 1e12, "{:.2f}", run)
+
+    # the static phase counts only once the error holds still, and a run that has not settled fails
+    static, settled = loop_measure.settled_phase(errors[:STEP_INDEX], STATIC_SPAN, STATIC_CYCLES)
+    report("static_phase_ps", static * 1e12, "{:.2f}", run)
+    report("static_settled_cycle", settled, "{}", run)
+    report("static_span_ps", np.ptp(errors[STEP_INDEX - STATIC_CYCLES:STEP_INDEX]) * 1e12, "{:.2f}", run)
     report("ring_per_fb_min", int(result["ring_per_fb"].min()), "{}", run)
     report("ring_per_fb_max", int(result["ring_per_fb"].max()), "{}", run)
     report("fb_per_ref_min", int(result["fb_per_ref"].min()), "{}", run)
@@ -370,7 +458,7 @@ def print_transistor(result, fit, band, nsel, step, run):
     return response
 
 
-def compare_model(folder, fit, band, nsel, vctrl, result, step, run):
+def compare_model(folder, fit, band, nsel, vctrl, result, step, run, trim=None):
     """The model repeats the transistor run after running into its own lock on earlier reference edges.
 
     Each loop holds its own static phase, which the step does not change, so the share compares the two
@@ -381,7 +469,7 @@ def compare_model(folder, fit, band, nsel, vctrl, result, step, run):
     clock = own_cpu()
     early = ref_edges[0] - PERIOD * np.arange(MODEL_LEAD_CYCLES, 0, -1)
     edges = np.concatenate([early, ref_edges])
-    fb_model = model_trajectory(fit, nsel, band, vctrl, edges, early[0] + result["errors"][0])
+    fb_model = model_trajectory(fit, nsel, band, vctrl, edges, early[0] + result["errors"][0], trim=trim)
     errors_model = measure.phase_errors(edges, fb_model)
     if len(errors_model) != len(edges):
         raise ValueError("a model reference edge has no fb edge within half a period")
@@ -419,7 +507,7 @@ def searched_band(fit_path, nsel):
     return int(result["band"])
 
 
-def two_runs(environment, folder, nsel, start_error, step_max):
+def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
     begin = children_cpu() + own_cpu()
     data, fit, fit_path = characterised(environment, folder)
     fit_cpu = children_cpu() + own_cpu() - begin
@@ -430,43 +518,71 @@ def two_runs(environment, folder, nsel, start_error, step_max):
     print(f"cold start run: controller RTL with the model on the corner's fit, N of {MODULUS[nsel]}")
     report("band", band, "{}", "cold start")
     print(f"cold_start_cpu_s = {children_cpu() + own_cpu() - clock:.1f}")
+    trim = trim_setting(fit, nsel, band, trim_code)
+    if trim is None:
+        print(f"trim: the top has no trim pins, so the pump runs at the default code {DEFAULT_TRIM}")
+    else:
+        report("trim", trim, "{}", "calibration" if trim_code is None else "override")
 
-    # the transistor run starts in lock at the fit's lock voltage and the model's static phase, so
-    # it runs beside the settling run instead of after it
-    from model.rows import WINDOW
+    # the transistor run starts beside the settling run, at the vctrl where the held transistor ring
+    # runs at N times the reference and at the model's static phase. The settling run's own static
+    # phase is not the transistor loop's, because its fb comes from the fitted divider and not from
+    # the divm output stage that the model's transfer is characterised with.
+    from model.rows import WINDOW, static_phase
 
-    plan = settling_plan(fit, band, nsel, start_error)
+    plan = settling_plan(fit, band, nsel, start_error, trim)
     lock_vctrl = fit.lock_vctrl(nsel, band, *WINDOW)
     if lock_vctrl is None:
         raise ValueError(f"band {band} of the fit does not reach N times the reference inside {WINDOW} V")
-    print(f"fit lock: {lock_vctrl:.4f} V in band {band}, model static phase {plan['static_phase'] * 1e12:.2f} ps")
-    settling, result = spice.side_by_side(
-        lambda: settling_run(environment, folder, data, band, nsel, plan, step_max),
-        lambda: transistor_run(environment, folder, fit, band, nsel, lock_vctrl, plan["static_phase"], STEP,
-                               "closed", step_max))
+    print(f"fit lock: {lock_vctrl:.4f} V in band {band}")
+    clock = own_cpu()
+    model_static = static_phase(fit, nsel, band, lock_vctrl, **model_pins(trim))
+    model_cpu = own_cpu() - clock
+    target = fit.modulus(nsel) * REFERENCE_HZ
+
+    def closed():
+        preview = ring_preview(environment, folder, fit, band, nsel, lock_vctrl, "closed", step_max, trim)
+        state = {"vctrl": preview["vctrl"], "c1": preview["vctrl"], "static_phase": model_static}
+        start = mapped_start(fit, band, target, state, preview)
+        result = transistor_run(environment, folder, fit, band, nsel, start, STEP, "closed", step_max, trim)
+        return preview, start, result
+
+    settling, (preview, start, result) = spice.side_by_side(
+        lambda: settling_run(environment, folder, data, band, nsel, plan, step_max, trim), closed)
     errors = settling["errors"]
     print(f"settling run: {SETTLING_BLOCKS}, N of {MODULUS[nsel]}, band {band}, from the filter's preset at "
           f"{settling['preset_vctrl']:.4f} V, {settling['duration'] * 1e6:.2f} us")
     report("start_error_ps", abs(errors[0]) * 1e12, "{:.1f}", "settling")
     report("start_error_signed_ps", errors[0] * 1e12, "{:.1f}", "settling")
     report("phase_wander_ps", measure.wander(errors) * 1e12, "{:.2f}", "settling")
-    report("settling_static_phase_ps", measure.static_phase(errors) * 1e12, "{:.2f}", "settling")
+    report("settling_static_phase_ps", settling["static_phase"] * 1e12, "{:.2f}", "settling")
     report("cycle_slips", settling["slips"], "{}", "settling")
     report("lock_vctrl_v", settling["vctrl"], "{:.4f}", "settling")
+    report("lock_c1_v", settling["c1"], "{:.4f}", "settling")
     report("model_settle_us", settling["model_settle_s"] * 1e6, "{:.2f}", "model")
     print(f"settling_steps = {settling['steps']}")
     print(f"settling_cpu_s = {settling['cpu']:.1f}")
+    print(f"preview_cpu_s = {preview['cpu']:.1f}")
 
+    report("start_shift_mv", start["shift"] * 1e3, "{:.2f}", "held transistor ring to N times the reference")
+    print(f"model static run: model.rows.static_phase on the corner's fit, N of {MODULUS[nsel]}, band {band}, "
+          f"from {lock_vctrl:.4f} V")
+    report("model_static_phase_ps", model_static * 1e12, "{:.2f}", "model static")
+    result = transistor_run(environment, folder, fit, band, nsel, start, STEP, "closed", step_max, trim)
     print_transistor(result, fit, band, nsel, STEP, "closed")
     report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
     print(f"closed_steps = {result['steps']}")
     print(f"closed_cpu_s = {result['cpu']:.1f}")
     print(f"cpu_us_per_step = {result['cpu'] / result['steps'] * 1e6:.1f}")
-    model_cpu = compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "closed")
-    print(f"model_cpu_s = {model_cpu:.1f}")
+
+    clock = own_cpu()
+    transistor_static, _ = loop_measure.settled_phase(result["errors"][:STEP_INDEX], STATIC_SPAN, STATIC_CYCLES)
+    report("model_static_error_ps", (model_static - transistor_static) * 1e12, "{:.2f}", "model static and closed")
+    model_cpu += compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "closed", trim)
+    print(f"model_cpu_s = {model_cpu + own_cpu() - clock:.1f}")
 
 
-def worst_point(environment, folder, step_max):
+def worst_point(environment, folder, step_max, trim_code=None):
     """Transistor run in lock at the N and band whose lock vctrl is nearest the worst pump mismatch."""
     from model.rows import lock_points
 
@@ -481,21 +597,32 @@ def worst_point(environment, folder, step_max):
     print(f"worst pump point: {vworst:.3f} V at N of {MODULUS[worst_nsel]}, mismatch {mismatch * 100:.2f} % (fit)")
     report("worst_point_vctrl_v", vworst, "{:.3f}", "fit")
     report("worst_lock_vctrl_v", vctrl, "{:.4f}", "model")
-    result = transistor_run(environment, folder, fit, band, nsel, vctrl, 0.0, STEP, "worst", step_max)
+    trim = trim_setting(fit, nsel, band, trim_code)
+
+    # no settling run here, so the run starts at the fit's lock and zero error
+    preview = ring_preview(environment, folder, fit, band, nsel, vctrl, "worst", step_max, trim)
+    start = mapped_start(fit, band, fit.modulus(nsel) * REFERENCE_HZ, {"vctrl": vctrl, "c1": vctrl, "static_phase": 0.0},
+                         preview)
+    result = transistor_run(environment, folder, fit, band, nsel, start, STEP, "worst", step_max, trim)
     print_transistor(result, fit, band, nsel, STEP, "worst")
-    print(f"worst_cpu_s = {result['cpu']:.1f}")
-    compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "worst")
+    print(f"worst_cpu_s = {result['cpu'] + preview['cpu']:.1f}")
+    compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "worst", trim)
 
 
-def full_run(environment, folder, nsel, duration, start_error, step_max):
-    """Every block on transistors from the filter's preset in the searched band, until settled."""
+def full_run(environment, folder, nsel, duration, start_error, step_max, trim_code=None):
+    """Every block on transistors from the filter's preset in the searched band, until settled.
+
+    No fit is made here, so the pump runs at the given trim code or the default one.
+    """
     netlist = environment.netlist
+    trim = trim_setting(None, nsel, None, DEFAULT_TRIM if trim_code is None else trim_code)
     target = MODULUS[nsel] * REFERENCE_HZ
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
         name = f"search{trial}"
-        text = deck_text(environment, netlist, trial, nsel, 70e-9, wrdata=f"{name}.txt", step_max=25e-12)
+        text = deck_text(environment, netlist, trial, nsel, 70e-9, wrdata=f"{name}.txt", step_max=25e-12,
+                         trim=trim)
         table, _ = simulate(text, folder, name)
         frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
                                                 40e-9, 70e-9)
@@ -505,7 +632,7 @@ def full_run(environment, folder, nsel, duration, start_error, step_max):
     print("  from a successive approximation on the transistor ring held at the filter's preset")
 
     name = "full_preview"
-    text = deck_text(environment, netlist, band, nsel, 68e-9, wrdata=f"{name}.txt", step_max=step_max)
+    text = deck_text(environment, netlist, band, nsel, 68e-9, wrdata=f"{name}.txt", step_max=step_max, trim=trim)
     table, preview_cpu = simulate(text, folder, name)
     fb_held = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
     lead_edges, index = aligned_edges(fb_held, 45e-9, start_error)
@@ -515,7 +642,7 @@ def full_run(environment, folder, nsel, duration, start_error, step_max):
 
     name = "full"
     text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, release=release,
-                     ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max)
+                     ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max, trim=trim)
     table, cpu = simulate(text, folder, name)
     t = table["time"]
     ref_all = measure.edges(t, table["v(ref)"], environment.vdd / 2)
@@ -554,17 +681,18 @@ def main():
     parser.add_argument("--duration", type=float, default=6e-6, help="length of the full run")
     parser.add_argument("--start-error", type=float, default=1.0e-9)
     parser.add_argument("--step", type=float, default=25e-12, help="largest time step of the closed runs")
+    parser.add_argument("--trim", type=int, help="pump trim code in place of the calibration's")
     args = parser.parse_args()
 
     environment = spice.environment()
     folder = Path(environment.folder)
     clock = time.time()
     if args.run == "full":
-        full_run(environment, folder, args.nsel, args.duration, args.start_error, args.step)
+        full_run(environment, folder, args.nsel, args.duration, args.start_error, args.step, args.trim)
     elif args.run == "worst":
-        worst_point(environment, folder, args.step)
+        worst_point(environment, folder, args.step, args.trim)
     else:
-        two_runs(environment, folder, args.nsel, args.start_error, args.step)
+        two_runs(environment, folder, args.nsel, args.start_error, args.step, args.trim)
     print(f"bench_cpu_s = {children_cpu() + own_cpu():.1f}")
     print(f"bench_wall_s = {time.time() - clock:.1f}")
 

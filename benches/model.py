@@ -7,8 +7,9 @@ from aurtx import bench, measure, spice
 from benches.characterise import shared_characterise, time_summary
 from benches.jitter import estimate_all, loudest
 from benches.logic import cold_start
+from model.calibration import trim_code
 from model.fit import NSEL, Fit
-from model.rows import lock_points, reference_spur, search_points, worst
+from model.rows import RELEASE_PHASES, lock_points, pull_in_error, reference_spur, search_points, worst
 
 
 def fit_corner(env, folder):
@@ -22,13 +23,18 @@ def fit_corner(env, folder):
 
 
 def place(point):
-    return f'N = {12 + 2 * point.nsel}, band {point.band}, vctrl {point.vctrl:.3f} V'
+    return f'N = {12 + 2 * point.nsel}, band {point.band}, trim code {point.trim}, vctrl {point.vctrl:.3f} V'
 
 
 def describe(point):
     return (f'{place(point)}, static phase {1e12 * point.static_phase_s:.1f} ps, detector gain '
             f'{point.gain_low:.3f} below and {point.gain_high:.3f} above it '
             f'({point.bandwidth_low_hz / 1e6:.3f} to {point.bandwidth_high_hz / 1e6:.3f} MHz, {point.margin_deg:.2f} deg)')
+
+
+def describe_pull_in(fit, start):
+    return (f'{start.error_s * 1e9:.2f} ns at N = {fit.modulus(start.nsel)}, band {start.band}, '
+            f'release phase {start.phase:.3f}, pair {start.cycle} after the release')
 
 
 def describe_transfer(fit):
@@ -54,9 +60,11 @@ def main():
         raise RuntimeError(f'the fit in {path} holds no detector transfer')
     print(describe_transfer(fit))
     measure.print_figures({'detector_gain': round(fit.detector_gain, 4)})
+    measure.print_figures({'filter_ratio': round(fit.filter_ratio, 3)})
 
     # margin and bandwidth at every lock point
-    points = lock_points(fit)
+    # every point at the trim code that the calibration chooses in its band
+    points = lock_points(fit, code=trim_code)
     if not points:
         raise RuntimeError('no band reaches N times the reference inside the vctrl window')
     for nsel in NSEL:
@@ -79,7 +87,7 @@ def main():
     print(f'widest bandwidth at {describe(wide)}')
 
     # the same at the bands that the search can choose from the preset voltage
-    chosen = search_points(fit)
+    chosen = search_points(fit, code=trim_code)
     for point in chosen:
         print(f'search from the {fit.preset_v:.3f} V preset can lock at {describe(point)}')
     figures.update({
@@ -90,7 +98,7 @@ def main():
 
     # reference spur at every lock point
     clock = time.time()
-    spurs = [(reference_spur(fit, point.nsel, point.band, point.vctrl), point) for point in points]
+    spurs = [(reference_spur(fit, point.nsel, point.band, point.vctrl, point.trim), point) for point in points]
     spur, spur_point = max(spurs, key=lambda pair: pair[0])
     if math.isfinite(spur):
         figures['ref_spur_dbc'] = round(spur, 2)
@@ -101,6 +109,15 @@ def main():
 
     measure.print_figures(figures)
     unmet = []
+
+    # pull-in from the preset voltage over the release phase, at the calibrated trim
+    clock = time.time()
+    free = pull_in_error(fit, restart=False, trim=trim_code)
+    print(f'pull-in error with the divider running free through the search: {describe_pull_in(fit, free)}')
+    restarted = pull_in_error(fit, trim=trim_code)
+    print(f'pull-in error with the divider restarted at the edge into acquire: {describe_pull_in(fit, restarted)}, '
+          f'{RELEASE_PHASES} release phases in each band the search can end on, in {time.time() - clock:.0f} s')
+    measure.print_figures({'pull_in_error_ns': round(restarted.error_s * 1e9, 3)})
 
     # cold start of the controller RTL around the model
     clock = time.time()

@@ -74,7 +74,7 @@ def cell_deck(env, title, drivers, load, commands):
         '',
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
-        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xiref pd 0 0 0 vdd 0 nbias iunit ifix vdd 0 iref',
         'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp',
         'vcharge pump vctrl 0',
         *load,
@@ -175,7 +175,7 @@ def main():
     rises = pfd.edge_times(len(cycle_errors))
     fb_rises = rises + np.array(cycle_errors) - advance
     load = [
-        'xlpf vctrl preset vdd 0 lpf',
+        'xlpf vctrl preset 0 vdd 0 lpf',
         f'.ic v(vctrl)={VCTRL:.6g} v(xlpf.c1top)={VCTRL:.6g}',
     ]
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)', 'v(xlpf.c1top)']

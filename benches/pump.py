@@ -16,6 +16,9 @@ INPUTS = ('up', 'upb', 'dn', 'dnb', 'nsel0', 'nsel1', 'hold', 'preset', 'pd')
 
 SETTLING = 1
 MEASURED = 1
+# the nominal run reads a second cycle, whose offset must repeat the first's, since each
+# mismatch sample is read on the cycle after a single settling cycle
+REPEATED = 2
 MAX_STEP = 20e-12
 
 # the lead-in ends once ref and fb have fallen again, as they are at the start of the run
@@ -167,7 +170,7 @@ def sweep_deck(env, header):
         '',
         '* blocks as placed on the chip',
         'xbias pd nbias pbias vdd 0 bias',
-        'xiref pd nbias iunit ifix vdd 0 iref',
+        'xiref pd 0 0 0 vdd 0 nbias iunit ifix vdd 0 iref',
         '',
         '* the pump schematic alone, its switch inputs set from the bench for the dc sweep',
         'xcp up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd 0 cp',
@@ -209,6 +212,9 @@ def cycle_figures(table, vdd, measured, icp):
     charges = np.array([pump_measure.charge(t, table['i(vcharge)'], rise - pfd.PERIOD / 4, rise + 0.75 * pfd.PERIOD)
                         for rise in measured])
     offsets = [pump_measure.offset(charge, icp, error) for charge, error in zip(charges, errors)]
+    repeat = {}
+    if len(offsets) > 1:
+        repeat['offset_repeat_ps'] = pump_measure.repeat_spread(offsets) * 1e12
 
     start = measured[0] - pfd.PERIOD / 4
     _, up_widths = measure.pulses(t, table['v(up)'], vdd / 2, start, len(measured))
@@ -223,6 +229,7 @@ def cycle_figures(table, vdd, measured, icp):
         'dn_width_ps': dn_width * 1e12,
         'reset_min_ps': smaller * 1e12,
         'reset_max_ps': larger * 1e12,
+        **repeat,
     }
 
 
@@ -268,7 +275,8 @@ def main(argv=None):
     spice.run(text, folder, 'lead_in')
     start = cleared_state(measure.read_table(folder / 'lead_in.txt'), env.vdd, nodes)
 
-    rises = pfd.edge_times(SETTLING + MEASURED)
+    measured = MEASURED if env.seed is not None else REPEATED
+    rises = pfd.edge_times(SETTLING + measured)
     stop = rises[-1] + 0.76 * pfd.PERIOD
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)']
     text = pfd.detector_deck(cells, env.header, 'pfd and pump at zero phase error', rises, rises - advance,

@@ -57,7 +57,7 @@ def circuit(env, band, vctrl_wave, pd_points, fast_points):
         '',
         '* references, with the pump input as the load of iunit',
         'xbias pd nbias pbias vbench 0 bias',
-        'xiref pd nbias iunit ifix vbench 0 iref',
+        'xiref pd 0 0 0 vbench 0 nbias iunit ifix vbench 0 iref',
         deck.transistor('xunitlow', 'unitmid', 'iunit', 0, 0, 'nfet_01v8', 2, 1),
         deck.transistor('xunithigh', 'iunit', 'iunit', 'unitmid', 0, 'nfet_01v8', 16, 1),
         'cifix ifix 0 20f',

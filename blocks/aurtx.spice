@@ -1,12 +1,12 @@
-.subckt aurtx ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast clk_en rst vdd vss
+.subckt aurtx ref clk_out fb band0 band1 band2 band3 nsel0 nsel1 hold preset pd fast clk_en rst trim0 trim1 trim2 trim3 trim4 level vdd vss
 
 * references
 xbias pd nbias pbias vdd vss bias
-xiref pd nbias iunit ifix vdd vss iref
+xiref pd trim0 trim1 trim2 trim3 trim4 nbias iunit ifix vdd vss iref
 
 * detector, pump and filter
 xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold vctrl iunit nbias vdd vss pfdcp
-xlpf vctrl preset vdd vss lpf
+xlpf vctrl preset level vdd vss lpf
 
 * oscillator and dividers
 xvco vctrl band0 band1 band2 band3 ifix fast ring vdd vss vco

@@ -225,6 +225,188 @@ Held pump currents read too early
 Charge at small errors moved with the step limit
    With ngspice's default truncation tolerance the transfer at tt and -40 C read a gain error of 16.2 % with a 20 ps step limit and 4.9 % with 10 ps, and with 50 ps the pin errors were up to 5 ps off their settings. With ``trtol=1`` the step limits of 100, 50 and 20 ps read 6.8, 6.7 and 6.3 %, and the pin errors stayed within 0.5 ps (runs by hand without the sign-off's compatibility mode, schematic). The bench runs at 100 ps with ``trtol=1``.
 
+Pump bench read after one settling cycle with no repeat
+   Each mismatch sample of the ``pump`` bench reads its zero-error charge on the cycle after a single settling cycle, and nothing showed that one cycle was enough (design review, Review of the redrawn detector and the loop designed again, minor points). The nominal run now reads two cycles after the settling cycle, and the project row ``pump_offset_repeat`` holds the second cycle's offset within 1 ps of the first's at tt, ss and ff. At tt the two stood 0.057 ps apart (``signoff sim signoff/aurtx.toml pump --corner tt --samples 0``, extracted pfdcp). The samples keep their single measured cycle, since a second one would add about 55 s of processor time to each of the 60 samples of a sign-off.
+
+Trim of the pump unit current
+-----------------------------
+
+The pump unit current now comes from a 5-bit trim in ``iref``, iunit = 5 uA x (8 + t) / 16 for codes t = 0 to 31. The 10 uA master and the four I_fix units are unchanged. The single w=4 l=4 output unit is replaced by a fixed part and five binary bits, all built from one quarter unit, an lvt pmos of w=2 l=8 at 1.25 uA on the master's gate line. The fixed part is two quarter units, trim4 four and trim3 two in parallel, trim2 one, and trim1 and trim0 two and four quarter units in series. Each bit is switched at its gates, with a transmission gate from the mirror line and a pmos that parks the gates at vdd, so no switch sits in the current path and the output keeps the mirror's compliance. The pump mirrors iunit through its own self-cascode reference, so the trim scales every pump unit at once and leaves nsel's N units as they were.
+
+A first draft used a quarter unit of w=1 l=4. Its narrow width gave 5.45 uA at code 8 at tt, 9 % above the unit it replaced (4.996 uA from the drawn w=4 l=4 device), so the quarter unit keeps a width of 2 um and takes its ratio from length. At w=2 l=8 code 8 reads 4.93 uA at tt. The series stacks give a little less than their share through body effect, which sets the largest step error below.
+
+The iref bench measures iunit at every code into its diode load (``trim_deck``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (uA)
+     - code 8 (uA)
+     - code 31 (uA)
+     - code 31 / code 0
+     - largest step error (LSB)
+     - monotonic
+   * - tt
+     - 2.466
+     - 4.929
+     - 11.970
+     - 4.854
+     - 0.114
+     - yes
+   * - ss
+     - 1.936
+     - 3.870
+     - 9.389
+     - 4.849
+     - 0.142
+     - yes
+   * - ff
+     - 3.144
+     - 6.285
+     - 15.266
+     - 4.856
+     - 0.108
+     - yes
+
+The ideal ratio is 39/8 = 4.875. The project rows ``iref_trim_monotonic``, ``iref_trim_ratio`` (4.63 to 5.12) and ``iref_trim_step`` (at most 0.5 LSB) hold these figures.
+
+The pump at the ends of the trim
+   The cp bench at tt with the trim at code 0 and at code 31 (``benches.cp --trim``, run on the tt header and netlist of the signoff run) reads the up/down mismatch at N = 12 and 16 as 0.714 % over 0.6 to 1.15 V and 0.790 % over 0.45 to 1.3 V at code 0, and 0.967 % and 1.210 % at code 31, against 0.814 % and 0.912 % at code 8. The pump at nsel 2 carries 19.7 uA at code 0 and 94.9 uA at code 31.
+
+   At code 31 the off-side buffer's offset at 1.3 V reads -12.24 mV and misses the ``buffer_offset_high`` row of 10 mV, against -5.03 mV at code 8. The buffer carries the pump's own Iup - Idn while both currents are steered to the off side, and that difference grows with the pump current. The ratio of the offsets, 2.43, is the ratio of the pump currents, 94.9 over 39.3 uA. The pump's cell was not changed. The code matters only where the calibration chooses it, so the offset should be read at the highest code that the calibration reaches at each corner once the committed fits hold the trim table.
+
+Filter at C1/24
+---------------
+
+C1 is 24 units of one MIM device, and C2 with the loads on vctrl makes C1/24 (the last note of this section). R1 and C1 were derived with the project's loop analysis, ``model.rows.search_points`` on the committed tt fit with r1, c1 and c2 replaced and the pump at trim code 8. The zero stays at 0.30 MHz, so C1 = 1 / (2 pi R1 0.3 MHz). With C2 at C1/24 the pole lies 25 times above the zero, at 7.5 MHz, and the margin peaks where the crossover is 5 times the zero, near 1.5 MHz. At a fixed code the search points spread by Kvco over N, so R1 was set where the geometric centre of their bandwidths is 1.5 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1 (kOhm)
+     - C1 (pF)
+     - search points' bandwidth (MHz)
+     - least margin (deg)
+   * - 8.00
+     - 66.3
+     - 1.075 to 1.590
+     - 61.6
+   * - 9.00
+     - 58.9
+     - 1.198 to 1.773
+     - 60.7
+   * - 9.31 (drawn)
+     - 57.0
+     - 1.237 to 1.830
+     - 60.4
+   * - 10.0
+     - 53.1
+     - 1.321 to 1.954
+     - 59.6
+   * - 11.0
+     - 48.2
+     - 1.443 to 2.133
+     - 58.4
+
+The drawn values are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - device
+     - value at typical
+   * - R1
+     - res_high_po, w=1.41 l=39.28
+     - 9.31 kOhm
+   * - C1
+     - 24 units of cap_mim_m3_1, w=34.3 l=34.3
+     - 57.0 pF
+   * - C2
+     - cap_mim_m3_1, w=33.3 l=33.3
+     - 2.24 pF
+
+The four search points at tt are N = 12 in band 7 (1.237 MHz, 62.5 deg), N = 14 in band 5 (1.446 MHz, 62.2 deg), and N = 16 in bands 3 (1.830 MHz, 60.4 deg) and 4 (1.446 MHz, 62.2 deg). The calibration brings these together, so the centre at code 8 is the figure that sets R1.
+
+Second preset level
+-------------------
+
+The preset divider has a third resistor, with a tap at 0.30 VDD below the 0.486 VDD tap, and a pass nmos from each tap to the C1 node. Level selects the pass device through two nor gates of the inverted preset and level, so only one tap passes while preset is high and neither passes between presets. The divider stays switched at both ends, so it draws its 286 uA only during preset, and between presets both taps are pulled to vdd through the parked divider, so each pass device has its gate at vss and its drain at vdd. The lower pass device is half the width of the upper, since its gate overdrive is about twice as large at the lower tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - preset at level low (V)
+     - preset at level high (V)
+     - settling to 5 mV, level low (ns)
+     - settling to 5 mV, level high (ns)
+   * - tt
+     - 0.8748 (0.4860 VDD)
+     - 0.5397 (0.2999 VDD)
+     - 552
+     - 412
+   * - tt, 1.71 V, 125 C
+     - 0.8305
+     - 0.5143
+     - 587
+     - 444
+   * - ss (1.71 V, 125 C)
+     - 0.8302 (0.4855 VDD)
+     - 0.5141 (0.3006 VDD)
+     - 759
+     - 563
+   * - ff (1.89 V, -40 C)
+     - 0.9184 (0.4859 VDD)
+     - 0.5643 (0.2986 VDD)
+     - 391
+     - 297
+   * - ff, 1.71 V, 125 C
+     - 0.8319
+     - 0.5156
+     - 450
+     - 345
+
+The settling times are from an empty C1 in the cp bench (signoff sim, schematic, each corner with its crossing) and stay within the ``lpf_preset_settling`` row of 1000 ns as C1 grows from 51.0 to 57.0 pF.
+
+Fitted C1/C2 with the loads on vctrl
+------------------------------------
+
+The characterisation's filter run now drives vctrl with the 30 fF wire, the idle pump (the cp cell at nsel 2 with its references) and the ring's input (the vco cell in band 0) on it, as the review asked. At tt this fits R1 = 9.34 kOhm, C1 = 56.98 pF and C2 = 2.508 pF, so C1/C2 = 22.72 and misses the ``filter_c_ratio`` row of 23 to 25. The drawn C2 is 2.374 pF. The other 134 fF are the wire and the gates and junctions of the pump's output switches and the ring's input follower, which sit on vctrl in parallel with C2 and so count as C2 in the loop.
+
+The same decks at ss and ff, on the signoff headers of those corners, fit the loads as 139 fF and 126 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - R1 (kOhm)
+     - C1 (pF)
+     - C2 (pF)
+     - C1/C2
+     - C2 drawn (pF)
+   * - tt
+     - 9.34
+     - 56.98
+     - 2.508
+     - 22.72
+     - 2.374
+   * - ss (1.71 V, 125 C)
+     - 11.18
+     - 63.88
+     - 2.801
+     - 22.81
+     - 2.662
+   * - ff (1.89 V, -40 C)
+     - 7.80
+     - 50.43
+     - 2.227
+     - 22.64
+     - 2.101
+
+C2 is therefore drawn smaller by the load, so that C2 and the loads together make C1/24. At tt that is 2.240 pF, one cap_mim_m3_1 of w=33.3 l=33.3. The loop analysis above ran with one C1 unit as C2 and was not run again for this note. The filter and trim decks of this note ran alone at each corner on the schematic blocks; the fitted ratio with the smaller C2 is the ``filter_c_ratio`` row's figure in the sign-off.
+
 Oscillator
 ----------
 
@@ -479,6 +661,17 @@ Static phase read during pull-in
 
    The pump deck column is the pump bench's zero-error run on nominal devices at the loop's lock voltage and N = 16, read as the loop's error. There DN is 6.1 ps wider than UP at tt and 4.4 ps at ff, and the offset is 8.3 ps at 1.15 V against 13.6 ps at 0.70 V at tt. The rest of the loop's figure is 4 to 10 ps, and about 2 ps of it at tt and 5 ps at ff is the loop's 25 ps time step. At a 10 ps limit the zero-charge phase of the same decks is 16.9 ps at tt and 14.5 ps at ff, 3 to 5 ps above the pump deck, which itself moves by 1 ps between a 20 and a 5 ps step. The time step also moves the transistor ring's lock voltage, to 0.6990 V at tt and 0.8785 V at ff at a 10 ps limit, 4.7 and 3.7 mV below the 25 ps figures. A run from 0.7036 V at tt with a 10 ps limit pulled in to -155 ps, so the start voltage has to be found at the run's own step. The goal column takes the larger of the zero-charge phase and the run from lock, plus three times the pump sigma (29.5, 39.4 and 21.4 ps). No block was changed. The loop bench's own figure is right only once its run starts at the transistor ring's lock and at the zero-charge phase, or reads the error after the pull-in has ended.
 
+The transistor run read a pull-in transient
+   The loop bench's transistor run started beside the settling run, at the fit's lock voltage and the model's static phase, and ``loop_static_phase`` averaged its first ten cycles after release. Over those cycles the error moved from -43.4 to -19.8 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff (loop bench, CI run of 21f689e), so the row and the static phase goal read a transient (design review, Review of the redrawn detector and the loop designed again, F4). The transistor run now starts after the settling run, from its end state, and the static phase is the mean of the last ten cycles before the phase step only once those ten hold within 2 ps peak to peak. A run whose ten cycles spread wider fails the bench. The step now comes at cycle 16 instead of 12, which leaves six cycles for the start.
+
+Settling state carried to the fitted ring's frequency
+   The first version moved the settling run's vctrl and C1 node along the fit's ring gain by the vctrl at which the transistor ring runs as fast as the fitted curve reads at the settling run's mean vctrl. At tt the settling run locked at 0.8867 V, where the fitted curve reads 244 ppm above 800 MHz (the fit's own lock is 0.8861 V), so the transistor run started at 0.8897 V, about 0.5 mV and 216 ppm above the transistor ring's lock. Its error ran from -7.6 ps through -29.6 ps at cycle 5 to -39.8 ps at cycle 10 and then crept back by 0.13 ps a cycle, and the bench failed on a spread of 4.92 ps over the ten cycles before the step (loop bench at tt on the committed blocks, trim code 8). The locked ring's mean frequency is N times the reference whatever the fitted curve reads at its mean vctrl, so both filter nodes now move by the vctrl at which the held transistor ring runs at N times the reference, and the held ring's fb edges are stretched to that frequency about its first ring edge.
+
+   A creep of 0.13 ps a cycle stays inside 2 ps over ten cycles while the loop is still 20 ps or more from its static phase, so the rule alone cannot tell a slow return from a settled loop. The start state has to be right for the figure to mean anything.
+
+The transistor loop does not hold the settling run's static phase
+   With the start state moved to the transistor ring's own lock (0.8891 V, the held ring 18 ppm off 800 MHz), the transistor run at tt still did not settle before the step at cycle 16. Its error went -7.6, -10.8, -12.3 ps over the first three cycles, held between -11.3 and -12.7 ps for seven, and then fell to -22.3 ps by cycle 15, a spread of 10.72 ps over the last ten (loop bench at tt on the committed blocks, trim code 8). Over the same cycles the C1 node rose steadily from 889.19 to 889.38 mV, so the pump delivered net charge every cycle and the loop was still moving towards a static phase of its own. The settling run drives fb from the fitted behavioural divider and locks at -4.12 ps, while the transistor loop drives fb from the ``divm`` output stage, whose edge sets a different zero of the detector's transfer (design review, F3). Carrying the settling run's state over therefore starts the transistor loop 15 ps or more from its own static phase, and the integral path takes several hundred nanoseconds to remove that. The fix still open is to settle with the loop's own fb driver, that is with ``divm`` on transistors in the settling run, or to start from the model's static phase once the model's transfer is characterised with that driver.
+
 Controller
 ----------
 
@@ -512,6 +705,18 @@ Reference stop counted one edge early
 
 Static phase taken as zero in the skew scenario
    Around the fit at ss the three ``locked_fb_skew`` cases failed with every fb edge 69 ps before the reference, against a bound of 50 ps on the skew alone. That is the model's settled static phase at ss on the extracted cell's transfer, not a fault of the crossing. The scenario now holds the fb edges steady within 20 ps and within 100 ps of the skew.
+
+Loop released at an arbitrary phase
+   The divider ran free through the search, so the loop was released at whatever phase fb had against the reference. The project's edge model, started from the preset voltage in every band the search can end on and at every N, released at 24 phases spread over the reference period and read from the third reference edge on, reaches 17.87, 19.04 and 14.51 ns of phase error at tt, ss and ff on the committed fits at trim code 8 (``model.rows.pull_in_error`` with ``restart=False``). An edge is lost at 20 ns. The worst start at tt is N = 16 in band 3, which runs 10.2 % fast at the preset voltage.
+
+   The controller now holds the divider and the pump for one reference cycle at every edge into acquire and releases both just after the next reference edge. This covers the path from the calibration and the return to acquire after a lost reference. The transistor divider's first fb edge after its reset comes on the seventh ring edge (the div bench's ``first_edge_cycles``), and the reference edge that came while fb was stopped has already set UP. The first pair is therefore always a lag of seven ring periods plus the divider's delay. With the same model over 24 phases of the ring's next edge, the pull-in error is 11.65, 12.19 and 11.52 ns at tt, ss and ff at code 8, and 11.59, 11.38 and 11.49 ns with the code that ``model.calibration.trim_code`` chooses from a stand-in trim table (the iref's ideal law, since the committed fits hold no trim table yet). In every case but ss at code 8 the worst pair is the first one, at N = 12, where seven ring periods are 10.4 to 12.4 ns. On the model bench's own tt fit of the redrawn filter the figures are 18.90 ns free and 11.79 ns restarted at code 8. The margin to a lost edge grows from under 1 ns to about 8 ns, but the ``pull_in_error`` row's 10 ns is not met. The cycle with fb stopped spoils the lock detector's first window, so the cold start of the controller around the model on that fit locks after 21.27 us at N = 16, against 20.63 us with the divider free (limit 25 us).
+
+   Two ways of moving that first lag were tried in the model and rejected. A divider released on the reference's falling edge, or one whose first edge comes after a whole count of N, lands the first fb edge near the next reference edge but on either side of it. When it lands early, it clears the UP left by the reference edge while fb was stopped, and the next reference edge then pairs with the fb edge a period later. The whole-count divider read 19.26, 19.70 and 19.04 ns this way. The first fb edge must land after the reference edge that the detector already holds.
+
+   The remaining fix lies in the divider's reset state. A ``divm`` reset state one counter clock before q3 rises would put the first fb edge on the first or second ring edge after the release. In the model this gives 9.86, 7.48 and 2.72 ns (first ring edge) and 9.93, 7.58 and 3.78 ns (second) at tt, ss and ff with the calibrated trim. The worst is then the pull-in from the frequency error of the searched band (N = 16, band 3 at tt, 10.2 % fast). The figure at tt stands 0.1 ns from the limit, so a search that ends on the band nearest the target would also be needed for margin.
+
+Lock window counted from the release rather than from the edge into acquire
+   The logic bench's scenario ``divider_restart_into_acquire`` first held that no lock may come within four lock windows of the divider's release. Around the ss fit at N = 16 the lock came 2.54 us after the release, one reference cycle short of four windows. The lock detector is enabled from the first cycle of acquire, and the cycle in which the divider is held is that first cycle, so its first window opens one reference cycle before the release. The lock at 2.54 us is therefore four whole windows after the edge into acquire, each counting exactly 32 fb edges, and the scenario now counts its four windows from that edge.
 
 Controller through the stock flow
 ---------------------------------
@@ -654,6 +859,55 @@ Bias-line noise sets the jitter
 Benches loaded ifix with the old ring input
    After the I_fix mirror was degenerated, the ring's input sits near 1.0 V instead of 0.75 V, while the ``iref``, ``cp``, ``pfd``, ``pump`` and characterisation decks still loaded ifix with a bare 4 by 1 um diode. The ``iref`` bench therefore saw 0.25 V more headroom on its ifix output than the chip gives it. Every deck now loads ifix with a copy of the ring's input (``deck.ring_fix_input``), whose sizes a test compares with ``blocks/vco.spice``. The ``iref`` bench then reads 15.86 uA on ifix at ss, and the ``cp`` rows at ss did not move (``signoff sim``, schematic).
 
+Loop-gain calibration
+---------------------
+
+Window, settling and target of the gain count
+   The controller counts fb edges over a window of 12 N reference cycles with the filter preset at 0.486 VDD, then at the second level of about 0.30 VDD, and takes the difference D. With the window proportional to N the count is 12 times the ring frequency over the reference, so D holds Kvco alone and the pump's N units are left to nsel. The first count starts four cycles after the search, since the filter already stands at the preset. The second waits 24 cycles, about 5 time constants of the preset divider's 1.55 kOhm into C1 of 57 pF, where the rest of the step adds less than 0.05 counts. The controller then returns to the first level for 34 cycles while it raises the code from 0 by repeated addition to the code nearest D (8 + t) = 504, and releases into acquire only after that return.
+
+   The window was chosen on the model twin (``model/calibration.py``) and the loop analysis at each search point, on copies of the committed fits with R1 at 9.3 kOhm, C1 at 57 pF, C2 at C1/24, an ideal trim table and a second level of 0.30 VDD, each target set to the same centre. Over the three corners the search points spanned the same extremes at every window, because the count's quantisation of about one count in 20 to 38 is smaller than the errors below, while each window cycle of N costs 2 N reference cycles of lock time:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - window (reference cycles)
+        - target
+        - search points' bandwidth (MHz)
+        - least margin (deg)
+        - lock time at N = 16, tt (us)
+      * - 16 N
+        - 672
+        - 1.160 to 1.946
+        - 59.69
+        - 23.19
+      * - 12 N
+        - 504
+        - 1.160 to 1.889
+        - 60.04
+        - 21.27
+      * - 10 N
+        - 420
+        - 1.160 to 1.956
+        - 59.63
+        - about 20.0
+      * - 8 N
+        - 336
+        - 1.160 to 1.956
+        - 59.63
+        - about 18.7
+
+   The lock times at 16 N and 12 N are those of the logic bench's cold starts on the same fits (the RTL around the edge model); the other two are the 12 N lock time less the shorter windows, 1.28 us for 10 N and 2.56 us for 8 N. At 12 N the cold starts locked after 19.35, 19.67 and 21.27 us at tt for N = 12, 14 and 16, 19.35, 20.31 and 21.27 us at ss, and 19.35, 20.31 and 21.27 us at ff, against 12.3 us before the calibration. Every figure in this note is a model figure from those copies of the fits, since the fits of ``make fits`` do not yet hold the trim table and the second level.
+
+The count sees Kvco but not the pump current
+   At the calibrated trim the search points' bandwidth runs from 1.160 MHz (ss, N = 16, band 1, code 11) to 1.889 MHz (ff, N = 16, band 8, code 6), a ratio of 1.63, so neither ``bandwidth_search_min`` (1.2 MHz) nor ``bandwidth_search_max`` (1.8 MHz) is met. The least margin is 60.04 degrees. Before the calibration, at code 8, the same points ran from 0.921 to 2.136 MHz with 58.43 degrees, and every lock point from 0.619 to 3.135 MHz with 50.58 degrees; at the calibrated trim every lock point runs from 0.879 to 2.253 MHz with 57.59 degrees, inside the specification's rows at every corner.
+
+   The cause is the pump's unit current, which the count cannot see. At code 8 the pump of N = 16 gives 39.8 uA at tt, 31.9 uA at ss and 49.6 uA at ff in the committed fits, 20 % low and 25 % high. D over the search points' bandwidth at code 8 runs from 17.1 to 17.8 counts a MHz at ff, 19.2 to 22.3 at tt and 22.4 to 25.2 at ss, so the calibration, which holds D (8 + t) alone, leaves ss narrow and ff wide. With the pump of the ss and ff fits scaled to that of tt, the same calibration gives 1.360 to 1.865 MHz with 60.18 degrees, a ratio of 1.37, which a target 8 % lower centres at about 1.26 to 1.72 MHz, inside both rows. The rest of that spread is the difference between the chord of the ring's curve from 0.30 to 0.486 VDD and its slope at the lock point, with the count and the trim step.
+
+   The fix is either a pump reference that holds its current over the corners within about 5 %, or a count that takes in the pump, such as the fb edges counted while the pump alone slews the filter for a fixed number of reference cycles. Neither is built; the rows stay on the pending list with these figures.
+
+Target set on the remade fits
+   The figures above held R1 at 9.3 kOhm at every corner. In the fits of ``make fits`` R1 follows the resistor corner (9.34, 11.18 and 7.80 kOhm at tt, ss and ff), as the pump's reference resistor does, so Icp R1 and with it the bandwidth hold far better over the corners than the pump current alone. On those fits with a target of 504 the search points ran from 1.328 to 1.770 MHz, inside both bandwidth rows, but the least margin at the search points was 58.90 degrees at ss, N = 12 and code 19, against the ``phase_margin_search`` row's 60. At ss the zero sits at 0.22 MHz, so 1.77 MHz lies eight times above it, past the margin's peak at five times. Targets of 480, 464, 450 and 440 gave 1.250 to 1.655 MHz with 59.90 degrees, 1.250 to 1.598 MHz with 60.37 degrees, 1.168 to 1.598 MHz and 1.168 to 1.528 MHz over the three corners (the model twin and the loop analysis on the committed fits, run by hand). The target is 464 in ``rtl/gain_cal.sv`` and ``model/calibration.py``, and the model bench run on its own at tt then read 1.250 to 1.589 MHz and 61.64 degrees at the search points, and 0.909 to 1.878 MHz and 60.10 degrees over every lock point. The fix named above, a count that takes in the pump, was not needed and is not built.
+
 Characterisation
 ----------------
 
@@ -676,6 +930,15 @@ Held sink current still settling at ss and -40 C
 
 Pump sweeps under the sign-off's ngspice settings
    With the HSPICE compatibility mode that the sign-off sets for ngspice, every point of the pump's DC sweeps needed gmin stepping (150 against 18 without it), and the pump runs took 20 to 25 s instead of 4 s. This was not changed.
+
+The model's static phase stood 20 to 54 ps from the transistor loop's
+   The characterisation drove fb from two kit inverters through 1 kΩ and measured one transfer, at N = 16 and 0.875 V, which the model then scaled by each N's pump current. The loop drives fb from the ``divm`` output stage and locks at its own voltage at each N. The model settled at -37.2 ps at every N at tt, where the transistor loop stood at -17.3 ps (design review, Review of the redrawn detector and the loop designed again, F3). The characterisation now drives fb through a copy of the ``divm`` output stage, the same copy that the ``pfd`` bench uses, and measures one transfer for each N at the lock voltage of the band that the search finds from the preset. The ring curves of the same run give that band and voltage, so the transfer runs follow the ring runs. At tt the model now settles at -25.0, -22.0 and -15.9 ps at N = 12, 14 and 16 (``model`` bench at tt on a copy of the working tree), and the local gains are 1.136 and 1.139, 1.154 and 1.205, and 1.159 and 1.162 on either side of those phases. At ss the model settles at -39.7, -43.4 and -44.6 ps, where it stood at -69.1 ps before and the transistor loop at -15.2 ps, so about 29 ps remain unexplained at ss. The transistor figures come from the loop run of the design review, on the filter before it was derived again at C1/24, and no transistor loop has yet been run on the present blocks.
+
+The detector's inputs stood 1.5 ps apart after the skew was taken off
+   The skew run measures fb's pin edge against ref's with both sources switching together, and the detector run moves fb's source by that skew. With the ``divm`` stage driving fb the inputs of the detector run still stood -1.50 ps apart at tt, past the 1 ps that the zero-error figures allow. In the skew run fb's edge arrives about 196 ps after ref's has set the detector, so the inputs likely load their drivers otherwise than when the edges meet, though that cause was not isolated. A detector run whose inputs stand apart is now run again with fb moved by what is left, up to three runs. The second run at tt stood -0.21 ps apart, and the transfer runs take the same corrected lead, so their zero points lay within 0.3 ps of zero error. At ss the first run stood -0.58 ps apart and needed no second, and the transfers' zero points lay at -1.5 ps, inside the model's 2.5 ps zero band.
+
+The characterisation takes longer
+   Three transfers of 17 points each cost more than the one of 13 points. At tt the characterisation took 205 s of wall time and 664 s of ngspice processor time before, and 518 s and 1589 s with three parts for each N. Twelve parts, the longest first, fill three rounds of the bench's four ngspice workers, and the characterisation then took 371 s and 1339 s at tt and 541 s and 1761 s at ss, with other benches running beside it on the same machine.
 
 Layout
 ------

@@ -1,5 +1,6 @@
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,16 +13,36 @@ MODULUS = {0: 12, 1: 14, 2: 16}
 # the edge model interpolates linearly on this vctrl grid, fine enough that
 # its slope matches the smooth curve's Kvco to well under 1 %
 GRID_STEP = 1e-3
+TRIM_CODES = 32
 
 # detector transfer: a point within ZERO_BAND of zero error is the zero point, and the
-# small-error slope runs between the nearest points beyond it, which must lie within SMALL_ERROR
-ZERO_BAND = 5e-12
+# small-error slope runs between the nearest points beyond it, which must lie within SMALL_ERROR.
+# the band is half the smallest error step of 5 ps.
+ZERO_BAND = 2.5e-12
 SMALL_ERROR = 50e-12
 LEAST_A_SIDE = 3
 
 # a fit written before the transfer was measured gives the detector an ideal gain, with its
 # zero-error charge scaled from the point where the characterisation measures the detector
 DETECTOR_POINT = (2, 0.875)
+
+# the N whose transfer stands for the fit in its printed figures
+SHOWN_NSEL = 2
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """The detector transfer that the loop at one N runs on, measured at nsel and vctrl.
+
+    equivalent is the charge over the mean pump current at that point, and gain its slope
+    through the smallest errors.
+    """
+    nsel: int
+    vctrl: float
+    error: np.ndarray
+    charge: np.ndarray
+    equivalent: np.ndarray
+    gain: float
 
 
 def _number(value, name, positive=False):
@@ -55,25 +76,25 @@ def _ascending(values, name):
     return array
 
 
-def transfer_table(errors, charges):
+def transfer_table(errors, charges, name='detector.transfer'):
     """Phase errors, rising, and the charge per cycle at each, checked as a detector transfer.
 
     Errors are positive where fb lags ref. Each side of zero needs LEAST_A_SIDE
     points beyond ZERO_BAND, and the charge must rise strictly with the error.
     """
-    errors = _ascending(errors, 'detector.transfer.error_s')
-    charges = _curve(charges, 'detector.transfer.charge_c', errors.size)
-    for name, side in (('lagging', errors > ZERO_BAND), ('leading', errors < -ZERO_BAND)):
+    errors = _ascending(errors, f'{name}.error_s')
+    charges = _curve(charges, f'{name}.charge_c', errors.size)
+    for side_name, side in (('lagging', errors > ZERO_BAND), ('leading', errors < -ZERO_BAND)):
         if np.count_nonzero(side) < LEAST_A_SIDE:
-            raise ValueError(f'detector.transfer has {np.count_nonzero(side)} {name} errors, {LEAST_A_SIDE} needed')
+            raise ValueError(f'{name} has {np.count_nonzero(side)} {side_name} errors, {LEAST_A_SIDE} needed')
     if not np.all(np.diff(charges) > 0):
-        raise ValueError('detector.transfer.charge_c does not rise with the error')
+        raise ValueError(f'{name}.charge_c does not rise with the error')
     return errors, charges
 
 
-def small_error_slope(errors, charges):
+def small_error_slope(errors, charges, name='detector.transfer'):
     """Charge per second of error between the nearest points beyond ZERO_BAND on either side of zero."""
-    errors, charges = transfer_table(errors, charges)
+    errors, charges = transfer_table(errors, charges, name)
     lag = np.flatnonzero(errors > ZERO_BAND)[0]
     lead = np.flatnonzero(errors < -ZERO_BAND)[-1]
     if errors[lag] > SMALL_ERROR or errors[lead] < -SMALL_ERROR:
@@ -86,6 +107,36 @@ def _by_nsel(table, name, length):
     if not isinstance(table, dict) or sorted(table) != [str(nsel) for nsel in NSEL]:
         raise ValueError(f'{name} must have the keys "0", "1" and "2"')
     return {nsel: _curve(table[str(nsel)], f'{name}[{nsel}]', length, positive=True) for nsel in NSEL}
+
+
+def _measured_transfers(transfer):
+    """(nsel, vctrl, errors, charges, name) of the transfer that each N runs on.
+
+    A transfer with its own nsel is an older fit's single table, which serves every N.
+    """
+    if not isinstance(transfer, dict):
+        raise ValueError('detector.transfer is not a table')
+    if 'nsel' in transfer:
+        nsel = transfer['nsel']
+        if nsel not in NSEL or isinstance(nsel, bool):
+            raise ValueError(f'detector.transfer.nsel {nsel!r} is not 0, 1 or 2')
+        vctrl = _number(transfer['vctrl_v'], 'detector.transfer.vctrl_v', positive=True)
+        errors, charges = transfer_table(transfer['error_s'], transfer['charge_c'])
+        return {n: (nsel, vctrl, errors, charges, 'detector.transfer') for n in NSEL}
+    if sorted(transfer) != [str(nsel) for nsel in NSEL]:
+        raise ValueError(f'detector.transfer must have the keys "0", "1" and "2", not {sorted(transfer)}')
+    tables = {}
+    for nsel in NSEL:
+        name = f'detector.transfer[{nsel}]'
+        entry = transfer[str(nsel)]
+        if not isinstance(entry, dict):
+            raise ValueError(f'{name} is not a table')
+        if entry.get('nsel', nsel) != nsel:
+            raise ValueError(f'{name} was measured at nsel {entry["nsel"]!r}')
+        vctrl = _number(entry['vctrl_v'], f'{name}.vctrl_v', positive=True)
+        errors, charges = transfer_table(entry['error_s'], entry['charge_c'], name)
+        tables[nsel] = (nsel, vctrl, errors, charges, name)
+    return tables
 
 
 class Fit:
@@ -103,11 +154,18 @@ class Fit:
             self.c1 = _number(lpf['c1_f'], 'filter.c1_f', positive=True)
             self.c2 = _number(lpf['c2_f'], 'filter.c2_f', positive=True)
             self.preset_v = _number(lpf['preset_v'], 'filter.preset_v', positive=True)
+            self.preset_low_v = _number(lpf['preset_low_v'], 'filter.preset_low_v', positive=True)
+            if not self.preset_low_v < self.preset_v:
+                raise ValueError('filter.preset_low_v is not below filter.preset_v')
+            self.filter_ratio = self.c1 / self.c2
 
             pump = data['pump']
             self.pump_vctrl = _ascending(pump['vctrl_v'], 'pump.vctrl_v')
             self.up_a = _by_nsel(pump['up_a'], 'pump.up_a', self.pump_vctrl.size)
             self.dn_a = _by_nsel(pump['dn_a'], 'pump.dn_a', self.pump_vctrl.size)
+            self.trim_current = _curve(pump['trim_current_a'], 'pump.trim_current_a', positive=True)
+            if self.trim_current.size != TRIM_CODES:
+                raise ValueError(f'pump.trim_current_a has {self.trim_current.size} codes, not {TRIM_CODES}')
 
             detector = data['detector']
             self.up_width = _number(detector['up_width_s'], 'detector.up_width_s', positive=True)
@@ -116,9 +174,7 @@ class Fit:
             self.detector_delay = _number(detector['delay_s'], 'detector.delay_s')
             transfer = detector.get('transfer')
             self.transfer_measured = transfer is not None
-            if self.transfer_measured:
-                self.transfer_point = (transfer['nsel'], _number(transfer['vctrl_v'], 'detector.transfer.vctrl_v'))
-                self.transfer_error, self.transfer_charge = transfer_table(transfer['error_s'], transfer['charge_c'])
+            measured = _measured_transfers(transfer) if self.transfer_measured else None
 
             ring = data['ring']
             self.ring_vctrl = _ascending(ring['vctrl_v'], 'ring.vctrl_v')
@@ -141,7 +197,7 @@ class Fit:
         if self.detector_delay < 0 or min(self.divider_delay.values()) < 0:
             raise ValueError('a delay is negative')
 
-        self._transfer()
+        self._transfers(measured)
 
         self._tuning = [PchipInterpolator(self.ring_vctrl, curve, extrapolate=False) for curve in self.ring_f]
         self._slope = [curve.derivative() for curve in self._tuning]
@@ -150,23 +206,38 @@ class Fit:
         self.up_grid = {nsel: self._pump(self.up_a[nsel], self.grid) for nsel in NSEL}
         self.dn_grid = {nsel: self._pump(self.dn_a[nsel], self.grid) for nsel in NSEL}
 
-    def _transfer(self):
-        """Detector gain, and the transfer as an equivalent error: its charge over the mean pump current at its point.
+    def _transfers(self, measured):
+        """The transfer of each N as an equivalent error: its charge over the mean pump current at its point.
 
         The edge model and the loop analysis scale the equivalent error by the
-        mean pump current at their own point.
+        mean pump current at their own point. A fit with one transfer for every
+        N uses it at each, and one with none an ideal detector.
         """
-        nsel, vctrl = self.transfer_point if self.transfer_measured else DETECTOR_POINT
-        if nsel not in NSEL:
-            raise ValueError(f'detector.transfer.nsel {nsel!r} is not 0, 1 or 2')
-        icp = sum(self.icp(nsel, vctrl)) / 2
-        if self.transfer_measured:
-            self.detector_gain = small_error_slope(self.transfer_error, self.transfer_charge) / icp
+        if measured is None:
+            nsel, vctrl = DETECTOR_POINT
+            icp = sum(self.icp(nsel, vctrl)) / 2
+            error = np.array([-1e-9, 1e-9])
+            charge = self.zero_charge + icp * error
+            ideal = Transfer(nsel, vctrl, error, charge, charge / icp, 1.0)
+            self.transfers = {n: ideal for n in NSEL}
         else:
-            self.transfer_error = np.array([-1e-9, 1e-9])
-            self.transfer_charge = self.zero_charge + icp * self.transfer_error
-            self.detector_gain = 1.0
-        self.equivalent_error = self.transfer_charge / icp
+            self.transfers = {}
+            for n, (nsel, vctrl, error, charge, name) in measured.items():
+                icp = sum(self.icp(nsel, vctrl)) / 2
+                gain = small_error_slope(error, charge, name) / icp
+                self.transfers[n] = Transfer(nsel, vctrl, error, charge, charge / icp, gain)
+
+        shown = self.transfers[SHOWN_NSEL]
+        self.transfer_point = (shown.nsel, shown.vctrl)
+        self.transfer_error = shown.error
+        self.transfer_charge = shown.charge
+        self.equivalent_error = shown.equivalent
+        self.detector_gain = shown.gain
+        self.transfer_per_nsel = measured is not None and all(self.transfers[n].nsel == n for n in NSEL)
+
+    def transfer(self, nsel):
+        """The detector transfer that the loop at nsel runs on."""
+        return self.transfers[self._nsel(nsel)]
 
     @classmethod
     def load(cls, path):

@@ -22,14 +22,14 @@ def detector_slope(fit, nsel, vctrl, gain=None):
     """Charge per second of phase error at the lock point, the detector gain times 2 pi.
 
     The drawn detector's slope is a gain times the mean of the up and down pump
-    currents: gain, or the fitted small-error gain where gain is None.
+    currents: gain, or the small-error gain of the transfer of nsel where gain is None.
     """
     up, dn = fit.icp(nsel, vctrl)
-    return (fit.detector_gain if gain is None else gain) * (up + dn) / 2
+    return (fit.transfer(nsel).gain if gain is None else gain) * (up + dn) / 2
 
 
-def local_gains(fit, error, span=LOCAL_SPAN):
-    """Detector gain just below and just above a phase error: the transfer's chord over span on each side.
+def local_gains(fit, nsel, error, span=LOCAL_SPAN):
+    """Detector gain just below and just above a phase error: the chord over span on each side of nsel's transfer.
 
     The transfer is the fit's equivalent error, the charge over the mean pump
     current at its point, so its slope is the gain. It is linear between its
@@ -37,8 +37,9 @@ def local_gains(fit, error, span=LOCAL_SPAN):
     """
     if not math.isfinite(error) or not span > 0:
         raise ValueError(f'no local gain at an error of {error} s over {span} s')
-    errors = np.ascontiguousarray(fit.transfer_error, dtype=float)
-    equivalents = np.ascontiguousarray(fit.equivalent_error, dtype=float)
+    transfer = fit.transfer(nsel)
+    errors = np.ascontiguousarray(transfer.error, dtype=float)
+    equivalents = np.ascontiguousarray(transfer.equivalent, dtype=float)
     values = [equivalent_error(point, errors, equivalents) for point in (error - span, error, error + span)]
     below, above = (values[1] - values[0]) / span, (values[2] - values[1]) / span
     if not below > 0 or not above > 0:

@@ -3,6 +3,7 @@ import math
 import numpy as np
 from numba import njit
 
+from model import calibration
 from model.fit import Fit
 
 # the preset switch drives the C1 node from the filter divider's 1.55 kohm Thevenin
@@ -326,9 +327,11 @@ class Pll:
 
     phase is the divided clock's phase at time zero as a fraction of its cycle,
     so the first fb edge follows once the ring has run (1 - phase) N more cycles.
+    trim is the pump's trim code, whose current comes from the fit's trim table;
+    None runs the pump as the fit characterised it, at the default code.
     """
 
-    def __init__(self, fit, nsel=2, band=5, vctrl=0.85, phase=0.0):
+    def __init__(self, fit, nsel=2, band=5, vctrl=0.85, phase=0.0, trim=None):
         if not isinstance(fit, Fit):
             raise TypeError('fit must be a model.fit.Fit')
         if not 0.0 <= phase < 1.0:
@@ -336,6 +339,8 @@ class Pll:
         self.fit = fit
         self.band = fit._band(band)
         self.nsel = fit._nsel(nsel)
+        self.trim = trim
+        self.pump_ratio = 1.0 if trim is None else calibration.trim_ratio(fit, trim)
 
         self.state = np.zeros(STATE_SIZE)
         self.state[V1] = self.state[V2] = float(vctrl)
@@ -357,8 +362,6 @@ class Pll:
         self.parameters[DETECTOR_DELAY] = fit.detector_delay
         self.parameters[GRID_STEP] = fit.grid[1] - fit.grid[0]
         self.parameters[VDD] = fit.vdd
-        self._errors = np.ascontiguousarray(fit.transfer_error, dtype=float)
-        self._equivalents = np.ascontiguousarray(fit.equivalent_error, dtype=float)
         self._select()
 
         self._arrivals = np.zeros(0)
@@ -367,15 +370,28 @@ class Pll:
         self.parameters[MODULUS] = self.fit.modulus(self.nsel)
         self.parameters[DIVIDER_DELAY] = self.fit.divider_delay[self.nsel]
         self._frequency = np.ascontiguousarray(self.fit.frequency_grid[self.band])
-        self._up = np.ascontiguousarray(self.fit.up_grid[self.nsel])
-        self._dn = np.ascontiguousarray(self.fit.dn_grid[self.nsel])
+        self._up = np.ascontiguousarray(self.fit.up_grid[self.nsel] * self.pump_ratio)
+        self._dn = np.ascontiguousarray(self.fit.dn_grid[self.nsel] * self.pump_ratio)
+        transfer = self.fit.transfer(self.nsel)
+        self._errors = np.ascontiguousarray(transfer.error, dtype=float)
+        self._equivalents = np.ascontiguousarray(transfer.equivalent, dtype=float)
 
-    def set_pins(self, band=None, nsel=None, hold=None, preset=None, pd=None):
-        """Apply the code pins from now on; None leaves a pin as it is."""
+    def set_pins(self, band=None, nsel=None, hold=None, preset=None, pd=None, trim=None, level=None):
+        """Apply the code pins from now on; None leaves a pin as it is.
+
+        level high presets the C1 node to the fit's second preset level.
+        """
         if band is not None:
             self.band = self.fit._band(band)
         if nsel is not None:
             self.nsel = self.fit._nsel(nsel)
+        if trim is not None:
+            self.pump_ratio = calibration.trim_ratio(self.fit, trim)
+            self.trim = int(trim)
+        if level is not None:
+            if level not in (0, 1, False, True):
+                raise ValueError(f'pin level {level!r} is not 0 or 1')
+            self.parameters[PRESET_V] = calibration.level_voltage(self.fit) if level else self.fit.preset_v
         for slot, level in ((HOLD, hold), (PRESET, preset), (PD, pd)):
             if level is not None:
                 if level not in (0, 1, False, True):

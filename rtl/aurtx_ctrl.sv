@@ -5,7 +5,7 @@ module aurtx_ctrl (
   input  logic       fb_clk,
   input  logic       rst_n,
   input  logic       reg_write,
-  input  logic [1:0] reg_addr,
+  input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   output logic       pd,
@@ -14,6 +14,8 @@ module aurtx_ctrl (
   output logic       hold,
   output logic [3:0] band,
   output logic [1:0] nsel,
+  output logic [4:0] trim,
+  output logic       level,
   output logic       div_rst,
   output logic       clk_en,
   output logic       lock,
@@ -43,6 +45,13 @@ module aurtx_ctrl (
   logic [3:0] found_band;
   logic [3:0] band_next;
   logic       lock_ref;
+  logic       calibrating;
+  logic       cal_done;
+  logic [7:0] gain;
+  logic [4:0] cal_code;
+  logic       trim_clamp;
+  logic       trim_override;
+  logic [4:0] trim_written;
 
   // reset release in each domain
   reset_sync ref_reset (
@@ -98,12 +107,17 @@ module aurtx_ctrl (
     .cal_fail   (cal_fail),
     .clk_on     (sequencer_clk_en && lock_ref && !lor_ref),
     .found_band (found_band),
+    .gain       (gain),
+    .trim       (trim),
+    .trim_clamp (trim_clamp),
     .enable     (enable),
     .restart    (restart),
     .nsel       (nsel),
     .band       (applied_band),
     .override   (applied_override),
-    .differ     (differ)
+    .differ        (differ),
+    .trim_override (trim_override),
+    .trim_written  (trim_written)
   );
 
   sequencer control (
@@ -117,8 +131,10 @@ module aurtx_ctrl (
     .lor         (lor_ref),
     .search_done (search_done),
     .search_fail (search_fail),
+    .cal_done    (cal_done),
     .apply       (apply),
     .searching   (searching),
+    .calibrating (calibrating),
     .tracking    (tracking),
     .pd          (pd),
     .fast        (fast),
@@ -140,6 +156,20 @@ module aurtx_ctrl (
     .finished (search_finished),
     .done     (search_done),
     .fail     (search_fail)
+  );
+
+  gain_cal calibration (
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .enable   (calibrating),
+    .lost     (lor_ref),
+    .nsel     (nsel),
+    .fb_count (fb_count),
+    .level    (level),
+    .gain     (gain),
+    .code     (cal_code),
+    .clamp    (trim_clamp),
+    .done     (cal_done)
   );
 
   lock_detect detect (
@@ -169,6 +199,15 @@ module aurtx_ctrl (
       band <= 4'd15;
     end else begin
       band <= band_next;
+    end
+  end
+
+  // trim pins
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      trim <= 5'd8;
+    end else begin
+      trim <= trim_override ? trim_written : cal_code;
     end
   end
 

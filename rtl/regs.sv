@@ -4,8 +4,8 @@ module regs (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       reg_write,
-  input  logic [1:0] reg_addr,
-  // Bits 7:5 of a write are reserved in every register.
+  input  logic [2:0] reg_addr,
+  // Bits 7:6 of a write are reserved in every register, and bit 5 in all but trim.
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [7:0] reg_wdata,
   /* verilator lint_on UNUSEDSIGNAL */
@@ -16,17 +16,24 @@ module regs (
   input  logic       cal_fail,
   input  logic       clk_on,
   input  logic [3:0] found_band,
+  input  logic [7:0] gain,
+  input  logic [4:0] trim,
+  input  logic       trim_clamp,
   output logic       enable,
   output logic       restart,
   output logic [1:0] nsel,
   output logic [3:0] band,
   output logic       override,
-  output logic       differ
+  output logic       differ,
+  output logic       trim_override,
+  output logic [4:0] trim_written
 );
 
-  localparam logic [1:0] ADDR_CTRL   = 2'd0;
-  localparam logic [1:0] ADDR_BAND   = 2'd1;
-  localparam logic [1:0] ADDR_STATUS = 2'd2;
+  localparam logic [2:0] ADDR_CTRL   = 3'd0;
+  localparam logic [2:0] ADDR_BAND   = 3'd1;
+  localparam logic [2:0] ADDR_STATUS = 3'd2;
+  localparam logic [2:0] ADDR_TRIM   = 3'd3;
+  localparam logic [2:0] ADDR_GAIN   = 3'd4;
 
   // The band field resets to the slowest band, so that an override set before
   // any band write never runs the ring above the dividers' proven 1.4 GHz.
@@ -51,6 +58,8 @@ module regs (
       shadow_override <= 1'b0;
       shadow_band     <= SLOWEST;
       write_error     <= 1'b0;
+      trim_override   <= 1'b0;
+      trim_written    <= 5'd8;
     end else begin
       // A control write with nsel = 3 is refused whole: it sets write_error
       // and changes no field, nor restarts.
@@ -65,6 +74,11 @@ module regs (
       end
       if (reg_write && reg_addr == ADDR_BAND) begin
         shadow_band <= reg_wdata[3:0];
+      end
+      // the trim acts at once, since it moves the loop's gain and not its frequency
+      if (reg_write && reg_addr == ADDR_TRIM) begin
+        trim_written  <= reg_wdata[4:0];
+        trim_override <= reg_wdata[5];
       end
     end
   end
@@ -91,7 +105,9 @@ module regs (
     case (reg_addr)
       ADDR_CTRL:   reg_rdata = {4'b0000, shadow_override, shadow_nsel, enable};
       ADDR_BAND:   reg_rdata = {found_band, shadow_band};
-      ADDR_STATUS: reg_rdata = {3'b000, write_error, clk_on, cal_fail, lor, lock};
+      ADDR_STATUS: reg_rdata = {2'b00, trim_clamp, write_error, clk_on, cal_fail, lor, lock};
+      ADDR_TRIM:   reg_rdata = {2'b00, trim_override, trim};
+      ADDR_GAIN:   reg_rdata = gain;
       default:     reg_rdata = '0;
     endcase
   end

@@ -11,8 +11,10 @@ module sequencer (
   input  logic       lor,
   input  logic       search_done,
   input  logic       search_fail,
+  input  logic       cal_done,
   output logic       apply,
   output logic       searching,
+  output logic       calibrating,
   output logic       tracking,
   output logic       pd,
   output logic       fast,
@@ -30,6 +32,7 @@ module sequencer (
   localparam logic [2:0] ACQUIRE = 3'd4;
   localparam logic [2:0] RUN     = 3'd5;
   localparam logic [2:0] FAIL    = 3'd6;
+  localparam logic [2:0] CAL     = 3'd7;
 
   localparam logic [8:0] BIAS_END    = 9'd99;
   localparam logic [8:0] PRESET_END  = 9'd49;
@@ -41,16 +44,25 @@ module sequencer (
   logic [8:0] timer;
   logic       retried;
   logic       timed_out;
+  logic       entering;
 
   assign timed_out = state == ACQUIRE && timer == ACQUIRE_END && !lock;
+
+  // divider restart into acquire
+  // Every edge into acquire holds the divider and the pump for one reference
+  // cycle and releases both just after the next reference edge, so that fb
+  // restarts at a known phase. The detector's UP, set by the reference while
+  // fb is stopped, then pairs with the first fb edge as a lag, never as a lead.
+  assign entering = state_next == ACQUIRE && state != ACQUIRE;
 
   always_comb begin
     state_next = state;
     case (state)
       RESET:   if (enable) state_next = BIAS;
       BIAS:    if (timer == BIAS_END) state_next = PRESET;
-      PRESET:  if (timer == PRESET_END) state_next = override ? ACQUIRE : SEARCH;
-      SEARCH:  if (search_done) state_next = search_fail ? FAIL : ACQUIRE;
+      PRESET:  if (timer == PRESET_END) state_next = override ? CAL : SEARCH;
+      SEARCH:  if (search_done) state_next = search_fail ? FAIL : CAL;
+      CAL:     if (cal_done) state_next = ACQUIRE;
       ACQUIRE: begin
         if (lock) state_next = RUN;
         else if (timed_out) state_next = retried ? FAIL : PRESET;
@@ -64,7 +76,7 @@ module sequencer (
     endcase
 
     // new fields or a restart go back through preset
-    if ((differ || restart) && (state == SEARCH || state == ACQUIRE || state == RUN || state == FAIL)) begin
+    if ((differ || restart) && (state == SEARCH || state == CAL || state == ACQUIRE || state == RUN || state == FAIL)) begin
       state_next = PRESET;
     end
 
@@ -114,18 +126,19 @@ module sequencer (
     end else begin
       pd       <= state_next == RESET && !clk_en;
       fast     <= state_next == BIAS || state_next == PRESET;
-      preset   <= state_next == BIAS || state_next == PRESET || state_next == SEARCH;
-      hold     <= !(state_next == ACQUIRE || state_next == RUN);
+      preset   <= state_next == BIAS || state_next == PRESET || state_next == SEARCH || state_next == CAL;
+      hold     <= !(state_next == ACQUIRE || state_next == RUN) || entering;
       clk_en   <= state_next == RUN && !differ;
-      div_rst  <= state_next == RESET || (state_next == PRESET && (state != PRESET || timer < DIV_RST_END));
+      div_rst  <= state_next == RESET || (state_next == PRESET && (state != PRESET || timer < DIV_RST_END)) || entering;
       cal_fail <= state_next == FAIL;
     end
   end
 
   // Shadow fields reach the pins from the second preset cycle on, one
   // reference cycle after clk_en fell.
-  assign apply     = state == PRESET;
-  assign searching = state == SEARCH;
-  assign tracking  = (state == ACQUIRE || state == RUN) && !lor;
+  assign apply       = state == PRESET;
+  assign searching   = state == SEARCH;
+  assign calibrating = state == CAL;
+  assign tracking    = (state == ACQUIRE || state == RUN) && !lor;
 
 endmodule

@@ -288,7 +288,7 @@ def test_pump_currents_reject_a_missing_sweep(tmp_path):
         bench.pump_currents(tmp_path)
 
 
-def write_filter(folder, preset_line='preset_v = 8.747476e-01'):
+def write_filter(folder, preset_line='preset_v = 8.747476e-01\npreset_low_v = 5.397485e-01'):
     admittance = extract.filter_admittance(FREQUENCY, 12.4e3, 40e-12, 1.67e-12)
     table_file(folder / 'filter.txt', {'frequency': FREQUENCY, 'admittance_re': admittance.real,
                                        'admittance_im': admittance.imag})
@@ -303,11 +303,18 @@ def test_filter_values(tmp_path):
     assert values['c1_f'] == pytest.approx(40e-12, rel=1e-4)
     assert values['c2_f'] == pytest.approx(1.67e-12, rel=1e-4)
     assert values['preset_v'] == pytest.approx(0.8747476)
+    assert values['preset_low_v'] == pytest.approx(0.5397485)
 
 
 def test_filter_values_need_the_preset_level(tmp_path):
     with pytest.raises(RuntimeError):
         bench.filter_values(tmp_path, write_filter(tmp_path, preset_line='Error: measure preset_v failed'))
+
+
+@pytest.mark.parametrize('preset_line', ['preset_v = 8.747476e-01', 'preset_v = 8.747476e-01\npreset_low_v = garbled'])
+def test_filter_values_need_the_second_preset_level(tmp_path, preset_line):
+    with pytest.raises(RuntimeError):
+        bench.filter_values(tmp_path, write_filter(tmp_path, preset_line=preset_line))
 
 
 # fit file
@@ -318,13 +325,15 @@ def small_fit():
     errors = [value * 1e-12 for value in (-1000, -500, -200, -100, -50, -20, 0, 20, 50, 100, 200, 500, 1000)]
     return {
         'corner': 'tt', 'vdd': 1.8, 'temp': 27.0, 'reference_hz': 50e6,
-        'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875},
-        'pump': {'vctrl_v': pump,
+        'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875, 'preset_low_v': 0.54},
+        'pump': {'vctrl_v': pump, 'trim_current_a': [5e-6 * (8 + code) / 16 for code in range(32)],
                  'up_a': {str(key): [value * 1e-6 for value in (30, 35, 40)] for key in range(3)},
                  'dn_a': {str(key): [value * 1e-6 for value in (29, 34, 39)] for key in range(3)}},
         'detector': {'up_width_s': 230e-12, 'dn_width_s': 228e-12, 'zero_charge_c': 5e-18, 'delay_s': 380e-12,
-                     'transfer': {'nsel': 2, 'vctrl_v': 0.875, 'error_s': errors,
-                                  'charge_c': [5e-18 + 1.25 * 34.5e-6 * error for error in errors]}},
+                     'transfer': {str(nsel): {'nsel': nsel, 'band': 4 + nsel, 'vctrl_v': vctrl, 'error_s': errors,
+                                              'charge_c': [5e-18 + gain * icp * error for error in errors]}
+                                  for nsel, vctrl, icp, gain in ((0, 0.3, 29.5e-6, 1.1), (1, 0.875, 34.5e-6, 1.2),
+                                                                 (2, 1.5, 39.5e-6, 1.25))}},
         'ring': {'vctrl_v': levels, 'f_hz': [[(1000 - 20 * band) * 1e6 + index * 1e7 for index in range(len(levels))]
                                              for band in range(16)]},
         'divider': {'delay_s': {'0': 690e-12, '1': 691e-12, '2': 692e-12}},
@@ -354,7 +363,10 @@ def test_figures_read_the_middle_level():
     assert figures['iup_ua_nsel2'] == pytest.approx(35)
     assert figures['idn_ua_nsel0'] == pytest.approx(34)
     assert figures['zero_charge_ac'] == pytest.approx(5)
-    assert figures['detector_gain'] == pytest.approx(1.25)
+    assert figures['detector_gain_nsel0'] == pytest.approx(1.1)
+    assert figures['detector_gain_nsel1'] == pytest.approx(1.2)
+    assert figures['detector_gain_nsel2'] == pytest.approx(1.25)
+    assert figures['transfer_vctrl_v_nsel2'] == pytest.approx(1.5)
 
 
 def test_time_summary_sums_the_ring_runs():
@@ -434,7 +446,9 @@ def test_committed_fit_holds_every_part():
 
 # deck wiring
 
-ENVIRONMENT = spice.Environment(header='header.spice', netlist='cells.spice', folder='run', corner='tt',
+# the divider's cell, from which the detector decks copy fb's output stage
+DIVIDER_NETLIST = str(Path(__file__).resolve().parent.parent / 'blocks' / 'divm.spice')
+ENVIRONMENT = spice.Environment(header='header.spice', netlist=DIVIDER_NETLIST, folder='run', corner='tt',
                                 vdd=1.8, temp=27.0)
 
 
@@ -569,11 +583,11 @@ def test_transfer_deck_steps_fb_by_each_error():
     assert 'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp' in text.splitlines()
 
 
-def test_transfer_errors_hold_both_signs_from_20_ps_to_1_ns():
+def test_transfer_errors_hold_both_signs_from_5_ps_to_1_ns():
     errors = bench.transfer_errors()
     assert errors[0] == 0.0
     assert sorted(value for value in errors if value > 0) == pytest.approx([value * 1e-12 for value in
-                                                                             (20, 50, 100, 200, 500, 1000)])
+                                                                             (5, 10, 20, 50, 100, 200, 500, 1000)])
     assert sorted(-value for value in errors if value < 0) == sorted(value for value in errors if value > 0)
 
 
@@ -697,3 +711,120 @@ def test_transfer_table_of_a_part_takes_its_own_errors():
     assert table['error_s'] == pytest.approx([-1000e-12, -500e-12, 500e-12, 1000e-12], abs=0.05e-12)
     with pytest.raises(ValueError):
         bench.transfer_table(run, VDD, 40e-6)
+
+
+# the transfer of each N at its lock point
+
+def test_detector_decks_drive_fb_from_the_divider_stage():
+    text = bench.transfer_deck(ENVIRONMENT, 0.0, [0.0], 'transfer_n12_small', 0, 0.612)
+    lines = text.splitlines()
+    assert instances_on(text, 'fb') == ['cw_fb', 'xob2n_copy', 'xob2p_copy', 'xpfdcp']
+    assert instances_on(text, 'fb_q3') == ['xfb2', 'xob1n_copy', 'xob1p_copy']
+    assert '.ic v(vctrl)=0.612 v(xlpf.c1top)=0.612' in lines
+    assert 'vnsel0 nsel0_src 0 dc 0' in lines and 'vnsel1 nsel1_src 0 dc 0' in lines
+    sixteen = bench.transfer_deck(ENVIRONMENT, 0.0, [0.0], 'transfer_n16_small', 2, 1.05).splitlines()
+    assert 'vnsel0 nsel0_src 0 dc 0' in sixteen and 'vnsel1 nsel1_src 0 dc 1.8' in sixteen
+    assert '.ic v(vctrl)=1.05 v(xlpf.c1top)=1.05' in sixteen
+
+
+def test_detector_decks_fail_without_the_divider_stage(tmp_path):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text('.subckt divm in nsel0 nsel1 rst fb vdd vss\n.ends\n')
+    env = spice.Environment(header='header.spice', netlist=str(netlist), folder='run', corner='tt', vdd=1.8,
+                            temp=27.0)
+    with pytest.raises(ValueError, match='xob1n'):
+        bench.transfer_deck(env, 0.0)
+
+
+def ring_fit(top_band_hz):
+    """small_fit's blocks without a transfer, band b running top_band_hz less 6 % a band, 40 % a volt about 0.875 V."""
+    fit = small_fit()
+    del fit['detector']['transfer']
+    fit['ring']['f_hz'] = [[top_band_hz * 1.06 ** -band * (1 + 0.4 * (level - 0.875)) for level in bench.RING_LEVELS]
+                           for band in bench.BANDS]
+    return fit
+
+
+def test_transfer_points_take_the_searched_band_at_its_lock_voltage():
+    # band 0 runs 1000 MHz at the preset, so the search keeps band 8 at N = 12 (627 MHz), band 6 at
+    # N = 14 (705 MHz) and band 3 at N = 16 (840 MHz), each locking below the preset
+    points = bench.transfer_points(ring_fit(1000e6))
+    assert [points[nsel]['band'] for nsel in bench.SELECTIONS] == [8, 6, 3]
+    for nsel in bench.SELECTIONS:
+        band = points[nsel]['band']
+        expected = 0.875 + (bench.MODULUS[nsel] * 50e6 / (1000e6 * 1.06 ** -band) - 1) / 0.4
+        assert points[nsel]['vctrl_v'] == pytest.approx(expected, abs=1e-4)
+        assert points[nsel]['vctrl_v'] < 0.875
+        assert points[nsel]['nsel'] == nsel
+
+
+def test_transfer_points_fail_where_no_band_reaches():
+    with pytest.raises(ValueError, match='no band'):
+        bench.transfer_points(ring_fit(500e6))
+
+
+def test_transfer_runs_keep_each_n_with_its_own_runs(monkeypatch):
+    # each run's charge is its N's number of units a second of error, so a swapped run shows
+    units = {12: 6, 14: 7, 16: 8}
+    decks = {}
+
+    def run(text, folder, name, seconds):
+        decks[name] = text
+        errors = [error for part, sizes in bench.TRANSFER_PARTS.items() if name.endswith(part)
+                  for error in bench.transfer_errors(sizes)]
+        return {'errors': errors, 'units': units[int(name.split('_')[1][1:])]}
+
+    def table(run_table, vdd, current, errors, point):
+        assert run_table['errors'] == errors
+        return {**point, 'error_s': errors, 'charge_c': [run_table['units'] * error for error in errors]}
+
+    monkeypatch.setattr(bench, 'run_table', run)
+    monkeypatch.setattr(bench, 'transfer_table', table)
+    points = {nsel: {'nsel': nsel, 'band': 3 + nsel, 'vctrl_v': 0.6 + 0.2 * nsel} for nsel in bench.SELECTIONS}
+    currents = {'up': {nsel: np.full(3, 40e-6) for nsel in bench.SELECTIONS},
+                'dn': {nsel: np.full(3, 40e-6) for nsel in bench.SELECTIONS}}
+    transfers = bench.transfer_runs(ENVIRONMENT, 'unused', 2e-12, points, [0.3, 0.9, 1.5], currents, {})
+    assert sorted(transfers) == ['0', '1', '2']
+    assert len(decks) == 3 * len(bench.TRANSFER_PARTS)
+    for nsel in bench.SELECTIONS:
+        transfer = transfers[str(nsel)]
+        assert (transfer['nsel'], transfer['band'], transfer['vctrl_v']) == (nsel, 3 + nsel, 0.6 + 0.2 * nsel)
+        assert transfer['error_s'] == sorted(bench.transfer_errors())
+        assert transfer['charge_c'] == pytest.approx([units[bench.MODULUS[nsel]] * error
+                                                      for error in transfer['error_s']])
+        name = f'transfer_n{bench.MODULUS[nsel]}_small'
+        assert f'.ic v(vctrl)={0.6 + 0.2 * nsel:.6g} v(xlpf.c1top)={0.6 + 0.2 * nsel:.6g}' in decks[name]
+
+
+def test_merged_transfer_rejects_parts_of_different_bands():
+    with pytest.raises(ValueError):
+        bench.merged_transfer([{**part([0.0], [1e-16]), 'band': 3}, {**part([2e-11], [1e-15]), 'band': 4}])
+
+
+def aligning_runs(monkeypatch, errors):
+    """detector_runs on stand-ins whose inputs stand each given error apart, run after run; returns the leads asked for."""
+    leads = []
+
+    def run(text, folder, name, seconds):
+        leads.append(fb_delay(text) - fb_delay(bench.skew_deck(ENVIRONMENT)))
+        return detector_table(error=errors[len(leads) - 1])
+
+    monkeypatch.setattr(bench.spice, 'run', lambda *arguments, **keywords: None)
+    monkeypatch.setattr(bench.measure, 'read_table', lambda path: None)
+    monkeypatch.setattr(bench, 'input_skew', lambda table, vdd: 150e-12)
+    monkeypatch.setattr(bench, 'run_table', run)
+    return leads
+
+
+def test_detector_runs_move_fb_by_what_is_left(monkeypatch):
+    leads = aligning_runs(monkeypatch, [-1.5e-12, 0.2e-12])
+    table, skew = bench.detector_runs(ENVIRONMENT, Path('unused'), {})
+    assert skew == pytest.approx(148.5e-12, abs=1e-16)
+    assert leads == pytest.approx([-150e-12, -148.5e-12], abs=1e-16)
+    assert bench.detector_edges(table, VDD)[2] == pytest.approx(0.2e-12, abs=1e-15)
+
+
+def test_detector_runs_fail_when_the_inputs_stay_apart(monkeypatch):
+    aligning_runs(monkeypatch, [3e-12, 3e-12, 3e-12])
+    with pytest.raises(ValueError, match='still 3.00 ps apart'):
+        bench.detector_runs(ENVIRONMENT, Path('unused'), {})

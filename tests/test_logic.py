@@ -11,7 +11,7 @@ PORTS = '''
   input  logic       fb_clk,
   input  logic       rst_n,
   input  logic       reg_write,
-  input  logic [1:0] reg_addr,
+  input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   output logic       pd,
@@ -20,6 +20,8 @@ PORTS = '''
   output logic       hold,
   output logic [3:0] band,
   output logic [1:0] nsel,
+  output logic [4:0] trim,
+  output logic       level,
   output logic       div_rst,
   output logic       clk_en,
   output logic       lock,
@@ -28,7 +30,7 @@ PORTS = '''
 '''
 
 DEFINED = '''
-  assign {reg_rdata, pd, fast, preset, hold, band, nsel, div_rst, clk_en} = '0;
+  assign {reg_rdata, pd, fast, preset, hold, band, nsel, trim, level, div_rst, clk_en} = '0;
 '''
 
 
@@ -109,6 +111,8 @@ LOCK_STUB = '''
   assign {pd, hold} = 2'b11;
   assign nsel = 2'd2;
   assign band = 4'd9;
+  assign trim = 5'd8;
+  assign level = 1'b0;
   assign lock = LOCK;
   assign cal_fail = FAIL;
 
@@ -130,9 +134,10 @@ def fit_file(tmp_path):
     volts = [0.2, 0.8, 1.6]
     data = {
         'corner': 'tt', 'vdd': 1.8, 'temp': 27.0, 'reference_hz': 50e6,
-        'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875},
+        'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875, 'preset_low_v': 0.54},
         'pump': {'vctrl_v': volts, 'up_a': {key: [40e-6] * 3 for key in '012'},
-                 'dn_a': {key: [40e-6] * 3 for key in '012'}},
+                 'dn_a': {key: [40e-6] * 3 for key in '012'},
+                 'trim_current_a': [5e-6 * (8 + code) / 16 for code in range(32)]},
         'detector': {'up_width_s': 2e-10, 'dn_width_s': 2e-10, 'zero_charge_c': 0.0, 'delay_s': 1e-10},
         'ring': {'vctrl_v': volts, 'f_hz': [[600e6 * (1 + v) / (1 + 0.05 * band) for v in volts]
                                             for band in range(16)]},

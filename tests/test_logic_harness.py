@@ -55,8 +55,8 @@ def fit_data(megahertz):
     volts = [0.5, 0.875, 1.25]
     data = {
         'corner': 'tt', 'vdd': 1.8, 'temp': 27.0, 'reference_hz': 50e6,
-        'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875},
-        'pump': {'vctrl_v': volts, 'up_a': {key: [40e-6] * 3 for key in '012'},
+        'filter': {'r1_ohm': 12.4e3, 'c1_f': 40e-12, 'c2_f': 1.67e-12, 'preset_v': 0.875, 'preset_low_v': 0.54},
+        'pump': {'vctrl_v': volts, 'trim_current_a': [5e-6 * (8 + code) / 16 for code in range(32)], 'up_a': {key: [40e-6] * 3 for key in '012'},
                  'dn_a': {key: [40e-6] * 3 for key in '012'}},
         'detector': {'up_width_s': 2e-10, 'dn_width_s': 2e-10, 'zero_charge_c': 0.0, 'delay_s': 1e-10},
         'ring': {'vctrl_v': volts, 'f_hz': [[f * 1e6 * (1 + 0.4 * (v - 0.875)) for v in volts] for f in megahertz]},

@@ -61,3 +61,95 @@ def test_lead_in_edges_clear_the_detector_first():
 def test_lead_in_edges_without_room(fb_edges, lead):
     with pytest.raises(ValueError):
         loop.lead_in_edges(fb_edges, 45e-9, lead)
+
+
+PORTS = ['ref', 'clk_out', 'fb', 'band0', 'band1', 'band2', 'band3', 'nsel0', 'nsel1', 'hold', 'preset', 'pd',
+         'fast', 'clk_en', 'rst', 'trim0', 'trim1', 'trim2', 'trim3', 'trim4', 'level', 'vdd', 'vss']
+
+
+class Environment:
+    header = 'header.spice'
+    netlist = 'cells.spice'
+    vdd = 1.8
+
+
+def test_top_ports_across_a_continuation(tmp_path):
+    top = tmp_path / 'aurtx.spice'
+    top.write_text('* top\n.subckt aurtx ref clk_out fb band0\n+ trim0 vdd vss\nxa a b c\n.ends aurtx\n')
+    assert loop.top_ports(top) == ['ref', 'clk_out', 'fb', 'band0', 'trim0', 'vdd', 'vss']
+    top.write_text('.subckt other a b\n.ends other\n')
+    with pytest.raises(ValueError):
+        loop.top_ports(top)
+
+
+def test_deck_drives_the_trim_code_and_level(monkeypatch):
+    monkeypatch.setattr(loop, 'top_ports', lambda: PORTS)
+    text = loop.deck_text(Environment, 'cells.spice', 5, 2, 100e-9, trim=19)
+    assert 'xpll ' + ' '.join(PORTS[:-1]) + ' 0 aurtx' in text
+    highs = {bit for bit in range(5) if f'vtrim{bit} trim{bit}_src 0 dc 1.8' in text}
+    lows = {bit for bit in range(5) if f'vtrim{bit} trim{bit}_src 0 dc 0\n' in text}
+    assert highs == {0, 1, 4} and lows == {2, 3}
+    assert 'vlevel level_src 0 dc 0\n' in text
+    with pytest.raises(ValueError):
+        loop.deck_text(Environment, 'cells.spice', 5, 2, 100e-9)
+
+
+def test_deck_refuses_a_pin_it_does_not_drive(monkeypatch):
+    monkeypatch.setattr(loop, 'top_ports', lambda: PORTS[:-2] + ['spare', 'vdd', 'vss'])
+    with pytest.raises(ValueError, match='spare'):
+        loop.deck_text(Environment, 'cells.spice', 5, 2, 100e-9, trim=8)
+
+
+def test_deck_without_trim_pins_takes_no_code(monkeypatch):
+    monkeypatch.setattr(loop, 'top_ports', lambda: [port for port in PORTS if not port.startswith(('trim', 'level'))])
+    assert 'trim' not in loop.deck_text(Environment, 'cells.spice', 5, 2, 100e-9)
+    with pytest.raises(ValueError):
+        loop.deck_text(Environment, 'cells.spice', 5, 2, 100e-9, trim=8)
+
+
+def test_trim_setting():
+    untrimmed = [port for port in PORTS if not port.startswith('trim')]
+    assert loop.trim_setting(None, 2, 5, None, untrimmed) is None
+    assert loop.trim_setting(None, 2, 5, 8, untrimmed) is None
+    with pytest.raises(ValueError):
+        loop.trim_setting(None, 2, 5, 12, untrimmed)
+    assert loop.trim_setting(None, 2, 5, 12, PORTS) == 12
+    for code in (-1, 32):
+        with pytest.raises(ValueError):
+            loop.trim_setting(None, 2, 5, code, PORTS)
+
+
+class LinearRing:
+    """A fitted ring of 800 MHz at 0.9 V and 160 MHz/V."""
+
+    def frequency(self, band, vctrl):
+        return 800e6 + 160e6 * (vctrl - 0.9)
+
+    def kvco(self, band, vctrl):
+        return 160e6
+
+
+@pytest.mark.parametrize('offset', [0.8e6, -0.8e6])
+def test_mapped_start_moves_the_state_onto_the_transistor_ring(offset):
+    # the held transistor ring runs at 800 MHz plus offset at 0.91 V and follows the fit's gain of 160 MHz/V
+    fb_edges = 1e-9 + np.arange(1, 5) * 20e-9
+    preview = {'vctrl': 0.91, 'frequency': 800e6 + offset, 'fb_edges': fb_edges, 'ring_start': 1e-9}
+    state = {'vctrl': 0.902, 'c1': 0.899, 'static_phase': -4.1e-12}
+    start = loop.mapped_start(LinearRing(), 4, 800e6, state, preview)
+    assert start['vctrl'] == pytest.approx(0.91 - offset / 160e6)
+    assert start['shift'] == pytest.approx(0.008 - offset / 160e6)
+    assert start['c1'] == pytest.approx(0.907 - offset / 160e6)
+    assert start['phase'] == -4.1e-12
+    assert start['frequency'] == 800e6
+    assert start['preview_frequency'] == 800e6 + offset
+    assert start['fb_edges'] - 1e-9 == pytest.approx((fb_edges - 1e-9) * (800e6 + offset) / 800e6)
+
+
+def test_mapped_start_rejects_a_ring_without_gain():
+    class Flat(LinearRing):
+        def kvco(self, band, vctrl):
+            return 0.0
+
+    preview = {'vctrl': 0.91, 'frequency': 800e6, 'fb_edges': [21e-9], 'ring_start': 1e-9}
+    with pytest.raises(ValueError):
+        loop.mapped_start(Flat(), 4, 800e6, {'vctrl': 0.9, 'c1': 0.9, 'static_phase': 0.0}, preview)

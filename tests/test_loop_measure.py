@@ -355,3 +355,43 @@ def test_cycle_slips_reject_a_last_edge_without_its_fb_edge():
 def test_cycle_slips_rejects(ref, fb, period):
     with pytest.raises(ValueError):
         loop_measure.cycle_slips(ref, fb, period)
+
+
+def test_settled_phase_of_a_settled_sequence():
+    errors = np.array([-74.0, -41.0, -25.0, -19.0, -17.6, -17.0, -17.9, -16.9, -17.5, -17.2, -17.8, -17.1, -17.4, -16.8]) * 1e-12
+    mean, first = loop_measure.settled_phase(errors)
+    assert mean == pytest.approx(np.mean(errors[-10:]))
+    assert mean == pytest.approx(-17.26e-12)
+    assert first == 4
+
+
+@pytest.mark.parametrize('sign', [1, -1])
+def test_settled_phase_from_either_side(sign):
+    tail = np.array([0.3, -0.4, 0.1, 0.6, -0.2, 0.0, 0.5, -0.3, 0.2, -0.1]) * 1e-12
+    errors = np.concatenate([sign * np.array([30.0, 9.0, 2.5]) * 1e-12, tail]) - 20e-12
+    mean, first = loop_measure.settled_phase(errors)
+    assert mean == pytest.approx(-20e-12 + np.mean(tail))
+    assert first == 3
+    late = errors.copy()
+    late[5] += sign * 2.5e-12
+    with pytest.raises(ValueError):
+        loop_measure.settled_phase(late)
+
+
+@pytest.mark.parametrize('drift', [2.5e-12, -2.5e-12])
+def test_settled_phase_fails_a_drift_over_ten_cycles(drift):
+    errors = -30e-12 + drift * np.arange(12) / 9
+    with pytest.raises(ValueError, match='spread'):
+        loop_measure.settled_phase(errors)
+    assert loop_measure.settled_phase(-30e-12 + 1.8e-12 * np.arange(10) / 9)[1] == 0
+
+
+@pytest.mark.parametrize('errors', [[], [1e-12] * 9, [1e-12] * 9 + [math.nan], [[1e-12] * 10], ['x'] * 10])
+def test_settled_phase_rejects_missing_or_garbled(errors):
+    with pytest.raises(ValueError):
+        loop_measure.settled_phase(errors)
+
+
+def test_settled_phase_rejects_a_span_that_is_not_positive():
+    with pytest.raises(ValueError):
+        loop_measure.settled_phase([1e-12] * 10, span=0)

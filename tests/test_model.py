@@ -34,9 +34,10 @@ def fit_data(kvco_f=0.40, icp=40e-6, mismatch=0.0, zero_charge=0.0, r1=12.4e3, c
     units = {'0': 6, '1': 7, '2': 8}
     return {
         'corner': 'tt', 'vdd': 1.8, 'temp': 27.0, 'reference_hz': REFERENCE,
-        'filter': {'r1_ohm': r1, 'c1_f': c1, 'c2_f': c1 / 24, 'preset_v': 0.875},
+        'filter': {'r1_ohm': r1, 'c1_f': c1, 'c2_f': c1 / 24, 'preset_v': 0.875, 'preset_low_v': 0.54},
         'pump': {
             'vctrl_v': pump,
+            'trim_current_a': [5e-6 * (8 + code) / 16 for code in range(32)],
             'up_a': {key: [icp * count / 8 * (1 + mismatch / 2)] * 10 for key, count in units.items()},
             'dn_a': {key: [icp * count / 8 * (1 - mismatch / 2)] * 10 for key, count in units.items()},
         },
@@ -462,3 +463,65 @@ def test_transfer_gain_moves_the_crossover_as_the_loop_equation_says():
     assert 1.1 < high / low < 1.19
     assert high_margin < low_margin
     assert margins(Fit.from_dict(fit_data(detector=transfer(lag=2.4, lead=2.4))), 2, 5, 0.875)[0] > 1.5 * high
+
+
+# a transfer measured at each N
+
+UNITS_ICP = {0: 30e-6, 1: 35e-6, 2: 40e-6}
+
+
+def transfers(gains, zero_charges=(0.0, 0.0, 0.0), vctrl=(0.6, 0.75, 0.9)):
+    """A transfer for each N, measured at its own vctrl against its own pump current."""
+    return {str(nsel): {**transfer(lag=gains[nsel], lead=gains[nsel], zero_charge=zero_charges[nsel],
+                                   icp=UNITS_ICP[nsel]), 'nsel': nsel, 'band': 5, 'vctrl_v': vctrl[nsel]}
+            for nsel in (0, 1, 2)}
+
+
+@pytest.mark.parametrize('gains', [(1.1, 1.3, 1.5), (1.5, 1.3, 1.1)])
+def test_each_n_reads_its_own_transfer(gains):
+    from model.loop import detector_slope
+    fit = Fit.from_dict(fit_data(detector=transfers(gains)))
+    assert fit.transfer_per_nsel
+    for nsel in (0, 1, 2):
+        assert fit.transfer(nsel).nsel == nsel
+        assert fit.transfer(nsel).gain == pytest.approx(gains[nsel], rel=1e-9)
+        assert detector_slope(fit, nsel, 0.875) == pytest.approx(gains[nsel] * UNITS_ICP[nsel], rel=1e-9)
+    assert fit.detector_gain == pytest.approx(gains[2], rel=1e-9)
+
+
+@pytest.mark.parametrize('charges', [(1e-15, 0.0, -1e-15), (-1e-15, 0.0, 1e-15)])
+def test_edge_model_settles_on_the_transfer_of_its_own_n(charges):
+    # 1 fC at zero error against the unit gain of each N's own pump current
+    fit = Fit.from_dict(fit_data(detector=transfers((1.0, 1.0, 1.0), charges)))
+    for nsel, band in ((0, 9), (2, 5)):
+        pll = Pll(fit, nsel=nsel, band=band, vctrl=fit.lock_vctrl(nsel, band, 0.3, 1.5))
+        errors = run_locked(pll, 1500)
+        assert errors[-1] == pytest.approx(-charges[nsel] / UNITS_ICP[nsel], rel=0.01)
+
+
+def test_a_single_transfer_serves_every_n():
+    fit = Fit.from_dict(fit_data(detector=transfer(lag=1.2, lead=1.2)))
+    assert not fit.transfer_per_nsel
+    assert [fit.transfer(nsel).nsel for nsel in (0, 1, 2)] == [2, 2, 2]
+
+
+def garble_one(change):
+    table = transfers((1.1, 1.3, 1.5))
+    change(table)
+    return table
+
+
+@pytest.mark.parametrize('table', [
+    garble_one(lambda table: table.pop('1')),
+    garble_one(lambda table: table.__setitem__('3', table['2'])),
+    garble_one(lambda table: table['0'].__setitem__('nsel', 2)),
+    garble_one(lambda table: table['1'].pop('vctrl_v')),
+    garble_one(lambda table: table['2'].__setitem__('vctrl_v', 'lock')),
+    garble_one(lambda table: table['2']['charge_c'].pop()),
+    garble_one(lambda table: table['1']['charge_c'].__setitem__(3, math.nan)),
+    garble_one(lambda table: table['0']['error_s'].reverse()),
+    garble_one(lambda table: table.__setitem__('2', [])),
+])
+def test_a_bad_transfer_of_one_n_fails(table):
+    with pytest.raises(ValueError):
+        Fit.from_dict(fit_data(detector=table))

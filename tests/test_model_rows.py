@@ -135,19 +135,19 @@ def crossover_by_hand(fit, gain, nsel=2, band=5, vctrl=0.875):
 @pytest.mark.parametrize('lead, lag', [(1.0, 2.0), (2.0, 1.0)])
 def test_local_gains_read_each_side_of_a_kink(lead, lag):
     fit = kinked(lead, lag)
-    below, above = local_gains(fit, 0.0)
+    below, above = local_gains(fit, 2, 0.0)
     assert below == pytest.approx(lead, rel=1e-9)
     assert above == pytest.approx(lag, rel=1e-9)
     # inside a segment both sides read its slope, and beyond the table the unit slope
-    assert local_gains(fit, -35e-12) == pytest.approx((lead, lead), rel=1e-9)
-    assert local_gains(fit, 1.5e-9) == pytest.approx((1.0, 1.0), rel=1e-9)
+    assert local_gains(fit, 2, -35e-12) == pytest.approx((lead, lead), rel=1e-9)
+    assert local_gains(fit, 2, 1.5e-9) == pytest.approx((1.0, 1.0), rel=1e-9)
 
 
 def test_local_gains_fail_on_a_garbled_error():
     fit = kinked(1.0, 2.0)
     for error in (math.nan, math.inf):
         with pytest.raises(ValueError):
-            local_gains(fit, error)
+            local_gains(fit, 2, error)
 
 
 @pytest.mark.parametrize('lead, lag', [(1.0, 2.0), (2.0, 1.0)])
@@ -170,3 +170,58 @@ def test_offset_moves_the_static_phase_off_the_kink():
     point = analyse(fit, 2, 5, 0.875)
     assert point.static_phase_s == pytest.approx(-125e-12, abs=5e-12)
     assert (point.gain_low, point.gain_high) == pytest.approx((1.0, 1.0), rel=1e-3)
+
+
+def transfer_of_each_n(gains, zero_charges):
+    """Transfers measured at each N, gain times that N's pump current a second of error either side."""
+    from test_model import transfer
+    icp = {0: 30e-6, 1: 35e-6, 2: 40e-6}
+    return {str(nsel): {**transfer(lag=gains[nsel], lead=gains[nsel], zero_charge=zero_charges[nsel], icp=icp[nsel]),
+                        'nsel': nsel, 'band': 5} for nsel in (0, 1, 2)}
+
+
+@pytest.mark.parametrize('gains', [{0: 1.1, 1: 1.3, 2: 1.5}, {0: 1.5, 1: 1.3, 2: 1.1}])
+def test_each_lock_point_runs_on_its_own_transfer(gains):
+    # 0.6 fC at zero error is -0.6e-15 / (gain icp) of static phase at each N
+    charges = {0: 0.6e-15, 1: 0.6e-15, 2: 0.6e-15}
+    fit = Fit.from_dict(fit_data(detector=transfer_of_each_n(gains, charges)))
+    icp = {0: 30e-6, 1: 35e-6, 2: 40e-6}
+    for nsel, band in ((0, 9), (2, 5)):
+        vctrl = fit.lock_vctrl(nsel, band, 0.3, 1.5)
+        point = analyse(fit, nsel, band, vctrl)
+        assert point.static_phase_s == pytest.approx(-0.6e-15 / (gains[nsel] * icp[nsel]), rel=0.02)
+        assert (point.gain_low, point.gain_high) == pytest.approx((gains[nsel], gains[nsel]), rel=1e-6)
+        assert local_gains(fit, nsel, -50e-12) == pytest.approx((gains[nsel], gains[nsel]), rel=1e-9)
+
+
+# points at a trim code
+
+def test_analyse_at_a_trim_code_scales_the_detector_slope():
+    from test_calibration import trimmed_fit
+    fit = trimmed_fit()
+    plain = analyse(fit, 2, 5, 0.875)
+    halved = analyse(fit, 2, 5, 0.875, trim=0)
+    assert halved.trim == 0 and plain.trim is None
+    bandwidth, margin = margins(fit, 2, 5, 0.875, 0.5 * halved.gain_low)
+    assert halved.bandwidth_low_hz == pytest.approx(bandwidth, rel=1e-9)
+    assert 0.45 < halved.bandwidth_low_hz / plain.bandwidth_low_hz < 0.6
+
+
+def test_lock_points_take_each_points_code():
+    from test_calibration import trimmed_fit
+    fit = trimmed_fit()
+    codes = {}
+
+    def code(fit, nsel, band):
+        codes[(nsel, band)] = (band + nsel) % 32
+        return codes[(nsel, band)]
+
+    points = lock_points(fit, code=code)
+    assert [point.trim for point in points] == [codes[(point.nsel, point.band)] for point in points]
+
+
+def test_search_points_at_the_calibrated_trim_need_the_trim_table():
+    from model.calibration import trim_code
+    from test_calibration import without
+    with pytest.raises(ValueError):
+        search_points(without('trim_current'), code=trim_code)

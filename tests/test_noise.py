@@ -384,13 +384,14 @@ def test_estimate_points_add_the_narrowest_loop_to_the_search_bands():
 
     from benches import jitter
     from model.fit import Fit
+    from model.calibration import trim_code
     from model.rows import lock_points
     fit = Fit.load(Path(__file__).resolve().parent / 'cases' / 'fit_tt.json')
     points = jitter.estimate_points(fit)
     assert [point[0] for point in points] == ['n12', 'n16', 'narrow']
     assert points[0][1:3] == (0, jitter.search_band(fit, 0))
     assert points[1][1:3] == (2, jitter.search_band(fit, 2))
-    bandwidths = {(point.nsel, point.band): point.bandwidth_low_hz for point in lock_points(fit)}
+    bandwidths = {(point.nsel, point.band): point.bandwidth_low_hz for point in lock_points(fit, code=trim_code)}
     narrow = points[2][1:3]
     assert bandwidths[narrow] == min(bandwidths.values())
     assert narrow not in (points[0][1:3], points[1][1:3])

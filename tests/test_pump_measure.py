@@ -207,3 +207,16 @@ def test_idle_at_rejects_a_garbled_record():
         pump_measure.idle_at(t, v, 0.9, [2e-9], 'v(up)')
     with pytest.raises(ValueError):
         pump_measure.idle_at(t[:-1], v, 0.9, [2e-9], 'v(up)')
+
+
+
+def test_repeat_spread_in_either_order():
+    assert pump_measure.repeat_spread([3.0e-12, 3.4e-12]) == pytest.approx(0.4e-12)
+    assert pump_measure.repeat_spread([3.4e-12, 3.0e-12]) == pytest.approx(0.4e-12)
+    assert pump_measure.repeat_spread([3.0e-12, 5.0e-12, 4.0e-12]) == pytest.approx(2.0e-12)
+
+
+@pytest.mark.parametrize('values', [[3e-12], [], [3e-12, math.nan], [[3e-12, 3e-12]]])
+def test_repeat_spread_rejects_garbled(values):
+    with pytest.raises(ValueError):
+        pump_measure.repeat_spread(values)

@@ -20,11 +20,13 @@ module gate_top (
 );
   logic       rst_n;
   logic       reg_write;
-  logic [1:0] reg_addr;
+  logic [2:0] reg_addr;
   logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
   logic [3:0] band;
   logic [1:0] nsel;
+  logic [4:0] trim;
+  logic       level;
   logic       cal_fail;
   logic       controller_hold;
   logic       reference_seen;
@@ -37,6 +39,7 @@ module gate_top (
     .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n),
     .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .pd(pd), .fast(fast), .preset(preset), .hold(controller_hold), .band(band), .nsel(nsel),
+    .trim(trim), .level(level),
     .div_rst(div_rst), .clk_en(clk_en), .lock(lock), .lor(lor), .cal_fail(cal_fail)
   );
 
@@ -49,7 +52,7 @@ module gate_top (
   always @(posedge ref_clk) reference_seen <= 1'b1;
   assign hold = controller_hold || !reference_seen;
 
-  task automatic write_register(input logic [1:0] address, input logic [7:0] data);
+  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
     reg_write = 1'b1;
     reg_addr = address;
     reg_wdata = data;
@@ -71,7 +74,7 @@ module gate_top (
   // its own domain moves it on as the product logic does.
   initial begin
     reg_write = 1'b0;
-    reg_addr = 2'd0;
+    reg_addr = 3'd0;
     reg_wdata = 8'd0;
     rst_n = 1'b0;
     #1;
@@ -119,7 +122,7 @@ module gate_top (
   // each event's register write, on the port from the start and taken at the first reference edge
   initial begin
     #2;
-    if (event_name == "disable") write_register(2'd0, 8'b0000_1100);
-    if (event_name == "band") write_register(2'd1, new_band[7:0]);
+    if (event_name == "disable") write_register(3'd0, 8'b0000_1100);
+    if (event_name == "band") write_register(3'd1, new_band[7:0]);
   end
 endmodule

@@ -1,5 +1,6 @@
 import heapq
 import json
+import math
 import os
 import random
 from pathlib import Path
@@ -16,12 +17,14 @@ from model.pll import Pll
 REFERENCE_PERIOD = 20e-9
 PICOSECOND = 1e-12
 LOOKAHEAD = 1e-9
+# the divider's first fb edge after its reset comes on the seventh ring rising edge
+FIRST_EDGE_CYCLES = 7
 SEED = 1222
 
-RESET, BIAS, PRESET, SEARCH, ACQUIRE, RUN, FAIL = range(7)
-STATE_NAMES = ('reset', 'bias', 'preset', 'search', 'acquire', 'run', 'fail')
+RESET, BIAS, PRESET, SEARCH, ACQUIRE, RUN, FAIL, CAL = range(8)
+STATE_NAMES = ('reset', 'bias', 'preset', 'search', 'acquire', 'run', 'fail', 'cal')
 
-CTRL, BAND, STATUS = 0, 1, 2
+CTRL, BAND, STATUS, TRIM, GAIN = range(5)
 
 REF_RISE, REF_FALL, FB_RISE, FB_FALL, STEP = range(5)
 
@@ -49,8 +52,10 @@ def scaled_fit(data, ring=1.0, pump=1.0):
         data['pump'][side] = {key: [i * pump for i in values] for key, values in data['pump'][side].items()}
     detector = data['detector']
     detector['zero_charge_c'] *= pump
-    if 'transfer' in detector:
-        detector['transfer']['charge_c'] = [charge * pump for charge in detector['transfer']['charge_c']]
+    transfer = detector.get('transfer')
+    if transfer is not None:
+        for table in [transfer] if 'charge_c' in transfer else transfer.values():
+            table['charge_c'] = [charge * pump for charge in table['charge_c']]
     return Fit.from_dict(data)
 
 
@@ -92,6 +97,7 @@ class Loop:
         self.last_fb = None
         self.model_hold = None
         self.divider_held = True
+        self.release_edges = []
         self.pins = {}
         self.errors = []
         self.history = []
@@ -151,7 +157,7 @@ class Loop:
 
     def read_pins(self):
         dut = self.dut
-        names = ('pd', 'fast', 'preset', 'hold', 'band', 'nsel', 'div_rst', 'clk_en', 'lock', 'lor', 'cal_fail')
+        names = ('pd', 'fast', 'preset', 'hold', 'band', 'nsel', 'trim', 'level', 'div_rst', 'clk_en', 'lock', 'lor', 'cal_fail')
         pins = {name: int(getattr(dut, name).value) for name in names}
         pins['state'] = int(dut.control.state.value)
         pins['differ'] = int(dut.registers.differ.value)
@@ -166,14 +172,23 @@ class Loop:
 
         # pins into the model
         hold = pins['hold'] if self.model_hold is None else self.model_hold
-        self.pll.set_pins(band=pins['band'], nsel=pins['nsel'], hold=hold, preset=pins['preset'], pd=pins['pd'])
+        self.pll.set_pins(band=pins['band'], nsel=pins['nsel'], hold=hold, preset=pins['preset'], pd=pins['pd'],
+                          trim=pins['trim'], level=pins['level'])
 
-        # The model has no divider reset, so its next divider edge is moved to
-        # a whole count of N ring cycles after the release of div_rst, and the
-        # edges it makes while div_rst is high are dropped.
+        # divider reset
+        # The model has no divider reset, so div_rst stops its divider and, on
+        # release, sets its next edge on the ring's seventh rising edge after
+        # the release, as the transistor divider counts from its reset. The
+        # model already runs LOOKAHEAD past the reference edge that released
+        # it, so the ring phase at the release is taken back by that span.
+        # Ring rising edges sit at whole cycles of the model's ring phase.
+        if pins['div_rst'] and not self.divider_held:
+            self.pll.state[edge_model.THETA_NEXT] = math.inf
         if self.divider_held and not pins['div_rst']:
-            restart = self.pll.state[edge_model.THETA] + self.fit.modulus(pins['nsel'])
-            self.pll.state[edge_model.THETA_NEXT] = restart
+            ring = self.fit.frequency(pins['band'], self.pll.vctrl)
+            released = self.pll.state[edge_model.THETA] - ring * (self.pll.time - (time - self.origin))
+            self.pll.state[edge_model.THETA_NEXT] = math.floor(released) + FIRST_EDGE_CYCLES
+            self.release_edges.append((time, pins["state"], ring))
         self.divider_held = bool(pins['div_rst'])
 
         # The model runs a nanosecond ahead of the RTL, so that an fb edge
@@ -221,6 +236,10 @@ class Loop:
                 self.fail(time, 'search without clk_en low, hold and preset high')
             if previous.get('state') not in (PRESET, SEARCH):
                 self.fail(time, f'search entered from {STATE_NAMES[previous.get("state", 0)]}')
+        if pins['state'] == CAL and (pins['clk_en'], pins['hold'], pins['preset']) != (0, 1, 1):
+            self.fail(time, 'calibration without clk_en low, hold and preset high')
+        if pins['level'] and pins['state'] != CAL:
+            self.fail(time, f'level high in {STATE_NAMES[pins["state"]]}')
         if pins['lor'] and (pins['lock'] or pins['clk_en'] or not pins['hold']):
             self.fail(time, 'loss of reference with lock or clk_en high or hold low')
 

@@ -8,7 +8,7 @@ module reset_tb;
   logic       fb_clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       reg_write = 1'b0;
-  logic [1:0] reg_addr = '0;
+  logic [2:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
   logic [7:0] reg_rdata;
   logic       pd;
@@ -17,6 +17,8 @@ module reset_tb;
   logic       hold;
   logic [3:0] band;
   logic [1:0] nsel;
+  logic [4:0] trim;
+  logic       level;
   logic       div_rst;
   logic       clk_en;
   logic       lock;
@@ -27,7 +29,7 @@ module reset_tb;
   int unknowns = 0;
   int samples = 0;
   bit checking = 1'b0;
-  logic [22:0] outputs;
+  logic [28:0] outputs;
 
   aurtx_ctrl dut (.*);
 
@@ -42,7 +44,7 @@ module reset_tb;
     reg_wdata <= $random(seed);
   end
 
-  assign outputs = {reg_rdata, pd, fast, preset, hold, band, nsel, div_rst, clk_en, lock, lor, cal_fail};
+  assign outputs = {reg_rdata, pd, fast, preset, hold, band, nsel, trim, level, div_rst, clk_en, lock, lor, cal_fail};
 
   // count unknown output bits
   always #0.5 begin

@@ -1,7 +1,8 @@
 import cocotb
 
-from harness import (ACQUIRE, BAND, BIAS, CTRL, FAIL, PRESET, REFERENCE_PERIOD, RESET, RUN, SEARCH, STATE_NAMES,
-                     STATUS, ctrl_word, fit_path, load_fit_data, lock, now, scaled_fit, start)
+from harness import (ACQUIRE, BAND, BIAS, CAL, CTRL, FAIL, GAIN, PRESET, REFERENCE_PERIOD, RESET, RUN, SEARCH,
+                     STATE_NAMES, STATUS, TRIM, ctrl_word, fit_path, load_fit_data, lock, now, scaled_fit, start)
+from model import calibration
 from model.fit import Fit
 
 LOCK_LIMIT = 25e-6
@@ -202,10 +203,10 @@ async def acquire_timeout(dut):
     assert search_result(fit, 2) == band
 
     loop = await start(dut, fit, nsel=2)
-    await loop.wait_for(lambda pins: pins['cal_fail'], 40e-6, 'cal_fail after two acquisitions')
+    await loop.wait_for(lambda pins: pins['cal_fail'], 60e-6, 'cal_fail after two acquisitions')
     states = [state for _, pins in loop.history for state in [pins['state']]]
     visits = [state for index, state in enumerate(states) if index == 0 or state != states[index - 1]]
-    assert visits[-5:] == [ACQUIRE, PRESET, SEARCH, ACQUIRE, FAIL], f'states {visits}'
+    assert visits[-6:] == [ACQUIRE, PRESET, SEARCH, CAL, ACQUIRE, FAIL], f'states {visits}'
     assert not loop.clk_en_ever
     loop.assert_clean()
 
@@ -459,3 +460,118 @@ async def reset_during_search(dut):
     await hold_lock(loop, 4e-6)
     assert_locked_at(loop, 2)
     loop.assert_clean()
+
+
+# loop-gain calibration
+
+async def assert_calibrated(loop, nsel):
+    """The gain register and the trim pins against the model twin at the band on the pins."""
+    fit, band = loop.fit, loop.pins['band']
+    gain = await loop.read(GAIN)
+    trim = await loop.read(TRIM)
+    clamp = bool(await loop.read(STATUS) & 0b100000)
+    gains = calibration.possible_gains(fit, nsel, band)
+    codes = calibration.trim_codes(fit, nsel, band)
+    assert gain in gains, f'D = {gain} read, {gains} expected at band {band}'
+    assert trim & 0x1F == calibration.choose(gain)[0] and trim & 0x1F in codes, \
+        f'trim code {trim & 0x1F} after D = {gain}, {codes} expected'
+    assert trim & 0x1F == loop.pins['trim'], f'trim register {trim & 0x1F}, pins {loop.pins["trim"]}'
+    assert clamp == calibration.choose(gain)[1], f'clamp flag {clamp} at D = {gain}'
+    loop.dut._log.info(f'N = {fit.modulus(nsel)}, band {band}: D = {gain} of {gains}, code {trim & 0x1F} of {codes}, '
+                       f'twin trim_code {calibration.trim_code(fit, nsel, band)}')
+    return gain, trim & 0x1F, clamp
+
+
+@cocotb.test()
+@cocotb.parametrize(nsel=(0, 1, 2))
+async def calibration_at_each_n(dut, nsel):
+    loop = await cold_start(dut, nsel)
+    states = loop.states_since(loop.released)
+    assert states.index(SEARCH) < states.index(CAL) < states.index(ACQUIRE), 'calibration not between search and acquire'
+    assert any(pins['level'] for _, pins in loop.history), 'the second preset level was never set'
+    gain, code, clamp = await assert_calibrated(loop, nsel)
+    assert not clamp
+    loop.assert_clean()
+
+
+def bent_fit(power):
+    """A fit whose every ring curve is raised to a power about its preset frequency, so its gain is power times as high."""
+    data = load_fit_data()
+    base = Fit.from_dict(data)
+    preset = [base.frequency(band, base.preset_v) for band in range(16)]
+    data['ring']['f_hz'] = [[preset[band] * (f / preset[band]) ** power for f in curve]
+                            for band, curve in enumerate(data['ring']['f_hz'])]
+    return Fit.from_dict(data)
+
+
+@cocotb.test()
+@cocotb.parametrize(power=(0.15, 4.0))
+async def calibration_clamped(dut, power):
+    fit = bent_fit(power)
+    loop = await start(dut, fit, nsel=2)
+    await loop.wait_for(lambda pins: pins['state'] == ACQUIRE, 30e-6, 'acquire after the calibration')
+    await loop.cycles(2)
+    gain, code, clamp = await assert_calibrated(loop, 2)
+    assert clamp and code == (calibration.LAST_CODE if power < 1 else 0), f'code {code}, clamp {clamp} at D = {gain}'
+    loop.assert_clean()
+
+
+@cocotb.test()
+@cocotb.parametrize(cycles=(100, 205, 300, 430))
+async def reference_stop_in_calibration(dut, cycles):
+    # the stops fall in the first count, the settling at the second level, the
+    # second count and the choice of the code
+    loop = await start(dut, Fit.load(fit_path()), nsel=2)
+    await loop.wait_for(lambda pins: pins['state'] == CAL, 15e-6, 'calibration')
+    await loop.cycles(cycles)
+    assert loop.pins['state'] == CAL
+    returned = await stop_for(loop)
+    await lock_after_stop(loop, returned)
+    await assert_calibrated(loop, 2)
+    counted = [stamp for stamp, pins in loop.history if stamp >= returned and pins['level']]
+    assert counted, 'no second level after the reference returned'
+
+
+# divider restart into acquire
+
+@cocotb.test()
+@cocotb.parametrize(nsel=(0, 2))
+async def divider_restart_into_acquire(dut, nsel):
+    from harness import FIRST_EDGE_CYCLES
+
+    fit = Fit.load(fit_path())
+    loop = await start(dut, fit, nsel=nsel)
+    await lock(loop, 40e-6)
+    releases = [(stamp, ring) for stamp, state, ring in loop.release_edges if state == ACQUIRE]
+    assert len(releases) == 1, f'{len(releases)} divider releases into acquire'
+    released, ring = releases[0]
+
+    # divider and pump held for the one reference cycle before the release
+    held = [pins for stamp, pins in loop.history if released - REFERENCE_PERIOD <= stamp < released]
+    assert held and all(pins['state'] == ACQUIRE and pins['div_rst'] and pins['hold'] for pins in held), \
+        'the cycle before the release is not an acquire cycle with div_rst and hold high'
+    stopped = [edge for edge in loop.fb_delivered if released - REFERENCE_PERIOD < edge < released]
+    assert not stopped, f'{len(stopped)} fb edges while the divider was held'
+
+    # first fb edge on the seventh ring edge after the release, plus the divider's delay
+    # The detector's UP pumps from the release to that edge and speeds the ring
+    # by a few percent, so the earliest bound allows a ring 10 % faster.
+    first = min(edge for edge in loop.fb_delivered if edge > released)
+    earliest = released + (FIRST_EDGE_CYCLES - 1) / (1.1 * ring) + fit.divider_delay[nsel]
+    latest = released + FIRST_EDGE_CYCLES / ring + fit.divider_delay[nsel]
+    assert earliest - 10e-12 <= first <= latest + 10e-12, \
+        f'first fb edge {(first - released) * 1e9:.3f} ns after the release, ' \
+        f'{(earliest - released) * 1e9:.3f} to {(latest - released) * 1e9:.3f} ns expected'
+
+    # no loss of reference over the stop, and no lock before four windows after the edge into acquire
+    # The lock detector's first window opens at that edge, one reference cycle before the release,
+    # so the held cycle lies inside it.
+    entered = released - REFERENCE_PERIOD
+    assert not any(pins['lor'] for stamp, pins in loop.history if stamp >= entered), \
+        'loss of reference flagged over the divider restart'
+    locked = next(stamp for stamp, pins in loop.history if stamp > released and pins['lock'])
+    assert locked - entered >= 4 * 32 * REFERENCE_PERIOD - 1e-12, \
+        f'lock {(locked - entered) * 1e6:.2f} us after the edge into acquire, inside four windows'
+    loop.assert_clean()
+    dut._log.info(f'nsel {nsel}: first fb edge {(first - released) * 1e9:.3f} ns after the release edge, '
+                  f'lock {(locked - released) * 1e6:.2f} us after it')
