@@ -1,9 +1,9 @@
 AURTX transmit clock PLL
 ========================
 
-AURTX is an integer-N charge-pump PLL on SKY130 that multiplies a 50 MHz reference by 12, 14 or 16 to give the 600, 700 or 800 MHz transmit clock of a serial-link PHY. It runs from a single 1.8 V supply and is delivered as two parts: the analog top ``aurtx``, a SPICE subcircuit of hand-written blocks on the kit's devices, and the controller ``aurtx_ctrl``, written in SystemVerilog, which sequences start-up, picks the oscillator band and gates the output clock.
+AURTX is an integer-N charge-pump PLL on SKY130 that multiplies a 50 MHz reference by 12, 14 or 16 to give the 600, 700 or 800 MHz transmit clock of a serial-link PHY. It runs from a single 1.8 V supply and is delivered as two parts: the analog top ``aurtx``, a SPICE subcircuit of hand-written blocks on the kit's devices, and the controller ``aurtx_ctrl``, written in SystemVerilog, which sequences start-up, picks the oscillator band, calibrates the loop's gain and gates the output clock.
 
-The loop is a type-II, third-order loop. Its phase-frequency detector is built from two resettable flip-flops whose reset comes from a pass-transistor AND on their true and complementary outputs. At zero phase error it gives coincident UP and DN pulses, so it has no dead zone. The detector drives a current-steered charge pump of 30, 35 or 40 uA (6, 7 or 8 units of 5 uA, set with N), whose off-side node is held at vctrl by a unity-gain buffer. The filter is R1 of 8.43 kOhm in series with C1 of 51.0 pF, with C2 of 1.48 pF (about C1/34) from vctrl to ground, built from res_high_po and cap_mim_m3_1. A resistor-defined converter turns vctrl into the current of a five-stage current-starved ring, which also carries a fixed current (I_fix) from the reference block. A 4-bit capacitor bank on every stage sets one of 16 bands, band 0 being the fastest. The ring itself is the output, so there is no post-divider. A TSPC divide-by-2 and a self-correcting counter of 6, 7 or 8 close the loop, and a clock gate, synchronised to the ring, drives the PHY through an output buffer.
+The loop is a type-II, third-order loop. Its phase-frequency detector is built from two resettable flip-flops whose reset comes from a pass-transistor AND on their true and complementary outputs. At zero phase error it gives coincident UP and DN pulses, so it has no dead zone. The detector drives a current-steered charge pump of 6, 7 or 8 units, set with N, whose off-side node is held at vctrl by a unity-gain buffer. A 5-bit trim sets the unit current to 5 uA x (8 + trim) / 16, from 2.5 to 12.2 uA over codes 0 to 31, and out of reset the code is 8, which gives 5 uA units and a pump of 30, 35 or 40 uA. The filter is R1 of 9.31 kOhm in series with C1 of 57.0 pF, which puts the zero at 0.30 MHz, with C2 of 2.24 pF drawn from vctrl to ground, so that C2 together with the vctrl wire and the loads of the pump and the ring makes C1/24. R1 is res_high_po and the capacitors are cap_mim_m3_1, and the characterisation fits C1/C2 of 24.02, 24.11 and 23.93 at tt, ss and ff (schematic, fits made by ``make fits``). A switched divider presets the C1 node to 0.486 VDD, or to about 0.30 VDD with its second level selected. A resistor-defined converter turns vctrl into the current of a five-stage current-starved ring, which also carries a fixed current (I_fix) from the reference block. A 4-bit capacitor bank on every stage sets one of 16 bands, band 0 being the fastest. The ring itself is the output, so there is no post-divider. A TSPC divide-by-2 and a self-correcting counter of 6, 7 or 8 close the loop, and a clock gate, synchronised to the ring, drives the PHY through an output buffer.
 
 The detector, the pump and the pump's buffer are one drawn cell, ``pfdcp``, drawn by a klayout.db script. It is the only block drawn so far, and every bench that contains it simulates its extracted netlist.
 
@@ -13,11 +13,11 @@ The detector, the pump and the pump's buffer are one drawn cell, ``pfdcp``, draw
     ref ---->| pfd --up, dn--> cp with its off-side buffer  |--+-- vctrl --->+-----+  ring  +--------+
              +----------------------------------------------+  |             | vco |---+--->| clkout |---> clk_out
                 ^                       ^ nsel, hold          lpf            +-----+   |    +--------+
-                |                                           (preset)       band, fast  |        ^ clk_en, rst
-                |      +-----------+     +------+                                      |
+                |                                           (preset,       band, fast  |        ^ clk_en, rst
+                |      +-----------+     +------+             level)                   |
     fb <--------+------| divm 6..8 |<----| div2 |<-------------------------------------+
                        +-----------+     +------+
-       bias and iref: nbias, iunit (5 uA units), ifix (I_fix)
+       bias and iref: nbias, iunit (5 uA x (8 + trim) / 16, from trim0 to trim4), ifix (I_fix)
 
 Operating conditions
 --------------------
@@ -78,7 +78,7 @@ A logic input is active high and is driven from vss to vdd by the controller.
    * - ``nsel0``, ``nsel1``
      - input
      - logic
-     - 0, 1 or 2 for N of 12, 14 or 16 and a pump current of 30, 35 or 40 uA (the code 3 is not used)
+     - 0, 1 or 2 for N of 12, 14 or 16 and a pump of 6, 7 or 8 units, 30, 35 or 40 uA at trim code 8 (the code 3 is not used)
    * - ``hold``
      - input
      - logic
@@ -86,11 +86,19 @@ A logic input is active high and is driven from vss to vdd by the controller.
    * - ``preset``
      - input
      - logic
-     - ties the C1 node to 0.486 of vdd (0.875 V at 1.8 V) through a switched divider
+     - ties the C1 node to 0.486 of vdd (0.875 V at 1.8 V) through a switched divider, or to its second level with ``level`` high
+   * - ``level``
+     - input
+     - logic
+     - selects the preset's second level, about 0.30 of vdd (0.54 V at 1.8 V), and acts only while ``preset`` is high
    * - ``pd``
      - input
      - logic
      - powers down the bias and the reference currents
+   * - ``trim0`` to ``trim4``
+     - input
+     - logic
+     - pump unit current, 5 uA x (8 + trim) / 16 for trim of 0 to 31, trim0 the least significant bit
    * - ``fast``
      - input
      - logic
@@ -134,7 +142,7 @@ Controller
      - asynchronous reset, asserted low and released through a synchroniser in each clock domain
    * - ``reg_write``, ``reg_addr``, ``reg_wdata``
      - input
-     - 1, 2, 8
+     - 1, 3, 8
      - register write port
    * - ``reg_rdata``
      - output
@@ -152,10 +160,18 @@ Controller
      - output
      - 2
      - to ``nsel1`` and ``nsel0``
+   * - ``trim``
+     - output
+     - 5
+     - to ``trim4`` down to ``trim0``, 8 out of reset, then the code of the last calibration, or the written code while the trim override is set
+   * - ``level``
+     - output
+     - 1
+     - to the analog top's ``level``, high for the second count of the calibration
    * - ``div_rst``
      - output
      - 1
-     - to the analog top's ``rst``, pulsed for four reference cycles on every entry to preset
+     - to the analog top's ``rst``, pulsed for four reference cycles on every entry to preset and for one at every edge into acquire
    * - ``clk_en``
      - output
      - 1
@@ -193,17 +209,27 @@ Register map
      - 15 in both fields, the slowest band
    * - 2
      - status (read only)
-     - 0 lock, 1 lor, 2 cal_fail, 3 clock on, 4 write_error
+     - 0 lock, 1 lor, 2 cal_fail, 3 clock on, 4 write_error, 5 trim clamp (the last calibration's code was clamped at 0 or 31)
+     - 0
+   * - 3
+     - trim
+     - 4:0 code, written as the override's code and read as the code on the ``trim`` pins, 5 trim override
+     - 8 in the code, override 0
+   * - 4
+     - gain (read only)
+     - 7:0 the last calibration's count difference D, saturated to 255
      - 0
 
-Write bits that hold no field are ignored, and so is a write to the status register. A write of nsel = 3 to the control register is refused whole: enable, nsel and override keep their values, restart is not taken, and write_error stays set until the next accepted write of the control register.
+Bits 7:6 of every write are reserved, and so is bit 5 in every register but trim. Write bits that hold no field are ignored, and so is a write to the status or the gain register. Addresses 5 to 7 hold no register and read zero. A write of nsel = 3 to the control register is refused whole: enable, nsel and override keep their values, restart is not taken, and write_error stays set until the next accepted write of the control register.
 
-The nsel, band and override fields are shadow fields. They reach the pins in preset, one reference cycle after ``clk_en`` has fallen. Any difference between a shadow field and its applied value sends the sequencer back to preset from search, acquire, run or fail and keeps the gate closed, so a change of N or band is always followed by a new search with the clock gated.
+The nsel, band and override fields are shadow fields. They reach the pins in preset, one reference cycle after ``clk_en`` has fallen. Any difference between a shadow field and its applied value sends the sequencer back to preset from search, calibrate, acquire, run or fail and keeps the gate closed, so a change of N or band is always followed by a new search and calibration with the clock gated.
+
+The trim register is not a shadow field, and a write to it acts at once, since the trim moves the loop's gain and not its frequency. With the trim override set the ``trim`` pins take the written code, while the calibration still measures and the gain register still reads its count. With the override clear they take the calibration's code. The written code resets to 8.
 
 Start-up and lock
 -----------------
 
-After ``rst_n`` is released the controller waits in reset until enable is written. It then goes through the states below. The state lengths alone add up to 11.6 us (bias, preset, four search trials, the cycle that puts the found band on the pins and four lock windows), and the loop's pull-in adds to that. The whole time from reset release to the lock flag is the ``lock_time`` row of the results, taken at the worst N from the model with the controller's RTL.
+After ``rst_n`` is released the controller waits in reset until enable is written. It then goes through the states below. The state lengths alone add up to 18.6 us at N = 12 and 20.5 us at N = 16 (bias 2 us, preset 1 us, four search trials 6 us, the cycle that puts the found band on the pins, the calibration 7.0 to 8.9 us and four lock windows 2.56 us, the first of which includes the cycle of the divider's restart), and the loop's pull-in adds to that. The whole time from reset release to the lock flag is the ``lock_time`` row of the results, taken at the worst N from the model with the controller's RTL.
 
 .. list-table::
    :header-rows: 1
@@ -223,14 +249,18 @@ After ``rst_n`` is released the controller waits in reset until enable is writte
    * - preset
      - 50 cycles (1 us)
      - ``preset``, ``fast`` and ``hold`` high, ``div_rst`` high for the first 4 cycles, shadow fields applied
-     - search, or acquire with the override set
+     - search, or calibrate with the override set
    * - search
      - 4 trials of 75 cycles, and a fifth on band 0 if no trial was kept, then one cycle with the found band on the pins (6.0 or 7.5 us); a trial starts again while the reference is lost
      - ``preset`` and ``hold`` high, ``band`` set to each trial and then to the found band
-     - acquire, or fail if no band reaches the target
+     - calibrate, or fail if no band reaches the target
+   * - calibrate
+     - two counts of 12 N cycles with 4, 24 and 34 cycles around them, 350 to 446 cycles in all (7.0 to 8.9 us for N = 12 to 16), and the measurement starts again while the reference is lost
+     - ``preset`` and ``hold`` high, ``level`` high from the end of the first count to the end of the second
+     - acquire, with the chosen code on ``trim``
    * - acquire
      - up to 500 cycles (10 us)
-     - ``preset`` and ``hold`` low, loop closed
+     - ``div_rst`` and ``hold`` high for the first cycle, ``preset`` low, then ``hold`` low and the loop closed
      - run at lock, preset once on a time-out, then fail
    * - run
      - while locked
@@ -241,16 +271,20 @@ After ``rst_n`` is released the controller waits in reset until enable is writte
      - ``cal_fail`` and ``hold`` high
      - preset
 
-The search is a successive approximation over the four band bits. Each trial waits 10 reference cycles, counts fb edges over 64 reference cycles and takes its count one cycle later, and a trial band that counts at least 64 is kept. The search therefore ends on the slowest band at or above the target frequency, with vctrl held at the preset voltage. The found band reaches the pins one cycle before ``hold`` falls, so the loop never runs on a trial band, and the loop then pulls in from there.
+The search is a successive approximation over the four band bits. Each trial waits 10 reference cycles, counts fb edges over 64 reference cycles and takes its count one cycle later, and a trial band that counts at least 64 is kept. The search therefore ends on the slowest band at or above the target frequency, with vctrl held at the preset voltage. The found band reaches the pins one cycle before the calibration starts, so neither the calibration nor the loop runs on a trial band, and the loop then pulls in from there.
+
+The calibration sets the pump's trim so that the loop's gain, Icp Kvco / N, holds near one value over corners, bands and N. It waits 4 cycles and counts fb edges over 12 N reference cycles with the C1 node preset at 0.486 VDD. It then raises ``level``, waits 24 cycles for the filter to settle at about 0.30 VDD, and counts again over 12 N cycles. The first count less the second is D. Since the window is proportional to N, D measures the ring's gain in the found band alone, and the pump's share of N is left to nsel. The controller then lowers ``level`` and, in the 34 cycles in which the filter returns to the first level, raises the code from 0 by repeated addition to the code at which D x (8 + code) lies nearest 464. Where the nearest code would lie below 0 or above 31, the code stops at 0 or 31 and the trim clamp bit of status is set, and a D of zero or less gives code 31 with the bit set. A calibration whose code is not clamped clears the bit. The code reaches the ``trim`` pins at the end of the calibration and holds until the next one. A lost reference starts the measurement again from the first level, whose count then waits 24 cycles of settling.
+
+At every edge into acquire, from calibrate and from run, ``div_rst`` and ``hold`` are high for one reference cycle and fall just after the next reference edge. The divider therefore restarts on a reference edge, and its first fb edge comes seven ring periods plus the divider's delay after that edge. The reference edge that came while fb was stopped has already set UP, so the first pair at the detector is a lag and never a lead.
 
 Lock is set after four consecutive windows of 32 reference cycles that each hold exactly 32 fb edges, so it takes at least 2.6 us of acquire. In run, lock drops on a window that is off by two or on a running count of fb edges less reference edges that moves by two from its value at lock, so a steady frequency error of a few percent is caught. ``clk_en`` falls on the same edge that drops lock. The gate opens and closes on the ring clock behind its synchroniser, and the delays are given in the gate events below.
 
-Clearing enable returns the sequencer to reset from any state. In run the gate closes first and ``pd`` rises one reference cycle later. A write of restart, or of a changed shadow field, goes back to preset from search, acquire, run or fail. With the band override set, preset leads straight to acquire in the written band.
+Clearing enable returns the sequencer to reset from any state. In run the gate closes first and ``pd`` rises one reference cycle later. A write of restart, or of a changed shadow field, goes back to preset from search, calibrate, acquire, run or fail. With the band override set, preset leads straight to calibrate in the written band, without a search.
 
 Loss of reference
 -----------------
 
-The monitor counts reference edges in a 6-bit Gray code and samples the count on ``fb_clk``. It flags a lost reference after five fb cycles in which the count stands still, and clears the flag after 32 fb cycles that each saw the count move, so after 32 returned reference edges or more. While the flag is set, ``lock`` is forced low, ``clk_en`` falls and ``hold`` rises directly from the ``fb_clk`` domain, because the sequencer's clock has stopped. When the reference returns in run, the sequencer acquires again from the held vctrl; in search the trial that the stop spoiled starts again once the flag clears, and in bias, preset and fail the controller goes on from where it stood.
+The monitor counts reference edges in a 6-bit Gray code and samples the count on ``fb_clk``. It flags a lost reference after five fb cycles in which the count stands still, and clears the flag after 32 fb cycles that each saw the count move, so after 32 returned reference edges or more. While the flag is set, ``lock`` is forced low, ``clk_en`` falls and ``hold`` rises directly from the ``fb_clk`` domain, because the sequencer's clock has stopped. When the reference returns in run, the sequencer acquires again from the held vctrl, through the same one-cycle restart of the divider. In search the trial that the stop spoiled starts again once the flag clears, and in calibrate the measurement starts again from the first level. In bias, preset and fail the controller goes on from where it stood.
 
 The monitor runs from bias on in every state, because the filter is preset from bias on and the ring, and with it ``fb_clk``, runs near its preset frequency. The count cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects, band 15 at the preset voltage at ss over N = 16, is 16.6 MHz. A running reference shows five quiet samples only with fb above four times the reference, and the fastest fb, band 0 at the preset voltage at ff over N = 12, is 2.9 times (fits made by ``make fits``, model). ``pd`` clears the monitor, since the ring stops with it. A reference that stops in the four cycles of ``div_rst`` at the start of preset stops fb too, so that stop raises no flag, and the controller waits in preset with ``preset`` and ``hold`` high until the reference returns.
 

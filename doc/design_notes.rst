@@ -662,7 +662,7 @@ Static phase read during pull-in
    The pump deck column is the pump bench's zero-error run on nominal devices at the loop's lock voltage and N = 16, read as the loop's error. There DN is 6.1 ps wider than UP at tt and 4.4 ps at ff, and the offset is 8.3 ps at 1.15 V against 13.6 ps at 0.70 V at tt. The rest of the loop's figure is 4 to 10 ps, and about 2 ps of it at tt and 5 ps at ff is the loop's 25 ps time step. At a 10 ps limit the zero-charge phase of the same decks is 16.9 ps at tt and 14.5 ps at ff, 3 to 5 ps above the pump deck, which itself moves by 1 ps between a 20 and a 5 ps step. The time step also moves the transistor ring's lock voltage, to 0.6990 V at tt and 0.8785 V at ff at a 10 ps limit, 4.7 and 3.7 mV below the 25 ps figures. A run from 0.7036 V at tt with a 10 ps limit pulled in to -155 ps, so the start voltage has to be found at the run's own step. The goal column takes the larger of the zero-charge phase and the run from lock, plus three times the pump sigma (29.5, 39.4 and 21.4 ps). No block was changed. The loop bench's own figure is right only once its run starts at the transistor ring's lock and at the zero-charge phase, or reads the error after the pull-in has ended.
 
 The transistor run read a pull-in transient
-   The loop bench's transistor run started beside the settling run, at the fit's lock voltage and the model's static phase, and ``loop_static_phase`` averaged its first ten cycles after release. Over those cycles the error moved from -43.4 to -19.8 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff (loop bench, CI run of 21f689e), so the row and the static phase goal read a transient (design review, Review of the redrawn detector and the loop designed again, F4). The transistor run now starts after the settling run, from its end state, and the static phase is the mean of the last ten cycles before the phase step only once those ten hold within 2 ps peak to peak. A run whose ten cycles spread wider fails the bench. The step now comes at cycle 16 instead of 12, which leaves six cycles for the start.
+   The loop bench's transistor run started beside the settling run, at the fit's lock voltage and the model's static phase, and ``loop_static_phase`` averaged its first ten cycles after release. Over those cycles the error moved from -43.4 to -19.8 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff (loop bench, CI run of 21f689e), so the row and the static phase goal read a transient (design review, Review of the redrawn detector and the loop designed again, F4). The static phase is now the mean of the last ten cycles before the phase step, taken only once those ten hold within 2 ps peak to peak, and a run whose ten cycles spread wider fails the bench. The step now comes at cycle 16 instead of 12, which leaves six cycles for the start. The start state went through the versions of the next three notes.
 
 Settling state carried to the fitted ring's frequency
    The first version moved the settling run's vctrl and C1 node along the fit's ring gain by the vctrl at which the transistor ring runs as fast as the fitted curve reads at the settling run's mean vctrl. At tt the settling run locked at 0.8867 V, where the fitted curve reads 244 ppm above 800 MHz (the fit's own lock is 0.8861 V), so the transistor run started at 0.8897 V, about 0.5 mV and 216 ppm above the transistor ring's lock. Its error ran from -7.6 ps through -29.6 ps at cycle 5 to -39.8 ps at cycle 10 and then crept back by 0.13 ps a cycle, and the bench failed on a spread of 4.92 ps over the ten cycles before the step (loop bench at tt on the committed blocks, trim code 8). The locked ring's mean frequency is N times the reference whatever the fitted curve reads at its mean vctrl, so both filter nodes now move by the vctrl at which the held transistor ring runs at N times the reference, and the held ring's fb edges are stretched to that frequency about its first ring edge.
@@ -671,6 +671,9 @@ Settling state carried to the fitted ring's frequency
 
 The transistor loop does not hold the settling run's static phase
    With the start state moved to the transistor ring's own lock (0.8891 V, the held ring 18 ppm off 800 MHz), the transistor run at tt still did not settle before the step at cycle 16. Its error went -7.6, -10.8, -12.3 ps over the first three cycles, held between -11.3 and -12.7 ps for seven, and then fell to -22.3 ps by cycle 15, a spread of 10.72 ps over the last ten (loop bench at tt on the committed blocks, trim code 8). Over the same cycles the C1 node rose steadily from 889.19 to 889.38 mV, so the pump delivered net charge every cycle and the loop was still moving towards a static phase of its own. The settling run drives fb from the fitted behavioural divider and locks at -4.12 ps, while the transistor loop drives fb from the ``divm`` output stage, whose edge sets a different zero of the detector's transfer (design review, F3). Carrying the settling run's state over therefore starts the transistor loop 15 ps or more from its own static phase, and the integral path takes several hundred nanoseconds to remove that. The fix still open is to settle with the loop's own fb driver, that is with ``divm`` on transistors in the settling run, or to start from the model's static phase once the model's transfer is characterised with that driver.
+
+Transistor run started at the model's static phase
+   With the detector's transfer characterised with the ``divm`` stage driving fb at each N's lock voltage, the model's static phase is the transistor loop's own to within a few picoseconds at tt, and the transistor run now starts from it. It runs beside the settling run again, at the vctrl where the held transistor ring runs at N times the reference (found from the held ring at the fit's lock and one move along the fit's gain), with both filter nodes there, and at the model's static phase at the calibrated trim. At tt (N = 16, band 4, trim code 6) the model settled at -16.02 ps. The transistor error ran -20.7, -24.9 and -23.4 ps over the first three cycles and stood within 1.47 ps from cycle 5, so ``loop_static_phase`` read -18.03 ps settled and ``model_static_phase`` 2.01 ps. The settling run took 922 s of processor time, the held ring 79 s and the transistor run 572 s, 2190 s for the bench (``signoff sim signoff/aurtx.toml loop --corner tt``, schematic with the extracted pfdcp cell, on the working tree that became f2d5c8d). The settling run with the fitted divider still settles at its own -2.71 ps, and it serves the cycle-slip, lock and start-error rows only.
 
 Controller
 ----------

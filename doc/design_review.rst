@@ -194,7 +194,7 @@ Review of the controller, the model and the drawn cell
 Review of the redrawn detector and the loop designed again
 ----------------------------------------------------------
 
-The findings F1 to F5 of this review are being worked in order. Where a fix is not built yet, its item stands on the pending list, and this table says so. Figures come from the CI run of 8842dff unless the cell names another run.
+The findings F1 to F5 of this review are built. Where a row is still missed, its item stands on the pending list, and this table says so. Figures are model figures from the model bench run on its own at tt and from the project's loop analysis on the fits of ``make fits`` at ss and ff, and the loop figures from the loop bench run on its own at each corner, all on the blocks of f2d5c8d, unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -208,27 +208,27 @@ The findings F1 to F5 of this review are being worked in order. Where a fix is n
    * - F1
      - C2 is C1/34, where the specification states C1/24.
      - serious
-     - Not built yet: the filter is to be derived again at C1/24 with the loop's gain calibrated.
-     - None yet; the pending item ``lpf_c2_ratio`` gives the drawn ratio, 34.8 by area and 34.7 fitted at tt.
+     - C1 is 24 units of 2.37 pF, and C2 is drawn at 2.24 pF so that with the vctrl wire and the pump's and ring's loads it makes C1/24. R1 is 9.31 kOhm, derived with the loop's gain calibrated, and the zero stays at 0.30 MHz.
+     - Project row ``filter_c_ratio`` (23 to 25) on the fitted C1/C2, 24.02, 24.11 and 23.93 at tt, ss and ff (``make fits``).
    * - F2
      - Margin and bandwidth used the transfer's chord from -20 to +20 ps, a gain that no loop runs at.
      - serious
-     - In part. The loop analysis now reads each lock point at the transfer's local slope over 5 ps on each side of its settled static phase in the model: ``bandwidth_min`` at the lower slope, ``bandwidth_max`` at the higher and ``phase_margin`` at both; the jitter estimate takes the lower. The calibration of the loop's gain is not built yet (pending item ``loop_gain_calibration``).
-     - ``model`` bench at tt, ss and ff: least margin 57.87, 61.19 and 57.52 degrees, bandwidth 0.754 to 2.102, 0.664 to 1.493 and 1.061 to 2.616 MHz (model). ``bandwidth_min`` misses at ss by 0.036 MHz and is pending. ``tests/test_model_rows.py`` gives the analysis a transfer kinked at zero, with gains 1 and 2 in both orders, and checks each crossover against the loop equation.
+     - The loop analysis reads each lock point at the transfer's local slope over 5 ps on each side of its settled static phase. The controller measures the ring's gain in the found band from fb counts at two preset levels and trims the pump current, so the loop's gain holds near one value, and the model evaluates every lock point at the code that the calibration chooses there.
+     - ``model`` bench: least margin 60.10, 57.52 and 59.22 degrees and bandwidth 0.909 to 1.878, 0.980 to 1.921 and 1.051 to 1.813 MHz at tt, ss and ff. At the search points 1.250 to 1.589, 1.340 to 1.598 and 1.334 to 1.537 MHz with 61.64, 60.37 and 60.80 degrees, held by the project rows ``bandwidth_search_min``, ``bandwidth_search_max`` and ``phase_margin_search``. ``tests/test_model_rows.py`` checks a kinked transfer on each side. The planted fault ``iref_trim_reversed`` reverses the trim and must fail ``bandwidth_max``.
    * - F3
      - The model's transfer is characterised with kit inverters driving fb at N = 16 and 0.875 V, not the loop's divm stage at each N's lock voltage.
      - serious
-     - Not built yet (pending item ``model_transfer_driver``).
-     - None yet.
+     - The characterisation drives fb through a copy of the ``divm`` output stage and measures one transfer for each N at the lock voltage of the band that the search finds, with errors of 0, 5, 10, 20 and 50 ps and on to 1 ns of each sign. The model and the loop analysis take each N's own transfer.
+     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): at tt the model settles at -16.02 ps and the transistor loop at -18.03 ps, 2.01 ps apart.
    * - F4
      - ``loop_static_phase`` and the static phase goal read a pull-in transient.
      - serious
-     - Not built yet (pending item ``loop_static_phase_settled``).
-     - None yet.
+     - The transistor run starts at the vctrl where the held transistor ring runs at N times the reference and at the model's static phase, and the static phase is read only once ten cycles hold within 2 ps; the bench fails otherwise.
+     - ``loop`` bench: at tt the error held within 1.47 ps from cycle 5 and read -18.03 ps. ``tests/test_loop_measure.py`` gives the reading a settled and a drifting sequence.
    * - F5
      - The loop is released at an arbitrary phase.
      - moderate
-     - Not built yet (pending item ``release_in_phase``).
-     - None yet.
+     - At every edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge.
+     - ``model`` bench over 24 release phases in every band that the search can end on and every N: 11.76 ns at tt (19.31 ns with the divider free), 11.54 and 11.69 ns at ss and ff. The project row ``pull_in_error`` (10 ns) is missed and pending, since the transistor divider's first edge after its reset comes on the seventh ring edge (design notes, Loop released at an arbitrary phase). The logic bench's scenario ``divider_restart_into_acquire`` checks the restart.
 
-Of the minor points, the model's preset resistance is now the filter divider's 1.55 kOhm with the pass device's 190 Ohm, the gate bench takes its C2 from the filter's netlist, and the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths. The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff, 1.71 V and 125 C); the cell is not redrawn (pending item ``detector_kink_ff_hot``). The other minor points stand under the pending item ``review_minor_points``.
+Of the minor points, the model's preset resistance is now the filter divider's with the pass device's resistance, the gate bench takes its C2 from the filter's netlist, the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths, the filter fit carries the vctrl wire and the pump's and ring's loads, and the pump bench's nominal run reads a second cycle that the row ``pump_offset_repeat`` holds within 1 ps of the first (0.057 ps at tt). The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff, 1.71 V and 125 C); the cell is not redrawn (pending item ``detector_kink_ff_hot``). The loop rows have not been run at that crossing (pending item ``review_minor_points``).
