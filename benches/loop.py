@@ -20,7 +20,7 @@ SETTLING_BLOCKS = "transistor pfd, cp, ota, lpf, bias, iref and clkout; ring and
 TRANSISTOR_BLOCKS = "every block on transistors"
 
 # reference edges before the phase step, the last ten of them give the static phase once they
-# hold within STATIC_SPAN, so the run leaves six cycles for the start from the settling run's state
+# hold within STATIC_SPAN, so the run leaves six cycles for its start at the model's static phase
 STEP_INDEX = 16
 STEP = 600e-12
 STATIC_SPAN = 2e-12
@@ -438,11 +438,20 @@ def print_transistor(result, fit, band, nsel, step, run):
     print(f"{run} errors before the step (ps): " + " ".join(f"{value * 1e12:.2f}" for value in errors[:STEP_INDEX]))
     report("start_ring_error_ppm", result["ring_error_ppm"], "{:.0f}", f"{run} hold")
 
-    # the static phase counts only once the error holds still, and a run that has not settled fails
-    static, settled = loop_measure.settled_phase(errors[:STEP_INDEX], STATIC_SPAN, STATIC_CYCLES)
+    # the static phase is the mean of the last ten cycles before the step, and it counts only once
+    # they hold within STATIC_SPAN. A run that has not settled still prints its mean, so that every
+    # other row is read, and the loop_static_settled row on its spread fails.
+    tail = errors[STEP_INDEX - STATIC_CYCLES:STEP_INDEX]
+    span = float(np.ptp(tail))
+    report("static_span_ps", span * 1e12, "{:.2f}", run)
+    if span <= STATIC_SPAN:
+        static, settled = loop_measure.settled_phase(errors[:STEP_INDEX], STATIC_SPAN, STATIC_CYCLES)
+        report("static_settled_cycle", settled, "{}", run)
+    else:
+        static = float(np.mean(tail))
+        print(f"{run} run: the last {STATIC_CYCLES} cycles before the step spread {span * 1e12:.2f} ps, more than "
+              f"{STATIC_SPAN * 1e12:.0f} ps, so the static phase below is read before the loop has settled")
     report("static_phase_ps", static * 1e12, "{:.2f}", run)
-    report("static_settled_cycle", settled, "{}", run)
-    report("static_span_ps", np.ptp(errors[STEP_INDEX - STATIC_CYCLES:STEP_INDEX]) * 1e12, "{:.2f}", run)
     report("ring_per_fb_min", int(result["ring_per_fb"].min()), "{}", run)
     report("ring_per_fb_max", int(result["ring_per_fb"].max()), "{}", run)
     report("fb_per_ref_min", int(result["fb_per_ref"].min()), "{}", run)
@@ -455,7 +464,7 @@ def print_transistor(result, fit, band, nsel, step, run):
         report("step_undershoot_ps", response["undershoot"] * 1e12, "{:.1f}", run)
         report("step_undershoot_cycle", response["undershoot_index"] - STEP_INDEX, "{}", run)
     report("step_correct", right_sign, "{}", run)
-    return response
+    return response, static
 
 
 def compare_model(folder, fit, band, nsel, vctrl, result, step, run, trim=None):
@@ -569,14 +578,13 @@ def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
           f"from {lock_vctrl:.4f} V")
     report("model_static_phase_ps", model_static * 1e12, "{:.2f}", "model static")
     result = transistor_run(environment, folder, fit, band, nsel, start, STEP, "closed", step_max, trim)
-    print_transistor(result, fit, band, nsel, STEP, "closed")
+    _, transistor_static = print_transistor(result, fit, band, nsel, STEP, "closed")
     report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
     print(f"closed_steps = {result['steps']}")
     print(f"closed_cpu_s = {result['cpu']:.1f}")
     print(f"cpu_us_per_step = {result['cpu'] / result['steps'] * 1e6:.1f}")
 
     clock = own_cpu()
-    transistor_static, _ = loop_measure.settled_phase(result["errors"][:STEP_INDEX], STATIC_SPAN, STATIC_CYCLES)
     report("model_static_error_ps", (model_static - transistor_static) * 1e12, "{:.2f}", "model static and closed")
     model_cpu += compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "closed", trim)
     print(f"model_cpu_s = {model_cpu + own_cpu() - clock:.1f}")
