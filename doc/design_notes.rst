@@ -675,6 +675,8 @@ The transistor loop does not hold the settling run's static phase
 Transistor run started at the model's static phase
    With the detector's transfer characterised with the ``divm`` stage driving fb at each N's lock voltage, the model's static phase is the transistor loop's own to within a few picoseconds at tt, and the transistor run now starts from it. It runs beside the settling run again, at the vctrl where the held transistor ring runs at N times the reference (found from the held ring at the fit's lock and one move along the fit's gain), with both filter nodes there, and at the model's static phase at the calibrated trim. At tt (N = 16, band 4, trim code 6) the model settled at -16.02 ps. The transistor error ran -20.7, -24.9 and -23.4 ps over the first three cycles and stood within 1.47 ps from cycle 5, so ``loop_static_phase`` read -18.03 ps settled and ``model_static_phase`` 2.01 ps. The settling run took 922 s of processor time, the held ring 79 s and the transistor run 572 s, 2190 s for the bench (``signoff sim signoff/aurtx.toml loop --corner tt``, schematic with the extracted pfdcp cell, on the working tree that became f2d5c8d). The settling run with the fitted divider still settles at its own -2.71 ps, and it serves the cycle-slip, lock and start-error rows only.
 
+   At ss (N = 16, band 1, code 10) the model settled at -44.60 ps. The transistor error ran from -49.3 to -52.9 ps over the first three cycles, then rose to -34.2 ps and held within 0.3 ps from cycle 10, so the last ten cycles spread 2.89 ps and the model stood 10.1 ps from the transistor loop. At ff (N = 16, band 8) the model settled at -11.01 ps and the transistor error wandered between -4.5 and -21.3 ps over the 16 cycles, 8.34 ps over the last ten, with no trend. The ss run would settle with a few more cycles, or with a model closer to the transistors at ss; the wander at ff was not traced. Both runs were made on their own on the working tree that became f2d5c8d. A run that has not settled first failed the whole bench, so that every loop row at that corner went unmeasured. The bench now prints the mean of the ten cycles whatever their spread, and the project row ``loop_static_settled`` holds the spread within 2 ps, so it is that row which fails, and it stands on the pending list with ``model_static_phase`` at ss.
+
 Controller
 ----------
 

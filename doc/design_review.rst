@@ -219,12 +219,12 @@ The findings F1 to F5 of this review are built. Where a row is still missed, its
      - The model's transfer is characterised with kit inverters driving fb at N = 16 and 0.875 V, not the loop's divm stage at each N's lock voltage.
      - serious
      - The characterisation drives fb through a copy of the ``divm`` output stage and measures one transfer for each N at the lock voltage of the band that the search finds, with errors of 0, 5, 10, 20 and 50 ps and on to 1 ns of each sign. The model and the loop analysis take each N's own transfer.
-     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): at tt the model settles at -16.02 ps and the transistor loop at -18.03 ps, 2.01 ps apart.
+     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): at tt the model settles at -16.02 ps and the transistor loop at -18.03 ps, 2.01 ps apart. At ss they stand 10.1 ps apart (-44.60 against about -34.2 ps), and the row is pending there.
    * - F4
      - ``loop_static_phase`` and the static phase goal read a pull-in transient.
      - serious
      - The transistor run starts at the vctrl where the held transistor ring runs at N times the reference and at the model's static phase, and the static phase is read only once ten cycles hold within 2 ps; the bench fails otherwise.
-     - ``loop`` bench: at tt the error held within 1.47 ps from cycle 5 and read -18.03 ps. ``tests/test_loop_measure.py`` gives the reading a settled and a drifting sequence.
+     - ``loop`` bench and the project row ``loop_static_settled`` (the ten cycles within 2 ps): at tt the error held within 1.47 ps from cycle 5 and read -18.03 ps. At ss the ten cycles spread 2.89 ps and at ff 8.34 ps, so the row is missed there and pending. ``tests/test_loop_measure.py`` gives the reading a settled and a drifting sequence.
    * - F5
      - The loop is released at an arbitrary phase.
      - moderate
