@@ -18,7 +18,7 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-The blocks, the controller and the model changed in f2d5c8d: the pump current is trimmed by a gain calibration in the controller, the filter is at C1/24 with R1 and C1 derived again, the detector's transfer is characterised with the divider's output stage at each N, and the divider restarts on a reference edge into acquire. The table and the paragraph below, the plots and the datasheet's generated figures still come from the CI run of 8842dff and describe the loop before that change. The figures of the changed loop, from its benches run one at a time, are in the design review's table (doc/design_review.rst, Review of the redrawn detector and the loop designed again) and in the design notes.
+The blocks, the controller and the model changed in f2d5c8d: the pump current is trimmed by a gain calibration in the controller, the filter is at C1/24 with R1 and C1 derived again, the detector's transfer is characterised with the divider's output stage at each N, and the divider restarts on a reference edge into acquire. The table and the paragraph below, the plots and the datasheet's generated figures still come from the CI run of 8842dff and describe the loop before that change. The figures of the changed loop, from its benches run one at a time, are in the table of the design review's section Review of the redrawn detector and the loop designed again, and in the design notes.
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 8842dff, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. The loop and model benches at one corner share one characterisation: the first to ask makes it, and the other reads it from `build/fits`, keyed by a digest of the netlist, the corner and the code. The datasheet gives the same figures row by row, generated from that run.
 
