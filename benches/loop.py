@@ -16,7 +16,12 @@ MODULUS = {0: 12, 1: 14, 2: 16}
 LOCK_WINDOW = (0.6, 1.15)
 VECTORS = "v(ref) v(fb) v(xpll.ring) v(xpll.vctrl) v(xpll.xlpf.c1top) i(vdd)"
 FITTED = ("vco", "div2", "divm")
-SETTLING_BLOCKS = "transistor pfd, cp, ota, lpf, bias, iref and clkout; ring and dividers behavioural, fitted"
+SETTLING_BLOCKS = ("transistor pfd, cp, ota, lpf, bias, iref and clkout; ring and dividers behavioural, fitted, "
+                   "with their clock outputs held low")
+
+# the settling run has no transistor ring, so its step follows the reference and pump edges. 100 ps
+# read the same errors within 2 ps at tt as 25 ps with the fitted ring's waves, in a fifth of the time
+SETTLING_STEP = 100e-12
 TRANSISTOR_BLOCKS = "every block on transistors"
 
 # reference edges before the phase step, the last ten of them give the static phase once they
@@ -288,7 +293,7 @@ def settling_plan(fit, band, nsel, start_error, trim=None):
     }
 
 
-def settling_run(environment, folder, fit_data, band, nsel, plan, step_max, trim=None):
+def settling_run(environment, folder, fit_data, band, nsel, plan, step_max=SETTLING_STEP, trim=None):
     """Transistor pfd, pump and filter with the fitted ring and dividers, from the filter's own preset."""
     texts = fitted_blocks(fit_data, band, nsel)
     netlist = netlist_with(environment, folder, texts)
@@ -557,7 +562,7 @@ def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
         return preview, start, result
 
     settling, (preview, start, result) = spice.side_by_side(
-        lambda: settling_run(environment, folder, data, band, nsel, plan, step_max, trim), closed)
+        lambda: settling_run(environment, folder, data, band, nsel, plan, trim=trim), closed)
     errors = settling["errors"]
     print(f"settling run: {SETTLING_BLOCKS}, N of {MODULUS[nsel]}, band {band}, from the filter's preset at "
           f"{settling['preset_vctrl']:.4f} V, {settling['duration'] * 1e6:.2f} us")
@@ -577,7 +582,6 @@ def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
     print(f"model static run: model.rows.static_phase on the corner's fit, N of {MODULUS[nsel]}, band {band}, "
           f"from {lock_vctrl:.4f} V")
     report("model_static_phase_ps", model_static * 1e12, "{:.2f}", "model static")
-    result = transistor_run(environment, folder, fit, band, nsel, start, STEP, "closed", step_max, trim)
     _, transistor_static = print_transistor(result, fit, band, nsel, STEP, "closed")
     report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
     print(f"closed_steps = {result['steps']}")

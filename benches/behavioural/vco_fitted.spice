@@ -10,7 +10,9 @@ atuning vctrl ring_ghz tuning
 aphase ring_ghz ring_phase cycles
 .model cycles int(in_offset=0 gain=1e9 out_lower_limit=-1e9 out_upper_limit=1e9 limit_range=1 out_ic=0)
 
-* the divider reads ring_phase as well, so its edges carry no event-timing error
-bout drive vss v = v(vdd,vss)*0.5*(1 + tanh(5*sin(6.283185307*v(ring_phase))))
+* the dividers read ring_phase, so their edges carry no event-timing error. the clock
+* output is held low, since only the gated clkout and the div2 input stage load it, and
+* an 800 MHz wave here set the settling run's time step to a fortieth of a period
+bout drive vss v = 0
 rout drive out 300 $ output resistance of the last ring stage
 .ends vco
