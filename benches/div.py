@@ -19,8 +19,8 @@ COUNT_STEPS = 100
 UPSET = (0, 1, 0, 1)
 RECOVERY_LIMIT = 32
 
-# q3 rises on the fourth counter clock, which is the seventh ring edge after release
-FIRST_EDGE_CYCLES = 7
+# divm resets one counter clock before q3 rises, so fb first rises on the first ring edge after release
+FIRST_EDGE_CYCLES = 1
 
 # power-up: the supply ramps from 0 with rst asserted and clk_en low, and the ring starts once it is up
 RAMP = 1e-6
@@ -214,7 +214,7 @@ def main():
     figures['powerup_ok'] = int(highest < QUIET_FRACTION * vdd and figures['powerup_counts'])
 
     # release with the counter clock held high by div2
-    # div2 can miss the ring's first rising edge after a stop, so fb may come one ring edge later
+    # the ring's first rising edge takes div2's output low, so fb comes one ring edge later
     table = simulate(env, 'held', 'div bench nsel 2 at 800 MHz released while the ring is stopped high',
                      T, HELD_START + 60 * T, 2, clock_start=HELD_START, release_at=HELD_RELEASE, ring_idle=1,
                      conditions='.ic v(xdiv2.b)=0\n', steps_per_period=COUNT_STEPS)

@@ -175,8 +175,8 @@ def reference_spur(fit, nsel, band, vctrl, trim=None):
 
 # cold starts over the release phase
 
-# the divider's first fb edge after its reset comes on the seventh ring rising edge
-FIRST_EDGE_CYCLES = 7
+# the divider's first fb edge after its reset comes on the first ring rising edge
+FIRST_EDGE_CYCLES = 1
 RELEASE_PHASES = 24
 PULL_IN_CYCLES = 300
 # the run has settled once its last pairs all stay within this error
@@ -205,8 +205,8 @@ def pull_in_errors(fit, nsel, band, phase, restart=True, preset_v=None, cycles=P
 
     The pump is released on a reference edge at time zero. A restarted divider
     was held over the cycle before, so the detector's UP already stands from
-    that edge and the first fb edge comes on the seventh ring edge after it,
-    the ring's next rising edge being 1 - phase of a ring period away. A free
+    that edge and the first fb edge comes on the ring's next rising edge, 1 -
+    phase of a ring period away, plus the divider's delay. A free
     divider's first edge comes once the ring has run (1 - phase) N cycles, and
     the detector starts clear.
     """

@@ -16,38 +16,46 @@ def divided(first, modulus, count=4, delay=0.3e-9):
     return RING[start::modulus][:count] + delay
 
 
-def test_starts_cleanly_on_the_seventh_edge():
-    assert div.starts_cleanly(RING, divided(7, 12), RELEASE, 12, (7, 7))
-    assert div.starts_cleanly(RING, divided(8, 16), RELEASE, 16, (7, 8))
+def test_starts_cleanly_on_the_first_edge():
+    first = div.FIRST_EDGE_CYCLES
+    assert first == 1
+    assert div.starts_cleanly(RING, divided(1, 12), RELEASE, 12, (first, first))
+    assert div.starts_cleanly(RING, divided(2, 16), RELEASE, 16, (first, first + 1))
 
 
 def test_starts_cleanly_rejects_a_wrong_first_edge():
-    assert not div.starts_cleanly(RING, divided(6, 12), RELEASE, 12, (7, 7))
-    assert not div.starts_cleanly(RING, divided(8, 12), RELEASE, 12, (7, 7))
-    assert not div.starts_cleanly(RING, divided(9, 16), RELEASE, 16, (7, 8))
+    assert not div.starts_cleanly(RING, divided(2, 12), RELEASE, 12, (1, 1))
+    assert not div.starts_cleanly(RING, divided(3, 16), RELEASE, 16, (1, 2))
+    # the former reset state, q3 on the fourth counter clock
+    assert not div.starts_cleanly(RING, divided(7, 12), RELEASE, 12, (1, 1))
+    assert not div.starts_cleanly(RING, divided(8, 16), RELEASE, 16, (1, 2))
 
 
 def test_starts_cleanly_rejects_a_wrong_modulus():
-    assert not div.starts_cleanly(RING, divided(7, 6, count=8), RELEASE, 12, (7, 7))
-    assert not div.starts_cleanly(RING, divided(7, 12), RELEASE, 6, (7, 7))
-    assert not div.starts_cleanly(RING, divided(7, 12), RELEASE, 24, (7, 7))
+    assert not div.starts_cleanly(RING, divided(1, 6, count=8), RELEASE, 12, (1, 1))
+    assert not div.starts_cleanly(RING, divided(1, 12), RELEASE, 6, (1, 1))
+    assert not div.starts_cleanly(RING, divided(1, 12), RELEASE, 24, (1, 1))
 
 
 def test_starts_cleanly_rejects_an_edge_in_reset_or_at_release():
-    edges = divided(7, 12)
-    assert not div.starts_cleanly(RING, np.concatenate(([2.5e-9], edges)), RELEASE, 12, (7, 7))
+    edges = divided(1, 12)
+    assert not div.starts_cleanly(RING, np.concatenate(([2.5e-9], edges)), RELEASE, 12, (1, 1))
     assert not div.starts_cleanly(RING, np.concatenate(([RELEASE + 0.1e-9], edges)), RELEASE, 12, (0, 7))
+    # fb rising before the ring's first edge after release, then counting on from it
+    early = RING[3::12][:4] + 0.35e-9
+    assert div.starts_cleanly(RING, early, RELEASE, 12, (0, 2))
+    assert not div.starts_cleanly(RING, early, RELEASE, 12, (1, 2))
 
 
 def test_starts_cleanly_needs_three_periods():
-    assert not div.starts_cleanly(RING, divided(7, 12, count=3), RELEASE, 12, (7, 7))
-    assert not div.starts_cleanly(RING, [], RELEASE, 12, (7, 7))
+    assert not div.starts_cleanly(RING, divided(1, 12, count=3), RELEASE, 12, (1, 1))
+    assert not div.starts_cleanly(RING, [], RELEASE, 12, (1, 1))
 
 
 @pytest.mark.parametrize('ring', [RING[::-1], np.where(RING > 9e-9, math.nan, RING)])
 def test_starts_cleanly_rejects_garbled_edges(ring):
     with pytest.raises(ValueError):
-        div.starts_cleanly(ring, divided(7, 12), RELEASE, 12, (7, 7))
+        div.starts_cleanly(ring, divided(1, 12), RELEASE, 12, (1, 1))
 
 
 def test_peak_in_either_order():

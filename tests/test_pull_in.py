@@ -46,8 +46,8 @@ def test_ring_six_percent_fast_pulls_in_as_the_linear_loop():
 
 
 @pytest.mark.parametrize('phase', [0.0, 0.5, 0.9])
-def test_restarted_divider_starts_as_a_lag_of_seven_ring_edges(phase):
-    # at target the first pair reads the seventh ring edge after the release plus the
+def test_restarted_divider_starts_as_a_lag_of_its_first_ring_edge(phase):
+    # at target the first pair reads the first ring edge after the release plus the
     # divider's delay, fb lagging. UP pumps C2 from the release, so the ring runs
     # faster by the ramp a t, with a = Kvco/f Icp / C2, and R1's current is left out.
     fit = Fit.from_dict(fit_data())

@@ -17,8 +17,8 @@ from model.pll import Pll
 REFERENCE_PERIOD = 20e-9
 PICOSECOND = 1e-12
 LOOKAHEAD = 1e-9
-# the divider's first fb edge after its reset comes on the seventh ring rising edge
-FIRST_EDGE_CYCLES = 7
+# the divider's first fb edge after its reset comes on the first ring rising edge
+FIRST_EDGE_CYCLES = 1
 SEED = 1222
 
 RESET, BIAS, PRESET, SEARCH, ACQUIRE, RUN, FAIL, CAL = range(8)
@@ -177,7 +177,7 @@ class Loop:
 
         # divider reset
         # The model has no divider reset, so div_rst stops its divider and, on
-        # release, sets its next edge on the ring's seventh rising edge after
+        # release, sets its next edge on the ring's first rising edge after
         # the release, as the transistor divider counts from its reset. The
         # model already runs LOOKAHEAD past the reference edge that released
         # it, so the ring phase at the release is taken back by that span.

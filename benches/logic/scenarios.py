@@ -553,7 +553,7 @@ async def divider_restart_into_acquire(dut, nsel):
     stopped = [edge for edge in loop.fb_delivered if released - REFERENCE_PERIOD < edge < released]
     assert not stopped, f'{len(stopped)} fb edges while the divider was held'
 
-    # first fb edge on the seventh ring edge after the release, plus the divider's delay
+    # first fb edge on the first ring edge after the release, plus the divider's delay
     # The detector's UP pumps from the release to that edge and speeds the ring
     # by a few percent, so the earliest bound allows a ring 10 % faster.
     first = min(edge for edge in loop.fb_delivered if edge > released)
