@@ -339,8 +339,10 @@ class Pll:
         self.fit = fit
         self.band = fit._band(band)
         self.nsel = fit._nsel(nsel)
-        self.trim = trim
-        self.pump_ratio = 1.0 if trim is None else calibration.trim_ratio(fit, trim)
+        self.trim = None
+        self.pump_ratio = 1.0
+        if trim is not None:
+            self._set_trim(trim)
 
         self.state = np.zeros(STATE_SIZE)
         self.state[V1] = self.state[V2] = float(vctrl)
@@ -386,18 +388,20 @@ class Pll:
         if nsel is not None:
             self.nsel = self.fit._nsel(nsel)
         if trim is not None:
-            self.pump_ratio = calibration.trim_ratio(self.fit, trim)
-            self.trim = int(trim)
+            self._set_trim(trim)
+        for value in (level, hold, preset, pd):
+            if value not in (None, 0, 1, False, True):
+                raise ValueError(f'pin level {value!r} is not 0 or 1')
         if level is not None:
-            if level not in (0, 1, False, True):
-                raise ValueError(f'pin level {level!r} is not 0 or 1')
             self.parameters[PRESET_V] = calibration.level_voltage(self.fit) if level else self.fit.preset_v
-        for slot, level in ((HOLD, hold), (PRESET, preset), (PD, pd)):
-            if level is not None:
-                if level not in (0, 1, False, True):
-                    raise ValueError(f'pin level {level!r} is not 0 or 1')
-                self.state[slot] = float(level)
+        for slot, value in ((HOLD, hold), (PRESET, preset), (PD, pd)):
+            if value is not None:
+                self.state[slot] = float(value)
         self._select()
+
+    def _set_trim(self, trim):
+        self.pump_ratio = calibration.trim_ratio(self.fit, trim)
+        self.trim = int(trim)
 
     def advance(self, t_stop, ref_edges=()):
         """Run to t_stop with the reference rising edges in (time, t_stop]; returns the fb rising edges in that span."""

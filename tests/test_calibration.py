@@ -171,3 +171,11 @@ def test_model_presets_to_the_level(level, voltage):
 def test_model_level_without_the_second_level_fails():
     with pytest.raises(ValueError):
         Pll(without('preset_low_v'), nsel=2).set_pins(level=1)
+
+
+@pytest.mark.parametrize('pin', ['level', 'hold', 'preset', 'pd'])
+@pytest.mark.parametrize('value', [2, 0.5, -1])
+def test_model_pin_off_its_levels_fails(pin, value):
+    pll = Pll(trimmed_fit(), nsel=2)
+    with pytest.raises(ValueError):
+        pll.set_pins(**{pin: value})
