@@ -54,13 +54,17 @@ SKEW_CYCLES = 3
 
 # charge per cycle against phase error, each error held for its settling and measured cycles. the
 # measured cycles of a point must agree within the floor and a share of Icp times the error or of its own charge.
-TRANSFER_ERRORS_PS = (5, 10, 20, 50, 100, 200, 500, 1000)
+# the charge at 500 ps lies within 2 % of the line from 200 ps to 1 ns at every corner, so it is not run.
+# the charge bends between 100 and 200 ps at ff, where that line would be 16 % off at 200 ps.
+TRANSFER_ERRORS_PS = (5, 10, 20, 50, 100, 200, 1000)
 
-# each N's transfer runs at its lock voltage in the band that the search finds from the preset, in four
-# parts side by side, zero error and the small errors first as in one run, each part from its own lead-in.
-# twelve runs fill three rounds of the bench's four ngspice workers.
-TRANSFER_PARTS = {'small': (0, 5, 10), 'middle': (20, 50), 'wide': (100, 200), 'large': (500, 1000)}
+# each N's transfer runs at its lock voltage in the band that the search finds from the preset, in one
+# run from its lead-in, zero error and the small errors first. the three runs side by side take less
+# processor time than parts of each N with lead-ins of their own, and about as long.
+TRANSFER_PARTS = {'all': (0, *TRANSFER_ERRORS_PS)}
 TRANSFER_LEAD_IN = 2
+# one settling cycle passes the repeat check at every corner, but the charge is still creeping then and
+# it took the bandwidth at tt 1.4 % lower
 TRANSFER_SETTLING = 2
 TRANSFER_MEASURED = 2
 TRANSFER_REPEAT_FLOOR = 0.02e-15
@@ -492,9 +496,8 @@ def transfer_points(data):
 
 def transfer_runs(env, folder, skew, points, vctrl, currents, seconds):
     """The merged transfer of each N, from parts run side by side at its own point, fb moved to cancel the skew."""
-    # the parts of the largest errors take longest, so they go first
     runs = []
-    for part, sizes in reversed(TRANSFER_PARTS.items()):
+    for part, sizes in TRANSFER_PARTS.items():
         for nsel, point in points.items():
             name = f'transfer_n{MODULUS[nsel]}_{part}'
             errors = transfer_errors(sizes)

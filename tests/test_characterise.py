@@ -561,7 +561,7 @@ def test_transfer_table_rejects_a_short_run(transfer_table):
 def test_transfer_table_rejects_a_point_that_has_not_settled(transfer_table):
     table = dict(transfer_table)
     t = table['time']
-    # the last measured cycle of the +20 ps point gets 0.2 fC more
+    # the last measured cycle of the +5 ps point gets 0.2 fC more
     cycle = bench.TRANSFER_LEAD_IN + 2 * (bench.TRANSFER_SETTLING + bench.TRANSFER_MEASURED) - 1
     start = bench.DETECTOR_FIRST + cycle * bench.PERIOD + 5e-9
     table['i(vprobe)'] = table['i(vprobe)'] + np.where((t > start) & (t < start + 1e-9), 0.2e-6, 0.0)
@@ -587,7 +587,7 @@ def test_transfer_errors_hold_both_signs_from_5_ps_to_1_ns():
     errors = bench.transfer_errors()
     assert errors[0] == 0.0
     assert sorted(value for value in errors if value > 0) == pytest.approx([value * 1e-12 for value in
-                                                                             (5, 10, 20, 50, 100, 200, 500, 1000)])
+                                                                             (5, 10, 20, 50, 100, 200, 1000)])
     assert sorted(-value for value in errors if value < 0) == sorted(value for value in errors if value > 0)
 
 
@@ -701,14 +701,14 @@ def test_merged_transfer_rejects_parts_that_do_not_match(parts):
 
 
 def test_transfer_table_of_a_part_takes_its_own_errors():
-    errors = bench.transfer_errors(bench.TRANSFER_PARTS['large'])
+    errors = bench.transfer_errors((100, 1000))
     ref_rises, fb_rises = bench.transfer_rises(errors, 0.0)
     stop = ref_rises[-1] + bench.PERIOD
     t, ref = pulses(ref_rises, bench.PERIOD / 2, stop)
     _, fb = pulses(fb_rises, bench.PERIOD / 2, stop)
     run = {'time': t, 'v(ref)': ref, 'v(fb)': fb, 'i(vprobe)': np.zeros_like(t)}
     table = bench.transfer_table(run, VDD, 40e-6, errors)
-    assert table['error_s'] == pytest.approx([-1000e-12, -500e-12, 500e-12, 1000e-12], abs=0.05e-12)
+    assert table['error_s'] == pytest.approx([-1000e-12, -100e-12, 100e-12, 1000e-12], abs=0.05e-12)
     with pytest.raises(ValueError):
         bench.transfer_table(run, VDD, 40e-6)
 
@@ -792,7 +792,7 @@ def test_transfer_runs_keep_each_n_with_its_own_runs(monkeypatch):
         assert transfer['error_s'] == sorted(bench.transfer_errors())
         assert transfer['charge_c'] == pytest.approx([units[bench.MODULUS[nsel]] * error
                                                       for error in transfer['error_s']])
-        name = f'transfer_n{bench.MODULUS[nsel]}_small'
+        name = f'transfer_n{bench.MODULUS[nsel]}_all'
         assert f'.ic v(vctrl)={0.6 + 0.2 * nsel:.6g} v(xlpf.c1top)={0.6 + 0.2 * nsel:.6g}' in decks[name]
 
 
