@@ -24,9 +24,14 @@ SETTLING_BLOCKS = ("transistor pfd, cp, ota, lpf, bias, iref and clkout; ring an
 SETTLING_STEP = 100e-12
 TRANSISTOR_BLOCKS = "every block on transistors"
 
+# at 25 ps the divider's simulated delay moves with the time grid, and at ff the closed run's error
+# wandered 6.08 ps over its last ten cycles; at 10 ps it held within 1.03 ps, at 1.6 times the CPU
+CLOSED_STEP = 10e-12
+
 # reference edges before the phase step, the last ten of them give the static phase once they
-# hold within STATIC_SPAN, so the run leaves six cycles for its start at the model's static phase
-STEP_INDEX = 16
+# hold within STATIC_SPAN. at 16 the ss run still moved over its last ten (2.89 ps); at 24 it held
+# within 0.16 ps from cycle 5
+STEP_INDEX = 24
 STEP = 600e-12
 STATIC_SPAN = 2e-12
 STATIC_CYCLES = 10
@@ -692,7 +697,7 @@ def main():
     parser.add_argument("--nsel", type=int, default=2)
     parser.add_argument("--duration", type=float, default=6e-6, help="length of the full run")
     parser.add_argument("--start-error", type=float, default=1.0e-9)
-    parser.add_argument("--step", type=float, default=25e-12, help="largest time step of the closed runs")
+    parser.add_argument("--step", type=float, default=CLOSED_STEP, help="largest time step of the closed runs")
     parser.add_argument("--trim", type=int, help="pump trim code in place of the calibration's")
     args = parser.parse_args()
 

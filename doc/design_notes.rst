@@ -531,6 +531,9 @@ Synchroniser powering up set
 Counter reset stored a one in every flop
    The ``divm`` flip-flops cleared their masters with the same NOR as their slaves, as the ``clkout`` synchroniser once did. div2's second stage is dynamic, so a ring stopped high in reset can leave div2's output high, which holds the counter's slaves open. In the ``held`` run of the ``div`` bench (ring stopped high, div2's dynamic node starting low, rst released before the ring starts) div2's output sat at 1.23 V, rst falling loaded a one into all four flops, and fb rose 0.26 ns after the release, before any ring edge (tt). Each master is now a NAND on the reset's complement. In the same run fb first rises on the eighth ring edge after the ring starts. fb_delay_ps fell by 2 ps at tt and the other figures of the bench held within 0.1 %.
 
+Counter reset one clock before fb rises
+   The counter's reset state was q0 to q3 all low, so fb first rose on the fourth counter clock, the seventh ring edge after the release. The loop is released in phase only if that first edge follows the reference edge that the detector already holds by no more than the divider's delay (see Loop released at an arbitrary phase). Flops 0 to 2 now set in reset: each master is a NOR with rst and each slave a NAND on the reset's complement, so a slave held open by a stopped counter clock still agrees with its master, as the note above requires. Flop 3 still clears. The state 1110 lies in every modulus's count one clock before q3 rises, so fb first rises on the first counter clock after the release. In the ``div`` bench fb first rose on the first ring edge after the release at tt, ss and ff, and in the ``held`` run, where the ring's first edge takes div2's output low, on the second; every modulus, speed, power-up and recovery row held, and fb_delay_ps read 621.31, 831.11 and 484.17 ps (``signoff sim signoff/aurtx.toml div --corner X`` by hand, schematic).
+
 Buffer amplifier
 ----------------
 
@@ -677,6 +680,9 @@ Transistor run started at the model's static phase
 
    At ss (N = 16, band 1, code 10) the model settled at -44.60 ps. The transistor error ran from -49.3 to -52.9 ps over the first three cycles, then rose to -34.2 ps and held within 0.3 ps from cycle 10, so the last ten cycles spread 2.89 ps and the model stood 10.1 ps from the transistor loop. At ff (N = 16, band 8) the model settled at -11.01 ps and the transistor error wandered between -4.5 and -21.3 ps over the 16 cycles, 8.34 ps over the last ten, with no trend. The ss run would settle with a few more cycles, or with a model closer to the transistors at ss; the wander at ff was not traced. Both runs were made on their own on the working tree that became f2d5c8d. A run that has not settled first failed the whole bench, so that every loop row at that corner went unmeasured. The bench now prints the mean of the ten cycles whatever their spread, and the project row ``loop_static_settled`` holds the spread within 2 ps, so it is that row which fails, and it stands on the pending list with ``model_static_phase`` at ss.
 
+Step at cycle 24 and a 10 ps limit in the closed runs
+   The ss and ff runs were made again on the committed fits of ``make fits`` (trim code 10 at ss and 5 at ff, N = 16), with the phase step at cycle 24 instead of 16 (``signoff sim`` of the loop bench with the fit read from the committed file, run by hand on the working tree of this change, schematic with the extracted pfdcp cell). At ss with a 25 ps limit the error ran -45.18, -47.29 and -46.29 ps over the first three cycles, rose to -34.12 ps by cycle 8 and then held within 0.16 ps from cycle 5 of the last ten, so ``loop_static_phase`` read -34.32 ps settled; the model settled at -44.64 ps, 10.32 ps away, against the 10 ps of ``model_static_phase``. At ff with a 25 ps limit the last ten cycles spread 6.08 ps between -5.69 and -11.77 ps with no trend, the divider's numerical jitter of the note above. With a 10 ps limit the same ff run fell smoothly from -19.58 ps to -6.22 ps and held within 1.03 ps from cycle 9, reading -6.51 ps against the model's -11.01 ps, 4.49 ps apart. The 10 ps run took 1009 s of processor time for the closed run and 156 s for the held ring, against 642 and 99 s at 25 ps, and the bench 1181 s of wall time against 757 s without its characterisation. The loop bench now steps at cycle 24 and runs its held ring and its closed run at 10 ps; the settling run keeps 100 ps. At ss the model still stands 10.32 ps from the transistor loop, and ``model_static_phase`` stays on the pending list there; its attempts are the start state moved to the fitted ring's frequency, the settling run's state carried over, the transfer characterised with the ``divm`` stage at each N's lock voltage and the start at the model's static phase (the notes above).
+
 Controller
 ----------
 
@@ -719,6 +725,8 @@ Loop released at an arbitrary phase
    Two ways of moving that first lag were tried in the model and rejected. A divider released on the reference's falling edge, or one whose first edge comes after a whole count of N, lands the first fb edge near the next reference edge but on either side of it. When it lands early, it clears the UP left by the reference edge while fb was stopped, and the next reference edge then pairs with the fb edge a period later. The whole-count divider read 19.26, 19.70 and 19.04 ns this way. The first fb edge must land after the reference edge that the detector already holds.
 
    The remaining fix lies in the divider's reset state. A ``divm`` reset state one counter clock before q3 rises would put the first fb edge on the first or second ring edge after the release. In the model this gives 9.86, 7.48 and 2.72 ns (first ring edge) and 9.93, 7.58 and 3.78 ns (second) at tt, ss and ff with the calibrated trim. The worst is then the pull-in from the frequency error of the searched band (N = 16, band 3 at tt, 10.2 % fast). The figure at tt stands 0.1 ns from the limit, so a search that ends on the band nearest the target would also be needed for margin.
+
+   That reset state is now built (see Counter reset one clock before fb rises), and the model's first fb edge comes on the first ring edge after the release, as the ``div`` bench reads. On the fits of ``make fits`` with the calibrated trim, ``model.rows.pull_in_error`` reads 10.52, 8.33 and 2.90 ns at tt, ss and ff (run by hand, model), and an edge is lost at 20 ns. The worst start at tt is N = 16 in band 3 at phase 0, whose error peaks at cycle 14 in the pull-in from the band's 10.2 % at the preset voltage; at ss it is N = 12 in band 3 and at ff N = 14 in band 10. The row's 10 ns is missed at tt by 0.52 ns after three attempts: the restart at the release (11.76 ns on those fits), the whole-count or falling-edge release (19.26 ns) and the reset state (10.52 ns). The frequency error of the searched band is what is left. A search that ends on the band nearest the target, rather than on the slowest band still at or above it, was tried in the model only, with ``model.rows.search_bands`` replaced by one that keeps the nearer of that band and the next slower one, and both where they lie within two counts of each other (a script of the model run by hand on the committed fits, not kept, model). It takes the pull-in error to 6.03, 4.91 and 4.31 ns at tt, ss and ff, but the slower bands lock above the preset voltage, up to 1.01 V, while the calibration counts between the preset and the second level below it, so the search points' narrowest bandwidth falls to 1.129 MHz at tt and 1.085 MHz at ss against the 1.2 MHz of ``bandwidth_search_min``, with the least margin 62.37, 61.28 and 60.73 degrees. It would also add one count window, about 1.5 us, to the lock time. It is not built: the bandwidth rows are met today and the pull-in row misses by 0.52 ns, and a calibration that counts on both sides of the preset would have to come with it. The row stays on the pending list.
 
 Lock window counted from the release rather than from the edge into acquire
    The logic bench's scenario ``divider_restart_into_acquire`` first held that no lock may come within four lock windows of the divider's release. Around the ss fit at N = 16 the lock came 2.54 us after the release, one reference cycle short of four windows. The lock detector is enabled from the first cycle of acquire, and the cycle in which the divider is held is that first cycle, so its first window opens one reference cycle before the release. The lock at 2.54 us is therefore four whole windows after the edge into acquire, each counting exactly 32 fb edges, and the scenario now counts its four windows from that edge.
@@ -806,6 +814,15 @@ Sign-off over 60 minutes
    The transistor run's new start cost the static phase reading its settling. The model's static phase at lock is -37.2, -69.1 and -19.4 ps at tt, ss and ff, far from the transistor loop's own, and the error still moved over the ten cycles before the step, from -44.5 to -1.5 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff (CI run of 123babf). The row read -16.96, -44.73 and -16.18 ps and the goal 139.1 ps, against -17.47, -15.19 and -7.73 ps and 111.9 ps in the CI run of e2d555c, where the same run started from the settling run's lock and its error stood flat after the first cycle. The start is to come from a static phase that the fit gets right, or the run is to read the row only once its error has settled; a longer run before the step costs 19 to 26 s of CPU a cycle (CI run of 123babf). The item stands on the pending list.
 
    A first ``make -j8 crossings`` ran at the lowest priority beside the CI run of 123babf, and its vco and pfd runs reached the sign-off's time-outs of 45 and 30 minutes of wall time and printed no figures. The eight runs were made again at normal priority once that CI run had ended, and all 24 runs printed their figures (the crossings page, on a58e038). Crossing runs are not started beside a CI run.
+
+Closed run made twice
+   Each loop bench ran its transistor run twice: once beside the settling run and once more after it, with the same start, and printed the second. The second call was left behind when the run was moved beside the settling run (f2d5c8d). It cost about 12 minutes of wall time a corner at the end of the bench, on the spec stage's longest path, in the CI run of 06f3fc6, which took 116 minutes. The second call is removed, and the printed run is the one made beside the settling run.
+
+Settling run with the fitted clocks held low
+   In the CI run of 06f3fc6 the settling run took 1626, 2767 and 1698 s of processor time at tt, ss and ff, the largest share of the loop bench after its characterisation, and 922 s at tt when run alone (working tree of f2d5c8d). Its fitted divider reads the ring's phase, not its output, so the fitted ring's 800 MHz wave and div2's 400 MHz wave loaded only the gated output and div2's input stage, and they alone held the step to 25 ps. Both outputs are now held low, as the ring's are in the settling run with ``clk_en`` low, and the run takes a 100 ps limit, which follows the reference and pump edges. The tt settling deck of that CI run, rerun alone with the sign-off's ngspice settings, took 294 s and read a start error of 844.5 ps, a wander of 0.339 ps, a static phase of -4.40 ps, no slips and a lock voltage of 0.88668 V, against 845.3 ps, 0.087 ps, -2.71 ps, no slips and 0.88668 V in the CI run. With the waves kept and a 50 ps limit the same deck took 824 s. The settling run's static phase is not the transistor loop's and is held by no row; the lock rows hold its wander within 10 ps.
+
+Ring frequency moved by the step limit
+   The transistor ring at ff ran at 799.942 MHz at 0.87713 V with a 25 ps step limit and at 801.558 MHz with 10 ps (held run of the CI run of 06f3fc6, rerun with the sign-off's ngspice settings, which reproduce it exactly; a hand run without them read the ring 0.1 % faster). The trapezoidal rule slows the ring by about 0.2 % at 25 ps, that is about 3 mV of vctrl. The held runs that set the transistor run's start therefore take the same step limit as the transistor run.
 
 pfdcp bench past its 30-minute time-out
    In the project CI run of 97d8bc4 every run of the ``pfdcp`` bench in ``signoff/pfdcp.toml`` passed the sign-off's default 30 minutes of wall time and gave no value, so that configuration ended in SIGNOFF FAIL, where its spec stage had taken 27.1 minutes in the CI run of 21f689e on this machine. Alone at tt the bench took 7.0 minutes of wall time and 13.7 of CPU for its two cases (tt and tt at -40 C), 6 minutes of it in the transfer run (``signoff sim signoff/pfdcp.toml pfdcp --corner tt`` by hand on 97d8bc4, extracted cell); in CI it shares the cores with the loop benches. Both configurations now give the bench 60 minutes a run. The transfer run was not cut, since its error steps and settling cycles set the cell's figures.
@@ -944,6 +961,35 @@ The detector's inputs stood 1.5 ps apart after the skew was taken off
 
 The characterisation takes longer
    Three transfers of 17 points each cost more than the one of 13 points. At tt the characterisation took 205 s of wall time and 664 s of ngspice processor time before, and 518 s and 1589 s with three parts for each N. Twelve parts, the longest first, fill three rounds of the bench's four ngspice workers, and the characterisation then took 371 s and 1339 s at tt and 541 s and 1761 s at ss, with other benches running beside it on the same machine.
+
+One transfer run for each N, without the 500 ps point
+   The transfer's lead-ins and its 500 ps point cost time but add nothing that the loop analysis reads. On the fits of the previous commit the charge at 500 ps lay within 1.79 % of the line from the 200 ps point to the 1 ns point at ff and within 0.81 % at tt and ss, while that line misses the 200 ps point by up to 16 % at ff, where the charge bends between 100 and 200 ps, so the 200 ps point stays. Each N's transfer now runs in one part, zero error and the small errors first, with errors of 5, 10, 20, 50, 100, 200 and 1000 ps of both signs, and still two settling cycles a point, since one settling cycle passed the repeat check but read the bandwidth at tt 1.4 % lower. ``make fits`` on this tree took 502 s of wall time at ss and 549 s at ff with the three corners side by side on the 8 cores. Against the fits of the previous commit the model bench's figures moved by at most 0.05 degrees of margin, 0.6 % of bandwidth and 0.2 ps of static phase at every corner (``model.rows`` on both sets of fits, run by hand, model):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - least margin (deg)
+        - bandwidth over every lock point (MHz)
+        - search points' margin (deg)
+        - search points' bandwidth (MHz)
+      * - tt
+        - 60.10, now 60.13
+        - 0.9091 to 1.878, now 0.9098 to 1.8736
+        - 61.64, now 61.64
+        - 1.2501 to 1.5885, now 1.2500 to 1.5882
+      * - ss
+        - 57.52, now 57.49
+        - 0.9798 to 1.9209, now 0.9820 to 1.9250
+        - 60.37, now 60.33
+        - 1.3404 to 1.5980, now 1.3433 to 1.6036
+      * - ff
+        - 59.22, now 59.19
+        - 1.0506 to 1.8129, now 1.0470 to 1.8190
+        - 60.80, now 60.82
+        - 1.3341 to 1.5369, now 1.3417 to 1.5330
+
+   The search points' static phases on the new fits are -25.1, -22.1 and -16.0 ps at tt, -39.8, -43.5 and -44.6 ps at ss and -15.2, -11.4 and -11.0 ps at ff for N = 12, 14 and 16.
 
 Layout
 ------
