@@ -275,7 +275,7 @@ The search is a successive approximation over the four band bits. Each trial wai
 
 The calibration sets the pump's trim so that the loop's gain, Icp Kvco / N, holds near one value over corners, bands and N. It waits 4 cycles and counts fb edges over 12 N reference cycles with the C1 node preset at 0.486 VDD. It then raises ``level``, waits 24 cycles for the filter to settle at about 0.30 VDD, and counts again over 12 N cycles. The first count less the second is D. Since the window is proportional to N, D measures the ring's gain in the found band alone, and the pump's share of N is left to nsel. The controller then lowers ``level`` and, in the 34 cycles in which the filter returns to the first level, raises the code from 0 by repeated addition to the code at which D x (8 + code) lies nearest 464. Where the nearest code would lie below 0 or above 31, the code stops at 0 or 31 and the trim clamp bit of status is set, and a D of zero or less gives code 31 with the bit set. A calibration whose code is not clamped clears the bit. The code reaches the ``trim`` pins at the end of the calibration and holds until the next one. A lost reference starts the measurement again from the first level, whose count then waits 24 cycles of settling.
 
-At every edge into acquire, from calibrate and from run, ``div_rst`` and ``hold`` are high for one reference cycle and fall just after the next reference edge. The divider therefore restarts on a reference edge, and its first fb edge comes seven ring periods plus the divider's delay after that edge. The reference edge that came while fb was stopped has already set UP, so the first pair at the detector is a lag and never a lead.
+At every edge into acquire, from calibrate and from run, ``div_rst`` and ``hold`` are high for one reference cycle and fall just after the next reference edge. The divider therefore restarts on a reference edge, and its reset state puts its first fb edge on the first ring rising edge after that edge, plus the divider's delay. The reference edge that came while fb was stopped has already set UP, so the first pair at the detector is a lag and never a lead.
 
 Lock is set after four consecutive windows of 32 reference cycles that each hold exactly 32 fb edges, so it takes at least 2.6 us of acquire. In run, lock drops on a window that is off by two or on a running count of fb edges less reference edges that moves by two from its value at lock, so a steady frequency error of a few percent is caught. ``clk_en`` falls on the same edge that drops lock. The gate opens and closes on the ring clock behind its synchroniser, and the delays are given in the gate events below.
 

@@ -125,9 +125,9 @@ nsel, band and override are shadow fields. They reach the pins in preset, one re
 | run | while locked | `clk_en` high | acquire on loss of reference, preset when lock drops |
 | fail | until enable is cleared or a write | `cal_fail` high | preset on a write or restart |
 
-The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. The calibration then counts fb edges over 12 N reference cycles with the filter preset at 0.486 VDD and again at 0.30 VDD, and takes the difference D, which measures the ring's gain in the found band alone since the window scales with N. It raises the trim code from 0 by repeated addition to the code at which D (8 + code) lies nearest 464, and flags a code clamped at 0 or 31. The pump current stays proportional to N through nsel, so the loop's gain holds near one value over corners, bands and N. At the edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge, so the first fb edge comes seven ring periods and the divider's delay after it, whatever the divider's phase was in the search. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor counts reference edges in a 6-bit Gray code, samples the count on `fb_clk` and flags a lost reference after five fb cycles in which the count stands still; it clears the flag after 32 fb cycles that each saw the count move, so after 32 returned edges or more. It runs in every state from bias on, since the filter is preset from bias on and the ring runs near its preset frequency: the count cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects, band 15 at the preset voltage at ss over N = 16, is 16.6 MHz, while five quiet samples need fb above four times the reference, and the fastest, band 0 at ff over N = 12, is 2.9 times (fits made by `make fits`). `pd` clears it, since the ring stops. A reference that stops in the four cycles of `div_rst` at the start of preset stops fb with it, so that stop raises no flag: the controller waits in preset with `hold` and `preset` high. While the flag is set, `lock` is forced low, the gate closes and `hold` rises; in search the trial restarts and its count is taken only if the flag has not risen by the cycle after the count ends, since the flag reaches the reference domain two edges after the reference returns.
+The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. The calibration then counts fb edges over 12 N reference cycles with the filter preset at 0.486 VDD and again at 0.30 VDD, and takes the difference D, which measures the ring's gain in the found band alone since the window scales with N. It raises the trim code from 0 by repeated addition to the code at which D (8 + code) lies nearest 464, and flags a code clamped at 0 or 31. The pump current stays proportional to N through nsel, so the loop's gain holds near one value over corners, bands and N. At the edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge, and the divider's reset state puts its first fb edge on the ring's first rising edge after the release, plus the divider's delay, whatever the divider's phase was in the search. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor counts reference edges in a 6-bit Gray code, samples the count on `fb_clk` and flags a lost reference after five fb cycles in which the count stands still; it clears the flag after 32 fb cycles that each saw the count move, so after 32 returned edges or more. It runs in every state from bias on, since the filter is preset from bias on and the ring runs near its preset frequency: the count cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects, band 15 at the preset voltage at ss over N = 16, is 16.6 MHz, while five quiet samples need fb above four times the reference, and the fastest, band 0 at ff over N = 12, is 2.9 times (fits made by `make fits`). `pd` clears it, since the ring stops. A reference that stops in the four cycles of `div_rst` at the start of preset stops fb with it, so that stop raises no flag: the controller waits in preset with `hold` and `preset` high. While the flag is set, `lock` is forced low, the gate closes and `hold` rises; in search the trial restarts and its count is taken only if the flag has not risen by the cycle after the count ends, since the flag reaches the reference domain two edges after the reference returns.
 
-The `logic` bench closes the controller's RTL in Icarus Verilog around the edge-by-edge model, cycle by cycle through cocotb, and runs its 43 scenarios around each of the three committed fits that `make fits` made at tt, ss and ff, so `logic_scenarios` counts 129 runs and `logic_failures` the failures over all of them. The scenarios are the cold start at each N; fb with a duty cycle of 40 and 60 % and with a skew of ±500 ps; the reference stopped in run, bias, preset, fail and at eight points of the search; a reset during the search; a search that cannot succeed, near 0.96 and 0.6 of the target; an acquisition that times out twice; nsel, band, override and restart written in search, acquire and run; a steady frequency error after lock; refused nsel = 3 writes; enable cleared in run; the calibration at each N, whose code must be one that the model's twin (`model/calibration.py`) gives for the count read; a ring gain of 0.15 and 4 times the fit's, which clamp the code at 31 and 0 and set the flag; the reference stopped at four points of the calibration; and the divider's restart into acquire at N = 12 and 16, whose first fb edge must come seven ring periods and the divider's delay after the release, with no loss of reference and no lock within four windows of the edge into acquire. Rules checked at every reference edge in every scenario fail, among others, `clk_en` high without lock, a band or nsel change with the gate open or with `hold` low, and a flag with lock or `clk_en` high. Each fit names the sources it was made from, and a test fails when one is stale. The bench also runs the Icarus reset test, which counts unknown output bits after reset.
+The `logic` bench closes the controller's RTL in Icarus Verilog around the edge-by-edge model, cycle by cycle through cocotb, and runs its 43 scenarios around each of the three committed fits that `make fits` made at tt, ss and ff, so `logic_scenarios` counts 129 runs and `logic_failures` the failures over all of them. The scenarios are the cold start at each N; fb with a duty cycle of 40 and 60 % and with a skew of ±500 ps; the reference stopped in run, bias, preset, fail and at eight points of the search; a reset during the search; a search that cannot succeed, near 0.96 and 0.6 of the target; an acquisition that times out twice; nsel, band, override and restart written in search, acquire and run; a steady frequency error after lock; refused nsel = 3 writes; enable cleared in run; the calibration at each N, whose code must be one that the model's twin (`model/calibration.py`) gives for the count read; a ring gain of 0.15 and 4 times the fit's, which clamp the code at 31 and 0 and set the flag; the reference stopped at four points of the calibration; and the divider's restart into acquire at N = 12 and 16, whose first fb edge must come within one ring period and the divider's delay after the release, with no loss of reference and no lock within four windows of the edge into acquire. Rules checked at every reference edge in every scenario fail, among others, `clk_en` high without lock, a band or nsel change with the gate open or with `hold` low, and a flag with lock or `clk_en` high. Each fit names the sources it was made from, and a test fails when one is stale. The bench also runs the Icarus reset test, which counts unknown output bits after reset.
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd by one script, `flow/run.sh`, with its configuration in `flow/config.mk` and its constraints in `flow/aurtx_ctrl.sdc`. The RTL is read through slang. ref_clk is timed at 20 ns and fb_clk at 5.6 ns, the ring's fastest band 0 at ff (2132 MHz with vctrl at the supply, `vco` bench) over the smallest N. In lock fb_clk runs at 50 MHz with its rising edge on that of ref_clk, so a second clock on the fb_clk port times every crossing launched on a falling edge as a half-cycle path against ref_clk, while the fastest fb_clk is asynchronous to ref_clk. The `flow` bench runs the flow and times the routed netlist with its extracted parasitics at the slow corner (ss, 1.60 V, −40 C, the slowest hd Liberty at a supply below 1.71 V) and the fast corner (ff, 1.95 V, −40 C), each loaded alone, with a 5 % derate.
 
