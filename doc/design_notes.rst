@@ -683,6 +683,39 @@ Transistor run started at the model's static phase
 Step at cycle 24 and a 10 ps limit in the closed runs
    The ss and ff runs were made again on the committed fits of ``make fits`` (trim code 10 at ss and 5 at ff, N = 16), with the phase step at cycle 24 instead of 16 (``signoff sim`` of the loop bench with the fit read from the committed file, run by hand on the working tree of this change, schematic with the extracted pfdcp cell). At ss with a 25 ps limit the error ran -45.18, -47.29 and -46.29 ps over the first three cycles, rose to -34.12 ps by cycle 8 and then held within 0.16 ps from cycle 5 of the last ten, so ``loop_static_phase`` read -34.32 ps settled; the model settled at -44.64 ps, 10.32 ps away, against the 10 ps of ``model_static_phase``. At ff with a 25 ps limit the last ten cycles spread 6.08 ps between -5.69 and -11.77 ps with no trend, the divider's numerical jitter of the note above. With a 10 ps limit the same ff run fell smoothly from -19.58 ps to -6.22 ps and held within 1.03 ps from cycle 9, reading -6.51 ps against the model's -11.01 ps, 4.49 ps apart. The 10 ps run took 1009 s of processor time for the closed run and 156 s for the held ring, against 642 and 99 s at 25 ps, and the bench 1181 s of wall time against 757 s without its characterisation. The loop bench now steps at cycle 24 and runs its held ring and its closed run at 10 ps; the settling run keeps 100 ps. At ss the model still stands 10.32 ps from the transistor loop, and ``model_static_phase`` stays on the pending list there; its attempts are the start state moved to the fitted ring's frequency, the settling run's state carried over, the transfer characterised with the ``divm`` stage at each N's lock voltage and the start at the model's static phase (the notes above).
 
+The static phase moves with the time step
+   In the CI run of 09f0e09, with the closed runs at 10 ps, the loop bench read (schematic with the extracted pfdcp cell):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - last ten cycles before the step (ps)
+        - spread (ps)
+        - ``loop_static_phase`` (ps)
+        - model (ps)
+        - ``model_static_phase`` (ps)
+      * - tt (band 4, code 6)
+        - -18.10 falling steadily to -22.21
+        - 3.64
+        - -20.32
+        - -16.02
+        - 4.30
+      * - ss (band 1, code 10)
+        - -25.11 to -26.77
+        - 1.61
+        - -26.04
+        - -44.64
+        - -18.59
+      * - ff (band 8, code 5)
+        - -6.22 to -7.26
+        - 1.03
+        - -6.51
+        - -11.01
+        - -4.49
+
+   At ss the same start read -34.32 ps with a 25 ps step (the note above), so the transistor loop's static phase at ss moves by 8.3 ps between a 25 and a 10 ps step, about the width of the ``model_static_phase`` row; the characterisation's transfer runs at a 100 ps limit with ``trtol=1``. At tt and ss the error was still moving by 0.2 to 0.4 ps a cycle at the step, so the start found from the held ring at 10 ps does not sit on the loop's own lock either; at tt the 25 ps run of the note Transistor run started at the model's static phase held within 1.47 ps. The 10 ps step met ``loop_static_settled`` only at ff, where the 25 ps step missed it, and cost 1672, 1631 and 1602 s of processor time in the closed runs and 430, 414 and 438 s in the held rings at tt, ss and ff, with the loop bench taking 66.5, 63.0 and 66.4 minutes of wall time. Neither step meets both static rows at every corner. Both rows stay on the pending list; the next attempt is a transfer characterised at the closed run's own step, so that model and transistors share their numerical offset.
+
 Controller
 ----------
 
@@ -929,6 +962,15 @@ The count sees Kvco but not the pump current
 
 Target set on the remade fits
    The figures above held R1 at 9.3 kOhm at every corner. In the fits of ``make fits`` R1 follows the resistor corner (9.34, 11.18 and 7.80 kOhm at tt, ss and ff), as the pump's reference resistor does, so Icp R1 and with it the bandwidth hold far better over the corners than the pump current alone. On those fits with a target of 504 the search points ran from 1.328 to 1.770 MHz, inside both bandwidth rows, but the least margin at the search points was 58.90 degrees at ss, N = 12 and code 19, against the ``phase_margin_search`` row's 60. At ss the zero sits at 0.22 MHz, so 1.77 MHz lies eight times above it, past the margin's peak at five times. Targets of 480, 464, 450 and 440 gave 1.250 to 1.655 MHz with 59.90 degrees, 1.250 to 1.598 MHz with 60.37 degrees, 1.168 to 1.598 MHz and 1.168 to 1.528 MHz over the three corners (the model twin and the loop analysis on the committed fits, run by hand). The target is 464 in ``rtl/gain_cal.sv`` and ``model/calibration.py``, and the model bench run on its own at tt then read 1.250 to 1.589 MHz and 61.64 degrees at the search points, and 0.909 to 1.878 MHz and 60.10 degrees over every lock point. The fix named above, a count that takes in the pump, was not needed and is not built.
+
+The calibrated loop at the crossings
+   The model bench, with its own characterisation, was run at the four crossings (``make -j8 crossings`` on c89b280, the crossings page, model with the extracted pfdcp cell). The lock time held within 22.77 us and the pull-in error within 8.03 ns at every crossing, and ``filter_c_ratio`` read 23.76 to 24.27. Three cases miss rows that tt, ss and ff meet:
+
+   - At ss and -40 C and at ss with low resistors and 125 C, the lock points at the top of the control range, N = 16 in band 2 at 1.259 V and in band 4 at 1.262 V, read 0.661 and 0.664 MHz against the 0.7 MHz of ``bandwidth_min``, and the second 53.98 degrees against the 55 of ``phase_margin``. There the ring's gain falls, and the calibration, which counts in the band that the search finds between 0.30 VDD and the preset, chooses codes 6 and 14 for bands that the search does not end on from the preset. The search points themselves read 1.115 to 1.373 MHz and 62.42 degrees at ss and -40 C, so ``bandwidth_search_min`` misses there by 0.085 MHz, at N = 12 in band 3, where the detector's gain is 1.056 against 1.14 to 1.2 at the three corners.
+   - At ff, 1.71 V and 125 C the detector's gain beside its static phase reads 1.55 to 2.06 times Icp, the kink of the note Kink in the detector transfer at ff, 1.71 V and 125 C. The count holds Kvco and not the detector's gain, so the search points run from 1.813 to 2.782 MHz with 55.54 degrees at N = 14 in band 8, against the 1.8 MHz and 60 degrees of the project's search rows; the specification's 3 MHz and 55 degrees still hold.
+   - The jitter meets its 15 ps at every crossing, and its 10 ps stretch is missed at ss and -40 C (13.48 ps) and at ff with high resistors and -40 C (12.97 ps).
+
+   Nothing has been changed for these yet; they stand on the pending list as ``model_crossings``. A detector without the kink would mend the second, and a calibration that reads the gain on both sides of the preset the first.
 
 Characterisation
 ----------------

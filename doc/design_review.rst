@@ -194,7 +194,7 @@ Review of the controller, the model and the drawn cell
 Review of the redrawn detector and the loop designed again
 ----------------------------------------------------------
 
-The findings F1 to F5 of this review are built. Where a row is still missed, its item stands on the pending list, and this table says so. Figures are model figures from the model bench run on its own at tt and from the project's loop analysis on the fits of ``make fits`` at ss and ff, and the loop figures from the loop bench run on its own at each corner, all on the blocks of f2d5c8d, unless the cell names another run.
+The findings F1 to F5 of this review are built. Where a row is still missed, its item stands on the pending list, and this table says so. Figures come from the CI run of 09f0e09 (``signoff run signoff/aurtx.toml`` from ``.ci/run`` in a clean clone, which ended in SIGNOFF OPEN): model figures from its model bench and loop figures from its loop bench at each corner, schematic with the extracted pfdcp cell, unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -209,26 +209,26 @@ The findings F1 to F5 of this review are built. Where a row is still missed, its
      - C2 is C1/34, where the specification states C1/24.
      - serious
      - C1 is 24 units of 2.37 pF, and C2 is drawn at 2.24 pF so that with the vctrl wire and the pump's and ring's loads it makes C1/24. R1 is 9.31 kOhm, derived with the loop's gain calibrated, and the zero stays at 0.30 MHz.
-     - Project row ``filter_c_ratio`` (23 to 25) on the fitted C1/C2, 24.02, 24.11 and 23.93 at tt, ss and ff (``make fits``).
+     - Project row ``filter_c_ratio`` (23 to 25) on the fitted C1/C2, 24.02, 24.11 and 23.94 at tt, ss and ff, and 23.76 to 24.27 at the four crossings (``make crossings`` on c89b280).
    * - F2
      - Margin and bandwidth used the transfer's chord from -20 to +20 ps, a gain that no loop runs at.
      - serious
      - The loop analysis reads each lock point at the transfer's local slope over 5 ps on each side of its settled static phase. The controller measures the ring's gain in the found band from fb counts at two preset levels and trims the pump current, so the loop's gain holds near one value, and the model evaluates every lock point at the code that the calibration chooses there.
-     - ``model`` bench: least margin 60.10, 57.52 and 59.22 degrees and bandwidth 0.909 to 1.878, 0.980 to 1.921 and 1.051 to 1.813 MHz at tt, ss and ff. At the search points 1.250 to 1.589, 1.340 to 1.598 and 1.334 to 1.537 MHz with 61.64, 60.37 and 60.80 degrees, held by the project rows ``bandwidth_search_min``, ``bandwidth_search_max`` and ``phase_margin_search``. ``tests/test_model_rows.py`` checks a kinked transfer on each side. The planted fault ``iref_trim_reversed`` reverses the trim and must fail ``bandwidth_max``.
+     - ``model`` bench: least margin 60.13, 57.49 and 59.19 degrees and bandwidth 0.910 to 1.874, 0.982 to 1.925 and 1.047 to 1.819 MHz at tt, ss and ff. At the search points 1.250 to 1.588, 1.343 to 1.604 and 1.342 to 1.533 MHz with 61.64, 60.33 and 60.82 degrees, held by the project rows ``bandwidth_search_min``, ``bandwidth_search_max`` and ``phase_margin_search``. ``tests/test_model_rows.py`` checks a kinked transfer on each side. The planted fault ``iref_trim_reversed`` reverses the trim and failed ``bandwidth_max`` in the fault stage. At the crossings the search rows are missed at ss and -40 C and at ff, 1.71 V and 125 C, and ``bandwidth_min`` and ``phase_margin`` at two ss crossings (pending item ``model_crossings``).
    * - F3
      - The model's transfer is characterised with kit inverters driving fb at N = 16 and 0.875 V, not the loop's divm stage at each N's lock voltage.
      - serious
-     - The characterisation drives fb through a copy of the ``divm`` output stage and measures one transfer for each N at the lock voltage of the band that the search finds, with errors of 0, 5, 10, 20 and 50 ps and on to 1 ns of each sign. The model and the loop analysis take each N's own transfer.
-     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): at tt the model settles at -16.02 ps and the transistor loop at -18.03 ps, 2.01 ps apart. At ss they stand 10.1 ps apart (-44.60 against about -34.2 ps), and the row is pending there.
+     - The characterisation drives fb through a copy of the ``divm`` output stage and measures one transfer for each N at the lock voltage of the band that the search finds, with errors of 0, 5, 10, 20, 50, 100 and 200 ps and 1 ns of each sign. The model and the loop analysis take each N's own transfer.
+     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): 4.30, -18.59 and -4.49 ps at tt, ss and ff with the closed runs at 10 ps. At ss a 25 ps step read 10.32 ps (run by hand), so the transistor figure there moves with the time step by about the row's width; the row is pending at ss.
    * - F4
      - ``loop_static_phase`` and the static phase goal read a pull-in transient.
      - serious
      - The transistor run starts at the vctrl where the held transistor ring runs at N times the reference and at the model's static phase, and the static phase is read only once ten cycles hold within 2 ps; the bench fails otherwise.
-     - ``loop`` bench and the project row ``loop_static_settled`` (the ten cycles within 2 ps): at tt the error held within 1.47 ps from cycle 5 and read -18.03 ps. At ss the ten cycles spread 2.89 ps and at ff 8.34 ps, so the row is missed there and pending. ``tests/test_loop_measure.py`` gives the reading a settled and a drifting sequence.
+     - ``loop`` bench and the project row ``loop_static_settled`` (the ten cycles within 2 ps), with the step now at cycle 24: the ten cycles spread 3.64, 1.61 and 1.03 ps at tt, ss and ff and read -20.32, -26.04 and -6.51 ps. At tt the error still fell by 0.4 ps a cycle, so the row is missed there and pending. ``tests/test_loop_measure.py`` gives the reading a settled and a drifting sequence.
    * - F5
      - The loop is released at an arbitrary phase.
      - moderate
-     - At every edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge.
-     - ``model`` bench over 24 release phases in every band that the search can end on and every N: 11.76 ns at tt (19.31 ns with the divider free), 11.54 and 11.69 ns at ss and ff. The project row ``pull_in_error`` (10 ns) is missed and pending, since the transistor divider's first edge after its reset comes on the seventh ring edge (design notes, Loop released at an arbitrary phase). The logic bench's scenario ``divider_restart_into_acquire`` checks the restart.
+     - At every edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge, and the divider's reset state 1110 puts its first fb edge on the first ring edge after the release.
+     - ``model`` bench over 24 release phases in every band that the search can end on and every N: 10.52, 8.33 and 2.90 ns at tt, ss and ff (19.31, 18.60 and 15.94 ns with the divider free), and 5.02 to 8.03 ns at the crossings. The project row ``pull_in_error`` (10 ns) is missed at tt by 0.52 ns and pending, with three attempts in the design notes (Loop released at an arbitrary phase); what is left is the pull-in from the searched band's frequency error. The ``div`` bench's ``divider_held_release`` row and the logic bench's scenario ``divider_restart_into_acquire`` check the first edge and the restart.
 
-Of the minor points, the model's preset resistance is now the filter divider's with the pass device's resistance, the gate bench takes its C2 from the filter's netlist, the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths, the filter fit carries the vctrl wire and the pump's and ring's loads, and the pump bench's nominal run reads a second cycle that the row ``pump_offset_repeat`` holds within 1 ps of the first (0.057 ps at tt). The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff, 1.71 V and 125 C); the cell is not redrawn (pending item ``detector_kink_ff_hot``). The loop rows have not been run at that crossing (pending item ``review_minor_points``).
+Of the minor points, the model's preset resistance is now the filter divider's with the pass device's resistance, the gate bench takes its C2 from the filter's netlist, the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths, the filter fit carries the vctrl wire and the pump's and ring's loads, and the pump bench's nominal run reads a second cycle that the row ``pump_offset_repeat`` holds within 1 ps of the first (0.056 ps at tt in the CI run of 09f0e09). The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff, 1.71 V and 125 C); the cell is not redrawn (pending item ``detector_kink_ff_hot``). The model bench has been run at that crossing (the crossings page), but the loop bench's transistor rows have not (pending item ``review_minor_points``).

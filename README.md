@@ -18,37 +18,40 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-The blocks, the controller and the model changed in f2d5c8d: the pump current is trimmed by a gain calibration in the controller, the filter is at C1/24 with R1 and C1 derived again, the detector's transfer is characterised with the divider's output stage at each N, and the divider restarts on a reference edge into acquire. The table and the paragraph below, the plots and the datasheet's generated figures still come from the CI run of 8842dff and describe the loop before that change. The figures of the changed loop, from its benches run one at a time, are in the table of the design review's section Review of the redrawn detector and the loop designed again, and in the design notes.
-
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 8842dff, which ran every bench at every corner on eight cores. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. The loop and model benches at one corner share one characterisation: the first to ask makes it, and the other reads it from `build/fits`, keyed by a digest of the netlist, the corner and the code. The datasheet gives the same figures row by row, generated from that run.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 09f0e09, which ran every bench at every corner on eight cores and ended in SIGNOFF OPEN; `.ci/run` took 93.0 minutes of wall time, past the 60 that CI allows (see below and the pending item `ci_time`). The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. The loop and model benches at one corner share one characterisation: the first to ask makes it, and the other reads it from `build/fits`, keyed by a digest of the netlist, the corner and the code. The datasheet gives the same figures row by row, generated from that run.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.84 | 0.93 | 0.69 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
-| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1039 | 1031 | loop settling run |
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.57 | 0.79 | 0.41 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1040 | 1031 | loop settling run |
 | ring cycles in each fb cycle, fb edges at each reference edge (`loop_count_low`, `loop_count_high`, `loop_fb_per_ref_low`, `loop_fb_per_ref_high`) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | loop transistor run: every block on transistors, extracted pfdcp |
 | correction against a 600 ps reference step has the right sign (`loop_correction_sign`) | 1 | 1 | 1 | 1 | loop transistor run |
 | cycles slipped from preset (`loop_cycle_slips`) | 0 | 0 | 0 | 0 | loop settling run |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −28.10 | −44.73 | −16.18 | loop transistor run |
-| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 20.08 | 31.47 | 13.83 | extracted pfdcp, pump |
-| static phase plus three pump sigmas (goal) | ≤ 150 ps | | 139.1 | | the two rows above, worst of each |
-| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.6 | 6.4 | 3.1 | model and loop transistor run |
-| detector gain, the extracted cell's charge over Icp between its smallest errors, about −20 to +20 ps (not a row; the loop rows read the local slope) | | 1.357 | 1.316 | 1.310 | model bench's characterisation |
-| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 57.87 | 61.19 | 57.52 | model, at the transfer's local slope on each side of each lock point's settled static phase |
-| loop bandwidth over every N and band (`bandwidth_min` at the lower local slope, `bandwidth_max` at the higher) | 0.7 to 3 MHz | 0.754 to 2.102 | 0.664 (missed, pending) to 1.493 | 1.061 to 2.616 | model, at the transfer's local slopes |
-| reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 12.3 | 11.7 | 12.3 | model with the RTL |
-| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`) | ≤ 15 ps | 9.32 | 10.23 | 9.18 | model (ISF and .noise), at each point's lower local slope |
-| reference spur (stretch) | ≤ −35 dBc | −75.5 | −74.1 | −79.7 | model |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −20.32 | −26.04 | −6.51 | loop transistor run, mean of the ten cycles before the step |
+| spread of those ten cycles (`loop_static_settled`, project row, missed at tt, pending) | ≤ 2 ps | 3.64 | 1.61 | 1.03 | loop transistor run |
+| model's static phase against the transistors' (`model_static_phase`, project row, missed at ss, pending) | ±10 ps | 4.30 | −18.59 | −4.49 | model and loop transistor run |
+| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 20.23 | 30.55 | 14.85 | extracted pfdcp, pump |
+| static phase plus three pump sigmas (goal) | ≤ 150 ps | | 117.7 | | the two rows above, worst of each |
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.6 | 3.8 | 2.3 | model and loop transistor run |
+| detector gain, the extracted cell's charge over Icp between its smallest errors at N = 16 (not a row; the loop rows read the local slope) | | 1.214 | 1.322 | 1.218 | model bench's characterisation |
+| fitted C1/C2 (`filter_c_ratio`, project row) | 23 to 25 | 24.02 | 24.11 | 23.94 | model bench's characterisation |
+| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 60.13 | 57.49 | 59.19 | model, at the calibrated trim and the transfer's local slope on each side of each lock point's settled static phase |
+| loop bandwidth over every N and band (`bandwidth_min` at the lower local slope, `bandwidth_max` at the higher) | 0.7 to 3 MHz | 0.910 to 1.874 | 0.982 to 1.925 | 1.047 to 1.819 | model, at the calibrated trim |
+| bandwidth at the lock points the search can end on (`bandwidth_search_min`, `bandwidth_search_max`, project rows) | 1.2 to 1.8 MHz | 1.250 to 1.588 | 1.343 to 1.604 | 1.342 to 1.533 | model, at the calibrated trim |
+| least margin at those points (`phase_margin_search`, project row) | ≥ 60° | 61.64 | 60.33 | 60.82 | model, at the calibrated trim |
+| largest pull-in error after the release, 24 release phases in every band the search can end on and every N (`pull_in_error`, project row, missed at tt, pending) | ≤ 10 ns | 10.52 | 8.33 | 2.90 | model, at the calibrated trim |
+| reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 20.63 | 21.27 | 20.63 | model with the RTL |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`; stretch 10 ps) | ≤ 15 ps | 9.34 | 8.11 | 9.07 | model (ISF and .noise), at each point's lower local slope |
+| reference spur (stretch) | ≤ −35 dBc | −87.1 | −80.8 | −91.9 | model |
 | shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
-| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.80 | | | loop transistor run |
-| controller power at 50 MHz, the flow's estimate (not a row) | | 0.821 | | | the flow, OpenSTA on the routed netlist at the typical Liberty |
-| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 14.4, 1 | | extracted pfdcp, pfdcp |
-| the same gain error at each corner's own temperature (stretch, missed) | ≤ 25 % | 31.9 | 28.2 | 66.8 | extracted pfdcp, pfdcp |
+| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.78 | | | loop transistor run |
+| controller power at 50 MHz, the flow's estimate (not a row) | | 1.168 | | | the flow, OpenSTA on the routed netlist at the typical Liberty |
+| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 13.7, 1 | | extracted pfdcp, pfdcp |
 | lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
 | highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 919 | 1757 | schematic, vco |
-| logic bench failures, scenario runs and unknown outputs after reset, over the fits at tt, ss and ff | 0, ≥ 3, 0 | 0, 96, 0 | | | RTL, logic |
+| logic bench failures, scenario runs and unknown outputs after reset, over the fits at tt, ss and ff | 0, ≥ 3, 0 | 0, 129, 0 | | | RTL, logic |
 | controller's detailed-route violations in the stock flow (`flow_violations`) | 0 | 0 | | | the flow |
-| controller's worst setup and hold slack at the slow and the fast corner, 5 % derate (`flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`) | ≥ 0 ns | slow 0.426, 0.174; fast 2.458, 0.131 | | | the flow: OpenSTA on the routed netlist with extracted parasitics |
+| controller's worst setup and hold slack at the slow and the fast corner, 5 % derate (`flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`) | ≥ 0 ns | slow 0.365, 0.170; fast 2.466, 0.134 | | | the flow: OpenSTA on the routed netlist with extracted parasitics |
 
 The project's block rows, held at every corner in `signoff/aurtx.toml`:
 
@@ -58,21 +61,24 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | UP rise minus DN rise with real drivers and the pump as load (missed at ss) | ±20 ps | −7.9 | −20.4 | −0.1 | pfd, extracted pfdcp |
 | AND high level above the reset input's threshold, and the same at ss and −40 C | ≥ 150 mV | 756 | 731; 500 at −40 C | 863 | pfd, extracted pfdcp |
 | largest drawn wiring load on a detector net (`pfd_wiring`) | ≤ 45 fF | 38.2 | 38.2 | 38.2 | pfd, extracted netlist |
-| zero-error charge over the small-error slope, as a time (`pfdcp_offset`, and at ss and −40 C) | ±50 ps | 23.0 | 39.6; 7.0 at −40 C | 1.7 | pfdcp, extracted pfdcp |
-| up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.82, 0.91 | 0.52, 0.66 | 1.06, 1.15 | cp |
-| current into vctrl with hold set | ≤ 10 nA | 0.002 | 0.19 | 0.002 | cp |
-| preset settling of the C1 node to 5 mV | ≤ 1000 ns | 485 | 670 | 342 | cp |
-| buffer offset inside the pump at 0.45 and 1.3 V | ±10 mV | 2.5, −5.1 | 3.3, −4.8 | 2.2, −5.4 | cp |
+| zero-error charge over the small-error slope, as a time (`pfdcp_offset`, and at ss and −40 C) | ±50 ps | 21.3 | 38.9; 6.3 at −40 C | −0.7 | pfdcp, extracted pfdcp |
+| up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.81, 0.91 | 0.52, 0.65 | 1.06, 1.15 | cp |
+| current into vctrl with hold set | ≤ 10 nA | 0.003 | 0.28 | 0.003 | cp |
+| preset settling of the C1 node to 5 mV | ≤ 1000 ns | 550 | 757 | 389 | cp |
+| buffer offset inside the pump at 0.45 and 1.3 V | ±10 mV | 2.5, −5.0 | 3.2, −4.7 | 2.2, −5.4 | cp |
 | the same at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`) | ±10 mV | | | −7.0 | cp |
+| pump trim: monotonic, current ratio from code 31 to code 0, largest step error | 1, 4.63 to 5.12, ≤ 0.5 LSB | 1, 4.85, 0.11 | 1, 4.85, 0.14 | 1, 4.86, 0.11 | iref |
 | divider moduli, 1.4 GHz and 200 MHz input, power-up and held release | 12, 14, 16 and 1 | met | met | met | div |
 | Kvco/f over every band, vctrl 0.45 to 1.3 V (missed, out of reach of this ring) | 0.32 to 0.53 /V | 0.22 to 0.79 | 0.14 to 0.65 | 0.26 to 0.85 | vco |
 | step between adjacent bands at 0.875 V (upper bound missed) | 3.5 to 9.5 % | 5.2 to 12.7 | 5.3 to 13.6 | 4.9 to 12.1 | vco |
 | duty cycle of the ring output | 45 to 55 % | 49.9 to 50.8 | 50.5 to 51.3 | 48.8 to 50.3 | vco |
 | largest excursion of a ring or bank node beyond a rail | ≤ 200 mV | 56.9 | 54.9 | 54.6 | vco |
-| ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.016 | −0.021 | vco |
-| the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.011 | | vco |
+| ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
+| the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The pump's offset sigma is met at every corner on the extracted cell with 5 uA pump units, and with the loop's static phase the goal comes to 139.1 ps against 150. In the settling run the loop locks at 800 MHz (N = 16) in band 4 at tt, band 1 at ss and band 8 at ff, at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. At tt the search now ends on band 4, whose count at the preset voltage reads the target within one edge in 64, where the CI run of 123babf ended one step faster on band 3, at 0.678 V, with fb up to 10.1 ns ahead of the reference during the pull-in; the controller's changes moved the phase at which the trial counts begin. The transistor run shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner. The loop bench took 29.1, 37.5 and 35.0 minutes of CPU at tt, ss and ff. The model bench reads the loop at the extracted cell's transfer slope on each side of each lock point's settled static phase, 1.173, 1.142 and 1.195 to 1.210 times Icp at tt, ss and ff, where the chord through the smallest errors reads 1.357, 1.316 and 1.310. Read so, the margin is met with the least room at ff (57.52°), and the narrowest loop at ss, 0.664 MHz at N = 16 in band 2, misses the 0.7 MHz of `bandwidth_min`; it stands on the pending list until the loop's gain is calibrated. The transistor run starts at the fit's lock voltage and the model's static phase, so that it runs beside the settling run, and its error still moves over the ten cycles that the static phase row reads (from −43.4 to −19.8 ps at tt and from −74.0 to −29.9 ps at ss), so the row's figures and the goal read that transient; started from the settling run's lock in the CI run of e2d555c, the same run read a flat −17.3, −15.2 and −7.7 ps. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.36 ps, and the unsettled static phase reading is open; all stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The transistor run starts at the vctrl where the held transistor ring runs at N times the reference and at the model's static phase, and steps the reference at cycle 24. It shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model follows its step within 3.8 %. Its closed runs take a 10 ps step; at tt the ten cycles before the step still drift by 0.4 ps a cycle, and at ss the transistor loop settles 18.6 ps from the model, where a 25 ps step read 10.3 ps, so the static phase moves with the time step by about the width of that row (design notes, The static phase moves with the time step). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+
+The loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff in that run: its characterisation took 30 to 35 minutes of processor time a corner, and its closed runs 27 to 28. The sign-off's spec stage took 4074 s and its fault stage 1431 s, in which two planted faults of the model bench characterise their copies again at every corner. The whole run is over the 60 minutes that CI allows, and stands on the pending list as `ci_time`.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -82,7 +88,7 @@ The pump's offset sigma is met at every corner on the extracted cell with 5 uA p
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 9.32 ps, with the loop at the detector's lower local slope.
+The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 9.34 ps, with the loop at the detector's lower local slope and the calibrated trim.
 
 ## Controller
 
@@ -155,7 +161,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 
 | command | what it does |
 |---|---|
-| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (about 38 minutes of CPU) |
+| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (66 minutes of CPU in the CI run of 09f0e09) |
 | `make test` | the tests of the measurement code and the model |
 
 `make bench BENCH=vco CORNER=ss` runs any other bench at one corner.
@@ -165,7 +171,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 | `make rtl` | lints the controller with Verilator and reads it with Yosys |
 | `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints its slacks, route violations and power |
 | `make layout` | draws the pfdcp cell into `build/gds/pfdcp.gds` |
-| `make fits` | characterises the blocks, with the pfdcp cell extracted, at tt, ss and ff into the logic bench's fits `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, each with a digest of the sources that it was made from (about 5 minutes side by side on eight cores) |
+| `make fits` | characterises the blocks, with the pfdcp cell extracted, at tt, ss and ff into the logic bench's fits `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, each with a digest of the sources that it was made from (about 9 minutes side by side on eight cores) |
 | `make layout-picture` | the same and its picture, `doc/pfdcp_layout.png` |
 | `make plots` | the tuning curves at tt, `doc/tuning_tt.png` |
 | `make phase-noise` | the model bench at tt and its phase noise by source, `doc/phase_noise.png` |
