@@ -139,13 +139,13 @@ The controller goes through the kit's stock OpenROAD flow on sky130hd by one scr
 
 ## Drawn cell
 
-The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 225.4 by 122.3 um, 27,570 um² (DRC and LVS of `signoff run signoff/pfdcp.toml` in the CI run of 123babf), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
+The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 225.4 by 122.3 um, 27,570 um² (DRC and LVS of `signoff run signoff/pfdcp.toml` in the CI run of 09f0e09, which ended in SIGNOFF PASS), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
 
 ![Layout of the pfdcp cell](doc/pfdcp_layout.png)
 
 The picture is made from the built GDS by `layout/picture.py` (`make layout-picture`).
 
-The first drawing of the cell slowed the detector, whose devices were sized without its wiring: its coincident pulses at zero error widened from 226 to 232 ps on the schematic to 587 to 594 ps on the extracted cell at tt. The detector was redrawn, and its pulses now read 266 and 288 ps at tt, 305 and 347 ps at ss and 226 and 237 ps at ff (pfd bench, extracted pfdcp, CI run of 21f689e). Of the cell's rows only the delay match misses, by 0.36 ps at ss, and the rows at the crossings; both stand on the pending list with their figures, and the design notes give the drawings.
+The first drawing of the cell slowed the detector, whose devices were sized without its wiring: its coincident pulses at zero error widened from 226 to 232 ps on the schematic to 587 to 594 ps on the extracted cell at tt. The detector was redrawn, and its pulses now read 266 and 288 ps at tt, 305 and 347 ps at ss and 226 and 237 ps at ff (pfd bench, extracted pfdcp, CI run of 09f0e09). Of the cell's rows only the delay match misses, by 0.38 ps at ss, and the rows at the crossings; both stand on the pending list with their figures, and the design notes give the drawings.
 
 ## Sign-off
 
