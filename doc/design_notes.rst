@@ -714,7 +714,11 @@ The static phase moves with the time step
         - -11.01
         - -4.49
 
-   At ss the same start read -34.32 ps with a 25 ps step (the note above), so the transistor loop's static phase at ss moves by 8.3 ps between a 25 and a 10 ps step, about the width of the ``model_static_phase`` row; the characterisation's transfer runs at a 100 ps limit with ``trtol=1``. At tt and ss the error was still moving by 0.2 to 0.4 ps a cycle at the step, so the start found from the held ring at 10 ps does not sit on the loop's own lock either; at tt the 25 ps run of the note Transistor run started at the model's static phase held within 1.47 ps. The 10 ps step met ``loop_static_settled`` only at ff, where the 25 ps step missed it, and cost 1672, 1631 and 1602 s of processor time in the closed runs and 430, 414 and 438 s in the held rings at tt, ss and ff, with the loop bench taking 66.5, 63.0 and 66.4 minutes of wall time. Neither step meets both static rows at every corner. Both rows stay on the pending list; the next attempt is a transfer characterised at the closed run's own step, so that model and transistors share their numerical offset.
+   At ss the same start read -34.32 ps with a 25 ps step (the note above), so the transistor loop's static phase at ss moves by 8.3 ps between a 25 and a 10 ps step, about the width of the ``model_static_phase`` row; the characterisation's transfer runs at a 100 ps limit with ``trtol=1``. At tt and ss the error was still moving by 0.2 to 0.4 ps a cycle at the step, so the start found from the held ring at 10 ps does not sit on the loop's own lock either; at tt the 25 ps run of the note Transistor run started at the model's static phase held within 1.47 ps. The 10 ps step met ``loop_static_settled`` only at ff, where the 25 ps step missed it, and cost 1672, 1631 and 1602 s of processor time in the closed runs and 430, 414 and 438 s in the held rings at tt, ss and ff, with the loop bench taking 66.5, 63.0 and 66.4 minutes of wall time. Neither step meets both static rows at every corner. Both rows stay on the pending list.
+
+   The characterisation at ss was then run with the transfer's step limit at 25 and at 10 ps instead of 100 ps, everything else as committed (``signoff sim`` of the characterisation bench with that limit patched in, by hand on 09f0e09's blocks, schematic with the extracted pfdcp cell). With the calibrated codes the model's static phase at N = 12, 14 and 16 read -39.79, -43.54 and -44.64 ps at 100 ps, -39.77, -43.60 and -44.61 ps at 25 ps and -39.50, -43.24 and -44.33 ps at 10 ps, and the local gains moved by at most 0.013. The model's figure therefore holds within 0.3 ps over the transfer's step, while the transistor loop's moves by 8.3 ps between a 25 and a 10 ps step, so the model and the transistors do not differ by a shared numerical offset of the transfer. The transfer runs at ``reltol=1e-4`` and ``trtol=1`` and the closed runs at the kit's default tolerances, so the closed run's own integration error was the next suspect.
+
+   The ss loop bench was then run at the transfer's tolerances, ``reltol=1e-4`` and ``trtol=1`` added to every deck's options, on the committed fits (band 1, code 10, step at cycle 24; ``signoff sim`` of the loop bench with those options patched in, by hand on 09f0e09's blocks, schematic with the extracted pfdcp cell). With a 25 ps step the error rose from -48.59 ps to -22.02 ps by cycle 15 and the last ten cycles held within 1.37 ps at -22.5 ps; with a 10 ps step they held within 1.50 ps at -22.2 ps. The two steps now agree within 0.3 ps, where at the default tolerances they read -34.32 and -26.04 ps, so the transistor loop's static phase at ss is about -22.5 ps, and the default tolerances put 4 to 12 ps of integration error into it. The model, at -44.64 ps, stands 22.2 to 22.4 ps from it (``model_static_error_ps`` -22.17 and -22.42), so the miss of ``model_static_phase`` at ss is the model's and not the simulator's: the earlier 10.32 ps was the sum of that difference and the closed run's own error. The tighter tolerances cost 1882 and 1768 s of processor time in the closed runs, 2.9 and 1.1 times those at the default tolerances. The difference between the characterised transfer and the loop's own charge at ss is still not traced; what the transfer deck does not have is the loop's vctrl ripple and the real ring driving ``divm``.
 
 Controller
 ----------

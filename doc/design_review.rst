@@ -219,7 +219,7 @@ The findings F1 to F5 of this review are built. Where a row is still missed, its
      - The model's transfer is characterised with kit inverters driving fb at N = 16 and 0.875 V, not the loop's divm stage at each N's lock voltage.
      - serious
      - The characterisation drives fb through a copy of the ``divm`` output stage and measures one transfer for each N at the lock voltage of the band that the search finds, with errors of 0, 5, 10, 20, 50, 100 and 200 ps and 1 ns of each sign. The model and the loop analysis take each N's own transfer.
-     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): 4.30, -18.59 and -4.49 ps at tt, ss and ff with the closed runs at 10 ps. At ss a 25 ps step read 10.32 ps (run by hand), so the transistor figure there moves with the time step by about the row's width; the row is pending at ss.
+     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): 4.30, -18.59 and -4.49 ps at tt, ss and ff with the closed runs at 10 ps. At ss the closed runs at the transfer's tolerances, run by hand, held at -22.5 and -22.2 ps with a 25 and a 10 ps step, so the model stands about 22 ps from the transistors there once the simulator's own error is taken out; the row is pending at ss (design notes, The static phase moves with the time step).
    * - F4
      - ``loop_static_phase`` and the static phase goal read a pull-in transient.
      - serious

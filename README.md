@@ -76,7 +76,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The transistor run starts at the vctrl where the held transistor ring runs at N times the reference and at the model's static phase, and steps the reference at cycle 24. It shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model follows its step within 3.8 %. Its closed runs take a 10 ps step; at tt the ten cycles before the step still drift by 0.4 ps a cycle, and at ss the transistor loop settles 18.6 ps from the model, where a 25 ps step read 10.3 ps, so the static phase moves with the time step by about the width of that row (design notes, The static phase moves with the time step). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The transistor run starts at the vctrl where the held transistor ring runs at N times the reference and at the model's static phase, and steps the reference at cycle 24. It shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model follows its step within 3.8 %. Its closed runs take a 10 ps step; at tt the ten cycles before the step still drift by 0.4 ps a cycle, and at ss the transistor loop settles 18.6 ps from the model. Run again by hand at the transfer's tighter tolerances, the ss loop held at -22.5 ps with a 25 ps step and -22.2 ps with 10 ps, where the default tolerances read -34.3 and -26.0 ps, so the model at ss stands about 22 ps from the transistors and misses the project's 10 ps (design notes, The static phase moves with the time step). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
 The loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff in that run: its characterisation took 30 to 35 minutes of processor time a corner, and its closed runs 27 to 28. The sign-off's spec stage took 4074 s and its fault stage 1431 s, in which two planted faults of the model bench characterise their copies again at every corner. The whole run is over the 60 minutes that CI allows, and stands on the pending list as `ci_time`.
 
