@@ -13,12 +13,11 @@ from cocotb.utils import get_sim_time
 from model import pll as edge_model
 from model.fit import Fit
 from model.pll import Pll
+from model.rows import FIRST_EDGE_CYCLES  # the divider's first fb edge after its reset, in ring rising edges
 
 REFERENCE_PERIOD = 20e-9
 PICOSECOND = 1e-12
 LOOKAHEAD = 1e-9
-# the divider's first fb edge after its reset comes on the first ring rising edge
-FIRST_EDGE_CYCLES = 1
 SEED = 1222
 
 RESET, BIAS, PRESET, SEARCH, ACQUIRE, RUN, FAIL, CAL = range(8)
