@@ -852,6 +852,9 @@ Sign-off over 60 minutes
 
    A first ``make -j8 crossings`` ran at the lowest priority beside the CI run of 123babf, and its vco and pfd runs reached the sign-off's time-outs of 45 and 30 minutes of wall time and printed no figures. The eight runs were made again at normal priority once that CI run had ended, and all 24 runs printed their figures (the crossings page, on a58e038). Crossing runs are not started beside a CI run.
 
+CI run past its 60 minutes with three transfers and 10 ps closed runs
+   The CI run of 09f0e09 took 93.0 minutes on eight cores: the ``aurtx`` spec stage 4074 s and its fault stage 1431 s, with ``signoff/pfdcp.toml`` beside them. The loop bench ended the spec stage after 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff. Its characterisation took 1950, 1791 and 2098 s of processor time, 19 minutes of wall time of it in the three transfer runs, which wait for the ring runs and the detector's skew, and its closed runs at 10 ps 1672, 1631 and 1602 s, while the machine's load stood between 8 and 24. In the fault stage the planted faults ``lpf_r1_half_length`` and ``iref_trim_reversed`` change the netlist, so the model bench characterises each copy again at every corner. Cause: the three transfers that each N now needs, the 10 ps closed runs and the second model fault, on a machine already loaded beyond its cores. Not mended yet: the closed runs at 25 ps would save about a third of their processor time, and a characterisation that reuses the runs whose decks a fault leaves unchanged would shorten the fault stage; the item stands on the pending list as ``ci_time``.
+
 Closed run made twice
    Each loop bench ran its transistor run twice: once beside the settling run and once more after it, with the same start, and printed the second. The second call was left behind when the run was moved beside the settling run (f2d5c8d). It cost about 12 minutes of wall time a corner at the end of the bench, on the spec stage's longest path, in the CI run of 06f3fc6, which took 116 minutes. The second call is removed, and the printed run is the one made beside the settling run.
 
