@@ -139,13 +139,15 @@ def run_plan(slowest, fastest, cycles, steps):
     return cycles / slowest, 1 / (steps * fastest)
 
 
-def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor, share, spread, current):
+def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor, share, spread, current,
+                spread_share=0.0):
     """Mean error and charge of the measured cycles of each point of a stepped run, in the order run.
 
     After lead_in cycles each point holds settling cycles and then measured
     ones. The charges of its measured cycles must agree within floor plus share
     of current times the error or of their own mean, whichever is larger, or the
-    point has not settled, and their errors within spread.
+    point has not settled, and their errors within spread or spread_share of
+    their mean, whichever is larger.
     """
     errors = _finite(cycle_errors, 'cycle errors')
     charges = _finite(cycle_charges, 'cycle charges')
@@ -153,9 +155,9 @@ def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor,
         raise ValueError(f'{len(errors)} cycle errors and {len(charges)} cycle charges')
     if lead_in < 0 or settling < 0 or measured < 2:
         raise ValueError('a point needs two or more measured cycles after its settling ones')
-    if not all(math.isfinite(value) and value >= 0 for value in (floor, share, spread, current)):
-        raise ValueError(f'floor {floor}, share {share}, spread {spread} and current {current} '
-                         f'must be finite and not negative')
+    if not all(math.isfinite(value) and value >= 0 for value in (floor, share, spread, current, spread_share)):
+        raise ValueError(f'floor {floor}, share {share}, spread {spread}, current {current} and spread share '
+                         f'{spread_share} must be finite and not negative')
     held = settling + measured
     if len(errors) <= lead_in or (len(errors) - lead_in) % held:
         raise ValueError(f'{len(errors)} cycles do not make whole points of {held} after {lead_in}')
@@ -164,10 +166,11 @@ def held_points(cycle_errors, cycle_charges, lead_in, settling, measured, floor,
     for point in range((len(errors) - lead_in) // held):
         first = lead_in + point * held + settling
         held_errors = errors[first:first + measured]
-        if np.ptp(held_errors) > spread:
-            raise ValueError(f'point {point} has errors of {", ".join(f"{value:.4g}" for value in held_errors)} s '
-                             f'in its measured cycles, more than {spread:g} s apart')
         error = float(np.mean(held_errors))
+        allowed = max(spread, spread_share * abs(error))
+        if np.ptp(held_errors) > allowed:
+            raise ValueError(f'point {point} has errors of {", ".join(f"{value:.4g}" for value in held_errors)} s '
+                             f'in its measured cycles, more than {allowed:g} s apart')
         cycles = charges[first:first + measured]
         if np.ptp(cycles) > floor + share * max(current * abs(error), abs(float(np.mean(cycles)))):
             raise ValueError(f'point {point} took {", ".join(f"{value:.4g}" for value in cycles)} C '

@@ -151,8 +151,8 @@ def step_response(errors, step_index, step):
     }
 
 
-def step_correction(vctrl, step_index, step, past):
-    """vctrl's move across a reference step, and 1 when it opposes the step and the error has passed its undershoot.
+def step_correction(vctrl, step_index, step, returned):
+    """vctrl's move across a reference step, and 1 when it opposes the step and the error has come back.
 
     vctrl must fall when the reference moves later, as fb then leads. The pump starts on the fb edge
     before the moved reference edge, so the level before is taken one edge ahead of the step, and the
@@ -164,7 +164,23 @@ def step_correction(vctrl, step_index, step, past):
     if step == 0 or not math.isfinite(step):
         raise ValueError(f'step {step} is not a step')
     correction = float(vctrl[step_index + 3] - vctrl[step_index - 1])
-    return correction, int(np.sign(correction) == -np.sign(step) and bool(past))
+    return correction, int(np.sign(correction) == -np.sign(step) and bool(returned))
+
+
+def step_returned(errors, step_index, step, share=0.5):
+    """True when the error, after jumping with a phase step, has come back by at least share of the step at its end.
+
+    The reference edges move later by step from step_index on, so the error jumps by minus step there.
+    """
+    errors = _values(errors, 'errors', 3)
+    if not 1 <= step_index < len(errors) - 1:
+        raise ValueError(f'step index {step_index} leaves no error before or after the step')
+    if step == 0 or not math.isfinite(step) or not 0 < share < 1:
+        raise ValueError(f'step {step} with share {share} is not a step to come back from')
+    after = (errors[step_index:] - errors[step_index - 1]) / -step
+    if not after[0] > share:
+        raise ValueError('the error does not move with the step')
+    return bool(after[-1] <= 1 - share)
 
 
 def trajectory_error(measured, predicted, step):
@@ -195,6 +211,43 @@ def step_trajectory_error(measured, predicted, step_index, step, count=10):
     before = slice(step_index - count, step_index)
     difference = (measured - np.mean(measured[before])) - (predicted - np.mean(predicted[before]))
     return float(np.max(np.abs(difference)) / abs(step))
+
+
+def step_agreement(measured, measured_static, predicted, predicted_static, step):
+    """Largest difference of two responses to a phase step, each less its own static phase, as a share of the step.
+
+    measured and predicted hold the errors from the step on. Each loop keeps its own static phase, which
+    the step does not change, so only the response to the step is compared.
+    """
+    measured = _values(measured, 'measured errors')
+    predicted = _values(predicted, 'predicted errors')
+    if len(measured) != len(predicted):
+        raise ValueError(f'{len(measured)} measured and {len(predicted)} predicted errors')
+    statics = _values([measured_static, predicted_static], 'static phases', 2)
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f'step {step} is not a step')
+    difference = (measured - statics[0]) - (predicted - statics[1])
+    return float(np.max(np.abs(difference)) / abs(step))
+
+
+def crossing_vctrl(low, high, target):
+    """vctrl at which the line through two (vctrl, frequency) points reaches target.
+
+    The ring's frequency must rise with vctrl between the points.
+    """
+    points = _values([*low, *high, target], 'vctrl and frequency points', 5)
+    (v_low, f_low, v_high, f_high) = points[:4]
+    if not (v_high > v_low and f_high > f_low):
+        raise ValueError(f'the ring does not run faster at {v_high:.5f} V than at {v_low:.5f} V')
+    return float(v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low))
+
+
+def stretched_edges(edges, origin, frequency, target):
+    """Edges of a ring running at frequency, moved as if it ran at target from origin on."""
+    edges = _values(edges, 'edges')
+    if not (frequency > 0 and target > 0 and math.isfinite(origin)):
+        raise ValueError(f'frequency {frequency}, target {target} and origin {origin} make no stretch')
+    return origin + (edges - origin) * frequency / target
 
 
 def worst_mismatch_point(vctrl, up, down, window):

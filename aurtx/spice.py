@@ -14,6 +14,10 @@ WORKERS = 4
 # runs nested in side_by_side calls share this, so a bench never has more than WORKERS under way
 _RUNNING = threading.BoundedSemaphore(WORKERS)
 
+# processor seconds of every ngspice run of this process, by name, in the order the runs ended
+RUN_SECONDS = {}
+_RECORDING = threading.Lock()
+
 
 @dataclass(frozen=True)
 class Environment:
@@ -95,12 +99,28 @@ def run(deck_text, folder, name, seconds=None):
     if not log.exists():
         raise RuntimeError(f'ngspice wrote no log for {deck}')
 
+    _record(folder, name, used)
     errors = log_errors(log)
     if errors:
         raise RuntimeError(f'ngspice error in {log}: {errors[0]}')
     if seconds is not None:
         seconds[name] = used
     return str(log)
+
+
+def _record(folder, name, used):
+    """Keep a run's time under its path from the bench's folder, or its name where it runs elsewhere."""
+    label = name
+    base = os.environ.get('SIGNOFF_DIR')
+    if base:
+        try:
+            label = (Path(folder).resolve() / name).relative_to(Path(base).resolve()).as_posix()
+        except ValueError:
+            label = name
+    with _RECORDING:
+        while label in RUN_SECONDS:
+            label += "'"
+        RUN_SECONDS[label] = used
 
 
 def _processor_run(command, folder):

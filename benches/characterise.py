@@ -1,8 +1,8 @@
 import argparse
-import fcntl
 import hashlib
 import json
 import time
+from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
@@ -45,8 +45,10 @@ PUMP_SWEEP = (0.3, 1.5, 0.05)
 
 DETECTOR_FIRST = 5e-9
 DETECTOR_SKIPPED = 2
-DETECTOR_MEASURED = 3
-DETECTOR_TMAX = 20e-12
+DETECTOR_MEASURED = 2
+# the truncation error places the steps at each edge, as in the transfer runs
+DETECTOR_OPTIONS = 'method=trap reltol=1e-4 trtol=1 klu'
+DETECTOR_TMAX = 100e-12
 DETECTOR_LARGEST_ERROR = 1e-12
 DETECTOR_ALIGNMENTS = 3
 DETECTOR_SELECTION = 2
@@ -58,24 +60,41 @@ SKEW_CYCLES = 3
 # the charge bends between 100 and 200 ps at ff, where that line would be 16 % off at 200 ps.
 TRANSFER_ERRORS_PS = (5, 10, 20, 50, 100, 200, 1000)
 
-# each N's transfer runs at its lock voltage in the band that the search finds from the preset, in one
-# run from its lead-in, zero error and the small errors first. the three runs side by side take less
-# processor time than parts of each N with lead-ins of their own, and about as long.
-TRANSFER_PARTS = {'all': (0, *TRANSFER_ERRORS_PS)}
 TRANSFER_LEAD_IN = 2
-# one settling cycle passes the repeat check at every corner, but the charge is still creeping then and
-# it took the bandwidth at tt 1.4 % lower
-TRANSFER_SETTLING = 2
 TRANSFER_MEASURED = 2
 TRANSFER_REPEAT_FLOOR = 0.02e-15
 TRANSFER_REPEAT_SHARE = 0.02
 TRANSFER_ERROR_SPREAD = 1e-12
 
-# trtol=1 lets the truncation error place the steps at each edge under a 100 ps limit. with the
-# default trtol under that limit the charge at 20 ps moved by 0.1 fC from one cycle to the next at ff,
+
+@dataclass(frozen=True)
+class TransferPart:
+    """Error sizes of one transfer run and what the run resolves them with.
+
+    settling cycles go before the measured ones of each point, whose pin errors may lie
+    TRANSFER_ERROR_SPREAD or spread_share of the point's error apart, whichever is larger.
+    """
+    sizes: tuple
+    options: str
+    tmax: float
+    settling: int
+    spread_share: float
+
+
+# each N's transfer runs at its lock voltage in the band that the search finds from the preset, the
+# errors up to 200 ps in one run from its lead-in and zero error, the 1 ns ones in a run of their own
+# beside it. trtol=1 lets the truncation error place the steps at each edge under a 100 ps limit. with
+# the default trtol under that limit the charge at 20 ps moved by 0.1 fC from one cycle to the next at ff,
 # and a 20 ps limit gave the same charges as this within 0.5 % for half as much again of run time.
-TRANSFER_OPTIONS = 'method=trap reltol=1e-4 trtol=1'
-TRANSFER_TMAX = 100e-12
+# the default reltol moves a pin edge by a few ps and the measured cycles of 1 ns up to 5 ps apart,
+# which only the 1 ns errors can take. at 200 ps it put the measured cycles 10 ps apart at ss.
+# one settling cycle passes the repeat check at every corner, but the charge is still creeping then and
+# it took the bandwidth at tt 1.4 % lower
+TRANSFER_PARTS = {
+    'small': TransferPart((0, 5, 10, 20, 50, 100, 200), 'method=trap reltol=1e-4 trtol=1 klu', 100e-12, 2, 0.0),
+    'large': TransferPart((1000,), 'method=trap reltol=1e-3 trtol=1 klu', 250e-12, 2, 0.01),
+}
+TRANSFER_SETTLING = TRANSFER_PARTS['small'].settling
 
 DIVIDER_TMAX_SHARE = 1 / 100
 DIVIDER_FB_EDGES = 2
@@ -123,7 +142,7 @@ def ring_deck(env, name, band, points):
     return '\n'.join([
         # the ring's operating point always needs gmin stepping, so the direct attempt is skipped
         *deck.head(f'ring band {band} at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
-                   options='method=trap noopiter'),
+                   options='method=trap noopiter klu'),
         '',
         f'vbench vbench 0 {env.vdd}',
         f'vdd vdd 0 {env.vdd}',
@@ -229,7 +248,8 @@ PUMP_STATES = {'up': (1, 0), 'dn': (0, 1)}
 
 def pump_deck(env):
     lines = [
-        *deck.head(f'pump currents against vctrl at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(f'pump currents against vctrl at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options='method=trap klu'),
         '',
         f'vdd vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
@@ -318,7 +338,7 @@ def skew_deck(env):
     stop = DETECTOR_FIRST + SKEW_CYCLES * PERIOD
     return '\n'.join([
         *deck.head(f'detector input skew at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
-                   options='method=trap reltol=1e-4'),
+                   options=DETECTOR_OPTIONS),
         '',
         *detector_circuit(env, detector_pulse(env.vdd, DETECTOR_FIRST)),
         '',
@@ -344,7 +364,7 @@ def detector_deck(env, lead, name='detector'):
     vectors = 'v(ref) v(fb) v(up) v(dn) i(vprobe)'
     return '\n'.join([
         *deck.head(f'detector, pump and filter at zero error at {env.corner}', env.header, env.netlist,
-                   deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
+                   deck.STANDARD_CELLS, options=DETECTOR_OPTIONS),
         '',
         *detector_circuit(env, detector_pulse(env.vdd, DETECTOR_FIRST + lead)),
         '',
@@ -397,9 +417,9 @@ def transfer_errors(sizes=(0, *TRANSFER_ERRORS_PS)):
     return errors
 
 
-def transfer_rises(errors, lead):
+def transfer_rises(errors, lead, settling=TRANSFER_SETTLING):
     """ref and fb source rising edges of every cycle of the transfer run, fb moved by lead and each error."""
-    held = TRANSFER_SETTLING + TRANSFER_MEASURED
+    held = settling + TRANSFER_MEASURED
     cycle_errors = [0.0] * TRANSFER_LEAD_IN + [error for error in errors for _ in range(held)]
     ref = DETECTOR_FIRST + PERIOD * np.arange(len(cycle_errors))
     return ref, ref + np.array(cycle_errors) + lead
@@ -413,25 +433,26 @@ def stepped_clock(vdd, rises):
     return deck.wave([(time, level * vdd) for time, level in deck.steps(0, toggles)])
 
 
-def transfer_deck(env, lead, errors=None, name='transfer', nsel=DETECTOR_SELECTION, vctrl=MIDDLE):
-    ref, fb = transfer_rises(transfer_errors() if errors is None else errors, lead)
+def transfer_deck(env, lead, errors=None, name='transfer', nsel=DETECTOR_SELECTION, vctrl=MIDDLE,
+                  part=TRANSFER_PARTS['small']):
+    ref, fb = transfer_rises(transfer_errors() if errors is None else errors, lead, part.settling)
     stop = ref[-1] + 0.8 * PERIOD
     vectors = 'v(ref) v(fb) i(vprobe)'
     return '\n'.join([
         *deck.head(f'detector and pump charge against phase error at N = {MODULUS[nsel]}, {vctrl:.3f} V, '
-                   f'at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS, options=TRANSFER_OPTIONS),
+                   f'at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS, options=part.options),
         '',
         *detector_circuit(env, stepped_clock(env.vdd, fb), nsel, vctrl),
         '',
         *deck.control(
             f'save {vectors}',
-            f'tran 1p {stop:.15g} 0 {TRANSFER_TMAX:.15g}',
+            f'tran 1p {stop:.15g} 0 {part.tmax:.15g}',
             f'wrdata {name}.txt {vectors}',
         ),
     ]) + '\n'
 
 
-def transfer_table(table, vdd, current, errors=None, point=None):
+def transfer_table(table, vdd, current, errors=None, point=None, part=TRANSFER_PARTS['small']):
     """Pin error and charge per cycle of every point of a transfer run of the given errors, in rising order of error.
 
     current is the pump current that sets how closely the measured cycles of a point must agree, and
@@ -441,14 +462,14 @@ def transfer_table(table, vdd, current, errors=None, point=None):
     t = table['time']
     ref = measure.edges(t, table['v(ref)'], vdd / 2)
     fb = measure.edges(t, table['v(fb)'], vdd / 2)
-    cycles = TRANSFER_LEAD_IN + len(errors) * (TRANSFER_SETTLING + TRANSFER_MEASURED)
+    cycles = TRANSFER_LEAD_IN + len(errors) * (part.settling + TRANSFER_MEASURED)
     if len(ref) != cycles:
         raise ValueError(f'the transfer run has {len(ref)} ref edges, not {cycles}')
     errors = measure.nearest_errors(ref, fb)
     charges = extract.cycle_charges(t, table['i(vprobe)'], ref - PERIOD / 4, PERIOD)
-    errors, charges = extract.held_points(errors, charges, TRANSFER_LEAD_IN, TRANSFER_SETTLING, TRANSFER_MEASURED,
-                                          TRANSFER_REPEAT_FLOOR, TRANSFER_REPEAT_SHARE, TRANSFER_ERROR_SPREAD,
-                                          current)
+    errors, charges = extract.held_points(errors, charges, TRANSFER_LEAD_IN, part.settling, TRANSFER_MEASURED,
+                                          TRANSFER_REPEAT_FLOOR, TRANSFER_REPEAT_SHARE, TRANSFER_ERROR_SPREAD, current,
+                                          part.spread_share)
     order = np.argsort(errors)
     return {
         **(point or {'nsel': DETECTOR_SELECTION, 'vctrl_v': MIDDLE}),
@@ -497,19 +518,19 @@ def transfer_points(data):
 def transfer_runs(env, folder, skew, points, vctrl, currents, seconds):
     """The merged transfer of each N, from parts run side by side at its own point, fb moved to cancel the skew."""
     runs = []
-    for part, sizes in TRANSFER_PARTS.items():
+    for label, part in TRANSFER_PARTS.items():
         for nsel, point in points.items():
-            name = f'transfer_n{MODULUS[nsel]}_{part}'
-            errors = transfer_errors(sizes)
-            deck_text = transfer_deck(env, -skew, errors, name, nsel, point['vctrl_v'])
-            runs.append((nsel, errors, partial(run_table, deck_text, folder, name, seconds)))
-    tables = spice.side_by_side(*(run for _, _, run in runs))
+            name = f'transfer_n{MODULUS[nsel]}_{label}'
+            errors = transfer_errors(part.sizes)
+            deck_text = transfer_deck(env, -skew, errors, name, nsel, point['vctrl_v'], part)
+            runs.append((nsel, errors, part, partial(run_table, deck_text, folder, name, seconds)))
+    tables = spice.side_by_side(*(run for *_, run in runs))
     transfers = {}
     for nsel, point in points.items():
         current = (between(vctrl, currents['up'][nsel], point['vctrl_v'])
                    + between(vctrl, currents['dn'][nsel], point['vctrl_v'])) / 2
-        parts = [transfer_table(table, env.vdd, current, errors, point)
-                 for (run_nsel, errors, _), table in zip(runs, tables) if run_nsel == nsel]
+        parts = [transfer_table(table, env.vdd, current, errors, point, part)
+                 for (run_nsel, errors, part, _), table in zip(runs, tables) if run_nsel == nsel]
         transfers[str(nsel)] = merged_transfer(parts)
     return transfers
 
@@ -529,7 +550,8 @@ def divider_deck(env):
              * divider_period(selection) for selection in SELECTIONS]
     tmax = min(divider_period(selection) for selection in SELECTIONS) * DIVIDER_TMAX_SHARE
     parts = [
-        *deck.head(f'divider delays at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(f'divider delays at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options='method=trap klu'),
         '',
         f'vbench vbench 0 {env.vdd}',
         f'vdd vdd 0 {env.vdd}',
@@ -584,7 +606,7 @@ def filter_deck(env):
     return '\n'.join([
         # the ring input's operating point needs gmin stepping, as in the ring runs
         *deck.head(f'loop filter values and preset levels at {env.corner}', env.header, env.netlist,
-                   deck.STANDARD_CELLS, options='method=trap noopiter'),
+                   deck.STANDARD_CELLS, options='method=trap noopiter klu'),
         '',
         f'vdd vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
@@ -639,7 +661,7 @@ def trim_deck(env):
         commands += ['op', f'let trim_{code} = i(vunit)', f'echo "trim_{code} = $&trim_{code}"']
     return '\n'.join([
         *deck.head(f'pump unit current at every trim code at {env.corner}', env.header, env.netlist,
-                   deck.STANDARD_CELLS),
+                   deck.STANDARD_CELLS, options='method=trap klu'),
         '',
         f'vdd vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
@@ -760,61 +782,6 @@ def characterise(env, folder, seconds=None):
 
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# fits made by one bench and read by another bench of the same run at the same corner
-FIT_STORE = ROOT / 'build' / 'fits'
-
-
-def source_digest(env):
-    """Digest of what a characterisation reads: the header, the netlist, the corner's settings and this code.
-
-    Comment lines of the header and the netlist are left out, since each bench's netlist names its
-    bench in a comment.
-    """
-    digest = hashlib.sha256()
-    for path in (env.header, env.netlist):
-        lines = Path(path).read_text().splitlines()
-        digest.update('\n'.join(line for line in lines if not line.lstrip().startswith('*')).encode())
-        digest.update(b'\0')
-    digest.update(f'{env.corner} {env.vdd!r} {env.temp!r}'.encode())
-    code = sorted([*ROOT.glob('aurtx/*.py'), *ROOT.glob('model/*.py'), ROOT / 'benches' / 'characterise.py',
-                   ROOT / 'benches' / 'pfd.py'])
-    for path in code:
-        digest.update(path.read_bytes())
-    return digest.hexdigest()[:32]
-
-
-def shared_characterise(env, folder, seconds=None, store=FIT_STORE):
-    """The corner's fit, made once for the benches that ask for it with the same inputs.
-
-    The first bench to ask characterises into its own folder while it holds a lock on the store, and
-    a bench that asks with the same digest waits for the lock and reads that fit. seconds receives
-    the processor time of the runs that made the fit, wherever they ran. A stored fit that cannot be
-    read fails the bench.
-    """
-    key = source_digest(env)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    made = store / f'{key}.json'
-    with open(store / f'{key}.lock', 'w') as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if made.exists():
-            record = json.loads(made.read_text())
-            if not isinstance(record, dict) or not {'folder', 'seconds', 'fit'} <= record.keys():
-                raise ValueError(f'the stored fit {made} lacks its folder, times or fit')
-            print(f'fit read from {made}, made by the characterisation in {record["folder"]} from the same inputs')
-            if seconds is not None:
-                seconds.update(record['seconds'])
-            return record['fit']
-        own = {}
-        data = characterise(env, folder, own)
-        partial_file = made.with_suffix('.part')
-        partial_file.write_text(json.dumps({'folder': project_path(folder), 'seconds': own, 'fit': data}) + '\n')
-        partial_file.replace(made)
-        if seconds is not None:
-            seconds.update(own)
-        return data
-
 
 # what a committed fit is made from: the blocks, the drawing of the extracted cell and the code of its runs
 FIT_SOURCES = ('blocks/*.spice', 'layout/pfdcp.py', 'benches/characterise.py', 'benches/pfd.py',

@@ -7,12 +7,16 @@ from aurtx import bench, deck, measure, pump_measure, spice
 from benches.iref import TRIM_RESET, trim_levels
 
 # vctrl sweeps as start, stop and step, kept coarse because every point of the buffer's
-# follower loop needs gmin stepping under the kit's hsa compatibility mode
-PUMP_SWEEP = (0.3, 1.36, 0.01)
-MID_SWEEP = (0.875, 0.875, 0.01)
-LEAK_SWEEP = (0.45, 1.3, 0.05)
+# follower loop needs gmin stepping under the kit's hsa compatibility mode. The pump sweep
+# lands on both ends of both mismatch windows, where the mismatch of every corner peaks.
+PUMP_SWEEP = (0.3, 1.35, 0.05)
+LEAK_SWEEP = (0.45, 1.3, 0.17)
 INNER = (0.6, 1.15)
 OUTER = (0.45, 1.3)
+MID = 0.875
+TOP = 1.36
+# single points read besides the pump sweep, by the name of their files
+POINTS = (('mid', MID), ('top', TOP))
 SELECTIONS = (0, 2)
 PUMP_STATES = ('up', 'dn')
 INPUTS = ('up', 'upb', 'dn', 'dnb', 'nsel0', 'nsel1', 'hold', 'preset', 'pd')
@@ -46,11 +50,12 @@ def levels(state, selection, vdd):
 
 def current_deck(env, trim=TRIM_RESET):
     lines = [
-        *deck.head('cp static currents against vctrl', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head('cp static currents against vctrl', env.header, env.netlist, deck.STANDARD_CELLS,
+                   options='method=trap klu'),
         '',
         f'vsupply vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
-        f'vctrl vctrl 0 {MID_SWEEP[0]}',
+        f'vctrl vctrl 0 {MID}',
         *(f'vtrim{bit} trim{bit} 0 {level:g}' for bit, level in enumerate(trim_levels(trim, env.vdd))),
         '',
     ]
@@ -76,8 +81,9 @@ def current_deck(env, trim=TRIM_RESET):
             if state in PUMP_STATES:
                 commands.append('dc vctrl {:g} {:g} {:g}'.format(*PUMP_SWEEP))
                 commands.append(f'wrdata {state}_{selection}.txt i(vctrl)')
-                commands.append('dc vctrl {:g} {:g} {:g}'.format(*MID_SWEEP))
-                commands.append(f'wrdata {state}_{selection}_mid.txt i(vctrl)')
+                for name, point in POINTS:
+                    commands.append(f'dc vctrl {point:g} {point:g} 0.01')
+                    commands.append(f'wrdata {state}_{selection}_{name}.txt i(vctrl)')
             else:
                 commands.append('dc vctrl {:g} {:g} {:g}'.format(*LEAK_SWEEP))
                 commands.append(f'wrdata {state}_{selection}.txt i(vctrl) v(xcp.off)')
@@ -109,17 +115,17 @@ def sweep(folder, name, limits):
 
 
 def pump_currents(folder, selection):
-    vctrl, up = sweep(folder, f'up_{selection}', PUMP_SWEEP)
-    _, down = sweep(folder, f'dn_{selection}', PUMP_SWEEP)
-    mid, up_mid = sweep(folder, f'up_{selection}_mid', MID_SWEEP)
-    _, down_mid = sweep(folder, f'dn_{selection}_mid', MID_SWEEP)
+    parts = {state: [sweep(folder, f'{state}_{selection}', PUMP_SWEEP)] for state in PUMP_STATES}
+    for name, point in POINTS:
+        for state in PUMP_STATES:
+            parts[state].append(sweep(folder, f'{state}_{selection}_{name}', (point, point, 0.01)))
 
     # current leaves vctrl's source when the pump charges, so i(vctrl) is positive for up
-    order = np.argsort(np.concatenate((vctrl, mid)), kind='stable')
-    vctrl = np.concatenate((vctrl, mid))[order]
-    up = np.concatenate((up, up_mid))[order]
-    down = -np.concatenate((down, down_mid))[order]
-    return vctrl, up, down
+    vctrl = np.concatenate([points for points, _ in parts['up']])
+    order = np.argsort(vctrl, kind='stable')
+    up = np.concatenate([currents for _, currents in parts['up']])[order]
+    down = -np.concatenate([currents for _, currents in parts['dn']])[order]
+    return vctrl[order], up, down
 
 
 def leakage(folder, states):
@@ -158,12 +164,11 @@ def main(argv=None):
         vctrl, up, down = pump_currents(folder, selection)
         inner.append(100 * measure.largest_mismatch(vctrl, up, down, INNER))
         outer.append(100 * measure.largest_mismatch(vctrl, up, down, OUTER))
-        mid = MID_SWEEP[0]
-        icp[selection] = (measure.value_at(vctrl, up, mid) + measure.value_at(vctrl, down, mid)) / 2
+        icp[selection] = (measure.value_at(vctrl, up, MID) + measure.value_at(vctrl, down, MID)) / 2
         if selection == 2:
-            figures['iup_ua_mid'] = 1e6 * measure.value_at(vctrl, up, mid)
-            figures['idn_ua_mid'] = 1e6 * measure.value_at(vctrl, down, mid)
-            figures['iup_ua_top'] = 1e6 * measure.value_at(vctrl, up, PUMP_SWEEP[1])
+            figures['iup_ua_mid'] = 1e6 * measure.value_at(vctrl, up, MID)
+            figures['idn_ua_mid'] = 1e6 * measure.value_at(vctrl, down, MID)
+            figures['iup_ua_top'] = 1e6 * measure.value_at(vctrl, up, TOP)
             figures['idn_ua_bottom'] = 1e6 * measure.value_at(vctrl, down, PUMP_SWEEP[0])
 
     figures['mismatch_pct_inner'] = max(inner)

@@ -1,3 +1,4 @@
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -11,8 +12,10 @@ MODULI = {0: 12, 1: 14, 2: 16}
 # above the fastest ring of any corner, band 0 with vctrl at the supply
 TOP_RATE = 2.6e9
 
-# runs that only count edges take 100 steps a period
-COUNT_STEPS = 100
+# runs that only count edges take 25 steps a period, since the step control resolves each edge
+COUNT_STEPS = 25
+# the power-up run spends a microsecond on the supply ramp, where nothing switches
+POWERUP_STEPS = 10
 
 # counter state q0 q1 q2 q3 = 0 1 0 1 lies outside the counting cycle of every modulus, and at nsel 2 it is the
 # state furthest from it
@@ -67,7 +70,7 @@ def bench_deck(env, title, period, stop, nsel, clk_en_edges=(), upset=None, step
     tmax = period / steps_per_period
     clock_cells = ('sky130_fd_sc_hd__inv_1', 'sky130_fd_sc_hd__inv_2')
     parts = [
-        *deck.head(title, env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(title, env.header, env.netlist, deck.STANDARD_CELLS, options='method=trap klu'),
         '',
         supply('vbench', env.vdd, ramp),
         supply('vdut', env.vdd, ramp),
@@ -129,6 +132,13 @@ def simulate(env, name, *args, **kwargs):
     return measure.read_table(folder / 'waves.txt')
 
 
+def simulate_all(env, runs):
+    """Tables of the runs, a name mapped to the arguments of bench_deck, run side by side."""
+    tables = spice.side_by_side(*(partial(simulate, env, name, *args, **kwargs)
+                                  for name, (args, kwargs) in runs.items()))
+    return dict(zip(runs, tables))
+
+
 def rises(table, name, vdd):
     return measure.edges(table['time'], table[f'v({name})'], vdd / 2)
 
@@ -155,8 +165,44 @@ def main():
     # nsel 2 with clk_en rising near a ring rising edge and falling near a falling one
     enable_rise = 8 * T
     enable_fall = 52 * T + T / 2
-    main_run = simulate(env, 'nsel2', 'div bench nsel 2 at 800 MHz with clk_en events',
-                        T, 98e-9, 2, clk_en_edges=(enable_rise, enable_fall))
+    runs = {'nsel2': (('div bench nsel 2 at 800 MHz with clk_en events', T, 98e-9, 2),
+                      {'clk_en_edges': (enable_rise, enable_fall)})}
+    for nsel, modulus in ((0, 6), (1, 7)):
+        runs[f'nsel{nsel}'] = ((f'div bench nsel {nsel} at 800 MHz', T, release_time(T) + (4 * 2 * modulus + 8) * T,
+                                nsel), {'steps_per_period': COUNT_STEPS})
+
+    # every modulus at a rate no band reaches, nsel 0 also at 1.4 GHz
+    speeds = {0: (1.4e9, TOP_RATE), 1: (TOP_RATE,), 2: (TOP_RATE,)}
+    for nsel, modulus in MODULI.items():
+        for speed in speeds[nsel]:
+            period = 1 / speed
+            stop = release_time(period) + (3 * modulus + 12) * period
+            runs[f'speed{nsel}_{speed / 1e6:.0f}'] = ((f'div bench nsel {nsel} at {speed / 1e6:.0f} MHz', period, stop,
+                                                      nsel), {'steps_per_period': COUNT_STEPS})
+
+    # a counter upset with rst held low, from a state outside every counting cycle
+    for nsel, modulus in MODULI.items():
+        runs[f'upset{nsel}'] = ((f'div bench nsel {nsel} at 800 MHz from an upset counter', T,
+                                 (RECOVERY_LIMIT + 4 * modulus) * T, nsel),
+                                {'upset': UPSET, 'steps_per_period': COUNT_STEPS})
+
+    # power-up at nsel 0, clk_out held low by clk_en and every fb edge counted from release
+    runs['powerup'] = (('div bench nsel 0 at 800 MHz from a supply ramp', T, RING_START + release_time(T) + 48 * T, 0),
+                       {'ramp': RAMP, 'clock_start': RING_START, 'steps_per_period': POWERUP_STEPS})
+
+    # release with the counter clock held high by div2
+    # the ring's first rising edge takes div2's output low, so fb comes one ring edge later
+    runs['held'] = (('div bench nsel 2 at 800 MHz released while the ring is stopped high', T, HELD_START + 60 * T, 2),
+                    {'clock_start': HELD_START, 'release_at': HELD_RELEASE, 'ring_idle': 1,
+                     'conditions': '.ic v(xdiv2.b)=0\n', 'steps_per_period': COUNT_STEPS})
+
+    slow = 1 / 200e6
+    runs['slow'] = (('div bench nsel 2 at 200 MHz', slow, release_time(slow) + 72 * slow, 2),
+                    {'steps_per_period': COUNT_STEPS})
+
+    tables = simulate_all(env, runs)
+
+    main_run = tables['nsel2']
     t = main_run['time']
     ring, fb = rises(main_run, 'ring', vdd), rises(main_run, 'fb', vdd)
     figures['ratio_nsel2'] = measure.division_ratio(ring, fb)
@@ -175,57 +221,38 @@ def main():
 
     counted = {2: [(1 / T, divides(main_run, vdd, 16))]}
     for nsel, modulus in ((0, 6), (1, 7)):
-        table = simulate(env, f'nsel{nsel}', f'div bench nsel {nsel} at 800 MHz',
-                         T, release_time(T) + (4 * 2 * modulus + 8) * T, nsel, steps_per_period=COUNT_STEPS)
+        table = tables[f'nsel{nsel}']
         figures[f'ratio_nsel{nsel}'] = measure.division_ratio(rises(table, 'ring', vdd), rises(table, 'fb', vdd))
         counted[nsel] = [(1 / T, divides(table, vdd, 2 * modulus))]
 
-    # every modulus at a rate no band reaches, nsel 0 also at 1.4 GHz
-    speeds = {0: (1.4e9, TOP_RATE), 1: (TOP_RATE,), 2: (TOP_RATE,)}
     for nsel, modulus in MODULI.items():
         for speed in speeds[nsel]:
-            period = 1 / speed
-            stop = release_time(period) + (3 * modulus + 12) * period
-            table = simulate(env, f'speed{nsel}_{speed / 1e6:.0f}', f'div bench nsel {nsel} at {speed / 1e6:.0f} MHz',
-                             period, stop, nsel, steps_per_period=COUNT_STEPS)
-            counted[nsel].append((speed, divides(table, vdd, modulus)))
+            counted[nsel].append((speed, divides(tables[f'speed{nsel}_{speed / 1e6:.0f}'], vdd, modulus)))
         figures[f'fastest_mhz_nsel{nsel}'] = round(vco_measure.fastest_counted(counted[nsel]) / 1e6)
     figures['ok_1400mhz'] = dict(counted[0])[1.4e9]
 
-    # a counter upset with rst held low, from a state outside every counting cycle
     recovered = []
     for nsel, modulus in MODULI.items():
-        table = simulate(env, f'upset{nsel}', f'div bench nsel {nsel} at 800 MHz from an upset counter',
-                         T, (RECOVERY_LIMIT + 4 * modulus) * T, nsel, upset=UPSET, steps_per_period=COUNT_STEPS)
+        table = tables[f'upset{nsel}']
         cycles = vco_measure.recovery_cycles(rises(table, 'ring', vdd), rises(table, 'fb', vdd), modulus)
         recovered.append(cycles is not None and cycles <= RECOVERY_LIMIT)
         if cycles is not None:
             figures[f'recovery_cycles_nsel{nsel}'] = cycles
     figures['recovers'] = int(all(recovered))
 
-    # power-up at nsel 0, clk_out held low by clk_en and every fb edge counted from release
-    table = simulate(env, 'powerup', 'div bench nsel 0 at 800 MHz from a supply ramp',
-                     T, RING_START + release_time(T) + 48 * T, 0, ramp=RAMP, clock_start=RING_START,
-                     steps_per_period=COUNT_STEPS)
+    table = tables['powerup']
     highest = peak(table['v(clk_out)'])
     figures['powerup_clk_out_peak_pct'] = 100 * highest / vdd
     figures['powerup_counts'] = int(starts_cleanly(rises(table, 'ring', vdd), rises(table, 'fb', vdd),
                                                    release(table, vdd), 12, (FIRST_EDGE_CYCLES, FIRST_EDGE_CYCLES)))
     figures['powerup_ok'] = int(highest < QUIET_FRACTION * vdd and figures['powerup_counts'])
 
-    # release with the counter clock held high by div2
-    # the ring's first rising edge takes div2's output low, so fb comes one ring edge later
-    table = simulate(env, 'held', 'div bench nsel 2 at 800 MHz released while the ring is stopped high',
-                     T, HELD_START + 60 * T, 2, clock_start=HELD_START, release_at=HELD_RELEASE, ring_idle=1,
-                     conditions='.ic v(xdiv2.b)=0\n', steps_per_period=COUNT_STEPS)
+    table = tables['held']
     figures['held_release_ok'] = int(starts_cleanly(rises(table, 'ring', vdd), rises(table, 'fb', vdd),
                                                     release(table, vdd), 16,
                                                     (FIRST_EDGE_CYCLES, FIRST_EDGE_CYCLES + 1)))
 
-    slow = 1 / 200e6
-    table = simulate(env, 'slow', 'div bench nsel 2 at 200 MHz', slow, release_time(slow) + 72 * slow, 2,
-                     steps_per_period=COUNT_STEPS)
-    figures['ok_200mhz'] = divides(table, vdd, 16)
+    figures['ok_200mhz'] = divides(tables['slow'], vdd, 16)
 
     measure.print_figures(figures)
 

@@ -11,8 +11,10 @@ BUFFER_SWEEP = (BUFFER_INPUTS[0][1], BUFFER_INPUTS[-1][1], BUFFER_INPUTS[1][1] -
 LOAD_CURRENT = 4e-6
 STEP_LOW = 0.8
 STEP_HIGH = 0.95
-STEP_TIME = 20e-9
-STEP_STOP = 80e-9
+STEP_TIME = 5e-9
+STEP_STOP = 45e-9
+# the buffer settles in some 10 ns, so 20 ps steps keep its settling time to a few ps
+STEP_MAX = 20e-12
 STEP_BAND = 2e-3
 
 POWER_DOWN_TIME = 100e-9
@@ -132,7 +134,7 @@ def startup_deck(env):
 def step_deck(env):
     source = deck.wave(deck.step(STEP_TIME, STEP_LOW, STEP_HIGH))
     return bench_deck(env, 'buffer step in unity gain', 0, source, [
-        f'tran 5p {STEP_STOP:.6g} 0 5p',
+        f'tran {STEP_MAX:.6g} {STEP_STOP:.6g} 0 {STEP_MAX:.6g}',
         'wrdata step.txt v(in) v(out)',
     ])
 

@@ -15,12 +15,18 @@ from model.calibration import trim_code, trim_ratio
 from model.rows import analyse, lock_points, worst
 
 OFFSETS = np.geomspace(1e4, 25e6, 121)
-NOISE_SWEEP = 'dec 5 1e3 2e9'
 FLICKER_AT = 1e6
 LOW, HIGH = 1e4, 25e6
 WINDOW = (0.45, 1.3)
 STAGES = 5
 SELECTIONS = (0, 2)
+
+# noise sweeps on one grid from the lowest offset, the ring's up past its own frequency
+RING_SWEEP = 'dec 5 1e4 2e9'
+LINE_SWEEP = 'dec 5 1e4 2.6e7'
+
+# klu in the transients only, since it breaks .noise
+TRANSIENT_OPTIONS = 'method=trap klu'
 
 # kicks into ring2: count, half-charge repeats for the linearity check, spacing and guard in cycles
 KICKS = 24
@@ -91,7 +97,8 @@ def tuning_deck(env, band, vctrl, period):
             'destroy all',
         ]
     return '\n'.join([
-        *deck.head(f'ring bias-line sensitivity at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(f'ring bias-line sensitivity at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                  options=TRANSIENT_OPTIONS),
         '',
         ring_circuit(env, band, vctrl),
         '',
@@ -107,7 +114,8 @@ def isf_deck(env, band, vctrl, period, kick_times, charges, stop):
     points = noise.kick_points(kick_times, charges, WIDTH)
     vectors = ' '.join(f'v(xvco.ring{stage})' for stage in range(1, STAGES + 1))
     return '\n'.join([
-        *deck.head(f'ring charge kicks at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head(f'ring charge kicks at {env.corner}', env.header, env.netlist, deck.STANDARD_CELLS,
+                  options=TRANSIENT_OPTIONS),
         '',
         ring_circuit(env, band, vctrl),
         '',
@@ -122,8 +130,8 @@ def isf_deck(env, band, vctrl, period, kick_times, charges, stop):
     ]) + '\n'
 
 
-def noise_run(output, source, name):
-    return [f'noise {output} {source} {NOISE_SWEEP} 1', 'setplot noise1', f'write {name}', 'destroy all']
+def noise_run(output, source, name, sweep=LINE_SWEEP):
+    return [f'noise {output} {source} {sweep} 1', 'setplot noise1', f'write {name}', 'destroy all']
 
 
 def ring_noise_deck(env, band, vctrl, voltages):
@@ -141,7 +149,7 @@ def ring_noise_deck(env, band, vctrl, voltages):
     commands = ['set filetype=ascii']
     for point, row in enumerate(voltages):
         commands += [f'alter vfix{stage} dc={volts:.6f}' for stage, volts in enumerate(row, 1)]
-        commands += noise_run('v(xvco.ring2,fix2)', 'vfix2', f'ring{point}.raw')
+        commands += noise_run('v(xvco.ring2,fix2)', 'vfix2', f'ring{point}.raw', RING_SWEEP)
         if point in SHARED_POINTS:
             commands += noise_run('v(xvco.gate)', 'vfix2', f'gate{point}.raw')
             commands += noise_run('v(xvco.nbias)', 'vfix2', f'nbias{point}.raw')
@@ -366,10 +374,20 @@ def jitter(env, folder, fit, nsel, band, vctrl):
 
 
 def simulate_point(env, folder, fit, nsel, band, vctrl):
-    """Ring frequency, bias-line gains, ISF and CPU seconds, with the noise runs left in folder."""
+    """Ring frequency, bias-line gains, ISF and CPU seconds, with the noise runs left in folder.
+
+    The pump noise run needs nothing from the ring's runs, so it goes beside them.
+    """
+    seconds = {}
+    pump = partial(spice.run, pump_noise_deck(env, nsel, vctrl), folder, 'pump_noise', seconds)
+    ring, _ = spice.side_by_side(partial(simulate_ring, env, folder, fit, band, vctrl, seconds), pump)
+    return (*ring, seconds)
+
+
+def simulate_ring(env, folder, fit, band, vctrl, seconds):
+    """Ring frequency, bias-line gains and ISF, from the ring's runs in order."""
     period_guess = 1 / fit.frequency(band, vctrl)
     seed = env.seed if env.seed is not None else 1
-    seconds = {}
 
     spice.run(tuning_deck(env, band, vctrl, period_guess), folder, 'tuning', seconds)
     f_ring, gains = tuning_sensitivity(folder, env.vdd, period_guess)
@@ -383,8 +401,7 @@ def simulate_point(env, folder, fit, nsel, band, vctrl):
     isf_result = ring_isf(folder, env.vdd, kick_times, charges, period)
 
     spice.run(ring_noise_deck(env, band, vctrl, isf_result['voltages']), folder, 'ring_noise', seconds)
-    spice.run(pump_noise_deck(env, nsel, vctrl), folder, 'pump_noise', seconds)
-    return f_ring, gains, isf_result, seconds
+    return f_ring, gains, isf_result
 
 
 def estimate(env, folder, fit, nsel, band, vctrl, f_ring, gains, isf_result, seconds, trim=None):

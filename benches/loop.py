@@ -28,21 +28,38 @@ TRANSISTOR_BLOCKS = "every block on transistors"
 # wandered 6.08 ps over its last ten cycles; at 10 ps it held within 1.03 ps, at 1.6 times the CPU
 CLOSED_STEP = 10e-12
 
-# reference edges before the phase step, the last ten of them give the static phase once they
-# hold within STATIC_SPAN. at 16 the ss run still moved over its last ten (2.89 ps); at 24 it held
-# within 0.16 ps from cycle 5
-STEP_INDEX = 24
-STEP = 600e-12
+# the run on transistors alone reads the static phase over ten cycles, which count only once they hold
+# within STATIC_SPAN
+LOCK_CYCLES = 10
 STATIC_SPAN = 2e-12
-STATIC_CYCLES = 10
+
+# the step run holds two cycles in lock before its step and reads twelve after it. at tt the error had
+# come back by 95 % of the step by then, and the model and the transistors stood furthest apart at the
+# eighth cycle after it
+STEP_INDEX = 2
+STEP = 600e-12
+STEP_CYCLES = 12
+
+# short closed runs find the zero-charge phase by secant on the error's drift over two cycles, which
+# the proportional path sets to about a third of the phase offset
+PHASE_TRIALS = 3
+DRIFT_CYCLES = 2
+DRIFT_PROBE = 5e-12
+
+# a closed run ends this long after its last reference edge, which leaves room for that edge's fb edge
+RUN_TAIL = 2e-9
 
 # the pump trim's reset code, the pump's current as the fit characterised it
 DEFAULT_TRIM = 8
 TRIM_BITS = 5
 
-# the held transistor loop's length, and the start of its ring frequency window
-PREVIEW_STOP = 68e-9
-RING_WINDOW = 30e-9
+# the held ring is read once the start's kick on vctrl has spread onto C1 through R1, about 80 ns.
+# The closed runs pump from time zero, since releasing hold kicks vctrl by about 0.6 mV, and their
+# ten cycles start at the first fb edge after LEAD_AFTER, once the ring has settled from its start
+HELD_STOP = 120e-9
+SETTLED_WINDOW = 83e-9
+HELD_SPREAD = 1.5e-3
+LEAD_AFTER = 65e-9
 
 # the fitted divider holds fb low for its first two counts
 FB_FIRST_COUNT = 2
@@ -337,9 +354,10 @@ def settling_run(environment, folder, fit_data, band, nsel, plan, step_max=SETTL
 
 
 def held_ring(environment, folder, band, nsel, vctrl, name, step_max, trim=None):
-    """fb edges, ring frequency and first ring edge of the transistor loop with the pump on hold and vctrl set to vctrl."""
+    """The transistor loop with the pump on hold from vctrl: fb edges, first ring edge, and ring frequency
+    and mean vctrl once settled."""
     ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
-    text = deck_text(environment, environment.netlist, band, nsel, PREVIEW_STOP, held=("hold",), ic=ic,
+    text = deck_text(environment, environment.netlist, band, nsel, HELD_STOP, held=("hold",), ic=ic,
                      wrdata=f"{name}.txt", step_max=step_max, trim=trim)
     table, cpu = simulate(text, folder, name)
     fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
@@ -347,77 +365,47 @@ def held_ring(environment, folder, band, nsel, vctrl, name, step_max, trim=None)
     if len(ring_edges) == 0:
         raise ValueError(f"the ring of the {name} run does not start")
     frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
-                                            RING_WINDOW, PREVIEW_STOP)
-    return {"vctrl": vctrl, "fb_edges": fb_edges, "frequency": frequency, "ring_start": float(ring_edges[0]),
-            "cpu": cpu}
+                                            SETTLED_WINDOW, HELD_STOP)
+    return {"vctrl": window_mean(table, "v(xpll.vctrl)", SETTLED_WINDOW, HELD_STOP), "fb_edges": fb_edges,
+            "frequency": frequency, "ring_start": float(ring_edges[0]), "cpu": cpu}
 
 
-def ring_preview(environment, folder, fit, band, nsel, vctrl, name, step_max, trim=None):
-    """The held transistor ring near its own lock, after one move of vctrl along the fit's ring gain."""
+def held_lock(environment, folder, fit, band, nsel, vctrl, step_max, trim=None, prefix=""):
+    """The vctrl at which the held transistor ring runs at N times the reference, from two held runs either side
+    of vctrl, and the fb edges of the nearer run moved to that frequency."""
     target = fit.modulus(nsel) * REFERENCE_HZ
-    first = held_ring(environment, folder, band, nsel, vctrl, f"{name}_offset", step_max, trim)
-    vctrl += (target - first["frequency"]) / fit.kvco(band, vctrl)
-    preview = held_ring(environment, folder, band, nsel, vctrl, f"{name}_preview", step_max, trim)
-    preview["cpu"] += first["cpu"]
-    return preview
+    low, high = spice.side_by_side(*(
+        (lambda name, level: lambda: held_ring(environment, folder, band, nsel, level, name, step_max, trim))(
+            f"{prefix}held{index}", vctrl + offset)
+        for index, offset in enumerate((-HELD_SPREAD, HELD_SPREAD))))
+    lock = loop_measure.crossing_vctrl((low["vctrl"], low["frequency"]), (high["vctrl"], high["frequency"]), target)
+    near = low if abs(lock - low["vctrl"]) <= abs(lock - high["vctrl"]) else high
+    fb_edges = loop_measure.stretched_edges(near["fb_edges"], near["ring_start"], near["frequency"], target)
+    return {"vctrl": lock, "c1": lock, "fb_edges": fb_edges, "runs": (low, high)}
 
 
-def mapped_start(fit, band, target, state, preview):
-    """A locked state of the fitted ring carried over to the transistor ring, with the held ring's fb edges moved to it.
+def closed_run(environment, folder, band, nsel, start, count, name, step_max, trim=None, step_index=None, step=0.0):
+    """Every block on transistors from a locked state, count reference edges read from the first fb edge after
+    LEAD_AFTER on.
 
-    The transistor ring runs at preview's frequency at preview's vctrl, and off it along the fit's ring
-    gain. Both filter nodes move by the vctrl at which the transistor ring runs at target, the locked
-    ring's mean frequency. The held ring's fb edges are stretched about its first ring edge to that
-    frequency.
+    Every fb edge from the first has its reference edge at the start's phase, and the reference edges from
+    step_index on are moved later by step.
     """
-    vctrl = state["vctrl"]
-    gain = fit.kvco(band, vctrl)
-    if not gain > 0:
-        raise ValueError(f"the fit's ring gain in band {band} at {vctrl:.4f} V is not positive")
-    transistor = preview["frequency"] + gain * (vctrl - preview["vctrl"])
-    # the fitted curve at the settling run's mean vctrl reads 244 ppm fast at tt, so the shift is to
-    # target and not to the fitted ring's frequency there, which left the transistor ring that fast
-    shift = (target - transistor) / gain
-    frequency = target
-    origin = preview["ring_start"]
-    fb_edges = origin + (np.asarray(preview["fb_edges"]) - origin) * preview["frequency"] / frequency
-    return {"vctrl": vctrl + shift, "c1": state["c1"] + shift, "phase": state["static_phase"],
-            "fb_edges": fb_edges, "frequency": frequency, "shift": shift,
-            "preview_frequency": preview["frequency"]}
-
-
-def transistor_run(environment, folder, fit, band, nsel, start, step, name, step_max, trim=None):
-    """Every block on transistors from a locked state, its static phase once settled, then the reference moved by step."""
-    netlist = environment.netlist
-    target = fit.modulus(nsel) * REFERENCE_HZ
-    vctrl = start["vctrl"]
-    fb_held = start["fb_edges"]
-    ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": start["c1"], "xpll.xvco.ring1": 0.0}
-    lead_edges, index = aligned_edges(fb_held, 25e-9, start["phase"])
-    release = lead_edges[index] - 5e-9
+    ic = {"xpll.vctrl": start["vctrl"], "xpll.xlpf.c1top": start["c1"], "xpll.xvco.ring1": 0.0}
+    lead_edges, index = aligned_edges(start["fb_edges"], LEAD_AFTER, start["phase"])
     first = lead_edges[index]
+    total = index + count
+    moved = total if step_index is None else index + step_index
+    ref_edges = loop_measure.stepped_edges(lead_edges[0], total, PERIOD, moved, step)
 
-    # the model sizes the run to just past its first undershoot
-    step_index = index + STEP_INDEX
-    count = step_index + 60
-    ref_model = loop_measure.stepped_edges(lead_edges[0], count, PERIOD, step_index, step)
-    fb_model = model_trajectory(fit, nsel, band, vctrl, ref_model[index:], fb_held[fb_held > 25e-9][0], trim=trim)
-    errors_model = measure.phase_errors(ref_model[index:], fb_model)
-    if len(errors_model) != count - index:
-        raise ValueError("a model reference edge has no fb edge within half a period")
-    response = loop_measure.step_response(errors_model, STEP_INDEX, step)
-    if response["undershoot_index"] is None:
-        raise ValueError("the model's step response shows no undershoot within 60 cycles")
-    count = index + response["undershoot_index"] + 5
-    ref_edges = loop_measure.stepped_edges(lead_edges[0], count, PERIOD, step_index, step)
-
-    text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, held=("hold",),
-                     release=release, ref_edges=ref_edges, ic=ic, wrdata=f"{name}.txt", step_max=step_max,
-                     trim=trim)
+    text = deck_text(environment, environment.netlist, band, nsel, ref_edges[-1] + RUN_TAIL, held=(),
+                     ref_edges=ref_edges, ic=ic, wrdata=f"{name}.txt", step_max=step_max, trim=trim)
     table, cpu = simulate(text, folder, name)
     ref_all, fb_all, errors_all = loop_figures(table, environment.vdd, name)
     after = ref_all >= first - PERIOD / 4
     ref_edges, errors = ref_all[after], errors_all[after]
+    if len(ref_edges) != count:
+        raise ValueError(f"the {name} run holds {len(ref_edges)} reference edges from its first read edge, not {count}")
     ring_edges = measure.edges(table["time"], table["v(xpll.ring)"], environment.vdd / 2)
     fb_edges = fb_all[fb_all > first - PERIOD / 2]
     np.savetxt(Path(folder) / f"{name}_lock.csv", np.column_stack([ref_edges, errors]),
@@ -425,93 +413,167 @@ def transistor_run(environment, folder, fit, band, nsel, start, step, name, step
     return {
         "ref_edges": ref_edges,
         "errors": errors,
-        "fb_first": float(fb_edges[0]),
         "ring_per_fb": measure.cycle_counts(ring_edges, fb_edges),
         "fb_per_ref": loop_measure.edges_around(fb_all, ref_edges, PERIOD / 2),
         "vctrl": np.interp(ref_edges, table["time"], table["v(xpll.vctrl)"]),
-        "power": measure.average_power(table["time"], -table["i(vdd)"], environment.vdd,
-                                       ref_edges[STEP_INDEX - 10], ref_edges[STEP_INDEX]),
+        "power": measure.average_power(table["time"], -table["i(vdd)"], environment.vdd, ref_edges[0], ref_edges[-1]),
         "cpu": cpu,
         "steps": len(table["time"]),
-        "start_vctrl": vctrl,
-        "start_phase": start["phase"],
-        "ring_error_ppm": (start["preview_frequency"] / target - 1) * 1e6,
     }
 
 
-def print_transistor(result, fit, band, nsel, step, run):
-    errors = result["errors"]
-    response = loop_measure.step_response(errors, STEP_INDEX, step)
-    print(f"{run} run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, started in lock at "
-          f"{result['start_vctrl']:.4f} V and {result['start_phase'] * 1e12:.2f} ps, reference moved "
-          f"{step * 1e12:.0f} ps later at cycle {STEP_INDEX}")
-    print(f"{run} errors before the step (ps): " + " ".join(f"{value * 1e12:.2f}" for value in errors[:STEP_INDEX]))
-    report("start_ring_error_ppm", result["ring_error_ppm"], "{:.0f}", f"{run} hold")
+def model_drift(fit, nsel, band, vctrl, phase, trim=None):
+    """The model's error drift over DRIFT_CYCLES cycles from the given error at vctrl."""
+    ref_edges = 1e-6 + PERIOD * np.arange(DRIFT_CYCLES + 1)
+    fb_edges = model_trajectory(fit, nsel, band, vctrl, ref_edges, ref_edges[0] + phase, trim=trim)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    if len(errors) != len(ref_edges):
+        raise ValueError("a model reference edge has no fb edge within half a period")
+    return float(errors[-1] - errors[0])
 
-    # the static phase is the mean of the last ten cycles before the step, and it counts only once
-    # they hold within STATIC_SPAN. A run that has not settled still prints its mean, so that every
-    # other row is read, and the loop_static_settled row on its spread fails.
-    tail = errors[STEP_INDEX - STATIC_CYCLES:STEP_INDEX]
-    span = float(np.ptp(tail))
-    report("static_span_ps", span * 1e12, "{:.2f}", run)
-    if span <= STATIC_SPAN:
-        static, settled = loop_measure.settled_phase(errors[:STEP_INDEX], STATIC_SPAN, STATIC_CYCLES)
-        report("static_settled_cycle", settled, "{}", run)
-    else:
-        static = float(np.mean(tail))
-        print(f"{run} run: the last {STATIC_CYCLES} cycles before the step spread {span * 1e12:.2f} ps, more than "
+
+def zero_charge_phase(environment, folder, fit, band, nsel, start, guess, step_max, trim=None, prefix="phase"):
+    """The start phase at which the transistor loop's error holds at the start's vctrl.
+
+    Two short closed runs side by side start DRIFT_PROBE either side of guess. The error's drift over
+    DRIFT_CYCLES cycles is the proportional path's answer to each cycle's charge, so the line through the
+    two drifts against the first errors crosses zero at the zero-charge error. The phase is set at the
+    first fb edge, and the line through the two runs' first errors against their set phases gives the
+    set phase that reaches that error.
+    """
+    vctrl = start["vctrl"]
+    model_slope = (model_drift(fit, nsel, band, vctrl, guess + DRIFT_PROBE, trim)
+                   - model_drift(fit, nsel, band, vctrl, guess - DRIFT_PROBE, trim)) / (2 * DRIFT_PROBE)
+    if not model_slope < 0:
+        raise ValueError(f"the model's drift does not fall with the start phase near {guess * 1e12:.2f} ps")
+
+    phases = (guess - DRIFT_PROBE, guess + DRIFT_PROBE)
+    runs = spice.side_by_side(*(
+        (lambda index, phase: lambda: closed_run(environment, folder, band, nsel, {**start, "phase": phase},
+                                                 DRIFT_CYCLES + 1, f"{prefix}{index}", step_max, trim))(index, phase)
+        for index, phase in enumerate(phases)))
+    firsts = [float(run["errors"][0]) for run in runs]
+    drifts = [float(run["errors"][DRIFT_CYCLES] - run["errors"][0]) for run in runs]
+    if firsts[1] == firsts[0]:
+        raise ValueError(f"the two {prefix} runs start at the same error")
+    measured_slope = (drifts[1] - drifts[0]) / (firsts[1] - firsts[0])
+    slope = measured_slope if model_slope * 4 <= measured_slope <= model_slope / 4 else model_slope
+    error = float(np.mean(firsts) - np.mean(drifts) / slope)
+
+    # the loop pumps through the lead-in, so the first read error follows the set phase only in part
+    follow = (firsts[1] - firsts[0]) / (phases[1] - phases[0])
+    if not 0 < follow <= 2:
+        raise ValueError(f"the first error of the {prefix} runs follows the set phase by {follow:.3f}")
+    trials = [{"phase": phase_run, "first_error": first, "drift": drift, "cpu": run["cpu"]}
+              for phase_run, run, first, drift in zip(phases, runs, firsts, drifts)]
+    return {"phase": phases[0] + (error - firsts[0]) / follow, "error": error, "follow": follow, "slope": slope,
+            "measured_slope": measured_slope, "model_slope": model_slope, "trials": trials}
+
+
+def locked_runs(environment, folder, fit, band, nsel, vctrl, guess, step_max, trim=None, prefix=""):
+    """The transistors' own lock, found by held and short closed runs, then the lock and step runs from it."""
+    target = fit.modulus(nsel) * REFERENCE_HZ
+    held = held_lock(environment, folder, fit, band, nsel, vctrl, step_max, trim, prefix)
+    found = zero_charge_phase(environment, folder, fit, band, nsel, held, guess, step_max, trim, f"{prefix}phase")
+    start = {**held, "phase": found["phase"]}
+    step_count = STEP_INDEX + STEP_CYCLES
+    lock, stepped = spice.side_by_side(
+        lambda: closed_run(environment, folder, band, nsel, start, LOCK_CYCLES, f"{prefix}lock", step_max, trim),
+        lambda: closed_run(environment, folder, band, nsel, start, step_count, f"{prefix}step", step_max, trim,
+                           STEP_INDEX, STEP))
+    return {"held": held, "found": found, "start": start, "lock": lock, "stepped": stepped}
+
+
+def print_locked(runs, band, nsel, run):
+    """Rows of the lock run on transistors alone and of the step run beside it."""
+    start, lock, stepped, held, found = runs["start"], runs["lock"], runs["stepped"], runs["held"], runs["found"]
+    print(f"{run} held runs: {TRANSISTOR_BLOCKS} with the pump held, N of {MODULUS[nsel]}, band {band}, read from "
+          f"{SETTLED_WINDOW * 1e9:.0f} ns: " + ", ".join(f"{one['frequency'] / 1e6:.4f} MHz at {one['vctrl']:.5f} V"
+                                                          for one in held["runs"]))
+    report("start_vctrl_v", start["vctrl"], "{:.5f}", f"{run} held")
+    print(f"{run} phase runs: {TRANSISTOR_BLOCKS}, pumping from time zero at {start['vctrl']:.5f} V, the error's "
+          f"drift over {DRIFT_CYCLES} cycles from the first fb edge after {LEAD_AFTER * 1e9:.0f} ns")
+    for index, trial in enumerate(found["trials"]):
+        print(f"  {run} phase run {index}: set {trial['phase'] * 1e12:.2f} ps, first error "
+              f"{trial['first_error'] * 1e12:.2f} ps, drift {trial['drift'] * 1e12:.3f} ps")
+    print(f"  drift slope {found['measured_slope']:.3f}, model {found['model_slope']:.3f}; the first error "
+          f"follows the set phase by {found['follow']:.3f}")
+    report("start_error_aim_ps", found["error"] * 1e12, "{:.2f}", f"{run} phase")
+
+    errors = lock["errors"]
+    print(f"{run} lock run: {TRANSISTOR_BLOCKS}, N of {MODULUS[nsel]}, band {band}, {LOCK_CYCLES} reference "
+          f"cycles started in lock at {start['vctrl']:.5f} V and an error of {found['error'] * 1e12:.2f} ps")
+    print(f"{run} lock errors (ps): " + " ".join(f"{value * 1e12:.2f}" for value in errors))
+
+    # a run that has not settled still prints its mean, so that every other row is read, and the
+    # loop_static_settled row on its spread fails
+    span = float(np.ptp(errors))
+    static = float(np.mean(errors))
+    report("static_span_ps", span * 1e12, "{:.2f}", f"{run} lock")
+    if span > STATIC_SPAN:
+        print(f"{run} lock run: its {LOCK_CYCLES} cycles spread {span * 1e12:.2f} ps, more than "
               f"{STATIC_SPAN * 1e12:.0f} ps, so the static phase below is read before the loop has settled")
-    report("static_phase_ps", static * 1e12, "{:.2f}", run)
-    report("ring_per_fb_min", int(result["ring_per_fb"].min()), "{}", run)
-    report("ring_per_fb_max", int(result["ring_per_fb"].max()), "{}", run)
-    report("fb_per_ref_min", int(result["fb_per_ref"].min()), "{}", run)
-    report("fb_per_ref_max", int(result["fb_per_ref"].max()), "{}", run)
-    report("step_jump_ps", response["jump"] * 1e12, "{:.1f}", run)
+    report("static_phase_ps", static * 1e12, "{:.2f}", f"{run} lock")
+    report("ring_per_fb_min", int(lock["ring_per_fb"].min()), "{}", f"{run} lock")
+    report("ring_per_fb_max", int(lock["ring_per_fb"].max()), "{}", f"{run} lock")
+    report("fb_per_ref_min", int(lock["fb_per_ref"].min()), "{}", f"{run} lock")
+    report("fb_per_ref_max", int(lock["fb_per_ref"].max()), "{}", f"{run} lock")
 
-    correction, right_sign = loop_measure.step_correction(result["vctrl"], STEP_INDEX, step, response["past"])
-    report("step_correction_mv", correction * 1e3, "{:.2f}", run)
+    moved = stepped["errors"]
+    response = loop_measure.step_response(moved, STEP_INDEX, STEP)
+    print(f"{run} step run: {TRANSISTOR_BLOCKS}, from the same start, reference moved {STEP * 1e12:.0f} ps later "
+          f"at cycle {STEP_INDEX}, {len(moved)} cycles")
+    print(f"{run} step errors (ps): " + " ".join(f"{value * 1e12:.2f}" for value in moved))
+    report("step_jump_ps", response["jump"] * 1e12, "{:.1f}", f"{run} step")
+    returned = loop_measure.step_returned(moved, STEP_INDEX, STEP)
+    correction, right_sign = loop_measure.step_correction(stepped["vctrl"], STEP_INDEX, STEP, returned)
+    report("step_correction_mv", correction * 1e3, "{:.2f}", f"{run} step")
     if response["undershoot"] is not None:
-        report("step_undershoot_ps", response["undershoot"] * 1e12, "{:.1f}", run)
-        report("step_undershoot_cycle", response["undershoot_index"] - STEP_INDEX, "{}", run)
-    report("step_correct", right_sign, "{}", run)
-    return response, static
+        report("step_undershoot_ps", response["undershoot"] * 1e12, "{:.1f}", f"{run} step")
+        report("step_undershoot_cycle", response["undershoot_index"] - STEP_INDEX, "{}", f"{run} step")
+    report("step_correct", right_sign, "{}", f"{run} step")
+    return static
 
 
-def compare_model(folder, fit, band, nsel, vctrl, result, step, run, trim=None):
-    """The model repeats the transistor run after running into its own lock on earlier reference edges.
+def compare_model(folder, fit, band, nsel, runs, static, run, trim=None):
+    """The model repeats the step run after running into its own lock on earlier reference edges.
 
     Each loop holds its own static phase, which the step does not change, so the share compares the two
-    responses to the step, each taken from its own mean over the ten cycles before it. The static
-    phases are compared in a figure of their own.
+    responses to the step, the transistors' from the lock run's static phase and the model's from its
+    own mean over the ten cycles before the step. The static phases are compared in a figure of their own.
     """
-    ref_edges = result["ref_edges"]
+    stepped = runs["stepped"]
+    ref_edges = stepped["ref_edges"]
     clock = own_cpu()
     early = ref_edges[0] - PERIOD * np.arange(MODEL_LEAD_CYCLES, 0, -1)
     edges = np.concatenate([early, ref_edges])
-    fb_model = model_trajectory(fit, nsel, band, vctrl, edges, early[0] + result["errors"][0], trim=trim)
+    fb_model = model_trajectory(fit, nsel, band, runs["start"]["vctrl"], edges, early[0] + stepped["errors"][0],
+                                trim=trim)
     errors_model = measure.phase_errors(edges, fb_model)
     if len(errors_model) != len(edges):
         raise ValueError("a model reference edge has no fb edge within half a period")
-    errors_model = errors_model[MODEL_LEAD_CYCLES:]
-    share = loop_measure.step_trajectory_error(result["errors"], errors_model, STEP_INDEX, step)
-    whole = loop_measure.trajectory_error(result["errors"], errors_model, step)
-    offset = measure.static_phase(errors_model[:STEP_INDEX]) - measure.static_phase(result["errors"][:STEP_INDEX])
-    np.savetxt(Path(folder) / ("step.csv" if run == "closed" else f"{run}_step.csv"), np.column_stack([ref_edges, result["errors"], errors_model]),
+    moved = MODEL_LEAD_CYCLES + STEP_INDEX
+    model_static = float(np.mean(errors_model[moved - LOCK_CYCLES:moved]))
+    share = loop_measure.step_agreement(stepped["errors"][STEP_INDEX:], static, errors_model[moved:], model_static,
+                                        STEP)
+    whole = loop_measure.trajectory_error(stepped["errors"], errors_model[MODEL_LEAD_CYCLES:], STEP)
+    np.savetxt(Path(folder) / ("step.csv" if run == "closed" else f"{run}_step.csv"),
+               np.column_stack([ref_edges, stepped["errors"], errors_model[MODEL_LEAD_CYCLES:]]),
                delimiter=",", header="ref_edge_s,transistor_error_s,model_error_s", comments="")
     print(f"model run: model.pll.Pll on the corner's fit, N of {MODULUS[nsel]}, band {band}, "
-          f"{MODEL_LEAD_CYCLES} reference cycles from {vctrl:.4f} V before the compared edges")
-    report("model_error_pct", share * 100, "{:.1f}", f"{run} and model")
-    report("model_error_with_static_pct", whole * 100, "{:.1f}", f"{run} and model")
-    report("model_static_offset_ps", offset * 1e12, "{:.1f}", f"{run} and model")
+          f"{MODEL_LEAD_CYCLES} reference cycles from {runs['start']['vctrl']:.4f} V before the step run's edges")
+    report("model_error_pct", share * 100, "{:.1f}", f"{run} step, {run} lock and model")
+    report("model_error_with_static_pct", whole * 100, "{:.1f}", f"{run} step and model")
+    report("model_static_offset_ps", (model_static - static) * 1e12, "{:.1f}", f"{run} lock and model")
     return own_cpu() - clock
 
 
 def characterised(environment, folder):
-    from benches.characterise import shared_characterise
+    from benches.characterise import characterise
     from model.fit import Fit
 
     folder = Path(folder)
-    data = shared_characterise(environment, folder / "characterise")
+    data = characterise(environment, folder / "characterise")
     path = folder / "fit.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return data, Fit.from_dict(data), path
@@ -543,10 +605,9 @@ def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
     else:
         report("trim", trim, "{}", "calibration" if trim_code is None else "override")
 
-    # the transistor run starts beside the settling run, at the vctrl where the held transistor ring
-    # runs at N times the reference and at the model's static phase. The settling run's own static
-    # phase is not the transistor loop's, because its fb comes from the fitted divider and not from
-    # the divm output stage that the model's transfer is characterised with.
+    # the lock and step runs start at the transistors' own lock, which the held and phase runs find
+    # beside the settling run. The settling run's own static phase is not the transistor loop's,
+    # because its fb comes from the fitted divider and not from the divm output stage.
     from model.rows import WINDOW, static_phase
 
     plan = settling_plan(fit, band, nsel, start_error, trim)
@@ -557,17 +618,11 @@ def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
     clock = own_cpu()
     model_static = static_phase(fit, nsel, band, lock_vctrl, **model_pins(trim))
     model_cpu = own_cpu() - clock
-    target = fit.modulus(nsel) * REFERENCE_HZ
 
-    def closed():
-        preview = ring_preview(environment, folder, fit, band, nsel, lock_vctrl, "closed", step_max, trim)
-        state = {"vctrl": preview["vctrl"], "c1": preview["vctrl"], "static_phase": model_static}
-        start = mapped_start(fit, band, target, state, preview)
-        result = transistor_run(environment, folder, fit, band, nsel, start, STEP, "closed", step_max, trim)
-        return preview, start, result
-
-    settling, (preview, start, result) = spice.side_by_side(
-        lambda: settling_run(environment, folder, data, band, nsel, plan, trim=trim), closed)
+    settling, runs = spice.side_by_side(
+        lambda: settling_run(environment, folder, data, band, nsel, plan, trim=trim),
+        lambda: locked_runs(environment, folder, fit, band, nsel, lock_vctrl, model_static, step_max, trim,
+                            "closed_"))
     errors = settling["errors"]
     print(f"settling run: {SETTLING_BLOCKS}, N of {MODULUS[nsel]}, band {band}, from the filter's preset at "
           f"{settling['preset_vctrl']:.4f} V, {settling['duration'] * 1e6:.2f} us")
@@ -579,23 +634,16 @@ def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
     report("lock_vctrl_v", settling["vctrl"], "{:.4f}", "settling")
     report("lock_c1_v", settling["c1"], "{:.4f}", "settling")
     report("model_settle_us", settling["model_settle_s"] * 1e6, "{:.2f}", "model")
-    print(f"settling_steps = {settling['steps']}")
-    print(f"settling_cpu_s = {settling['cpu']:.1f}")
-    print(f"preview_cpu_s = {preview['cpu']:.1f}")
 
-    report("start_shift_mv", start["shift"] * 1e3, "{:.2f}", "held transistor ring to N times the reference")
     print(f"model static run: model.rows.static_phase on the corner's fit, N of {MODULUS[nsel]}, band {band}, "
           f"from {lock_vctrl:.4f} V")
     report("model_static_phase_ps", model_static * 1e12, "{:.2f}", "model static")
-    _, transistor_static = print_transistor(result, fit, band, nsel, STEP, "closed")
-    report("power_mw", result["power"] * 1e3, "{:.3f}", "closed")
-    print(f"closed_steps = {result['steps']}")
-    print(f"closed_cpu_s = {result['cpu']:.1f}")
-    print(f"cpu_us_per_step = {result['cpu'] / result['steps'] * 1e6:.1f}")
+    transistor_static = print_locked(runs, band, nsel, "closed")
+    report("power_mw", runs["lock"]["power"] * 1e3, "{:.3f}", "closed lock")
 
     clock = own_cpu()
-    report("model_static_error_ps", (model_static - transistor_static) * 1e12, "{:.2f}", "model static and closed")
-    model_cpu += compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "closed", trim)
+    report("model_static_error_ps", (model_static - transistor_static) * 1e12, "{:.2f}", "model static and closed lock")
+    model_cpu += compare_model(folder, fit, band, nsel, runs, transistor_static, "closed", trim)
     print(f"model_cpu_s = {model_cpu + own_cpu() - clock:.1f}")
 
 
@@ -616,14 +664,13 @@ def worst_point(environment, folder, step_max, trim_code=None):
     report("worst_lock_vctrl_v", vctrl, "{:.4f}", "model")
     trim = trim_setting(fit, nsel, band, trim_code)
 
-    # no settling run here, so the run starts at the fit's lock and zero error
-    preview = ring_preview(environment, folder, fit, band, nsel, vctrl, "worst", step_max, trim)
-    start = mapped_start(fit, band, fit.modulus(nsel) * REFERENCE_HZ, {"vctrl": vctrl, "c1": vctrl, "static_phase": 0.0},
-                         preview)
-    result = transistor_run(environment, folder, fit, band, nsel, start, STEP, "worst", step_max, trim)
-    print_transistor(result, fit, band, nsel, STEP, "worst")
-    print(f"worst_cpu_s = {result['cpu'] + preview['cpu']:.1f}")
-    compare_model(folder, fit, band, nsel, result["start_vctrl"], result, STEP, "worst", trim)
+    # no settling run here, so the phase runs start from the model's static phase at the fit's lock
+    from model.rows import static_phase
+
+    guess = static_phase(fit, nsel, band, vctrl, **model_pins(trim))
+    runs = locked_runs(environment, folder, fit, band, nsel, vctrl, guess, step_max, trim, "worst_")
+    static = print_locked(runs, band, nsel, "worst")
+    compare_model(folder, fit, band, nsel, runs, static, "worst", trim)
 
 
 def full_run(environment, folder, nsel, duration, start_error, step_max, trim_code=None):

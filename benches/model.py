@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from aurtx import bench, measure, spice
-from benches.characterise import shared_characterise, time_summary
+from benches.characterise import characterise, time_summary
 from benches.jitter import estimate_all, loudest
 from benches.logic import cold_start
 from model.calibration import trim_code
@@ -16,7 +16,7 @@ def fit_corner(env, folder):
     """Characterise the blocks at the corner in folder/characterise and return the fit and its file."""
     folder = Path(folder)
     seconds = {}
-    data = shared_characterise(env, folder / 'characterise', seconds)
+    data = characterise(env, folder / 'characterise', seconds)
     path = folder / 'fit.json'
     path.write_text(json.dumps(data, indent=1) + '\n')
     return Fit.from_dict(data), path, seconds

@@ -9,7 +9,8 @@ from aurtx import bench, deck, measure, pump_measure, spice
 PERIOD = 20e-9
 FIRST_EDGE = 2e-9
 SETTLING = 1
-MEASURED = 2
+# a second cycle of a case repeats the first to a few femtoseconds
+MEASURED = 1
 CASES = (('zero', 0.0), ('lag', 20e-12), ('lead', -20e-12))
 MID_VCTRL = 0.875
 SELECTION = 2
@@ -155,7 +156,7 @@ def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, sto
         raise ValueError(f'no detector and pump deck for cell {cell}')
     separate = cell == 'pfd'
     lines = [
-        *deck.head(title, header, env.netlist, deck.STANDARD_CELLS, options='method=trap reltol=1e-4'),
+        *deck.head(title, header, env.netlist, deck.STANDARD_CELLS, options='method=trap reltol=1e-4 klu'),
         '',
         f'vsupply vdd 0 {env.vdd}',
         *([f'vdetector vdd_pfd 0 {env.vdd}'] if separate else []),

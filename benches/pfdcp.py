@@ -1,6 +1,7 @@
 import csv
 import dataclasses
 import re
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +14,26 @@ from benches import pfd
 SELECTION = 0
 VCTRL = 0.6
 
-ERRORS_PS = (20, 30, 40, 50, 70, 100, 150, 200, 300, 500, 700, 1000)
 LEAD_IN = 2
 SETTLING = 2
 MEASURED = 2
 
-# trtol=1 lets the truncation error place the steps at each edge. with the default trtol
-# the charge at 20 ps of error moved with the step limit by about a tenth of Icp times the error.
+# transfer parts, each from its own lead-in and side by side. reltol=1e-4 and trtol=1 let
+# the truncation error place the steps at each edge. with the default trtol the charge at
+# 20 ps of error moved with the step limit by about a tenth of Icp times the error, and with
+# the default reltol the pin errors of a point stood 4 ps apart. the transfer bends up to
+# about 150 ps and is straight from 200 ps on, where it needs no more than its end points
+# and one between.
+OPTIONS = 'method=trap reltol=1e-4 trtol=1 klu'
 MAX_STEP = 100e-12
-OPTIONS = 'method=trap reltol=1e-4 trtol=1'
+
+# 1 ns follows 700 ps, since the charge at 1 ns moved by 0.04 fC when it followed 500 ps
+PARTS = (
+    ('transfer_small', (0, 20, 30)),
+    ('transfer_middle', (40, 50, 70)),
+    ('transfer_bend', (100, 150, 200)),
+    ('transfer_large', (700, 1000)),
+)
 
 # two cycles have settled when they differ by less than a twelfth of the row's band
 REPEAT_FLOOR = 0.02e-15
@@ -37,18 +49,18 @@ HELD_FB = (1002e-9, 1022e-9)
 UP_WINDOW = (850e-9, 1000e-9)
 DOWN_WINDOW = (1570e-9, 1720e-9)
 HELD_STOP = 1721e-9
-HELD_STEP = 0.2e-9
+HELD_STEP = 1e-9
 HELD_SHARE = 1e-3
 
 WIRES = {net: pfd.WIRES[net] for net in ('vctrl', 'nbias', 'iunit', 'ifix')}
 INPUTS = ('hold', 'preset', 'pd')
 
 
-def error_order():
-    """Errors in the order they are run, zero first and then each size with both signs in turn."""
-    errors = [0.0]
-    for size in ERRORS_PS:
-        errors += [size * 1e-12, -size * 1e-12]
+def error_order(sizes_ps):
+    """Errors in the order they are run, each size with both signs in turn and zero once."""
+    errors = []
+    for size in sizes_ps:
+        errors += [size * 1e-12, -size * 1e-12] if size else [0.0]
     return errors
 
 
@@ -162,15 +174,9 @@ def write_points(path, nominal, errors, charges, icp):
                              *(f'{charge * 1e15:.5f}' for charge in cycles)])
 
 
-def main():
-    env = spice.environment()
-    folder = Path(env.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    advance = fb_advance(env, folder)
-    up, down, icp = held_currents(env, folder, advance)
-
-    nominal = error_order()
+def transfer_part(env, folder, advance, name, sizes_ps):
+    """Nominal errors, pin errors, charge of each measured cycle and C1 of one part of the transfer."""
+    nominal = error_order(sizes_ps)
     cycle_errors = [0.0] * LEAD_IN + [error for error in nominal for _ in range(SETTLING + MEASURED)]
     rises = pfd.edge_times(len(cycle_errors))
     fb_rises = rises + np.array(cycle_errors) - advance
@@ -180,12 +186,27 @@ def main():
     ]
     vectors = ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'i(vcharge)', 'v(xlpf.c1top)']
     stop = rises[-1] + 0.76 * pfd.PERIOD
-    commands = [f'tran 1p {stop:.6g} 0 {MAX_STEP:.6g}', f'wrdata transfer.txt {" ".join(vectors)}']
+    commands = [f'tran 1p {stop:.6g} 0 {MAX_STEP:.6g}', f'wrdata {name}.txt {" ".join(vectors)}']
     drivers = pfd.drivers(with_divider(env), rises, fb_rises)
-    spice.run(cell_deck(env, 'transfer of the pfdcp cell into the filter', drivers, load, commands), folder, 'transfer')
-    table = measure.read_table(folder / 'transfer.txt')
+    text = cell_deck(env, f'transfer of the pfdcp cell into the filter, {name}', drivers, load, commands)
+    spice.run(text, folder, name)
+    table = measure.read_table(Path(folder) / f'{name}.txt')
     check_reset_start(table, env.vdd)
-    errors, cycle_charges, c1 = transfer_points(table, env.vdd, rises, len(nominal))
+    return (np.array(nominal), *transfer_points(table, env.vdd, rises, len(nominal)))
+
+
+def main():
+    env = spice.environment()
+    folder = Path(env.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    advance = fb_advance(env, folder)
+    held, *parts = spice.side_by_side(
+        partial(held_currents, env, folder, advance),
+        *(partial(transfer_part, env, folder, advance, *part) for part in PARTS))
+    up, down, icp = held
+    nominal, errors, cycle_charges, c1 = (np.concatenate(columns) for columns in zip(*parts))
+
     write_points(folder / 'transfer_points.csv', nominal, errors, cycle_charges, icp)
     charges = [transfer_measure.held_charge(cycles, REPEAT_FLOOR + REPEAT_SHARE * icp * abs(error))
                for cycles, error in zip(cycle_charges, errors)]
@@ -196,7 +217,7 @@ def main():
         'icp_ua': icp * 1e6,
         'icp_up_ua': up * 1e6,
         'icp_down_ua': down * 1e6,
-        'pin_offset_ps': float(np.max(np.abs(errors - np.array(nominal)))) * 1e12,
+        'pin_offset_ps': float(np.max(np.abs(errors - nominal))) * 1e12,
         'c1_drift_mv': float(np.max(np.abs(c1 - VCTRL))) * 1e3,
         'point_nsel': SELECTION,
         'point_vctrl_v': VCTRL,

@@ -160,7 +160,8 @@ def cleared_state(table, vdd, nodes):
 
 def sweep_deck(env, header):
     lines = [
-        *deck.head('pump up and down currents over the lock range', header, env.netlist, deck.STANDARD_CELLS),
+        *deck.head('pump up and down currents over the lock range', header, env.netlist, deck.STANDARD_CELLS,
+                   options='method=trap klu'),
         '',
         f'vsupply vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',

@@ -1040,6 +1040,38 @@ One transfer run for each N, without the 500 ps point
 
    The search points' static phases on the new fits are -25.1, -22.1 and -16.0 ps at tt, -39.8, -43.5 and -44.6 ps at ss and -15.2, -11.4 and -11.0 ps at ff for N = 12, 14 and 16.
 
+Sign-off time
+-------------
+
+Each bench now prints the processor time of each of its ngspice runs by name, and its totals, after its figures. ``python3 -m benches.times build/signoff/aurtx build/signoff/pfdcp`` tabulates them by bench and corner from a sign-off run's folders. The figures below were taken on the eight cores of this machine while up to five benches ran beside each other, at a load of 20 to 30, so each processor time is about two to three times what the same run takes alone. Each before and after pair was run under the same load.
+
+One fit a bench
+   The loop and model benches read one fit a corner from a store in ``build/fits``, so one bench read results that another had made (design review, Review of the calibrated loop, G4 and G5), and a planted fault could read a fit made before the patch. Each bench now characterises its corner in its own folder, and the store is gone. The characterisation therefore runs twice a corner in the spec stage, once in the loop bench and once in the model bench, and again at every corner in the fault stage for the filter's fault.
+
+A characterisation of 8 processor-minutes a corner was not reached
+   The characterisation took about 1110 s of ngspice processor time at tt on a quiet machine, 810 s of it in the three transfer runs and 153 s in the 33 ring runs. Three cuts were made. The detector's skew and zero-error runs now take a 100 ps step limit with ``trtol=1``, as the transfer runs do, and two measured cycles instead of three, and at tt the detector then lined up on its first run, so its repeat run was left out. The 1 ns points of each transfer run in a run of their own beside the small ones, at the default reltol and a 250 ps limit, with their measured cycles allowed 1 % of the error apart. With 200 ps in that run as well, the measured cycles of -200 ps stood 9.8 ps apart at ss and the characterisation stopped, so 200 ps went back to the tight run. Adding ``klu`` to the decks saved nothing, since an 8-cycle transfer deck took 86.1 s with it and 86.7 s without, with the same time points. One settling cycle instead of two moved bandwidths by up to 1.3 % on the same tables, so two stay. Under the same load the characterisation at tt went from 2821 to 2593 s of processor time, about 1040 s on a quiet machine, against the 8 minutes aimed at (``signoff sim`` of the characterisation alone at tt, schematic with the extracted pfdcp). Against the committed fit at tt the model's figures moved by at most 0.93 %: the least margin from 60.13 to 60.17 degrees, the bandwidth from 0.9098 to 1.8736 MHz to 0.9131 to 1.8668 MHz, the search points' bandwidth from 1.2500 to 1.5882 MHz to 1.2561 to 1.6030 MHz, and the static phases at N = 12, 14 and 16 from -25.10, -22.12 and -16.02 ps to -25.18, -22.19 and -16.05 ps (model on both fits). A skew that moved by about 0.25 ps between two runs with the same settings alone moved the search points' widest bandwidth from -0.73 to +0.93 %, so the 1 % check sits at the fit's own repeatability. The ring runs and a lead-in of one cycle were not cut. The cut was checked at tt only before ``make fits`` made the fits of all three corners from it.
+
+The pfdcp transfer in four runs
+   The ``pfdcp`` bench measured its transfer in one run of 102 cycles, 1521 of its 1681 s of processor time at tt under load. It now runs the errors in four runs side by side with the held-current run: 0, 20 and 30 ps first, so that the zero point and the slope at 20 ps see the same history as before, then 40 to 70 ps, 100 to 200 ps, and 700 ps to 1 ns, in which 1 ns stays after 700 ps because after 500 ps its charge moved by 0.04 fC and the gain error at -40 C by 1.1 %. The straight points at 300 and 500 ps are left out, which leaves the ten a side that the transfer's fit needs. Every run keeps ``reltol=1e-4 trtol=1`` and its 100 ps limit. At tt the processor time fell from 1681 to 1054 s and at tt and -40 C from 1709 to 1129 s, with the gain error moving from 33.078 to 33.053 % and from 12.509 to 12.501 %, the offset from 21.293 to 21.341 ps and from 2.5546 to 2.5552 ps, and the slope by 0.23 % (``signoff sim signoff/pfdcp.toml pfdcp --corner tt`` before and after, extracted). The 3 processor-minutes aimed at a run were not reached, since ten points a side and two settling cycles at 1 ns set about 92 cycles.
+
+Block benches
+   The ``iref`` bench's step run now covers 5 to 45 ns at a 20 ps limit instead of 20 to 80 ns at 5 ps. The ``cp`` bench sweeps the pump from 0.3 to 1.35 V in 0.05 V steps with the ends of both mismatch windows as points of their own, and its leakage from 0.45 to 1.3 V in 0.17 V steps. The ``div`` bench runs its 13 runs side by side, its counting runs at 25 steps a period and its power-up at 10. The ``pfd`` bench reads one cycle of each case, since a second repeated the first within 0.001 ps. At tt the processor time fell from 30.7 to 17.5 s for ``iref``, from 364 to 91 s for ``cp`` (337 to 70 s at 125 C and 1.71 V), from 884 to 370 s for ``div`` and from 472 to 200 s for ``pfd`` (595 to 362 s at -40 C), with every figure the same within 0.02 % and 0.001 ps (``signoff sim signoff/aurtx.toml BENCH --corner tt`` before and after, extracted pfdcp in ``pfd``). These were not rerun at ss and ff before the CI run. A pump bench that ran the nominal sweep and alignment once for all its samples and copied them into each sample's folder was tried and not kept, since a bench reads only what it makes in its own folder.
+
+The vco bench was not cut
+   The vco bench's 4.5 us settling run at a 50 ps limit takes about 590 s a corner. A power-up with the ring held still at a 10 ns step, followed by the settled deck started from the filter's voltage at its end, took about 40 s and read the I_fix error at tt as +0.014 % against -0.030 %, but a ring held still is not the circuit's own start-up, so it was not taken. In the band runs a step limit of 1.5 times moved frequencies by -0.10 to -0.18 % and Kvco/f at single levels by up to -0.85 %, and twice the limit moved frequencies by up to -0.40 %, so the limit stays.
+
+The transistor run found its own lock
+   The transistor run started at the model's static phase and at the vctrl that two held runs put the ring at N times the reference, and read the ten cycles before its step at cycle 24. At tt its error still fell by 0.4 ps a cycle there (design review, Review of the calibrated loop). It now runs in the specification's two-run form, with every run at the closed runs' 10 ps step. Two held runs side by side, 1.5 mV either side of the fit's lock voltage, read the ring's frequency and vctrl from 83 ns, and the line through them gives the transistors' lock voltage. Two short closed runs side by side from that voltage, 5 ps either side of the model's static phase, give the error's drift over two cycles against the first error read, and the line through them gives the zero-charge error and the phase to set for it. The lock run of ten cycles and the step run start from that state side by side. On the committed fit at tt the held runs read 800.2835 MHz at 0.884667 V and 801.3264 MHz at 0.887667 V, which put the lock at 0.88385 V, and the phase runs read first errors of -26.60 and -21.65 ps with drifts of -0.91 and -3.06 ps, which put the zero-charge error at -28.7 ps (``benches.loop`` on the committed fit by hand, every block on transistors with the extracted pfdcp).
+
+Start transients of the held and closed runs
+   A run started from ``.ic`` is not in its own steady state. In the held run, which has no reference edges, vctrl stood 0.47 mV above the C1 node about 1 ns after the first fb edge, and which device passed that charge was not isolated. R1 spread that charge onto C1 in about 20 ns, with a tail of about 40 ns, and meanwhile the ring's period rose from 1247.4 to 1248.7 ps. Held runs are therefore read from 83 ns, when vctrl stood within 17 uV of the C1 node. Releasing hold in a closed run kicked vctrl by another 0.6 mV and C1 by 18 uV, and a lock run started that way at a 25 ps step spread 4.6 ps over its ten cycles. The closed runs therefore pump from time zero, with a reference edge at the set phase before each fb edge from the first, and read their cycles from the first fb edge after 65 ns. The loop then pumps through three cycles before the first error read, so that error follows the set phase by only 0.495 of its change, and a first version that took the error to stand off the set phase by a constant started its lock run 2.3 ps from the zero-charge error. Its ten cycles then spread 2.45 ps, from -26.39 to -28.84 ps, and each drift matched the line of the phase runs. The set phase now comes from the line through the two runs' first errors. That lock run read a static phase of -27.90 ps, 11.88 ps from the model's -16.02 ps, its step run a model agreement of 2.9 %, largest at the eighth cycle after the step, and a power of 2.777 mW.
+
+A step run as long as its row
+   The step run read the error through its undershoot, 21 cycles after the step at tt, and took 1220 s of processor time, a third of the bench's 3725 s of ngspice time outside the characterisation. Twelve cycles after the step the error had come back by 95 % of it, and the model and transistors stood furthest apart at the eighth, so the step run now ends twelve cycles after its step. The correction's sign needs vctrl to fall three edges into the step and the error to have come back by half the step by the end of the run.
+
+Jitter runs
+   ``klu`` now runs the jitter estimate's tuning and ISF transients, and the noise sweeps stop at 2 GHz for the ring and at 26 MHz for the bias lines, on the same frequency points below. The pump's noise run goes beside the ring's runs. At tt the converter's share at N = 12 moved from 7.386 to 7.363 ps and the worst jitter from 9.302 to 9.284 ps, and at ss and ff nothing moved by more than 0.07 % (model bench's jitter estimate on the committed fits, run by hand). Fewer kicks, kicks every two cycles or a shorter warm-up each moved the ring's white or flicker share by 2.9 to 6.8 %, because the kicks' phases follow the whole schedule, so the ISF schedule stays.
+
 Layout
 ------
 

@@ -603,6 +603,18 @@ def test_held_points_take_the_measured_cycles():
         extract.held_points(errors, charges, 2, 1, 3, 0.5, 0.25, 2.0, 0.5)
 
 
+def test_held_points_allow_errors_apart_by_a_share_of_the_error():
+    # 1 ns held with its cycles 4 ps apart passes at 1 %, and fails at 0.1 % and at 2 ps with no share
+    errors, charges = [1000e-12, 1004e-12], [30e-15, 30e-15]
+    points = extract.held_points(errors, charges, 0, 0, 2, 0.02e-15, 0.02, 1e-12, 30e-6, 0.01)
+    assert points[0] == pytest.approx([1002e-12])
+    for spread, share in ((1e-12, 0.001), (2e-12, 0.0)):
+        with pytest.raises(ValueError, match='apart'):
+            extract.held_points(errors, charges, 0, 0, 2, 0.02e-15, 0.02, spread, 30e-6, share)
+    with pytest.raises(ValueError):
+        extract.held_points(errors, charges, 0, 0, 2, 0.02e-15, 0.02, 1e-12, 30e-6, -0.01)
+
+
 def test_held_points_allow_a_share_of_the_charge_at_zero_error():
     # at ss the zero-error cycles read 2.672 and 2.698 fC, 0.026 fC apart
     errors, charges = [0.0, 0.0], [2.672e-15, 2.698e-15]
@@ -674,7 +686,7 @@ def test_ring_curves_fail_with_a_lane(monkeypatch):
 
 
 def test_transfer_parts_run_every_error_of_the_whole_once():
-    parts = [bench.transfer_errors(sizes) for sizes in bench.TRANSFER_PARTS.values()]
+    parts = [bench.transfer_errors(part.sizes) for part in bench.TRANSFER_PARTS.values()]
     assert sorted(sum(parts, [])) == sorted(bench.transfer_errors())
     assert parts[0] == bench.transfer_errors()[:len(parts[0])]
 
@@ -712,6 +724,44 @@ def test_transfer_table_of_a_part_takes_its_own_errors():
     with pytest.raises(ValueError):
         bench.transfer_table(run, VDD, 40e-6)
 
+
+
+def part_run(errors, part, jitter=0.0):
+    """Pin edges of a part's run, the fb edge of every second cycle moved by jitter."""
+    ref_rises, fb_rises = bench.transfer_rises(errors, 0.0, part.settling)
+    fb_rises = fb_rises + jitter * (np.arange(len(fb_rises)) % 2)
+    stop = ref_rises[-1] + bench.PERIOD
+    t, ref = pulses(ref_rises, bench.PERIOD / 2, stop)
+    _, fb = pulses(fb_rises, bench.PERIOD / 2, stop)
+    return {'time': t, 'v(ref)': ref, 'v(fb)': fb, 'i(vprobe)': np.zeros_like(t)}
+
+
+def test_transfer_parts_keep_the_tight_tolerances_for_the_small_errors():
+    small, large = bench.TRANSFER_PARTS['small'], bench.TRANSFER_PARTS['large']
+    assert min(large.sizes) > max(small.sizes) and 0 in small.sizes and max(small.sizes) >= 50
+    assert 'reltol=1e-4' in small.options and small.spread_share == 0
+    for part in (small, large):
+        assert 'klu' in part.options.split()
+    text = bench.transfer_deck(ENVIRONMENT, 0.0, bench.transfer_errors(large.sizes), 'transfer_n16_large', 2, 0.9,
+                               large)
+    assert f'.option {large.options}' in text.splitlines()
+    assert any(line.startswith('tran ') and line.endswith(f' 0 {large.tmax:.15g}') for line in text.splitlines())
+    ref, fb = bench.transfer_rises(bench.transfer_errors(large.sizes), 0.0, large.settling)
+    assert len(ref) == bench.TRANSFER_LEAD_IN + 2 * len(large.sizes) * (large.settling + bench.TRANSFER_MEASURED)
+
+
+def test_transfer_part_takes_the_error_spread_of_its_own_size():
+    large = bench.TRANSFER_PARTS['large']
+    errors = bench.transfer_errors(large.sizes)
+    allowed = large.spread_share * min(large.sizes) * 1e-12
+    table = bench.transfer_table(part_run(errors, large, 0.6 * allowed), VDD, 40e-6, errors, part=large)
+    assert table['error_s'] == pytest.approx(sorted(errors), abs=0.4 * allowed)
+    with pytest.raises(ValueError, match='apart'):
+        bench.transfer_table(part_run(errors, large, 1.5 * allowed), VDD, 40e-6, errors, part=large)
+    small = bench.TRANSFER_PARTS['small']
+    with pytest.raises(ValueError, match='apart'):
+        bench.transfer_table(part_run(errors, small, 1.5 * bench.TRANSFER_ERROR_SPREAD), VDD, 40e-6, errors,
+                             part=small)
 
 # the transfer of each N at its lock point
 
@@ -770,12 +820,12 @@ def test_transfer_runs_keep_each_n_with_its_own_runs(monkeypatch):
 
     def run(text, folder, name, seconds):
         decks[name] = text
-        errors = [error for part, sizes in bench.TRANSFER_PARTS.items() if name.endswith(part)
-                  for error in bench.transfer_errors(sizes)]
+        errors = [error for label, part in bench.TRANSFER_PARTS.items() if name.endswith(label)
+                  for error in bench.transfer_errors(part.sizes)]
         return {'errors': errors, 'units': units[int(name.split('_')[1][1:])]}
 
-    def table(run_table, vdd, current, errors, point):
-        assert run_table['errors'] == errors
+    def table(run_table, vdd, current, errors, point, part):
+        assert run_table['errors'] == errors == bench.transfer_errors(part.sizes)
         return {**point, 'error_s': errors, 'charge_c': [run_table['units'] * error for error in errors]}
 
     monkeypatch.setattr(bench, 'run_table', run)
@@ -792,7 +842,7 @@ def test_transfer_runs_keep_each_n_with_its_own_runs(monkeypatch):
         assert transfer['error_s'] == sorted(bench.transfer_errors())
         assert transfer['charge_c'] == pytest.approx([units[bench.MODULUS[nsel]] * error
                                                       for error in transfer['error_s']])
-        name = f'transfer_n{bench.MODULUS[nsel]}_all'
+        name = f'transfer_n{bench.MODULUS[nsel]}_small'
         assert f'.ic v(vctrl)={0.6 + 0.2 * nsel:.6g} v(xlpf.c1top)={0.6 + 0.2 * nsel:.6g}' in decks[name]
 
 

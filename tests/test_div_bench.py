@@ -90,3 +90,27 @@ def test_held_deck_stops_the_ring_high_and_releases_early():
     assert 'pulse(1.8 0 1e-08 ' in text
     assert 'vrst rst_src 0 pwl(0 0 4.9e-09 0 5.1e-09 1.8)' in text
     assert '.ic v(xdiv2.b)=0' in text
+
+
+def test_simulate_all_keeps_each_table_under_its_run(monkeypatch):
+    def simulate(env, name, title, period, stop, nsel, **kwargs):
+        return {'name': name, 'period': period, 'nsel': nsel, **kwargs}
+
+    monkeypatch.setattr(div, 'simulate', simulate)
+    runs = {'slow': (('slow', 5e-9, 1e-6, 2), {'steps_per_period': div.COUNT_STEPS}),
+            'fast': (('fast', 1e-9, 1e-7, 0), {'ramp': div.RAMP})}
+    tables = div.simulate_all(ENV, runs)
+    assert list(tables) == ['slow', 'fast']
+    assert tables['slow'] == {'name': 'slow', 'period': 5e-9, 'nsel': 2, 'steps_per_period': div.COUNT_STEPS}
+    assert tables['fast'] == {'name': 'fast', 'period': 1e-9, 'nsel': 0, 'ramp': div.RAMP}
+
+
+def test_simulate_all_fails_when_a_run_fails(monkeypatch):
+    def simulate(env, name, *args, **kwargs):
+        if name == 'bad':
+            raise RuntimeError('ngspice error')
+        return {}
+
+    monkeypatch.setattr(div, 'simulate', simulate)
+    with pytest.raises(RuntimeError):
+        div.simulate_all(ENV, {'good': ((), {}), 'bad': ((), {})})

@@ -117,39 +117,3 @@ def test_trim_setting():
     for code in (-1, 32):
         with pytest.raises(ValueError):
             loop.trim_setting(None, 2, 5, code, PORTS)
-
-
-class LinearRing:
-    """A fitted ring of 800 MHz at 0.9 V and 160 MHz/V."""
-
-    def frequency(self, band, vctrl):
-        return 800e6 + 160e6 * (vctrl - 0.9)
-
-    def kvco(self, band, vctrl):
-        return 160e6
-
-
-@pytest.mark.parametrize('offset', [0.8e6, -0.8e6])
-def test_mapped_start_moves_the_state_onto_the_transistor_ring(offset):
-    # the held transistor ring runs at 800 MHz plus offset at 0.91 V and follows the fit's gain of 160 MHz/V
-    fb_edges = 1e-9 + np.arange(1, 5) * 20e-9
-    preview = {'vctrl': 0.91, 'frequency': 800e6 + offset, 'fb_edges': fb_edges, 'ring_start': 1e-9}
-    state = {'vctrl': 0.902, 'c1': 0.899, 'static_phase': -4.1e-12}
-    start = loop.mapped_start(LinearRing(), 4, 800e6, state, preview)
-    assert start['vctrl'] == pytest.approx(0.91 - offset / 160e6)
-    assert start['shift'] == pytest.approx(0.008 - offset / 160e6)
-    assert start['c1'] == pytest.approx(0.907 - offset / 160e6)
-    assert start['phase'] == -4.1e-12
-    assert start['frequency'] == 800e6
-    assert start['preview_frequency'] == 800e6 + offset
-    assert start['fb_edges'] - 1e-9 == pytest.approx((fb_edges - 1e-9) * (800e6 + offset) / 800e6)
-
-
-def test_mapped_start_rejects_a_ring_without_gain():
-    class Flat(LinearRing):
-        def kvco(self, band, vctrl):
-            return 0.0
-
-    preview = {'vctrl': 0.91, 'frequency': 800e6, 'fb_edges': [21e-9], 'ring_start': 1e-9}
-    with pytest.raises(ValueError):
-        loop.mapped_start(Flat(), 4, 800e6, {'vctrl': 0.9, 'c1': 0.9, 'static_phase': 0.0}, preview)

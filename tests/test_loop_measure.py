@@ -156,6 +156,40 @@ def test_step_trajectory_error_takes_the_mean_before_the_step():
         30e-12 / 600e-12)
 
 
+def test_step_agreement_leaves_out_each_static_phase():
+    after = second_order(600e-12)[10:]
+    assert loop_measure.step_agreement(after + 90e-12, 90e-12, after - 12e-12, -12e-12, 600e-12) == pytest.approx(
+        0.0, abs=1e-9)
+
+    # a static phase taken for the other loop's shows as its whole difference
+    assert loop_measure.step_agreement(after + 90e-12, -12e-12, after - 12e-12, 90e-12, 600e-12) == pytest.approx(
+        204e-12 / 600e-12)
+
+
+def test_step_agreement_known_difference_in_both_orders():
+    after = second_order(600e-12)[10:]
+    slower = second_order(600e-12, omega=0.2)[10:]
+    expected = np.max(np.abs(after - slower)) / 600e-12
+    assert 0.05 < expected < 0.5
+    assert loop_measure.step_agreement(after + 40e-12, 40e-12, slower, 0.0, 600e-12) == pytest.approx(expected)
+    assert loop_measure.step_agreement(slower, 0.0, after + 40e-12, 40e-12, -600e-12) == pytest.approx(expected)
+    assert loop_measure.step_agreement(after, 0.0, 2 * after, 0.0, 300e-12) == pytest.approx(
+        np.max(np.abs(after)) / 300e-12)
+
+
+@pytest.mark.parametrize('measured, measured_static, predicted, step', [
+    (np.zeros(20), 0.0, np.zeros(19), 600e-12),
+    (np.r_[np.zeros(19), math.nan], 0.0, np.zeros(20), 600e-12),
+    (np.zeros(20), math.nan, np.zeros(20), 600e-12),
+    (np.zeros(20), None, np.zeros(20), 600e-12),
+    (np.zeros(20), 0.0, np.zeros(20), 0.0),
+    (np.zeros(0), 0.0, np.zeros(0), 600e-12),
+])
+def test_step_agreement_rejects(measured, measured_static, predicted, step):
+    with pytest.raises((ValueError, TypeError)):
+        loop_measure.step_agreement(measured, measured_static, predicted, 0.0, step)
+
+
 @pytest.mark.parametrize('measured, predicted, step_index, step', [
     (np.zeros(20), np.zeros(19), 12, 600e-12),
     (np.r_[np.zeros(19), math.nan], np.zeros(20), 12, 600e-12),
@@ -244,7 +278,7 @@ def test_step_correction_spans_one_edge_before_to_three_after():
     assert loop_measure.step_correction(vctrl, 11, 600e-12, True) == (pytest.approx(-54e-3), 1)
 
 
-def test_step_correction_needs_the_undershoot():
+def test_step_correction_needs_the_error_back():
     assert loop_measure.step_correction(vctrl_across_step(-4e-3), 12, 600e-12, False)[1] == 0
 
 
@@ -395,3 +429,57 @@ def test_settled_phase_rejects_missing_or_garbled(errors):
 def test_settled_phase_rejects_a_span_that_is_not_positive():
     with pytest.raises(ValueError):
         loop_measure.settled_phase([1e-12] * 10, span=0)
+
+
+def test_crossing_vctrl_on_a_line():
+    assert loop_measure.crossing_vctrl((0.88, 796e6), (0.89, 806e6), 800e6) == pytest.approx(0.884)
+    assert loop_measure.crossing_vctrl((0.88, 796e6), (0.89, 806e6), 810e6) == pytest.approx(0.894)
+
+
+@pytest.mark.parametrize('low, high', [((0.89, 806e6), (0.88, 796e6)), ((0.88, 806e6), (0.89, 796e6)),
+                                       ((0.88, 800e6), (0.89, 800e6)), ((0.88, math.nan), (0.89, 806e6))])
+def test_crossing_vctrl_rejects_points_out_of_order_or_garbled(low, high):
+    with pytest.raises(ValueError):
+        loop_measure.crossing_vctrl(low, high, 800e6)
+
+
+def test_stretched_edges_move_with_the_time_since_the_origin():
+    edges = np.array([1e-9, 21e-9, 41e-9])
+    moved = loop_measure.stretched_edges(edges, 1e-9, 801e6, 800e6)
+    assert moved == pytest.approx([1e-9, 1e-9 + 20e-9 * 801 / 800, 1e-9 + 40e-9 * 801 / 800], abs=1e-16)
+    assert moved[2] - edges[2] == pytest.approx(50e-12, rel=1e-3)
+    slower = loop_measure.stretched_edges(edges, 1e-9, 799e6, 800e6)
+    assert slower[2] - edges[2] == pytest.approx(-50e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize('edges, frequency, target', [([], 800e6, 800e6), ([1e-9], 0.0, 800e6),
+                                                      ([1e-9], 800e6, -1.0), ([math.nan], 800e6, 800e6)])
+def test_stretched_edges_reject(edges, frequency, target):
+    with pytest.raises(ValueError):
+        loop_measure.stretched_edges(edges, 0.0, frequency, target)
+
+
+def test_step_returned_on_a_known_loop():
+    errors = second_order(600e-12)
+    assert loop_measure.step_returned(errors[:40], 10, 600e-12)
+    assert not loop_measure.step_returned(errors[:12], 10, 600e-12)
+    assert loop_measure.step_returned(second_order(-600e-12)[:40], 10, -600e-12)
+
+
+def test_step_returned_takes_the_share_of_the_step():
+    errors = np.r_[np.zeros(5), -600e-12, -400e-12, -290e-12]
+    assert loop_measure.step_returned(errors, 5, 600e-12)
+    assert not loop_measure.step_returned(errors[:7], 5, 600e-12)
+    assert not loop_measure.step_returned(errors, 5, 600e-12, share=0.7)
+
+
+def test_step_returned_rejects_a_wrong_sign_or_garbled_record():
+    errors = second_order(600e-12)[:40]
+    with pytest.raises(ValueError):
+        loop_measure.step_returned(-errors, 10, 600e-12)
+    with pytest.raises(ValueError):
+        loop_measure.step_returned(np.r_[errors[:20], math.nan, errors[21:]], 10, 600e-12)
+    with pytest.raises(ValueError):
+        loop_measure.step_returned(errors, 0, 600e-12)
+    with pytest.raises(ValueError):
+        loop_measure.step_returned(errors, 10, 0.0)

@@ -467,3 +467,45 @@ def test_generators_agree_with_a_comparison_of_every_pair():
     _, densities, _ = noise.generators(vectors)
     assert len(expected) < len(generators)
     assert sorted(densities) == expected
+
+
+@pytest.mark.parametrize('seed', [1, 2, 3, 5, 8])
+def test_kicks_stay_more_than_the_guard_apart(seed):
+    from benches import jitter
+    times, _ = jitter.kick_schedule(np.array([0.0]), 1.0, seed)
+    assert np.min(np.diff(times)) > jitter.GUARD
+    assert times[0] == pytest.approx(jitter.WARMUP, abs=1)
+
+
+def sweep_grid(sweep):
+    kind, per_decade, start, stop = sweep.split()
+    assert kind == 'dec'
+    count = int(math.floor(int(per_decade) * math.log10(float(stop) / float(start)) + 1e-9)) + 1
+    return float(start) * 10 ** (np.arange(count) / int(per_decade))
+
+
+def test_noise_sweeps_cover_the_offsets_on_one_grid():
+    from benches import jitter
+    ring, line = sweep_grid(jitter.RING_SWEEP), sweep_grid(jitter.LINE_SWEEP)
+    for grid in (ring, line):
+        assert grid[0] <= jitter.LOW and grid[-1] >= jitter.HIGH
+    assert ring[:len(line)] == pytest.approx(line)
+
+    # past the fastest ring, N of 16 on the 50 MHz reference
+    assert ring[-1] > 1.5 * 16 * 50e6
+    assert np.min(np.abs(np.log(ring / jitter.FLICKER_AT))) < 1e-9
+
+
+def test_klu_only_in_the_transient_decks():
+    from aurtx.spice import Environment
+    from benches import jitter
+    env = Environment('header.spice', 'cells.spice', '.', 'tt', 1.8, 27.0)
+    voltages = np.tile(np.linspace(0, 1.8, jitter.STAGES), (jitter.POINTS, 1))
+    transients = [jitter.tuning_deck(env, 7, 0.8, 1.6e-9),
+                  jitter.isf_deck(env, 7, 0.8, 1.6e-9, np.array([20e-9, 25e-9]), np.array([1e-15, 5e-16]), 30e-9)]
+    noises = [jitter.ring_noise_deck(env, 7, 0.8, voltages), jitter.pump_noise_deck(env, 0, 0.8)]
+    for text in transients:
+        assert re.search(r'^\.option .*\bklu\b', text, flags=re.M)
+    for text in noises:
+        assert re.search(r'^\s*noise ', text, flags=re.M)
+        assert 'klu' not in text.lower()

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from benches import pfd
@@ -29,3 +30,76 @@ def test_a_both_node_outside_the_cell_is_not_taken(tmp_path):
 def test_a_cell_without_the_node_fails(tmp_path, body):
     with pytest.raises(ValueError):
         pfd.and_node(write(tmp_path, body))
+
+
+VDD = 1.8
+
+
+def logic(t, rises, widths):
+    """A 0 to VDD waveform high from each rise for its width, with 10 ps edges."""
+    v = np.zeros_like(t)
+    for rise, width in zip(rises, widths):
+        v = np.maximum(v, np.interp(t, [rise - 5e-12, rise + 5e-12, rise + width - 5e-12, rise + width + 5e-12],
+                                    [0, VDD, VDD, 0], left=0, right=0))
+    return v
+
+
+def detector_run(up_delay, dn_delay, widths):
+    """Pins, outputs and the AND node of a run with one settling cycle and then each case, widths by case."""
+    errors = [0.0] * pfd.SETTLING + [error for _, error in pfd.CASES for _ in range(pfd.MEASURED)]
+    rises = pfd.edge_times(len(errors))
+    fb = rises + np.array(errors)
+    up_widths = [widths['zero'][0]] * pfd.SETTLING + [widths[name][0] for name, _ in pfd.CASES for _ in range(pfd.MEASURED)]
+    dn_widths = [widths['zero'][1]] * pfd.SETTLING + [widths[name][1] for name, _ in pfd.CASES for _ in range(pfd.MEASURED)]
+    t = np.arange(0, rises[-1] + pfd.PERIOD / 2, 1e-12)
+    up = logic(t, rises + up_delay, up_widths)
+    dn = logic(t, fb + dn_delay, dn_widths)
+    table = {
+        'time': t,
+        'v(ref)': logic(t, rises, [pfd.PERIOD / 2] * len(rises)),
+        'v(fb)': logic(t, fb, [pfd.PERIOD / 2] * len(rises)),
+        'v(up)': up, 'v(upb)': VDD - up, 'v(dn)': dn, 'v(dnb)': VDD - dn,
+        'v(both)': np.minimum(up, dn) * 0.6,
+    }
+    return table, rises
+
+
+WIDTHS = {'zero': (280e-12, 260e-12), 'lag': (300e-12, 250e-12), 'lead': (270e-12, 290e-12)}
+
+
+def test_transient_figures_of_known_pulses():
+    table, rises = detector_run(30e-12, 40e-12, WIDTHS)
+    figures = pfd.transient_figures(table, VDD, rises, 'both')
+    assert figures['reset_min_ps'] == pytest.approx(260, abs=0.1)
+    assert figures['reset_max_ps'] == pytest.approx(280, abs=0.1)
+    assert figures['up_width_ps'] == pytest.approx(280, abs=0.1)
+    assert figures['delay_match_ps'] == pytest.approx(-10, abs=0.1)
+    assert figures['pin_error_ps'] == pytest.approx(0, abs=0.1)
+    assert figures['width_diff_20ps_ps'] == pytest.approx(50, abs=0.1)
+    assert figures['width_diff_m20ps_ps'] == pytest.approx(-20, abs=0.1)
+    assert figures['and_peak_v'] == pytest.approx(0.6 * VDD, abs=1e-3)
+
+
+def test_transient_figures_in_the_other_order():
+    swapped = {name: (dn, up) for name, (up, dn) in WIDTHS.items()}
+    table, rises = detector_run(40e-12, 30e-12, swapped)
+    figures = pfd.transient_figures(table, VDD, rises, 'both')
+    assert figures['reset_min_ps'] == pytest.approx(260, abs=0.1)
+    assert figures['reset_max_ps'] == pytest.approx(280, abs=0.1)
+    assert figures['dn_width_ps'] == pytest.approx(280, abs=0.1)
+    assert figures['delay_match_ps'] == pytest.approx(10, abs=0.1)
+    assert figures['width_diff_20ps_ps'] == pytest.approx(-50, abs=0.1)
+
+
+def test_transient_figures_reject_a_missing_pulse():
+    table, rises = detector_run(30e-12, 40e-12, WIDTHS)
+    table['v(up)'][table['time'] > rises[-1] - 1e-9] = 0
+    with pytest.raises(ValueError):
+        pfd.transient_figures(table, VDD, rises, 'both')
+
+
+def test_transient_figures_reject_a_missing_node():
+    table, rises = detector_run(30e-12, 40e-12, WIDTHS)
+    del table['v(both)']
+    with pytest.raises(KeyError):
+        pfd.transient_figures(table, VDD, rises, 'both')

@@ -42,13 +42,26 @@ def held_run(errors):
 
 
 def test_errors_cover_both_signs_densely_near_zero():
-    errors = np.array(pfdcp.error_order())
-    assert errors[0] == 0
+    errors = np.concatenate([pfdcp.error_order(sizes) for _, sizes in pfdcp.PARTS])
+    assert np.count_nonzero(errors == 0) == 1
     assert np.count_nonzero(errors > 0) >= 10
     assert np.count_nonzero(errors < 0) >= 10
     assert sorted(errors[errors > 0]) == sorted(-errors[errors < 0])
+    assert len(np.unique(errors)) == len(errors)
     assert np.count_nonzero((errors > 0) & (errors < 100e-12)) >= 5
     assert errors.min() == pytest.approx(-1e-9) and errors.max() == pytest.approx(1e-9)
+
+
+def test_error_order_takes_each_size_with_both_signs():
+    assert pfdcp.error_order((0, 20, 500)) == pytest.approx([0.0, 20e-12, -20e-12, 500e-12, -500e-12])
+    assert pfdcp.error_order((70,)) == pytest.approx([70e-12, -70e-12])
+
+
+def test_one_run_per_part_with_tight_tolerances():
+    names = [name for name, _ in pfdcp.PARTS]
+    assert len(set(names)) == len(names)
+    assert 'reltol=1e-4' in pfdcp.OPTIONS.split() and 'trtol=1' in pfdcp.OPTIONS.split()
+    assert pfdcp.MAX_STEP <= 100e-12
 
 
 def test_points_of_an_ideal_pump():

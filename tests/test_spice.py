@@ -139,6 +139,18 @@ def test_run_times_each_run_by_its_own_process(counter):
         assert 0.1 < seconds['short'] / seconds['long'] < 0.5
 
 
+def test_run_records_every_run_by_name(counter, monkeypatch):
+    monkeypatch.setattr(spice, 'RUN_SECONDS', {})
+    monkeypatch.setenv('SIGNOFF_DIR', str(counter))
+    spice.run(f'{SHORT} 0', counter, 'ring')
+    spice.run(f'{SHORT} 0', counter / 'b', 'ring')
+    spice.run(f'{SHORT} 0', counter / 'b', 'ring')
+    monkeypatch.delenv('SIGNOFF_DIR')
+    spice.run(f'{SHORT} 0', counter / 'a', 'ring')
+    assert list(spice.RUN_SECONDS) == ['ring', 'b/ring', "b/ring'", "ring'"]
+    assert all(value > 0 for value in spice.RUN_SECONDS.values())
+
+
 def test_side_by_side_keeps_the_order_given():
     released = threading.Event()
 
