@@ -496,7 +496,7 @@ def merged_transfer(tables):
     }
 
 
-def transfer_points(data):
+def transfer_points(data, selections=NSEL):
     """The band and lock voltage of each N that its transfer runs at, from the fit so far.
 
     The band is the slowest that the search can end on from the preset level, and the voltage
@@ -504,7 +504,7 @@ def transfer_points(data):
     """
     fit = Fit.from_dict(data)
     points = {}
-    for nsel in NSEL:
+    for nsel in selections:
         bands = search_bands(fit, nsel, fit.preset_v)
         if not bands:
             raise ValueError(f'no band reaches N = {MODULUS[nsel]} from the {fit.preset_v:.3f} V preset')
@@ -737,12 +737,13 @@ def run_order(item):
     return RUN_ORDER.index(kind) if kind in RUN_ORDER else len(RUN_ORDER)
 
 
-def characterise(env, folder, seconds=None):
+def characterise(env, folder, seconds=None, selections=NSEL):
     """Fit dictionary of the corner, from ngspice runs of the blocks written to folder.
 
     seconds, when given, receives the processor time of each ngspice run by name. The
     ring curves, the detector runs and the other blocks' runs go side by side, and the transfer
-    runs follow, since each N's runs at the lock voltage that the ring curves give.
+    runs follow, since each N's runs at the lock voltage that the ring curves give. The transfer
+    is measured at the selections given, which must include N = 16.
     """
     folder = Path(folder)
     seconds = {} if seconds is None else seconds
@@ -776,7 +777,8 @@ def characterise(env, folder, seconds=None):
     }
     # the trim run goes with the filter's, and its table with the pump
     data['pump']['trim_current_a'] = lpf.pop('trim_current_a')
-    detector['transfer'] = transfer_runs(env, folder, skew, transfer_points(data), vctrl, currents, timings)
+    detector['transfer'] = transfer_runs(env, folder, skew, transfer_points(data, selections), vctrl, currents,
+                                         timings)
     seconds.update(sorted(timings.items(), key=run_order))
     return data
 

@@ -568,12 +568,12 @@ def compare_model(folder, fit, band, nsel, runs, static, run, trim=None):
     return own_cpu() - clock
 
 
-def characterised(environment, folder):
+def characterised(environment, folder, selections=(0, 1, 2)):
     from benches.characterise import characterise
     from model.fit import Fit
 
     folder = Path(folder)
-    data = characterise(environment, folder / "characterise")
+    data = characterise(environment, folder / "characterise", selections=selections)
     path = folder / "fit.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return data, Fit.from_dict(data), path
@@ -589,8 +589,9 @@ def searched_band(fit_path, nsel):
 
 
 def two_runs(environment, folder, nsel, start_error, step_max, trim_code=None):
+    # the runs here read the transfer at their own N alone, and the fit shows N = 16's
     begin = children_cpu() + own_cpu()
-    data, fit, fit_path = characterised(environment, folder)
+    data, fit, fit_path = characterised(environment, folder, sorted({nsel, 2}))
     fit_cpu = children_cpu() + own_cpu() - begin
     print(f"fit_cpu_s = {fit_cpu:.1f}")
 

@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+SAMPLE = re.compile(r'_sample_\d+$')
 TOTAL = re.compile(r'^ngspice took ([0-9.]+) s of processor time in (\d+) runs, every child process ([0-9.]+) s, '
                    r'the bench itself ([0-9.]+) s, ([0-9.]+) s in all, over ([0-9.]+) s of wall time$')
 
@@ -18,7 +19,9 @@ def bench_time(log):
 def bench_times(folder):
     """Processor and wall seconds of every bench run under a sign-off run folder, by folder and corner.
 
-    Each run's command.log lies in a folder named for its corner, under the folder of its bench.
+    Each run's command.log lies in a folder named for its corner, under the folder of its bench. The
+    mismatch samples of a corner count as one run with their processor times added and the longest
+    wall time, since they run side by side.
     """
     folder = Path(folder)
     logs = sorted(folder.glob('**/command.log'))
@@ -29,7 +32,11 @@ def bench_times(folder):
         relative = log.parent.relative_to(folder)
         if len(relative.parts) < 2:
             raise ValueError(f'{log} lies in no bench and corner folder')
-        times[(str(relative.parent), relative.name)] = bench_time(log)
+        key = (str(relative.parent), SAMPLE.sub(' samples', relative.name))
+        processor, wall = bench_time(log)
+        if key in times:
+            processor, wall = times[key][0] + processor, max(times[key][1], wall)
+        times[key] = (processor, wall)
     return times
 
 

@@ -982,7 +982,7 @@ The calibrated loop at the crossings
 Characterisation
 ----------------
 
-The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each level's run is bounded by the same level of the band before it, so the five low and the four high levels run as two lanes side by side, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step. The detector's charge against error runs in three parts beside the detector run, and no bench has more than four ngspice runs under way. The loop and model benches at one corner share one fit: the first to ask characterises while it holds a lock on ``build/fits``, and the other waits and reads the fit stored there under a digest of the header, the netlist without its comment lines, the corner's settings and the code. The two netlists differ only in the comment that names the bench.
+The model bench and the loop bench fit the edge-by-edge model to the blocks of one corner. ``benches/characterise.py`` measures the filter's R1, C1 and C2 from an AC sweep, the pump currents from DC sweeps of vctrl, the detector's pulse widths, delay and zero-error charge, the divider delays and the ring's tuning curve in every band at nine vctrl levels. Each ring level is a transient from its own operating point with one ring node kicked, at 50 or more time steps a ring cycle and trap integration. Each level's run is bounded by the same level of the band before it, so the five low and the four high levels run as two lanes side by side, and a level whose run holds too few periods or too few steps a period is run again with a longer stop and a finer step. The detector's charge against error runs after the ring curves, at each N's lock voltage, in a run of the errors up to 200 ps and a run of the 1 ns errors side by side, and no bench has more than four ngspice runs under way. The loop and model benches each characterise their corner in their own folder, the loop bench with the transfer at N = 16 alone.
 
 Ring runs dominate the time
    In the model bench at tt the ngspice runs of the characterisation took 244 s of wall time, 178 s of it in the 17 ring runs (``signoff sim signoff/aurtx.toml model --corner tt`` on 8 loaded cores, schematic). A run of ``python3 -m benches.characterise`` at ss with the same ngspice settings took 254 s of processor time, 189 s of it in the ring runs. An operating point of the ring deck costs about 0.16 s of the roughly 10 s that each band takes, and starting ngspice about 2 s.
@@ -1066,11 +1066,20 @@ The transistor run found its own lock
 Start transients of the held and closed runs
    A run started from ``.ic`` is not in its own steady state. In the held run, which has no reference edges, vctrl stood 0.47 mV above the C1 node about 1 ns after the first fb edge, and which device passed that charge was not isolated. R1 spread that charge onto C1 in about 20 ns, with a tail of about 40 ns, and meanwhile the ring's period rose from 1247.4 to 1248.7 ps. Held runs are therefore read from 83 ns, when vctrl stood within 17 uV of the C1 node. Releasing hold in a closed run kicked vctrl by another 0.6 mV and C1 by 18 uV, and a lock run started that way at a 25 ps step spread 4.6 ps over its ten cycles. The closed runs therefore pump from time zero, with a reference edge at the set phase before each fb edge from the first, and read their cycles from the first fb edge after 65 ns. The loop then pumps through three cycles before the first error read, so that error follows the set phase by only 0.495 of its change, and a first version that took the error to stand off the set phase by a constant started its lock run 2.3 ps from the zero-charge error. Its ten cycles then spread 2.45 ps, from -26.39 to -28.84 ps, and each drift matched the line of the phase runs. The set phase now comes from the line through the two runs' first errors. That lock run read a static phase of -27.90 ps, 11.88 ps from the model's -16.02 ps, its step run a model agreement of 2.9 %, largest at the eighth cycle after the step, and a power of 2.777 mW.
 
+The lock run at ss still drifts
+   With the set phase from the line through the first errors, the lock run's ten cycles spread 0.45 ps at tt, from -29.12 to -28.67 ps, and 0.23 ps at ff, around -12.70 ps, but 5.84 ps at ss, where the error fell to -46.85 ps and then rose faster each cycle to -41.01 ps (``benches.loop`` on the committed fits of ``make fits`` by hand, the three corners side by side). At ss the ring's period rose by 64 ppm from 100 to 240 ns of the run while the C1 node fell by 13 uV, where at tt it held within 3 ppm, so a bias of the ring still settles during the ten cycles at ss, and the held runs, read from 83 to 120 ns, see less of it. Which node settles was not found. The static phases read -28.89, -44.81 and -12.70 ps against the model's -16.05, -44.55 and -10.99 ps, 12.84, 0.26 and 1.71 ps apart, so the model now stands furthest from the transistors at tt, where it stood 4.30 ps off when the transistor run was read during its pull-in. The step runs of twelve cycles read a model agreement of 3.3, 3.3 and 1.0 % and a correction of the right sign, and the lock runs a power of 2.777, 2.357 and 3.295 mW. The bench's ngspice runs outside the characterisation took 2846, 3198 and 2955 s of processor time over 1285, 1216 and 1299 s of wall time, the settling run 573, 1058 and 635 s of it, the two held runs about 550 s, the two phase runs about 560 s, the lock run about 510 s and the step run about 630 s.
+
 A step run as long as its row
    The step run read the error through its undershoot, 21 cycles after the step at tt, and took 1220 s of processor time, a third of the bench's 3725 s of ngspice time outside the characterisation. Twelve cycles after the step the error had come back by 95 % of it, and the model and transistors stood furthest apart at the eighth, so the step run now ends twelve cycles after its step. The correction's sign needs vctrl to fall three edges into the step and the error to have come back by half the step by the end of the run.
 
+The loop bench's fit holds N = 16's transfer alone
+   The loop bench's runs read the model at the bench's own N alone: the controller's cold start, the calibration's trim, the model's static phase, its drift against the start phase and its step response. Its characterisation now measures the detector transfer at that N and at N = 16 only, which leaves out the transfer runs of two N, 1212 of the characterisation's 2508 s of processor time at tt in a make fits run beside other benches, while the model bench still measures all three. A fit that lacks an N's transfer fails when the model asks for it there. On the committed fits with the transfers of N = 12 and 14 taken out, the cold start found the same band at tt, ss and ff (4, 1 and 8), the calibration the same trim (6, 10 and 5), and the model's static phase and drift were the same to the last digit (``benches.loop`` functions on the committed fits by hand, model).
+
 Jitter runs
    ``klu`` now runs the jitter estimate's tuning and ISF transients, and the noise sweeps stop at 2 GHz for the ring and at 26 MHz for the bias lines, on the same frequency points below. The pump's noise run goes beside the ring's runs. At tt the converter's share at N = 12 moved from 7.386 to 7.363 ps and the worst jitter from 9.302 to 9.284 ps, and at ss and ff nothing moved by more than 0.07 % (model bench's jitter estimate on the committed fits, run by hand). Fewer kicks, kicks every two cycles or a shorter warm-up each moved the ring's white or flicker share by 2.9 to 6.8 %, because the kicks' phases follow the whole schedule, so the ISF schedule stays.
+
+The CI run of 90c96e7 was stopped at 44 minutes
+   The first CI run in which every bench makes its own fit ran ``signoff/aurtx.toml`` and ``signoff/pfdcp.toml`` side by side, and the sign-off gave each up to eight benches at once, each of which runs up to four ngspice processes, so the load stood between 23 and 39 on the eight cores. After 44 minutes the ``pfdcp`` configuration's spec stage had ended, with 16.4 to 18.3 minutes of processor time and 21.0 to 23.0 minutes of wall time a case, 12 of the 60 pump samples had run, at 1.4 to 1.7 minutes of processor time each, and the three loop benches were still in the transfer runs of their characterisations. The run was stopped there, since at that pace it would have passed CI's 120 minutes. By the bench times measured in this work, some of them under load, the whole run holds about 690 processor-minutes: about 160 in the loop benches (characterisation with N = 16's transfer alone, the settling run and the six transistor runs), 160 in the model benches and the filter's fault, each with a full characterisation and the jitter runs, 165 in the vco bench's four cases, about 60 in the pump's samples, 55 in the ``pfdcp`` bench, 42 in the gate bench and the rest in the small benches. Eight cores need at least 86 minutes for that. The largest items left are the vco bench's band runs, about 30 minutes of processor time a case, whose step limit and holds each moved the figures when cut, and the characterisation's transfer runs and ring runs, which each bench now runs for itself. ``.ci/run`` printed its own processor time on the stop (2656 s of wall time and 4352 s of processor time of the processes it had waited for by then, the tests, the RTL checks and the layout).
 
 Layout
 ------

@@ -232,3 +232,43 @@ The findings F1 to F5 of this review are built. Where a row is still missed, its
      - ``model`` bench over 24 release phases in every band that the search can end on and every N: 10.52, 8.33 and 2.90 ns at tt, ss and ff (19.31, 18.60 and 15.94 ns with the divider free), and 5.02 to 8.03 ns at the crossings. The project row ``pull_in_error`` (10 ns) is missed at tt by 0.52 ns and pending, with three attempts in the design notes (Loop released at an arbitrary phase); what is left is the pull-in from the searched band's frequency error. The ``div`` bench's ``divider_held_release`` row and the logic bench's scenario ``divider_restart_into_acquire`` check the first edge and the restart.
 
 Of the minor points, the model's preset resistance is now the filter divider's with the pass device's resistance, the gate bench takes its C2 from the filter's netlist, the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths, the filter fit carries the vctrl wire and the pump's and ring's loads, and the pump bench's nominal run reads a second cycle that the row ``pump_offset_repeat`` holds within 1 ps of the first (0.056 ps at tt in the CI run of 09f0e09). The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff, 1.71 V and 125 C); the cell is not redrawn (pending item ``detector_kink_ff_hot``). The model bench has been run at that crossing (the crossings page), but the loop bench's transistor rows have not (pending item ``review_minor_points``).
+
+Review of the calibrated loop
+-----------------------------
+
+G4 and G5 of this review are built. G1 to G3, which ask the count to bracket the lock point, to start at a known fb phase and to take the trim off the ring's current, are not built yet and stand on the pending list as ``review_calibrated_loop``. No CI run of this state has ended: the CI run of 90c96e7 was stopped after 44 minutes (pending item ``ci_time``), so the figures below come from the runs that each cell names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - The calibration counts every band between the preset and the lower tap, while a band can lock anywhere from 0.45 to 1.3 V.
+     - serious
+     - Not built yet.
+     - Pending item ``review_calibrated_loop``.
+   * - G2
+     - Each count reads the floor or the floor plus one by the phase of its window, and the calibration takes 8.9 of the 20.63 us lock time.
+     - moderate
+     - Not built yet.
+     - Pending item ``review_calibrated_loop``.
+   * - G3
+     - Each trim bit is switched at gates that share ``vmirror`` with I_fix, and a trim write takes effect at once.
+     - serious
+     - Not built yet.
+     - Pending item ``review_calibrated_loop``.
+   * - G4
+     - The loop and model benches read one another's characterisation from a store in ``build/fits``.
+     - serious
+     - The store is gone. Each of the two benches characterises its corner in its own run folder from the sign-off's header and netlist, and the planted filter fault characterises its own copy. The committed fits of ``make fits`` stay for the logic bench, with their test that fails when one is stale.
+     - ``tests/test_fit_cases.py`` on the fits of ``make fits``. The loop benches run by hand at tt, ss and ff each characterised in their own folder. No fault stage has run since the store went.
+   * - G5
+     - The sign-off took 93.0 and 109.9 minutes against the specification's aim of 30, and the transistor run read 24 cycles and a step.
+     - serious
+     - Each bench prints the processor time of each of its runs. The transistor runs take the specification's two-run form, found by held and short closed runs at the transistors' own lock. The characterisation, the ``pfdcp`` transfer, the block benches and the jitter runs are shorter, and the fault that reverses the trim is aimed at ``iref_trim_monotonic``.
+     - Not met, and pending as ``ci_time`` and ``make_loop_time``. The characterisation took 2377 to 2708 s of processor time a corner in ``make fits`` under load, about 17 minutes on a quiet machine, against the 8 aimed at, and the whole run holds about 690 processor-minutes by the bench times measured in this work. The lock run's ten cycles spread 0.45, 5.84 and 0.23 ps at tt, ss and ff (``loop_static_settled``, pending at ss), On a copy with the trim fault's patch the ``iref`` bench at tt read ``trim_monotonic`` 0 and a ratio of 0.206 (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic), so the fault now fails ``iref_trim_monotonic``; the fault stage of the CI run of 90c96e7 did not start.

@@ -112,7 +112,8 @@ def _by_nsel(table, name, length):
 def _measured_transfers(transfer):
     """(nsel, vctrl, errors, charges, name) of the transfer that each N runs on.
 
-    A transfer with its own nsel is an older fit's single table, which serves every N.
+    A transfer with its own nsel is an older fit's single table, which serves every N. A fit made for
+    the loop at N = 16 alone holds that N's transfer only, and the others are missing.
     """
     if not isinstance(transfer, dict):
         raise ValueError('detector.transfer is not a table')
@@ -123,10 +124,12 @@ def _measured_transfers(transfer):
         vctrl = _number(transfer['vctrl_v'], 'detector.transfer.vctrl_v', positive=True)
         errors, charges = transfer_table(transfer['error_s'], transfer['charge_c'])
         return {n: (nsel, vctrl, errors, charges, 'detector.transfer') for n in NSEL}
-    if sorted(transfer) != [str(nsel) for nsel in NSEL]:
-        raise ValueError(f'detector.transfer must have the keys "0", "1" and "2", not {sorted(transfer)}')
+    keys = sorted(transfer)
+    if str(SHOWN_NSEL) not in keys or not set(keys) <= {str(nsel) for nsel in NSEL}:
+        raise ValueError(f'detector.transfer must have the key "{SHOWN_NSEL}" and others of "0", "1" and "2", '
+                         f'not {keys}')
     tables = {}
-    for nsel in NSEL:
+    for nsel in (int(key) for key in keys):
         name = f'detector.transfer[{nsel}]'
         entry = transfer[str(nsel)]
         if not isinstance(entry, dict):
@@ -233,11 +236,15 @@ class Fit:
         self.transfer_charge = shown.charge
         self.equivalent_error = shown.equivalent
         self.detector_gain = shown.gain
-        self.transfer_per_nsel = measured is not None and all(self.transfers[n].nsel == n for n in NSEL)
+        self.transfer_per_nsel = measured is not None and all(
+            n in self.transfers and self.transfers[n].nsel == n for n in NSEL)
 
     def transfer(self, nsel):
         """The detector transfer that the loop at nsel runs on."""
-        return self.transfers[self._nsel(nsel)]
+        nsel = self._nsel(nsel)
+        if nsel not in self.transfers:
+            raise ValueError(f'the fit holds no detector transfer at N = {self.modulus(nsel)}')
+        return self.transfers[nsel]
 
     @classmethod
     def load(cls, path):

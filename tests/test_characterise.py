@@ -808,6 +808,13 @@ def test_transfer_points_take_the_searched_band_at_its_lock_voltage():
         assert points[nsel]['nsel'] == nsel
 
 
+def test_transfer_points_of_the_selections_asked_for():
+    full = bench.transfer_points(ring_fit(1000e6))
+    alone = bench.transfer_points(ring_fit(1000e6), (2,))
+    assert alone == {2: full[2]}
+    assert bench.transfer_points(ring_fit(1000e6), (0, 2)) == {0: full[0], 2: full[2]}
+
+
 def test_transfer_points_fail_where_no_band_reaches():
     with pytest.raises(ValueError, match='no band'):
         bench.transfer_points(ring_fit(500e6))

@@ -505,6 +505,19 @@ def test_a_single_transfer_serves_every_n():
     assert [fit.transfer(nsel).nsel for nsel in (0, 1, 2)] == [2, 2, 2]
 
 
+def test_a_fit_for_n16_alone_holds_its_transfer_and_no_other():
+    table = transfers((1.1, 1.3, 1.5))
+    for key in ('0', '1'):
+        table.pop(key)
+    fit = Fit.from_dict(fit_data(detector=table))
+    assert not fit.transfer_per_nsel
+    assert fit.transfer(2).gain == pytest.approx(1.5, rel=1e-9)
+    assert fit.detector_gain == pytest.approx(1.5, rel=1e-9)
+    for nsel in (0, 1):
+        with pytest.raises(ValueError):
+            fit.transfer(nsel)
+
+
 def garble_one(change):
     table = transfers((1.1, 1.3, 1.5))
     change(table)
@@ -512,7 +525,7 @@ def garble_one(change):
 
 
 @pytest.mark.parametrize('table', [
-    garble_one(lambda table: table.pop('1')),
+    garble_one(lambda table: table.pop('2')),
     garble_one(lambda table: table.__setitem__('3', table['2'])),
     garble_one(lambda table: table['0'].__setitem__('nsel', 2)),
     garble_one(lambda table: table['1'].pop('vctrl_v')),

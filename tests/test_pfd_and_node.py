@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import pfd
+from tests.test_pump_bench import VDD, logic
 
 
 def write(tmp_path, body):
@@ -30,18 +31,6 @@ def test_a_both_node_outside_the_cell_is_not_taken(tmp_path):
 def test_a_cell_without_the_node_fails(tmp_path, body):
     with pytest.raises(ValueError):
         pfd.and_node(write(tmp_path, body))
-
-
-VDD = 1.8
-
-
-def logic(t, rises, widths):
-    """A 0 to VDD waveform high from each rise for its width, with 10 ps edges."""
-    v = np.zeros_like(t)
-    for rise, width in zip(rises, widths):
-        v = np.maximum(v, np.interp(t, [rise - 5e-12, rise + 5e-12, rise + width - 5e-12, rise + width + 5e-12],
-                                    [0, VDD, VDD, 0], left=0, right=0))
-    return v
 
 
 def detector_run(up_delay, dn_delay, widths):

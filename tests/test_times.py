@@ -50,3 +50,11 @@ def test_bench_times_reject_an_empty_run(tmp_path):
     (tmp_path / 'command.log').write_text(LINE.format(listed=1, children=1.0, own=1.0, total=2.0, wall=3.0))
     with pytest.raises(ValueError):
         times.bench_times(tmp_path)
+
+
+def test_bench_times_add_the_samples_of_a_corner(tmp_path):
+    write_log(tmp_path / 'spec/pump/tt', 1.0, 60.0, 0.0, 50.0)
+    write_log(tmp_path / 'spec/pump/tt_sample_1', 1.0, 100.0, 20.0, 70.0)
+    write_log(tmp_path / 'spec/pump/tt_sample_12', 1.0, 40.0, 0.0, 90.0)
+    found = times.bench_times(tmp_path)
+    assert found == {('spec/pump', 'tt'): (60.0, 50.0), ('spec/pump', 'tt samples'): (160.0, 90.0)}

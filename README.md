@@ -18,7 +18,7 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 09f0e09, which ran every bench at every corner on eight cores and ended in SIGNOFF OPEN; `.ci/run` took 93.0 minutes of wall time, past the 60 that CI allows (see below and the pending item `ci_time`). The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. The loop and model benches at one corner share one characterisation: the first to ask makes it, and the other reads it from `build/fits`, keyed by a digest of the netlist, the corner and the code. The datasheet gives the same figures row by row, generated from that run.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 09f0e09, which ran every bench at every corner on eight cores and ended in SIGNOFF OPEN; `.ci/run` took 93.0 minutes of wall time, against the specification's aim of 30 minutes and inside the 120 after which CI refuses a landing (see Sign-off time below and the pending item `ci_time`). The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. In that run the loop and model benches of a corner shared one characterisation through a store in `build/fits`. The store is gone, and each of them now characterises its corner in its own run folder, so that no bench reads what another bench made. The loop bench's transistor runs have also changed since (below). The datasheet gives the same figures row by row, generated from that run.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -76,9 +76,22 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The transistor run starts at the vctrl where the held transistor ring runs at N times the reference and at the model's static phase, and steps the reference at cycle 24. It shows 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model follows its step within 3.8 %. Its closed runs take a 10 ps step; at tt the ten cycles before the step still drift by 0.4 ps a cycle, and at ss the transistor loop settles 18.6 ps from the model. Run again by hand at the transfer's tighter tolerances, the ss loop held at -22.5 ps with a 25 ps step and -22.2 ps with 10 ps, where the default tolerances read -34.3 and -26.0 ps, so the model at ss stands about 22 ps from the transistors and misses the project's 10 ps (design notes, The static phase moves with the time step). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. Run by hand on the committed fits of `make fits`, its ten cycles spread 0.45 ps at tt and 0.23 ps at ff, inside the project's 2 ps, but 5.84 ps at ss, where a bias of the ring still settles during the run. Its static phase reads -28.89, -44.81 and -12.70 ps at tt, ss and ff, 12.84, 0.26 and 1.71 ps from the model's, so the project's 10 ps is now missed at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
-The loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff in that run: its characterisation took 30 to 35 minutes of processor time a corner, and its closed runs 27 to 28. The sign-off's spec stage took 4074 s and its fault stage 1431 s, in which two planted faults of the model bench characterise their copies again at every corner. The whole run is over the 60 minutes that CI allows, and stands on the pending list as `ci_time`.
+### Sign-off time
+
+The specification aims CI at 30 minutes on eight cores, and CI refuses a landing whose run passes 120 minutes. The project aims at 200 processor-minutes at most, so that a two-core machine stays inside the 120. `.ci/run` prints the whole run's wall time and the processor time, user and system, of every process that it waited for. Each bench prints the processor time of each of its ngspice runs by name and its totals, and `python3 -m benches.times build/signoff/aurtx build/signoff/pfdcp` tabulates them by bench and corner from a sign-off run.
+
+In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff. Its characterisation took 30 to 35 minutes of processor time a corner, and its closed runs 27 to 28. The spec stage took 4074 s and the fault stage 1431 s. The CI run of 90c96e7, the first in which every bench makes its own fit, was stopped after 44 minutes, because at its pace it would have passed the 120. By then the pfdcp configuration's spec stage had ended, and 12 of the 60 pump samples had run:
+
+| bench | tt | ss | ff | ss, −40 C |
+|---|---|---|---|---|
+| `pfdcp` in `signoff/pfdcp.toml`, processor / wall minutes | 17.3 / 22.1 | 16.4 / 21.0 | 18.1 / 22.9 | 18.3 / 23.0 |
+| one `pump` mismatch sample, processor / wall minutes | 1.4 to 1.7 / 4.7 to 7.9 | | | |
+
+By the bench times measured in this work, some of them under load, the whole run holds about 690 processor-minutes, about 160 of them in the loop benches, 160 in the model benches and the filter's fault and 165 in the vco bench's four cases, so eight cores need at least 86 minutes. Neither aim is reached, and the item stands on the pending list as `ci_time`. The design notes (Sign-off time) give each cut and its figures.
+
+`make loop` runs the loop bench at tt. Its characterisation measures the detector transfer at N = 16 alone, which leaves 1296 s of the 2508 s of processor time that the runs of `make fits` took at tt under load, and its transistor runs took 2846 s of processor time over 1285 s of wall time by hand beside the ss and ff runs, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.84 ps against 10, pending), and the lock plot is not redrawn.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -153,7 +166,7 @@ The project is judged by `signoff`, a sign-off command that this machine has and
 
 Each block's shortest bench was also run outside the sign-off at the crossings of the specification's ranges: ss at 1.71 V and −40 C, ff at 1.71 V and 125 C, and ss and ff with the kit's resistor and capacitor corners the other way round. `make crossings` runs them and writes every figure, failures included, into `doc/crossings.rst`. Two blocks were mended there, and each case is now a project row: the pump buffer's offset at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`), and the I_fix settling at ss and −40 C (`ifix_settling_cold`). The datasheet, `doc/datasheet.rst`, takes its figures from the last whole sign-off run through `make datasheet`.
 
-The loop is judged in the specification's two-run form. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump and filter on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. The transistor run has every block on transistors, starts at the transistor ring's own lock, and applies a 600 ps reference step that the model repeats. The whole transistor run from preset is a make target outside CI.
+The loop is judged in the specification's two-run form. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump and filter on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. Every other run has every block on transistors at a 10 ps step. Two held runs find the vctrl at which the ring runs at N times the reference, and two short closed runs the phase at which the error holds there. From that state the lock run reads ten reference cycles, with the count, the static phase and its spread, and the step run beside it moves the reference 600 ps later and reads twelve cycles, which the model repeats. The whole transistor run from preset is a make target outside CI.
 
 ## Use
 
@@ -161,7 +174,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 
 | command | what it does |
 |---|---|
-| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset and the step on transistors, with its lock plot `doc/lock_tt.png` (66 minutes of CPU in the CI run of 09f0e09) |
+| `make loop` | draws the pfdcp cell and runs the loop bench at tt, the lock from the filter's preset, and the lock and step on transistors, with its lock plot `doc/lock_tt.png` (about 25 minutes on eight cores, see Sign-off time) |
 | `make test` | the tests of the measurement code and the model |
 
 `make bench BENCH=vco CORNER=ss` runs any other bench at one corner.
@@ -171,7 +184,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 | `make rtl` | lints the controller with Verilator and reads it with Yosys |
 | `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints its slacks, route violations and power |
 | `make layout` | draws the pfdcp cell into `build/gds/pfdcp.gds` |
-| `make fits` | characterises the blocks, with the pfdcp cell extracted, at tt, ss and ff into the logic bench's fits `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, each with a digest of the sources that it was made from (about 9 minutes side by side on eight cores) |
+| `make fits` | characterises the blocks, with the pfdcp cell extracted, at tt, ss and ff into the logic bench's fits `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, each with a digest of the sources that it was made from (21 to 23 minutes side by side on eight cores beside other benches) |
 | `make layout-picture` | the same and its picture, `doc/pfdcp_layout.png` |
 | `make plots` | the tuning curves at tt, `doc/tuning_tt.png` |
 | `make phase-noise` | the model bench at tt and its phase noise by source, `doc/phase_noise.png` |
