@@ -1048,6 +1048,9 @@ Each bench now prints the processor time of each of its ngspice runs by name, an
 One fit a bench
    The loop and model benches read one fit a corner from a store in ``build/fits``, so one bench read results that another had made (design review, Review of the calibrated loop, G4 and G5), and a planted fault could read a fit made before the patch. Each bench now characterises its corner in its own folder, and the store is gone. The characterisation therefore runs twice a corner in the spec stage, once in the loop bench and once in the model bench, and again at every corner in the fault stage for the filter's fault.
 
+Rows held twice, and a fault aimed at a short bench
+   ``signoff/aurtx.toml`` held ``pfdcp_offset`` and ``pfdcp_offset_cold`` as well as ``signoff/pfdcp.toml``, so the ``pfdcp`` bench ran at every corner in both configurations. The two project rows now stand in ``signoff/pfdcp.toml`` alone, and the aurtx configuration runs the bench only at ss, 1.71 V and -40 C, for the specification's gain error and monotonic rows. The planted fault that reverses the trim named ``bandwidth_max``, which made the model bench characterise every corner again. It now names ``iref_trim_monotonic``, which the ``iref`` bench reads in seconds, and on a copy with the patch that bench read ``trim_monotonic`` 0 and a ratio of 0.206 at tt (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic). The filter's fault keeps ``phase_margin``, the model row that one circuit fault must move.
+
 A characterisation of 8 processor-minutes a corner was not reached
    The characterisation took about 1110 s of ngspice processor time at tt on a quiet machine, 810 s of it in the three transfer runs and 153 s in the 33 ring runs. Three cuts were made. The detector's skew and zero-error runs now take a 100 ps step limit with ``trtol=1``, as the transfer runs do, and two measured cycles instead of three, and at tt the detector then lined up on its first run, so its repeat run was left out. The 1 ns points of each transfer run in a run of their own beside the small ones, at the default reltol and a 250 ps limit, with their measured cycles allowed 1 % of the error apart. With 200 ps in that run as well, the measured cycles of -200 ps stood 9.8 ps apart at ss and the characterisation stopped, so 200 ps went back to the tight run. Adding ``klu`` to the decks saved nothing, since an 8-cycle transfer deck took 86.1 s with it and 86.7 s without, with the same time points. One settling cycle instead of two moved bandwidths by up to 1.3 % on the same tables, so two stay. Under the same load the characterisation at tt went from 2821 to 2593 s of processor time, about 1040 s on a quiet machine, against the 8 minutes aimed at (``signoff sim`` of the characterisation alone at tt, schematic with the extracted pfdcp). Against the committed fit at tt the model's figures moved by at most 0.93 %: the least margin from 60.13 to 60.17 degrees, the bandwidth from 0.9098 to 1.8736 MHz to 0.9131 to 1.8668 MHz, the search points' bandwidth from 1.2500 to 1.5882 MHz to 1.2561 to 1.6030 MHz, and the static phases at N = 12, 14 and 16 from -25.10, -22.12 and -16.02 ps to -25.18, -22.19 and -16.05 ps (model on both fits). A skew that moved by about 0.25 ps between two runs with the same settings alone moved the search points' widest bandwidth from -0.73 to +0.93 %, so the 1 % check sits at the fit's own repeatability. The ring runs and a lead-in of one cycle were not cut. The cut was checked at tt only before ``make fits`` made the fits of all three corners from it.
 
@@ -1061,13 +1064,13 @@ The vco bench was not cut
    The vco bench's 4.5 us settling run at a 50 ps limit takes about 590 s a corner. A power-up with the ring held still at a 10 ns step, followed by the settled deck started from the filter's voltage at its end, took about 40 s and read the I_fix error at tt as +0.014 % against -0.030 %, but a ring held still is not the circuit's own start-up, so it was not taken. In the band runs a step limit of 1.5 times moved frequencies by -0.10 to -0.18 % and Kvco/f at single levels by up to -0.85 %, and twice the limit moved frequencies by up to -0.40 %, so the limit stays.
 
 The transistor run found its own lock
-   The transistor run started at the model's static phase and at the vctrl that two held runs put the ring at N times the reference, and read the ten cycles before its step at cycle 24. At tt its error still fell by 0.4 ps a cycle there (design review, Review of the calibrated loop). It now runs in the specification's two-run form, with every run at the closed runs' 10 ps step. Two held runs side by side, 1.5 mV either side of the fit's lock voltage, read the ring's frequency and vctrl from 83 ns, and the line through them gives the transistors' lock voltage. Two short closed runs side by side from that voltage, 5 ps either side of the model's static phase, give the error's drift over two cycles against the first error read, and the line through them gives the zero-charge error and the phase to set for it. The lock run of ten cycles and the step run start from that state side by side. On the committed fit at tt the held runs read 800.2835 MHz at 0.884667 V and 801.3264 MHz at 0.887667 V, which put the lock at 0.88385 V, and the phase runs read first errors of -26.60 and -21.65 ps with drifts of -0.91 and -3.06 ps, which put the zero-charge error at -28.7 ps (``benches.loop`` on the committed fit by hand, every block on transistors with the extracted pfdcp).
+   The transistor run started at the model's static phase and at the vctrl that two held runs put the ring at N times the reference, and read the ten cycles before its step at cycle 24. At tt its error still fell by 0.4 ps a cycle there (design review, Review of the calibrated loop). It now runs in the specification's two-run form, with every run at the closed runs' 10 ps step. Two held runs side by side, 1.5 mV either side of the fit's lock voltage, read the ring's frequency and vctrl from 83 ns, and the line through them gives the transistors' lock voltage. Two short closed runs side by side from that voltage, 5 ps either side of the model's static phase, give the error's drift over two cycles against the first error read, and the line through them gives the zero-charge error and the phase to set for it. The lock run of ten cycles and the step run start from that state side by side. On the committed fit at tt the held runs read 800.2835 MHz at 0.884667 V and 801.3264 MHz at 0.887667 V, which put the lock at 0.88385 V, and the phase runs read first errors of -26.60 and -21.65 ps with drifts of -0.91 and -3.06 ps, which put the zero-charge error at -28.7 ps (``benches.loop`` on the committed fit by hand without the sign-off's ngspice settings, every block on transistors with the extracted pfdcp).
 
 Start transients of the held and closed runs
    A run started from ``.ic`` is not in its own steady state. In the held run, which has no reference edges, vctrl stood 0.47 mV above the C1 node about 1 ns after the first fb edge, and which device passed that charge was not isolated. R1 spread that charge onto C1 in about 20 ns, with a tail of about 40 ns, and meanwhile the ring's period rose from 1247.4 to 1248.7 ps. Held runs are therefore read from 83 ns, when vctrl stood within 17 uV of the C1 node. Releasing hold in a closed run kicked vctrl by another 0.6 mV and C1 by 18 uV, and a lock run started that way at a 25 ps step spread 4.6 ps over its ten cycles. The closed runs therefore pump from time zero, with a reference edge at the set phase before each fb edge from the first, and read their cycles from the first fb edge after 65 ns. The loop then pumps through three cycles before the first error read, so that error follows the set phase by only 0.495 of its change, and a first version that took the error to stand off the set phase by a constant started its lock run 2.3 ps from the zero-charge error. Its ten cycles then spread 2.45 ps, from -26.39 to -28.84 ps, and each drift matched the line of the phase runs. The set phase now comes from the line through the two runs' first errors. That lock run read a static phase of -27.90 ps, 11.88 ps from the model's -16.02 ps, its step run a model agreement of 2.9 %, largest at the eighth cycle after the step, and a power of 2.777 mW.
 
 The lock run at ss still drifts
-   With the set phase from the line through the first errors, the lock run's ten cycles spread 0.45 ps at tt, from -29.12 to -28.67 ps, and 0.23 ps at ff, around -12.70 ps, but 5.84 ps at ss, where the error fell to -46.85 ps and then rose faster each cycle to -41.01 ps (``benches.loop`` on the committed fits of ``make fits`` by hand, the three corners side by side). At ss the ring's period rose by 64 ppm from 100 to 240 ns of the run while the C1 node fell by 13 uV, where at tt it held within 3 ppm, so a bias of the ring still settles during the ten cycles at ss, and the held runs, read from 83 to 120 ns, see less of it. Which node settles was not found. The static phases read -28.89, -44.81 and -12.70 ps against the model's -16.05, -44.55 and -10.99 ps, 12.84, 0.26 and 1.71 ps apart, so the model now stands furthest from the transistors at tt, where it stood 4.30 ps off when the transistor run was read during its pull-in. The step runs of twelve cycles read a model agreement of 3.3, 3.3 and 1.0 % and a correction of the right sign, and the lock runs a power of 2.777, 2.357 and 3.295 mW. The bench's ngspice runs outside the characterisation took 2846, 3198 and 2955 s of processor time over 1285, 1216 and 1299 s of wall time, the settling run 573, 1058 and 635 s of it, the two held runs about 550 s, the two phase runs about 560 s, the lock run about 510 s and the step run about 630 s.
+   With the set phase from the line through the first errors, the lock run's ten cycles spread 0.45 ps at tt, from -29.12 to -28.67 ps, and 0.23 ps at ff, around -12.70 ps, but 5.84 ps at ss, where the error fell to -46.85 ps and then rose faster each cycle to -41.01 ps (``benches.loop`` on the committed fits of ``make fits`` by hand, the three corners side by side, without the sign-off's ngspice settings; in the CI run of 1b6c356, with them, the held ring at ss ran 660 ppm faster at the same vctrl and at tt 0.3 ppm slower). At ss the ring's period rose by 64 ppm from 100 to 240 ns of the run while the C1 node fell by 13 uV, where at tt it held within 3 ppm, so a bias of the ring still settles during the ten cycles at ss, and the held runs, read from 83 to 120 ns, see less of it. Which node settles was not found. The static phases read -28.89, -44.81 and -12.70 ps against the model's -16.05, -44.55 and -10.99 ps, 12.84, 0.26 and 1.71 ps apart, so the model now stands furthest from the transistors at tt, where it stood 4.30 ps off when the transistor run was read during its pull-in. The step runs of twelve cycles read a model agreement of 3.3, 3.3 and 1.0 % and a correction of the right sign, and the lock runs a power of 2.777, 2.357 and 3.295 mW. The bench's ngspice runs outside the characterisation took 2846, 3198 and 2955 s of processor time over 1285, 1216 and 1299 s of wall time, the settling run 573, 1058 and 635 s of it, the two held runs about 550 s, the two phase runs about 560 s, the lock run about 510 s and the step run about 630 s.
 
 A step run as long as its row
    The step run read the error through its undershoot, 21 cycles after the step at tt, and took 1220 s of processor time, a third of the bench's 3725 s of ngspice time outside the characterisation. Twelve cycles after the step the error had come back by 95 % of it, and the model and transistors stood furthest apart at the eighth, so the step run now ends twelve cycles after its step. The correction's sign needs vctrl to fall three edges into the step and the error to have come back by half the step by the end of the run.
@@ -1080,6 +1083,9 @@ Jitter runs
 
 The CI run of 90c96e7 was stopped at 44 minutes
    The first CI run in which every bench makes its own fit ran ``signoff/aurtx.toml`` and ``signoff/pfdcp.toml`` side by side, and the sign-off gave each up to eight benches at once, each of which runs up to four ngspice processes, so the load stood between 23 and 39 on the eight cores. After 44 minutes the ``pfdcp`` configuration's spec stage had ended, with 16.4 to 18.3 minutes of processor time and 21.0 to 23.0 minutes of wall time a case, 12 of the 60 pump samples had run, at 1.4 to 1.7 minutes of processor time each, and the three loop benches were still in the transfer runs of their characterisations. The run was stopped there, since at that pace it would have passed CI's 120 minutes. By the bench times measured in this work, some of them under load, the whole run holds about 690 processor-minutes: about 160 in the loop benches (characterisation with N = 16's transfer alone, the settling run and the six transistor runs), 160 in the model benches and the filter's fault, each with a full characterisation and the jitter runs, 165 in the vco bench's four cases, about 60 in the pump's samples, 55 in the ``pfdcp`` bench, 42 in the gate bench and the rest in the small benches. Eight cores need at least 86 minutes for that. The largest items left are the vco bench's band runs, about 30 minutes of processor time a case, whose step limit and holds each moved the figures when cut, and the characterisation's transfer runs and ring runs, which each bench now runs for itself. ``.ci/run`` printed its own processor time on the stop (2656 s of wall time and 4352 s of processor time of the processes it had waited for by then, the tests, the RTL checks and the layout).
+
+The CI run of 1b6c356 showed where its time goes
+   A second CI run, with the loop bench's fit at N = 16 alone, was stopped at 52 minutes, before the session that ran it ended. By then the ``pfdcp`` configuration's spec stage had ended with 901 to 1020 s of processor time and 1180 to 1269 s of wall time a case, the vco bench had ended at tt and ss with 2468 and 2215 s of processor time over 2174 and 2014 s of wall time, 42 pump runs had ended, and the loop benches had passed their characterisations, the controller's cold start, the calibration and the held runs and were in their phase runs at every corner. Their characterisations took 2109, 2052 and 2317 s of wall time at tt, ss and ff, and each held run 450 to 576 s of ngspice analysis time. The held rings read 800.2832 and 801.3261 MHz at tt, within 0.4 ppm of the hand runs, and 799.9947 and 800.8998 MHz at ss, 660 ppm faster than the hand runs without the sign-off's ngspice settings, at the same vctrl. So the loop figures at ss and ff in these notes from hand runs are not yet the sign-off's.
 
 Layout
 ------

@@ -271,4 +271,4 @@ G4 and G5 of this review are built. G1 to G3, which ask the count to bracket the
      - The sign-off took 93.0 and 109.9 minutes against the specification's aim of 30, and the transistor run read 24 cycles and a step.
      - serious
      - Each bench prints the processor time of each of its runs. The transistor runs take the specification's two-run form, found by held and short closed runs at the transistors' own lock. The characterisation, the ``pfdcp`` transfer, the block benches and the jitter runs are shorter, and the fault that reverses the trim is aimed at ``iref_trim_monotonic``.
-     - Not met, and pending as ``ci_time`` and ``make_loop_time``. The characterisation took 2377 to 2708 s of processor time a corner in ``make fits`` under load, about 17 minutes on a quiet machine, against the 8 aimed at, and the whole run holds about 690 processor-minutes by the bench times measured in this work. The lock run's ten cycles spread 0.45, 5.84 and 0.23 ps at tt, ss and ff (``loop_static_settled``, pending at ss), On a copy with the trim fault's patch the ``iref`` bench at tt read ``trim_monotonic`` 0 and a ratio of 0.206 (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic), so the fault now fails ``iref_trim_monotonic``; the fault stage of the CI run of 90c96e7 did not start.
+     - Not met, and pending as ``ci_time`` and ``make_loop_time``. The characterisation took 2377 to 2708 s of processor time a corner in ``make fits`` under load, about 17 minutes on a quiet machine, against the 8 aimed at, and the whole run holds about 690 processor-minutes by the bench times measured in this work. The lock run's ten cycles spread 0.45, 5.84 and 0.23 ps at tt, ss and ff by hand without the sign-off's ngspice settings (``loop_static_settled``, pending), On a copy with the trim fault's patch the ``iref`` bench at tt read ``trim_monotonic`` 0 and a ratio of 0.206 (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic), so the fault now fails ``iref_trim_monotonic``; the fault stage of the CI run of 90c96e7 did not start.

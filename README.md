@@ -61,7 +61,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | UP rise minus DN rise with real drivers and the pump as load (missed at ss) | ±20 ps | −7.9 | −20.4 | −0.1 | pfd, extracted pfdcp |
 | AND high level above the reset input's threshold, and the same at ss and −40 C | ≥ 150 mV | 756 | 731; 500 at −40 C | 863 | pfd, extracted pfdcp |
 | largest drawn wiring load on a detector net (`pfd_wiring`) | ≤ 45 fF | 38.2 | 38.2 | 38.2 | pfd, extracted netlist |
-| zero-error charge over the small-error slope, as a time (`pfdcp_offset`, and at ss and −40 C) | ±50 ps | 21.3 | 38.9; 6.3 at −40 C | −0.7 | pfdcp, extracted pfdcp |
+| zero-error charge over the small-error slope, as a time (`pfdcp_offset`, and at ss and −40 C, held in `signoff/pfdcp.toml` alone since 90c96e7) | ±50 ps | 21.3 | 38.9; 6.3 at −40 C | −0.7 | pfdcp, extracted pfdcp |
 | up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.81, 0.91 | 0.52, 0.65 | 1.06, 1.15 | cp |
 | current into vctrl with hold set | ≤ 10 nA | 0.003 | 0.28 | 0.003 | cp |
 | preset settling of the C1 node to 5 mV | ≤ 1000 ns | 550 | 757 | 389 | cp |
@@ -76,7 +76,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. Run by hand on the committed fits of `make fits`, its ten cycles spread 0.45 ps at tt and 0.23 ps at ff, inside the project's 2 ps, but 5.84 ps at ss, where a bias of the ring still settles during the run. Its static phase reads -28.89, -44.81 and -12.70 ps at tt, ss and ff, 12.84, 0.26 and 1.71 ps from the model's, so the project's 10 ps is now missed at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. Run by hand on the committed fits of `make fits`, without the sign-off's ngspice settings (which moved the held ring at ss by 660 ppm against the CI run of 1b6c356), its ten cycles spread 0.45 ps at tt and 0.23 ps at ff, inside the project's 2 ps, but 5.84 ps at ss, where a bias of the ring still settles during the run. Its static phase reads -28.89, -44.81 and -12.70 ps at tt, ss and ff, 12.84, 0.26 and 1.71 ps from the model's, so the project's 10 ps is now missed at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
 ### Sign-off time
 
@@ -91,7 +91,7 @@ In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall
 
 By the bench times measured in this work, some of them under load, the whole run holds about 690 processor-minutes, about 160 of them in the loop benches, 160 in the model benches and the filter's fault and 165 in the vco bench's four cases, so eight cores need at least 86 minutes. Neither aim is reached, and the item stands on the pending list as `ci_time`. The design notes (Sign-off time) give each cut and its figures.
 
-`make loop` runs the loop bench at tt. Its characterisation measures the detector transfer at N = 16 alone, which leaves 1296 s of the 2508 s of processor time that the runs of `make fits` took at tt under load, and its transistor runs took 2846 s of processor time over 1285 s of wall time by hand beside the ss and ff runs, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.84 ps against 10, pending), and the lock plot is not redrawn.
+`make loop` runs the loop bench at tt. Its characterisation measures the detector transfer at N = 16 alone, which leaves 1296 s of the 2508 s of processor time that the runs of `make fits` took at tt under load, and its transistor runs took 2846 s of processor time over 1285 s of wall time by hand beside the ss and ff runs, without the sign-off's ngspice settings, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.84 ps against 10, pending), and the lock plot is not redrawn.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
