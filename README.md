@@ -89,7 +89,7 @@ In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall
 | `pfdcp` in `signoff/pfdcp.toml`, processor / wall minutes | 17.3 / 22.1 | 16.4 / 21.0 | 18.1 / 22.9 | 18.3 / 23.0 |
 | one `pump` mismatch sample, processor / wall minutes | 1.4 to 1.7 / 4.7 to 7.9 | | | |
 
-By the bench times measured in this work, some of them under load, the whole run holds about 690 processor-minutes, about 160 of them in the loop benches, 160 in the model benches and the filter's fault and 165 in the vco bench's four cases, so eight cores need at least 86 minutes. Neither aim is reached, and the item stands on the pending list as `ci_time`. The design notes (Sign-off time) give each cut and its figures.
+A second run, of 1b6c356, was stopped at 52 minutes, with the loop benches in their phase runs after characterisations of 34 to 39 minutes of wall time and the vco bench at 41 minutes of processor time at tt. By the bench times measured in this work, some of them under load, the whole run holds about 690 processor-minutes, about 160 of them in the loop benches, 160 in the model benches and the filter's fault and 165 in the vco bench's four cases, so eight cores need at least 86 minutes. Neither aim is reached, and the item stands on the pending list as `ci_time`. The design notes (Sign-off time) give each cut and its figures.
 
 `make loop` runs the loop bench at tt. Its characterisation measures the detector transfer at N = 16 alone, which leaves 1296 s of the 2508 s of processor time that the runs of `make fits` took at tt under load, and its transistor runs took 2846 s of processor time over 1285 s of wall time by hand beside the ss and ff runs, without the sign-off's ngspice settings, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.84 ps against 10, pending), and the lock plot is not redrawn.
 
