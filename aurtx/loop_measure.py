@@ -206,11 +206,8 @@ def step_trajectory_error(measured, predicted, step_index, step, count=10):
         raise ValueError(f'{len(measured)} measured and {len(predicted)} predicted errors')
     if not count <= step_index < len(measured):
         raise ValueError(f'step index {step_index} leaves fewer than {count} errors before the step or none after it')
-    if step == 0 or not math.isfinite(step):
-        raise ValueError(f'step {step} is not a step')
     before = slice(step_index - count, step_index)
-    difference = (measured - np.mean(measured[before])) - (predicted - np.mean(predicted[before]))
-    return float(np.max(np.abs(difference)) / abs(step))
+    return step_agreement(measured, np.mean(measured[before]), predicted, np.mean(predicted[before]), step)
 
 
 def step_agreement(measured, measured_static, predicted, predicted_static, step):

@@ -325,7 +325,7 @@ def settling_run(environment, folder, fit_data, band, nsel, plan, step_max=SETTL
     name = "settling"
     text = deck_text(environment, netlist, band, nsel, ref_edges[-1] + PERIOD / 2, release=release,
                      ref_edges=ref_edges, wrdata=f"{name}.txt", step_max=step_max, clk_en=0, trim=trim)
-    table, cpu = simulate(text, folder, name)
+    table, _ = simulate(text, folder, name)
     t = table["time"]
     ref_all = measure.edges(t, table["v(ref)"], environment.vdd / 2)
     fb_all = measure.edges(t, table["v(fb)"], environment.vdd / 2)
@@ -348,8 +348,6 @@ def settling_run(environment, folder, fit_data, band, nsel, plan, step_max=SETTL
         "model_settle_s": plan["settle_time"],
         "duration": plan["duration"],
         "slips": loop_measure.cycle_slips(ref_edges, fb_all, PERIOD),
-        "cpu": cpu,
-        "steps": len(table["time"]),
     }
 
 
@@ -359,7 +357,7 @@ def held_ring(environment, folder, band, nsel, vctrl, name, step_max, trim=None)
     ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl, "xpll.xvco.ring1": 0.0}
     text = deck_text(environment, environment.netlist, band, nsel, HELD_STOP, held=("hold",), ic=ic,
                      wrdata=f"{name}.txt", step_max=step_max, trim=trim)
-    table, cpu = simulate(text, folder, name)
+    table, _ = simulate(text, folder, name)
     fb_edges = measure.edges(table["time"], table["v(fb)"], environment.vdd / 2)
     ring_edges = measure.edges(table["time"], table["v(xpll.ring)"], environment.vdd / 2)
     if len(ring_edges) == 0:
@@ -367,7 +365,7 @@ def held_ring(environment, folder, band, nsel, vctrl, name, step_max, trim=None)
     frequency, _ = measure.window_frequency(table["time"], table["v(xpll.ring)"], environment.vdd / 2,
                                             SETTLED_WINDOW, HELD_STOP)
     return {"vctrl": window_mean(table, "v(xpll.vctrl)", SETTLED_WINDOW, HELD_STOP), "fb_edges": fb_edges,
-            "frequency": frequency, "ring_start": float(ring_edges[0]), "cpu": cpu}
+            "frequency": frequency, "ring_start": float(ring_edges[0])}
 
 
 def held_lock(environment, folder, fit, band, nsel, vctrl, step_max, trim=None, prefix=""):
@@ -400,7 +398,7 @@ def closed_run(environment, folder, band, nsel, start, count, name, step_max, tr
 
     text = deck_text(environment, environment.netlist, band, nsel, ref_edges[-1] + RUN_TAIL, held=(),
                      ref_edges=ref_edges, ic=ic, wrdata=f"{name}.txt", step_max=step_max, trim=trim)
-    table, cpu = simulate(text, folder, name)
+    table, _ = simulate(text, folder, name)
     ref_all, fb_all, errors_all = loop_figures(table, environment.vdd, name)
     after = ref_all >= first - PERIOD / 4
     ref_edges, errors = ref_all[after], errors_all[after]
@@ -417,8 +415,6 @@ def closed_run(environment, folder, band, nsel, start, count, name, step_max, tr
         "fb_per_ref": loop_measure.edges_around(fb_all, ref_edges, PERIOD / 2),
         "vctrl": np.interp(ref_edges, table["time"], table["v(xpll.vctrl)"]),
         "power": measure.average_power(table["time"], -table["i(vdd)"], environment.vdd, ref_edges[0], ref_edges[-1]),
-        "cpu": cpu,
-        "steps": len(table["time"]),
     }
 
 
@@ -464,8 +460,8 @@ def zero_charge_phase(environment, folder, fit, band, nsel, start, guess, step_m
     follow = (firsts[1] - firsts[0]) / (phases[1] - phases[0])
     if not 0 < follow <= 2:
         raise ValueError(f"the first error of the {prefix} runs follows the set phase by {follow:.3f}")
-    trials = [{"phase": phase_run, "first_error": first, "drift": drift, "cpu": run["cpu"]}
-              for phase_run, run, first, drift in zip(phases, runs, firsts, drifts)]
+    trials = [{"phase": phase_run, "first_error": first, "drift": drift}
+              for phase_run, first, drift in zip(phases, firsts, drifts)]
     return {"phase": phases[0] + (error - firsts[0]) / follow, "error": error, "follow": follow, "slope": slope,
             "measured_slope": measured_slope, "model_slope": model_slope, "trials": trials}
 
