@@ -23,6 +23,7 @@ BENCH_KINDS = {
     'pump': 'extracted',
     'pfdcp': 'extracted',
     'vco': 'schematic',
+    'ifix': 'schematic',
     'div': 'schematic',
     'iref': 'schematic',
     'cp': 'schematic',

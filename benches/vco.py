@@ -1,3 +1,4 @@
+import argparse
 import csv
 import math
 import time
@@ -137,13 +138,17 @@ def ifix_deck(env, settled):
     ]) + '\n'
 
 
-def runs(env):
-    """(name, deck) of every ngspice run, the longest first so that the runs side by side end together."""
+def runs(env, part):
+    """(name, deck) of every ngspice run of the part, the longest first so that the runs side by side end together.
+
+    The band sweeps and the fixed current runs are two benches of the sign-off, since a crossing
+    that holds only the I_fix settling row needs no band sweep.
+    """
+    if part == 'ifix':
+        return [('settling', ifix_deck(env, False)), ('settled', ifix_deck(env, True))]
     return [
-        ('settling', ifix_deck(env, False)),
         *((f'band{band}', band_deck(env, band)) for band in BANDS),
         ('fastest', fastest_deck(env)),
-        ('settled', ifix_deck(env, True)),
     ]
 
 
@@ -153,7 +158,22 @@ def last_frequency(folder, name, stop, level):
     return frequency
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog='benches.vco')
+    parser.add_argument('--part', choices=('bands', 'ifix'), required=True,
+                        help='the band sweeps with the fastest run, or the fixed current power-up and settled runs')
+    return parser.parse_args(argv)
+
+
+def ifix_figures(folder, level):
+    # both runs share one step limit, so the error holds no difference of time steps
+    settled = last_frequency(folder, 'settled', START + 2 * IFIX_WINDOW, level)
+    early = last_frequency(folder, 'settling', PD_FALL + IFIX_TIME, level)
+    return {'error_pct': round(100 * (early / settled - 1), 3)}
+
+
+def main(argv=None):
+    options = arguments(argv)
     env = spice.environment()
     folder = Path(env.folder)
     level = env.vdd / 2
@@ -161,8 +181,13 @@ def main():
     began = time.process_time()
     clock = time.time()
     seconds = {}
-    spice.side_by_side(*(partial(spice.run, text, folder, name, seconds) for name, text in runs(env)))
+    spice.side_by_side(*(partial(spice.run, text, folder, name, seconds) for name, text in runs(env, options.part)))
     wall_seconds = time.time() - clock
+    if options.part == 'ifix':
+        measure.print_figures(ifix_figures(folder, level))
+        print(f'runs took {wall_seconds:.0f} s side by side and {sum(seconds.values()):.0f} s of processor time, '
+              f'the power-up run {seconds["settling"]:.0f} s and python {time.process_time() - began:.0f} s')
+        return
 
     curves = []
     rows = []
@@ -206,10 +231,6 @@ def main():
     nearest = measure.nearest_index([freq for _, _, freq, _ in points], TARGET)
     band, vctrl, near_freq, near_power = points[nearest]
 
-    # both runs share one step limit, so the error holds no difference of time steps
-    settled = last_frequency(folder, 'settled', START + 2 * IFIX_WINDOW, level)
-    early = last_frequency(folder, 'settling', PD_FALL + IFIX_TIME, level)
-
     measure.print_figures({
         'cover_low_mhz': round(low / 1e6, 1),
         'cover_high_mhz': round(high / 1e6, 1),
@@ -222,7 +243,6 @@ def main():
         'step_min_pct': round(float(min(band_steps)), 2),
         'step_max_pct': round(float(max(band_steps)), 2),
         'power_mw': round(near_power * 1e3, 3),
-        'ifix_error_pct': round(100 * (early / settled - 1), 3),
         'excursion_mv': round(excursion * 1e3, 1),
         'f_fastest_mhz': round(fastest / 1e6, 1),
     })
@@ -230,8 +250,7 @@ def main():
     print(f'power taken in band {band} at vctrl {vctrl:.3f} V, {near_freq / 1e6:.1f} MHz')
     sweep_seconds = sum(seconds[f'band{band}'] for band in BANDS)
     print(f'runs took {wall_seconds:.0f} s side by side and {sum(seconds.values()):.0f} s of processor time, '
-          f'the band sweep {sweep_seconds:.0f} s, the fixed current transient {seconds["settling"]:.0f} s '
-          f'and python {time.process_time() - began:.0f} s')
+          f'the band sweep {sweep_seconds:.0f} s and python {time.process_time() - began:.0f} s')
 
 
 if __name__ == '__main__':

@@ -14,7 +14,7 @@ command = "python3 -m benches.pfdcp"
 
 [[bench]]
 name = "vco"
-command = "python3 -m benches.vco"
+command = "python3 -m benches.vco --part bands"
 
 [[bench]]
 name = "div"
