@@ -56,10 +56,6 @@ SKEW_CYCLES = 3
 
 # charge per cycle against phase error, each error held for its settling and measured cycles. the
 # measured cycles of a point must agree within the floor and a share of Icp times the error or of its own charge.
-# the charge at 500 ps lies within 2 % of the line from 200 ps to 1 ns at every corner, so it is not run.
-# the charge bends between 100 and 200 ps at ff, where that line would be 16 % off at 200 ps.
-TRANSFER_ERRORS_PS = (5, 10, 20, 50, 100, 200, 1000)
-
 TRANSFER_LEAD_IN = 2
 TRANSFER_MEASURED = 2
 TRANSFER_REPEAT_FLOOR = 0.02e-15
@@ -69,12 +65,12 @@ TRANSFER_ERROR_SPREAD = 1e-12
 
 @dataclass(frozen=True)
 class TransferPart:
-    """Error sizes of one transfer run and what the run resolves them with.
+    """Errors of one transfer run in ps, in the order run, and what the run resolves them with.
 
     settling cycles go before the measured ones of each point, whose pin errors may lie
     TRANSFER_ERROR_SPREAD or spread_share of the point's error apart, whichever is larger.
     """
-    sizes: tuple
+    errors_ps: tuple
     options: str
     tmax: float
     settling: int
@@ -82,7 +78,7 @@ class TransferPart:
 
 
 # each N's transfer runs at its lock voltage in the band that the search finds from the preset, the
-# errors up to 200 ps in one run from its lead-in and zero error, the 1 ns ones in a run of their own
+# errors up to 200 ps in one run from its lead-in at zero error, the 1 ns ones in a run of their own
 # beside it. trtol=1 lets the truncation error place the steps at each edge under a 100 ps limit. with
 # the default trtol under that limit the charge at 20 ps moved by 0.1 fC from one cycle to the next at ff,
 # and a 20 ps limit gave the same charges as this within 0.5 % for half as much again of run time.
@@ -90,9 +86,18 @@ class TransferPart:
 # which only the 1 ns errors can take. at 200 ps it put the measured cycles 10 ps apart at ss.
 # one settling cycle passes the repeat check at every corner, but the charge is still creeping then and
 # it took the bandwidth at tt 1.4 % lower
+#
+# the loops settle with fb leading by 11 to 45 ps, where the model reads the local slope, and the loop's
+# phase step returns through the leading errors, so these run from 5 ps to 1 ns. of the lagging errors the
+# model reads 5 ps for the small-error gain and the others only in the pull-in, whose worst error lies
+# beyond 1 ns, and in the lock time, so 50 ps and 1 ns stand for them. neither figure moved when 10, 20,
+# 100 and 200 ps were left out of the fits at tt, ss and ff. no loop sits within 5 ps of zero error, so
+# it is not run, and the charge at 500 ps lies within 2 % of the line from 200 ps to 1 ns at every corner.
+# each step from one error to the next stays within 100 ps, and 5 ps and -5 ps follow the lead-in directly.
 TRANSFER_PARTS = {
-    'small': TransferPart((0, 5, 10, 20, 50, 100, 200), 'method=trap reltol=1e-4 trtol=1 klu', 100e-12, 2, 0.0),
-    'large': TransferPart((1000,), 'method=trap reltol=1e-3 trtol=1 klu', 250e-12, 2, 0.01),
+    'small': TransferPart((5, -5, -10, -20, 50, -50, -100, -200), 'method=trap reltol=1e-4 trtol=1 klu', 100e-12,
+                          2, 0.0),
+    'large': TransferPart((1000, -1000), 'method=trap reltol=1e-3 trtol=1 klu', 250e-12, 2, 0.01),
 }
 TRANSFER_SETTLING = TRANSFER_PARTS['small'].settling
 
@@ -409,12 +414,11 @@ def detector_figures(table, vdd, up, down):
     }, error
 
 
-def transfer_errors(sizes=(0, *TRANSFER_ERRORS_PS)):
-    """Phase errors in the order they are run, zero once and each other size lagging and then leading."""
-    errors = []
-    for size in sizes:
-        errors += [0.0] if size == 0 else [size * 1e-12, -size * 1e-12]
-    return errors
+def transfer_errors(errors_ps=TRANSFER_PARTS['small'].errors_ps):
+    """Phase errors in seconds, in the order they are run, each error once."""
+    if not errors_ps or len(set(errors_ps)) != len(errors_ps):
+        raise ValueError(f'the transfer errors {errors_ps} are empty or hold one twice')
+    return [value * 1e-12 for value in errors_ps]
 
 
 def transfer_rises(errors, lead, settling=TRANSFER_SETTLING):
@@ -521,7 +525,7 @@ def transfer_runs(env, folder, skew, points, vctrl, currents, seconds):
     for label, part in TRANSFER_PARTS.items():
         for nsel, point in points.items():
             name = f'transfer_n{MODULUS[nsel]}_{label}'
-            errors = transfer_errors(part.sizes)
+            errors = transfer_errors(part.errors_ps)
             deck_text = transfer_deck(env, -skew, errors, name, nsel, point['vctrl_v'], part)
             runs.append((nsel, errors, part, partial(run_table, deck_text, folder, name, seconds)))
     tables = spice.side_by_side(*(run for *_, run in runs))

@@ -146,17 +146,17 @@ def drivers(env, ref_rises, fb_rises):
 
 
 def detector_deck(env, header, title, ref_rises, fb_rises, vctrl, selection, stop, max_step, vectors, *, cell,
-                  hold=False, start=None, data='transient.txt'):
+                  hold=False, start=None, data='transient.txt', options='method=trap reltol=1e-4 klu'):
     """pfd driving the pump with its buffer, references and filter, the filter's current through vcharge.
 
-    hold keeps the pump on hold throughout, and start maps nodes to the volts that the
-    operating point holds them at.
+    hold keeps the pump on hold throughout, start maps nodes to the volts that the
+    operating point holds them at, and options are the transient's simulator options.
     """
     if cell not in CELLS:
         raise ValueError(f'no detector and pump deck for cell {cell}')
     separate = cell == 'pfd'
     lines = [
-        *deck.head(title, header, env.netlist, deck.STANDARD_CELLS, options='method=trap reltol=1e-4 klu'),
+        *deck.head(title, header, env.netlist, deck.STANDARD_CELLS, options=options),
         '',
         f'vsupply vdd 0 {env.vdd}',
         *([f'vdetector vdd_pfd 0 {env.vdd}'] if separate else []),

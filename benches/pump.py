@@ -19,7 +19,18 @@ MEASURED = 1
 # the nominal run reads a second cycle, whose offset must repeat the first's, since each
 # mismatch sample is read on the cycle after a single settling cycle
 REPEATED = 2
+
+# keep the default trtol here. trtol=1 under a 100 ps limit halved the run's steps, but moved
+# the offsets of samples at ss by up to 0.5 ps
 MAX_STEP = 20e-12
+
+# the lead-in only has to leave the detector's nets at their rails, so it runs at the default reltol
+LEAD_IN_OPTIONS = 'method=trap reltol=1e-3 trtol=1 klu'
+LEAD_IN_MAX_STEP = 250e-12
+
+# every point of the sweep fails its first newton iterations and ends in gmin stepping, so it
+# gives up after 10 rather than 50
+SWEEP_OPTIONS = 'method=trap klu itl2=10'
 
 # the lead-in ends once ref and fb have fallen again, as they are at the start of the run
 LEAD_IN_STOP = pfd.FIRST_EDGE + 0.6 * pfd.PERIOD
@@ -161,7 +172,7 @@ def cleared_state(table, vdd, nodes):
 def sweep_deck(env, header):
     lines = [
         *deck.head('pump up and down currents over the lock range', header, env.netlist, deck.STANDARD_CELLS,
-                   options='method=trap klu'),
+                   options=SWEEP_OPTIONS),
         '',
         f'vsupply vdd 0 {env.vdd}',
         f'vdrv vdrv 0 {env.vdd}',
@@ -269,8 +280,8 @@ def main(argv=None):
     nodes = detector_nodes(Path(cells.netlist).read_text())
     first = np.array([pfd.FIRST_EDGE])
     text = pfd.detector_deck(cells, env.header, 'pfd first edges with the pump on hold', first, first - advance,
-                             vctrl, selection, LEAD_IN_STOP, MAX_STEP, [f'v({node})' for node in nodes],
-                             cell='pfdcp', hold=True, data='lead_in.txt')
+                             vctrl, selection, LEAD_IN_STOP, LEAD_IN_MAX_STEP, [f'v({node})' for node in nodes],
+                             cell='pfdcp', hold=True, data='lead_in.txt', options=LEAD_IN_OPTIONS)
     if options.mismatch:
         text = mismatch_alone(text)[0]
     spice.run(text, folder, 'lead_in')

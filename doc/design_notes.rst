@@ -1063,6 +1063,20 @@ Block benches
 The vco bench was not cut
    The vco bench's 4.5 us settling run at a 50 ps limit takes about 590 s a corner. A power-up with the ring held still at a 10 ns step, followed by the settled deck started from the filter's voltage at its end, took about 40 s and read the I_fix error at tt as +0.014 % against -0.030 %, but a ring held still is not the circuit's own start-up, so it was not taken. In the band runs a step limit of 1.5 times moved frequencies by -0.10 to -0.18 % and Kvco/f at single levels by up to -0.85 %, and twice the limit moved frequencies by up to -0.40 %, so the limit stays.
 
+The ring's power-up is a bench of its own
+   The vco bench ran its 16 band sweeps and its two fixed current runs at every case, so at ss, 1.71 V and -40 C, where only ``ifix_settling_cold`` is held, it ran the band sweeps as well, about 30 minutes of processor time under load for no row. The two fixed current runs are now the ``ifix`` bench, the same module with ``--part ifix``, and the band sweeps with the fastest run are the ``vco`` bench with ``--part bands``. The rows ``ifix_settling`` and ``ifix_settling_cold`` read ``ifix.error_pct``. On its own the ``ifix`` bench read -0.030 % at tt, as the vco bench did in the CI run of 09f0e09, and -0.006 % at tt and -40 C, in 595 and 644 s of processor time, 585 and 634 s of them in the power-up run (``signoff sim signoff/aurtx.toml ifix --corner tt``, schematic, at a load of about 5).
+
+The small-error transfer runs on the loop's side
+   Each N's small-error transfer run held 0, 5, 10, 20, 50, 100 and 200 ps of error on both sides, 54 reference cycles, and the three runs took 1534 of the 2396 s of processor time of a characterisation at tt. The loops settle with fb leading by 11 to 45 ps, where the model reads the transfer's local slope, and the loop bench's 600 ps step comes back through the leading errors, so every leading point stays. Of the lagging errors the model reads 5 ps for its small-error gain and the rest only in the pull-in, whose worst error lies beyond 1 ns, and in the lock time. The run now holds 5, -5, -10, -20, 50, -50, -100 and -200 ps, 34 cycles, and the 1 ns run is unchanged. Zero error is not run, since no loop sits within 5 ps of it, and the lagging 10, 20, 100 and 200 ps are left out, so the lagging side has 5 and 50 ps and 1 ns alone. On the committed fits with those points taken out, the pull-in and the lock time did not move at tt, ss or ff. Each step from one error to the next stays within 100 ps. With ``make fits`` run again (``signoff sim benches/fits.toml characterise --corner tt,ss,ff``, extracted pfdcp, under load) the three small runs took 997, 930 and 901 s instead of 1534, 1470 and 1527 s at tt, ss and ff, 35 to 41 % less, and the characterisation 1881, 1763 and 2006 s instead of 2396, 2294 and 2614 s. Every other run of the characterisation gave the same table to the last digit.
+
+   Against the fits made before, the model's figures moved by less than 1 % or 1 ps except two. The margin moved from 60.17 to 60.12, 57.47 to 57.56 and 59.22 to 59.26 degrees at tt, ss and ff, the narrowest bandwidth by -0.57, -0.48 and +0.48 %, the widest by +0.45, -0.46 and +0.25 %, the static phases by at most 0.17 ps, and the lock time, the pull-in and the filter ratio not at all. The widest bandwidth of the search points moved by +1.18 % at tt (1.603 to 1.622 MHz) and -1.00 % at ss, and the detector gain that the characterisation prints by -1.12 and -1.80 % (1.209 to 1.196 at tt and 1.348 to 1.324 at ss, not a row). With two settling cycles a point still carries about -0.5 % of the charge step from the point before it, and that share explains 84 % of the charge differences at -10, -20, -100 and -200 ps. The old order ran each leading point after its lagging twin, a step of twice the error, which biased the leading charges by up to 88 aC at -200 ps at tt. A run of the new order with four settling cycles at tt, N = 16, put the new charges at -200, -100 and -20 ps 21, 14 and 3 aC from its own, against 112, 63 and 13 aC for the old, and the widest search bandwidth -0.97 % from it with the new table against -2.12 % with the old, so the new table is the nearer (model on both fits, ``model.rows`` called on each). The printed detector gain comes from the 5 ps points over a 10 ps span, where a 0.2 ps shift in a pin error moves it by 2 %. The logic bench read no failure in its 129 scenarios on either set of fits (``signoff sim signoff/aurtx.toml logic``).
+
+The pump's lead-in and sweep
+   Each of the pump's 60 mismatch sample runs makes its own nominal sweep, alignment, lead-in and zero-error run. The lead-in only has to leave the detector's nets at their rails, and it now runs at ``reltol=1e-3 trtol=1`` under a 250 ps limit, which took it from 762 to 230 time points. Under the sign-off's ngspice settings every point of the nominal dc sweep fails its first Newton iterations and ends in gmin stepping, so the sweep gives up after 10 iterations instead of 50, which took it from 22453 to 16658 iterations at tt with the same currents to the last digit. Which device of the pump, reference or bias makes the sweep need gmin stepping was not found. Over 8 samples at tt the offsets moved by at most 0.0033 ps, and over 4 samples at ss not at all (``signoff sim signoff/aurtx.toml pump --samples 8``, extracted pfdcp). The processor times before and after were taken at loads of 5 to 7 and 9 to 14, which swamp the saving, so it is estimated from the counts at about 15 % of a sample run. The zero-error run at ``reltol=1e-4 trtol=1`` under a 100 ps limit halved its steps but moved the samples' offsets at ss by up to 0.505 ps and the nominal offset by 0.70 ps, so it keeps the default trtol at 20 ps.
+
+Tests beside the sign-off
+   ``.ci/run`` ran the tests, the RTL checks and the drawing of the cell one after another before it started the sign-off, about two minutes in which one core worked. It now draws the cell, starts both configurations, and runs the tests and the RTL checks beside them, and its status fails when any of them fails.
+
 The transistor run found its own lock
    The transistor run started at the model's static phase and at the vctrl that two held runs put the ring at N times the reference, and read the ten cycles before its step at cycle 24. At tt its error still fell by 0.4 ps a cycle there (design review, Review of the calibrated loop). It now runs in the specification's two-run form, with every run at the closed runs' 10 ps step. Two held runs side by side, 1.5 mV either side of the fit's lock voltage, read the ring's frequency and vctrl from 83 ns, and the line through them gives the transistors' lock voltage. Two short closed runs side by side from that voltage, 5 ps either side of the model's static phase, give the error's drift over two cycles against the first error read, and the line through them gives the zero-charge error and the phase to set for it. The lock run of ten cycles and the step run start from that state side by side. On the committed fit at tt the held runs read 800.2835 MHz at 0.884667 V and 801.3264 MHz at 0.887667 V, which put the lock at 0.88385 V, and the phase runs read first errors of -26.60 and -21.65 ps with drifts of -0.91 and -3.06 ps, which put the zero-charge error at -28.7 ps (``benches.loop`` on the committed fit by hand without the sign-off's ngspice settings, every block on transistors with the extracted pfdcp).
 

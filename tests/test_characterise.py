@@ -8,6 +8,8 @@ import pytest
 from aurtx import characterise as extract
 from aurtx import spice
 from benches import characterise as bench
+from model.fit import Fit
+from model.loop import local_gains
 
 VDD = 1.8
 
@@ -527,14 +529,14 @@ def test_transfer_table_gives_each_error_its_charge(transfer_table):
 
 
 def test_transfer_table_keeps_the_sign_of_the_error():
-    # fb leading by 20 ps widens dn and takes charge out of the filter
+    # fb leading by 50 ps widens dn and takes charge out of the filter
     table = bench.transfer_table(transfer_run(gain=2.0), VDD, 40e-6)
     errors = np.array(table['error_s'])
     charges = np.array(table['charge_c'])
-    lead = charges[np.argmin(np.abs(errors + 20e-12))]
-    lag = charges[np.argmin(np.abs(errors - 20e-12))]
-    assert lead == pytest.approx(1e-18 * 300 - 2.0 * 39e-6 * 20e-12, abs=0.01e-15)
-    assert lag == pytest.approx(1e-18 * 300 + 2.0 * 40e-6 * 20e-12, abs=0.01e-15)
+    lead = charges[np.argmin(np.abs(errors + 50e-12))]
+    lag = charges[np.argmin(np.abs(errors - 50e-12))]
+    assert lead == pytest.approx(1e-18 * 300 - 2.0 * 39e-6 * 50e-12, abs=0.01e-15)
+    assert lag == pytest.approx(1e-18 * 300 + 2.0 * 40e-6 * 50e-12, abs=0.01e-15)
 
 
 def test_transfer_table_measures_the_pin_error_with_its_offset():
@@ -553,7 +555,8 @@ def test_transfer_table_rejects_a_moved_or_missing_fb_edge(transfer_table, start
 
 
 def test_transfer_table_rejects_a_short_run(transfer_table):
-    keep = transfer_table['time'] < bench.DETECTOR_FIRST + 40.5 * bench.PERIOD
+    cycles = bench.TRANSFER_LEAD_IN + len(bench.transfer_errors()) * (bench.TRANSFER_SETTLING + bench.TRANSFER_MEASURED)
+    keep = transfer_table['time'] < bench.DETECTOR_FIRST + (cycles - 1.5) * bench.PERIOD
     with pytest.raises(ValueError):
         bench.transfer_table({name: values[keep] for name, values in transfer_table.items()}, VDD, 40e-6)
 
@@ -561,7 +564,7 @@ def test_transfer_table_rejects_a_short_run(transfer_table):
 def test_transfer_table_rejects_a_point_that_has_not_settled(transfer_table):
     table = dict(transfer_table)
     t = table['time']
-    # the last measured cycle of the +5 ps point gets 0.2 fC more
+    # the last measured cycle of the second point, -5 ps, gets 0.2 fC more
     cycle = bench.TRANSFER_LEAD_IN + 2 * (bench.TRANSFER_SETTLING + bench.TRANSFER_MEASURED) - 1
     start = bench.DETECTOR_FIRST + cycle * bench.PERIOD + 5e-9
     table['i(vprobe)'] = table['i(vprobe)'] + np.where((t > start) & (t < start + 1e-9), 0.2e-6, 0.0)
@@ -583,12 +586,46 @@ def test_transfer_deck_steps_fb_by_each_error():
     assert 'xpfdcp ref fb up upb dn dnb nsel0 nsel1 hold pump iunit nbias vdd 0 pfdcp' in text.splitlines()
 
 
-def test_transfer_errors_hold_both_signs_from_5_ps_to_1_ns():
-    errors = bench.transfer_errors()
-    assert errors[0] == 0.0
-    assert sorted(value for value in errors if value > 0) == pytest.approx([value * 1e-12 for value in
-                                                                             (5, 10, 20, 50, 100, 200, 1000)])
-    assert sorted(-value for value in errors if value < 0) == sorted(value for value in errors if value > 0)
+def whole_transfer():
+    return sorted(sum((bench.transfer_errors(part.errors_ps) for part in bench.TRANSFER_PARTS.values()), []))
+
+
+def test_transfer_errors_lead_from_5_ps_to_1_ns_and_lag_at_5_50_and_1000_ps():
+    errors = whole_transfer()
+    assert [-value for value in errors if value < 0] == pytest.approx([value * 1e-12 for value in
+                                                                        (1000, 200, 100, 50, 20, 10, 5)])
+    assert [value for value in errors if value > 0] == pytest.approx([5e-12, 50e-12, 1000e-12])
+    assert 0.0 not in errors
+
+
+def test_transfer_errors_keep_the_run_order_in_seconds():
+    assert bench.transfer_errors((5, -5, 50)) == pytest.approx([5e-12, -5e-12, 50e-12])
+    assert bench.transfer_errors((-5, 5)) == pytest.approx([-5e-12, 5e-12])
+    small = bench.transfer_errors()
+    assert small[:2] == pytest.approx([5e-12, -5e-12])
+    assert np.max(np.abs(np.diff(small))) <= 100e-12
+
+
+@pytest.mark.parametrize('errors_ps', [(), (5, -5, 5), (50, 50)])
+def test_transfer_errors_reject_an_empty_or_repeated_error(errors_ps):
+    with pytest.raises(ValueError):
+        bench.transfer_errors(errors_ps)
+
+
+def test_whole_transfer_serves_the_model_at_every_n():
+    # a gain of 1.2 on the leading side and 1.3 on the lagging side, so a swapped side shows
+    errors = np.array(whole_transfer())
+    icp = 40e-6
+    charges = 0.7e-15 + icp * np.where(errors < 0, 1.2, 1.3) * errors
+    table = {'nsel': 2, 'vctrl_v': 0.7, 'error_s': list(errors), 'charge_c': list(charges)}
+    fit = small_fit()
+    fit['detector']['transfer'] = {str(nsel): {**table, 'nsel': nsel} for nsel in bench.SELECTIONS}
+    model = Fit.from_dict(fit)
+    for nsel in bench.SELECTIONS:
+        mean = sum(model.icp(nsel, 0.7)) / 2
+        assert model.transfer(nsel).gain == pytest.approx(1.25 * icp / mean, rel=1e-9)
+        assert local_gains(model, nsel, -30e-12) == pytest.approx((1.2 * icp / mean, 1.2 * icp / mean), rel=1e-9)
+        assert local_gains(model, nsel, 20e-12) == pytest.approx((1.3 * icp / mean, 1.3 * icp / mean), rel=1e-9)
 
 
 def test_held_points_take_the_measured_cycles():
@@ -686,9 +723,9 @@ def test_ring_curves_fail_with_a_lane(monkeypatch):
 
 
 def test_transfer_parts_run_every_error_of_the_whole_once():
-    parts = [bench.transfer_errors(part.sizes) for part in bench.TRANSFER_PARTS.values()]
-    assert sorted(sum(parts, [])) == sorted(bench.transfer_errors())
-    assert parts[0] == bench.transfer_errors()[:len(parts[0])]
+    parts = [bench.transfer_errors(part.errors_ps) for part in bench.TRANSFER_PARTS.values()]
+    assert len(set(sum(parts, []))) == len(sum(parts, [])) == len(whole_transfer())
+    assert parts[0] == bench.transfer_errors()
 
 
 def part(errors, charges, nsel=2, vctrl=bench.MIDDLE):
@@ -713,7 +750,7 @@ def test_merged_transfer_rejects_parts_that_do_not_match(parts):
 
 
 def test_transfer_table_of_a_part_takes_its_own_errors():
-    errors = bench.transfer_errors((100, 1000))
+    errors = bench.transfer_errors((100, -100, 1000, -1000))
     ref_rises, fb_rises = bench.transfer_rises(errors, 0.0)
     stop = ref_rises[-1] + bench.PERIOD
     t, ref = pulses(ref_rises, bench.PERIOD / 2, stop)
@@ -738,22 +775,23 @@ def part_run(errors, part, jitter=0.0):
 
 def test_transfer_parts_keep_the_tight_tolerances_for_the_small_errors():
     small, large = bench.TRANSFER_PARTS['small'], bench.TRANSFER_PARTS['large']
-    assert min(large.sizes) > max(small.sizes) and 0 in small.sizes and max(small.sizes) >= 50
+    sizes = {label: [abs(value) for value in part.errors_ps] for label, part in bench.TRANSFER_PARTS.items()}
+    assert min(sizes['large']) > max(sizes['small']) and max(sizes['small']) >= 50
     assert 'reltol=1e-4' in small.options and small.spread_share == 0
     for part in (small, large):
         assert 'klu' in part.options.split()
-    text = bench.transfer_deck(ENVIRONMENT, 0.0, bench.transfer_errors(large.sizes), 'transfer_n16_large', 2, 0.9,
+    text = bench.transfer_deck(ENVIRONMENT, 0.0, bench.transfer_errors(large.errors_ps), 'transfer_n16_large', 2, 0.9,
                                large)
     assert f'.option {large.options}' in text.splitlines()
     assert any(line.startswith('tran ') and line.endswith(f' 0 {large.tmax:.15g}') for line in text.splitlines())
-    ref, fb = bench.transfer_rises(bench.transfer_errors(large.sizes), 0.0, large.settling)
-    assert len(ref) == bench.TRANSFER_LEAD_IN + 2 * len(large.sizes) * (large.settling + bench.TRANSFER_MEASURED)
+    ref, fb = bench.transfer_rises(bench.transfer_errors(large.errors_ps), 0.0, large.settling)
+    assert len(ref) == bench.TRANSFER_LEAD_IN + len(large.errors_ps) * (large.settling + bench.TRANSFER_MEASURED)
 
 
 def test_transfer_part_takes_the_error_spread_of_its_own_size():
     large = bench.TRANSFER_PARTS['large']
-    errors = bench.transfer_errors(large.sizes)
-    allowed = large.spread_share * min(large.sizes) * 1e-12
+    errors = bench.transfer_errors(large.errors_ps)
+    allowed = large.spread_share * min(abs(value) for value in large.errors_ps) * 1e-12
     table = bench.transfer_table(part_run(errors, large, 0.6 * allowed), VDD, 40e-6, errors, part=large)
     assert table['error_s'] == pytest.approx(sorted(errors), abs=0.4 * allowed)
     with pytest.raises(ValueError, match='apart'):
@@ -828,11 +866,11 @@ def test_transfer_runs_keep_each_n_with_its_own_runs(monkeypatch):
     def run(text, folder, name, seconds):
         decks[name] = text
         errors = [error for label, part in bench.TRANSFER_PARTS.items() if name.endswith(label)
-                  for error in bench.transfer_errors(part.sizes)]
+                  for error in bench.transfer_errors(part.errors_ps)]
         return {'errors': errors, 'units': units[int(name.split('_')[1][1:])]}
 
     def table(run_table, vdd, current, errors, point, part):
-        assert run_table['errors'] == errors == bench.transfer_errors(part.sizes)
+        assert run_table['errors'] == errors == bench.transfer_errors(part.errors_ps)
         return {**point, 'error_s': errors, 'charge_c': [run_table['units'] * error for error in errors]}
 
     monkeypatch.setattr(bench, 'run_table', run)
@@ -846,7 +884,7 @@ def test_transfer_runs_keep_each_n_with_its_own_runs(monkeypatch):
     for nsel in bench.SELECTIONS:
         transfer = transfers[str(nsel)]
         assert (transfer['nsel'], transfer['band'], transfer['vctrl_v']) == (nsel, 3 + nsel, 0.6 + 0.2 * nsel)
-        assert transfer['error_s'] == sorted(bench.transfer_errors())
+        assert transfer['error_s'] == whole_transfer()
         assert transfer['charge_c'] == pytest.approx([units[bench.MODULUS[nsel]] * error
                                                       for error in transfer['error_s']])
         name = f'transfer_n{bench.MODULUS[nsel]}_small'

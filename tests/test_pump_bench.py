@@ -258,6 +258,22 @@ def test_detector_deck_starts_from_the_given_levels(cell):
     assert [line for line in detector_text(cell).splitlines() if line.startswith('.ic')] == levels[:1]
 
 
+def test_detector_deck_takes_the_options_it_is_given():
+    def options_of(text):
+        return [line for line in text.splitlines() if line.startswith('.option')]
+
+    assert options_of(detector_text('pfdcp')) == ['.option method=trap reltol=1e-4 klu']
+    assert options_of(detector_text('pfdcp', options=pump.LEAD_IN_OPTIONS)) == [f'.option {pump.LEAD_IN_OPTIONS}']
+
+
+def test_sweep_deck_carries_its_options():
+    env = spice.Environment(header='header.spice', netlist='blocks/cp.spice', folder='run', corner='tt',
+                            vdd=1.8, temp=27.0)
+    lines = pump.sweep_deck(env, env.header).splitlines()
+    assert [line for line in lines if line.startswith('.option')] == [f'.option {pump.SWEEP_OPTIONS}']
+    assert sum(line.startswith('dc vctrl 0.6 1.15 0.05') for line in lines) == 4
+
+
 @pytest.mark.parametrize('cell', ['nocell', 'cp', ''])
 def test_detector_deck_rejects_an_unknown_cell(cell):
     with pytest.raises(ValueError):
