@@ -1101,6 +1101,9 @@ The CI run of 90c96e7 was stopped at 44 minutes
 The CI run of 1b6c356 showed where its time goes
    A second CI run, with the loop bench's fit at N = 16 alone, was stopped at 52 minutes, before the session that ran it ended. By then the ``pfdcp`` configuration's spec stage had ended with 901 to 1020 s of processor time and 1180 to 1269 s of wall time a case, the vco bench had ended at tt and ss with 2468 and 2215 s of processor time over 2174 and 2014 s of wall time, 42 pump runs had ended, and the loop benches had passed their characterisations, the controller's cold start, the calibration and the held runs and were in their phase runs at every corner. Their characterisations took 2109, 2052 and 2317 s of wall time at tt, ss and ff, and each held run 450 to 576 s of ngspice analysis time. The held rings read 800.2832 and 801.3261 MHz at tt, within 0.4 ppm of the hand runs, and 799.9947 and 800.8998 MHz at ss, 660 ppm faster than the hand runs without the sign-off's ngspice settings, at the same vctrl. So the loop figures at ss and ff in these notes from hand runs are not yet the sign-off's.
 
+The CI run of 15d1fef was stopped at 60 minutes
+   A third CI run, with the cuts above, was stopped after 60 minutes, once its order of work was plain. The ``pfdcp`` configuration had ended in SIGNOFF PASS, its four transfer cases at 914 to 1037 s of processor time over 1199 to 1294 s of wall time each. The vco bench's band sweeps took 1450 to 1760 s over 1514 to 1608 s of wall time. The loop benches had passed their held and phase runs at every corner by 44 minutes and were in their lock and step runs, and the settling runs at tt and ff had ended at 50 and 57 minutes. But the model benches had started only at 43 minutes. The sign-off gives each configuration one bench a core, and its rows put the 60 pump samples, each a run of one ngspice process, ahead of the model benches, so with the vco and loop benches in six of the eight slots the samples went through two, and the gate, pfd, cp, div and ifix benches would have followed the model benches through whatever slots were left, with the fault stage after them all. ``.ci/run`` now gives the aurtx configuration one and a half bench slots a core (``signoff run -j``, 12 here) and the ``pfdcp`` configuration a quarter, so that its four cases run two at a time. At the start of the run that followed, 39 ngspice processes took 14.2 GB of the 23 GB of memory at most.
+
 Layout
 ------
 

@@ -184,7 +184,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 | `make rtl` | lints the controller with Verilator and reads it with Yosys |
 | `make flow` | takes the controller through the stock OpenROAD flow into `build/flow` and prints its slacks, route violations and power |
 | `make layout` | draws the pfdcp cell into `build/gds/pfdcp.gds` |
-| `make fits` | characterises the blocks, with the pfdcp cell extracted, at tt, ss and ff into the logic bench's fits `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, each with a digest of the sources that it was made from (21 to 23 minutes side by side on eight cores beside other benches) |
+| `make fits` | characterises the blocks, with the pfdcp cell extracted, at tt, ss and ff into the logic bench's fits `tests/cases/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, each with a digest of the sources that it was made from (17 to 19 minutes side by side on eight cores beside other benches, in the run that made the committed fits) |
 | `make layout-picture` | the same and its picture, `doc/pfdcp_layout.png` |
 | `make plots` | the tuning curves at tt, `doc/tuning_tt.png` |
 | `make phase-noise` | the model bench at tt and its phase noise by source, `doc/phase_noise.png` |
@@ -195,7 +195,7 @@ Two commands set up a fresh machine and run the main job. Each first makes a Pyt
 | `make datasheet` | the datasheet's figures, `doc/datasheet_figures.rst`, from the last whole sign-off run in `build/signoff` |
 | `make signoff`, `make release` | the whole sign-off, and the same with the release bars |
 
-The two long loop runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make test`, `make rtl` and `make layout`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+The two long loop runs print only some of the loop rows, so `signoff sim` lists the others as not measured and make reports an error after the figures. `.ci/run` installs what it uses, runs `make layout`, starts `signoff run` on each configuration in `signoff/`, runs `make test` and `make rtl` beside them, prints `signoff/pending` and then each configuration's output.
 
 ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, `signoff` and the SKY130 kit under `$PDK_ROOT` must be installed. The Python packages are numpy, scipy, numba, matplotlib, cocotb, pytest and klayout.
 
