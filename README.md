@@ -76,22 +76,29 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. Run by hand on the committed fits of `make fits`, without the sign-off's ngspice settings (which moved the held ring at ss by 660 ppm against the CI run of 1b6c356), its ten cycles spread 0.45 ps at tt and 0.23 ps at ff, inside the project's 2 ps, but 5.84 ps at ss, where a bias of the ring still settles during the run. Its static phase reads -28.89, -44.81 and -12.70 ps at tt, ss and ff, 12.84, 0.26 and 1.71 ps from the model's, so the project's 10 ps is now missed at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. In the CI run of 700ea81, which passed CI's 120 minutes and whose model benches were stopped at their time-out (below), its ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff, so the project's 2 ps is missed at ss, where a bias of the ring still settles during the run. Its static phase read −28.81, −46.15 and −13.57 ps, 12.92, 1.73 and 2.61 ps from the model's, so the project's 10 ps is missed at tt, and the model followed the step run within 3.1, 2.8 and 1.1 % (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
 ### Sign-off time
 
 The specification aims CI at 30 minutes on eight cores, and CI refuses a landing whose run passes 120 minutes. The project aims at 200 processor-minutes at most, so that a two-core machine stays inside the 120. `.ci/run` prints the whole run's wall time and the processor time, user and system, of every process that it waited for. Each bench prints the processor time of each of its ngspice runs by name and its totals, and `python3 -m benches.times build/signoff/aurtx build/signoff/pfdcp` tabulates them by bench and corner from a sign-off run.
 
-In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff. Its characterisation took 30 to 35 minutes of processor time a corner, and its closed runs 27 to 28. The spec stage took 4074 s and the fault stage 1431 s. The CI run of 90c96e7, the first in which every bench makes its own fit, was stopped after 44 minutes, because at its pace it would have passed the 120. By then the pfdcp configuration's spec stage had ended, and 12 of the 60 pump samples had run:
+In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff, the spec stage 4074 s and the fault stage 1431 s. Since then every bench makes its own fit, and the work was cut: the small-error transfer runs hold fewer points (35 to 41 % less time), the ring's power-up is a bench of its own so that its cold crossing runs no band sweep, the pump's lead-in and sweep take less, and the tests run beside the sign-off. No CI run of this state has ended inside the 120 minutes. The CI run of 700ea81 ended its spec stage at 6049 s and passed the 120 minutes in its fault stage:
 
-| bench | tt | ss | ff | ss, −40 C |
+| bench, processor / wall minutes | tt | ss | ff | crossing |
 |---|---|---|---|---|
-| `pfdcp` in `signoff/pfdcp.toml`, processor / wall minutes | 17.3 / 22.1 | 16.4 / 21.0 | 18.1 / 22.9 | 18.3 / 23.0 |
-| one `pump` mismatch sample, processor / wall minutes | 1.4 to 1.7 / 4.7 to 7.9 | | | |
+| `loop` | 75.4 / 93.7 | 83.1 / 92.5 | 80.7 / 95.7 | |
+| `vco` band sweeps | 28.3 / 28.8 | 26.1 / 27.2 | 32.2 / 31.2 | |
+| `ifix` | 12.0 / 16.5 | 10.5 / 14.5 | 16.6 / 19.8 | 10.8 / 13.9 at ss, −40 C |
+| `gate` | 12.9 / 39.8 | 10.7 / 34.0 | 14.6 / 43.2 | |
+| `pfd` | 3.7 / 11.5 | 3.5 / 11.2 | 7.2 / 22.0 | 3.9 / 11.6 at ss, −40 C |
+| `pfdcp` | | | | 19.0 / 17.1 at ss, −40 C |
+| `div`, `cp`, `iref` | 5.7 / 7.4 | 5.3 / 7.6 | 7.3 / 9.7 | `cp` 0.9 / 2.8 at ff, 1.71 V, 125 C |
+| `logic`, `flow` | 15.9 / 28.7 | | | |
+| `pfdcp` in `signoff/pfdcp.toml`, two cases at a time | 16.7 / 20.1 | 16.6 / 13.8 | 18.1 / 14.6 | 17.8 / 20.5 at ss, −40 C |
 
-A second run, of 1b6c356, was stopped at 52 minutes, with the loop benches in their phase runs after characterisations of 34 to 39 minutes of wall time and the vco bench at 41 minutes of processor time at tt. By the bench times measured in this work, some of them under load, the whole run holds about 690 processor-minutes, about 160 of them in the loop benches, 160 in the model benches and the filter's fault and 165 in the vco bench's four cases, so eight cores need at least 86 minutes. Neither aim is reached, and the item stands on the pending list as `ci_time`. The design notes (Sign-off time) give each cut and its figures.
+The 63 pump runs took 1.39 processor-minutes each on average. The model benches were stopped at their 40 minutes in that run, after characterisations of 34 minutes, and now have 90. The benches of the spec stage that ended took 574 processor-minutes and the `pfdcp` configuration's 69. With the model benches and the fault stage the whole run holds about 900 processor-minutes under the load of a CI run, in which an ngspice run takes about 1.7 times its processor time alone, so eight cores need about 112 minutes, and neither aim is reached. The item stands on the pending list as `ci_time`, and the design notes (Sign-off time) give each cut, each CI run and their figures.
 
-`make loop` runs the loop bench at tt. Its characterisation measures the detector transfer at N = 16 alone, which leaves 1296 s of the 2508 s of processor time that the runs of `make fits` took at tt under load, and its transistor runs took 2846 s of processor time over 1285 s of wall time by hand beside the ss and ff runs, without the sign-off's ngspice settings, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.84 ps against 10, pending), and the lock plot is not redrawn.
+`make loop` runs the loop bench at tt. It took 2846 s of processor time for its transistor runs by hand beside the ss and ff runs, and its characterisation about 1000 s more, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.92 ps against 10 in the CI run of 700ea81, pending), and the lock plot is not redrawn.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
