@@ -2,6 +2,7 @@ import resource
 import subprocess
 import time
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -453,25 +454,36 @@ def main():
     figures = {'band': band, 'vctrl_v': round(vctrl, 4)}
     search_seconds = time.time() - clock
 
-    # enable, disable and band write on the stand-in
-    for event in EVENTS:
+    # enable, disable and band write on the stand-in, the reference stop on the analog top and the
+    # sweep of gate phases are independent runs, so they go side by side
+    def event_run(event):
         cycles = int((event.stop - REF_FIRST) * REFERENCE_HZ) + 1
         points = levels(reference_points(REF_FIRST, cycles), env.vdd)
         table, _ = simulate(env, folder, event.name, event, band, new_band, vctrl, points, vectors(False),
                             transient(event.stop))
-        analyse(event, table, level, figures)
+        return table
 
     # reference stop on the analog top, its first reference edge on the first fb edge of a run without one
     stop_event = Event('refstop', True, LOSS_WAIT)
-    rising_fb = (f'time > {LOOP_REF_FIRST:.3e}', f'v(fb) < {level:.4f}', f'v(fb) > {level:.4f}')
-    table, _ = simulate(env, folder, 'preview', stop_event, band, new_band, vctrl, [(0.0, 0.0)], vectors(True),
-                        transient(PREVIEW_STOP, rising_fb))
-    first = gate_measure.first_edge(table['time'], table['v(fb)'], level, LOOP_REF_FIRST)
-    points = levels(reference_points(first, REFERENCE_CYCLES), env.vdd)
-    last_reference = first + (REFERENCE_CYCLES - 1) / REFERENCE_HZ
-    stop = last_reference + stop_event.stop
-    table, _ = simulate(env, folder, 'refstop', stop_event, band, new_band, vctrl, points, vectors(True),
-                        transient(stop, (f'v(lor) > {level:.4f}',), CLOSE_WAIT))
+
+    def reference_stop_run():
+        rising_fb = (f'time > {LOOP_REF_FIRST:.3e}', f'v(fb) < {level:.4f}', f'v(fb) > {level:.4f}')
+        table, _ = simulate(env, folder, 'preview', stop_event, band, new_band, vctrl, [(0.0, 0.0)], vectors(True),
+                            transient(PREVIEW_STOP, rising_fb))
+        first = gate_measure.first_edge(table['time'], table['v(fb)'], level, LOOP_REF_FIRST)
+        points = levels(reference_points(first, REFERENCE_CYCLES), env.vdd)
+        last_reference = first + (REFERENCE_CYCLES - 1) / REFERENCE_HZ
+        stop = last_reference + stop_event.stop
+        table, _ = simulate(env, folder, 'refstop', stop_event, band, new_band, vctrl, points, vectors(True),
+                            transient(stop, (f'v(lor) > {level:.4f}',), CLOSE_WAIT))
+        return table, first, last_reference
+
+    (stopped_run, *event_tables, swept) = spice.side_by_side(
+        reference_stop_run, *(partial(event_run, event) for event in EVENTS), partial(sweep, env, folder, level))
+    for event, table in zip(EVENTS, event_tables):
+        analyse(event, table, level, figures)
+
+    table, first, last_reference = stopped_run
     t, clk_out = table['time'], table['v(clk_out)']
 
     share, begin, high = gate_measure.shortest_phase(t, clk_out, level, PERIOD, SETTLE, t[-1])
@@ -493,7 +505,7 @@ def main():
     figures['refstop_vctrl_drop_mv'] = round(
         1e3 * (np.interp(last_reference, t, table['v(xpll.vctrl)']) - table['v(xpll.vctrl)'][window].min()), 1)
 
-    share, leaked = sweep(env, folder, level)
+    share, leaked = swept
     figures['sweep_min_phase_pct'] = round(100 * share, 2)
     figures['sweep_edges_while_closed'] = leaked
 
