@@ -452,7 +452,7 @@ CI time
 
 The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. The specification aims CI at 30 minutes on eight cores, and CI refuses a landing whose run passes 120 minutes. Each bench also prints the processor time of each of its ngspice runs and its totals.
 
-The CI run of 700ea81, with the small-error transfer runs cut and the ring's power-up a bench of its own, ended its spec stage at 6049 s with the loop benches at 93 to 96 minutes of wall time and 75 to 83 minutes of processor time a corner, stopped each model bench at its 40-minute time-out, and passed the 120 minutes in its fault stage; the benches of its spec stage that ended took 574 processor-minutes, and the whole run holds about 900, which eight cores take about 112 minutes to do. The model benches now have 90 minutes, and that state has not been run whole. The CI run of 90c96e7, the first in which the loop and model benches each make their own fit, was stopped after 44 minutes, because at its pace it would have passed the 120. Its ``pfdcp`` bench in ``signoff/pfdcp.toml`` took 16.4 to 18.3 minutes of processor time and 21.0 to 23.0 minutes of wall time a case, and each pump sample 1.4 to 1.7 minutes of processor time. By the bench times measured since, some of them under load, the whole run holds about 690 processor-minutes, so eight cores need at least 86 minutes, and the item stands on the pending list as ``ci_time``. In the CI run of 09f0e09 on eight cores, with nothing else running, ``.ci/run`` took 93.0 minutes of wall time: the spec stage of ``aurtx`` took 4074 s, ended by the loop bench at 63 to 67 minutes a corner (its characterisation's runs took 30 to 35 minutes of processor time and its closed runs at 10 ps 27 to 28), and its fault stage 1431 s, in which the planted faults ``lpf_r1_half_length`` and ``iref_trim_reversed`` characterise their copies again at every corner. It stands on the pending list as ``ci_time``. In the CI run of 8842dff on eight cores, with nothing else running, ``.ci/run`` took 54.7 minutes of wall time and 382 minutes of user CPU. The spec stage of ``aurtx`` took 43.9 minutes (2634 s) and its fault stage 9.7 minutes (581 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 24.2 minutes (1449 s). In the project CI run of 97d8bc4 every run of the ``pfdcp`` bench in ``signoff/pfdcp.toml`` passed the default 30 minutes and gave no value, so the bench now has 60 minutes a run (design notes, pfdcp bench past its 30-minute time-out). In the CI run of 21f689e ``.ci/run`` took 57.3 minutes. In the CI run of 123babf ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 29 to 38 minutes of CPU a corner in the CI run of 8842dff, still ends the spec stage: its characterisation takes 13 to 15 minutes of CPU and its settling run 17 to 26 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
+The CI run of 700ea81, with the small-error transfer runs cut and the ring's power-up a bench of its own, ended its spec stage at 6049 s with the loop benches at 93 to 96 minutes of wall time and 75 to 83 minutes of processor time a corner, stopped each model bench at its 40-minute time-out, so that it ended in SIGNOFF FAIL, and took 118.8 minutes of wall time and 866 processor-minutes in all; with the model benches' jitter runs the whole run holds about 900, which eight cores take about 115 minutes to do. The model benches now have 90 minutes, and that state has not been run whole. The CI run of 90c96e7, the first in which the loop and model benches each make their own fit, was stopped after 44 minutes, because at its pace it would have passed the 120. Its ``pfdcp`` bench in ``signoff/pfdcp.toml`` took 16.4 to 18.3 minutes of processor time and 21.0 to 23.0 minutes of wall time a case, and each pump sample 1.4 to 1.7 minutes of processor time. By the bench times measured since, some of them under load, the whole run holds about 690 processor-minutes, so eight cores need at least 86 minutes, and the item stands on the pending list as ``ci_time``. In the CI run of 09f0e09 on eight cores, with nothing else running, ``.ci/run`` took 93.0 minutes of wall time: the spec stage of ``aurtx`` took 4074 s, ended by the loop bench at 63 to 67 minutes a corner (its characterisation's runs took 30 to 35 minutes of processor time and its closed runs at 10 ps 27 to 28), and its fault stage 1431 s, in which the planted faults ``lpf_r1_half_length`` and ``iref_trim_reversed`` characterise their copies again at every corner. It stands on the pending list as ``ci_time``. In the CI run of 8842dff on eight cores, with nothing else running, ``.ci/run`` took 54.7 minutes of wall time and 382 minutes of user CPU. The spec stage of ``aurtx`` took 43.9 minutes (2634 s) and its fault stage 9.7 minutes (581 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 24.2 minutes (1449 s). In the project CI run of 97d8bc4 every run of the ``pfdcp`` bench in ``signoff/pfdcp.toml`` passed the default 30 minutes and gave no value, so the bench now has 60 minutes a run (design notes, pfdcp bench past its 30-minute time-out). In the CI run of 21f689e ``.ci/run`` took 57.3 minutes. In the CI run of 123babf ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 29 to 38 minutes of CPU a corner in the CI run of 8842dff, still ends the spec stage: its characterisation takes 13 to 15 minutes of CPU and its settling run 17 to 26 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin aurtx bench times

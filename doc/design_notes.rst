@@ -1104,7 +1104,7 @@ The CI run of 1b6c356 showed where its time goes
 The CI run of 15d1fef was stopped at 60 minutes
    A third CI run, with the cuts above, was stopped after 60 minutes, once its order of work was plain. The ``pfdcp`` configuration had ended in SIGNOFF PASS, its four transfer cases at 914 to 1037 s of processor time over 1199 to 1294 s of wall time each. The vco bench's band sweeps took 1450 to 1760 s over 1514 to 1608 s of wall time. The loop benches had passed their held and phase runs at every corner by 44 minutes and were in their lock and step runs, and the settling runs at tt and ff had ended at 50 and 57 minutes. But the model benches had started only at 43 minutes. The sign-off gives each configuration one bench a core, and its rows put the 60 pump samples, each a run of one ngspice process, ahead of the model benches, so with the vco and loop benches in six of the eight slots the samples went through two, and the gate, pfd, cp, div and ifix benches would have followed the model benches through whatever slots were left, with the fault stage after them all. The next run gave the aurtx configuration one and a half bench slots a core (``signoff run -j``, 12 here) and the ``pfdcp`` configuration a quarter, so that its four cases run two at a time. At its start 39 ngspice processes took 14.2 GB of the 23 GB of memory at most.
 
-The CI run of 700ea81 passed the 120 minutes
+The CI run of 700ea81 ended in a time-out
    With twelve bench slots the model benches started at 38 minutes instead of 43, but every bench shared the cores with more others, and the loop benches, the longest chain, took 93 to 96 minutes of wall time with 4515 to 4979 s of processor time, where the run before had passed their held and phase runs by 44 minutes. The model benches' characterisations took 34 minutes, and the sign-off stopped each model bench at its 40 minutes in the jitter runs, so every model row gave no value and the run ended in SIGNOFF FAIL. The ifix benches came last in the order of the rows and their 4.5 us runs, 630 to 995 s of processor time over 14 to 20 minutes, ended the spec stage at 6049 s. The vco bench took 27 to 31 minutes, the gate bench 641 to 877 s of processor time over 34 to 43 minutes, and the ``pfdcp`` configuration ended in SIGNOFF PASS with its spec stage at 2133 s. The loop's rows read as the pending list has them: the lock run's ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff, the static phase -28.81, -46.15 and -13.57 ps, 12.92, 1.73 and 2.61 ps from the model's, and the model agreement 3.1, 2.8 and 1.1 % (loop bench, every block on transistors with the extracted pfdcp). The benches of the spec stage that ended took 574 processor-minutes, the 63 pump runs 1.39 each on average, and the ``pfdcp`` configuration's four cases 69, so with the model benches and the fault stage the run holds about 900 processor-minutes. On this machine one transfer deck of the characterisation took 35.2 s of processor time alone, 45 to 46 s with four copies side by side, 53 to 67 s with eight and 51 to 64 s with sixteen, so eight cores give about 4.7 times the work of one, and a run in CI takes about 1.7 times its processor time alone. The fault stage took 1053 s, and in it the filter's fault could catch nothing, since ``phase_margin`` had given no value without the fault either. ``.ci/run`` took 7130 s of wall time and 51975 s of processor time (user 51617 s, system 358 s), 118.8 minutes, with the model benches' jitter runs cut short by their time-out. The top level is back at one bench slot a core, the model bench has 90 minutes, the gate bench 60 and the pfd and ifix benches 45, and the ifix rows stand first among the project's rows, so that their long runs start early. That state has not been run whole, and by the processor time above, with the model benches' jitter runs added, eight cores need about 115 minutes for it.
 
 The gate bench's runs side by side

@@ -236,7 +236,7 @@ Of the minor points, the model's preset resistance is now the filter divider's w
 Review of the calibrated loop
 -----------------------------
 
-G4 and G5 of this review are built. G1 to G3, which ask the count to bracket the lock point, to start at a known fb phase and to take the trim off the ring's current, are not built yet and stand on the pending list as ``review_calibrated_loop``. No CI run of this state has ended inside CI's 120 minutes: the CI run of 700ea81 passed them in its fault stage (pending item ``ci_time``), so the figures below come from the runs that each cell names.
+G4 and G5 of this review are built. G1 to G3, which ask the count to bracket the lock point, to start at a known fb phase and to take the trim off the ring's current, are not built yet and stand on the pending list as ``review_calibrated_loop``. No CI run of this state has ended green: the CI run of 700ea81 took 118.8 minutes and ended in SIGNOFF FAIL, since its model benches were stopped at their time-out (pending item ``ci_time``), so the figures below come from the runs that each cell names.
 
 .. list-table::
    :header-rows: 1
@@ -271,4 +271,4 @@ G4 and G5 of this review are built. G1 to G3, which ask the count to bracket the
      - The sign-off took 93.0 and 109.9 minutes against the specification's aim of 30, and the transistor run read 24 cycles and a step.
      - serious
      - Each bench prints the processor time of each of its runs. The transistor runs take the specification's two-run form, found by held and short closed runs at the transistors' own lock. The characterisation, the ``pfdcp`` transfer, the block benches and the jitter runs are shorter, and the fault that reverses the trim is aimed at ``iref_trim_monotonic``.
-     - Not met, and pending as ``ci_time`` and ``make_loop_time``. The characterisation took 2377 to 2708 s of processor time a corner in ``make fits`` under load, about 17 minutes on a quiet machine, against the 8 aimed at, and the whole run holds about 690 processor-minutes by the bench times measured in this work. The lock run's ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff in the CI run of 700ea81 (``loop_static_settled``, pending), and that run passed the 120 minutes with the loop benches at 93 to 96 minutes of wall time. On a copy with the trim fault's patch the ``iref`` bench at tt read ``trim_monotonic`` 0 and a ratio of 0.206 (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic), so the fault now fails ``iref_trim_monotonic``; the fault stage of the CI run of 90c96e7 did not start.
+     - Not met, and pending as ``ci_time`` and ``make_loop_time``. The characterisation took 2377 to 2708 s of processor time a corner in ``make fits`` under load, about 17 minutes on a quiet machine, against the 8 aimed at, and the whole run holds about 690 processor-minutes by the bench times measured in this work. The lock run's ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff in the CI run of 700ea81 (``loop_static_settled``, pending), and that run took 118.8 minutes with the loop benches at 93 to 96 minutes of wall time. On a copy with the trim fault's patch the ``iref`` bench at tt read ``trim_monotonic`` 0 and a ratio of 0.206 (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic), so the fault now fails ``iref_trim_monotonic``; the fault stage of the CI run of 90c96e7 did not start.

@@ -76,13 +76,13 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. In the CI run of 700ea81, which passed CI's 120 minutes and whose model benches were stopped at their time-out (below), its ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff, so the project's 2 ps is missed at ss, where a bias of the ring still settles during the run. Its static phase read −28.81, −46.15 and −13.57 ps, 12.92, 1.73 and 2.61 ps from the model's, so the project's 10 ps is missed at tt, and the model followed the step run within 3.1, 2.8 and 1.1 % (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. In the CI run of 700ea81, whose model benches were stopped at their time-out (below), its ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff, so the project's 2 ps is missed at ss, where a bias of the ring still settles during the run. Its static phase read −28.81, −46.15 and −13.57 ps, 12.92, 1.73 and 2.61 ps from the model's, so the project's 10 ps is missed at tt, and the model followed the step run within 3.1, 2.8 and 1.1 % (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
 ### Sign-off time
 
 The specification aims CI at 30 minutes on eight cores, and CI refuses a landing whose run passes 120 minutes. The project aims at 200 processor-minutes at most, so that a two-core machine stays inside the 120. `.ci/run` prints the whole run's wall time and the processor time, user and system, of every process that it waited for. Each bench prints the processor time of each of its ngspice runs by name and its totals, and `python3 -m benches.times build/signoff/aurtx build/signoff/pfdcp` tabulates them by bench and corner from a sign-off run.
 
-In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff, the spec stage 4074 s and the fault stage 1431 s. Since then every bench makes its own fit, and the work was cut: the small-error transfer runs hold fewer points (35 to 41 % less time), the ring's power-up is a bench of its own so that its cold crossing runs no band sweep, the pump's lead-in and sweep take less, and the tests run beside the sign-off. No CI run of this state has ended inside the 120 minutes. The CI run of 700ea81 ended its spec stage at 6049 s and passed the 120 minutes in its fault stage:
+In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff, the spec stage 4074 s and the fault stage 1431 s. Since then every bench makes its own fit, and the work was cut: the small-error transfer runs hold fewer points (35 to 41 % less time), the ring's power-up is a bench of its own so that its cold crossing runs no band sweep, the pump's lead-in and sweep take less, and the tests run beside the sign-off. The CI run of 700ea81 took 118.8 minutes of wall time and 866 processor-minutes, its spec stage 6049 s and its fault stage 1053 s, and ended in SIGNOFF FAIL, because the model benches were stopped at their 40-minute time-out, so that every model row gave no value and the filter's fault could catch nothing:
 
 | bench, processor / wall minutes | tt | ss | ff | crossing |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall
 | `logic`, `flow` | 15.9 / 28.7 | | | |
 | `pfdcp` in `signoff/pfdcp.toml`, two cases at a time | 16.7 / 20.1 | 16.6 / 13.8 | 18.1 / 14.6 | 17.8 / 20.5 at ss, −40 C |
 
-The 63 pump runs took 1.39 processor-minutes each on average. The model benches were stopped at their 40 minutes in that run, after characterisations of 34 minutes, and now have 90. The benches of the spec stage that ended took 574 processor-minutes and the `pfdcp` configuration's 69. With the model benches and the fault stage the whole run holds about 900 processor-minutes under the load of a CI run, in which an ngspice run takes about 1.7 times its processor time alone, so eight cores need about 112 minutes, and neither aim is reached. The item stands on the pending list as `ci_time`, and the design notes (Sign-off time) give each cut, each CI run and their figures.
+The 63 pump runs took 1.39 processor-minutes each on average. The model benches were stopped at their 40 minutes in that run, after characterisations of 34 minutes, and now have 90. The benches of the spec stage that ended took 574 processor-minutes and the `pfdcp` configuration's 69. With the model benches' jitter runs, which the time-out cut short, the whole run holds about 900 processor-minutes under the load of a CI run, in which an ngspice run takes about 1.7 times its processor time alone, so eight cores need about 115 minutes. Since then the gate bench runs side by side, the top level is back at one bench slot a core and the power-up rows come first, and that state has not been run whole. Neither aim is reached. The item stands on the pending list as `ci_time`, and the design notes (Sign-off time) give each cut, each CI run and their figures.
 
 `make loop` runs the loop bench at tt. It took 2846 s of processor time for its transistor runs by hand beside the ss and ff runs, and its characterisation about 1000 s more, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.92 ps against 10 in the CI run of 700ea81, pending), and the lock plot is not redrawn.
 
