@@ -185,8 +185,6 @@ def main(argv=None):
     wall_seconds = time.time() - clock
     if options.part == 'ifix':
         measure.print_figures(ifix_figures(folder, level))
-        print(f'runs took {wall_seconds:.0f} s side by side and {sum(seconds.values()):.0f} s of processor time, '
-              f'the power-up run {seconds["settling"]:.0f} s and python {time.process_time() - began:.0f} s')
         return
 
     curves = []
