@@ -139,7 +139,7 @@ Controller
    * - ``rst_n``
      - input
      - 1
-     - asynchronous reset, asserted low and released through a synchroniser in each clock domain
+     - asynchronous reset, asserted low and released through a synchroniser in each clock domain. The register port takes writes from the third rising edge of ref_clk after rst_n rises; an earlier write is lost.
    * - ``reg_write``, ``reg_addr``, ``reg_wdata``
      - input
      - 1, 3, 8
@@ -475,7 +475,7 @@ Every row that is not met, and every part not built yet, stands on the pending l
    :start-after: .. begin open items
    :end-before: .. end open items
 
-The detector drawn for its wiring (27085b5), with the pump's 5 uA units, meets every detector row on the extracted cell but one. At ss UP rises 20.36 ps before DN, 0.36 ps past the limit, because up and upb still leave the detector strip farther from the steering switches on longer trunks than dn and dnb. The pump's offset sigma reads 20.08, 31.47 and 13.83 ps at tt, ss and ff, the static phase goal 139.1 ps and the transfer's gain error 14.4 % at ss and -40 C. The design notes (Detector drawn for its wiring) record each drawing and sizing with its figures; the main steps are:
+The detector drawn for its wiring (27085b5), with the pump's 5 uA units, meets every detector row on the extracted cell but one. At ss UP rises 20.36 ps before DN, 0.36 ps past the limit, because up and upb still leave the detector strip farther from the steering switches on longer trunks than dn and dnb. The pump's offset sigma reads 20.08, 31.47 and 13.83 ps at tt, ss and ff and the transfer's gain error 14.4 % at ss and -40 C. The design notes (Detector drawn for its wiring) record each drawing and sizing with its figures; the main steps are:
 
 .. list-table::
    :header-rows: 1
@@ -505,8 +505,6 @@ The detector drawn for its wiring (27085b5), with the pump's 5 uA units, meets e
      - -7.92, -20.36, -0.14
      - 20.08, 31.47, 13.83
      - 14.4
-
-The static phase row is read in the loop bench's transistor run, which now starts at the fit's lock voltage and the model's static phase (-37.2, -69.1 and -19.4 ps at tt, ss and ff) so that it runs beside the settling run. Its error still moves over the ten cycles that the row reads, from -44.5 to -1.5 ps at tt, -74.0 to -29.9 ps at ss and -34.8 to -7.9 ps at ff, so the row's -16.96, -44.73 and -16.18 ps and the goal's 139.1 ps are readings of that transient. In the CI run of e2d555c, which started the same run from the settling run's lock, the error stood flat after its first cycle at -17.3, -15.2 and -7.7 ps. A start that the fit gets right is an open item.
 
 The oscillator's Kvco/f and band-step rows are budgets of the plan, not the specification's rows. Kvco/f is the product of the ring's exponent, d ln f / d ln I, and the converter's d ln I / d vctrl. The exponent falls from about 0.65 to 0.3 with current and spreads by 1.65 across bands and corners at the same vctrl, while the converter's slope at a given vctrl is shared by every band and set by resistors, so no converter can hold Kvco/f inside the budget's ratio of 1.66 at every corner. Three converters were tried, and the best, a square-law branch beside the follower with a heavier ring, met the budget at tt but read 0.261 to 0.568 /V over the three corners and raised the jitter estimate to 14.3 ps at tt. The two Kvco/f rows are therefore recorded as out of reach of this ring, with their attempts. The band-step row is within reach with a heavier ring (4.45 to 8.37 % at tt), which also raises Kvco/f and with it the widest loop bandwidth, which is 2.820 MHz at ff against 3 with the loop designed again for the drawn cell (CI run of 123babf), so the heavier ring was not taken. The design notes give the analysis and every attempt. The loop meets its margin and bandwidth rows over today's spread, and every frequency from 600 to 800 MHz is still reached by two adjacent bands.
 

@@ -27,12 +27,12 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx
 | ring cycles in each fb cycle, fb edges at each reference edge (`loop_count_low`, `loop_count_high`, `loop_fb_per_ref_low`, `loop_fb_per_ref_high`) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | loop transistor run: every block on transistors, extracted pfdcp |
 | correction against a 600 ps reference step has the right sign (`loop_correction_sign`) | 1 | 1 | 1 | 1 | loop transistor run |
 | cycles slipped from preset (`loop_cycle_slips`) | 0 | 0 | 0 | 0 | loop settling run |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −20.32 | −26.04 | −6.51 | loop transistor run, mean of the ten cycles before the step |
-| spread of those ten cycles (`loop_static_settled`, project row, missed at tt, pending) | ≤ 2 ps | 3.64 | 1.61 | 1.03 | loop transistor run |
-| model's static phase against the transistors' (`model_static_phase`, project row, missed at ss, pending) | ±10 ps | 4.30 | −18.59 | −4.49 | model and loop transistor run |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −28.81 | −46.15 | −13.57 | loop lock run on transistors, started at the transistors' own lock, mean of its ten cycles (CI run of 700ea81) |
+| spread of those ten cycles (`loop_static_settled`, project row, missed at ss, pending) | ≤ 2 ps | 0.36 | 2.58 | 0.91 | loop lock run on transistors (CI run of 700ea81) |
+| model's static phase against the transistors' (`model_static_phase`, project row, missed at tt, pending) | ±10 ps | 12.92 | 1.73 | 2.61 | model and loop lock run on transistors (CI run of 700ea81) |
 | pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 20.23 | 30.55 | 14.85 | extracted pfdcp, pump |
-| static phase plus three pump sigmas (goal) | ≤ 150 ps | | 117.7 | | the two rows above, worst of each |
-| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 2.6 | 3.8 | 2.3 | model and loop transistor run |
+| static phase plus three pump sigmas (goal) | ≤ 150 ps | | 137.8 | | the static phase at ss (CI run of 700ea81) and the pump sigma at ss (CI run of 09f0e09), the worst of each |
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 3.1 | 2.8 | 1.1 | model and loop step run on transistors (CI run of 700ea81) |
 | detector gain, the extracted cell's charge over Icp between its smallest errors at N = 16 (not a row; the loop rows read the local slope) | | 1.214 | 1.322 | 1.218 | model bench's characterisation |
 | fitted C1/C2 (`filter_c_ratio`, project row) | 23 to 25 | 24.02 | 24.11 | 23.94 | model bench's characterisation |
 | smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 60.13 | 57.49 | 59.19 | model, at the calibrated trim and the transfer's local slope on each side of each lock point's settled static phase |
@@ -76,7 +76,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. In that run the transistor run started at the model's static phase and stepped the reference at cycle 24. It showed 16 ring cycles in every fb cycle, one fb edge at each reference edge and a correction of the right sign at every corner, and the model followed its step within 3.8 %, but at tt the ten cycles before the step still drifted by 0.4 ps a cycle. The lock run now starts at the transistors' own lock, which held runs and short closed runs find. In the CI run of 700ea81, whose model benches were stopped at their time-out (below), its ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff, so the project's 2 ps is missed at ss, where a bias of the ring still settles during the run. Its static phase read −28.81, −46.15 and −13.57 ps, 12.92, 1.73 and 2.61 ps from the model's, so the project's 10 ps is missed at tt, and the model followed the step run within 3.1, 2.8 and 1.1 % (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at every corner, and the search points meet the project's 1.2 to 1.8 MHz and 60°. The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The lock run on transistors starts at the transistors' own lock, which held runs and short closed runs find, and shows 16 ring cycles in every fb cycle and one fb edge at each reference edge, and the step run beside it a correction of the right sign, at every corner. In the CI run of 700ea81 the lock run's ten cycles missed the project's 2 ps at ss, where a bias of the ring still settles during the run, and the model's static phase missed the project's 10 ps at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at tt, ss and ff, at ff, 1.71 V and 125 C and at ff, 1.89 V and −40 C with resistors and capacitors high, and the search points meet the project's 1.2 to 1.8 MHz and 60° at tt, ss and ff (model). At ff, 1.89 V and 125 C the phase margin and the widest bandwidth fail (model). The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
 ### Sign-off time
 
