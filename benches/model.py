@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import time
@@ -45,25 +46,15 @@ def describe_transfer(fit):
     return f'detector transfer of the extracted pfdcp cell at N = {fit.modulus(nsel)} and {vctrl:.3f} V: {points}'
 
 
-def main():
-    env = spice.environment()
-    folder = Path(env.folder)
-    started = time.time()
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog='benches.model')
+    parser.add_argument('--part', choices=('whole', 'margin'), default='whole',
+                        help='every model row, or the characterisation with the margin and bandwidth rows alone')
+    return parser.parse_args(argv)
 
-    fit, path, seconds = fit_corner(env, folder)
-    characterised = time.time() - started
-    print(f'every figure of this bench is a model figure, from the edge-by-edge model and loop analysis '
-          f'fitted at {env.corner} ({fit.vdd:g} V, {fit.temp:g} C) in {path}')
 
-    # detector transfer of the drawn cell
-    if not fit.transfer_measured:
-        raise RuntimeError(f'the fit in {path} holds no detector transfer')
-    print(describe_transfer(fit))
-    measure.print_figures({'detector_gain': round(fit.detector_gain, 4)})
-    measure.print_figures({'filter_ratio': round(fit.filter_ratio, 3)})
-
-    # margin and bandwidth at every lock point
-    # every point at the trim code that the calibration chooses in its band
+def loop_figures(fit):
+    """Lock points at the calibrated trim, and the margin and bandwidth figures over them."""
     points = lock_points(fit, code=trim_code)
     if not points:
         raise RuntimeError('no band reaches N times the reference inside the vctrl window')
@@ -72,6 +63,7 @@ def main():
             raise RuntimeError(f'no band reaches {fit.modulus(nsel)} times the reference inside the vctrl window')
     for point in points:
         print(f'lock point {describe(point)}')
+
     # each point's loop at the transfer's local slope on each side of its settled static phase:
     # the narrowest bandwidth at the lower slope, the widest at the higher, the margin at both
     margin = worst(points, 'margin_deg')
@@ -95,6 +87,33 @@ def main():
         'bandwidth_search_min_mhz': round(worst(chosen, 'bandwidth_low_hz').bandwidth_low_hz / 1e6, 4),
         'bandwidth_search_max_mhz': round(worst(chosen, 'bandwidth_high_hz', lowest=False).bandwidth_high_hz / 1e6, 4),
     })
+    return points, figures
+
+
+def main(argv=None):
+    options = arguments(argv)
+    env = spice.environment()
+    folder = Path(env.folder)
+    started = time.time()
+
+    fit, path, seconds = fit_corner(env, folder)
+    characterised = time.time() - started
+    print(f'every figure of this bench is a model figure, from the edge-by-edge model and loop analysis '
+          f'fitted at {env.corner} ({fit.vdd:g} V, {fit.temp:g} C) in {path}')
+
+    # detector transfer of the drawn cell
+    if not fit.transfer_measured:
+        raise RuntimeError(f'the fit in {path} holds no detector transfer')
+    print(describe_transfer(fit))
+    measure.print_figures({'detector_gain': round(fit.detector_gain, 4)})
+    measure.print_figures({'filter_ratio': round(fit.filter_ratio, 3)})
+
+    points, figures = loop_figures(fit)
+    if options.part == 'margin':
+        measure.print_figures(figures)
+        print(f'characterisation took {characterised:.0f} s, the whole bench {time.time() - started:.0f} s')
+        print(f'characterisation {time_summary(seconds)}')
+        return
 
     # reference spur at every lock point
     clock = time.time()

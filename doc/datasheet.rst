@@ -273,7 +273,7 @@ After ``rst_n`` is released the controller waits in reset until enable is writte
 
 The search is a successive approximation over the four band bits. Each trial waits 10 reference cycles, counts fb edges over 64 reference cycles and takes its count one cycle later, and a trial band that counts at least 64 is kept. The search therefore ends on the slowest band at or above the target frequency, with vctrl held at the preset voltage. The found band reaches the pins one cycle before the calibration starts, so neither the calibration nor the loop runs on a trial band, and the loop then pulls in from there.
 
-The calibration sets the pump's trim so that the loop's gain, Icp Kvco / N, holds near one value over corners, bands and N. It waits 4 cycles and counts fb edges over 12 N reference cycles with the C1 node preset at 0.486 VDD. It then raises ``level``, waits 24 cycles for the filter to settle at about 0.30 VDD, and counts again over 12 N cycles. The first count less the second is D. Since the window is proportional to N, D measures the ring's gain in the found band alone, and the pump's share of N is left to nsel. The controller then lowers ``level`` and, in the 34 cycles in which the filter returns to the first level, raises the code from 0 by repeated addition to the code at which D x (8 + code) lies nearest 464. Where the nearest code would lie below 0 or above 31, the code stops at 0 or 31 and the trim clamp bit of status is set, and a D of zero or less gives code 31 with the bit set. A calibration whose code is not clamped clears the bit. The code reaches the ``trim`` pins at the end of the calibration and holds until the next one. A lost reference starts the measurement again from the first level, whose count then waits 24 cycles of settling.
+The calibration sets the pump's trim so that the loop's gain, Icp Kvco / N, holds near one value over corners, bands and N. It waits 4 cycles and counts fb edges over 12 N reference cycles with the C1 node preset at 0.486 VDD. It then raises ``level``, waits 24 cycles for the filter to settle at about 0.30 VDD, and counts again over 12 N cycles. The first count less the second is D. Since the window is proportional to N, D measures the ring's gain in the found band alone, and the pump's share of N is left to nsel. The controller then lowers ``level`` and, in the 34 cycles in which the filter returns to the first level, raises the code from 0 by repeated addition to the code at which D x (8 + code) lies nearest 540. Where the nearest code would lie below 0 or above 31, the code stops at 0 or 31 and the trim clamp bit of status is set, and a D of zero or less gives code 31 with the bit set. A calibration whose code is not clamped clears the bit. The code reaches the ``trim`` pins at the end of the calibration and holds until the next one. A lost reference starts the measurement again from the first level, whose count then waits 24 cycles of settling.
 
 At every edge into acquire, from calibrate and from run, ``div_rst`` and ``hold`` are high for one reference cycle and fall just after the next reference edge. The divider therefore restarts on a reference edge, and its reset state puts its first fb edge on the first ring rising edge after that edge, plus the divider's delay. The reference edge that came while fb was stopped has already set UP, so the first pair at the detector is a lag and never a lead.
 

@@ -39,34 +39,21 @@ Delay match read zero on identical drivers
 Narrower pulse below 150 ps at ff
    Once both widths were printed, the narrower coincident pulse at ff read under the 150 ps lower bound while the wider one was the figure that had been held. The reset driver's pull-up (xm122) was narrowed from 4.0 to 3.5 um, which slows the reset's rise at every corner. The ``pfd`` bench then reads 155 ps for the narrower pulse at ff and 312 ps for the wider at ss.
 
-Kink in the detector transfer at ff, 1.71 V and 125 C
-   What was run. Run A: a run of the pfdcp bench at the ff_hot_low crossing on commit 97d8bc4 with only the bench's 60-minute time budget added (``signoff sim benches/crossings.toml pfdcp --corner ff_hot_low``; the working copy of aurtx.toml, which the crossings file includes, also held the same time-limit line, and neither change touches the circuit). The pfdcp cell is extracted; the bias, reference, filter and divider stage around it are schematic. Run A gives Icp 31.04 uA, a slope of 63.51 uA over +-20 ps and a gain error of 173.66 % at 40 ps. Its second case at -40 C, which the crossings configuration added, was stopped to keep to two ngspice processes, and is not used. Run T: the existing tt run of the same bench (extracted). Runs B (ff_hot_low) and C (tt): short copies of the bench's transfer deck on the same extracted netlists, at 0, +-5, +-10, +-20 and +-50 ps, writing inner nodes, with zero-volt probes splitting the up and down paths at the hold switches. Run B repeats run A's slopes within 0.06 Icp. Not run: other crossings, mismatch, the schematic cell, any redraw.
+Kink in the detector transfer at ff and 125 C
+   Seen first at the ff, 1.71 V and 125 C crossing, where the ``pfdcp`` bench read a gain error of 173.66 % and slopes of 1.70 and 2.39 Icp beside zero error (``signoff sim benches/crossings.toml pfdcp --corner ff_hot_low`` on 97d8bc4, extracted). At ff, 1.89 V and 125 C, which no sign-off run held, the calibrated loop missed the specification's margin and bandwidth: the ``margin`` bench read 47.81 degrees and 3.862 MHz at N = 14, band 8, where the transfer's local slope was 2.105 and 2.428 Icp on either side of the static phase (``signoff sim signoff/aurtx.toml margin --corner ff --at temp=125`` on 95578e7, model on the extracted cell). The calibration counts the ring's gain and cannot see the detector's, so the loop ran at more than twice its intended gain. The rows ``phase_margin_hot_high`` and ``bandwidth_max_hot_high`` now hold that case.
 
-   Slopes of charge per cycle against error over Icp, from the bench's points (extracted):
+   Cause. Two things together, both extracted and read at ff, 1.89 V and 125 C in a transfer deck at N = 16 and 0.63 V with errors from -100 to +100 ps. The q nodes rose slowly against their load (q crossed mid-supply about 100 ps after setb and peaked at 1.73 to 1.76 V), and the reset cleared them before they reached the rail, so both outputs were cut while still rising and peaked at 1.82 V. Then the AND is drain-limited on ref's slowed copy, so with ref leading by up to about 50 ps the reset follows ref, the earlier edge, and the later DN pulse shrank from 154 to 70 ps at mid-supply between zero and +50 ps, peaking at 1.18 V. The charge of such a cut pulse falls faster than its width, and the slope read 2.24 to 4.91 Icp within 20 ps of zero error. At ss the q nodes reach the rail before the reset, and the ``pump`` bench's zero-error charge over its offset gives 1.43 Icp there.
 
-   =========  ==========  ========  =======  =======  ========
-   run        -50..-20    -20..0    0..20    20..50   50..100
-   =========  ==========  ========  =======  =======  ========
-   A (ff)     1.40        1.70      2.39     2.88     0.70
-   T (tt)     1.07        1.09      1.17     1.42     1.10
-   =========  ==========  ========  =======  =======  ========
+   Attempts, each on the redrawn cell (slopes over Icp at ff, 1.89 V and 125 C; pulses and delay match from the ``pfd`` bench at ss):
 
-   The edge. The reset's rise comes before the later side's set edge has reached its output, so the later UP or DN pulse is cut while it is still rising, and its charge moves about twice as fast as the error. All figures are extracted.
+   * fb's copy slowed like ref's, so the AND follows the later edge on both sides: slopes 0.94 to 1.74, but the wider pulse at ss 536 ps against 400.
+   * ref's copy as fast as fb's with two inverters of delay after the AND: slopes 0.87 to 1.20, pulses at ss 562 to 1754 ps.
+   * ref's copy as fast as fb's alone: the reset came before the later q rose, and fb leading by 10 to 30 ps left UP without a pulse.
+   * the output splitter and drivers twice as wide: slopes 1.39 to 4.23 within 40 ps of zero error, with q still cleared at 1.72 V.
+   * the same with the q set stack 1.5 times as wide: slopes 1.03 to 1.38 and 375 ps at ss, but the delay match at ss went from -20.39 to -21.09 ps and the pump's zero-error offset from 19.8 to 22.1 ps.
+   * the set stack twice as wide: slopes 0.95 to 1.15, but 412.8 ps at ss.
 
-   * Not the set edges. From -150 to +150 ps, dn rises 665 to 666 ps after fb at every error. Up rises 658 to 668 ps after ref, a drift of at most 0.2 ps per ps of error, which is small against the excess slope of 0.7 to 1.9 Icp (run A).
-   * At zero error rst crosses mid-supply 650 ps after the later pin, 10 to 15 ps before up (660 ps) and dn (665 ps) cross it. The q nodes are cleared at a peak of 1.60 to 1.64 V, against a 1.71 V supply. The outputs are 202 to 220 ps wide at mid-supply, with 95 to 102 ps set edges (10 to 90 %) (run B). At tt rst comes 25 to 32 ps after the outputs, q peaks at 1.79 to 1.81 V against 1.80 V, and the pulses are 273 to 286 ps wide (run C).
-   * Ref leading by 20 and 50 ps: dn peaks at only 1.63 and 1.46 V. Its time above 70 % of the supply falls from 166 to 132 and 87 ps, while up gains only 11 and 36 ps (run A). From 0 to +20.9 ps the down path's charge changes by +1.29 fC and the up path's by +0.21 fC, against Icp times error of 0.62 fC. From 0 to -19.2 ps they change by -0.91 and -0.17 fC, against -0.62 fC (run B).
-   * The positive side is worse. The pass-transistor AND is drain-limited on ref_qa, which crosses mid-supply 611 ps after ref, while fb_qa crosses it 422 ps after fb. For ref leading by up to about 50 ps, the reset therefore follows ref, the earlier edge: rst advances 15.6 and 27.5 ps against fb at +20.9 and +51 ps (run B), and dn falls 33 and 67 ps earlier (run A). Beyond that the AND is gate-limited on fb_qa, dn's fall comes back from 801 ps at +50 ps to 825 ps at +150 ps, and the slope drops to 0.70 Icp (run A). The same timing is present at tt, where the pulses hold a flat top at the rail (dn at least 1.79 V up to 150 ps), so their charge follows their width (run T).
-   * Not charge sharing, the steering switches or the off-side buffer: psum stays within 0.880 to 0.901 V and nsum within 0.553 to 0.582 V at every error. The off node stays within 6 mV of vctrl (run B).
-
-   Proposed change, not made. Delay the reset's rise so that it comes after the later output has reached the rail, for example with inverters between rst1 and the rst driver. This was tried only on a copy of the run B netlist, with the added devices unextracted and unwired, at ff_hot_low (the slopes are taken over run A's Icp, since the pump is unchanged):
-
-   * Two inverters: pulses 276 to 287 ps wide at zero error, peaking at 1.73 to 1.74 V at every error, with segment slopes of 1.06, 1.10, 1.16 and 1.11 Icp.
-   * Four inverters: pulses 323 to 333 ps wide at zero error, with slopes of 0.97 to 0.99 Icp.
-
-   The longer overlap of up and down costs noise and spur, and needs tt and the slow, cold crossing before a redraw. Matching the AND's two inputs (not tried) would at most remove the difference between the two sides.
-
-   Not taken yet. At ss the wider coincident pulse is already 347 ps against the 400 ps limit (pfd bench, extracted pfdcp, CI run of 21f689e), so a delayed reset has the least room there; the loop's gain calibration of the same review takes the kink's gain into its target first.
+   Fix. The q set stack is 9 um (was 6), so q reaches the rail before the reset. The output splitter and drivers are twice as wide (qi 1.5 times), so the outputs have a flat top. fb's clock driver is 1.5 by 3 um against ref's 1 by 2 um, which brings DN's rise in line with UP's on the drawn cell. With these the transfer deck reads 0.99 to 1.34 Icp from -100 to +100 ps, and the ``margin`` bench at ff, 1.89 V and 125 C reads 59.71 degrees and 2.067 MHz at the same point, with local slopes of 1.179 and 1.214 Icp (model on the extracted cell). The ``pfd`` bench reads pulses of 351.5 and 369.9 ps and a delay match of -4.67 ps at ss, and a delay match of 7.90 and 14.33 ps at tt and ff. The ``pump`` bench reads a sigma of 29.86 ps over its 20 samples at ss, and a zero-error offset of 8.59 ps against 19.8 before. The ``pfdcp`` bench at ss and -40 C reads a gain error of 14.86 %, monotonic. All by hand with ``signoff sim`` on the working tree of this change, extracted. The cell is redrawn from the schematic by the same script, at the same size, and passes DRC and LVS. The detector's gain near zero error fell at tt, ss and ff as well, so the calibration's target moved from 464 to 540 (Target set on the remade fits), and at 540 the same fit at ff, 1.89 V and 125 C gives 57.95 degrees and 2.399 MHz (the model twin and the loop analysis by hand).
 
 Pump and filter
 ---------------
@@ -968,13 +955,15 @@ The count sees Kvco but not the pump current
    The fix is either a pump reference that holds its current over the corners within about 5 %, or a count that takes in the pump, such as the fb edges counted while the pump alone slews the filter for a fixed number of reference cycles. Neither is built; the rows stay on the pending list with these figures.
 
 Target set on the remade fits
-   The figures above held R1 at 9.3 kOhm at every corner. In the fits of ``make fits`` R1 follows the resistor corner (9.34, 11.18 and 7.80 kOhm at tt, ss and ff), as the pump's reference resistor does, so Icp R1 and with it the bandwidth hold far better over the corners than the pump current alone. On those fits with a target of 504 the search points ran from 1.328 to 1.770 MHz, inside both bandwidth rows, but the least margin at the search points was 58.90 degrees at ss, N = 12 and code 19, against the ``phase_margin_search`` row's 60. At ss the zero sits at 0.22 MHz, so 1.77 MHz lies eight times above it, past the margin's peak at five times. Targets of 480, 464, 450 and 440 gave 1.250 to 1.655 MHz with 59.90 degrees, 1.250 to 1.598 MHz with 60.37 degrees, 1.168 to 1.598 MHz and 1.168 to 1.528 MHz over the three corners (the model twin and the loop analysis on the committed fits, run by hand). The target is 464 in ``rtl/gain_cal.sv`` and ``model/calibration.py``, and the model bench run on its own at tt then read 1.250 to 1.589 MHz and 61.64 degrees at the search points, and 0.909 to 1.878 MHz and 60.10 degrees over every lock point. The fix named above, a count that takes in the pump, was not needed and is not built.
+   The figures above held R1 at 9.3 kOhm at every corner. In the fits of ``make fits`` R1 follows the resistor corner (9.34, 11.18 and 7.80 kOhm at tt, ss and ff), as the pump's reference resistor does, so Icp R1 and with it the bandwidth hold far better over the corners than the pump current alone. On those fits with a target of 504 the search points ran from 1.328 to 1.770 MHz, inside both bandwidth rows, but the least margin at the search points was 58.90 degrees at ss, N = 12 and code 19, against the ``phase_margin_search`` row's 60. At ss the zero sits at 0.22 MHz, so 1.77 MHz lies eight times above it, past the margin's peak at five times. Targets of 480, 464, 450 and 440 gave 1.250 to 1.655 MHz with 59.90 degrees, 1.250 to 1.598 MHz with 60.37 degrees, 1.168 to 1.598 MHz and 1.168 to 1.528 MHz over the three corners (the model twin and the loop analysis on the committed fits, run by hand). The target was set to 464, and the model bench run on its own at tt then read 1.250 to 1.589 MHz and 61.64 degrees at the search points, and 0.909 to 1.878 MHz and 60.10 degrees over every lock point. The fix named above, a count that takes in the pump, was not needed and is not built.
+
+   The detector's kink raised its gain near zero error, and the target of 464 assumed it. With the kink mended (Kink in the detector transfer at ff and 125 C) the gain between the smallest errors at N = 16 fell from 1.214, 1.322 and 1.218 to 1.010, 1.079 and 1.036 at tt, ss and ff, and at 464 the search points ran from 1.113 to 1.443 MHz, below ``bandwidth_search_min``. Targets of 520, 540, 560 and 580 gave 1.185 to 1.508 MHz with 60.75 degrees, 1.267 to 1.640 MHz with 60.68, 1.267 to 1.640 MHz with 60.29 and 1.336 to 1.705 MHz with 59.47 over the three corners (the model twin and the loop analysis on the fits of ``make fits`` of that change, by hand). The target is 540 in ``rtl/gain_cal.sv`` and ``model/calibration.py``.
 
 The calibrated loop at the crossings
    The model bench, with its own characterisation, was run at the four crossings (``make -j8 crossings`` on c89b280, the crossings page, model with the extracted pfdcp cell). The lock time held within 22.77 us and the pull-in error within 8.03 ns at every crossing, and ``filter_c_ratio`` read 23.76 to 24.27. Three cases miss rows that tt, ss and ff meet:
 
    - At ss and -40 C and at ss with low resistors and 125 C, the lock points at the top of the control range, N = 16 in band 2 at 1.259 V and in band 4 at 1.262 V, read 0.661 and 0.664 MHz against the 0.7 MHz of ``bandwidth_min``, and the second 53.98 degrees against the 55 of ``phase_margin``. There the ring's gain falls, and the calibration, which counts in the band that the search finds between 0.30 VDD and the preset, chooses codes 6 and 14 for bands that the search does not end on from the preset. The search points themselves read 1.115 to 1.373 MHz and 62.42 degrees at ss and -40 C, so ``bandwidth_search_min`` misses there by 0.085 MHz, at N = 12 in band 3, where the detector's gain is 1.056 against 1.14 to 1.2 at the three corners.
-   - At ff, 1.71 V and 125 C the detector's gain beside its static phase reads 1.55 to 2.06 times Icp, the kink of the note Kink in the detector transfer at ff, 1.71 V and 125 C. The count holds Kvco and not the detector's gain, so the search points run from 1.813 to 2.782 MHz with 55.54 degrees at N = 14 in band 8, against the 1.8 MHz and 60 degrees of the project's search rows; the specification's 3 MHz and 55 degrees still hold.
+   - At ff, 1.71 V and 125 C the detector's gain beside its static phase reads 1.55 to 2.06 times Icp, the kink of the note Kink in the detector transfer at ff and 125 C, since mended. The count holds Kvco and not the detector's gain, so the search points run from 1.813 to 2.782 MHz with 55.54 degrees at N = 14 in band 8, against the 1.8 MHz and 60 degrees of the project's search rows; the specification's 3 MHz and 55 degrees still hold.
    - The jitter meets its 15 ps at every crossing, and its 10 ps stretch is missed at ss and -40 C (13.48 ps) and at ff with high resistors and -40 C (12.97 ps).
 
    Nothing has been changed for these yet; they stand on the pending list as ``model_crossings``. A detector without the kink would mend the second, and a calibration that reads the gain on both sides of the preset the first.

@@ -231,12 +231,12 @@ The findings F1 to F5 of this review are built. Where a row is still missed, its
      - At every edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge, and the divider's reset state 1110 puts its first fb edge on the first ring edge after the release.
      - ``model`` bench over 24 release phases in every band that the search can end on and every N: 10.52, 8.33 and 2.90 ns at tt, ss and ff (19.31, 18.60 and 15.94 ns with the divider free), and 5.02 to 8.03 ns at the crossings. The project row ``pull_in_error`` (10 ns) is missed at tt by 0.52 ns and pending, with three attempts in the design notes (Loop released at an arbitrary phase); what is left is the pull-in from the searched band's frequency error. The ``div`` bench's ``divider_held_release`` row and the logic bench's scenario ``divider_restart_into_acquire`` check the first edge and the restart.
 
-Of the minor points, the model's preset resistance is now the filter divider's with the pass device's resistance, the gate bench takes its C2 from the filter's netlist, the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths, the filter fit carries the vctrl wire and the pump's and ring's loads, and the pump bench's nominal run reads a second cycle that the row ``pump_offset_repeat`` holds within 1 ps of the first (0.056 ps at tt in the CI run of 09f0e09). The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff, 1.71 V and 125 C); the cell is not redrawn (pending item ``detector_kink_ff_hot``). The model bench has been run at that crossing (the crossings page), but the loop bench's transistor rows have not (pending item ``review_minor_points``).
+Of the minor points, the model's preset resistance is now the filter divider's with the pass device's resistance, the gate bench takes its C2 from the filter's netlist, the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths, the filter fit carries the vctrl wire and the pump's and ring's loads, and the pump bench's nominal run reads a second cycle that the row ``pump_offset_repeat`` holds within 1 ps of the first (0.056 ps at tt in the CI run of 09f0e09). The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff and 125 C). The model bench has been run at that crossing (the crossings page), but the loop bench's transistor rows have not (pending item ``review_minor_points``).
 
 Review of the calibrated loop
 -----------------------------
 
-G4 and G5 of this review are built. G1 to G3, which ask the count to bracket the lock point, to start at a known fb phase and to take the trim off the ring's current, are not built yet and stand on the pending list as ``review_calibrated_loop``. No CI run of this state has ended green: the CI run of 700ea81 took 118.8 minutes and ended in SIGNOFF FAIL, since its model benches were stopped at their time-out (pending item ``ci_time``), so the figures below come from the runs that each cell names.
+G4 to G6 of this review are built. G1 to G3, which ask the count to bracket the lock point, to start at a known fb phase and to take the trim off the ring's current, are not built yet and stand on the pending list as ``review_calibrated_loop``. No CI run of this state has ended green: the CI run of 700ea81 took 118.8 minutes and ended in SIGNOFF FAIL, since its model benches were stopped at their time-out (pending item ``ci_time``), so the figures below come from the runs that each cell names.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ G4 and G5 of this review are built. G1 to G3, which ask the count to bracket the
      - serious
      - Each bench prints the processor time of each of its runs. The transistor runs take the specification's two-run form, found by held and short closed runs at the transistors' own lock. The characterisation, the ``pfdcp`` transfer, the block benches and the jitter runs are shorter, and the fault that reverses the trim is aimed at ``iref_trim_monotonic``.
      - Not met, and pending as ``ci_time`` and ``make_loop_time``. The characterisation took 2377 to 2708 s of processor time a corner in ``make fits`` under load, about 17 minutes on a quiet machine, against the 8 aimed at, and the whole run holds about 690 processor-minutes by the bench times measured in this work. The lock run's ten cycles spread 0.36, 2.58 and 0.91 ps at tt, ss and ff in the CI run of 700ea81 (``loop_static_settled``, pending), and that run took 118.8 minutes with the loop benches at 93 to 96 minutes of wall time. On a copy with the trim fault's patch the ``iref`` bench at tt read ``trim_monotonic`` 0 and a ratio of 0.206 (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic), so the fault now fails ``iref_trim_monotonic``; the fault stage of the CI run of 90c96e7 did not start.
+   * - G6
+     - At ff, 1.89 V and 125 C the reset cut the later output while it rose, so the margin fell to 47.8 degrees.
+     - serious
+     - Wider q set stack and output drivers.
+     - ``phase_margin_hot_high``, ``bandwidth_max_hot_high``: 59.71 degrees, 2.067 MHz (``margin`` bench).

@@ -4,7 +4,7 @@ import numpy as np
 
 # these match the localparams of rtl/gain_cal.sv
 WINDOW_PER_N = 12
-TARGET = 464
+TARGET = 540
 DEFAULT_CODE = 8
 # the unit current is 5 uA times (OFFSET + code) / 16
 OFFSET = 8

@@ -18,7 +18,7 @@ module gain_cal (
   localparam int         WINDOW_PER_N = 12;
   localparam logic [4:0] DEFAULT_CODE = 5'd8;
   localparam logic [4:0] LAST_CODE    = 5'd31;
-  localparam logic [14:0] TARGET      = 15'd464;
+  localparam logic [14:0] TARGET      = 15'd540;
 
   localparam logic [8:0] START_END  = 9'd3;
   localparam logic [8:0] SETTLE_END = 9'd23;

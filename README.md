@@ -76,7 +76,7 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The lock run on transistors starts at the transistors' own lock, which held runs and short closed runs find, and shows 16 ring cycles in every fb cycle and one fb edge at each reference edge, and the step run beside it a correction of the right sign, at every corner. In the CI run of 700ea81 the lock run's ten cycles missed the project's 2 ps at ss, where a bias of the ring still settles during the run, and the model's static phase missed the project's 10 ps at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at tt, ss and ff, at ff, 1.71 V and 125 C and at ff, 1.89 V and −40 C with resistors and capacitors high, and the search points meet the project's 1.2 to 1.8 MHz and 60° at tt, ss and ff (model). At ff, 1.89 V and 125 C the phase margin and the widest bandwidth fail (model). The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The lock run on transistors starts at the transistors' own lock, which held runs and short closed runs find, and shows 16 ring cycles in every fb cycle and one fb edge at each reference edge, and the step run beside it a correction of the right sign, at every corner. In the CI run of 700ea81 the lock run's ten cycles missed the project's 2 ps at ss, where a bias of the ring still settles during the run, and the model's static phase missed the project's 10 ps at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at tt, ss and ff, at ff, 1.71 V and 125 C, at ff, 1.89 V and −40 C with resistors and capacitors high, and at ff, 1.89 V and 125 C, where the detector's kink is mended and the `margin` bench reads 57.95° and 2.399 MHz (model, by hand on this change), and the search points meet the project's 1.2 to 1.8 MHz and 60° at tt, ss and ff (model). The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
 ### Sign-off time
 
@@ -151,7 +151,7 @@ nsel, band and override are shadow fields. They reach the pins in preset, one re
 | run | while locked | `clk_en` high | acquire on loss of reference, preset when lock drops |
 | fail | until enable is cleared or a write | `cal_fail` high | preset on a write or restart |
 
-The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. The calibration then counts fb edges over 12 N reference cycles with the filter preset at 0.486 VDD and again at 0.30 VDD, and takes the difference D, which measures the ring's gain in the found band alone since the window scales with N. It raises the trim code from 0 by repeated addition to the code at which D (8 + code) lies nearest 464, and flags a code clamped at 0 or 31. The pump current stays proportional to N through nsel, so the loop's gain holds near one value over corners, bands and N. At the edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge, and the divider's reset state puts its first fb edge on the ring's first rising edge after the release, plus the divider's delay, whatever the divider's phase was in the search. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor counts reference edges in a 6-bit Gray code, samples the count on `fb_clk` and flags a lost reference after five fb cycles in which the count stands still; it clears the flag after 32 fb cycles that each saw the count move, so after 32 returned edges or more. It runs in every state from bias on, since the filter is preset from bias on and the ring runs near its preset frequency: the count cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects, band 15 at the preset voltage at ss over N = 16, is 16.6 MHz, while five quiet samples need fb above four times the reference, and the fastest, band 0 at ff over N = 12, is 2.9 times (fits made by `make fits`). `pd` clears it, since the ring stops. A reference that stops in the four cycles of `div_rst` at the start of preset stops fb with it, so that stop raises no flag: the controller waits in preset with `hold` and `preset` high. While the flag is set, `lock` is forced low, the gate closes and `hold` rises; in search the trial restarts and its count is taken only if the flag has not risen by the cycle after the count ends, since the flag reaches the reference domain two edges after the reference returns.
+The search keeps a trial band when it counts at least 64 fb edges in 64 reference cycles, so it ends on the slowest band at or above the target with vctrl held at the preset voltage. The calibration then counts fb edges over 12 N reference cycles with the filter preset at 0.486 VDD and again at 0.30 VDD, and takes the difference D, which measures the ring's gain in the found band alone since the window scales with N. It raises the trim code from 0 by repeated addition to the code at which D (8 + code) lies nearest 540, and flags a code clamped at 0 or 31. The pump current stays proportional to N through nsel, so the loop's gain holds near one value over corners, bands and N. At the edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge, and the divider's reset state puts its first fb edge on the ring's first rising edge after the release, plus the divider's delay, whatever the divider's phase was in the search. Lock is set after four consecutive 32-cycle windows with exactly 32 fb edges. In run, a window off by two, or a running count of fb edges less reference edges that moves by two from its value at lock, drops lock, so a steady frequency error of a few percent is caught. The monitor counts reference edges in a 6-bit Gray code, samples the count on `fb_clk` and flags a lost reference after five fb cycles in which the count stands still; it clears the flag after 32 fb cycles that each saw the count move, so after 32 returned edges or more. It runs in every state from bias on, since the filter is preset from bias on and the ring runs near its preset frequency: the count cannot alias while fb runs above 0.81 MHz, and the slowest fb that the controller selects, band 15 at the preset voltage at ss over N = 16, is 16.6 MHz, while five quiet samples need fb above four times the reference, and the fastest, band 0 at ff over N = 12, is 2.9 times (fits made by `make fits`). `pd` clears it, since the ring stops. A reference that stops in the four cycles of `div_rst` at the start of preset stops fb with it, so that stop raises no flag: the controller waits in preset with `hold` and `preset` high. While the flag is set, `lock` is forced low, the gate closes and `hold` rises; in search the trial restarts and its count is taken only if the flag has not risen by the cycle after the count ends, since the flag reaches the reference domain two edges after the reference returns.
 
 The `logic` bench closes the controller's RTL in Icarus Verilog around the edge-by-edge model, cycle by cycle through cocotb, and runs its 43 scenarios around each of the three committed fits that `make fits` made at tt, ss and ff, so `logic_scenarios` counts 129 runs and `logic_failures` the failures over all of them. The scenarios are the cold start at each N; fb with a duty cycle of 40 and 60 % and with a skew of ±500 ps; the reference stopped in run, bias, preset, fail and at eight points of the search; a reset during the search; a search that cannot succeed, near 0.96 and 0.6 of the target; an acquisition that times out twice; nsel, band, override and restart written in search, acquire and run; a steady frequency error after lock; refused nsel = 3 writes; enable cleared in run; the calibration at each N, whose code must be one that the model's twin (`model/calibration.py`) gives for the count read; a ring gain of 0.15 and 4 times the fit's, which clamp the code at 31 and 0 and set the flag; the reference stopped at four points of the calibration; and the divider's restart into acquire at N = 12 and 16, whose first fb edge must come within one ring period and the divider's delay after the release, with no loss of reference and no lock within four windows of the edge into acquire. Rules checked at every reference edge in every scenario fail, among others, `clk_en` high without lock, a band or nsel change with the gate open or with `hold` low, and a flag with lock or `clk_en` high. Each fit names the sources it was made from, and a test fails when one is stale. The bench also runs the Icarus reset test, which counts unknown output bits after reset.
 
@@ -171,7 +171,7 @@ The first drawing of the cell slowed the detector, whose devices were sized with
 
 The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low), with 20 fixed-seed mismatch samples for the pump's offset, and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. It also plants each fault of `tests/faults/` in a copy of the project and requires the row it names to fail. `signoff/pfdcp.toml` judges the drawn detector-and-pump cell alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and its transfer rows on the extracted netlist. It also plants the layout fault of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
 
-Each block's shortest bench was also run outside the sign-off at the crossings of the specification's ranges: ss at 1.71 V and −40 C, ff at 1.71 V and 125 C, and ss and ff with the kit's resistor and capacitor corners the other way round. `make crossings` runs them and writes every figure, failures included, into `doc/crossings.rst`. Two blocks were mended there, and each case is now a project row: the pump buffer's offset at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`), and the I_fix settling at ss and −40 C (`ifix_settling_cold`). The datasheet, `doc/datasheet.rst`, takes its figures from the last whole sign-off run through `make datasheet`.
+Each block's shortest bench was also run outside the sign-off at the crossings of the specification's ranges: ss at 1.71 V and −40 C, ff at 1.71 V and 125 C, and ss and ff with the kit's resistor and capacitor corners the other way round. `make crossings` runs them and writes every figure, failures included, into `doc/crossings.rst`. Two blocks were mended there, and each case is now a project row: the pump buffer's offset at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`), and the I_fix settling at ss and −40 C (`ifix_settling_cold`). The crossings page was made before the detector's kink was mended, and the pending items `detector_crossings` and `model_crossings` give the detector's and the calibrated loop's figures at the crossings since, from runs by hand. The datasheet, `doc/datasheet.rst`, takes its figures from the last whole sign-off run through `make datasheet`.
 
 The loop is judged in the specification's two-run form. The settling run starts from the filter's preset in the band that the controller's search picks at that corner, with the detector, pump and filter on transistors and the ring and dividers as behavioural blocks fitted to their benches at that corner. Every other run has every block on transistors at a 10 ps step. Two held runs find the vctrl at which the ring runs at N times the reference, and two short closed runs the phase at which the error holds there. From that state the lock run reads ten reference cycles, with the count, the static phase and its spread, and the step run beside it moves the reference 600 ps later and reads twelve cycles, which the model repeats. The whole transistor run from preset is a make target outside CI.
 
