@@ -82,8 +82,8 @@ class TransferPart:
 # beside it. trtol=1 lets the truncation error place the steps at each edge under a 100 ps limit. with
 # the default trtol under that limit the charge at 20 ps moved by 0.1 fC from one cycle to the next at ff,
 # and a 20 ps limit gave the same charges as this within 0.5 % for half as much again of run time.
-# the default reltol moves a pin edge by a few ps and the measured cycles of 1 ns up to 5 ps apart,
-# which only the 1 ns errors can take. at 200 ps it put the measured cycles 10 ps apart at ss.
+# the 1 ns errors run apart under a 250 ps limit. the default reltol moved their pin edges between two
+# places 10 ps apart, past their 1 % at tt with the filter's planted fault, so they keep reltol=1e-4.
 # one settling cycle passes the repeat check at every corner, but the charge is still creeping then and
 # it took the bandwidth at tt 1.4 % lower
 #
@@ -97,7 +97,7 @@ class TransferPart:
 TRANSFER_PARTS = {
     'small': TransferPart((5, -5, -10, -20, 50, -50, -100, -200), 'method=trap reltol=1e-4 trtol=1 klu', 100e-12,
                           2, 0.0),
-    'large': TransferPart((1000, -1000), 'method=trap reltol=1e-3 trtol=1 klu', 250e-12, 2, 0.01),
+    'large': TransferPart((1000, -1000), 'method=trap reltol=1e-4 trtol=1 klu', 250e-12, 2, 0.01),
 }
 TRANSFER_SETTLING = TRANSFER_PARTS['small'].settling
 

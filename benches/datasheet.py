@@ -17,6 +17,7 @@ REPORT_KEYS = ('name', 'verdict', 'figures', 'checks')
 # what was simulated. Every bench that includes the drawn cell runs its extracted netlist.
 BENCH_KINDS = {
     'model': 'model',
+    'margin': 'model',
     'loop': 'schematic, extracted pfdcp',
     'gate': 'schematic, extracted pfdcp',
     'pfd': 'extracted',

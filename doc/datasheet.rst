@@ -42,7 +42,7 @@ Operating conditions
    * - fb load
      - the controller's fb_clk input
 
-The sign-off runs its benches at three corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The detector-and-pump transfer row is judged at ss, 1.71 V and -40 C, where the pass-transistor reset is weakest. The jitter figure takes the reference as noiseless, so the reference's own jitter adds to it inside the loop bandwidth.
+The sign-off runs its benches at three corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The detector-and-pump transfer row is judged at ss, 1.71 V and -40 C, where the pass-transistor reset is weakest. The phase margin and the widest bandwidth are judged again at ff, 1.89 V and 125 C, where the reset comes soonest against the detector's outputs. The jitter figure takes the reference as noiseless, so the reference's own jitter adds to it inside the loop bandwidth.
 
 Pins
 ----
@@ -301,6 +301,8 @@ Results
    :start-after: .. begin run
    :end-before: .. end run
 
+The top level's run failed on two counts, which are mended since. The rows ``pull_in_error`` and ``model_static_phase`` were met at every corner while they still stood on the pending list, and the filter's planted fault gave no margin at tt, because a 1 ns point of the faulted copy's characterisation failed its repeat check. The margin rows of that fault failed at ss and ff, at 49.02 and 39.14 degrees.
+
 Each figure is marked with what its bench simulated:
 
 .. list-table::
@@ -427,7 +429,7 @@ Each block's shortest bench was run once outside the sign-off at the crossings o
      - Kvco/f 0.089 to 0.561 /V, step 11.11 %
      - Kvco/f 0.318 to 0.888 /V, step 16.34 %
 
-The specification's rows that these benches print, the oscillator's range among them, are met at every crossing; the transfer's gain error, which the specification states at ss, 1.71 V and -40 C, is met at ss_cold and printed at the other crossings as the stretch figure. Two blocks were mended at the crossings, and each case is now a project row of the sign-off. The pump buffer's offset at 1.3 V read -10.06 mV at ff_hot_low and -10.78 mV at ss_rc_low, and wider cascodes, a stronger cascode bias and a wider n input pair bring it to -6.98 and -6.06 mV in this run (row ``buffer_offset_high_hot_low``). The ring was 1.5 % slow 4.5 us after power-up at ss_cold, because the I_fix filter's bypass PMOS was near its threshold there, and with a well of its own on ifix it reads -0.011 % in this run (row ``ifix_settling_cold``). The detector's wider pulse and delay match at ss_cold, where the specification states no detector row, and the oscillator's misses stand on the pending list. The ss_rc_low crossing cannot be set by the sign-off's corner parameters, so it is held by the crossings record alone.
+The specification's rows that these benches print, the oscillator's range among them, are met at every crossing; the transfer's gain error, which the specification states at ss, 1.71 V and -40 C, is met at ss_cold and printed at the other crossings as the stretch figure. Two blocks were mended at the crossings, and each case is now a project row of the sign-off. The pump buffer's offset at 1.3 V read -10.06 mV at ff_hot_low and -10.78 mV at ss_rc_low, and wider cascodes, a stronger cascode bias and a wider n input pair bring it to -6.98 and -6.06 mV in this run (row ``buffer_offset_high_hot_low``). The ring was 1.5 % slow 4.5 us after power-up at ss_cold, because the I_fix filter's bypass PMOS was near its threshold there, and with a well of its own on ifix it reads -0.011 % in this run (row ``ifix_settling_cold``). The detector's wider pulse at ss_cold, where the specification states no detector row, and the oscillator's misses stand on the pending list. The detector and model figures of the table were taken before the detector was drawn again for its kink at ff and 125 C, and the pending items ``detector_crossings`` and ``model_crossings`` give their figures since, from runs by hand. The ss_rc_low crossing cannot be set by the sign-off's corner parameters, so it is held by the crossings record alone.
 
 Power
 -----
@@ -452,7 +454,7 @@ CI time
 
 The sign-off runs every bench at every corner in parallel, one ngspice thread a run. The tables give the wall time of each bench from its run folders, from the first file written to the last write of its log, and the wall time of each check of the sign-off as it reports it. The specification aims CI at 30 minutes on eight cores, and CI refuses a landing whose run passes 120 minutes. Each bench also prints the processor time of each of its ngspice runs and its totals.
 
-The CI run of 700ea81, with the small-error transfer runs cut and the ring's power-up a bench of its own, ended its spec stage at 6049 s with the loop benches at 93 to 96 minutes of wall time and 75 to 83 minutes of processor time a corner, stopped each model bench at its 40-minute time-out, so that it ended in SIGNOFF FAIL, and took 118.8 minutes of wall time and 866 processor-minutes in all; with the model benches' jitter runs the whole run holds about 900, which eight cores take about 115 minutes to do. The model benches now have 90 minutes, and that state has not been run whole. The CI run of 90c96e7, the first in which the loop and model benches each make their own fit, was stopped after 44 minutes, because at its pace it would have passed the 120. Its ``pfdcp`` bench in ``signoff/pfdcp.toml`` took 16.4 to 18.3 minutes of processor time and 21.0 to 23.0 minutes of wall time a case, and each pump sample 1.4 to 1.7 minutes of processor time. By the bench times measured since, some of them under load, the whole run holds about 690 processor-minutes, so eight cores need at least 86 minutes, and the item stands on the pending list as ``ci_time``. In the CI run of 09f0e09 on eight cores, with nothing else running, ``.ci/run`` took 93.0 minutes of wall time: the spec stage of ``aurtx`` took 4074 s, ended by the loop bench at 63 to 67 minutes a corner (its characterisation's runs took 30 to 35 minutes of processor time and its closed runs at 10 ps 27 to 28), and its fault stage 1431 s, in which the planted faults ``lpf_r1_half_length`` and ``iref_trim_reversed`` characterise their copies again at every corner. It stands on the pending list as ``ci_time``. In the CI run of 8842dff on eight cores, with nothing else running, ``.ci/run`` took 54.7 minutes of wall time and 382 minutes of user CPU. The spec stage of ``aurtx`` took 43.9 minutes (2634 s) and its fault stage 9.7 minutes (581 s), while ``signoff/pfdcp.toml`` ran beside them with a spec stage of 24.2 minutes (1449 s). In the project CI run of 97d8bc4 every run of the ``pfdcp`` bench in ``signoff/pfdcp.toml`` passed the default 30 minutes and gave no value, so the bench now has 60 minutes a run (design notes, pfdcp bench past its 30-minute time-out). In the CI run of 21f689e ``.ci/run`` took 57.3 minutes. In the CI run of 123babf ``.ci/run`` took 54.5 minutes (3272 s) and 379 minutes of user CPU, with ``make crossings`` running beside it at the lowest priority. In the CI run of e2d555c the whole run took 61.1 minutes, its spec stage 3059 s and its fault stage 548 s. Since then the loop bench runs its transistor run beside its settling run instead of after it, and the model bench reads the loop bench's fit of its corner instead of characterising the same blocks again, so it took 2.4 to 2.7 minutes where it took 7.6 to 8.2. The loop bench, 29 to 38 minutes of CPU a corner in the CI run of 8842dff, still ends the spec stage: its characterisation takes 13 to 15 minutes of CPU and its settling run 17 to 26 minutes after that. The fault stage is held by the planted filter fault, whose row ``phase_margin`` reruns the model bench at each corner with a characterisation of its own, since the fault changes the netlist.
+The run that these tables come from took 106.4 minutes of wall time and 792 processor-minutes in all, with the loop benches at 80 to 84 minutes of wall time a corner.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin aurtx bench times
@@ -475,7 +477,7 @@ Every row that is not met, and every part not built yet, stands on the pending l
    :start-after: .. begin open items
    :end-before: .. end open items
 
-The detector drawn for its wiring (27085b5), with the pump's 5 uA units, meets every detector row on the extracted cell but one. At ss UP rises 20.36 ps before DN, 0.36 ps past the limit, because up and upb still leave the detector strip farther from the steering switches on longer trunks than dn and dnb. The pump's offset sigma reads 20.08, 31.47 and 13.83 ps at tt, ss and ff and the transfer's gain error 14.4 % at ss and -40 C. The design notes (Detector drawn for its wiring) record each drawing and sizing with its figures; the main steps are:
+The detector was drawn for its wiring and then drawn again for the kink of its transfer at ff and 125 C, where the reset cleared the later output before it reached the rail. It now meets every detector row on the extracted cell at tt, ss and ff. The design notes (Detector drawn for its wiring, and Kink in the detector transfer at ff and 125 C) record each drawing and sizing with its figures. The main steps are:
 
 .. list-table::
    :header-rows: 1
@@ -495,19 +497,19 @@ The detector drawn for its wiring (27085b5), with the pump's 5 uA units, meets e
      - -7.00, -19.19, 0.49
      - ss 31.2
      - 10.9
-   * - the same with the loop designed again at 3.25 uA units (c9cebb4, by hand)
-     - 
-     - -7.0, -20.65, 0.5
-     - tt not measured (2 samples started set), ss 60.4, ff 27.3
-     - 
    * - 5 uA units with the filter's impedance scaled by 0.65 (CI of 123babf)
      - 287.5, 346.8, 236.9
      - -7.92, -20.36, -0.14
      - 20.08, 31.47, 13.83
      - 14.4
+   * - q set stack, output drivers and fb clock driver wider (CI of c78f8ca)
+     - 298.7, 369.9, 245.3
+     - 7.90, -4.67, 14.33
+     - 21.78, 29.86, 16.38
+     - 14.9
 
 The oscillator's Kvco/f and band-step rows are budgets of the plan, not the specification's rows. Kvco/f is the product of the ring's exponent, d ln f / d ln I, and the converter's d ln I / d vctrl. The exponent falls from about 0.65 to 0.3 with current and spreads by 1.65 across bands and corners at the same vctrl, while the converter's slope at a given vctrl is shared by every band and set by resistors, so no converter can hold Kvco/f inside the budget's ratio of 1.66 at every corner. Three converters were tried, and the best, a square-law branch beside the follower with a heavier ring, met the budget at tt but read 0.261 to 0.568 /V over the three corners and raised the jitter estimate to 14.3 ps at tt. The two Kvco/f rows are therefore recorded as out of reach of this ring, with their attempts. The band-step row is within reach with a heavier ring (4.45 to 8.37 % at tt), which also raises Kvco/f and with it the widest loop bandwidth, which is 2.820 MHz at ff against 3 with the loop designed again for the drawn cell (CI run of 123babf), so the heavier ring was not taken. The design notes give the analysis and every attempt. The loop meets its margin and bandwidth rows over today's spread, and every frequency from 600 to 800 MHz is still reached by two adjacent bands.
 
 The other items are parts of the verification. The whole transistor loop from preset takes more than 30 minutes of CPU a corner, so CI runs the specification's two-run form, and the whole run and the run at the pump's worst point are make targets whose results are recorded by hand. A power-up with the ring stopped high is not forced clean by the gate's timer, although one run at tt came up clean.
 
-Only the two Kvco/f rows are recorded as out of reach, each with three attempt records under ``doc/attempts``. The delay-match row and the band-step row stay pending and block a release.
+Only the two Kvco/f rows are recorded as out of reach, each with three attempt records under ``doc/attempts``. The band-step row stays pending and blocks a release.

@@ -752,6 +752,8 @@ Loop released at an arbitrary phase
 
    That reset state is now built (see Counter reset one clock before fb rises), and the model's first fb edge comes on the first ring edge after the release, as the ``div`` bench reads. On the fits of ``make fits`` with the calibrated trim, ``model.rows.pull_in_error`` reads 10.52, 8.33 and 2.90 ns at tt, ss and ff (run by hand, model), and an edge is lost at 20 ns. The worst start at tt is N = 16 in band 3 at phase 0, whose error peaks at cycle 14 in the pull-in from the band's 10.2 % at the preset voltage; at ss it is N = 12 in band 3 and at ff N = 14 in band 10. The row's 10 ns is missed at tt by 0.52 ns after three attempts: the restart at the release (11.76 ns on those fits), the whole-count or falling-edge release (19.26 ns) and the reset state (10.52 ns). The frequency error of the searched band is what is left. A search that ends on the band nearest the target, rather than on the slowest band still at or above it, was tried in the model only, with ``model.rows.search_bands`` replaced by one that keeps the nearer of that band and the next slower one, and both where they lie within two counts of each other (a script of the model run by hand on the committed fits, not kept, model). It takes the pull-in error to 6.03, 4.91 and 4.31 ns at tt, ss and ff, but the slower bands lock above the preset voltage, up to 1.01 V, while the calibration counts between the preset and the second level below it, so the search points' narrowest bandwidth falls to 1.129 MHz at tt and 1.085 MHz at ss against the 1.2 MHz of ``bandwidth_search_min``, with the least margin 62.37, 61.28 and 60.73 degrees. It would also add one count window, about 1.5 us, to the lock time. It is not built: the bandwidth rows are met today and the pull-in row misses by 0.52 ns, and a calibration that counts on both sides of the preset would have to come with it. The row stays on the pending list.
 
+   With the detector drawn again for its kink at ff and 125 C and the calibration's target at 540, the row is met with 9.48, 7.45 and 2.64 ns at tt, ss and ff (model bench, CI run of c78f8ca).
+
 Lock window counted from the release rather than from the edge into acquire
    The logic bench's scenario ``divider_restart_into_acquire`` first held that no lock may come within four lock windows of the divider's release. Around the ss fit at N = 16 the lock came 2.54 us after the release, one reference cycle short of four windows. The lock detector is enabled from the first cycle of acquire, and the cycle in which the divider is held is that first cycle, so its first window opens one reference cycle before the release. The lock at 2.54 us is therefore four whole windows after the edge into acquire, each counting exactly 32 fb edges, and the scenario now counts its four windows from that edge.
 
@@ -966,7 +968,7 @@ The calibrated loop at the crossings
    - At ff, 1.71 V and 125 C the detector's gain beside its static phase reads 1.55 to 2.06 times Icp, the kink of the note Kink in the detector transfer at ff and 125 C, since mended. The count holds Kvco and not the detector's gain, so the search points run from 1.813 to 2.782 MHz with 55.54 degrees at N = 14 in band 8, against the 1.8 MHz and 60 degrees of the project's search rows; the specification's 3 MHz and 55 degrees still hold.
    - The jitter meets its 15 ps at every crossing, and its 10 ps stretch is missed at ss and -40 C (13.48 ps) and at ff with high resistors and -40 C (12.97 ps).
 
-   Nothing has been changed for these yet; they stand on the pending list as ``model_crossings``. A detector without the kink would mend the second, and a calibration that reads the gain on both sides of the preset the first.
+   With the detector drawn again for its kink and the target at 540, the margin part of the model bench read 54.03 degrees and 0.6658 MHz at ss_rc_low, 1.190 MHz for the search points at ss_cold and 1.933 MHz for them at ff_hot_low (run by hand, model). These stand on the pending list as ``model_crossings``. A calibration that reads the gain on both sides of the preset would mend the first.
 
 Characterisation
 ----------------
@@ -1029,6 +1031,9 @@ One transfer run for each N, without the 500 ps point
 
    The search points' static phases on the new fits are -25.1, -22.1 and -16.0 ps at tt, -39.8, -43.5 and -44.6 ps at ss and -15.2, -11.4 and -11.0 ps at ff for N = 12, 14 and 16.
 
+1 ns points apart in the filter fault's copy
+   In the CI run of c78f8ca the planted filter fault's model bench stopped at tt in its characterisation. The -1 ns point of N = 12 read pin errors of -993.1 and -1003.2 ps in its two measured cycles, 10.3 ps apart against the 9.98 ps that 1 % allows, so the fault's margin row gave no value at tt and the fault counted as not caught, though its margin read 49.02 and 39.14 degrees at ss and ff. At the default reltol each pin edge of those runs fell on one of two places about 10 ps apart, and the same point without the fault had read 8.8 ps apart. On the faulted deck reltol=1e-4 put every measured cycle within 0.4 ps of 1 ns for 41 s of processor time against 22 s, and a 100 ps limit at the default reltol within 3 ps. The 1 ns runs now take reltol=1e-4, and their charge at 1 ns moved by 0.7 % (the transfer deck of N = 12 at tt rerun by hand in that run's folder, extracted pfdcp).
+
 Sign-off time
 -------------
 
@@ -1041,7 +1046,7 @@ Rows held twice, and a fault aimed at a short bench
    ``signoff/aurtx.toml`` held ``pfdcp_offset`` and ``pfdcp_offset_cold`` as well as ``signoff/pfdcp.toml``, so the ``pfdcp`` bench ran at every corner in both configurations. The two project rows now stand in ``signoff/pfdcp.toml`` alone, and the aurtx configuration runs the bench only at ss, 1.71 V and -40 C, for the specification's gain error and monotonic rows. The planted fault that reverses the trim named ``bandwidth_max``, which made the model bench characterise every corner again. It now names ``iref_trim_monotonic``, which the ``iref`` bench reads in seconds, and on a copy with the patch that bench read ``trim_monotonic`` 0 and a ratio of 0.206 at tt (``signoff sim signoff/aurtx.toml iref --corner tt`` by hand, schematic). The filter's fault keeps ``phase_margin``, the model row that one circuit fault must move.
 
 A characterisation of 8 processor-minutes a corner was not reached
-   The characterisation took about 1110 s of ngspice processor time at tt on a quiet machine, 810 s of it in the three transfer runs and 153 s in the 33 ring runs. Three cuts were made. The detector's skew and zero-error runs now take a 100 ps step limit with ``trtol=1``, as the transfer runs do, and two measured cycles instead of three, and at tt the detector then lined up on its first run, so its repeat run was left out. The 1 ns points of each transfer run in a run of their own beside the small ones, at the default reltol and a 250 ps limit, with their measured cycles allowed 1 % of the error apart. With 200 ps in that run as well, the measured cycles of -200 ps stood 9.8 ps apart at ss and the characterisation stopped, so 200 ps went back to the tight run. Adding ``klu`` to the decks saved nothing, since an 8-cycle transfer deck took 86.1 s with it and 86.7 s without, with the same time points. One settling cycle instead of two moved bandwidths by up to 1.3 % on the same tables, so two stay. Under the same load the characterisation at tt went from 2821 to 2593 s of processor time, about 1040 s on a quiet machine, against the 8 minutes aimed at (``signoff sim`` of the characterisation alone at tt, schematic with the extracted pfdcp). Against the committed fit at tt the model's figures moved by at most 0.93 %: the least margin from 60.13 to 60.17 degrees, the bandwidth from 0.9098 to 1.8736 MHz to 0.9131 to 1.8668 MHz, the search points' bandwidth from 1.2500 to 1.5882 MHz to 1.2561 to 1.6030 MHz, and the static phases at N = 12, 14 and 16 from -25.10, -22.12 and -16.02 ps to -25.18, -22.19 and -16.05 ps (model on both fits). A skew that moved by about 0.25 ps between two runs with the same settings alone moved the search points' widest bandwidth from -0.73 to +0.93 %, so the 1 % check sits at the fit's own repeatability. The ring runs and a lead-in of one cycle were not cut. The cut was checked at tt only before ``make fits`` made the fits of all three corners from it.
+   The characterisation took about 1110 s of ngspice processor time at tt on a quiet machine, 810 s of it in the three transfer runs and 153 s in the 33 ring runs. Three cuts were made. The detector's skew and zero-error runs now take a 100 ps step limit with ``trtol=1``, as the transfer runs do, and two measured cycles instead of three, and at tt the detector then lined up on its first run, so its repeat run was left out. The 1 ns points of each transfer run in a run of their own beside the small ones, at a 250 ps limit, with their measured cycles allowed 1 % of the error apart. With 200 ps in that run as well, the measured cycles of -200 ps stood 9.8 ps apart at ss and the characterisation stopped, so 200 ps went back to the tight run. Adding ``klu`` to the decks saved nothing, since an 8-cycle transfer deck took 86.1 s with it and 86.7 s without, with the same time points. One settling cycle instead of two moved bandwidths by up to 1.3 % on the same tables, so two stay. Under the same load the characterisation at tt went from 2821 to 2593 s of processor time, about 1040 s on a quiet machine, against the 8 minutes aimed at (``signoff sim`` of the characterisation alone at tt, schematic with the extracted pfdcp). Against the committed fit at tt the model's figures moved by at most 0.93 %: the least margin from 60.13 to 60.17 degrees, the bandwidth from 0.9098 to 1.8736 MHz to 0.9131 to 1.8668 MHz, the search points' bandwidth from 1.2500 to 1.5882 MHz to 1.2561 to 1.6030 MHz, and the static phases at N = 12, 14 and 16 from -25.10, -22.12 and -16.02 ps to -25.18, -22.19 and -16.05 ps (model on both fits). A skew that moved by about 0.25 ps between two runs with the same settings alone moved the search points' widest bandwidth from -0.73 to +0.93 %, so the 1 % check sits at the fit's own repeatability. The ring runs and a lead-in of one cycle were not cut. The cut was checked at tt only before ``make fits`` made the fits of all three corners from it.
 
 The pfdcp transfer in four runs
    The ``pfdcp`` bench measured its transfer in one run of 102 cycles, 1521 of its 1681 s of processor time at tt under load. It now runs the errors in four runs side by side with the held-current run: 0, 20 and 30 ps first, so that the zero point and the slope at 20 ps see the same history as before, then 40 to 70 ps, 100 to 200 ps, and 700 ps to 1 ns, in which 1 ns stays after 700 ps because after 500 ps its charge moved by 0.04 fC and the gain error at -40 C by 1.1 %. The straight points at 300 and 500 ps are left out, which leaves the ten a side that the transfer's fit needs. Every run keeps ``reltol=1e-4 trtol=1`` and its 100 ps limit. At tt the processor time fell from 1681 to 1054 s and at tt and -40 C from 1709 to 1129 s, with the gain error moving from 33.078 to 33.053 % and from 12.509 to 12.501 %, the offset from 21.293 to 21.341 ps and from 2.5546 to 2.5552 ps, and the slope by 0.23 % (``signoff sim signoff/pfdcp.toml pfdcp --corner tt`` before and after, extracted). The 3 processor-minutes aimed at a run were not reached, since ten points a side and two settling cycles at 1 ns set about 92 cycles.
@@ -1098,6 +1103,9 @@ The CI run of 700ea81 ended in a time-out
 
 The gate bench's runs side by side
    The gate bench ran its eight runs one after another, so beside the other benches it took 34 to 43 minutes of wall time for 641 to 877 s of processor time. After the band search the enable, disable and band-write runs, the reference stop with its preview and the sweep of gate phases are independent, and they now go side by side. At tt every figure was the same to its printed digit, with ``gate_min_phase`` at 47.38 %, and the bench took 644 s of processor time over 583 s of wall time (``signoff sim signoff/aurtx.toml gate --corner tt`` by hand during the fault stage of the CI run of 700ea81, extracted pfdcp).
+
+The CI run of c78f8ca
+   The first CI run with the detector drawn again for its kink took 6385 s of wall time and 47542 s of processor time, its spec stage 5383 s and its fault stage 975 s, so one bench slot a core, the model benches' 90 minutes and the gate bench's runs side by side brought the run from 118.8 to 106.4 minutes. The loop benches took 77 to 87 processor-minutes and 80 to 84 minutes of wall time a corner, the model benches 36 to 41 and 32 to 35, and the new ``margin`` bench at ff, 1.89 V and 125 C 21.2 and 8.9. The ``ifix`` and other project benches started only once the benches of the specification's rows had taken their slots, so the ``ifix`` benches started about 80 minutes into the run and the last of them was still under way at 90 minutes. The benches took 716 processor-minutes in the top level and 72 in the ``pfdcp`` configuration (``python3 -m benches.times`` on the run's folders).
 
 Layout
 ------

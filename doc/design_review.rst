@@ -24,7 +24,7 @@ Plan review
      - ``pfd`` buffered ref but not fb. The loop aligns the flip-flop clocks, so fb lagged at the detector ports by one buffer delay (about 110 ps at tt, 200 ps at ss) against the 150 ps limit.
      - serious
      - Identical input buffers with identical loads on ref and fb inside ``pfd``.
-     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff, held to ±20 ps by the project's row ``pfd_delay_match``. Missed on the drawn cell with 41.1, 25.0 and 54.0 ps (extracted), against 3.3, -3.0 and 4.6 ps on the schematic (run by hand), and pending. The ``loop_static_phase`` row reads the error at the detector inputs and is met with 37.0, 54.8 and 35.7 ps (transistor run, schematic with the extracted pfdcp).
+     - ``pfd`` bench prints ``delay_match_ps`` at tt, ss and ff, held to ±20 ps by the project's row ``pfd_delay_match``. Missed on the first drawing with 41.1, 25.0 and 54.0 ps (extracted), against 3.3, -3.0 and 4.6 ps on the schematic (run by hand). Met on the cell drawn again for its kink at ff and 125 C with 7.90, -4.67 and 14.33 ps (CI run of c78f8ca). The ``loop_static_phase`` row reads the error at the detector inputs and is met with 37.0, 54.8 and 35.7 ps (transistor run, schematic with the extracted pfdcp).
    * - R3
      - The static phase budget assumed a 400 ps reset while the plan allowed 600 ps, and the goal counted the pump's systematic offset twice.
      - serious
@@ -130,7 +130,7 @@ Review of the first transistor loop
      - The detector's delay match was zero by construction.
      - moderate
      - ref through 200 Ohm, fb from the divider's output stage, the pump's switches as load.
-     - ``pfd`` bench, ``pfd_delay_match``. It read 3.3, -3.0 and 4.6 ps at tt, ss and ff on the schematic (run by hand). On the drawn cell it is missed with 41.1, 25.0 and 54.0 ps (extracted), and pending.
+     - ``pfd`` bench, ``pfd_delay_match``. It read 3.3, -3.0 and 4.6 ps at tt, ss and ff on the schematic (run by hand) and 41.1, 25.0 and 54.0 ps on the first drawing (extracted). It is met with 7.90, -4.67 and 14.33 ps (CI run of c78f8ca).
    * - D5
      - The reset lower bound was held by the larger width, and the AND margin had no row.
      - minor
@@ -219,7 +219,7 @@ The findings F1 to F5 of this review are built. Where a row is still missed, its
      - The model's transfer is characterised with kit inverters driving fb at N = 16 and 0.875 V, not the loop's divm stage at each N's lock voltage.
      - serious
      - The characterisation drives fb through a copy of the ``divm`` output stage and measures one transfer for each N at the lock voltage of the band that the search finds, with errors of 0, 5, 10, 20, 50, 100 and 200 ps and 1 ns of each sign. The model and the loop analysis take each N's own transfer.
-     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): 4.30, -18.59 and -4.49 ps at tt, ss and ff with the closed runs at 10 ps. At ss the closed runs at the transfer's tolerances, run by hand, held at -22.5 and -22.2 ps with a 25 and a 10 ps step, so the model stands about 22 ps from the transistors there once the simulator's own error is taken out; the row is pending at ss (design notes, The static phase moves with the time step).
+     - ``loop`` bench, project row ``model_static_phase`` (within 10 ps): 4.30, -18.59 and -4.49 ps at tt, ss and ff with the closed runs at 10 ps. At ss the closed runs at the transfer's tolerances, run by hand, held at -22.5 and -22.2 ps with a 25 and a 10 ps step, so the model stood about 22 ps from the transistors there once the simulator's own error was taken out (design notes, The static phase moves with the time step). With the lock run started at the transistors' own lock and the detector drawn again for its kink, the row is met with 4.58, -3.17 and 1.58 ps (CI run of c78f8ca).
    * - F4
      - ``loop_static_phase`` and the static phase goal read a pull-in transient.
      - serious
@@ -229,7 +229,7 @@ The findings F1 to F5 of this review are built. Where a row is still missed, its
      - The loop is released at an arbitrary phase.
      - moderate
      - At every edge into acquire the divider and the pump are held for one reference cycle and released just after a reference edge, and the divider's reset state 1110 puts its first fb edge on the first ring edge after the release.
-     - ``model`` bench over 24 release phases in every band that the search can end on and every N: 10.52, 8.33 and 2.90 ns at tt, ss and ff (19.31, 18.60 and 15.94 ns with the divider free), and 5.02 to 8.03 ns at the crossings. The project row ``pull_in_error`` (10 ns) is missed at tt by 0.52 ns and pending, with three attempts in the design notes (Loop released at an arbitrary phase); what is left is the pull-in from the searched band's frequency error. The ``div`` bench's ``divider_held_release`` row and the logic bench's scenario ``divider_restart_into_acquire`` check the first edge and the restart.
+     - ``model`` bench over 24 release phases in every band that the search can end on and every N: 10.52, 8.33 and 2.90 ns at tt, ss and ff (19.31, 18.60 and 15.94 ns with the divider free), and 5.02 to 8.03 ns at the crossings. The project row ``pull_in_error`` (10 ns) was missed at tt by 0.52 ns, with three attempts in the design notes (Loop released at an arbitrary phase), and with the detector's kink mended and the calibration's target at 540 it is met with 9.48, 7.45 and 2.64 ns (CI run of c78f8ca); what is left is the pull-in from the searched band's frequency error. The ``div`` bench's ``divider_held_release`` row and the logic bench's scenario ``divider_restart_into_acquire`` check the first edge and the restart.
 
 Of the minor points, the model's preset resistance is now the filter divider's with the pass device's resistance, the gate bench takes its C2 from the filter's netlist, the README's paragraph on the drawn cell's pulses gives the redrawn cell's widths, the filter fit carries the vctrl wire and the pump's and ring's loads, and the pump bench's nominal run reads a second cycle that the row ``pump_offset_repeat`` holds within 1 ps of the first (0.056 ps at tt in the CI run of 09f0e09). The kink near zero error at ff, 1.71 V and 125 C was traced to the reset's rise, which clears the later output before it reaches the rail (design notes, Kink in the detector transfer at ff and 125 C). The model bench has been run at that crossing (the crossings page), but the loop bench's transistor rows have not (pending item ``review_minor_points``).
 
@@ -275,5 +275,5 @@ G4 to G6 of this review are built. G1 to G3, which ask the count to bracket the 
    * - G6
      - At ff, 1.89 V and 125 C the reset cut the later output while it rose, so the margin fell to 47.8 degrees.
      - serious
-     - Wider q set stack and output drivers.
-     - ``phase_margin_hot_high``, ``bandwidth_max_hot_high``: 59.71 degrees, 2.067 MHz (``margin`` bench).
+     - Wider q set stack and drivers.
+     - ``phase_margin_hot_high`` 57.95 degrees, ``bandwidth_max_hot_high`` 2.399 MHz (CI run of c78f8ca).

@@ -18,50 +18,51 @@ AURTX is an integer-N charge-pump PLL on SKY130 that makes the 600, 700 or 800 M
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit 09f0e09, which ran every bench at every corner on eight cores and ended in SIGNOFF OPEN; `.ci/run` took 93.0 minutes of wall time, against the specification's aim of 30 minutes and inside the 120 after which CI refuses a landing (see Sign-off time below and the pending item `ci_time`). The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. In that run the loop and model benches of a corner shared one characterisation through a store in `build/fits`. The store is gone, and each of them now characterises its corner in its own run folder, so that no bench reads what another bench made. The loop bench's transistor runs have also changed since (below). The datasheet gives the same figures row by row, generated from that run.
+Every figure below comes from one whole sign-off run, `signoff run signoff/aurtx.toml` from `.ci/run` in a clean clone of commit c78f8ca, which ran every bench at every corner on eight cores. `.ci/run` took 106.4 minutes of wall time, against the specification's aim of 30 minutes and inside the 120 after which CI refuses a landing (see Sign-off time below and the pending item `ci_time`). The run ended in SIGNOFF FAIL for two reasons that have been mended since. The rows `pull_in_error` and `model_static_phase` were met at every corner while they still stood on the pending list, and the filter's planted fault gave no margin at tt, because a 1 ns point of the faulted copy's characterisation failed its repeat check (design notes, Characterisation). `signoff run signoff/pfdcp.toml` ended in SIGNOFF PASS. The drawn pfdcp cell (detector, pump and the pump's buffer) is simulated from its extracted netlist in every bench that includes it, and the other blocks from their schematics with junction areas and estimated wire loads. The sign-off's own table calls every figure of this configuration schematic, since it judges the analog top as a configuration of kind models. A model figure comes from the edge-by-edge model and the loop analysis, fitted to block runs made at that corner in the same sign-off run, with the pump and detector taken from the extracted cell. Each of the loop and model benches characterises its corner in its own run folder, so that no bench reads what another bench made. The datasheet gives the same figures row by row, generated from that run.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.57 | 0.79 | 0.41 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
-| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1040 | 1031 | loop settling run |
+| lock on transistors, peak-to-peak phase error over the last 10 cycles (`lock_typical`, `lock_corners`) | ≤ 10 ps | 0.28 | 1.36 | 2.04 | loop settling run: extracted pfdcp, filter and references on transistors, ring and dividers fitted |
+| phase error at the first reference edge (`loop_start_error`) | ≥ 500 ps | 1004 | 1041 | 1031 | loop settling run |
 | ring cycles in each fb cycle, fb edges at each reference edge (`loop_count_low`, `loop_count_high`, `loop_fb_per_ref_low`, `loop_fb_per_ref_high`) | 16, 1 | 16, 1 | 16, 1 | 16, 1 | loop transistor run: every block on transistors, extracted pfdcp |
 | correction against a 600 ps reference step has the right sign (`loop_correction_sign`) | 1 | 1 | 1 | 1 | loop transistor run |
 | cycles slipped from preset (`loop_cycle_slips`) | 0 | 0 | 0 | 0 | loop settling run |
-| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −28.81 | −46.15 | −13.57 | loop lock run on transistors, started at the transistors' own lock, mean of its ten cycles (CI run of 700ea81) |
-| spread of those ten cycles (`loop_static_settled`, project row, missed at ss, pending) | ≤ 2 ps | 0.36 | 2.58 | 0.91 | loop lock run on transistors (CI run of 700ea81) |
-| model's static phase against the transistors' (`model_static_phase`, project row, missed at tt, pending) | ±10 ps | 12.92 | 1.73 | 2.61 | model and loop lock run on transistors (CI run of 700ea81) |
-| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 20.23 | 30.55 | 14.85 | extracted pfdcp, pump |
-| static phase plus three pump sigmas (goal) | ≤ 150 ps | | 137.8 | | the static phase at ss (CI run of 700ea81) and the pump sigma at ss (CI run of 09f0e09), the worst of each |
-| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 3.1 | 2.8 | 1.1 | model and loop step run on transistors (CI run of 700ea81) |
-| detector gain, the extracted cell's charge over Icp between its smallest errors at N = 16 (not a row; the loop rows read the local slope) | | 1.214 | 1.322 | 1.218 | model bench's characterisation |
+| static phase error, nominal devices (`loop_static_phase`) | ±150 ps | −25.15 | −39.53 | −12.83 | loop lock run on transistors, started at the transistors' own lock, mean of its ten cycles |
+| spread of those ten cycles (`loop_static_settled`, project row, missed at ss, pending) | ≤ 2 ps | 0.46 | 4.45 | 0.96 | loop lock run on transistors |
+| model's static phase against the transistors' (`model_static_phase`, project row) | ±10 ps | 4.58 | −3.17 | 1.58 | model and loop lock run on transistors |
+| pump offset, sigma of 20 mismatch samples (`pump_offset_sigma`) | ≤ 50 ps | 21.78 | 29.86 | 16.38 | extracted pfdcp, pump |
+| static phase plus three pump sigmas (goal) | ≤ 150 ps | | 129.1 | | the two rows above, worst of each |
+| model against transistors on a 600 ps phase step (`model_agreement`) | ≤ 20 % | 3.4 | 2.4 | 1.2 | model and loop step run on transistors |
+| detector gain, the extracted cell's charge over Icp between its smallest errors at N = 16 (not a row; the loop rows read the local slope) | | 1.010 | 1.079 | 1.036 | model bench's characterisation |
 | fitted C1/C2 (`filter_c_ratio`, project row) | 23 to 25 | 24.02 | 24.11 | 23.94 | model bench's characterisation |
-| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 60.13 | 57.49 | 59.19 | model, at the calibrated trim and the transfer's local slope on each side of each lock point's settled static phase |
-| loop bandwidth over every N and band (`bandwidth_min` at the lower local slope, `bandwidth_max` at the higher) | 0.7 to 3 MHz | 0.910 to 1.874 | 0.982 to 1.925 | 1.047 to 1.819 | model, at the calibrated trim |
-| bandwidth at the lock points the search can end on (`bandwidth_search_min`, `bandwidth_search_max`, project rows) | 1.2 to 1.8 MHz | 1.250 to 1.588 | 1.343 to 1.604 | 1.342 to 1.533 | model, at the calibrated trim |
-| least margin at those points (`phase_margin_search`, project row) | ≥ 60° | 61.64 | 60.33 | 60.82 | model, at the calibrated trim |
-| largest pull-in error after the release, 24 release phases in every band the search can end on and every N (`pull_in_error`, project row, missed at tt, pending) | ≤ 10 ns | 10.52 | 8.33 | 2.90 | model, at the calibrated trim |
+| smallest phase margin over every N and band (`phase_margin`) | ≥ 55° | 60.23 | 58.27 | 59.58 | model, at the calibrated trim and the transfer's local slope on each side of each lock point's settled static phase |
+| loop bandwidth over every N and band (`bandwidth_min` at the lower local slope, `bandwidth_max` at the higher) | 0.7 to 3 MHz | 1.022 to 1.857 | 0.952 to 1.840 | 1.094 to 1.817 | model, at the calibrated trim |
+| the same at ff, 1.89 V and 125 C (`phase_margin_hot_high`, `bandwidth_max_hot_high`, project rows) | ≥ 55°, ≤ 3 MHz | | | 57.95°, 2.399 MHz | model, `margin` bench, at the calibrated trim |
+| bandwidth at the lock points the search can end on (`bandwidth_search_min`, `bandwidth_search_max`, project rows) | 1.2 to 1.8 MHz | 1.267 to 1.640 | 1.288 to 1.560 | 1.386 to 1.569 | model, at the calibrated trim |
+| least margin at those points (`phase_margin_search`, project row) | ≥ 60° | 61.40 | 60.68 | 60.92 | model, at the calibrated trim |
+| largest pull-in error after the release, 24 release phases in every band the search can end on and every N (`pull_in_error`, project row) | ≤ 10 ns | 9.48 | 7.45 | 2.64 | model, at the calibrated trim |
 | reset release to lock flag, worst N (`lock_time`) | ≤ 25 us | 20.63 | 21.27 | 20.63 | model with the RTL |
-| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`; stretch 10 ps) | ≤ 15 ps | 9.34 | 8.11 | 9.07 | model (ISF and .noise), at each point's lower local slope |
-| reference spur (stretch) | ≤ −35 dBc | −87.1 | −80.8 | −91.9 | model |
+| integrated jitter, 10 kHz to 25 MHz, worst point (`jitter`; stretch 10 ps) | ≤ 15 ps | 9.13 | 8.25 | 8.73 | model (ISF and .noise), at each point's lower local slope |
+| reference spur (stretch) | ≤ −35 dBc | −85.2 | −79.3 | −90.1 | model |
 | shortest output phase through enable, disable, band write and reference stop (`gate_min_phase`) | ≥ 40 % | 47.38 | 47.34 | 47.32 | extracted pfdcp, gate |
-| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.78 | | | loop transistor run |
-| controller power at 50 MHz, the flow's estimate (not a row) | | 1.168 | | | the flow, OpenSTA on the routed netlist at the typical Liberty |
-| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 13.7, 1 | | extracted pfdcp, pfdcp |
+| power of the locked loop at 800 MHz, 250 fF load (`power`, tt only) | ≤ 10 mW | 2.81 | | | loop transistor run |
+| controller power at 50 MHz, the flow's estimate (not a row) | | 1.195 | | | the flow, OpenSTA on the routed netlist at the typical Liberty |
+| charge per cycle against phase error, 20 ps to 1 ns, at ss, 1.71 V and −40 C (`pfdcp_gain_error`, `pfdcp_monotonic`) | ≤ 25 %, monotonic | | 14.9, 1 | | extracted pfdcp, pfdcp |
 | lowest frequency covered by two adjacent bands (`vco_cover_low`) | ≤ 600 MHz | 302 | 229 | 420 | schematic, vco |
 | highest frequency covered by two adjacent bands (`vco_cover_high`) | ≥ 800 MHz | 1255 | 919 | 1757 | schematic, vco |
 | logic bench failures, scenario runs and unknown outputs after reset, over the fits at tt, ss and ff | 0, ≥ 3, 0 | 0, 129, 0 | | | RTL, logic |
 | controller's detailed-route violations in the stock flow (`flow_violations`) | 0 | 0 | | | the flow |
-| controller's worst setup and hold slack at the slow and the fast corner, 5 % derate (`flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`) | ≥ 0 ns | slow 0.365, 0.170; fast 2.466, 0.134 | | | the flow: OpenSTA on the routed netlist with extracted parasitics |
+| controller's worst setup and hold slack at the slow and the fast corner, 5 % derate (`flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`) | ≥ 0 ns | slow 0.318, 0.171; fast 2.401, 0.131 | | | the flow: OpenSTA on the routed netlist with extracted parasitics |
 
 The project's block rows, held at every corner in `signoff/aurtx.toml`:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| narrower and wider coincident UP and DN pulse at zero error | 150 to 400 ps | 266, 288 | 305, 347 | 226, 237 | pfd, extracted pfdcp |
-| UP rise minus DN rise with real drivers and the pump as load (missed at ss) | ±20 ps | −7.9 | −20.4 | −0.1 | pfd, extracted pfdcp |
+| narrower and wider coincident UP and DN pulse at zero error | 150 to 400 ps | 295, 299 | 352, 370 | 241, 245 | pfd, extracted pfdcp |
+| UP rise minus DN rise with real drivers and the pump as load | ±20 ps | 7.9 | −4.7 | 14.3 | pfd, extracted pfdcp |
 | AND high level above the reset input's threshold, and the same at ss and −40 C | ≥ 150 mV | 756 | 731; 500 at −40 C | 863 | pfd, extracted pfdcp |
-| largest drawn wiring load on a detector net (`pfd_wiring`) | ≤ 45 fF | 38.2 | 38.2 | 38.2 | pfd, extracted netlist |
-| zero-error charge over the small-error slope, as a time (`pfdcp_offset`, and at ss and −40 C, held in `signoff/pfdcp.toml` alone since 90c96e7) | ±50 ps | 21.3 | 38.9; 6.3 at −40 C | −0.7 | pfdcp, extracted pfdcp |
+| largest drawn wiring load on a detector net (`pfd_wiring`) | ≤ 45 fF | 37.7 | 37.7 | 37.7 | pfd, extracted netlist |
+| zero-error charge over the small-error slope, as a time (`pfdcp_offset`, and at ss and −40 C, held in `signoff/pfdcp.toml` alone since 90c96e7) | ±50 ps | 32.3 | 48.4; 9.0 at −40 C | 9.9 | pfdcp, extracted pfdcp |
 | up/down mismatch, vctrl 0.6 to 1.15 V and 0.45 to 1.3 V | ≤ 8 %, ≤ 10 % | 0.81, 0.91 | 0.52, 0.65 | 1.06, 1.15 | cp |
 | current into vctrl with hold set | ≤ 10 nA | 0.003 | 0.28 | 0.003 | cp |
 | preset settling of the C1 node to 5 mV | ≤ 1000 ns | 550 | 757 | 389 | cp |
@@ -76,29 +77,31 @@ The project's block rows, held at every corner in `signoff/aurtx.toml`:
 | ring error 4.5 us after power-up (`ifix_settling`) | ±0.5 % | −0.030 | −0.008 | 0.019 | vco |
 | the same at ss, 1.71 V and −40 C (`ifix_settling_cold`) | ±0.5 % | | −0.037 | | vco |
 
-The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 6, 10 and 5 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The lock run on transistors starts at the transistors' own lock, which held runs and short closed runs find, and shows 16 ring cycles in every fb cycle and one fb edge at each reference edge, and the step run beside it a correction of the right sign, at every corner. In the CI run of 700ea81 the lock run's ten cycles missed the project's 2 ps at ss, where a bias of the ring still settles during the run, and the model's static phase missed the project's 10 ps at tt (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at tt, ss and ff, at ff, 1.71 V and 125 C, at ff, 1.89 V and −40 C with resistors and capacitors high, and at ff, 1.89 V and 125 C, where the detector's kink is mended and the `margin` bench reads 57.95° and 2.399 MHz (model, by hand on this change), and the search points meet the project's 1.2 to 1.8 MHz and 60° at tt, ss and ff (model). The pull-in after the release misses the project's 10 ns at tt by 0.52 ns, with three attempts in the design notes. Kvco/f and the band step miss the plan's budgets, the detector's delay match misses at ss by 0.38 ps, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
+The controller's search ends on band 4 at tt, band 1 at ss and band 8 at ff for N = 16, and its calibration chooses trim codes 8, 13 and 7 there. In the settling run the loop locks at 800 MHz from the filter's preset at 0.887, 0.768 and 0.874 V, with no cycle slip, and its error falls from the 1.0 ns start at every corner. The lock run on transistors starts at the transistors' own lock, which held runs and short closed runs find, and shows 16 ring cycles in every fb cycle and one fb edge at each reference edge, and the step run beside it a correction of the right sign, at every corner. The lock run's ten cycles miss the project's 2 ps at ss, where a bias of the ring still settles during the run (design notes, Sign-off time). With the gain calibrated, the margin and bandwidth of every lock point meet the specification at tt, ss and ff, at ff, 1.71 V and 125 C, at ff, 1.89 V and −40 C with resistors and capacitors high, and at ff, 1.89 V and 125 C, where the detector's outputs now reach the rail before the reset (design notes, Kink in the detector transfer at ff and 125 C), and the search points meet the project's 1.2 to 1.8 MHz and 60° at tt, ss and ff (model). Kvco/f and the band step miss the plan's budgets, and at the crossings of supply, temperature and the kit's corners the calibrated loop misses some rows (the crossings page). All stand on the pending list.
 
 ### Sign-off time
 
 The specification aims CI at 30 minutes on eight cores, and CI refuses a landing whose run passes 120 minutes. The project aims at 200 processor-minutes at most, so that a two-core machine stays inside the 120. `.ci/run` prints the whole run's wall time and the processor time, user and system, of every process that it waited for. Each bench prints the processor time of each of its ngspice runs by name and its totals, and `python3 -m benches.times build/signoff/aurtx build/signoff/pfdcp` tabulates them by bench and corner from a sign-off run.
 
-In the CI run of 09f0e09 the loop bench took 66.5, 63.0 and 66.4 minutes of wall time at tt, ss and ff, the spec stage 4074 s and the fault stage 1431 s. Since then every bench makes its own fit, and the work was cut: the small-error transfer runs hold fewer points (35 to 41 % less time), the ring's power-up is a bench of its own so that its cold crossing runs no band sweep, the pump's lead-in and sweep take less, and the tests run beside the sign-off. The CI run of 700ea81 took 118.8 minutes of wall time and 866 processor-minutes, its spec stage 6049 s and its fault stage 1053 s, and ended in SIGNOFF FAIL, because the model benches were stopped at their 40-minute time-out, so that every model row gave no value and the filter's fault could catch nothing:
+The CI run of c78f8ca took 106.4 minutes of wall time and 792 processor-minutes, its spec stage 5383 s and its fault stage 975 s. Its benches took these times:
 
 | bench, processor / wall minutes | tt | ss | ff | crossing |
 |---|---|---|---|---|
-| `loop` | 75.4 / 93.7 | 83.1 / 92.5 | 80.7 / 95.7 | |
-| `vco` band sweeps | 28.3 / 28.8 | 26.1 / 27.2 | 32.2 / 31.2 | |
-| `ifix` | 12.0 / 16.5 | 10.5 / 14.5 | 16.6 / 19.8 | 10.8 / 13.9 at ss, −40 C |
-| `gate` | 12.9 / 39.8 | 10.7 / 34.0 | 14.6 / 43.2 | |
-| `pfd` | 3.7 / 11.5 | 3.5 / 11.2 | 7.2 / 22.0 | 3.9 / 11.6 at ss, −40 C |
-| `pfdcp` | | | | 19.0 / 17.1 at ss, −40 C |
-| `div`, `cp`, `iref` | 5.7 / 7.4 | 5.3 / 7.6 | 7.3 / 9.7 | `cp` 0.9 / 2.8 at ff, 1.71 V, 125 C |
-| `logic`, `flow` | 15.9 / 28.7 | | | |
-| `pfdcp` in `signoff/pfdcp.toml`, two cases at a time | 16.7 / 20.1 | 16.6 / 13.8 | 18.1 / 14.6 | 17.8 / 20.5 at ss, −40 C |
+| `loop` | 77.3 / 81.7 | 87.1 / 80.5 | 82.1 / 83.7 | |
+| `model` | 37.9 / 32.9 | 36.2 / 31.8 | 40.5 / 34.5 | `margin` 21.2 / 8.9 at ff, 125 C |
+| `vco` band sweeps | 20.5 / 18.4 | 19.0 / 17.7 | 23.2 / 20.1 | |
+| `ifix` | 7.2 / 10.0 | 6.2 / 8.9 | 11.1 / 15.1 | 6.2 / 8.0 at ss, −40 C |
+| `gate` | 12.4 / 25.7 | 10.2 / 18.5 | 13.8 / 17.1 | |
+| `pfd` | 2.7 / 3.6 | 2.4 / 3.0 | 4.6 / 6.3 | 3.4 / 4.7 at ss, −40 C |
+| `pfdcp` | | | | 19.0 / 15.0 at ss, −40 C |
+| `pump`, 20 samples | 22.2 / 4.4 | 21.2 / 2.4 | 23.2 / 2.6 | |
+| `div`, `cp`, `iref` | 4.2 / 3.0 | 4.0 / 3.0 | 5.0 / 4.2 | `cp` 0.7 / 1.4 at ff, 1.71 V, 125 C |
+| `logic`, `flow` | 8.2 / 8.4 | | | |
+| `pfdcp` in `signoff/pfdcp.toml`, two cases at a time | 17.4 / 17.5 | 17.3 / 9.9 | 19.1 / 10.5 | 18.7 / 18.0 at ss, −40 C |
 
-The 63 pump runs took 1.39 processor-minutes each on average. The model benches were stopped at their 40 minutes in that run, after characterisations of 34 minutes, and now have 90. The benches of the spec stage that ended took 574 processor-minutes and the `pfdcp` configuration's 69. With the model benches' jitter runs, which the time-out cut short, the whole run holds about 900 processor-minutes under the load of a CI run, in which an ngspice run takes about 1.7 times its processor time alone, so eight cores need about 115 minutes. Since then the gate bench runs side by side, the top level is back at one bench slot a core and the power-up rows come first, and that state has not been run whole. Neither aim is reached. The item stands on the pending list as `ci_time`, and the design notes (Sign-off time) give each cut, each CI run and their figures.
+The benches took 716 processor-minutes in the top level and 72 in the `pfdcp` configuration. The loop benches are the longest chain, and the project's rows, the power-up runs among them, start only after the benches of the specification's rows have taken their slots. The filter's planted fault runs the model bench again at every corner, 75.7 processor-minutes of the fault stage. Neither aim is reached. The item stands on the pending list as `ci_time`, and the design notes (Sign-off time) give each cut, each CI run and their figures.
 
-`make loop` runs the loop bench at tt. It took 2846 s of processor time for its transistor runs by hand beside the ss and ff runs, and its characterisation about 1000 s more, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. A new user sees the loop bench's figures and then `make: *** [Makefile:46: loop] Error 1`, because the project row `model_static_phase` misses at tt (12.92 ps against 10 in the CI run of 700ea81, pending), and the lock plot is not redrawn.
+`make loop` runs the loop bench at tt. It took 2846 s of processor time for its transistor runs by hand beside the ss and ff runs, and its characterisation about 1000 s more, so the target takes about 25 minutes on eight cores against the 10 asked (pending item `make_loop_time`). It was not run on a fresh clone. In the CI run of c78f8ca every loop row at tt was met, so the target ends by drawing its lock plot.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -108,7 +111,7 @@ The 63 pump runs took 1.39 processor-minutes each on average. The model benches 
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 9.34 ps, with the loop at the detector's lower local slope and the calibrated trim.
+The lock and step plots are made by `benches/plots.py` from the loop bench's run folder at tt of the CI run above, with the extracted cell, the tuning plot by the same script from its vco bench's run folder at tt, and the phase noise plot by `benches/phase_noise_plot.py` from its model bench's run folder at tt, whose jitter estimate there is 9.13 ps, with the loop at the detector's lower local slope and the calibrated trim.
 
 ## Controller
 
@@ -159,17 +162,17 @@ The controller goes through the kit's stock OpenROAD flow on sky130hd by one scr
 
 ## Drawn cell
 
-The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 225.4 by 122.3 um, 27,570 um² (DRC and LVS of `signoff run signoff/pfdcp.toml` in the CI run of 09f0e09, which ended in SIGNOFF PASS), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
+The detector, the pump and the pump's off-side buffer are one drawn cell, `pfdcp` (`blocks/pfdcp.spice`), which the analog top places in their stead. `layout/pfdcp.py` draws it with `klayout.db`, taking each device's size and nets from the schematic. It is 225.4 by 122.3 um, 27,570 um² (DRC and LVS of `signoff run signoff/pfdcp.toml` in the CI run of c78f8ca, which ended in SIGNOFF PASS), in five strips of an n row and a p row around a routing channel, every other strip mirrored so that neighbours share a rail. The pump's current sources are interleaved in two rows inside guard rings, with vss tracks between their gate lines and the switched nodes. The detector's ref and fb halves are mirrored about their shared vss rail, with the AND and its dummy face to face, and the off-side buffer and its two MIM capacitors sit beside the steering switches. Every bench that includes the cell (`pfd`, `pump`, `pfdcp`, `model`, `loop`, `gate`) simulates its extracted netlist, with capacitance only.
 
 ![Layout of the pfdcp cell](doc/pfdcp_layout.png)
 
 The picture is made from the built GDS by `layout/picture.py` (`make layout-picture`).
 
-The first drawing of the cell slowed the detector, whose devices were sized without its wiring: its coincident pulses at zero error widened from 226 to 232 ps on the schematic to 587 to 594 ps on the extracted cell at tt. The detector was redrawn, and its pulses now read 266 and 288 ps at tt, 305 and 347 ps at ss and 226 and 237 ps at ff (pfd bench, extracted pfdcp, CI run of 09f0e09). Of the cell's rows only the delay match misses, by 0.38 ps at ss, and the rows at the crossings; both stand on the pending list with their figures, and the design notes give the drawings.
+The first drawing of the cell slowed the detector, whose devices were sized without its wiring: its coincident pulses at zero error widened from 226 to 232 ps on the schematic to 587 to 594 ps on the extracted cell at tt. The detector was redrawn for its wiring, and again for the kink of its transfer at ff and 125 C, with a wider q set stack, output drivers twice as wide and a wider fb clock driver. Every row of the cell is met at tt, ss and ff (the block rows above), and the rows at the crossings stand on the pending list with their figures. The design notes give the drawings.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low), with 20 fixed-seed mismatch samples for the pump's offset, and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. It also plants each fault of `tests/faults/` in a copy of the project and requires the row it names to fail. `signoff/pfdcp.toml` judges the drawn detector-and-pump cell alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and its transfer rows on the extracted netlist. It also plants the layout fault of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
+The project is judged by `signoff`, a sign-off command that this machine has and that the project needs (`signoff help`). `signoff run signoff/aurtx.toml` runs every bench at tt (1.8 V, 27 C), ss (1.71 V, 125 C, R and C high) and ff (1.89 V, −40 C, R and C low), with 20 fixed-seed mismatch samples for the pump's offset and the model bench's characterisation and margin analysis (`margin`) again at ff, 1.89 V and 125 C, where the detector is fastest against its outputs, and holds each figure to the specification's limits, which are copied unchanged into `signoff/aurtx.limits.toml`, and to the project's own block rows in `signoff/aurtx.toml`. It also plants each fault of `tests/faults/` in a copy of the project and requires the row it names to fail. `signoff/pfdcp.toml` judges the drawn detector-and-pump cell alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match by Magic and Netgen, and its transfer rows on the extracted netlist. It also plants the layout fault of `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because every row that is not met, and every bench, cell and planted fault not built yet, stands in `signoff/pending` with its reason.
 
 Each block's shortest bench was also run outside the sign-off at the crossings of the specification's ranges: ss at 1.71 V and −40 C, ff at 1.71 V and 125 C, and ss and ff with the kit's resistor and capacitor corners the other way round. `make crossings` runs them and writes every figure, failures included, into `doc/crossings.rst`. Two blocks were mended there, and each case is now a project row: the pump buffer's offset at 1.3 V at ff, 1.71 V and 125 C (`buffer_offset_high_hot_low`), and the I_fix settling at ss and −40 C (`ifix_settling_cold`). The crossings page was made before the detector's kink was mended, and the pending items `detector_crossings` and `model_crossings` give the detector's and the calibrated loop's figures at the crossings since, from runs by hand. The datasheet, `doc/datasheet.rst`, takes its figures from the last whole sign-off run through `make datasheet`.
 
